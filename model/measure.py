@@ -1,0 +1,313 @@
+"""Lane waveform measurements"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+@dataclass(frozen=True)
+class Alignment:
+    lag: int
+    errors: int
+    bits: int
+    inverted: bool
+
+
+@dataclass(frozen=True)
+class Eye:
+    height: float
+    width_ui: float
+    phase: int
+    first_open: int
+    last_open: int
+    heights: tuple
+
+
+@dataclass(frozen=True)
+class Margins:
+    setup: float
+    hold: float
+    setup_edge: float
+    hold_edge: float
+    edges: int
+
+
+def _time_axis(t, what="time"):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError(f"{what} needs at least two points in one dimension, got shape {t.shape}")
+    if not np.all(np.isfinite(t)):
+        raise ValueError(f"{what} holds a value that is not finite")
+    steps = np.diff(t)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        raise ValueError(f"{what} does not increase at point {index} ({t[index - 1]:.6e} then {t[index]:.6e})")
+    return t
+
+
+def _waveform(t, v, what="waveform"):
+    t = _time_axis(t)
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape:
+        raise ValueError(f"{what} has shape {v.shape} but time has {t.shape}")
+    if not np.all(np.isfinite(v)):
+        raise ValueError(f"{what} holds a value that is not finite")
+    return t, v
+
+
+def _bit_array(bits, what):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{what} must be a non-empty sequence of bits, got shape {array.shape}")
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{what} holds values other than 0 and 1")
+    return array.astype(np.int8)
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, names):
+    """Return time and a dict of the named vectors from a wr_singlescale, wr_vecnames file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no wrdata file at {path}")
+
+    # Read the header of vector names
+    numbered = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), start=1)]
+    numbered = [(number, fields) for number, fields in numbered if fields]
+    if not numbered:
+        raise ValueError(f"{path} is empty")
+    names_found = numbered[0][1]
+    header = [name.lower() for name in names_found]
+    if _is_number(header[0]):
+        raise ValueError(f"{path} has no header line (write it with 'set wr_vecnames')")
+    if header[0] != "time":
+        raise ValueError(f"{path} starts with '{names_found[0]}', not a time column "
+                         "(write it from a transient with 'set wr_singlescale')")
+
+    # Map the requested names onto columns
+    if isinstance(names, str):
+        names = [names]
+    columns = {}
+    for name in names:
+        matches = [index for index, column in enumerate(header) if column == name.lower()]
+        if not matches:
+            raise ValueError(f"{path} has no vector '{name}' (it has {', '.join(names_found[1:])})")
+        if len(matches) > 1:
+            raise ValueError(f"{path} has more than one vector named '{name}'")
+        columns[name] = matches[0]
+
+    # Parse every row
+    rows = numbered[1:]
+    if len(rows) < 2:
+        raise ValueError(f"{path} has {len(rows)} data rows, at least two are needed")
+    for number, fields in rows:
+        if len(fields) != len(header):
+            raise ValueError(f"{path} line {number} has {len(fields)} columns, the header has {len(header)}")
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        for number, fields in rows:
+            if not all(_is_number(field) for field in fields):
+                raise ValueError(f"{path} line {number} is not numeric: {' '.join(fields)}") from None
+        raise
+    finite = np.all(np.isfinite(data), axis=1)
+    if not np.all(finite):
+        raise ValueError(f"{path} line {rows[int(np.argmin(finite))][0]} holds a value that is not finite")
+
+    time = _time_axis(data[:, 0], f"time in {path}")
+    return time, {name: data[:, column].copy() for name, column in columns.items()}
+
+
+def resample(t, v, t_grid):
+    """Interpolate v linearly onto t_grid, which must lie inside t."""
+    t, v = _waveform(t, v)
+    grid = np.asarray(t_grid, dtype=float)
+    if grid.size == 0 or not np.all(np.isfinite(grid)):
+        raise ValueError("the sample grid is empty or not finite")
+    if grid.min() < t[0] or grid.max() > t[-1]:
+        raise ValueError(f"the sample grid ({grid.min():.6e} to {grid.max():.6e}) "
+                         f"leaves the waveform ({t[0]:.6e} to {t[-1]:.6e})")
+    return np.interp(grid, t, v)
+
+
+def sample_phases(t, v, ui, t_first, count, phases):
+    """Sample count UIs from t_first at phases evenly spaced phases, one row a UI."""
+    if ui <= 0 or count < 1 or phases < 1:
+        raise ValueError(f"ui, count and phases must be positive (got {ui}, {count}, {phases})")
+    offsets = np.arange(count)[:, None] + np.arange(phases)[None, :] / phases
+    return resample(t, v, t_first + offsets * ui)
+
+
+def align_bits(sent, received, min_bits=127):
+    """Find the lag at which received[i] best matches sent[i + lag].
+
+    Every received bit is compared. An inverted match is returned with inverted
+    set, and the caller must count it as a failure.
+    """
+    sent = _bit_array(sent, "sent")
+    received = _bit_array(received, "received")
+    if min_bits < 1:
+        raise ValueError(f"min_bits must be positive, got {min_bits}")
+    if received.size < min_bits:
+        raise ValueError(f"only {received.size} received bits, at least {min_bits} must be compared")
+    if sent.size < received.size:
+        raise ValueError(f"{sent.size} sent bits cannot cover {received.size} received bits")
+    if np.all(sent == sent[0]):
+        raise ValueError("the sent bits never change, so no lag can be found")
+
+    # Count errors at every lag
+    # Lags stop where the received window would run past the end of sent. A window
+    # that shrank with the lag could drop its errored bits and win.
+    windows = np.lib.stride_tricks.sliding_window_view(sent, received.size)
+    errors = np.count_nonzero(windows != received, axis=1)
+    inverted_errors = received.size - errors
+
+    # Take the first lag with the fewest errors, true polarity first on a tie
+    best_true = int(np.argmin(errors))
+    best_inverted = int(np.argmin(inverted_errors))
+    if inverted_errors[best_inverted] < errors[best_true]:
+        return Alignment(best_inverted, int(inverted_errors[best_inverted]), int(received.size), True)
+    return Alignment(best_true, int(errors[best_true]), int(received.size), False)
+
+
+def _inner_height(values, bits):
+    ones = values[bits == 1]
+    zeros = values[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        return -np.inf
+    return float(ones.min() - zeros.max())
+
+
+def _open_at(samples, bits, heights, p):
+    # Judge a phase past either end of the UI on the neighbouring row's samples
+    # against this row's bit. Wrapping inside one row would pair samples with the
+    # wrong bit.
+    phases = heights.size
+    if p >= phases:
+        return _inner_height(samples[1:, p - phases], bits[:-1]) > 0
+    if p < 0:
+        return _inner_height(samples[:-1, p + phases], bits[1:]) > 0
+    return heights[p] > 0
+
+
+def eye_metrics(samples, bits):
+    """Inner eye height and width of samples (count x phases) against each row's bit.
+
+    A 1 is expected above a 0. The width counts contiguous open phases around the
+    best phase and can run across the UI boundary.
+    """
+    samples = np.asarray(samples, dtype=float)
+    bits = _bit_array(bits, "bits")
+    if samples.ndim != 2 or samples.shape[0] != bits.size:
+        raise ValueError(f"samples of shape {samples.shape} do not match {bits.size} bits")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples hold a value that is not finite")
+    if not np.any(bits == 1) or not np.any(bits == 0):
+        raise ValueError("the bits need both ones and zeros to open an eye")
+    phases = samples.shape[1]
+
+    # Find the inner height at every phase
+    heights = np.array([_inner_height(samples[:, p], bits) for p in range(phases)])
+    best = int(np.argmax(heights))
+
+    # Widen the eye from the best phase, first right and then left
+    first = last = best
+    if heights[best] > 0:
+        while last - first + 1 < phases and _open_at(samples, bits, heights, last + 1):
+            last += 1
+        while last - first + 1 < phases and _open_at(samples, bits, heights, first - 1):
+            first -= 1
+    width = last - first + 1 if heights[best] > 0 else 0
+
+    return Eye(float(heights[best]), width / phases, best, first, last, tuple(float(h) for h in heights))
+
+
+def energy_per_bit(t, current, vdd, t_start, t_stop, bits):
+    """Supply energy per bit in joules.
+
+    current is the current drawn from the supply. ngspice gives i(V) positive into
+    the + node, so pass -i(V) for a supply source with + on the rail.
+    """
+    t, current = _waveform(t, current, "supply current")
+    if bits <= 0:
+        raise ValueError(f"bits must be positive, got {bits}")
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} is not inside the data "
+                         f"({t[0]:.6e} to {t[-1]:.6e})")
+
+    # Integrate over the window, with its ends interpolated
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, current)
+    charge = float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+    # Refuse a net charge back into the supply, which means i(V) came in unnegated
+    if charge < 0:
+        raise ValueError(f"the supply took back {-charge:.3e} C over the window. "
+                         "Pass the current drawn, which is -i(V) in ngspice")
+    return vdd * charge / bits
+
+
+def crossing_times(t, v, level, direction="both"):
+    """Linearly interpolated times at which v crosses level."""
+    if direction not in ("rising", "falling", "both"):
+        raise ValueError(f"direction must be rising, falling or both, not {direction!r}")
+    t, v = _waveform(t, v)
+    offset = v - level
+
+    # Carry the last sign across samples that sit on the level
+    signs = np.sign(offset)
+    nonzero = np.flatnonzero(signs)
+    if nonzero.size == 0:
+        return np.array([])
+    last = np.maximum.accumulate(np.where(signs != 0, np.arange(signs.size), nonzero[0]))
+    carried = signs[last]
+
+    # Interpolate each change of sign
+    change = np.flatnonzero(carried[1:] != carried[:-1])
+    if direction == "rising":
+        change = change[carried[change + 1] > 0]
+    elif direction == "falling":
+        change = change[carried[change + 1] < 0]
+    before, after = offset[change], offset[change + 1]
+    return t[change] - before / (after - before) * (t[change + 1] - t[change])
+
+
+def setup_hold(clock_edges, data_edges):
+    """Worst setup and hold of the clock edges that have data edges on both sides."""
+    clock = np.asarray(clock_edges, dtype=float)
+    data = np.asarray(data_edges, dtype=float)
+    if clock.ndim != 1 or data.ndim != 1 or clock.size == 0 or data.size == 0:
+        raise ValueError("clock and data edges must be non-empty lists of times")
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(data))):
+        raise ValueError("an edge time is not finite")
+    if np.any(np.diff(clock) <= 0):
+        raise ValueError("clock edges must increase")
+    if np.any(np.diff(data) < 0):
+        raise ValueError("data edges must be sorted")
+
+    # Pair each clock edge with the data edges on either side
+    # A data edge exactly on the clock edge counts as setup, which gives a margin of zero.
+    after_index = np.searchsorted(data, clock, side="right")
+    usable = (after_index > 0) & (after_index < data.size)
+    if not np.any(usable):
+        raise ValueError("no clock edge has data transitions both before and after it")
+    edges = clock[usable]
+    setups = edges - data[after_index[usable] - 1]
+    holds = data[after_index[usable]] - edges
+
+    # Pick the worst of each
+    worst_setup = int(np.argmin(setups))
+    worst_hold = int(np.argmin(holds))
+    return Margins(float(setups[worst_setup]), float(holds[worst_hold]),
+                   float(edges[worst_setup]), float(edges[worst_hold]), int(edges.size))
