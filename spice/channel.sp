@@ -1,0 +1,87 @@
+* Board stripline channel
+
+* Series impedance
+* Stages R2 to R5 with L2 to L5 make the resistance grow about as sqrt(f) (skin effect).
+.subckt channel_series a b share=1
+R1 a s1 {2*share}
+L1 s1 s2 {7.5n*share}
+R2 s2 s3 {12*share}
+L2 s2 s3 {12.73n*share}
+R3 s3 s4 {6.078*share}
+L3 s3 s4 {0.9674n*share}
+R4 s4 s5 {41.16*share}
+L4 s4 s5 {1.008n*share}
+R5 s5 b {83.5*share}
+L5 s5 b {0.3164n*share}
+.ends
+
+* Shunt admittance
+* Branches RD and CD have corners a decade apart from 20 MHz to 200 GHz, which holds the
+* loss tangent at 0.02 within 6 % from 0.1 to 40 GHz.
+.subckt channel_shunt a share=1
+C1 a 0 {1.717p*share}
+RD1 a d1 {11.53k/share}
+CD1 d1 0 {0.6899p*share}
+RD2 a d2 {1122/share}
+CD2 d2 0 {0.7091p*share}
+RD3 a d3 {112.8/share}
+CD3 d3 0 {0.7057p*share}
+RD4 a d4 {11.22/share}
+CD4 d4 0 {0.7091p*share}
+RD5 a d5 {1.153/share}
+CD5 d5 0 {0.6899p*share}
+.ends
+
+* One of 48 sections
+.subckt channel_section a b
+XC a channel_shunt share={1/48}
+XS a b channel_series share={1/48}
+.ends
+
+* Half the ladder
+.subckt channel_ladder a b
+XH1 a n1 channel_series share={0.5/48}
+X1 n1 n2 channel_section
+X2 n2 n3 channel_section
+X3 n3 n4 channel_section
+X4 n4 n5 channel_section
+X5 n5 n6 channel_section
+X6 n6 n7 channel_section
+X7 n7 n8 channel_section
+X8 n8 n9 channel_section
+X9 n9 n10 channel_section
+X10 n10 n11 channel_section
+X11 n11 n12 channel_section
+X12 n12 n13 channel_section
+X13 n13 n14 channel_section
+X14 n14 n15 channel_section
+X15 n15 n16 channel_section
+X16 n16 n17 channel_section
+X17 n17 n18 channel_section
+X18 n18 n19 channel_section
+X19 n19 n20 channel_section
+X20 n20 n21 channel_section
+X21 n21 n22 channel_section
+X22 n22 n23 channel_section
+X23 n23 n24 channel_section
+XC24 n24 channel_shunt share={1/48}
+XH2 n24 b channel_series share={0.5/48}
+.ends
+
+* One line, 50 ohm to ground
+* The ladder carries all of the loss but only 150 ps of the delay, to keep the section count
+* low, and the lossless T line adds the remaining 1.05 ns. The T line sits between the two
+* halves of the ladder because a ladder at one end leaves a lossless cavity between its own
+* small mismatch and the 150 fF at the other end, which ripples the loss by 0.16 dB.
+.subckt channel_line a b
+XA a m1 channel_ladder
+T1 m1 0 m2 0 z0=50 td=1.05n rel=10
+XB m2 b channel_ladder
+.ends
+
+* Differential pair
+* The two lines are not coupled, so the odd and even mode impedances are both 50 ohm.
+.subckt channel INP INN OUTP OUTN
+XP INP OUTP channel_line
+XN INN OUTN channel_line
+.ends
