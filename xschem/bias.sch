@@ -1,0 +1,26 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=IREF}
+C {opin.sym} -400 -250 0 0 {name=p2 lab=VB}
+C {iopin.sym} -400 -200 0 0 {name=p3 lab=VSS}
+C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=8 m=1}
+T {8 fins: a fifth of a tail unit} 40 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {res.sym} 400 0 0 0 {name=R1 value="\{10k*rscale\}" m=1}
+T {10 kohm: isolates IREF from tail kicks} 440 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=IREF}
+C {lab_pin.sym} 400 30 0 0 {name=l6 lab=VB}
+C {capa.sym} 700 0 0 0 {name=C1 m=1 value="\{200f*cscale\}"}
+T {200 fF: 2 ns filter on VB} 740 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 -30 0 0 {name=l7 lab=VB}
+C {lab_pin.sym} 700 30 0 0 {name=l8 lab=VSS}
+C {capa.sym} 1000 0 0 0 {name=C2 m=1 value="\{cwire*wscale\}"}
+C {lab_pin.sym} 1000 -30 0 0 {name=l9 lab=VB}
+C {lab_pin.sym} 1000 30 0 0 {name=l10 lab=VSS}
