@@ -1,0 +1,42 @@
+* ffe_delay delay stage
+
+.subckt ffe_delay E O CK CKB PRE PREB MAIN MAINB POST POSTB VDD VSS
+
+* capture E and O while CK is low
+XL1E E CKB CK L1E L1EB VDD VSS latch_hr
+XL1O O CKB CK L1O L1OB VDD VSS latch_hr
+
+* delay the even stream
+XL2E L1E CK CKB L2E L2EB VDD VSS latch_hr
+XL3E L2E CKB CK L3E L3EB VDD VSS latch_hr
+
+* delay the odd stream one latch further
+XL2O L1O CK CKB L2O L2OB VDD VSS latch_hr
+XL3O L2O CKB CK L3O L3OB VDD VSS latch_hr
+XL4O L3O CK CKB L4O L4OB VDD VSS latch_hr
+
+* select the taps, first input while CK is high
+XPRE L1E L2O L1EB L2OB CK CKB PRE PREB VDD VSS sel2
+XMAIN L3O L2E L3OB L2EB CK CKB MAIN MAINB VDD VSS sel2
+XPOST L3E L4O L3EB L4OB CK CKB POST POSTB VDD VSS sel2
+
+* add latch output wires, about 4 um each
+CL1E L1E VSS {0.8f*wscale}
+CL1EB L1EB VSS {0.8f*wscale}
+CL2E L2E VSS {0.8f*wscale}
+CL2EB L2EB VSS {0.8f*wscale}
+CL3E L3E VSS {0.8f*wscale}
+CL3EB L3EB VSS {0.8f*wscale}
+CL1O L1O VSS {0.8f*wscale}
+CL2O L2O VSS {0.8f*wscale}
+CL2OB L2OB VSS {0.8f*wscale}
+CL3O L3O VSS {0.8f*wscale}
+CL3OB L3OB VSS {0.8f*wscale}
+CL4O L4O VSS {0.8f*wscale}
+CL4OB L4OB VSS {0.8f*wscale}
+
+* add the clock wire to ten cells, 15 um a phase
+CCK CK VSS {3f*wscale}
+CCKB CKB VSS {3f*wscale}
+
+.ends ffe_delay
