@@ -1,0 +1,46 @@
+* bastap serializer, 32:2
+
+.subckt serializer D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 WCK C8 C4 C2 E O VDD VSS
+
+* rank 0, 32:16 on WCK
+* Every cell sends A in the low phase of its clock and B in the high phase. R0_r therefore
+* carries D(r) then D(r+16), R1_r the bits equal to r modulo 8, R2_r those equal to r
+* modulo 4, and E and O the even and odd bits in word order.
+X0_0 D0 D16 WCK R0_0 VDD VSS mux2_tspc
+X0_1 D1 D17 WCK R0_1 VDD VSS mux2_tspc
+X0_2 D2 D18 WCK R0_2 VDD VSS mux2_tspc
+X0_3 D3 D19 WCK R0_3 VDD VSS mux2_tspc
+X0_4 D4 D20 WCK R0_4 VDD VSS mux2_tspc
+X0_5 D5 D21 WCK R0_5 VDD VSS mux2_tspc
+X0_6 D6 D22 WCK R0_6 VDD VSS mux2_tspc
+X0_7 D7 D23 WCK R0_7 VDD VSS mux2_tspc
+X0_8 D8 D24 WCK R0_8 VDD VSS mux2_tspc
+X0_9 D9 D25 WCK R0_9 VDD VSS mux2_tspc
+X0_10 D10 D26 WCK R0_10 VDD VSS mux2_tspc
+X0_11 D11 D27 WCK R0_11 VDD VSS mux2_tspc
+X0_12 D12 D28 WCK R0_12 VDD VSS mux2_tspc
+X0_13 D13 D29 WCK R0_13 VDD VSS mux2_tspc
+X0_14 D14 D30 WCK R0_14 VDD VSS mux2_tspc
+X0_15 D15 D31 WCK R0_15 VDD VSS mux2_tspc
+
+* rank 1, 16:8 on C8
+X1_0 R0_0 R0_8 C8 R1_0 VDD VSS mux2_tspc
+X1_1 R0_1 R0_9 C8 R1_1 VDD VSS mux2_tspc
+X1_2 R0_2 R0_10 C8 R1_2 VDD VSS mux2_tspc
+X1_3 R0_3 R0_11 C8 R1_3 VDD VSS mux2_tspc
+X1_4 R0_4 R0_12 C8 R1_4 VDD VSS mux2_tspc
+X1_5 R0_5 R0_13 C8 R1_5 VDD VSS mux2_tspc
+X1_6 R0_6 R0_14 C8 R1_6 VDD VSS mux2_tspc
+X1_7 R0_7 R0_15 C8 R1_7 VDD VSS mux2_tspc
+
+* rank 2, 8:4 on C4
+X2_0 R1_0 R1_4 C4 R2_0 VDD VSS mux2_tspc
+X2_1 R1_1 R1_5 C4 R2_1 VDD VSS mux2_tspc
+X2_2 R1_2 R1_6 C4 R2_2 VDD VSS mux2_tspc
+X2_3 R1_3 R1_7 C4 R2_3 VDD VSS mux2_tspc
+
+* rank 3, 4:2 on C2
+XE R2_0 R2_2 C2 E VDD VSS mux2_tspc
+XO R2_1 R2_3 C2 O VDD VSS mux2_tspc
+
+.ends serializer

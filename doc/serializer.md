@@ -1,0 +1,104 @@
+# Serializer
+
+The serializer turns the 32-bit word from the logic into the even and odd 12.5 Gb/s streams (E and O) that feed ffe_delay. It is a binary tree of 30 identical mux2_tspc cells in four ranks, each rank clocked by one output of clkgen. The level is spice/serializer.sp.
+
+```
+.subckt serializer D0 D1 ... D31 WCK C8 C4 C2 E O VDD VSS
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| D0 to D31 | in | Word from the logic, launched on the rising edge of WCK. Dn is the n-th bit sent. |
+| WCK | in | 781.25 MHz, selects rank 0 (16 cells) |
+| C8 | in | 1.5625 GHz, selects rank 1 (8 cells) |
+| C4 | in | 3.125 GHz, selects rank 2 (4 cells) |
+| C2 | in | 6.25 GHz, selects rank 3 (2 cells) |
+| E | out | Even bits D0, D2, ..., D30 at 12.5 Gb/s, CMOS rail to rail |
+| O | out | Odd bits D1, D3, ..., D31 at 12.5 Gb/s, changing together with E |
+| VDD, VSS | supply | 0.7 V |
+
+Every clock pin loads its clock with about 2.0 fF at tt. This was found from the charge drawn over one S edge of a single cell in a scratch transient, which is not kept as a bench. The level adds no wire. The word bus (30 µm per bit) is added by the top level, and the 10 µm leads from E and O to ffe_delay must be added by the level above as well.
+
+## mux2_tspc
+
+```
+.subckt mux2_tspc A B S Y VDD VSS
+```
+
+Both inputs are retimed by TSPC flip-flops on the rising edge of S. The A flip-flop is passed to the output while S is low. The B flip-flop is passed through a latch that is transparent while S is low, so B is selected while S is high. Each input is therefore stable for the whole phase in which it is selected, and no slot starts with a runt of the previous bit. The cell makes its own inverted select (SB).
+
+The mux is a pair of clocked inverters onto an internal node (ym), followed by an output inverter of 8 nmos and 12 pmos fins. The output is sized for rank 3, which drives one latch_hr input (an 8+8-fin inverter, taken as 1 fF) and 10 µm of wire (2 fF·wscale). The same cell is used in all four ranks.
+
+Two inverters are placed between each flip-flop and the mux or latch that reads it. At the rising edge of S a TSPC output can move (or glitch) about two gate delays after the edge, while the nmos side of the closing latch and of the A clocked inverter is switched off by SB, one inverter delay after the edge. The extra stages keep every flip-flop change behind that edge. They cost nothing in timing, since each flip-flop output has half a period before it is read.
+
+The flip-flops are dynamic. At rank 0 a stage holds its node for up to 640 ps (a WCK phase), which the ss run covers only through its decoded word.
+
+## Bit order
+
+Every cell sends A in the low phase of its clock and B in the high phase, so each rank interleaves its two inputs with A first. The wiring follows from that.
+
+| Rank | Cells | Clock | Cell r inputs | Output carries |
+|---|---|---|---|---|
+| 0 | 16 | WCK | A = D(r), B = D(r+16) | R0_r: D(r), then D(r+16) |
+| 1 | 8 | C8 | A = R0_r, B = R0_(r+8) | R1_r: bits equal to r modulo 8 |
+| 2 | 4 | C4 | A = R1_r, B = R1_(r+4) | R2_r: bits equal to r modulo 4 |
+| 3 | 2 | C2 | E: R2_0 and R2_2, O: R2_1 and R2_3 | E even bits, O odd bits |
+
+E carries D0, D2, ..., D30 and O carries D1, D3, ..., D31 in that time order. E and O change together every 80 ps, and E's bit 2k is paired with O's bit 2k+1, E being the earlier bit of the pair. A word captured on a WCK rise appears on E and O 2.28 ns after that edge, from a falling edge of C2.
+
+## Timing
+
+Each rank captures on the rising edge of its clock. A slot of rank r starts one clock-to-output delay after an edge of the rank's own clock, and that edge follows a rising edge of the next faster clock by one divider delay. The hold margin at each crossing is therefore the divider delay plus the clock-to-output delay, and the setup margin is the rest of the faster clock's period.
+
+Rank 0 is different because WCK is also the logic's clock. The word changes one launch delay after WCK rises (80, 150 and 300 ps at ff, tt and ss), so the hold margin at rank 0 is set by the logic, and the setup margin is the WCK period less the launch delay.
+
+At rank 3 the slot must settle before ffe_delay captures it. The capturing CK rise comes 80 ps after the CK rise that made the selecting C2 edge, that is 80 ps less the divider delay after the C2 edge. An A slot starts at a falling edge of C2 and a B slot at a rising edge.
+
+## Results
+
+All figures come from transistors (schematic netlist of mux2_tspc) run through `signoff sim` with a development configuration. No mismatch and no extracted layout was simulated.
+
+### Word order, rank 0 and power
+
+benches/serializer.sp drives the four clocks from PULSE sources with 10 ps edges, each rising 15 ps after the faster one. Each source resistance is 800 Ω divided by the number of clock pins on that clock, so every pin sees the same RC. The word changes one launch delay after WCK rises, with the delay chosen by the supply of the corner. Each D pin is driven through 200 Ω with 8 ps edges and carries 6 fF·wscale of bus wire. E and O are each loaded with 1 fF for the latch_hr input and 2 fF·wscale of wire.
+
+Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every pin carries its own 5-bit code and any misrouted pin gives order errors. The bench samples E and O 65 ps into each slot and compares the 160 bits with the expected order.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| order_errors (of 160 bits) | 0 | 0 | 0 |
+| rank0_setup_ps | 1130.1 | 979.9 | 1200.3 |
+| rank0_hold_ps | 149.9 | 300.1 | 79.7 |
+| serializer_uw | 98.1 | 93.0 | 117.0 |
+| CPU time of the run (s) | 371 | 408 | 339 |
+
+The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit. The flip-flop's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 3.9 fJ per bit. The serializer bench was not run with doubled wires.
+
+### Rank 3 settle
+
+benches/mux_settle.sp drives two rank 2 cells from C4 and one rank 3 cell from C2, with C4 rising 15 ps after C2. Each clock comes from a PULSE source with 10 ps edges through 200 Ω. The rank 2 inputs are driven through 200 Ω and change 40 ps after each C4 rise, as a rank 1 output would. The rank 3 output carries the same load as E in the serializer bench. The bench times 21 changes of the output (8 in A slots, 13 in B slots) from the 50 % crossing of the selecting C2 edge to the output's 90 % (rising) or 10 % (falling) crossing, and prints the worst of each slot. It also prints the worst delay to the 50 % crossing (a_delay_ps, b_delay_ps). The margin is 80 ps less the 15 ps divider delay less the settle time.
+
+| Run | a_delay_ps | b_delay_ps | a_settle_ps | b_settle_ps | a_margin_ps | b_margin_ps |
+|---|---|---|---|---|---|---|
+| tt | 15.5 | 19.9 | 20.3 | 25.3 | 44.7 | 39.7 |
+| ss | 20.0 | 26.6 | 27.4 | 34.2 | 37.6 | 30.8 |
+| ff | 12.3 | 15.6 | 15.8 | 19.5 | 49.2 | 45.5 |
+| tt, wscale=2 | 19.0 | 24.6 | 27.0 | 32.9 | 38.0 | 32.1 |
+| ss, wscale=2 | 25.6 | 33.3 | 37.1 | 45.0 | 27.9 | 20.0 |
+| ff, wscale=2 | 14.8 | 18.9 | 20.5 | 25.0 | 44.5 | 40.0 |
+
+The margin is taken to the capturing CK edge, and the setup time of latch_hr is not subtracted.
+
+## Running the benches
+
+Netlist the cell with `make build/xschem/mux2_tspc.spice`, then run `signoff sim CONFIG serializer --corner tt` or `signoff sim CONFIG mux_settle --corner ss --at wscale=2`, where CONFIG lists mux2_tspc as a cell and both benches. The serializer bench takes 340 to 410 CPU seconds a corner and mux_settle about 25.
+
+Both benches set `.option rshunt=1e9`. Without it the operating point fails, because the flip-flops' dynamic nodes have no DC path. The shunt draws 0.7 nA at 0.7 V, which moves a 0.3 fF node by about 1.5 mV over a 640 ps hold.
+
+## Open points
+
+- The benches use a divider delay of 15 ps. clkgen reports a CK to C2 delay of 24.0, 31.9 and 43.7 ps at ff, tt and ss, and every picosecond above 15 ps comes off the rank 3 margins in the table above. With those delays the B slot margin becomes 22.8, 2.1 and 36.5 ps at tt, ss and ff (wscale=1), so the 15 ps asked of every crossing is not met at ss.
+- E and O change one divider delay plus one rank 3 clock-to-output delay after CK rises. With the clkgen delays, the 50 % crossing of E and O comes 39.6, 51.8 and 70.3 ps after CK rises at ff, tt and ss. ffe_delay expects 28 to 55 ps, so the ss case falls outside its window.
+- The latch_hr input is an estimate (1 fF), not the cell.
