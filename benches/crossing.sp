@@ -1,0 +1,324 @@
+crossing bench: clkdiv16 stage 1, serializer rank 3 and ffe_delay
+.include spice/clkgen.sp
+.include spice/ffe_delay.sp
+.include spice/ffe_driver.sp
+
+.param launch=20n
+.param precode=2 maincode=22 postcode=8
+
+* supply ramp from zero
+* The dividers have no reset and no operating point, so the run starts from zero with uic
+* and the supply ramps up under a running clock.
+vsupply vdd 0 pwl(0 0 100p {vdd})
+vbench vbench 0 {vdd}
+vline vline 0 {vdd}
+
+* 12.5 GHz pad clock, 10 ps 20-80 % edges through 50 ohm per side
+vckp srcp 0 pulse(0 {vdd} 20p 16.667p 16.667p 23.333p 80p)
+vckn srcn 0 pulse({vdd} 0 20p 16.667p 16.667p 23.333p 80p)
+rckp srcp ckp 50
+rckn srcn ckn 50
+
+* trim code 32
+vtrim5 trim5 0 {vdd}
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xclkgen ckp ckn trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
+
+* CK spine, 20 um a phase
+cspine_ck ck 0 {4f*wscale}
+cspine_ckb ckb 0 {4f*wscale}
+
+* rank 1 and rank 0 clock pins, logic clock root
+cload_c8 c8 0 {8*2f + 2f*wscale}
+cload_wck wck 0 {16*2f + 3f + 2f*wscale}
+
+* rank 1 outputs, launched after each C4 rise
+vr1_0 src0 0 pwl(0p 0 12.5p {vdd} 640p {vdd} 652.5p 0 1280p 0 1292.5p {vdd} 1600p {vdd} 1612.5p 0
++ 1920p 0 1932.5p {vdd} 2560p {vdd} 2572.5p 0 3200p 0 3212.5p {vdd} 3520p {vdd} 3532.5p 0
++ 3840p 0 3852.5p {vdd} 4480p {vdd} 4492.5p 0 5120p 0 5132.5p {vdd} 5440p {vdd} 5452.5p 0
++ ) td={launch}
+vr1_1 src1 0 pwl(0p 0 12.5p {vdd} 960p {vdd} 972.5p 0 1920p 0 1932.5p {vdd} 2880p {vdd} 2892.5p 0
++ 3840p 0 3852.5p {vdd} 4800p {vdd} 4812.5p 0
++ ) td={launch}
+vr1_2 src2 0 pwl(0p 0 12.5p {vdd} 320p {vdd} 332.5p 0 640p 0 652.5p {vdd} 1600p {vdd} 1612.5p 0
++ 1920p 0 1932.5p {vdd} 2240p {vdd} 2252.5p 0 2560p 0 2572.5p {vdd} 3520p {vdd} 3532.5p 0
++ 3840p 0 3852.5p {vdd} 4160p {vdd} 4172.5p 0 4480p 0 4492.5p {vdd} 5440p {vdd} 5452.5p 0
++ ) td={launch}
+vr1_3 src3 0 pwl(0p {vdd} 12.5p 0 1600p 0 1612.5p {vdd} 1920p {vdd} 1932.5p 0 3520p 0 3532.5p {vdd}
++ 3840p {vdd} 3852.5p 0 5440p 0 5452.5p {vdd}
++ ) td={launch}
+vr1_4 src4 0 pwl(0p {vdd} 640p {vdd} 652.5p 0 1280p 0 1292.5p {vdd} 2560p {vdd} 2572.5p 0 3200p 0
++ 3212.5p {vdd} 4480p {vdd} 4492.5p 0 5120p 0 5132.5p {vdd}
++ ) td={launch}
+vr1_5 src5 0 pwl(0p {vdd} 12.5p 0 320p 0 332.5p {vdd} 640p {vdd} 652.5p 0 960p 0 972.5p {vdd}
++ 1920p {vdd} 1932.5p 0 2240p 0 2252.5p {vdd} 2560p {vdd} 2572.5p 0 2880p 0 2892.5p {vdd}
++ 3840p {vdd} 3852.5p 0 4160p 0 4172.5p {vdd} 4480p {vdd} 4492.5p 0 4800p 0 4812.5p {vdd}
++ ) td={launch}
+vr1_6 src6 0 pwl(0p {vdd} 12.5p 0 640p 0 652.5p {vdd} 960p {vdd} 972.5p 0 1600p 0 1612.5p {vdd}
++ 1920p {vdd} 1932.5p 0 2560p 0 2572.5p {vdd} 2880p {vdd} 2892.5p 0 3520p 0 3532.5p {vdd}
++ 3840p {vdd} 3852.5p 0 4480p 0 4492.5p {vdd} 4800p {vdd} 4812.5p 0 5440p 0 5452.5p {vdd}
++ ) td={launch}
+vr1_7 src7 0 pwl(0p 0 12.5p {vdd} 1600p {vdd} 1612.5p 0 1920p 0 1932.5p {vdd} 3520p {vdd} 3532.5p 0
++ 3840p 0 3852.5p {vdd} 5440p {vdd} 5452.5p 0
++ ) td={launch}
+rr1_0 src0 r1_0 200
+rr1_1 src1 r1_1 200
+rr1_2 src2 r1_2 200
+rr1_3 src3 r1_3 200
+rr1_4 src4 r1_4 200
+rr1_5 src5 r1_5 200
+rr1_6 src6 r1_6 200
+rr1_7 src7 r1_7 200
+
+* rank 2 on C4
+x2_0 r1_0 r1_4 c4 r2_0 vdd 0 mux2_tspc
+x2_1 r1_1 r1_5 c4 r2_1 vdd 0 mux2_tspc
+x2_2 r1_2 r1_6 c4 r2_2 vdd 0 mux2_tspc
+x2_3 r1_3 r1_7 c4 r2_3 vdd 0 mux2_tspc
+
+* rank 3 on C2
+xe r2_0 r2_2 c2 e vdd 0 mux2_tspc
+xo r2_1 r2_3 c2 o vdd 0 mux2_tspc
+
+* E and O leads, 10 um each
+cline_e e 0 {2f*wscale}
+cline_o o 0 {2f*wscale}
+
+xdly e o ck ckb pre preb main mainb post postb vdd 0 ffe_delay
+
+* tap lines, 10 um each
+ctap_pre pre 0 {2f*wscale}
+ctap_preb preb 0 {2f*wscale}
+ctap_main main 0 {2f*wscale}
+ctap_mainb mainb 0 {2f*wscale}
+ctap_post post 0 {2f*wscale}
+ctap_postb postb 0 {2f*wscale}
+
+* tap codes
+vprecode2 precode2 0 {vdd*(floor(precode/4)-2*floor(precode/8))}
+vprecode1 precode1 0 {vdd*(floor(precode/2)-2*floor(precode/4))}
+vprecode0 precode0 0 {vdd*(floor(precode/1)-2*floor(precode/2))}
+vmaincode4 maincode4 0 {vdd*(floor(maincode/16)-2*floor(maincode/32))}
+vmaincode3 maincode3 0 {vdd*(floor(maincode/8)-2*floor(maincode/16))}
+vmaincode2 maincode2 0 {vdd*(floor(maincode/4)-2*floor(maincode/8))}
+vmaincode1 maincode1 0 {vdd*(floor(maincode/2)-2*floor(maincode/4))}
+vmaincode0 maincode0 0 {vdd*(floor(maincode/1)-2*floor(maincode/2))}
+vpostcode3 postcode3 0 {vdd*(floor(postcode/8)-2*floor(postcode/16))}
+vpostcode2 postcode2 0 {vdd*(floor(postcode/4)-2*floor(postcode/8))}
+vpostcode1 postcode1 0 {vdd*(floor(postcode/2)-2*floor(postcode/4))}
+vpostcode0 postcode0 0 {vdd*(floor(postcode/1)-2*floor(postcode/2))}
+iref vbench iref 50u
+
+xdrv pre preb main mainb post postb precode2 precode1 precode0
++ maincode4 maincode3 maincode2 maincode1 maincode0 postcode3 postcode2 postcode1 postcode0
++ iref txp txn vdd 0 ffe_driver
+
+* pad leads, 30 um, and the line
+clead_p txp 0 {6f*wscale}
+clead_n txn 0 {6f*wscale}
+rline_p txp vline 50
+rline_n txn vline 50
+
+.options klu
+
+.control
+set num_threads=1
+
+* pair sequence of the sources, even bit then odd bit
+compose even_bits values 1 1 1 0 1 0 1 0 0 1 0 1 0 1 0 0 1 1 1 0 0 0 1 1
+compose odd_bits values 1 0 0 1 1 0 1 1 1 0 0 1 0 0 1 1 0 0 1 1 0 1 1 0
+let pairs = 24
+let period = 80e-12
+let rank1_delay = 0
+let window = 1.25e-9
+
+* find the C4 phase in a short run
+* The dividers start in a phase that only a simulation tells, so the sources are placed
+* after it. The main run starts from the same state, and rank1_launch_ps shows the result.
+echo "crossing: short run to find the C4 phase"
+tran 1p 800p 0 1p uic
+let half = vecmax(v(vdd))/2
+meas tran c4_rise when v(c4)=$&half rise=1 td=300p > /dev/null
+meas tran c8_edge when v(c8)=$&half cross=1 td=$&c4_rise > /dev/null
+
+* launch rank 1 a stage 3 delay plus 20 ps of mux delay after each C4 rise
+let const.rank1_delay = c8_edge - c4_rise + 20e-12
+let first = c4_rise + rank1_delay - 6.25e-12
+let first = first - 320e-12*floor(first/320e-12)
+let rank1_delay_ps = rank1_delay*1e12
+echo "crossing: rank 1 launched $&rank1_delay_ps ps after C4 rises"
+alterparam launch = $&first
+reset
+
+* simulate the whole pattern
+echo "crossing: main run, 3.75 ns"
+tran 1p 3.75n 0 1p uic
+rusage cputime
+let half = vecmax(v(vdd))/2
+
+* check where the rank 1 edges landed
+meas tran source_edge when v(r1_0)=$&half cross=1 td=$&window > /dev/null
+let before = source_edge - 320e-12
+meas tran c4_before when v(c4)=$&half rise=1 td=$&before > /dev/null
+let rank1_launch_ps = (source_edge - c4_before)*1e12
+
+* time every E and O change against the CK rises around it
+echo "crossing: timing $&pairs CK cycles from 1.25 ns"
+let e_setup = 1
+let o_setup = 1
+let e_hold = 1
+let o_hold = 1
+let l1e_setup = 1
+let l1o_setup = 1
+let a_setup = 1
+let b_setup = 1
+let e_changes = 0
+let o_changes = 0
+let glitches = 0
+let tap_delay_sum = 0
+let tap_edges = 0
+let pre_even = vector(pairs)
+let pre_odd = vector(pairs)
+let ck_rises = vector(pairs + 1)
+let ck_falls = vector(pairs + 1)
+let n = 0
+while n le pairs
+  let count = n + 1
+  meas tran ck_rise when v(ck)=$&half rise=$&count td=$&window > /dev/null
+  meas tran ck_fall when v(ck)=$&half fall=1 td=$&ck_rise > /dev/null
+  let ck_rises[n] = ck_rise
+  let ck_falls[n] = ck_fall
+  let n = n + 1
+end
+
+let n = 0
+while n lt pairs
+  let now = ck_rises[n]
+  let next = ck_rises[n + 1]
+
+  * C2 still high just after the rise means it falls next, which starts an A slot
+  let probe = now + 2e-12
+  meas tran c2_level find v(c2) at=$&probe > /dev/null
+  let a_slot = c2_level gt half
+
+  * even stream
+  meas tran change when v(e)=$&half cross=1 td=$&now > /dev/null
+  if change lt next
+    let e_changes = e_changes + 1
+    let e_hold = min(e_hold, change - now)
+    meas tran latched when v(xdly.l1e)=$&half cross=1 td=$&change > /dev/null
+    let l1e_setup = min(l1e_setup, next - latched)
+    meas tran again when v(e)=$&half cross=2 td=$&now > /dev/null
+    if again lt next
+      let glitches = glitches + 1
+      let change = again
+    end
+    let e_setup = min(e_setup, next - change)
+    if a_slot
+      let a_setup = min(a_setup, min(next - change, next - latched))
+    else
+      let b_setup = min(b_setup, min(next - change, next - latched))
+    end
+  end
+
+  * odd stream
+  meas tran change when v(o)=$&half cross=1 td=$&now > /dev/null
+  if change lt next
+    let o_changes = o_changes + 1
+    let o_hold = min(o_hold, change - now)
+    meas tran latched when v(xdly.l1o)=$&half cross=1 td=$&change > /dev/null
+    let l1o_setup = min(l1o_setup, next - latched)
+    meas tran again when v(o)=$&half cross=2 td=$&now > /dev/null
+    if again lt next
+      let glitches = glitches + 1
+      let change = again
+    end
+    let o_setup = min(o_setup, next - change)
+    if a_slot
+      let a_setup = min(a_setup, min(next - change, next - latched))
+    else
+      let b_setup = min(b_setup, min(next - change, next - latched))
+    end
+  end
+
+  * clock to PRE, from both CK edges
+  meas tran tap_edge when v(pre)=$&half cross=1 td=$&now > /dev/null
+  if tap_edge lt now + 0.5*period
+    let tap_delay_sum = tap_delay_sum + tap_edge - now
+    let tap_edges = tap_edges + 1
+  end
+  let fall = ck_falls[n]
+  meas tran tap_edge when v(pre)=$&half cross=1 td=$&fall > /dev/null
+  if tap_edge lt fall + 0.5*period
+    let tap_delay_sum = tap_delay_sum + tap_edge - fall
+    let tap_edges = tap_edges + 1
+  end
+  let n = n + 1
+end
+
+* sample PRE mid-UI, the even bit while CK is high and the odd bit while it is low
+let clock_to_tap = 20e-12
+if tap_edges gt 0
+  let clock_to_tap = tap_delay_sum/tap_edges
+end
+let n = 0
+while n lt pairs
+  let at = ck_rises[n] + clock_to_tap + 0.25*period
+  meas tran sample find v(pre) at=$&at > /dev/null
+  let pre_even[n] = sample gt half
+  let at = ck_falls[n] + clock_to_tap + 0.25*period
+  meas tran sample find v(pre) at=$&at > /dev/null
+  let pre_odd[n] = sample gt half
+  let n = n + 1
+end
+
+* compare with the sent pairs at every alignment and keep the best
+let order_errors = 2*pairs
+let shift = 0
+while shift lt pairs
+  let errors = 0
+  let n = 0
+  while n lt pairs
+    let p = n + shift - pairs*floor((n + shift)/pairs)
+    let errors = errors + abs(pre_even[n] - even_bits[p]) + abs(pre_odd[n] - odd_bits[p])
+    let n = n + 1
+  end
+  let order_errors = min(order_errors, errors)
+  let shift = shift + 1
+end
+
+* report in ps
+let e_setup_ps = e_setup*1e12
+let o_setup_ps = o_setup*1e12
+let e_hold_ps = e_hold*1e12
+let o_hold_ps = o_hold*1e12
+let l1e_setup_ps = l1e_setup*1e12
+let l1o_setup_ps = l1o_setup*1e12
+let entry_setup_ps = min(min(e_setup_ps, o_setup_ps), min(l1e_setup_ps, l1o_setup_ps))
+let entry_hold_ps = min(e_hold_ps, o_hold_ps)
+let a_slot_setup_ps = a_setup*1e12
+let b_slot_setup_ps = b_setup*1e12
+let clock_to_pre_ps = clock_to_tap*1e12
+let bits_compared = 2*pairs
+echo "crossing: $&e_changes E and $&o_changes O changes timed, $&glitches with a second crossing"
+echo "e_setup_ps = $&e_setup_ps"
+echo "o_setup_ps = $&o_setup_ps"
+echo "e_hold_ps = $&e_hold_ps"
+echo "o_hold_ps = $&o_hold_ps"
+echo "l1e_setup_ps = $&l1e_setup_ps"
+echo "l1o_setup_ps = $&l1o_setup_ps"
+echo "entry_setup_ps = $&entry_setup_ps"
+echo "entry_hold_ps = $&entry_hold_ps"
+echo "a_slot_setup_ps = $&a_slot_setup_ps"
+echo "b_slot_setup_ps = $&b_slot_setup_ps"
+echo "clock_to_pre_ps = $&clock_to_pre_ps"
+echo "rank1_launch_ps = $&rank1_launch_ps"
+echo "order_errors = $&order_errors"
+echo "bits_compared = $&bits_compared"
+.endc
+.end

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan of the slice was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan and the specification later added two cases on the duty loop (D1 and D2 below). Every fault in the table held for the plan as it then stood, and the plan now carries its fix. No limit of the specification was eased.
+
+The severity says what the fault would have cost: a row that it blocks, or margin that it costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - E and O entered ffe_delay on opposite CK edges. Both rank 3 outputs change together, 28 to 55 ps after CK rises from ff to ss, so with six latches the first E and O latches closed 40 ps apart and left under 10 ps of window at one corner. Every even and odd bit pair would then swap.
+     - Blocks prbs7_errors
+     - Both first latches (L1E, L1O) are transparent while CK is low and close on the same rising edge. The odd chain has a seventh latch.
+     - ``make review-crossing``: the crossing bench (clkdiv16 stage 1, rank 3 and ffe_delay with real loads) prints both entry margins at tt, ss, ff and ss with wires doubled. Results below. The lane's prbs7_errors at every corner.
+   * - 2
+     - mux2_tspc passed input A in the phase in which A changes, so each A slot started with a runt of the old bit. At rank 3 at ss the slot settled about 4 ps before the next latch closed.
+     - Blocks prbs7_errors at ss
+     - A is passed while the select clock is low, and B through a latch transparent while the clock is low, so each input is held for its whole selected phase.
+     - ``make review-mux``: the mux_settle bench prints each slot's settle time against the next capture edge, loaded by the next rank. Results below.
+   * - 3
+     - The lane launched D with no clock latency. d_cosim switches D as WCK crosses the bridge threshold, and one kit buffer adds about 18 ps at ff, which was the whole hold margin at rank 0. The lane tested a race that the chip does not have and never the setup side.
+     - Costs margin, false errors at ff
+     - The lane delays D by the logic's launch delay (80, 150 and 300 ps at ff, tt and ss until the flow reports it) and prints the rank 0 setup and hold margins.
+     - The lane at tt, ss and ff (rank0_setup_ps, rank0_hold_ps). Results below.
+   * - 4
+     - The duty replica turned its own rise and fall skew and the StrongARM offset into duty error, 1.2 to 2.5 ps plus about 2 ps at ss, which PRBS data never sees.
+     - Blocks duty_mismatch_trimmed at ss
+     - The logic locks with the replica inputs at 1/0 and at 0/1 (SWAP) and applies the mean of the two codes, which cancels both terms.
+     - The duty bench at every corner, and a logic bench case for the double lock. Neither is built yet, so both stand in signoff/pending.
+   * - 5
+     - WCK sampled the duty_rc ripple at one fixed phase. A single 4 ns pole left 3.5 mVpp of ripple per side, up to 0.4 ps of lock error that no vote removes.
+     - Costs margin
+     - Two RC sections of about 1 ns each cut the ripple below 0.2 mV.
+     - The duty bench prints the ripple at the StrongARM's sampling instant. Not built yet (duty_rc is listed in signoff/pending).
+   * - 6
+     - The duty budget came to 3.4 to 4.2 ps when recomputed. Sixty fins a side give a 3 sigma offset of 16.4 mV, and the trim step at ss is about twice its ff value.
+     - Costs margin
+     - The swapped double lock, the two RC sections and a sixth trim bit that holds the ss step at 0.4 ps bring the budget to about 2.0 ps.
+     - The duty bench at ss and ff reports the lock codes and the trimmed mismatch. Not built yet. The trim step and range of dcc_trim are measured by the clkgen bench now.
+   * - 7
+     - The model's driver pulse was taken into the pad alone. Without the line's 50 ohm the pad pole at ss falls from 30.7 to 14.6 GHz, and the model's eye came out 26 to 32 % low.
+     - Blocks model_agreement at ss
+     - Each tap's pulse is taken into the lane's own load (pad, channel and far end), and the driver bench always loads the pad with the line.
+     - The driver bench loads the pad with the line's 50 ohm now. model_error_pct at ss for pre 0, main 22, post 10 comes with the model.
+   * - 8
+     - The CI budget left out the duty bench. Twenty seeds at three corners and doubled wires made 120 closed-loop searches, far past the 30-minute run limit.
+     - Blocks CI
+     - Fast RC sections, both locks by bisection from a settled start, 16 seeds in parallel workers at most 60 CPU s each, and the doubled-wire duty study as a make target.
+     - The duty bench's CPU time per seed at ss, and the whole CI time in the README. Not built yet.
+   * - 9
+     - On saturation the loop returned to mid code. A part that needs +5.5 ps with 1.2 ps of offset reached the rail still short and was left at 5.5 ps, where the rail code would leave 0.5 ps.
+     - Blocks duty_mismatch_trimmed for such parts
+     - On saturation the loop keeps the rail code and sets fail.
+     - A logic bench case with 5.5 ps of duty error and 1.2 ps of offset ends with fail set at the rail code. Not built yet.
+   * - D1
+     - The sign of DCC_UP was undefined. SWAP reverses the raw comparator decision for the same CK error, and nothing inverts it back. A loop that steps up on DCC_UP in the swapped lock walks away from balance, reaches a rail and flags a good part as failed. The duty bench's own bisection and a real-number detector in the logic bench could share the same wrong reading.
+     - Blocks duty_mismatch_trimmed and the logic bench
+     - TRIM's direction is defined by the clkgen bench (see the clock generator page). DCC_UP's meaning must be stated for both SWAP values, measured on the transistor detector, and given to the model. The logic inverts the decision while SWAP is set.
+     - Not built yet (strongarm, duty_rc and the logic stand in signoff/pending with this rule).
+   * - D2
+     - A detector offset can rail one lock. At ff the trim reaches about 6 ps, and a 16 mV offset is worth about 1.7 ps. A clock that needs +4.5 ps then asks for +6.2 ps in one lock, rails, and leaves the part overcorrected by about 1.5 ps, 3.2 ps in all with the other terms, although the right code was in range.
+     - Blocks duty_mismatch_trimmed for such parts
+     - The trim range must cover the needed correction plus the detector's worst error at the same step (a seventh bit, or a wider range at the ss step of 0.4 ps). The loop always runs both locks and applies their mean, and the duty bench uses the logic's rail rule.
+     - Not built yet (listed in signoff/pending with this rule).
+
+Recorded runs
+-------------
+
+The runs below come from transistors (schematic netlists of the leaf cells, no layout). A margin under 15 ps is a listed miss, not a CI failure.
+
+.. include:: review_runs.rst
