@@ -6,7 +6,7 @@ VENV_PYTHON ?= .venv/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist venv test lane review plots clean
+.PHONY: all netlist venv test lane review clean
 
 all: netlist word_source venv
 
@@ -36,6 +36,23 @@ test: all
 lane: all
 	signoff sim signoff/bastap.toml lane --corner tt
 	@echo "eye diagram: build/signoff/bastap.sim.lane/spec/lane/tt/eye.png"
+
+# design-review studies at tt, ss, ff and ss with wires doubled; the lane's
+# rank 0 margins come from the lane runs of the last signoff run
+REVIEW_BENCHES := crossing mux_settle
+
+review: all
+	@mkdir -p build/review
+	for bench in $(REVIEW_BENCHES); do \
+	  for corner in tt ss ff; do \
+	    signoff sim signoff/bastap.toml $$bench --corner $$corner > build/review/$$bench.$$corner.txt 2>&1 || true; \
+	  done; \
+	  signoff sim signoff/bastap.toml $$bench --corner ss --at wscale=2 > build/review/$$bench.ss_wscale_2.txt 2>&1 || true; \
+	done
+	for run in tt ss ff ss_wscale_2; do \
+	  cp build/signoff/bastap/spec/lane/$$run/command.log build/review/lane.$$run.txt 2>/dev/null || true; \
+	done
+	$(VENV_PYTHON) scripts/review_table.py build/review doc/review_runs.rst
 
 clean:
 	rm -rf build

@@ -6,20 +6,20 @@ crossing bench: clkdiv16 stage 1, serializer rank 3 and ffe_delay
 .param launch=20n
 .param precode=2 maincode=22 postcode=8
 
-* supply ramp from zero
+* ramp the supply from zero
 * The dividers have no reset and no operating point, so the run starts from zero with uic
 * and the supply ramps up under a running clock.
 vsupply vdd 0 pwl(0 0 100p {vdd})
 vbench vbench 0 {vdd}
 vline vline 0 {vdd}
 
-* 12.5 GHz pad clock, 10 ps 20-80 % edges through 50 ohm per side
+* drive the 12.5 GHz pad clock, 10 ps 20-80 % edges through 50 ohm per side
 vckp srcp 0 pulse(0 {vdd} 20p 16.667p 16.667p 23.333p 80p)
 vckn srcn 0 pulse({vdd} 0 20p 16.667p 16.667p 23.333p 80p)
 rckp srcp ckp 50
 rckn srcn ckn 50
 
-* trim code 32
+* hold the trim at code 32
 vtrim5 trim5 0 {vdd}
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
@@ -27,17 +27,20 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
+* divide the clock
 xclkgen ckp ckn trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
 
-* CK spine, 20 um a phase
+* add the CK spine, 20 um a phase
 cspine_ck ck 0 {4f*wscale}
 cspine_ckb ckb 0 {4f*wscale}
 
-* rank 1 and rank 0 clock pins, logic clock root
+* load C8 and WCK with rank 1, rank 0 and the logic clock root
 cload_c8 c8 0 {8*2f + 2f*wscale}
 cload_wck wck 0 {16*2f + 3f + 2f*wscale}
 
-* rank 1 outputs, launched after each C4 rise
+* launch the rank 1 outputs after each C4 rise
+* Source j carries bits j, j+8, ... of a 48-bit sequence, so E and O make every pair of
+* rise, fall and no change in both A and B slots of rank 3. The sequence repeats every 1.92 ns.
 vr1_0 src0 0 pwl(0p 0 12.5p {vdd} 640p {vdd} 652.5p 0 1280p 0 1292.5p {vdd} 1600p {vdd} 1612.5p 0
 + 1920p 0 1932.5p {vdd} 2560p {vdd} 2572.5p 0 3200p 0 3212.5p {vdd} 3520p {vdd} 3532.5p 0
 + 3840p 0 3852.5p {vdd} 4480p {vdd} 4492.5p 0 5120p 0 5132.5p {vdd} 5440p {vdd} 5452.5p 0
@@ -75,23 +78,24 @@ rr1_5 src5 r1_5 200
 rr1_6 src6 r1_6 200
 rr1_7 src7 r1_7 200
 
-* rank 2 on C4
+* build rank 2 on C4
 x2_0 r1_0 r1_4 c4 r2_0 vdd 0 mux2_tspc
 x2_1 r1_1 r1_5 c4 r2_1 vdd 0 mux2_tspc
 x2_2 r1_2 r1_6 c4 r2_2 vdd 0 mux2_tspc
 x2_3 r1_3 r1_7 c4 r2_3 vdd 0 mux2_tspc
 
-* rank 3 on C2
+* build rank 3 on C2
 xe r2_0 r2_2 c2 e vdd 0 mux2_tspc
 xo r2_1 r2_3 c2 o vdd 0 mux2_tspc
 
-* E and O leads, 10 um each
+* add the E and O leads, 10 um each
 cline_e e 0 {2f*wscale}
 cline_o o 0 {2f*wscale}
 
+* capture E and O
 xdly e o ck ckb pre preb main mainb post postb vdd 0 ffe_delay
 
-* tap lines, 10 um each
+* add the tap lines, 10 um each
 ctap_pre pre 0 {2f*wscale}
 ctap_preb preb 0 {2f*wscale}
 ctap_main main 0 {2f*wscale}
@@ -99,7 +103,7 @@ ctap_mainb mainb 0 {2f*wscale}
 ctap_post post 0 {2f*wscale}
 ctap_postb postb 0 {2f*wscale}
 
-* tap codes
+* set the tap codes, 32 units in all
 vprecode2 precode2 0 {vdd*(floor(precode/4)-2*floor(precode/8))}
 vprecode1 precode1 0 {vdd*(floor(precode/2)-2*floor(precode/4))}
 vprecode0 precode0 0 {vdd*(floor(precode/1)-2*floor(precode/2))}
@@ -114,11 +118,12 @@ vpostcode1 postcode1 0 {vdd*(floor(postcode/2)-2*floor(postcode/4))}
 vpostcode0 postcode0 0 {vdd*(floor(postcode/1)-2*floor(postcode/2))}
 iref vbench iref 50u
 
+* load the taps with the driver
 xdrv pre preb main mainb post postb precode2 precode1 precode0
 + maincode4 maincode3 maincode2 maincode1 maincode0 postcode3 postcode2 postcode1 postcode0
 + iref txp txn vdd 0 ffe_driver
 
-* pad leads, 30 um, and the line
+* load the pads with their leads (30 um) and the line
 clead_p txp 0 {6f*wscale}
 clead_n txn 0 {6f*wscale}
 rline_p txp vline 50
@@ -129,7 +134,7 @@ rline_n txn vline 50
 .control
 set num_threads=1
 
-* pair sequence of the sources, even bit then odd bit
+* list the sent pairs, even bit then odd bit
 compose even_bits values 1 1 1 0 1 0 1 0 0 1 0 1 0 1 0 0 1 1 1 0 0 0 1 1
 compose odd_bits values 1 0 0 1 1 0 1 1 1 0 0 1 0 0 1 1 0 0 1 1 0 1 1 0
 let pairs = 24
@@ -155,10 +160,9 @@ echo "crossing: rank 1 launched $&rank1_delay_ps ps after C4 rises"
 alterparam launch = $&first
 reset
 
-* simulate the whole pattern
+* simulate the whole sequence
 echo "crossing: main run, 3.75 ns"
 tran 1p 3.75n 0 1p uic
-rusage cputime
 let half = vecmax(v(vdd))/2
 
 * check where the rank 1 edges landed
@@ -166,6 +170,9 @@ meas tran source_edge when v(r1_0)=$&half cross=1 td=$&window > /dev/null
 let before = source_edge - 320e-12
 meas tran c4_before when v(c4)=$&half rise=1 td=$&before > /dev/null
 let rank1_launch_ps = (source_edge - c4_before)*1e12
+if abs(rank1_launch_ps - rank1_delay*1e12) gt 5
+  echo "crossing: warning, the C4 phase moved between the runs"
+end
 
 * time every E and O change against the CK rises around it
 echo "crossing: timing $&pairs CK cycles from 1.25 ns"
@@ -180,6 +187,7 @@ let b_setup = 1
 let e_changes = 0
 let o_changes = 0
 let glitches = 0
+let missed = 0
 let tap_delay_sum = 0
 let tap_edges = 0
 let pre_even = vector(pairs)
@@ -201,25 +209,30 @@ while n lt pairs
   let now = ck_rises[n]
   let next = ck_rises[n + 1]
 
-  * C2 still high just after the rise means it falls next, which starts an A slot
-  let probe = now + 2e-12
-  meas tran c2_level find v(c2) at=$&probe > /dev/null
-  let a_slot = c2_level gt half
-
   * even stream
+  * C2 low just before a change means that a falling C2 edge started it, which is an A slot.
+  * A change that L1 does not pass before CK falls again was missed by the closing latch. It is
+  * counted in l1_missed and left out of the L1 setup figures.
   meas tran change when v(e)=$&half cross=1 td=$&now > /dev/null
   if change lt next
     let e_changes = e_changes + 1
     let e_hold = min(e_hold, change - now)
     meas tran latched when v(xdly.l1e)=$&half cross=1 td=$&change > /dev/null
-    let l1e_setup = min(l1e_setup, next - latched)
+    if latched lt next + 0.5*period
+      let l1e_setup = min(l1e_setup, next - latched)
+    else
+      let missed = missed + 1
+      let latched = change
+    end
     meas tran again when v(e)=$&half cross=2 td=$&now > /dev/null
     if again lt next
       let glitches = glitches + 1
       let change = again
     end
     let e_setup = min(e_setup, next - change)
-    if a_slot
+    let probe = change - 3e-12
+    meas tran c2_level find v(c2) at=$&probe > /dev/null
+    if c2_level lt half
       let a_setup = min(a_setup, min(next - change, next - latched))
     else
       let b_setup = min(b_setup, min(next - change, next - latched))
@@ -232,14 +245,21 @@ while n lt pairs
     let o_changes = o_changes + 1
     let o_hold = min(o_hold, change - now)
     meas tran latched when v(xdly.l1o)=$&half cross=1 td=$&change > /dev/null
-    let l1o_setup = min(l1o_setup, next - latched)
+    if latched lt next + 0.5*period
+      let l1o_setup = min(l1o_setup, next - latched)
+    else
+      let missed = missed + 1
+      let latched = change
+    end
     meas tran again when v(o)=$&half cross=2 td=$&now > /dev/null
     if again lt next
       let glitches = glitches + 1
       let change = again
     end
     let o_setup = min(o_setup, next - change)
-    if a_slot
+    let probe = change - 3e-12
+    meas tran c2_level find v(c2) at=$&probe > /dev/null
+    if c2_level lt half
       let a_setup = min(a_setup, min(next - change, next - latched))
     else
       let b_setup = min(b_setup, min(next - change, next - latched))
@@ -278,6 +298,8 @@ while n lt pairs
 end
 
 * compare with the sent pairs at every alignment and keep the best
+* The latency of the tree depends on the divider start-up, so every alignment is tried. A
+* swapped pair or a slip of one UI still leaves 18 of the 48 bits wrong.
 let order_errors = 2*pairs
 let shift = 0
 while shift lt pairs
@@ -318,6 +340,7 @@ echo "a_slot_setup_ps = $&a_slot_setup_ps"
 echo "b_slot_setup_ps = $&b_slot_setup_ps"
 echo "clock_to_pre_ps = $&clock_to_pre_ps"
 echo "rank1_launch_ps = $&rank1_launch_ps"
+echo "l1_missed = $&missed"
 echo "order_errors = $&order_errors"
 echo "bits_compared = $&bits_compared"
 .endc

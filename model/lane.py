@@ -248,7 +248,7 @@ def write_eye(folder, t, waves, first, sent, corner):
     (folder / "far_end.dat").write_text("time v(rxp,rxn)\n" + rows + "\n")
     (folder / "sent.txt").write_text("".join(str(bit) for bit in sent) + "\n")
     plot_eye.main([str(folder / "far_end.dat"), "v(rxp,rxn)", "--ui", str(UI), "--start", str(first),
-                   "--count", str(COMPARED_BITS), "--bits", str(folder / "sent.txt"),
+                   "--count", str(COMPARED_BITS), "--phases", str(PHASES), "--bits", str(folder / "sent.txt"),
                    "--run", f"lane at {corner}, transistors", "--output", str(folder / "eye.png")])
 
 

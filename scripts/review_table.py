@@ -5,77 +5,96 @@ import re
 import sys
 from pathlib import Path
 
+RUNS = [("tt", False), ("ss", False), ("ff", False), ("ss", True)]
+LIMIT_PS = 15.0
 STUDIES = [
-    ("crossing", "Finding 1: entry of E and O into ffe_delay"),
-    ("mux_settle", "Finding 2: mux2_tspc slot settling against the next capture edge"),
-    ("lane", "Finding 3: rank 0 margins in the lane"),
+    ("crossing", "Finding 1: E and O into ffe_delay",
+     ["e_setup_ps", "o_setup_ps", "l1e_setup_ps", "l1o_setup_ps", "entry_setup_ps", "entry_hold_ps", "order_errors"]),
+    ("mux_settle", "Finding 2: mux2_tspc slots against the next capture edge",
+     ["a_settle_ps", "b_settle_ps", "a_margin_ps", "b_margin_ps"]),
+    ("lane", "Finding 3: rank 0 margins in the lane",
+     ["rank0_setup_ps", "rank0_hold_ps", "errors", "bits"]),
 ]
-RUNS = ["tt", "ss", "ff", "ss_wscale_2"]
-MARGIN_LIMIT_PS = 15.0
-FIGURE = re.compile(r"^(\w+) (\w+)(?: wscale=2)?: (.*)$")
+MARGINS = {"e_setup_ps", "o_setup_ps", "l1e_setup_ps", "l1o_setup_ps", "entry_setup_ps", "entry_hold_ps",
+           "a_margin_ps", "b_margin_ps", "rank0_setup_ps", "rank0_hold_ps"}
+ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def read_run(path):
-    # Take the figures from the bench's summary line, as signoff sim printed it
+def label(corner, doubled):
+    return f"{corner}, wires doubled" if doubled else corner
+
+
+def read_figures(path, bench, corner, doubled):
+    # Read a summary line of signoff sim, or the name = value lines of a command log
     if not path.is_file():
-        return None, f"no run output at {path}"
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if match and "=" in match.group(3):
+        raise ValueError(f"no output at {path}")
+    text = path.read_text(errors="replace")
+    prefix = f"{bench} {corner}" + (" wscale=2" if doubled else "") + ":"
+    for line in text.splitlines():
+        if line.startswith(prefix):
             figures = {}
-            for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
-                try:
-                    figures[name.strip()] = float(value)
-                except ValueError:
-                    return None, f"unreadable figure '{item}' in {path}"
-            return figures, None
-    return None, f"no figures in {path} (the run failed; see its log)"
-
-
-def table(study, title, folder, wanted):
-    lines = [title, "~" * len(title), ""]
-    results = {run: read_run(folder / f"{study}.{run}.txt") for run in RUNS}
-    names = wanted or sorted({name for figures, _ in results.values() if figures for name in figures})
-    lines += [".. list-table::", "   :header-rows: 1", "", "   * - run"]
-    lines += [f"     - {name}" for name in names]
-    misses = []
-    for run in RUNS:
-        figures, problem = results[run]
-        lines.append(f"   * - {run.replace('_wscale_2', ', wires doubled')}")
-        for name in names:
-            if figures is None:
-                lines.append("     - failed")
+            for item in line[len(prefix):].split(","):
+                name, equals, value = item.strip().partition("=")
+                if not equals:
+                    raise ValueError(f"unreadable summary in {path}: {line.strip()}")
+                figures[name] = float(value)
+            return figures
+    figures = {}
+    for line in text.splitlines():
+        match = ASSIGNMENT.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
                 continue
+    if not figures:
+        raise ValueError(f"{path} holds no figures for {prefix[:-1]} (the run failed; see its log)")
+    return figures
+
+
+def study_table(folder, bench, title, names):
+    lines = [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - run"] + [f"     - {name}" for name in names]
+    misses = []
+    for corner, doubled in RUNS:
+        run = label(corner, doubled)
+        path = folder / f"{bench}.{corner}{'_wscale_2' if doubled else ''}.txt"
+        lines.append(f"   * - {run}")
+        try:
+            figures = read_figures(path, bench, corner, doubled)
+        except ValueError as error:
+            lines += ["     - not run"] * len(names)
+            misses.append(f"{run}: {error}")
+            continue
+        for name in names:
             value = figures.get(name)
-            lines.append("     - " + ("not printed" if value is None else f"{value:.4g}"))
-            if value is not None and name.endswith("margin_ps") or name in ("rank0_setup_ps", "rank0_hold_ps", "entry_setup_ps", "entry_hold_ps"):
-                if value is not None and value < MARGIN_LIMIT_PS:
-                    misses.append(f"{name} = {value:.3g} ps at {run}")
-        if problem:
-            misses.append(f"{run}: {problem}")
+            if value is None:
+                lines.append("     - not printed")
+                misses.append(f"{run}: {name} not printed")
+                continue
+            lines.append(f"     - {value:.4g}")
+            if name in MARGINS and value < LIMIT_PS:
+                misses.append(f"{name} = {value:.3g} ps at {run}")
     lines.append("")
     if misses:
-        lines += ["Listed misses (under 15 ps, or a run that failed): " + "; ".join(misses) + ".", ""]
+        lines.append("Listed misses: " + "; ".join(misses) + ".")
     else:
-        lines += ["Every margin is at least 15 ps.", ""]
-    return lines
+        lines.append(f"Every margin is at least {LIMIT_PS:g} ps.")
+    return lines + [""], misses
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else "build/review")
-    output = Path(argv[2] if len(argv) > 2 else "doc/review_runs.rst")
-    wanted = {
-        "crossing": ["entry_setup_ps", "entry_hold_ps", "e_setup_ps", "o_setup_ps"],
-        "mux_settle": ["a_settle_ps", "b_settle_ps", "a_margin_ps", "b_margin_ps"],
-        "lane": ["rank0_setup_ps", "rank0_hold_ps", "errors", "eye_height_mv"],
-    }
-    lines = [".. Written by scripts/review_table.py from the runs of make review; do not edit by hand.", ""]
-    for study, title in STUDIES:
-        print(f"review: {study}", flush=True)
-        lines += table(study, title, folder, wanted.get(study))
+    folder = Path(argv[1]) if len(argv) > 1 else Path("build/review")
+    output = Path(argv[2]) if len(argv) > 2 else Path("doc/review_runs.rst")
+    lines = [".. Written by scripts/review_table.py from the outputs in build/review (make review).", ""]
+    total = 0
+    for bench, title, names in STUDIES:
+        print(f"review: {bench}", flush=True)
+        table, misses = study_table(folder, bench, title, names)
+        lines += table
+        total += len(misses)
     output.write_text("\n".join(lines))
-    print(f"review: wrote {output}")
+    print(f"review: wrote {output} with {total} listed misses")
     return 0
 
 

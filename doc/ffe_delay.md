@@ -114,9 +114,71 @@ All figures come from transistors (schematic netlists of latch_hr and sel2 with 
 
 The entry window covers 73 to 76 ps of the 80 ps period. Against the serializer launch of 55 ps at ss, the setup margin is about 9 ps, which is short of the 15 ps that the timing budget asks for at every crossing. The limit is the path from E through L1E into PRE, because the latch output must settle before CK rises and E to Q takes about 16 ps at ss. Against the 28 ps launch at ff, the hold margin is about 35 ps.
 
+## Crossing from the serializer
+
+E and O leave serializer rank 3 one divider delay plus one mux delay after CK rises. An A slot starts at a falling edge of C2 and a B slot at a rising edge, and the B slot arrives later at every corner. L1E and L1O close on the next CK rise, and PRE reads L1E as soon as CK is high, so the output of L1E must also settle before that rise. The timing budget asks for 15 ps of setup and hold at every corner, with wires doubled.
+
+### Crossing testbench
+
+benches/crossing.sp contains the real clkgen, rank 3 as two mux2_tspc cells on C2, rank 2 as four mux2_tspc cells on C4, this stage and the real ffe_driver (pre 2, main 22, post 8, IREF 50 µA and a 50 Ω line to VDD per side). The wiring and the wire loads follow the top level, with 2 fF·wscale on each of E and O for the 10 µm leads. The pad clock swings 0 to VDD per side with 10 ps edges (20 to 80 %) through 50 Ω, and the trim code is held at 32. The duty replica is not built yet, so its clock pins are missing from CK and CKB.
+
+The rank 2 inputs come from eight PWL sources with 10 ps edges through 200 Ω. They change one stage 3 delay plus 20 ps after each C4 rise, as rank 1 would. The dividers start in a phase that only the simulation tells, so a short first run finds the C4 phase and the main run places the sources after it (rank1_launch_ps shows where they landed). The sources carry a 48-bit sequence that repeats every 1.92 ns, in which E and O together make every combination of rise, fall and no change in both A and B slots. The run starts from zero volts with uic and a 100 ps supply ramp, and the bench times the 24 CK cycles from 1.25 ns, one period of the sequence, at the pins of this stage. Every crossing is taken at VDD/2, and every figure is the worst over the cycles.
+
+| Figure | Meaning |
+|---|---|
+| e_setup_ps, o_setup_ps | CK rise minus the last E (O) crossing before it |
+| e_hold_ps, o_hold_ps | First E (O) crossing after a CK rise minus that rise |
+| l1e_setup_ps, l1o_setup_ps | CK rise minus the crossing of the L1E (L1O) output that the change caused, over the changes that the latch passed |
+| entry_setup_ps, entry_hold_ps | Worst of the four setups, and of the two holds |
+| a_slot_setup_ps, b_slot_setup_ps | Worst pin or L1 setup over the A slots, and over the B slots |
+| l1_missed | E and O changes that L1E or L1O did not pass until it opened again |
+| order_errors | Wrong PRE bits of 48 (bits_compared), sampled mid-UI with the even bit in the CK-high slot, at the best alignment to the sent sequence |
+| clock_to_pre_ps | Mean CK to PRE delay, which places the samples |
+
+A swapped pair or a slip of one UI gives 18 order errors at every alignment.
+
+### Crossing results
+
+All figures come from transistors (schematic netlists of every leaf cell in the bench) in bench crossing, run with `signoff sim signoff/bastap.toml crossing --corner CORNER`, and with `--at wscale=2` for the doubled wires. A run takes 200 to 235 CPU seconds.
+
+| Figure | tt | ss | ff | tt, wscale=2 | ss, wscale=2 | ff, wscale=2 |
+|---|---|---|---|---|---|---|
+| e_setup_ps | 30.9 | 14.0 | 41.8 | 19.0 | 10.7 | 33.6 |
+| o_setup_ps | 31.2 | 14.4 | 42.0 | 19.2 | 9.4 | 33.8 |
+| e_hold_ps | 38.1 | 50.4 | 30.1 | 46.9 | 0.3 | 36.3 |
+| o_hold_ps | 38.2 | 50.4 | 30.1 | 47.0 | 1.1 | 36.3 |
+| l1e_setup_ps | 16.9 | 8.5 | 30.5 | -3.1 | 16.4 | 19.6 |
+| l1o_setup_ps | 20.3 | -3.8 | 32.8 | 5.3 | -7.4 | 23.4 |
+| entry_setup_ps | 16.9 | -3.8 | 30.5 | -3.1 | -7.4 | 19.6 |
+| entry_hold_ps | 38.1 | 50.4 | 30.1 | 46.9 | 0.3 | 36.3 |
+| a_slot_setup_ps | 27.1 | 10.2 | 31.1 | 13.9 | -7.4 | 27.1 |
+| b_slot_setup_ps | 16.9 | -3.8 | 30.5 | -3.1 | 9.4 | 19.6 |
+| l1_missed | 0 | 5 | 0 | 0 | 15 | 0 |
+| order_errors | 0 | 4 | 0 | 0 | 5 | 0 |
+| bits_compared | 48 | 48 | 48 | 48 | 48 | 48 |
+| clock_to_pre_ps | 15.0 | 20.1 | 11.6 | 20.8 | 27.2 | 15.3 |
+| rank1_launch_ps | 63.1 | 77.9 | 52.6 | 69.6 | 87.3 | 57.2 |
+| CPU seconds | 223 | 210 | 232 | 205 | 198 | 229 |
+
+E and O arrive 30 to 66 ps after CK rises at wscale 1, later than the 28 to 55 ps that this stage was designed for. At tt and ff, and at ff with doubled wires, every crossing keeps more than 15 ps, but tt passes by only 1.9 ps on L1E. At ss the crossing fails:
+
+- A falling E or O in a B slot arrives 66 ps after CK rises (36 ps from CK to the rising C2 edge and about 29 ps through rank 3), which leaves 14.0 ps at the pins, 1.0 ps short. Every other change arrives between 50 and 56 ps.
+- L1E and L1O need about 17 ps from D to Q, so five of the 28 changes were not passed before the latch closed, and four PRE bits were wrong.
+- One late change that L1O did pass settled 3.8 ps after CK rose, and even the changes that arrive at 50 to 56 ps leave the L1E output only 8.5 ps before CK rises, 6.5 ps short.
+
+With the wires doubled at tt, no bit is lost, but the L1E output settles 3.1 ps after CK rises, 18.1 ps short. With the wires doubled at ss, the falling B-slot edge arrives 0.3 ps after the CK rise that should capture it, which the bench reports as a hold of 0.3 ps. Fifteen of the 28 changes are then passed one cycle late and five bits are wrong, and the L1 figures of that run describe the late captures rather than the intended ones.
+
+### Proposed fix
+
+The arrival of E and O moves from 30 ps (ff, A slot) to 80 ps (ss with doubled wires, B slot) after CK rises, and all of that spread is gate delay that tracks the corner. The capture edge is fixed to CK, so it cannot follow. Two changes are proposed, and neither has been simulated:
+
+1. Clock the whole stage (and the duty replica) from CK and CKB delayed by two inverters per phase, about 12, 15 and 20 ps at ff, tt and ss (the CK to PRE delay of the stage is a fair measure of two such stages). Every latch and selector moves with it, so the taps stay aligned. Adding these delays to the measured figures gives about 17 ps of L1E setup at ss, 32 ps at tt and 18 ps at tt with doubled wires, and leaves 18 ps of hold at ff. The buffers add a duty error of their own, which the replica sees if it is clocked from the same delayed clock.
+2. Bring the falling edge of the rank 3 B slot to the others, about 11 ps at ss. When C2 rises, the pull-up of the B branch and the pull-down of the A branch both switch on the mux's own SB, one inverter after C2, so the two branches fight until SB falls. Feeding rank 3 a complementary C2 from stage 1, so that both branches switch together, should remove most of that delay. Together with the first change this gives an estimated 15 to 19 ps of L1E setup at ss with doubled wires, against about 8 ps with the first change alone.
+
+Making stage 1 and rank 3 faster without the delayed clock would need E and O about 20 ps earlier at ss (30 % of the path), which does not look reachable.
+
 ## Not yet run
 
 - Doubled wires (`--at wscale=2`).
 - Threshold mismatch, and the clock from the real ckbuf instead of PULSE sources.
-- The crossing from the real serializer rank 3, which will replace the PWL sources.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.

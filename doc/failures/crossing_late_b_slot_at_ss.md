@@ -1,0 +1,17 @@
+# E and O reach ffe_delay too late at ss
+
+## What failed
+
+In the crossing bench at ss, a falling E or O in a B slot of rank 3 arrived 64 to 66 ps after CK rose, 14.0 ps before L1E and L1O close. The latches need about 17 ps from D to Q, so 5 of 28 changes were not passed until the latches opened again, and 4 of 48 PRE bits were wrong. With the wires doubled at ss the same edge arrived 0.3 ps after the closing CK rise, 15 changes were missed and 5 bits were wrong. Every other change at ss arrived 50 to 56 ps after CK rose, which still left the L1E output only 8.5 ps before the CK rise that PRE reads it on.
+
+## Cause
+
+E and O follow CK by the stage 1 divider delay (31 ps to a falling C2 edge and 36 ps to a rising one at ss) plus the rank 3 mux delay, while L1E and L1O close on the next CK rise with no delay of their own. The falling B-slot edge is the slowest because the mux's B pull-up and A pull-down both switch on the SB that the cell makes from C2, one inverter late, so the two branches fight until SB falls. The block benches of ffe_delay and of the serializer had assumed 28 to 55 ps and a 15 ps divider delay.
+
+## Fix
+
+Not applied yet, because both changes fall in other blocks. The proposal is to clock the whole of ffe_delay, and the duty replica with it, from CK and CKB delayed by two inverters per phase, and to remove the fight in the rank 3 B slot by giving rank 3 a complementary C2 from stage 1. The estimates are in the ffe_delay user guide, section Crossing from the serializer.
+
+## Run
+
+Bench crossing at ss and at ss with `--at wscale=2`, schematic netlists, run with `signoff sim signoff/bastap.toml crossing`.
