@@ -6,7 +6,7 @@ VENV_PYTHON ?= .venv/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist venv test lane review clean
+.PHONY: all netlist venv lint test lane review clean
 
 all: netlist word_source venv
 
@@ -27,8 +27,11 @@ $(VENV_PYTHON): requirements.txt
 	.venv/bin/python -m pip install -q -r requirements.txt
 	@touch $@
 
+lint:
+	verilator --lint-only -Wall rtl/prbs7_word.sv
+
 # project tests, then the whole sign-off
-test: all
+test: all lint
 	$(VENV_PYTHON) -m pytest -q tests
 	signoff run signoff/bastap.toml
 

@@ -22,6 +22,8 @@ Xffe_driver PRE PREB MAIN MAINB POST POSTB
 * estimated wires at 0.2 fF/um
 Cspine_ck CK VSS {20*0.2f*wscale}
 Cspine_ckb CKB VSS {20*0.2f*wscale}
+Cstream_e E VSS {10*0.2f*wscale}
+Cstream_o O VSS {10*0.2f*wscale}
 Ctap_pre PRE VSS {10*0.2f*wscale}
 Ctap_preb PREB VSS {10*0.2f*wscale}
 Ctap_main MAIN VSS {10*0.2f*wscale}

@@ -45,7 +45,7 @@ The divider has no reset. In the benches the supply ramps from zero under a runn
 
 ## Results
 
-All figures come from transistors (schematic netlists of the three leaf cells) in benches/clkgen.sp and benches/dcc_range.sp, run through `signoff sim` with a development configuration at each corner. The bench drives CKP and CKN from 0 to VDD with 10 ps edges (20 to 80 %) through 50 Ω, holds the code at 32 with DC sources and loads the outputs as follows:
+All figures come from transistors (schematic netlists of the three leaf cells) in benches/clkgen.sp and benches/dcc_range.sp, run with `signoff sim signoff/bastap.toml clkgen --corner CORNER` (and `dcc_range`) at each corner. The bench drives CKP and CKN from 0 to VDD with 10 ps edges (20 to 80 %) through 50 Ω, holds the code at 32 with DC sources and loads the outputs as follows:
 
 | Net | Load in the bench |
 |---|---|
@@ -93,4 +93,4 @@ The step was measured at codes 0 to 1, 31 to 32, 32 to 33 and 62 to 63 only, not
 
 ## Running the benches
 
-The benches need the netlists of the three cells (`make build/xschem/ckbuf.spice build/xschem/dcc_trim.spice build/xschem/div2_tspc.spice`). Each run at one corner takes about one CPU minute. You can run them through any signoff configuration that lists the three cells and the two benches, for example `signoff sim CONFIG clkgen --corner ss`.
+The benches need the netlists of the three cells (`make build/xschem/ckbuf.spice build/xschem/dcc_trim.spice build/xschem/div2_tspc.spice`). Each run at one corner takes about one CPU minute. Run them with `make netlist` and, for example, `signoff sim signoff/bastap.toml clkgen --corner ss`.

@@ -58,7 +58,7 @@ At rank 3 the slot must settle before ffe_delay captures it. The capturing CK ri
 
 ## Results
 
-All figures come from transistors (schematic netlist of mux2_tspc) run through `signoff sim` with a development configuration. No mismatch and no extracted layout was simulated.
+All figures come from transistors (schematic netlist of mux2_tspc) run with `signoff sim signoff/bastap.toml serializer --corner CORNER` and `mux_settle`. No mismatch and no extracted layout was simulated.
 
 ### Word order, rank 0 and power
 
@@ -93,7 +93,7 @@ The margin is taken to the capturing CK edge, and the setup time of latch_hr is 
 
 ## Running the benches
 
-Netlist the cell with `make build/xschem/mux2_tspc.spice`, then run `signoff sim CONFIG serializer --corner tt` or `signoff sim CONFIG mux_settle --corner ss --at wscale=2`, where CONFIG lists mux2_tspc as a cell and both benches. The serializer bench takes 340 to 410 CPU seconds a corner and mux_settle about 25.
+Netlist the cell with `make build/xschem/mux2_tspc.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 340 to 410 CPU seconds a corner and mux_settle about 25.
 
 Both benches set `.option rshunt=1e9`. Without it the operating point fails, because the flip-flops' dynamic nodes have no DC path. The shunt draws 0.7 nA at 0.7 V, which moves a 0.3 fF node by about 1.5 mV over a 640 ps hold.
 

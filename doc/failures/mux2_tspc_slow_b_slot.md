@@ -14,6 +14,6 @@ The output inverter is now 8 nmos and 12 pmos fins, the clocked inverters of the
 
 ## Run that showed it
 
-benches/mux_settle.sp at ss, and at ss with `--at wscale=2`, schematic netlists, run through `signoff sim` with a development configuration.
+benches/mux_settle.sp at ss, and at ss with `--at wscale=2`, schematic netlists, run with `signoff sim signoff/bastap.toml mux_settle --corner ss` (and `--at wscale=2`).
 
 After the fix, the same bench gives a B slot settle of 34.2 ps at ss (30.8 ps of margin) and 45.0 ps at ss with doubled wires (20.0 ps of margin).
