@@ -1,8 +1,14 @@
 # ffe_delay
 
-The delay stage turns the even and odd 12.5 Gb/s streams (E, O) from the serializer into the three 25 Gb/s taps of the FFE, pre, main and post, each with its complement. The taps are exactly 1 UI (40 ps) apart. No latch or clock in the stage runs at 25 GHz: seven half-rate latches delay the two streams, and three half-rate 2:1 selectors interleave them. Every cell is static CMOS and swings rail to rail.
+The delay stage turns the even and odd 12.5 Gb/s streams (E, O) from the serializer into the three 25 Gb/s taps of the FFE, pre, main and post, each with its complement. The taps are exactly 1 UI (40 ps) apart. No latch or clock in the stage runs at 25 GHz: seven half-rate latches delay the two streams, and three half-rate 2:1 selectors interleave them. All of them run on a delayed copy of the clock, which lets the stage capture the serializer outputs at every corner. Every cell is static CMOS and swings rail to rail.
 
 ## Design
+
+### Delayed clock (ck_delay)
+
+Every latch and selector runs on CKD and CKBD, which ck_delay makes from CK and CKB with two inverters per phase. The first inverter of each phase is small (4 fins p, 3 fins n) and sets most of the delay, and the second (12 and 8 fins) drives the ten clock pins and the local wire. A pair of 2-fin cross-coupled inverters between CKD and CKBD pulls their crossings together. The stages are plain CMOS with no resistor, so the delay follows the divider and mux delays of the serializer over the corners.
+
+The whole stage moves with CKD, so the taps keep their 1 UI spacing and leave the stage one CK to CKD delay later. Clock the duty replica from CKD and CKBD as well, so that it sees the duty error that ck_delay adds.
 
 ### Latch (latch_hr)
 
@@ -14,11 +20,11 @@ QB is the storage node itself, so it is one stage from D and Q is two. Load QB w
 
 Y follows A while CK is high and B while CK is low. Each input goes through its own inverter and a transmission gate onto an internal node, and an 8-fin inverter drives the tap line. YB is built the same way from AB and BB. A pair of weak cross-coupled inverters between Y and YB pulls their crossings together.
 
-A selector only switches on a CK edge, because the latch it reads is stable for the whole phase in which it is selected. The clock-to-tap delay therefore sets the tap timing, and it is the same for all three selectors as long as CK and CKB reach them through one balanced wire.
+A selector only switches on a CK edge, because the latch it reads is stable for the whole phase in which it is selected. The clock-to-tap delay therefore sets the tap timing, and it is the same for all three selectors as long as CKD and CKBD reach them through one balanced wire.
 
 ### Latch and selector timing
 
-E and O change together, 28 to 55 ps after CK rises (ff to ss). Both enter through latches that close on the same rising edge.
+E and O change together, 30 to 66 ps after CK rises (ff to ss). Both enter through latches that close on the same rising edge of CKD. In the tables below, CK stands for CKD.
 
 | Latch | Transparent while | Input | Read by |
 |---|---|---|---|
@@ -57,15 +63,16 @@ The subcircuits are:
 .subckt ffe_delay E O CK CKB PRE PREB MAIN MAINB POST POSTB VDD VSS
 .subckt latch_hr D CK CKB Q QB VDD VSS
 .subckt sel2 A B AB BB CK CKB Y YB VDD VSS
+.subckt ck_delay CK CKB CKD CKBD VDD VSS
 ```
 
 For the duty replica, tie AB and BB to the complements of A and B.
 
 ## Loads
 
-Every net that a leaf cell drives carries cwire·wscale. The level adds 0.8 fF·wscale on every latch output that leaves a latch (about 4 µm) and 3 fF·wscale on each clock phase (15 µm to the ten cells). The top level adds the CK spine and the 10 µm tap lines.
+Every net that a leaf cell drives carries cwire·wscale. The level adds 0.8 fF·wscale on every latch output that leaves a latch (about 4 µm), 3 fF·wscale on each of CKD and CKBD (15 µm to the ten cells), and 0.4 fF·wscale on CK and CKB for the 2 µm lead to ck_delay. The top level adds the CK spine and the 10 µm tap lines.
 
-A transient at tt gives a latch D input of 0.47 fF and a clock load of the whole stage, local wire included, of 7.4 fF on CK and 6.3 fF on CKB. The two phases differ because four latches are transparent on CK low and three on CK high.
+A transient at tt gives a latch D input of 0.47 fF and a clock load of the whole stage, local wire included, of 7.4 fF on one phase and 6.3 fF on the other. That load now sits on CKD and CKBD. The two phases differ because four latches are transparent on one phase and three on the other. The load that CK and CKB now see is the first inverter of ck_delay and its lead, which has not been measured.
 
 ## Testbench
 
@@ -94,25 +101,27 @@ signoff sim CONFIG ffe_delay --corner tt
 
 ## Results
 
-All figures come from transistors (schematic netlists of latch_hr and sel2 with the ffe_delay level) at wscale 1, from bench ffe_delay.
+All figures come from transistors (schematic netlists of the leaf cells with the ffe_delay level) at wscale 1, from bench ffe_delay. The first three columns were run before ck_delay was added, and only tt has been repeated with it.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| order_errors | 0 | 0 | 0 |
-| bits_compared | 357 | 357 | 357 |
-| tap_skew_ps | 0.03 | 0.03 | 0.04 |
-| complement_skew_ps | 0.12 | 0.36 | 0.09 |
-| tap_jitter_ps | 0.08 | 0.52 | 0.06 |
-| clock_to_tap_ps | 17.0 | 21.9 | 13.8 |
-| entry_hold_ps | -7.8 | -8.8 | -6.8 |
-| entry_setup_ps | 12.8 | 15.8 | 10.8 |
-| entry_hold_margin_ps | 47 | 48 | 46 |
-| entry_setup_margin_ps | 28 | 25 | 30 |
-| power_uw | 205 | 182 | 239 |
-| energy_fj_per_bit | 8.2 | 7.3 | 9.6 |
-| CPU seconds | 146 | 120 | 134 |
+| Figure | tt, no ck_delay | ss, no ck_delay | ff, no ck_delay | tt, ck_delay |
+|---|---|---|---|---|
+| order_errors | 0 | 0 | 0 | 0 |
+| bits_compared | 357 | 357 | 357 | 357 |
+| tap_skew_ps | 0.03 | 0.03 | 0.04 | 0.27 |
+| complement_skew_ps | 0.12 | 0.36 | 0.09 | 0.90 |
+| tap_jitter_ps | 0.08 | 0.52 | 0.06 | 1.06 |
+| clock_to_tap_ps | 17.0 | 21.9 | 13.8 | 34.4 |
+| entry_hold_ps | -7.8 | -8.8 | -6.8 | 7.8 |
+| entry_setup_ps | 12.8 | 15.8 | 10.8 | -1.8 |
+| entry_hold_margin_ps | 47 | 48 | 46 | 32 |
+| entry_setup_margin_ps | 28 | 25 | 30 | 42 |
+| power_uw | 205 | 182 | 239 | 328 |
+| energy_fj_per_bit | 8.2 | 7.3 | 9.6 | 13.1 |
+| CPU seconds | 146 | 120 | 134 | not recorded |
 
-The entry window covers 73 to 76 ps of the 80 ps period. Against the serializer launch of 55 ps at ss, the setup margin is about 9 ps, which is short of the 15 ps that the timing budget asks for at every crossing. The limit is the path from E through L1E into PRE, because the latch output must settle before CK rises and E to Q takes about 16 ps at ss. Against the 28 ps launch at ff, the hold margin is about 35 ps.
+The entry window covers 73 to 76 ps of the 80 ps period. With ck_delay at tt it moves about 15 ps later and keeps its width within 1 ps, and the taps stay in order. The power rises by 123 µW because the block now buffers its own clock, which the bench source drove before. The tap jitter grows to 1.1 ps, probably because ck_delay delays the rising and falling CK edges differently and the figure spreads the tap delays from both edges. How the window sits against the real serializer is given in the crossing results below.
+
+Note that the clock-to-tap delay at ss with ck_delay is about 41 ps (bench crossing), more than half a CK period. The bench pairs every tap edge with the CK edge before it, so expect it to misplace its samples at ss until it times the taps from CKD.
 
 ## Crossing from the serializer
 
@@ -120,7 +129,7 @@ E and O leave serializer rank 3 one divider delay plus one mux delay after CK ri
 
 ### Crossing testbench
 
-benches/crossing.sp contains the real clkgen, rank 3 as two mux2_tspc cells on C2, rank 2 as four mux2_tspc cells on C4, this stage and the real ffe_driver (pre 2, main 22, post 8, IREF 50 µA and a 50 Ω line to VDD per side). The wiring and the wire loads follow the top level, with 2 fF·wscale on each of E and O for the 10 µm leads. The pad clock swings 0 to VDD per side with 10 ps edges (20 to 80 %) through 50 Ω, and the trim code is held at 32. The duty replica is not built yet, so its clock pins are missing from CK and CKB.
+benches/crossing.sp contains the real clkgen, rank 3 as two mux2_tspc cells on C2, rank 2 as four mux2_tspc cells on C4, this stage and the real ffe_driver (pre 2, main 22, post 8, IREF 50 µA and a 50 Ω line to VDD per side). The wiring and the wire loads follow the top level, with 2 fF·wscale on each of E and O for the 10 µm leads. The pad clock swings 0 to VDD per side with 10 ps edges (20 to 80 %) through 50 Ω, and the trim code is held at 32. The duty replica is not built yet, so its clock pins are missing from CKD and CKBD.
 
 The rank 2 inputs come from eight PWL sources with 10 ps edges through 200 Ω. They change one stage 3 delay plus 20 ps after each C4 rise, as rank 1 would. The dividers start in a phase that only the simulation tells, so a short first run finds the C4 phase and the main run places the sources after it (rank1_launch_ps shows where they landed). The sources carry a 48-bit sequence that repeats every 1.92 ns, in which E and O together make every combination of rise, fall and no change in both A and B slots. The run starts from zero volts with uic and a 100 ps supply ramp, and the bench times the 24 CK cycles from 1.25 ns, one period of the sequence, at the pins of this stage. Every crossing is taken at VDD/2, and every figure is the worst over the cycles.
 
@@ -139,46 +148,34 @@ A swapped pair or a slip of one UI gives 18 order errors at every alignment.
 
 ### Crossing results
 
-All figures come from transistors (schematic netlists of every leaf cell in the bench) in bench crossing, run with `signoff sim signoff/bastap.toml crossing --corner CORNER`, and with `--at wscale=2` for the doubled wires. A run takes 200 to 235 CPU seconds.
+All figures come from transistors (schematic netlists of every leaf cell in the bench) in bench crossing with ck_delay in the stage, at wscale 1 and with `--at wscale=2` for the doubled wires. benches/crossing.sp times every edge against CK at the stage pins, so the runs used the same deck with added measures that refer the setups and holds to the rising CKD inside the stage and sample PRE from the CKD edges. A run takes about 215 CPU seconds.
 
-| Figure | tt | ss | ff | tt, wscale=2 | ss, wscale=2 | ff, wscale=2 |
-|---|---|---|---|---|---|---|
-| e_setup_ps | 30.9 | 14.0 | 41.8 | 19.0 | 10.7 | 33.6 |
-| o_setup_ps | 31.2 | 14.4 | 42.0 | 19.2 | 9.4 | 33.8 |
-| e_hold_ps | 38.1 | 50.4 | 30.1 | 46.9 | 0.3 | 36.3 |
-| o_hold_ps | 38.2 | 50.4 | 30.1 | 47.0 | 1.1 | 36.3 |
-| l1e_setup_ps | 16.9 | 8.5 | 30.5 | -3.1 | 16.4 | 19.6 |
-| l1o_setup_ps | 20.3 | -3.8 | 32.8 | 5.3 | -7.4 | 23.4 |
-| entry_setup_ps | 16.9 | -3.8 | 30.5 | -3.1 | -7.4 | 19.6 |
-| entry_hold_ps | 38.1 | 50.4 | 30.1 | 46.9 | 0.3 | 36.3 |
-| a_slot_setup_ps | 27.1 | 10.2 | 31.1 | 13.9 | -7.4 | 27.1 |
-| b_slot_setup_ps | 16.9 | -3.8 | 30.5 | -3.1 | 9.4 | 19.6 |
-| l1_missed | 0 | 5 | 0 | 0 | 15 | 0 |
-| order_errors | 0 | 4 | 0 | 0 | 5 | 0 |
-| bits_compared | 48 | 48 | 48 | 48 | 48 | 48 |
-| clock_to_pre_ps | 15.0 | 20.1 | 11.6 | 20.8 | 27.2 | 15.3 |
-| rank1_launch_ps | 63.1 | 77.9 | 52.6 | 69.6 | 87.3 | 57.2 |
-| CPU seconds | 223 | 210 | 232 | 205 | 198 | 229 |
+| Figure, against CKD | tt | ss | ff | tt, wscale=2 | ss, wscale=2 |
+|---|---|---|---|---|---|
+| CK to CKD delay (ps) | 15.3 | 20.3 | 11.8 | 19.5 | 25.3 |
+| E and O pin setup (ps) | 46.8 | 35.1 | 54.0 | 39.4 | 25.5 |
+| L1E setup (ps) | 26.6 | 15.7 | 29.8 | 18.9 | -6.9 |
+| L1O setup (ps) | 29.9 | 20.6 | 32.1 | 24.5 | 6.3 |
+| Entry hold (ps) | 22.0 | 29.0 | 17.7 | 26.3 | not valid |
+| l1_missed | 0 | 0 | 0 | 0 | 1 |
+| order_errors, of 48 | 0 | 0 | 0 | 0 | 4 |
+| CKD to PRE (ps) | 16.5 | 21.0 | 12.9 | 20.9 | 27.3 |
 
-E and O arrive 30 to 66 ps after CK rises at wscale 1, later than the 28 to 55 ps that this stage was designed for. At tt and ff, and at ff with doubled wires, every crossing keeps more than 15 ps, but tt passes by only 1.9 ps on L1E. At ss the crossing fails:
+Without ck_delay the entry setup was 16.9, -3.8 and 30.5 ps at tt, ss and ff, -3.1 ps at tt with doubled wires and -7.4 ps at ss with doubled wires, and 4 PRE bits were wrong at ss.
 
-- A falling E or O in a B slot arrives 66 ps after CK rises (36 ps from CK to the rising C2 edge and about 29 ps through rank 3), which leaves 14.0 ps at the pins, 1.0 ps short. Every other change arrives between 50 and 56 ps.
-- L1E and L1O need about 17 ps from D to Q, so five of the 28 changes were not passed before the latch closed, and four PRE bits were wrong.
-- One late change that L1O did pass settled 3.8 ps after CK rose, and even the changes that arrive at 50 to 56 ps leave the L1E output only 8.5 ps before CK rises, 6.5 ps short.
+At tt, ss, ff and tt with doubled wires, every crossing now keeps at least 15 ps. The tightest are the L1E setup at ss (15.7 ps) and the hold at ff (17.7 ps). They pull in opposite directions, so a longer delay cannot buy setup at ss without costing hold at ff.
 
-With the wires doubled at tt, no bit is lost, but the L1E output settles 3.1 ps after CK rises, 18.1 ps short. With the wires doubled at ss, the falling B-slot edge arrives 0.3 ps after the CK rise that should capture it, which the bench reports as a hold of 0.3 ps. Fifteen of the 28 changes are then passed one cycle late and five bits are wrong, and the L1 figures of that run describe the late captures rather than the intended ones.
+At ss with doubled wires the crossing still fails. The falling E or O in a B slot arrives about 80 ps after CK rises, 25.5 ps before CKD rises, and the L1E output settles 6.9 ps after CKD rises, 21.9 ps short of the budget. One change was not passed until the latch opened again, and 4 of 48 PRE bits were wrong. The L1E output took about 32 ps from D, twice its usual delay, probably because the latch was already closing on the slow CKD edge. The deck counts that late edge as a change 0.9 ps after the CK rise, so the hold of this run describes the late edge and is not a hold figure.
 
-### Proposed fix
+The unchanged deck still reports 18 order errors at ss and at tt with doubled wires, although no bit is wrong there. Its samples follow the CK edge before each PRE edge, and the CK to PRE delay (41 ps at ss) is now more than half a period.
 
-The arrival of E and O moves from 30 ps (ff, A slot) to 80 ps (ss with doubled wires, B slot) after CK rises, and all of that spread is gate delay that tracks the corner. The capture edge is fixed to CK, so it cannot follow. Two changes are proposed, and neither has been simulated:
+### Remaining fix
 
-1. Clock the whole stage (and the duty replica) from CK and CKB delayed by two inverters per phase, about 12, 15 and 20 ps at ff, tt and ss (the CK to PRE delay of the stage is a fair measure of two such stages). Every latch and selector moves with it, so the taps stay aligned. Adding these delays to the measured figures gives about 17 ps of L1E setup at ss, 32 ps at tt and 18 ps at tt with doubled wires, and leaves 18 ps of hold at ff. The buffers add a duty error of their own, which the replica sees if it is clocked from the same delayed clock.
-2. Bring the falling edge of the rank 3 B slot to the others, about 11 ps at ss. When C2 rises, the pull-up of the B branch and the pull-down of the A branch both switch on the mux's own SB, one inverter after C2, so the two branches fight until SB falls. Feeding rank 3 a complementary C2 from stage 1, so that both branches switch together, should remove most of that delay. Together with the first change this gives an estimated 15 to 19 ps of L1E setup at ss with doubled wires, against about 8 ps with the first change alone.
-
-Making stage 1 and rank 3 faster without the delayed clock would need E and O about 20 ps earlier at ss (30 % of the path), which does not look reachable.
+The falling edge of the rank 3 B slot must come closer to the others, by about 11 ps at ss. When C2 rises, the pull-up of the B branch and the pull-down of the A branch both switch on the mux's own SB, one inverter after C2, so the two branches fight until SB falls. Feeding rank 3 a complementary C2 from stage 1, so that both branches switch together, should remove most of that delay. This has not been built or simulated.
 
 ## Not yet run
 
-- Doubled wires (`--at wscale=2`).
+- The ffe_delay testbench with ck_delay at ss and ff, and with doubled wires.
+- The crossing testbench with the rank 3 fix.
 - Threshold mismatch, and the clock from the real ckbuf instead of PULSE sources.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.
