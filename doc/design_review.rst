@@ -70,6 +70,11 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - The trim range must cover the needed correction plus the detector's worst error at the same step (a seventh bit, or a wider range at the ss step of 0.4 ps). The loop always runs both locks and applies their mean, and the duty bench uses the logic's rail rule.
      - Not built yet (listed in signoff/pending with this rule).
 
+Changes found in simulation
+---------------------------
+
+The crossing bench showed that E and O reach ffe_delay 50 to 66 ps after CK rises at ss, not the 28 to 55 ps that finding 1 assumed, because the first divider stage takes about 36 ps and the falling edge of a rank 3 B slot about 29 ps more. The first latches then missed bits at ss. Every latch and selector of ffe_delay now runs on CK and CKB delayed by two inverting stages (the leaf cell ck_delay), so the whole stage captures later and its taps stay aligned. This is a change of the architecture. It has not yet had a review by reviewers who had no part in it, and that review stands in signoff/pending. At ss with wires doubled the crossing still misses (see below), and the remaining fix, a complementary C2 for rank 3, is not built yet.
+
 Recorded runs
 -------------
 
