@@ -174,8 +174,39 @@ if abs(rank1_launch_ps - rank1_delay*1e12) gt 5
   echo "crossing: warning, the C4 phase moved between the runs"
 end
 
-* time every E and O change against the CK rises around it
-echo "crossing: timing $&pairs CK cycles from 1.25 ns"
+* find the clock edges
+* Every setup and hold is taken against the rising CKD inside the stage, which closes L1E
+* and L1O. Each CK rise is paired with the CKD rise after it and with the C2 edge that it
+* launches, because CK to CKD and CK to C2 can each exceed a quarter period.
+echo "crossing: timing $&pairs CK cycles from 1.25 ns against CKD"
+let ck_rises = vector(pairs + 2)
+let ckd_rises = vector(pairs + 2)
+let ckd_falls = vector(pairs + 2)
+let c2_edges = vector(pairs + 2)
+let ckd_delay_sum = 0
+let n = 0
+while n lt pairs + 2
+  let count = n + 1
+  meas tran ck_rise when v(ck)=$&half rise=$&count td=$&window > /dev/null
+  meas tran ckd_rise when v(xdly.ckd)=$&half rise=1 td=$&ck_rise > /dev/null
+  meas tran ckd_fall when v(xdly.ckd)=$&half fall=1 td=$&ckd_rise > /dev/null
+  meas tran c2_edge when v(c2)=$&half cross=1 td=$&ck_rise > /dev/null
+  let ck_rises[n] = ck_rise
+  let ckd_rises[n] = ckd_rise
+  let ckd_falls[n] = ckd_fall
+  let c2_edges[n] = c2_edge
+  let ckd_delay_sum = ckd_delay_sum + ckd_rise - ck_rise
+  let n = n + 1
+end
+let ckd_delay = ckd_delay_sum/(pairs + 2)
+if ckd_delay gt 0.5*period
+  echo "crossing: warning, CKD follows CK by more than half a period"
+end
+
+* time every E and O change
+* The changes launched by CK rise n are those between the C2 edge that it launches and the
+* next one. They are timed against CKD rise n+1 whether they arrive before it or not, so a
+* late change gives a negative setup and never a hold against the following edge.
 let e_setup = 1
 let o_setup = 1
 let e_hold = 1
@@ -188,110 +219,106 @@ let e_changes = 0
 let o_changes = 0
 let glitches = 0
 let missed = 0
-let tap_delay_sum = 0
-let tap_edges = 0
-let pre_even = vector(pairs)
-let pre_odd = vector(pairs)
-let ck_rises = vector(pairs + 1)
-let ck_falls = vector(pairs + 1)
-let n = 0
-while n le pairs
-  let count = n + 1
-  meas tran ck_rise when v(ck)=$&half rise=$&count td=$&window > /dev/null
-  meas tran ck_fall when v(ck)=$&half fall=1 td=$&ck_rise > /dev/null
-  let ck_rises[n] = ck_rise
-  let ck_falls[n] = ck_fall
-  let n = n + 1
-end
-
 let n = 0
 while n lt pairs
-  let now = ck_rises[n]
-  let next = ck_rises[n + 1]
+  let start = c2_edges[n]
+  let stop = c2_edges[n + 1]
+  let open = ckd_rises[n]
+  let close = ckd_rises[n + 1]
+  let reopen = ckd_falls[n + 1]
+
+  * pick the slot from the C2 edge
+  let probe = start + 10e-12
+  meas tran c2_level find v(c2) at=$&probe > /dev/null
+  let a_slot = c2_level lt half
 
   * even stream
-  * C2 low just before a change means that a falling C2 edge started it, which is an A slot.
-  * A change that L1 does not pass before CK falls again was missed by the closing latch. It is
-  * counted in l1_missed and left out of the L1 setup figures.
-  meas tran change when v(e)=$&half cross=1 td=$&now > /dev/null
-  if change lt next
+  meas tran change when v(e)=$&half cross=1 td=$&start > /dev/null
+  if change lt stop
     let e_changes = e_changes + 1
-    let e_hold = min(e_hold, change - now)
+    let e_hold = min(e_hold, change - open)
+    meas tran again when v(e)=$&half cross=2 td=$&start > /dev/null
+    if again lt stop
+      let glitches = glitches + 1
+      let change = again
+    end
+    let e_setup = min(e_setup, close - change)
     meas tran latched when v(xdly.l1e)=$&half cross=1 td=$&change > /dev/null
-    if latched lt next + 0.5*period
-      let l1e_setup = min(l1e_setup, next - latched)
+    if latched lt reopen
+      let l1e_setup = min(l1e_setup, close - latched)
     else
       let missed = missed + 1
       let latched = change
     end
-    meas tran again when v(e)=$&half cross=2 td=$&now > /dev/null
-    if again lt next
-      let glitches = glitches + 1
-      let change = again
-    end
-    let e_setup = min(e_setup, next - change)
-    let probe = change - 3e-12
-    meas tran c2_level find v(c2) at=$&probe > /dev/null
-    if c2_level lt half
-      let a_setup = min(a_setup, min(next - change, next - latched))
+    if a_slot
+      let a_setup = min(a_setup, min(close - change, close - latched))
     else
-      let b_setup = min(b_setup, min(next - change, next - latched))
+      let b_setup = min(b_setup, min(close - change, close - latched))
     end
   end
 
   * odd stream
-  meas tran change when v(o)=$&half cross=1 td=$&now > /dev/null
-  if change lt next
+  meas tran change when v(o)=$&half cross=1 td=$&start > /dev/null
+  if change lt stop
     let o_changes = o_changes + 1
-    let o_hold = min(o_hold, change - now)
+    let o_hold = min(o_hold, change - open)
+    meas tran again when v(o)=$&half cross=2 td=$&start > /dev/null
+    if again lt stop
+      let glitches = glitches + 1
+      let change = again
+    end
+    let o_setup = min(o_setup, close - change)
     meas tran latched when v(xdly.l1o)=$&half cross=1 td=$&change > /dev/null
-    if latched lt next + 0.5*period
-      let l1o_setup = min(l1o_setup, next - latched)
+    if latched lt reopen
+      let l1o_setup = min(l1o_setup, close - latched)
     else
       let missed = missed + 1
       let latched = change
     end
-    meas tran again when v(o)=$&half cross=2 td=$&now > /dev/null
-    if again lt next
-      let glitches = glitches + 1
-      let change = again
-    end
-    let o_setup = min(o_setup, next - change)
-    let probe = change - 3e-12
-    meas tran c2_level find v(c2) at=$&probe > /dev/null
-    if c2_level lt half
-      let a_setup = min(a_setup, min(next - change, next - latched))
+    if a_slot
+      let a_setup = min(a_setup, min(close - change, close - latched))
     else
-      let b_setup = min(b_setup, min(next - change, next - latched))
+      let b_setup = min(b_setup, min(close - change, close - latched))
     end
-  end
-
-  * clock to PRE, from both CK edges
-  meas tran tap_edge when v(pre)=$&half cross=1 td=$&now > /dev/null
-  if tap_edge lt now + 0.5*period
-    let tap_delay_sum = tap_delay_sum + tap_edge - now
-    let tap_edges = tap_edges + 1
-  end
-  let fall = ck_falls[n]
-  meas tran tap_edge when v(pre)=$&half cross=1 td=$&fall > /dev/null
-  if tap_edge lt fall + 0.5*period
-    let tap_delay_sum = tap_delay_sum + tap_edge - fall
-    let tap_edges = tap_edges + 1
   end
   let n = n + 1
 end
 
-* sample PRE mid-UI, the even bit while CK is high and the odd bit while it is low
-let clock_to_tap = 20e-12
-if tap_edges gt 0
-  let clock_to_tap = tap_delay_sum/tap_edges
-end
+* measure CKD to PRE from both CKD edges
+let tap_delay_sum = 0
+let tap_edges = 0
 let n = 0
 while n lt pairs
-  let at = ck_rises[n] + clock_to_tap + 0.25*period
+  let edge = ckd_rises[n]
+  meas tran tap_edge when v(pre)=$&half cross=1 td=$&edge > /dev/null
+  if tap_edge lt edge + 0.5*period
+    let tap_delay_sum = tap_delay_sum + tap_edge - edge
+    let tap_edges = tap_edges + 1
+  end
+  let edge = ckd_falls[n]
+  meas tran tap_edge when v(pre)=$&half cross=1 td=$&edge > /dev/null
+  if tap_edge lt edge + 0.5*period
+    let tap_delay_sum = tap_delay_sum + tap_edge - edge
+    let tap_edges = tap_edges + 1
+  end
+  let n = n + 1
+end
+let ckd_to_tap = 0
+if tap_edges gt 0
+  let ckd_to_tap = tap_delay_sum/tap_edges
+else
+  echo "crossing: warning, no PRE edge within half a period of CKD"
+end
+
+* sample PRE mid-UI, the even bit while CKD is high and the odd bit while it is low
+let pre_even = vector(pairs)
+let pre_odd = vector(pairs)
+let n = 0
+while n lt pairs
+  let at = ckd_rises[n] + ckd_to_tap + 0.25*period
   meas tran sample find v(pre) at=$&at > /dev/null
   let pre_even[n] = sample gt half
-  let at = ck_falls[n] + clock_to_tap + 0.25*period
+  let at = ckd_falls[n] + ckd_to_tap + 0.25*period
   meas tran sample find v(pre) at=$&at > /dev/null
   let pre_odd[n] = sample gt half
   let n = n + 1
@@ -325,7 +352,8 @@ let entry_setup_ps = min(min(e_setup_ps, o_setup_ps), min(l1e_setup_ps, l1o_setu
 let entry_hold_ps = min(e_hold_ps, o_hold_ps)
 let a_slot_setup_ps = a_setup*1e12
 let b_slot_setup_ps = b_setup*1e12
-let clock_to_pre_ps = clock_to_tap*1e12
+let ckd_delay_ps = ckd_delay*1e12
+let ckd_to_pre_ps = ckd_to_tap*1e12
 let bits_compared = 2*pairs
 echo "crossing: $&e_changes E and $&o_changes O changes timed, $&glitches with a second crossing"
 echo "e_setup_ps = $&e_setup_ps"
@@ -338,7 +366,8 @@ echo "entry_setup_ps = $&entry_setup_ps"
 echo "entry_hold_ps = $&entry_hold_ps"
 echo "a_slot_setup_ps = $&a_slot_setup_ps"
 echo "b_slot_setup_ps = $&b_slot_setup_ps"
-echo "clock_to_pre_ps = $&clock_to_pre_ps"
+echo "ckd_delay_ps = $&ckd_delay_ps"
+echo "ckd_to_pre_ps = $&ckd_to_pre_ps"
 echo "rank1_launch_ps = $&rank1_launch_ps"
 echo "l1_missed = $&missed"
 echo "order_errors = $&order_errors"

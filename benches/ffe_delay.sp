@@ -102,6 +102,13 @@ while run lt 13
   end
   let half = v(vdd)[0] / 2
 
+  * find the CKD rise after the fifth CK rise
+  * The slots are placed from CKD, because CK to PRE exceeds half a UI once ck_delay is in and
+  * an edge would otherwise be paired with the slot before its own.
+  meas tran ck_edge when v(ck)=$&half rise=1 td=300p > /dev/null
+  meas tran ckd_edge when v(xdut.ckd)=$&half rise=1 td=$&ck_edge > /dev/null
+  let ckd_offset = ckd_edge - 325e-12
+
   * time each tap edge against its ideal slot
   let skew = 0
   let comp_skew = 0
@@ -117,8 +124,8 @@ while run lt 13
     let now = bits[j - 127 * floor(j / 127)]
     let before = bits[j - 1 - 127 * floor((j - 1) / 127)]
     if now ne before
-      * Bit j opens its PRE slot at the CK crossing 85 ps + 40 ps j, one cycle after launch.
-      let slot = 85e-12 + 40e-12 * j
+      * Bit j opens its PRE slot at the CKD crossing that follows the CK crossing at 85 ps + 40 ps j.
+      let slot = 85e-12 + 40e-12 * j + ckd_offset
       let start = slot + 5e-12
       let t_pre = -1
       let t_preb = -1
@@ -166,7 +173,7 @@ while run lt 13
   let j = 5
   while j le last_bit
     let expect = bits[j - 127 * floor(j / 127)]
-    let slot = 85e-12 + 40e-12 * j + 20e-12
+    let slot = 85e-12 + 40e-12 * j + ckd_offset + 20e-12
     let at = slot + delay_pre
     meas tran sample find v(pre) at=$&at > /dev/null
     let errors = errors + abs((sample gt half) - expect)
@@ -187,19 +194,22 @@ while run lt 13
     let tap_skew_ps = skew * 1e12
     let comp_skew_ps = comp_skew * 1e12
     let jitter_ps = (late - early) * 1e12
-    let clock_to_tap_ps = delay_pre * 1e12
+    let clock_to_tap_ps = (ckd_offset + delay_pre) * 1e12
+    let ckd_delay_ps = (ckd_edge - ck_edge) * 1e12
+    let ckd_to_pre_ps = delay_pre * 1e12
     meas tran supply avg i(vsup) from=1.005n to=5.085n > /dev/null
     let power_uw = -supply * 2 * half * 1e6
     let energy_fj_per_bit = power_uw * 1e-6 / 25e9 * 1e15
-    meas tran ck_edge when v(ck)=$&half rise=5 > /dev/null
     meas tran e_edge when v(e)=$&half cross=1 td=$&ck_edge > /dev/null
-    let const.pin_offset = e_edge - ck_edge - 40e-12
+    let const.pin_offset = e_edge - ckd_edge - 40e-12
     echo "order_errors = $&errors"
     echo "bits_compared = $&bits_compared"
     echo "tap_skew_ps = $&tap_skew_ps"
     echo "complement_skew_ps = $&comp_skew_ps"
     echo "tap_jitter_ps = $&jitter_ps"
     echo "clock_to_tap_ps = $&clock_to_tap_ps"
+    echo "ckd_delay_ps = $&ckd_delay_ps"
+    echo "ckd_to_pre_ps = $&ckd_to_pre_ps"
     echo "power_uw = $&power_uw"
     echo "energy_fj_per_bit = $&energy_fj_per_bit"
   end

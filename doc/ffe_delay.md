@@ -78,7 +78,7 @@ A transient at tt gives a latch D input of 0.47 fF and a clock load of the whole
 
 benches/ffe_delay.sp drives CK and CKB with 10 ps PULSE edges through 100 Ω each, plus 4 fF·wscale of spine. E and O carry the two halves of PRBS7 (x^7 + x^6 + 1, even bits on E) with 10 ps PWL edges through 100 Ω and 2 fF·wscale of wire. They change tlaunch after CK rises, 40 ps by default. Each tap output is loaded with 2 fF·wscale of line and 1.5 fF for the predriver input. The block has its own supply, so the power includes the tap loads but not the bench sources.
 
-A first run of 66 CK cycles gives the main figures. Twelve short runs (20 cycles) then search the launch delay by bisection, six below 40 ps and six above, to a resolution of 1 ps. A launch passes when no bit is wrong and the tap skew stays within 2 ps of that of the first run. The 2 ps allowance catches an L1E output that arrives after CK rises and delays the PRE edge, before any bit is lost.
+The bench places every tap slot from the rising CKD inside the block (v(xdut.ckd)), measured in each run, because CK to PRE is more than half a UI with ck_delay in the stage. A first run of 66 CK cycles gives the main figures. Twelve short runs (20 cycles) then search the launch delay by bisection, six below 40 ps and six above, to a resolution of 1 ps. A launch passes when no bit is wrong and the tap skew stays within 2 ps of that of the first run. The 2 ps allowance catches an L1E output that arrives after CK rises and delays the PRE edge, before any bit is lost.
 
 Run it with a signoff configuration whose library lists latch_hr and sel2 as schematic cells:
 
@@ -88,40 +88,44 @@ signoff sim CONFIG ffe_delay --corner tt
 
 | Figure | Meaning |
 |---|---|
-| order_errors | Wrong bits of PRE, MAIN and POST, sampled 20 ps plus the mean clock-to-tap delay into each slot, with MAIN one UI after PRE and POST one UI after MAIN |
+| order_errors | Wrong bits of PRE, MAIN and POST, sampled 20 ps plus the mean CKD to PRE delay after each CKD edge, with MAIN one UI after PRE and POST one UI after MAIN |
 | bits_compared | Bits sampled in the first run, 119 per tap |
 | tap_skew_ps | Worst deviation from 40 ps of the MAIN minus PRE and POST minus MAIN crossing times, over every transition |
 | complement_skew_ps | Worst difference between the VDD/2 crossings of a tap and its complement |
 | tap_jitter_ps | Spread of the clock-to-tap delay over all transitions and taps |
 | clock_to_tap_ps | Mean delay from the CK crossing to the PRE crossing |
-| entry_hold_ps | Earliest passing change of E and O after the closing CK edge of L1, at the block pins (negative means before the edge) |
-| entry_setup_ps | Time between the latest passing change of E and O and the next closing edge, at the block pins |
+| ckd_delay_ps | CK rise to CKD rise |
+| ckd_to_pre_ps | Mean delay from the CKD crossing to the PRE crossing |
+| entry_hold_ps | Earliest passing change of E and O after the closing CKD rise of L1, at the block pins (negative means before the edge) |
+| entry_setup_ps | Time between the latest passing change of E and O and the next closing CKD rise, at the block pins |
 | entry_hold_margin_ps, entry_setup_margin_ps | Distance of the window edges from the 40 ps launch |
 | power_uw, energy_fj_per_bit | Mean power of VDD over 51 cycles, and the same per bit at 25 Gb/s |
 
 ## Results
 
-All figures come from transistors (schematic netlists of the leaf cells with the ffe_delay level) at wscale 1, from bench ffe_delay. The first three columns were run before ck_delay was added, and only tt has been repeated with it.
+All figures come from transistors (schematic netlists of the leaf cells with the ffe_delay level) at wscale 1, from bench ffe_delay run with `signoff sim signoff/bastap.toml ffe_delay` at the corner named. The first three columns were run before ck_delay was added and time the entry window against CK. The last two were run with ck_delay and the slots placed from CKD, and they time the window against the rising CKD. The ff corner and doubled wires have not been run with ck_delay.
 
-| Figure | tt, no ck_delay | ss, no ck_delay | ff, no ck_delay | tt, ck_delay |
-|---|---|---|---|---|
-| order_errors | 0 | 0 | 0 | 0 |
-| bits_compared | 357 | 357 | 357 | 357 |
-| tap_skew_ps | 0.03 | 0.03 | 0.04 | 0.27 |
-| complement_skew_ps | 0.12 | 0.36 | 0.09 | 0.90 |
-| tap_jitter_ps | 0.08 | 0.52 | 0.06 | 1.06 |
-| clock_to_tap_ps | 17.0 | 21.9 | 13.8 | 34.4 |
-| entry_hold_ps | -7.8 | -8.8 | -6.8 | 7.8 |
-| entry_setup_ps | 12.8 | 15.8 | 10.8 | -1.8 |
-| entry_hold_margin_ps | 47 | 48 | 46 | 32 |
-| entry_setup_margin_ps | 28 | 25 | 30 | 42 |
-| power_uw | 205 | 182 | 239 | 328 |
-| energy_fj_per_bit | 8.2 | 7.3 | 9.6 | 13.1 |
-| CPU seconds | 146 | 120 | 134 | not recorded |
+| Figure | tt, no ck_delay | ss, no ck_delay | ff, no ck_delay | tt, ck_delay | ss, ck_delay |
+|---|---|---|---|---|---|
+| order_errors | 0 | 0 | 0 | 0 | 0 |
+| bits_compared | 357 | 357 | 357 | 357 | 357 |
+| tap_skew_ps | 0.03 | 0.03 | 0.04 | 0.27 | 0.32 |
+| complement_skew_ps | 0.12 | 0.36 | 0.09 | 0.90 | 1.44 |
+| tap_jitter_ps | 0.08 | 0.52 | 0.06 | 1.06 | 2.01 |
+| clock_to_tap_ps | 17.0 | 21.9 | 13.8 | 34.4 | 44.8 |
+| ckd_delay_ps | | | | 15.3 | 19.5 |
+| ckd_to_pre_ps | | | | 18.6 | 24.8 |
+| entry_hold_ps | -7.8 | -8.8 | -6.8 | -7.5 | -8.7 |
+| entry_setup_ps | 12.8 | 15.8 | 10.8 | 13.5 | 16.7 |
+| entry_hold_margin_ps | 47 | 48 | 46 | 32 | 29 |
+| entry_setup_margin_ps | 28 | 25 | 30 | 42 | 43 |
+| power_uw | 205 | 182 | 239 | 328 | 285 |
+| energy_fj_per_bit | 8.2 | 7.3 | 9.6 | 13.1 | 11.4 |
+| CPU seconds | 146 | 120 | 134 | not recorded | about 120 |
 
-The entry window covers 73 to 76 ps of the 80 ps period. With ck_delay at tt it moves about 15 ps later and keeps its width within 1 ps, and the taps stay in order. The power rises by 123 µW because the block now buffers its own clock, which the bench source drove before. The tap jitter grows to 1.1 ps, probably because ck_delay delays the rising and falling CK edges differently and the figure spreads the tap delays from both edges. How the window sits against the real serializer is given in the crossing results below.
+The entry window covers 73 to 76 ps of the 80 ps period without ck_delay, and 72 to 74 ps with it. Against CKD the window sits where it sat against CK before, and the taps stay in order. The power rises by 123 µW at tt because the block now buffers its own clock, which the bench source drove before. The tap jitter grows to 1.1 ps at tt and 2.0 ps at ss, probably because ck_delay delays the rising and falling CK edges differently and the figure spreads the tap delays from both edges. How the window sits against the real serializer is given in the crossing results below.
 
-Note that the clock-to-tap delay at ss with ck_delay is about 41 ps (bench crossing), more than half a CK period. The bench pairs every tap edge with the CK edge before it, so expect it to misplace its samples at ss until it times the taps from CKD.
+At ss the clock-to-tap delay is 44.8 ps, more than half a CK period, which is why the bench places the slots from CKD. A bench that places them from CK accepts a tap edge only up to 45 ps after the CK edge and starts its search 5 ps after it, so at ss it would count late edges as missing or take the edge of the previous bit for the current one. That version of the bench was not run at ss with ck_delay.
 
 ## Crossing from the serializer
 
@@ -133,41 +137,50 @@ benches/crossing.sp contains the real clkgen, rank 3 as two mux2_tspc cells on C
 
 The rank 2 inputs come from eight PWL sources with 10 ps edges through 200 Ω. They change one stage 3 delay plus 20 ps after each C4 rise, as rank 1 would. The dividers start in a phase that only the simulation tells, so a short first run finds the C4 phase and the main run places the sources after it (rank1_launch_ps shows where they landed). The sources carry a 48-bit sequence that repeats every 1.92 ns, in which E and O together make every combination of rise, fall and no change in both A and B slots. The run starts from zero volts with uic and a 100 ps supply ramp, and the bench times the 24 CK cycles from 1.25 ns, one period of the sequence, at the pins of this stage. Every crossing is taken at VDD/2, and every figure is the worst over the cycles.
 
+Every setup and hold is taken against the rising CKD inside the stage (v(xdly.ckd)), which closes L1E and L1O. The changes of E and O that CK rise n launches are those between the C2 edge that follows it and the next C2 edge. They are timed against the CKD rise that follows CK rise n+1, whether they reach the stage before it or after it. A change that misses its edge therefore gives a negative setup and is never taken as a hold against the next edge.
+
 | Figure | Meaning |
 |---|---|
-| e_setup_ps, o_setup_ps | CK rise minus the last E (O) crossing before it |
-| e_hold_ps, o_hold_ps | First E (O) crossing after a CK rise minus that rise |
-| l1e_setup_ps, l1o_setup_ps | CK rise minus the crossing of the L1E (L1O) output that the change caused, over the changes that the latch passed |
+| e_setup_ps, o_setup_ps | Closing CKD rise minus the last E (O) crossing of the cycle |
+| e_hold_ps, o_hold_ps | First E (O) crossing of the cycle minus the CKD rise before the closing one |
+| l1e_setup_ps, l1o_setup_ps | Closing CKD rise minus the crossing of the L1E (L1O) output that the change caused, over the changes that the latch passed before CKD fell again |
 | entry_setup_ps, entry_hold_ps | Worst of the four setups, and of the two holds |
 | a_slot_setup_ps, b_slot_setup_ps | Worst pin or L1 setup over the A slots, and over the B slots |
 | l1_missed | E and O changes that L1E or L1O did not pass until it opened again |
-| order_errors | Wrong PRE bits of 48 (bits_compared), sampled mid-UI with the even bit in the CK-high slot, at the best alignment to the sent sequence |
-| clock_to_pre_ps | Mean CK to PRE delay, which places the samples |
+| order_errors | Wrong PRE bits of 48 (bits_compared), sampled mid-UI with the even bit in the CKD-high slot, at the best alignment to the sent sequence |
+| ckd_delay_ps | Mean CK rise to CKD rise |
+| ckd_to_pre_ps | Mean delay from both CKD edges to the PRE crossing, which places the samples |
 
 A swapped pair or a slip of one UI gives 18 order errors at every alignment.
 
 ### Crossing results
 
-All figures come from transistors (schematic netlists of every leaf cell in the bench) in bench crossing with ck_delay in the stage, at wscale 1 and with `--at wscale=2` for the doubled wires. benches/crossing.sp times every edge against CK at the stage pins, so the runs used the same deck with added measures that refer the setups and holds to the rising CKD inside the stage and sample PRE from the CKD edges. A run takes about 215 CPU seconds.
+All figures come from transistors (schematic netlists of every leaf cell in the bench) in bench crossing with ck_delay in the stage. Each run is `signoff sim signoff/bastap.toml crossing` at the corner named in the column, the last with `--at wscale=2` for the doubled wires. A run takes 3 to 4 CPU minutes. The tt case with doubled wires was not repeated with this deck.
 
-| Figure, against CKD | tt | ss | ff | tt, wscale=2 | ss, wscale=2 |
-|---|---|---|---|---|---|
-| CK to CKD delay (ps) | 15.3 | 20.3 | 11.8 | 19.5 | 25.3 |
-| E and O pin setup (ps) | 46.8 | 35.1 | 54.0 | 39.4 | 25.5 |
-| L1E setup (ps) | 26.6 | 15.7 | 29.8 | 18.9 | -6.9 |
-| L1O setup (ps) | 29.9 | 20.6 | 32.1 | 24.5 | 6.3 |
-| Entry hold (ps) | 22.0 | 29.0 | 17.7 | 26.3 | not valid |
-| l1_missed | 0 | 0 | 0 | 0 | 1 |
-| order_errors, of 48 | 0 | 0 | 0 | 0 | 4 |
-| CKD to PRE (ps) | 16.5 | 21.0 | 12.9 | 20.9 | 27.3 |
+| Figure | tt | ss | ff | ss, wscale=2 |
+|---|---|---|---|---|
+| CK to CKD delay, ckd_delay_ps | 15.3 | 20.3 | 11.8 | 25.3 |
+| E pin setup, e_setup_ps | 46.7 | 34.9 | 54.0 | 23.3 |
+| O pin setup, o_setup_ps | 47.0 | 35.5 | 54.3 | 23.5 |
+| L1E setup, l1e_setup_ps | 26.4 | 15.5 | 29.6 | -7.9 |
+| L1O setup, l1o_setup_ps | 29.7 | 20.6 | 31.9 | 3.9 |
+| A slot setup, a_slot_setup_ps | 26.8 | 22.2 | 29.9 | 13.1 |
+| B slot setup, b_slot_setup_ps | 26.4 | 15.5 | 29.6 | -7.9 |
+| Entry hold, entry_hold_ps | 21.8 | 28.8 | 17.5 | 35.4 |
+| l1_missed | 0 | 0 | 0 | 3 |
+| order_errors, of 48 | 0 | 0 | 0 | 4 |
+| CKD to PRE, ckd_to_pre_ps | 15.7 | 21.0 | 12.1 | 27.3 |
 
 Without ck_delay the entry setup was 16.9, -3.8 and 30.5 ps at tt, ss and ff, -3.1 ps at tt with doubled wires and -7.4 ps at ss with doubled wires, and 4 PRE bits were wrong at ss.
 
-At tt, ss, ff and tt with doubled wires, every crossing now keeps at least 15 ps. The tightest are the L1E setup at ss (15.7 ps) and the hold at ff (17.7 ps). They pull in opposite directions, so a longer delay cannot buy setup at ss without costing hold at ff.
+At tt, ss and ff every crossing keeps at least 15 ps. The tightest are the L1E setup at ss (15.5 ps) and the hold at ff (17.5 ps). They pull in opposite directions, so a longer delay cannot buy setup at ss without costing hold at ff.
 
-At ss with doubled wires the crossing still fails. The falling E or O in a B slot arrives about 80 ps after CK rises, 25.5 ps before CKD rises, and the L1E output settles 6.9 ps after CKD rises, 21.9 ps short of the budget. One change was not passed until the latch opened again, and 4 of 48 PRE bits were wrong. The L1E output took about 32 ps from D, twice its usual delay, probably because the latch was already closing on the slow CKD edge. The deck counts that late edge as a change 0.9 ps after the CK rise, so the hold of this run describes the late edge and is not a hold figure.
+At ss with doubled wires the crossing still fails. The latest change of E reaches the stage 23.3 ps before CKD rises, and the L1E output of a B slot change settles 7.9 ps after that edge, 22.9 ps short of the budget. Three changes were not passed until L1E or L1O opened again, and 4 of 48 PRE bits were wrong. The entry hold of this run (35.4 ps) is valid, because a change that misses its CKD edge is now timed as a negative setup.
 
-The unchanged deck still reports 18 order errors at ss and at tt with doubled wires, although no bit is wrong there. Its samples follow the CK edge before each PRE edge, and the CK to PRE delay (41 ps at ss) is now more than half a period.
+The known answers below were checked at tt on private copies of the deck:
+
+- E and O were driven from PULSE sources through 100 Ω, with every E change placed 30 ps after a CKD rise and every O change 85 ps after one, 5 ps past the next closing edge. The deck reported an E setup of 49.6 ps and a hold of 30.3 ps, an O setup of -5.4 ps, and all 24 O changes in l1_missed. The few tenths of a picosecond are the RC delay from the sources to the pins.
+- The rank 1 launch was moved 10 ps later and E and O were swapped at the stage. rank1_launch_ps moved by 10.0 ps and every setup and hold stayed within 0.3 ps, because rank 2 retimes the data on C4. order_errors was 18, the figure for a swapped pair.
 
 ### Remaining fix
 

@@ -12,10 +12,10 @@ E and O follow CK by the stage 1 divider delay (31 ps to a falling C2 edge and 3
 
 Every latch and selector of ffe_delay now runs on CKD and CKBD, made by the new cell ck_delay from CK and CKB with two inverters per phase (11.8, 15.3 and 20.3 ps at ff, tt and ss). The capture edge follows the serializer delay over the corners, and the taps stay aligned because the whole stage moves together. The duty replica must be clocked from CKD and CKBD as well.
 
-This fixes every corner but ss with doubled wires. There the falling B-slot edge arrives only 25.5 ps before CKD rises, and the L1E output still settles 6.9 ps after it. Removing the fight in the rank 3 B slot by giving rank 3 a complementary C2 from stage 1 is still needed, and it falls in another block.
+This fixes every corner but ss with doubled wires. There the falling B-slot edge arrives only 23.3 ps before CKD rises, and the L1E output still settles 7.9 ps after it. Removing the fight in the rank 3 B slot by giving rank 3 a complementary C2 from stage 1 is still needed, and it falls in another block.
 
 ## Run
 
 The failure was shown by bench crossing at ss and at ss with `--at wscale=2`, schematic netlists, run with `signoff sim signoff/bastap.toml crossing`.
 
-The fix was checked with the crossing deck plus measures that refer the figures to CKD, from transistors at tt, ss, ff, and at tt and ss with `--at wscale=2`. The worst L1E setup against CKD is 15.7 ps at ss and the worst hold is 17.7 ps at ff, with no wrong bit. At ss with doubled wires the L1E setup is -6.9 ps and 4 of 48 bits are wrong. The figures of every corner are in the ffe_delay user guide, section Crossing results. Bench ffe_delay at tt with ck_delay gives no order error and a tap skew of 0.27 ps.
+The fix was checked with the crossing bench, which times every figure against CKD, from transistors at tt, ss, ff, and at ss with `--at wscale=2`. The worst L1E setup is 15.5 ps at ss and the worst hold is 17.5 ps at ff, with no wrong bit. At ss with doubled wires the L1E setup is -7.9 ps, 3 changes miss their latch and 4 of 48 bits are wrong. The figures of every corner are in the ffe_delay user guide, section Crossing results. Bench ffe_delay at tt with ck_delay gives no order error and a tap skew of 0.27 ps.
