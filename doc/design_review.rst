@@ -78,6 +78,8 @@ The crossing bench showed that E and O reach ffe_delay 50 to 66 ps after CK rise
 Recorded runs
 -------------
 
-The runs below come from transistors (schematic netlists of the leaf cells, no layout). A margin under 15 ps is a listed miss, not a CI failure.
+The runs below come from transistors (schematic netlists of the leaf cells, no layout). The crossing and mux_settle figures come from `make review`, which runs each bench with `signoff sim` at tt, ss, ff and ss with wires doubled. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run on a clean clone, copied into build/review before the table was written. A margin under 15 ps is a listed miss, not a CI failure.
+
+The crossing bench times every figure against the delayed clock CKD that closes the first latches. The mux_settle bench drives its cells from bench clocks with an assumed divider delay of 15 ps, so its margins are those of the cell against an ideal capture edge. The real clock path, with its measured divider delays, is the crossing bench.
 
 .. include:: review_runs.rst

@@ -17,6 +17,7 @@ STUDIES = [
 ]
 MARGINS = {"e_setup_ps", "o_setup_ps", "l1e_setup_ps", "l1o_setup_ps", "entry_setup_ps", "entry_hold_ps",
            "a_margin_ps", "b_margin_ps", "rank0_setup_ps", "rank0_hold_ps"}
+UNREADABLE = "unreadable"
 ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -29,15 +30,19 @@ def read_figures(path, bench, corner, doubled):
     if not path.is_file():
         raise ValueError(f"no output at {path}")
     text = path.read_text(errors="replace")
-    prefix = f"{bench} {corner}" + (" wscale=2" if doubled else "") + ":"
+    summary = re.compile(re.escape(f"{bench} {corner}") + (r" wscale=2(\.0)?" if doubled else "") + ":(.*)$")
     for line in text.splitlines():
-        if line.startswith(prefix):
+        match = summary.match(line)
+        if match:
             figures = {}
-            for item in line[len(prefix):].split(","):
+            for item in match.group(match.lastindex).split(","):
                 name, equals, value = item.strip().partition("=")
                 if not equals:
                     raise ValueError(f"unreadable summary in {path}: {line.strip()}")
-                figures[name] = float(value)
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    figures[name] = UNREADABLE
             return figures
     figures = {}
     for line in text.splitlines():
@@ -48,7 +53,7 @@ def read_figures(path, bench, corner, doubled):
             except ValueError:
                 continue
     if not figures:
-        raise ValueError(f"{path} holds no figures for {prefix[:-1]} (the run failed; see its log)")
+        raise ValueError(f"{path} holds no figures for {bench} at {label(corner, doubled)} (the run failed; see its log)")
     return figures
 
 
@@ -68,9 +73,9 @@ def study_table(folder, bench, title, names):
             continue
         for name in names:
             value = figures.get(name)
-            if value is None:
-                lines.append("     - not printed")
-                misses.append(f"{run}: {name} not printed")
+            if value is None or value == UNREADABLE:
+                lines.append("     - not printed" if value is None else "     - unreadable")
+                misses.append(f"{run}: {name} {'not printed' if value is None else 'unreadable'}")
                 continue
             lines.append(f"     - {value:.4g}")
             if name in MARGINS and value < LIMIT_PS:

@@ -31,8 +31,8 @@ def test_margins_over_limit_pass(tmp_path):
 def test_doubled_wires_line_is_kept_apart(tmp_path):
     print("review: the doubled-wire run is read from its own line")
     path = tmp_path / "crossing.ss.txt"
-    path.write_text("crossing ss: entry_setup_ps=20\ncrossing ss wscale=2: entry_setup_ps=5\n")
-    assert review_table.read_figures(path, "crossing", "ss", False) == {"entry_setup_ps": 20.0}
+    path.write_text("crossing ss: entry_setup_ps=20, edge=1e-10..2e-10\ncrossing ss wscale=2.0: entry_setup_ps=5\n")
+    assert review_table.read_figures(path, "crossing", "ss", False) == {"entry_setup_ps": 20.0, "edge": "unreadable"}
     assert review_table.read_figures(path, "crossing", "ss", True) == {"entry_setup_ps": 5.0}
 
 
@@ -55,3 +55,11 @@ def test_missing_and_garbled_runs_fail(tmp_path):
         review_table.read_figures(tmp_path / "bad.txt", "crossing", "tt", False)
     _, misses = review_table.study_table(tmp_path, "crossing", "t", ["entry_setup_ps"])
     assert len(misses) == 4
+
+
+def test_range_in_a_wanted_figure_is_a_miss(tmp_path):
+    print("review: a figure printed as a range is not read as a value")
+    write_runs(tmp_path, "mux_settle", {"a_margin_ps": "1e-11..2e-11"})
+    table, misses = review_table.study_table(tmp_path, "mux_settle", "t", ["a_margin_ps"])
+    assert len(misses) == 4
+    assert "     - unreadable" in table

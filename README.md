@@ -16,7 +16,30 @@ bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from transistors (the schematic netlists of the leaf cells, no layout) in the run of `bash .ci/run` on a clean clone of this revision, which runs `signoff run signoff/bastap.toml` whole. The lane compares 160 bits of PRBS7 a run. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise.
+
+| Row (the specification's limit) | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| PRBS7 errors through the channel (0) | 0 of 160 | 0 of 160 | FF_ERRORS | lane |
+| Far-end eye height at ss (at least 35 mV) | 53.0 mV | 38.6 mV | FF_EYE | lane |
+| Far-end eye width at ss (at least 0.35 UI) | 0.875 UI | 0.85 UI | FF_WIDTH | lane |
+| Energy from clock input to pad at tt (at most 1.8 pJ/bit) | 0.218 pJ/bit | 0.190 pJ/bit | FF_ENERGY | lane |
+| Output return loss to 6.25 GHz (at least 10 dB) | 14.0 dB | 12.9 dB | 14.8 dB | driver |
+| Post-cursor de-emphasis range at ss (at least 8 dB) | 23.3 dB | 22.8 dB | 23.5 dB | driver |
+| Channel loss at 12.5 GHz (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | channel (model of the board) |
+| Rank 0 setup / hold at the slice's pins | 1102 / 176 ps | 940 / 336 ps | FF_RANK0 | lane |
+
+![Far-end eye at tt](doc/img/eye_tt.png)
+
+![Channel loss and pulse](doc/img/channel_loss.png)
+
+The eye is written by model/lane.py (through scripts/plot_eye.py) into the lane's run folder and copied here from the tt run above. The channel plot is made by scripts/plot_channel.py from the channel model.
+
+With every wire load doubled at ss, the lane makes 9 errors in 160 bits and its eye is closed (-28.7 mV), because the crossing from the serializer into ffe_delay misses (see doc/design_review.rst). The driver keeps 12.5 dB of return loss there. These rows are reported and gate nothing.
+
+The lane uses first-cut tap codes (pre 2, main 20, post 8 units of 0.25 mA). The real-number model, the duty detector and loop, the logic and its flow are not built yet, so their rows (model agreement, model eye height, duty mismatch, logic bench and reset, flow) stand open in signoff/pending.
+
+A lane run costs CPU_PER_BIT CPU seconds a simulated UI at tt (the aim is at most 1), about 30 CPU minutes for its 350 UIs, and the four lane runs of CI go in parallel. The whole CI run took CI_MINUTES minutes on 8 cores, with other simulations sharing the machine.
 
 ## What you need
 
@@ -53,7 +76,17 @@ While you work on one block, run one bench at one corner, for example `signoff s
 
 ## The lane deck
 
-LANE_SUBCIRCUITS
+model/lane.py builds the lane deck from these subcircuits, every one of them transistors or passive parts:
+
+| Level | Subcircuits | Source |
+|---|---|---|
+| Leaf cells | ckbuf, dcc_trim, div2_tspc, mux2_tspc, latch_hr, sel2, ck_delay, predrv, cml_pair, tail_unit, bias, term_pad | xschem/*.sch, netlisted into build/xschem |
+| Blocks | clkgen, serializer, ffe_delay, ffe_driver | spice/*.sp |
+| Top | bastap | spice/bastap.sp |
+| Channel | channel, channel_ladder, channel_section, channel_series, channel_shunt, channel_line | spice/channel.sp |
+| Bench word source | word_source (rtl/prbs7_word.sv through d_cosim, then INVx2_ASAP7_75t_L and BUFx2_ASAP7_75t_L kit cells) | benches/word_source.sp |
+
+No behavioural stand-in, ideal switch, delay or amplifier sits in or between the slice's blocks. The only ideal parts are the resistors and capacitors (scaled by rscale and cscale), the bench's sources, and the word source's bridges and launch delay, which stand in for the logic's clock tree and clock-to-output.
 
 ## Documents
 
