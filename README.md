@@ -39,7 +39,7 @@ With every wire load doubled at ss, the lane makes 9 errors in 160 bits and its 
 
 The lane uses first-cut tap codes (pre 2, main 20, post 8 units of 0.25 mA). The real-number model, the duty detector and loop, the logic and its flow are not built yet, so their rows (model agreement, model eye height, duty mismatch, logic bench and reset, flow) stand open in signoff/pending.
 
-A lane run costs CPU_PER_BIT CPU seconds a simulated UI at tt (the aim is at most 1), about 30 CPU minutes for its 350 UIs, and the four lane runs of CI go in parallel. The whole CI run took CI_MINUTES minutes on 8 cores, with other simulations sharing the machine.
+A lane run costs 5.8 CPU seconds a simulated UI at tt (the aim is at most 1), about 30 CPU minutes for its 350 UIs, and the four lane runs of CI go in parallel. The whole CI run took CI_MINUTES minutes on 8 cores, with other simulations sharing the machine.
 
 ## What you need
 
