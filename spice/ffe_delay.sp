@@ -44,7 +44,7 @@ CL4OB L4OB VSS {0.8f*wscale}
 CCKD CKD VSS {3f*wscale}
 CCKBD CKBD VSS {3f*wscale}
 
-* add the lead from the stage pins to ck_delay, about 2 um
+* add the wire from the stage pins to ck_delay, about 2 um
 CCK CK VSS {0.4f*wscale}
 CCKB CKB VSS {0.4f*wscale}
 
