@@ -20,14 +20,14 @@ Every figure below comes from transistors (the schematic netlists of the leaf ce
 
 | Row (the specification's limit) | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| PRBS7 errors through the channel (0) | 0 of 160 | 0 of 160 | FF_ERRORS | lane |
-| Far-end eye height at ss (at least 35 mV) | 53.0 mV | 38.6 mV | FF_EYE | lane |
-| Far-end eye width at ss (at least 0.35 UI) | 0.875 UI | 0.85 UI | FF_WIDTH | lane |
-| Energy from clock input to pad at tt (at most 1.8 pJ/bit) | 0.218 pJ/bit | 0.190 pJ/bit | FF_ENERGY | lane |
+| PRBS7 errors through the channel (0) | 0 of 160 | 0 of 160 | 0 of 160 | lane |
+| Far-end eye height at ss (at least 35 mV) | 53.0 mV | 38.6 mV | 35.9 mV | lane |
+| Far-end eye width at ss (at least 0.35 UI) | 0.875 UI | 0.85 UI | 0.85 UI | lane |
+| Energy from clock input to pad at tt (at most 1.8 pJ/bit) | 0.218 pJ/bit | 0.190 pJ/bit | 0.255 pJ/bit | lane |
 | Output return loss to 6.25 GHz (at least 10 dB) | 14.0 dB | 12.9 dB | 14.8 dB | driver |
 | Post-cursor de-emphasis range at ss (at least 8 dB) | 23.3 dB | 22.8 dB | 23.5 dB | driver |
 | Channel loss at 12.5 GHz (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | channel (model of the board) |
-| Rank 0 setup / hold at the slice's pins | 1102 / 176 ps | 940 / 336 ps | FF_RANK0 | lane |
+| Rank 0 setup / hold at the slice's pins | 1102 / 176 ps | 940 / 336 ps | 1179 / 99 ps | lane |
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
@@ -39,7 +39,7 @@ With every wire load doubled at ss, the lane makes 9 errors in 160 bits and its 
 
 The lane uses first-cut tap codes (pre 2, main 20, post 8 units of 0.25 mA). The real-number model, the duty detector and loop, the logic and its flow are not built yet, so their rows (model agreement, model eye height, duty mismatch, logic bench and reset, flow) stand open in signoff/pending.
 
-A lane run costs 5.8 CPU seconds a simulated UI at tt (the aim is at most 1), about 30 CPU minutes for its 350 UIs, and the four lane runs of CI go in parallel. The whole CI run took CI_MINUTES minutes on 8 cores, with other simulations sharing the machine.
+A lane run costs 5.8 CPU seconds a simulated UI at tt (the aim is at most 1), about 34 CPU minutes for its 350 UIs at tt (ss 27, ff 50), and the four lane runs of CI go in parallel. The whole CI run took 51 minutes on 8 cores, most of it the ff lane, against an aim of 30.
 
 ## What you need
 
