@@ -197,16 +197,13 @@ def measure_lane(t, waves, vdd):
     first = np.floor((t[-1] - TAIL_S) / UI) * UI - COMPARED_BITS * UI
     samples = measure.sample_phases(t, differential, UI, first, COMPARED_BITS + 1, PHASES)
 
-    # Decide at the phase of the widest open eye, and align with the sent bits
-    provisional = None
-    for phase in range(PHASES):
-        decided = (samples[:COMPARED_BITS, phase] > 0).astype(int)
-        alignment = measure.align_bits(sent, decided, COMPARED_BITS)
-        if provisional is None or alignment.errors < provisional[1].errors:
-            provisional = (phase, alignment)
-    alignment = provisional[1]
+    # Align with the sent bits at the phase with the fewest errors, the first on a tie
+    alignments = [measure.align_bits(sent, (samples[:COMPARED_BITS, phase] > 0).astype(int), COMPARED_BITS)
+                  for phase in range(PHASES)]
+    alignment = min(alignments, key=lambda candidate: candidate.errors)
     if alignment.inverted:
         raise LaneError("the far end carries the sent bits inverted")
+    # Decide at the phase of the largest inner eye height
     expected = sent[alignment.lag:alignment.lag + COMPARED_BITS]
     eye = measure.eye_metrics(samples[:COMPARED_BITS], expected)
     decided = (samples[:COMPARED_BITS, eye.phase] > 0).astype(int)
