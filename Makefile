@@ -8,9 +8,12 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
 .PHONY: all netlist venv lint test lane review clean
 
-all: netlist word_source venv
+# each mk/*.mk adds its products to BUILD_TARGETS and its checks to CHECK_TARGETS
+BUILD_TARGETS :=
+CHECK_TARGETS :=
+include $(sort $(wildcard mk/*.mk))
 
-include mk/word_source.mk
+all: netlist venv $(BUILD_TARGETS)
 
 netlist: $(NETLISTS)
 
@@ -31,7 +34,7 @@ lint:
 	verilator --lint-only -Wall rtl/prbs7_word.sv
 
 # project tests, then the whole sign-off
-test: all lint
+test: all lint $(CHECK_TARGETS)
 	$(VENV_PYTHON) -m pytest -q tests
 	signoff run signoff/bastap.toml
 

@@ -4,6 +4,8 @@ WORD_SOURCE_VVP := build/word_source/prbs7_word.vvp
 
 .PHONY: word_source
 
+BUILD_TARGETS += word_source
+
 word_source: $(WORD_SOURCE_VVP)
 
 $(WORD_SOURCE_VVP): rtl/prbs7_word.sv rtl/bench/word_source_top.sv

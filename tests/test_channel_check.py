@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("channel_check", ROOT / "model" / "channel_check.py")
+SPEC = importlib.util.spec_from_file_location("channel_check", ROOT / "benches" / "channel_check.py")
 check = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(check)
 

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from model import lane
-from model.prbs import prbs7_bits
+from benches import lane
+from benches.prbs import prbs7_bits
 
 VDD = 0.7
 STEP = 1e-12

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import (align_bits, crossing_times, energy_per_bit, eye_metrics,  # noqa: E402
+from benches.measure import (align_bits, crossing_times, energy_per_bit, eye_metrics,  # noqa: E402
                            read_wrdata, resample, sample_phases, setup_hold)
 
 UI = 40e-12
@@ -295,7 +295,7 @@ def test_setup_hold_skips_edges_without_both_sides():
 
 def test_plot_eye_writes_small_png(tmp_path):
     print("plotting an eye from a wrdata file")
-    spec = importlib.util.spec_from_file_location("plot_eye", ROOT / "scripts" / "plot_eye.py")
+    spec = importlib.util.spec_from_file_location("plot_eye", ROOT / "benches" / "plot_eye.py")
     plot_eye = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(plot_eye)
 

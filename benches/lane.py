@@ -15,9 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
-from model.word_source_check import harness_text  # noqa: E402
-from scripts import plot_eye  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.word_source_check import harness_text  # noqa: E402
+from benches import plot_eye  # noqa: E402
 
 UI = 40e-12
 CK_PERIOD = 2 * UI

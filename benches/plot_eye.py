@@ -13,7 +13,7 @@ from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.measure import align_bits, eye_metrics, read_wrdata, resample, sample_phases  # noqa: E402
+from benches.measure import align_bits, eye_metrics, read_wrdata, resample, sample_phases  # noqa: E402
 
 
 def parse(argv):

@@ -33,7 +33,7 @@ Every figure below comes from transistors (the schematic netlists of the leaf ce
 
 ![Channel loss and pulse](doc/img/channel_loss.png)
 
-The eye is written by model/lane.py (through scripts/plot_eye.py) into the lane's run folder and copied here from the tt run above. The channel plot is made by scripts/plot_channel.py from the channel model.
+The eye is written by benches/lane.py (through benches/plot_eye.py) into the lane's run folder and copied here from the tt run above. The channel plot is made by scripts/plot_channel.py from the channel model.
 
 With every wire load doubled at ss, the lane makes 9 errors in 160 bits and its eye is closed (-28.7 mV), because the crossing from the serializer into ffe_delay misses (see doc/design_review.rst). The driver keeps 12.5 dB of return loss there. These rows are reported and gate nothing.
 
@@ -76,7 +76,7 @@ While you work on one block, run one bench at one corner, for example `signoff s
 
 ## The lane deck
 
-model/lane.py builds the lane deck from these subcircuits, every one of them transistors or passive parts:
+benches/lane.py builds the lane deck from these subcircuits, every one of them transistors or passive parts:
 
 | Level | Subcircuits | Source |
 |---|---|---|

@@ -43,7 +43,7 @@ The figures below come from the channel model in ngspice, not from transistors. 
 | delay_ns (group delay at 6.25 GHz) | 1.203 ns | benches/channel.sp, tt, ss and ff |
 | Loss at 12.5 GHz without the 150 fF | 13.65 dB | benches/channel.sp, second sweep |
 | Loss at 6.25 GHz without the 150 fF | 7.50 dB | benches/channel.sp, second sweep |
-| Ripple of the loss, 10 to 15 GHz | 0.04 dB peak to peak | sweep of model/channel_check.py, detrended by hand |
+| Ripple of the loss, 10 to 15 GHz | 0.04 dB peak to peak | sweep of benches/channel_check.py, detrended by hand |
 
 The bench drives the channel from 50 Ω a side and loads it, as in the lane, with 50 Ω to VDD and 150 fF to ground a side. The loss is -20 log10 |S21dd|, where S21dd is twice the far-end differential voltage over the source voltage. The specification's row holds loss_db between 13.5 and 14.5 dB. You can run the bench with:
 
@@ -73,7 +73,7 @@ A 13 ns transient of the channel alone with the bench's terminations, at a maxim
 
 ## Pulse check
 
-model/channel_check.py checks the model against itself in two views. It sweeps S21dd from 0 to 100 GHz in 50 MHz steps and takes the far-end pulse from an inverse FFT of S21dd times the spectrum of the source pulse. It then simulates the same pulse in a transient with the same terminations and compares the two. The source pulse is 0.2 V differential (open circuit), 40 ps wide at half height, with 4 ps edges. The check exits non-zero on any disagreement beyond the tolerances below, or when ngspice or its output is missing or garbled.
+benches/channel_check.py checks the model against itself in two views. It sweeps S21dd from 0 to 100 GHz in 50 MHz steps and takes the far-end pulse from an inverse FFT of S21dd times the spectrum of the source pulse. It then simulates the same pulse in a transient with the same terminations and compares the two. The source pulse is 0.2 V differential (open circuit), 40 ps wide at half height, with 4 ps edges. The check exits non-zero on any disagreement beyond the tolerances below, or when ngspice or its output is missing or garbled.
 
 | Figure | FFT | Transient | Tolerance |
 |---|---|---|---|
@@ -84,7 +84,7 @@ model/channel_check.py checks the model against itself in two views. It sweeps S
 Both views solve the same linear network, so only integration error and the end of the sweep separate them. The tolerances leave room for a coarser step and still catch a factor of 2, a swapped sign or a shift of one 0.5 ps sample. You can run the check with:
 
 ```
-.venv/bin/python model/channel_check.py [RUN_FOLDER]
+.venv/bin/python benches/channel_check.py [RUN_FOLDER]
 ```
 
 It writes its decks, logs and waveforms into RUN_FOLDER (build/channel_check/ by default). tests/test_channel_check.py tests the FFT and the comparison on an ideal delay and a single pole, whose pulses are known exactly, and runs the check on the real channel.

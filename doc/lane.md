@@ -1,10 +1,10 @@
 # Lane bench
 
-The lane bench carries a PRBS7 word stream through the whole slice, the pad and the channel, and compares the bits at the far end with those sent. Every block of the data path is transistors: the leaf cells come from their xschem schematics and the levels above them from spice/. The bench is model/lane.py, run by signoff as the command bench `lane` (`model/lane.py --lane`) once for each corner.
+The lane bench carries a PRBS7 word stream through the whole slice, the pad and the channel, and compares the bits at the far end with those sent. Every block of the data path is transistors: the leaf cells come from their xschem schematics and the levels above them from spice/. The bench is benches/lane.py, run by signoff as the command bench `lane` (`benches/lane.py --lane`) once for each corner.
 
 ## Deck
 
-model/lane.py writes lane.sp into the run folder from signoff's corner header ($SIGNOFF_HEADER), the leaf-cell netlists ($SIGNOFF_NETLIST), the SPICE levels and the word source, and runs one ngspice with one thread.
+benches/lane.py writes lane.sp into the run folder from signoff's corner header ($SIGNOFF_HEADER), the leaf-cell netlists ($SIGNOFF_NETLIST), the SPICE levels and the word source, and runs one ngspice with one thread.
 
 | Part | In the deck |
 |---|---|

@@ -14,4 +14,4 @@ The ladder was split into two halves of 24 sections with the T line between them
 
 ## Run
 
-The ripple was taken from the S21dd sweep of model/channel_check.py (0 to 100 GHz in 50 MHz steps, 150 fF at the far end), detrended with a quadratic over each band. The figures of the fixed model come from the same check.
+The ripple was taken from the S21dd sweep of benches/channel_check.py (0 to 100 GHz in 50 MHz steps, 150 fF at the far end), detrended with a quadratic over each band. The figures of the fixed model come from the same check.
