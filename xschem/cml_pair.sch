@@ -10,24 +10,25 @@ C {iopin.sym} -400 -200 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -400 -150 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -400 -100 0 0 {name=p5 lab=TAIL}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
-C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=192 m=1}
+C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=192 m="\{units\}"}
+T {units: parallel copies of the cell, set as each device's m because OSDI devices ignore an instance m on a subcircuit} 0 -400 0 0 0.2 0.2 {}
 T {192 fins: 1 mA at 0.375 V Vgs, ss} 40 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {nmos_lvt.sym} 400 0 0 0 {name=N2 model=nmos_lvt nfin=192 m=1}
+C {nmos_lvt.sym} 400 0 0 0 {name=N2 model=nmos_lvt nfin=192 m="\{units\}"}
 T {192 fins: matches N1} 440 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=OUTP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-C {capa.sym} 800 0 0 0 {name=C1 m=1 value="\{cwire*wscale\}"}
+C {capa.sym} 800 0 0 0 {name=C1 m="\{units\}" value="\{cwire*wscale\}"}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=OUTP}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=VSS}
-C {capa.sym} 950 0 0 0 {name=C2 m=1 value="\{cwire*wscale\}"}
+C {capa.sym} 950 0 0 0 {name=C2 m="\{units\}" value="\{cwire*wscale\}"}
 C {lab_pin.sym} 950 -30 0 0 {name=l11 lab=OUTN}
 C {lab_pin.sym} 950 30 0 0 {name=l12 lab=VSS}
-C {capa.sym} 1100 0 0 0 {name=C3 m=1 value="\{cwire*wscale\}"}
+C {capa.sym} 1100 0 0 0 {name=C3 m="\{units\}" value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 1100 30 0 0 {name=l14 lab=VSS}
