@@ -267,7 +267,7 @@ def main(argv=None):
 
     # Report
     loss = -20 * np.log10(np.abs(np.interp(12.5e9, freq, np.abs(s21))))
-    print(f"loss_db = {loss:.3f}")
+    print(f"loss_receiver_db = {loss:.3f}")
     print(f"peak_fft_mv = {result['peak_reference'] * 1e3:.3f}")
     print(f"peak_tran_mv = {result['peak_test'] * 1e3:.3f}")
     print(f"peak_ratio = {result['peak_ratio']:.5f}")

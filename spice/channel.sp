@@ -3,32 +3,32 @@
 * Series impedance
 * Stages R2 to R5 with L2 to L5 make the resistance grow about as sqrt(f) (skin effect).
 .subckt channel_series a b share=1
-R1 a s1 {2*share}
+R1 a s1 {2.184*share}
 L1 s1 s2 {7.5n*share}
-R2 s2 s3 {12*share}
-L2 s2 s3 {12.73n*share}
-R3 s3 s4 {6.078*share}
-L3 s3 s4 {0.9674n*share}
-R4 s4 s5 {41.16*share}
-L4 s4 s5 {1.008n*share}
-R5 s5 b {83.5*share}
-L5 s5 b {0.3164n*share}
+R2 s2 s3 {13.1*share}
+L2 s2 s3 {13.9n*share}
+R3 s3 s4 {6.637*share}
+L3 s3 s4 {1.056n*share}
+R4 s4 s5 {44.95*share}
+L4 s4 s5 {1.101n*share}
+R5 s5 b {91.18*share}
+L5 s5 b {0.3455n*share}
 .ends
 
 * Shunt admittance
 * Branches RD and CD have corners a decade apart from 20 MHz to 200 GHz, which holds the
-* loss tangent at 0.02 within 6 % from 0.1 to 40 GHz.
+* loss tangent at 0.022 within 6 % from 0.1 to 40 GHz.
 .subckt channel_shunt a share=1
 C1 a 0 {1.717p*share}
-RD1 a d1 {11.53k/share}
+RD1 a d1 {10.56k/share}
 CD1 d1 0 {0.6899p*share}
-RD2 a d2 {1122/share}
+RD2 a d2 {1027/share}
 CD2 d2 0 {0.7091p*share}
-RD3 a d3 {112.8/share}
+RD3 a d3 {103.3/share}
 CD3 d3 0 {0.7057p*share}
-RD4 a d4 {11.22/share}
+RD4 a d4 {10.27/share}
 CD4 d4 0 {0.7091p*share}
-RD5 a d5 {1.153/share}
+RD5 a d5 {1.056/share}
 CD5 d5 0 {0.6899p*share}
 .ends
 
