@@ -1,9 +1,9 @@
-clkgen bench: duty, skew and divider delays at trim code 32
+clkgen bench: duty, skew and divider delays at trim code 64
 .include spice/clkgen.sp
 
-.param code=32
+.param code=64
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)} b6={floor(code/64)-2*floor(code/128)}
 
 * supply ramp from zero
 * The dividers have no reset and no operating point of their own, so the run starts from a powered-down
@@ -17,6 +17,7 @@ rckp srcp ckp 50
 rckn srcn ckn 50
 
 * trim register outputs
+vtrim6 trim6 0 {vdd*b6}
 vtrim5 trim5 0 {vdd*b5}
 vtrim4 trim4 0 {vdd*b4}
 vtrim3 trim3 0 {vdd*b3}
@@ -24,7 +25,7 @@ vtrim2 trim2 0 {vdd*b2}
 vtrim1 trim1 0 {vdd*b1}
 vtrim0 trim0 0 {vdd*b0}
 
-xdut ckp ckn trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
+xdut ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
 
 * CK spine (20 um) and its clock pins: seven latch_hr, three sel2, replica sel2
 cspine_ck ck 0 {4f*wscale}
@@ -40,7 +41,7 @@ cload_wck wck 0 {16*2f + 3f + 2f*wscale}
 
 .control
 set num_threads=1
-echo "clkgen: start-up and divider run, code 32"
+echo "clkgen: start-up and divider run, code 64"
 tran 0.5p 5n uic
 let half = vecmax(v(vdd))/2
 
@@ -100,7 +101,7 @@ echo "wck_freq_mhz = $&wck_freq_mhz"
 echo "clkgen_power_uw = $&clkgen_power_uw"
 
 * UI mismatch (CK high minus CK low) at three codes
-foreach trimcode 0 32 63
+foreach trimcode 0 64 127
   echo "clkgen: trim code $trimcode"
   alterparam code=$trimcode
   reset

@@ -1,6 +1,7 @@
 crossing bench: clkdiv16 stage 1, serializer rank 3 and ffe_delay
 .include spice/clkgen.sp
 .include spice/ffe_delay.sp
+.include spice/duty_detector.sp
 .include spice/ffe_driver.sp
 
 .param launch=20n
@@ -19,8 +20,9 @@ vckn srcn 0 pulse({vdd} 0 20p 16.667p 16.667p 23.333p 80p)
 rckp srcp ckp 50
 rckn srcn ckn 50
 
-* hold the trim at code 32
-vtrim5 trim5 0 {vdd}
+* hold the trim at code 64
+vtrim6 trim6 0 {vdd}
+vtrim5 trim5 0 0
 vtrim4 trim4 0 0
 vtrim3 trim3 0 0
 vtrim2 trim2 0 0
@@ -28,7 +30,7 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 * divide the clock
-xclkgen ckp ckn trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
+xclkgen ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
 
 * add the CK spine, 20 um a phase
 cspine_ck ck 0 {4f*wscale}
@@ -93,7 +95,14 @@ cline_e e 0 {2f*wscale}
 cline_o o 0 {2f*wscale}
 
 * capture E and O
-xdly e o ck ckb pre preb main mainb post postb vdd 0 ffe_delay
+vswap swap 0 0
+xdly e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay
+
+* load the replica with the detector
+cline_dy dy 0 {4f*wscale}
+cline_dyb dyb 0 {4f*wscale}
+xdet dy dyb wck dcc_up vdd 0 duty_detector
+cload_up dcc_up 0 {2f + 4f*wscale}
 
 * add the tap lines, 10 um each
 ctap_pre pre 0 {2f*wscale}

@@ -1,9 +1,11 @@
-dcc_range bench: UI mismatch against the trim code
+dcc_range bench: UI mismatch at CKD against every trim code
 .include spice/clkgen.sp
+.include spice/ffe_delay.sp
+.include spice/duty_detector.sp
 
-.param code=32
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
-.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+* Each code is held for three CK periods and measured in its second and third, so a code
+* change never reaches a measured edge. The counter starts once the dividers run.
+.param hold=240p start=400p
 
 * supply ramp from zero, as in the clkgen bench
 vsupply vdd 0 pwl(0 0 100p {vdd})
@@ -14,67 +16,82 @@ vckn srcn 0 pulse({vdd} 0 20p 16.667p 16.667p 23.333p 80p)
 rckp srcp ckp 50
 rckn srcn ckn 50
 
-* trim register outputs
-vtrim5 trim5 0 {vdd*b5}
-vtrim4 trim4 0 {vdd*b4}
-vtrim3 trim3 0 {vdd*b3}
-vtrim2 trim2 0 {vdd*b2}
-vtrim1 trim1 0 {vdd*b1}
-vtrim0 trim0 0 {vdd*b0}
+* count the trim code up from 0, one code a hold
+vtrim0 trim0 0 pulse(0 {vdd} {start+hold} 5p 5p {hold-5p} {2*hold})
+vtrim1 trim1 0 pulse(0 {vdd} {start+2*hold} 5p 5p {2*hold-5p} {4*hold})
+vtrim2 trim2 0 pulse(0 {vdd} {start+4*hold} 5p 5p {4*hold-5p} {8*hold})
+vtrim3 trim3 0 pulse(0 {vdd} {start+8*hold} 5p 5p {8*hold-5p} {16*hold})
+vtrim4 trim4 0 pulse(0 {vdd} {start+16*hold} 5p 5p {16*hold-5p} {32*hold})
+vtrim5 trim5 0 pulse(0 {vdd} {start+32*hold} 5p 5p {32*hold-5p} {64*hold})
+vtrim6 trim6 0 pulse(0 {vdd} {start+64*hold} 5p 5p {64*hold-5p} {128*hold})
+vswap swap 0 0
 
-xdut ckp ckn trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
+xclk ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
 
-* CK spine and clock pins, serializer and logic loads
+* CK spine, serializer and logic loads
 cspine_ck ck 0 {4f*wscale}
 cspine_ckb ckb 0 {4f*wscale}
-cpins_ck ck 0 12f
-cpins_ckb ckb 0 12f
 cload_c2 c2 0 {2*2f + 2f*wscale}
 cload_c4 c4 0 {4*2f + 2f*wscale}
 cload_c8 c8 0 {8*2f + 2f*wscale}
 cload_wck wck 0 {16*2f + 3f + 2f*wscale}
 
+* the delay stage with its seven latches, three tap selectors and the replica on CKD
+ve e_src 0 {vdd}
+vo o_src 0 0
+re e_src e 200
+ro o_src o 200
+cline_e e 0 {2f*wscale}
+cline_o o 0 {2f*wscale}
+xdly e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay
+
+* tap lines and predriver inputs
+ctap_pre pre 0 {2f*wscale + 1.5f}
+ctap_preb preb 0 {2f*wscale + 1.5f}
+ctap_main main 0 {2f*wscale + 1.5f}
+ctap_mainb mainb 0 {2f*wscale + 1.5f}
+ctap_post post 0 {2f*wscale + 1.5f}
+ctap_postb postb 0 {2f*wscale + 1.5f}
+
+* the detector on the replica
+cline_dy dy 0 {4f*wscale}
+cline_dyb dyb 0 {4f*wscale}
+xdet dy dyb wck dcc_up vdd 0 duty_detector
+cload_up dcc_up 0 {2f + 4f*wscale}
+
+.options klu
+.save v(xdly.ckd) v(vdd)
+
 .control
 set num_threads=1
-let codes = vector(7)
-let mismatch = vector(7)
+tran 1p 31.2n 0 1p uic
+let half = vecmax(v(vdd))/2
+let mismatch = vector(128)
 let k = 0
-
-* sweep the codes around both ends and the MSB transition
-foreach trimcode 0 1 31 32 33 62 63
-  echo "dcc_range: trim code $trimcode"
-  alterparam code=$trimcode
-  reset
-  tran 0.5p 1.2n uic
-  let half = vecmax(v(vdd))/2
-  meas tran rise_a when v(ck)=$&half rise=1 td=0.5n
-  meas tran fall_a when v(ck)=$&half fall=1 td=0.5n
-  meas tran rise_b when v(ck)=$&half rise=7 td=0.5n
-  meas tran fall_b when v(ck)=$&half fall=7 td=0.5n
-  let period = (rise_b - rise_a)/6
-  let high = ((fall_b - fall_a) - (rise_b - rise_a) + 6*(fall_a - rise_a))/6
-  if high < 0
-    let high = high + period
-  end
-  let value = 1e12*(2*high - period)
+while k < 128
+  let td = 400p + k*240p + 100p
+  meas tran fall_a when v(xdly.ckd)=$&half fall=1 td=$&td
+  meas tran rise_a when v(xdly.ckd)=$&half rise=1 td=$&fall_a
+  meas tran fall_b when v(xdly.ckd)=$&half fall=1 td=$&rise_a
+  let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a))
   let mismatch[k] = value
-  echo "ui_mismatch_ps_code$trimcode = $&value"
+  echo "ui_mismatch_ps_code$&k = $&value"
   let k = k + 1
 end
 
-* range about code 32 and steps
-let range_up_ps = mismatch[6] - mismatch[3]
-let range_down_ps = mismatch[0] - mismatch[3]
-let step_mean_ps = (mismatch[6] - mismatch[0])/63
-let steps = vector(4)
-let steps[0] = abs(mismatch[1] - mismatch[0])
-let steps[1] = abs(mismatch[3] - mismatch[2])
-let steps[2] = abs(mismatch[4] - mismatch[3])
-let steps[3] = abs(mismatch[6] - mismatch[5])
-let step_max_ps = vecmax(steps)
-echo "trim_range_up_ps = $&range_up_ps"
-echo "trim_range_down_ps = $&range_down_ps"
-echo "trim_step_mean_ps = $&step_mean_ps"
-echo "trim_step_max_ps = $&step_max_ps"
+* signed steps, and the worst of them over every code
+let steps = mismatch[1,127] - mismatch[0,126]
+let trim_step_max_ps = vecmax(steps)
+let trim_step_min_ps = vecmin(steps)
+let trim_step_mean_ps = (mismatch[127] - mismatch[0])/127
+let trim_range_up_ps = mismatch[127] - mismatch[64]
+let trim_range_down_ps = mismatch[0] - mismatch[64]
+let mismatch_nominal_ps = mismatch[64]
+echo "trim_range_up_ps = $&trim_range_up_ps"
+echo "trim_range_down_ps = $&trim_range_down_ps"
+echo "trim_step_mean_ps = $&trim_step_mean_ps"
+echo "trim_step_max_ps = $&trim_step_max_ps"
+echo "trim_step_min_ps = $&trim_step_min_ps"
+echo "ui_mismatch_nominal_ps = $&mismatch_nominal_ps"
 .endc
 .end

@@ -37,7 +37,13 @@ RO OS O 100
 CE E 0 {2f*wscale}
 CO O 0 {2f*wscale}
 
-XDUT E O CK CKB PRE PREB MAIN MAINB POST POSTB VDD 0 ffe_delay
+VSWAP SWAP 0 0
+XDUT E O CK CKB SWAP PRE PREB MAIN MAINB POST POSTB DY DYB VDD 0 ffe_delay
+
+* load the replica with its wire and the detector's averaging network
+CDY DY 0 {4f*wscale}
+CDYB DYB 0 {4f*wscale}
+XRC DY DYB AVG AVGB 0 duty_rc
 
 * load the taps with line and predriver input
 CPRE PRE 0 {2f*wscale+1.5f}

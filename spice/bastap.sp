@@ -1,18 +1,21 @@
 * bastap slice top level
 
 .subckt bastap CKP CKN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SWAP
 + PRECODE2 PRECODE1 PRECODE0 MAINCODE4 MAINCODE3 MAINCODE2 MAINCODE1 MAINCODE0
-+ POSTCODE3 POSTCODE2 POSTCODE1 POSTCODE0 IREF WCK TXP TXN VDD VSS
++ POSTCODE3 POSTCODE2 POSTCODE1 POSTCODE0 IREF WCK DCC_UP TXP TXN VDD VSS
 
 * clocks
-Xclkgen CKP CKN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CK CKB C2 C4 C8 WCK VDD VSS clkgen
+Xclkgen CKP CKN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CK CKB C2 C4 C8 WCK VDD VSS clkgen
 
 * word to even and odd streams
 Xserializer D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 WCK C8 C4 C2 E O VDD VSS serializer
 
 * one-UI taps
-Xffe_delay E O CK CKB PRE PREB MAIN MAINB POST POSTB VDD VSS ffe_delay
+Xffe_delay E O CK CKB SWAP PRE PREB MAIN MAINB POST POSTB DY DYB VDD VSS ffe_delay
+
+* duty detector on the replica
+Xduty_detector DY DYB WCK DCC_UP VDD VSS duty_detector
 
 * output stage
 Xffe_driver PRE PREB MAIN MAINB POST POSTB
@@ -30,6 +33,9 @@ Ctap_main MAIN VSS {10*0.2f*wscale}
 Ctap_mainb MAINB VSS {10*0.2f*wscale}
 Ctap_post POST VSS {10*0.2f*wscale}
 Ctap_postb POSTB VSS {10*0.2f*wscale}
+Creplica_dy DY VSS {20*0.2f*wscale}
+Creplica_dyb DYB VSS {20*0.2f*wscale}
+Cdcc_up DCC_UP VSS {20*0.2f*wscale}
 Cword0 D0 VSS {30*0.2f*wscale}
 Cword1 D1 VSS {30*0.2f*wscale}
 Cword2 D2 VSS {30*0.2f*wscale}

@@ -1,9 +1,9 @@
 * bastap clock generator
-.subckt clkgen CKP CKN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CK CKB C2 C4 C8 WCK VDD VSS
+.subckt clkgen CKP CKN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CK CKB C2 C4 C8 WCK VDD VSS
 
 * buffer and duty trim
 xbuffer CKP CKN CK CKB SP1 SP2 SN1 SN2 VDD VSS ckbuf
-xtrim TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SP1 SP2 SN1 SN2 VDD VSS dcc_trim
+xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SP1 SP2 SN1 SN2 VDD VSS dcc_trim
 
 * divide by 16, each stage on the rising edge of the one before
 xstage1 CK C2 VDD VSS div2_tspc
