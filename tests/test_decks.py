@@ -1,0 +1,87 @@
+"""Known answers for the driver and channel bench measurements"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "asap7"
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run(folder, text):
+    # Run a deck and return its log, failing on any ngspice error
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^(error|.*aborted)", log), log[-2000:]
+    return log
+
+
+def figure(log, name):
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    assert found, f"{name} is not in the log"
+    return float(found[-1])
+
+
+def tt_header(folder):
+    # Write the corner header and the leaf cells as signoff would at tt
+    model = PDK / "models" / "ngspice" / "7nm_TT.pm"
+    osdi = PDK / "models" / "osdi" / "bsimcmg.osdi"
+    cells = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not model.is_file() or not osdi.is_file() or not cells:
+        pytest.fail("the ASAP7 models or the netlisted cells are missing (run make all)")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in cells))
+    return "\n".join([f".include {model}", ".temp 25", ".param vdd=0.7 rscale=1 cscale=1 cwire=0.15f wscale=1",
+                      ".include cells.spice", ""])
+
+
+@needs_ngspice
+def test_driver_return_loss_of_a_known_rc_load(tmp_path):
+    print("driver bench: de-embedded return loss of 60 ohm and 200 fF a side")
+    bench = (ROOT / "benches" / "driver.sp").read_text()
+    lines = []
+    for name in ("zmeas", "zdriver", "loss", "worst"):
+        lines.append(re.search(rf"(?m)^let {name} = .*$", bench).group(0))
+    deck = (CASES / "driver_rc_load.sp").read_text().replace("MEASUREMENT", "\n".join(lines))
+    deck = deck.replace("{vdd}", "0.7")
+    worst = figure(run(tmp_path, deck), "worst")
+
+    # Differential load of 120 ohm and 100 fF against the 100 ohm reference, worst at 6.25 GHz
+    omega = 2 * np.pi * np.linspace(100e6, 6.25e9, 125)
+    load = 1 / (1 / 120 + 1j * omega * 100e-15)
+    expected = np.min(-20 * np.log10(np.abs((load - 100) / (load + 100))))
+    assert worst == pytest.approx(expected, abs=0.01)
+
+
+@needs_ngspice
+def test_driver_deemphasis_with_the_post_tap_swapped_is_negative(tmp_path):
+    print("driver bench: de-emphasis with POST and POSTB swapped")
+    bench = (ROOT / "benches" / "driver.sp").read_text()
+    swapped = re.sub(r"(?m)^(xdut PRE PREB MAIN MAINB) POST POSTB ", r"\1 POSTB POST ", bench)
+    assert swapped != bench
+    swapped = swapped.replace(".include spice/ffe_driver.sp", f".include {ROOT / 'spice' / 'ffe_driver.sp'}")
+    title, rest = swapped.split("\n", 1)
+    log = run(tmp_path, title + "\n" + tt_header(tmp_path) + rest)
+    assert figure(log, "deemphasis_db") < -3
+
+
+@needs_ngspice
+def test_channel_loss_of_a_known_attenuator(tmp_path):
+    print("channel bench: loss of a matched 10 dB attenuator")
+    bench = (ROOT / "benches" / "channel.sp").read_text()
+    assert ".include spice/channel.sp" in bench
+    deck = bench.replace(".include spice/channel.sp", (CASES / "channel_attenuator.sp").read_text())
+    deck = deck.replace("{vdd}", "0.7")
+    log = run(tmp_path, deck)
+    assert figure(log, "loss_db") == pytest.approx(10.0, abs=0.005)
+    assert figure(log, "loss_6g25_db") == pytest.approx(10.0, abs=0.005)
+    assert figure(log, "loss_receiver_db") > 10.1
