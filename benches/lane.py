@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
 from benches.word_source_check import harness_text  # noqa: E402
-from benches import plot_eye  # noqa: E402
 
 UI = 40e-12
 CK_PERIOD = 2 * UI
@@ -27,25 +27,36 @@ WORD_PERIOD = WORD_BITS * UI
 # First-cut tap codes, in 0.25 mA units. About 14 dB of loss at 12.5 GHz leaves a
 # first post-cursor near 0.4 of the cursor, so post is 0.4 of main. A small pre tap
 # trims the precursor, and the 30 units (7.5 mA) stay under the 32-unit limit.
-TAPS = {"pre": 2, "main": 20, "post": 8}
+FIRST_CUT = {"pre": 2, "main": 20, "post": 8}
+
+# Settings compared with the model besides its chosen one
+AWAY = {"pre": 0, "main": 22, "post": 10}
+SPARE = {"pre": 1, "main": 19, "post": 6}
 TAP_BITS = {"pre": 3, "main": 5, "post": 4}
+TAP_FIELDS = {"pre": "PRECODE", "main": "MAINCODE", "post": "POSTCODE"}
 
 # Logic launch delay (clock tree plus clock-to-output) until the flow reports it
 LAUNCH_PS = {"ff": 80, "tt": 150, "ss": 300}
 
-# Far-end receiver of the bench
+# Far-end receiver of the bench, and the load of the logic input on DCC_UP
 RX_OHMS = 50
 RX_FARADS = 150e-15
+LOGIC_INPUT_FARADS = 1e-15
 
 # Transient length, and the window of compared bits at its end
-STOP_S = 14.0e-9
-COMPARED_BITS = 160
+STOP_S = 13.0e-9
+COMPARED_BITS = 128
 TAIL_S = 0.3e-9
 PHASES = 40
 RAMP_S = 100e-12
 STARTUP_WORDS = 2
+MAX_STEP_S = 1.5e-12
+CLOCK_EDGE_S = CK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
+SETTLED = 0.01
+PARALLEL_RUNS = 3
 
-LEVELS = ["clkgen", "serializer", "ffe_delay", "ffe_driver", "bastap", "channel"]
+SPICE = ROOT / "spice"
+SAVED = ["v(rxp)", "v(rxn)", "v(wck)", "i(vdd)", "i(vrx)"] + [f"v(d{bit})" for bit in range(WORD_BITS)]
 
 
 class LaneError(RuntimeError):
@@ -65,7 +76,7 @@ def corner_from_environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(os.environ[name]).is_file():
             raise LaneError(f"{name} names {os.environ[name]}, which does not exist")
-    return {
+    corner = {
         "header": Path(os.environ["SIGNOFF_HEADER"]),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
         "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -73,77 +84,224 @@ def corner_from_environment():
         "process": process,
         "vdd": float(os.environ["SIGNOFF_VDD"]),
     }
+    fixed = {"SIGNOFF_" + name.upper() for name in corner} | {"SIGNOFF_TEMP", "SIGNOFF_SEED"}
+    for name, value in os.environ.items():
+        if name.startswith("SIGNOFF_") and name not in fixed:
+            corner[name[len("SIGNOFF_"):].lower()] = value
+    return corner
+
+
+def parse_codes(text):
+    try:
+        pre, main, post = (int(field) for field in text.split(","))
+    except ValueError:
+        raise LaneError(f"codes '{text}' must be three integers PRE,MAIN,POST") from None
+    return check_taps({"pre": pre, "main": main, "post": post})
+
+
+def check_taps(taps):
+    for name, value in taps.items():
+        if not 0 <= value < 2 ** TAP_BITS[name]:
+            raise LaneError(f"{name} code {value} does not fit in {TAP_BITS[name]} bits")
+    if sum(taps.values()) > 32:
+        raise LaneError(f"tap codes {taps} exceed 32 units (8 mA)")
+    return dict(taps)
 
 
 def code_bits(name, value):
     width = TAP_BITS[name]
     if not 0 <= value < 2 ** width:
         raise LaneError(f"{name} code {value} does not fit in {width} bits")
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
+    return {f"{TAP_FIELDS[name]}{bit}": (value >> bit) & 1 for bit in range(width)}
 
 
-def lane_deck(corner, taps):
-    if sum(taps.values()) > 32:
-        raise LaneError(f"tap codes {taps} exceed 32 units (8 mA)")
-    vdd = corner["vdd"]
+def subckt_ports(path, name):
+    """Ports of .subckt name in a SPICE file, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text)
+    if not match:
+        raise LaneError(f"{path} has no .subckt {name}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def instance_of(path, parent, child):
+    """Name of the instance of child inside .subckt parent."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(parent)}\b.*?^\.ends", text)
+    if not body:
+        raise LaneError(f"{path} has no .subckt {parent}")
+    found = [line.split()[0] for line in body.group(0).splitlines()
+             if line[:1] in ("x", "X") and [word for word in line.split() if "=" not in word][-1].lower() == child.lower()]
+    if len(found) != 1:
+        raise LaneError(f".subckt {parent} in {path} holds {len(found)} instances of {child}, not one")
+    return found[0].lower()
+
+
+def level_files(tops):
+    """The files under spice/ that define tops and every subcircuit that they use."""
+    defined, uses = {}, {}
+    for path in sorted(SPICE.glob("*.sp")):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+            name = match.group(1).lower()
+            defined[name] = path
+            uses[name] = {[word for word in line.split() if "=" not in word][-1].lower()
+                          for line in match.group(2).splitlines() if line[:1] in ("x", "X")}
+    needed, files, pending = set(), [], [top.lower() for top in tops]
+    while pending:
+        name = pending.pop()
+        if name in needed or name not in defined:
+            continue
+        needed.add(name)
+        pending += sorted(uses[name])
+        if defined[name] not in files:
+            files.append(defined[name])
+    missing = [top for top in tops if top.lower() not in defined]
+    if missing:
+        raise LaneError(f"no file under {SPICE} defines {', '.join(missing)}")
+    return sorted(files)
+
+
+def top_connections(ports, taps, vdd):
+    """Net of every top-level pin, and the static sources that the lane adds for them."""
+    trims = sorted((port for port in ports if re.fullmatch(r"TRIM\d+", port, re.I)),
+                   key=lambda port: -int(port[4:]))
+    if [int(port[4:]) for port in trims] != list(range(len(trims) - 1, -1, -1)) or not trims:
+        raise LaneError(f"the top's trim pins {trims} are not TRIMn down to TRIM0")
+    levels = {f"TRIM{bit}": int(bit == len(trims) - 1) for bit in range(len(trims))}
+    for name, value in taps.items():
+        levels.update(code_bits(name, value))
+    levels["SWAP"] = 0
+
+    nets, sources = [], []
+    fixed = {"CKP": "ckp", "CKN": "ckn", "IREF": "iref", "WCK": "wck", "TXP": "txp", "TXN": "txn",
+             "VDD": "vdd", "VSS": "0", "DCC_UP": "dcc_up"}
+    for port in ports:
+        key = port.upper()
+        if key in fixed:
+            nets.append(fixed[key])
+        elif re.fullmatch(r"D([0-9]|[12][0-9]|3[01])", key):
+            nets.append(key.lower())
+        elif key in levels:
+            nets.append(key.lower())
+            sources.append(f"V{key.lower()} {key.lower()} 0 {vdd if levels[key] else 0}")
+        else:
+            raise LaneError(f"the top has a pin {port} that the lane does not know")
+    missing = [pin for pin in ["CKP", "CKN", "IREF", "WCK", "TXP", "TXN", "VDD", "VSS"]
+               + [f"D{bit}" for bit in range(WORD_BITS)] + [key for key in levels if key != "SWAP"]
+               if pin not in {port.upper() for port in ports}]
+    if missing:
+        raise LaneError(f"the top lacks the pins {', '.join(missing)}")
+    if "DCC_UP" in {port.upper() for port in ports}:
+        sources.append(f"Cdcc_up dcc_up 0 {LOGIC_INPUT_FARADS:.3g}")
+    return nets, sources
+
+
+def clock_source(name, node, inverted):
+    # A B-source trapezoid has the edges of a PULSE without its breakpoints, each of which
+    # would restart the time step small.
+    phase = f"(time-{CLOCK_EDGE_S / 2:.6g})/{CK_PERIOD:.6g}+0.25"
+    wrapped = f"({phase}-floor({phase}))"
+    level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CK_PERIOD / CLOCK_EDGE_S:.6g}))"
+    return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
+
+
+def lane_deck(corner, taps, stop=STOP_S, initial=None, probes=()):
+    taps = check_taps(taps)
     launch = LAUNCH_PS[corner["process"]]
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
-    rise = CK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
+    ports = subckt_ports(SPICE / "bastap.sp", "bastap")
+    nets, sources = top_connections(ports, taps, corner["vdd"])
 
     lines = [f"* bastap lane at {corner['corner']}", ""]
     lines += [f".include {corner['header']}", f".include {corner['netlist']}"]
-    lines += [f".include {ROOT / 'spice' / level}.sp" for level in LEVELS]
+    lines += [f".include {path}" for path in level_files(["bastap", "channel"])]
     lines += [".include word_source.sp", ""]
 
-    # supplies: slice, logic buffers, far-end receiver
-    # The dividers' loops defeat the operating point, so the supplies ramp up
-    # under a running clock and the transient starts from zero (uic).
+    # Ramp the supplies under a running clock
+    # The dividers' loops defeat the operating point, so the transient starts from zero
+    # (uic) with the driver's bias taken from its own operating point.
     ramp = f"PWL(0 0 {RAMP_S:.4g} {{vdd}})"
     lines += [f"Vdd vdd 0 {ramp}", f"Vlogic vddl 0 {ramp}", f"Vrx vrx 0 {ramp}", ""]
 
-    # differential bench clock through 50 ohm per side
-    pulse = f"{rise:.4g} {rise:.4g} {CK_PERIOD / 2 - rise:.4g} {CK_PERIOD:.4g}"
-    lines += [f"Vckp ckp_src 0 PULSE(0 {{vdd}} 0 {pulse})",
-              f"Vckn ckn_src 0 PULSE({{vdd}} 0 0 {pulse})",
+    # Drive the bench clock through 50 ohm per side
+    lines += [clock_source("Bckp", "ckp_src", False), clock_source("Bckn", "ckn_src", True),
               "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
 
-    # static codes from the logic's registers
-    codes = {"TRIM": [1, 0, 0, 0, 0, 0]}
-    codes.update({f"{name.upper()}CODE": code_bits(name, value) for name, value in taps.items()})
-    pins = []
-    for field, bits in codes.items():
-        for index, bit in enumerate(bits):
-            pin = f"{field}{len(bits) - 1 - index}"
-            pins.append(pin)
-            lines.append(f"V{pin.lower()} {pin.lower()} 0 {vdd if bit else 0}")
-    lines += ["Iref vdd iref 50u", ""]
+    # Hold the static codes from the logic's registers
+    lines += sources + ["Iref vdd iref 50u", ""]
 
-    # word from the RTL generator
+    # Launch the word from the logic
     lines += [f"Xword wck {data} vddl 0 word_source launch={launch}p", ""]
 
-    # slice, channel and far end
-    order = ["TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
-             "PRECODE2", "PRECODE1", "PRECODE0",
-             "MAINCODE4", "MAINCODE3", "MAINCODE2", "MAINCODE1", "MAINCODE0",
-             "POSTCODE3", "POSTCODE2", "POSTCODE1", "POSTCODE0"]
-    lines += [f"Xdut ckp ckn {data} " + " ".join(pin.lower() for pin in order)
-              + " iref wck txp txn vdd 0 bastap"]
+    # Connect the slice, channel and far end
+    lines += ["Xdut " + " ".join(nets) + " bastap"]
     lines += ["Xchannel txp txn rxp rxn channel",
               f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
               f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
 
-    saved = ["v(rxp)", "v(rxn)", "v(wck)", "i(vdd)", "i(vrx)"] + [f"v(d{bit})" for bit in range(WORD_BITS)]
+    if initial:
+        lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(initial.items())), ""]
+
+    saved = SAVED + list(probes)
     lines += [".save " + " ".join(saved),
-              ".options klu",
-              f".tran 1p {STOP_S:.4g} 0 1p uic",
+              ".options klu reltol=3e-3 vntol=1e-5",
+              f".tran 1p {stop:.4g} 0 {MAX_STEP_S:.4g} uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
+              "rusage all",
               "wrdata lane.dat " + " ".join(saved),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def driver_op_deck(corner, taps):
+    """Operating point of ffe_driver at the lane's codes, loaded by the channel and far end."""
+    lines = [f"* ffe_driver operating point at {corner['corner']}", "",
+             f".include {corner['header']}", f".include {corner['netlist']}",
+             f".include {SPICE / 'ffe_driver.sp'}", f".include {SPICE / 'channel.sp'}", "",
+             "Vdd vdd 0 {vdd}", "Vrx vrx 0 {vdd}", "Iref vdd iref 50u", ""]
+
+    # Hold every tap input at one level
+    levels = {"PRE": 0, "PREB": 1, "MAIN": 1, "MAINB": 0, "POST": 0, "POSTB": 1}
+    lines += [f"V{pin.lower()} {pin.lower()} 0 {{vdd*{level}}}" for pin, level in levels.items()]
+    codes = {}
+    for name, value in taps.items():
+        codes.update(code_bits(name, value))
+    lines += [f"V{pin.lower()} {pin.lower()} 0 {{vdd*{level}}}" for pin, level in codes.items()]
+
+    ports = subckt_ports(SPICE / "ffe_driver.sp", "ffe_driver")
+    nets = {"IREF": "iref", "TXP": "txp", "TXN": "txn", "VDD": "vdd", "VSS": "0"}
+    lines += ["", "Xdriver " + " ".join(nets.get(port.upper(), port.lower()) for port in ports) + " ffe_driver",
+              "Xchannel txp txn rxp rxn channel",
+              f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}", "",
+              ".options klu",
+              ".control",
+              "op",
+              "print all",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_nodes(log_text, driver_path):
+    """Node voltages of the driver's bias, tails and tail gates from 'print all' after op."""
+    values = {}
+    for match in re.finditer(r"(?im)^\s*v?\(?([a-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", log_text):
+        values[match.group(1).lower()] = float(match.group(2))
+    wanted = re.compile(r"xdriver\.(vb|tail_\w+|xtail_\w+\.(gate|codeb))$")
+    initial = {}
+    for name, value in values.items():
+        if wanted.match(name):
+            initial[driver_path + name[len("xdriver"):]] = value
+    if "iref" in values:
+        initial["iref"] = values["iref"]
+    if f"{driver_path}.vb" not in initial or not any(".tail_" in name for name in initial):
+        raise LaneError("the driver's operating point gave no VB or tail node voltages")
+    return initial
 
 
 def write_spiceinit(folder):
@@ -155,23 +313,22 @@ def write_spiceinit(folder):
         f"osdi {osdi}\n")
 
 
+FATAL = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*doAnalyses: |.*[Ff]atal)", re.M)
+
+
 def run_ngspice(folder, deck_name):
     log = folder / (Path(deck_name).stem + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
 
-    # ngspice can exit 0 after an aborted transient, so read the log too
-    fatal = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*doAnalyses: )", re.M)
-    problem = fatal.search(text)
+    # Read the log too, because ngspice can exit 0 after an aborted transient
+    problem = FATAL.search(text)
     if result.returncode != 0 or problem:
         tail = "\n".join(text.splitlines()[-15:])
         raise LaneError(f"ngspice failed on {deck_name} (exit {result.returncode}); see {log}\n{tail}")
-    return cpu
+    return text
 
 
 def sent_bits(t, waves, vdd):
@@ -186,109 +343,248 @@ def sent_bits(t, waves, vdd):
     return edges, words.reshape(-1)
 
 
-def measure_lane(t, waves, vdd):
+def measure_lane(t, waves, vdd, stop=STOP_S):
     edges, sent = sent_bits(t, waves, vdd)
+    failures = []
+    if t[-1] < stop * (1 - 1e-6):
+        failures.append(f"the transient ended at {t[-1] * 1e9:.4f} ns, before its stop time of {stop * 1e9:.4f} ns")
 
-    # Leave out the start-up words, which carry the reset and the seed
+    # Leave out the start-up words, which carry the reset and the seed, and check the rest
     sent = sent[STARTUP_WORDS * WORD_BITS:]
+    broken = measure.prbs_violations(sent)
+    if broken.size:
+        raise LaneError(f"the sent bits break the PRBS7 recurrence at {broken.size} bits, "
+                        f"first at sent bit {broken[0] + STARTUP_WORDS * WORD_BITS}")
 
-    # Sample the far end over the last UIs, on the bench clock's grid
+    # Sample the far end on the bench clock's grid, one guard UI either side
     differential = waves["v(rxp)"] - waves["v(rxn)"]
-    first = np.floor((t[-1] - TAIL_S) / UI) * UI - COMPARED_BITS * UI
-    samples = measure.sample_phases(t, differential, UI, first, COMPARED_BITS + 1, PHASES)
+    first = np.floor((stop - TAIL_S) / UI) * UI - COMPARED_BITS * UI
+    count = min(COMPARED_BITS, int(np.floor((t[-1] - first) / UI + 1e-9)) - 1)
+    if count < 8:
+        raise LaneError(f"only {max(count, 0)} UIs of the compared window were simulated")
+    samples = measure.sample_phases(t, differential, UI, first - UI, count + 2, PHASES)
 
-    # Align with the sent bits at the phase with the fewest errors, the first on a tie
-    alignments = [measure.align_bits(sent, (samples[:COMPARED_BITS, phase] > 0).astype(int), COMPARED_BITS)
-                  for phase in range(PHASES)]
-    alignment = min(alignments, key=lambda candidate: candidate.errors)
-    if alignment.inverted:
+    # Align each phase on its own and decide at the eye's centre
+    found = measure.phase_eye(samples, sent, min_bits=min(32, count))
+    if found.inverted:
         raise LaneError("the far end carries the sent bits inverted")
-    # Decide at the phase of the largest inner eye height
-    expected = sent[alignment.lag:alignment.lag + COMPARED_BITS]
-    eye = measure.eye_metrics(samples[:COMPARED_BITS], expected)
-    decided = (samples[:COMPARED_BITS, eye.phase] > 0).astype(int)
-    errors = int(np.count_nonzero(decided != expected))
+    last = first + count * UI
 
-    # Energy over whole word periods inside the compared span
+    # Sum the energy over whole word periods inside the compared span
     # The far-end termination carries part of the driver's current, so its supply is
     # counted with the slice's. The logic's buffers and the bench clock source are not.
     window = edges[(edges > first - 2 * WORD_PERIOD) & (edges < t[-1])]
     if window.size < 3:
         raise LaneError("too few word periods for the energy")
-    start, stop = window[0], window[-1]
-    words = int(round((stop - start) / WORD_PERIOD))
+    start, end = window[0], window[-1]
+    words = int(round((end - start) / WORD_PERIOD))
     drawn = -waves["i(vdd)"] - waves["i(vrx)"]
-    energy = measure.energy_per_bit(t, drawn, vdd, start, stop, words * WORD_BITS)
+    energy = measure.energy_per_bit(t, drawn, vdd, start, end, words * WORD_BITS)
 
-    # Rank 0 margins of D against WCK rising
+    # Check that the bias had settled over the compared window
+    # The far-end termination's supply carries about half of the tail current and none of
+    # the switching current of the logic and clocks, which moves by several percent with the
+    # data, so it shows the bias settling alone. The slice's supply is reported beside it.
+    drift = measure.supply_drift(t, -waves["i(vrx)"], first, last)
+    total = measure.supply_drift(t, drawn, first, last)
+    if drift.fraction > SETTLED:
+        failures.append(f"the tail supply current moved by {drift.fraction * 100:.2f} % from the first to the "
+                        f"last quarter of the compared window ({drift.first * 1e3:.4f} to "
+                        f"{drift.last * 1e3:.4f} mA), more than {SETTLED * 100:.0f} %")
+
+    # Time rank 0's D against WCK rising
     data_edges = np.sort(np.concatenate([
         measure.crossing_times(t, waves[f"v(d{bit})"], vdd / 2, "both") for bit in range(WORD_BITS)]))
     margins = measure.setup_hold(edges[edges > edges[1]], data_edges)
 
-    return {
-        "errors": errors,
-        "bits": COMPARED_BITS,
-        "eye_height_mv": eye.height * 1e3,
-        "eye_width_ui": eye.width_ui,
+    figures = {
+        "errors": found.errors,
+        "bits": found.bits,
+        "eye_height_mv": found.eye.height * 1e3,
+        "eye_width_ui": found.eye.width_ui,
         "energy_pj": energy * 1e12,
         "rank0_setup_ps": margins.setup * 1e12,
         "rank0_hold_ps": margins.hold * 1e12,
-        "sample_phase_ui": eye.phase / PHASES,
-        "first_sent_bit": alignment.lag + STARTUP_WORDS * WORD_BITS,
-    }, first, sent
+        "sample_phase_ui": found.eye.phase / PHASES,
+        "supply_drift_pct": drift.fraction * 100,
+        "total_supply_drift_pct": total.fraction * 100,
+        "first_sent_bit": found.lag + STARTUP_WORDS * WORD_BITS,
+    }
+    return figures, first, sent, failures
 
 
-def write_eye(folder, t, waves, first, sent, corner):
+def write_eye(folder, t, waves, first, sent, title):
     # Leave the far-end waveform, the sent bits and the eye diagram in the run folder
+    from benches import plot_eye
+
     differential = waves["v(rxp)"] - waves["v(rxn)"]
-    rows = "\n".join(f"{time:.6e} {value:.6e}" for time, value in zip(t, differential))
+    rows = "\n".join(f"{time:.15e} {value:.9e}" for time, value in zip(t, differential))
     (folder / "far_end.dat").write_text("time v(rxp,rxn)\n" + rows + "\n")
     (folder / "sent.txt").write_text("".join(str(bit) for bit in sent) + "\n")
-    plot_eye.main([str(folder / "far_end.dat"), "v(rxp,rxn)", "--ui", str(UI), "--start", str(first),
-                   "--count", str(COMPARED_BITS), "--phases", str(PHASES), "--bits", str(folder / "sent.txt"),
-                   "--run", f"lane at {corner}, transistors", "--output", str(folder / "eye.png")])
+    status = plot_eye.main([str(folder / "far_end.dat"), "v(rxp,rxn)", "--ui", str(UI), "--start", str(first),
+                            "--count", str(COMPARED_BITS), "--phases", str(PHASES),
+                            "--bits", str(folder / "sent.txt"), "--run", title,
+                            "--output", str(folder / "eye.png")])
+    if status != 0:
+        raise LaneError(f"the eye plot of {folder} could not be written")
 
 
-def run_lane(taps):
-    corner = corner_from_environment()
-    folder = corner["dir"]
+def settle_bias(corner, folder, taps):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    (folder / "driver_op.sp").write_text(driver_op_deck(corner, taps))
+    text = run_ngspice(folder, "driver_op.sp")
+    driver = instance_of(SPICE / "bastap.sp", "bastap", "ffe_driver")
+    return bias_nodes(text, f"xdut.{driver}")
 
+
+def run_setting(corner, folder, taps, stop=STOP_S, probes=()):
+    """Run the transistor lane at one tap setting in its own folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    initial = settle_bias(corner, folder, taps)
     (folder / "word_source.sp").write_text(harness_text(folder))
-    (folder / "lane.sp").write_text(lane_deck(corner, taps))
-    print(f"lane: {corner['corner']} taps pre {taps['pre']} main {taps['main']} post {taps['post']}", flush=True)
-
+    (folder / "lane.sp").write_text(lane_deck(corner, taps, stop, initial, probes))
+    print(f"lane: {corner['corner']} pre {taps['pre']} main {taps['main']} post {taps['post']} in {folder}",
+          flush=True)
     started = time.time()
-    cpu = run_ngspice(folder, "lane.sp")
-    print(f"lane: ngspice took {cpu:.0f} CPU s ({time.time() - started:.0f} s)", flush=True)
+    run_ngspice(folder, "lane.sp")
+    print(f"lane: {folder.name} took {time.time() - started:.0f} s", flush=True)
+    return folder
 
-    t, waves = measure.read_wrdata(folder / "lane.dat",
-                                   ["v(rxp)", "v(rxn)", "v(wck)", "i(vdd)", "i(vrx)"]
-                                   + [f"v(d{bit})" for bit in range(WORD_BITS)])
-    figures, first, sent = measure_lane(t, waves, corner["vdd"])
-    write_eye(folder, t, waves, first, sent, corner["corner"])
-    figures["cpu_s_per_bit"] = cpu / (STOP_S / UI)
-    for name, value in taps.items():
+
+def evaluate(corner, folder, taps, stop=STOP_S):
+    t, waves = measure.read_wrdata(folder / "lane.dat", SAVED)
+    figures, first, sent, failures = measure_lane(t, waves, corner["vdd"], stop)
+    write_eye(folder, t, waves, first, sent,
+              f"lane at {corner['corner']}, pre {taps['pre']} main {taps['main']} post {taps['post']}, transistors")
+    return figures, failures
+
+
+def run_lane(corner, settings, stop=STOP_S, probes=(), measure_runs=True):
+    """Run the lane at each setting, at most PARALLEL_RUNS at once, and measure each."""
+    folder = corner["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    folders = [folder / f"s{index}" for index in range(1, len(settings) + 1)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        jobs = [pool.submit(run_setting, corner, path, taps, stop, probes) for path, taps in zip(folders, settings)]
+        errors = [job.exception() for job in jobs]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    for error in errors:
+        if error is not None:
+            raise error
+    print(f"lane: ngspice took {cpu:.0f} CPU s for {len(settings)} settings", flush=True)
+    results = []
+    if measure_runs:
+        results = [evaluate(corner, path, taps, stop) for path, taps in zip(folders, settings)]
+    return results, cpu, len(settings) * stop / UI
+
+
+def model_module():
+    if not (ROOT / "benches" / "model_bench.py").is_file():
+        raise LaneError("benches/model_bench.py is missing, so the model cannot choose the codes; "
+                        "run the transistor lane at given codes with --codes PRE,MAIN,POST")
+    from benches import model_bench
+    return model_bench
+
+
+def call_model(corner, settings):
+    try:
+        return model_module().run_model(corner, corner["dir"] / "model", settings)
+    except LaneError:
+        raise
+    except Exception as error:
+        raise LaneError(f"the model failed: {type(error).__name__}: {error}") from error
+
+
+def comparison_settings(chosen):
+    """The chosen codes first, then one setting well away from them and the first cut."""
+    others = [setting for setting in (AWAY, FIRST_CUT, SPARE) if setting != chosen]
+    return [dict(chosen)] + others[:2]
+
+
+def lane_figures(results, settings, cpu, uis, model_eyes=None):
+    figures = dict(results[0][0])
+    failures = list(results[0][1])
+    for index, ((found, problems), taps) in enumerate(zip(results, settings), start=1):
+        figures[f"errors_s{index}"] = found["errors"]
+        figures[f"eye_mv_s{index}"] = found["eye_height_mv"]
+        figures[f"supply_drift_pct_s{index}"] = found["supply_drift_pct"]
+        for name, value in taps.items():
+            figures[f"{name}_code_s{index}"] = value
+        if index > 1:
+            failures += [f"setting {index}: {problem}" for problem in problems]
+    for name, value in settings[0].items():
         figures[f"{name}_code"] = value
-    return figures
+    if model_eyes is not None:
+        errors = []
+        for index, (found, model_eye) in enumerate(zip(results, model_eyes), start=1):
+            figures[f"model_eye_mv_s{index}"] = model_eye
+            transistor = found[0]["eye_height_mv"]
+            if transistor <= 0:
+                failures.append(f"setting {index} has a closed transistor eye ({transistor:.2f} mV), "
+                                "so the model cannot be compared with it")
+                continue
+            errors.append(abs(model_eye - transistor) / transistor * 100)
+        if errors:
+            figures["model_error_pct"] = max(errors)
+    figures["cpu_s_per_bit"] = cpu / uis
+    figures["cpu_s"] = cpu
+    return figures, failures
+
+
+def run_with_model(corner):
+    candidates = [dict(AWAY), dict(FIRST_CUT), dict(SPARE)]
+    model = call_model(corner, candidates)
+    chosen = check_taps({name: int(model["chosen"][name]) for name in ("pre", "main", "post")})
+    settings = comparison_settings(chosen)
+    eyes = [float(model["figures"]["eye_height_mv"]) if taps == chosen
+            else float(model["eye_mv"][candidates.index(taps)]) for taps in settings]
+    print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}", flush=True)
+    results, cpu, uis = run_lane(corner, settings)
+    return lane_figures(results, settings, cpu, uis, eyes)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bastap lane bench")
-    parser.add_argument("--lane", action="store_true", help="run the whole transistor lane")
+    mode = parser.add_mutually_exclusive_group(required=True)
+    mode.add_argument("--lane", action="store_true",
+                      help="run the model, then the transistor lane at its codes and two other settings")
+    mode.add_argument("--model", action="store_true", help="run the model alone and print its figures")
+    mode.add_argument("--codes", action="append", metavar="PRE,MAIN,POST",
+                      help="run the transistor lane at these codes without the model (repeat for more settings)")
+    parser.add_argument("--stop", type=float, metavar="NS",
+                        help="stop the transient early and skip the measurements (speed and accuracy studies)")
+    parser.add_argument("--probe", action="append", default=[], metavar="VECTOR",
+                        help="save another vector in lane.dat, for example v(xdut.ck)")
     args = parser.parse_args(argv)
-    if not args.lane:
-        print("lane.py: the real-number model is not built yet; only --lane runs", file=sys.stderr)
-        return 2
     try:
-        figures = run_lane(TAPS)
+        corner = corner_from_environment()
+        if args.model:
+            figures, failures = call_model(corner, [])["figures"], []
+        elif args.lane:
+            figures, failures = run_with_model(corner)
+        else:
+            settings = [parse_codes(text) for text in args.codes]
+            stop = STOP_S if args.stop is None else args.stop * 1e-9
+            results, cpu, uis = run_lane(corner, settings, stop, args.probe, args.stop is None)
+            if args.stop is not None:
+                print(f"cpu_s_per_bit = {cpu / uis:.6g}")
+                return 0
+            figures, failures = lane_figures(results, settings, cpu, uis)
     except (LaneError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    print_figures(figures)
+    for failure in failures:
+        print(f"lane: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

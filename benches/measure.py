@@ -22,6 +22,25 @@ class Eye:
     first_open: int
     last_open: int
     heights: tuple
+    left_edge: float = 0.0
+    right_edge: float = 0.0
+
+
+@dataclass(frozen=True)
+class PhaseEye:
+    eye: Eye
+    lag: int
+    errors: int
+    bits: int
+    inverted: bool
+    lags: tuple
+
+
+@dataclass(frozen=True)
+class Drift:
+    first: float
+    last: float
+    fraction: float
 
 
 @dataclass(frozen=True)
@@ -186,48 +205,149 @@ def _inner_height(values, bits):
     return float(ones.min() - zeros.max())
 
 
-def _open_at(samples, bits, heights, p):
-    # Judge a phase past either end of the UI on the neighbouring row's samples
-    # against this row's bit. Wrapping inside one row would pair samples with the
-    # wrong bit.
-    phases = heights.size
-    if p >= phases:
-        return _inner_height(samples[1:, p - phases], bits[:-1]) > 0
-    if p < 0:
-        return _inner_height(samples[:-1, p + phases], bits[1:]) > 0
-    return heights[p] > 0
+def _profile(samples, bits, phase):
+    """Inner heights from one UI before phase to one UI after it, against one alignment.
 
-
-def eye_metrics(samples, bits):
-    """Inner eye height and width of samples (count x phases) against each row's bit.
-
-    A 1 is expected above a 0. The width counts contiguous open phases around the
-    best phase and can run across the UI boundary.
+    samples holds a guard row before and after the rows that bits describe, so a
+    phase past either end of the UI is read on the neighbouring row's samples
+    against this row's bit. Wrapping inside one row would pair samples with the
+    wrong bit.
     """
+    phases = samples.shape[1]
+    count = bits.size
+    heights = []
+    for k in range(phase - phases, phase + phases + 1):
+        shift, column = divmod(k, phases)
+        heights.append(_inner_height(samples[1 + shift:1 + shift + count, column], bits))
+    return np.array(heights)
+
+
+def _edges(profile, phases):
+    """Interpolated zero crossings of the height profile either side of its centre."""
+    centre = phases
+    if profile[centre] <= 0:
+        return float(centre), float(centre), centre, centre
+    right = centre
+    while right < 2 * phases and profile[right + 1] > 0:
+        right += 1
+    left = centre
+    while left > 0 and profile[left - 1] > 0:
+        left -= 1
+    if right - left >= phases:
+        return float(left), float(left + phases), left, left + phases - 1
+
+    # Interpolate each edge between the last open phase and the first closed one
+    def cross(inside, outside):
+        high, low = profile[inside], profile[outside]
+        if not np.isfinite(low):
+            return float(inside)
+        return inside + (outside - inside) * high / (high - low)
+
+    return cross(left, left - 1), cross(right, right + 1), left, right
+
+
+def _guarded(samples, bits):
     samples = np.asarray(samples, dtype=float)
-    bits = _bit_array(bits, "bits")
-    if samples.ndim != 2 or samples.shape[0] != bits.size:
-        raise ValueError(f"samples of shape {samples.shape} do not match {bits.size} bits")
+    if samples.ndim != 2 or samples.shape[0] != bits.size + 2:
+        raise ValueError(f"samples of shape {samples.shape} do not hold {bits.size} rows "
+                         "and a guard row either side")
     if not np.all(np.isfinite(samples)):
         raise ValueError("samples hold a value that is not finite")
     if not np.any(bits == 1) or not np.any(bits == 0):
         raise ValueError("the bits need both ones and zeros to open an eye")
+    return samples
+
+
+def eye_metrics(samples, bits):
+    """Inner eye height and width of samples against each row's bit.
+
+    samples has one guard row before and one after the rows that bits describe
+    (count + 2 rows, one column a phase). A 1 is expected above a 0. The width
+    runs between the interpolated zero crossings of the inner height either side
+    of the best phase, and can run across the UI boundary.
+    """
+    bits = _bit_array(bits, "bits")
+    samples = _guarded(samples, bits)
+    phases = samples.shape[1]
+    heights = np.array([_inner_height(samples[1:-1, p], bits) for p in range(phases)])
+    best = int(np.argmax(heights))
+    return _eye_at(samples, bits, best, heights)
+
+
+def _eye_at(samples, bits, best, heights):
+    phases = samples.shape[1]
+    profile = _profile(samples, bits, best)
+    left, right, first, last = _edges(profile, phases)
+    width = min(right - left, phases) / phases
+    return Eye(float(heights[best]), width, best, first - phases + best, last - phases + best,
+               tuple(float(h) for h in heights), (left - phases + best) / phases,
+               (right - phases + best) / phases)
+
+
+def phase_eye(samples, sent, min_bits=32):
+    """Align every phase on its own with the sent bits and measure the eye at its centre.
+
+    samples has count + 2 rows: a guard UI before and after the count compared UIs.
+    Each phase takes the lag with the fewest errors at that phase. The decision
+    phase has the fewest errors and, among those, the largest inner height against
+    its own alignment. The width is measured against that alignment.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 3:
+        raise ValueError(f"samples of shape {samples.shape} hold no compared rows")
+    count = samples.shape[0] - 2
+    sent = _bit_array(sent, "sent")
     phases = samples.shape[1]
 
-    # Find the inner height at every phase
-    heights = np.array([_inner_height(samples[:, p], bits) for p in range(phases)])
-    best = int(np.argmax(heights))
+    # Align and score each phase
+    alignments, heights = [], []
+    for p in range(phases):
+        decided = (samples[1:-1, p] > 0).astype(np.int8)
+        alignment = align_bits(sent, decided, min_bits)
+        expected = sent[alignment.lag:alignment.lag + count]
+        sign = -1 if alignment.inverted else 1
+        alignments.append(alignment)
+        heights.append(_inner_height(sign * samples[1:-1, p], expected))
+    heights = np.array(heights)
+    best = max(range(phases), key=lambda p: (-alignments[p].errors, heights[p]))
+    chosen = alignments[best]
 
-    # Widen the eye from the best phase, first right and then left
-    first = last = best
-    if heights[best] > 0:
-        while last - first + 1 < phases and _open_at(samples, bits, heights, last + 1):
-            last += 1
-        while last - first + 1 < phases and _open_at(samples, bits, heights, first - 1):
-            first -= 1
-    width = last - first + 1 if heights[best] > 0 else 0
+    # Measure the eye around the decision phase
+    expected = sent[chosen.lag:chosen.lag + count]
+    sign = -1 if chosen.inverted else 1
+    eye = _eye_at(_guarded(sign * samples, expected), expected, best, heights)
+    return PhaseEye(eye, chosen.lag, chosen.errors, count, chosen.inverted,
+                    tuple(a.lag for a in alignments))
 
-    return Eye(float(heights[best]), width / phases, best, first, last, tuple(float(h) for h in heights))
+
+def supply_drift(t, current, t_start, t_stop):
+    """Mean current of the first and last quarters of a window, and their difference."""
+    t, current = _waveform(t, current, "supply current")
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} is not inside the data "
+                         f"({t[0]:.6e} to {t[-1]:.6e})")
+    quarter = (t_stop - t_start) / 4
+
+    # Average each quarter with its ends interpolated
+    def mean(start, stop):
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(times, t, current)
+        return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+    first, last = mean(t_start, t_start + quarter), mean(t_stop - quarter, t_stop)
+    if first <= 0:
+        raise ValueError(f"the first quarter draws {first:.3e} A; pass the current drawn")
+    return Drift(first, last, abs(last - first) / first)
+
+
+def prbs_violations(bits, degree=7, tap=6):
+    """Indices of bits that break b[n] = b[n - tap] ^ b[n - degree]."""
+    bits = _bit_array(bits, "bits")
+    if bits.size <= degree:
+        raise ValueError(f"{bits.size} bits cannot be checked against a degree-{degree} recurrence")
+    predicted = bits[degree - tap:bits.size - tap] ^ bits[:bits.size - degree]
+    return np.flatnonzero(bits[degree:] != predicted) + degree
 
 
 def energy_per_bit(t, current, vdd, t_start, t_stop, bits):

@@ -13,7 +13,7 @@ from PIL import Image
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from benches.measure import align_bits, eye_metrics, read_wrdata, resample, sample_phases  # noqa: E402
+from benches.measure import eye_metrics, phase_eye, read_wrdata, resample, sample_phases  # noqa: E402
 
 
 def parse(argv):
@@ -44,22 +44,22 @@ def draw(t, v, args, count, eye, bits, samples, note):
 
     # Fold two UIs around each bit
     offsets = np.linspace(-0.5, 1.5, 81)
-    rows = np.arange(1, count - 1)
+    rows = np.arange(0, count)
     traces = resample(t, v, args.start + (rows[:, None] + offsets[None, :]) * args.ui) * 1e3
     segments = np.stack([np.broadcast_to(offsets * ui_ps, traces.shape), traces], axis=-1)
     axes.add_collection(LineCollection(segments, colors="tab:blue", linewidths=0.5, alpha=0.15))
 
     # Mark the eye height at the best phase
     x_best = eye.phase / args.phases * ui_ps
-    low = samples[bits == 0, eye.phase].max() * 1e3
-    high = samples[bits == 1, eye.phase].min() * 1e3
+    low = samples[1:-1][bits == 0, eye.phase].max() * 1e3
+    high = samples[1:-1][bits == 1, eye.phase].min() * 1e3
     axes.annotate("", xy=(x_best, high), xytext=(x_best, low),
                   arrowprops=dict(arrowstyle="<->", color="tab:red", lw=1.2))
 
     # Mark the open phases at the decision threshold
     if eye.width_ui > 0:
-        x_first = (eye.first_open - 0.5) / args.phases * ui_ps
-        x_last = (eye.last_open + 0.5) / args.phases * ui_ps
+        x_first = eye.left_edge * ui_ps
+        x_last = eye.right_edge * ui_ps
         axes.annotate("", xy=(x_last, 0), xytext=(x_first, 0),
                       arrowprops=dict(arrowstyle="<->", color="tab:green", lw=1.2))
 
@@ -93,30 +93,30 @@ def plot(args):
     print(f"reading {args.vector} from {args.wrdata}")
     t, vectors = read_wrdata(args.wrdata, [args.vector])
     v = vectors[args.vector]
-    count = args.count or int(np.floor((t[-1] - args.start) / args.ui)) - 1
+    count = args.count or int(np.floor((t[-1] - args.start) / args.ui)) - 2
     if count < 3:
         raise ValueError(f"only {count} UIs fit between {args.start:.4e} s and the end of the data")
-    samples = sample_phases(t, v, args.ui, args.start, count, args.phases)
+    if args.start - args.ui < t[0]:
+        raise ValueError(f"the guard UI before {args.start:.4e} s starts before the data")
+    samples = sample_phases(t, v, args.ui, args.start - args.ui, count + 2, args.phases)
     print(f"sampled {count} UIs at {args.phases} phases")
 
-    # Decide the bits at the phase with the largest mean swing
-    reference = int(np.argmax(np.abs(samples).mean(axis=0)))
-    decided = (samples[:, reference] > 0).astype(np.int8)
+    # Align each phase with the sent bits, or decide the bits at the phase of the largest mean swing
     if args.bits is None:
-        bits = decided
+        reference = int(np.argmax(np.abs(samples[1:-1]).mean(axis=0)))
+        bits = (samples[1:-1, reference] > 0).astype(np.int8)
+        eye = eye_metrics(samples, bits)
         note = f"bits decided at phase {reference}"
     else:
-        sent = read_bits(args.bits)
-        alignment = align_bits(sent, decided)
-        bits = sent[alignment.lag:alignment.lag + count]
-        note = f"{alignment.errors} errors in {alignment.bits} bits at lag {alignment.lag}"
-        if alignment.inverted:
-            note += ", polarity inverted"
-            print("warning: the far end is inverted against the sent bits")
+        found = phase_eye(samples, read_bits(args.bits))
+        eye = found.eye
+        bits = read_bits(args.bits)[found.lag:found.lag + count]
+        note = f"{found.errors} errors in {found.bits} bits at lag {found.lag}"
+        if found.inverted:
+            raise ValueError("the far end is inverted against the sent bits")
     print(note)
 
     # Measure and draw the eye
-    eye = eye_metrics(samples, bits)
     print(f"eye height {eye.height * 1e3:.2f} mV at phase {eye.phase}, width {eye.width_ui:.3f} UI")
     save(draw(t, v, args, count, eye, bits, samples, note), output)
     print(f"wrote {output}")

@@ -1,5 +1,10 @@
 """Lane bench measurements on synthetic waveforms"""
 
+import os
+import stat
+import sys
+import types
+
 import numpy as np
 import pytest
 
@@ -9,10 +14,10 @@ from benches.prbs import prbs7_bits
 VDD = 0.7
 STEP = 1e-12
 STOP = lane.STOP_S
-FIRST_EDGE = 0.5e-9
+FIRST_EDGE = 0.3e-9
 LAUNCH = 150e-12
 EDGE = 10e-12
-LATENCY = 3.3e-9
+LATENCY = 2.5e-9
 SWING = 0.05
 
 
@@ -27,30 +32,30 @@ def ramp_wave(t, times, levels, edge):
     return wave
 
 
-def synthetic(sent_override=None, invert=False, current=(1e-3, 0.5e-3)):
-    t = np.arange(0, STOP + STEP / 2, STEP)
-    edges = FIRST_EDGE + np.arange(int((STOP - FIRST_EDGE) / lane.WORD_PERIOD) + 1) * lane.WORD_PERIOD
+def synthetic(sent_override=None, invert=False, current=(1e-3, 0.5e-3), stop=STOP, stream=None):
+    t = np.arange(0, stop + STEP / 2, STEP)
+    edges = FIRST_EDGE + np.arange(int((stop - FIRST_EDGE) / lane.WORD_PERIOD) + 1) * lane.WORD_PERIOD
     words = len(edges) + 1
-    stream = prbs7_bits(words * lane.WORD_BITS, 0x7F)
+    stream = prbs7_bits(words * lane.WORD_BITS, 0x7F) if stream is None else stream
     waves = {}
 
-    # Word clock, high for the first half of each word period
+    # Run the word clock, high for the first half of each word period
     times, levels = [0.0], [0.0]
     for edge in edges:
         times += [edge - EDGE / 2, edge + lane.WORD_PERIOD / 2 - EDGE / 2]
         levels += [VDD, 0.0]
     waves["v(wck)"] = ramp_wave(t, times[1:], levels, EDGE)
 
-    # Word k is launched after edge k and captured at edge k + 1
+    # Launch word k after edge k, for capture at edge k + 1
     for bit in range(lane.WORD_BITS):
         values = [0.0] + [VDD * stream[k * lane.WORD_BITS + bit] for k in range(len(edges))]
         launches = [edge + LAUNCH - EDGE / 2 for edge in edges]
         waves[f"v(d{bit})"] = ramp_wave(t, launches, values, EDGE)
 
-    # Far end carries the captured stream, one word behind its capture edge
+    # Carry the captured stream to the far end, one word behind its capture edge
     serial = stream if sent_override is None else sent_override
     start = edges[1] + LATENCY
-    count = int((STOP - start) / lane.UI)
+    count = int((stop - start) / lane.UI)
     symbols = [0.0] + [SWING * (1 if serial[n] else -1) * (-1 if invert else 1) for n in range(count)]
     boundaries = [start + n * lane.UI - EDGE / 2 for n in range(count)]
     differential = ramp_wave(t, boundaries, symbols, EDGE)
@@ -62,20 +67,26 @@ def synthetic(sent_override=None, invert=False, current=(1e-3, 0.5e-3)):
     return t, waves, stream
 
 
+# Measurements of a whole synthetic lane
+
 def test_clean_lane_has_no_errors_and_the_known_eye():
     print("lane: clean synthetic lane")
     t, waves, _ = synthetic()
-    figures, _, _ = lane.measure_lane(t, waves, VDD)
+    figures, _, _, failures = lane.measure_lane(t, waves, VDD)
+    assert failures == []
     assert figures["errors"] == 0
     assert figures["bits"] == lane.COMPARED_BITS
     assert figures["eye_height_mv"] == pytest.approx(2 * SWING * 1e3, rel=0.01)
-    assert 0.7 <= figures["eye_width_ui"] <= 1.0
+
+    # Edges of 10 ps cross zero 5 ps after each boundary, so the eye is 40 ps wide less nothing
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert figures["supply_drift_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_energy_counts_both_supplies():
     print("lane: energy of known supply currents")
     t, waves, _ = synthetic(current=(2e-3, 0.5e-3))
-    figures, _, _ = lane.measure_lane(t, waves, VDD)
+    figures, _, _, _ = lane.measure_lane(t, waves, VDD)
     expected = VDD * 2.5e-3 * lane.UI * 1e12
     assert figures["energy_pj"] == pytest.approx(expected, rel=1e-3, abs=0)
 
@@ -83,7 +94,7 @@ def test_energy_counts_both_supplies():
 def test_rank0_margins_follow_the_launch():
     print("lane: rank 0 margins")
     t, waves, _ = synthetic()
-    figures, _, _ = lane.measure_lane(t, waves, VDD)
+    figures, _, _, _ = lane.measure_lane(t, waves, VDD)
     assert figures["rank0_hold_ps"] == pytest.approx(LAUNCH * 1e12, abs=1.0)
     assert figures["rank0_setup_ps"] == pytest.approx((lane.WORD_PERIOD - LAUNCH) * 1e12, abs=1.0)
 
@@ -92,10 +103,12 @@ def test_flipped_bits_are_counted():
     print("lane: injected errors")
     _, _, stream = synthetic()
     damaged = stream.copy()
-    for n in (100, 133):
+    first = int((STOP - lane.TAIL_S) / lane.UI) - lane.COMPARED_BITS
+    start = int(np.ceil((FIRST_EDGE + lane.WORD_PERIOD + LATENCY) / lane.UI))
+    for n in (first - start + 20, first - start + 90):
         damaged[n] ^= 1
     t, waves, _ = synthetic(sent_override=damaged)
-    figures, _, _ = lane.measure_lane(t, waves, VDD)
+    figures, _, _, _ = lane.measure_lane(t, waves, VDD)
     assert figures["errors"] == 2
     assert figures["eye_height_mv"] <= 0
 
@@ -123,8 +136,250 @@ def test_missing_vector_fails():
         lane.measure_lane(t, waves, VDD)
 
 
+# Settled bias (supply current of the first and last quarters)
+
+@pytest.mark.parametrize("rise, fails", [(0.004, False), (0.05, True), (-0.05, True)])
+def test_ramping_supply_current_fails_the_settling_check(rise, fails):
+    print(f"lane: supply current ramping by {rise * 100:+.1f} % over the run")
+    t, waves, _ = synthetic()
+    ramp = 1 + rise * t / t[-1]
+    waves["i(vdd)"] = waves["i(vdd)"] * ramp
+    waves["i(vrx)"] = waves["i(vrx)"] * ramp
+    figures, first, _, failures = lane.measure_lane(t, waves, VDD)
+
+    # Quarter means of a linear ramp differ by three quarters of its rise over the window
+    window = lane.COMPARED_BITS * lane.UI
+    start_level = 1 + rise * (first + window / 8) / t[-1]
+    expected = abs(rise) * 0.75 * window / t[-1] / start_level * 100
+    assert figures["supply_drift_pct"] == pytest.approx(expected, rel=0.01)
+    assert any("supply current" in failure for failure in failures) == fails
+
+
+# Compared bits and the end of the transient
+
+def test_short_transient_counts_the_bits_it_compared_and_fails():
+    print("lane: transient that ends 2 ns early")
+    t, waves, _ = synthetic(stop=STOP - 2e-9)
+    figures, first, _, failures = lane.measure_lane(t, waves, VDD)
+    assert figures["bits"] == int(np.floor((t[-1] - first) / lane.UI + 1e-9)) - 1
+    assert figures["bits"] < 127
+    assert any("ended at" in failure for failure in failures)
+
+
+def test_sent_bits_that_break_the_prbs7_recurrence_fail():
+    print("lane: sent stream with one wrong bit")
+    _, _, stream = synthetic()
+    damaged = list(stream)
+    damaged[5 * lane.WORD_BITS + 3] ^= 1
+    t, waves, _ = synthetic(stream=damaged)
+    with pytest.raises(lane.LaneError, match="PRBS7"):
+        lane.measure_lane(t, waves, VDD)
+
+
+# ngspice runs that fail
+
+def stand_in_ngspice(tmp_path, monkeypatch, log_text, status):
+    # Put a stand-in ngspice first on PATH that prints log_text and exits with status
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'EOF'\n{log_text}\nEOF\nexit {status}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "lane.sp").write_text("* lane\n.end\n")
+
+
+@pytest.mark.parametrize("log_text", [
+    "doAnalyses: TRAN:  Timestep too small; time = 3.2e-09, timestep = 1.25e-22: trouble with node xdut.n1\n"
+    "tran simulation(s) aborted",
+    "Error: no such vector v(rxp)",
+])
+def test_aborted_run_that_exits_zero_fails(tmp_path, monkeypatch, log_text):
+    print("lane: stand-in ngspice that aborts and exits 0")
+    stand_in_ngspice(tmp_path, monkeypatch, log_text, 0)
+    with pytest.raises(lane.LaneError, match="exit 0"):
+        lane.run_ngspice(tmp_path, "lane.sp")
+
+
+def test_clean_stand_in_run_passes(tmp_path, monkeypatch):
+    print("lane: stand-in ngspice that finishes")
+    stand_in_ngspice(tmp_path, monkeypatch, "Total analysis time (seconds) = 1.0", 0)
+    assert "Total analysis time" in lane.run_ngspice(tmp_path, "lane.sp")
+
+
+def test_nonzero_exit_fails(tmp_path, monkeypatch):
+    print("lane: stand-in ngspice that exits 1")
+    stand_in_ngspice(tmp_path, monkeypatch, "", 1)
+    with pytest.raises(lane.LaneError, match="exit 1"):
+        lane.run_ngspice(tmp_path, "lane.sp")
+
+
+# Far-end file and eye plot
+
+def test_far_end_file_keeps_close_time_points(tmp_path):
+    print("lane: far-end waveform with time points 10 fs apart")
+    t, waves, stream = synthetic()
+    crowded = t.copy()
+    crowded[5000] = crowded[4999] + 1e-14
+    figures, first, sent, _ = lane.measure_lane(crowded, waves, VDD)
+    lane.write_eye(tmp_path, crowded, waves, first, sent, "synthetic lane")
+    written = np.loadtxt(tmp_path / "far_end.dat", skiprows=1)
+    assert np.all(np.diff(written[:, 0]) > 0)
+    assert written[5000, 0] - written[4999, 0] == pytest.approx(1e-14, rel=1e-3)
+    assert (tmp_path / "eye.png").stat().st_size > 1000
+
+
+def test_eye_plot_that_cannot_be_written_fails(tmp_path):
+    print("lane: eye plot into a missing folder")
+    t, waves, _ = synthetic()
+    _, first, sent, _ = lane.measure_lane(t, waves, VDD)
+    with pytest.raises((lane.LaneError, OSError)):
+        lane.write_eye(tmp_path / "missing", t, waves, first, sent, "synthetic lane")
+
+
+def test_eye_plot_of_a_garbled_waveform_fails(tmp_path):
+    print("lane: eye plot of a far end that runs backwards in time")
+    t, waves, _ = synthetic()
+    _, first, sent, _ = lane.measure_lane(t, waves, VDD)
+    backwards = t.copy()
+    backwards[9000] = backwards[8990]
+    with pytest.raises(lane.LaneError, match="eye plot"):
+        lane.write_eye(tmp_path, backwards, waves, first, sent, "synthetic lane")
+
+
+# Deck
+
 def test_deck_refuses_too_many_units():
     print("lane: tap codes over 32 units")
     corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
     with pytest.raises(lane.LaneError, match="32 units"):
         lane.lane_deck(corner, {"pre": 7, "main": 20, "post": 8})
+
+
+NEW_TOP = (["CKP", "CKN"] + [f"D{bit}" for bit in range(32)] + [f"TRIM{bit}" for bit in range(6, -1, -1)]
+           + ["SWAP", "PRECODE2", "PRECODE1", "PRECODE0"] + [f"MAINCODE{bit}" for bit in range(4, -1, -1)]
+           + [f"POSTCODE{bit}" for bit in range(3, -1, -1)] + ["IREF", "WCK", "DCC_UP", "TXP", "TXN", "VDD", "VSS"])
+
+
+def test_top_pins_connect_by_name_with_mid_trim():
+    print("lane: pins of the seven-bit top, in a shuffled order")
+    ports = list(reversed(NEW_TOP))
+    nets, sources = lane.top_connections(ports, {"pre": 2, "main": 20, "post": 8}, VDD)
+    assert nets[ports.index("VSS")] == "0" and nets[ports.index("TXP")] == "txp"
+    assert nets[ports.index("D17")] == "d17"
+    levels = {line.split()[1]: float(line.split()[3]) for line in sources if line.startswith("V")}
+    assert levels["trim6"] == VDD and all(levels[f"trim{bit}"] == 0 for bit in range(6))
+    assert levels["swap"] == 0
+    assert [levels[f"maincode{bit}"] for bit in range(5)] == [0, 0, VDD, 0, VDD]
+    assert [levels[f"postcode{bit}"] for bit in range(4)] == [0, 0, 0, VDD]
+    assert any(line.startswith("Cdcc_up dcc_up 0") for line in sources)
+
+
+def test_top_pins_of_the_six_bit_top():
+    print("lane: pins of the six-bit top without SWAP and DCC_UP")
+    ports = [port for port in NEW_TOP if port not in ("TRIM6", "SWAP", "DCC_UP")]
+    _, sources = lane.top_connections(ports, {"pre": 2, "main": 20, "post": 8}, VDD)
+    levels = {line.split()[1]: float(line.split()[3]) for line in sources if line.startswith("V")}
+    assert levels["trim5"] == VDD and "trim6" not in levels and "swap" not in levels
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda ports: ports + ["SPARE"], "does not know"),
+    (lambda ports: [port for port in ports if port != "D5"], "lacks"),
+    (lambda ports: [port for port in ports if port != "TRIM3"], "TRIMn"),
+])
+def test_unknown_or_missing_top_pins_fail(change, match):
+    print(f"lane: top pins that must fail ({match})")
+    with pytest.raises(lane.LaneError, match=match):
+        lane.top_connections(change(list(NEW_TOP)), {"pre": 2, "main": 20, "post": 8}, VDD)
+
+
+def test_bias_nodes_map_onto_the_lane():
+    print("lane: driver operating point seeds the lane")
+    log = "\n".join(["xdriver.vb = 3.533631e-01", "xdriver.tail_main = 3.808023e-01",
+                     "xdriver.xtail_main4.gate = 3.5e-01", "xdriver.gate_mainp = 7.0e-01", "iref = 3.53e-01",
+                     "vdd#branch = -8.0e-03"])
+    initial = lane.bias_nodes(log, "xdut.xffe_driver")
+    assert initial == {"xdut.xffe_driver.vb": 0.3533631, "xdut.xffe_driver.tail_main": 0.3808023,
+                       "xdut.xffe_driver.xtail_main4.gate": 0.35, "iref": 0.353}
+    with pytest.raises(lane.LaneError, match="VB"):
+        lane.bias_nodes("xdriver.gate_mainp = 7.0e-01", "xdut.xffe_driver")
+
+
+def test_clock_source_has_the_pulse_edges():
+    print("lane: B-source clock levels and crossings")
+    expression = lane.clock_source("Bckp", "ckp", False).split("V=", 1)[1].replace("{vdd}", "1")
+    expression = expression.replace("min(", "np.minimum(").replace("max(", "np.maximum(")
+    expression = expression.replace("abs(", "np.abs(").replace("floor(", "np.floor(")
+    t = np.arange(0, 4 * lane.CK_PERIOD, 0.1e-12)
+    level = eval(expression, {"np": np, "time": t})
+    assert level[0] == pytest.approx(0, abs=1e-6)
+    rising = lane.measure.crossing_times(t, level, 0.5, "rising")
+    falling = lane.measure.crossing_times(t, level, 0.5, "falling")
+    assert rising[:2] == pytest.approx([lane.CLOCK_EDGE_S / 2, lane.CK_PERIOD + lane.CLOCK_EDGE_S / 2], abs=1e-14)
+    assert falling[0] == pytest.approx(lane.CK_PERIOD / 2 + lane.CLOCK_EDGE_S / 2, abs=1e-14)
+    edge = lane.measure.crossing_times(t, level, 0.8, "rising")[0] - lane.measure.crossing_times(t, level, 0.2, "rising")[0]
+    assert edge == pytest.approx(10e-12, abs=0.05e-12)
+
+
+# Model comparison
+
+def test_comparison_settings_avoid_the_chosen_codes():
+    print("lane: settings compared with the model")
+    assert lane.comparison_settings({"pre": 1, "main": 21, "post": 9}) == [
+        {"pre": 1, "main": 21, "post": 9}, lane.AWAY, lane.FIRST_CUT]
+    assert lane.comparison_settings(lane.AWAY) == [lane.AWAY, lane.FIRST_CUT, lane.SPARE]
+    assert lane.comparison_settings(lane.FIRST_CUT) == [lane.FIRST_CUT, lane.AWAY, lane.SPARE]
+
+
+@pytest.mark.parametrize("transistor, model", [((40.0, 50.0, 30.0), (44.0, 75.0, 30.0)),
+                                               ((30.0, 50.0, 40.0), (30.0, 75.0, 44.0))])
+def test_model_error_is_the_worst_of_three(transistor, model):
+    print(f"lane: model eyes {model} against transistor eyes {transistor}")
+    settings = [lane.FIRST_CUT, lane.AWAY, lane.SPARE]
+    results = [({"eye_height_mv": eye, "errors": 0, "bits": 160, "supply_drift_pct": 0.1}, []) for eye in transistor]
+    figures, failures = lane.lane_figures(results, settings, 100.0, 50.0, list(model))
+    assert figures["model_error_pct"] == pytest.approx(50.0)
+    assert figures["model_eye_mv_s2"] == pytest.approx(75.0)
+    assert figures["eye_mv_s1"] == pytest.approx(transistor[0])
+    assert figures["cpu_s_per_bit"] == pytest.approx(2.0)
+    assert failures == []
+
+
+def test_closed_transistor_eye_fails_the_comparison():
+    print("lane: model compared with a closed eye")
+    settings = [lane.FIRST_CUT, lane.AWAY, lane.SPARE]
+    results = [({"eye_height_mv": eye, "errors": 0, "bits": 160, "supply_drift_pct": 0.1}, [])
+               for eye in (40.0, -3.0, 30.0)]
+    _, failures = lane.lane_figures(results, settings, 100.0, 50.0, [40.0, 10.0, 30.0])
+    assert any("closed" in failure for failure in failures)
+
+
+def test_lane_mode_without_the_model_fails_clearly(monkeypatch, capsys, tmp_path):
+    print("lane: --lane with no model module")
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    for name, value in {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": "/nonexistent",
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7"}.items():
+        monkeypatch.setenv(name, value)
+    assert lane.main(["--lane"]) == 1
+    assert "model" in capsys.readouterr().err
+
+
+def test_model_mode_prints_the_model_figures(monkeypatch, capsys, tmp_path):
+    print("lane: --model with a stand-in model module")
+    seen = {}
+
+    def run_model(corner, folder, settings):
+        seen.update(corner=corner["corner"], folder=folder, settings=settings)
+        return {"figures": {"eye_height_mv": 51.5, "pre_code": 1}, "chosen": {"pre": 1, "main": 21, "post": 9},
+                "eye_mv": []}
+
+    monkeypatch.setitem(sys.modules, "benches.model_bench", types.SimpleNamespace(run_model=run_model))
+    monkeypatch.setattr(lane, "model_module", lambda: sys.modules["benches.model_bench"])
+    for name, value in {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665"}.items():
+        monkeypatch.setenv(name, value)
+    assert lane.main(["--model"]) == 0
+    out = capsys.readouterr().out
+    assert "eye_height_mv = 51.5" in out and "pre_code = 1" in out
+    assert seen["corner"] == "ss" and seen["folder"] == tmp_path / "model"

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import (align_bits, crossing_times, energy_per_bit, eye_metrics,  # noqa: E402
-                           read_wrdata, resample, sample_phases, setup_hold)
+                           phase_eye, prbs_violations, read_wrdata, resample, sample_phases, setup_hold,
+                           supply_drift)
 
 UI = 40e-12
 
@@ -164,10 +165,11 @@ def test_eye_height_of_known_nrz():
     bits = prbs7(254)
     offsets = 0.02 * np.sin(np.arange(254) * 0.7)
     levels = (2 * bits - 1) * amplitude + offsets
-    expected = levels[bits == 1].min() - levels[bits == 0].max()
+    inner = levels[1:-1]
+    expected = inner[bits[1:-1] == 1].min() - inner[bits[1:-1] == 0].max()
     t, v = nrz(bits, levels, edge=0.4 * UI)
     samples = sample_phases(t, v, UI, 0.0, count=254, phases=32)
-    eye = eye_metrics(samples, bits)
+    eye = eye_metrics(samples, bits[1:-1])
     assert eye.height == pytest.approx(expected, rel=0.01)
     assert 0.2 <= eye.phase / 32 <= 0.8
     assert eye.heights[0] < eye.height
@@ -180,37 +182,93 @@ def test_eye_width_wraps_across_boundary(t_first, shift):
     jitter = np.where(np.arange(254) % 2 == 0, 5e-12, -5e-12)
     t, v = nrz(bits, (2 * bits - 1) * 0.1, edge=10e-12, jitter=jitter, points=80)
     samples = sample_phases(t, v, UI, t_first, count=250, phases=70)
-    eye = eye_metrics(samples, bits[shift:shift + 250])
+    eye = eye_metrics(samples, bits[shift + 1:shift + 249])
     assert eye.height == pytest.approx(0.2, rel=0.01)
 
     # Edges cross zero 5 ps either side of each boundary, so the eye is open from 5 ps
-    # to 35 ps into the bit, which holds phases 9 to 61 of a 70-phase grid
-    assert eye.width_ui == 53 / 70
+    # to 35 ps into the bit: 0.75 UI between interpolated edges, phases 9 to 61 of 70
+    assert eye.width_ui == pytest.approx(0.75, abs=0.005)
     offset = round(t_first / UI * 70) - 70 * shift
     assert (eye.first_open + offset, eye.last_open + offset) == (9, 61)
+    assert eye.left_edge + offset / 70 == pytest.approx(5 / 40, abs=0.005)
+
+
+def test_eye_width_is_interpolated_between_phases():
+    print("measuring an eye whose edges fall between phases")
+    bits = prbs7(200)
+    t, v = nrz(bits, (2 * bits - 1) * 0.1, edge=10e-12, points=200)
+
+    # Shift the grid by a third of a phase so that no phase lands on an edge's crossing
+    samples = sample_phases(t, v, UI, 0.0 + UI / 40 / 3, count=198, phases=40)
+    eye = eye_metrics(samples, bits[1:197])
+    assert eye.width_ui == pytest.approx(1.0, abs=0.005)
+    t, v = nrz(bits, (2 * bits - 1) * 0.1, edge=10e-12,
+               jitter=np.where(np.arange(200) % 2 == 0, 3.4e-12, -3.4e-12), points=200)
+    samples = sample_phases(t, v, UI, UI / 40 / 3, count=198, phases=40)
+    eye = eye_metrics(samples, bits[1:197])
+    assert eye.width_ui == pytest.approx(1 - 2 * 3.4 / 40, abs=0.005)
+    assert eye.width_ui != pytest.approx(round(eye.width_ui * 40) / 40, abs=0.001)
+
+
+def test_peaked_eye_centred_near_the_end_of_the_grid():
+    print("aligning a peaked eye whose centre sits at phase 34 of 40")
+    amplitude = 0.05
+    bits = prbs7(300)
+    centre = 34 / 40
+
+    # Sum raised-cosine pulses two UIs wide, which cross no ISI at their centres
+    t = np.linspace(0, 300 * UI, 300 * 200 + 1)
+    v = np.zeros_like(t)
+    for n, bit in enumerate(bits):
+        offset = (t - (n + centre) * UI) / UI
+        inside = np.abs(offset) < 1
+        v[inside] += (2 * bit - 1) * amplitude * np.cos(np.pi * offset[inside] / 2) ** 2
+    samples = sample_phases(t, v, UI, 10 * UI, count=162, phases=40)
+    found = phase_eye(samples, bits)
+    assert found.eye.phase == 34
+    assert found.eye.height == pytest.approx(2 * amplitude, rel=1e-3)
+    assert found.lag == 11 and found.errors == 0 and found.bits == 160
+
+    # The inner height falls as cos(pi x) away from the centre, so it closes half a UI either side
+    assert found.eye.heights[24] == pytest.approx(2 * amplitude * np.cos(np.pi / 4), rel=1e-3)
+    assert found.eye.width_ui == pytest.approx(1.0, abs=0.005)
+    assert (found.eye.left_edge + found.eye.right_edge) / 2 == pytest.approx(centre, abs=0.005)
+    assert len(set(found.lags)) == 2
+
+
+def test_phase_alignment_counts_errors_at_the_decision_phase():
+    print("aligning an eye with two flipped bits")
+    bits = prbs7(300)
+    t, v = nrz(bits, (2 * bits - 1) * 0.1, edge=10e-12, points=40)
+    sent = bits.copy()
+    sent[60] ^= 1
+    sent[71] ^= 1
+    found = phase_eye(sample_phases(t, v, UI, 30 * UI, count=162, phases=20), sent)
+    assert found.errors == 2 and found.lag == 31
+    assert found.eye.height < 0
 
 
 @pytest.mark.parametrize("best", [0, 7])
 def test_eye_best_phase_at_either_end(best):
     print(f"picking the best phase at phase {best} of 8")
-    bits = prbs7(127)
+    bits = prbs7(129)
     opening = np.array([0.04, 0.03, 0.02, -0.01, -0.01, 0.01, 0.02, 0.03])
     if best == 7:
         opening = opening[::-1]
     samples = np.where(bits[:, None] == 1, opening / 2, -opening / 2)
-    eye = eye_metrics(samples, bits)
+    eye = eye_metrics(samples, bits[1:-1])
     assert eye.phase == best
     assert eye.height == pytest.approx(0.04)
 
-    # Neighbouring rows carry other bits, so the eye ends at the UI boundary
-    assert eye.width_ui == pytest.approx(3 / 8)
+    # Neighbouring rows carry other bits, so the eye ends near the UI boundary
+    assert 2.5 / 8 < eye.width_ui < 3.5 / 8
 
 
 def test_eye_refuses_one_sided_bits():
     print("measuring an eye with no zeros")
     with pytest.raises(ValueError, match="both ones and zeros"):
-        eye_metrics(np.ones((130, 4)), np.ones(130, dtype=int))
-    with pytest.raises(ValueError, match="do not match"):
+        eye_metrics(np.ones((132, 4)), np.ones(130, dtype=int))
+    with pytest.raises(ValueError, match="guard row"):
         eye_metrics(np.ones((130, 4)), prbs7(127))
 
 
@@ -303,10 +361,44 @@ def test_plot_eye_writes_small_png(tmp_path):
     t, v = nrz(bits, (2 * bits - 1) * 0.05, edge=0.5 * UI, points=20)
     source = write_wrdata(tmp_path / "far.txt", ["time", "v(rxp,rxn)"], zip(t, v))
     image = tmp_path / "eye.png"
-    assert plot_eye.main([str(source), "v(rxp,rxn)", "--ui", str(UI), "--start", "0",
+    assert plot_eye.main([str(source), "v(rxp,rxn)", "--ui", str(UI), "--start", str(UI),
                           "--run", "synthetic NRZ", "--output", str(image)]) == 0
     data = image.read_bytes()
     width, height = struct.unpack(">II", data[16:24])
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert (width, height) == (600, 400)
     assert len(data) < 80_000
+
+
+# Supply settling and the PRBS7 recurrence
+
+def test_supply_drift_of_a_ramp():
+    print("measuring the quarter means of a ramping current")
+    t = np.linspace(0, 10e-9, 10001)
+    current = 1e-3 * (1 + 0.1 * t / 10e-9)
+    drift = supply_drift(t, current, 2e-9, 6e-9)
+    assert drift.first == pytest.approx(1e-3 * (1 + 0.1 * 2.5 / 10), rel=1e-6)
+    assert drift.last == pytest.approx(1e-3 * (1 + 0.1 * 5.5 / 10), rel=1e-6)
+    assert drift.fraction == pytest.approx(0.03 / 1.025, rel=1e-6)
+    falling = supply_drift(t, current[::-1], 2e-9, 6e-9)
+    assert falling.fraction == pytest.approx(abs(falling.last - falling.first) / falling.first)
+    assert falling.last < falling.first
+
+
+def test_supply_drift_refuses_bad_input():
+    print("measuring the drift of a window outside the data and of a negated current")
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="not inside"):
+        supply_drift(t, np.ones_like(t), 5e-9, 12e-9)
+    with pytest.raises(ValueError, match="current drawn"):
+        supply_drift(t, -np.ones_like(t), 1e-9, 5e-9)
+
+
+def test_prbs_violations_find_a_flipped_bit():
+    print("checking the PRBS7 recurrence")
+    bits = prbs7(300)
+    assert prbs_violations(bits).size == 0
+    bits[150] ^= 1
+    assert prbs_violations(bits)[0] == 150
+    with pytest.raises(ValueError):
+        prbs_violations(bits[:5])
