@@ -516,7 +516,8 @@ module logic_tb;
       span = 0.8 * (63.0 * corner_step[c] - 1.7);
       for (int e = -2; e <= 2; e++) begin
         for (int o = -1; o <= 1; o += 2) begin
-          $sformat(figures, "converge_%s_error_%+.2f_offset_%+.1f", corner_name[c], span * e / 2.0, 1.2 * o);
+          $sformat(figures, "converge_%s_error_%s%.2f_offset_%s%.1f", corner_name[c], e < 0 ? "-" : "+",
+                   magnitude(span * e / 2.0), o < 0 ? "-" : "+", 1.2);
           duty_case(figures, corner_step[c], span * e / 2.0, 0.5, 1.2 * o, 0.0);
         end
       end

@@ -174,6 +174,8 @@ The figures come from the RTL in Icarus 13 around the real-number duty path mode
 | unreachable_tt_-12ps | lock codes 127 and 127, trim 127, residual −3.81 ps, fail set |
 | CPU time of the bench (both benches, compile included) | 11.5 s |
 
+The same testbench, built with `verilator --binary --timing` as a cross-check outside the sign-off bench, printed the same 53 case lines (about 50 CPU s to compile and 0.2 s to run).
+
 Verilator lint with -Wall is clean on the logic and on the model (`make lint_logic`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 991 cells). Timing has not been checked, because the OpenROAD flow is not built yet.
 
 ## Word source for the lane
