@@ -17,7 +17,7 @@ synth_logic:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang $(LOGIC_RTL) --top bastap_logic; \
 	  synth -top bastap_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; check -assert; stat" > /dev/null
-	@grep -A3 "Number of cells\|cells$$" build/logic/synth.log | head -4
+	@grep -m1 -E "^ +[0-9]+ cells$$" build/logic/synth.log
 
 logic_bench:
 	bash benches/logic_bench.sh
