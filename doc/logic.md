@@ -180,7 +180,7 @@ Verilator lint with -Wall is clean on the logic and on the model (`make lint_log
 
 ## Word source for the lane
 
-rtl/bench/word_source_top.sv runs bastap_logic for the lane through d_cosim: clk in, word[31:0] out, reset held for the first two rising edges, no register access and DCC_UP tied low. From reset it sends PRBS7 from its seed, so the word of the second edge is the seed word. `make word_source` builds it into build/word_source/prbs7_word.vvp, which benches/word_source.sp reads. The bench word_source_check at tt (`signoff sim signoff/bastap.toml word_source_check --corner tt --out build/logic/word_source_check`) gave no word or bit error in 256 bits (transistor-level harness of the lane, RTL through d_cosim).
+rtl/bench/word_source_top.sv runs bastap_logic for the lane through d_cosim: clk in, word[31:0] out, reset held for the first two rising edges, no register access and DCC_UP tied low. From reset it sends PRBS7 from its seed, so the word of the second edge is the seed word. `make word_source` builds it into build/word_source/prbs7_word.vvp, which benches/word_source.sp reads. The bench word_source_check at tt (`signoff sim signoff/bastap.toml word_source_check --corner tt --out build/logic/word_source_check`) gave no word or bit error in 256 bits (the lane's harness, with the RTL running in Icarus through d_cosim).
 
 ## Planted fault
 
