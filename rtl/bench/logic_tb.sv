@@ -550,6 +550,20 @@ module logic_tb;
     rail_case("unreachable_tt_-12ps", 0.13, -12.0, 0.4, 7'd127, 1'b0);
     rail_case("unreachable_ss_+15ps", 0.2, 15.0, -0.4, 7'd0, 1'b0);
 
+    // A second start after a failed calibration clears the flags and calibrates again
+    begin_case();
+    path.configure(0.13, -1.5, 0.3, -0.6, 0.0);
+    bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
+    read_register(MAIN, STATUS, status);
+    expect_that(reached, "MISSION not reached");
+    expect_that(status[5] == 1'b0 && status[6] == 1'b1 && status[3] == 1'b0, "flags not renewed");
+    expect_that(status[13:7] != 7'd0 && status[20:14] != 7'd0, "lock codes not renewed");
+    expect_that(state_cycles[MAIN][SETTLE_STATE] == 64, "SETTLE is not 64 cycles");
+    expect_that(magnitude(main_mismatch) <= 1.5 * 0.13 + 1e-9, "residual over 1.5 steps");
+    $sformat(figures, "(codes %0d and %0d, trim %0d, residual %.3f ps)", status[13:7], status[20:14],
+             trim[MAIN], main_mismatch);
+    end_case("restart_after_fail", figures);
+
     // Manual trim skips the loop
     begin_case();
     reset_slice(MAIN);

@@ -155,6 +155,7 @@ The testbench closes the loop of bastap_logic around model/duty_path.sv and prin
 | converge_table_msb_back | tests/cases/trim_table_msb_back.txt: 0.2 ps steps with the MSB transition 0.33 ps backwards, error 0.45 ps, skew 0.4 ps, offset −0.9 ps | Locked, residual at most 1.5 steps plus half the backward step (0.465 ps) |
 | finding9_ff_5.5ps_offset_±1.2, finding9_ff_-5.5ps_offset_-1.2 | 0.07 ps steps, 5.5 ps of error, 1.2 ps of offset, so one lock rails and the other locks | MISSION with fail set and locked clear, the rail code kept, residual equal to the rail's |
 | unreachable_tt_-12ps, unreachable_ss_+15ps | Errors past the trim range | Both locks rail, fail set, rail code kept, MISSION reached without a time-out |
+| restart_after_fail | A second start, without reset, after the unreachable case | Flags and lock codes renewed, locked set, SETTLE again 64 cycles, residual at most 1.5 steps |
 | manual_trim | DCC.manual with code 100 and SWAP set | Manual code and SWAP applied at once, DCC step skipped, no flags |
 | enable_cleared | enable cleared during DCC | Back to RESET with SWAP clear |
 | word_source_prbs7 | rtl/bench/word_source_top.sv, as the lane runs it | 320 bits from the second rising edge obey x^7 + x^6 + 1, repeat every 127 bits and start with the seed |
@@ -166,7 +167,7 @@ The figures come from the RTL in Icarus 13 around the real-number duty path mode
 
 | Figure | Value |
 |---|---|
-| failures (53 cases) | 0 |
+| failures (54 cases) | 0 |
 | unknown_outputs | 0 |
 | Worst residual mismatch over the convergence cases, tt / ss / ff | 0.126 / 0.160 / 0.068 ps |
 | Longest DCC calibration over the convergence cases, tt / ss / ff | 1749 / 1901 / 1407 cycles (2.2 / 2.4 / 1.8 µs) |
@@ -174,7 +175,7 @@ The figures come from the RTL in Icarus 13 around the real-number duty path mode
 | unreachable_tt_-12ps | lock codes 127 and 127, trim 127, residual −3.81 ps, fail set |
 | CPU time of the bench (both benches, compile included) | 11.5 s |
 
-The same testbench, built with `verilator --binary --timing` as a cross-check outside the sign-off bench, printed the same 53 case lines (about 50 CPU s to compile and 0.2 s to run).
+The same testbench, built with `verilator --binary --timing` as a cross-check outside the sign-off bench, printed the same 54 case lines (about 50 CPU s to compile and 0.2 s to run).
 
 Verilator lint with -Wall is clean on the logic and on the model (`make lint_logic`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 991 cells). Timing has not been checked, because the OpenROAD flow is not built yet.
 
