@@ -173,7 +173,7 @@ The figures come from the RTL in Icarus 13 around the real-number duty path mode
 | Longest DCC calibration over the convergence cases, tt / ss / ff | 1749 / 1901 / 1407 cycles (2.2 / 2.4 / 1.8 µs) |
 | finding9_ff_5.5ps_offset_+1.2 | lock codes 125 and 127, trim 127, residual −1.09 ps, fail set |
 | unreachable_tt_-12ps | lock codes 127 and 127, trim 127, residual −3.81 ps, fail set |
-| CPU time of the bench (both benches, compile included) | 11.5 s |
+| CPU time of the bench (both benches, compile included) | about 12 s, 15 s for the whole signoff sim |
 
 The same testbench, built with `verilator --binary --timing` as a cross-check outside the sign-off bench, printed the same 54 case lines (about 50 CPU s to compile and 0.2 s to run).
 
