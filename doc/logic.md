@@ -185,7 +185,7 @@ rtl/bench/word_source_top.sv runs bastap_logic for the lane through d_cosim: clk
 
 ## Planted fault
 
-tests/faults/logic_swap_not_inverted.patch removes the inversion of DCC_UP while SWAP is set. The SWAP-set lock then runs to a rail. Every bring-up fails. In a copy of the project with the patch applied, `bash benches/logic_bench.sh` gave failures = 45 against 0 without it.
+tests/faults/logic_swap_not_inverted.patch removes the inversion of DCC_UP while SWAP is set. The SWAP-set lock then runs to a rail, so every case that checks a calibration fails. In a copy of the project with the patch applied, `bash benches/logic_bench.sh` gave failures = 45 against 0 without it.
 
 ## Known limits
 
