@@ -4,11 +4,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from prbs import lfsr_bits, words  # noqa: E402
+
 RTL = ["bastap_logic.sv", "bastap_registers.sv", "bastap_sequencer.sv", "duty_loop.sv",
        "prbs7_word.sv", "prbs31_word.sv"]
 
@@ -62,3 +66,45 @@ def test_bench_fails_without_its_model(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not re.search(r"(?m)^failures = ", done.stdout)
+
+
+# Clock the PRBS31 generator with reset held for two edges, then print every word
+PRBS31_BENCH = """
+`timescale 1ps / 1ps
+module prbs31_word_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [31:0] word;
+
+  prbs31_word generator (.clk(clk), .rst_n(rst_n), .word(word));
+
+  always #640 clk = ~clk;
+
+  initial begin
+    repeat (2) @(posedge clk);
+    #1 $display("word %h", word);
+    rst_n = 1'b1;
+    repeat (39) begin
+      @(posedge clk);
+      #1 $display("word %h", word);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_prbs31_matches_reference(tmp_path):
+    need_icarus()
+    print("simulating 40 words of rtl/prbs31_word.sv")
+    bench = tmp_path / "prbs31_word_tb.sv"
+    bench.write_text(PRBS31_BENCH)
+    image = tmp_path / "prbs31_word_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "prbs31_word_tb", "-o", str(image), str(bench),
+                    str(ROOT / "rtl" / "prbs31_word.sv")], check=True)
+    done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    found = [int(line.split()[1], 16) for line in done.stdout.splitlines() if line.startswith("word ")]
+
+    print("comparing with x^31 + x^28 + 1 from an all-ones seed, and with x^31 + x^27 + 1")
+    assert found == words(lfsr_bits(32 * 40, (1 << 31) - 1, 31, 28))
+    assert found != words(lfsr_bits(32 * 40, (1 << 31) - 1, 31, 27))
