@@ -138,8 +138,6 @@ signoff sim signoff/bastap.toml logic --corner tt --out build/logic/sim
 
 The script compiles both benches with Icarus into the run folder, runs them, and prints `unknown_outputs` (rtl/bench/logic_reset_tb.sv) and `failures` (rtl/bench/logic_tb.sv). It exits non-zero when either cannot be compiled or ends without its figure. The bench is judged at tt only, because it simulates the RTL around the real-number model and no transistor corner bears on it.
 
-The project tests in tests/test_logic_bench.py check the measurement itself: the reset test counts exactly 4 unknown bits when the reset of postcode is removed, the script fails when model/duty_path.sv is missing, and prbs31_word matches the reference sequence of benches/prbs.py from its all-ones seed.
-
 The reset test starts from all registers unknown, holds reset for three edges, and counts the output bits that are x or z at each of the eight read addresses, in reset and one cycle after release.
 
 The testbench closes the loop of bastap_logic around model/duty_path.sv and prints each case with pass or FAIL as it runs. The trim steps at the three corners are assumptions, because the seven-bit trim has not been measured yet: 0.13 ps a code at tt, 0.2 at ss and 0.07 at ff. The untrimmed errors of the bring-up cases are those that dcc_range measured on the six-bit trim at its nominal code (−0.96, −1.68 and −0.79 ps).
@@ -162,6 +160,8 @@ The testbench closes the loop of bastap_logic around model/duty_path.sv and prin
 | enable_cleared | enable cleared during DCC | Back to RESET with SWAP clear |
 | word_source_prbs7 | rtl/bench/word_source_top.sv, as the lane runs it | 320 bits from the second rising edge obey x^7 + x^6 + 1, repeat every 127 bits and start with the seed |
 | timeout_reset, _settle, _dcc, _taps | Separate slices whose step is held by a bench setting: RESET_CYCLES 64, SETTLE_CYCLES 1024, WAIT_CYCLES 1024 with DCC_UP held high, TAPS_CYCLES 1024 | The time-out fires at its product count (16, 128, 16384, 256 cycles), records its state, sets DCC.fail for DCC only, and bring-up reaches MISSION |
+
+The project tests in tests/test_logic_bench.py check the measurement itself: the reset test counts exactly 4 unknown bits when the reset of postcode is removed, the script fails when model/duty_path.sv is missing, and prbs31_word matches the reference sequence of benches/prbs.py from its all-ones seed.
 
 ## Results
 
