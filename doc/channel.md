@@ -1,6 +1,6 @@
 # Channel
 
-The channel is the project's own model of a 100 Ω coupled differential board stripline, about 180 mm long on an FR-4 class laminate (εr about 3.8, tan δ about 0.02). No compliance with any standard is claimed. Each side is a 50 Ω line to ground made of an RLGC ladder, which carries all of the loss, and a lossless T line, which carries most of the delay. The two lines are not coupled, so the odd and even mode impedances are both 50 Ω. The differential path is therefore exact for this line, but the common mode of a real coupled pair, whose even mode impedance is above 50 Ω, is not modelled. The channel is a board, so rscale and cscale never apply to it.
+The channel is the project's own model of a 100 Ω coupled differential board stripline, about 180 mm long on an FR-4 class laminate (εr about 3.8, tan δ about 0.022). No compliance with any standard is claimed. Each side is a 50 Ω line to ground made of an RLGC ladder, which carries all of the loss, and a lossless T line, which carries most of the delay. The two lines are not coupled, so the odd and even mode impedances are both 50 Ω. The differential path is therefore exact for this line, but the common mode of a real coupled pair, whose even mode impedance is above 50 Ω, is not modelled. The channel is a board, so rscale and cscale never apply to it.
 
 ```
 .subckt channel INP INN OUTP OUTN
@@ -19,41 +19,42 @@ Each line is one half of the ladder (24 sections), the T line (50 Ω, 1.05 ns, r
 
 | Element | Value per line | Purpose |
 |---|---|---|
-| R1 | 2 Ω | DC resistance |
+| R1 | 2.184 Ω | DC resistance |
 | L1 | 7.5 nH | Inductance of the 150 ps ladder at 50 Ω |
-| R2 ‖ L2 | 12 Ω ‖ 12.73 nH (corner 0.15 GHz) | Skin effect |
-| R3 ‖ L3 | 6.078 Ω ‖ 0.9674 nH (1.0 GHz) | Skin effect |
-| R4 ‖ L4 | 41.16 Ω ‖ 1.008 nH (6.5 GHz) | Skin effect |
-| R5 ‖ L5 | 83.5 Ω ‖ 0.3164 nH (42 GHz) | Skin effect |
+| R2 ‖ L2 | 13.1 Ω ‖ 13.9 nH (corner 0.15 GHz) | Skin effect |
+| R3 ‖ L3 | 6.637 Ω ‖ 1.056 nH (1.0 GHz) | Skin effect |
+| R4 ‖ L4 | 44.95 Ω ‖ 1.101 nH (6.5 GHz) | Skin effect |
+| R5 ‖ L5 | 91.18 Ω ‖ 0.3455 nH (42 GHz) | Skin effect |
 | C1 | 1.717 pF | Shunt capacitance above the dielectric branches |
-| RD1 + CD1 to RD5 + CD5 | 0.69 to 0.71 pF each, corners 0.02, 0.2, 2, 20 and 200 GHz | Dielectric loss |
+| RD1 + CD1 to RD5 + CD5 | 0.69 to 0.71 pF each, corners 0.022, 0.22, 2.2, 22 and 220 GHz | Dielectric loss |
 | T1 | 50 Ω, 1.05 ns | Remaining delay |
 
-The series stages are in series with R1 and L1, and their resistance grows about as the square root of frequency from 0.15 to 42 GHz. Their values were fitted to that shape and then scaled together to set the loss at 12.5 GHz. The dielectric branches are sized for the capacitance of the whole 1.2 ns line (24 pF) and hold the loss tangent at 0.02 within 6 % from 0.1 to 40 GHz. At 12.5 GHz the dielectric gives about 8.2 dB of the loss and the conductor the rest. Because the ladder is compressed to 150 ps, its loss per unit delay is eight times that of the board, so its impedance departs from 50 Ω by a few percent at high frequency. The T line therefore sits between the two halves, where a reflection must pass through loss on its way back.
+The series stages are in series with R1 and L1, and their resistance grows about as the square root of frequency from 0.15 to 42 GHz. Their values were fitted to that shape and then scaled together to set the loss at 12.5 GHz. The series stages and the dielectric conductances were last scaled together by 1.092, which moved the loss between 50 Ω ports from 13.65 dB to 14.00 dB. The dielectric branches are sized for the capacitance of the whole 1.2 ns line (24 pF) and hold the loss tangent at 0.022 within 6 % from 0.1 to 40 GHz. Before that scaling the dielectric gave about 8.2 dB of the loss at 12.5 GHz and the conductor the rest, and both parts grew by the same factor. Because the ladder is compressed to 150 ps, its loss per unit delay is eight times that of the board, so its impedance departs from 50 Ω by a few percent at high frequency. The T line therefore sits between the two halves, where a reflection must pass through loss on its way back.
 
 ## Results
 
-The figures below come from the channel model in ngspice, not from transistors. They are the same at every corner because nothing in the model or the bench scales with the corner.
+The figures below come from the channel model in ngspice, not from transistors. They are the same at every corner because nothing in the model or the bench scales with the corner. They were made by `signoff sim signoff/bastap.toml channel --corner tt`.
 
-| Figure | Value | Run |
-|---|---|---|
-| loss_db (12.5 GHz) | 13.995 dB | benches/channel.sp, tt, ss and ff |
-| loss_6g25_db | 7.59 dB | benches/channel.sp, tt, ss and ff |
-| loss_25g_db | 26.51 dB | benches/channel.sp, tt, ss and ff |
-| delay_ns (group delay at 6.25 GHz) | 1.203 ns | benches/channel.sp, tt, ss and ff |
-| Loss at 12.5 GHz without the 150 fF | 13.65 dB | benches/channel.sp, second sweep |
-| Loss at 6.25 GHz without the 150 fF | 7.50 dB | benches/channel.sp, second sweep |
-| Ripple of the loss, 10 to 15 GHz | 0.04 dB peak to peak | sweep of benches/channel_check.py, detrended by hand |
+| Figure | Value |
+|---|---|
+| loss_db (12.5 GHz, line between 50 Ω ports) | 13.998 dB |
+| loss_6g25_db | 7.83 dB |
+| loss_25g_db | 26.02 dB |
+| delay_ns (group delay at 6.25 GHz) | 1.201 ns |
+| loss_receiver_db (12.5 GHz, with the receiver's 150 fF a side) | 14.35 dB |
+| loss_6g25_receiver_db | 7.93 dB |
 
-The bench drives the channel from 50 Ω a side and loads it, as in the lane, with 50 Ω to VDD and 150 fF to ground a side. The loss is -20 log10 |S21dd|, where S21dd is twice the far-end differential voltage over the source voltage. The specification's row holds loss_db between 13.5 and 14.5 dB. You can run the bench with:
+The bench drives the channel from 50 Ω a side and terminates it with 50 Ω to VDD a side. The loss is -20 log10 |S21dd|, where S21dd is twice the far-end differential voltage over the source voltage. The specification's 14 dB at 12.5 GHz is the line's own loss, so loss_db is taken between the 50 Ω ports, and the specification's row holds it between 13.5 and 14.5 dB. A second sweep adds the bench receiver's 150 fF a side, which the lane carries separately, and reports loss_receiver_db. You can run the bench with:
 
 ```
 signoff sim signoff/bastap.toml channel --corner tt
 ```
 
+tests/test_decks.py runs the bench with a matched 10 dB T attenuator a side in place of the channel (tests/cases/channel_attenuator.sp), and loss_db must read 10.000 dB to 0.005 dB.
+
 ### Section count
 
-The loss was checked against the number of sections with copies of the model that differ only in the section count, run by hand in ngspice with the bench's terminations. These copies are not kept.
+Before the last scaling, the loss was checked against the number of sections with copies of the model that differ only in the section count, run by hand in ngspice with the bench's terminations. These copies are not kept.
 
 | Sections | Loss at 6.25 GHz | Loss at 12.5 GHz | Loss at 25 GHz |
 |---|---|---|---|
@@ -77,9 +78,11 @@ benches/channel_check.py checks the model against itself in two views. It sweeps
 
 | Figure | FFT | Transient | Tolerance |
 |---|---|---|---|
-| Peak | 44.484 mV | 44.483 mV | 1 % |
-| Peak time | 1.33183 ns | 1.33187 ns | 0.25 ps |
-| RMS difference over the pulse | 0.012 % of the peak | | 1 % |
+| Peak | 43.090 mV | 43.089 mV | 1 % |
+| Peak time | 1.33304 ns | 1.33308 ns | 0.25 ps |
+| RMS difference over the pulse | 0.011 % of the peak | | 1 % |
+
+These figures come from `.venv/bin/python benches/channel_check.py build/lane/channel_check` on the retuned line, which loads the far end with 50 Ω and 150 fF a side and prints loss_receiver_db = 14.347 dB.
 
 Both views solve the same linear network, so only integration error and the end of the sweep separate them. The tolerances leave room for a coarser step and still catch a factor of 2, a swapped sign or a shift of one 0.5 ps sample. You can run the check with:
 
@@ -91,4 +94,4 @@ It writes its decks, logs and waveforms into RUN_FOLDER (build/channel_check/ by
 
 ![Channel loss and pulse](img/channel_loss.png)
 
-The plot is made by scripts/plot_channel.py from the check's run in build/channel_check/.
+The plot is made by scripts/plot_channel.py from the check's run above (`.venv/bin/python scripts/plot_channel.py build/lane/channel_check`), so its loss includes the receiver's 150 fF.
