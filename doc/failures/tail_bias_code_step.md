@@ -2,7 +2,7 @@
 
 ## What failed
 
-A lane that changed the tap codes between three windows of one transient could not meet the 1 % settling check. When the codes stepped from pre 2, main 20, post 8 to pre 0, main 22, post 10, VB fell by 7 mV and took about 8 ns to return within 1 mV. The tail current of the whole driver moved by several percent over that time.
+Writing the three tap settings of the lane in one transient, with the codes changed between windows, would not meet the 1 % settling check. In a transient of the driver alone, when the codes stepped from pre 2, main 20, post 8 to pre 0, main 22, post 10, VB fell by 7 mV and took about 8 ns to return within 1 mV. The tail current of the whole driver moved by several percent over that time.
 
 ## Cause
 
