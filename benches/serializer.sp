@@ -137,18 +137,22 @@ CO O VSS {1f + 2f*wscale}
 echo "serializer: five words through the tree, 8.9 ns"
 run
 
-* rank 0 window, D21 against two WCK rises
+* rank 0 window, D21 against two WCK cycles
+* Rank 0 reads A straight through while WCK is low and latches B until WCK rises, so D must
+* settle before WCK falls and hold past WCK rising.
 let vsup = v(VDD)[0]
 let half = 0.5*vsup
 meas tran wck_second when v(WCK)=$&half rise=2
 meas tran wck_third when v(WCK)=$&half rise=3
 meas tran wck_sixth when v(WCK)=$&half rise=6
+meas tran wck_fall_first when v(WCK)=$&half fall=1
+meas tran wck_fall_second when v(WCK)=$&half fall=2
 meas tran d21_first when v(D21)=$&half cross=1
 meas tran d21_second when v(D21)=$&half cross=2
 meas tran d21_third when v(D21)=$&half cross=3
-let setup = wck_second - d21_first
-if wck_third - d21_second lt setup
-  let setup = wck_third - d21_second
+let setup = wck_fall_first - d21_first
+if wck_fall_second - d21_second lt setup
+  let setup = wck_fall_second - d21_second
 end
 let hold = d21_second - wck_second
 if d21_third - wck_third lt hold
@@ -164,20 +168,21 @@ let serializer_uw = -supply_current*vsup*1e6
 print serializer_uw
 
 * decode E and O on a 1 ps grid
-* The word captured on the first WCK rise leaves E and O from the C2 fall at 2420 ps. Each
+* The word launched after the first WCK rise leaves E and O from the C2 fall at 2420 ps. Each
 * slot is sampled 65 ps after it starts, after the slowest settle and before the next slot.
+* Words 1 to 4 are decoded, because word 0 is replaced by word 1 before its A half is read.
 echo "decoding E and O"
 set threshold = "$&half"
 linearize v(E) v(O)
 let half = $threshold
 let errors = 0
-let word = 0
-let weight = 1
+let word = 1
+let weight = 2
 while word lt 5
   set line = ""
   let slot = 0
   while slot lt 16
-    let index = floor(2420 + 1280*word + 80*slot + 65 + 0.5)
+    let index = floor(2420 + 1280*(word - 1) + 80*slot + 65 + 0.5)
     let even_bit = v(E)[index] gt half
     let odd_bit = v(O)[index] gt half
     if even_bit ne floor(2*slot/weight) % 2
@@ -194,7 +199,7 @@ while word lt 5
   let weight = 2*weight
 end
 let order_errors = errors
-let bits_checked = 160
+let bits_checked = 128
 print order_errors bits_checked
 .endc
 .end

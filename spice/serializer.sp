@@ -6,22 +6,25 @@
 * Every cell sends A in the low phase of its clock and B in the high phase. R0_r therefore
 * carries D(r) then D(r+16), R1_r the bits equal to r modulo 8, R2_r those equal to r
 * modulo 4, and E and O the even and odd bits in word order.
-X0_0 D0 D16 WCK R0_0 VDD VSS mux2_tspc
-X0_1 D1 D17 WCK R0_1 VDD VSS mux2_tspc
-X0_2 D2 D18 WCK R0_2 VDD VSS mux2_tspc
-X0_3 D3 D19 WCK R0_3 VDD VSS mux2_tspc
-X0_4 D4 D20 WCK R0_4 VDD VSS mux2_tspc
-X0_5 D5 D21 WCK R0_5 VDD VSS mux2_tspc
-X0_6 D6 D22 WCK R0_6 VDD VSS mux2_tspc
-X0_7 D7 D23 WCK R0_7 VDD VSS mux2_tspc
-X0_8 D8 D24 WCK R0_8 VDD VSS mux2_tspc
-X0_9 D9 D25 WCK R0_9 VDD VSS mux2_tspc
-X0_10 D10 D26 WCK R0_10 VDD VSS mux2_tspc
-X0_11 D11 D27 WCK R0_11 VDD VSS mux2_tspc
-X0_12 D12 D28 WCK R0_12 VDD VSS mux2_tspc
-X0_13 D13 D29 WCK R0_13 VDD VSS mux2_tspc
-X0_14 D14 D30 WCK R0_14 VDD VSS mux2_tspc
-X0_15 D15 D31 WCK R0_15 VDD VSS mux2_tspc
+* Rank 0 takes the word straight from the logic's flip-flops, which hold each bit from the
+* launch after one WCK rise to the launch after the next. A is read in the low phase, so it
+* needs no retiming, and only B is latched (mux2_latch).
+X0_0 D0 D16 WCK R0_0 VDD VSS mux2_latch
+X0_1 D1 D17 WCK R0_1 VDD VSS mux2_latch
+X0_2 D2 D18 WCK R0_2 VDD VSS mux2_latch
+X0_3 D3 D19 WCK R0_3 VDD VSS mux2_latch
+X0_4 D4 D20 WCK R0_4 VDD VSS mux2_latch
+X0_5 D5 D21 WCK R0_5 VDD VSS mux2_latch
+X0_6 D6 D22 WCK R0_6 VDD VSS mux2_latch
+X0_7 D7 D23 WCK R0_7 VDD VSS mux2_latch
+X0_8 D8 D24 WCK R0_8 VDD VSS mux2_latch
+X0_9 D9 D25 WCK R0_9 VDD VSS mux2_latch
+X0_10 D10 D26 WCK R0_10 VDD VSS mux2_latch
+X0_11 D11 D27 WCK R0_11 VDD VSS mux2_latch
+X0_12 D12 D28 WCK R0_12 VDD VSS mux2_latch
+X0_13 D13 D29 WCK R0_13 VDD VSS mux2_latch
+X0_14 D14 D30 WCK R0_14 VDD VSS mux2_latch
+X0_15 D15 D31 WCK R0_15 VDD VSS mux2_latch
 
 * rank 1, 16:8 on C8
 X1_0 R0_0 R0_8 C8 R1_0 VDD VSS mux2_tspc
