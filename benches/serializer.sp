@@ -168,7 +168,7 @@ let serializer_uw = -supply_current*vsup*1e6
 print serializer_uw
 
 * decode E and O on a 1 ps grid
-* The word launched after the first WCK rise leaves E and O from the C2 fall at 2420 ps. Each
+* The word launched after the first WCK rise leaves E and O from the C2 fall at 1460 ps. Each
 * slot is sampled 65 ps after it starts, after the slowest settle and before the next slot.
 * Words 1 to 4 are decoded, because word 0 is replaced by word 1 before its A half is read.
 echo "decoding E and O"
@@ -182,7 +182,7 @@ while word lt 5
   set line = ""
   let slot = 0
   while slot lt 16
-    let index = floor(2420 + 1280*(word - 1) + 80*slot + 65 + 0.5)
+    let index = floor(1460 + 1280*(word - 1) + 80*slot + 65 + 0.5)
     let even_bit = v(E)[index] gt half
     let odd_bit = v(O)[index] gt half
     if even_bit ne floor(2*slot/weight) % 2

@@ -6,9 +6,11 @@
 * Every cell sends A in the low phase of its clock and B in the high phase. R0_r therefore
 * carries D(r) then D(r+16), R1_r the bits equal to r modulo 8, R2_r those equal to r
 * modulo 4, and E and O the even and odd bits in word order.
-* Rank 0 takes the word straight from the logic's flip-flops, which hold each bit from the
-* launch after one WCK rise to the launch after the next. A is read in the low phase, so it
-* needs no retiming, and only B is latched (mux2_latch).
+* Ranks 0 to 2 read A straight through and latch only B (mux2_latch). Rank 0's inputs come from
+* the logic's flip-flops, which hold each bit from the launch after one WCK rise to the launch
+* after the next, and the inputs of ranks 1 and 2 change only just after a rising edge of their
+* own clock. A is read in the low phase, so it needs no retiming. Rank 3 retimes both inputs
+* (mux2_tspc), so that E and O leave on the C2 edges alone.
 X0_0 D0 D16 WCK R0_0 VDD VSS mux2_latch
 X0_1 D1 D17 WCK R0_1 VDD VSS mux2_latch
 X0_2 D2 D18 WCK R0_2 VDD VSS mux2_latch
@@ -27,20 +29,20 @@ X0_14 D14 D30 WCK R0_14 VDD VSS mux2_latch
 X0_15 D15 D31 WCK R0_15 VDD VSS mux2_latch
 
 * rank 1, 16:8 on C8
-X1_0 R0_0 R0_8 C8 R1_0 VDD VSS mux2_tspc
-X1_1 R0_1 R0_9 C8 R1_1 VDD VSS mux2_tspc
-X1_2 R0_2 R0_10 C8 R1_2 VDD VSS mux2_tspc
-X1_3 R0_3 R0_11 C8 R1_3 VDD VSS mux2_tspc
-X1_4 R0_4 R0_12 C8 R1_4 VDD VSS mux2_tspc
-X1_5 R0_5 R0_13 C8 R1_5 VDD VSS mux2_tspc
-X1_6 R0_6 R0_14 C8 R1_6 VDD VSS mux2_tspc
-X1_7 R0_7 R0_15 C8 R1_7 VDD VSS mux2_tspc
+X1_0 R0_0 R0_8 C8 R1_0 VDD VSS mux2_latch
+X1_1 R0_1 R0_9 C8 R1_1 VDD VSS mux2_latch
+X1_2 R0_2 R0_10 C8 R1_2 VDD VSS mux2_latch
+X1_3 R0_3 R0_11 C8 R1_3 VDD VSS mux2_latch
+X1_4 R0_4 R0_12 C8 R1_4 VDD VSS mux2_latch
+X1_5 R0_5 R0_13 C8 R1_5 VDD VSS mux2_latch
+X1_6 R0_6 R0_14 C8 R1_6 VDD VSS mux2_latch
+X1_7 R0_7 R0_15 C8 R1_7 VDD VSS mux2_latch
 
 * rank 2, 8:4 on C4
-X2_0 R1_0 R1_4 C4 R2_0 VDD VSS mux2_tspc
-X2_1 R1_1 R1_5 C4 R2_1 VDD VSS mux2_tspc
-X2_2 R1_2 R1_6 C4 R2_2 VDD VSS mux2_tspc
-X2_3 R1_3 R1_7 C4 R2_3 VDD VSS mux2_tspc
+X2_0 R1_0 R1_4 C4 R2_0 VDD VSS mux2_latch
+X2_1 R1_1 R1_5 C4 R2_1 VDD VSS mux2_latch
+X2_2 R1_2 R1_6 C4 R2_2 VDD VSS mux2_latch
+X2_3 R1_3 R1_7 C4 R2_3 VDD VSS mux2_latch
 
 * rank 3, 4:2 on C2
 XE R2_0 R2_2 C2 E VDD VSS mux2_tspc
