@@ -3,9 +3,10 @@ dcc_range bench: UI mismatch at CKD against every trim code
 .include spice/ffe_delay.sp
 .include spice/duty_detector.sp
 
-* Each code is held for three CK periods and measured in its second and third, so a code
-* change never reaches a measured edge. The counter starts once the dividers run.
-.param hold=240p start=400p
+* Each code is held for four CK periods and measured over its second and third. The divider
+* loads alternate CK periods differently, so the figure is the mean of two periods. The
+* counter starts once the dividers run.
+.param hold=320p start=400p
 
 * supply ramp from zero, as in the clkgen bench
 vsupply vdd 0 pwl(0 0 100p {vdd})
@@ -64,16 +65,18 @@ cload_up dcc_up 0 {2f + 4f*wscale}
 
 .control
 set num_threads=1
-tran 1p 31.2n 0 1p uic
+tran 1p 41.4n 0 1p uic
 let half = vecmax(v(vdd))/2
 let mismatch = vector(128)
 let k = 0
 while k < 128
-  let td = 400p + k*240p + 100p
+  let td = 400p + k*320p + 100p
   meas tran fall_a when v(xdly.ckd)=$&half fall=1 td=$&td
   meas tran rise_a when v(xdly.ckd)=$&half rise=1 td=$&fall_a
   meas tran fall_b when v(xdly.ckd)=$&half fall=1 td=$&rise_a
-  let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a))
+  meas tran rise_b when v(xdly.ckd)=$&half rise=1 td=$&fall_b
+  meas tran fall_c when v(xdly.ckd)=$&half fall=1 td=$&rise_b
+  let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a) + (fall_c - rise_b) - (rise_b - fall_b))/2
   let mismatch[k] = value
   echo "ui_mismatch_ps_code$&k = $&value"
   let k = k + 1

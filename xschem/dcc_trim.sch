@@ -102,8 +102,8 @@ C {lab_pin.sym} 2120 230 0 0 {name=l53 lab=TRIMB6}
 C {lab_pin.sym} 2080 260 0 0 {name=l54 lab=TRIM6}
 C {lab_pin.sym} 2120 290 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 2120 260 0 0 {name=l56 lab=VSS}
-C {capa.sym} 2520 260 0 0 {name=C1 m=1 value="\{42a*cscale\}"}
-T {42 aF: 1 x the LSB through the switch wire, binary at ss} 2560 210 0 0 0.15 0.15 {}
+C {capa.sym} 2520 260 0 0 {name=C1 m=1 value="\{42.8a*cscale\}"}
+T {42.8 aF: 1 x the LSB through the switch wire, binary at ss} 2560 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2520 230 0 0 {name=l57 lab=SP1}
 C {lab_pin.sym} 2520 290 0 0 {name=l58 lab=SP1S0}
 C {nmos_lvt.sym} 2940 260 0 0 {name=N15 model=nmos_lvt nfin=1 m=1}
@@ -115,8 +115,8 @@ C {lab_pin.sym} 2960 260 0 0 {name=l62 lab=VSS}
 C {capa.sym} 0 520 0 0 {name=C2 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 0 490 0 0 {name=l63 lab=SP1S0}
 C {lab_pin.sym} 0 550 0 0 {name=l64 lab=VSS}
-C {capa.sym} 420 520 0 0 {name=C3 m=1 value="\{62.8a*cscale\}"}
-T {62.8 aF: 2 x the LSB through the switch wire, binary at ss} 460 470 0 0 0.15 0.15 {}
+C {capa.sym} 420 520 0 0 {name=C3 m=1 value="\{63.2a*cscale\}"}
+T {63.2 aF: 2 x the LSB through the switch wire, binary at ss} 460 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 490 0 0 {name=l65 lab=SP1}
 C {lab_pin.sym} 420 550 0 0 {name=l66 lab=SP1S1}
 C {nmos_lvt.sym} 840 520 0 0 {name=N16 model=nmos_lvt nfin=1 m=1}
@@ -128,8 +128,8 @@ C {lab_pin.sym} 860 520 0 0 {name=l70 lab=VSS}
 C {capa.sym} 1260 520 0 0 {name=C4 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1260 490 0 0 {name=l71 lab=SP1S1}
 C {lab_pin.sym} 1260 550 0 0 {name=l72 lab=VSS}
-C {capa.sym} 1680 520 0 0 {name=C5 m=1 value="\{96a*cscale\}"}
-T {96 aF: 4 x the LSB through the switch wire, binary at ss} 1720 470 0 0 0.15 0.15 {}
+C {capa.sym} 1680 520 0 0 {name=C5 m=1 value="\{95.6a*cscale\}"}
+T {95.6 aF: 4 x the LSB through the switch wire, binary at ss} 1720 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 490 0 0 {name=l73 lab=SP1}
 C {lab_pin.sym} 1680 550 0 0 {name=l74 lab=SP1S2}
 C {nmos_lvt.sym} 2100 520 0 0 {name=N17 model=nmos_lvt nfin=1 m=1}
@@ -141,8 +141,8 @@ C {lab_pin.sym} 2120 520 0 0 {name=l78 lab=VSS}
 C {capa.sym} 2520 520 0 0 {name=C6 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2520 490 0 0 {name=l79 lab=SP1S2}
 C {lab_pin.sym} 2520 550 0 0 {name=l80 lab=VSS}
-C {capa.sym} 2940 520 0 0 {name=C7 m=1 value="\{150.9a*cscale\}"}
-T {150.9 aF: 8 x the LSB through the switch wire, binary at ss} 2980 470 0 0 0.15 0.15 {}
+C {capa.sym} 2940 520 0 0 {name=C7 m=1 value="\{148.6a*cscale\}"}
+T {148.6 aF: 8 x the LSB through the switch wire, binary at ss} 2980 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2940 490 0 0 {name=l81 lab=SP1}
 C {lab_pin.sym} 2940 550 0 0 {name=l82 lab=SP1S3}
 C {nmos_lvt.sym} 0 780 0 0 {name=N18 model=nmos_lvt nfin=1 m=1}
@@ -154,8 +154,8 @@ C {lab_pin.sym} 20 780 0 0 {name=l86 lab=VSS}
 C {capa.sym} 420 780 0 0 {name=C8 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 420 750 0 0 {name=l87 lab=SP1S3}
 C {lab_pin.sym} 420 810 0 0 {name=l88 lab=VSS}
-C {capa.sym} 840 780 0 0 {name=C9 m=1 value="\{246.3a*cscale\}"}
-T {246.3 aF: 16 x the LSB through the switch wire, binary at ss} 880 730 0 0 0.15 0.15 {}
+C {capa.sym} 840 780 0 0 {name=C9 m=1 value="\{246.6a*cscale\}"}
+T {246.6 aF: 16 x the LSB through the switch wire, binary at ss} 880 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 750 0 0 {name=l89 lab=SP1}
 C {lab_pin.sym} 840 810 0 0 {name=l90 lab=SP1S4}
 C {nmos_lvt.sym} 1260 780 0 0 {name=N19 model=nmos_lvt nfin=1 m=2}
@@ -167,8 +167,8 @@ C {lab_pin.sym} 1280 780 0 0 {name=l94 lab=VSS}
 C {capa.sym} 1680 780 0 0 {name=C10 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1680 750 0 0 {name=l95 lab=SP1S4}
 C {lab_pin.sym} 1680 810 0 0 {name=l96 lab=VSS}
-C {capa.sym} 2100 780 0 0 {name=C11 m=1 value="\{420a*cscale\}"}
-T {420 aF: 32 x the LSB through the switch wire, binary at ss} 2140 730 0 0 0.15 0.15 {}
+C {capa.sym} 2100 780 0 0 {name=C11 m=1 value="\{430.7a*cscale\}"}
+T {430.7 aF: 32 x the LSB through the switch wire, binary at ss} 2140 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 750 0 0 {name=l97 lab=SP1}
 C {lab_pin.sym} 2100 810 0 0 {name=l98 lab=SP1S5}
 C {nmos_lvt.sym} 2520 780 0 0 {name=N20 model=nmos_lvt nfin=1 m=4}
@@ -180,8 +180,8 @@ C {lab_pin.sym} 2540 780 0 0 {name=l102 lab=VSS}
 C {capa.sym} 2940 780 0 0 {name=C12 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2940 750 0 0 {name=l103 lab=SP1S5}
 C {lab_pin.sym} 2940 810 0 0 {name=l104 lab=VSS}
-C {capa.sym} 0 1040 0 0 {name=C13 m=1 value="\{749.5a*cscale\}"}
-T {749.5 aF: 64 x the LSB through the switch wire, binary at ss} 40 990 0 0 0.15 0.15 {}
+C {capa.sym} 0 1040 0 0 {name=C13 m=1 value="\{784.9a*cscale\}"}
+T {784.9 aF: 64 x the LSB through the switch wire, binary at ss} 40 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1010 0 0 {name=l105 lab=SP1}
 C {lab_pin.sym} 0 1070 0 0 {name=l106 lab=SP1S6}
 C {nmos_lvt.sym} 420 1040 0 0 {name=N21 model=nmos_lvt nfin=1 m=8}
@@ -193,8 +193,8 @@ C {lab_pin.sym} 440 1040 0 0 {name=l110 lab=VSS}
 C {capa.sym} 840 1040 0 0 {name=C14 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 840 1010 0 0 {name=l111 lab=SP1S6}
 C {lab_pin.sym} 840 1070 0 0 {name=l112 lab=VSS}
-C {capa.sym} 1260 1040 0 0 {name=C15 m=1 value="\{42a*cscale\}"}
-T {42 aF: 1 x the LSB through the switch wire, binary at ss} 1300 990 0 0 0.15 0.15 {}
+C {capa.sym} 1260 1040 0 0 {name=C15 m=1 value="\{42.8a*cscale\}"}
+T {42.8 aF: 1 x the LSB through the switch wire, binary at ss} 1300 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 1010 0 0 {name=l113 lab=SN2}
 C {lab_pin.sym} 1260 1070 0 0 {name=l114 lab=SN2S0}
 C {nmos_lvt.sym} 1680 1040 0 0 {name=N22 model=nmos_lvt nfin=1 m=1}
@@ -206,8 +206,8 @@ C {lab_pin.sym} 1700 1040 0 0 {name=l118 lab=VSS}
 C {capa.sym} 2100 1040 0 0 {name=C16 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2100 1010 0 0 {name=l119 lab=SN2S0}
 C {lab_pin.sym} 2100 1070 0 0 {name=l120 lab=VSS}
-C {capa.sym} 2520 1040 0 0 {name=C17 m=1 value="\{62.8a*cscale\}"}
-T {62.8 aF: 2 x the LSB through the switch wire, binary at ss} 2560 990 0 0 0.15 0.15 {}
+C {capa.sym} 2520 1040 0 0 {name=C17 m=1 value="\{63.2a*cscale\}"}
+T {63.2 aF: 2 x the LSB through the switch wire, binary at ss} 2560 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2520 1010 0 0 {name=l121 lab=SN2}
 C {lab_pin.sym} 2520 1070 0 0 {name=l122 lab=SN2S1}
 C {nmos_lvt.sym} 2940 1040 0 0 {name=N23 model=nmos_lvt nfin=1 m=1}
@@ -219,8 +219,8 @@ C {lab_pin.sym} 2960 1040 0 0 {name=l126 lab=VSS}
 C {capa.sym} 0 1300 0 0 {name=C18 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 0 1270 0 0 {name=l127 lab=SN2S1}
 C {lab_pin.sym} 0 1330 0 0 {name=l128 lab=VSS}
-C {capa.sym} 420 1300 0 0 {name=C19 m=1 value="\{96a*cscale\}"}
-T {96 aF: 4 x the LSB through the switch wire, binary at ss} 460 1250 0 0 0.15 0.15 {}
+C {capa.sym} 420 1300 0 0 {name=C19 m=1 value="\{95.6a*cscale\}"}
+T {95.6 aF: 4 x the LSB through the switch wire, binary at ss} 460 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1270 0 0 {name=l129 lab=SN2}
 C {lab_pin.sym} 420 1330 0 0 {name=l130 lab=SN2S2}
 C {nmos_lvt.sym} 840 1300 0 0 {name=N24 model=nmos_lvt nfin=1 m=1}
@@ -232,8 +232,8 @@ C {lab_pin.sym} 860 1300 0 0 {name=l134 lab=VSS}
 C {capa.sym} 1260 1300 0 0 {name=C20 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1260 1270 0 0 {name=l135 lab=SN2S2}
 C {lab_pin.sym} 1260 1330 0 0 {name=l136 lab=VSS}
-C {capa.sym} 1680 1300 0 0 {name=C21 m=1 value="\{150.9a*cscale\}"}
-T {150.9 aF: 8 x the LSB through the switch wire, binary at ss} 1720 1250 0 0 0.15 0.15 {}
+C {capa.sym} 1680 1300 0 0 {name=C21 m=1 value="\{148.6a*cscale\}"}
+T {148.6 aF: 8 x the LSB through the switch wire, binary at ss} 1720 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 1270 0 0 {name=l137 lab=SN2}
 C {lab_pin.sym} 1680 1330 0 0 {name=l138 lab=SN2S3}
 C {nmos_lvt.sym} 2100 1300 0 0 {name=N25 model=nmos_lvt nfin=1 m=1}
@@ -245,8 +245,8 @@ C {lab_pin.sym} 2120 1300 0 0 {name=l142 lab=VSS}
 C {capa.sym} 2520 1300 0 0 {name=C22 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2520 1270 0 0 {name=l143 lab=SN2S3}
 C {lab_pin.sym} 2520 1330 0 0 {name=l144 lab=VSS}
-C {capa.sym} 2940 1300 0 0 {name=C23 m=1 value="\{246.3a*cscale\}"}
-T {246.3 aF: 16 x the LSB through the switch wire, binary at ss} 2980 1250 0 0 0.15 0.15 {}
+C {capa.sym} 2940 1300 0 0 {name=C23 m=1 value="\{246.6a*cscale\}"}
+T {246.6 aF: 16 x the LSB through the switch wire, binary at ss} 2980 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2940 1270 0 0 {name=l145 lab=SN2}
 C {lab_pin.sym} 2940 1330 0 0 {name=l146 lab=SN2S4}
 C {nmos_lvt.sym} 0 1560 0 0 {name=N26 model=nmos_lvt nfin=1 m=2}
@@ -258,8 +258,8 @@ C {lab_pin.sym} 20 1560 0 0 {name=l150 lab=VSS}
 C {capa.sym} 420 1560 0 0 {name=C24 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 420 1530 0 0 {name=l151 lab=SN2S4}
 C {lab_pin.sym} 420 1590 0 0 {name=l152 lab=VSS}
-C {capa.sym} 840 1560 0 0 {name=C25 m=1 value="\{420a*cscale\}"}
-T {420 aF: 32 x the LSB through the switch wire, binary at ss} 880 1510 0 0 0.15 0.15 {}
+C {capa.sym} 840 1560 0 0 {name=C25 m=1 value="\{430.7a*cscale\}"}
+T {430.7 aF: 32 x the LSB through the switch wire, binary at ss} 880 1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 1530 0 0 {name=l153 lab=SN2}
 C {lab_pin.sym} 840 1590 0 0 {name=l154 lab=SN2S5}
 C {nmos_lvt.sym} 1260 1560 0 0 {name=N27 model=nmos_lvt nfin=1 m=4}
@@ -271,8 +271,8 @@ C {lab_pin.sym} 1280 1560 0 0 {name=l158 lab=VSS}
 C {capa.sym} 1680 1560 0 0 {name=C26 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1680 1530 0 0 {name=l159 lab=SN2S5}
 C {lab_pin.sym} 1680 1590 0 0 {name=l160 lab=VSS}
-C {capa.sym} 2100 1560 0 0 {name=C27 m=1 value="\{749.5a*cscale\}"}
-T {749.5 aF: 64 x the LSB through the switch wire, binary at ss} 2140 1510 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1560 0 0 {name=C27 m=1 value="\{784.9a*cscale\}"}
+T {784.9 aF: 64 x the LSB through the switch wire, binary at ss} 2140 1510 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 1530 0 0 {name=l161 lab=SN2}
 C {lab_pin.sym} 2100 1590 0 0 {name=l162 lab=SN2S6}
 C {nmos_lvt.sym} 2520 1560 0 0 {name=N28 model=nmos_lvt nfin=1 m=8}
@@ -284,8 +284,8 @@ C {lab_pin.sym} 2540 1560 0 0 {name=l166 lab=VSS}
 C {capa.sym} 2940 1560 0 0 {name=C28 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2940 1530 0 0 {name=l167 lab=SN2S6}
 C {lab_pin.sym} 2940 1590 0 0 {name=l168 lab=VSS}
-C {capa.sym} 0 1820 0 0 {name=C29 m=1 value="\{42a*cscale\}"}
-T {42 aF: 1 x the LSB through the switch wire, binary at ss} 40 1770 0 0 0.15 0.15 {}
+C {capa.sym} 0 1820 0 0 {name=C29 m=1 value="\{42.8a*cscale\}"}
+T {42.8 aF: 1 x the LSB through the switch wire, binary at ss} 40 1770 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 1790 0 0 {name=l169 lab=SP2}
 C {lab_pin.sym} 0 1850 0 0 {name=l170 lab=SP2S0}
 C {nmos_lvt.sym} 420 1820 0 0 {name=N29 model=nmos_lvt nfin=1 m=1}
@@ -297,8 +297,8 @@ C {lab_pin.sym} 440 1820 0 0 {name=l174 lab=VSS}
 C {capa.sym} 840 1820 0 0 {name=C30 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 840 1790 0 0 {name=l175 lab=SP2S0}
 C {lab_pin.sym} 840 1850 0 0 {name=l176 lab=VSS}
-C {capa.sym} 1260 1820 0 0 {name=C31 m=1 value="\{62.8a*cscale\}"}
-T {62.8 aF: 2 x the LSB through the switch wire, binary at ss} 1300 1770 0 0 0.15 0.15 {}
+C {capa.sym} 1260 1820 0 0 {name=C31 m=1 value="\{63.2a*cscale\}"}
+T {63.2 aF: 2 x the LSB through the switch wire, binary at ss} 1300 1770 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 1790 0 0 {name=l177 lab=SP2}
 C {lab_pin.sym} 1260 1850 0 0 {name=l178 lab=SP2S1}
 C {nmos_lvt.sym} 1680 1820 0 0 {name=N30 model=nmos_lvt nfin=1 m=1}
@@ -310,8 +310,8 @@ C {lab_pin.sym} 1700 1820 0 0 {name=l182 lab=VSS}
 C {capa.sym} 2100 1820 0 0 {name=C32 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2100 1790 0 0 {name=l183 lab=SP2S1}
 C {lab_pin.sym} 2100 1850 0 0 {name=l184 lab=VSS}
-C {capa.sym} 2520 1820 0 0 {name=C33 m=1 value="\{96a*cscale\}"}
-T {96 aF: 4 x the LSB through the switch wire, binary at ss} 2560 1770 0 0 0.15 0.15 {}
+C {capa.sym} 2520 1820 0 0 {name=C33 m=1 value="\{95.6a*cscale\}"}
+T {95.6 aF: 4 x the LSB through the switch wire, binary at ss} 2560 1770 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2520 1790 0 0 {name=l185 lab=SP2}
 C {lab_pin.sym} 2520 1850 0 0 {name=l186 lab=SP2S2}
 C {nmos_lvt.sym} 2940 1820 0 0 {name=N31 model=nmos_lvt nfin=1 m=1}
@@ -323,8 +323,8 @@ C {lab_pin.sym} 2960 1820 0 0 {name=l190 lab=VSS}
 C {capa.sym} 0 2080 0 0 {name=C34 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 0 2050 0 0 {name=l191 lab=SP2S2}
 C {lab_pin.sym} 0 2110 0 0 {name=l192 lab=VSS}
-C {capa.sym} 420 2080 0 0 {name=C35 m=1 value="\{150.9a*cscale\}"}
-T {150.9 aF: 8 x the LSB through the switch wire, binary at ss} 460 2030 0 0 0.15 0.15 {}
+C {capa.sym} 420 2080 0 0 {name=C35 m=1 value="\{148.6a*cscale\}"}
+T {148.6 aF: 8 x the LSB through the switch wire, binary at ss} 460 2030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2050 0 0 {name=l193 lab=SP2}
 C {lab_pin.sym} 420 2110 0 0 {name=l194 lab=SP2S3}
 C {nmos_lvt.sym} 840 2080 0 0 {name=N32 model=nmos_lvt nfin=1 m=1}
@@ -336,8 +336,8 @@ C {lab_pin.sym} 860 2080 0 0 {name=l198 lab=VSS}
 C {capa.sym} 1260 2080 0 0 {name=C36 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1260 2050 0 0 {name=l199 lab=SP2S3}
 C {lab_pin.sym} 1260 2110 0 0 {name=l200 lab=VSS}
-C {capa.sym} 1680 2080 0 0 {name=C37 m=1 value="\{246.3a*cscale\}"}
-T {246.3 aF: 16 x the LSB through the switch wire, binary at ss} 1720 2030 0 0 0.15 0.15 {}
+C {capa.sym} 1680 2080 0 0 {name=C37 m=1 value="\{246.6a*cscale\}"}
+T {246.6 aF: 16 x the LSB through the switch wire, binary at ss} 1720 2030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 2050 0 0 {name=l201 lab=SP2}
 C {lab_pin.sym} 1680 2110 0 0 {name=l202 lab=SP2S4}
 C {nmos_lvt.sym} 2100 2080 0 0 {name=N33 model=nmos_lvt nfin=1 m=2}
@@ -349,8 +349,8 @@ C {lab_pin.sym} 2120 2080 0 0 {name=l206 lab=VSS}
 C {capa.sym} 2520 2080 0 0 {name=C38 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2520 2050 0 0 {name=l207 lab=SP2S4}
 C {lab_pin.sym} 2520 2110 0 0 {name=l208 lab=VSS}
-C {capa.sym} 2940 2080 0 0 {name=C39 m=1 value="\{420a*cscale\}"}
-T {420 aF: 32 x the LSB through the switch wire, binary at ss} 2980 2030 0 0 0.15 0.15 {}
+C {capa.sym} 2940 2080 0 0 {name=C39 m=1 value="\{430.7a*cscale\}"}
+T {430.7 aF: 32 x the LSB through the switch wire, binary at ss} 2980 2030 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2940 2050 0 0 {name=l209 lab=SP2}
 C {lab_pin.sym} 2940 2110 0 0 {name=l210 lab=SP2S5}
 C {nmos_lvt.sym} 0 2340 0 0 {name=N34 model=nmos_lvt nfin=1 m=4}
@@ -362,8 +362,8 @@ C {lab_pin.sym} 20 2340 0 0 {name=l214 lab=VSS}
 C {capa.sym} 420 2340 0 0 {name=C40 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 420 2310 0 0 {name=l215 lab=SP2S5}
 C {lab_pin.sym} 420 2370 0 0 {name=l216 lab=VSS}
-C {capa.sym} 840 2340 0 0 {name=C41 m=1 value="\{749.5a*cscale\}"}
-T {749.5 aF: 64 x the LSB through the switch wire, binary at ss} 880 2290 0 0 0.15 0.15 {}
+C {capa.sym} 840 2340 0 0 {name=C41 m=1 value="\{784.9a*cscale\}"}
+T {784.9 aF: 64 x the LSB through the switch wire, binary at ss} 880 2290 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 2310 0 0 {name=l217 lab=SP2}
 C {lab_pin.sym} 840 2370 0 0 {name=l218 lab=SP2S6}
 C {nmos_lvt.sym} 1260 2340 0 0 {name=N35 model=nmos_lvt nfin=1 m=8}
@@ -375,8 +375,8 @@ C {lab_pin.sym} 1280 2340 0 0 {name=l222 lab=VSS}
 C {capa.sym} 1680 2340 0 0 {name=C42 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1680 2310 0 0 {name=l223 lab=SP2S6}
 C {lab_pin.sym} 1680 2370 0 0 {name=l224 lab=VSS}
-C {capa.sym} 2100 2340 0 0 {name=C43 m=1 value="\{42a*cscale\}"}
-T {42 aF: 1 x the LSB through the switch wire, binary at ss} 2140 2290 0 0 0.15 0.15 {}
+C {capa.sym} 2100 2340 0 0 {name=C43 m=1 value="\{42.8a*cscale\}"}
+T {42.8 aF: 1 x the LSB through the switch wire, binary at ss} 2140 2290 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 2310 0 0 {name=l225 lab=SN1}
 C {lab_pin.sym} 2100 2370 0 0 {name=l226 lab=SN1S0}
 C {nmos_lvt.sym} 2520 2340 0 0 {name=N36 model=nmos_lvt nfin=1 m=1}
@@ -388,8 +388,8 @@ C {lab_pin.sym} 2540 2340 0 0 {name=l230 lab=VSS}
 C {capa.sym} 2940 2340 0 0 {name=C44 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2940 2310 0 0 {name=l231 lab=SN1S0}
 C {lab_pin.sym} 2940 2370 0 0 {name=l232 lab=VSS}
-C {capa.sym} 0 2600 0 0 {name=C45 m=1 value="\{62.8a*cscale\}"}
-T {62.8 aF: 2 x the LSB through the switch wire, binary at ss} 40 2550 0 0 0.15 0.15 {}
+C {capa.sym} 0 2600 0 0 {name=C45 m=1 value="\{63.2a*cscale\}"}
+T {63.2 aF: 2 x the LSB through the switch wire, binary at ss} 40 2550 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 2570 0 0 {name=l233 lab=SN1}
 C {lab_pin.sym} 0 2630 0 0 {name=l234 lab=SN1S1}
 C {nmos_lvt.sym} 420 2600 0 0 {name=N37 model=nmos_lvt nfin=1 m=1}
@@ -401,8 +401,8 @@ C {lab_pin.sym} 440 2600 0 0 {name=l238 lab=VSS}
 C {capa.sym} 840 2600 0 0 {name=C46 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 840 2570 0 0 {name=l239 lab=SN1S1}
 C {lab_pin.sym} 840 2630 0 0 {name=l240 lab=VSS}
-C {capa.sym} 1260 2600 0 0 {name=C47 m=1 value="\{96a*cscale\}"}
-T {96 aF: 4 x the LSB through the switch wire, binary at ss} 1300 2550 0 0 0.15 0.15 {}
+C {capa.sym} 1260 2600 0 0 {name=C47 m=1 value="\{95.6a*cscale\}"}
+T {95.6 aF: 4 x the LSB through the switch wire, binary at ss} 1300 2550 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 2570 0 0 {name=l241 lab=SN1}
 C {lab_pin.sym} 1260 2630 0 0 {name=l242 lab=SN1S2}
 C {nmos_lvt.sym} 1680 2600 0 0 {name=N38 model=nmos_lvt nfin=1 m=1}
@@ -414,8 +414,8 @@ C {lab_pin.sym} 1700 2600 0 0 {name=l246 lab=VSS}
 C {capa.sym} 2100 2600 0 0 {name=C48 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2100 2570 0 0 {name=l247 lab=SN1S2}
 C {lab_pin.sym} 2100 2630 0 0 {name=l248 lab=VSS}
-C {capa.sym} 2520 2600 0 0 {name=C49 m=1 value="\{150.9a*cscale\}"}
-T {150.9 aF: 8 x the LSB through the switch wire, binary at ss} 2560 2550 0 0 0.15 0.15 {}
+C {capa.sym} 2520 2600 0 0 {name=C49 m=1 value="\{148.6a*cscale\}"}
+T {148.6 aF: 8 x the LSB through the switch wire, binary at ss} 2560 2550 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2520 2570 0 0 {name=l249 lab=SN1}
 C {lab_pin.sym} 2520 2630 0 0 {name=l250 lab=SN1S3}
 C {nmos_lvt.sym} 2940 2600 0 0 {name=N39 model=nmos_lvt nfin=1 m=1}
@@ -427,8 +427,8 @@ C {lab_pin.sym} 2960 2600 0 0 {name=l254 lab=VSS}
 C {capa.sym} 0 2860 0 0 {name=C50 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 0 2830 0 0 {name=l255 lab=SN1S3}
 C {lab_pin.sym} 0 2890 0 0 {name=l256 lab=VSS}
-C {capa.sym} 420 2860 0 0 {name=C51 m=1 value="\{246.3a*cscale\}"}
-T {246.3 aF: 16 x the LSB through the switch wire, binary at ss} 460 2810 0 0 0.15 0.15 {}
+C {capa.sym} 420 2860 0 0 {name=C51 m=1 value="\{246.6a*cscale\}"}
+T {246.6 aF: 16 x the LSB through the switch wire, binary at ss} 460 2810 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2830 0 0 {name=l257 lab=SN1}
 C {lab_pin.sym} 420 2890 0 0 {name=l258 lab=SN1S4}
 C {nmos_lvt.sym} 840 2860 0 0 {name=N40 model=nmos_lvt nfin=1 m=2}
@@ -440,8 +440,8 @@ C {lab_pin.sym} 860 2860 0 0 {name=l262 lab=VSS}
 C {capa.sym} 1260 2860 0 0 {name=C52 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1260 2830 0 0 {name=l263 lab=SN1S4}
 C {lab_pin.sym} 1260 2890 0 0 {name=l264 lab=VSS}
-C {capa.sym} 1680 2860 0 0 {name=C53 m=1 value="\{420a*cscale\}"}
-T {420 aF: 32 x the LSB through the switch wire, binary at ss} 1720 2810 0 0 0.15 0.15 {}
+C {capa.sym} 1680 2860 0 0 {name=C53 m=1 value="\{430.7a*cscale\}"}
+T {430.7 aF: 32 x the LSB through the switch wire, binary at ss} 1720 2810 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 2830 0 0 {name=l265 lab=SN1}
 C {lab_pin.sym} 1680 2890 0 0 {name=l266 lab=SN1S5}
 C {nmos_lvt.sym} 2100 2860 0 0 {name=N41 model=nmos_lvt nfin=1 m=4}
@@ -453,8 +453,8 @@ C {lab_pin.sym} 2120 2860 0 0 {name=l270 lab=VSS}
 C {capa.sym} 2520 2860 0 0 {name=C54 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2520 2830 0 0 {name=l271 lab=SN1S5}
 C {lab_pin.sym} 2520 2890 0 0 {name=l272 lab=VSS}
-C {capa.sym} 2940 2860 0 0 {name=C55 m=1 value="\{749.5a*cscale\}"}
-T {749.5 aF: 64 x the LSB through the switch wire, binary at ss} 2980 2810 0 0 0.15 0.15 {}
+C {capa.sym} 2940 2860 0 0 {name=C55 m=1 value="\{784.9a*cscale\}"}
+T {784.9 aF: 64 x the LSB through the switch wire, binary at ss} 2980 2810 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2940 2830 0 0 {name=l273 lab=SN1}
 C {lab_pin.sym} 2940 2890 0 0 {name=l274 lab=SN1S6}
 C {nmos_lvt.sym} 0 3120 0 0 {name=N42 model=nmos_lvt nfin=1 m=8}
@@ -466,7 +466,7 @@ C {lab_pin.sym} 20 3120 0 0 {name=l278 lab=VSS}
 C {capa.sym} 420 3120 0 0 {name=C56 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 420 3090 0 0 {name=l279 lab=SN1S6}
 C {lab_pin.sym} 420 3150 0 0 {name=l280 lab=VSS}
-C {capa.sym} 840 3120 0 0 {name=C57 m=1 value="\{42a*cscale\}"}
+C {capa.sym} 840 3120 0 0 {name=C57 m=1 value="\{42.8a*cscale\}"}
 T {one LSB: balances the banks at code 64} 880 3070 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 3090 0 0 {name=l281 lab=SP2}
 C {lab_pin.sym} 840 3150 0 0 {name=l282 lab=SP2SD}
@@ -479,7 +479,7 @@ C {lab_pin.sym} 1280 3120 0 0 {name=l286 lab=VSS}
 C {capa.sym} 1680 3120 0 0 {name=C58 m=1 value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1680 3090 0 0 {name=l287 lab=SP2SD}
 C {lab_pin.sym} 1680 3150 0 0 {name=l288 lab=VSS}
-C {capa.sym} 2100 3120 0 0 {name=C59 m=1 value="\{42a*cscale\}"}
+C {capa.sym} 2100 3120 0 0 {name=C59 m=1 value="\{42.8a*cscale\}"}
 T {one LSB: balances the banks at code 64} 2140 3070 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 3090 0 0 {name=l289 lab=SN1}
 C {lab_pin.sym} 2100 3150 0 0 {name=l290 lab=SN1SD}

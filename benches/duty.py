@@ -1,0 +1,498 @@
+#!/usr/bin/env python3
+"""bastap duty bench"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import duty_measure as dm  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.prbs import prbs7_bits  # noqa: E402
+
+UI = 40e-12
+CK_PERIOD = 2 * UI
+EDGE = CK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
+SEEDS = list(range(1, 17))
+MISMATCH_CELLS = ["ckbuf", "dcc_trim", "ck_delay", "sel2", "duty_rc", "strongarm"]
+LEVELS = ["ffe_delay", "duty_detector", "ffe_driver"]
+RC_NODES = ["xdet.xaverage.mid", "xdet.avg", "xdet.xaverage.midb", "xdet.avgb"]
+
+# Decision timing: the StrongARM fires once, on a WCK rise after the clock path has run
+# a few periods from its operating point.
+SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "3")) * CK_PERIOD + 30e-12
+DECIDE_STOP = SAMPLE_AT + 100e-12
+DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
+
+# A decision counts as settled when duty_rc sits within this of its steady state at the sample,
+# or when the steady state lies further on the side that the StrongARM chose
+SETTLE_VOLTS = 0.1e-3
+NOMINAL = 64
+
+# Trim step at CKD (ps a code) by process, only to aim the first decisions
+STEP_PS = {"tt": 0.19, "ss": 0.31, "ff": 0.13}
+
+# PRBS run: nominal code, then the trimmed code, each over the same PRBS7 bits
+PRBS_BITS = int(os.environ.get("DUTY_PRBS_BITS", "48"))
+FILL_PERIODS = 4
+MAIN_CODE = 20
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner_from_environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+              "SIGNOFF_VT_SIGMA_FIN", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError("the duty bench runs under signoff, which sets " + ", ".join(missing)
+                         + " (run: signoff sim signoff/bastap.toml duty --corner tt)")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise BenchError(f"{name} names {os.environ[name]}, which does not exist")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", os.environ["SIGNOFF_CORNER"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "sigma": float(os.environ["SIGNOFF_VT_SIGMA_FIN"]),
+        "rscale": float(os.environ["SIGNOFF_RSCALE"]),
+        "cscale": float(os.environ["SIGNOFF_CSCALE"]),
+        "cwire": float(os.environ.get("SIGNOFF_CWIRE", "1.5e-16")),
+        "wscale": float(os.environ.get("SIGNOFF_WSCALE", "1")),
+    }
+
+
+def code_bits(code, width=7):
+    if not 0 <= code < 2 ** width:
+        raise BenchError(f"trim code {code} does not fit in {width} bits")
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def bench_top(vdd, prbs=None):
+    """Instance and source lines shared by the decision and PRBS decks."""
+    lines = [
+        "* supply and pad clock, 10 ps edges through 50 ohm a side",
+        f"Vdd vdd 0 {vdd}",
+        f"Vckp ckp_src 0 PULSE(0 {vdd} 20p {EDGE:.5g} {EDGE:.5g} {CK_PERIOD / 2 - EDGE:.5g} {CK_PERIOD:.4g})",
+        f"Vckn ckn_src 0 PULSE({vdd} 0 20p {EDGE:.5g} {EDGE:.5g} {CK_PERIOD / 2 - EDGE:.5g} {CK_PERIOD:.4g})",
+        "Rckp ckp_src ckp 50",
+        "Rckn ckn_src ckn 50",
+        "",
+        "* clock buffer and trim as in clkgen, with divider stage 1 as its clock pin",
+        "xbuffer ckp ckn ck ckb sp1 sp2 sn1 sn2 vdd 0 ckbuf",
+        "xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 sp1 sp2 sn1 sn2 vdd 0 dcc_trim",
+        "cstage1 ck 0 {1f + 1f*wscale}",
+        "cspine_ck ck 0 {4f*wscale}",
+        "cspine_ckb ckb 0 {4f*wscale}",
+        "",
+        "* delay stage with the replica, and the detector",
+        "xdly e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay",
+        "cline_e e 0 {2f*wscale}",
+        "cline_o o 0 {2f*wscale}",
+        "cline_dy dy 0 {4f*wscale}",
+        "cline_dyb dyb 0 {4f*wscale}",
+        "xdet dy dyb wck dcc_up vdd 0 duty_detector",
+        "cload_up dcc_up 0 {2f + 4f*wscale}",
+        "Rwck wck_src wck 100",
+        "cwck wck 0 {16*2f + 3f + 2f*wscale}",
+    ]
+    for tap in ("pre", "preb", "main", "mainb", "post", "postb"):
+        lines.append(f"ctap_{tap} {tap} 0 {{2f*wscale}}")
+    return lines
+
+
+def static_sources(vdd, code, swap):
+    lines = ["* trim code and SWAP"]
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"Vtrim{bit} trim{bit} 0 {vdd * value}")
+    lines.append(f"Vswap swap 0 {vdd * swap}")
+    return lines
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise BenchError(f"the ASAP7 BSIM-CMG model is not at {osdi}; set PDK_ROOT")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"osdi {osdi}\n")
+
+
+def run_ngspice(folder, deck_name, text):
+    """Run one deck in folder and return its CPU seconds; any failure raises."""
+    (folder / deck_name).write_text(text)
+    log = folder / (Path(deck_name).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Read the log as well, because ngspice can exit 0 after an aborted transient
+    text = log.read_text(errors="replace")
+    fatal = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*doAnalyses: |.*no convergence)", re.M)
+    problem = fatal.search(text)
+    if result.returncode != 0 or problem:
+        tail = "\n".join(text.splitlines()[-12:])
+        raise BenchError(f"ngspice failed on {folder / deck_name} (exit {result.returncode})\n{tail}")
+    return cpu
+
+
+def deck_head(corner, cells_file, title):
+    return [f"* {title}", f".include {corner['header']}", f".include {cells_file}", ""]
+
+
+def decision_deck(corner, cells_file, top, code, swap, initial, data_name):
+    """One decision: the clock path from its operating point, duty_rc started at the given
+    node voltages, and one WCK rise into the StrongARM."""
+    vdd = corner["vdd"]
+    lines = deck_head(corner, cells_file, f"duty decision at code {code}, SWAP {swap}")
+    lines += top + [""] + static_sources(vdd, code, swap)
+    lines += ["* E and O held through the serializer's output impedance",
+              f"Ve e_src 0 {vdd}", "Vo o_src 0 0", "Re e_src e 200", "Ro o_src o 200"]
+    for tap in ("pre", "preb", "main", "mainb", "post", "postb"):
+        lines.append(f"cdrv_{tap} {tap} 0 1.5f")
+    lines.append(f"Vwck wck_src 0 PULSE(0 {vdd} {SAMPLE_AT - EDGE / 2:.5g} {EDGE:.5g} {EDGE:.5g} "
+                 f"{CK_PERIOD * 8 - EDGE:.5g} {CK_PERIOD * 16:.5g})")
+    lines.append(".ic " + " ".join(f"v({node})={initial[node]:.9g}" for node in RC_NODES))
+    stop = DECIDE_STOP
+    saved = ["v(dy)", "v(dyb)", "v(dcc_up)"] + [f"v({node})" for node in RC_NODES] + ["v(xdly.ckd)"]
+    lines += [".options klu", f".tran 1p {stop:.5g} 0 {DECIDE_STEP}",
+              ".save " + " ".join(saved),
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {data_name} " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Seed:
+    """One mismatch draw: its netlist, its decisions and its CPU time."""
+
+    def __init__(self, corner, seed, folder):
+        self.corner = corner
+        self.seed = seed
+        self.folder = folder
+        self.cpu = 0.0
+        self.runs = 0
+        folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(folder)
+
+        # Draw the mismatch: every device of the listed cells gets its own offset
+        cells = corner["netlist"].read_text()
+        levels = "\n".join((ROOT / "spice" / f"{level}.sp").read_text() for level in LEVELS)
+        subckts = dm.read_subckts(cells + "\n" + levels)
+        rng = np.random.default_rng(seed)
+        vdd = corner["vdd"]
+        self.top, copies, self.drawn = dm.mismatch_netlist(bench_top(vdd), subckts, MISMATCH_CELLS,
+                                                           corner["sigma"], rng)
+        self.cells_file = folder / "cells.spice"
+        self.cells_file.write_text(cells + "\n" + levels + "\n" + copies + "\n")
+
+        # Averaging network of duty_rc at this corner, wire load included
+        farads = 120e-15 * corner["cscale"] + corner["cwire"] * corner["wscale"]
+        self.rc = dm.rc_matrices(10e3 * corner["rscale"], farads, farads)
+        self.decisions = {0: {}, 1: {}}
+        self.trip_low = -math.inf
+        self.trip_high = math.inf
+        self.ripples = []
+
+    def _run(self, name, text):
+        self.cpu += run_ngspice(self.folder, name, text)
+        self.runs += 1
+
+    def decide(self, code, swap, initial):
+        """Run one decision; return its record, or the corrected start when duty_rc was not settled."""
+        name = f"decide_{code}_{swap}"
+        deck = decision_deck(self.corner, self.cells_file, self.top, code, swap, initial, name + ".dat")
+        self._run(name + ".sp", deck)
+        names = ["v(dy)", "v(dyb)", "v(dcc_up)", "v(xdly.ckd)"] + [f"v({node})" for node in RC_NODES]
+        t, waves = measure.read_wrdata(self.folder / (name + ".dat"), names)
+        a, b = self.rc
+        vdd = self.corner["vdd"]
+
+        # Steady state that the replica drives, against the state that the run reached
+        sample = SAMPLE_AT + 5e-12
+        ss_dy, times, ripple_dy = dm.rc_periodic(a, b, t, waves["v(dy)"], sample, CK_PERIOD)
+        ss_dyb, _, ripple_dyb = dm.rc_periodic(a, b, t, waves["v(dyb)"], sample, CK_PERIOD)
+        now_dy = np.array([np.interp(sample, t, waves[f"v({RC_NODES[0]})"]), np.interp(sample, t, waves[f"v({RC_NODES[1]})"])])
+        now_dyb = np.array([np.interp(sample, t, waves[f"v({RC_NODES[2]})"]), np.interp(sample, t, waves[f"v({RC_NODES[3]})"])])
+        settled = ss_dyb[1] - ss_dy[1]
+        actual = now_dyb[1] - now_dy[1]
+        start = np.array([initial[node] for node in RC_NODES])
+        correction = np.concatenate([dm.initial_for(a, now_dy, ss_dy, sample), dm.initial_for(a, now_dyb, ss_dyb, sample)])
+        corrected = {node: value for node, value in zip(RC_NODES, start + correction)}
+        final = float(waves["v(dcc_up)"][-1])
+        if 0.2 * vdd < final < 0.8 * vdd:
+            raise BenchError(f"seed {self.seed}: DCC_UP is still moving at the end of {name} ({final:.3f} V)")
+        up = final > vdd / 2
+        mean_dy = float(np.mean(np.interp(np.linspace(sample - CK_PERIOD, sample, 401), t, waves["v(dy)"])))
+        mean_dyb = float(np.mean(np.interp(np.linspace(sample - CK_PERIOD, sample, 401), t, waves["v(dyb)"])))
+        ripple = ripple_dyb - ripple_dy
+        at_sample = float(ripple[-1])
+        return {"code": code, "swap": swap, "up": up, "settled": settled, "actual": actual,
+                "error": actual - settled, "mean": mean_dyb - mean_dy, "initial": corrected,
+                "ripple_sample": at_sample, "ripple_peak": float(np.max(np.abs(ripple)))}
+
+    def guess_initial(self, code, swap):
+        """duty_rc start for a code, from the settled starts found so far."""
+        known = self.decisions[swap]
+        vdd = self.corner["vdd"]
+        if not known:
+            other = self.decisions[1 - swap]
+            if other:
+                nearest = min(other.values(), key=lambda record: abs(record["code"] - code))
+                mirrored = {}
+                for side, twin in ((RC_NODES[:2], RC_NODES[2:]), (RC_NODES[2:], RC_NODES[:2])):
+                    for node, partner in zip(side, twin):
+                        mirrored[node] = nearest["initial"][partner]
+                return mirrored
+            return {node: vdd / 2 for node in RC_NODES}
+        codes = sorted(known)
+        nearest = min(codes, key=lambda value: abs(value - code))
+        guess = dict(known[nearest]["initial"])
+        if len(codes) > 1:
+            far = max(codes, key=lambda value: abs(value - nearest))
+            for node in RC_NODES:
+                slope = (known[far]["initial"][node] - known[nearest]["initial"][node]) / (far - nearest)
+                guess[node] += slope * (code - nearest)
+        return guess
+
+    def asks_up(self, code, swap):
+        """The loop's direction at a code, from a settled decision of the transistor detector."""
+        if code in self.decisions[swap]:
+            return self.decisions[swap][code]["up"] != bool(swap)
+        initial = self.guess_initial(code, swap)
+        for _ in range(6):
+            record = self.decide(code, swap, initial)
+            print(f"duty: seed {self.seed}: code {code}, SWAP {swap}: dcc_up {int(record['up'])}, input "
+                  f"{record['actual'] * 1e3:+.3f} mV, settled {record['settled'] * 1e3:+.3f} mV", flush=True)
+            safe = record["settled"] >= record["actual"] if record["up"] else record["settled"] <= record["actual"]
+            if abs(record["error"]) < SETTLE_VOLTS or safe:
+                break
+            initial = record["initial"]
+        else:
+            raise BenchError(f"seed {self.seed}: duty_rc did not start settled at code {code}, SWAP {swap} "
+                             f"({record['error'] * 1e3:.3f} mV off)")
+        self.decisions[swap][code] = record
+        self.ripples.append((record["ripple_sample"], record["ripple_peak"]))
+        if record["up"]:
+            self.trip_high = min(self.trip_high, record["actual"])
+        else:
+            self.trip_low = max(self.trip_low, record["actual"])
+
+        # One trip point must explain every decision of both locks
+        if self.trip_low > self.trip_high:
+            raise BenchError(f"seed {self.seed}: the StrongARM decided down at {self.trip_low * 1e3:+.3f} mV "
+                             f"and up at {self.trip_high * 1e3:+.3f} mV")
+        return record["up"] != bool(swap)
+
+    def predicted_flip(self, swap):
+        """Code at which the settled input is expected to cross the StrongARM's trip point."""
+        known = self.decisions[swap]
+        if not known:
+            return NOMINAL
+        if math.isfinite(self.trip_low) and math.isfinite(self.trip_high):
+            trip = (self.trip_low + self.trip_high) / 2
+        elif math.isfinite(self.trip_low):
+            trip = self.trip_low + 1e-3
+        elif math.isfinite(self.trip_high):
+            trip = self.trip_high - 1e-3
+        else:
+            trip = 0.0
+        codes = sorted(known)
+        if len(codes) > 1:
+            slope = (known[codes[-1]]["settled"] - known[codes[0]]["settled"]) / (codes[-1] - codes[0])
+        else:
+            step = STEP_PS.get(self.corner["process"], 0.2) * 1e-12
+            slope = self.corner["vdd"] * step / CK_PERIOD * (1 if swap else -1)
+        if slope == 0:
+            return None
+        nearest = known[codes[len(codes) // 2]]
+        crossing = nearest["code"] + (trip - nearest["settled"]) / slope
+        return int(math.ceil(crossing))
+
+    def find_flip(self, swap):
+        """First code that stops asking up, found with as few decisions as the trip estimate allows."""
+        low, high = -1, dm.TOP_CODE + 1
+        for code, record in self.decisions[swap].items():
+            if record["up"] != bool(swap):
+                low = max(low, code)
+            else:
+                high = min(high, code)
+        while high - low > 1:
+            guess = self.predicted_flip(swap)
+            candidates = [] if guess is None else [guess, guess - 1]
+            choice = next((code for code in candidates if low < code < high), None)
+            if choice is None:
+                choice = (low + high) // 2
+            if self.asks_up(choice, swap):
+                low = choice
+            else:
+                high = choice
+        return high
+
+
+def prbs_deck(corner, cells_file, top, codes, data_name):
+    """PRBS7 through the real selectors and the driver's main tap, one code a segment."""
+    vdd = corner["vdd"]
+    segment = PRBS_BITS * UI
+    start = FILL_PERIODS * CK_PERIOD + 20e-12
+    lines = deck_head(corner, cells_file, "duty PRBS7 UI widths")
+
+    # the detector's comparator takes no part, so only duty_rc loads the replica
+    lines += [line for line in top if not line.startswith(("xdet", "cload_up", "Rwck", "cwck"))]
+    lines += ["xaverage dy dyb avg avgb 0 duty_rc", ""]
+
+    # trim code for each segment, switched a period before the segment starts
+    lines.append("* trim code a segment, and SWAP clear")
+    for bit in range(7):
+        points = []
+        for index, code in enumerate(codes):
+            level = vdd * code_bits(code)[bit]
+            at = 0.0 if index == 0 else start + index * segment - CK_PERIOD
+            if index:
+                points.append(f"{at - 5e-12:.6g} {points[-1].split()[1]}")
+            points.append(f"{at:.6g} {level}")
+        lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
+    lines.append("Vswap swap 0 0")
+
+    # even bits on E and odd bits on O, launched together on each pad clock rise
+    bits = prbs7_bits(PRBS_BITS * len(codes) + 2 * FILL_PERIODS)
+    lines.append("* PRBS7 on E and O through the serializer's output impedance")
+    for name, offset in (("e", 0), ("o", 1)):
+        stream = bits[offset::2]
+        points = [f"0 {vdd * stream[0]}"]
+        for k in range(1, len(stream)):
+            at = 20e-12 + k * CK_PERIOD
+            points.append(f"{at - EDGE / 2:.6g} {vdd * stream[k - 1]}")
+            points.append(f"{at + EDGE / 2:.6g} {vdd * stream[k]}")
+        lines.append(f"V{name} {name}_src 0 PWL({' '.join(points)})")
+        lines.append(f"R{name} {name}_src {name} 200")
+
+    # driver main tap into the pad and the line
+    main = [(MAIN_CODE >> bit) & 1 for bit in range(5)]
+    lines.append("* driver with the main tap alone, into the pad leads and the line")
+    for bit in range(3):
+        lines.append(f"Vprecode{bit} precode{bit} 0 0")
+    for bit in range(4):
+        lines.append(f"Vpostcode{bit} postcode{bit} 0 0")
+    for bit in range(5):
+        lines.append(f"Vmaincode{bit} maincode{bit} 0 {vdd * main[bit]}")
+    lines += ["Iref vdd iref 50u",
+              "xdrv pre preb main mainb post postb precode2 precode1 precode0 maincode4 maincode3 maincode2 "
+              "maincode1 maincode0 postcode3 postcode2 postcode1 postcode0 iref txp txn vdd 0 ffe_driver",
+              "clead_p txp 0 {6f*wscale}", "clead_n txn 0 {6f*wscale}",
+              f"Vline vline 0 {vdd}", "Rline_p txp vline 50", "Rline_n txn vline 50", ""]
+
+    stop = start + len(codes) * segment + CK_PERIOD
+    saved = ["v(txp)", "v(txn)", "v(xdly.ckd)"]
+    lines += [".options klu", f".tran 1p {stop:.5g} 0 1.5p", ".save " + " ".join(saved),
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {data_name} " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n", start, segment
+
+
+def prbs_mismatch(seed, codes):
+    """Signed UI mismatch (even minus odd, ps) of each code's segment."""
+    deck, start, segment = prbs_deck(seed.corner, seed.cells_file, seed.top, codes, "prbs.dat")
+    seed._run("prbs.sp", deck)
+    t, waves = measure.read_wrdata(seed.folder / "prbs.dat", ["v(txp)", "v(txn)", "v(xdly.ckd)"])
+    vdd = seed.corner["vdd"]
+    crossings = measure.crossing_times(t, waves["v(txp)"] - waves["v(txn)"], 0.0)
+    falls = measure.crossing_times(t, waves["v(xdly.ckd)"], vdd / 2, "falling")
+    results = []
+    for index in range(len(codes)):
+        begin = start + index * segment
+        inside = crossings[(crossings > begin + CK_PERIOD) & (crossings < begin + segment)]
+        reference = falls[falls > begin][0]
+        boundary = inside[inside > reference][0]
+        results.append(1e12 * dm.ui_mismatch(inside, UI, boundary))
+    return results
+
+
+def run_seed(corner, seed, folder):
+    started = time.time()
+    state = Seed(corner, seed, folder)
+    print(f"duty: seed {seed}: {len(state.drawn)} devices with a threshold offset", flush=True)
+
+    # Both locks, each from the flip code of the settled decisions
+    locks = []
+    flips = []
+    for swap in (0, 1):
+        flip = state.find_flip(swap)
+        flips.append(flip)
+        lock = dm.loop_lock(lambda code, f=flip: code < f)
+        locks.append(lock)
+        print(f"duty: seed {seed}: SWAP {swap} flips at code {flip}, locks at {lock[0]}"
+              + (" (rail)" if lock[1] else ""), flush=True)
+    applied, railed = dm.combine_locks(*locks)
+
+    # UI mismatch at the nominal and the applied code
+    untrimmed, trimmed = prbs_mismatch(state, [NOMINAL, applied])
+    ripple = max(abs(value) for value, _ in state.ripples)
+    ripple_peak = max(peak for _, peak in state.ripples)
+    print(f"duty: seed {seed}: code {applied}, untrimmed {untrimmed:.3f} ps, trimmed {trimmed:.3f} ps, "
+          f"{state.runs} runs, {state.cpu:.1f} CPU s ({time.time() - started:.0f} s)", flush=True)
+    return {"seed": seed, "locks": [lock[0] for lock in locks], "flips": flips, "applied": applied,
+            "railed": railed, "untrimmed": untrimmed, "trimmed": trimmed, "ripple": ripple, "ripple_peak": ripple_peak,
+            "trip_low": state.trip_low, "trip_high": state.trip_high, "cpu": state.cpu, "runs": state.runs,
+            "decisions": {swap: sorted((code, record["up"]) for code, record in state.decisions[swap].items())
+                          for swap in (0, 1)}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("DUTY_WORKERS", "4")))
+    parser.add_argument("--seeds", type=int, nargs="*", default=SEEDS)
+    args = parser.parse_args(argv)
+    if args.workers < 1 or not args.seeds:
+        raise BenchError("at least one worker and one seed are needed")
+    corner = corner_from_environment()
+    print(f"duty: corner {corner['corner']}, seeds {args.seeds}, {args.workers} workers", flush=True)
+
+    with ProcessPoolExecutor(max_workers=args.workers) as pool:
+        futures = {seed: pool.submit(run_seed, corner, seed, corner["dir"] / f"seed{seed}") for seed in args.seeds}
+        results = [futures[seed].result() for seed in args.seeds]
+
+    # Per seed, then the worst over the seeds
+    print("duty: seed  flip_clear flip_set  lock_clear lock_set applied  untrimmed_ps trimmed_ps  cpu_s")
+    for result in results:
+        print(f"duty: {result['seed']:4d}  {result['flips'][0]:10d} {result['flips'][1]:8d}  "
+              f"{result['locks'][0]:10d} {result['locks'][1]:8d} {result['applied']:7d}  "
+              f"{result['untrimmed']:12.3f} {result['trimmed']:10.3f}  {result['cpu']:5.1f}")
+    trimmed, trimmed_seed = dm.worst_magnitude({r["seed"]: r["trimmed"] for r in results})
+    untrimmed, untrimmed_seed = dm.worst_magnitude({r["seed"]: r["untrimmed"] for r in results})
+    cpu = [r["cpu"] for r in results]
+    print(f"duty: worst trimmed at seed {trimmed_seed}, worst untrimmed at seed {untrimmed_seed}")
+    print(f"mismatch_trimmed_ps = {trimmed:.4f}")
+    print(f"mismatch_untrimmed_ps = {untrimmed:.4f}")
+    print(f"ripple_at_sample_mv = {1e3 * max(r['ripple'] for r in results):.4f}")
+    print(f"ripple_peak_mv = {1e3 * max(r['ripple_peak'] for r in results):.4f}")
+    print(f"rail_locks = {sum(r['railed'] for r in results)}")
+    print(f"cpu_s_per_seed_max = {max(cpu):.1f}")
+    print(f"cpu_s_per_seed_mean = {sum(cpu) / len(cpu):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, dm.DutyError, ValueError, OSError) as error:
+        print(f"duty: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

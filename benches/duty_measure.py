@@ -1,0 +1,287 @@
+"""Duty bench measurements and loop rules"""
+
+import math
+import re
+
+import numpy as np
+
+TOP_CODE = 127
+NOMINAL_CODE = 64
+SATURATION_STEPS = 8
+
+DEVICE = re.compile(r"^(n\S*)\s+(.*)$", re.I)
+
+
+class DutyError(RuntimeError):
+    pass
+
+
+# Netlist with per-instance mismatch
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise DutyError(f"continuation line with nothing before it: {raw}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subckts(text):
+    """Map each subcircuit name (lower case) to its ports and body lines."""
+    subckts = {}
+    current = None
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise DutyError(f"subcircuit {words[1]} starts inside {current}")
+            if len(words) < 2:
+                raise DutyError(f"subcircuit without a name: {line}")
+            current = words[1].lower()
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = [word for word in words[2:] if "=" in word]
+            subckts[current] = {"ports": ports, "defaults": defaults, "body": []}
+        elif keyword == ".ends":
+            if current is None:
+                raise DutyError(f".ends outside a subcircuit: {line}")
+            current = None
+        elif current is not None:
+            subckts[current]["body"].append(line)
+    if current is not None:
+        raise DutyError(f"subcircuit {current} has no .ends")
+    return subckts
+
+
+def _instance_target(line):
+    # The subcircuit name is the last word before the first parameter
+    words = [word for word in line.split()[1:] if "=" not in word]
+    if not words:
+        raise DutyError(f"instance without a subcircuit: {line}")
+    return words[-1].lower()
+
+
+def _device_size(line):
+    fields = dict(word.split("=", 1) for word in line.split() if "=" in word)
+    try:
+        nfin = float(fields["nfin"])
+        count = float(fields.get("m", "1"))
+    except (KeyError, ValueError):
+        raise DutyError(f"device without a numeric nfin and m: {line}") from None
+    if nfin <= 0 or count <= 0:
+        raise DutyError(f"device with a size of zero: {line}")
+    return nfin, count
+
+
+def _contains(name, subckts, cells, seen=()):
+    if name in cells:
+        return True
+    if name not in subckts or name in seen:
+        return False
+    return any(_contains(_instance_target(line), subckts, cells, seen + (name,))
+               for line in subckts[name]["body"] if line[0] in "xX")
+
+
+def mismatch_netlist(top_lines, subckts, cells, sigma_fin, rng):
+    """Give every instance of a mismatch cell its own copy with a threshold offset on each device.
+
+    Returns the new top lines, the copied subcircuits as text and the list of offsets drawn.
+    """
+    cells = {cell.lower() for cell in cells}
+    missing = [cell for cell in cells if cell not in subckts]
+    if missing:
+        raise DutyError("no subcircuit for " + ", ".join(sorted(missing)))
+    copies = []
+    drawn = []
+
+    def expand(lines, path):
+        result = []
+        for line in lines:
+            if not line.strip() or line.lstrip().startswith("*"):
+                result.append(line)
+            elif line[0] in "nN" and path.split("/")[-1].split("__")[0] in cells:
+                nfin, count = _device_size(line)
+                offset = float(rng.normal(0.0, sigma_fin / math.sqrt(nfin * count)))
+                drawn.append((f"{path}.{line.split()[0]}", nfin * count, offset))
+                result.append(f"{line} delvtrand={offset:.6e}")
+            elif line[0] in "xX" and _contains(_instance_target(line), subckts, cells):
+                target = _instance_target(line)
+                name = f"{target}__{len(copies)}"
+                copies.append(None)
+                index = len(copies) - 1
+                body = expand(subckts[target]["body"], f"{name}")
+                header = " ".join([".subckt", name] + subckts[target]["ports"] + subckts[target]["defaults"])
+                copies[index] = "\n".join([header] + body + [f".ends {name}"])
+                words = line.split()
+                position = max(i for i, word in enumerate(words) if "=" not in word)
+                words[position] = name
+                result.append(" ".join(words))
+            else:
+                result.append(line)
+        return result
+
+    top = expand(top_lines, "top")
+    return top, "\n\n".join(copies), drawn
+
+
+# UI widths from differential crossings
+
+def ui_mismatch(crossings, ui, first_even):
+    """Mean even-UI width minus mean odd-UI width, from crossing times of the data.
+
+    first_even is the time of a bit boundary at which an even bit starts. Each crossing is
+    placed on the nearest boundary of the ideal grid, and the mean offset of the even-start
+    boundaries is compared with that of the odd-start ones.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size == 0 or not np.all(np.isfinite(crossings)):
+        raise DutyError("no usable crossings")
+    if not ui > 0:
+        raise DutyError(f"UI must be positive, got {ui}")
+    index = np.rint((crossings - first_even) / ui).astype(int)
+    offset = crossings - (first_even + index * ui)
+    if np.max(np.abs(offset)) > 0.4 * ui:
+        raise DutyError(f"a crossing sits {np.max(np.abs(offset)) / ui:.2f} UI from the grid")
+    even = offset[index % 2 == 0]
+    odd = offset[index % 2 == 1]
+    if even.size < 4 or odd.size < 4:
+        raise DutyError(f"too few crossings of each kind ({even.size} even, {odd.size} odd)")
+    # an even UI runs from an even-start boundary to the next odd-start one
+    return 2.0 * (float(np.mean(odd)) - float(np.mean(even)))
+
+
+def worst_magnitude(values):
+    """Largest magnitude over the seeds, with the seed that gave it."""
+    values = dict(values)
+    if not values:
+        raise DutyError("no seed gave a figure")
+    for seed, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise DutyError(f"seed {seed} gave no finite figure")
+    seed = max(values, key=lambda key: abs(values[key]))
+    return abs(values[seed]), seed
+
+
+# Loop rules on a deterministic decision
+
+def loop_lock(asks_up, start=NOMINAL_CODE):
+    """Run one lock of the duty loop against a decision function.
+
+    asks_up(code) is the loop's direction at a code (DCC_UP, already inverted while SWAP is set).
+    Each step takes a majority of three equal decisions, since the decision at a code does not
+    change. Returns the lock code and whether the lock ended at a rail.
+    """
+    code = start
+    reversals = 0
+    moved = False
+    rising = False
+    rail_steps = 0
+    for _ in range(4 * (TOP_CODE + 1) + SATURATION_STEPS):
+        up = bool(asks_up(code))
+        at_rail = code == TOP_CODE if up else code == 0
+        reversal = moved and up != rising
+        if at_rail:
+            if rail_steps == SATURATION_STEPS - 1:
+                return code, True
+            rail_steps += 1
+        else:
+            if reversal and reversals == 1:
+                return code, False
+            rail_steps = 0
+            if reversal:
+                reversals += 1
+            code = code + 1 if up else code - 1
+        rising = up
+        moved = True
+    raise DutyError("the loop did not lock")
+
+
+def combine_locks(clear, set_):
+    """Code the loop applies after both locks: a lone rail code wins, else the mean rounded up."""
+    (code_clear, railed_clear), (code_set, railed_set) = clear, set_
+    if railed_clear and not railed_set:
+        return code_clear, True
+    if railed_set and not railed_clear:
+        return code_set, True
+    return (code_clear + code_set + 1) // 2, railed_clear or railed_set
+
+
+def flip_code(asks_up, low=0, high=TOP_CODE):
+    """First code at which a falling-with-code decision stops asking up, by bisection.
+
+    Returns high + 1 when every code asks up, and low when none does.
+    """
+    if asks_up(high):
+        return high + 1
+    if not asks_up(low):
+        return low
+    while high - low > 1:
+        middle = (low + high) // 2
+        if asks_up(middle):
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+# Averaging network: two RC sections a side, states (MID, OUT)
+
+def rc_matrices(resistance, first_farads, second_farads):
+    if min(resistance, first_farads, second_farads) <= 0:
+        raise DutyError("the averaging network needs positive R and C")
+    a = np.array([[-2.0 / (resistance * first_farads), 1.0 / (resistance * first_farads)],
+                  [1.0 / (resistance * second_farads), -1.0 / (resistance * second_farads)]])
+    b = np.array([1.0 / (resistance * first_farads), 0.0])
+    return a, b
+
+
+def _expm(matrix):
+    from scipy.linalg import expm
+    return expm(matrix)
+
+
+def rc_response(a, b, t, u, t_from, t_to, state, step=0.1e-12):
+    """State at t_to from state at t_from, driven by the sampled input u(t)."""
+    t, u = np.asarray(t, dtype=float), np.asarray(u, dtype=float)
+    if t_from < t[0] or t_to > t[-1] or t_to < t_from:
+        raise DutyError(f"the input does not cover {t_from:.4e} to {t_to:.4e}")
+    count = max(1, int(round((t_to - t_from) / step)))
+    h = (t_to - t_from) / count
+    decay = _expm(a * h)
+    gain = np.linalg.solve(a, (decay - np.eye(2)) @ b)
+    middles = t_from + (np.arange(count) + 0.5) * h
+    x = np.array(state, dtype=float)
+    for value in np.interp(middles, t, u):
+        x = decay @ x + gain * value
+    return x
+
+
+def rc_periodic(a, b, t, u, t_end, period):
+    """Periodic steady state at t_end for the input's last period before t_end, and the
+    OUT ripple over that period (deviation from its mean) with its times."""
+    t_start = t_end - period
+    forced = rc_response(a, b, t, u, t_start, t_end, [0.0, 0.0])
+    cycle = _expm(a * period)
+    start = np.linalg.solve(np.eye(2) - cycle, forced)
+
+    # walk one period to get the ripple
+    times = np.linspace(t_start, t_end, 81)
+    x = start.copy()
+    outs = [x[1]]
+    for before, after in zip(times[:-1], times[1:]):
+        x = rc_response(a, b, t, u, before, after, x)
+        outs.append(x[1])
+    outs = np.array(outs)
+    return start, times, outs - np.mean(outs[:-1])
+
+
+def initial_for(a, state_now, state_wanted, elapsed):
+    """Change of the starting state that moves the state at `elapsed` by the wanted amount."""
+    return _expm(-a * elapsed) @ (np.asarray(state_wanted, dtype=float) - np.asarray(state_now, dtype=float))

@@ -1,0 +1,208 @@
+"""Tests of the duty bench measurements and loop rules"""
+
+import math
+
+import numpy as np
+import pytest
+
+from benches import duty_measure as dm
+
+UI = 40e-12
+
+
+def crossings_with(mismatch, count=40, jitter=0.0, start=100e-12, seed=3):
+    # boundaries alternate even-start and odd-start; the even UI is longer by mismatch
+    rng = np.random.default_rng(seed)
+    times = []
+    t = start
+    for k in range(count):
+        times.append(t + rng.normal(0.0, jitter))
+        t += UI + (mismatch / 2 if k % 2 == 0 else -mismatch / 2)
+    return np.array(times), start
+
+
+# UI mismatch
+
+def test_ui_mismatch_known_answer():
+    print("ui_mismatch: 2 ps longer even UIs")
+    times, first = crossings_with(2e-12)
+    assert dm.ui_mismatch(times, UI, first) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_ui_mismatch_sign_follows_the_longer_ui():
+    print("ui_mismatch: odd UIs longer gives a negative figure")
+    times, first = crossings_with(-1.5e-12)
+    assert dm.ui_mismatch(times, UI, first) == pytest.approx(-1.5e-12, abs=1e-15)
+
+
+def test_ui_mismatch_reference_one_ui_later_swaps_the_sign():
+    times, first = crossings_with(2e-12)
+    assert dm.ui_mismatch(times, UI, first + UI) == pytest.approx(-2e-12, abs=1e-15)
+
+
+def test_ui_mismatch_missing_transitions_and_jitter():
+    print("ui_mismatch: every third crossing dropped, 0.2 ps jitter")
+    times, first = crossings_with(3e-12, count=300, jitter=0.2e-12)
+    kept = np.delete(times, np.arange(0, times.size, 3))
+    assert dm.ui_mismatch(kept, UI, first) == pytest.approx(3e-12, abs=0.1e-12)
+
+
+def test_ui_mismatch_rejects_empty_and_garbled_input():
+    with pytest.raises(dm.DutyError):
+        dm.ui_mismatch([], UI, 0.0)
+    with pytest.raises(dm.DutyError):
+        dm.ui_mismatch([1e-12, float("nan"), 3e-12], UI, 0.0)
+    times, first = crossings_with(0.0)
+    with pytest.raises(dm.DutyError):
+        dm.ui_mismatch(times, 0.0, first)
+
+
+def test_ui_mismatch_rejects_crossings_off_the_grid():
+    times, first = crossings_with(0.0)
+    times[5] += 0.45 * UI
+    with pytest.raises(dm.DutyError):
+        dm.ui_mismatch(times, UI, first)
+
+
+# Worst over the seeds
+
+def test_worst_magnitude_in_both_orders():
+    assert dm.worst_magnitude({1: 0.5, 2: -2.5, 3: 1.0}) == (2.5, 2)
+    assert dm.worst_magnitude({3: 1.0, 2: -2.5, 1: 0.5}) == (2.5, 2)
+    assert dm.worst_magnitude({1: 2.0, 2: 0.1}) == (2.0, 1)
+    assert dm.worst_magnitude({2: 0.1, 1: 2.0}) == (2.0, 1)
+
+
+def test_worst_magnitude_fails_on_missing_seed_figure():
+    with pytest.raises(dm.DutyError):
+        dm.worst_magnitude({})
+    with pytest.raises(dm.DutyError):
+        dm.worst_magnitude({1: 0.5, 2: None})
+    with pytest.raises(dm.DutyError):
+        dm.worst_magnitude({1: float("nan")})
+
+
+# Loop rules
+
+def test_lock_from_below_stops_one_under_the_flip():
+    print("loop: flip at 70 from 64 locks at 69")
+    assert dm.loop_lock(lambda code: code < 70) == (69, False)
+
+
+def test_lock_from_above_stops_at_the_flip():
+    assert dm.loop_lock(lambda code: code < 60) == (60, False)
+    assert dm.loop_lock(lambda code: code < 64) == (64, False)
+
+
+def test_lock_keeps_the_rail_code():
+    print("loop: every code asks up, so the loop keeps 127")
+    assert dm.loop_lock(lambda code: True) == (127, True)
+    assert dm.loop_lock(lambda code: False) == (0, True)
+
+
+def test_lock_at_the_rail_edge_is_not_a_rail():
+    assert dm.loop_lock(lambda code: code < 127) == (126, False)
+    assert dm.loop_lock(lambda code: code < 1) == (1, False)
+
+
+def test_combine_locks_mean_and_rails():
+    assert dm.combine_locks((60, False), (67, False)) == (64, False)
+    assert dm.combine_locks((67, False), (60, False)) == (64, False)
+    assert dm.combine_locks((127, True), (70, False)) == (127, True)
+    assert dm.combine_locks((70, False), (0, True)) == (0, True)
+    assert dm.combine_locks((127, True), (0, True)) == (64, True)
+
+
+def test_flip_code_by_bisection():
+    asked = []
+
+    def asks(code):
+        asked.append(code)
+        return code < 93
+
+    assert dm.flip_code(asks) == 93
+    assert len(asked) <= 9
+    assert dm.flip_code(lambda code: True) == 128
+    assert dm.flip_code(lambda code: False) == 0
+
+
+# Mismatch netlist
+
+CELLS = """
+.subckt inv A Y VDD VSS
+N1 Y A VDD VDD pmos_lvt l=20n nfin=4 m=1
+N2 Y A VSS VSS nmos_lvt l=20n nfin=2 m=2
+.ends
+.subckt pair A Y VDD VSS
+X1 A M VDD VSS inv
+X2 M Y VDD VSS inv
+.ends
+.subckt plain A Y VDD VSS
+N1 Y A VSS VSS nmos_lvt l=20n nfin=1 m=1
+.ends
+"""
+
+
+def test_every_instance_gets_its_own_offsets():
+    subckts = dm.read_subckts(CELLS)
+    top = ["xa in mid vdd 0 pair", "xb mid out vdd 0 plain"]
+    lines, copies, drawn = dm.mismatch_netlist(top, subckts, ["inv"], 0.03, np.random.default_rng(1))
+    assert len(drawn) == 4
+    assert "plain" in lines[1] and "pair__" in lines[0]
+    assert copies.count("delvtrand=") == 4
+    assert len({offset for _, _, offset in drawn}) == 4
+
+
+def test_offset_sigma_falls_with_fins():
+    subckts = dm.read_subckts(CELLS)
+    rng = np.random.default_rng(7)
+    top = [f"x{k} a y vdd 0 inv" for k in range(2000)]
+    _, _, drawn = dm.mismatch_netlist(top, subckts, ["inv"], 0.03, rng)
+    four = np.array([offset for _, fins, offset in drawn if fins == 4])
+    assert np.std(four) == pytest.approx(0.03 / math.sqrt(4), rel=0.06)
+    assert np.mean(four) == pytest.approx(0.0, abs=0.002)
+
+
+def test_mismatch_netlist_fails_on_missing_cell_or_size():
+    subckts = dm.read_subckts(CELLS)
+    with pytest.raises(dm.DutyError):
+        dm.mismatch_netlist(["x1 a y vdd 0 inv"], subckts, ["sel2"], 0.03, np.random.default_rng(1))
+    broken = dm.read_subckts(".subckt inv A Y\nN1 Y A 0 0 nmos_lvt l=20n nfin={n}\n.ends\n")
+    with pytest.raises(dm.DutyError):
+        dm.mismatch_netlist(["x1 a y inv"], broken, ["inv"], 0.03, np.random.default_rng(1))
+    with pytest.raises(dm.DutyError):
+        dm.read_subckts(".subckt inv A Y\nN1 Y A 0 0 nmos_lvt nfin=1\n")
+
+
+# Averaging network
+
+def test_rc_periodic_mean_and_ripple():
+    print("rc: 55 % square wave through two 1.2 ns sections")
+    a, b = dm.rc_matrices(10e3, 120e-15, 120e-15)
+    period = 80e-12
+    t = np.linspace(0, 10 * period, 20001)
+    u = np.where((t % period) < 0.55 * period, 0.7, 0.0)
+    state, _, ripple = dm.rc_periodic(a, b, t, u, 9 * period, period)
+    assert state[1] == pytest.approx(0.385, abs=0.3e-3)
+    # fundamental of 0.7 V through (w*tau)^2 with tau = 1.2 ns
+    amplitude = 0.7 * 2 / math.pi * math.sin(math.pi * 0.55) / (2 * math.pi / period * 1.2e-9) ** 2
+    assert np.max(np.abs(ripple)) == pytest.approx(amplitude, rel=0.15)
+
+
+def test_initial_for_moves_the_later_state_exactly():
+    a, b = dm.rc_matrices(10e3, 120e-15, 120e-15)
+    t = np.linspace(0, 400e-12, 4001)
+    u = 0.35 + 0.3 * np.sin(2 * math.pi * t / 80e-12)
+    start = np.array([0.30, 0.33])
+    later = dm.rc_response(a, b, t, u, 0.0, 400e-12, start)
+    wanted = later + np.array([1e-3, -2e-3])
+    moved = dm.rc_response(a, b, t, u, 0.0, 400e-12, start + dm.initial_for(a, later, wanted, 400e-12))
+    assert moved == pytest.approx(wanted, abs=1e-7)
+
+
+def test_rc_rejects_bad_values():
+    with pytest.raises(dm.DutyError):
+        dm.rc_matrices(0.0, 1e-15, 1e-15)
+    a, b = dm.rc_matrices(10e3, 120e-15, 120e-15)
+    with pytest.raises(dm.DutyError):
+        dm.rc_response(a, b, [0.0, 1e-12], [0.0, 0.0], 0.0, 5e-12, [0.0, 0.0])
