@@ -1,0 +1,724 @@
+#!/usr/bin/env python3
+"""bastap real-number model bench"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.special import erfc, erfcinv
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_BINARY = ROOT / "build" / "model" / "bastap_model"
+
+UI = 40e-12
+PHASES = 40
+STEP = UI / PHASES
+TAPS = ("pre", "main", "post")
+TAP_BITS = {"pre": 3, "main": 5, "post": 4}
+MAX_UNITS = 32
+
+# Codes held in the block runs, the logic's reset codes
+REFERENCE = {"pre": 2, "main": 20, "post": 8}
+
+# Tap pulses in the driver run, far enough apart that each pad pulse has settled
+PULSE_START = {"pre": 100e-12, "main": 1100e-12, "post": 2100e-12}
+PULSE_WINDOW = 1000e-12
+DRIVER_STOP = 3.1e-9
+EDGE = 10e-12
+
+# Far-end pulse record, from the start of the tap pulse
+FAR_END_STOP = 3.2e-9
+
+# Receiver noise and random jitter that the bathtub assumes
+RX_NOISE_V = 0.5e-3
+RJ_S = 0.3e-12
+TARGET_BER = 1e-12
+
+# Bench receiver and pad lead, as in the lane
+RX_OHMS = 50
+RX_FARADS = 150e-15
+LEAD = "6f*wscale"
+TAP_LINE = "2f*wscale"
+
+# Noise band at the far end
+NOISE_START_HZ = 1e6
+NOISE_STOP_HZ = 1e11
+
+# Duty path, a placeholder from the recorded dcc_range runs of the six-bit trim at CK (mean
+# step a code and UI mismatch at the middle code), with no detector offset, until the
+# trim, ck_delay and detector blocks are simulated here
+DUTY_PLACEHOLDER = {
+    "tt": {"step_ps": 0.214, "nominal_mismatch_ps": -0.96, "offset_ps": 0.0},
+    "ss": {"step_ps": 0.387, "nominal_mismatch_ps": -1.68, "offset_ps": 0.0},
+    "ff": {"step_ps": 0.146, "nominal_mismatch_ps": -0.79, "offset_ps": 0.0},
+}
+
+PARAMETER_MAGIC = "bastap_model_parameters 1"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class EyeFigures:
+    height: float
+    width_ui: float
+    phase: int
+    left: float
+    right: float
+    heights: tuple
+
+
+# Measurement
+
+
+def _bits(bits, what="bits"):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{what} must be a non-empty sequence of bits, got shape {array.shape}")
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{what} holds values other than 0 and 1")
+    return array.astype(np.int8)
+
+
+def _samples(samples, bits):
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] != bits.size or samples.shape[1] < 2:
+        raise ValueError(f"samples of shape {samples.shape} do not match {bits.size} bits")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples hold a value that is not finite")
+    if not np.any(bits == 1) or not np.any(bits == 0):
+        raise ValueError("the bits need both ones and zeros to open an eye")
+    return samples
+
+
+def inner_heights(samples, bits):
+    """Lowest 1 minus highest 0 at every phase (rows are bits, columns phases)."""
+    bits = _bits(bits)
+    samples = _samples(samples, bits)
+    return samples[bits == 1].min(axis=0) - samples[bits == 0].max(axis=0)
+
+
+def _open_span(values, best):
+    # Interpolate where a profile crosses zero either side of its best phase
+    right = float(best)
+    for p in range(best + 1, values.size):
+        if values[p] <= 0:
+            right = p - 1 + values[p - 1] / (values[p - 1] - values[p])
+            break
+        right = float(p)
+    else:
+        right = values.size - 1.0
+    left = float(best)
+    for p in range(best - 1, -1, -1):
+        if values[p] <= 0:
+            left = p + 1 - values[p + 1] / (values[p + 1] - values[p])
+            break
+        left = float(p)
+    else:
+        left = 0.0
+    return left, right
+
+
+def eye_from_samples(samples, bits):
+    """Inner eye height at the best phase and its width between interpolated edges.
+
+    Columns are sampling phases evenly spread over one UI and centred on the
+    cursor. A 1 is expected above a 0. An eye still open at the first or last
+    column is cut there.
+    """
+    heights = inner_heights(samples, bits)
+    phases = heights.size
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return EyeFigures(float(heights[best]), 0.0, best, float(best), float(best), tuple(heights))
+    left, right = _open_span(heights, best)
+    return EyeFigures(float(heights[best]), (right - left) / phases, best, left, right, tuple(heights))
+
+
+def q_function(x):
+    return 0.5 * erfc(np.asarray(x, dtype=float) / math.sqrt(2))
+
+
+def ber_profile(waveform, bits, phases, noise, jitter, step):
+    """Estimated bit error rate at each phase.
+
+    waveform holds the far end sampled at every phase of every bit, bit after bit
+    (bits.size * phases points evenly spaced by step). Each sample is taken as
+    Gaussian, with the noise and the random jitter times the local slope added in
+    power, and the rate is the mean over the bits.
+    """
+    bits = _bits(bits)
+    waveform = np.asarray(waveform, dtype=float)
+    if waveform.ndim != 1 or waveform.size != bits.size * phases:
+        raise ValueError(f"a waveform of {waveform.size} points does not hold {bits.size} bits "
+                         f"of {phases} phases")
+    if not np.all(np.isfinite(waveform)):
+        raise ValueError("the waveform holds a value that is not finite")
+    if noise < 0 or jitter < 0 or step <= 0 or noise + jitter <= 0:
+        raise ValueError(f"noise {noise}, jitter {jitter} and step {step} must be positive")
+
+    # Take the slope from the neighbours, one-sided at the ends of the record
+    slope = np.gradient(waveform, step)
+    sigma = np.sqrt(noise ** 2 + (slope * jitter) ** 2)
+    sign = np.where(np.repeat(bits, phases) == 1, 1.0, -1.0)
+    margin = (sign * waveform / sigma).reshape(bits.size, phases)
+    return q_function(margin).mean(axis=0)
+
+
+def bathtub_width(ber, target):
+    """Width in UI of the phases around the lowest rate whose rate is below target.
+
+    The edges are interpolated on the logarithm of the rate.
+    """
+    ber = np.asarray(ber, dtype=float)
+    if ber.ndim != 1 or ber.size < 2 or not np.all(np.isfinite(ber)) or np.any(ber < 0):
+        raise ValueError("the rate profile must hold at least two finite rates")
+    if not 0 < target < 0.5:
+        raise ValueError(f"target rate {target} is out of range")
+    floor = 1e-300
+    margin = np.log10(target) - np.log10(np.maximum(ber, floor))
+    best = int(np.argmax(margin))
+    if margin[best] <= 0:
+        return 0.0
+    left, right = _open_span(margin, best)
+    return (right - left) / ber.size
+
+
+# Parameter and output files
+
+
+def write_parameters(path, parameters):
+    """Write the model's parameter file, one keyword and its numbers a line."""
+    lines = [PARAMETER_MAGIC]
+    lines.append(f"corner {parameters['corner']}")
+    lines.append(f"ui_ps {UI * 1e12:.6g}")
+    lines.append(f"phases {PHASES}")
+    for tap in TAPS:
+        pulse = parameters["pulse"][tap]
+        lines.append(f"pulse {tap} {len(pulse)} " + " ".join(f"{value:.6e}" for value in pulse))
+    for tap in TAPS:
+        table = parameters["current"][tap]
+        lines.append(f"current {tap} {len(table)} " + " ".join(f"{value:.6e}" for value in table))
+    duty = parameters["duty"]
+    lines.append(f"duty {duty['step_ps']:.6g} {duty['nominal_mismatch_ps']:.6g} {duty['offset_ps']:.6g}")
+    settings = parameters["settings"]
+    lines.append(f"settings {len(settings)}")
+    for setting in settings:
+        lines.append(f"setting {setting['pre']} {setting['main']} {setting['post']}")
+    lines.append("end")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+FIGURE_LINE = re.compile(r"^model: (\w+) = (\S+)$")
+SETTING_LINE = re.compile(r"^model: setting (\d+) pre (\d+) main (\d+) post (\d+) eye_mv = (\S+)$")
+
+
+def read_model_output(text, settings):
+    """Figures, per-setting eyes and the sample file name from the model's log."""
+    figures, eyes = {}, {}
+    finished = False
+    for line in text.splitlines():
+        if not line.startswith("model: "):
+            continue
+        match = SETTING_LINE.match(line)
+        if match:
+            index = int(match.group(1))
+            eyes[index] = (tuple(int(match.group(k)) for k in (2, 3, 4)), _number(match.group(5), line))
+            continue
+        if line == "model: done":
+            finished = True
+            continue
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = _number(match.group(2), line)
+            continue
+        if line.startswith("model: note "):
+            continue
+        raise ModelError(f"unparsed model line: {line}")
+    if not finished:
+        raise ModelError("the model did not finish (no 'model: done' line)")
+    needed = ["eye_height_mv", "eye_width_ui", "pre_code", "main_code", "post_code", "ui_mismatch_ps",
+              "trim_code", "bits"]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ModelError("the model printed no " + ", ".join(missing))
+    eye_mv = []
+    for index, setting in enumerate(settings):
+        if index not in eyes:
+            raise ModelError(f"the model printed no eye for setting {index}")
+        codes, value = eyes[index]
+        if codes != (setting["pre"], setting["main"], setting["post"]):
+            raise ModelError(f"setting {index} came back as {codes}, not {setting}")
+        eye_mv.append(value)
+    return figures, eye_mv
+
+
+def _number(text, line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelError(f"not a number in model line: {line}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"not a finite number in model line: {line}")
+    return value
+
+
+def read_samples(path, phases):
+    """Bits and far-end samples that the model wrote, one bit a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"the model wrote no samples at {path}")
+    bits, rows = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != phases + 1:
+            raise ModelError(f"{path} line {number} has {len(fields)} fields, not {phases + 1}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path} line {number} is not numeric") from None
+        if values[0] not in (0.0, 1.0) or not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path} line {number} is garbled")
+        bits.append(int(values[0]))
+        rows.append(values[1:])
+    if len(bits) < 127:
+        raise ModelError(f"{path} holds {len(bits)} bits, at least 127 are needed")
+    return np.array(bits, dtype=np.int8), np.array(rows)
+
+
+# Block simulations
+
+
+def write_spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise ModelError(f"the ASAP7 BSIM-CMG model is not at {osdi}; set PDK_ROOT")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"osdi {osdi}\n")
+
+
+def run_ngspice(folder, deck_name):
+    log = folder / (Path(deck_name).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+
+    # ngspice can exit 0 after an aborted run, so read the log too
+    fatal = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*doAnalyses: "
+                       r"|.*singular matrix|.*no convergence)", re.M | re.I)
+    problem = fatal.search(text)
+    if result.returncode != 0 or problem:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise ModelError(f"ngspice failed on {deck_name} (exit {result.returncode}); see {log}\n{tail}")
+    return cpu, text
+
+
+def code_voltages(codes):
+    lines = []
+    for tap in TAPS:
+        name = tap.upper()
+        for bit in range(TAP_BITS[tap]):
+            weight = 2 ** bit
+            lines.append(f"V{name.lower()}code{bit} {name.lower()}code{bit} 0 "
+                         f"{{vdd*(floor({tap}code/{weight})-2*floor({tap}code/{2 * weight}))}}")
+    params = " ".join(f"{tap}code={codes[tap]}" for tap in TAPS)
+    return [f".param {params}"] + lines
+
+
+def driver_fixture(corner, codes, drives):
+    """Driver with its tap sources, codes, pad lead, channel and far end."""
+    lines = [f".include {corner['header']}", f".include {corner['netlist']}",
+             f".include {ROOT / 'spice' / 'ffe_driver.sp'}", f".include {ROOT / 'spice' / 'channel.sp'}", ""]
+
+    # Selector output stage, sized as in sel2
+    lines += [".subckt model_tap_source A AB Y YB VDD VSS",
+              "N1 Y A VDD VDD pmos_lvt l=20n nfin=8",
+              "N2 Y A VSS VSS nmos_lvt l=20n nfin=8",
+              "N3 YB AB VDD VDD pmos_lvt l=20n nfin=8",
+              "N4 YB AB VSS VSS nmos_lvt l=20n nfin=8",
+              "N5 YB Y VDD VDD pmos_lvt l=20n nfin=2",
+              "N6 YB Y VSS VSS nmos_lvt l=20n nfin=2",
+              "N7 Y YB VDD VDD pmos_lvt l=20n nfin=2",
+              "N8 Y YB VSS VSS nmos_lvt l=20n nfin=2",
+              ".ends", ""]
+
+    # Supplies: driver, tap sources, far end
+    lines += ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Vrx vrx 0 {vdd}", "Iref vdd iref 50u", ""]
+
+    # Tap inputs through 50 ohm and the selector's output stage, with 10 um tap lines
+    for tap in TAPS:
+        drive, driveb = drives[tap]
+        lines += [f"V{tap}_a {tap}_a 0 {drive}", f"V{tap}_ab {tap}_ab 0 {driveb}",
+                  f"R{tap}_a {tap}_a {tap}_ai 50", f"R{tap}_ab {tap}_ab {tap}_abi 50",
+                  f"X{tap}_source {tap}_ai {tap}_abi {tap} {tap}b vbench 0 model_tap_source",
+                  f"C{tap}_line {tap} 0 {{{TAP_LINE}}}", f"C{tap}b_line {tap}b 0 {{{TAP_LINE}}}"]
+    lines.append("")
+
+    lines += code_voltages(codes) + [""]
+    pins = " ".join(f"{tap}code{bit}" for tap in TAPS for bit in reversed(range(TAP_BITS[tap])))
+    lines += [f"Xdut pre preb main mainb post postb {pins} iref txp txn vdd 0 ffe_driver",
+              f"Clead_p txp 0 {{{LEAD}}}", f"Clead_n txn 0 {{{LEAD}}}",
+              "Xchannel txp txn rxp rxn channel",
+              f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
+              f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
+    return lines
+
+
+def low_drive():
+    # The source inverts, so a high source holds the tap low
+    return ("{vdd}", "0")
+
+
+def pulse_drive(start):
+    points = [(0, 1), (start, 1), (start + EDGE, 0), (start + UI, 0), (start + UI + EDGE, 1)]
+    high = " ".join(f"{t * 1e12:.4g}p {{vdd*{level}}}" for t, level in points)
+    low = " ".join(f"{t * 1e12:.4g}p {{vdd*{1 - level}}}" for t, level in points)
+    return (f"PWL({high})", f"PWL({low})")
+
+
+def pulse_deck(corner):
+    drives = {tap: pulse_drive(PULSE_START[tap]) for tap in TAPS}
+    lines = [f"* bastap model block: tap pulses into the lane load at {corner['corner']}", ""]
+    lines += driver_fixture(corner, REFERENCE, drives)
+    lines += [".save v(txp) v(txn)",
+              f".tran 1p {DRIVER_STOP * 1e12:.4g}p 0 1p",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              "wrdata pad.dat v(txp) v(txn)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def current_deck(corner):
+    drives = {tap: low_drive() for tap in TAPS}
+    lines = [f"* bastap model block: tail current per code at {corner['corner']}", ""]
+    fixture = driver_fixture(corner, {tap: 0 for tap in TAPS}, drives)
+
+    # Decode each tap's code from a swept bench voltage, so one dc sweep walks the codes
+    start = fixture.index(".param precode=0 maincode=0 postcode=0")
+    fixture = [line for line in fixture if not line.startswith(tuple("V" + tap + "code" for tap in TAPS))]
+    decoders = []
+    for tap in TAPS:
+        decoders.append(f"V{tap}_select {tap}_select 0 0")
+        code = f"(v({tap}_select)+0.01)"
+        for bit in range(TAP_BITS[tap]):
+            weight = 2 ** bit
+            decoders.append(f"B{tap}code{bit} {tap}code{bit} 0 V={{vdd}}*(floor({code}/{weight})"
+                            f"-2*floor({code}/{2 * weight}))")
+    lines += fixture[:start] + decoders + fixture[start + 1:]
+
+    # Sweep each tap with the other two off
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for tap in TAPS:
+        lines += [f"dc v{tap}_select 0 {2 ** TAP_BITS[tap] - 1} 1",
+                  "let drawn = -i(vdd) - i(vrx)",
+                  f"wrdata current_{tap}.dat drawn"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(corner):
+    drives = {tap: low_drive() for tap in TAPS}
+    drives["main"] = ("dc {vdd} ac 1", "0")
+    lines = [f"* bastap model block: far-end noise at {corner['corner']}", ""]
+    lines += driver_fixture(corner, REFERENCE, drives)
+    lines += [".control",
+              f"noise v(rxp,rxn) vmain_a dec 20 {NOISE_START_HZ:.4g} {NOISE_STOP_HZ:.4g}",
+              "setplot noise2",
+              "let total = onoise_total",
+              "echo \"noise total = $&total\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def far_end_deck(pad_pulses, stop):
+    # The far end is a linear function of the pad voltage, so each pad pulse
+    # taken into the whole load drives one line of the same channel here.
+    lines = ["* bastap model block: far-end pulses of the pad pulses", "",
+             f".include {ROOT / 'spice' / 'channel.sp'}", ""]
+    for tap in TAPS:
+        times, values = pad_pulses[tap]
+        points = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
+        lines += [f"V{tap} pad_{tap} 0 PWL({points})",
+                  f"X{tap} pad_{tap} far_{tap} channel_line",
+                  f"R{tap} far_{tap} 0 {RX_OHMS}", f"C{tap} far_{tap} 0 {RX_FARADS}", ""]
+    saved = " ".join(f"v(far_{tap})" for tap in TAPS)
+    lines += [f".save {saved}",
+              f".tran 1p {stop * 1e12:.4g}p 0 1p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata far.dat {saved}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"ngspice wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ModelError(f"{path} is empty")
+    header = [name.lower() for name in lines[0].split()]
+    if not header or header[0] != "time":
+        raise ModelError(f"{path} has no time header")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise ModelError(f"{path} holds a line that is not numeric") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(header):
+        raise ModelError(f"{path} is garbled")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path} holds a time or value that is not usable")
+    columns = {}
+    for name in names:
+        if name.lower() not in header:
+            raise ModelError(f"{path} has no column {name}")
+        columns[name] = data[:, header.index(name.lower())]
+    return data[:, 0], columns
+
+
+def pad_pulses(t, pad):
+    """Each tap's pad pulse, baseline removed, from its own start."""
+    pulses = {}
+    for tap in TAPS:
+        start = PULSE_START[tap]
+        before = (t > start - 60e-12) & (t < start)
+        if np.count_nonzero(before) < 5:
+            raise ModelError(f"too few points before the {tap} pulse")
+        baseline = pad[before].mean()
+        grid = np.arange(0.0, PULSE_WINDOW + STEP / 2, STEP)
+        values = np.interp(start + grid, t, pad) - baseline
+        peak = np.max(np.abs(values))
+        if peak < 1e-3:
+            raise ModelError(f"the {tap} tap moved the pad by only {peak * 1e3:.3f} mV")
+
+        # Fail when the pulse has not settled by the next one
+        residue = np.max(np.abs(values[-10:]))
+        if residue > 0.01 * peak:
+            raise ModelError(f"the {tap} pad pulse keeps {residue / peak:.1%} of its peak at its end")
+        values[-1] = 0.0
+        pulses[tap] = (grid, values)
+    return pulses
+
+
+def read_echoes(text, prefix):
+    found = {}
+    pattern = re.compile(rf"^{prefix} (\S+(?: \S+)?) = (\S+)\s*$", re.M)
+    for key, value in pattern.findall(text):
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise ModelError(f"ngspice printed '{prefix} {key} = {value}'") from None
+    return found
+
+
+def current_table(folder):
+    """Tail current of each tap per code, less the current drawn with its code at 0."""
+    tables = {}
+    for tap in TAPS:
+        path = folder / f"current_{tap}.dat"
+        if not path.is_file():
+            raise ModelError(f"the current run wrote no {path.name}")
+        rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+        codes = 2 ** TAP_BITS[tap]
+        try:
+            data = np.array(rows, dtype=float)
+        except ValueError:
+            raise ModelError(f"{path} holds a line that is not numeric") from None
+        if data.ndim != 2 or data.shape[1] != 2:
+            raise ModelError(f"{path} is garbled")
+        whole = np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-3
+        data = data[whole]
+        if data.shape[0] != codes or not np.allclose(data[:, 0], np.arange(codes)):
+            raise ModelError(f"{path} does not hold codes 0 to {codes - 1}")
+        table = data[:, 1] - data[0, 1]
+        if np.any(np.diff(table) <= 0):
+            raise ModelError(f"the {tap} tail current does not rise with its code: {table}")
+        tables[tap] = [float(value) for value in table]
+    return tables
+
+
+def duty_parameters(corner):
+    if corner["process"] not in DUTY_PLACEHOLDER:
+        raise ModelError(f"no duty path is known for process '{corner['process']}'")
+    return dict(DUTY_PLACEHOLDER[corner["process"]], source="placeholder")
+
+
+def simulate_blocks(corner, folder):
+    """Run the block decks at the corner and return the model's parameters."""
+    write_spiceinit(folder)
+    cpu = {}
+
+    # Tail current per code
+    (folder / "current.sp").write_text(current_deck(corner))
+    cpu["current"], _ = run_ngspice(folder, "current.sp")
+    currents = current_table(folder)
+    print(f"model: tail current at full code: pre {currents['pre'][-1] * 1e3:.3f} mA, "
+          f"main {currents['main'][-1] * 1e3:.3f} mA, post {currents['post'][-1] * 1e3:.3f} mA", flush=True)
+
+    # Far-end noise
+    (folder / "noise.sp").write_text(noise_deck(corner))
+    cpu["noise"], text = run_ngspice(folder, "noise.sp")
+    found = read_echoes(text, "noise")
+    if "total" not in found or not found["total"] > 0:
+        raise ModelError("the noise run printed no total")
+    driver_noise = found["total"]
+    print(f"model: far-end noise of the driver and load {driver_noise * 1e3:.3f} mV rms", flush=True)
+
+    # Tap pulses at the pad, then through the channel to the far end
+    (folder / "pulse.sp").write_text(pulse_deck(corner))
+    cpu["pulse"], _ = run_ngspice(folder, "pulse.sp")
+    t, waves = read_columns(folder / "pad.dat", ["v(txp)", "v(txn)"])
+    pads = pad_pulses(t, waves["v(txp)"] - waves["v(txn)"])
+    (folder / "far.sp").write_text(far_end_deck(pads, FAR_END_STOP))
+    cpu["far_end"], _ = run_ngspice(folder, "far.sp")
+    t, waves = read_columns(folder / "far.dat", [f"v(far_{tap})" for tap in TAPS])
+
+    # Per-unit-symbol pulse responses, normalised to the tail current at the reference code
+    grid = np.arange(int((FAR_END_STOP - 2 * STEP) / UI) * PHASES) * STEP
+    pulses = {}
+    for tap in TAPS:
+        # The tap went from -1 to +1 and back, twice the response to a unit symbol
+        response = np.interp(grid, t, waves[f"v(far_{tap})"]) / 2
+        pulses[tap] = response / currents[tap][REFERENCE[tap]]
+    print("model: far-end pulse peaks per mA: " + ", ".join(
+        f"{tap} {pulses[tap][np.argmax(np.abs(pulses[tap]))] * 1e-3 * 1e3:.2f} mV" for tap in TAPS), flush=True)
+
+    return {
+        "corner": corner["corner"],
+        "pulse": pulses,
+        "current": currents,
+        "driver_noise": driver_noise,
+        "duty": duty_parameters(corner),
+        "cpu": cpu,
+    }
+
+
+# Model run
+
+
+def check_setting(setting):
+    for tap in TAPS:
+        value = setting.get(tap)
+        if not isinstance(value, int) or not 0 <= value < 2 ** TAP_BITS[tap]:
+            raise ModelError(f"setting {setting} has no valid {tap} code")
+    if sum(setting[tap] for tap in TAPS) > MAX_UNITS:
+        raise ModelError(f"setting {setting} asks for more than {MAX_UNITS} units")
+    return {tap: setting[tap] for tap in TAPS}
+
+
+def run_binary(folder):
+    if not MODEL_BINARY.is_file():
+        raise ModelError(f"{MODEL_BINARY.relative_to(ROOT)} is missing: build it with make model")
+    log = folder / "model.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run([str(MODEL_BINARY), "+parameters=model.parameters", "+samples=samples.txt"],
+                                cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^%(Error|Fatal|Warning)", text, re.M):
+        tail = "\n".join(text.splitlines()[-10:])
+        raise ModelError(f"the model failed (exit {result.returncode}); see {log}\n{tail}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), text
+
+
+def run_model(corner, folder, settings):
+    """Simulate the blocks at the corner, run the model on them and return its figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    settings = [check_setting(setting) for setting in settings]
+    started = time.time()
+
+    parameters = simulate_blocks(corner, folder)
+    parameters["settings"] = settings
+    write_parameters(folder / "model.parameters", parameters)
+    print(f"model: block simulations took {sum(parameters['cpu'].values()):.0f} CPU s", flush=True)
+
+    model_cpu, text = run_binary(folder)
+    figures, eye_mv = read_model_output(text, settings)
+    print(f"model: the model took {model_cpu:.1f} CPU s", flush=True)
+
+    # Check the model's eye on its own samples, then estimate the bathtub
+    bits, samples = read_samples(folder / "samples.txt", PHASES)
+    if bits.size != int(figures["bits"]):
+        raise ModelError(f"the model measured {int(figures['bits'])} bits and wrote {bits.size}")
+    eye = eye_from_samples(samples, bits)
+    if abs(eye.height * 1e3 - figures["eye_height_mv"]) > 1e-3 or abs(eye.width_ui - figures["eye_width_ui"]) > 1e-3:
+        raise ModelError(f"the samples give an eye of {eye.height * 1e3:.4f} mV and {eye.width_ui:.4f} UI, "
+                         f"the model printed {figures['eye_height_mv']:.4f} mV and {figures['eye_width_ui']:.4f} UI")
+    noise = math.hypot(parameters["driver_noise"], RX_NOISE_V)
+    ber = ber_profile(samples.reshape(-1), bits, PHASES, noise, RJ_S, STEP)
+    bathtub = bathtub_width(ber, TARGET_BER)
+
+    chosen = {tap: int(figures[f"{tap}_code"]) for tap in TAPS}
+    currents = parameters["current"]
+    main = currents["main"]
+    result_figures = {
+        "eye_height_mv": figures["eye_height_mv"],
+        "eye_width_ui": figures["eye_width_ui"],
+        "bathtub_width_ui": bathtub,
+        "pre_code": chosen["pre"],
+        "main_code": chosen["main"],
+        "post_code": chosen["post"],
+        "bits": int(figures["bits"]),
+        "dj_ui": 1.0 - figures["eye_width_ui"],
+        "rj_ps": RJ_S * 1e12,
+        "noise_mv": noise * 1e3,
+        "driver_noise_mv": parameters["driver_noise"] * 1e3,
+        "rx_noise_mv": RX_NOISE_V * 1e3,
+        "target_ber": TARGET_BER,
+        "trim_code": int(figures["trim_code"]),
+        "ui_mismatch_ps": figures["ui_mismatch_ps"],
+        "dcc_locked": int(figures["dcc_locked"]),
+        "dcc_fail": int(figures["dcc_fail"]),
+        "main_unit_drop_pct": (1 - main[31] / 31 / main[1]) * 100,
+        "tail_ma_at_chosen": sum(currents[tap][chosen[tap]] for tap in TAPS) * 1e3,
+        "duty_from_placeholder": 1 if parameters["duty"]["source"] == "placeholder" else 0,
+        "block_cpu_s": sum(parameters["cpu"].values()),
+        "model_cpu_s": model_cpu,
+    }
+    print(f"model: {corner['corner']} done in {time.time() - started:.0f} s", flush=True)
+    return {"figures": result_figures, "chosen": chosen, "eye_mv": eye_mv}
+
+
+def corner_from_environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise ModelError("the model bench runs under signoff, which sets " + ", ".join(missing))
+    return {"header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+
+
+def main():
+    try:
+        corner = corner_from_environment()
+        result = run_model(corner, corner["dir"] / "model", [])
+    except (ModelError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
