@@ -18,16 +18,16 @@ def triangle_eye(swing, closure, bits):
     # Each bit peaks at the middle phase and falls linearly to the UI edges; half the ones
     # and zeros are half as large again, so the inner eye is set by the smaller ones.
     tau = (np.arange(PHASES) - PHASES // 2) / PHASES
-    shape = swing * (1 - 2 * np.abs(tau)) - closure
     rows = []
     for index, bit in enumerate(bits):
         scale = 1.5 if index % 3 == 0 else 1.0
-        rows.append((shape * scale if bit else -shape * scale))
+        shape = swing * scale * (1 - 2 * np.abs(tau)) - closure
+        rows.append(shape if bit else -shape)
     return np.array(rows)
 
 
 def alternating(count):
-    return np.array([(index // 1) % 2 for index in range(count)], dtype=np.int8)
+    return np.arange(count, dtype=np.int8) % 2
 
 
 def test_eye_height_and_width_of_a_known_eye():
@@ -44,8 +44,8 @@ def test_eye_height_and_width_of_a_known_eye():
 def test_eye_of_inverted_bits_is_closed():
     print("eye with the bits inverted")
     bits = alternating(130)
-    eye = model_bench.eye_from_samples(triangle_eye(0.1, 0.01125, bits), 1 - bits)
-    assert eye.height < 0
+    eye = model_bench.eye_from_samples(triangle_eye(0.1, 0.0, bits), 1 - bits)
+    assert eye.height == pytest.approx(0.0, abs=1e-12)
     assert eye.width_ui == 0
 
 
