@@ -416,13 +416,18 @@ def prbs_mismatch(seed, codes):
     vdd = seed.corner["vdd"]
     crossings = measure.crossing_times(t, waves["v(txp)"] - waves["v(txn)"], 0.0)
     falls = measure.crossing_times(t, waves["v(xdly.ckd)"], vdd / 2, "falling")
+    falls = falls[falls > start]
+    if falls.size == 0:
+        raise BenchError(f"seed {seed.seed}: CKD never falls in the PRBS run")
+
+    # One UI grid for every segment, so that even and odd stay the same UIs across codes
+    used = crossings[crossings > start + CK_PERIOD]
+    first = dm.grid_start(used, UI, falls[0])
     results = []
     for index in range(len(codes)):
         begin = start + index * segment
         inside = crossings[(crossings > begin + CK_PERIOD) & (crossings < begin + segment)]
-        reference = falls[falls > begin][0]
-        boundary = inside[inside > reference][0]
-        results.append(1e12 * dm.ui_mismatch(inside, UI, boundary))
+        results.append(1e12 * dm.ui_mismatch(inside, UI, first))
     return results
 
 
@@ -471,11 +476,14 @@ def main(argv=None):
         results = [futures[seed].result() for seed in args.seeds]
 
     # Per seed, then the worst over the seeds
-    print("duty: seed  flip_clear flip_set  lock_clear lock_set applied  untrimmed_ps trimmed_ps  cpu_s")
+    print("duty: seed  flip_clear flip_set  lock_clear lock_set applied  untrimmed_ps trimmed_ps  "
+          "trip_low_mv trip_high_mv  runs  cpu_s")
     for result in results:
         print(f"duty: {result['seed']:4d}  {result['flips'][0]:10d} {result['flips'][1]:8d}  "
               f"{result['locks'][0]:10d} {result['locks'][1]:8d} {result['applied']:7d}  "
-              f"{result['untrimmed']:12.3f} {result['trimmed']:10.3f}  {result['cpu']:5.1f}")
+              f"{result['untrimmed']:12.3f} {result['trimmed']:10.3f}  "
+              f"{result['trip_low'] * 1e3:11.3f} {result['trip_high'] * 1e3:12.3f}  "
+              f"{result['runs']:4d}  {result['cpu']:5.1f}")
     trimmed, trimmed_seed = dm.worst_magnitude({r["seed"]: r["trimmed"] for r in results})
     untrimmed, untrimmed_seed = dm.worst_magnitude({r["seed"]: r["untrimmed"] for r in results})
     cpu = [r["cpu"] for r in results]

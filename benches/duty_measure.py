@@ -157,6 +157,23 @@ def ui_mismatch(crossings, ui, first_even):
     return 2.0 * (float(np.mean(odd)) - float(np.mean(even)))
 
 
+def grid_start(crossings, ui, reference):
+    """First boundary at or after reference of the UI grid that the crossings sit on.
+
+    The grid phase is the circular mean of the crossing times modulo one UI, so every segment
+    of a run can be measured against one grid and keeps the same even and odd UIs.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 8 or not np.all(np.isfinite(crossings)):
+        raise DutyError("too few usable crossings to place the UI grid")
+    angles = 2 * np.pi * ((crossings - reference) % ui) / ui
+    vector = np.mean(np.exp(1j * angles))
+    if abs(vector) < 0.5:
+        raise DutyError(f"the crossings do not sit on one UI grid (spread {1 - abs(vector):.2f})")
+    phase = (np.angle(vector) % (2 * np.pi)) / (2 * np.pi) * ui
+    return reference + phase
+
+
 def worst_magnitude(values):
     """Largest magnitude over the seeds, with the seed that gave it."""
     values = dict(values)

@@ -206,3 +206,29 @@ def test_rc_rejects_bad_values():
     a, b = dm.rc_matrices(10e3, 120e-15, 120e-15)
     with pytest.raises(dm.DutyError):
         dm.rc_response(a, b, [0.0, 1e-12], [0.0, 0.0], 0.0, 5e-12, [0.0, 0.0])
+
+
+# UI grid shared by the segments of a run
+
+def test_grid_start_known_phase():
+    times, first = crossings_with(2e-12, count=60, start=113e-12)
+    # odd-start boundaries sit 1 ps late, so the mean phase is 0.5 ps after the first boundary
+    assert dm.grid_start(times, UI, 100e-12) == pytest.approx(113.5e-12, abs=0.05e-12)
+
+
+def test_grid_start_keeps_parity_across_segments():
+    print("grid: a second segment with the opposite mismatch keeps its sign")
+    first_half, first = crossings_with(2e-12, count=40, start=113e-12)
+    second_half, _ = crossings_with(-2e-12, count=40, start=113e-12 + 40 * UI)
+    both = np.concatenate([first_half, second_half])
+    start = dm.grid_start(both, UI, 100e-12)
+    assert dm.ui_mismatch(first_half, UI, start) == pytest.approx(2e-12, abs=0.3e-12)
+    assert dm.ui_mismatch(second_half, UI, start) == pytest.approx(-2e-12, abs=0.3e-12)
+
+
+def test_grid_start_rejects_scattered_or_missing_crossings():
+    with pytest.raises(dm.DutyError):
+        dm.grid_start([1e-12, 2e-12], UI, 0.0)
+    scattered = np.random.default_rng(5).uniform(0, 100 * UI, 200)
+    with pytest.raises(dm.DutyError):
+        dm.grid_start(scattered, UI, 0.0)
