@@ -239,3 +239,65 @@ def test_model_binary_refuses_bad_parameters(tmp_path, case):
     result = run_binary(tmp_path)
     assert result.returncode != 0
     assert "model: done" not in result.stdout
+
+
+# Block simulation outputs
+
+
+def write_currents(folder, drop=None, garble=None, flat=None):
+    for tap in model_bench.TAPS:
+        codes = 2 ** model_bench.TAP_BITS[tap]
+        rows = [f"{code:.6e} {1e-4 + 0.25e-3 * code * (1 - 0.002 * code):.6e}" for code in range(codes)]
+        if tap == drop:
+            continue
+        if tap == garble:
+            rows[3] = "3.0 nan-ish"
+        if tap == flat:
+            rows[5] = rows[4].split()[0].replace("4.0", "5.0") + " " + rows[4].split()[1]
+        (folder / f"current_{tap}.dat").write_text("v-sweep drawn\n" + "\n".join(rows) + "\n")
+
+
+def test_current_table_is_read(tmp_path):
+    print("tail current tables")
+    write_currents(tmp_path)
+    tables = model_bench.current_table(tmp_path)
+    assert tables["main"][0] == 0
+    assert tables["main"][31] == pytest.approx(0.25e-3 * 31 * (1 - 0.002 * 31))
+    assert len(tables["pre"]) == 8 and len(tables["post"]) == 16
+
+
+@pytest.mark.parametrize("case", ["drop", "garble", "flat"])
+def test_current_table_refuses_bad_sweeps(tmp_path, case):
+    print(f"tail current table: {case}")
+    write_currents(tmp_path, **{case: "post"})
+    with pytest.raises(model_bench.ModelError):
+        model_bench.current_table(tmp_path)
+
+
+def pad_wave(settle_share):
+    t = np.arange(0, model_bench.DRIVER_STOP, 1e-12)
+    pad = np.full_like(t, -0.06)
+    for tap, sign in (("pre", -1), ("main", 1), ("post", -1)):
+        start = model_bench.PULSE_START[tap]
+        inside = (t >= start) & (t < start + 60e-12)
+        pad[inside] += sign * 0.1 * np.sin(np.pi * (t[inside] - start) / 60e-12)
+        later = t >= start + 60e-12
+        pad[later] += sign * 0.1 * settle_share * np.exp(-(t[later] - start - 60e-12) / 20e-9)
+    return t, pad
+
+
+def test_pad_pulses_are_cut_from_their_baselines():
+    print("pad pulses")
+    t, pad = pad_wave(0.0)
+    pulses = model_bench.pad_pulses(t, pad)
+    grid, main = pulses["main"]
+    assert np.max(main) == pytest.approx(0.1, rel=1e-3)
+    assert np.min(pulses["post"][1]) == pytest.approx(-0.1, rel=1e-3)
+    assert main[-1] == 0
+
+
+def test_pad_pulses_refuse_an_unsettled_pulse():
+    print("pad pulse that has not settled")
+    t, pad = pad_wave(0.05)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.pad_pulses(t, pad)
