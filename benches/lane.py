@@ -44,15 +44,15 @@ RX_FARADS = 150e-15
 LOGIC_INPUT_FARADS = 1e-15
 
 # Transient length, and the window of compared bits at its end
-STOP_S = 13.0e-9
+STOP_S = 10.0e-9
 COMPARED_BITS = 128
 TAIL_S = 0.3e-9
 PHASES = 40
-RAMP_S = 100e-12
 STARTUP_WORDS = 2
 MAX_STEP_S = 1.5e-12
 CLOCK_EDGE_S = CK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
 SETTLED = 0.01
+
 PARALLEL_RUNS = 3
 
 SPICE = ROOT / "spice"
@@ -124,19 +124,6 @@ def subckt_ports(path, name):
     return [word for word in match.group(1).split() if "=" not in word]
 
 
-def instance_of(path, parent, child):
-    """Name of the instance of child inside .subckt parent."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(parent)}\b.*?^\.ends", text)
-    if not body:
-        raise LaneError(f"{path} has no .subckt {parent}")
-    found = [line.split()[0] for line in body.group(0).splitlines()
-             if line[:1] in ("x", "X") and [word for word in line.split() if "=" not in word][-1].lower() == child.lower()]
-    if len(found) != 1:
-        raise LaneError(f".subckt {parent} in {path} holds {len(found)} instances of {child}, not one")
-    return found[0].lower()
-
-
 def level_files(tops):
     """The files under spice/ that define tops and every subcircuit that they use."""
     defined, uses = {}, {}
@@ -206,7 +193,7 @@ def clock_source(name, node, inverted):
     return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
 
 
-def lane_deck(corner, taps, stop=STOP_S, initial=None, probes=()):
+def lane_deck(corner, taps, stop=STOP_S, probes=()):
     taps = check_taps(taps)
     launch = LAUNCH_PS[corner["process"]]
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
@@ -218,11 +205,8 @@ def lane_deck(corner, taps, stop=STOP_S, initial=None, probes=()):
     lines += [f".include {path}" for path in level_files(["bastap", "channel"])]
     lines += [".include word_source.sp", ""]
 
-    # Ramp the supplies under a running clock
-    # The dividers' loops defeat the operating point, so the transient starts from zero
-    # (uic) with the driver's bias taken from its own operating point.
-    ramp = f"PWL(0 0 {RAMP_S:.4g} {{vdd}})"
-    lines += [f"Vdd vdd 0 {ramp}", f"Vlogic vddl 0 {ramp}", f"Vrx vrx 0 {ramp}", ""]
+    # Supply the slice, the logic's buffers and the far-end receiver
+    lines += ["Vdd vdd 0 {vdd}", "Vlogic vddl 0 {vdd}", "Vrx vrx 0 {vdd}", ""]
 
     # Drive the bench clock through 50 ohm per side
     lines += [clock_source("Bckp", "ckp_src", False), clock_source("Bckn", "ckn_src", True),
@@ -240,13 +224,15 @@ def lane_deck(corner, taps, stop=STOP_S, initial=None, probes=()):
               f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
               f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
 
-    if initial:
-        lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(initial.items())), ""]
-
     saved = SAVED + list(probes)
+    # Start from the operating point of the whole lane
+    # The dynamic nodes of the dividers and flip-flops have no DC path, so rshunt gives every
+    # node 1 GOhm to ground (0.7 nA at VDD), and the operating point then converges. The
+    # driver's bias line and the channel start settled, which a start from zero (uic) would
+    # leave them far from for tens of nanoseconds.
     lines += [".save " + " ".join(saved),
-              ".options klu reltol=3e-3 vntol=1e-5",
-              f".tran 1p {stop:.4g} 0 {MAX_STEP_S:.4g} uic",
+              ".options klu reltol=3e-3 vntol=1e-5 rshunt=1e9",
+              f".tran 1p {stop:.4g} 0 {MAX_STEP_S:.4g}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -256,52 +242,6 @@ def lane_deck(corner, taps, stop=STOP_S, initial=None, probes=()):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
-
-
-def driver_op_deck(corner, taps):
-    """Operating point of ffe_driver at the lane's codes, loaded by the channel and far end."""
-    lines = [f"* ffe_driver operating point at {corner['corner']}", "",
-             f".include {corner['header']}", f".include {corner['netlist']}",
-             f".include {SPICE / 'ffe_driver.sp'}", f".include {SPICE / 'channel.sp'}", "",
-             "Vdd vdd 0 {vdd}", "Vrx vrx 0 {vdd}", "Iref vdd iref 50u", ""]
-
-    # Hold every tap input at one level
-    levels = {"PRE": 0, "PREB": 1, "MAIN": 1, "MAINB": 0, "POST": 0, "POSTB": 1}
-    lines += [f"V{pin.lower()} {pin.lower()} 0 {{vdd*{level}}}" for pin, level in levels.items()]
-    codes = {}
-    for name, value in taps.items():
-        codes.update(code_bits(name, value))
-    lines += [f"V{pin.lower()} {pin.lower()} 0 {{vdd*{level}}}" for pin, level in codes.items()]
-
-    ports = subckt_ports(SPICE / "ffe_driver.sp", "ffe_driver")
-    nets = {"IREF": "iref", "TXP": "txp", "TXN": "txn", "VDD": "vdd", "VSS": "0"}
-    lines += ["", "Xdriver " + " ".join(nets.get(port.upper(), port.lower()) for port in ports) + " ffe_driver",
-              "Xchannel txp txn rxp rxn channel",
-              f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}", "",
-              ".options klu",
-              ".control",
-              "op",
-              "print all",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bias_nodes(log_text, driver_path):
-    """Node voltages of the driver's bias, tails and tail gates from 'print all' after op."""
-    values = {}
-    for match in re.finditer(r"(?im)^\s*v?\(?([a-z0-9_.#]+)\)?\s*=\s*([-+0-9.eE]+)\s*$", log_text):
-        values[match.group(1).lower()] = float(match.group(2))
-    wanted = re.compile(r"xdriver\.(vb|tail_\w+|xtail_\w+\.(gate|codeb))$")
-    initial = {}
-    for name, value in values.items():
-        if wanted.match(name):
-            initial[driver_path + name[len("xdriver"):]] = value
-    if "iref" in values:
-        initial["iref"] = values["iref"]
-    if f"{driver_path}.vb" not in initial or not any(".tail_" in name for name in initial):
-        raise LaneError("the driver's operating point gave no VB or tail node voltages")
-    return initial
 
 
 def write_spiceinit(folder):
@@ -392,10 +332,14 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
                         f"last quarter of the compared window ({drift.first * 1e3:.4f} to "
                         f"{drift.last * 1e3:.4f} mA), more than {SETTLED * 100:.0f} %")
 
-    # Time rank 0's D against WCK rising
+    # Time rank 0's D against WCK
+    # Rank 0 reads A straight through while WCK is low and latches B until WCK rises, so D must
+    # settle before WCK falls and hold past WCK rising.
     data_edges = np.sort(np.concatenate([
         measure.crossing_times(t, waves[f"v(d{bit})"], vdd / 2, "both") for bit in range(WORD_BITS)]))
-    margins = measure.setup_hold(edges[edges > edges[1]], data_edges)
+    falls = measure.crossing_times(t, waves["v(wck)"], vdd / 2, "falling")
+    setup = measure.setup_hold(falls[falls > edges[1]], data_edges).setup
+    hold = measure.setup_hold(edges[edges > edges[1]], data_edges).hold
 
     figures = {
         "errors": found.errors,
@@ -403,8 +347,8 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
         "eye_height_mv": found.eye.height * 1e3,
         "eye_width_ui": found.eye.width_ui,
         "energy_pj": energy * 1e12,
-        "rank0_setup_ps": margins.setup * 1e12,
-        "rank0_hold_ps": margins.hold * 1e12,
+        "rank0_setup_ps": setup * 1e12,
+        "rank0_hold_ps": hold * 1e12,
         "sample_phase_ui": found.eye.phase / PHASES,
         "supply_drift_pct": drift.fraction * 100,
         "total_supply_drift_pct": total.fraction * 100,
@@ -429,21 +373,12 @@ def write_eye(folder, t, waves, first, sent, title):
         raise LaneError(f"the eye plot of {folder} could not be written")
 
 
-def settle_bias(corner, folder, taps):
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    (folder / "driver_op.sp").write_text(driver_op_deck(corner, taps))
-    text = run_ngspice(folder, "driver_op.sp")
-    driver = instance_of(SPICE / "bastap.sp", "bastap", "ffe_driver")
-    return bias_nodes(text, f"xdut.{driver}")
-
-
 def run_setting(corner, folder, taps, stop=STOP_S, probes=()):
     """Run the transistor lane at one tap setting in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    initial = settle_bias(corner, folder, taps)
+    write_spiceinit(folder)
     (folder / "word_source.sp").write_text(harness_text(folder))
-    (folder / "lane.sp").write_text(lane_deck(corner, taps, stop, initial, probes))
+    (folder / "lane.sp").write_text(lane_deck(corner, taps, stop, probes))
     print(f"lane: {corner['corner']} pre {taps['pre']} main {taps['main']} post {taps['post']} in {folder}",
           flush=True)
     started = time.time()
@@ -542,8 +477,20 @@ def run_with_model(corner):
     eyes = [float(model["figures"]["eye_height_mv"]) if taps == chosen
             else float(model["eye_mv"][candidates.index(taps)]) for taps in settings]
     print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}", flush=True)
+
+    # Run the chosen codes alone in a study of scaled wires, whose rows read no model comparison
+    if is_study(corner):
+        print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run", flush=True)
+        settings, eyes = settings[:1], None
     results, cpu, uis = run_lane(corner, settings)
     return lane_figures(results, settings, cpu, uis, eyes)
+
+
+def is_study(corner):
+    try:
+        return float(corner.get("wscale", 1)) != 1
+    except ValueError:
+        raise LaneError(f"wscale '{corner['wscale']}' is not a number") from None
 
 
 def print_figures(figures):

@@ -17,7 +17,7 @@ STOP = lane.STOP_S
 FIRST_EDGE = 0.3e-9
 LAUNCH = 150e-12
 EDGE = 10e-12
-LATENCY = 2.5e-9
+LATENCY = 1.32e-9
 SWING = 0.05
 
 
@@ -96,7 +96,7 @@ def test_rank0_margins_follow_the_launch():
     t, waves, _ = synthetic()
     figures, _, _, _ = lane.measure_lane(t, waves, VDD)
     assert figures["rank0_hold_ps"] == pytest.approx(LAUNCH * 1e12, abs=1.0)
-    assert figures["rank0_setup_ps"] == pytest.approx((lane.WORD_PERIOD - LAUNCH) * 1e12, abs=1.0)
+    assert figures["rank0_setup_ps"] == pytest.approx((lane.WORD_PERIOD / 2 - LAUNCH) * 1e12, abs=1.0)
 
 
 def test_flipped_bits_are_counted():
@@ -294,18 +294,6 @@ def test_unknown_or_missing_top_pins_fail(change, match):
         lane.top_connections(change(list(NEW_TOP)), {"pre": 2, "main": 20, "post": 8}, VDD)
 
 
-def test_bias_nodes_map_onto_the_lane():
-    print("lane: driver operating point seeds the lane")
-    log = "\n".join(["xdriver.vb = 3.533631e-01", "xdriver.tail_main = 3.808023e-01",
-                     "xdriver.xtail_main4.gate = 3.5e-01", "xdriver.gate_mainp = 7.0e-01", "iref = 3.53e-01",
-                     "vdd#branch = -8.0e-03"])
-    initial = lane.bias_nodes(log, "xdut.xffe_driver")
-    assert initial == {"xdut.xffe_driver.vb": 0.3533631, "xdut.xffe_driver.tail_main": 0.3808023,
-                       "xdut.xffe_driver.xtail_main4.gate": 0.35, "iref": 0.353}
-    with pytest.raises(lane.LaneError, match="VB"):
-        lane.bias_nodes("xdriver.gate_mainp = 7.0e-01", "xdut.xffe_driver")
-
-
 def test_clock_source_has_the_pulse_edges():
     print("lane: B-source clock levels and crossings")
     expression = lane.clock_source("Bckp", "ckp", False).split("V=", 1)[1].replace("{vdd}", "1")
@@ -383,3 +371,39 @@ def test_model_mode_prints_the_model_figures(monkeypatch, capsys, tmp_path):
     out = capsys.readouterr().out
     assert "eye_height_mv = 51.5" in out and "pre_code = 1" in out
     assert seen["corner"] == "ss" and seen["folder"] == tmp_path / "model"
+
+
+@pytest.mark.parametrize("wscale, runs", [("1", 3), ("1.0", 3), ("2", 1)])
+def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_path, wscale, runs):
+    print(f"lane: --lane at wscale={wscale}")
+    seen = {}
+
+    def run_model(corner, folder, settings):
+        return {"figures": {"eye_height_mv": 50.0}, "chosen": {"pre": 1, "main": 21, "post": 9},
+                "eye_mv": [30.0, 40.0, 45.0]}
+
+    def run_lane(corner, settings, *args, **kwargs):
+        seen["settings"] = settings
+        found = {"eye_height_mv": 48.0, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
+        return [(dict(found), []) for _ in settings], 10.0, 250.0 * len(settings)
+
+    monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
+    monkeypatch.setattr(lane, "run_lane", run_lane)
+    corner = {"corner": "ss", "process": "ss", "vdd": 0.665, "dir": tmp_path, "wscale": wscale}
+    figures, failures = lane.run_with_model(corner)
+    assert len(seen["settings"]) == runs
+    assert seen["settings"][0] == {"pre": 1, "main": 21, "post": 9}
+    assert ("model_error_pct" in figures) == (runs == 3)
+    if runs == 3:
+        assert figures["model_eye_mv_s2"] == 30.0 and figures["model_eye_mv_s3"] == 40.0
+
+
+def test_deck_starts_from_its_operating_point():
+    print("lane: deck that starts from the operating point of the whole lane")
+    corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
+    deck = lane.lane_deck(corner, lane.FIRST_CUT)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert "rshunt=1e9" in deck and ".ic" not in deck
+    assert "PULSE" not in deck and "PWL" not in deck
+    assert "Xchannel txp txn rxp rxn channel" in deck
