@@ -10,7 +10,7 @@ A tail unit that is switched on connects its gate node, which sat at VSS, to VB.
 
 ## Fix
 
-The lane runs each tap setting in its own transient, which starts from the driver's operating point at that setting. This costs one start-up (about 6 ns of simulated time) per setting, which is less than the settling time per code change. A code change in the field disturbs the eye for about 8 ns, which the bring-up sequence must wait out after it writes the taps.
+The lane runs each tap setting in its own transient, which starts from the operating point at that setting. This costs one start-up (about 5 ns of simulated time) per setting, which is less than the settling time after a code change. A code change in the field disturbs the eye for about 8 ns, which the bring-up sequence must wait out after it writes the taps.
 
 ## Run
 
