@@ -10,7 +10,7 @@ With `uic` only the named nodes start at their .ic values. The internal nodes of
 
 ## Fix
 
-The lane takes the operating point of the whole deck and starts its transient from it. `.options rshunt=1e9` gives the dividers' and flip-flops' dynamic nodes a DC path, so the operating point converges by gmin stepping. At tt VB then stays within 0.1 mV of 353.3 mV over the first 2 ns and the termination's current within 0.1 %.
+The lane takes the operating point of the whole deck and starts its transient from it. `.options rshunt=1e9` gives the dividers' and flip-flops' dynamic nodes a DC path, so the operating point converges by gmin stepping. At tt VB then stays within 0.1 mV of 353.3 mV over the first 2 ns, and the termination's current, averaged over 50 ps, within 0.9 % of 3.708 mA.
 
 ## Run
 
