@@ -51,15 +51,6 @@ TAP_LINE = "2f*wscale"
 NOISE_START_HZ = 1e6
 NOISE_STOP_HZ = 1e11
 
-# Duty path, a placeholder from the recorded dcc_range runs of the six-bit trim at CK (mean
-# step a code and UI mismatch at the middle code), with no detector offset, until the
-# trim, ck_delay and detector blocks are simulated here
-DUTY_PLACEHOLDER = {
-    "tt": {"step_ps": 0.214, "nominal_mismatch_ps": -0.96, "offset_ps": 0.0},
-    "ss": {"step_ps": 0.387, "nominal_mismatch_ps": -1.68, "offset_ps": 0.0},
-    "ff": {"step_ps": 0.146, "nominal_mismatch_ps": -0.79, "offset_ps": 0.0},
-}
-
 PARAMETER_MAGIC = "bastap_model_parameters 1"
 
 
@@ -209,7 +200,8 @@ def write_parameters(path, parameters):
         table = parameters["current"][tap]
         lines.append(f"current {tap} {len(table)} " + " ".join(f"{value:.6e}" for value in table))
     duty = parameters["duty"]
-    lines.append(f"duty {duty['step_ps']:.6g} {duty['nominal_mismatch_ps']:.6g} {duty['offset_ps']:.6g}")
+    lines.append(f"duty {duty['step_ps']:.6g} {duty['nominal_mismatch_ps']:.6g} {duty['skew_ps']:.6g} "
+                 f"{duty['offset_ps']:.6g}")
     settings = parameters["settings"]
     lines.append(f"settings {len(settings)}")
     for setting in settings:
@@ -449,6 +441,71 @@ def noise_deck(corner):
     return "\n".join(lines) + "\n"
 
 
+# Duty run: CKD and the replica at three trim codes, each held for eight CK periods
+DUTY_CODES = (0, 64, 127)
+DUTY_START = 400e-12
+DUTY_HOLD = 640e-12
+CK_PERIOD = 2 * UI
+
+
+def duty_deck(corner):
+    lines = [f"* bastap model block: duty trim at CKD at {corner['corner']}", "",
+             f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in ("clkgen.sp", "ffe_delay.sp", "duty_detector.sp")]
+    lines.append("")
+
+    # Supply ramp and the 12.5 GHz bench clock with 10 ps edges through 50 ohm
+    # The dividers' loops defeat the operating point, so the run starts from zero.
+    rise = CK_PERIOD / 8 / 0.6
+    pulse = f"{rise * 1e12:.4g}p {rise * 1e12:.4g}p {(CK_PERIOD / 2 - rise) * 1e12:.4g}p {CK_PERIOD * 1e12:.4g}p"
+    lines += ["Vdd vdd 0 PWL(0 0 100p {vdd})",
+              f"Vckp ckp_src 0 PULSE(0 {{vdd}} 20p {pulse})", f"Vckn ckn_src 0 PULSE({{vdd}} 0 20p {pulse})",
+              "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
+
+    # Step the trim through its codes
+    for bit in range(7):
+        points = ["0 0"]
+        level = 0
+        for index, code in enumerate(DUTY_CODES):
+            new = (code >> bit) & 1
+            at = DUTY_START + index * DUTY_HOLD if index else 0.0
+            if new != level:
+                points += [f"{at * 1e12:.4g}p {{vdd*{level}}}", f"{at * 1e12 + 5:.4g}p {{vdd*{new}}}"]
+                level = new
+        lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
+    lines.append("Vswap swap 0 0")
+
+    # Clock path, delay stage with its replica, and detector, with their loads
+    lines += ["Xclock ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen",
+              "Cspine_ck ck 0 {4f*wscale}", "Cspine_ckb ckb 0 {4f*wscale}",
+              "Cload_c2 c2 0 {2*2f + 2f*wscale}", "Cload_c4 c4 0 {4*2f + 2f*wscale}",
+              "Cload_c8 c8 0 {8*2f + 2f*wscale}", "Cload_wck wck 0 {16*2f + 3f + 2f*wscale}",
+              "Ve e_src 0 {vdd}", "Vo o_src 0 0", "Re e_src e 200", "Ro o_src o 200",
+              "Cline_e e 0 {2f*wscale}", "Cline_o o 0 {2f*wscale}",
+              "Xdelay e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay"]
+    lines += [f"Ctap_{net} {net} 0 {{2f*wscale + 1.5f}}" for net in ("pre", "preb", "main", "mainb", "post", "postb")]
+    lines += ["Cline_dy dy 0 {4f*wscale}", "Cline_dyb dyb 0 {4f*wscale}",
+              "Xdetector dy dyb wck dcc_up vdd 0 duty_detector", "Cload_up dcc_up 0 {2f + 4f*wscale}", ""]
+
+    # Measure the high time less the low time over the last four CK periods of each code
+    stop = DUTY_START + len(DUTY_CODES) * DUTY_HOLD
+    lines += [".save v(xdelay.ckd) v(dy) v(vdd)",
+              f".tran 1p {stop * 1e12:.4g}p 0 1p uic",
+              ".control", "run", "let half = vecmax(v(vdd))/2"]
+    for index, code in enumerate(DUTY_CODES):
+        begin = DUTY_START + (index + 1) * DUTY_HOLD - 4.5 * CK_PERIOD
+        for net, name in (("v(xdelay.ckd)", "ckd"), ("v(dy)", "dy")):
+            lines += [f"meas tran fall_a when {net}=$&half fall=1 td={begin * 1e12:.4g}p",
+                      f"meas tran rise_a when {net}=$&half rise=1 td=$&fall_a",
+                      f"meas tran fall_b when {net}=$&half fall=1 td=$&rise_a",
+                      f"meas tran rise_b when {net}=$&half rise=1 td=$&fall_b",
+                      f"meas tran fall_c when {net}=$&half fall=1 td=$&rise_b",
+                      "let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a) + (fall_c - rise_b) - (rise_b - fall_b))/2",
+                      f"echo \"duty {name} {code} = $&value\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def far_end_deck(pad_pulses, stop):
     # The far end is a linear function of the pad voltage, so each pad pulse
     # taken into the whole load drives one line of the same channel here.
@@ -555,10 +612,22 @@ def current_table(folder):
     return tables
 
 
-def duty_parameters(corner):
-    if corner["process"] not in DUTY_PLACEHOLDER:
-        raise ModelError(f"no duty path is known for process '{corner['process']}'")
-    return dict(DUTY_PLACEHOLDER[corner["process"]], source="placeholder")
+def duty_parameters(text):
+    """Trim step, mismatch at the nominal code and replica skew from the duty run."""
+    found = read_echoes(text, "duty")
+    values = {}
+    for name in ("ckd", "dy"):
+        for code in DUTY_CODES:
+            key = f"{name} {code}"
+            if key not in found:
+                raise ModelError(f"the duty run printed no {name} mismatch at code {code}")
+            values[name, code] = found[key]
+    low, nominal, high = (values["ckd", code] for code in DUTY_CODES)
+    if not low < nominal < high:
+        raise ModelError(f"the CKD mismatch does not rise with the trim code: {low}, {nominal}, {high} ps")
+    return {"step_ps": (high - low) / (DUTY_CODES[-1] - DUTY_CODES[0]), "nominal_mismatch_ps": nominal,
+            "offset_ps": 0.0, "skew_ps": values["dy", 64] - nominal,
+            "range_ps": (low - nominal, high - nominal), "source": "blocks"}
 
 
 def simulate_blocks(corner, folder):
@@ -601,12 +670,19 @@ def simulate_blocks(corner, folder):
     print("model: far-end pulse peaks per mA: " + ", ".join(
         f"{tap} {pulses[tap][np.argmax(np.abs(pulses[tap]))] * 1e-3 * 1e3:.2f} mV" for tap in TAPS), flush=True)
 
+    # Duty trim at CKD and the replica's own skew
+    (folder / "duty.sp").write_text(duty_deck(corner))
+    cpu["duty"], text = run_ngspice(folder, "duty.sp")
+    duty = duty_parameters(text)
+    print(f"model: trim step {duty['step_ps']:.3f} ps a code, mismatch {duty['nominal_mismatch_ps']:.3f} ps at "
+          f"code 64, replica skew {duty['skew_ps']:.3f} ps", flush=True)
+
     return {
         "corner": corner["corner"],
         "pulse": pulses,
         "current": currents,
         "driver_noise": driver_noise,
-        "duty": duty_parameters(corner),
+        "duty": duty,
         "cpu": cpu,
     }
 
@@ -691,7 +767,9 @@ def run_model(corner, folder, settings):
         "dcc_fail": int(figures["dcc_fail"]),
         "main_unit_drop_pct": (1 - main[31] / 31 / main[1]) * 100,
         "tail_ma_at_chosen": sum(currents[tap][chosen[tap]] for tap in TAPS) * 1e3,
-        "duty_from_placeholder": 1 if parameters["duty"]["source"] == "placeholder" else 0,
+        "trim_step_ps": parameters["duty"]["step_ps"],
+        "mismatch_code64_ps": parameters["duty"]["nominal_mismatch_ps"],
+        "replica_skew_ps": parameters["duty"]["skew_ps"],
         "block_cpu_s": sum(parameters["cpu"].values()),
         "model_cpu_s": model_cpu,
     }

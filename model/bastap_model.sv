@@ -178,7 +178,7 @@ module bastap_model;
     read_parameters(parameter_path);
     if (step_ps != 1.0)
       $fatal(1, "model: the far end is computed once a picosecond, so the pulse step must be 1 ps, not %g", step_ps);
-    duty.configure(duty_step_ps, duty_error_ps, 0.0, duty_offset_ps, 0.0);
+    duty.configure(duty_step_ps, duty_error_ps, duty_skew_ps, duty_offset_ps, 0.0);
     $display("model: note corner %s, pulse record %0d ps, main cursor at %0d ps", corner, length, cursor_index);
 
     // Reset, then start bring-up with PRBS7

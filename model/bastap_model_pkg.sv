@@ -24,6 +24,7 @@ package bastap_model_pkg;
   real   current [TAP_COUNT][32];
   real   duty_step_ps;
   real   duty_error_ps;
+  real   duty_skew_ps;
   real   duty_offset_ps;
   int    cursor_index;
   int    centre_index;
@@ -127,6 +128,7 @@ package bastap_model_pkg;
         "duty": begin
           duty_step_ps = read_number(file, "duty step");
           duty_error_ps = read_number(file, "duty error");
+          duty_skew_ps = read_number(file, "duty skew");
           duty_offset_ps = read_number(file, "duty offset");
           have_duty = 1'b1;
         end

@@ -194,7 +194,7 @@ def synthetic_parameters(height_per_amp):
               "post": -0.1 * height_per_amp * np.maximum(0.0, 1 - np.abs(index - cursor + PHASES) / PHASES)}
     currents = {tap: [0.25e-3 * code for code in range(2 ** model_bench.TAP_BITS[tap])] for tap in model_bench.TAPS}
     return {"corner": "tt", "pulse": pulses, "current": currents,
-            "duty": {"step_ps": 0.01, "nominal_mismatch_ps": 0.0, "offset_ps": 0.0},
+            "duty": {"step_ps": 0.01, "nominal_mismatch_ps": 0.0, "skew_ps": 0.0, "offset_ps": 0.0},
             "settings": [{"pre": 0, "main": 31, "post": 0}, {"pre": 0, "main": 16, "post": 0}]}
 
 
@@ -301,3 +301,30 @@ def test_pad_pulses_refuse_an_unsettled_pulse():
     t, pad = pad_wave(0.05)
     with pytest.raises(model_bench.ModelError):
         model_bench.pad_pulses(t, pad)
+
+
+def duty_log(values):
+    return "\n".join(f"duty {name} {code} = {value}" for (name, code), value in values.items()) + "\n"
+
+
+def test_duty_parameters_are_read():
+    print("duty run")
+    values = {("ckd", 0): -15.0, ("dy", 0): -17.0, ("ckd", 64): -2.0, ("dy", 64): -3.5,
+              ("ckd", 127): 10.4, ("dy", 127): 10.0}
+    duty = model_bench.duty_parameters(duty_log(values))
+    assert duty["step_ps"] == pytest.approx(25.4 / 127)
+    assert duty["nominal_mismatch_ps"] == -2.0
+    assert duty["skew_ps"] == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("case", ["missing", "falling"])
+def test_duty_parameters_refuse_bad_runs(case):
+    print(f"duty run: {case}")
+    values = {("ckd", 0): -15.0, ("dy", 0): -17.0, ("ckd", 64): -2.0, ("dy", 64): -3.5,
+              ("ckd", 127): 10.4, ("dy", 127): 10.0}
+    if case == "missing":
+        del values["dy", 64]
+    else:
+        values["ckd", 0], values["ckd", 127] = values["ckd", 127], values["ckd", 0]
+    with pytest.raises(model_bench.ModelError):
+        model_bench.duty_parameters(duty_log(values))
