@@ -84,6 +84,12 @@ end
 
 * signed steps, and the worst of them over every code
 let steps = mismatch[1,127] - mismatch[0,126]
+let k = 0
+while k < 127
+  let value = steps[k]
+  echo "trim_step_ps_code$&k = $&value"
+  let k = k + 1
+end
 let trim_step_max_ps = vecmax(steps)
 let trim_step_min_ps = vecmin(steps)
 let trim_step_mean_ps = (mismatch[127] - mismatch[0])/127

@@ -3,7 +3,7 @@
 The clock generator buffers the 12.5 GHz pad clock into CK and CKB, trims their duty cycle, and divides CK by 2, 4, 8 and 16 for the serializer and the logic. It is built from three leaf cells (ckbuf, dcc_trim and div2_tspc), and the level is spice/clkgen.sp.
 
 ```
-.subckt clkgen CKP CKN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CK CKB C2 C4 C8 WCK VDD VSS
+.subckt clkgen CKP CKN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CK CKB C2 C4 C8 WCK VDD VSS
 ```
 
 ## Ports
@@ -11,8 +11,8 @@ The clock generator buffers the 12.5 GHz pad clock into CK and CKB, trims their 
 | Port | Direction | Description |
 |---|---|---|
 | CKP, CKN | in | 12.5 GHz differential pad clock, 0 to VDD per side |
-| TRIM5 to TRIM0 | in | Duty trim code, static, 32 at nominal |
-| CK, CKB | out | 12.5 GHz clock for ffe_delay, the duty replica and divider stage 1. CK follows CKP. |
+| TRIM6 to TRIM0 | in | Duty trim code, static, 64 at nominal (TRIM6 is the MSB) |
+| CK, CKB | out | 12.5 GHz clock for ffe_delay (whose ck_delay drives the latches, the selectors and the duty replica) and divider stage 1. CK follows CKP. |
 | C2 | out | 6.25 GHz for serializer rank 3 |
 | C4 | out | 3.125 GHz for rank 2 |
 | C8 | out | 1.5625 GHz for rank 1 |
@@ -29,13 +29,13 @@ The resistor is used because the trim step of a plain skewed inverter changes by
 
 ## Duty trim
 
-dcc_trim hangs four binary-weighted switched-capacitor banks on the skewed nodes. Each bit is a capacitor to a node that an nmos_lvt switch grounds when the bit is on. The code banks sit on SP1 and SN2, and the complement banks (through six small inverters) sit on SP2 and SN1, so every bit moves both edges of both phases in the same direction. One always-on unit on SP2 and SN1 balances the banks at code 32.
+dcc_trim hangs seven binary-weighted switched-capacitor banks on the skewed nodes. Each bit is a capacitor to a node that an nmos_lvt switch grounds when the bit is on. The code banks sit on SP1 and SN2, and the complement banks (through seven 1-fin inverters) sit on SP2 and SN1, so every bit moves both edges of both phases in the same direction. One always-on LSB on SP2 and SN1 balances the banks at code 64.
 
-A higher TRIM code makes the high phase of CK longer (and that of CKB shorter). The UI mismatch (CK high time minus CK low time) rises with the code.
+A higher TRIM code makes the high phase of CK, and so of CKD, longer (and that of CKB shorter). The UI mismatch (high time minus low time) rises with the code.
 
-The bit capacitors are 45, 68, 103, 162, 264 and 448 aF (times cscale). Each bit's switch node carries its own 0.15 fF wire load, so a bit adds only C²/(C + 0.15 fF) when it turns on, and the values are chosen so that this difference is binary (10.5 aF·2^i). With wscale = 2 the steps are no longer exactly binary.
+Each bit's switch node carries its own 0.15 fF wire load, so an off bit leaves its capacitor in series with that load, and a bit adds only C²/(C + 0.15 fF) when it turns on. The capacitors are 42.8, 63.2, 95.6, 148.6, 246.6, 430.7 and 784.9 aF (times cscale), which makes the seven weights binary at ss (cscale 1.1), where the step limit applies, with the last values set from the weights that dcc_range fits at ss. At tt and ff the upper bits come out up to 8 % heavier than binary, so their steps are larger there but never backward. The switches are 1, 1, 1, 1, 2, 4 and 8 fins, so that no bit's R·C exceeds about 2 ps. With wscale = 2 the weights are no longer binary (not run).
 
-The lane holds the code at 32. The duty loop of the logic moves it.
+The lane holds the code at 64. The duty loop of the logic moves it.
 
 ## Divider
 
@@ -45,11 +45,11 @@ The divider has no reset. In the benches the supply ramps from zero under a runn
 
 ## Results
 
-All figures come from transistors (schematic netlists of the three leaf cells) in benches/clkgen.sp and benches/dcc_range.sp, run with `signoff sim signoff/bastap.toml clkgen --corner CORNER` (and `dcc_range`) at each corner. The bench drives CKP and CKN from 0 to VDD with 10 ps edges (20 to 80 %) through 50 Ω, holds the code at 32 with DC sources and loads the outputs as follows:
+All figures come from transistors (schematic netlists of the leaf cells) in benches/clkgen.sp and benches/dcc_range.sp, run with `signoff sim signoff/bastap.toml clkgen --corner CORNER` (and `dcc_range`) at each corner. The clkgen bench drives CKP and CKN from 0 to VDD with 10 ps edges (20 to 80 %) through 50 Ω, holds the code at 64 with DC sources and loads the outputs as follows:
 
-| Net | Load in the bench |
+| Net | Load in the clkgen bench |
 |---|---|
-| CK, CKB | 4 fF·wscale spine and 12 fF for seven latch_hr, three sel2 and the replica sel2 |
+| CK, CKB | 4 fF·wscale spine and 12 fF, the earlier estimate for eleven clock pins, which overstates the first stage of ck_delay that CK now drives |
 | C2 | 2 mux2_tspc clock pins at 2 fF and 2 fF·wscale of wire |
 | C4 | 4 pins and 2 fF·wscale |
 | C8 | 8 pins and 2 fF·wscale |
@@ -57,40 +57,72 @@ All figures come from transistors (schematic netlists of the three leaf cells) i
 
 Each divider's next stage is real, inside the level. Duty is averaged over 16 periods after 3 ns.
 
-| Figure | tt | ss | ff |
+| Figure (clkgen bench, code 64) | tt | ss | ff |
 |---|---|---|---|
-| ck_duty_pct (%) | 49.35 | 48.92 | 49.39 |
-| ckb_duty_pct (%) | 49.92 | 50.13 | 49.73 |
-| ck_skew_ps, CK rising against CKB falling | 0.85 | 1.02 | 0.77 |
+| ck_duty_pct (%) | 49.35 | 49.05 | 49.36 |
+| ckb_duty_pct (%) | 49.59 | 49.82 | 49.42 |
+| ck_skew_ps, CK rising against CKB falling | 0.96 | 1.06 | 0.89 |
 | c2_delay_ps | 31.9 | 43.7 | 24.0 |
 | c4_delay_ps | 69.6 | 96.3 | 52.0 |
 | c8_delay_ps | 118.1 | 165.3 | 87.1 |
 | wck_delay_ps | 189.7 | 269.4 | 137.5 |
 | wck_freq_mhz | 781.25 | 781.25 | 781.25 |
-| clkgen_power_uw | 449 | 390 | 517 |
+| clkgen_power_uw | 458 | 398 | 526 |
+| ui_mismatch_ps at CK, code 0 / 64 / 127 | −14.24 / −0.96 / 11.76 | −27.09 / −1.47 / 22.71 | −9.85 / −0.95 / 7.59 |
+| CPU seconds | 53 | 61 | 51 |
 
-The trim was measured in dcc_range, which runs the same circuit at seven codes. ui_mismatch_ps is CK high time minus CK low time.
+The trim is measured in dcc_range at CKD, the clock that the latches, the selectors and the duty replica use. The bench holds clkgen with its dividers and real serializer and logic loads, the whole ffe_delay level (ck_delay, seven latches, three tap selectors and the replica) with 2 fF of wire and 1.5 fF of predriver input on each tap, and the duty detector on DY and DYB. The code counts from 0 to 127, four CK periods a code, and each figure is the mean of two consecutive periods, because divider stage 1 makes alternate periods differ by about 0.15 ps. ui_mismatch_ps is CKD high time minus CKD low time.
 
-| Figure | tt | ss | ff |
+| Figure (dcc_range bench, at CKD) | tt | ss | ff |
 |---|---|---|---|
-| ui_mismatch_ps at code 0 | −7.67 | −13.87 | −5.40 |
-| ui_mismatch_ps at code 32 | −0.96 | −1.68 | −0.79 |
-| ui_mismatch_ps at code 63 | 5.82 | 10.52 | 3.79 |
-| Range about code 32 (ps) | +6.78 / −6.72 | +12.20 / −12.19 | +4.58 / −4.61 |
-| Mean step, (code 63 − code 0)/63 (ps) | 0.214 | 0.387 | 0.146 |
-| Largest measured step (ps) | 0.214 | 0.415 | 0.140 |
+| ui_mismatch_ps at code 0 | −15.08 | −22.53 | −10.96 |
+| ui_mismatch_ps at code 64 (ui_mismatch_nominal_ps) | −2.23 | −1.92 | −2.00 |
+| ui_mismatch_ps at code 127 | 10.12 | 17.77 | 6.51 |
+| Range about code 64, trim_range_up_ps / trim_range_down_ps | +12.35 / −12.85 | +19.68 / −20.61 | +8.51 / −8.96 |
+| Mean step, trim_step_mean_ps | 0.198 | 0.317 | 0.138 |
+| Largest step, trim_step_max_ps (code) | 0.370 (63 to 64) | 0.363 (0 to 1) | 0.400 (63 to 64) |
+| Smallest step, trim_step_min_ps (code) | 0.170 (93 to 94) | 0.280 (96 to 97) | 0.110 (93 to 94) |
+| CPU seconds | 543 | 517 | 576 |
 
-The step was measured at codes 0 to 1, 31 to 32, 32 to 33 and 62 to 63 only, not at every code. At ss the MSB transition goes backwards by 0.33 ps (code 31 gives −1.35 ps, code 32 gives −1.68 ps).
+Every step is positive at every corner, so the trim is monotonic, and the step stays at or under 0.363 ps at ss. The range covers ±8 ps of UI mismatch at ff with 0.5 ps to spare on the short side. The runs are in build/duty/dr5_tt, dr5_ss and dr5_ff.
+
+The UI mismatch at CKD against the code, every eighth code, for a model of the trim:
+
+| Code | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| 0 | −15.08 | −22.53 | −10.96 |
+| 8 | −13.49 | −19.76 | −9.89 |
+| 16 | −11.91 | −17.07 | −8.79 |
+| 24 | −10.34 | −14.48 | −7.72 |
+| 32 | −8.68 | −11.86 | −6.53 |
+| 40 | −7.11 | −9.37 | −5.47 |
+| 48 | −5.53 | −6.88 | −4.36 |
+| 56 | −3.96 | −4.41 | −3.31 |
+| 64 | −2.23 | −1.92 | −2.00 |
+| 72 | −0.66 | 0.55 | −0.92 |
+| 80 | 0.93 | 2.98 | 0.17 |
+| 88 | 2.48 | 5.45 | 1.21 |
+| 96 | 4.12 | 7.95 | 2.39 |
+| 104 | 5.68 | 10.41 | 3.45 |
+| 112 | 7.24 | 12.94 | 4.55 |
+| 120 | 8.79 | 15.48 | 5.61 |
+| 127 | 10.12 | 17.77 | 6.51 |
+
+A least-squares fit of the 128 codes to an offset plus seven bit weights gives the weights below (ps). The fit leaves at most 0.05 ps at tt and 0.03 ps at ff, and 0.40 ps at ss, where the step falls smoothly from 0.36 ps at code 0 to 0.28 ps at the top.
+
+| Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | offset |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.193 | 0.385 | 0.776 | 1.565 | 3.141 | 6.348 | 12.797 | −15.04 |
+| ss | 0.319 | 0.635 | 1.272 | 2.536 | 5.056 | 10.104 | 19.981 | −22.13 |
+| ff | 0.129 | 0.257 | 0.520 | 1.062 | 2.156 | 4.403 | 8.930 | −10.93 |
 
 ## Known limits
 
-- The range at ff is ±4.6 ps, short of ±6 ps. The step at ss grows with the range, and the spread of the step between ss and ff (about 2.7) is larger than the 2.1 that would allow both. The capacitors were sized for the ss step, so a part whose clock path needs more than 4.6 ps of correction at ff will end at a rail code.
-- The mean step at ss is 0.387 ps, but the LSB step at code 0 is 0.415 ps, just over 0.4 ps.
-- At code 32 the mismatch is −0.8 to −1.7 ps, not zero. The trim covers it.
+- At code 64 the mismatch at CKD is −1.9 to −2.2 ps, not zero. The trim covers it, but it takes 2 ps of the range on the long side, which leaves 8.5 ps at ff.
+- The doubled-wire case (wscale = 2) was not run. The bit weights assume one 0.15 fF wire a switch node.
 - Start-up was simulated from a powered-down state only. The divider was not started from forced internal states.
-- The doubled-wire case (wscale = 2) was not run.
-- The loads of ffe_delay, the serializer and the logic are estimates, not the cells themselves.
+- The loads of the serializer and the logic are estimates, not the cells themselves.
 
 ## Running the benches
 
-The benches need the netlists of the three cells (`make build/xschem/ckbuf.spice build/xschem/dcc_trim.spice build/xschem/div2_tspc.spice`). Each run at one corner takes about one CPU minute. Run them with `make netlist` and, for example, `signoff sim signoff/bastap.toml clkgen --corner ss`.
+The benches need the netlists of the leaf cells (`make netlist`). A clkgen run takes about one CPU minute a corner and a dcc_range run about nine. Run them with `make netlist` and, for example, `signoff sim signoff/bastap.toml clkgen --corner ss`.

@@ -6,9 +6,19 @@ The delay stage turns the even and odd 12.5 Gb/s streams (E, O) from the seriali
 
 ### Delayed clock (ck_delay)
 
-Every latch and selector runs on CKD and CKBD, which ck_delay makes from CK and CKB with two inverters per phase. The first inverter of each phase is small (4 fins p, 3 fins n) and sets most of the delay, and the second (12 and 8 fins) drives the ten clock pins and the local wire. A pair of 2-fin cross-coupled inverters between CKD and CKBD pulls their crossings together. The stages are plain CMOS with no resistor, so the delay follows the divider and mux delays of the serializer over the corners.
+Every latch and selector runs on CKD and CKBD, which ck_delay makes from CK and CKB with two inverters per phase. The first inverter of each phase (17 fins p, 12 fins n) sets most of the delay. It is about four times the size of the first cut, so its share of the random duty error halves, and a 4.5 fF·cscale capacitor on its output restores the delay that the larger stage would otherwise lose. The second inverter (24 fins p, 17 fins n) drives the eleven clock pins and the local wire. The two stages are ratioed so that the rising and falling delays from CK to CKD agree within 0.06 ps at every corner. A pair of 2-fin cross-coupled inverters between CKD and CKBD pulls their crossings together, and a 1-fin inverter makes SWAPB for the duty replica.
 
-The whole stage moves with CKD, so the taps keep their 1 UI spacing and leave the stage one CK to CKD delay later. Clock the duty replica from CKD and CKBD as well, so that it sees the duty error that ck_delay adds.
+| Figure (transistors, a 1 ns transient of clkgen, ffe_delay and the detector at code 64 with the dcc_range loads, not kept as a bench) | tt | ss | ff |
+|---|---|---|---|
+| CK rise to CKD rise (ps) | 14.94 | 21.00 | 10.82 |
+| CK fall to CKD fall (ps) | 14.91 | 20.98 | 10.87 |
+| Rise minus fall (ps) | 0.03 | 0.02 | -0.05 |
+
+The whole stage moves with CKD, so the taps keep their 1 UI spacing and leave the stage one CK to CKD delay later.
+
+### Duty replica
+
+A fourth sel2 on the same CKD and CKBD wire passes SWAPB while CKD is high and SWAP while it is low, so its output DY is a 12.5 GHz square wave that carries the duty error of CKD as the tap selectors see it. DY and DYB leave the stage for the duty detector (see the duty page).
 
 ### Latch (latch_hr)
 
@@ -52,31 +62,33 @@ Each slot starts one clock-to-tap delay after the CK edge named in the table. Th
 |---|---|---|
 | E, O | in | Even and odd 12.5 Gb/s streams from the serializer |
 | CK, CKB | in | 12.5 GHz clock, rail to rail |
+| SWAP | in | Static, swaps the replica's inputs for the second duty lock |
 | PRE, PREB | out | Pre tap and its complement |
 | MAIN, MAINB | out | Main tap, 1 UI after pre |
 | POST, POSTB | out | Post tap, 1 UI after main |
+| DY, DYB | out | Duty replica and its complement, to the duty detector |
 | VDD, VSS | supply | 0.7 V |
 
 The subcircuits are:
 
 ```
-.subckt ffe_delay E O CK CKB PRE PREB MAIN MAINB POST POSTB VDD VSS
+.subckt ffe_delay E O CK CKB SWAP PRE PREB MAIN MAINB POST POSTB DY DYB VDD VSS
 .subckt latch_hr D CK CKB Q QB VDD VSS
 .subckt sel2 A B AB BB CK CKB Y YB VDD VSS
-.subckt ck_delay CK CKB CKD CKBD VDD VSS
+.subckt ck_delay CK CKB SWAP CKD CKBD SWAPB VDD VSS
 ```
 
-For the duty replica, tie AB and BB to the complements of A and B.
+The replica's AB and BB are the complements of its A and B (SWAP and SWAPB).
 
 ## Loads
 
-Every net that a leaf cell drives carries cwire·wscale. The level adds 0.8 fF·wscale on every latch output that leaves a latch (about 4 µm), 3 fF·wscale on each of CKD and CKBD (15 µm to the ten cells), and 0.4 fF·wscale on CK and CKB for the 2 µm lead to ck_delay. The top level adds the CK spine and the 10 µm tap lines.
+Every net that a leaf cell drives carries cwire·wscale. The level adds 0.8 fF·wscale on every latch output that leaves a latch (about 4 µm), 3.2 fF·wscale on each of CKD and CKBD (16 µm to the eleven cells), and 0.4 fF·wscale on CK and CKB for the 2 µm lead to ck_delay. The top level adds the CK spine and the 10 µm tap lines.
 
 A transient at tt gives a latch D input of 0.47 fF and a clock load of the whole stage, local wire included, of 7.4 fF on one phase and 6.3 fF on the other. That load now sits on CKD and CKBD. The two phases differ because four latches are transparent on one phase and three on the other. The load that CK and CKB now see is the first inverter of ck_delay and its lead, which has not been measured.
 
 ## Testbench
 
-benches/ffe_delay.sp drives CK and CKB with 10 ps PULSE edges through 100 Ω each, plus 4 fF·wscale of spine. E and O carry the two halves of PRBS7 (x^7 + x^6 + 1, even bits on E) with 10 ps PWL edges through 100 Ω and 2 fF·wscale of wire. They change tlaunch after CK rises, 40 ps by default. Each tap output is loaded with 2 fF·wscale of line and 1.5 fF for the predriver input. The block has its own supply, so the power includes the tap loads but not the bench sources.
+benches/ffe_delay.sp drives CK and CKB with 10 ps PULSE edges through 100 Ω each, plus 4 fF·wscale of spine. E and O carry the two halves of PRBS7 (x^7 + x^6 + 1, even bits on E) with 10 ps PWL edges through 100 Ω and 2 fF·wscale of wire. They change tlaunch after CK rises, 40 ps by default. Each tap output is loaded with 2 fF·wscale of line and 1.5 fF for the predriver input, and DY and DYB with 4 fF·wscale of wire and duty_rc, with SWAP clear. The block has its own supply, so the power includes the tap loads but not the bench sources.
 
 The bench places every tap slot from the rising CKD inside the block (v(xdut.ckd)), measured in each run, because CK to PRE is more than half a UI with ck_delay in the stage. A first run of 66 CK cycles gives the main figures. Twelve short runs (20 cycles) then search the launch delay by bisection, six below 40 ps and six above, to a resolution of 1 ps. A launch passes when no bit is wrong and the tap skew stays within 2 ps of that of the first run. The 2 ps allowance catches an L1E output that arrives after CK rises and delays the PRE edge, before any bit is lost.
 
@@ -133,7 +145,7 @@ E and O leave serializer rank 3 one divider delay plus one mux delay after CK ri
 
 ### Crossing testbench
 
-benches/crossing.sp contains the real clkgen, rank 3 as two mux2_tspc cells on C2, rank 2 as four mux2_tspc cells on C4, this stage and the real ffe_driver (pre 2, main 22, post 8, IREF 50 µA and a 50 Ω line to VDD per side). The wiring and the wire loads follow the top level, with 2 fF·wscale on each of E and O for the 10 µm leads. The pad clock swings 0 to VDD per side with 10 ps edges (20 to 80 %) through 50 Ω, and the trim code is held at 32. The duty replica is not built yet, so its clock pins are missing from CKD and CKBD.
+benches/crossing.sp contains the real clkgen, rank 3 as two mux2_tspc cells on C2, rank 2 as four mux2_tspc cells on C4, this stage and the real ffe_driver (pre 2, main 22, post 8, IREF 50 µA and a 50 Ω line to VDD per side). The wiring and the wire loads follow the top level, with 2 fF·wscale on each of E and O for the 10 µm leads. The pad clock swings 0 to VDD per side with 10 ps edges (20 to 80 %) through 50 Ω, and the trim code is held at 64. The replica's outputs load the duty detector, whose StrongARM runs on the real WCK.
 
 The rank 2 inputs come from eight PWL sources with 10 ps edges through 200 Ω. They change one stage 3 delay plus 20 ps after each C4 rise, as rank 1 would. The dividers start in a phase that only the simulation tells, so a short first run finds the C4 phase and the main run places the sources after it (rank1_launch_ps shows where they landed). The sources carry a 48-bit sequence that repeats every 1.92 ns, in which E and O together make every combination of rise, fall and no change in both A and B slots. The run starts from zero volts with uic and a 100 ps supply ramp, and the bench times the 24 CK cycles from 1.25 ns, one period of the sequence, at the pins of this stage. Every crossing is taken at VDD/2, and every figure is the worst over the cycles.
 
@@ -155,27 +167,25 @@ A swapped pair or a slip of one UI gives 18 order errors at every alignment.
 
 ### Crossing results
 
-All figures come from transistors (schematic netlists of every leaf cell in the bench) in bench crossing with ck_delay in the stage. Each run is `signoff sim signoff/bastap.toml crossing` at the corner named in the column, the last with `--at wscale=2` for the doubled wires. A run takes 3 to 4 CPU minutes. The tt case with doubled wires was not repeated with this deck.
+All figures come from transistors (schematic netlists of every leaf cell in the bench) in bench crossing, with the resized ck_delay, the trim at code 64, and the replica and duty detector on CKD and DY. Each run is `signoff sim signoff/bastap.toml crossing --corner CORNER` (run folders build/duty/cr_tt, cr_ss and cr_ff). A run takes 2.6 to 3.0 CPU minutes. The doubled-wire case was not rerun with this ck_delay; the last column is the earlier ck_delay (first stage 4 and 3 fins) with the trim at 32.
 
-| Figure | tt | ss | ff | ss, wscale=2 |
+| Figure | tt | ss | ff | ss, wscale=2, earlier ck_delay |
 |---|---|---|---|---|
-| CK to CKD delay, ckd_delay_ps | 15.3 | 20.3 | 11.8 | 25.3 |
-| E pin setup, e_setup_ps | 46.7 | 34.9 | 54.0 | 23.3 |
-| O pin setup, o_setup_ps | 47.0 | 35.5 | 54.3 | 23.5 |
-| L1E setup, l1e_setup_ps | 26.4 | 15.5 | 29.6 | -7.9 |
-| L1O setup, l1o_setup_ps | 29.7 | 20.6 | 31.9 | 3.9 |
-| A slot setup, a_slot_setup_ps | 26.8 | 22.2 | 29.9 | 13.1 |
-| B slot setup, b_slot_setup_ps | 26.4 | 15.5 | 29.6 | -7.9 |
-| Entry hold, entry_hold_ps | 21.8 | 28.8 | 17.5 | 35.4 |
+| CK to CKD delay, ckd_delay_ps | 14.9 | 20.9 | 10.8 | 25.3 |
+| E pin setup, e_setup_ps | 46.3 | 35.5 | 52.9 | 23.3 |
+| O pin setup, o_setup_ps | 46.6 | 36.0 | 53.2 | 23.5 |
+| L1E setup, l1e_setup_ps | 28.7 | 16.7 | 31.5 | -7.9 |
+| L1O setup, l1o_setup_ps | 31.8 | 21.5 | 33.7 | 3.9 |
+| A slot setup, a_slot_setup_ps | 29.0 | 24.9 | 31.6 | 13.1 |
+| B slot setup, b_slot_setup_ps | 28.7 | 16.7 | 31.5 | -7.9 |
+| Entry hold, entry_hold_ps | 22.4 | 28.5 | 18.7 | 35.4 |
 | l1_missed | 0 | 0 | 0 | 3 |
 | order_errors, of 48 | 0 | 0 | 0 | 4 |
-| CKD to PRE, ckd_to_pre_ps | 15.7 | 21.0 | 12.1 | 27.3 |
+| CKD to PRE, ckd_to_pre_ps | 14.4 | 19.2 | 11.1 | 27.3 |
 
-Without ck_delay the entry setup was 16.9, -3.8 and 30.5 ps at tt, ss and ff, -3.1 ps at tt with doubled wires and -7.4 ps at ss with doubled wires, and 4 PRE bits were wrong at ss.
+At tt, ss and ff every crossing keeps at least 15 ps. The tightest are the L1E setup at ss (16.7 ps) and the hold at ff (18.7 ps). They pull in opposite directions, so a longer delay cannot buy setup at ss without costing hold at ff.
 
-At tt, ss and ff every crossing keeps at least 15 ps. The tightest are the L1E setup at ss (15.5 ps) and the hold at ff (17.5 ps). They pull in opposite directions, so a longer delay cannot buy setup at ss without costing hold at ff.
-
-At ss with doubled wires the crossing still fails. The latest change of E reaches the stage 23.3 ps before CKD rises, and the L1E output of a B slot change settles 7.9 ps after that edge, 22.9 ps short of the budget. Three changes were not passed until L1E or L1O opened again, and 4 of 48 PRE bits were wrong. The entry hold of this run (35.4 ps) is valid, because a change that misses its CKD edge is now timed as a negative setup.
+At ss with doubled wires the crossing failed with the earlier ck_delay. The latest change of E reached the stage 23.3 ps before CKD rose, and the L1E output of a B slot change settled 7.9 ps after that edge, 22.9 ps short of the budget. Three changes were not passed until L1E or L1O opened again, and 4 of 48 PRE bits were wrong.
 
 The known answers below were checked at tt on private copies of the deck:
 
@@ -188,7 +198,7 @@ The falling edge of the rank 3 B slot must come closer to the others, by about 1
 
 ## Not yet run
 
-- The ffe_delay testbench with ck_delay at ss and ff, and with doubled wires.
-- The crossing testbench with the rank 3 fix.
-- Threshold mismatch, and the clock from the real ckbuf instead of PULSE sources.
+- The ffe_delay testbench with the resized ck_delay and the replica, at any corner. Its results above predate both.
+- The crossing testbench with the resized ck_delay and doubled wires, and with the rank 3 fix.
+- Threshold mismatch in this testbench. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.
