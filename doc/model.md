@@ -54,7 +54,7 @@ where dv/dt is the local slope of the far end. The rate at a phase is the mean o
 
 ## Parameters
 
-benches/model_bench.py runs four short decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. Each tap input is driven like a selector drives it: a rail-to-rail source with 10 ps edges through 50 Ω into an output stage sized as in sel2 (8-fin inverters with 2-fin cross-coupled inverters), with a 10 µm tap line (2 fF·wscale). The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side). Every run starts from its operating point, so the bias is settled.
+benches/model_bench.py runs five short decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. Each tap input is driven like a selector drives it: a rail-to-rail source with 10 ps edges through 50 Ω into an output stage sized as in sel2 (8-fin inverters with 2-fin cross-coupled inverters), with a 10 µm tap line (2 fF·wscale). The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side). Every run starts from its operating point, so the bias is settled.
 
 | Parameter | Deck | Method |
 |---|---|---|
@@ -62,7 +62,7 @@ benches/model_bench.py runs four short decks at the corner through $SIGNOFF_HEAD
 | Far-end noise | noise.sp | .noise of the differential far end, its output noise integrated from 1 MHz to 100 GHz, at the reset codes with the taps static |
 | Pulse at the pad | pulse.sp | One transient with a one-UI pulse on each tap in turn, 1 ns apart, at the reset codes (pre 2, main 20, post 8) |
 | Pulse at the far end | far.sp | The same channel, driven at its input by each pad pulse, into the far end |
-| Duty path | none yet | A stated placeholder, see below |
+| Duty path | duty.sp | One transient of clkgen, ffe_delay with its replica, and duty_detector, with the trim held at codes 0, 64 and 127, see below |
 
 The far end of a linear channel with a fixed far-end load is a linear function of its input voltage, so the far-end pulse is computed from the pad pulse in a second, passive deck. The pad pulse is still taken with the whole channel and far end attached, so the driver sees the lane's own load. The only part left out is the reflection that returns to the pad after about 2.4 ns, which is past the 1 ns window of each pad pulse. This was checked once at tt against a 3 ns transient of the driver with the whole channel, in which the two far-end pulses agreed within 0.16 mV on a 111 mV peak. The check deck is not kept in the project. The pad pulse must have settled to 1 % of its peak at the end of its window, or the bench fails.
 
@@ -78,7 +78,15 @@ These come from the model bench runs listed under Results (current.sp, transisto
 
 ### Duty path
 
-The trim, ck_delay and detector blocks are not simulated by the model bench yet. Until they are, the duty path takes a placeholder from the recorded dcc_range runs of the six-bit trim at CK (doc/clkgen.md): the mean step a code (0.214, 0.387 and 0.146 ps at tt, ss and ff) and the UI mismatch at the middle code (−0.96, −1.68 and −0.79 ps), applied about the seven-bit nominal code 64, with no replica skew and no detector offset. The figure duty_from_placeholder is 1 while this holds. The loop locks within a step or two of zero mismatch, so the duty path moves the eye by far less than the other terms.
+The duty path is linear in the trim code. Its parameters come from one transient (duty.sp) of clkgen, ffe_delay with its replica selector, and duty_detector, with the loads of the dcc_range bench, started from zero under the bench clock. The trim is held at codes 0, 64 and 127 for eight CK periods each, and the mismatch (high time minus low time) is the mean of the two CK periods before the end of each hold.
+
+| Parameter | Definition |
+|---|---|
+| trim_step_ps | (mismatch at code 127 − mismatch at code 0)/127, at CKD |
+| mismatch_code64_ps | Mismatch at CKD at the nominal code 64 |
+| replica_skew_ps | Mismatch of the replica output DY less that of CKD, at code 64 |
+
+The detector offset is 0, because the run carries no device mismatch, and the trim's departure from a straight line between the three codes is not modelled. The loop then locks within a code or two of zero mismatch, so the duty path moves the eye far less than the other terms.
 
 ## Search and register write
 
@@ -107,11 +115,14 @@ All figures below come from the model, with its parameters from transistor block
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Chosen codes (pre / main / post) | 1 / 22 / 9 | 1 / 22 / 9 | 1 / 22 / 9 |
-| eye_height_mv (at least 35) | 93.3 | 91.1 | 91.1 |
-| eye_width_ui | 0.884 | 0.877 | 0.891 |
-| bathtub_width_ui at 1e-12 (estimate) | 0.777 | 0.769 | 0.783 |
+| eye_height_mv (at least 35) | 93.5 | 91.6 | 91.1 |
+| eye_width_ui | 0.885 | 0.879 | 0.891 |
+| bathtub_width_ui at 1e-12 (estimate) | 0.777 | 0.770 | 0.783 |
 | noise_mv (driver 0.325 / 0.361 / 0.288 mV with 0.5 mV at the receiver) | 0.596 | 0.617 | 0.577 |
-| Trim code and UI mismatch after the loop (placeholder duty path) | 68, −0.104 ps | 68, −0.132 ps | 69, −0.060 ps |
+| trim_step_ps | 0.199 | 0.318 | 0.138 |
+| mismatch_code64_ps | −2.22 | −1.90 | −1.98 |
+| replica_skew_ps | −1.24 | −5.03 | 0.09 |
+| Trim code and UI mismatch after both locks | 75, −0.037 ps | 70, +0.009 ps | 78, −0.058 ps |
 | Bits in the eye | 304 | 304 | 304 |
 
 The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no other jitter than the ISI and duty mismatch in the waveform. It is an estimate over 304 bits, not a measured error rate.
@@ -124,11 +135,11 @@ The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the
 
 | Corner | Block decks (CPU s) | Model (CPU s) | Whole bench (CPU s) |
 |---|---|---|---|
-| tt | 73.6 | 6.9 | 83 |
-| ss | 40.1 | 4.8 | 48 |
-| ff | 65.9 | 6.5 | 75 |
+| tt | 99.3 | 6.9 | 109 |
+| ss | 90.1 | 6.9 | 100 |
+| ff | 113.4 | 6.9 | 123 |
 
-The tail current sweep takes most of the block time, because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 30 CPU s) and never inside a bench.
+The tail current sweep (35 to 50 CPU s) and the duty run (about 30 CPU s) take most of the block time. The sweep is slow because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 30 CPU s) and never inside a bench.
 
 ## Running the model
 
@@ -145,4 +156,4 @@ The run folder (build/model/tt/spec/model/tt/model) keeps the decks, their logs,
 - The taps are driven directly, not through ffe_delay, so the model has no tap skew between the selectors and no data-dependent selector jitter.
 - The pulse is taken at the reset codes and scaled by current, so a change of the pulse shape with the code is not modelled.
 - The bias line's slow response to a pulse (about 0.2 mV at the pad after 1 ns) is kept only within the 1 ns window.
-- The duty path is a placeholder until its blocks are simulated here.
+- The duty path is a straight line through three codes, with no detector offset.
