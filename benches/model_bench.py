@@ -726,7 +726,8 @@ def run_model(corner, folder, settings):
     parameters = simulate_blocks(corner, folder)
     parameters["settings"] = settings
     write_parameters(folder / "model.parameters", parameters)
-    print(f"model: block simulations took {sum(parameters['cpu'].values()):.0f} CPU s", flush=True)
+    print(f"model: block simulations took {sum(parameters['cpu'].values()):.0f} CPU s ("
+          + ", ".join(f"{name} {cpu:.0f}" for name, cpu in parameters["cpu"].items()) + ")", flush=True)
 
     model_cpu, text = run_binary(folder)
     figures, eye_mv = read_model_output(text, settings)
