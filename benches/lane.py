@@ -55,6 +55,9 @@ SETTLED = 0.01
 
 PARALLEL_RUNS = 3
 
+# Options that let the operating point of the whole lane converge, tried in turn
+START_OPTIONS = ["rshunt=1e9 gmin=1e-10", "rshunt=1e8 gmin=1e-10"]
+
 SPICE = ROOT / "spice"
 SAVED = ["v(rxp)", "v(rxn)", "v(wck)", "i(vdd)", "i(vrx)"] + [f"v(d{bit})" for bit in range(WORD_BITS)]
 
@@ -193,7 +196,7 @@ def clock_source(name, node, inverted):
     return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
 
 
-def lane_deck(corner, taps, stop=STOP_S, probes=()):
+def lane_deck(corner, taps, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
     taps = check_taps(taps)
     launch = LAUNCH_PS[corner["process"]]
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
@@ -227,11 +230,11 @@ def lane_deck(corner, taps, stop=STOP_S, probes=()):
     saved = SAVED + list(probes)
     # Start from the operating point of the whole lane
     # The dynamic nodes of the dividers and flip-flops have no DC path, so rshunt gives every
-    # node 1 GOhm to ground (0.7 nA at VDD), and the operating point then converges. The
-    # driver's bias line and the channel start settled, which a start from zero (uic) would
-    # leave them far from for tens of nanoseconds.
+    # node 1 GOhm to ground (0.7 nA at VDD), and a gmin of 0.1 nS helps the StrongARM's
+    # latch through gmin stepping. The driver's bias line and the channel then start settled,
+    # which a start from zero (uic) would leave them far from for tens of nanoseconds.
     lines += [".save " + " ".join(saved),
-              ".options klu reltol=3e-3 vntol=1e-5 rshunt=1e9",
+              f".options klu reltol=3e-3 vntol=1e-5 {start}",
               f".tran 1p {stop:.4g} 0 {MAX_STEP_S:.4g}",
               ".control",
               "set wr_singlescale",
@@ -378,11 +381,22 @@ def run_setting(corner, folder, taps, stop=STOP_S, probes=()):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "word_source.sp").write_text(harness_text(folder))
-    (folder / "lane.sp").write_text(lane_deck(corner, taps, stop, probes))
     print(f"lane: {corner['corner']} pre {taps['pre']} main {taps['main']} post {taps['post']} in {folder}",
           flush=True)
     started = time.time()
-    run_ngspice(folder, "lane.sp")
+
+    # Try the start options in turn while the operating point fails to converge
+    for attempt, start in enumerate(START_OPTIONS, start=1):
+        (folder / "lane.sp").write_text(lane_deck(corner, taps, stop, probes, start))
+        try:
+            run_ngspice(folder, "lane.sp")
+            break
+        except LaneError:
+            log = (folder / "lane.log").read_text(errors="replace")
+            if "operating point could not be simulated" not in log or attempt == len(START_OPTIONS):
+                raise
+            (folder / f"lane_start{attempt}.log").write_text(log)
+            print(f"lane: {folder.name}: the operating point failed with {start}, retrying", flush=True)
     print(f"lane: {folder.name} took {time.time() - started:.0f} s", flush=True)
     return folder
 

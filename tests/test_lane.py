@@ -407,3 +407,26 @@ def test_deck_starts_from_its_operating_point():
     assert "rshunt=1e9" in deck and ".ic" not in deck
     assert "PULSE" not in deck and "PWL" not in deck
     assert "Xchannel txp txn rxp rxn channel" in deck
+
+
+def test_failed_operating_point_is_retried_with_the_next_options(tmp_path, monkeypatch):
+    print("lane: stand-in ngspice whose first operating point fails")
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text("#!/bin/sh\nif grep -q 'rshunt=1e9' lane.sp; then\n"
+                      "echo 'Error: The operating point could not be simulated successfully.'\n"
+                      "echo 'run simulation(s) aborted'\nfi\nexit 0\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(lane, "harness_text", lambda folder: "* word source\n")
+    monkeypatch.setattr(lane, "write_spiceinit", lambda folder: None)
+    corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
+    lane.run_setting(corner, tmp_path / "s1", lane.FIRST_CUT)
+    assert "rshunt=1e8" in (tmp_path / "s1" / "lane.sp").read_text()
+    assert (tmp_path / "s1" / "lane_start1.log").is_file()
+
+    # Every option failing fails the run
+    script.write_text("#!/bin/sh\necho 'Error: The operating point could not be simulated successfully.'\nexit 0\n")
+    with pytest.raises(lane.LaneError, match="ngspice failed"):
+        lane.run_setting(corner, tmp_path / "s2", lane.FIRST_CUT)
