@@ -359,21 +359,23 @@ def prbs_deck(corner, cells_file, top, codes, data_name):
     lines += [line for line in top if not line.startswith(("xdet", "cload_up", "Rwck", "cwck"))]
     lines += ["xaverage dy dyb avg avgb 0 duty_rc", ""]
 
-    # trim code for each segment, switched a period before the segment starts
+    # trim code for each segment, switched as its first bits are launched
     lines.append("* trim code a segment, and SWAP clear")
     for bit in range(7):
         points = []
         for index, code in enumerate(codes):
             level = vdd * code_bits(code)[bit]
-            at = 0.0 if index == 0 else start + index * segment - CK_PERIOD
+            at = 0.0 if index == 0 else start + index * segment
             if index:
                 points.append(f"{at - 5e-12:.6g} {points[-1].split()[1]}")
             points.append(f"{at:.6g} {level}")
         lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
     lines.append("Vswap swap 0 0")
 
-    # even bits on E and odd bits on O, launched together on each pad clock rise
-    bits = prbs7_bits(PRBS_BITS * len(codes) + 2 * FILL_PERIODS)
+    # even bits on E and odd bits on O, launched together on each pad clock rise; every
+    # segment repeats the same PRBS7 bits, so the codes are compared on one pattern
+    fill = prbs7_bits(2 * FILL_PERIODS + PRBS_BITS)
+    bits = fill[:2 * FILL_PERIODS] + fill[2 * FILL_PERIODS:] * len(codes)
     lines.append("* PRBS7 on E and O through the serializer's output impedance")
     for name, offset in (("e", 0), ("o", 1)):
         stream = bits[offset::2]
@@ -400,7 +402,7 @@ def prbs_deck(corner, cells_file, top, codes, data_name):
               "clead_p txp 0 {6f*wscale}", "clead_n txn 0 {6f*wscale}",
               f"Vline vline 0 {vdd}", "Rline_p txp vline 50", "Rline_n txn vline 50", ""]
 
-    stop = start + len(codes) * segment + CK_PERIOD
+    stop = start + len(codes) * segment + 10e-12
     saved = ["v(txp)", "v(txn)", "v(xdly.ckd)"]
     lines += [".options klu", f".tran 1p {stop:.5g} 0 1.5p", ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -420,13 +422,15 @@ def prbs_mismatch(seed, codes):
     if falls.size == 0:
         raise BenchError(f"seed {seed.seed}: CKD never falls in the PRBS run")
 
-    # One UI grid for every segment, so that even and odd stay the same UIs across codes
-    used = crossings[crossings > start + CK_PERIOD]
+    # One UI grid for every segment, so that even and odd stay the same UIs across codes.
+    # A pad crossing trails the CKD edge that makes it by less than a period, so each
+    # segment is measured from two periods after its code is set to the next change.
+    used = crossings[crossings > start + 2 * CK_PERIOD]
     first = dm.grid_start(used, UI, falls[0])
     results = []
     for index in range(len(codes)):
         begin = start + index * segment
-        inside = crossings[(crossings > begin + CK_PERIOD) & (crossings < begin + segment)]
+        inside = crossings[(crossings > begin + 2 * CK_PERIOD) & (crossings < begin + segment)]
         results.append(1e12 * dm.ui_mismatch(inside, UI, first))
     return results
 
