@@ -399,31 +399,30 @@ def pulse_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def current_deck(corner):
-    drives = {tap: low_drive() for tap in TAPS}
+def current_deck(corner, tap, options="", descending=False):
+    drives = {name: low_drive() for name in TAPS}
     lines = [f"* bastap model block: tail current per code at {corner['corner']}", ""]
-    fixture = driver_fixture(corner, {tap: 0 for tap in TAPS}, drives)
+    fixture = driver_fixture(corner, {name: 0 for name in TAPS}, drives)
 
     # Decode each tap's code from a swept bench voltage, so one dc sweep walks the codes
     start = fixture.index(".param precode=0 maincode=0 postcode=0")
     fixture = [line for line in fixture if not line.startswith(tuple("V" + tap + "code" for tap in TAPS))]
     decoders = []
-    for tap in TAPS:
-        decoders.append(f"V{tap}_select {tap}_select 0 0")
-        code = f"(v({tap}_select)+0.01)"
-        for bit in range(TAP_BITS[tap]):
+    for name in TAPS:
+        decoders.append(f"V{name}_select {name}_select 0 0")
+        code = f"(v({name}_select)+0.01)"
+        for bit in range(TAP_BITS[name]):
             weight = 2 ** bit
-            decoders.append(f"B{tap}code{bit} {tap}code{bit} 0 V={{vdd}}*(floor({code}/{weight})"
+            decoders.append(f"B{name}code{bit} {name}code{bit} 0 V={{vdd}}*(floor({code}/{weight})"
                             f"-2*floor({code}/{2 * weight}))")
     lines += fixture[:start] + decoders + fixture[start + 1:]
 
-    # Sweep each tap with the other two off
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for tap in TAPS:
-        lines += [f"dc v{tap}_select 0 {2 ** TAP_BITS[tap] - 1} 1",
-                  "let drawn = -i(vdd) - i(vrx)",
-                  f"wrdata current_{tap}.dat drawn"]
-    lines += [".endc", ".end"]
+    # Sweep one tap with the other two off
+    top = 2 ** TAP_BITS[tap] - 1
+    sweep = f"dc v{tap}_select {top} 0 -1" if descending else f"dc v{tap}_select 0 {top} 1"
+    lines += ([f".options {options}"] if options else []) + [
+        ".control", "set wr_singlescale", "set wr_vecnames", sweep,
+        "let drawn = -i(vdd) - i(vrx)", f"wrdata current_{tap}.dat drawn", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -586,30 +585,55 @@ def read_echoes(text, prefix):
     return found
 
 
-def current_table(folder):
-    """Tail current of each tap per code, less the current drawn with its code at 0."""
+def current_table(folder, tap):
+    """Tail current of a tap per code, less the current drawn with its code at 0."""
+    path = folder / f"current_{tap}.dat"
+    if not path.is_file():
+        raise ModelError(f"the current run wrote no {path.name}")
+    rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+    codes = 2 ** TAP_BITS[tap]
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise ModelError(f"{path} holds a line that is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != 2:
+        raise ModelError(f"{path} is garbled")
+    data = data[np.argsort(data[:, 0])]
+    if data.shape[0] != codes or not np.allclose(data[:, 0], np.arange(codes)):
+        raise ModelError(f"{path} does not hold codes 0 to {codes - 1}")
+    table = data[:, 1] - data[0, 1]
+    if np.any(np.diff(table) <= 0):
+        raise ModelError(f"the {tap} tail current does not rise with its code: {table}")
+    return [float(value) for value in table]
+
+
+# Sweeps tried in turn for each tap's current table
+# ngspice's dc sweep of the whole driver fails now and then at one code, at a corner that
+# changes with the circuit, and the same sweep downwards or with looser absolute
+# tolerances (far below the microampere steps of the table) gets through.
+CURRENT_SWEEPS = (("", False), ("", True), ("abstol=1e-10 vntol=1e-5", False), ("abstol=1e-10 vntol=1e-5", True))
+
+
+def current_tables(corner, folder):
     tables = {}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for tap in TAPS:
-        path = folder / f"current_{tap}.dat"
-        if not path.is_file():
-            raise ModelError(f"the current run wrote no {path.name}")
-        rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
-        codes = 2 ** TAP_BITS[tap]
-        try:
-            data = np.array(rows, dtype=float)
-        except ValueError:
-            raise ModelError(f"{path} holds a line that is not numeric") from None
-        if data.ndim != 2 or data.shape[1] != 2:
-            raise ModelError(f"{path} is garbled")
-        whole = np.abs(data[:, 0] - np.round(data[:, 0])) < 1e-3
-        data = data[whole]
-        if data.shape[0] != codes or not np.allclose(data[:, 0], np.arange(codes)):
-            raise ModelError(f"{path} does not hold codes 0 to {codes - 1}")
-        table = data[:, 1] - data[0, 1]
-        if np.any(np.diff(table) <= 0):
-            raise ModelError(f"the {tap} tail current does not rise with its code: {table}")
-        tables[tap] = [float(value) for value in table]
-    return tables
+        problems = []
+        for attempt, (options, descending) in enumerate(CURRENT_SWEEPS):
+            deck = f"current_{tap}.sp"
+            (folder / deck).write_text(current_deck(corner, tap, options, descending))
+            (folder / f"current_{tap}.dat").unlink(missing_ok=True)
+            try:
+                run_ngspice(folder, deck)
+                tables[tap] = current_table(folder, tap)
+                break
+            except ModelError as error:
+                problems.append(f"sweep {attempt + 1}: {str(error).splitlines()[0]}")
+                print(f"model: the {tap} current sweep {attempt + 1} failed, trying the next", flush=True)
+        else:
+            raise ModelError(f"every {tap} current sweep failed: " + "; ".join(problems))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return tables, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def duty_parameters(text):
@@ -636,9 +660,7 @@ def simulate_blocks(corner, folder):
     cpu = {}
 
     # Tail current per code
-    (folder / "current.sp").write_text(current_deck(corner))
-    cpu["current"], _ = run_ngspice(folder, "current.sp")
-    currents = current_table(folder)
+    currents, cpu["current"] = current_tables(corner, folder)
     print(f"model: tail current at full code: pre {currents['pre'][-1] * 1e3:.3f} mA, "
           f"main {currents['main'][-1] * 1e3:.3f} mA, post {currents['post'][-1] * 1e3:.3f} mA", flush=True)
 

@@ -244,10 +244,12 @@ def test_model_binary_refuses_bad_parameters(tmp_path, case):
 # Block simulation outputs
 
 
-def write_currents(folder, drop=None, garble=None, flat=None):
+def write_currents(folder, drop=None, garble=None, flat=None, descending=None):
     for tap in model_bench.TAPS:
         codes = 2 ** model_bench.TAP_BITS[tap]
         rows = [f"{code:.6e} {1e-4 + 0.25e-3 * code * (1 - 0.002 * code):.6e}" for code in range(codes)]
+        if tap == descending:
+            rows.reverse()
         if tap == drop:
             continue
         if tap == garble:
@@ -258,11 +260,12 @@ def write_currents(folder, drop=None, garble=None, flat=None):
 
 
 def test_current_table_is_read(tmp_path):
-    print("tail current tables")
-    write_currents(tmp_path)
-    tables = model_bench.current_table(tmp_path)
+    print("tail current tables, the main one swept downwards")
+    write_currents(tmp_path, descending="main")
+    tables = {tap: model_bench.current_table(tmp_path, tap) for tap in model_bench.TAPS}
     assert tables["main"][0] == 0
     assert tables["main"][31] == pytest.approx(0.25e-3 * 31 * (1 - 0.002 * 31))
+    assert tables["main"][1] == pytest.approx(0.25e-3 * (1 - 0.002))
     assert len(tables["pre"]) == 8 and len(tables["post"]) == 16
 
 
@@ -271,7 +274,7 @@ def test_current_table_refuses_bad_sweeps(tmp_path, case):
     print(f"tail current table: {case}")
     write_currents(tmp_path, **{case: "post"})
     with pytest.raises(model_bench.ModelError):
-        model_bench.current_table(tmp_path)
+        model_bench.current_table(tmp_path, "post")
 
 
 def pad_wave(settle_share):
