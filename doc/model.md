@@ -58,7 +58,7 @@ benches/model_bench.py runs five short decks at the corner through $SIGNOFF_HEAD
 
 | Parameter | Deck | Method |
 |---|---|---|
-| Tail current per code, each tap | current.sp | One dc sweep a tap over its codes, the other two taps at code 0. The current is the supply current of the driver and the far end, less the current at code 0. |
+| Tail current per code, each tap | current_pre.sp, current_main.sp, current_post.sp | One dc sweep a tap over its codes, the other two taps at code 0. The current is the supply current of the driver and the far end, less the current at code 0. A sweep that fails is run again downwards, then with looser absolute tolerances (abstol 0.1 nA, vntol 10 µV), and the bench fails when all four fail. |
 | Far-end noise | noise.sp | .noise of the differential far end, its output noise integrated from 1 MHz to 100 GHz, at the reset codes with the taps static |
 | Pulse at the pad | pulse.sp | One transient with a one-UI pulse on each tap in turn, 1 ns apart, at the reset codes (pre 2, main 20, post 8) |
 | Pulse at the far end | far.sp | The same channel, driven at its input by each pad pulse, into the far end |
@@ -139,7 +139,7 @@ The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the
 | ss | 90.1 | 6.9 | 100 |
 | ff | 113.4 | 6.9 | 123 |
 
-The tail current sweep (35 to 50 CPU s) and the duty run (about 30 CPU s) take most of the block time. The sweep is slow because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 30 CPU s) and never inside a bench.
+The tail current sweeps (35 to 50 CPU s) and the duty run (about 30 CPU s) take most of the block time. The sweeps are slow because ngspice falls back to gmin stepping at most codes, and a sweep that has to be repeated adds up to a minute. The model is built once by make (about 30 CPU s) and never inside a bench.
 
 ## Running the model
 
