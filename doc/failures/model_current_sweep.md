@@ -10,7 +10,7 @@ ngspice's dc sweep of the whole driver falls back to gmin stepping at most codes
 
 ## Fix
 
-Each tap is swept in its own deck. A sweep that fails is run again downwards, then upwards and downwards with abstol 0.1 nA and vntol 10 µV, which are far below the microampere steps of the table. The tables of the clean driver from the first and the looser sweeps agree within 0.1 µA at tt, ss and ff. The bench fails when all four sweeps of a tap fail.
+Each tap is swept in its own deck. A sweep that fails is run again downwards, then upwards and downwards with abstol 0.1 nA and vntol 10 µV, which are far below the microampere steps of the table. The tables of the clean driver from the first and the looser sweeps agree within 0.1 µA at ss and ff (the looser sweep failed at tt). The bench fails when all four sweeps of a tap fail.
 
 ## Run
 
