@@ -129,7 +129,19 @@ The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no 
 
 ## Agreement with the transistor lane
 
-The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the model first, then the transistor lane at the chosen codes and at two other settings, and prints model_error_pct, the worst difference in eye height. The specification allows 20 %.
+The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the model first, then the transistor lane at the chosen codes and at two other settings, and prints model_error_pct, the worst difference in eye height relative to the transistors. The specification allows 20 %. At tt it gave:
+
+| Setting (pre / main / post) | Model (mV) | Transistor lane, 128 bits (mV) | Difference |
+|---|---|---|---|
+| 1 / 22 / 9, chosen | 93.5 | 91.2 | +2.5 % |
+| 0 / 22 / 10 | 92.5 | 88.9 | +4.1 % |
+| 2 / 20 / 8 | 87.4 | 86.5 | +1.0 % |
+
+The model reads slightly high at every setting, which fits its ideal tap alignment (the taps are not driven through ffe_delay here).
+
+## Planted fault
+
+tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.sp in the same sense as the main pair, so the post tap adds to the cursor. The model bench then measures a post pulse of the main pulse's sign, the search drops the post tap, and the eye closes to 32.4, 31.3 and 30.9 mV at tt, ss and ff (pre 4 main 28, pre 3 main 29 and pre 4 main 28, post 0), under the 35 mV of model_eye_height. These figures come from run_model on a copy of the project with the patch applied, outside signoff, with the corners' header and netlist from the runs under Results.
 
 ## CPU time
 
