@@ -151,7 +151,9 @@ def run_ngspice(folder, deck_name, text):
     problem = fatal.search(text)
     if result.returncode != 0 or problem:
         tail = "\n".join(text.splitlines()[-12:])
-        raise BenchError(f"ngspice failed on {folder / deck_name} (exit {result.returncode})\n{tail}")
+        error = BenchError(f"ngspice failed on {folder / deck_name} (exit {result.returncode})\n{tail}")
+        error.cpu = cpu
+        raise error
     return cpu
 
 
@@ -190,6 +192,7 @@ class Seed:
         self.folder = folder
         self.cpu = 0.0
         self.runs = 0
+        self.retries = 0
         folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(folder)
 
@@ -213,7 +216,17 @@ class Seed:
         self.ripples = []
 
     def _run(self, name, text):
-        self.cpu += run_ngspice(self.folder, name, text)
+        # KLU fails the operating point of a few seeds at ff, so such a run is repeated once
+        # with ngspice's own sparse solver
+        try:
+            self.cpu += run_ngspice(self.folder, name, text)
+        except BenchError as error:
+            self.cpu += getattr(error, "cpu", 0.0)
+            if "Timestep too small" not in str(error) and "operating point" not in str(error):
+                raise
+            print(f"duty: seed {self.seed}: {name} failed with KLU, repeated with the sparse solver", flush=True)
+            self.cpu += run_ngspice(self.folder, name, text.replace(".options klu\n", ".options\n"))
+            self.retries += 1
         self.runs += 1
 
     def decide(self, code, swap, initial):
