@@ -151,7 +151,7 @@ tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.s
 | ss | 90.1 | 6.9 | 100 |
 | ff | 113.4 | 6.9 | 123 |
 
-The tail current sweeps (35 to 50 CPU s) and the duty run (about 30 CPU s) take most of the block time. The sweeps are slow because ngspice falls back to gmin stepping at most codes, and a sweep that has to be repeated adds up to a minute. The model is built once by make (about 30 CPU s) and never inside a bench.
+The tail current sweeps (35 to 50 CPU s) and the duty run (about 30 CPU s) take most of the block time. The sweeps are slow because ngspice falls back to gmin stepping at most codes, and a sweep that has to be repeated adds up to a minute. The model is built once by make (about 45 CPU s) and never inside a bench.
 
 ## Running the model
 

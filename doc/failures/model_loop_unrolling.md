@@ -10,7 +10,7 @@ Verilator unrolls loops with constant bounds of up to 64 iterations by default, 
 
 ## Fix
 
-mk/model.mk passes --unroll-count 4. The generated model is 7 C++ files and builds in about 30 CPU s.
+mk/model.mk passes --unroll-count 4. The generated model is 7 C++ files and builds in about 45 CPU s.
 
 ## Run
 
