@@ -148,8 +148,8 @@ tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.s
 | Corner | Block decks (CPU s) | Model (CPU s) | Whole bench (CPU s) |
 |---|---|---|---|
 | tt | 95 (current 48, noise 1, pulse 13, far end 5, duty 28) | 6.3 | 104 |
-| ss | 76 (current 28, noise 1, pulse 14, far end 6, duty 27) | 6.9 | 85 |
-| ff | 88 (current 50, noise 1, pulse 9, far end 5, duty 23) | 6.9 | 97 |
+| ss | 76 (current 28, noise 1, pulse 14, far end 6, duty 27) | 6.2 | 85 |
+| ff | 88 (current 50, noise 1, pulse 9, far end 5, duty 23) | 6.0 | 97 |
 
 The tail current sweeps (28 to 50 CPU s) and the duty run (23 to 28 CPU s) take most of the block time. The sweeps are slow because ngspice falls back to gmin stepping at most codes, and a sweep that has to be repeated adds up to a minute. The model is built once by make (about 45 CPU s) and never inside a bench.
 
