@@ -74,7 +74,7 @@ Each pulse is divided by two (the tap moved from −1 to +1 and back) and by the
 | ss | 0.2530 | 0.2390 | 5.5 | 1.686 / 7.408 / 3.602 |
 | ff | 0.2659 | 0.2555 | 3.9 | 1.796 / 7.920 / 3.841 |
 
-These come from the model bench runs listed under Results (current.sp, transistors).
+These come from the model bench runs listed under Results (the current decks, transistors).
 
 ### Duty path
 
