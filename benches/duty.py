@@ -33,6 +33,7 @@ RC_NODES = ["xdet.xaverage.mid", "xdet.avg", "xdet.xaverage.midb", "xdet.avgb"]
 # a few periods from its operating point.
 SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "3")) * CK_PERIOD + 30e-12
 DECIDE_STOP = SAMPLE_AT + 100e-12
+LONG_DECISION = 600e-12
 DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
 
 # A decision counts as settled when duty_rc sits within this of its steady state at the sample,
@@ -161,7 +162,7 @@ def deck_head(corner, cells_file, title):
     return [f"* {title}", f".include {corner['header']}", f".include {cells_file}", ""]
 
 
-def decision_deck(corner, cells_file, top, code, swap, initial, data_name):
+def decision_deck(corner, cells_file, top, code, swap, initial, data_name, stop=DECIDE_STOP):
     """One decision: the clock path from its operating point, duty_rc started at the given
     node voltages, and one WCK rise into the StrongARM."""
     vdd = corner["vdd"]
@@ -174,7 +175,6 @@ def decision_deck(corner, cells_file, top, code, swap, initial, data_name):
     lines.append(f"Vwck wck_src 0 PULSE(0 {vdd} {SAMPLE_AT - EDGE / 2:.5g} {EDGE:.5g} {EDGE:.5g} "
                  f"{CK_PERIOD * 8 - EDGE:.5g} {CK_PERIOD * 16:.5g})")
     lines.append(".ic " + " ".join(f"v({node})={initial[node]:.9g}" for node in RC_NODES))
-    stop = DECIDE_STOP
     saved = ["v(dy)", "v(dyb)", "v(dcc_up)"] + [f"v({node})" for node in RC_NODES] + ["v(xdly.ckd)"]
     lines += [".options klu", f".tran 1p {stop:.5g} 0 {DECIDE_STEP}",
               ".save " + " ".join(saved),
@@ -232,12 +232,19 @@ class Seed:
     def decide(self, code, swap, initial):
         """Run one decision; return its record, or the corrected start when duty_rc was not settled."""
         name = f"decide_{code}_{swap}"
-        deck = decision_deck(self.corner, self.cells_file, self.top, code, swap, initial, name + ".dat")
-        self._run(name + ".sp", deck)
         names = ["v(dy)", "v(dyb)", "v(dcc_up)", "v(xdly.ckd)"] + [f"v({node})" for node in RC_NODES]
-        t, waves = measure.read_wrdata(self.folder / (name + ".dat"), names)
-        a, b = self.rc
         vdd = self.corner["vdd"]
+
+        # A decision close to the trip point resolves slowly, so it gets the rest of WCK's high phase
+        for stop in (DECIDE_STOP, SAMPLE_AT + LONG_DECISION):
+            deck = decision_deck(self.corner, self.cells_file, self.top, code, swap, initial, name + ".dat", stop)
+            self._run(name + ".sp", deck)
+            t, waves = measure.read_wrdata(self.folder / (name + ".dat"), names)
+            final = float(waves["v(dcc_up)"][-1])
+            if not 0.2 * vdd < final < 0.8 * vdd:
+                break
+            print(f"duty: seed {self.seed}: DCC_UP at {final:.3f} V at the end of {name}, run longer", flush=True)
+        a, b = self.rc
 
         # Steady state that the replica drives, against the state that the run reached
         sample = SAMPLE_AT + 5e-12
@@ -250,7 +257,6 @@ class Seed:
         start = np.array([initial[node] for node in RC_NODES])
         correction = np.concatenate([dm.initial_for(a, now_dy, ss_dy, sample), dm.initial_for(a, now_dyb, ss_dyb, sample)])
         corrected = {node: value for node, value in zip(RC_NODES, start + correction)}
-        final = float(waves["v(dcc_up)"][-1])
         if 0.2 * vdd < final < 0.8 * vdd:
             raise BenchError(f"seed {self.seed}: DCC_UP is still moving at the end of {name} ({final:.3f} V)")
         up = final > vdd / 2
