@@ -331,3 +331,17 @@ def test_duty_parameters_refuse_bad_runs(case):
         values["ckd", 0], values["ckd", 127] = values["ckd", 127], values["ckd", 0]
     with pytest.raises(model_bench.ModelError):
         model_bench.duty_parameters(duty_log(values))
+
+
+def test_model_binary_trims_the_duty_error(tmp_path):
+    print("model binary with 3 ps of duty error, 2 ps of replica skew and 0.5 ps of detector offset")
+    parameters = synthetic_parameters(10.0)
+    parameters["duty"] = {"step_ps": 0.2, "nominal_mismatch_ps": 3.0, "skew_ps": 2.0, "offset_ps": 0.5}
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+
+    # The swapped double lock cancels skew and offset, so the code lands near 64 - 3/0.2
+    assert abs(figures["trim_code"] - 49) <= 2
+    assert abs(figures["ui_mismatch_ps"]) <= 0.4
