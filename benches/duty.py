@@ -216,16 +216,18 @@ class Seed:
         self.ripples = []
 
     def _run(self, name, text):
-        # KLU fails the operating point of a few seeds at ff, so such a run is repeated once
-        # with ngspice's own sparse solver
+        # The operating point of a few seeds fails at ff (gmin and source stepping both fail).
+        # Such a run starts instead from zero with uic and the same duty_rc start; the start
+        # correction of the decision then absorbs the longer settling of the clock path.
         try:
             self.cpu += run_ngspice(self.folder, name, text)
         except BenchError as error:
             self.cpu += getattr(error, "cpu", 0.0)
             if "Timestep too small" not in str(error) and "operating point" not in str(error):
                 raise
-            print(f"duty: seed {self.seed}: {name} failed with KLU, repeated with the sparse solver", flush=True)
-            self.cpu += run_ngspice(self.folder, name, text.replace(".options klu\n", ".options\n"))
+            print(f"duty: seed {self.seed}: {name} has no operating point, repeated from zero", flush=True)
+            lines = [line + " uic" if line.startswith(".tran ") else line for line in text.splitlines()]
+            self.cpu += run_ngspice(self.folder, name, "\n".join(lines) + "\n")
             self.retries += 1
         self.runs += 1
 
