@@ -129,14 +129,21 @@ The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no 
 
 ## Agreement with the transistor lane
 
-The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the model first, then the transistor lane at the chosen codes and at two other settings, and prints model_error_pct, the worst difference in eye height relative to the transistors. The specification allows 20 %. At tt and ss it gave, over 128 bits of the transistor lane:
+The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the model first, then the transistor lane at the chosen codes and at two other settings, and prints model_error_pct, the worst difference in eye height relative to the transistors. The specification allows 20 %. Over 128 bits of the transistor lane it gave:
 
-| Setting (pre / main / post) | tt model (mV) | tt lane (mV) | tt difference | ss model (mV) | ss lane (mV) | ss difference |
-|---|---|---|---|---|---|---|
-| 1 / 22 / 9, chosen | 93.5 | 91.2 | +2.5 % | 91.6 | 87.4 | +4.7 % |
-| 0 / 22 / 10 | 92.5 | 88.9 | +4.1 % | 89.9 | 87.4 | +2.9 % |
-| 2 / 20 / 8 | 87.4 | 86.5 | +1.0 % | 86.0 | 82.3 | +4.5 % |
-| model_error_pct | | | 4.07 % | | | 4.71 % |
+| Corner | Setting (pre / main / post) | Model (mV) | Transistor lane (mV) | Difference |
+|---|---|---|---|---|
+| tt | 1 / 22 / 9, chosen | 93.5 | 91.2 | +2.5 % |
+| tt | 0 / 22 / 10 | 92.5 | 88.9 | +4.1 % |
+| tt | 2 / 20 / 8 | 87.4 | 86.5 | +1.0 % |
+| ss | 1 / 22 / 9, chosen | 91.6 | 87.4 | +4.7 % |
+| ss | 0 / 22 / 10 | 89.9 | 87.4 | +2.9 % |
+| ss | 2 / 20 / 8 | 86.0 | 82.3 | +4.5 % |
+| ff | 1 / 22 / 9, chosen | 91.1 | 89.2 | +2.1 % |
+| ff | 0 / 22 / 10 | 90.6 | 87.4 | +3.6 % |
+| ff | 2 / 20 / 8 | 84.9 | 84.6 | +0.3 % |
+
+model_error_pct was 4.07 % at tt, 4.71 % at ss and 3.60 % at ff.
 
 The model reads slightly high at every setting, which fits its ideal tap alignment (the taps are not driven through ffe_delay here).
 
