@@ -34,17 +34,19 @@ Each tap input loads its selector with about 2 fF (main), 1 fF (post) or 0.5 fF 
 
 A code of n puts n tail units on the tap, at 0.25 mA each. The sum of the three codes must not exceed 32 units (8 mA), which the logic enforces. Every tap has as many predriver units as pair units, so the load per predriver and the delay from each tap input to the pad are the same for all three taps.
 
+Each tap is one predrv and one cml_pair instance, and each code bit is one tail_unit instance. The instance's units parameter is passed down to the m of every device and wire capacitor in the cell, so one instance with units=8 is the same circuit as eight cells in parallel. An instance m on the subcircuit would not do, because the OSDI devices ignore it. The driver bench gave the same figures to five digits with eight separate cells and with one cell of units=8 at tt (`signoff sim signoff/bastap.toml driver --corner tt`, transistors), and took 13 CPU seconds instead of 50.
+
 ## Leaf cells
 
 | Cell | Contents |
 |---|---|
 | predrv | Two chains of three inverters (2, 6 and 18/12 fins), with a 2-fin cross-coupled pair on the middle nodes to align the edges. OUT is taken from the INB chain, so it follows IN. |
 | cml_pair | Two nmos_lvt of 192 fins, sized to carry 1 mA at 0.375 V of gate drive at ss. |
-| tail_unit | An nmos_lvt current source (8 fins, m=5) whose gate is passed VB when CODE is high and grounded when it is low. |
+| tail_unit | An nmos_lvt current source (8 fins, m=5·units) whose gate is passed VB when CODE is high and grounded when it is low. |
 | bias | A diode of 8 fins that sinks IREF, and a 10 kΩ, 200 fF filter to VB. |
 | term_pad | 50 Ω·rscale to VDD and 150 fF·cscale to VSS per side. |
 
-The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail and the common source does not collapse at each edge.
+predrv, cml_pair and tail_unit take a units parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail and the common source does not collapse at each edge.
 
 ## Testbench
 
@@ -65,6 +67,8 @@ Each case starts with an .ac run from 100 MHz to 6.25 GHz with every tap input h
 | vtail_static_v | Settled main common source at code 31 |
 | driver_ma | Average current into VSS in the de-emphasis case, predrivers and IREF included |
 
+The measurements have known-answer tests in tests/test_decks.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB.
+
 ## Results
 
 These figures come from the transistors (schematic netlists of the leaf cells) in the driver testbench. The 10 dB return loss and 8 dB de-emphasis are the specification's limits.
@@ -83,4 +87,4 @@ The swing at main 31 implies a main tail current of 7.74 mA at tt, 7.41 mA at ss
 
 ## Limitations
 
-Mismatch was not simulated, and neither was noise. The pre tap was run only at code 0. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The testbench stands in for the selectors with a 4-fin inverter. The driver has not yet been run behind the real ffe_delay or into the channel.
+Mismatch was not simulated, and neither was noise. The pre tap was run only at code 0. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The testbench stands in for the selectors with a 4-fin inverter. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).

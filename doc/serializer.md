@@ -1,6 +1,6 @@
 # Serializer
 
-The serializer turns the 32-bit word from the logic into the even and odd 12.5 Gb/s streams (E and O) that feed ffe_delay. It is a binary tree of 30 identical mux2_tspc cells in four ranks, each rank clocked by one output of clkgen. The level is spice/serializer.sp.
+The serializer turns the 32-bit word from the logic into the even and odd 12.5 Gb/s streams (E and O) that feed ffe_delay. It is a binary tree of 30 two-to-one cells in four ranks, each rank clocked by one output of clkgen. Ranks 0 to 2 use mux2_latch, which latches only its B input, and rank 3 uses the retiming mux2_tspc. The level is spice/serializer.sp.
 
 ```
 .subckt serializer D0 D1 ... D31 WCK C8 C4 C2 E O VDD VSS
@@ -10,7 +10,7 @@ The serializer turns the 32-bit word from the logic into the even and odd 12.5 G
 
 | Port | Direction | Description |
 |---|---|---|
-| D0 to D31 | in | Word from the logic, launched on the rising edge of WCK. Dn is the n-th bit sent. |
+| D0 to D31 | in | Word from the logic, launched on the rising edge of WCK and held until the next launch. Dn is the n-th bit sent. |
 | WCK | in | 781.25 MHz, selects rank 0 (16 cells) |
 | C8 | in | 1.5625 GHz, selects rank 1 (8 cells) |
 | C4 | in | 3.125 GHz, selects rank 2 (4 cells) |
@@ -29,11 +29,21 @@ Every clock pin loads its clock with about 2.0 fF at tt. This was found from the
 
 Both inputs are retimed by TSPC flip-flops on the rising edge of S. The A flip-flop is passed to the output while S is low. The B flip-flop is passed through a latch that is transparent while S is low, so B is selected while S is high. Each input is therefore stable for the whole phase in which it is selected, and no slot starts with a runt of the previous bit. The cell makes its own inverted select (SB).
 
-The mux is a pair of clocked inverters onto an internal node (ym), followed by an output inverter of 8 nmos and 12 pmos fins. The output is sized for rank 3, which drives one latch_hr input (an 8+8-fin inverter, taken as 1 fF) and 10 µm of wire (2 fF·wscale). The same cell is used in all four ranks.
+The mux is a pair of clocked inverters onto an internal node (ym), followed by an output inverter of 8 nmos and 12 pmos fins. The output is sized for rank 3, which drives one latch_hr input (an 8+8-fin inverter, taken as 1 fF) and 10 µm of wire (2 fF·wscale). The cell is used in rank 3, where E and O must leave on the C2 edges alone.
 
 Two inverters are placed between each flip-flop and the mux or latch that reads it. At the rising edge of S a TSPC output can move (or glitch) about two gate delays after the edge, while the nmos side of the closing latch and of the A clocked inverter is switched off by SB, one inverter delay after the edge. The extra stages keep every flip-flop change behind that edge. They cost nothing in timing, since each flip-flop output has half a period before it is read.
 
 The flip-flops are dynamic. At rank 0 a stage holds its node for up to 640 ps (a WCK phase), which the ss run covers only through its decoded word.
+
+## mux2_latch
+
+```
+.subckt mux2_latch A B S Y VDD VSS
+```
+
+Rank 0 reads the word straight from the logic's flip-flops, which hold every bit from the launch after one WCK rise to the launch after the next (80 to 300 ps after the rise). The inputs of ranks 1 and 2 are outputs of the rank before, which change only one divider delay and one clock-to-output delay after a rising edge of the cell's own clock. In all three ranks A is therefore stable for the whole low phase of S, in which it is selected, and it is passed to the mux without retiming. B is selected in the high phase, at whose start the inputs change, so B goes through a latch that is transparent while S is low and holds from the rising edge of S. The latch, its keeper, the clocked-inverter mux and the output inverter are sized as in mux2_tspc, and an inverter of 1 fin on each side buffers B into the latch. The cell has 24 devices against the 50 of mux2_tspc, so the 28 cells of ranks 0 to 2 take 728 devices out of the lane.
+
+A mux2_latch cell sends the value that its inputs hold during the low phase, where mux2_tspc sends the value captured at the rising edge before it. A word therefore reaches E and O one WCK, one C8 and one C4 period (2.24 ns) earlier than it did through four ranks of mux2_tspc. The B latch must hold past the rising edge of S, which the divider delay and the clock-to-output delay of the rank before provide at ranks 1 and 2 and the launch delay of the logic at rank 0. A must settle before S falls.
 
 ## Bit order
 
@@ -52,29 +62,31 @@ E carries D0, D2, ..., D30 and O carries D1, D3, ..., D31 in that time order. E 
 
 Each rank captures on the rising edge of its clock. A slot of rank r starts one clock-to-output delay after an edge of the rank's own clock, and that edge follows a rising edge of the next faster clock by one divider delay. The hold margin at each crossing is therefore the divider delay plus the clock-to-output delay, and the setup margin is the rest of the faster clock's period.
 
-Rank 0 is different because WCK is also the logic's clock. The word changes one launch delay after WCK rises (80, 150 and 300 ps at ff, tt and ss), so the hold margin at rank 0 is set by the logic, and the setup margin is the WCK period less the launch delay.
+Rank 0 is different because WCK is also the logic's clock and rank 0 does not retime A. The word changes one launch delay after WCK rises (80, 150 and 300 ps at ff, tt and ss). The hold margin of the B latch is that launch delay, and the setup margin of A is half the WCK period (640 ps) less the launch delay.
 
 At rank 3 the slot must settle before ffe_delay captures it. The capturing CK rise comes 80 ps after the CK rise that made the selecting C2 edge, that is 80 ps less the divider delay after the C2 edge. An A slot starts at a falling edge of C2 and a B slot at a rising edge.
 
 ## Results
 
-All figures come from transistors (schematic netlist of mux2_tspc) run with `signoff sim signoff/bastap.toml serializer --corner CORNER` and `mux_settle`. No mismatch and no extracted layout was simulated.
+All figures come from transistors (schematic netlists of mux2_latch and mux2_tspc) run with `signoff sim signoff/bastap.toml serializer --corner CORNER` and `mux_settle`. No mismatch and no extracted layout was simulated.
 
 ### Word order, rank 0 and power
 
 benches/serializer.sp drives the four clocks from PULSE sources with 10 ps edges, each rising 15 ps after the faster one. Each source resistance is 800 Ω divided by the number of clock pins on that clock, so every pin sees the same RC. The word changes one launch delay after WCK rises, with the delay chosen by the supply of the corner. Each D pin is driven through 200 Ω with 8 ps edges and carries 6 fF·wscale of bus wire. E and O are each loaded with 1 fF for the latch_hr input and 2 fF·wscale of wire.
 
-Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every pin carries its own 5-bit code and any misrouted pin gives order errors. The bench samples E and O 65 ps into each slot and compares the 160 bits with the expected order.
+Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every pin carries its own 5-bit code and any misrouted pin gives order errors. The bench samples E and O 65 ps into each slot and compares the 128 bits of words 1 to 4 with the expected order. Word 0 is held only until the first launch, so rank 0 never reads its A half.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| order_errors (of 160 bits) | 0 | 0 | 0 |
-| rank0_setup_ps | 1130.1 | 979.9 | 1200.3 |
-| rank0_hold_ps | 149.9 | 300.1 | 79.7 |
-| serializer_uw | 98.1 | 93.0 | 117.0 |
-| CPU time of the run (s) | 371 | 408 | 339 |
+| order_errors (of 128 bits) | 0 | 0 | 0 |
+| rank0_setup_ps | 489.6 | 339.6 | 559.8 |
+| rank0_hold_ps | 150.4 | 300.5 | 80.2 |
+| serializer_uw | 85.5 | 77.9 | 102.1 |
+| CPU time of the run (s) | 197 | 205 | 189 |
 
-The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit. The flip-flop's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 3.9 fJ per bit. The serializer bench was not run with doubled wires.
+With mux2_tspc in all four ranks the same bench gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff.
+
+The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 3.9 fJ per bit. The serializer bench was not run with doubled wires.
 
 ### Rank 3 settle
 
@@ -93,11 +105,13 @@ The margin is taken to the capturing CK edge, and the setup time of latch_hr is 
 
 ## Running the benches
 
-Netlist the cell with `make build/xschem/mux2_tspc.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 340 to 410 CPU seconds a corner and mux_settle about 25.
+Netlist the cells with `make build/xschem/mux2_tspc.spice build/xschem/mux2_latch.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 190 to 210 CPU seconds a corner and mux_settle about 25.
 
 Both benches set `.option rshunt=1e9`. Without it the operating point fails, because the flip-flops' dynamic nodes have no DC path. The shunt draws 0.7 nA at 0.7 V, which moves a 0.3 fF node by about 1.5 mV over a 640 ps hold.
 
 ## Open points
+
+- benches/crossing.sp and benches/mux_settle.sp still build rank 2 from mux2_tspc. Their rank 2 outputs change at the same C4 edges as those of mux2_latch, but their figures were not rerun with mux2_latch in rank 2.
 
 - The benches use a divider delay of 15 ps. clkgen reports a CK to C2 delay of 24.0, 31.9 and 43.7 ps at ff, tt and ss, and every picosecond above 15 ps comes off the rank 3 margins in the table above. With those delays the B slot margin becomes 22.8, 2.1 and 36.5 ps at tt, ss and ff (wscale=1), so the 15 ps asked of every crossing is not met at ss.
 - E and O change one divider delay plus one rank 3 clock-to-output delay after CK rises. With the clkgen delays, the 50 % crossing of E and O comes 39.6, 51.8 and 70.3 ps after CK rises at ff, tt and ss. ffe_delay expects 28 to 55 ps, so the ss case falls outside its window.
