@@ -44,7 +44,7 @@ RX_FARADS = 150e-15
 LOGIC_INPUT_FARADS = 1e-15
 
 # Transient length, and the window of compared bits at its end
-STOP_S = 10.0e-9
+STOP_S = 10.4e-9
 COMPARED_BITS = 128
 TAIL_S = 0.3e-9
 PHASES = 40
