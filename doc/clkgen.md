@@ -116,6 +116,16 @@ A least-squares fit of the 128 codes to an offset plus seven bit weights gives t
 | ss | 0.319 | 0.635 | 1.272 | 2.536 | 5.056 | 10.104 | 19.981 | −22.13 |
 | ff | 0.129 | 0.257 | 0.520 | 1.062 | 2.156 | 4.403 | 8.930 | −10.93 |
 
+benches/trim_weights.sp gives the same weights in under a minute: it runs the dcc_range circuit at code 0, at each bit alone and at code 127, and prints each bit's weight against code 0 (`signoff sim signoff/bastap.toml trim_weights --corner CORNER`, run folders build/duty/tw_tt, tw_ss and tw_ff).
+
+| trim_weights bench | tt | ss | ff |
+|---|---|---|---|
+| trim_weight_ps_bit0 to bit6 | 0.197 0.391 0.786 1.587 3.170 6.397 12.838 | 0.363 0.710 1.404 2.769 5.454 10.668 20.602 | 0.129 0.259 0.524 1.070 2.171 4.429 8.965 |
+| ui_mismatch_ps at code 0 / 64 / 127 | −15.08 / −2.24 / 10.15 | −22.53 / −1.93 / 17.91 | −10.96 / −1.99 / 6.50 |
+| CPU seconds | 47 | 50 | 57 |
+
+The single-bit weights at ss are taken near code 0, where the step is largest, so they run up to 14 % above the fitted weights.
+
 ## Known limits
 
 - At code 64 the mismatch at CKD is −1.9 to −2.2 ps, not zero. The trim covers it, but it takes 2 ps of the range on the long side, which leaves 8.5 ps at ff.
