@@ -33,47 +33,112 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - The duty replica turned its own rise and fall skew and the StrongARM offset into duty error, 1.2 to 2.5 ps plus about 2 ps at ss, which PRBS data never sees.
      - Blocks duty_mismatch_trimmed at ss
      - The logic locks with the replica inputs at 1/0 and at 0/1 (SWAP) and applies the mean of the two codes, which cancels both terms.
-     - The duty bench at every corner, and a logic bench case for the double lock. Neither is built yet, so both stand in signoff/pending.
+     - The duty bench at tt, ss and ff (16 seeds with threshold mismatch) prints both lock codes of every seed and the trimmed mismatch, see the duty page. The logic bench's converge cases run both locks with offsets of both signs, see the logic page.
    * - 5
      - WCK sampled the duty_rc ripple at one fixed phase. A single 4 ns pole left 3.5 mVpp of ripple per side, up to 0.4 ps of lock error that no vote removes.
      - Costs margin
      - Two RC sections of about 1 ns each cut the ripple below 0.2 mV.
-     - The duty bench prints the ripple at the StrongARM's sampling instant. Not built yet (duty_rc is listed in signoff/pending).
+     - The duty bench prints the ripple at the StrongARM's sampling instant: 0.086 mV at tt and 0.007 mV at ss (duty page).
    * - 6
      - The duty budget came to 3.4 to 4.2 ps when recomputed. Sixty fins a side give a 3 sigma offset of 16.4 mV, and the trim step at ss is about twice its ff value.
      - Costs margin
      - The swapped double lock, the two RC sections and a sixth trim bit that holds the ss step at 0.4 ps bring the budget to about 2.0 ps.
-     - The duty bench at ss and ff reports the lock codes and the trimmed mismatch. Not built yet. The trim step and range of dcc_trim are measured by the clkgen bench now.
+     - The duty bench reports the lock codes and the trimmed mismatch. It misses at ss (4.20 ps for one seed of 16, listed in signoff/pending), because each selector's A-path against B-path clock delay is a term that the budget did not carry. The dcc_range bench measures the seven-bit trim at CKD (clock generator page).
    * - 7
      - The model's driver pulse was taken into the pad alone. Without the line's 50 ohm the pad pole at ss falls from 30.7 to 14.6 GHz, and the model's eye came out 26 to 32 % low.
      - Blocks model_agreement at ss
      - Each tap's pulse is taken into the lane's own load (pad, channel and far end), and the driver bench always loads the pad with the line.
-     - The driver bench loads the pad with the line's 50 ohm now. model_error_pct at ss for pre 0, main 22, post 10 comes with the model.
+     - The model takes each tap's pulse into the pad, lead, channel and far end. The lane bench prints model_error_pct over the chosen codes, pre 0 main 22 post 10, and pre 2 main 20 post 8 at tt, ss and ff (lane and model pages).
    * - 8
      - The CI budget left out the duty bench. Twenty seeds at three corners and doubled wires made 120 closed-loop searches, far past the 30-minute run limit.
      - Blocks CI
      - Fast RC sections, both locks by bisection from a settled start, 16 seeds in parallel workers at most 60 CPU s each, and the doubled-wire duty study as a make target.
-     - The duty bench's CPU time per seed at ss, and the whole CI time in the README. Not built yet.
+     - The duty bench prints its CPU time per seed, and the README records the whole CI's CPU time.
    * - 9
      - On saturation the loop returned to mid code. A part that needs +5.5 ps with 1.2 ps of offset reached the rail still short and was left at 5.5 ps, where the rail code would leave 0.5 ps.
      - Blocks duty_mismatch_trimmed for such parts
      - On saturation the loop keeps the rail code and sets fail.
-     - A logic bench case with 5.5 ps of duty error and 1.2 ps of offset ends with fail set at the rail code. Not built yet.
+     - The logic bench's finding9 cases (5.5 ps of error, 1.2 ps of offset of both signs, 0.07 ps steps) end in MISSION with fail set at the rail code (logic page).
    * - D1
      - The sign of DCC_UP was undefined. SWAP reverses the raw comparator decision for the same CK error, and nothing inverts it back. A loop that steps up on DCC_UP in the swapped lock walks away from balance, reaches a rail and flags a good part as failed. The duty bench's own bisection and a real-number detector in the logic bench could share the same wrong reading.
      - Blocks duty_mismatch_trimmed and the logic bench
      - TRIM's direction is defined by the clkgen bench (see the clock generator page). DCC_UP's meaning must be stated for both SWAP values, measured on the transistor detector, and given to the model. The logic inverts the decision while SWAP is set.
-     - Not built yet (strongarm, duty_rc and the logic stand in signoff/pending with this rule).
+     - The detector bench measures DCC_UP at a known duty error of each sign with SWAP clear and set at tt, ss and ff, and row detector_sign holds its sign errors at 0 (duty page). The logic inverts DCC_UP while SWAP is set, and the planted fault that drops the inversion fails the logic bench.
    * - D2
      - A detector offset can rail one lock. At ff the trim reaches about 6 ps, and a 16 mV offset is worth about 1.7 ps. A clock that needs +4.5 ps then asks for +6.2 ps in one lock, rails, and leaves the part overcorrected by about 1.5 ps, 3.2 ps in all with the other terms, although the right code was in range.
      - Blocks duty_mismatch_trimmed for such parts
      - The trim range must cover the needed correction plus the detector's worst error at the same step (a seventh bit, or a wider range at the ss step of 0.4 ps). The loop always runs both locks and applies their mean, and the duty bench uses the logic's rail rule.
-     - Not built yet (listed in signoff/pending with this rule).
+     - The seven-bit trim covers +8.51 and -8.96 ps at ff and steps at most 0.363 ps at ss, measured at CKD by dcc_range (clock generator page). The logic runs both locks and keeps the rail code on saturation (logic bench), and the duty bench applies the same rules.
 
 Changes found in simulation
 ---------------------------
 
-The crossing bench showed that E and O reach ffe_delay 50 to 66 ps after CK rises at ss, not the 28 to 55 ps that finding 1 assumed, because the first divider stage takes about 36 ps and the falling edge of a rank 3 B slot about 29 ps more. The first latches then missed bits at ss. Every latch and selector of ffe_delay now runs on CK and CKB delayed by two inverting stages (the leaf cell ck_delay), so the whole stage captures later and its taps stay aligned. This is a change of the architecture. It has not yet had a review by reviewers who had no part in it, and that review stands in signoff/pending. At ss with wires doubled the crossing still misses (see below), and the remaining fix, a complementary C2 for rank 3, is not built yet.
+The crossing bench showed that E and O reach ffe_delay 50 to 66 ps after CK rises at ss, not the 28 to 55 ps that finding 1 assumed, because the first divider stage takes about 36 ps and the falling edge of a rank 3 B slot about 29 ps more. The first latches then missed bits at ss. Every latch and selector of ffe_delay now runs on CK and CKB delayed by two inverting stages (the leaf cell ck_delay), so the whole stage captures later and its taps stay aligned. This is a change of the architecture, and it was reviewed with the first lane below (R1 to R3). At ss with wires doubled the crossing still misses (see below).
+
+Review of the delayed clock and of the first lane
+-------------------------------------------------
+
+A reviewer with no part in the design read the delayed clock of ffe_delay against the specification and the plan (R1 to R3). Two further reviews read the first lane's netlists, reran short block decks and read its waveforms (L1 to L7). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The duty replica could not reach the delayed clock. On CK the loop would trim CK and leave ck_delay's own odd/even error (1.0 to 2.2 ps) in the taps.
+     - Blocks duty_mismatch_trimmed
+     - The replica sel2 sits inside ffe_delay on the CKD and CKBD wire of the tap selectors. ffe_delay takes SWAP and brings out DY and DYB.
+     - The duty bench at tt, ss and ff with threshold mismatch (duty page). It shows a remaining term that the replica does not share, each selector's A-path against B-path clock delay, which leaves 4.20 ps at ss for one seed (listed in signoff/pending).
+   * - R2
+     - The planned rank 3 fix cannot restore 15 ps at ss with wires doubled. The B slot's L1E setup is -7.9 ps there.
+     - Blocks wires_doubled_errors, costs margin
+     - Rank 3's B slot must arrive at least 18 ps earlier at ss with wires doubled, with the ff hold kept at 15 ps.
+     - Not built yet (listed in signoff/pending). The lane at ss with wires doubled makes 1 error in 128 bits with the eye closed (lane page).
+   * - R3
+     - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
+     - Costs margin, false fail flags
+     - A seventh trim bit, measured at CKD with the real loads. ck_delay has a first stage about four times larger and balanced rise and fall delays.
+     - dcc_range at CKD over all 128 codes: +12.35/-12.85, +19.68/-20.61 and +8.51/-8.96 ps at tt, ss and ff, every step positive, the worst ss step 0.363 ps. ck_delay's rise and fall delays agree within 0.06 ps at every corner (clock generator and duty pages).
+   * - L1
+     - The lane was measured while the tail bias was still settling, so energy read 19 to 27 % low and the eye was read on a growing signal.
+     - False figures on energy and eye height
+     - The lane starts from an operating point of the slice taken in the same run and fails when the far-end termination's mean current moves by more than 1 % between the first and last quarters of its window. The logic's SETTLE step covers the bias time constant.
+     - supply_drift_pct at every corner and setting, 0.38 to 0.71 % (lane page), and a test on a ramping synthetic current.
+   * - L2
+     - The lane read the eye height at the eye's edge (38.6 mV at ss against 49.5 mV at the centre of the same waveform).
+     - False figure on eye height
+     - Every sampling phase is aligned on its own, the eye is measured around its centre, and the width comes from interpolated edges.
+     - A test with a peaked eye whose centre sits at phase 34 of 40, and the lane at tt, ss and ff (lane page).
+   * - L3
+     - The three tap lines carry unequal loads, so MAIN lags its place by 2.1 to 3.2 ps.
+     - Costs margin
+     - Every tap line carries the same load, and the ffe_delay bench loads each tap as the driver does.
+     - Not built yet (listed in signoff/pending).
+   * - L4
+     - No device carries junction geometry, which could add up to about 90 fF a side at the pad.
+     - Could block return_loss
+     - Junction area and perimeter from one rule per fin on every device, and output pairs no larger than the tail current needs.
+     - Not built yet (listed in signoff/pending). The driver now has one unit a tap with the unit count as each device's multiplier, which does not change its capacitance.
+   * - L5
+     - Slow and cold is not covered, where the main tail node dips to 0.126 V under PRBS7.
+     - Costs margin
+     - Each block's shortest bench runs once at the crossed corners.
+     - Not run yet (listed in signoff/pending).
+   * - L6
+     - The tail DAC compresses by 4 to 6 % from code 1 to code 31, and IREF had no spread.
+     - Costs margin for model_agreement
+     - The model takes a per-code current table from a block run at the corner.
+     - The model bench sweeps each tap's tail current at the corner: the current per unit falls 4.4, 5.5 and 3.9 % from code 1 to 31 at tt, ss and ff (model page). IREF at plus and minus 10 % is not run yet (listed with L5).
+   * - L7
+     - Data disturbs the bias line by 4.3 mV peak to peak.
+     - Costs margin
+     - Local decoupling on the tail gate nets.
+     - Not built yet (listed in signoff/pending).
 
 Recorded runs
 -------------
