@@ -24,6 +24,7 @@ from benches.prbs import prbs7_bits  # noqa: E402
 UI = 40e-12
 CK_PERIOD = 2 * UI
 EDGE = CK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
+CLOCK_DELAY = 20e-12
 SEEDS = list(range(1, 17))
 MISMATCH_CELLS = ["ckbuf", "dcc_trim", "ck_delay", "sel2", "duty_rc", "strongarm"]
 LEVELS = ["ffe_delay", "duty_detector", "ffe_driver"]
@@ -36,13 +37,26 @@ DECIDE_STOP = SAMPLE_AT + 100e-12
 LONG_DECISION = 600e-12
 DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
 
+# Source stepping finds the operating point in about a third of the iterations that gmin
+# stepping needs, so it goes first; the lane's tolerances hold the figures within 0.01 ps
+OPTIONS = ".options klu gminsteps=0 reltol=3e-3 vntol=1e-5"
+PRBS_STEP = "2p"
+
 # A decision counts as settled when duty_rc sits within this of its steady state at the sample,
 # or when the steady state lies further on the side that the StrongARM chose
 SETTLE_VOLTS = 0.1e-3
 NOMINAL = 64
 
-# Trim step at CKD (ps a code) by process, only to aim the first decisions
-STEP_PS = {"tt": 0.19, "ss": 0.31, "ff": 0.13}
+# Change of the settled detector input a code (V) by process, the mean of earlier runs of
+# this bench, only to aim the first decisions of a seed
+SLOPE_A_CODE = {"tt": 1.9e-3, "ss": 3.1e-3, "ff": 1.4e-3}
+
+# Trip sweep of the detector alone: WCK rise and read-out, and the coarse and fine steps
+TRIP_WCK_AT = 50e-12
+TRIP_READ_AT = 210e-12
+TRIP_SPAN = 40e-3
+TRIP_FINE = 0.1e-3
+TRIP_MARGIN = 0.5e-3
 
 # PRBS run: nominal code, then the trimmed code, each over the same PRBS7 bits
 PRBS_BITS = int(os.environ.get("DUTY_PRBS_BITS", "48"))
@@ -85,13 +99,22 @@ def code_bits(code, width=7):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
+def clock_source(name, node, vdd, inverted):
+    # A B-source trapezoid has the edges of a PULSE without its breakpoints, each of which
+    # would restart the time step small. The first rise starts at 20 ps, as the PULSE did.
+    phase = f"(time-{CLOCK_DELAY + EDGE / 2:.6g})/{CK_PERIOD:.6g}+0.25"
+    wrapped = f"({phase}-floor({phase}))"
+    level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CK_PERIOD / EDGE:.6g}))"
+    return f"{name} {node} 0 V={vdd}*" + (f"(1-{level})" if inverted else level)
+
+
 def bench_top(vdd, prbs=None):
     """Instance and source lines shared by the decision and PRBS decks."""
     lines = [
         "* supply and pad clock, 10 ps edges through 50 ohm a side",
         f"Vdd vdd 0 {vdd}",
-        f"Vckp ckp_src 0 PULSE(0 {vdd} 20p {EDGE:.5g} {EDGE:.5g} {CK_PERIOD / 2 - EDGE:.5g} {CK_PERIOD:.4g})",
-        f"Vckn ckn_src 0 PULSE({vdd} 0 20p {EDGE:.5g} {EDGE:.5g} {CK_PERIOD / 2 - EDGE:.5g} {CK_PERIOD:.4g})",
+        clock_source("Bckp", "ckp_src", vdd, False),
+        clock_source("Bckn", "ckn_src", vdd, True),
         "Rckp ckp_src ckp 50",
         "Rckn ckn_src ckn 50",
         "",
@@ -176,10 +199,36 @@ def decision_deck(corner, cells_file, top, code, swap, initial, data_name, stop=
                  f"{CK_PERIOD * 8 - EDGE:.5g} {CK_PERIOD * 16:.5g})")
     lines.append(".ic " + " ".join(f"v({node})={initial[node]:.9g}" for node in RC_NODES))
     saved = ["v(dy)", "v(dyb)", "v(dcc_up)"] + [f"v({node})" for node in RC_NODES] + ["v(xdly.ckd)"]
-    lines += [".options klu", f".tran 1p {stop:.5g} 0 {DECIDE_STEP}",
+    lines += [OPTIONS, f".tran 1p {stop:.5g} 0 {DECIDE_STEP}",
               ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_name} " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trip_deck(corner, cells_file, top, common, low, high, steps):
+    """The seed's own duty_detector alone, its inputs held at DC, bisected between two
+    differentials with one WCK rise a try; every try is echoed."""
+    vdd = corner["vdd"]
+    detector = [line for line in top if line.startswith(("xdet ", "cload_up", "Rwck", "cwck"))]
+    if len(detector) != 4:
+        raise BenchError("the bench top has no duty_detector instance with its loads")
+    lines = deck_head(corner, cells_file, "duty detector trip sweep")
+    lines += [f"Vdd vdd 0 {vdd}", f"Vcm cm 0 {common:.6g}", "Vp dyb cm 0", "Vn cm dy 0"] + detector
+    lines.append(f"Vwck wck_src 0 PULSE(0 {vdd} {TRIP_WCK_AT:.5g} {EDGE:.5g} {EDGE:.5g} "
+                 f"{CK_PERIOD * 8 - EDGE:.5g} {CK_PERIOD * 16:.5g})")
+    tries = [f"tran 1p {TRIP_READ_AT + 5e-12:.5g} 0 {DECIDE_STEP}",
+             f"meas tran up find v(dcc_up) at={TRIP_READ_AT:.5g}",
+             "echo trip_point $&half $&up", "destroy all", "setplot const"]
+
+    # Both ends first, then halve the bracket on the side that each try leaves
+    lines += [".options klu", ".control", f"let low = {low / 2:.6e}", f"let high = {high / 2:.6e}",
+              "let half = low", "alter vp dc = $&half", "alter vn dc = $&half"] + tries
+    lines += ["let half = high", "alter vp dc = $&half", "alter vn dc = $&half"] + tries
+    lines += [f"repeat {steps}", "let half = (low + high) / 2", "alter vp dc = $&half", "alter vn dc = $&half"]
+    lines += tries[:3] + ["set decided = $&up", "destroy all", "setplot const",
+                          f"if $decided > {vdd / 2:.4g}", "let high = half", "else", "let low = half", "end",
+                          "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -193,6 +242,7 @@ class Seed:
         self.cpu = 0.0
         self.runs = 0
         self.retries = 0
+        self.spent = {}
         folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(folder)
 
@@ -213,23 +263,37 @@ class Seed:
         self.decisions = {0: {}, 1: {}}
         self.trip_low = -math.inf
         self.trip_high = math.inf
+        self.trip_alone = None
+        self.flips = []
         self.ripples = []
 
     def _run(self, name, text):
-        # The operating point of a few seeds fails at ff (gmin and source stepping both fail).
-        # Such a run starts instead from zero with uic and the same duty_rc start; the start
-        # correction of the decision then absorbs the longer settling of the clock path.
-        try:
-            self.cpu += run_ngspice(self.folder, name, text)
-        except BenchError as error:
-            self.cpu += getattr(error, "cpu", 0.0)
-            if "Timestep too small" not in str(error) and "operating point" not in str(error):
-                raise
-            print(f"duty: seed {self.seed}: {name} has no operating point, repeated from zero", flush=True)
-            lines = [line + " uic" if line.startswith(".tran ") else line for line in text.splitlines()]
-            self.cpu += run_ngspice(self.folder, name, "\n".join(lines) + "\n")
-            self.retries += 1
+        # The operating point of some decisions fails at ff. Such a run is repeated with gmin
+        # stepping, then with the lane's start options (1 GOhm from every node to ground and a
+        # gmin of 0.1 nS), and only then from zero with uic and the same duty_rc start, whose
+        # longer settling the start correction absorbs.
+        before = self.cpu
+        stepping = OPTIONS.replace(" gminsteps=0", "")
+        attempts = [("", text), ("with gmin stepping", text.replace(OPTIONS, stepping)),
+                    ("with rshunt and gmin", text.replace(OPTIONS, stepping + " rshunt=1e9 gmin=1e-10")),
+                    ("from zero", "\n".join(line + " uic" if line.startswith(".tran ") else line
+                                            for line in text.splitlines()) + "\n")]
+        for attempt, (how, deck) in enumerate(attempts):
+            if attempt:
+                print(f"duty: seed {self.seed}: {name} has no operating point, repeated {how}", flush=True)
+                self.retries += 1
+            try:
+                self.cpu += run_ngspice(self.folder, name, deck)
+                break
+            except BenchError as error:
+                self.cpu += getattr(error, "cpu", 0.0)
+                if attempt == len(attempts) - 1 or ("Timestep too small" not in str(error)
+                                                    and "operating point" not in str(error)):
+                    raise
         self.runs += 1
+        kind = name.split("_")[0].split(".")[0]
+        runs, seconds = self.spent.get(kind, (0, 0.0))
+        self.spent[kind] = (runs + 1, seconds + self.cpu - before)
 
     def decide(self, code, swap, initial):
         """Run one decision; return its record, or the corrected start when duty_rc was not settled."""
@@ -270,6 +334,27 @@ class Seed:
                 "error": actual - settled, "mean": mean_dyb - mean_dy, "initial": corrected,
                 "ripple_sample": at_sample, "ripple_peak": float(np.max(np.abs(ripple)))}
 
+    def sweep_trip(self, common):
+        """Trip point of the detector alone at the given input common mode."""
+        vdd = self.corner["vdd"]
+        steps = int(math.ceil(math.log2(2 * TRIP_SPAN / TRIP_FINE)))
+        self._run("trip.sp", trip_deck(self.corner, self.cells_file, self.top, common, -TRIP_SPAN, TRIP_SPAN, steps))
+        low, high = dm.trip_bracket(dm.parse_trip_log((self.folder / "trip.log").read_text(), vdd))
+        if high - low > TRIP_FINE:
+            raise BenchError(f"seed {self.seed}: the trip sweep left a bracket of {(high - low) * 1e3:.3f} mV")
+        self.trip_alone = (low + high) / 2
+        print(f"duty: seed {self.seed}: detector alone trips at {self.trip_alone * 1e3:+.3f} mV "
+              f"(common mode {common:.3f} V)", flush=True)
+
+    def slope(self, swap):
+        """Settled input change a code, measured where two codes are known, else from the trim step."""
+        for side, sign in ((swap, 1), (1 - swap, -1)):
+            known = self.decisions[side]
+            if len(known) > 1:
+                codes = sorted(known)
+                return sign * (known[codes[-1]]["settled"] - known[codes[0]]["settled"]) / (codes[-1] - codes[0])
+        return SLOPE_A_CODE.get(self.corner["process"], 2e-3) * (1 if swap else -1)
+
     def guess_initial(self, code, swap):
         """duty_rc start for a code, from the settled starts found so far."""
         known = self.decisions[swap]
@@ -282,12 +367,23 @@ class Seed:
                 for side, twin in ((RC_NODES[:2], RC_NODES[2:]), (RC_NODES[2:], RC_NODES[:2])):
                     for node, partner in zip(side, twin):
                         mirrored[node] = nearest["initial"][partner]
+                shift = self.slope(swap) * (code - nearest["code"]) / 2
+                for node in RC_NODES[:2]:
+                    mirrored[node] -= shift
+                for node in RC_NODES[2:]:
+                    mirrored[node] += shift
                 return mirrored
             return {node: vdd / 2 for node in RC_NODES}
         codes = sorted(known)
         nearest = min(codes, key=lambda value: abs(value - code))
         guess = dict(known[nearest]["initial"])
-        if len(codes) > 1:
+        if len(codes) == 1:
+            shift = self.slope(swap) * (code - nearest) / 2
+            for node in RC_NODES[:2]:
+                guess[node] -= shift
+            for node in RC_NODES[2:]:
+                guess[node] += shift
+        else:
             far = max(codes, key=lambda value: abs(value - nearest))
             for node in RC_NODES:
                 slope = (known[far]["initial"][node] - known[nearest]["initial"][node]) / (far - nearest)
@@ -303,7 +399,13 @@ class Seed:
             record = self.decide(code, swap, initial)
             print(f"duty: seed {self.seed}: code {code}, SWAP {swap}: dcc_up {int(record['up'])}, input "
                   f"{record['actual'] * 1e3:+.3f} mV, settled {record['settled'] * 1e3:+.3f} mV", flush=True)
-            safe = record["settled"] >= record["actual"] if record["up"] else record["settled"] <= record["actual"]
+
+            # The decision also stands when the settled input lies at or beyond an input at
+            # which the comparator chose the same side, in this run or an earlier one
+            if record["up"]:
+                safe = record["settled"] >= min(record["actual"], self.trip_high)
+            else:
+                safe = record["settled"] <= max(record["actual"], self.trip_low)
             if abs(record["error"]) < SETTLE_VOLTS or safe:
                 break
             initial = record["initial"]
@@ -312,38 +414,43 @@ class Seed:
                              f"({record['error'] * 1e3:.3f} mV off)")
         self.decisions[swap][code] = record
         self.ripples.append((record["ripple_sample"], record["ripple_peak"]))
+        self.bracket(record)
+        return record["up"] != bool(swap)
+
+    def bracket(self, record):
+        """Narrow the trip point with one decision; one trip point must explain them all."""
         if record["up"]:
             self.trip_high = min(self.trip_high, record["actual"])
         else:
             self.trip_low = max(self.trip_low, record["actual"])
-
-        # One trip point must explain every decision of both locks
         if self.trip_low > self.trip_high:
             raise BenchError(f"seed {self.seed}: the StrongARM decided down at {self.trip_low * 1e3:+.3f} mV "
                              f"and up at {self.trip_high * 1e3:+.3f} mV")
-        return record["up"] != bool(swap)
 
     def predicted_flip(self, swap):
         """Code at which the settled input is expected to cross the StrongARM's trip point."""
         known = self.decisions[swap]
         if not known:
-            return NOMINAL
-        if math.isfinite(self.trip_low) and math.isfinite(self.trip_high):
-            trip = (self.trip_low + self.trip_high) / 2
-        elif math.isfinite(self.trip_low):
-            trip = self.trip_low + 1e-3
-        elif math.isfinite(self.trip_high):
-            trip = self.trip_high - 1e-3
+            return self.flips[0] if self.flips else NOMINAL
+        if self.trip_alone is None:
+            first = next(iter(known.values()))["initial"]
+            self.sweep_trip((first[RC_NODES[1]] + first[RC_NODES[3]]) / 2)
+
+        # Trip from the detector alone wherever the decisions so far allow it
+        low, high, alone = self.trip_low, self.trip_high, self.trip_alone
+        if low < alone < high:
+            trip = alone
+        elif math.isfinite(low) and math.isfinite(high):
+            trip = (low + high) / 2
+        elif math.isfinite(low):
+            trip = low + TRIP_MARGIN
         else:
-            trip = 0.0
-        codes = sorted(known)
-        if len(codes) > 1:
-            slope = (known[codes[-1]]["settled"] - known[codes[0]]["settled"]) / (codes[-1] - codes[0])
-        else:
-            step = STEP_PS.get(self.corner["process"], 0.2) * 1e-12
-            slope = self.corner["vdd"] * step / CK_PERIOD * (1 if swap else -1)
+            trip = high - TRIP_MARGIN
+
+        slope = self.slope(swap)
         if slope == 0:
             return None
+        codes = sorted(known)
         nearest = known[codes[len(codes) // 2]]
         crossing = nearest["code"] + (trip - nearest["settled"]) / slope
         return int(math.ceil(crossing))
@@ -425,7 +532,7 @@ def prbs_deck(corner, cells_file, top, codes, data_name):
 
     stop = start + len(codes) * segment + 10e-12
     saved = ["v(txp)", "v(txn)", "v(xdly.ckd)"]
-    lines += [".options klu", f".tran 1p {stop:.5g} 0 1.5p", ".save " + " ".join(saved),
+    lines += [OPTIONS, f".tran 1p {stop:.5g} 0 {PRBS_STEP}", ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_name} " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n", start, segment
@@ -467,6 +574,7 @@ def run_seed(corner, seed, folder):
     for swap in (0, 1):
         flip = state.find_flip(swap)
         flips.append(flip)
+        state.flips.append(flip)
         lock = dm.loop_lock(lambda code, f=flip: code < f)
         locks.append(lock)
         print(f"duty: seed {seed}: SWAP {swap} flips at code {flip}, locks at {lock[0]}"
@@ -479,9 +587,12 @@ def run_seed(corner, seed, folder):
     ripple_peak = max(peak for _, peak in state.ripples)
     print(f"duty: seed {seed}: code {applied}, untrimmed {untrimmed:.3f} ps, trimmed {trimmed:.3f} ps, "
           f"{state.runs} runs, {state.cpu:.1f} CPU s ({time.time() - started:.0f} s)", flush=True)
+    spent = ", ".join(f"{kind} {runs} runs {seconds:.1f} s" for kind, (runs, seconds) in sorted(state.spent.items()))
+    distinct = sum(len(state.decisions[swap]) for swap in (0, 1))
+    print(f"duty: seed {seed}: CPU by run: {spent}; {distinct} codes decided, {state.retries} repeated for the operating point", flush=True)
     return {"seed": seed, "locks": [lock[0] for lock in locks], "flips": flips, "applied": applied,
             "railed": railed, "untrimmed": untrimmed, "trimmed": trimmed, "ripple": ripple, "ripple_peak": ripple_peak,
-            "trip_low": state.trip_low, "trip_high": state.trip_high, "cpu": state.cpu, "runs": state.runs,
+            "trip_alone": state.trip_alone, "trip_low": state.trip_low, "trip_high": state.trip_high, "cpu": state.cpu, "runs": state.runs,
             "decisions": {swap: sorted((code, record["up"]) for code, record in state.decisions[swap].items())
                           for swap in (0, 1)}}
 
@@ -489,7 +600,8 @@ def run_seed(corner, seed, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=int(os.environ.get("DUTY_WORKERS", "4")))
-    parser.add_argument("--seeds", type=int, nargs="*", default=SEEDS)
+    seeds = [int(word) for word in os.environ["DUTY_SEEDS"].split(",")] if os.environ.get("DUTY_SEEDS") else SEEDS
+    parser.add_argument("--seeds", type=int, nargs="*", default=seeds)
     args = parser.parse_args(argv)
     if args.workers < 1 or not args.seeds:
         raise BenchError("at least one worker and one seed are needed")

@@ -302,3 +302,47 @@ def rc_periodic(a, b, t, u, t_end, period):
 def initial_for(a, state_now, state_wanted, elapsed):
     """Change of the starting state that moves the state at `elapsed` by the wanted amount."""
     return _expm(-a * elapsed) @ (np.asarray(state_wanted, dtype=float) - np.asarray(state_now, dtype=float))
+
+
+# Trip point of the comparator alone
+
+def trip_bracket(points):
+    """Bracket (low, high) of the differential input at which the decisions turn from down to up.
+
+    points holds (differential, up) pairs in any order; every down must lie below every up.
+    """
+    points = list(points)
+    if not points:
+        raise DutyError("no trip decisions")
+    for value, up in points:
+        if not isinstance(up, bool) or not math.isfinite(value):
+            raise DutyError(f"garbled trip decision {value!r}, {up!r}")
+    downs = [value for value, up in points if not up]
+    ups = [value for value, up in points if up]
+    if not downs or not ups:
+        raise DutyError("the trip decisions do not change side, so the sweep misses the trip point")
+    low, high = max(downs), min(ups)
+    if low >= high:
+        raise DutyError(f"the comparator decided down at {low:.6g} and up at {high:.6g}")
+    return low, high
+
+
+def parse_trip_log(text, vdd):
+    """(half differential, up) pairs from the trip_point lines of a sweep log."""
+    points = []
+    for line in text.splitlines():
+        if not line.startswith("trip_point"):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise DutyError(f"unparsed trip line: {line!r}")
+        try:
+            half, level = float(words[1]), float(words[2])
+        except ValueError as error:
+            raise DutyError(f"unparsed trip line: {line!r}") from error
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise DutyError(f"DCC_UP at {level:.3f} V in the trip sweep at {2 * half:.6g} V")
+        points.append((2 * half, level > vdd / 2))
+    if not points:
+        raise DutyError("no trip_point lines in the sweep log")
+    return points

@@ -232,3 +232,40 @@ def test_grid_start_rejects_scattered_or_missing_crossings():
     scattered = np.random.default_rng(5).uniform(0, 100 * UI, 200)
     with pytest.raises(dm.DutyError):
         dm.grid_start(scattered, UI, 0.0)
+
+
+# Trip point of the detector alone
+
+def test_trip_bracket_known_answer_in_both_orders():
+    points = [(-4e-3, False), (1.2e-3, False), (1.4e-3, True), (6e-3, True)]
+    assert dm.trip_bracket(points) == (1.2e-3, 1.4e-3)
+    assert dm.trip_bracket(list(reversed(points))) == (1.2e-3, 1.4e-3)
+
+
+def test_trip_bracket_fails_on_one_side_crossed_or_garbled():
+    with pytest.raises(dm.DutyError):
+        dm.trip_bracket([])
+    with pytest.raises(dm.DutyError):
+        dm.trip_bracket([(1e-3, True), (2e-3, True)])
+    with pytest.raises(dm.DutyError):
+        dm.trip_bracket([(1e-3, True), (2e-3, False)])
+    with pytest.raises(dm.DutyError):
+        dm.trip_bracket([(math.nan, True), (2e-3, False)])
+    with pytest.raises(dm.DutyError):
+        dm.trip_bracket([(1e-3, 1), (2e-3, False)])
+
+
+def test_parse_trip_log_doubles_the_half_and_reads_the_side():
+    log = "Note: noise\ntrip_point -0.002 7.8E-07\ntrip_point 0.0009 0.69998\n"
+    assert dm.parse_trip_log(log, 0.7) == [(-0.004, False), (0.0018, True)]
+
+
+def test_parse_trip_log_fails_on_missing_garbled_or_unresolved_lines():
+    with pytest.raises(dm.DutyError):
+        dm.parse_trip_log("no sweep here\n", 0.7)
+    with pytest.raises(dm.DutyError):
+        dm.parse_trip_log("trip_point 0.001\n", 0.7)
+    with pytest.raises(dm.DutyError):
+        dm.parse_trip_log("trip_point 0.001 high\n", 0.7)
+    with pytest.raises(dm.DutyError):
+        dm.parse_trip_log("trip_point 0.001 0.35\n", 0.7)
