@@ -36,7 +36,7 @@ A start from zero (uic) was tried first, with the driver's and the channel's nod
 
 The word source has its own check, `signoff sim signoff/bastap.toml word_source_check --corner tt`, which clocks it with a kit inverter and compares 256 bits with PRBS7. With the bridge and 1.5 kΩ it gave 0 errors and a launch delay of 167 ps to the 50 % crossing at tt in 6 CPU seconds, where the 64 kit cells gave 178 ps in 193 CPU seconds.
 
-The transient runs 10 ns with a 1.5 ps maximum step, KLU, reltol=3e-3 and vntol=1e-5. Sparse 1.3 stalls on the word source's bridges.
+The transient runs 10.4 ns with a 1.5 ps maximum step, KLU, reltol=3e-3 and vntol=1e-5. Sparse 1.3 stalls on the word source's bridges.
 
 Each tap setting has its own transient. A code change in a running lane pulls VB down by several millivolts, and it recovers with a time constant of about 2.5 ns (doc/failures/tail_bias_code_step.md), which would cost more simulated time than a start from the operating point.
 
@@ -44,7 +44,7 @@ Each tap setting has its own transient. A code change in a running lane pulls VB
 
 The sent bits are read from D[31:0] 10 ps before each rising edge of WCK. The first two words carry the logic's reset and are left out, and every later bit must obey the PRBS7 recurrence b[n] = b[n-6] xor b[n-7], or the run fails.
 
-The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over the last 128 UIs before the end of the run (ending 0.3 ns early), with one guard UI on either side. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The decision phase has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the decision phase, interpolated between phases, against the decision phase's alignment. A far end that carries the bits inverted is a failure.
+The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over the last 128 UIs before the end of the run (ending 0.3 ns early), with one guard UI on either side. The first PRBS7 bit reaches the far end about 4.1 ns into the run at tt and 4.5 ns at ss, so the window starts at least ten UIs later. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The decision phase has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the decision phase, interpolated between phases, against the decision phase's alignment. A far end that carries the bits inverted is a failure.
 
 | Figure | Meaning |
 |---|---|
@@ -81,24 +81,24 @@ Every figure below comes from transistors (the schematic netlists of the leaf ce
 
 | Figure | tt | ss | ff | ss, wscale=2 |
 |---|---|---|---|---|
-| errors (of bits) | 0 of 128 | 0 of 128 | 0 of 128 | 1 of 128 |
+| errors (of bits) | 0 of 128 | 0 of 128 | 0 of 128 | 2 of 128 |
 | eye_height_mv | 91.2 | 87.4 | 89.2 | -23.0 |
-| eye_width_ui | 0.885 | 0.890 | 0.892 | 0.000 |
-| energy_pj | 0.294 | 0.266 | 0.324 | 0.276 |
+| eye_width_ui | 0.888 | 0.890 | 0.895 | 0.000 |
+| energy_pj | 0.294 | 0.266 | 0.325 | 0.276 |
 | rank0_setup_ps / rank0_hold_ps | 463 / 166 | 307 / 317 | 535 / 96 | 297 / 323 |
-| supply_drift_pct (chosen codes) | 0.65 | 0.58 | 0.41 | 0.71 |
-| supply_drift_pct of the other settings | 0.69 / 0.60 | 0.57 / 0.65 | 0.44 / 0.38 | not run |
+| supply_drift_pct (chosen codes) | 0.89 | 0.43 | 0.69 | 0.37 |
+| supply_drift_pct of the other settings | 0.92 / 0.82 | 0.47 / 0.87 | 0.72 / 0.64 | not run |
 | chosen codes (pre, main, post) | 1, 22, 9 | 1, 22, 9 | 1, 22, 9 | 1, 22, 9 |
 | eye_mv_s1 / s2 / s3 | 91.2 / 88.9 / 86.5 | 87.4 / 87.4 / 82.3 | 89.2 / 87.4 / 84.6 | -23.0 |
 | model_eye_mv_s1 / s2 / s3 | 93.5 / 92.5 / 87.4 | 91.6 / 89.9 / 86.0 | 91.1 / 90.6 / 84.9 | not compared |
 | model_error_pct | 4.1 | 4.7 | 3.6 | not compared |
-| cpu_s_per_bit | 1.58 | 1.48 | 1.86 | 1.35 |
-| CPU s of the ngspice runs | 1185 | 1107 | 1396 | 337 |
-| CPU s of the whole bench (user time of signoff sim, model included) | 1308 | 1194 | 1483 | 422 |
+| cpu_s_per_bit | 1.69 | 1.62 | 1.99 | 1.48 |
+| CPU s of the ngspice runs | 1322 | 1264 | 1553 | 386 |
+| CPU s of the whole bench (user time of signoff sim, model included) | 1439 | 1360 | 1656 | 482 |
 
-With every wire load doubled at ss the lane makes 1 error in 128 bits and its eye is closed (-23.0 mV), because the crossing from serializer rank 3 into ffe_delay misses there (the ffe_delay page records a negative L1E setup at ss with doubled wires). That run compares the chosen codes alone. The doubled-wire rows are reported and gate nothing.
+With every wire load doubled at ss the lane makes 2 errors in 128 bits and its eye is closed (-23.0 mV), because the crossing from serializer rank 3 into ffe_delay misses there (the ffe_delay page records a negative L1E setup at ss with doubled wires). That run compares the chosen codes alone. The doubled-wire rows are reported and gate nothing.
 
-The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at ff, tt and ss) against the transistor WCK. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 0.59, 5.60 and 0.33 % at tt, ss and ff (5.78 % at ss with doubled wires), because the switching current of the clocks and the logic follows the data. That figure is reported only.
+The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at ff, tt and ss) against the transistor WCK. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct reads up to 0.92 % at tt and the check has little room there. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 1.39, 1.01 and 1.71 % at tt, ss and ff (1.48 % at ss with doubled wires), because the switching current of the clocks and the logic follows the data. That figure is reported only.
 
 ![Far-end eye at tt](img/eye_tt.png)
 
@@ -116,7 +116,7 @@ Device evaluation takes most of a lane's CPU time, at about 11 µs a device for 
 | mux2_latch in rank 0 | 1473 | 3443 | 12876 | 216 | 1.73 |
 | mux2_latch in ranks 0 to 2 | 1161 | 3598 | 14062 | 211 | 1.69 |
 
-Against the first row, the second row moved the far-end differential voltage by at most 0.26 mV from 1 to 5 ns, the 6 WCK crossings by at most 0.23 ps, the 100 CK crossings by at most 0.08 ps and the 50 C2 crossings by at most 0.14 ps. An abstol of 1 nA on top of the third row gave 2.45 CPU s a UI and was not kept. The first 5 ns are mostly start-up. In the whole runs of the results above, with the top level that carries the duty detector and the seven-bit trim (1220 devices), a 10 ns setting took 360 to 410 CPU seconds, and cpu_s_per_bit is the sum over the three settings divided by their 750 simulated UIs. The aim of 1 CPU s a UI, and the limit of 1.5 asked of every corner, are not met at every corner (see the table). The cost per device and Newton iteration is about the same in every row, so the rest would have to come from fewer devices (the 100 devices of rank 3, the 180 of ffe_delay and the 120 of clkgen are now the largest groups after the 672 of ranks 0 to 2) or from fewer iterations at each time point (3.7 to 3.9).
+Against the first row, the second row moved the far-end differential voltage by at most 0.26 mV from 1 to 5 ns, the 6 WCK crossings by at most 0.23 ps, the 100 CK crossings by at most 0.08 ps and the 50 C2 crossings by at most 0.14 ps. The third row starts the driver's bias from an operating point, which is meant to change the far end. The last two rows change the design, so that a word leaves the serializer earlier, and their waveforms were not compared with the first row. The serializer bench checks their word order at tt, ss and ff (see the serializer page). An abstol of 1 nA on top of the third row gave 2.45 CPU s a UI and was not kept. The first 5 ns are mostly start-up. In the whole runs of the results above, with the top level that carries the duty detector and the seven-bit trim (1220 devices), a 10.4 ns setting took 420 to 526 CPU seconds, and cpu_s_per_bit is the sum over the three settings divided by their 780 simulated UIs. The aim of 1 CPU s a UI, and the limit of 1.5 asked of every corner, are not met at every corner (see the table). The cost per device and Newton iteration is about the same in every row, so the rest would have to come from fewer devices (the 100 devices of rank 3, the 180 of ffe_delay and the 120 of clkgen are now the largest groups after the 672 of ranks 0 to 2) or from fewer iterations at each time point (3.7 to 3.9).
 
 ## Tests
 
