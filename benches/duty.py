@@ -38,9 +38,10 @@ LONG_DECISION = 600e-12
 DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
 
 # Source stepping finds the operating point in about a third of the iterations that gmin
-# stepping needs, so it goes first; the lane's tolerances hold the figures within 0.01 ps
+# stepping needs, so it goes first. A PRBS step of 2 ps moved a UI mismatch by 0.26 ps
+# against a 0.5 ps step, and 1.5 ps by 0.07 ps.
 OPTIONS = ".options klu gminsteps=0 reltol=3e-3 vntol=1e-5"
-PRBS_STEP = "2p"
+PRBS_STEP = "1.5p"
 
 # A decision counts as settled when duty_rc sits within this of its steady state at the sample,
 # or when the steady state lies further on the side that the StrongARM chose
@@ -222,7 +223,7 @@ def trip_deck(corner, cells_file, top, common, low, high, steps):
              "echo trip_point $&half $&up", "destroy all", "setplot const"]
 
     # Both ends first, then halve the bracket on the side that each try leaves
-    lines += [".options klu", ".control", f"let low = {low / 2:.6e}", f"let high = {high / 2:.6e}",
+    lines += [".options klu gminsteps=0", ".control", f"let low = {low / 2:.6e}", f"let high = {high / 2:.6e}",
               "let half = low", "alter vp dc = $&half", "alter vn dc = $&half"] + tries
     lines += ["let half = high", "alter vp dc = $&half", "alter vn dc = $&half"] + tries
     lines += [f"repeat {steps}", "let half = (low + high) / 2", "alter vp dc = $&half", "alter vn dc = $&half"]
@@ -264,6 +265,8 @@ class Seed:
         self.trip_low = -math.inf
         self.trip_high = math.inf
         self.trip_alone = None
+        self.lowest_up = math.inf
+        self.highest_down = -math.inf
         self.flips = []
         self.ripples = []
 
@@ -355,6 +358,21 @@ class Seed:
                 return sign * (known[codes[-1]]["settled"] - known[codes[0]]["settled"]) / (codes[-1] - codes[0])
         return SLOPE_A_CODE.get(self.corner["process"], 2e-3) * (1 if swap else -1)
 
+    def shifted(self, start, change):
+        """Start that moves duty_rc's differential at the sample by change, both sections alike.
+
+        A start offset decays toward the forced response before the sample, so it is scaled up
+        through the network's transition matrix rather than added as it is.
+        """
+        a, _ = self.rc
+        sample = SAMPLE_AT + 5e-12
+        low = dm.initial_for(a, [0.0, 0.0], [-change / 2, -change / 2], sample)
+        high = dm.initial_for(a, [0.0, 0.0], [change / 2, change / 2], sample)
+        moved = dict(start)
+        for node, delta in zip(RC_NODES, list(low) + list(high)):
+            moved[node] += float(delta)
+        return moved
+
     def guess_initial(self, code, swap):
         """duty_rc start for a code, from the settled starts found so far."""
         known = self.decisions[swap]
@@ -367,22 +385,13 @@ class Seed:
                 for side, twin in ((RC_NODES[:2], RC_NODES[2:]), (RC_NODES[2:], RC_NODES[:2])):
                     for node, partner in zip(side, twin):
                         mirrored[node] = nearest["initial"][partner]
-                shift = self.slope(swap) * (code - nearest["code"]) / 2
-                for node in RC_NODES[:2]:
-                    mirrored[node] -= shift
-                for node in RC_NODES[2:]:
-                    mirrored[node] += shift
-                return mirrored
+                return self.shifted(mirrored, self.slope(swap) * (code - nearest["code"]))
             return {node: vdd / 2 for node in RC_NODES}
         codes = sorted(known)
         nearest = min(codes, key=lambda value: abs(value - code))
         guess = dict(known[nearest]["initial"])
         if len(codes) == 1:
-            shift = self.slope(swap) * (code - nearest) / 2
-            for node in RC_NODES[:2]:
-                guess[node] -= shift
-            for node in RC_NODES[2:]:
-                guess[node] += shift
+            guess = self.shifted(guess, self.slope(swap) * (code - nearest))
         else:
             far = max(codes, key=lambda value: abs(value - nearest))
             for node in RC_NODES:
@@ -403,9 +412,11 @@ class Seed:
             # The decision also stands when the settled input lies at or beyond an input at
             # which the comparator chose the same side, in this run or an earlier one
             if record["up"]:
-                safe = record["settled"] >= min(record["actual"], self.trip_high)
+                self.lowest_up = min(self.lowest_up, record["actual"])
+                safe = record["settled"] >= self.lowest_up
             else:
-                safe = record["settled"] <= max(record["actual"], self.trip_low)
+                self.highest_down = max(self.highest_down, record["actual"])
+                safe = record["settled"] <= self.highest_down
             if abs(record["error"]) < SETTLE_VOLTS or safe:
                 break
             initial = record["initial"]
