@@ -81,10 +81,10 @@ rr1_6 src6 r1_6 200
 rr1_7 src7 r1_7 200
 
 * build rank 2 on C4
-x2_0 r1_0 r1_4 c4 r2_0 vdd 0 mux2_tspc
-x2_1 r1_1 r1_5 c4 r2_1 vdd 0 mux2_tspc
-x2_2 r1_2 r1_6 c4 r2_2 vdd 0 mux2_tspc
-x2_3 r1_3 r1_7 c4 r2_3 vdd 0 mux2_tspc
+x2_0 r1_0 r1_4 c4 r2_0 vdd 0 mux2_latch
+x2_1 r1_1 r1_5 c4 r2_1 vdd 0 mux2_latch
+x2_2 r1_2 r1_6 c4 r2_2 vdd 0 mux2_latch
+x2_3 r1_3 r1_7 c4 r2_3 vdd 0 mux2_latch
 
 * build rank 3 on C2
 xe r2_0 r2_2 c2 e vdd 0 mux2_tspc
