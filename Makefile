@@ -40,8 +40,8 @@ test: all lint $(CHECK_TARGETS)
 
 # transistor lane at the typical corner, with its eye
 lane: all
-	signoff sim signoff/bastap.toml lane --corner tt
-	@echo "eye diagram: build/signoff/bastap.sim.lane/spec/lane/tt/eye.png"
+	signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt
+	@echo "eye diagrams: s1/eye.png, s2/eye.png and s3/eye.png in the lane's run folder under build/lane_tt"
 
 # design-review studies at tt, ss, ff and ss with wires doubled; the lane's
 # rank 0 margins come from the lane runs of the last signoff run

@@ -1,13 +1,14 @@
 # bastap
 
-bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed on the ASAP7 predictive PDK with low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ±5 % from -40 to 125 °C. It takes a 32-bit word at 781.25 MHz, serializes it with half-rate clocking from a 12.5 GHz differential clock, and drives the pad through a three-tap CML FFE (pre, main, post). The taps are 1 UI apart because three half-rate 2:1 selectors read even and odd streams that half-rate latches have delayed by one UI each, so no latch or clock runs at 25 GHz. This is a pre-layout design: leaf cells are xschem schematics, everything above them is hand-written SPICE, and every figure below comes from ngspice.
+bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed on the ASAP7 predictive PDK with low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ±5 % from -40 to 125 °C. It takes a 32-bit word at 781.25 MHz, serializes it with half-rate clocking from a 12.5 GHz differential clock, and drives the pad through a three-tap CML FFE (pre, main, post). The taps are 1 UI apart because three half-rate 2:1 selectors read even and odd streams that half-rate latches have delayed by one UI each, so no latch or clock runs at 25 GHz. A duty-cycle loop trims the half-rate clock so that the odd and even UIs stay equal, and the logic brings the slice up and holds its codes. This is a pre-layout design: leaf cells are xschem schematics, everything above them is hand-written SPICE, the logic is SystemVerilog, and the real-number model that chooses the tap codes is SystemVerilog run in Verilator.
 
 ```
- CKP/CKN 12.5 GHz ─► ckbuf + dcc_trim ─┬─ CK/CKB ───────────────────────────┐
-                                       ├─► clkdiv16 ─ C2 C4 C8 WCK          ▼
-                                       │               │            ffe_delay: 7 latch_hr, 3 sel2
-      logic (PRBS7) ◄── WCK ◄──────────┘               ▼            PRE MAIN POST at 25 Gb/s
-      D[31:0] ───────────────────────► serializer 32:2 (mux2_tspc) ─ E/O ─►┘
+ CKP/CKN 12.5 GHz ─► ckbuf + dcc_trim ─┬─ CK/CKB ─► ck_delay ─ CKD/CKBD ───────┐
+        TRIM[6:0] ─────────┘           ├─► clkdiv16 ─ C2 C4 C8 WCK            ▼
+                                       │               │            ffe_delay: 7 latch_hr, 3 sel2,
+  logic (bastap_logic) ◄── WCK ◄───────┘               ▼            replica sel2 ─ DY/DYB ─► duty_detector
+      D[31:0] ───────────────────────► serializer 32:2 ─ E/O ─►     PRE MAIN POST at 25 Gb/s   (duty_rc,
+      TRIM SWAP TAPS ◄── registers, bring-up, duty loop ◄────────────────── DCC_UP ◄────────── strongarm)
                                                                      ▼
                   ffe_driver: predrv, cml_pair, tail_unit DACs, bias, term_pad ─► TXP/TXN
                                                                      ▼
@@ -48,17 +49,18 @@ The flow runs on a Linux machine with these tools on PATH:
 | Tool | Used for |
 |---|---|
 | `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending. |
-| ngspice 45 with OSDI and XSPICE (d_cosim, ivlng) | Every simulation |
+| ngspice 45 with OSDI and XSPICE (d_cosim, ivlng) | Every circuit simulation |
 | xschem | Netlisting the leaf cells |
-| Icarus Verilog (iverilog) | The RTL word source inside ngspice, and the RTL tests |
-| Verilator | Lint of the RTL |
+| Icarus Verilog (iverilog) | The logic inside the lane through d_cosim, the logic bench and the reset test |
+| Verilator 5 with `--timing`, and a C++20 compiler | Lint of the logic, and the real-number model, which make builds once into build/model |
+| Yosys with read_slang | A synthesis check of the logic (every module maps to gates with no latch) |
 | Python 3.11 | Benches, measurements and plots (packages pinned in requirements.txt, installed into .venv by make) |
 
 The ASAP7 kit must be under `$PDK_ROOT/asap7` (models/ngspice, models/osdi/bsimcmg.osdi and the standard-cell SPICE netlists).
 
 ## Running
 
-Two commands do all the set-up on a fresh machine. To run the transistor lane at the typical corner and print its figures, with its eye diagram left in the run folder:
+Two commands do all the set-up on a fresh machine. To run the model and the transistor lane at the typical corner and print their figures, with the eye diagrams left in the run folder:
 
 ```
 make lane
@@ -70,9 +72,9 @@ To pass the tests (the project's own tests, then `signoff run signoff/bastap.tom
 make test
 ```
 
-`bash .ci/run` also installs the system packages, checks that every tool is there, runs `make test` and prints signoff/pending.
+`bash .ci/run` also installs the system packages, checks that every tool is there, runs `make test`, prints signoff/pending and the CPU time of the run.
 
-While you work on one block, run one bench at one corner, for example `signoff sim signoff/bastap.toml driver --corner ss`.
+While you work on one block, run one bench at one corner, for example `signoff sim signoff/bastap.toml duty --corner ss`. The lane bench at one corner without its doubled-wire variant is `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1`.
 
 ## The lane deck
 
@@ -80,25 +82,28 @@ benches/lane.py builds the lane deck from these subcircuits, every one of them t
 
 | Level | Subcircuits | Source |
 |---|---|---|
-| Leaf cells | ckbuf, dcc_trim, div2_tspc, mux2_tspc, latch_hr, sel2, ck_delay, predrv, cml_pair, tail_unit, bias, term_pad | xschem/*.sch, netlisted into build/xschem |
-| Blocks | clkgen, serializer, ffe_delay, ffe_driver | spice/*.sp |
+| Leaf cells | ckbuf, dcc_trim, div2_tspc, mux2_latch, mux2_tspc, latch_hr, sel2, ck_delay, predrv, cml_pair, tail_unit, bias, term_pad, duty_rc, strongarm | xschem/*.sch, netlisted into build/xschem |
+| Blocks | clkgen, serializer, ffe_delay, ffe_driver, duty_detector | spice/*.sp |
 | Top | bastap | spice/bastap.sp |
 | Channel | channel, channel_ladder, channel_section, channel_series, channel_shunt, channel_line | spice/channel.sp |
-| Bench word source | word_source (rtl/prbs7_word.sv through d_cosim, then INVx2_ASAP7_75t_L and BUFx2_ASAP7_75t_L kit cells) | benches/word_source.sp |
+| Bench word source | word_source (rtl/bench/word_source_top.sv, which runs bastap_logic from reset, through d_cosim, then a bridge with 15 ps edges through 1.5 kΩ a bit) | benches/word_source.sp |
 
-No behavioural stand-in, ideal switch, delay or amplifier sits in or between the slice's blocks. The only ideal parts are the resistors and capacitors (scaled by rscale and cscale), the bench's sources, and the word source's bridges and launch delay, which stand in for the logic's clock tree and clock-to-output.
+No behavioural stand-in, ideal switch, delay or amplifier sits in or between the slice's blocks. The only ideal parts are the resistors and capacitors (scaled by rscale and cscale), the bench's sources, and the word source's bridges, resistors and launch delay, which stand in for the logic's output flip-flops, clock tree and clock-to-output.
 
 ## Documents
 
 | Page | Contents |
 |---|---|
-| doc/clkgen.md | Clock buffer, duty trim and divider |
-| doc/serializer.md | TSPC 32:2 serializer |
-| doc/ffe_delay.md | Latch-and-selector tap delay |
+| doc/clkgen.md | Clock buffer, seven-bit duty trim and divider |
+| doc/serializer.md | 32:2 serializer (mux2_latch in ranks 0 to 2, mux2_tspc in rank 3) |
+| doc/ffe_delay.md | Latch-and-selector tap delay, with the duty replica |
 | doc/ffe_driver.md | CML driver, tail DACs, bias and termination |
+| doc/duty.md | Duty detector, the duty bench and the detector bench |
+| doc/logic.md | Logic: registers, bring-up, duty loop, logic bench and reset test |
+| doc/model.md | Real-number model, its parameters and its agreement with the transistors |
 | doc/channel.md | Channel model and its pulse check |
-| doc/lane.md | The lane bench and its measurements |
-| doc/design_review.rst | Design review of the plan, with the runs that cover each finding |
+| doc/lane.md | The lane bench, its measurements and its simulation cost |
+| doc/design_review.rst | Design reviews of the plan and of the first lane, with the runs that cover each finding |
 | doc/failures/ | Design failures met on the way, each with its cause and fix |
 
 The open items (rows not met, and parts of the specification not built yet) are listed in signoff/pending, which CI prints at the end of every run.
