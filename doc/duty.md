@@ -14,7 +14,7 @@ The replica is the cell used for the taps (sel2), on the same clock wire. Its A 
 
 ## duty_rc
 
-Each side is two RC sections of 10 kΩ·rscale and 120 fF·cscale (1.2 ns each). The 12.5 GHz ripple at the comparator input is about 0.09 mV differential (see the results), under the 0.2 mV that a decision at a fixed WCK phase can tolerate. The network is passive, so its DC output equals the mean of DY and DYB, including their droop into the 10 kΩ load.
+Each side is two RC sections of 10 kΩ·rscale and 120 fF·cscale (1.2 ns each). The 12.5 GHz ripple at the comparator input is at most 0.14 mV differential (see the results), under the 0.2 mV that a decision at a fixed WCK phase can tolerate. The network is passive, so its DC output equals the mean of DY and DYB, including their droop into the 10 kΩ load.
 
 ## strongarm
 
@@ -56,13 +56,15 @@ The bench deck holds ckbuf and dcc_trim wired as in clkgen, the whole ffe_delay 
 
 ngspice's devices are silent, so the comparator's decision at a given code is a fixed function of the code. The bench therefore finds the code at which each lock's decision flips, and then applies the loop's rules to that decision function. With a monotonic trim, the decision asks up below the flip code and down from it on, and the loop started at 64 ends one code under the flip code when it climbs and at the flip code when it descends, or at a rail. These are exactly the codes that the logic reaches by stepping and voting, because every vote of three equal decisions returns the same decision.
 
-Each decision is one transient of about 0.37 ns from the operating point of the clock path, with duty_rc started at its settled state. The start is found from the run itself: the replica's last period before the sample gives the periodic steady state of the RC network (its DC value is the mean of DY, exactly), and when the network's state at the sample differs from it by more than 0.1 mV, the start is corrected through the network's transition matrix and the run is repeated. A decision is also accepted when the settled input lies further on the side that the comparator chose. The StrongARM then fires once on WCK, and DCC_UP is read 100 ps later. A decision that has not reached 20 % of a rail by then is run again with the rest of WCK's high phase, and fails the bench if it still has not. When the operating point of a run fails, which happens at ff, the run starts from zero volts instead, with the same duty_rc start.
+Each decision is one transient of about 0.37 ns from the operating point of the clock path, with duty_rc started at its settled state. The start is found from the run itself: the replica's last period before the sample gives the periodic steady state of the RC network (its DC value is the mean of DY, exactly), and when the network's state at the sample differs from it by more than 0.1 mV, the start is corrected through the network's transition matrix and the run is repeated. A decision also stands when the settled input lies at or beyond an input at which the comparator chose the same side, in the same run or an earlier run of the seed. The StrongARM then fires once on WCK, and DCC_UP is read 100 ps later. A decision that has not reached 20 % of a rail by then is run again with the rest of WCK's high phase, and fails the bench if it still has not.
 
-The flip code is searched from code 64 with the trip point of the comparator, which every decision brackets (an up decision places it below the input at the sample, a down decision above). The next code is the one at which the settled input is expected to cross the middle of the bracket, falling back to bisection, and the search ends when two adjacent codes have been decided both ways. The bench stops with an error if one trip point cannot explain all decisions of a seed.
+The flip code is searched from code 64. After the first decision, the seed's own duty_detector is run alone with its inputs held at DC (at the common mode of that decision) and WCK firing once a run, and the differential input is bisected in one ngspice session to 0.1 mV. This trip point only aims the search. The next code is the one at which the settled input is expected to cross it, using the change of the settled input a code measured in the seed (or, before two codes are known, 1.9, 3.1 and 1.4 mV a code at tt, ss and ff). The trip point of the detector alone is used while it lies inside the bracket that the transistor decisions leave (an up decision places the trip below the input at the sample, a down decision above), and the bracket is used otherwise. The search ends when two adjacent codes have been decided both ways by the transient of the whole deck, and the SWAP-set lock starts at the flip code of the SWAP-clear lock. The bench stops with an error if one trip point cannot explain all decisions of a seed. The start of duty_rc for a new code is that of the nearest decided code, moved by the expected change of the settled input.
+
+The clock sources are B-source trapezoids with the edges of the former PULSE sources, so they set no breakpoints. The decks use the lane's tolerances (reltol 3e-3, vntol 10 µV) and find the operating point by source stepping (gminsteps=0), which needs about a third of the iterations of gmin stepping. When the operating point fails, which happens for some decisions at ff, the run is repeated with gmin stepping, then with the lane's start options (rshunt 1 GΩ, gmin 0.1 nS), and only then from zero volts with the same duty_rc start.
 
 ### UI mismatch
 
-With both lock codes known, one transient sends PRBS7 through E and O (200 Ω sources with 10 ps edges), with the trim at 64 for 48 bits and then at the applied code for the next 48 bits. The taps drive ffe_driver with the main tap alone (20 units, pre and post at 0) into the pad leads and a 50 Ω line to VDD a side. The mismatch is the mean width of the even UIs minus that of the odd UIs, from the zero crossings of TXP minus TXN after the first period of each segment. Each crossing is placed on the nearest boundary of one ideal 40 ps grid for the whole run, whose phase is the circular mean of all crossings, so a UI with no transition still counts through its neighbours and both segments keep the same even and odd UIs. The latency from CKD to the pad crossing is close to one UI at tt, so the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
+With both lock codes known, one transient sends PRBS7 through E and O (200 Ω sources with 10 ps edges), with the trim at 64 for 48 bits and then at the applied code for the next 48 bits. The taps drive ffe_driver with the main tap alone (20 units, pre and post at 0) into the pad leads and a 50 Ω line to VDD a side. The mismatch is the mean width of the even UIs minus that of the odd UIs, from the zero crossings of TXP minus TXN after the first period of each segment. The run's time step is at most 2 ps. Each crossing is placed on the nearest boundary of one ideal 40 ps grid for the whole run, whose phase is the circular mean of all crossings, so a UI with no transition still counts through its neighbours and both segments keep the same even and odd UIs. The latency from CKD to the pad crossing is close to one UI at tt, so the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
 
 | Figure | Meaning |
 |---|---|
@@ -77,51 +79,103 @@ The bench also prints, for each seed, both flip codes, both lock codes, the appl
 
 ## Results
 
-Every figure comes from transistors with threshold mismatch (schematic netlists, no layout) in `signoff sim signoff/bastap.toml duty --corner CORNER`, run folders build/duty/duty_tt, duty_ss and duty_ff. The sixteen seeds are 1 to 16.
+Every figure comes from transistors with threshold mismatch (schematic netlists, no layout) in `signoff sim signoff/bastap.toml duty --corner CORNER --out build/duty2/CORNER`, with one worker a corner at tt and ss and two at ff (DUTY_WORKERS). The sixteen seeds are 1 to 16.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mismatch_trimmed_ps (worst seed, limit 3) | 2.97 (seed 8) | 4.20 (seed 8) | not finished |
-| mismatch_untrimmed_ps (worst seed) | 3.27 (seed 12) | 6.63 (seed 12) | not finished |
-| ripple_at_sample_mv | 0.086 | 0.007 | |
-| ripple_peak_mv | 0.086 | 0.050 | |
-| rail_locks | 0 | 0 | |
-| CPU s a seed, mean / max | 139 / 179 | 121 / 145 | about 230 (seed 2) |
-| CPU minutes, all seeds | 37 | 32 | |
+| mismatch_trimmed_ps (worst seed, limit 3) | 3.00 (seed 8) | 4.15 (seed 8) | 2.39 (seed 8) |
+| mismatch_untrimmed_ps (worst seed) | 3.26 (seed 12) | 6.59 (seed 12) | 2.26 (seed 7) |
+| ripple_at_sample_mv | 0.086 | 0.007 | 0.072 |
+| ripple_peak_mv | 0.086 | 0.050 | 0.144 |
+| rail_locks | 0 | 0 | 0 |
+| CPU s a seed, mean / max | 67 / 81 | 63 / 74 | 72 / 86 |
+| CPU minutes, all seeds | 17.8 | 16.8 | 19.3 |
 
-At ss three seeds keep 3 ps or more after the trim (seed 7 3.16 ps, seed 8 4.20 ps, seed 9 2.96 ps), so the specification's limit of 3 ps is missed at ss. The loop does what its rules say: for seed 8 both locks end at code 72, and the replica is balanced there, but the MAIN tap is not. The part of the error that the replica does not share is the difference between the two clock paths of each selector, which the swap cannot cancel (see the failure note on the selector path mismatch). Enlarging the selector's transmission gates and input inverters is the fix that the note proposes, and it is not built.
+The limit of 3 ps is missed at ss, where seeds 7, 8 and 9 keep 3.17, 4.15 and 2.90 ps after the trim. At tt the same seed 8 keeps 3.0017 ps, which prints as a miss by 0.002 ps and lies within the bench's resolution of the limit (see below), so tt is at the limit rather than inside it. ff meets it with 0.6 ps to spare. The loop does what its rules say: for seed 8 at ss both locks end at code 72, and the replica is balanced there, but the MAIN tap is not. The part of the error that the replica does not share is the difference between the two clock paths of each selector, which the swap cannot cancel (see the selector path mismatch below).
 
-The lock codes at ss, with the flip codes that the bisection found:
+The seeds at ss:
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Flip, SWAP clear | 60 | 62 | 80 | 62 | 84 | 71 | 59 | 73 | 74 | 56 | 63 | 82 | 71 | 69 | 64 | 81 |
+| Flip, SWAP clear | 60 | 62 | 80 | 62 | 84 | 71 | 59 | 73 | 74 | 56 | 62 | 82 | 71 | 69 | 64 | 81 |
 | Flip, SWAP set | 60 | 62 | 68 | 68 | 86 | 83 | 71 | 73 | 68 | 62 | 57 | 76 | 73 | 64 | 73 | 78 |
-| Lock, SWAP clear | 60 | 62 | 79 | 62 | 83 | 70 | 59 | 72 | 73 | 56 | 63 | 81 | 70 | 68 | 64 | 80 |
+| Lock, SWAP clear | 60 | 62 | 79 | 62 | 83 | 70 | 59 | 72 | 73 | 56 | 62 | 81 | 70 | 68 | 64 | 80 |
 | Lock, SWAP set | 60 | 62 | 67 | 67 | 85 | 82 | 70 | 72 | 67 | 62 | 57 | 75 | 72 | 64 | 72 | 77 |
 | Applied code | 60 | 62 | 73 | 65 | 84 | 76 | 65 | 72 | 70 | 59 | 60 | 78 | 71 | 66 | 68 | 79 |
-| Untrimmed (ps) | 1.29 | 0.40 | -2.77 | -1.49 | -4.80 | -5.38 | 2.81 | 1.46 | 0.93 | 1.38 | 1.73 | -6.63 | -3.50 | -0.12 | -2.44 | -5.19 |
-| Trimmed (ps) | -0.13 | -0.36 | 0.33 | -1.13 | 2.05 | -1.24 | 3.16 | 4.20 | 2.96 | -0.38 | 0.30 | -1.78 | -1.02 | 0.57 | -1.04 | -0.01 |
-| CPU s | 122 | 103 | 130 | 140 | 101 | 110 | 122 | 113 | 145 | 119 | 143 | 129 | 102 | 124 | 87 | 143 |
+| Untrimmed (ps) | 1.31 | 0.41 | -2.77 | -1.47 | -4.82 | -5.30 | 2.81 | 1.46 | 0.97 | 1.33 | 1.74 | -6.59 | -3.48 | -0.09 | -2.46 | -5.15 |
+| Trimmed (ps) | -0.10 | -0.32 | 0.28 | -1.12 | 2.00 | -1.25 | 3.17 | 4.15 | 2.90 | -0.38 | 0.37 | -1.76 | -1.05 | 0.62 | -1.02 | 0.00 |
+| Runs | 10 | 8 | 13 | 11 | 11 | 13 | 11 | 11 | 9 | 12 | 12 | 9 | 12 | 13 | 12 | 11 |
+| CPU s | 65 | 52 | 62 | 54 | 63 | 69 | 64 | 60 | 60 | 74 | 60 | 58 | 65 | 72 | 65 | 65 |
 
-At tt the worst seed (8) keeps 2.97 ps, just inside the limit, and seeds 7 and 9 keep 2.62 and 2.45 ps. They are the same three seeds as at ss.
+The seeds at tt:
 
-| Seed (tt) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Lock, SWAP clear | 59 | 60 | 82 | 62 | 82 | 68 | 58 | 71 | 73 | 51 | 62 | 83 | 70 | 67 | 62 | 82 |
-| Lock, SWAP set | 58 | 60 | 65 | 65 | 86 | 82 | 69 | 71 | 65 | 62 | 55 | 71 | 70 | 63 | 73 | 74 |
-| Applied code | 59 | 60 | 74 | 64 | 84 | 75 | 64 | 71 | 69 | 57 | 59 | 77 | 70 | 65 | 68 | 78 |
-| Untrimmed (ps) | 1.63 | 1.21 | -1.20 | -0.14 | -2.19 | -2.43 | 2.62 | 1.57 | 1.53 | 1.56 | 1.88 | -3.27 | -1.51 | 0.68 | -0.66 | -2.49 |
-| Trimmed (ps) | 0.48 | 0.21 | 0.80 | -0.14 | 1.71 | -0.28 | 2.62 | 2.97 | 2.45 | -0.01 | 0.70 | -0.69 | -0.34 | 0.87 | 0.11 | 0.32 |
-| CPU s | 166 | 161 | 179 | 121 | 119 | 102 | 137 | 121 | 137 | 159 | 130 | 164 | 127 | 123 | 138 | 141 |
+| Lock, SWAP clear | 59 | 60 | 82 | 62 | 82 | 68 | 58 | 71 | 73 | 51 | 62 | 83 | 71 | 67 | 62 | 82 |
+| Lock, SWAP set | 58 | 60 | 66 | 65 | 86 | 82 | 69 | 71 | 64 | 62 | 55 | 72 | 71 | 63 | 73 | 75 |
+| Applied code | 59 | 60 | 74 | 64 | 84 | 75 | 64 | 71 | 69 | 57 | 59 | 78 | 71 | 65 | 68 | 79 |
+| Untrimmed (ps) | 1.65 | 1.23 | -1.23 | -0.16 | -2.26 | -2.47 | 2.62 | 1.59 | 1.47 | 1.60 | 1.93 | -3.26 | -1.56 | 0.69 | -0.75 | -2.51 |
+| Trimmed (ps) | 0.43 | 0.19 | 0.77 | -0.15 | 1.76 | -0.31 | 2.62 | 3.00 | 2.45 | -0.02 | 0.70 | -0.57 | -0.17 | 0.90 | 0.06 | 0.50 |
+| CPU s | 74 | 62 | 58 | 62 | 51 | 64 | 75 | 60 | 81 | 68 | 68 | 64 | 65 | 79 | 72 | 63 |
 
-Seed 7 applies code 64, so its two segments compare the same code on the same bits, and they agree within 0.01 ps.
+The seeds at ff:
 
-The comparator's trip point, taken as the middle of the bracket that each seed's decisions leave, has a standard deviation of 6.4 mV over the sixteen seeds at ss (6.2 mV at tt), or about 0.8 ps of replica UI mismatch (80 ps times the trip over VDD). The two locks of a seed differ by up to 14 codes for that reason, and their mean removes it.
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Lock, SWAP clear | 60 | 59 | 88 | 63 | 84 | 67 | 58 | 72 | 74 | 47 | 61 | 87 | 73 | 67 | 63 | 86 |
+| Lock, SWAP set | 56 | 58 | 67 | 64 | 90 | 83 | 68 | 72 | 64 | 64 | 52 | 69 | 72 | 64 | 76 | 72 |
+| Applied code | 58 | 59 | 78 | 64 | 87 | 75 | 63 | 72 | 69 | 56 | 57 | 78 | 73 | 66 | 70 | 79 |
+| Untrimmed (ps) | -1.61 | -1.33 | 0.92 | -0.28 | 1.62 | 1.49 | -2.26 | -1.33 | -1.37 | -1.40 | -1.82 | 2.12 | 1.11 | -0.81 | 0.20 | 1.52 |
+| Trimmed (ps) | -0.52 | -0.39 | -0.94 | -0.28 | -1.55 | -0.05 | -1.82 | -2.39 | -2.01 | -0.11 | -0.64 | 0.19 | -0.14 | -1.08 | -0.59 | -0.57 |
+| CPU s | 80 | 81 | 71 | 74 | 62 | 68 | 62 | 62 | 60 | 78 | 73 | 78 | 77 | 72 | 86 | 74 |
 
-The ff run did not finish. Its operating point fails for many decisions of some seeds (gmin and source stepping both fail), and the bench then starts the run from zero, which needs more corrections of the duty_rc start. It was stopped after seed 2 (untrimmed -1.37 ps, trimmed -0.41 ps, lock codes 59 and 58, 229 CPU s) and with the SWAP-clear locks of seeds 3, 5 and 8 at codes 88, 83 and 72, to give its CPU to the tt run.
+Seed 7 at tt applies code 64, so its two segments compare the same code on the same bits, and they agree within 0.01 ps. The signs at ff are reversed against tt and ss, because the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
 
-Each seed costs 100 to 230 CPU s against the aim of 60, because each decision is a 0.37 ns transient of about 280 transistors at 4 to 7 CPU s, a seed takes 12 to 25 of them, and the PRBS run adds about 40 s.
+The comparator's trip point, taken as the middle of the bracket that each seed's decisions leave, has a standard deviation of 6.1, 6.4 and 6.2 mV over the sixteen seeds at tt, ss and ff, or about 0.8 ps of replica UI mismatch (80 ps times the trip over VDD). The two locks of a seed differ by up to 21 codes for that reason (seed 3 at ff), and their mean removes it. The trip point of the detector alone lay inside the final bracket of the transistor decisions for 42 of the 48 seeds and at most 0.21 mV outside it for the others, while the bracket was 0.9 to 1.5 mV wide on average.
+
+### Cost before and after
+
+The figures below are the CPU seconds of ngspice a seed. They were taken on a shared machine, where the CPU seconds of the same run vary by up to a factor of two with the load on the other cores, so iteration counts are given where they were compared.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| Before (build/duty/duty_CORNER), mean / max | 139 / 179 | 121 / 145 | about 230 (seed 2, run stopped) |
+| After (build/duty2/CORNER), mean / max | 67 / 81 | 63 / 74 | 72 / 86 |
+| After: decision runs a seed, mean | 9.1 | 9.1 | 10.4 |
+| After: CPU s of decisions / PRBS run / trip sweep | 21.5 / 43.7 / 1.4 | 20.8 / 40.7 / 1.5 | 27.3 / 43.8 / 1.4 |
+| Decision runs repeated for the operating point | 0 | 0 | 1 (with gmin stepping) |
+
+Before the change a seed took 12 to 25 decision runs, about half of them corrections of the duty_rc start. A decision run at tt took 1560 Newton iterations, 650 of them in dynamic gmin stepping, and now takes about 850 (source stepping, B-source clocks, the lane's tolerances). The PRBS run is now 60 to 66 % of a seed. Its time step cannot be raised: a step of 2 ps moved the figure of seed 7 at tt by 0.26 ps against a 0.5 ps step. The budget of 60 CPU s a seed is therefore met only for some seeds, and the mean is 63 to 72 CPU s. The three corners take about 54 CPU minutes together.
+
+### Resolution
+
+The same seeds agree before and after within the bench's resolution, which has two parts.
+
+A lock code moves by one when the settled input of a code lies within a few tenths of a millivolt of the trip point, because any change of the deck's numerics moves the settled input that much. At ss one lock of the 32 moved (seed 11, SWAP clear, 63 to 62, with the same applied code). At tt six locks moved by one code (seeds 3, 9, 12, 13 twice and 16) and the applied code of seeds 12, 13 and 16 by one, which changed their trimmed figures by 0.1 to 0.2 ps. For seed 12 at tt (code 72, SWAP set), the settled input was -9.05 mV with the former deck, -9.36 mV with the present one and -9.45 mV with a 0.25 ps step and reltol 1e-4, so the present deck is the closer one.
+
+The UI mismatch from the PRBS run depends on the time step by about 0.1 ps:
+
+| Deck (tt) | Seed 8, code 64 / 71 (ps) | Seed 7, code 64 (ps) |
+|---|---|---|
+| Former: PULSE clocks, reltol 1e-3, step 1.5 ps | 1.569 / 2.973 | 2.62 |
+| Present: B-source clocks, reltol 3e-3, step 1.5 ps | 1.586 / 3.002 | 2.617 |
+| B-source clocks, reltol 3e-3, step 2 ps | 1.609 / 2.956 | 2.426 |
+| Reference: step 0.5 ps, reltol 1e-3 | 1.662 / 3.046 (PULSE) | 2.688 (B-source) |
+
+At ss the worst figure moved from 4.20 to 4.15 ps and the other trimmed figures by at most 0.07 ps, and the ff seed that the former run finished (seed 2) moved from -1.37 and -0.41 ps to -1.33 and -0.39 ps.
+
+### Selector path mismatch
+
+The trimmed residual is the difference between MAIN's A-path and B-path clock delays less that of the replica, because the double lock cancels only what the swap inverts. benches/sel2_path_study.py puts a one-sigma offset of vt_sigma_fin/sqrt(fins) on each device of one sel2 in turn, at ss, and sums the squares of the changes of the cell's even-minus-odd UI mismatch:
+
+| Device of each of the four data branches | Fins | Offset at one sigma (mV) | Mismatch (ps) |
+|---|---|---|---|
+| Transmission gate nmos | 4 | 15.0 | 0.29 |
+| Transmission gate pmos | 4 | 15.0 | 0.20 |
+| Input inverter pmos | 3 | 17.3 | 0.09 |
+| Input inverter nmos | 3 | 17.3 | 0.05 |
+
+The output inverters and the cross-coupled pair are shared by both paths and do not contribute. One sel2 adds 0.73 ps at one sigma, and the replica and MAIN together 1.03 ps. The trimmed figures have a standard deviation of 1.7 ps over the sixteen seeds at ss (1.1 ps at tt, 0.7 ps at ff), so at ss the selectors explain most of it, and the rest is the pattern's share and the lock's rounding. Scaling the branch devices by 2 gave 0.41 ps a cell (0.58 ps for the pair), and by 4 gave 0.27 ps (0.38 ps), at 32 and 64 clock gate fins a cell a phase instead of 16. The cost in CKD load and trim range, and the benches that a change needs, are in the failure note on the selector path mismatch. No sel2 change is built, because the lane uses the cell and there was no time to rerun the lane.
 
 ## Detector bench
 
@@ -142,7 +196,10 @@ The error of 10 ps is larger than the replica's own rise and fall skew (up to 2.
 ## Limits of the bench
 
 - The comparator fires once in each decision run, from its reset state. In the loop it fires every WCK cycle, and each evaluation kicks about 7 mV of common mode onto the duty_rc outputs (seen at tt), which the network then carries between decisions. Any differential part of that charge is not in the decisions.
-- WCK comes from a bench source at a fixed phase, not from the divider. The ripple is therefore printed both at the sampling instant and at its worst phase, which is at most 0.086 mV (tt).
+- WCK comes from a bench source at a fixed phase, not from the divider. The ripple is therefore printed both at the sampling instant and at its worst phase, which is at most 0.144 mV (ff).
 - Divider stage 1 is a 1 fF + 1 fF·wscale capacitor on CK, and the latches carry no threshold offset, as the bench draws offsets only for the cells named above.
 - The UI widths come from 48 bits of PRBS7 a code, the same bits for both codes. Data-dependent loading of CKD by the latches moves the CKD mismatch by up to 1.7 ps from one period to the next, so a different set of bits can move the figure by about 1 ps. In an earlier tt run whose two segments carried different bits, seed 7 gave 2.59 and 1.23 ps at the same code, which is why both codes now see the same bits.
+- The SR latch behind the comparator starts each decision run from the operating point, which with source stepping left DCC_UP high in the runs examined. A comparator that did not fire at all would therefore read as an up decision. The bench checks only that DCC_UP ends at a rail.
+- The trip sweep of the detector alone holds DY and DYB with ideal sources and only aims the search. Every lock code comes from the transient of the whole deck.
+- The budget of 60 CPU s a seed is missed on average at every corner (63 to 72 CPU s), mostly because of the PRBS run.
 - The doubled-wire case, the crossed corners and a second seed set were not run.
