@@ -48,7 +48,7 @@ The logic's duty loop locks twice from code 64, first with SWAP clear and then w
 
 ## Duty bench
 
-benches/duty.py is a command bench (`signoff sim signoff/bastap.toml duty --corner CORNER`). For each of 16 fixed seeds it draws a threshold offset (delvtrand) of vt_sigma_fin/sqrt(nfin·m) for every device of ckbuf, dcc_trim, ck_delay, the four sel2, duty_rc and strongarm, giving each instance its own copy of its cell. One worker runs each seed with one ngspice thread.
+benches/duty.py is a command bench (`signoff sim signoff/bastap.toml duty --corner CORNER`). For each of 16 fixed seeds it draws a threshold offset (delvtrand) of vt_sigma_fin/sqrt(nfin·m) for every device of ckbuf, dcc_trim, ck_delay, the four sel2, duty_rc and strongarm, giving each instance its own copy of its cell. One worker runs each seed with one ngspice thread. DUTY_WORKERS sets the number of workers (4 by default), and DUTY_SEEDS (for example 8,12) runs a subset of the seeds while you work.
 
 The bench deck holds ckbuf and dcc_trim wired as in clkgen, the whole ffe_delay level, and duty_detector. The pad clock swings 0 to VDD with 10 ps edges through 50 Ω a side. Divider stage 1 is replaced by a capacitor for its clock pin, because the dividers have no operating point, and WCK comes from a bench source through 100 Ω at 3 CK periods plus 30 ps.
 
