@@ -14,4 +14,4 @@ The lane runs each tap setting in its own transient, which starts from the opera
 
 ## Run
 
-A transient of ffe_driver with the channel and far end at tt, codes stepped at 2 ns and 8 ns, with VB and the supply currents averaged over 0.5 to 2 ns windows. The deck was written by hand in build/lane/work/switch and is not kept.
+A transient of ffe_driver with the channel and far end at tt, codes stepped at 2 ns and 8 ns, with VB and the supply currents averaged over 0.5 to 2 ns windows. The deck was a one-off study deck in the build folder and is not kept.
