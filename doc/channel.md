@@ -54,7 +54,7 @@ tests/test_decks.py runs the bench with a matched 10 dB T attenuator a side in p
 
 ### Section count
 
-Before the last scaling, the loss was checked against the number of sections with copies of the model that differ only in the section count, run by hand in ngspice with the bench's terminations. These copies are not kept.
+Before the last scaling, the loss was checked against the number of sections with copies of the model that differ only in the section count, run directly in ngspice with the bench's terminations. These copies are not kept.
 
 | Sections | Loss at 6.25 GHz | Loss at 12.5 GHz | Loss at 25 GHz |
 |---|---|---|---|

@@ -14,4 +14,4 @@ The harness sets `.option klu`, and each bridge drives a kit INVx2 that drives t
 
 ## Run that showed it
 
-The word_source_check bench at tt (kit cells from the PDK netlist, development signoff configuration), and reduced decks of one bridge and one buffer run by hand in ngspice 45.
+The word_source_check bench at tt (kit cells from the PDK netlist, development signoff configuration), and reduced decks of one bridge and one buffer run directly in ngspice 45.
