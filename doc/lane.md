@@ -102,7 +102,7 @@ The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at 
 
 ![Far-end eye at tt](img/eye_tt.png)
 
-The eye above is the tt run's s1/eye.png, copied to doc/img/eye_tt.png.
+The eye above is the chosen setting (s1/eye.png) of the lane at tt in the CI run of revision 1556b9d (`bash .ci/run` on a clean clone), copied to doc/img/eye_tt.png.
 
 ## Simulation cost
 
