@@ -143,7 +143,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
 Recorded runs
 -------------
 
-The runs below come from transistors (schematic netlists of the leaf cells, no layout). The crossing and mux_settle figures come from `make review`, which runs each bench with `signoff sim` at tt, ss, ff and ss with wires doubled. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run on a clean clone, copied into build/review before the table was written. A margin under 15 ps is a listed miss, not a CI failure.
+The runs below come from transistors (schematic netlists of the leaf cells, no layout). The crossing and mux_settle figures come from `signoff sim` of each bench at tt, ss, ff and ss with wires doubled on the design of revision 1556b9d, as `make review` runs them. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run of the same revision on a clean clone, copied into build/review before scripts/review_table.py wrote the table. A margin under 15 ps is a listed miss, not a CI failure. The crossing bench builds rank 2 from mux2_latch, as the serializer does. The mux_settle study still feeds rank 3 from two mux2_tspc cells (listed in signoff/pending).
 
 The crossing bench times every figure against the delayed clock CKD that closes the first latches. The mux_settle bench drives its cells from bench clocks with an assumed divider delay of 15 ps, so its margins are those of the cell against an ideal capture edge. The real clock path, with its measured divider delays, is the crossing bench.
 

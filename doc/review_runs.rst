@@ -15,39 +15,39 @@ Finding 1: E and O into ffe_delay
      - entry_hold_ps
      - order_errors
    * - tt
-     - 46.73
-     - 47.05
-     - 26.45
-     - 29.72
-     - 26.45
-     - 21.78
+     - 46.28
+     - 46.56
+     - 28.7
+     - 31.81
+     - 28.7
+     - 22.42
      - 0
    * - ss
-     - 34.9
-     - 35.48
-     - 15.51
-     - 20.57
-     - 15.51
-     - 28.79
+     - 35.55
+     - 35.98
+     - 16.69
+     - 21.5
+     - 16.69
+     - 28.47
      - 0
    * - ff
-     - 54
-     - 54.25
-     - 29.64
-     - 31.91
-     - 29.64
-     - 17.45
+     - 52.93
+     - 53.16
+     - 31.52
+     - 33.71
+     - 31.52
+     - 18.7
      - 0
    * - ss, wires doubled
-     - 23.28
-     - 23.52
-     - -7.923
-     - 3.877
-     - -7.923
-     - 35.44
-     - 4
+     - 22.76
+     - 23.09
+     - -16.3
+     - 4.111
+     - -16.3
+     - 36.22
+     - 2
 
-Listed misses: l1e_setup_ps = -7.92 ps at ss, wires doubled; l1o_setup_ps = 3.88 ps at ss, wires doubled; entry_setup_ps = -7.92 ps at ss, wires doubled.
+Listed misses: l1e_setup_ps = -16.3 ps at ss, wires doubled; l1o_setup_ps = 4.11 ps at ss, wires doubled; entry_setup_ps = -16.3 ps at ss, wires doubled.
 
 Finding 2: mux2_tspc slots against the next capture edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -95,24 +95,24 @@ Finding 3: rank 0 margins in the lane
      - errors
      - bits
    * - tt
-     - 1102
-     - 176
+     - 463.3
+     - 166.3
      - 0
-     - 160
+     - 128
    * - ss
-     - 940.2
-     - 336
+     - 306.7
+     - 316.8
      - 0
-     - 160
+     - 128
    * - ff
-     - 1179
-     - 99.36
+     - 535.4
+     - 95.59
      - 0
-     - 160
+     - 128
    * - ss, wires doubled
-     - 925.3
-     - 348.3
-     - 9
-     - 160
+     - 297.1
+     - 323
+     - 2
+     - 128
 
 Every margin is at least 15 ps.
