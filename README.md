@@ -38,7 +38,7 @@ Every figure below comes from the run of `bash .ci/run` on a clean clone of revi
 | Unknown outputs after reset in Icarus (0) | 0 | | | logic | RTL |
 | Rank 0 setup / hold at the slice's pins (reported) | 463 / 166 ps | 307 / 317 ps | 535 / 96 ps | lane | transistors |
 
-The duty row is missed at ss and sits at the limit at tt (3.0017 ps). The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, but not the difference between each selector's own A-path and B-path clock delays, which the replica does not share (0.73 ps a selector at one sigma at ss, see doc/duty.md). The flow rows are not built yet. Both stand in signoff/pending.
+The duty row is missed at ss and sits at the limit at tt (3.0017 ps). The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, but not the difference between each selector's own A-path and B-path clock delays, which the replica does not share (0.73 ps a selector at one sigma at ss, see doc/duty.md). A trial with the selectors' branch devices doubled brought ss to 3.60 ps and tt to 2.49 ps, still short of the limit, so it is not in the design (doc/failures/duty_sel2_branch_upsizing.md). The flow rows are not built yet. Both stand in signoff/pending.
 
 The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at every corner, through a search on the logic's PRBS7 with the codes written through the TAPS register. The lane runs those codes and two other settings, and compares the model's eye with the transistors' at each:
 
