@@ -30,8 +30,7 @@ $(VENV_PYTHON): requirements.txt
 	.venv/bin/python -m pip install -q -r requirements.txt
 	@touch $@
 
-lint:
-	verilator --lint-only -Wall rtl/prbs7_word.sv
+lint: lint_logic
 
 # project tests, then the whole sign-off
 test: all lint $(CHECK_TARGETS)

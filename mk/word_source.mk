@@ -1,8 +1,8 @@
 # Logic word source for d_cosim
 
 WORD_SOURCE_VVP := build/word_source/prbs7_word.vvp
-WORD_SOURCE_RTL := rtl/bastap_logic.sv rtl/bastap_registers.sv rtl/bastap_sequencer.sv rtl/duty_loop.sv \
-	rtl/prbs7_word.sv rtl/prbs31_word.sv rtl/bench/word_source_top.sv
+# LOGIC_RTL comes from mk/logic.mk, which the Makefile includes first
+WORD_SOURCE_RTL := $(LOGIC_RTL) rtl/bench/word_source_top.sv
 
 .PHONY: word_source
 
