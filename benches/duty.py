@@ -59,8 +59,13 @@ TRIP_SPAN = 40e-3
 TRIP_FINE = 0.1e-3
 TRIP_MARGIN = 0.5e-3
 
-# PRBS run: nominal code, then the trimmed code, each over the same PRBS7 bits
-PRBS_BITS = int(os.environ.get("DUTY_PRBS_BITS", "48"))
+# PRBS run: nominal code, then the trimmed code. The stream repeats a 23-bit run of PRBS7
+# (bits 29 to 51 from the all-ones seed: 12 ones, 12 transitions a period, runs up to four).
+# The period is odd, so two periods put every transition once on an even and once on an
+# odd boundary, and the even and odd UIs see the same bits.
+PATTERN_OFFSET = 29
+PATTERN_BITS = 23
+SETTLE_BITS = 4
 FILL_PERIODS = 4
 MAIN_CODE = 20
 
@@ -487,10 +492,16 @@ class Seed:
         return high
 
 
+def pattern_bits(count):
+    """The repeated PRBS7 run, count bits long."""
+    run = prbs7_bits(PATTERN_OFFSET + PATTERN_BITS)[PATTERN_OFFSET:]
+    return [run[k % PATTERN_BITS] for k in range(count)]
+
+
 def prbs_deck(corner, cells_file, top, codes, data_name):
     """PRBS7 through the real selectors and the driver's main tap, one code a segment."""
     vdd = corner["vdd"]
-    segment = PRBS_BITS * UI
+    segment = (SETTLE_BITS + 2 * PATTERN_BITS) * UI
     start = FILL_PERIODS * CK_PERIOD + 20e-12
     lines = deck_head(corner, cells_file, "duty PRBS7 UI widths")
 
@@ -511,10 +522,8 @@ def prbs_deck(corner, cells_file, top, codes, data_name):
         lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
     lines.append("Vswap swap 0 0")
 
-    # even bits on E and odd bits on O, launched together on each pad clock rise; every
-    # segment repeats the same PRBS7 bits, so the codes are compared on one pattern
-    fill = prbs7_bits(2 * FILL_PERIODS + PRBS_BITS)
-    bits = fill[:2 * FILL_PERIODS] + fill[2 * FILL_PERIODS:] * len(codes)
+    # even bits on E and odd bits on O, launched together on each pad clock rise
+    bits = pattern_bits(2 * FILL_PERIODS + len(codes) * (SETTLE_BITS + 2 * PATTERN_BITS))
     lines.append("* PRBS7 on E and O through the serializer's output impedance")
     for name, offset in (("e", 0), ("o", 1)):
         stream = bits[offset::2]
@@ -555,7 +564,13 @@ def prbs_mismatch(seed, codes):
     seed._run("prbs.sp", deck)
     t, waves = measure.read_wrdata(seed.folder / "prbs.dat", ["v(txp)", "v(txn)", "v(xdly.ckd)"])
     vdd = seed.corner["vdd"]
-    crossings = measure.crossing_times(t, waves["v(txp)"] - waves["v(txn)"], 0.0)
+    pad = waves["v(txp)"] - waves["v(txn)"]
+    rises = measure.crossing_times(t, pad, 0.0, "rising")
+    drops = measure.crossing_times(t, pad, 0.0, "falling")
+    crossings = np.concatenate([rises, drops])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(drops.size, bool)])
+    order = np.argsort(crossings)
+    crossings, rising = crossings[order], rising[order]
     falls = measure.crossing_times(t, waves["v(xdly.ckd)"], vdd / 2, "falling")
     falls = falls[falls > start]
     if falls.size == 0:
@@ -563,15 +578,19 @@ def prbs_mismatch(seed, codes):
 
     # One UI grid for every segment, so that even and odd stay the same UIs across codes.
     # A pad crossing trails the CKD edge that makes it by less than a period, so each
-    # segment is measured from two periods after its code is set to the next change.
+    # segment is measured over two pattern periods from two CK periods after its code is set.
     used = crossings[crossings > start + 2 * CK_PERIOD]
     first = dm.grid_start(used, UI, falls[0])
-    results = []
+    mismatch = []
+    distortion = []
     for index in range(len(codes)):
         begin = start + index * segment
-        inside = crossings[(crossings > begin + 2 * CK_PERIOD) & (crossings < begin + segment)]
-        results.append(1e12 * dm.ui_mismatch(inside, UI, first))
-    return results
+        first_index = int(math.ceil((begin + 2 * CK_PERIOD - first) / UI))
+        inside = (crossings > begin + 2 * CK_PERIOD - UI / 2) & (crossings < begin + segment)
+        mismatch.append(1e12 * dm.paired_mismatch(crossings[inside], UI, first, PATTERN_BITS, first_index))
+        distortion.append(1e12 * dm.pulse_width_distortion(crossings[inside], rising[inside], UI, first,
+                                                          PATTERN_BITS, first_index))
+    return mismatch, distortion
 
 
 def run_seed(corner, seed, folder):
@@ -593,16 +612,17 @@ def run_seed(corner, seed, folder):
     applied, railed = dm.combine_locks(*locks)
 
     # UI mismatch at the nominal and the applied code
-    untrimmed, trimmed = prbs_mismatch(state, [NOMINAL, applied])
+    (untrimmed, trimmed), (_, distortion) = prbs_mismatch(state, [NOMINAL, applied])
     ripple = max(abs(value) for value, _ in state.ripples)
     ripple_peak = max(peak for _, peak in state.ripples)
     print(f"duty: seed {seed}: code {applied}, untrimmed {untrimmed:.3f} ps, trimmed {trimmed:.3f} ps, "
+          f"pulse width distortion {distortion:.3f} ps, "
           f"{state.runs} runs, {state.cpu:.1f} CPU s ({time.time() - started:.0f} s)", flush=True)
     spent = ", ".join(f"{kind} {runs} runs {seconds:.1f} s" for kind, (runs, seconds) in sorted(state.spent.items()))
     distinct = sum(len(state.decisions[swap]) for swap in (0, 1))
     print(f"duty: seed {seed}: CPU by run: {spent}; {distinct} codes decided, {state.retries} repeated for the operating point", flush=True)
     return {"seed": seed, "locks": [lock[0] for lock in locks], "flips": flips, "applied": applied,
-            "railed": railed, "untrimmed": untrimmed, "trimmed": trimmed, "ripple": ripple, "ripple_peak": ripple_peak,
+            "railed": railed, "untrimmed": untrimmed, "trimmed": trimmed, "distortion": distortion, "ripple": ripple, "ripple_peak": ripple_peak,
             "trip_alone": state.trip_alone, "trip_low": state.trip_low, "trip_high": state.trip_high, "cpu": state.cpu, "runs": state.runs,
             "decisions": {swap: sorted((code, record["up"]) for code, record in state.decisions[swap].items())
                           for swap in (0, 1)}}
@@ -638,6 +658,9 @@ def main(argv=None):
     print(f"duty: worst trimmed at seed {trimmed_seed}, worst untrimmed at seed {untrimmed_seed}")
     print(f"mismatch_trimmed_ps = {trimmed:.4f}")
     print(f"mismatch_untrimmed_ps = {untrimmed:.4f}")
+    distortion, distortion_seed = dm.worst_magnitude({r["seed"]: r["distortion"] for r in results})
+    print(f"duty: worst pulse width distortion at the applied code at seed {distortion_seed}")
+    print(f"pulse_width_distortion_ps = {distortion:.4f}")
     print(f"ripple_at_sample_mv = {1e3 * max(r['ripple'] for r in results):.4f}")
     print(f"ripple_peak_mv = {1e3 * max(r['ripple_peak'] for r in results):.4f}")
     print(f"rail_locks = {sum(r['railed'] for r in results)}")

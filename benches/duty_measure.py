@@ -133,13 +133,7 @@ def mismatch_netlist(top_lines, subckts, cells, sigma_fin, rng):
 
 # UI widths from differential crossings
 
-def ui_mismatch(crossings, ui, first_even):
-    """Mean even-UI width minus mean odd-UI width, from crossing times of the data.
-
-    first_even is the time of a bit boundary at which an even bit starts. Each crossing is
-    placed on the nearest boundary of the ideal grid, and the mean offset of the even-start
-    boundaries is compared with that of the odd-start ones.
-    """
+def _grid_offsets(crossings, ui, first_even):
     crossings = np.asarray(crossings, dtype=float)
     if crossings.ndim != 1 or crossings.size == 0 or not np.all(np.isfinite(crossings)):
         raise DutyError("no usable crossings")
@@ -149,12 +143,55 @@ def ui_mismatch(crossings, ui, first_even):
     offset = crossings - (first_even + index * ui)
     if np.max(np.abs(offset)) > 0.4 * ui:
         raise DutyError(f"a crossing sits {np.max(np.abs(offset)) / ui:.2f} UI from the grid")
-    even = offset[index % 2 == 0]
-    odd = offset[index % 2 == 1]
-    if even.size < 4 or odd.size < 4:
-        raise DutyError(f"too few crossings of each kind ({even.size} even, {odd.size} odd)")
+    if np.unique(index).size != index.size:
+        raise DutyError("two crossings sit on one bit boundary")
+    return index, offset
+
+
+def paired_mismatch(crossings, ui, first_even, period, first_index):
+    """Mean even-UI width minus mean odd-UI width from a pattern of odd period sent twice.
+
+    Boundaries j and j + period carry the same transition after the same bits, and one of
+    them starts an even UI while the other starts an odd UI. Their difference therefore holds
+    the UI mismatch alone, and rise/fall asymmetry and inter-symbol interference drop out.
+    The window is boundaries first_index to first_index + 2 * period - 1.
+    """
+    if period < 3 or period % 2 == 0:
+        raise DutyError(f"the pattern period must be odd, got {period}")
+    index, offset = _grid_offsets(crossings, ui, first_even)
+    at = dict(zip(index.tolist(), offset.tolist()))
+
+    differences = []
+    for j in range(first_index, first_index + period):
+        if (j in at) != (j + period in at):
+            raise DutyError(f"boundaries {j} and {j + period} do not both carry a transition, "
+                            "so the pattern is not periodic there")
+        if j in at:
+            later = at[j + period] - at[j]
+            differences.append(later if j % 2 == 0 else -later)
+    if len(differences) < 4:
+        raise DutyError(f"too few transitions in one period ({len(differences)})")
+
     # an even UI runs from an even-start boundary to the next odd-start one
-    return 2.0 * (float(np.mean(odd)) - float(np.mean(even)))
+    return 2.0 * float(np.mean(differences))
+
+
+def pulse_width_distortion(crossings, rising, ui, first_even, period, first_index):
+    """Mean falling-crossing offset minus mean rising-crossing offset over the paired window.
+
+    Positive when ones last longer than zeros. Every transition appears at both parities in
+    the window, so the UI mismatch does not enter.
+    """
+    rising = np.asarray(rising, dtype=bool)
+    if rising.shape != np.shape(crossings):
+        raise DutyError("one direction is needed for each crossing")
+    index, offset = _grid_offsets(crossings, ui, first_even)
+    inside = (index >= first_index) & (index < first_index + 2 * period)
+    up = offset[inside & rising]
+    down = offset[inside & ~rising]
+    if up.size < 2 or down.size < 2:
+        raise DutyError(f"too few crossings of each direction ({up.size} rising, {down.size} falling)")
+    return float(np.mean(down)) - float(np.mean(up))
 
 
 def grid_start(crossings, ui, reference):

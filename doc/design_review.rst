@@ -43,7 +43,7 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - The duty budget came to 3.4 to 4.2 ps when recomputed. Sixty fins a side give a 3 sigma offset of 16.4 mV, and the trim step at ss is about twice its ff value.
      - Costs margin
      - The swapped double lock, the two RC sections and a sixth trim bit that holds the ss step at 0.4 ps bring the budget to about 2.0 ps.
-     - The duty bench reports the lock codes and the trimmed mismatch. It misses at ss (4.20 ps for one seed of 16, listed in signoff/pending), because each selector's A-path against B-path clock delay is a term that the budget did not carry. The dcc_range bench measures the seven-bit trim at CKD (clock generator page).
+     - The duty bench reports the lock codes and the trimmed mismatch. It meets the limit at every corner, 1.26, 2.27 and 1.02 ps worst of 16 seeds at tt, ss and ff. Each selector's A-path against B-path clock delay, a term that the budget did not carry, makes most of what remains (1.21 ps standard deviation at ss). The dcc_range bench measures the seven-bit trim at CKD (clock generator page).
    * - 7
      - The model's driver pulse was taken into the pad alone. Without the line's 50 ohm the pad pole at ss falls from 30.7 to 14.6 GHz, and the model's eye came out 26 to 32 % low.
      - Blocks model_agreement at ss
@@ -93,7 +93,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - The duty replica could not reach the delayed clock. On CK the loop would trim CK and leave ck_delay's own odd/even error (1.0 to 2.2 ps) in the taps.
      - Blocks duty_mismatch_trimmed
      - The replica sel2 sits inside ffe_delay on the CKD and CKBD wire of the tap selectors. ffe_delay takes SWAP and brings out DY and DYB.
-     - The duty bench at tt, ss and ff with threshold mismatch (duty page). It shows a remaining term that the replica does not share, each selector's A-path against B-path clock delay, which leaves 4.20 ps at ss for one seed (listed in signoff/pending).
+     - The duty bench at tt, ss and ff with threshold mismatch (duty page). It shows a remaining term that the replica does not share, each selector's A-path against B-path clock delay, which leaves at most 2.27 ps at ss over 16 seeds.
    * - R2
      - The planned rank 3 fix cannot restore 15 ps at ss with wires doubled. The B slot's L1E setup is -7.9 ps there.
      - Blocks wires_doubled_errors, costs margin

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from benches import duty_measure as dm
+from benches.prbs import prbs7_bits
 
 UI = 40e-12
 
@@ -23,45 +24,87 @@ def crossings_with(mismatch, count=40, jitter=0.0, start=100e-12, seed=3):
 
 # UI mismatch
 
-def test_ui_mismatch_known_answer():
-    print("ui_mismatch: 2 ps longer even UIs")
-    times, first = crossings_with(2e-12)
-    assert dm.ui_mismatch(times, UI, first) == pytest.approx(2e-12, abs=1e-15)
+def periodic_crossings(mismatch, distortion=0.0, isi=0.0, period=23, periods=2, lead=3, start=100e-12):
+    """Crossings of a repeated PRBS7 run with a known UI mismatch, ones longer by distortion,
+    and a shift of isi for each bit of the run before the transition."""
+    run = prbs7_bits(29 + period)[29:]
+    bits = [run[k % period] for k in range(lead + periods * period + 1)]
+    times, rising = [], []
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        length = 1
+        while k - length - 1 >= 0 and bits[k - length - 1] == bits[k - 1]:
+            length += 1
+        parity = -mismatch / 4 if k % 2 == 0 else mismatch / 4
+        direction = -distortion / 2 if bits[k] else distortion / 2
+        times.append(start + k * UI + parity + direction + isi * length)
+        rising.append(bool(bits[k]))
+    return np.array(times), np.array(rising), start, lead
 
 
-def test_ui_mismatch_sign_follows_the_longer_ui():
-    print("ui_mismatch: odd UIs longer gives a negative figure")
-    times, first = crossings_with(-1.5e-12)
-    assert dm.ui_mismatch(times, UI, first) == pytest.approx(-1.5e-12, abs=1e-15)
+def test_paired_mismatch_known_answer():
+    print("paired_mismatch: 2 ps longer even UIs, no other distortion")
+    times, _, first, lead = periodic_crossings(2e-12)
+    assert dm.paired_mismatch(times, UI, first, 23, lead) == pytest.approx(2e-12, abs=1e-15)
 
 
-def test_ui_mismatch_reference_one_ui_later_swaps_the_sign():
-    times, first = crossings_with(2e-12)
-    assert dm.ui_mismatch(times, UI, first + UI) == pytest.approx(-2e-12, abs=1e-15)
+def test_paired_mismatch_sign_follows_the_longer_ui():
+    print("paired_mismatch: odd UIs longer by 1.5 ps gives -1.5 ps")
+    times, _, first, lead = periodic_crossings(-1.5e-12)
+    assert dm.paired_mismatch(times, UI, first, 23, lead) == pytest.approx(-1.5e-12, abs=1e-15)
+    assert dm.paired_mismatch(times, UI, first + UI, 23, lead - 1) == pytest.approx(1.5e-12, abs=1e-15)
 
 
-def test_ui_mismatch_missing_transitions_and_jitter():
-    print("ui_mismatch: every third crossing dropped, 0.2 ps jitter")
-    times, first = crossings_with(3e-12, count=300, jitter=0.2e-12)
-    kept = np.delete(times, np.arange(0, times.size, 3))
-    assert dm.ui_mismatch(kept, UI, first) == pytest.approx(3e-12, abs=0.1e-12)
+def test_paired_mismatch_ignores_pulse_width_and_isi():
+    print("paired_mismatch: 0.5 ps mismatch under 3 ps of pulse width distortion and 0.7 ps a bit of ISI")
+    times, rising, first, lead = periodic_crossings(0.5e-12, distortion=3e-12, isi=0.7e-12)
+    assert dm.paired_mismatch(times, UI, first, 23, lead) == pytest.approx(0.5e-12, abs=1e-15)
+
+    # an unpaired window of the same crossings reads the distortion as mismatch
+    index = np.rint((times - first) / UI).astype(int)
+    offset = times - (first + index * UI)
+    inside = (index >= lead) & (index < lead + 23)
+    naive = 2 * (offset[inside & (index % 2 == 1)].mean() - offset[inside & (index % 2 == 0)].mean())
+    print(f"paired_mismatch: one period alone reads {naive * 1e12:.2f} ps")
+    assert abs(naive - 0.5e-12) > 0.5e-12
 
 
-def test_ui_mismatch_rejects_empty_and_garbled_input():
+def test_pulse_width_distortion_known_answer_both_signs():
+    print("pulse_width_distortion: ones 3 ps longer, then 2 ps shorter, under 1 ps of mismatch")
+    times, rising, first, lead = periodic_crossings(1e-12, distortion=3e-12)
+    assert dm.pulse_width_distortion(times, rising, UI, first, 23, lead) == pytest.approx(3e-12, abs=1e-15)
+    times, rising, first, lead = periodic_crossings(1e-12, distortion=-2e-12)
+    assert dm.pulse_width_distortion(times, rising, UI, first, 23, lead) == pytest.approx(-2e-12, abs=1e-15)
+
+
+def test_paired_mismatch_rejects_a_missing_partner():
+    times, _, first, lead = periodic_crossings(1e-12)
+    with pytest.raises(dm.DutyError, match="not periodic"):
+        dm.paired_mismatch(np.delete(times, 4), UI, first, 23, lead)
+
+
+def test_paired_mismatch_rejects_even_period_and_garbled_input():
+    times, rising, first, lead = periodic_crossings(1e-12)
+    with pytest.raises(dm.DutyError, match="odd"):
+        dm.paired_mismatch(times, UI, first, 22, lead)
     with pytest.raises(dm.DutyError):
-        dm.ui_mismatch([], UI, 0.0)
+        dm.paired_mismatch([], UI, first, 23, lead)
+    garbled = times.copy()
+    garbled[3] = float("nan")
     with pytest.raises(dm.DutyError):
-        dm.ui_mismatch([1e-12, float("nan"), 3e-12], UI, 0.0)
-    times, first = crossings_with(0.0)
+        dm.paired_mismatch(garbled, UI, first, 23, lead)
     with pytest.raises(dm.DutyError):
-        dm.ui_mismatch(times, 0.0, first)
+        dm.paired_mismatch(times, 0.0, first, 23, lead)
+    with pytest.raises(dm.DutyError, match="direction"):
+        dm.pulse_width_distortion(times, rising[:-1], UI, first, 23, lead)
 
 
-def test_ui_mismatch_rejects_crossings_off_the_grid():
-    times, first = crossings_with(0.0)
+def test_paired_mismatch_rejects_crossings_off_the_grid():
+    times, _, first, lead = periodic_crossings(0.0)
     times[5] += 0.45 * UI
     with pytest.raises(dm.DutyError):
-        dm.ui_mismatch(times, UI, first)
+        dm.paired_mismatch(times, UI, first, 23, lead)
 
 
 # Worst over the seeds
@@ -218,12 +261,12 @@ def test_grid_start_known_phase():
 
 def test_grid_start_keeps_parity_across_segments():
     print("grid: a second segment with the opposite mismatch keeps its sign")
-    first_half, first = crossings_with(2e-12, count=40, start=113e-12)
-    second_half, _ = crossings_with(-2e-12, count=40, start=113e-12 + 40 * UI)
+    first_half, _, _, lead = periodic_crossings(2e-12, start=113e-12)
+    second_half, _, _, _ = periodic_crossings(-2e-12, start=113e-12 + 50 * UI)
     both = np.concatenate([first_half, second_half])
     start = dm.grid_start(both, UI, 100e-12)
-    assert dm.ui_mismatch(first_half, UI, start) == pytest.approx(2e-12, abs=0.3e-12)
-    assert dm.ui_mismatch(second_half, UI, start) == pytest.approx(-2e-12, abs=0.3e-12)
+    assert dm.paired_mismatch(first_half, UI, start, 23, lead) == pytest.approx(2e-12, abs=0.3e-12)
+    assert dm.paired_mismatch(second_half, UI, start, 23, 50 + lead) == pytest.approx(-2e-12, abs=0.3e-12)
 
 
 def test_grid_start_rejects_scattered_or_missing_crossings():
@@ -269,3 +312,15 @@ def test_parse_trip_log_fails_on_missing_garbled_or_unresolved_lines():
         dm.parse_trip_log("trip_point 0.001 high\n", 0.7)
     with pytest.raises(dm.DutyError):
         dm.parse_trip_log("trip_point 0.001 0.35\n", 0.7)
+
+
+def test_duty_pattern_is_an_odd_run_of_prbs7():
+    from benches import duty
+    print("duty pattern: a 23-bit run of PRBS7, repeated")
+    bits = duty.pattern_bits(3 * duty.PATTERN_BITS + 5)
+    assert duty.PATTERN_BITS % 2 == 1
+    assert bits[:duty.PATTERN_BITS] == prbs7_bits(52)[29:52]
+    assert bits[duty.PATTERN_BITS:2 * duty.PATTERN_BITS] == bits[:duty.PATTERN_BITS]
+    run = bits[:duty.PATTERN_BITS]
+    transitions = sum(run[k] != run[k - 1] for k in range(duty.PATTERN_BITS))
+    assert sum(run) == 12 and transitions == 12

@@ -64,48 +64,53 @@ The clock sources are B-source trapezoids with the edges of the former PULSE sou
 
 ### UI mismatch
 
-With both lock codes known, one transient sends PRBS7 through E and O (200 Ω sources with 10 ps edges), with the trim at 64 for 48 bits and then at the applied code for the next 48 bits. The taps drive ffe_driver with the main tap alone (20 units, pre and post at 0) into the pad leads and a 50 Ω line to VDD a side. The mismatch is the mean width of the even UIs minus that of the odd UIs, from the zero crossings of TXP minus TXN after the first period of each segment. The run's time step is at most 2 ps. Each crossing is placed on the nearest boundary of one ideal 40 ps grid for the whole run, whose phase is the circular mean of all crossings, so a UI with no transition still counts through its neighbours and both segments keep the same even and odd UIs. The latency from CKD to the pad crossing is close to one UI at tt, so the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
+With both lock codes known, one transient sends PRBS7 through E and O (200 Ω sources with 10 ps edges), with the trim at 64 for the first segment and at the applied code for the second. The taps drive ffe_driver with the main tap alone (20 units, pre and post at 0) into the pad leads and a 50 Ω line to VDD a side. The run's time step is at most 1.5 ps.
+
+The stream repeats one 23-bit run of PRBS7 (bits 29 to 51 from the all-ones seed, with 12 ones, 12 transitions a period and runs of up to four). Each segment is 50 bits, 4 bits for the new code to settle and then exactly two periods. Because the period is odd, each transition falls once on a boundary that starts an even UI and once on one that starts an odd UI, 23 bits later, with the same bits before it. Each crossing of TXP minus TXN is placed on the nearest boundary of one ideal 40 ps grid for the whole run, whose phase is the circular mean of all crossings, so both segments keep the same even and odd UIs. The mismatch is twice the mean, over the pairs of boundaries, of the odd-start offset minus the even-start offset, which equals the mean even UI minus the mean odd UI. Rise and fall asymmetry and inter-symbol interference are the same in both members of a pair, so they drop out. A pattern whose rising edges sit mostly on one parity reads the pulse width distortion as UI mismatch (see the failure note on the pattern window), so the distortion is printed as its own figure, the mean offset of the falling crossings minus that of the rising ones over the same window. The latency from CKD to the pad crossing is close to one UI at tt, so the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
 
 | Figure | Meaning |
 |---|---|
 | mismatch_trimmed_ps | Worst magnitude over the seeds at the applied code |
 | mismatch_untrimmed_ps | Worst magnitude over the seeds at code 64 |
+| pulse_width_distortion_ps | Worst magnitude over the seeds at the applied code, positive when ones last longer (reported) |
 | ripple_at_sample_mv | Largest differential ripple of duty_rc at the sampling instant, over every decision |
 | ripple_peak_mv | Largest differential ripple at any phase |
 | rail_locks | Seeds whose applied code came from a rail |
 | cpu_s_per_seed_max, cpu_s_per_seed_mean | ngspice CPU seconds a seed |
 
-The bench also prints, for each seed, both flip codes, both lock codes, the applied code and both mismatches.
+The bench also prints, for each seed, both flip codes, both lock codes, the applied code, both mismatches and the pulse width distortion.
 
 ## Results
 
-Every figure comes from transistors with threshold mismatch (schematic netlists, no layout) in `signoff sim signoff/bastap.toml duty --corner CORNER --out build/duty2/CORNER`, with one worker a corner at tt and ss and two at ff (DUTY_WORKERS). The sixteen seeds are 1 to 16.
+Every figure comes from transistors with threshold mismatch (schematic netlists, no layout) in `signoff sim signoff/bastap.toml duty --corner CORNER --out build/duty3/CORNER`, with five workers (DUTY_WORKERS=5). The sixteen seeds are 1 to 16.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mismatch_trimmed_ps (worst seed, limit 3) | 3.00 (seed 8) | 4.15 (seed 8) | 2.39 (seed 8) |
-| mismatch_untrimmed_ps (worst seed) | 3.26 (seed 12) | 6.59 (seed 12) | 2.26 (seed 7) |
+| mismatch_trimmed_ps (worst seed, limit 3) | 1.26 (seed 10) | 2.27 (seed 8) | 1.02 (seed 10) |
+| mismatch_untrimmed_ps (worst seed) | 3.21 (seed 5) | 5.15 (seed 5) | 2.59 (seed 5) |
+| Standard deviation / mean of the trimmed figures (ps) | 0.78 / -0.06 | 1.21 / 0.21 | 0.57 / 0.06 |
+| pulse_width_distortion_ps (worst seed, at the applied code) | 1.58 (seed 9) | 2.34 (seed 9) | 1.13 (seed 9) |
 | ripple_at_sample_mv | 0.086 | 0.007 | 0.072 |
 | ripple_peak_mv | 0.086 | 0.050 | 0.144 |
 | rail_locks | 0 | 0 | 0 |
-| CPU s a seed, mean / max | 67 / 81 | 63 / 74 | 72 / 86 |
-| CPU minutes, all seeds | 17.8 | 16.8 | 19.3 |
+| CPU s a seed, mean / max | 59 / 69 | 57 / 63 | 71 / 83 |
+| CPU minutes, all seeds | 15.7 | 15.2 | 19.0 |
 
-The limit of 3 ps is missed at ss, where seeds 7, 8 and 9 keep 3.17, 4.15 and 2.90 ps after the trim. At tt the same seed 8 keeps 3.0017 ps, which prints as a miss by 0.002 ps and lies within the bench's resolution of the limit (see below), so tt is at the limit rather than inside it. ff meets it with 0.6 ps to spare. The loop does what its rules say: for seed 8 at ss both locks end at code 72, and the replica is balanced there, but the MAIN tap is not. The part of the error that the replica does not share is the difference between the two clock paths of each selector, which the swap cannot cancel (see the selector path mismatch below).
+The limit of 3 ps is met at every corner, with 0.7 ps to spare at ss. The trimmed figures scatter around zero, and their spread at ss (1.21 ps) is close to the 1.03 ps at one sigma that the selector path mismatch predicts (see below), which is the part of the error that the replica does not share and the swap cannot cancel. The untrimmed figures are up to 5.2 ps at ss, so the loop removes more than half of the worst error.
+
+The figures before the pattern fix (the former 48-bit window) were 3.00, 4.15 and 2.39 ps at tt, ss and ff, with the same lock codes. That window put every rising transition on one parity, so the pulse width distortion entered the figure (see the failure note on the pattern window).
 
 The seeds at ss:
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Flip, SWAP clear | 60 | 62 | 80 | 62 | 84 | 71 | 59 | 73 | 74 | 56 | 62 | 82 | 71 | 69 | 64 | 81 |
-| Flip, SWAP set | 60 | 62 | 68 | 68 | 86 | 83 | 71 | 73 | 68 | 62 | 57 | 76 | 73 | 64 | 73 | 78 |
 | Lock, SWAP clear | 60 | 62 | 79 | 62 | 83 | 70 | 59 | 72 | 73 | 56 | 62 | 81 | 70 | 68 | 64 | 80 |
 | Lock, SWAP set | 60 | 62 | 67 | 67 | 85 | 82 | 70 | 72 | 67 | 62 | 57 | 75 | 72 | 64 | 72 | 77 |
 | Applied code | 60 | 62 | 73 | 65 | 84 | 76 | 65 | 72 | 70 | 59 | 60 | 78 | 71 | 66 | 68 | 79 |
-| Untrimmed (ps) | 1.31 | 0.41 | -2.77 | -1.47 | -4.82 | -5.30 | 2.81 | 1.46 | 0.97 | 1.33 | 1.74 | -6.59 | -3.48 | -0.09 | -2.46 | -5.15 |
-| Trimmed (ps) | -0.10 | -0.32 | 0.28 | -1.12 | 2.00 | -1.25 | 3.17 | 4.15 | 2.90 | -0.38 | 0.37 | -1.76 | -1.05 | 0.62 | -1.02 | 0.00 |
-| Runs | 10 | 8 | 13 | 11 | 11 | 13 | 11 | 11 | 9 | 12 | 12 | 9 | 12 | 13 | 12 | 11 |
-| CPU s | 65 | 52 | 62 | 54 | 63 | 69 | 64 | 60 | 60 | 74 | 60 | 58 | 65 | 72 | 65 | 65 |
+| Untrimmed (ps) | 2.00 | 0.76 | -0.87 | -0.75 | -5.15 | -4.73 | 1.68 | -0.43 | -2.70 | 0.38 | 0.66 | -4.25 | -3.83 | -0.62 | -2.50 | -4.25 |
+| Trimmed (ps) | 0.62 | 0.02 | 2.12 | -0.39 | 1.50 | -0.75 | 2.04 | 2.27 | -0.76 | -1.31 | -0.75 | 0.40 | -1.47 | 0.09 | -1.10 | 0.78 |
+| Pulse width distortion (ps) | -0.62 | -0.33 | -1.35 | -0.61 | 0.19 | -0.32 | 0.71 | 1.15 | 2.34 | 0.57 | 0.71 | -1.47 | 0.18 | 0.26 | 0.04 | -0.60 |
+| CPU s | 54 | 54 | 61 | 62 | 52 | 62 | 56 | 59 | 56 | 61 | 58 | 44 | 63 | 57 | 56 | 58 |
 
 The seeds at tt:
 
@@ -114,9 +119,10 @@ The seeds at tt:
 | Lock, SWAP clear | 59 | 60 | 82 | 62 | 82 | 68 | 58 | 71 | 73 | 51 | 62 | 83 | 71 | 67 | 62 | 82 |
 | Lock, SWAP set | 58 | 60 | 66 | 65 | 86 | 82 | 69 | 71 | 64 | 62 | 55 | 72 | 71 | 63 | 73 | 75 |
 | Applied code | 59 | 60 | 74 | 64 | 84 | 75 | 64 | 71 | 69 | 57 | 59 | 78 | 71 | 65 | 68 | 79 |
-| Untrimmed (ps) | 1.65 | 1.23 | -1.23 | -0.16 | -2.26 | -2.47 | 2.62 | 1.59 | 1.47 | 1.60 | 1.93 | -3.26 | -1.56 | 0.69 | -0.75 | -2.51 |
-| Trimmed (ps) | 0.43 | 0.19 | 0.77 | -0.15 | 1.76 | -0.31 | 2.62 | 3.00 | 2.45 | -0.02 | 0.70 | -0.57 | -0.17 | 0.90 | 0.06 | 0.50 |
-| CPU s | 74 | 62 | 58 | 62 | 51 | 64 | 75 | 60 | 81 | 68 | 68 | 64 | 65 | 79 | 72 | 63 |
+| Untrimmed (ps) | 1.44 | 0.76 | -0.81 | -0.41 | -3.21 | -2.88 | 1.19 | -0.25 | -1.52 | 0.30 | 0.59 | -2.63 | -2.57 | -0.34 | -1.52 | -2.78 |
+| Trimmed (ps) | 0.24 | -0.27 | 1.19 | -0.41 | 0.75 | -0.71 | 1.20 | 1.12 | -0.58 | -1.26 | -0.61 | 0.13 | -1.15 | -0.13 | -0.73 | 0.23 |
+| Pulse width distortion (ps) | -0.39 | -0.16 | -0.81 | -0.37 | 0.17 | -0.15 | 0.53 | 0.79 | 1.58 | 0.38 | 0.47 | -0.92 | 0.18 | 0.21 | 0.10 | -0.30 |
+| CPU s | 59 | 51 | 62 | 65 | 56 | 65 | 52 | 54 | 67 | 60 | 50 | 65 | 52 | 69 | 62 | 54 |
 
 The seeds at ff:
 
@@ -125,9 +131,10 @@ The seeds at ff:
 | Lock, SWAP clear | 60 | 59 | 88 | 63 | 84 | 67 | 58 | 72 | 74 | 47 | 61 | 87 | 73 | 67 | 63 | 86 |
 | Lock, SWAP set | 56 | 58 | 67 | 64 | 90 | 83 | 68 | 72 | 64 | 64 | 52 | 69 | 72 | 64 | 76 | 72 |
 | Applied code | 58 | 59 | 78 | 64 | 87 | 75 | 63 | 72 | 69 | 56 | 57 | 78 | 73 | 66 | 70 | 79 |
-| Untrimmed (ps) | -1.61 | -1.33 | 0.92 | -0.28 | 1.62 | 1.49 | -2.26 | -1.33 | -1.37 | -1.40 | -1.82 | 2.12 | 1.11 | -0.81 | 0.20 | 1.52 |
-| Trimmed (ps) | -0.52 | -0.39 | -0.94 | -0.28 | -1.55 | -0.05 | -1.82 | -2.39 | -2.01 | -0.11 | -0.64 | 0.19 | -0.14 | -1.08 | -0.59 | -0.57 |
-| CPU s | 80 | 81 | 71 | 74 | 62 | 68 | 62 | 62 | 60 | 78 | 73 | 78 | 77 | 72 | 86 | 74 |
+| Untrimmed (ps) | -1.21 | -0.78 | 0.98 | 0.21 | 2.59 | 2.08 | -0.95 | 0.20 | 1.04 | -0.33 | -0.71 | 1.93 | 2.15 | 0.18 | 1.17 | 2.07 |
+| Trimmed (ps) | -0.11 | 0.19 | -0.90 | 0.20 | -0.69 | 0.53 | -0.52 | -0.92 | 0.38 | 1.02 | 0.54 | 0.04 | 0.91 | -0.10 | 0.33 | -0.03 |
+| Pulse width distortion (ps) | -0.29 | -0.10 | -0.50 | -0.25 | 0.10 | -0.10 | 0.39 | 0.53 | 1.13 | 0.26 | 0.32 | -0.64 | 0.16 | 0.16 | 0.12 | -0.19 |
+| CPU s | 73 | 74 | 80 | 83 | 70 | 76 | 62 | 62 | 70 | 70 | 67 | 70 | 72 | 74 | 71 | 65 |
 
 Seed 7 at tt applies code 64, so its two segments compare the same code on the same bits, and they agree within 0.01 ps. The signs at ff are reversed against tt and ss, because the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
 
@@ -145,7 +152,9 @@ The figures below are the CPU seconds of ngspice a seed. They were taken on a sh
 | After: CPU s of decisions / PRBS run / trip sweep | 21.5 / 43.7 / 1.4 | 20.8 / 40.7 / 1.5 | 27.3 / 43.8 / 1.4 |
 | Decision runs repeated for the operating point | 0 | 0 | 1 (with gmin stepping) |
 
-Before the change a seed took 12 to 25 decision runs, about half of them corrections of the duty_rc start. A decision run at tt took 1560 Newton iterations, 650 of them in dynamic gmin stepping, and now takes about 850 (source stepping, B-source clocks, the lane's tolerances). The PRBS run is now 60 to 66 % of a seed. Its time step cannot be raised: a step of 2 ps moved the figure of seed 7 at tt by 0.26 ps against a 0.5 ps step. The budget of 60 CPU s a seed is therefore met only for some seeds, and the mean is 63 to 72 CPU s. The three corners take about 54 CPU minutes together.
+With the repeated 23-bit run (build/duty3/CORNER, 50 bits a code instead of 48), a seed took 59, 57 and 71 CPU s on average at tt, ss and ff, and at most 69, 63 and 83 CPU s, in runs with five workers while other simulations shared the machine.
+
+Before the change a seed took 12 to 25 decision runs, about half of them corrections of the duty_rc start. A decision run at tt took 1560 Newton iterations, 650 of them in dynamic gmin stepping, and now takes about 850 (source stepping, B-source clocks, the lane's tolerances). The PRBS run is now 60 to 66 % of a seed. Its time step cannot be raised: a step of 2 ps moved the figure of seed 7 at tt by 0.26 ps against a 0.5 ps step. The budget of 60 CPU s a seed is therefore met only for some seeds. The three corners take about 50 to 54 CPU minutes together.
 
 ### Resolution
 
@@ -153,7 +162,7 @@ The same seeds agree before and after within the bench's resolution, which has t
 
 A lock code moves by one when the settled input of a code lies within a few tenths of a millivolt of the trip point, because any change of the deck's numerics moves the settled input that much. At ss one lock of the 32 moved (seed 11, SWAP clear, 63 to 62, with the same applied code). At tt six locks moved by one code (seeds 3, 9, 12, 13 twice and 16) and the applied code of seeds 12, 13 and 16 by one, which changed their trimmed figures by 0.1 to 0.2 ps. For seed 12 at tt (code 72, SWAP set), the settled input was -9.05 mV with the former deck, -9.36 mV with the present one and -9.45 mV with a 0.25 ps step and reltol 1e-4, so the present deck is the closer one.
 
-The UI mismatch from the PRBS run depends on the time step by about 0.1 ps:
+The UI mismatch from the PRBS run depends on the time step by about 0.1 ps. These runs used the former 48-bit window:
 
 | Deck (tt) | Seed 8, code 64 / 71 (ps) | Seed 7, code 64 (ps) |
 |---|---|---|
@@ -175,7 +184,7 @@ The trimmed residual is the difference between MAIN's A-path and B-path clock de
 | Input inverter pmos | 3 | 17.3 | 0.09 |
 | Input inverter nmos | 3 | 17.3 | 0.05 |
 
-The output inverters and the cross-coupled pair are shared by both paths and do not contribute. One sel2 adds 0.73 ps at one sigma, and the replica and MAIN together 1.03 ps. The trimmed figures have a standard deviation of 1.7 ps over the sixteen seeds at ss (1.1 ps at tt, 0.7 ps at ff), so at ss the selectors explain most of it, and the rest is the pattern's share and the lock's rounding. Scaling the branch devices by 2 gave 0.41 ps a cell (0.58 ps for the pair), and by 4 gave 0.27 ps (0.38 ps), at 32 and 64 clock gate fins a cell a phase instead of 16. The cost in CKD load and trim range, and the benches that a change needs, are in the failure note on the selector path mismatch. No sel2 change is built, because the lane uses the cell and there was no time to rerun the lane.
+The output inverters and the cross-coupled pair are shared by both paths and do not contribute. One sel2 adds 0.73 ps at one sigma, and the replica and MAIN together 1.03 ps. With the paired measure the trimmed figures have a standard deviation of 1.21 ps over the sixteen seeds at ss (0.78 ps at tt, 0.57 ps at ff), so at ss the selectors explain most of it, and the rest is the lock's rounding. Scaling the branch devices by 2 gave 0.41 ps a cell (0.58 ps for the pair), and by 4 gave 0.27 ps (0.38 ps), at 32 and 64 clock gate fins a cell a phase instead of 16. The cost in CKD load and trim range, and the benches that a change needs, are in the failure note on the selector path mismatch. No sel2 change is built. The limit is met without one (see the results), and a larger cell would load CKD and slow the crossing into ffe_delay.
 
 ## Detector bench
 
@@ -198,7 +207,7 @@ The error of 10 ps is larger than the replica's own rise and fall skew (up to 2.
 - The comparator fires once in each decision run, from its reset state. In the loop it fires every WCK cycle, and each evaluation kicks about 7 mV of common mode onto the duty_rc outputs (seen at tt), which the network then carries between decisions. Any differential part of that charge is not in the decisions.
 - WCK comes from a bench source at a fixed phase, not from the divider. The ripple is therefore printed both at the sampling instant and at its worst phase, which is at most 0.144 mV (ff).
 - Divider stage 1 is a 1 fF + 1 fF·wscale capacitor on CK, and the latches carry no threshold offset, as the bench draws offsets only for the cells named above.
-- The UI widths come from 48 bits of PRBS7 a code, the same bits for both codes. Data-dependent loading of CKD by the latches moves the CKD mismatch by up to 1.7 ps from one period to the next, so a different set of bits can move the figure by about 1 ps. In an earlier tt run whose two segments carried different bits, seed 7 gave 2.59 and 1.23 ps at the same code, which is why both codes now see the same bits.
+- The UI widths come from two periods of one 23-bit PRBS7 run a code, the same bits for both codes. Data-dependent loading of CKD by the latches moves the CKD mismatch by up to 1.7 ps from one period to the next, and the pairs of boundaries see the same loading, so a longer or different run can still move the figure by a few tenths of a picosecond. The run was not varied.
 - The SR latch behind the comparator starts each decision run from the operating point, which with source stepping left DCC_UP high in the runs examined. A comparator that did not fire at all would therefore read as an up decision. The bench checks only that DCC_UP ends at a rail.
 - The trip sweep of the detector alone holds DY and DYB with ideal sources and only aims the search. Every lock code comes from the transient of the whole deck.
 - The budget of 60 CPU s a seed is missed on average at every corner (63 to 72 CPU s), mostly because of the PRBS run.

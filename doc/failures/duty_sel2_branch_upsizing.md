@@ -68,3 +68,7 @@ Each run was made on the trial design with `make all` and the edited sel2 netlis
 - `signoff sim signoff/bastap.toml dcc_range --corner ss --out build/trial/dcc_range_ss`, 535 CPU s
 
 The lane was not run. The run folders were not kept.
+
+## Later finding
+
+Both the trial's figures and today's in the tables above came from the former 48-bit window of the PRBS run, which read the pulse width distortion as UI mismatch (see the failure note on the pattern window). That is why seeds 7 to 9 kept most of their figure with the selectors' path mismatch halved. With the paired measure today's design meets the limit at every corner (2.27 ps at ss), so the trial was not repeated.

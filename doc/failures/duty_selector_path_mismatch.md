@@ -37,3 +37,7 @@ A different fix is to average MAIN itself during the DCC state, in which the log
 `signoff sim signoff/bastap.toml duty --corner ss` (build/duty/duty_ss, transistors with threshold mismatch), the run before the decision time-out was lengthened.
 
 The duty bench at ss after its cost was cut gave the same picture (build/duty2/ss, see the duty bench's page). The study: `.venv/bin/python benches/sel2_path_study.py --header build/duty2/ss/spec/duty/ss/header.spice --netlist build/duty2/ss/spec/duty/ss/cells.spice --scales 1` (and 2, 4), about 2 CPU minutes a scale.
+
+## Later finding
+
+The figures above came from the former 48-bit window of the PRBS run, which put every rising transition on one parity and read the pulse width distortion as UI mismatch (see the failure note on the pattern window). With the paired measure the same design gives 2.27 ps at ss as its worst seed (1.26 ps at tt, 1.02 ps at ff), and the trimmed figures have a standard deviation of 1.21 ps at ss. The selector part estimated here (1.03 ps at one sigma) remains the largest term, and no sel2 change is built.
