@@ -171,6 +171,8 @@ The UI mismatch from the PRBS run depends on the time step by about 0.1 ps. Thes
 | B-source clocks, reltol 3e-3, step 2 ps | 1.609 / 2.956 | 2.426 |
 | Reference: step 0.5 ps, reltol 1e-3 | 1.662 / 3.046 (PULSE) | 2.688 (B-source) |
 
+At ss the worst figure moved from 4.20 to 4.15 ps and the other trimmed figures by at most 0.07 ps, and the ff seed that the former run finished (seed 2) moved from -1.37 and -0.41 ps to -1.33 and -0.39 ps.
+
 With the paired measure, the PRBS runs of three seeds were repeated in ngspice with other step limits (the decks of build/duty3/CORNER/spec/duty/CORNER/seedN/prbs.sp with only the step changed). The figures are untrimmed / trimmed in ps:
 
 | Seed | 0.5 ps step | 1.5 ps step (the bench) | 2 ps step |
@@ -183,8 +185,6 @@ With the paired measure, the PRBS runs of three seeds were repeated in ngspice w
 | 8 at ss | -0.399 / 2.264 | -0.428 / 2.268 | -0.432 / 2.222 |
 
 The bench's 1.5 ps step stays within 0.08 ps of the 0.5 ps step, and a 2 ps step moves a figure by up to 0.20 ps while it saves about a fifth of the PRBS run, so the step stays at 1.5 ps.
-
-At ss the worst figure moved from 4.20 to 4.15 ps and the other trimmed figures by at most 0.07 ps, and the ff seed that the former run finished (seed 2) moved from -1.37 and -0.41 ps to -1.33 and -0.39 ps.
 
 ### Selector path mismatch
 
