@@ -55,6 +55,15 @@ SETTLED = 0.01
 
 PARALLEL_RUNS = 3
 
+# Solver tolerances of the lane deck
+TOLERANCES = "reltol=5e-3 vntol=1e-4 abstol=1e-9"
+
+# Truncation tolerance of a deck with XSPICE devices
+# ngspice lowers trtol from 7 to 1 for the whole circuit when the deck holds XSPICE devices
+# (the word source), unless xtrtol is set. At 1 it rejected one time point in eight at ff and
+# cut the step below the 1.5 ps limit at most clock edges, so the deck sets the default back.
+XSPICE_TRTOL = 7
+
 # Options that let the operating point of the whole lane converge, tried in turn
 START_OPTIONS = ["rshunt=1e9 gmin=1e-10", "rshunt=1e8 gmin=1e-10"]
 
@@ -234,9 +243,10 @@ def lane_deck(corner, taps, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
     # latch through gmin stepping. The driver's bias line and the channel then start settled,
     # which a start from zero (uic) would leave them far from for tens of nanoseconds.
     lines += [".save " + " ".join(saved),
-              f".options klu reltol=3e-3 vntol=1e-5 {start}",
+              f".options klu {TOLERANCES} {start}",
               f".tran 1p {stop:.4g} 0 {MAX_STEP_S:.4g}",
               ".control",
+              f"set xtrtol={XSPICE_TRTOL}",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
@@ -272,6 +282,21 @@ def run_ngspice(folder, deck_name):
         tail = "\n".join(text.splitlines()[-15:])
         raise LaneError(f"ngspice failed on {deck_name} (exit {result.returncode}); see {log}\n{tail}")
     return text
+
+
+SOLVER_COUNTS = {"time_points": "Transient timepoints", "rejected": "Rejected timepoints",
+                 "iterations": "Transient iterations"}
+
+
+def solver_counts(text):
+    """ngspice's own transient counters, from the rusage report in a log."""
+    counts = {}
+    for name, label in SOLVER_COUNTS.items():
+        match = re.search(rf"^{label} = (\d+)\s*$", text, re.M)
+        if not match:
+            raise LaneError(f"the ngspice log has no line '{label} = N'")
+        counts[name] = int(match.group(1))
+    return counts
 
 
 def sent_bits(t, waves, vdd):
@@ -389,7 +414,7 @@ def run_setting(corner, folder, taps, stop=STOP_S, probes=()):
     for attempt, start in enumerate(START_OPTIONS, start=1):
         (folder / "lane.sp").write_text(lane_deck(corner, taps, stop, probes, start))
         try:
-            run_ngspice(folder, "lane.sp")
+            log = run_ngspice(folder, "lane.sp")
             break
         except LaneError:
             log = (folder / "lane.log").read_text(errors="replace")
@@ -397,7 +422,9 @@ def run_setting(corner, folder, taps, stop=STOP_S, probes=()):
                 raise
             (folder / f"lane_start{attempt}.log").write_text(log)
             print(f"lane: {folder.name}: the operating point failed with {start}, retrying", flush=True)
-    print(f"lane: {folder.name} took {time.time() - started:.0f} s", flush=True)
+    counts = solver_counts(log)
+    print(f"lane: {folder.name} took {time.time() - started:.0f} s, {counts['time_points']} time points "
+          f"({counts['rejected']} rejected), {counts['iterations']} transient iterations", flush=True)
     return folder
 
 

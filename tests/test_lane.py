@@ -409,6 +409,44 @@ def test_deck_starts_from_its_operating_point():
     assert "Xchannel txp txn rxp rxn channel" in deck
 
 
+RUSAGE = """Total iterations = 29522
+Transient iterations = 28514
+Circuit Equations = 4936
+Transient timepoints = 7871
+Accepted timepoints = 7313
+Rejected timepoints = 558
+Transient iterations for the last time point = 0"""
+
+
+def test_deck_keeps_the_default_trtol_beside_the_word_source():
+    print("lane: deck that sets xtrtol before its run")
+    corner = {"corner": "ff", "process": "ff", "vdd": VDD, "header": "h", "netlist": "n"}
+    lines = lane.lane_deck(corner, lane.FIRST_CUT).splitlines()
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert "set xtrtol=7" in control
+    assert control.index("set xtrtol=7") < control.index("run")
+    options = [line for line in lines if line.startswith(".options")]
+    assert options == [".options klu reltol=5e-3 vntol=1e-4 abstol=1e-9 rshunt=1e9 gmin=1e-10"]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 1p 1.04e-08 0 1.5e-12"]
+
+
+def test_solver_counts_read_the_rusage_report():
+    print("lane: time points, rejected points and iterations from an ngspice log")
+    counts = lane.solver_counts("Note: run\n" + RUSAGE + "\n")
+    assert counts == {"time_points": 7871, "rejected": 558, "iterations": 28514}
+
+
+@pytest.mark.parametrize("change", [
+    ("Rejected timepoints = 558", ""),
+    ("Transient timepoints = 7871", "Transient timepoints = many"),
+    ("Transient iterations = 28514", "Transient iterations = 2.8e4"),
+])
+def test_missing_or_garbled_solver_counts_fail(change):
+    print(f"lane: ngspice log with '{change[0]}' changed to '{change[1]}'")
+    with pytest.raises(lane.LaneError, match="no line"):
+        lane.solver_counts(RUSAGE.replace(*change))
+
+
 def test_failed_operating_point_is_retried_with_the_next_options(tmp_path, monkeypatch):
     print("lane: stand-in ngspice whose first operating point fails")
     bin_folder = tmp_path / "bin"
@@ -416,7 +454,8 @@ def test_failed_operating_point_is_retried_with_the_next_options(tmp_path, monke
     script = bin_folder / "ngspice"
     script.write_text("#!/bin/sh\nif grep -q 'rshunt=1e9' lane.sp; then\n"
                       "echo 'Error: The operating point could not be simulated successfully.'\n"
-                      "echo 'run simulation(s) aborted'\nfi\nexit 0\n")
+                      "echo 'run simulation(s) aborted'\nelse\n"
+                      f"cat <<'EOF'\n{RUSAGE}\nEOF\nfi\nexit 0\n")
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setattr(lane, "harness_text", lambda folder: "* word source\n")
