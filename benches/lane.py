@@ -55,8 +55,13 @@ SETTLED = 0.01
 
 PARALLEL_RUNS = 3
 
-# Solver tolerances of the lane deck
+# Solver tolerances of the operating point, and of the transient after its first picosecond
+# The looser transient tolerances fail the operating point of some settings at ss, where the
+# retry with rshunt=1e8 then starts the dividers in another state, so the deck changes them
+# only once the transient has started.
+START_TOLERANCES = "reltol=3e-3 vntol=1e-5"
 TOLERANCES = "reltol=5e-3 vntol=1e-4 abstol=1e-9"
+SWITCH_S = 1e-12
 
 # Truncation tolerance of a deck with XSPICE devices
 # ngspice lowers trtol from 7 to 1 for the whole circuit when the deck holds XSPICE devices
@@ -243,13 +248,17 @@ def lane_deck(corner, taps, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
     # latch through gmin stepping. The driver's bias line and the channel then start settled,
     # which a start from zero (uic) would leave them far from for tens of nanoseconds.
     lines += [".save " + " ".join(saved),
-              f".options klu {TOLERANCES} {start}",
+              f".options klu {START_TOLERANCES} {start}",
               f".tran 1p {stop:.4g} 0 {MAX_STEP_S:.4g}",
               ".control",
               f"set xtrtol={XSPICE_TRTOL}",
               "set wr_singlescale",
               "set wr_vecnames",
+              f"stop when time > {SWITCH_S:.4g}",
               "run",
+              "delete all",
+              f"option {TOLERANCES}",
+              "resume",
               "rusage all",
               "wrdata lane.dat " + " ".join(saved),
               ".endc",
@@ -268,6 +277,10 @@ def write_spiceinit(folder):
 
 FATAL = re.compile(r"^(Error|.*[Tt]imestep too small|.*simulation\(s\) aborted|.*doAnalyses: |.*[Ff]atal)", re.M)
 
+# The deck pauses once to change its tolerances, and ngspice reports the pause with a doAnalyses
+# line (which can repeat a message left from the operating point) and "run simulation interrupted".
+PAUSE = re.compile(r"^doAnalyses: [^\n]*\n\s*run simulation interrupted\n", re.M)
+
 
 def run_ngspice(folder, deck_name):
     log = folder / (Path(deck_name).stem + ".log")
@@ -277,7 +290,7 @@ def run_ngspice(folder, deck_name):
     text = log.read_text(errors="replace")
 
     # Read the log too, because ngspice can exit 0 after an aborted transient
-    problem = FATAL.search(text)
+    problem = FATAL.search(PAUSE.sub("", text, count=1))
     if result.returncode != 0 or problem:
         tail = "\n".join(text.splitlines()[-15:])
         raise LaneError(f"ngspice failed on {deck_name} (exit {result.returncode}); see {log}\n{tail}")

@@ -419,15 +419,36 @@ Transient iterations for the last time point = 0"""
 
 
 def test_deck_keeps_the_default_trtol_beside_the_word_source():
-    print("lane: deck that sets xtrtol before its run")
+    print("lane: deck that sets xtrtol, and loosens its tolerances after the operating point")
     corner = {"corner": "ff", "process": "ff", "vdd": VDD, "header": "h", "netlist": "n"}
     lines = lane.lane_deck(corner, lane.FIRST_CUT).splitlines()
     control = lines[lines.index(".control"):lines.index(".endc")]
-    assert "set xtrtol=7" in control
-    assert control.index("set xtrtol=7") < control.index("run")
+    steps = ["set xtrtol=7", "stop when time > 1e-12", "run", "delete all",
+             "option reltol=5e-3 vntol=1e-4 abstol=1e-9", "resume", "rusage all"]
+    assert [control.index(step) for step in steps] == sorted(control.index(step) for step in steps)
     options = [line for line in lines if line.startswith(".options")]
-    assert options == [".options klu reltol=5e-3 vntol=1e-4 abstol=1e-9 rshunt=1e9 gmin=1e-10"]
+    assert options == [".options klu reltol=3e-3 vntol=1e-5 rshunt=1e9 gmin=1e-10"]
     assert [line for line in lines if line.startswith(".tran")] == [".tran 1p 1.04e-08 0 1.5e-12"]
+
+
+PAUSED = ("40: condition met: stop  when time > 1e-12\n"
+          "doAnalyses: Too many iterations without convergence\n\n"
+          "run simulation interrupted\n")
+
+
+@pytest.mark.parametrize("log_text, fails", [
+    (PAUSED + "Total analysis time (seconds) = 1.0", False),
+    (PAUSED + PAUSED + "Total analysis time (seconds) = 1.0", True),
+    (PAUSED + "doAnalyses: TRAN:  Timestep too small; time = 3.2e-09\ntran simulation(s) aborted", True),
+])
+def test_one_pause_for_the_tolerances_passes_and_any_other_fails(tmp_path, monkeypatch, log_text, fails):
+    print(f"lane: stand-in ngspice log with {log_text.count('interrupted')} pause(s), failing: {fails}")
+    stand_in_ngspice(tmp_path, monkeypatch, log_text, 0)
+    if fails:
+        with pytest.raises(lane.LaneError, match="exit 0"):
+            lane.run_ngspice(tmp_path, "lane.sp")
+    else:
+        assert "Total analysis time" in lane.run_ngspice(tmp_path, "lane.sp")
 
 
 def test_solver_counts_read_the_rusage_report():
