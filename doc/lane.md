@@ -36,7 +36,7 @@ A start from zero (uic) was tried first, with the driver's and the channel's nod
 
 The word source has its own check, `signoff sim signoff/bastap.toml word_source_check --corner tt`, which clocks it with a kit inverter and compares 256 bits with PRBS7. With the bridge and 1.5 kΩ it gave 0 errors and a launch delay of 167 ps to the 50 % crossing at tt in 6 CPU seconds, where the 64 kit cells gave 178 ps in 193 CPU seconds.
 
-The transient runs 10.4 ns with a 1.5 ps maximum step, KLU, reltol=3e-3 and vntol=1e-5. Sparse 1.3 stalls on the word source's bridges.
+The transient runs 10.4 ns with a 1.5 ps maximum step and KLU, with trtol at ngspice's default of 7, which the deck must set itself because of the word source's XSPICE devices. The operating point uses reltol=3e-3 and vntol=1e-5, and the transient after its first picosecond reltol=5e-3, vntol=0.1 mV and abstol=1 nA (see Simulation cost). Sparse 1.3 stalls on the word source's bridges.
 
 Each tap setting has its own transient. A code change in a running lane pulls VB down by several millivolts, and it recovers with a time constant of about 2.5 ns (doc/failures/tail_bias_code_step.md), which would cost more simulated time than a start from the operating point.
 
@@ -77,7 +77,7 @@ Each setting's folder keeps lane.sp, lane.log, the waveforms (lane.dat, far_end.
 
 ## Results
 
-Every figure below comes from transistors (the schematic netlists of the leaf cells, no layout), from `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1 --out build/lane/CORNER`, or `--at wscale=2` for the doubled wires. The model (benches/model_bench.py) chose the codes at each corner. Setting 2 is pre 0, main 22, post 10 and setting 3 the first cut, pre 2, main 20, post 8.
+Every figure below comes from transistors (the schematic netlists of the leaf cells, no layout), from `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1 --out build/lane/CORNER`, or `--at wscale=2` for the doubled wires. The model (benches/model_bench.py) chose the codes at each corner. Setting 2 is pre 0, main 22, post 10 and setting 3 the first cut, pre 2, main 20, post 8. These runs used the deck before the solver settings of Simulation cost (reltol=3e-3 and vntol=1e-5 throughout, trtol lowered to 1 by ngspice), so their CPU rows are those of that deck. Simulation cost gives the figures of the deck as it is now.
 
 | Figure | tt | ss | ff | ss, wscale=2 |
 |---|---|---|---|---|
@@ -106,7 +106,91 @@ The eye above is the chosen setting (s1/eye.png) of the lane at tt in the CI run
 
 ## Simulation cost
 
-Device evaluation takes most of a lane's CPU time, at about 11 µs a device for every Newton iteration, because ngspice has no bypass for the OSDI devices. The table below is a benchmark of the same design (the revision before these changes, with its old top level) over the first 5 ns at tt, each row adding levers to the one above. It was run with `benches/lane.py --codes 2,20,8 --stop 5 --probe v(xdut.ck) --probe v(xdut.c2)` and the environment that signoff gives the lane at tt, and it is not a timed test.
+Device evaluation takes most of a lane's CPU time, at 11 to 14 µs a device for every Newton iteration, because ngspice has no bypass for the OSDI devices. The cost of a setting is therefore its number of time points, accepted and rejected, times the Newton iterations at each. benches/lane.py prints ngspice's own counters for every setting, for example `lane: s1 took 413 s, 6970 time points (0 rejected), 26208 transient iterations` at ff. The CPU seconds of one deck vary by up to 15 % from run to run on the same machine (rows 1 to 3 of the benchmark below have identical counters and took 213 to 239 s), so compare the counters first.
+
+The deck keeps the 1.5 ps maximum step and the start from the operating point, and it does two things for speed:
+
+- It sets `xtrtol=7` in its control block. ngspice lowers trtol from 7 to 1 for the whole circuit when a deck holds XSPICE devices, here the word source's bridges and d_cosim, and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). A trtol in .options has no effect, because ngspice overrides it. At trtol 1 the truncation error test rejected 1083 of the 8863 time points of a 10.4 ns setting at ff (558 at tt and 265 at ss) and cut the step below 1.5 ps around most clock edges. None of those time points had failed to converge, since raising itl4 to 30 changed nothing. With xtrtol=7 the log says "Override trtol to 7 for xspice 'A' devices", no time point is rejected and the 1.5 ps limit sets every step.
+- It loosens the Newton tolerances to reltol=5e-3, vntol=0.1 mV and abstol=1 nA once the transient has started, which lets more time points converge in two iterations. The operating point keeps reltol=3e-3 and vntol=1e-5, and the deck pauses at 1 ps to change them (`stop when time > 1e-12`, `option`, `resume`). With the looser tolerances from the start, the operating point of setting 2 failed at ss, and the retry with rshunt=1e8 started the dividers in another state (WCK 255 ps away from the run before, the far end up to 141 mV). ngspice reports the pause with a doAnalyses line, which can repeat a message left from the operating point, and "run simulation interrupted". benches/lane.py accepts exactly one such pause, and any other doAnalyses line still fails the run.
+
+### Whole lane
+
+The table compares the runs of the results above (before) with the deck as it is now, both from `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1 --out FOLDER` on transistors. The counters are those of setting 1. The differences compare each setting's far-end differential voltage and WCK crossings with the same setting of the run before, from 1 ns to the end of the run.
+
+| Figure | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| cpu_s_per_bit | 1.69 | 1.33 | 1.62 | 1.51 | 1.99 | 1.57 |
+| CPU s of the ngspice runs (cpu_s) | 1322 | 1035 | 1264 | 1174 | 1553 | 1221 |
+| Time points of setting 1 (rejected) | 7871 (558) | 6968 (0) | 7376 (265) | 6968 (0) | 8863 (1083) | 6970 (0) |
+| Transient iterations of setting 1 | 28514 | 24038 | 25216 | 22654 | 33610 | 26208 |
+| Iterations of setting 1 with the operating point | 29522 | 25046 | 26628 | 24066 | 34768 | 27366 |
+| errors, bits | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 |
+| eye_height_mv | 91.23 | 91.24 | 87.44 | 87.47 | 89.19 | 89.17 |
+| eye_width_ui | 0.888 | 0.888 | 0.890 | 0.890 | 0.895 | 0.895 |
+| energy_pj | 0.294 | 0.294 | 0.266 | 0.266 | 0.325 | 0.325 |
+| eye_mv_s2 / s3 | 88.9 / 86.5 | 88.8 / 86.6 | 87.4 / 82.3 | 87.4 / 82.3 | 87.4 / 84.6 | 87.1 / 84.6 |
+| model_error_pct | 4.1 | 4.1 | 4.7 | 4.7 | 3.6 | 3.9 |
+| supply_drift_pct s1 / s2 / s3 | 0.89 / 0.92 / 0.82 | 0.91 / 0.94 / 0.84 | 0.43 / 0.47 / 0.87 | 0.46 / 0.49 / 0.88 | 0.69 / 0.72 / 0.64 | 0.71 / 0.74 / 0.66 |
+| Far-end difference s1 / s2 / s3 (mV) |  | 0.30 / 0.29 / 0.26 |  | 0.20 / 0.19 / 0.16 |  | 0.72 / 0.69 / 0.64 |
+| WCK crossing shift s1 / s2 / s3 (ps) |  | 0.06 / 0.05 / 0.05 |  | 0.04 / 0.05 / 0.03 |  | 0.20 / 0.23 / 0.20 |
+
+The errors, eyes, energy and model comparison hold at every corner, and rank0_setup_ps and rank0_hold_ps moved by at most 1.3 ps (ff setup, 535.4 to 536.7 ps). supply_drift_pct rose by at most 0.03 (0.92 to 0.94 % for setting 2 at tt, against the limit of 1 %). At ss the first operating point of setting 3 fails in both decks, so that setting starts from the retry with rshunt=1e8 in both.
+
+### Benchmark of the solver settings
+
+Each row below is a benchmark, not a timed test. It ran the deck s1/lane.sp that `benches/lane.py --codes 1,22,9 --stop 5 --probe v(xdut.ck) --probe v(xdut.c2)` writes, under the environment that signoff gives the lane at the corner (header.spice and cells.spice of a `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1` run folder), changed as the second column says and run alone in its folder with `ngspice -b lane.sp`. Row 1 (and rows 22 and 25 at tt and ss) is the deck before these changes, with trtol lowered to 1 by ngspice, reltol=3e-3, vntol=1e-5 and abstol at its default of 1 pA. Every other row is a change to that deck at the same corner. The errors compare each run with the first row of its corner from 1 to 5 ns, as the largest difference of the far-end differential voltage and the largest shift of the 50 % crossings of WCK, C2 and CK. A change is kept only within 1 mV and 0.5 ps of it. In these runs the tolerances of a row also apply to its operating point.
+
+| Row | Change to the deck (ff unless named) | Time points | Rejected | Transient iterations | Iterations with the operating point | CPU s | CPU s a UI | Far end (mV) | WCK / C2 / CK (ps) | Kept |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | None (the deck before these changes) | 4168 | 466 | 15691 | 16849 | 213 | 1.70 | | | reference |
+| 2 | trtol=20 in .options | 4168 | 466 | 15691 | 16849 | 219 | 1.75 | 0 | 0 / 0 / 0 | no, ngspice still lowers it to 1 |
+| 3 | itl4=30 | 4168 | 466 | 15691 | 16849 | 239 | 1.91 | 0 | 0 / 0 / 0 | no, no time point failed to converge in 10 iterations |
+| 4 | method=gear | 5068 | 768 | 18902 | 20060 | 268 | 2.14 | 2.96 | 0.77 / 0.36 / 0.17 | no, error |
+| 5 | set xtrtol=7 | 3355 | 0 | 13187 | 14345 | 208 | 1.66 | 0.63 | 0.20 / 0.13 / 0.07 | yes |
+| 6 | xtrtol=7, 1.75 ps step | 2878 | 0 | 11710 | 12868 | 178 | 1.42 | 1.18 | 0.44 / 0.26 / 0.11 | no, error |
+| 7 | xtrtol=7, 2 ps step | 2525 | 1 | 10736 | 11894 | 170 | 1.36 | 1.93 | 0.65 / 0.35 / 0.17 | no, error |
+| 8 | xtrtol=7, reltol=5e-3 | 3355 | 0 | 12925 | 13873 | 201 | 1.61 | 0.65 | 0.20 / 0.12 / 0.07 | in row 12 |
+| 9 | xtrtol=7, abstol=1e-9 | 3355 | 0 | 13037 | 14195 | 198 | 1.58 | 0.64 | 0.20 / 0.13 / 0.07 | in row 12 |
+| 10 | xtrtol=7, vntol=1e-4 | 3355 | 0 | 12898 | 13806 | 194 | 1.55 | 0.64 | 0.20 / 0.13 / 0.07 | in row 12 |
+| 11 | xtrtol=7, gmin at its default of 1e-12 | 3355 | 0 | 13187 | 14460 | 195 | 1.56 | 0.63 | 0.20 / 0.13 / 0.07 | no, no change in the transient |
+| 12 | xtrtol=7, reltol=5e-3, vntol=1e-4, abstol=1e-9 | 3355 | 0 | 12466 | 13530 | 186 | 1.49 | 0.65 | 0.20 / 0.13 / 0.07 | yes, after the operating point (the deck now) |
+| 13 | Row 12 with xmu=0.4 | 3354 | 0 | 12681 | 13745 | 179 | 1.43 | 7.35 | 1.39 / 0.61 / 0.34 | no, error |
+| 14 | Row 12 with gminsteps=0 (source stepping) | 3355 | 0 | 12466 | 12666 | 181 | 1.45 | 0.65 | 0.20 / 0.13 / 0.07 | no, the operating point fails at tt |
+| 15 | Row 12 with a 1.6 ps step | 3145 | 0 | 11863 | 12927 | 194 | 1.55 | 0.81 | 0.27 / 0.16 / 0.08 | no, too close to 1 mV |
+| 16 | Row 12 with chgtol=1e-15 and a 2 ps step | 2522 | 0 | 10122 | 11186 | 172 | 1.38 | 1.95 | 0.65 / 0.34 / 0.12 | no, error |
+| 17 | Row 16 with xtrtol=3 | 2594 | 49 | 10341 | 11405 | 176 | 1.41 | 1.85 | 0.66 / 0.35 / 0.18 | no, error |
+| 18 | xtrtol=7, chgtol=1e-16 or 1e-17 and a 3 ps step | | | | | | | | | no, time step too small at 0.10 ns and 3.36 ns |
+| 19 | xtrtol=7, reltol=1e-2, vntol=1e-3, abstol=1e-9 | 3355 | 0 | 11710 | 13045 | 208 | 1.66 | 0.63 | 0.12 / 0.11 / 0.07 | no, see below |
+| 20 | xtrtol=7, reltol=1e-2, vntol=1e-4, abstol=1e-9 | 3355 | 0 | 12051 | 12929 | 185 | 1.48 | 0.63 | 0.16 / 0.10 / 0.07 | no, as row 19 |
+| 21 | xtrtol=7, reltol=2e-2, vntol=1e-4, abstol=1e-9 | 3355 | 0 | 11562 | 12719 | 204 | 1.63 | 0.66 | 0.14 / 0.10 / 0.07 | no, as row 19 |
+| 22 | tt: none (the deck before these changes) | 3658 | 188 | 13184 | 14192 | 198 | 1.59 | | | reference at tt |
+| 23 | tt: row 12 | 3353 | 0 | 11411 | 12310 | 150 | 1.20 | 0.23 | 0.05 / 0.04 / 0.04 | yes, as row 12 |
+| 24 | tt: row 20 | 3353 | 0 | 11099 | 11948 | 145 | 1.16 | 0.23 | 0.04 / 0.04 / 0.04 | no, as row 19 |
+| 25 | ss: none (the deck before these changes) | 3582 | 150 | 12074 | 13486 | 181 | 1.45 | | | reference at ss |
+| 26 | ss: row 14 | 3353 | 0 | 10798 | 11256 | 164 | 1.31 | 0.20 | 0.04 / 0.04 / 0.03 | no, as row 14 |
+
+Rows 19 to 21 loosen the Newton tolerances further. Row 19 was also run on the whole lane at ff and tt, with its tolerances from the start. It took 6 % fewer iterations than the deck now (24595 against 26208 at ff) and moved the far end by at most 0.74 mV and WCK by at most 0.19 ps, but supply_drift_pct of setting 2 at tt rose from 0.92 to 0.96 % against its limit of 1 %, so the reltol of 1e-2 was not kept.
+
+The operating point takes about a thousand Newton iterations, 4 % of a setting. The table gives the iterations of the operating point alone (`--stop 0.003`, with the tolerances of row 12) for other start options. None of them is kept, because the source stepping that is quick at ff fails at tt.
+
+| Start options added to rshunt=1e9 gmin=1e-10 | ff | tt | ss |
+|---|---|---|---|
+| None (dynamic gmin stepping, as in the deck) | 1095 | 931 | 1534 (gmin stepping fails, source stepping converges) |
+| noopiter | 1091 | | |
+| gminsteps=0 (source stepping alone) | 200, within 6 µV of the operating point above | fails after 193 | 458 (row 26) |
+| gminsteps=10, 4 or 2 | | fails after 195 | |
+| gminfactor=100 | 925 | 1093 | 1782 |
+| gminsteps=0 with row 19's tolerances | fails after 365 | | |
+
+The rshunt and the saved vectors were not measured on their own.
+
+### What is left
+
+At tt the lane now costs 1.33 CPU s a simulated UI, within the limit of 1.5 but not the aim of 1. At ss it costs 1.51. There the first operating point of setting 3 fails as before, and the `resume` of the deck then runs the failed operating point a second time (7714 iterations lost before the retry, against 3738 before), about 0.08 CPU s a UI. A resume that runs only after a started transient would remove that loss, and it was not built. At ff the lane costs 1.57, still above the limit, although setting 1 takes 21 % fewer Newton iterations (27366 against 34768, the operating point included). A larger step would cut the time points, but 1.6 ps already moves the far end by 0.81 mV over 5 ns (row 15) and 1.75 ps by 1.18 mV (row 6), and the whole 10.4 ns run adds about 0.1 mV to the 5 ns figure. With every step at 1.5 ps, Newton takes 3.8 iterations a time point at ff against 3.4 at tt and 3.3 at ss, because the faster edges at ff move the nodes further in each step. The rest of the cut at ff would have to come from fewer devices (the 100 devices of rank 3, the 180 of ffe_delay and the 120 of clkgen are the largest groups after the 672 of ranks 0 to 2), which changes the circuit and was not tried.
+
+### Earlier benchmark of the device count
+
+The table below is an earlier benchmark over the first 5 ns at tt, on the revision before the device count was cut (with its old top level), each row adding levers to the one above. It was run with `benches/lane.py --codes 2,20,8 --stop 5 --probe v(xdut.ck) --probe v(xdut.c2)` and the environment that signoff gives the lane at tt, and it is not a timed test.
 
 | Deck | Devices | Accepted time points | Newton iterations | CPU s | CPU s a UI |
 |---|---|---|---|---|---|
@@ -116,8 +200,8 @@ Device evaluation takes most of a lane's CPU time, at about 11 µs a device for 
 | mux2_latch in rank 0 | 1473 | 3443 | 12876 | 216 | 1.73 |
 | mux2_latch in ranks 0 to 2 | 1161 | 3598 | 14062 | 211 | 1.69 |
 
-Against the first row, the second row moved the far-end differential voltage by at most 0.26 mV from 1 to 5 ns, the 6 WCK crossings by at most 0.23 ps, the 100 CK crossings by at most 0.08 ps and the 50 C2 crossings by at most 0.14 ps. The third row starts the driver's bias from an operating point, which is meant to change the far end. The last two rows change the design, so that a word leaves the serializer earlier, and their waveforms were not compared with the first row. The serializer bench checks their word order at tt, ss and ff (see the serializer page). An abstol of 1 nA on top of the third row gave 2.45 CPU s a UI and was not kept. The first 5 ns are mostly start-up. In the whole runs of the results above, with the top level that carries the duty detector and the seven-bit trim (1220 devices), a 10.4 ns setting took 420 to 526 CPU seconds, and cpu_s_per_bit is the sum over the three settings divided by their 780 simulated UIs. The aim of 1 CPU s a UI, and the limit of 1.5 asked of every corner, are not met at every corner (see the table). The cost per device and Newton iteration is about the same in every row, so the rest would have to come from fewer devices (the 100 devices of rank 3, the 180 of ffe_delay and the 120 of clkgen are now the largest groups after the 672 of ranks 0 to 2) or from fewer iterations at each time point (3.7 to 3.9).
+Against the first row, the second row moved the far-end differential voltage by at most 0.26 mV from 1 to 5 ns, the 6 WCK crossings by at most 0.23 ps, the 100 CK crossings by at most 0.08 ps and the 50 C2 crossings by at most 0.14 ps. The third row starts the driver's bias from an operating point, which is meant to change the far end. The last two rows change the design, so that a word leaves the serializer earlier, and their waveforms were not compared with the first row. The serializer bench checks their word order at tt, ss and ff (see the serializer page). An abstol of 1 nA on top of the third row gave 2.45 CPU s a UI and was not kept then. Row 9 of the solver benchmark shows that it saves 1 % of the Newton iterations, which the CPU seconds of single runs cannot resolve. The first 5 ns are mostly start-up. With the top level that carries the duty detector and the seven-bit trim (1220 devices), cpu_s_per_bit is the sum over the three settings divided by their 780 simulated UIs.
 
 ## Tests
 
-tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the B-source clock's crossings and edges, and the model comparison in both orders. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
+tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, and the model comparison in both orders. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, and that a second pause or an abort after it fails. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
