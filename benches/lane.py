@@ -70,6 +70,8 @@ SWITCH_S = 1e-12
 XSPICE_TRTOL = 7
 
 # Options that let the operating point of the whole lane converge, tried in turn
+# The deck sets strict_errorhandling, so that ngspice exits when the operating point fails
+# instead of resuming into a second failed attempt before the next options are tried.
 START_OPTIONS = ["rshunt=1e9 gmin=1e-10", "rshunt=1e8 gmin=1e-10"]
 
 SPICE = ROOT / "spice"
@@ -251,6 +253,7 @@ def lane_deck(corner, taps, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
               f".options klu {START_TOLERANCES} {start}",
               f".tran 1p {stop:.4g} 0 {MAX_STEP_S:.4g}",
               ".control",
+              "set strict_errorhandling",
               f"set xtrtol={XSPICE_TRTOL}",
               "set wr_singlescale",
               "set wr_vecnames",

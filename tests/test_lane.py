@@ -423,7 +423,7 @@ def test_deck_keeps_the_default_trtol_beside_the_word_source():
     corner = {"corner": "ff", "process": "ff", "vdd": VDD, "header": "h", "netlist": "n"}
     lines = lane.lane_deck(corner, lane.FIRST_CUT).splitlines()
     control = lines[lines.index(".control"):lines.index(".endc")]
-    steps = ["set xtrtol=7", "stop when time > 1e-12", "run", "delete all",
+    steps = ["set strict_errorhandling", "set xtrtol=7", "stop when time > 1e-12", "run", "delete all",
              "option reltol=5e-3 vntol=1e-4 abstol=1e-9", "resume", "rusage all"]
     assert [control.index(step) for step in steps] == sorted(control.index(step) for step in steps)
     options = [line for line in lines if line.startswith(".options")]

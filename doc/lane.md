@@ -186,7 +186,7 @@ The rshunt and the saved vectors were not measured on their own.
 
 ### What is left
 
-At tt the lane now costs 1.33 CPU s a simulated UI, within the limit of 1.5 but not the aim of 1. At ss it costs 1.51. There the first operating point of setting 3 fails as before, and the `resume` of the deck then runs the failed operating point a second time (7714 iterations lost before the retry, against 3738 before), about 0.08 CPU s a UI. A resume that runs only after a started transient would remove that loss, and it was not built. At ff the lane costs 1.57, still above the limit, although setting 1 takes 21 % fewer Newton iterations (27366 against 34768, the operating point included). A larger step would cut the time points, but 1.6 ps already moves the far end by 0.81 mV over 5 ns (row 15) and 1.75 ps by 1.18 mV (row 6), and the whole 10.4 ns run adds about 0.1 mV to the 5 ns figure. With every step at 1.5 ps, Newton takes 3.8 iterations a time point at ff against 3.4 at tt and 3.3 at ss, because the faster edges at ff move the nodes further in each step. The rest of the cut at ff would have to come from fewer devices (the 100 devices of rank 3, the 180 of ffe_delay and the 120 of clkgen are the largest groups after the 672 of ranks 0 to 2), which changes the circuit and was not tried.
+At tt the lane now costs 1.33 CPU s a simulated UI, within the limit of 1.5 but not the aim of 1. At ss it costs 1.51. There the first operating point of setting 3 fails as before, and the `resume` of the deck then ran the failed operating point a second time (7714 iterations lost before the retry, against 3738 before), about 0.08 CPU s a UI. The deck now sets `strict_errorhandling`, so that ngspice exits at the first failed operating point and the bench goes straight to its next start options. On the failing deck of setting 3 at ss (build/speed/full_ss4, rshunt=1e9) ngspice then stopped after 51 CPU s with exit status 1 and the same "operating point could not be simulated" error that the retry looks for, and a 0.2 ns run of the passing deck with the setting finished normally, its pause included. At ff the lane costs 1.57, still above the limit, although setting 1 takes 21 % fewer Newton iterations (27366 against 34768, the operating point included). A larger step would cut the time points, but 1.6 ps already moves the far end by 0.81 mV over 5 ns (row 15) and 1.75 ps by 1.18 mV (row 6), and the whole 10.4 ns run adds about 0.1 mV to the 5 ns figure. With every step at 1.5 ps, Newton takes 3.8 iterations a time point at ff against 3.4 at tt and 3.3 at ss, because the faster edges at ff move the nodes further in each step. The rest of the cut at ff would have to come from fewer devices (the 100 devices of rank 3, the 180 of ffe_delay and the 120 of clkgen are the largest groups after the 672 of ranks 0 to 2), which changes the circuit and was not tried.
 
 ### Earlier benchmark of the device count
 
