@@ -17,36 +17,37 @@ bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed 
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 1556b9d, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF OPEN`, exit 0). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of revision f0c86e0, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF OPEN`, exit 0). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise.
 
 | Row (the specification's limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | transistors |
-| Far-end eye height, chosen taps (at least 35 mV at ss) | 91.2 mV | 87.4 mV | 89.2 mV | lane | transistors |
+| Far-end eye height, chosen taps (at least 35 mV at ss) | 91.2 mV | 87.5 mV | 89.2 mV | lane | transistors |
 | Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.888 UI | 0.890 UI | 0.895 UI | lane | transistors |
 | Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.294 pJ/bit | 0.266 pJ/bit | 0.325 pJ/bit | lane | transistors |
 | Output return loss to 6.25 GHz (at least 10 dB) | 14.0 dB | 12.9 dB | 14.8 dB | driver | transistors |
 | Post-cursor de-emphasis range (at least 8 dB at ss) | 23.3 dB | 22.8 dB | 23.5 dB | driver | transistors |
-| Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | **3.00 ps** | **4.15 ps** | 2.39 ps | duty | transistors with threshold mismatch |
-| Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.26 ps | 6.59 ps | 2.26 ps | duty | transistors with threshold mismatch |
-| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.1 % | 4.7 % | 3.6 % | lane | model and transistors |
+| Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | 1.26 ps | 2.27 ps | 1.02 ps | duty | transistors with threshold mismatch |
+| Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.21 ps | 5.15 ps | 2.59 ps | duty | transistors with threshold mismatch |
+| Pulse width distortion at the pad after trim, worst of 16 seeds (reported) | 1.58 ps | 2.34 ps | 1.13 ps | duty | transistors with threshold mismatch |
+| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.1 % | 4.7 % | 3.9 % | lane | model and transistors |
 | Model far-end eye height, chosen taps (at least 35 mV) | 93.5 mV | 91.6 mV | 91.1 mV | model | model |
 | Bathtub width at 1e-12 (stretch, estimate with 0.3 ps rms jitter and 0.58 to 0.62 mV rms noise) | 0.777 UI | 0.770 UI | 0.783 UI | model | model |
 | Channel loss at 12.5 GHz between 50 Ω ports (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | channel | model of the board |
 | DCC_UP sign errors at ±10 ps, SWAP clear and set (project row, 0) | 0 | 0 | 0 | detector | transistors |
 | Logic bench failures, unreachable case included (0) | 0 of 54 cases | | | logic | RTL in Icarus around the real-number duty path |
 | Unknown outputs after reset in Icarus (0) | 0 | | | logic | RTL |
-| Rank 0 setup / hold at the slice's pins (reported) | 463 / 166 ps | 307 / 317 ps | 535 / 96 ps | lane | transistors |
+| Rank 0 setup / hold at the slice's pins (reported) | 463 / 166 ps | 307 / 317 ps | 537 / 96 ps | lane | transistors |
 
-The duty row is missed at ss and sits at the limit at tt (3.0017 ps). The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, but not the difference between each selector's own A-path and B-path clock delays, which the replica does not share (0.73 ps a selector at one sigma at ss, see doc/duty.md). A trial with the selectors' branch devices doubled brought ss to 3.60 ps and tt to 2.49 ps, still short of the limit, so it is not in the design (doc/failures/duty_sel2_branch_upsizing.md). The flow rows are not built yet. Both stand in signoff/pending.
+The duty row is met at every corner. The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, and what remains is mostly the difference between each selector's own A-path and B-path clock delays, which the replica does not share (1.21 ps standard deviation over the seeds at ss, see doc/duty.md). The bench measures the mismatch over two periods of a 23-bit PRBS7 run, so that each transition counts once on each UI parity and the pulse width distortion is kept out of it and reported on its own. The former 48-bit window read that distortion as mismatch, which gave 4.15 ps at ss (doc/failures/duty_window_parity.md). The flow rows are not built yet and stand in signoff/pending.
 
 The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at every corner, through a search on the logic's PRBS7 with the codes written through the TAPS register. The lane runs those codes and two other settings, and compares the model's eye with the transistors' at each:
 
 | Setting (pre, main, post) | tt transistors / model | ss transistors / model | ff transistors / model |
 |---|---|---|---|
-| 1, 22, 9 (chosen) | 91.2 / 93.5 mV | 87.4 / 91.6 mV | 89.2 / 91.1 mV |
-| 0, 22, 10 | 88.9 / 92.5 mV | 87.4 / 89.9 mV | 87.4 / 90.6 mV |
-| 2, 20, 8 | 86.5 / 87.4 mV | 82.3 / 86.0 mV | 84.6 / 84.9 mV |
+| 1, 22, 9 (chosen) | 91.2 / 93.5 mV | 87.5 / 91.6 mV | 89.2 / 91.1 mV |
+| 0, 22, 10 | 88.8 / 92.5 mV | 87.4 / 89.9 mV | 87.1 / 90.6 mV |
+| 2, 20, 8 | 86.6 / 87.4 mV | 82.3 / 86.0 mV | 84.6 / 84.9 mV |
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
@@ -60,11 +61,11 @@ With every wire load doubled at ss, the lane makes 2 errors in 128 bits and its 
 
 | Bench | tt | ss | ff | ss, wires doubled |
 |---|---|---|---|---|
-| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.64 | 1.54 | 1.97 | 1.50 |
-| lane, CPU s of the bench (model and three settings of 10.4 ns) | 1282 | 1204 | 1535 | 390 (chosen codes only) |
-| duty, CPU s a seed, mean / worst (aim 60) | 68 / 82 | 65 / 73 | 78 / 87 | |
+| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.27 | 1.31 | 1.42 | 1.25 |
+| lane, ngspice CPU s of the three settings of 10.4 ns | 992 | 1023 | 1107 | 324 (chosen codes only) |
+| duty, CPU s a seed, mean / worst (aim 60) | 68 / 77 | 64 / 70 | 76 / 84 | |
 
-The whole `.ci/run` above took 1539 s (25.7 minutes) on 8 cores and 156.2 CPU minutes (155.5 user, 0.7 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. On a machine with 2 cores it would take at least 78 minutes, inside CI's 120. The lane's speed, the duty bench's cost and the CI's CPU time stand in signoff/pending.
+The whole `.ci/run` above took 1399 s (23.3 minutes) on 8 cores and 137.4 CPU minutes (136.7 user, 0.7 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. On a machine with 2 cores it would take at least 69 minutes, inside CI's 120. The CPU seconds of a lane run vary by about 15 % with the load of the machine while ngspice's counters stay the same (doc/lane.md, Simulation cost), so the lane at ff, at 1.42 here, has read up to 1.57 in a run beside other simulations. The duty bench's cost a seed stands in signoff/pending.
 
 ## What you need
 

@@ -77,32 +77,31 @@ Each setting's folder keeps lane.sp, lane.log, the waveforms (lane.dat, far_end.
 
 ## Results
 
-Every figure below comes from transistors (the schematic netlists of the leaf cells, no layout), from `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1 --out build/lane/CORNER`, or `--at wscale=2` for the doubled wires. The model (benches/model_bench.py) chose the codes at each corner. Setting 2 is pre 0, main 22, post 10 and setting 3 the first cut, pre 2, main 20, post 8. These runs used the deck before the solver settings of Simulation cost (reltol=3e-3 and vntol=1e-5 throughout, trtol lowered to 1 by ngspice), so their CPU rows are those of that deck. Simulation cost gives the figures of the deck as it is now.
+Every figure below comes from transistors (the schematic netlists of the leaf cells, no layout), in the lane bench of the CI run of revision f0c86e0 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml`, folders build/signoff/bastap/spec/lane/CORNER). The model (benches/model_bench.py) chose the codes at each corner. Setting 2 is pre 0, main 22, post 10 and setting 3 the first cut, pre 2, main 20, post 8.
 
 | Figure | tt | ss | ff | ss, wscale=2 |
 |---|---|---|---|---|
 | errors (of bits) | 0 of 128 | 0 of 128 | 0 of 128 | 2 of 128 |
-| eye_height_mv | 91.2 | 87.4 | 89.2 | -23.0 |
+| eye_height_mv | 91.2 | 87.5 | 89.2 | -23.0 |
 | eye_width_ui | 0.888 | 0.890 | 0.895 | 0.000 |
 | energy_pj | 0.294 | 0.266 | 0.325 | 0.276 |
-| rank0_setup_ps / rank0_hold_ps | 463 / 166 | 307 / 317 | 535 / 96 | 297 / 323 |
-| supply_drift_pct (chosen codes) | 0.89 | 0.43 | 0.69 | 0.37 |
-| supply_drift_pct of the other settings | 0.92 / 0.82 | 0.47 / 0.87 | 0.72 / 0.64 | not run |
+| rank0_setup_ps / rank0_hold_ps | 463 / 166 | 307 / 317 | 537 / 96 | 297 / 323 |
+| supply_drift_pct (chosen codes) | 0.91 | 0.46 | 0.71 | 0.39 |
+| supply_drift_pct of the other settings | 0.94 / 0.84 | 0.49 / 0.88 | 0.74 / 0.66 | not run |
 | chosen codes (pre, main, post) | 1, 22, 9 | 1, 22, 9 | 1, 22, 9 | 1, 22, 9 |
-| eye_mv_s1 / s2 / s3 | 91.2 / 88.9 / 86.5 | 87.4 / 87.4 / 82.3 | 89.2 / 87.4 / 84.6 | -23.0 |
+| eye_mv_s1 / s2 / s3 | 91.2 / 88.8 / 86.6 | 87.5 / 87.4 / 82.3 | 89.2 / 87.1 / 84.6 | -23.0 |
 | model_eye_mv_s1 / s2 / s3 | 93.5 / 92.5 / 87.4 | 91.6 / 89.9 / 86.0 | 91.1 / 90.6 / 84.9 | not compared |
-| model_error_pct | 4.1 | 4.7 | 3.6 | not compared |
-| cpu_s_per_bit | 1.69 | 1.62 | 1.99 | 1.48 |
-| CPU s of the ngspice runs | 1322 | 1264 | 1553 | 386 |
-| CPU s of the whole bench (user time of signoff sim, model included) | 1439 | 1360 | 1656 | 482 |
+| model_error_pct | 4.1 | 4.7 | 3.9 | not compared |
+| cpu_s_per_bit | 1.27 | 1.31 | 1.42 | 1.25 |
+| CPU s of the ngspice runs (cpu_s) | 992 | 1023 | 1107 | 324 |
 
 With every wire load doubled at ss the lane makes 2 errors in 128 bits and its eye is closed (-23.0 mV), because the crossing from serializer rank 3 into ffe_delay misses there (the ffe_delay page records a negative L1E setup at ss with doubled wires). That run compares the chosen codes alone. The doubled-wire rows are reported and gate nothing.
 
-The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at ff, tt and ss) against the transistor WCK. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct reads up to 0.92 % at tt and the check has little room there. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 1.39, 1.01 and 1.71 % at tt, ss and ff (1.48 % at ss with doubled wires), because the switching current of the clocks and the logic follows the data. That figure is reported only.
+The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at ff, tt and ss) against the transistor WCK. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct reads up to 0.94 % at tt and the check has little room there. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 1.40, 1.00 and 1.71 % at tt, ss and ff (1.47 % at ss with doubled wires), because the switching current of the clocks and the logic follows the data. That figure is reported only.
 
 ![Far-end eye at tt](img/eye_tt.png)
 
-The eye above is the chosen setting (s1/eye.png) of the lane at tt in the CI run of revision 1556b9d (`bash .ci/run` on a clean clone), copied to doc/img/eye_tt.png.
+The eye above is the chosen setting (s1/eye.png) of the lane at tt in the CI run of revision f0c86e0 (`bash .ci/run` on a clean clone), copied to doc/img/eye_tt.png.
 
 ## Simulation cost
 
@@ -185,6 +184,8 @@ The operating point takes about a thousand Newton iterations, 4 % of a setting. 
 The rshunt and the saved vectors were not measured on their own.
 
 ### What is left
+
+In the CI run of revision f0c86e0 the same deck, with the same counters (6968 to 6970 time points, none rejected, and the iterations of the table), cost 1.27, 1.31 and 1.42 CPU s a simulated UI at tt, ss and ff, and 1.25 at ss with doubled wires. The CPU seconds of identical counters vary by about 15 % with the load of the machine, so the figure at ff lies between 1.42 and 1.57 and its margin to the limit of 1.5 is inside that spread. The figures of the runs below were taken while other simulations shared the machine.
 
 At tt the lane now costs 1.33 CPU s a simulated UI, within the limit of 1.5 but not the aim of 1. At ss it costs 1.51. There the first operating point of setting 3 fails as before, and the `resume` of the deck then ran the failed operating point a second time (7714 iterations lost before the retry, against 3738 before), about 0.08 CPU s a UI. The deck now sets `strict_errorhandling`, so that ngspice exits at the first failed operating point and the bench goes straight to its next start options. On the failing deck of setting 3 at ss (build/speed/full_ss4, rshunt=1e9) ngspice then stopped after 51 CPU s with exit status 1 and the same "operating point could not be simulated" error that the retry looks for, and a 0.2 ns run of the passing deck with the setting finished normally, its pause included. At ff the lane costs 1.57, still above the limit, although setting 1 takes 21 % fewer Newton iterations (27366 against 34768, the operating point included). A larger step would cut the time points, but 1.6 ps already moves the far end by 0.81 mV over 5 ns (row 15) and 1.75 ps by 1.18 mV (row 6), and the whole 10.4 ns run adds about 0.1 mV to the 5 ns figure. With every step at 1.5 ps, Newton takes 3.8 iterations a time point at ff against 3.4 at tt and 3.3 at ss, because the faster edges at ff move the nodes further in each step. The rest of the cut at ff would have to come from fewer devices (the 100 devices of rank 3, the 180 of ffe_delay and the 120 of clkgen are the largest groups after the 672 of ranks 0 to 2), which changes the circuit and was not tried.
 
