@@ -65,7 +65,7 @@ With every wire load doubled at ss, the lane makes 2 errors in 128 bits and its 
 | lane, ngspice CPU s of the three settings of 10.4 ns | 992 | 1023 | 1107 | 324 (chosen codes only) |
 | duty, CPU s a seed, mean / worst (aim 60) | 68 / 77 | 64 / 70 | 76 / 84 | |
 
-The whole `.ci/run` above took 1399 s (23.3 minutes) on 8 cores and 137.4 CPU minutes (136.7 user, 0.7 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. On a machine with 2 cores it would take at least 69 minutes, inside CI's 120. The CPU seconds of a lane run vary by about 15 % with the load of the machine while ngspice's counters stay the same (doc/lane.md, Simulation cost), so the lane at ff, at 1.42 here, has read up to 1.57 in a run beside other simulations. The duty bench's cost a seed stands in signoff/pending.
+The whole `.ci/run` above took 1399 s (23.3 minutes) on 8 cores and 137.4 CPU minutes (136.7 user, 0.7 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. On a machine with 2 cores it would take at least 69 minutes, inside CI's 120. The CPU seconds of a lane run vary by about 15 % with the load of the machine while ngspice's counters stay the same (doc/lane.md, Simulation cost), so the lane at ff, at 1.42 here, has read up to 1.57 in a run beside other simulations. A second `.ci/run` on a clean clone of revision a0bb4e5, whose changes are to documents and signoff/pending only, gave the same rows and took 1478 s and 145.2 CPU minutes (144.5 user, 0.7 system), with the lane at 1.34, 1.37 and 1.49 CPU s a UI at tt, ss and ff and the duty bench at 72, 68 and 80 CPU s a seed on average. The duty bench's cost a seed stands in signoff/pending.
 
 ## What you need
 
