@@ -332,6 +332,13 @@ def code_voltages(codes):
     return [f".param {params}"] + lines
 
 
+def junctions(fins):
+    """Source and drain junction area and perimeter, by the device symbols' rule per fin."""
+    area = f"{{{fins} * 27n * (54n-20n)}}"
+    perimeter = f"{{{fins} * 2 * (54n-20n)}}"
+    return f"asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+
+
 def driver_fixture(corner, codes, drives):
     """Driver with its tap sources, codes, pad lead, channel and far end."""
     lines = [f".include {corner['header']}", f".include {corner['netlist']}",
@@ -339,14 +346,14 @@ def driver_fixture(corner, codes, drives):
 
     # Selector output stage, sized as in sel2
     lines += [".subckt model_tap_source A AB Y YB VDD VSS",
-              "N1 Y A VDD VDD pmos_lvt l=20n nfin=8",
-              "N2 Y A VSS VSS nmos_lvt l=20n nfin=8",
-              "N3 YB AB VDD VDD pmos_lvt l=20n nfin=8",
-              "N4 YB AB VSS VSS nmos_lvt l=20n nfin=8",
-              "N5 YB Y VDD VDD pmos_lvt l=20n nfin=2",
-              "N6 YB Y VSS VSS nmos_lvt l=20n nfin=2",
-              "N7 Y YB VDD VDD pmos_lvt l=20n nfin=2",
-              "N8 Y YB VSS VSS nmos_lvt l=20n nfin=2",
+              f"N1 Y A VDD VDD pmos_lvt l=20n nfin=8 {junctions(8)}",
+              f"N2 Y A VSS VSS nmos_lvt l=20n nfin=8 {junctions(8)}",
+              f"N3 YB AB VDD VDD pmos_lvt l=20n nfin=8 {junctions(8)}",
+              f"N4 YB AB VSS VSS nmos_lvt l=20n nfin=8 {junctions(8)}",
+              f"N5 YB Y VDD VDD pmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"N6 YB Y VSS VSS nmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"N7 Y YB VDD VDD pmos_lvt l=20n nfin=2 {junctions(2)}",
+              f"N8 Y YB VSS VSS nmos_lvt l=20n nfin=2 {junctions(2)}",
               ".ends", ""]
 
     # Supplies: driver, tap sources, far end
