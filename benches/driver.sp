@@ -21,8 +21,8 @@ vpostb_drive POSTB_DRIVE 0 pwl(0p 0 275p 0 285p {vdd} 315p {vdd} 325p 0 475p 0 4
 vpre_drive PRE_DRIVE 0 {vdd}
 vpreb_drive PREB_DRIVE 0 0
 .subckt bench_inverter A Y VDD VSS
-N1 Y A VDD VDD pmos_lvt l=20n nfin=4 m=1
-N2 Y A VSS VSS nmos_lvt l=20n nfin=4 m=1
+N1 Y A VDD VDD pmos_lvt l=20n nfin=4 m=1 asej={4 * 27n * (54n-20n)} adej={4 * 27n * (54n-20n)} psej={4 * 2 * (54n-20n)} pdej={4 * 2 * (54n-20n)}
+N2 Y A VSS VSS nmos_lvt l=20n nfin=4 m=1 asej={4 * 27n * (54n-20n)} adej={4 * 27n * (54n-20n)} psej={4 * 2 * (54n-20n)} pdej={4 * 2 * (54n-20n)}
 .ends
 rmain MAIN_DRIVE MAIN_IN 50
 xmain MAIN_IN MAIN VBENCH 0 bench_inverter

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@spiceprefix@name @pinlist @model l=20n nfin=@nfin m=@m"
+format="@spiceprefix@name @pinlist @model l=20n nfin=@nfin m=@m asej=\{@nfin * 27n * (54n-20n)\} adej=\{@nfin * 27n * (54n-20n)\} psej=\{@nfin * 2 * (54n-20n)\} pdej=\{@nfin * 2 * (54n-20n)\}"
 template="name=N1 model=nmos_lvt nfin=2 m=1"
 }
 V {}
