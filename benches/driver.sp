@@ -4,12 +4,15 @@ ffe_driver bench: output return loss, de-emphasis and swing
 
 .param maincode=17 postcode=15 precode=0
 
+* Scale the reference current, whose spread is +-10 % (signoff sets irefscale)
+.param irefscale=1
+
 * Supply the driver, bench and line separately
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vbench VBENCH 0 {vdd}
 vline VLINE 0 {vdd}
-iref VBENCH IREF 50u
+iref VBENCH IREF {50u*irefscale}
 
 * Drive the taps through 50 ohm and selector-sized inverters
 * MAIN carries 0000 1 0000 11111111 00000000 after two idle bits, and POST the same one UI later.
@@ -18,8 +21,8 @@ vmain_drive MAIN_DRIVE 0 pwl(0p {vdd} 235p {vdd} 245p 0 275p 0 285p {vdd} 435p {
 vmainb_drive MAINB_DRIVE 0 pwl(0p 0 235p 0 245p {vdd} 275p {vdd} 285p 0 435p 0 445p {vdd} 755p {vdd} 765p 0)
 vpost_drive POST_DRIVE 0 pwl(0p {vdd} 275p {vdd} 285p 0 315p 0 325p {vdd} 475p {vdd} 485p 0 795p 0 805p {vdd})
 vpostb_drive POSTB_DRIVE 0 pwl(0p 0 275p 0 285p {vdd} 315p {vdd} 325p 0 475p 0 485p {vdd} 795p {vdd} 805p 0)
-vpre_drive PRE_DRIVE 0 {vdd}
-vpreb_drive PREB_DRIVE 0 0
+vpre_drive PRE_DRIVE 0 pwl(0p {vdd} 1160p {vdd})
+vpreb_drive PREB_DRIVE 0 pwl(0p 0 1160p 0)
 .subckt bench_inverter A Y VDD VSS
 N1 Y A VDD VDD pmos_lvt l=20n nfin=4 m=1 asej={4 * 27n * (54n-20n)} adej={4 * 27n * (54n-20n)} psej={4 * 2 * (54n-20n)} pdej={4 * 2 * (54n-20n)}
 N2 Y A VSS VSS nmos_lvt l=20n nfin=4 m=1 asej={4 * 27n * (54n-20n)} adej={4 * 27n * (54n-20n)} psej={4 * 2 * (54n-20n)} pdej={4 * 2 * (54n-20n)}
@@ -136,20 +139,132 @@ meas tran low_n min v(txn)
 meas tran tail_main min v(xdut.tail_main)
 meas tran tail_static find v(xdut.tail_main) at=$&at_flat_up
 let swing = 1000 * (flat_up - flat_down)
+let low_single = min(low_p, low_n)
+set swing = $&swing
+set tail_static = $&tail_static
+set low_main = $&low_single
+set tail_main = $&tail_main
+
+* Run PRBS7 on all three taps at the lane's codes to read the bias ripple
+* The drives are rebuilt as PWL vectors after reset: PRE carries bit k in slot k, MAIN in
+* slot k+1 and POST in slot k+2, so all 127 bits pass every tap.
+alterparam precode=1
+alterparam maincode=22
+alterparam postcode=9
+reset
+echo "driver bench: tran, PRBS7 at pre 1 main 22 post 9"
+let supply_v = @vbench[dc]
+let bit_count = 127
+let slots = bit_count + 2
+let bits = vector(slots)
+let k = 0
+while k < slots
+  if k < 7
+    let bits[k] = 1
+  else
+    let bits[k] = bits[k-6] + bits[k-7] - 2 * bits[k-6] * bits[k-7]
+  end
+  if k >= bit_count
+    let bits[k] = 0
+  end
+  let k = k + 1
+end
+let start = 100p
+let pre_pwl = vector(2 + 4 * slots)
+let main_pwl = vector(2 + 4 * slots)
+let post_pwl = vector(2 + 4 * slots)
+let pre_pwl[1] = supply_v
+let main_pwl[1] = supply_v
+let post_pwl[1] = supply_v
+let k = 0
+while k < slots
+  let pre_bit = bits[k]
+  let main_bit = 0
+  let post_bit = 0
+  if k >= 1
+    let main_bit = bits[k-1]
+  end
+  if k >= 2
+    let post_bit = bits[k-2]
+  end
+  let at = 2 + 4 * k
+  let pre_pwl[at] = start + k * $ui + 5p
+  let pre_pwl[at+1] = supply_v * (1 - pre_bit)
+  let pre_pwl[at+2] = start + (k + 1) * $ui - 5p
+  let pre_pwl[at+3] = supply_v * (1 - pre_bit)
+  let main_pwl[at] = pre_pwl[at]
+  let main_pwl[at+1] = supply_v * (1 - main_bit)
+  let main_pwl[at+2] = pre_pwl[at+2]
+  let main_pwl[at+3] = supply_v * (1 - main_bit)
+  let post_pwl[at] = pre_pwl[at]
+  let post_pwl[at+1] = supply_v * (1 - post_bit)
+  let post_pwl[at+2] = pre_pwl[at+2]
+  let post_pwl[at+3] = supply_v * (1 - post_bit)
+  let k = k + 1
+end
+let preb_pwl = pre_pwl
+let mainb_pwl = main_pwl
+let postb_pwl = post_pwl
+let k = 1
+while k < 2 + 4 * slots
+  let preb_pwl[k] = supply_v - pre_pwl[k]
+  let mainb_pwl[k] = supply_v - main_pwl[k]
+  let postb_pwl[k] = supply_v - post_pwl[k]
+  let k = k + 2
+end
+alter @vpre_drive[pwl] = pre_pwl
+alter @vpreb_drive[pwl] = preb_pwl
+alter @vmain_drive[pwl] = main_pwl
+alter @vmainb_drive[pwl] = mainb_pwl
+alter @vpost_drive[pwl] = post_pwl
+alter @vpostb_drive[pwl] = postb_pwl
+let stop = start + slots * $ui
+let settled = start + 16 * $ui
+set stop = $&stop
+set settled = $&settled
+tran 2p $stop 0 2p
+meas tran vb_high max v(xdut.vb) from=$settled to=$stop
+meas tran vb_low min v(xdut.vb) from=$settled to=$stop
+meas tran main_gate_high max v(xdut.xtail_main4.gate) from=$settled to=$stop
+meas tran main_gate_low min v(xdut.xtail_main4.gate) from=$settled to=$stop
+meas tran post_gate_high max v(xdut.xtail_post3.gate) from=$settled to=$stop
+meas tran post_gate_low min v(xdut.xtail_post3.gate) from=$settled to=$stop
+let vb_ripple = 1000 * (vb_high - vb_low)
+let gate_ripple = 1000 * max(main_gate_high - main_gate_low, post_gate_high - post_gate_low)
+set vb_ripple = $&vb_ripple
+set gate_ripple = $&gate_ripple
+
+* Average each tail gate over one UI, which is what the tail current follows
+* The running mean is the difference of the gate's integral one UI apart.
+linearize v(xdut.xtail_main4.gate) v(xdut.xtail_post3.gate)
+let step = time[1] - time[0]
+let last = length(time) - 1
+let first = floor($settled / step + 0.5)
+let ui_points = floor($ui / step + 0.5)
+let main_area = integ(v(xdut.xtail_main4.gate))
+let post_area = integ(v(xdut.xtail_post3.gate))
+let main_mean = (main_area[first + ui_points, last] - main_area[first, last - ui_points]) / (ui_points * step)
+let post_mean = (post_area[first + ui_points, last] - post_area[first, last - ui_points]) / (ui_points * step)
+let main_ui_ripple = vecmax(main_mean) - vecmin(main_mean)
+let post_ui_ripple = vecmax(post_mean) - vecmin(post_mean)
+let gate_ui_ripple = 1000 * max(main_ui_ripple, post_ui_ripple)
 
 * Report the worst of both runs
 let loss = min($loss_deemphasis, $loss_main)
-let low = min($low_deemphasis, min(low_p, low_n))
-let tail = min($tail_deemphasis, tail_main)
+let low = min($low_deemphasis, $low_main)
+let tail = min($tail_deemphasis, $tail_main)
 let current = 1000 * $supply
 echo "return_loss_deemphasis_case_db = $loss_deemphasis"
 echo "return_loss_main_case_db = $loss_main"
 echo "return_loss_db = $&loss"
 echo "deemphasis_db = $deemphasis"
-echo "swing_mvppd = $&swing"
+echo "swing_mvppd = $swing"
 echo "vout_low_v = $&low"
 echo "vtail_min_v = $&tail"
-echo "vtail_static_v = $&tail_static"
+echo "vtail_static_v = $tail_static"
 echo "driver_ma = $&current"
+echo "vb_ripple_mv = $vb_ripple"
+echo "tail_gate_ripple_mv = $gate_ripple"
+echo "tail_gate_ripple_ui_mv = $&gate_ui_ripple"
 .endc
 .end

@@ -1,13 +1,14 @@
 * CML FFE output driver
 
-* Each tap has as many predriver units as pair units, so the three tap delays stay matched.
-* A tap's units are one instance whose units parameter sets every device's m, which is exact
-* for identical units in parallel and saves devices. An instance m would be ignored by the
-* OSDI devices.
+* Each tap has as many predriver units as pair units, so the three predriver delays stay matched.
+* Idle predriver input stages of half a unit (loads) bring every tap line to eight units and a
+* half of input load. A tap's units are one instance whose units parameter sets
+* every device's m, which is exact for identical units in parallel and saves devices. An
+* instance m would be ignored by the OSDI devices.
 .subckt ffe_driver PRE PREB MAIN MAINB POST POSTB PRECODE2 PRECODE1 PRECODE0 MAINCODE4 MAINCODE3 MAINCODE2 MAINCODE1 MAINCODE0 POSTCODE3 POSTCODE2 POSTCODE1 POSTCODE0 IREF TXP TXN VDD VSS
 
 * Main tap, MAIN high pulls TXN low
-xpredrv_main MAIN MAINB GATE_MAINP GATE_MAINN VDD VSS predrv units=8
+xpredrv_main MAIN MAINB GATE_MAINP GATE_MAINN VDD VSS predrv units=8 loads=1
 xpair_main GATE_MAINP GATE_MAINN TXP TXN TAIL_MAIN VSS cml_pair units=8
 cwire_gate_mainp GATE_MAINP VSS {2f*wscale}
 cwire_gate_mainn GATE_MAINN VSS {2f*wscale}
@@ -21,7 +22,7 @@ xtail_main1 MAINCODE1 VB TAIL_MAIN VDD VSS tail_unit units=2
 xtail_main0 MAINCODE0 VB TAIL_MAIN VDD VSS tail_unit units=1
 
 * Post tap, cross-wired to subtract
-xpredrv_post POST POSTB GATE_POSTP GATE_POSTN VDD VSS predrv units=4
+xpredrv_post POST POSTB GATE_POSTP GATE_POSTN VDD VSS predrv units=4 loads=9
 xpair_post GATE_POSTP GATE_POSTN TXN TXP TAIL_POST VSS cml_pair units=4
 cwire_gate_postp GATE_POSTP VSS {2f*wscale}
 cwire_gate_postn GATE_POSTN VSS {2f*wscale}
@@ -34,7 +35,7 @@ xtail_post1 POSTCODE1 VB TAIL_POST VDD VSS tail_unit units=2
 xtail_post0 POSTCODE0 VB TAIL_POST VDD VSS tail_unit units=1
 
 * Pre tap, cross-wired to subtract
-xpredrv_pre PRE PREB GATE_PREP GATE_PREN VDD VSS predrv units=2
+xpredrv_pre PRE PREB GATE_PREP GATE_PREN VDD VSS predrv units=2 loads=13
 xpair_pre GATE_PREP GATE_PREN TXN TXP TAIL_PRE VSS cml_pair units=2
 cwire_gate_prep GATE_PREP VSS {2f*wscale}
 cwire_gate_pren GATE_PREN VSS {2f*wscale}

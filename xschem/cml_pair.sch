@@ -10,15 +10,15 @@ C {iopin.sym} -400 -200 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -400 -150 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -400 -100 0 0 {name=p5 lab=TAIL}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
-C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=192 m="\{units\}"}
+C {nmos_lvt.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin=96 m="\{units\}"}
 T {units: parallel copies of the cell, set as each device's m because OSDI devices ignore an instance m on a subcircuit} 0 -400 0 0 0.2 0.2 {}
-T {192 fins: 1 mA at 0.375 V Vgs, ss} 40 -10 0 0 0.15 0.15 {}
+T {96 fins: 1 mA at 0.42 V Vgs at ss, and half the drain junction on the pad} 40 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {nmos_lvt.sym} 400 0 0 0 {name=N2 model=nmos_lvt nfin=192 m="\{units\}"}
-T {192 fins: matches N1} 440 -10 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 400 0 0 0 {name=N2 model=nmos_lvt nfin=96 m="\{units\}"}
+T {96 fins: matches N1} 440 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=OUTP}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=TAIL}

@@ -12,37 +12,37 @@ C {iopin.sym} -400 -100 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
 C {pmos_lvt.sym} 0 -100 0 0 {name=N1 model=pmos_lvt nfin=2 m="\{units\}"}
 T {units: parallel copies of the cell, set as each device's m because OSDI devices ignore an instance m on a subcircuit} 0 -400 0 0 0.2 0.2 {}
-T {2 fins: eight units load the selector with 2 fF} 40 -110 0 0 0.15 0.15 {}
+T {2 fins: smallest stage that keeps a lone bit at ss} 40 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=STAGE1}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=VDD}
 C {nmos_lvt.sym} 0 100 0 0 {name=N2 model=nmos_lvt nfin=2 m="\{units\}"}
-T {2 fins: eight units load the selector with 2 fF} 40 90 0 0 0.15 0.15 {}
+T {2 fins: matches N1} 40 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=STAGE1}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-C {pmos_lvt.sym} 400 -100 0 0 {name=N3 model=pmos_lvt nfin=6 m="\{units\}"}
-T {6 fins: fanout 3} 440 -110 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 400 -100 0 0 {name=N3 model=pmos_lvt nfin=4 m="\{units\}"}
+T {4 fins: fanout 2} 440 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=STAGE1}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=STAGE2}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=VDD}
-C {nmos_lvt.sym} 400 100 0 0 {name=N4 model=nmos_lvt nfin=6 m="\{units\}"}
-T {6 fins: fanout 3} 440 90 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 400 100 0 0 {name=N4 model=nmos_lvt nfin=4 m="\{units\}"}
+T {4 fins: fanout 2} 440 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 70 0 0 {name=l13 lab=STAGE2}
 C {lab_pin.sym} 380 100 0 0 {name=l14 lab=STAGE1}
 C {lab_pin.sym} 420 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l16 lab=VSS}
-C {pmos_lvt.sym} 800 -100 0 0 {name=N5 model=pmos_lvt nfin=18 m="\{units\}"}
-T {18 fins: fast rise lifts the gate crossing} 840 -110 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 800 -100 0 0 {name=N5 model=pmos_lvt nfin=12 m="\{units\}"}
+T {12 fins: fast rise lifts the gate crossing} 840 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -130 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=STAGE2}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=OUTB}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=VDD}
-C {nmos_lvt.sym} 800 100 0 0 {name=N6 model=nmos_lvt nfin=12 m="\{units\}"}
-T {12 fins: slower fall keeps the tail on} 840 90 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 800 100 0 0 {name=N6 model=nmos_lvt nfin=7 m="\{units\}"}
+T {7 fins: slower fall keeps the tail on} 840 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 70 0 0 {name=l21 lab=OUTB}
 C {lab_pin.sym} 780 100 0 0 {name=l22 lab=STAGE2}
 C {lab_pin.sym} 820 130 0 0 {name=l23 lab=VSS}
@@ -59,50 +59,50 @@ C {lab_pin.sym} 20 570 0 0 {name=l29 lab=STAGE1B}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=INB}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l32 lab=VSS}
-C {pmos_lvt.sym} 400 400 0 0 {name=N9 model=pmos_lvt nfin=6 m="\{units\}"}
-T {6 fins: mirror of N3} 440 390 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 400 400 0 0 {name=N9 model=pmos_lvt nfin=4 m="\{units\}"}
+T {4 fins: mirror of N3} 440 390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 380 400 0 0 {name=l34 lab=STAGE1B}
 C {lab_pin.sym} 420 430 0 0 {name=l35 lab=STAGE2B}
 C {lab_pin.sym} 420 400 0 0 {name=l36 lab=VDD}
-C {nmos_lvt.sym} 400 600 0 0 {name=N10 model=nmos_lvt nfin=6 m="\{units\}"}
-T {6 fins: mirror of N4} 440 590 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 400 600 0 0 {name=N10 model=nmos_lvt nfin=4 m="\{units\}"}
+T {4 fins: mirror of N4} 440 590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 570 0 0 {name=l37 lab=STAGE2B}
 C {lab_pin.sym} 380 600 0 0 {name=l38 lab=STAGE1B}
 C {lab_pin.sym} 420 630 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l40 lab=VSS}
-C {pmos_lvt.sym} 800 400 0 0 {name=N11 model=pmos_lvt nfin=18 m="\{units\}"}
-T {18 fins: mirror of N5} 840 390 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 800 400 0 0 {name=N11 model=pmos_lvt nfin=12 m="\{units\}"}
+T {12 fins: mirror of N5} 840 390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 780 400 0 0 {name=l42 lab=STAGE2B}
 C {lab_pin.sym} 820 430 0 0 {name=l43 lab=OUT}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=VDD}
-C {nmos_lvt.sym} 800 600 0 0 {name=N12 model=nmos_lvt nfin=12 m="\{units\}"}
-T {12 fins: mirror of N6} 840 590 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 800 600 0 0 {name=N12 model=nmos_lvt nfin=7 m="\{units\}"}
+T {7 fins: mirror of N6} 840 590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 570 0 0 {name=l45 lab=OUT}
 C {lab_pin.sym} 780 600 0 0 {name=l46 lab=STAGE2B}
 C {lab_pin.sym} 820 630 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l48 lab=VSS}
-C {pmos_lvt.sym} 1200 -100 0 0 {name=N13 model=pmos_lvt nfin=2 m="\{units\}"}
-T {2 fins: weak cross-couple aligns edges} 1240 -110 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1200 -100 0 0 {name=N13 model=pmos_lvt nfin=1 m="\{units\}"}
+T {1 fin: weak cross-couple aligns edges} 1240 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -130 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1180 -100 0 0 {name=l50 lab=STAGE2}
 C {lab_pin.sym} 1220 -70 0 0 {name=l51 lab=STAGE2B}
 C {lab_pin.sym} 1220 -100 0 0 {name=l52 lab=VDD}
-C {nmos_lvt.sym} 1200 100 0 0 {name=N14 model=nmos_lvt nfin=2 m="\{units\}"}
-T {2 fins: a third of the second stage} 1240 90 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1200 100 0 0 {name=N14 model=nmos_lvt nfin=1 m="\{units\}"}
+T {1 fin: a quarter of the second stage} 1240 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 70 0 0 {name=l53 lab=STAGE2B}
 C {lab_pin.sym} 1180 100 0 0 {name=l54 lab=STAGE2}
 C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l56 lab=VSS}
-C {pmos_lvt.sym} 1200 400 0 0 {name=N15 model=pmos_lvt nfin=2 m="\{units\}"}
-T {2 fins: other half of the cross-couple} 1240 390 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1200 400 0 0 {name=N15 model=pmos_lvt nfin=1 m="\{units\}"}
+T {1 fin: other half of the cross-couple} 1240 390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 370 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l58 lab=STAGE2B}
 C {lab_pin.sym} 1220 430 0 0 {name=l59 lab=STAGE2}
 C {lab_pin.sym} 1220 400 0 0 {name=l60 lab=VDD}
-C {nmos_lvt.sym} 1200 600 0 0 {name=N16 model=nmos_lvt nfin=2 m="\{units\}"}
-T {2 fins: other half of the cross-couple} 1240 590 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1200 600 0 0 {name=N16 model=nmos_lvt nfin=1 m="\{units\}"}
+T {1 fin: other half of the cross-couple} 1240 590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 570 0 0 {name=l61 lab=STAGE2}
 C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=STAGE2B}
 C {lab_pin.sym} 1220 630 0 0 {name=l63 lab=VSS}
@@ -127,3 +127,34 @@ C {lab_pin.sym} 2200 280 0 0 {name=l74 lab=VSS}
 C {capa.sym} 2350 250 0 0 {name=C6 m="\{units\}" value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2350 220 0 0 {name=l75 lab=OUTB}
 C {lab_pin.sym} 2350 280 0 0 {name=l76 lab=VSS}
+T {loads: idle input stages of half a unit each that load IN and INB and drive nothing, so that every tap line can carry the same load. An m of zero would leave their inner nodes floating, so every instance keeps at least one.} 0 900 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 0 1100 0 0 {name=N17 model=pmos_lvt nfin=1 m="\{loads\}"}
+T {1 fin: half of N1} 40 1090 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1070 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} -20 1100 0 0 {name=l78 lab=IN}
+C {lab_pin.sym} 20 1130 0 0 {name=l79 lab=LOAD}
+C {lab_pin.sym} 20 1100 0 0 {name=l80 lab=VDD}
+C {nmos_lvt.sym} 0 1300 0 0 {name=N18 model=nmos_lvt nfin=1 m="\{loads\}"}
+T {1 fin: half of N2} 40 1290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1270 0 0 {name=l81 lab=LOAD}
+C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=IN}
+C {lab_pin.sym} 20 1330 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 20 1300 0 0 {name=l84 lab=VSS}
+C {pmos_lvt.sym} 400 1100 0 0 {name=N19 model=pmos_lvt nfin=1 m="\{loads\}"}
+T {1 fin: half of N7} 440 1090 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 1070 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 380 1100 0 0 {name=l86 lab=INB}
+C {lab_pin.sym} 420 1130 0 0 {name=l87 lab=LOADB}
+C {lab_pin.sym} 420 1100 0 0 {name=l88 lab=VDD}
+C {nmos_lvt.sym} 400 1300 0 0 {name=N20 model=nmos_lvt nfin=1 m="\{loads\}"}
+T {1 fin: half of N8} 440 1290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 1270 0 0 {name=l89 lab=LOADB}
+C {lab_pin.sym} 380 1300 0 0 {name=l90 lab=INB}
+C {lab_pin.sym} 420 1330 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 420 1300 0 0 {name=l92 lab=VSS}
+C {capa.sym} 2500 250 0 0 {name=C7 m="\{loads\}" value="\{cwire*wscale\}"}
+C {lab_pin.sym} 2500 220 0 0 {name=l93 lab=LOAD}
+C {lab_pin.sym} 2500 280 0 0 {name=l94 lab=VSS}
+C {capa.sym} 2650 250 0 0 {name=C8 m="\{loads\}" value="\{cwire*wscale\}"}
+C {lab_pin.sym} 2650 220 0 0 {name=l95 lab=LOADB}
+C {lab_pin.sym} 2650 280 0 0 {name=l96 lab=VSS}

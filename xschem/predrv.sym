@@ -1,12 +1,12 @@
 v {xschem version=3.4.6 file_version=1.2}
 K {type=subcircuit
-format="@name @pinlist @units=1 @symname"
+format="@name @pinlist @units=1 @loads=1 @symname"
 template="name=x1"}
 G {}
 V {}
 S {}
 E {}
-T {The format puts units=1 on the .subckt line as the default unit count. Parents are SPICE and pass units.} -200 -120 0 0 0.15 0.15 {}
+T {The format puts units=1 and loads=1 on the .subckt line as the defaults. Parents are SPICE and pass units and loads.} -200 -120 0 0 0.15 0.15 {}
 L 4 -60 -80 60 -80 {}
 L 4 60 -80 60 120 {}
 L 4 60 120 -60 120 {}

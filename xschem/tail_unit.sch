@@ -50,3 +50,7 @@ C {lab_pin.sym} 1350 30 0 0 {name=l24 lab=VSS}
 C {capa.sym} 1500 0 0 0 {name=C3 m="\{units\}" value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1500 -30 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 1500 30 0 0 {name=l26 lab=VSS}
+C {capa.sym} 1650 0 0 0 {name=C4 m="\{units\}" value="\{24f*cscale\}"}
+T {24 fF: holds the gate ripple, averaged over a UI, near 1 % of the tail current} 1690 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1650 -30 0 0 {name=l27 lab=GATE}
+C {lab_pin.sym} 1650 30 0 0 {name=l28 lab=VSS}

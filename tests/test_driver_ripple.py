@@ -1,0 +1,125 @@
+"""Known answers for the driver bench's PRBS7 drive and bias ripple lines"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import prbs  # noqa: E402
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+UI = 40e-12
+START = 100e-12
+SLOTS = 129
+SUPPLY = 0.7
+
+
+def run(folder, text):
+    # Run a deck and return its log, failing on any ngspice error
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"(?im)^(error|.*aborted)", log), log[-2000:]
+    return log
+
+
+def figure(log, name):
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    assert found, f"{name} is not in the log"
+    return float(found[-1])
+
+
+def bench_lines(first, last):
+    # Cut the bench's own lines from the one starting with first to the one starting with last
+    lines = (ROOT / "benches" / "driver.sp").read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith(first))
+    stop = next(i for i, line in enumerate(lines) if i >= start and line.startswith(last))
+    return "\n".join(lines[start:stop + 1])
+
+
+def drive_deck():
+    sources = []
+    for tap in ("pre", "main", "post"):
+        for suffix, level in (("", SUPPLY), ("b", 0)):
+            node = f"{tap}{suffix}_drive".upper()
+            sources.append(f"v{tap}{suffix}_drive {node} 0 pwl(0p {level} 1160p {level})")
+            sources.append(f"r{tap}{suffix} {node} 0 1k")
+    block = bench_lines("let supply_v = @vbench[dc]", "tran 2p $stop 0 2p")
+    return "\n".join(["PRBS7 drive of the driver bench", f"vbench VBENCH 0 {SUPPLY}", "rbench VBENCH 0 1k",
+                      *sources, ".control", "set ui = 40e-12", "op", block,
+                      "wrdata drive.txt v(PRE_DRIVE) v(PREB_DRIVE) v(MAIN_DRIVE) v(MAINB_DRIVE)"
+                      " v(POST_DRIVE) v(POSTB_DRIVE)",
+                      ".endc", ".end", ""])
+
+
+@needs_ngspice
+def test_prbs_drive_carries_prbs7_one_ui_apart(tmp_path):
+    print("driver bench: PRBS7 drive of PRE, MAIN and POST and their complements")
+    run(tmp_path, drive_deck())
+    data = np.loadtxt(tmp_path / "drive.txt")
+    time = data[:, 0]
+    assert time[-1] == pytest.approx(START + SLOTS * UI, abs=1e-12)
+    middles = START + (np.arange(SLOTS) + 0.5) * UI
+    bits = np.array(prbs.prbs7_bits(127) + [0, 0])
+
+    # Each drive is the complement of its tap, because the bench inverter turns it over
+    for column, lag in ((1, 0), (5, 1), (9, 2)):
+        tap = np.concatenate([np.zeros(lag), bits[:SLOTS - lag]])
+        drive = np.interp(middles, time, data[:, column])
+        complement = np.interp(middles, time, data[:, column + 2])
+        np.testing.assert_allclose(drive, SUPPLY * (1 - tap), atol=1e-6)
+        np.testing.assert_allclose(complement, SUPPLY * tap, atol=1e-6)
+
+    # The taps differ, so a swapped lag would not pass
+    assert bits[:20].tolist() != np.concatenate([[0], bits[:19]]).tolist()
+
+
+def ripple_deck(main_gate, post_gate, with_post=True):
+    settled = START + 16 * UI
+    stop = START + SLOTS * UI
+    block = bench_lines("meas tran vb_high max v(xdut.vb)", "let gate_ui_ripple = ")
+    post_instance = "xtail_post3 post_gate" if with_post else ""
+    return "\n".join([
+        "bias ripple lines of the driver bench",
+        ".subckt main_gate", f"vgate gate 0 pwl({main_gate})", "rgate gate 0 1k", ".ends",
+        ".subckt post_gate", f"vgate gate 0 pwl({post_gate})", "rgate gate 0 1k", ".ends",
+        ".subckt driver_stub",
+        # VB steps by 50 mV before the window opens, then ripples by 3 mV inside it
+        "vvb vb 0 pwl(0 0.35 300p 0.35 310p 0.40 500p 0.40 510p 0.35 1500p 0.35 1600p 0.353 1700p 0.35)",
+        "rvb vb 0 1k", "xtail_main4 main_gate", post_instance, ".ends",
+        "xdut driver_stub",
+        ".control", "set ui = 40e-12", f"set settled = {settled:.6e}", f"set stop = {stop:.6e}",
+        "tran 2p $stop 0 2p", block,
+        'echo "vb_ripple_mv = $vb_ripple"', 'echo "tail_gate_ripple_mv = $gate_ripple"',
+        'echo "tail_gate_ripple_ui_mv = $&gate_ui_ripple"',
+        ".endc", ".end", ""])
+
+
+# A 20 mV spike of 4 ps averages to 1 mV over a UI, and a 0.6 mV step held for 200 ps stays
+# 0.6 mV, so a mean over two UIs would come out at 0.6 mV instead of 1 mV
+SPIKE = "0 0.35 2000p 0.35 2002p 0.37 2004p 0.35 5300p 0.35"
+STEP = "0 0.35 3000p 0.35 3002p 0.3506 3202p 0.3506 3204p 0.35 5300p 0.35"
+
+
+@needs_ngspice
+@pytest.mark.parametrize("main_gate, post_gate", [(SPIKE, STEP), (STEP, SPIKE)])
+def test_ripple_lines_give_known_peak_and_ui_mean(tmp_path, main_gate, post_gate):
+    print("driver bench: ripple of known VB and tail gate waveforms")
+    log = run(tmp_path, ripple_deck(main_gate, post_gate))
+    assert figure(log, "vb_ripple_mv") == pytest.approx(3.0, abs=0.01)
+    assert figure(log, "tail_gate_ripple_mv") == pytest.approx(20.0, abs=0.05)
+    assert figure(log, "tail_gate_ripple_ui_mv") == pytest.approx(1.0, abs=0.02)
+
+
+@needs_ngspice
+def test_ripple_lines_fail_without_a_tail_gate(tmp_path):
+    print("driver bench: ripple lines with the post tail gate missing")
+    with pytest.raises(AssertionError):
+        run(tmp_path, ripple_deck(SPIKE, STEP, with_post=False))
