@@ -13,12 +13,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {res.sym} 400 0 0 0 {name=R1 value="\{10k*rscale\}" m=1}
-T {10 kohm: isolates IREF from tail kicks} 440 -10 0 0 0.15 0.15 {}
+C {res.sym} 400 0 0 0 {name=R1 value="\{5k*rscale\}" m=1}
+T {5 kohm: isolates IREF from tail kicks, and lets the tail gate capacitors settle within 52 ns of a code change at ss} 440 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=IREF}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=VB}
 C {capa.sym} 700 0 0 0 {name=C1 m=1 value="\{200f*cscale\}"}
-T {200 fF: 2 ns filter on VB} 740 -10 0 0 0.15 0.15 {}
+T {200 fF: 1 ns filter on VB} 740 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 700 -30 0 0 {name=l7 lab=VB}
 C {lab_pin.sym} 700 30 0 0 {name=l8 lab=VSS}
 C {capa.sym} 1000 0 0 0 {name=C2 m=1 value="\{cwire*wscale\}"}

@@ -18,21 +18,21 @@ You can find the level in spice/ffe_driver.sp and its testbench in benches/drive
 | PRECODE[2:0] | in | Pre tail code, static |
 | MAINCODE[4:0] | in | Main tail code, static |
 | POSTCODE[3:0] | in | Post tail code, static |
-| IREF | in | 50 µA reference current, sunk by the driver |
+| IREF | in | 50 µA reference current (±10 %), sunk by the driver |
 | TXP, TXN | out | Pad, with 50 Ω·rscale to VDD and 150 fF·cscale to VSS per side |
 | VDD, VSS | supply | 0.7 V |
 
-Each tap input loads its selector with about 2 fF (main), 1 fF (post) or 0.5 fF (pre), estimated from 0.052 fF of gate per fin. The pad lead (30 µm, 6 fF·wscale per side) is not part of the level and must be added by the level above.
+Every tap input loads its selector with 17 pmos and 17 nmos input fins, about 1.8 fF estimated from 0.052 fF of gate per fin. The pad lead (30 µm, 6 fF·wscale per side) is not part of the level and must be added by the level above.
 
 ## Codes
 
-| Tap | Bits | Range | Pair and predriver units |
-|---|---|---|---|
-| Pre | 3 | 0 to 1.75 mA | 2 |
-| Main | 5 | 0 to 7.75 mA | 8 |
-| Post | 4 | 0 to 3.75 mA | 4 |
+| Tap | Bits | Range | Pair and predriver units | Idle predriver input stages |
+|---|---|---|---|---|
+| Pre | 3 | 0 to 1.75 mA | 2 | 13 |
+| Main | 5 | 0 to 7.75 mA | 8 | 1 |
+| Post | 4 | 0 to 3.75 mA | 4 | 9 |
 
-A code of n puts n tail units on the tap, at 0.25 mA each. The sum of the three codes must not exceed 32 units (8 mA), which the logic enforces. Every tap has as many predriver units as pair units, so the load per predriver and the delay from each tap input to the pad are the same for all three taps.
+A code of n puts n tail units on the tap, at 0.25 mA each. The sum of the three codes must not exceed 32 units (8 mA), which the logic enforces. Every tap has as many predriver units as pair units, so the load per predriver and the delay through it are the same for all three taps. An idle input stage is half of a predriver's input stage (1 pmos and 1 nmos fin on each of IN and INB) that drives only its own wire, so that every tap line carries eight and a half units of input load and the selectors see equal loads. The idle stages add no switching beyond their own input and output capacitance. Every predriver keeps at least one idle stage, because a device with m=0 leaves its internal nodes floating (doc/failures/predrv_idle_stage_count.md).
 
 Each tap is one predrv and one cml_pair instance, and each code bit is one tail_unit instance. The instance's units parameter is passed down to the m of every device and wire capacitor in the cell, so one instance with units=8 is the same circuit as eight cells in parallel. An instance m on the subcircuit would not do, because the OSDI devices ignore it. The driver bench gave the same figures to five digits with eight separate cells and with one cell of units=8 at tt (`signoff sim signoff/bastap.toml driver --corner tt`, transistors), and took 13 CPU seconds instead of 50.
 
@@ -40,50 +40,73 @@ Each tap is one predrv and one cml_pair instance, and each code bit is one tail_
 
 | Cell | Contents |
 |---|---|
-| predrv | Two chains of three inverters (2, 6 and 18/12 fins), with a 2-fin cross-coupled pair on the middle nodes to align the edges. OUT is taken from the INB chain, so it follows IN. |
-| cml_pair | Two nmos_lvt of 192 fins, sized to carry 1 mA at 0.375 V of gate drive at ss. |
-| tail_unit | An nmos_lvt current source (8 fins, m=5·units) whose gate is passed VB when CODE is high and grounded when it is low. |
-| bias | A diode of 8 fins that sinks IREF, and a 10 kΩ, 200 fF filter to VB. |
+| predrv | Two chains of three inverters (2, 4 and 12/7 fins), with a 1-fin cross-coupled pair on the middle nodes to align the edges, and loads idle input stages of 1 fin. OUT is taken from the INB chain, so it follows IN. |
+| cml_pair | Two nmos_lvt of 96 fins, which carry 1 mA at 0.42 V of gate drive at ss. |
+| tail_unit | An nmos_lvt current source (8 fins, m=5·units) whose gate is passed VB when CODE is high and grounded when it is low, with 24 fF·cscale from the gate to VSS. |
+| bias | A diode of 8 fins that sinks IREF, and a 5 kΩ, 200 fF filter to VB. |
 | term_pad | 50 Ω·rscale to VDD and 150 fF·cscale to VSS per side. |
 
-predrv, cml_pair and tail_unit take a units parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail and the common source does not collapse at each edge.
+predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a loads parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail and the common source does not collapse at each edge.
 
 ## Testbench
 
-The testbench drives every tap input through 50 Ω and a 4-fin inverter, with 10 ps source edges and 2 fF·wscale of tap line. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. It runs two cases at each corner:
+The testbench drives every tap input through 50 Ω and a 4-fin inverter, with 10 ps source edges and 2 fF·wscale of tap line. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. IREF is 50 µA·irefscale from its own supply, and irefscale is 1 unless signoff sets it (`--at irefscale=0.9`). It runs three cases at each corner:
 
 - De-emphasis: main 17, post 15 and pre 0, the most post-heavy setting within 32 units. MAIN carries 0000 1 0000 11111111 00000000 and POST the same pattern one UI (40 ps) later.
 - Main alone: main 31 with the same MAIN pattern.
+- Bias ripple: the lane's codes (pre 1, main 22, post 9) with 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones) on every tap, PRE first, MAIN one UI later and POST two UIs later, through the same 50 Ω and inverters.
 
-Each case starts with an .ac run from 100 MHz to 6.25 GHz with every tap input held low. The line stays connected so that the driver keeps its real bias point, and its 100 Ω is removed from the measured differential impedance to give Zd looking into the pad. Return loss is −20 log10 |(Zd − 100)/(Zd + 100)|, and return_loss_db is the worst of both cases over the band.
+The first two cases start with an .ac run from 100 MHz to 6.25 GHz with every tap input held low. The line stays connected so that the driver keeps its real bias point, and its 100 Ω is removed from the measured differential impedance to give Zd looking into the pad. Return loss is −20 log10 |(Zd − 100)/(Zd + 100)|, and return_loss_db is the worst of both cases over the band.
+
+The PRBS7 drive is built in the deck's control section as PWL vectors after the last reset, so the deck needs no pattern file. Its transient runs 129 UIs with a 2 ps step limit, which moved the ripple by 1 % against a 1 ps limit and halves its cost. The ripple is read from UI 16 on, when the first pass of the pattern has loaded the tails.
 
 | Figure | Definition |
 |---|---|
-| return_loss_db | Worst differential return loss, 100 MHz to 6.25 GHz, both cases |
+| return_loss_db | Worst differential return loss, 100 MHz to 6.25 GHz, first two cases |
 | deemphasis_db | 20 log10 of the peak-to-peak amplitude of the transition bit over that of the eighth bit of a run, at mid-UI after the zero crossing, de-emphasis case |
 | swing_mvppd | Settled differential swing, main alone |
-| vout_low_v | Lowest single-ended pad voltage, both cases |
-| vtail_min_v | Lowest common-source voltage of an active tap during the transients, both cases |
+| vout_low_v | Lowest single-ended pad voltage, first two cases |
+| vtail_min_v | Lowest common-source voltage of an active tap during the first two transients |
 | vtail_static_v | Settled main common source at code 31 |
 | driver_ma | Average current into VSS in the de-emphasis case, predrivers and IREF included |
+| vb_ripple_mv | Peak-to-peak VB under PRBS7 |
+| tail_gate_ripple_mv | Peak-to-peak gate of the largest main and post tail units under PRBS7, the worse of the two |
+| tail_gate_ripple_ui_mv | The same, with each gate averaged over one UI first, the worse of the two |
 
-The measurements have known-answer tests in tests/test_decks.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB.
+The tail current follows its gate averaged over about a UI, so tail_gate_ripple_ui_mv is the figure that the decoupling is sized by. A millivolt on the gate moves the tail current by about 1.3 % at tt (VB moves by 0.78 mV for 1 % more IREF).
+
+The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive six resistors, and every tap and complement must carry prbs7_bits of benches/prbs.py at its lag. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run.
+
+## Sizing with junctions
+
+Every device carries the junction rule of the junctions page, which adds 31 aF to each drain fin. The former 192-fin pairs put 2688 drain fins on each pad (fourteen units), and the bench's return loss fell to 10.3 dB at ss and 9.99 dB at ss with wires doubled (doc/failures/junction_return_loss.md). The pair devices were halved to 96 fins. That is as small as they can go while the static common source at main 31 stays at 0.24 V or more at ss, below which the tail units lose current fast (7 % from 0.3 V to 0.2 V at ss). The predriver shrank with the pairs, and its output stage keeps its pmos skew (12/7), so that the complementary gates cross high and the common source does not fall below the former 0.146 V at ss. With 150 fF of pad at ss, the pad alone leaves 14.6 dB (14.1 dB with wires doubled), so the aim of 14 dB cannot be reached at ss by sizing.
+
+## Tail gate decoupling
+
+Each data edge pulls the tap's common source down by up to 0.13 V, and the drain-to-gate capacitance of the tail devices couples that onto their gates. A gate reaches VB only through its 2-fin code switch, which is too slow to hold it during an edge, so capacitance on VB does not help the gates (doc/failures/tail_gate_ripple.md). Each tail unit therefore carries 24 fF·cscale from its gate to VSS, which holds the gate ripple averaged over a UI to about 0.7 mV, or about 1 % of the tail current. The kit has no capacitor device, so this is an ideal capacitor scaled by cscale, like the bias filter and the pad, and stands for a metal-finger capacitor over the tail array. A MOS capacitor was not used, because the gates sit at 0.34 to 0.36 V (ff to ss), near threshold, where its capacitance depends strongly on bias and corner, and its gate current would be taken from IREF.
+
+The 53 tail units carry 1.27 pF of gate capacitors in all. The capacitors of a unit that is switched on are charged from VB, so a code change pulls VB far down. The bias filter resistor was lowered from 10 kΩ to 5 kΩ·rscale for that reason, and a step from all codes zero to pre 1, main 22 and post 9 settles within 1 % of the output in 43 ns at tt and 51 ns at ss, inside the 82 ns that the bring-up waits after it writes the taps (doc/failures/tail_gate_capacitor_settling.md).
 
 ## Results
 
-These figures come from the transistors (schematic netlists of the leaf cells) in the driver testbench. The 10 dB return loss and 8 dB de-emphasis are the specification's limits.
+These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) in the driver testbench, `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/r5_CORNER`, which also runs each corner with wires doubled. The 10 dB return loss and 8 dB de-emphasis are the specification's limits.
 
-| Figure | tt | ss | ff | ss, wires doubled |
-|---|---|---|---|---|
-| return_loss_db | 14.0 | 12.9 | 14.8 | 12.5 |
-| deemphasis_db | 23.3 | 22.8 | 23.5 | 22.7 |
-| swing_mvppd | 387 | 388 | 375 | 388 |
-| vout_low_v | 0.491 | 0.456 | 0.532 | 0.460 |
-| vtail_min_v | 0.159 | 0.146 | 0.209 | 0.158 |
-| vtail_static_v | 0.353 | 0.313 | 0.398 | 0.314 |
-| driver_ma | 8.46 | 8.11 | 8.69 | 8.14 |
+| Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
+|---|---|---|---|---|---|---|
+| return_loss_db | 13.3 | 12.3 | 14.1 | 12.9 | 11.9 | 13.6 |
+| deemphasis_db | 22.9 | 22.1 | 23.1 | 22.9 | 22.0 | 23.1 |
+| swing_mvppd | 378 | 378 | 368 | 378 | 378 | 368 |
+| vout_low_v | 0.495 | 0.461 | 0.536 | 0.496 | 0.462 | 0.535 |
+| vtail_min_v | 0.170 | 0.149 | 0.216 | 0.170 | 0.156 | 0.209 |
+| vtail_static_v | 0.295 | 0.241 | 0.351 | 0.296 | 0.242 | 0.351 |
+| driver_ma | 8.23 | 7.90 | 8.46 | 8.26 | 7.92 | 8.49 |
+| vb_ripple_mv | 0.50 | 0.34 | 0.61 | 0.44 | 0.20 | 0.62 |
+| tail_gate_ripple_mv | 2.45 | 2.04 | 2.55 | 2.53 | 2.22 | 2.70 |
+| tail_gate_ripple_ui_mv | 0.68 | 0.75 | 0.62 | 0.76 | 0.64 | 0.69 |
 
-The swing at main 31 implies a main tail current of 7.74 mA at tt, 7.41 mA at ss and 7.93 mA at ff, against 7.75 mA nominal. The short dip of the common source to vtail_min_v lasts a few picoseconds at each edge, and the static value is what keeps the tail in saturation. The ideal de-emphasis of main 17 with post 15 is 24.1 dB.
+Before the junction rule, with 192-fin pairs and no gate capacitors, the bench gave 14.0, 12.9 and 14.8 dB of return loss at tt, ss and ff (12.5 dB at ss with wires doubled), 23.3, 22.8 and 23.5 dB of de-emphasis, 387, 388 and 375 mVppd of swing and a vtail_min_v of 0.159, 0.146 and 0.209 V. The junctions alone took the return loss to 11.2, 10.3 and 12.0 dB (9.99 dB at ss with wires doubled).
+
+The swing at main 31 implies a main tail current of 7.57 mA at tt, 7.21 mA at ss and 7.78 mA at ff, against 7.75 mA nominal, so the smaller pairs cost 2 to 3 % of swing through the lower common source. The short dip of the common source to vtail_min_v lasts a few picoseconds at each edge, and the static value is what keeps the tail in saturation. The ideal de-emphasis of main 17 with post 15 is 24.1 dB. Under the same PRBS7 without the gate capacitors, VB rippled by 3.3 mV and the tail gates by 28 mV peak to peak (7.6 mV over a UI) at tt.
 
 ## Limitations
 
