@@ -22,7 +22,7 @@ You can find the level in spice/ffe_driver.sp and its testbench in benches/drive
 | TXP, TXN | out | Pad, with 50 Ω·rscale to VDD and 150 fF·cscale to VSS per side |
 | VDD, VSS | supply | 0.7 V |
 
-Every tap input loads its selector with 17 pmos and 17 nmos input fins, about 1.8 fF estimated from 0.052 fF of gate per fin. The pad lead (30 µm, 6 fF·wscale per side) is not part of the level and must be added by the level above.
+Every tap input loads its selector with 17 pmos and 17 nmos input fins, about 1.8 fF estimated from 0.052 fF of gate per fin. An ac run of ffe_driver at tt with every tap line held at mid-rail, where the input stages' Miller gain is largest, gave 4.29, 4.27 and 4.28 fF on PRE, MAIN and POST, against 1.0, 4.0 and 2.0 fF for the former driver with junctions (transistors, a one-off deck that is not kept). The pad lead (30 µm, 6 fF·wscale per side) is not part of the level and must be added by the level above.
 
 ## Codes
 
@@ -108,6 +108,48 @@ Before the junction rule, with 192-fin pairs and no gate capacitors, the bench g
 
 The swing at main 31 implies a main tail current of 7.57 mA at tt, 7.21 mA at ss and 7.78 mA at ff, against 7.75 mA nominal, so the smaller pairs cost 2 to 3 % of swing through the lower common source. The short dip of the common source to vtail_min_v lasts a few picoseconds at each edge, and the static value is what keeps the tail in saturation. The ideal de-emphasis of main 17 with post 15 is 24.1 dB. Under the same PRBS7 without the gate capacitors, VB rippled by 3.3 mV and the tail gates by 28 mV peak to peak (7.6 mV over a UI) at tt.
 
+## Reference current spread
+
+IREF has a stated spread of ±10 %. The testbench takes irefscale, and `signoff sim signoff/bastap.toml driver --corner CORNER --at irefscale=0.9,1.1 --at wscale=1 --out build/runs/iref_CORNER` runs both ends (transistors):
+
+| Figure | tt, 0.9 | tt, 1.1 | ss, 0.9 | ss, 1.1 | ff, 0.9 | ff, 1.1 |
+|---|---|---|---|---|---|---|
+| return_loss_db | 13.4 | 13.3 | 12.3 | 12.3 | 14.1 | 14.0 |
+| deemphasis_db | 23.0 | 22.8 | 22.4 | 21.8 | 23.1 | 23.0 |
+| swing_mvppd | 343 | 413 | 344 | 410 | 334 | 403 |
+| vtail_min_v | 0.181 | 0.161 | 0.157 | 0.142 | 0.229 | 0.204 |
+| vtail_static_v | 0.307 | 0.284 | 0.255 | 0.227 | 0.361 | 0.342 |
+| driver_ma | 7.48 | 8.97 | 7.19 | 8.58 | 7.68 | 9.23 |
+| vb_ripple_mv | 0.48 | 0.52 | 0.34 | 0.34 | 0.59 | 0.64 |
+| tail_gate_ripple_ui_mv | 0.63 | 0.73 | 0.71 | 0.80 | 0.58 | 0.67 |
+
+The swing follows IREF to within 1 %, and return loss and de-emphasis hardly move. At 1.1 and ss the common source dips to 0.142 V and sits at 0.227 V at main 31, the lowest headroom of all the runs. At 1.1 the total current at full codes exceeds 8 mA by the same 10 %.
+
+## Simulation cost
+
+The PRBS7 case costs more than the rest of the bench together. The ngspice CPU seconds of one run (user time from `/usr/bin/time`, from single runs and from the pairs that signoff runs at once, while other simulations shared the machine) were:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| Before (192-fin pairs, no junctions, two cases) | 8.5 | 11.2 | 9.8 |
+| Now (three cases) | 24 to 33 | 27 to 31 | 20 to 33 |
+
+The range of the present figures comes from repeated runs under different loads of the machine. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it now costs about 1.2 to 2.4 CPU minutes more than before.
+
+## Lane
+
+The lane at ss with the new driver (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/runs/lane_ss`, transistors) made 13 errors in 128 bits at every setting, so it gives no eye height, eye width or model agreement. The far-end waveform itself is clean, and the errors come from the crossing of serializer rank 3 into ffe_delay, which the junctions on every device slow down. The crossing bench at ss (`signoff sim signoff/bastap.toml crossing --corner ss`) gives an L1O setup of −8.1 ps and 7 order errors both with this driver and with the former driver and the junction rule alone, so the driver change does not cause it. The lane's energy at ss was 0.259 pJ/bit (0.266 before), and the model still chose pre 1, main 22 and post 9, with a main tail current of 7.14 mA at full code.
+
+Because the driver change is large, the lane was also run at tt (`signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/runs/lane_tt`, transistors against the model). There the crossing holds, and every lane row is met:
+
+| Setting (pre, main, post) | Errors in 128 bits | Eye height, transistors / model | Eye width |
+|---|---|---|---|
+| 1, 22, 9 (chosen) | 0 | 87.5 / 90.7 mV | 0.887 UI |
+| 0, 22, 10 | 0 | 85.8 / 89.9 mV | 0.870 UI |
+| 2, 20, 8 | 0 | 83.3 / 85.3 mV | 0.863 UI |
+
+The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 before) and the lane cost 1.38 CPU s a UI. The eye at tt is 3.7 mV lower than the 91.2 mV before, which matches the 2 % of swing that the smaller pairs lose.
+
 ## Limitations
 
-Mismatch was not simulated, and neither was noise. The pre tap was run only at code 0. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The testbench stands in for the selectors with a 4-fin inverter. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
+Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The testbench stands in for the selectors with a 4-fin inverter, and with that stand-in the lone bit of the main-31 case reaches only 0.58 of the settled swing at ss with wires doubled (1.01 with normal wires), see doc/failures/junction_lone_bit.md. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The settling after a code step was measured with a study deck that is not kept, and no bench checks it. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
