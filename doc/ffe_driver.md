@@ -138,7 +138,7 @@ The range of the present figures comes from repeated runs under different loads 
 
 ## Lane
 
-The lane at ss with the new driver (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/runs/lane_ss`, transistors) made 13 errors in 128 bits at every setting, so it gives no eye height, eye width or model agreement. The far-end waveform itself is clean, and the errors come from the crossing of serializer rank 3 into ffe_delay, which the junctions on every device slow down. The crossing bench at ss (`signoff sim signoff/bastap.toml crossing --corner ss`) gives an L1O setup of −8.1 ps and 7 order errors both with this driver and with the former driver and the junction rule alone, so the driver change does not cause it. The lane's energy at ss was 0.259 pJ/bit (0.266 before), and the model still chose pre 1, main 22 and post 9, with a main tail current of 7.14 mA at full code.
+The lane at ss with the new driver, still with the former 10 kΩ bias filter (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/runs/lane_ss`, transistors), made 13 errors in 128 bits at every setting, so it gives no eye height, eye width or model agreement. The far-end waveform itself is clean, and the errors come from the crossing of serializer rank 3 into ffe_delay, which the junctions on every device slow down. The crossing bench at ss (`signoff sim signoff/bastap.toml crossing --corner ss`) gives an L1O setup of −8.1 ps and 7 order errors both with this driver and with the former driver and the junction rule alone, so the driver change does not cause it. The lane's energy at ss was 0.259 pJ/bit (0.266 before), and the model still chose pre 1, main 22 and post 9, with a main tail current of 7.14 mA at full code.
 
 Because the driver change is large, the lane was also run at tt (`signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/runs/lane_tt`, transistors against the model). There the crossing holds, and every lane row is met:
 
@@ -148,7 +148,7 @@ Because the driver change is large, the lane was also run at tt (`signoff sim si
 | 0, 22, 10 | 0 | 85.8 / 89.9 mV | 0.870 UI |
 | 2, 20, 8 | 0 | 83.3 / 85.3 mV | 0.863 UI |
 
-The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 before) and the lane cost 1.38 CPU s a UI. The eye at tt is 3.7 mV lower than the 91.2 mV before, which matches the 2 % of swing that the smaller pairs lose.
+The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 before) and the lane cost 1.38 CPU s a UI. The eye at tt is 3.7 mV (4 %) lower than the 91.2 mV before. The smaller pairs lose 2 % of swing, and the rest of the difference was not traced.
 
 ## Limitations
 
