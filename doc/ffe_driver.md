@@ -34,7 +34,7 @@ Every tap input loads its selector with 17 pmos and 17 nmos input fins, about 1.
 
 A code of n puts n tail units on the tap, at 0.25 mA each. The sum of the three codes must not exceed 32 units (8 mA), which the logic enforces. Every tap has as many predriver units as pair units, so the load per predriver and the delay through it are the same for all three taps. An idle input stage is half of a predriver's input stage (1 pmos and 1 nmos fin on each of IN and INB) that drives only its own wire, so that every tap line carries eight and a half units of input load and the selectors see equal loads. The idle stages add no switching beyond their own input and output capacitance. Every predriver keeps at least one idle stage, because a device with m=0 leaves its internal nodes floating (doc/failures/predrv_idle_stage_count.md).
 
-Each tap is one predrv and one cml_pair instance, and each code bit is one tail_unit instance. The instance's units parameter is passed down to the m of every device and wire capacitor in the cell, so one instance with units=8 is the same circuit as eight cells in parallel. An instance m on the subcircuit would not do, because the OSDI devices ignore it. The driver bench gave the same figures to five digits with eight separate cells and with one cell of units=8 at tt (`signoff sim signoff/bastap.toml driver --corner tt`, transistors), and took 13 CPU seconds instead of 50.
+Each tap is one predrv and one cml_pair instance, and each code bit is one tail_unit instance. The instance's units parameter is passed down to the m of every device and wire capacitor in the cell, so one instance with units=8 is the same circuit as eight cells in parallel. An instance m on the subcircuit would not do, because the OSDI devices ignore it. The driver bench gave the same figures to five digits with eight separate cells and with one cell of units=8 at tt (`signoff sim signoff/bastap.toml driver --corner tt`, transistors), and took 13 CPU seconds instead of 50 (before the PRBS7 case was added).
 
 ## Leaf cells
 
@@ -50,7 +50,7 @@ predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a 
 
 ## Testbench
 
-The testbench drives every tap input through 50 Ω and a 4-fin inverter, with 10 ps source edges and 2 fF·wscale of tap line. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. IREF is 50 µA·irefscale from its own supply, and irefscale is 1 unless signoff sets it (`--at irefscale=0.9`). It runs three cases at each corner:
+The testbench drives every tap input through 50 Ω and a 4-fin inverter, with 10 ps source edges and 2 fF·wscale of tap line. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. IREF is 50 µA·irefscale from its own supply, and irefscale is 1 unless signoff sets it (`--at irefscale=0.9`). signoff writes its value after the deck's own .param line, so it overrides the default, which was checked by the 9 % drop of driver_ma at irefscale 0.9. It runs three cases at each corner:
 
 - De-emphasis: main 17, post 15 and pre 0, the most post-heavy setting within 32 units. MAIN carries 0000 1 0000 11111111 00000000 and POST the same pattern one UI (40 ps) later.
 - Main alone: main 31 with the same MAIN pattern.
