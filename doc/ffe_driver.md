@@ -148,7 +148,7 @@ Because the driver change is large, the lane was also run at tt (`signoff sim si
 | 0, 22, 10 | 0 | 85.8 / 89.9 mV | 0.870 UI |
 | 2, 20, 8 | 0 | 83.3 / 85.3 mV | 0.863 UI |
 
-The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 before) and the lane cost 1.38 CPU s a UI. The eye at tt is 3.7 mV (4 %) lower than the 91.2 mV before. The smaller pairs lose 2 % of swing, and the rest of the difference was not traced.
+The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 before) and the lane cost 1.38 CPU s a UI. With the final driver the model bench (`signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/model_CORNER`, model on block simulations of the transistors) gives a far-end eye of 90.7, 89.9 and 88.5 mV at tt, ss and ff (93.5, 91.6 and 91.1 mV before) and a bathtub width of 0.783, 0.749 and 0.782 UI. At ss it now chooses pre 2, main 21 and post 9, and at tt and ff still pre 1, main 22 and post 9. The eye at tt is 3.7 mV (4 %) lower than the 91.2 mV before. The smaller pairs lose 2 % of swing, and the rest of the difference was not traced.
 
 ## Limitations
 
