@@ -30,7 +30,7 @@ benches/lane.py writes one folder for each setting (s1, s2, s3) in the run folde
 | Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports |
 | Far end | 50 Ω to a receiver supply at VDD and 150 fF per side |
 
-The transient starts from the operating point of the whole lane, with the tap codes, the static data of the first word and the clock sources at time zero, so the driver's bias line (10 kΩ and 200 fF), its tails and the channel with its T lines start settled. The dynamic nodes of the dividers and flip-flops have no DC path, so `.options rshunt=1e9` puts 1 GΩ from every node to ground (0.7 nA at VDD), and `gmin=1e-10` helps the StrongARM's latch through gmin stepping. If the operating point still fails, the run is repeated with rshunt=1e8 (7 nA at VDD), and the first log is kept as lane_start1.log. Nothing is cached between runs.
+The transient starts from the operating point of the whole lane, with the tap codes, the static data of the first word and the clock sources at time zero, so the driver's bias line (5 kΩ and 200 fF, with 24 fF on every tail gate), its tails and the channel with its T lines start settled. The dynamic nodes of the dividers and flip-flops have no DC path, so `.options rshunt=1e9` puts 1 GΩ from every node to ground (0.7 nA at VDD), and `gmin=1e-10` helps the StrongARM's latch through gmin stepping. If the operating point still fails, the run is repeated with rshunt=1e8 (7 nA at VDD), and the first log is kept as lane_start1.log. Nothing is cached between runs.
 
 A start from zero (uic) was tried first, with the driver's and the channel's node voltages set from separate operating-point and settling runs of the driver. It left VB 23 mV high within the first 50 ps, because the devices' internal nodes started at zero while their pins did not, and VB then took about 3 ns a time constant to return (doc/failures/lane_start_from_zero.md).
 

@@ -70,7 +70,7 @@ Bring-up starts on a CTRL write that sets both enable and start, and restarts if
 | TAPS | Applies the TAPS register and waits for the bias to settle on its new load | TAPS_CYCLES = 64 | TAPS_TIMEOUT = 256 |
 | MISSION | Sends CTRL.pattern with the applied codes | Until stopped | None |
 
-The bias line (10 kΩ into 200 fF and about a thousand tail fins) settles in about 20 ns from zero, so 64 cycles cover about four times that. The DCC time-out is above the longest possible calibration, which is two locks of at most about 200 steps of 19 cycles each. MISSION has no step to finish and so no time-out.
+The bias line (5 kΩ into 200 fF, with 24 fF on every tail gate) settles within 1 % in 43 ns at tt and 51 ns at ss after a step of the tap codes from zero (FFE driver page), so 64 cycles (82 ns) cover it. The DCC time-out is above the longest possible calibration, which is two locks of at most about 200 steps of 19 cycles each. MISSION has no step to finish and so no time-out.
 
 A time-out sets STATUS.timeout and records the state in STATUS[23:21]. Bring-up then goes on to the next step, so the slice always reaches MISSION and software reads the flags. A DCC time-out also sets DCC.fail, and the trim keeps the code that the loop had reached, with SWAP cleared.
 
