@@ -1,6 +1,7 @@
 ffe_delay testbench
 
 .include spice/ffe_delay.sp
+.include spice/ffe_driver.sp
 .param tlaunch=40p
 
 * feed the block alone
@@ -45,13 +46,42 @@ CDY DY 0 {4f*wscale}
 CDYB DYB 0 {4f*wscale}
 XRC DY DYB AVG AVGB 0 duty_rc
 
-* load the taps with line and predriver input
-CPRE PRE 0 {2f*wscale+1.5f}
-CPREB PREB 0 {2f*wscale+1.5f}
-CMAIN MAIN 0 {2f*wscale+1.5f}
-CMAINB MAINB 0 {2f*wscale+1.5f}
-CPOST POST 0 {2f*wscale+1.5f}
-CPOSTB POSTB 0 {2f*wscale+1.5f}
+* add the tap lines, 10 um each
+CPRE PRE 0 {2f*wscale}
+CPREB PREB 0 {2f*wscale}
+CMAIN MAIN 0 {2f*wscale}
+CMAINB MAINB 0 {2f*wscale}
+CPOST POST 0 {2f*wscale}
+CPOSTB POSTB 0 {2f*wscale}
+
+* tie the chosen tap codes, pre 1, main 22, post 9
+VPRECODE2 PRECODE2 0 0
+VPRECODE1 PRECODE1 0 0
+VPRECODE0 PRECODE0 0 {vdd}
+VMAINCODE4 MAINCODE4 0 {vdd}
+VMAINCODE3 MAINCODE3 0 0
+VMAINCODE2 MAINCODE2 0 {vdd}
+VMAINCODE1 MAINCODE1 0 {vdd}
+VMAINCODE0 MAINCODE0 0 0
+VPOSTCODE3 POSTCODE3 0 {vdd}
+VPOSTCODE2 POSTCODE2 0 0
+VPOSTCODE1 POSTCODE1 0 0
+VPOSTCODE0 POSTCODE0 0 {vdd}
+
+* load the taps with the driver on its own supply
+VDRV VDRV 0 {vdd}
+VBENCH VBENCH 0 {vdd}
+IREF VBENCH IREF 50u
+XDRV PRE PREB MAIN MAINB POST POSTB PRECODE2 PRECODE1 PRECODE0
++ MAINCODE4 MAINCODE3 MAINCODE2 MAINCODE1 MAINCODE0 POSTCODE3 POSTCODE2 POSTCODE1 POSTCODE0
++ IREF TXP TXN VDRV 0 ffe_driver
+
+* load the pads with their leads (30 um) and the line
+VLINE VLINE 0 {vdd}
+CLEAD_P TXP 0 {6f*wscale}
+CLEAD_N TXN 0 {6f*wscale}
+RLINE_P TXP VLINE 50
+RLINE_N TXN VLINE 50
 
 .control
 * build the PRBS7 sequence, x^7 + x^6 + 1 from all ones
@@ -218,6 +248,19 @@ while run lt 13
     echo "ckd_to_pre_ps = $&ckd_to_pre_ps"
     echo "power_uw = $&power_uw"
     echo "energy_fj_per_bit = $&energy_fj_per_bit"
+
+    * place each tap against the mean of the three
+    * The three taps share CKD, so each one's ideal place is the common clock-to-tap delay, and
+    * a tap whose line carries more load lands late by the difference.
+    let mean_delay = (delay_pre + delay_main + delay_post) / 3
+    let pre_offset_ps = (delay_pre - mean_delay) * 1e12
+    let main_offset_ps = (delay_main - mean_delay) * 1e12
+    let post_offset_ps = (delay_post - mean_delay) * 1e12
+    let tap_offset_max_ps = max(abs(pre_offset_ps), max(abs(main_offset_ps), abs(post_offset_ps)))
+    echo "pre_offset_ps = $&pre_offset_ps"
+    echo "main_offset_ps = $&main_offset_ps"
+    echo "post_offset_ps = $&post_offset_ps"
+    echo "tap_offset_max_ps = $&tap_offset_max_ps"
   end
 
   * narrow the entry window
