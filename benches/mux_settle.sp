@@ -1,4 +1,4 @@
-* mux2_tspc settle at rank 3
+* rank 3 settle behind mux2_latch rank 2
 
 * supplies
 VDUT VDD 0 {vdd}
@@ -21,8 +21,11 @@ RRA1 SRA1 RA1 200
 RRB1 SRB1 RB1 200
 
 * rank 2 into rank 3
-XR2A RA0 RB0 C4 Q2A VDD VSS mux2_tspc
-XR2B RA1 RB1 C4 Q2B VDD VSS mux2_tspc
+* mux2_latch sends A in the C4 low phase after the rise that launched it and B in the high
+* phase after that, so Y carries RA0, RA1, RB0 and RB1 of one word one C4 period earlier than
+* a retiming rank 2 would.
+XR2A RA0 RB0 C4 Q2A VDD VSS mux2_latch
+XR2B RA1 RB1 C4 Q2B VDD VSS mux2_latch
 XR3 Q2A Q2B C2 Y VDD VSS mux2_tspc
 
 * ffe_delay latch input and 10 um of wire
@@ -43,7 +46,7 @@ let half = 0.5*vsup
 let high = 0.9*vsup
 let low = 0.1*vsup
 let divider = 15e-12
-compose expected values 0 1 1 0 1 0 0 1 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1 1 1 1 0 0 0 0 1 0 1 1 1 1 0 0 0 1 0 1 1
+compose expected values 1 0 0 1 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1 1 1 1 0 0 0 0 1 0 1 1 1 1 0 0 0 1 0 1 1 0 1 0 0
 
 * time each change of Y from its selecting edge
 echo "timing every change of Y against its C2 edge"
@@ -89,6 +92,16 @@ while k lt 44
   let k = k + 1
 end
 
+* sample Y late in every slot against the expected bits
+let order_errors = 0
+let k = 0
+while k lt 44
+  let at = 880e-12 + 80e-12*k
+  meas tran sample find v(Y) at=$&at
+  let order_errors = order_errors + abs((sample gt half) - expected[k])
+  let k = k + 1
+end
+
 * worst delay to 50 % and settle to 90 %
 let a_delay_ps = a_slowest*1e12
 let b_delay_ps = b_slowest*1e12
@@ -101,6 +114,6 @@ let b_settle_ps = b_worst*1e12
 let a_margin_ps = (80e-12 - divider - a_worst)*1e12
 let b_margin_ps = (80e-12 - divider - b_worst)*1e12
 echo "A slots timed: $&a_count, B slots timed: $&b_count"
-print a_delay_ps b_delay_ps a_settle_ps b_settle_ps a_margin_ps b_margin_ps
+print a_delay_ps b_delay_ps a_settle_ps b_settle_ps a_margin_ps b_margin_ps order_errors
 .endc
 .end
