@@ -44,44 +44,44 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l21 lab=S2}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=CLK}
 C {lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
-C {pmos_lvt.sym} 0 220 0 0 {name=N7 model=pmos_lvt nfin=3 m=1}
-T {3 fins: raises D and the buffer input} 40 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 220 0 0 {name=N7 model=pmos_lvt nfin=6 m=1}
+T {6 fins: raises D fast, the C2 rise has one stage more} 40 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 190 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=B}
 C {lab_pin.sym} 20 250 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=VDD}
-C {nmos_lvt.sym} 420 220 0 0 {name=N8 model=nmos_lvt nfin=3 m=1}
-T {3 fins: stacked pull-down of stage 3} 460 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 420 220 0 0 {name=N8 model=nmos_lvt nfin=5 m=1}
+T {5 fins: stacked pull-down of stage 3} 460 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 190 0 0 {name=l29 lab=D}
 C {lab_pin.sym} 400 220 0 0 {name=l30 lab=CLK}
 C {lab_pin.sym} 440 250 0 0 {name=l31 lab=S3}
 C {lab_pin.sym} 440 220 0 0 {name=l32 lab=VSS}
-C {nmos_lvt.sym} 840 220 0 0 {name=N9 model=nmos_lvt nfin=3 m=1}
-T {3 fins: stacked pull-down of stage 3} 880 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 840 220 0 0 {name=N9 model=nmos_lvt nfin=5 m=1}
+T {5 fins: stacked pull-down of stage 3} 880 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 190 0 0 {name=l33 lab=S3}
 C {lab_pin.sym} 820 220 0 0 {name=l34 lab=B}
 C {lab_pin.sym} 860 250 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 860 220 0 0 {name=l36 lab=VSS}
-C {pmos_lvt.sym} 1260 220 0 0 {name=N10 model=pmos_lvt nfin=2 m=1}
-T {2 fins: light load on dynamic D} 1300 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1260 220 0 0 {name=N10 model=pmos_lvt nfin=4 m=1}
+T {4 fins: QB rise sets the C2 fall} 1300 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 190 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1240 220 0 0 {name=l38 lab=D}
 C {lab_pin.sym} 1280 250 0 0 {name=l39 lab=QB}
 C {lab_pin.sym} 1280 220 0 0 {name=l40 lab=VDD}
-C {nmos_lvt.sym} 1680 220 0 0 {name=N11 model=nmos_lvt nfin=2 m=1}
-T {2 fins: light load on dynamic D} 1720 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1680 220 0 0 {name=N11 model=nmos_lvt nfin=7 m=1}
+T {7 fins: fast QB fall for the later C2 rise} 1720 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 190 0 0 {name=l41 lab=QB}
 C {lab_pin.sym} 1660 220 0 0 {name=l42 lab=D}
 C {lab_pin.sym} 1700 250 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1700 220 0 0 {name=l44 lab=VSS}
-C {pmos_lvt.sym} 2100 220 0 0 {name=N12 model=pmos_lvt nfin=8 m=1}
-T {8 fins: drives 16 mux clock pins} 2140 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2100 220 0 0 {name=N12 model=pmos_lvt nfin=22 m=1}
+T {22 fins: C2 drives rank 3 and stage 2} 2140 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 190 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 2080 220 0 0 {name=l46 lab=QB}
 C {lab_pin.sym} 2120 250 0 0 {name=l47 lab=Q}
 C {lab_pin.sym} 2120 220 0 0 {name=l48 lab=VDD}
-C {nmos_lvt.sym} 0 440 0 0 {name=N13 model=nmos_lvt nfin=8 m=1}
-T {8 fins: drives 16 mux clock pins} 40 430 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 440 0 0 {name=N13 model=nmos_lvt nfin=14 m=1}
+T {14 fins: fall matched to the rise} 40 430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 410 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} -20 440 0 0 {name=l50 lab=QB}
 C {lab_pin.sym} 20 470 0 0 {name=l51 lab=VSS}

@@ -12,38 +12,38 @@ C {opin.sym} 1700 -280 0 0 {name=p4 lab=Q}
 C {opin.sym} 1700 -240 0 0 {name=p5 lab=QB}
 C {iopin.sym} 1700 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 1700 -160 0 0 {name=p7 lab=VSS}
-C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=8 m=1}
-T {8 fins: D to QB in 9 ps at ss, D load 0.4 fF} 40 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=16 m=1}
+T {16 fins: D to QB fast against 1.6 fF of doubled wire} 40 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=D}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=DI}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {pmos_lvt.sym} 400 0 0 0 {name=N2 model=pmos_lvt nfin=8 m=1}
-T {8 fins: low pass-gate resistance into QB} 440 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 400 0 0 0 {name=N2 model=pmos_lvt nfin=16 m=1}
+T {16 fins: opens into QB fast, see the ffe_delay guide} 440 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=DI}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=CKB}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=QB}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
-C {nmos_lvt.sym} 800 0 0 0 {name=N3 model=nmos_lvt nfin=8 m=1}
-T {8 fins: low pass-gate resistance into QB} 840 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 800 0 0 0 {name=N3 model=nmos_lvt nfin=16 m=1}
+T {16 fins: opens into QB fast, see the ffe_delay guide} 840 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=QB}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=CK}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=DI}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-C {nmos_lvt.sym} 1200 0 0 0 {name=N4 model=nmos_lvt nfin=8 m=1}
-T {8 fins: D to QB in 9 ps at ss, D load 0.4 fF} 1240 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1200 0 0 0 {name=N4 model=nmos_lvt nfin=16 m=1}
+T {16 fins: D to QB fast against 1.6 fF of doubled wire} 1240 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=DI}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=D}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-C {pmos_lvt.sym} 0 200 0 0 {name=N5 model=pmos_lvt nfin=10 m=1}
-T {10 fins: Q drives a latch, a selector and 0.8 fF of wire} 40 150 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 200 0 0 {name=N5 model=pmos_lvt nfin=16 m=1}
+T {16 fins: Q drives a latch, a selector and 0.8 fF of wire} 40 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=QB}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=Q}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VDD}
-C {nmos_lvt.sym} 400 200 0 0 {name=N6 model=nmos_lvt nfin=10 m=1}
-T {10 fins: Q drives a latch, a selector and 0.8 fF of wire} 440 150 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 400 200 0 0 {name=N6 model=nmos_lvt nfin=16 m=1}
+T {16 fins: Q drives a latch, a selector and 0.8 fF of wire} 440 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 170 0 0 {name=l21 lab=Q}
 C {lab_pin.sym} 380 200 0 0 {name=l22 lab=QB}
 C {lab_pin.sym} 420 230 0 0 {name=l23 lab=VSS}
