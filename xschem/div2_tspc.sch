@@ -62,8 +62,8 @@ C {lab_pin.sym} 860 190 0 0 {name=l33 lab=S3}
 C {lab_pin.sym} 820 220 0 0 {name=l34 lab=B}
 C {lab_pin.sym} 860 250 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 860 220 0 0 {name=l36 lab=VSS}
-C {pmos_lvt.sym} 1260 220 0 0 {name=N10 model=pmos_lvt nfin=4 m=1}
-T {4 fins: QB rise sets the C2 fall} 1300 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1260 220 0 0 {name=N10 model=pmos_lvt nfin=5 m=1}
+T {5 fins: QB rise sets the C2 fall and the A slot} 1300 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 190 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1240 220 0 0 {name=l38 lab=D}
 C {lab_pin.sym} 1280 250 0 0 {name=l39 lab=QB}
