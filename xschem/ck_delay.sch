@@ -37,8 +37,8 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=CKD}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=CKM}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
-C {capa.sym} 1680 0 0 0 {name=C1 m=1 value="\{6f*cscale\}"}
-T {6f: CKD later for the rank 3 crossing, trim code 127 still passes} 1720 -50 0 0 0.15 0.15 {}
+C {capa.sym} 1680 0 0 0 {name=C1 m=1 value="\{7f*cscale\}"}
+T {7f: CKD later for the rank 3 crossing, trim code 127 still passes} 1720 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 -30 0 0 {name=l17 lab=CKM}
 C {lab_pin.sym} 1680 30 0 0 {name=l18 lab=VSS}
 C {pmos_lvt.sym} 2100 0 0 0 {name=N5 model=pmos_lvt nfin=17 m=1}
@@ -65,8 +65,8 @@ C {lab_pin.sym} 20 230 0 0 {name=l31 lab=CKBD}
 C {lab_pin.sym} -20 260 0 0 {name=l32 lab=CKBM}
 C {lab_pin.sym} 20 290 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 260 0 0 {name=l34 lab=VSS}
-C {capa.sym} 420 260 0 0 {name=C2 m=1 value="\{6f*cscale\}"}
-T {6f: CKD later for the rank 3 crossing, trim code 127 still passes} 460 210 0 0 0.15 0.15 {}
+C {capa.sym} 420 260 0 0 {name=C2 m=1 value="\{7f*cscale\}"}
+T {7f: CKD later for the rank 3 crossing, trim code 127 still passes} 460 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 230 0 0 {name=l35 lab=CKBM}
 C {lab_pin.sym} 420 290 0 0 {name=l36 lab=VSS}
 C {pmos_lvt.sym} 840 260 0 0 {name=N9 model=pmos_lvt nfin=2 m=1}

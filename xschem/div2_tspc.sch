@@ -44,20 +44,20 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l21 lab=S2}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=CLK}
 C {lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
-C {pmos_lvt.sym} 0 220 0 0 {name=N7 model=pmos_lvt nfin=6 m=1}
-T {6 fins: raises D fast, the C2 rise has one stage more} 40 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 220 0 0 {name=N7 model=pmos_lvt nfin=3 m=1}
+T {3 fins: a larger third stage stops the lane operating point at ss} 40 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 190 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=B}
 C {lab_pin.sym} 20 250 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=VDD}
-C {nmos_lvt.sym} 420 220 0 0 {name=N8 model=nmos_lvt nfin=5 m=1}
-T {5 fins: stacked pull-down of stage 3} 460 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 420 220 0 0 {name=N8 model=nmos_lvt nfin=3 m=1}
+T {3 fins: stacked pull-down of stage 3} 460 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 190 0 0 {name=l29 lab=D}
 C {lab_pin.sym} 400 220 0 0 {name=l30 lab=CLK}
 C {lab_pin.sym} 440 250 0 0 {name=l31 lab=S3}
 C {lab_pin.sym} 440 220 0 0 {name=l32 lab=VSS}
-C {nmos_lvt.sym} 840 220 0 0 {name=N9 model=nmos_lvt nfin=5 m=1}
-T {5 fins: stacked pull-down of stage 3} 880 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 840 220 0 0 {name=N9 model=nmos_lvt nfin=3 m=1}
+T {3 fins: stacked pull-down of stage 3} 880 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 190 0 0 {name=l33 lab=S3}
 C {lab_pin.sym} 820 220 0 0 {name=l34 lab=B}
 C {lab_pin.sym} 860 250 0 0 {name=l35 lab=VSS}
