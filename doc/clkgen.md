@@ -39,7 +39,7 @@ The lane holds the code at 64. The duty loop of the logic moves it.
 
 ## Divider
 
-clkdiv16 is four div2_tspc stages in a chain, each clocked by the output of the one before, so every stage toggles on the rising edge of the faster clock. The cell is a nine-transistor TSPC flip-flop whose inverting output is fed back to its input, followed by a 2-fin and an 8-fin inverter. The output inverter is sized for WCK, which drives 16 mux clock pins and the logic, and the same cell is used for all four stages.
+clkdiv16 is four div2_tspc stages in a chain, each clocked by the output of the one before, so every stage toggles on the rising edge of the faster clock. The cell is a nine-transistor TSPC flip-flop whose inverting output is fed back to its input, followed by two inverters (5p/7n fins, then 22p/14n fins). The same cell is used for all four stages. Stage 1 sets the timing of serializer rank 3 into ffe_delay, so the cell is sized for it. A rising output passes four switching stages of the cell and a falling one only three, so the first inverter pulls QB down through 7 fins against 5 fins up. The flip-flop itself keeps its 3-fin devices, because with a 5- or 6-fin third stage the operating point of the whole lane no longer converged at ss. With these sizes C2 falls 3 ps before it rises at ss with doubled wires, where the earlier 2-fin and 8-fin buffer let the rise trail the fall by 9 ps at ss with doubled wires. The small lead of the fall is wanted, because the A slots that start on it have more hold room at ff than the B slots (see the ffe_delay user guide, Crossing from the serializer).
 
 The divider has no reset. In the benches the supply ramps from zero under a running clock, and every stage divides from the first edges.
 

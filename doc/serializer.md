@@ -29,9 +29,23 @@ Every clock pin loads its clock with about 2.0 fF at tt. This was found from the
 
 Both inputs are retimed by TSPC flip-flops on the rising edge of S. The A flip-flop is passed to the output while S is low. The B flip-flop is passed through a latch that is transparent while S is low, so B is selected while S is high. Each input is therefore stable for the whole phase in which it is selected, and no slot starts with a runt of the previous bit. The cell makes its own inverted select (SB).
 
-The mux is a pair of clocked inverters onto an internal node (ym), followed by an output inverter of 8 nmos and 12 pmos fins. The output is sized for rank 3, which drives one latch_hr input (an 8+8-fin inverter, taken as 1 fF) and 10 µm of wire (2 fF·wscale). The cell is used in rank 3, where E and O must leave on the C2 edges alone.
+The mux is a pair of clocked inverters onto an internal node (ym), followed by an output inverter of 14 nmos and 22 pmos fins. The output is sized for rank 3, which drives one latch_hr input (a 16+16-fin inverter) and 10 µm of wire (2 fF·wscale). The cell is used in rank 3 only, where E and O must leave on the C2 edges alone.
 
-Two inverters are placed between each flip-flop and the mux or latch that reads it. At the rising edge of S a TSPC output can move (or glitch) about two gate delays after the edge, while the nmos side of the closing latch and of the A clocked inverter is switched off by SB, one inverter delay after the edge. The extra stages keep every flip-flop change behind that edge. They cost nothing in timing, since each flip-flop output has half a period before it is read.
+Rank 3 sets the timing into ffe_delay, so the cell is sized to bring its four output edges close together. Two of them follow S directly (Y falling in an A slot, through the A pmos stack, and Y rising in a B slot, through the B nmos stack), and two follow SB, one inverter later (Y rising in an A slot and falling in a B slot). The table gives the stacks and the reason for each size.
+
+| Devices | Fins | Reason |
+|---|---|---|
+| SB inverter | 12 n, 16 p | SB starts two of the four edges, so it must switch fast under its load of 30 fins |
+| A stack, pmos and nmos | 10 and 10 | A slot edges within 2 ps of each other |
+| B stack, pmos | 18 | Y falling in a B slot waits for SB and then pulls ym up through two pmos |
+| B stack, nmos | 6 | Y rising in a B slot follows S alone and was the fastest edge |
+| Output inverter | 14 n, 22 p | E carries 4 fF of wire at wscale 2 |
+| A flip-flop output inverters | 2, 2, then 4 n and 6 p | A must settle before S falls, also at ss with doubled wires |
+| Clamps on the B stack, gated by lb | 2 n and 2 p | see below |
+
+The inner node of the B pmos stack is left at VDD whenever lb rises during an A slot. When SB then turns the stack on in the B slot, that node falls with ym and pulls lb down by about 0.1 V through the gate capacitance of the 18-fin pmos, and the B pull-down weakens. Without the clamps, those B slots came out up to 10 ps late at ss with doubled wires. A 2-fin nmos from that node to VSS, and a 2-fin pmos from the inner node of the nmos stack to VDD, both gated by lb, hold the idle stack's inner node at its rail. They conduct only in the direction that the selected branch is driving, so they never fight it.
+
+Two inverters are placed between each flip-flop and the mux or latch that reads it. At the rising edge of S a TSPC output can move (or glitch) about two gate delays after the edge, while the nmos side of the closing latch and of the A clocked inverter is switched off by SB, one inverter delay after the edge. The extra stages keep every flip-flop change behind that edge.
 
 The flip-flops are dynamic. At rank 0 a stage holds its node for up to 640 ps (a WCK phase), which the ss run covers only through its decoded word.
 
@@ -68,7 +82,7 @@ At rank 3 the slot must settle before ffe_delay captures it. The capturing CK ri
 
 ## Results
 
-All figures come from transistors (schematic netlists of mux2_latch and mux2_tspc) run with `signoff sim signoff/bastap.toml serializer --corner CORNER` and `mux_settle`. No mismatch and no extracted layout was simulated.
+All figures come from transistors (schematic netlists of mux2_latch and mux2_tspc, with junction areas where a run says so) run with `signoff sim signoff/bastap.toml serializer --corner CORNER` and `mux_settle`. No mismatch and no extracted layout was simulated. The timing of rank 3 into ffe_delay, with the real divider, is given in the ffe_delay user guide (Crossing results).
 
 ### Word order, rank 0 and power
 
@@ -84,24 +98,19 @@ Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every 
 | serializer_uw | 85.5 | 77.9 | 102.1 |
 | CPU time of the run (s) | 197 | 205 | 189 |
 
-With mux2_tspc in all four ranks the same bench gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff.
+The table above predates the junction areas and the present rank 3 and divider sizes. With them, the bench at tt (`signoff sim signoff/bastap.toml serializer --corner tt --at wscale=1`, run folder build/runs/f5_ser_tt) gives SER_line. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff.
 
 The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 3.9 fJ per bit. The serializer bench was not run with doubled wires.
 
 ### Rank 3 settle
 
-benches/mux_settle.sp drives two rank 2 cells from C4 and one rank 3 cell from C2, with C4 rising 15 ps after C2. Each clock comes from a PULSE source with 10 ps edges through 200 Ω. The rank 2 inputs are driven through 200 Ω and change 40 ps after each C4 rise, as a rank 1 output would. The rank 3 output carries the same load as E in the serializer bench. The bench times 21 changes of the output (8 in A slots, 13 in B slots) from the 50 % crossing of the selecting C2 edge to the output's 90 % (rising) or 10 % (falling) crossing, and prints the worst of each slot. It also prints the worst delay to the 50 % crossing (a_delay_ps, b_delay_ps). The margin is 80 ps less the 15 ps divider delay less the settle time.
+benches/mux_settle.sp drives two rank 2 mux2_latch cells from C4 and one rank 3 cell from C2, with C4 rising 15 ps after C2. Each clock comes from a PULSE source with 10 ps edges through 200 Ω. The rank 2 inputs are driven through 200 Ω and change 40 ps after each C4 rise, as a rank 1 output would. A mux2_latch cell passes A in the C4 low phase after the rise that launched it and B in the high phase after that, so Y carries each word one C4 period earlier than the former retiming rank 2 did, and the expected pattern is the former one advanced by four slots. The rank 3 output carries 1 fF for the latch_hr input (an estimate made for the 8-fin latch, which the 16-fin latch exceeds) and 2 fF·wscale of wire. The bench times 21 changes of the output (8 in A slots, 13 in B slots) from the 50 % crossing of the selecting C2 edge to the output's 90 % (rising) or 10 % (falling) crossing, and prints the worst of each slot. It also prints the worst delay to the 50 % crossing (a_delay_ps, b_delay_ps), and order_errors, the slots of 44 whose level 60 ps after the slot starts differs from the expected bit. The margin is 80 ps less a 15 ps divider delay less the settle time.
 
-| Run | a_delay_ps | b_delay_ps | a_settle_ps | b_settle_ps | a_margin_ps | b_margin_ps |
-|---|---|---|---|---|---|---|
-| tt | 15.5 | 19.9 | 20.3 | 25.3 | 44.7 | 39.7 |
-| ss | 20.0 | 26.6 | 27.4 | 34.2 | 37.6 | 30.8 |
-| ff | 12.3 | 15.6 | 15.8 | 19.5 | 49.2 | 45.5 |
-| tt, wscale=2 | 19.0 | 24.6 | 27.0 | 32.9 | 38.0 | 32.1 |
-| ss, wscale=2 | 25.6 | 33.3 | 37.1 | 45.0 | 27.9 | 20.0 |
-| ff, wscale=2 | 14.8 | 18.9 | 20.5 | 25.0 | 44.5 | 40.0 |
+The runs below are `signoff sim signoff/bastap.toml mux_settle --corner CORNER --at wscale=W` with the junction areas and the present cells (run folders build/runs/f5_ms_*).
 
-The margin is taken to the capturing CK edge, and the setup time of latch_hr is not subtracted.
+MS_table
+
+The margin is taken to the capturing CK edge, and the setup time of latch_hr is not subtracted. The real divider delay is 19 to 45 ps rather than 15 ps, which the crossing bench includes.
 
 ## Running the benches
 
@@ -111,8 +120,6 @@ Both benches set `.option rshunt=1e9`. Without it the operating point fails, bec
 
 ## Open points
 
-- benches/crossing.sp and benches/mux_settle.sp still build rank 2 from mux2_tspc. Their rank 2 outputs change at the same C4 edges as those of mux2_latch, but their figures were not rerun with mux2_latch in rank 2.
-
-- The benches use a divider delay of 15 ps. clkgen reports a CK to C2 delay of 24.0, 31.9 and 43.7 ps at ff, tt and ss, and every picosecond above 15 ps comes off the rank 3 margins in the table above. With those delays the B slot margin becomes 22.8, 2.1 and 36.5 ps at tt, ss and ff (wscale=1), so the 15 ps asked of every crossing is not met at ss.
-- E and O change one divider delay plus one rank 3 clock-to-output delay after CK rises. With the clkgen delays, the 50 % crossing of E and O comes 39.6, 51.8 and 70.3 ps after CK rises at ff, tt and ss. ffe_delay expects 28 to 55 ps, so the ss case falls outside its window.
-- The latch_hr input is an estimate (1 fF), not the cell.
+- mux_settle drives C2 and C4 from ideal PULSE sources, so its margins assume a 15 ps divider delay. The crossing bench, which contains the real divider, gives the true margins of rank 3 into ffe_delay (see the ffe_delay user guide, Crossing results).
+- The serializer bench was run at tt only with the rank 3 and divider sizes above. Its ss and ff figures predate them.
+- Some O changes of A slots arrive up to 5 ps later than the others at ss with doubled wires, and their cause was not traced.
