@@ -124,27 +124,27 @@ All figures come from transistors (schematic netlists of the leaf cells with the
 
 | Figure | tt, unequal loads | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|---|
-| order_errors | 0 | TT_order | SS_order | FF_order | SW_order |
+| order_errors | 0 | 0 | 0 | 0 | 0 |
 | bits_compared | 357 | 357 | 357 | 357 | 357 |
-| pre_offset_ps | -0.76 | TT_pre | SS_pre | FF_pre | SW_pre |
-| main_offset_ps | 0.94 | TT_main | SS_main | FF_main | SW_main |
-| post_offset_ps | -0.19 | TT_post | SS_post | FF_post | SW_post |
-| tap_offset_max_ps | 0.94 | TT_max | SS_max | FF_max | SW_max |
-| tap_skew_ps | 1.85 | TT_skew | SS_skew | FF_skew | SW_skew |
-| complement_skew_ps | 0.37 | TT_comp | SS_comp | FF_comp | SW_comp |
-| tap_jitter_ps | 2.23 | TT_jit | SS_jit | FF_jit | SW_jit |
-| clock_to_tap_ps | 35.8 | TT_ctt | SS_ctt | FF_ctt | SW_ctt |
-| ckd_delay_ps | 16.4 | TT_ckd | SS_ckd | FF_ckd | SW_ckd |
-| ckd_to_pre_ps | 18.9 | TT_c2p | SS_c2p | FF_c2p | SW_c2p |
-| entry_hold_ps | -11.7 | TT_eh | SS_eh | FF_eh | SW_eh |
-| entry_setup_ps | 16.7 | TT_es | SS_es | FF_es | SW_es |
-| entry_hold_margin_ps | 35 | TT_ehm | SS_ehm | FF_ehm | SW_ehm |
-| entry_setup_margin_ps | 40 | TT_esm | SS_esm | FF_esm | SW_esm |
-| power_uw | 610 | TT_pw | SS_pw | FF_pw | SW_pw |
-| energy_fj_per_bit | 24.4 | TT_en | SS_en | FF_en | SW_en |
-| CPU seconds | 271 (wall) | TT_cpu | SS_cpu | FF_cpu | SW_cpu |
+| pre_offset_ps | -0.76 | 0.00 | 0.01 | -0.00 | -0.03 |
+| main_offset_ps | 0.94 | 0.02 | 0.01 | 0.02 | 0.06 |
+| post_offset_ps | -0.19 | -0.02 | -0.02 | -0.02 | -0.03 |
+| tap_offset_max_ps | 0.94 | 0.02 | 0.02 | 0.02 | 0.06 |
+| tap_skew_ps | 1.85 | 0.21 | 0.28 | 0.18 | 0.77 |
+| complement_skew_ps | 0.37 | 0.42 | 1.38 | 0.15 | 1.97 |
+| tap_jitter_ps | 2.23 | 0.70 | 3.27 | 0.28 | 9.74 |
+| clock_to_tap_ps | 35.8 | 41.7 | 55.5 | 31.6 | 63.3 |
+| ckd_delay_ps | 16.4 | 19.8 | 26.4 | 14.7 | 28.7 |
+| ckd_to_pre_ps | 18.9 | 21.3 | 28.5 | 16.3 | 33.6 |
+| entry_hold_ps | -11.7 | -11.0 | -13.7 | -9.0 | -14.2 |
+| entry_setup_ps | 16.7 | 15.0 | 18.7 | 11.0 | 22.1 |
+| entry_hold_margin_ps | 35 | 31 | 27 | 34 | 25 |
+| entry_setup_margin_ps | 40 | 45 | 48 | 44 | 47 |
+| power_uw | 610 | 734 | 633 | 862 | 734 |
+| energy_fj_per_bit | 24.4 | 29.4 | 25.3 | 34.5 | 29.4 |
+| CPU seconds | 271 (wall) | 256 | 245 | 246 | 239 |
 
-With unequal loads MAIN came 1.7 ps after PRE at tt, and POST 0.6 ps after it. With the equal loads every tap sits within 0.06 ps of its ideal place at every run, against the aim of 0.5 ps. The power is that of the block's own supply, which now charges the real predriver inputs on the tap lines. The tap jitter of 9.6 ps at ss with doubled wires is the spread of all clock-to-tap delays, rising and falling edges of all three taps together; it was not broken down further, and the tap skew there, taken transition by transition, stays at 0.77 ps.
+With unequal loads MAIN came 1.7 ps after PRE at tt, and POST 0.6 ps after it. With the equal loads every tap sits within 0.06 ps of its ideal place in every run, against the aim of 0.5 ps. The power is that of the block's own supply, which now charges the real predriver inputs on the tap lines. The tap jitter of 9.7 ps at ss with doubled wires is the spread of all clock-to-tap delays, rising and falling edges of all three taps together. It was not broken down further, and the tap skew there, taken transition by transition, stays at 0.77 ps.
 
 At ss the clock-to-tap delay is more than half a CK period, which is why the bench places the slots from CKD. A bench that places them from CK accepts a tap edge only up to 45 ps after the CK edge and starts its search 5 ps after it, so at ss it would count late edges as missing or take the edge of the previous bit for the current one.
 
@@ -206,7 +206,7 @@ The known answers below were checked at tt on private copies of the deck:
 
 ## Not yet run
 
-- The ffe_delay testbench with the resized ck_delay and the replica, at any corner. Its results above predate both.
-- The crossing testbench with the resized ck_delay and doubled wires, and with the rank 3 fix.
-- Threshold mismatch in this testbench. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
+- The ffe_delay testbench at tt and ff with doubled wires. Its ss run with doubled wires is in the table above.
+- Threshold mismatch in the crossing and ffe_delay testbenches. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.
+- The rising and falling delays of ck_delay with the 7 fF load and the 16-fin latches, measured on their own.

@@ -98,7 +98,7 @@ Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every 
 | serializer_uw | 85.5 | 77.9 | 102.1 |
 | CPU time of the run (s) | 197 | 205 | 189 |
 
-The table above predates the junction areas and the present rank 3 and divider sizes. With them, the bench at tt (`signoff sim signoff/bastap.toml serializer --corner tt --at wscale=1`, run folder build/runs/f5_ser_tt) gives SER_line. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff.
+The table above predates the junction areas and the present rank 3 and divider sizes. With them, the bench at tt (`signoff sim signoff/bastap.toml serializer --corner tt --at wscale=1`, run folder build/runs/f5_ser_tt) gives 0 order errors of 128 bits, a rank 0 setup of 489.6 ps and hold of 150.4 ps, and 147.6 µW (serializer_uw), in 142 CPU seconds. The power rose from 85.5 µW with the larger rank 3 cells and the junction areas. The bench drives its clocks from ideal sources, so the divider is not part of it. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff.
 
 The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 3.9 fJ per bit. The serializer bench was not run with doubled wires.
 
@@ -108,13 +108,20 @@ benches/mux_settle.sp drives two rank 2 mux2_latch cells from C4 and one rank 3 
 
 The runs below are `signoff sim signoff/bastap.toml mux_settle --corner CORNER --at wscale=W` with the junction areas and the present cells (run folders build/runs/f5_ms_*).
 
-MS_table
+| Run | a_delay_ps | b_delay_ps | a_settle_ps | b_settle_ps | a_margin_ps | b_margin_ps | order_errors | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 19.3 | 14.8 | 23.6 | 19.1 | 41.4 | 45.9 | 0 | 16 |
+| ss | 25.4 | 19.9 | 32.6 | 26.0 | 32.4 | 39.0 | 0 | 18 |
+| ff | 15.1 | 11.5 | 18.2 | 14.7 | 46.8 | 50.3 | 0 | 16 |
+| ss, wscale 2 | 29.1 | 22.7 | 38.6 | 31.0 | 26.4 | 34.0 | 0 | 14 |
+
+The A slot is now the slower one, because the B slot's slow edge got the larger devices. Against the former table, measured with mux2_tspc in rank 2, before the junction areas and with the first rank 3 sizes, the B slot settles 8.2 ps sooner at ss and 14.0 ps sooner at ss with doubled wires, and the A slot 5.2 ps later at ss and 1.5 ps later at ss with doubled wires.
 
 The margin is taken to the capturing CK edge, and the setup time of latch_hr is not subtracted. The real divider delay is 19 to 45 ps rather than 15 ps, which the crossing bench includes.
 
 ## Running the benches
 
-Netlist the cells with `make build/xschem/mux2_tspc.spice build/xschem/mux2_latch.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 190 to 210 CPU seconds a corner and mux_settle about 25.
+Netlist the cells with `make build/xschem/mux2_tspc.spice build/xschem/mux2_latch.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 190 to 210 CPU seconds a corner and mux_settle 14 to 18.
 
 Both benches set `.option rshunt=1e9`. Without it the operating point fails, because the flip-flops' dynamic nodes have no DC path. The shunt draws 0.7 nA at 0.7 V, which moves a 0.3 fF node by about 1.5 mV over a 640 ps hold.
 
