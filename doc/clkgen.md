@@ -59,17 +59,19 @@ Each divider's next stage is real, inside the level. Duty is averaged over 16 pe
 
 | Figure (clkgen bench, code 64) | tt | ss | ff |
 |---|---|---|---|
-| ck_duty_pct (%) | 49.35 | 49.05 | 49.36 |
-| ckb_duty_pct (%) | 49.59 | 49.82 | 49.42 |
-| ck_skew_ps, CK rising against CKB falling | 0.96 | 1.06 | 0.89 |
-| c2_delay_ps | 31.9 | 43.7 | 24.0 |
-| c4_delay_ps | 69.6 | 96.3 | 52.0 |
-| c8_delay_ps | 118.1 | 165.3 | 87.1 |
-| wck_delay_ps | 189.7 | 269.4 | 137.5 |
+| ck_duty_pct (%) | 49.05 | 49.21 | 49.03 |
+| ckb_duty_pct (%) | 49.82 | 51.13 | 49.47 |
+| ck_skew_ps, CK rising against CKB falling | 1.00 | 0.44 | 1.02 |
+| c2_delay_ps | 30.1 | 40.9 | 22.6 |
+| c4_delay_ps | 61.5 | 84.2 | 46.1 |
+| c8_delay_ps | 97.2 | 134.1 | 72.5 |
+| wck_delay_ps | 142.0 | 197.6 | 104.9 |
 | wck_freq_mhz | 781.25 | 781.25 | 781.25 |
-| clkgen_power_uw | 458 | 398 | 526 |
-| ui_mismatch_ps at CK, code 0 / 64 / 127 | −14.24 / −0.96 / 11.76 | −27.09 / −1.47 / 22.71 | −9.85 / −0.95 / 7.59 |
-| CPU seconds | 53 | 61 | 51 |
+| clkgen_power_uw | 529 | 451 | 609 |
+| ui_mismatch_ps at CK, code 0 / 64 / 127 | −13.30 / −1.46 / 10.60 | −29.61 / −1.32 / 30.70 | −8.91 / −1.48 / 6.08 |
+| CPU seconds | 52 | 52 | 63 |
+
+The table above comes from the runs `signoff sim signoff/bastap.toml clkgen --corner CORNER --at wscale=1` (run folders build/runs/f5_ck_CORNER) with the junction areas and the present divider. Against the former table, taken before the junction areas with the 2-fin and 8-fin buffer, the divider delays are 6 to 27 % shorter and the power is 53 to 83 µW higher (c2_delay_ps was 31.9, 43.7 and 24.0 at tt, ss and ff). The dcc_range table below was not run again, so it predates the junction areas, the 16-fin latches and the 7 fF load in ck_delay, all of which sit on CKD.
 
 The trim is measured in dcc_range at CKD, the clock that the latches, the selectors and the duty replica use. The bench holds clkgen with its dividers and real serializer and logic loads, the whole ffe_delay level (ck_delay, seven latches, three tap selectors and the replica) with 2 fF of wire and 1.5 fF of predriver input on each tap, and the duty detector on DY and DYB. The code counts from 0 to 127, four CK periods a code, and each figure is the mean of two consecutive periods, because divider stage 1 makes alternate periods differ by about 0.15 ps. ui_mismatch_ps is CKD high time minus CKD low time.
 
