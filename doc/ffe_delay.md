@@ -37,7 +37,7 @@ A selector only switches on a CK edge, because the latch it reads is stable for 
 
 ### Latch and selector timing
 
-E and O change together, 30 to 66 ps after CK rises (ff to ss). Both enter through latches that close on the same rising edge of CKD. In the tables below, CK stands for CKD.
+E and O change together, 33 to 74 ps after CK rises (ff to ss with doubled wires). Both enter through latches that close on the same rising edge of CKD. In the tables below, CK stands for CKD.
 
 | Latch | Transparent while | Input | Read by |
 |---|---|---|---|
@@ -203,6 +203,35 @@ The known answers below were checked at tt on private copies of the deck:
 
 - E and O were driven from PULSE sources through 100 Ω, with every E change placed 30 ps after a CKD rise and every O change 85 ps after one, 5 ps past the next closing edge. The deck reported an E setup of 49.6 ps and a hold of 30.3 ps, an O setup of -5.4 ps, and all 24 O changes in l1_missed. The few tenths of a picosecond are the RC delay from the sources to the pins.
 - The rank 1 launch was moved 10 ps later and E and O were swapped at the stage. rank1_launch_ps moved by 10.0 ps and every setup and hold stayed within 0.3 ps, because rank 2 retimes the data on C4. order_errors was 18, the figure for a swapped pair.
+
+### Lane and duty with the fix
+
+The lane bench at ss with doubled wires (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=2`) stops before its transistor run, in the model's duty characterization. At trim code 127 CK itself no longer falls below 0.14 V there, so CKD and DY stop toggling, and this happens with the former timing cells as well. The transistor lane at the chosen codes was run instead through bench lane_chosen, which runs benches/lane.py with `--codes 1,22,9` and no model (`signoff sim signoff/bastap.toml lane_chosen --corner ss --at wscale=2`, run folder build/runs/f5_lane_chosen_ss_w2, transistors).
+
+| Figure, lane at the chosen codes, 128 bits of PRBS7 | ss, wscale 2 |
+|---|---|
+| errors | 0 |
+| eye_height_mv | 44.4 |
+| eye_width_ui | 0.699 |
+| energy_pj (per bit) | 0.275 |
+| rank0_setup_ps / rank0_hold_ps | 312.4 / 322.9 |
+| cpu_s_per_bit | 1.23 |
+| CPU seconds of the run | 325 |
+
+Before the fix and the junction areas the lane bench made 2 errors in this case, with a closed eye (-23.0 mV). The eye is now open but 44.4 mV is short of the 55 mV aimed at for this case. The crossing does not limit it (no bit is wrong and every crossing keeps 15 ps), and the eye height at this setting depends on the driver and the pad loads, which were not studied here.
+
+The duty bench at ss (`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss`, run folder build/runs/f5_duty_ss, transistors with threshold mismatch, 16 seeds) no longer meets the duty row with the fix.
+
+| Figure, duty bench at ss | with the fix | junction areas alone | before the junction areas |
+|---|---|---|---|
+| mismatch_trimmed_ps, worst of 16 seeds (at most 3 ps) | 6.40 | 4.58 | 2.27 |
+| mismatch_untrimmed_ps | 12.44 | 9.51 | 5.15 |
+| pulse_width_distortion_ps | 3.13 | 3.20 | 2.34 |
+| cpu_s_per_seed_mean / max | 91.8 / 138.1 | 93 (mean) | 64 / 70 |
+
+The junction areas alone already broke the row (the failure note Duty mismatch at ss after the junctions), and the fix makes it worse. Seven of the 16 seeds end above 3 ps after the trim, and several of them end further from zero than they started (seed 8 from -1.49 ps to 6.40 ps), so the replica no longer shows the duty error that the tap selectors see. The 16-fin latches and the 7 fF load both act on CKD and CKBD, and which of them moves the replica away from the taps was not separated. The whole command took 1481 CPU seconds.
+
+LANE_FF
 
 ## Not yet run
 
