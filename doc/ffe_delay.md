@@ -152,7 +152,7 @@ At ss the clock-to-tap delay is more than half a CK period, which is why the ben
 
 E and O leave serializer rank 3 one divider delay plus one mux delay after CK rises. An A slot starts at a falling edge of C2 and a B slot at a rising edge. L1E and L1O close on the next CKD rise, and PRE reads L1E as soon as CKD is high, so the output of L1E must also settle before that rise. The timing budget asks for 15 ps of setup and hold at tt, ss and ff, each with wscale 1 and 2.
 
-Two limits meet at ss with doubled wires. The latest change of E must reach L1E early enough, and because L1E only opens on the CKD fall, 40 ps before it closes, its own delay from that opening edge to Q must leave 15 ps as well. At ff the earliest change must still come 15 ps after the closing CKD rise. The rank 3 fix therefore brings the four edges of E and O and the two edges of C2 close together, so that the latest edge at ss is not a different edge from the earliest one at ff, makes latch_hr faster from its clock, and then sets CKD to share the remaining room between the ss setup and the ff hold. The cells are described in the serializer and clock generator user guides, and each attempt is recorded in the failure note Rank 3 into ffe_delay misses at ss with doubled wires.
+Two limits meet at ss with doubled wires. The latest change of E must reach L1E early enough, and because L1E only opens on the CKD fall, 40 ps before it closes, its own delay from that opening edge to Q must leave 15 ps as well. At ff the earliest change must still come 15 ps after the CKD rise that closed the latch on the bit before. The rank 3 fix therefore brings the four edges of E and O and the two edges of C2 close together, so that the latest edge at ss is not a different edge from the earliest one at ff, makes latch_hr faster from its clock, and then sets CKD to share the remaining room between the ss setup and the ff hold. The cells are described in the serializer and clock generator user guides, and each attempt is recorded in the failure note Rank 3 into ffe_delay misses at ss with doubled wires.
 
 ### Crossing testbench
 
@@ -231,7 +231,15 @@ The duty bench at ss (`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --cor
 
 The junction areas alone already broke the row (the failure note Duty mismatch at ss after the junctions), and the fix makes it worse. Seven of the 16 seeds end above 3 ps after the trim, and several of them end further from zero than they started (seed 8 from -1.49 ps to 6.40 ps), so the replica no longer shows the duty error that the tap selectors see. The 16-fin latches and the 7 fF load both act on CKD and CKBD, and which of them moves the replica away from the taps was not separated. The whole command took 1481 CPU seconds.
 
-LANE_FF
+The lane at ff with wires at 1, for the hold side (`signoff sim signoff/bastap.toml lane --corner ff --at wscale=1`, run folder build/runs/f5_lane_ff, transistors against the model), makes no error at any of its three settings.
+
+| Setting (pre, main, post) | errors of 128 | transistor eye | model eye |
+|---|---|---|---|
+| 1, 22, 9 (chosen by the model) | 0 | 86.5 mV | 88.6 mV |
+| 0, 22, 10 | 0 | 84.4 mV | 87.6 mV |
+| 2, 20, 8 | 0 | 81.9 mV | 83.5 mV |
+
+At the chosen codes the eye is 0.888 UI wide, the energy is 0.327 pJ/bit, and rank 0 keeps 544.1 ps of setup and 95.4 ps of hold. The model differs from the transistors by at most 3.8 %. The lane took 1.42 CPU s a simulated UI (1107 CPU seconds of ngspice), and the whole command 1296 CPU seconds.
 
 ## Not yet run
 
