@@ -48,7 +48,7 @@ Attempts 13 and 14 ruled out a weak keeper and a race between the B flip-flop an
 
 ## Fix
 
-Attempt 21 is the design. The figures of all six crossing runs, of the lane and of the duty bench are in the ffe_delay user guide (Crossing results) and the serializer user guide.
+Attempt 21 is the design. It keeps at least 15.6 ps of setup and 18.9 ps of hold in all six crossing runs (tt, ss and ff with wscale 1 and 2), with no wrong bit. Those runs, the lane at ss with doubled wires and at ff, and the duty bench are in the ffe_delay user guide (Crossing results, and Lane and duty with the fix). The duty bench at ss misses the duty row with this design (the failure note Duty mismatch at ss grows with the rank 3 fix).
 
 - mux2_tspc makes SB with a 12/16-fin inverter, pulls ym up through 10-fin (A) and 18-fin (B) pmos stacks and down through 10-fin (A) and 6-fin (B) nmos stacks, and drives Y with a 14/22-fin inverter. The A flip-flop's output inverters are 2, 2 and 4/6 fins, so that A settles well before S falls. Two 2-fin clamps gated by lb hold the inner node of the idle B stack at its rail.
 - div2_tspc keeps its 3-fin flip-flop and gets a 5/7-fin then 22/14-fin output buffer. C2 now falls 3 ps before it rises at ss with doubled wires (9 ps after it before). A larger third stage of the flip-flop was faster, but the operating point of the lane deck (the lane bench's own start options, run directly in ngspice at ss with wscale 1 and 2) no longer converged with it.
