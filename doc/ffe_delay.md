@@ -229,7 +229,7 @@ The duty bench at ss (`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --cor
 | pulse_width_distortion_ps | 3.13 | 3.20 | 2.34 |
 | cpu_s_per_seed_mean / max | 91.8 / 138.1 | 93 (mean) | 64 / 70 |
 
-The junction areas alone already broke the row (the failure note Duty mismatch at ss after the junctions), and the fix makes it worse. Seven of the 16 seeds end above 3 ps after the trim, and several of them end further from zero than they started (seed 8 from -1.49 ps to 6.40 ps), so the replica no longer shows the duty error that the tap selectors see. The 16-fin latches and the 7 fF load both act on CKD and CKBD, and which of them moves the replica away from the taps was not separated. The whole command took 1481 CPU seconds.
+The junction areas alone already broke the row (the failure note Duty mismatch at ss after the junctions), and the fix makes it worse. Seven of the 16 seeds end above 3 ps after the trim, and several of them end further from zero than they started (seed 8 from -1.49 ps to 6.40 ps), so the replica no longer shows the duty error that the tap selectors see. The 16-fin latches and the 7 fF load both act on CKD and CKBD. A run with the former 8-fin latches and the rest of the fix gave 5.68 ps trimmed (build/runs/x_duty_ss_latch8), so the latches account for about 0.7 ps of the increase. The whole command took 1481 CPU seconds.
 
 The lane at ff with wires at 1, for the hold side (`signoff sim signoff/bastap.toml lane --corner ff --at wscale=1`, run folder build/runs/f5_lane_ff, transistors against the model), makes no error at any of its three settings.
 

@@ -6,7 +6,7 @@ The rank 3 fix gave latch_hr 16-fin input, pass-gate and output devices and load
 
 ## Cause
 
-Not traced. Seven seeds end above 3 ps, and some end further from zero after the trim than before it (seed 8 from -1.49 ps to 6.40 ps). The loop nulls the duty of the replica selector, so the replica and the three tap selectors now see different duty errors on CKD and CKBD. Both changes act there: the latches hang 16-fin pass gates on both clock wires, and the larger capacitor slows the first stage of ck_delay, whose random mismatch grows with its delay. Which of the two moves the replica away from the taps was not separated.
+Not traced. Seven seeds end above 3 ps, and some end further from zero after the trim than before it (seed 8 from -1.49 ps to 6.40 ps). The loop nulls the duty of the replica selector, so the replica and the three tap selectors now see different duty errors on CKD and CKBD. Both changes act there: the latches hang 16-fin pass gates on both clock wires, and the larger capacitor slows the first stage of ck_delay, whose random mismatch grows with its delay. A second run at ss with the former 8-fin latch_hr netlist and everything else as in the fix (`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/x_duty_ss_latch8`) gave 5.68 ps trimmed and 11.27 ps untrimmed, so the larger latches add about 0.7 ps and the 7 fF load most of the remaining 1.1 ps over the junction areas alone. That split assumes the two effects add.
 
 ## Fix
 
