@@ -33,7 +33,10 @@ RC_NODES = ["xdet.xaverage.mid", "xdet.avg", "xdet.xaverage.midb", "xdet.avgb"]
 # Decision timing: the StrongARM fires once, on a WCK rise after the clock path has run
 # a few periods from its operating point.
 SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "3")) * CK_PERIOD + 30e-12
-DECIDE_STOP = SAMPLE_AT + 100e-12
+
+# Read DCC_UP 150 ps after the sample. With the junctions a decision took 105 to 123 ps at
+# ss, so a read at 100 ps sent 44 % of them to the long run.
+DECIDE_STOP = SAMPLE_AT + 150e-12
 LONG_DECISION = 600e-12
 DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
 

@@ -14,14 +14,14 @@ C {opin.sym} -200 -680 0 0 {name=p7 lab=SN1}
 C {opin.sym} -200 -720 0 0 {name=p8 lab=SN2}
 C {iopin.sym} -200 -760 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -200 -800 0 0 {name=p10 lab=VSS}
-C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=8 m=1}
-T {8 fins: keeps the rise set by the resistor} 40 -10 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=16 m=1}
+T {16 fins: keeps the pmos small against the resistor at ss} 40 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CKP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SP1U}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {res.sym} 420 0 0 0 {name=R1 m=1 value="\{6k*rscale\}"}
-T {6k: slow rise, trim step tracks R and C} 460 -10 0 0 0.15 0.15 {}
+C {res.sym} 420 0 0 0 {name=R1 m=1 value="\{3k*rscale\}"}
+T {3k: rise settles in a half period at ss with the junctions} 460 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=SP1U}
 C {lab_pin.sym} 420 30 0 0 {name=l6 lab=SP1}
 C {nmos_lvt.sym} 840 0 0 0 {name=N2 model=nmos_lvt nfin=12 m=1}
@@ -30,14 +30,14 @@ C {lab_pin.sym} 860 -30 0 0 {name=l7 lab=SP1}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=CKP}
 C {lab_pin.sym} 860 30 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 860 0 0 0 {name=l10 lab=VSS}
-C {pmos_lvt.sym} 1260 0 0 0 {name=N3 model=pmos_lvt nfin=8 m=1}
-T {8 fins: keeps the rise set by the resistor} 1300 -10 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1260 0 0 0 {name=N3 model=pmos_lvt nfin=16 m=1}
+T {16 fins: keeps the pmos small against the resistor at ss} 1300 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 -30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 1240 0 0 0 {name=l12 lab=SP1}
 C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=SP2U}
 C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=VDD}
-C {res.sym} 1680 0 0 0 {name=R2 m=1 value="\{6k*rscale\}"}
-T {6k: slow rise, trim step tracks R and C} 1720 -10 0 0 0.15 0.15 {}
+C {res.sym} 1680 0 0 0 {name=R2 m=1 value="\{3k*rscale\}"}
+T {3k: rise settles in a half period at ss with the junctions} 1720 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 -30 0 0 {name=l15 lab=SP2U}
 C {lab_pin.sym} 1680 30 0 0 {name=l16 lab=SP2}
 C {nmos_lvt.sym} 2100 0 0 0 {name=N4 model=nmos_lvt nfin=12 m=1}
@@ -70,14 +70,14 @@ C {lab_pin.sym} 1280 190 0 0 {name=l33 lab=CK}
 C {lab_pin.sym} 1240 220 0 0 {name=l34 lab=CP}
 C {lab_pin.sym} 1280 250 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1280 220 0 0 {name=l36 lab=VSS}
-C {pmos_lvt.sym} 1680 220 0 0 {name=N9 model=pmos_lvt nfin=8 m=1}
-T {8 fins: keeps the rise set by the resistor} 1720 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1680 220 0 0 {name=N9 model=pmos_lvt nfin=16 m=1}
+T {16 fins: keeps the pmos small against the resistor at ss} 1720 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 190 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1660 220 0 0 {name=l38 lab=CKN}
 C {lab_pin.sym} 1700 250 0 0 {name=l39 lab=SN1U}
 C {lab_pin.sym} 1700 220 0 0 {name=l40 lab=VDD}
-C {res.sym} 2100 220 0 0 {name=R3 m=1 value="\{6k*rscale\}"}
-T {6k: slow rise, trim step tracks R and C} 2140 210 0 0 0.15 0.15 {}
+C {res.sym} 2100 220 0 0 {name=R3 m=1 value="\{3k*rscale\}"}
+T {3k: rise settles in a half period at ss with the junctions} 2140 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 190 0 0 {name=l41 lab=SN1U}
 C {lab_pin.sym} 2100 250 0 0 {name=l42 lab=SN1}
 C {nmos_lvt.sym} 0 440 0 0 {name=N10 model=nmos_lvt nfin=12 m=1}
@@ -86,14 +86,14 @@ C {lab_pin.sym} 20 410 0 0 {name=l43 lab=SN1}
 C {lab_pin.sym} -20 440 0 0 {name=l44 lab=CKN}
 C {lab_pin.sym} 20 470 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 20 440 0 0 {name=l46 lab=VSS}
-C {pmos_lvt.sym} 420 440 0 0 {name=N11 model=pmos_lvt nfin=8 m=1}
-T {8 fins: keeps the rise set by the resistor} 460 430 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 420 440 0 0 {name=N11 model=pmos_lvt nfin=16 m=1}
+T {16 fins: keeps the pmos small against the resistor at ss} 460 430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 410 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 400 440 0 0 {name=l48 lab=SN1}
 C {lab_pin.sym} 440 470 0 0 {name=l49 lab=SN2U}
 C {lab_pin.sym} 440 440 0 0 {name=l50 lab=VDD}
-C {res.sym} 840 440 0 0 {name=R4 m=1 value="\{6k*rscale\}"}
-T {6k: slow rise, trim step tracks R and C} 880 430 0 0 0.15 0.15 {}
+C {res.sym} 840 440 0 0 {name=R4 m=1 value="\{3k*rscale\}"}
+T {3k: rise settles in a half period at ss with the junctions} 880 430 0 0 0.15 0.15 {}
 C {lab_pin.sym} 840 410 0 0 {name=l51 lab=SN2U}
 C {lab_pin.sym} 840 470 0 0 {name=l52 lab=SN2}
 C {nmos_lvt.sym} 1260 440 0 0 {name=N12 model=nmos_lvt nfin=12 m=1}
