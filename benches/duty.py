@@ -53,7 +53,7 @@ NOMINAL = 64
 
 # Change of the settled detector input a code (V) by process, the mean of earlier runs of
 # this bench, only to aim the first decisions of a seed
-SLOPE_A_CODE = {"tt": 1.9e-3, "ss": 3.1e-3, "ff": 1.4e-3}
+SLOPE_A_CODE = {"tt": 1.2e-3, "ss": 2.75e-3, "ff": 0.82e-3}
 
 # Trip sweep of the detector alone: WCK rise and read-out, and the coarse and fine steps
 TRIP_WCK_AT = 50e-12

@@ -61,6 +61,7 @@ def variant(lines, scale, offsets):
         name = line.split()[0] if line.strip() else ""
         if BRANCH.match(line):
             line = re.sub(r"nfin=(\d+)", lambda m: f"nfin={int(m.group(1)) * scale}", line)
+            line = re.sub(r"([ap][sd]ej=\{)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) * scale}", line)
         if name in offsets:
             line += f" delvtrand={offsets[name]:.6e}"
         body.append(line)

@@ -60,6 +60,18 @@ def test_variant_scales_branch_devices_only_and_adds_offsets():
     assert "N21 YB Y VDD VDD pmos_lvt l=20n nfin=2 m=1" in text
 
 
+def test_variant_scales_the_junctions_with_the_fins():
+    line = ("N3 M CK IA VSS nmos_lvt l=20n nfin=4 m=1 asej={4 * 27n * (54n-20n)} adej={4 * 27n * (54n-20n)} "
+            "psej={4 * 2 * (54n-20n)} pdej={4 * 2 * (54n-20n)}")
+    lines = [".subckt sel2 A B AB BB CK CKB Y YB VDD VSS", line,
+             "N9 Y M VDD VDD pmos_lvt l=20n nfin=8 m=1 asej={8 * 27n * (54n-20n)}", ".ends"]
+    text = study.variant(lines, 2, {})
+    assert "nfin=8 m=1 asej={8 * 27n * (54n-20n)} adej={8 * 27n * (54n-20n)}" in text
+    assert "psej={8 * 2 * (54n-20n)} pdej={8 * 2 * (54n-20n)}" in text
+    assert "N9 Y M VDD VDD pmos_lvt l=20n nfin=8 m=1 asej={8 * 27n * (54n-20n)}" in text
+    assert "{4 * " not in text
+
+
 def test_devices_and_missing_cell():
     assert study.devices(SEL2.splitlines()) == [("N1", 3), ("N3", 4), ("N9", 8), ("N21", 2)]
     with pytest.raises(study.StudyError):
