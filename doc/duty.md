@@ -56,9 +56,9 @@ The bench deck holds ckbuf and dcc_trim wired as in clkgen, the whole ffe_delay 
 
 ngspice's devices are silent, so the comparator's decision at a given code is a fixed function of the code. The bench therefore finds the code at which each lock's decision flips, and then applies the loop's rules to that decision function. With a monotonic trim, the decision asks up below the flip code and down from it on, and the loop started at 64 ends one code under the flip code when it climbs and at the flip code when it descends, or at a rail. These are exactly the codes that the logic reaches by stepping and voting, because every vote of three equal decisions returns the same decision.
 
-Each decision is one transient of about 0.37 ns from the operating point of the clock path, with duty_rc started at its settled state. The start is found from the run itself: the replica's last period before the sample gives the periodic steady state of the RC network (its DC value is the mean of DY, exactly), and when the network's state at the sample differs from it by more than 0.1 mV, the start is corrected through the network's transition matrix and the run is repeated. A decision also stands when the settled input lies at or beyond an input at which the comparator chose the same side, in the same run or an earlier run of the seed. The StrongARM then fires once on WCK, and DCC_UP is read 100 ps later. A decision that has not reached 20 % of a rail by then is run again with the rest of WCK's high phase, and fails the bench if it still has not.
+Each decision is one transient of about 0.37 ns from the operating point of the clock path, with duty_rc started at its settled state. The start is found from the run itself: the replica's last period before the sample gives the periodic steady state of the RC network (its DC value is the mean of DY, exactly), and when the network's state at the sample differs from it by more than 0.1 mV, the start is corrected through the network's transition matrix and the run is repeated. A decision also stands when the settled input lies at or beyond an input at which the comparator chose the same side, in the same run or an earlier run of the seed. The StrongARM then fires once on WCK, and DCC_UP is read 150 ps later. A decision that has not reached 20 % of a rail by then is run again with the rest of WCK's high phase, and fails the bench if it still has not. With the junction rule the comparator and its latch took 105 to 123 ps at ss to resolve, so a read at 100 ps sent 30 of 68 decisions to the long run. The later read adds about a seventh to each decision run and changes no decision, because the time step up to the sample is the same.
 
-The flip code is searched from code 64. After the first decision, the seed's own duty_detector is run alone with its inputs held at DC (at the common mode of that decision) and WCK firing once a run, and the differential input is bisected in one ngspice session to 0.1 mV. This trip point only aims the search. The next code is the one at which the settled input is expected to cross it, using the change of the settled input a code measured in the seed (or, before two codes are known, 1.9, 3.1 and 1.4 mV a code at tt, ss and ff). The trip point of the detector alone is used while it lies inside the bracket that the transistor decisions leave (an up decision places the trip below the input at the sample, a down decision above), and the bracket is used otherwise. The search ends when two adjacent codes have been decided both ways by the transient of the whole deck, and the SWAP-set lock starts at the flip code of the SWAP-clear lock. The bench stops with an error if one trip point cannot explain all decisions of a seed. The start of duty_rc for a new code is that of the nearest decided code, moved by the expected change of the settled input.
+The flip code is searched from code 64. After the first decision, the seed's own duty_detector is run alone with its inputs held at DC (at the common mode of that decision) and WCK firing once a run, and the differential input is bisected in one ngspice session to 0.1 mV. This trip point only aims the search. The next code is the one at which the settled input is expected to cross it, using the change of the settled input a code measured in the seed (or, before two codes are known, 1.2, 2.75 and 0.82 mV a code at tt, ss and ff, of which tt and ss are the medians of the runs with the present trim and ff is scaled from its trim step). The trip point of the detector alone is used while it lies inside the bracket that the transistor decisions leave (an up decision places the trip below the input at the sample, a down decision above), and the bracket is used otherwise. The search ends when two adjacent codes have been decided both ways by the transient of the whole deck, and the SWAP-set lock starts at the flip code of the SWAP-clear lock. The bench stops with an error if one trip point cannot explain all decisions of a seed. The start of duty_rc for a new code is that of the nearest decided code, moved by the expected change of the settled input.
 
 The clock sources are B-source trapezoids with the edges of the former PULSE sources, so they set no breakpoints. The decks use the lane's tolerances (reltol 3e-3, vntol 10 µV) and find the operating point by source stepping (gminsteps=0), which needs about a third of the iterations of gmin stepping. When the operating point fails, which happens for some decisions at ff, the run is repeated with gmin stepping, then with the lane's start options (rshunt 1 GΩ, gmin 0.1 nS), and only then from zero volts with the same duty_rc start.
 
@@ -82,63 +82,70 @@ The bench also prints, for each seed, both flip codes, both lock codes, the appl
 
 ## Results
 
-Every figure comes from transistors with threshold mismatch (schematic netlists, no layout) in `signoff sim signoff/bastap.toml duty --corner CORNER --out build/duty3/CORNER`, with five workers (DUTY_WORKERS=5). The sixteen seeds are 1 to 16.
+Every figure comes from transistors with threshold mismatch (schematic netlists, no layout, with the junction rule) in `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/duty3_CORNER`. The sixteen seeds are 1 to 16. The design is the one described here: ckbuf with 3 kΩ and 16-fin pmos in its skewed stages, dcc_trim with bits 4 to 6 built from equal units, sel2 with 6-fin input inverters and 8-fin pass gates, and ck_delay with 7 fF on its first stage.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| mismatch_trimmed_ps (worst seed, limit 3) | 1.26 (seed 10) | 2.27 (seed 8) | 1.02 (seed 10) |
-| mismatch_untrimmed_ps (worst seed) | 3.21 (seed 5) | 5.15 (seed 5) | 2.59 (seed 5) |
-| Standard deviation / mean of the trimmed figures (ps) | 0.78 / -0.06 | 1.21 / 0.21 | 0.57 / 0.06 |
-| pulse_width_distortion_ps (worst seed, at the applied code) | 1.58 (seed 9) | 2.34 (seed 9) | 1.13 (seed 9) |
-| ripple_at_sample_mv | 0.086 | 0.007 | 0.072 |
-| ripple_peak_mv | 0.086 | 0.050 | 0.144 |
+| mismatch_trimmed_ps (worst seed, limit 3) | 1.34 (seed 12) | 2.85 (seed 7) | 0.85 (seed 7) |
+| mismatch_untrimmed_ps (worst seed) | 3.75 (seed 13) | 7.85 (seed 13) | 2.70 (seed 13) |
+| Standard deviation / mean of the trimmed figures (ps) | 0.66 / -0.14 | 1.12 / 0.66 | 0.46 / 0.11 |
+| pulse_width_distortion_ps (worst seed, at the applied code) | 0.76 (seed 13) | 1.30 (seed 13) | 0.53 (seed 13) |
+| ripple_at_sample_mv | 0.062 | 0.043 | 0.123 |
+| ripple_peak_mv | 0.085 | 0.048 | 0.143 |
 | rail_locks | 0 | 0 | 0 |
-| CPU s a seed, mean / max | 59 / 69 | 57 / 63 | 71 / 83 |
-| CPU minutes, all seeds | 15.7 | 15.2 | 19.0 |
+| CPU s a seed, mean / max | 92 / 115 | 67 / 93 | 85 / 113 |
+| CPU minutes, all seeds | 24.5 | 17.8 | 22.6 |
 
-The limit of 3 ps is met at every corner, with 0.7 ps to spare at ss. The trimmed figures scatter around zero, and their spread at ss (1.21 ps) is close to the 1.03 ps at one sigma that the selector path mismatch predicts (see below), which is the part of the error that the replica does not share and the swap cannot cancel. The untrimmed figures are up to 5.2 ps at ss, so the loop removes more than half of the worst error.
-
-The figures before the pattern fix (the former 48-bit window) were 3.00, 4.15 and 2.39 ps at tt, ss and ff, with the same lock codes. That window put every rising transition on one parity, so the pulse width distortion entered the figure (see the failure note on the pattern window).
+The limit of 3 ps is met at every corner, with 0.15 ps to spare at ss (seed 7), which is much less than the 0.7 ps before the junction rule. At ss the trimmed figures have a mean of 0.66 ps besides their spread, which is the part that ck_delay's slow first stage adds (see the failure note on ck_delay's duty gain). A lighter first-stage load in ck_delay is expected to take a further few tenths of a picosecond off at ss, and that change was not built here. The spread at ss (1.12 ps) is larger than the 0.67 ps at one sigma that the selector path study predicts for MAIN and the replica, so about 0.9 ps at one sigma comes from elsewhere, from the lock's rounding (half a step is 0.14 ps at ss) and from the parts of the clock path that MAIN and the replica see differently. The untrimmed figures are up to 7.9 ps at ss, against 5.2 ps before the junction rule, because ck_delay's first stage passes the duty error of ckbuf on with gain at ss.
 
 The seeds at ss:
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Lock, SWAP clear | 60 | 62 | 79 | 62 | 83 | 70 | 59 | 72 | 73 | 56 | 62 | 81 | 70 | 68 | 64 | 80 |
-| Lock, SWAP set | 60 | 62 | 67 | 67 | 85 | 82 | 70 | 72 | 67 | 62 | 57 | 75 | 72 | 64 | 72 | 77 |
-| Applied code | 60 | 62 | 73 | 65 | 84 | 76 | 65 | 72 | 70 | 59 | 60 | 78 | 71 | 66 | 68 | 79 |
-| Untrimmed (ps) | 2.00 | 0.76 | -0.87 | -0.75 | -5.15 | -4.73 | 1.68 | -0.43 | -2.70 | 0.38 | 0.66 | -4.25 | -3.83 | -0.62 | -2.50 | -4.25 |
-| Trimmed (ps) | 0.62 | 0.02 | 2.12 | -0.39 | 1.50 | -0.75 | 2.04 | 2.27 | -0.76 | -1.31 | -0.75 | 0.40 | -1.47 | 0.09 | -1.10 | 0.78 |
-| Pulse width distortion (ps) | -0.62 | -0.33 | -1.35 | -0.61 | 0.19 | -0.32 | 0.71 | 1.15 | 2.34 | 0.57 | 0.71 | -1.47 | 0.18 | 0.26 | 0.04 | -0.60 |
-| CPU s | 54 | 54 | 61 | 62 | 52 | 62 | 56 | 59 | 56 | 61 | 58 | 44 | 63 | 57 | 56 | 58 |
+| Lock, SWAP clear | 49 | 74 | 74 | 64 | 84 | 75 | 66 | 64 | 70 | 61 | 73 | 87 | 96 | 65 | 76 | 78 |
+| Lock, SWAP set | 71 | 56 | 73 | 59 | 76 | 66 | 68 | 74 | 83 | 63 | 62 | 74 | 97 | 79 | 62 | 84 |
+| Applied code | 60 | 65 | 74 | 62 | 80 | 71 | 67 | 69 | 77 | 62 | 68 | 81 | 97 | 72 | 69 | 81 |
+| Untrimmed (ps) | 1.69 | 1.40 | -2.16 | 2.29 | -5.88 | -2.34 | 1.94 | -1.84 | -1.82 | 1.76 | -0.61 | -6.34 | -7.85 | -2.30 | -1.34 | -5.00 |
+| Trimmed (ps) | 0.59 | 1.71 | 0.93 | 1.76 | -1.12 | -0.28 | 2.85 | -0.36 | 1.80 | 1.23 | 0.62 | -1.23 | 1.85 | 0.17 | 0.12 | -0.10 |
+| Pulse width distortion (ps) | 0.78 | -0.06 | 1.04 | 0.33 | 0.84 | -0.20 | -1.21 | 0.63 | -0.26 | 0.12 | -0.48 | -0.25 | -1.30 | -0.25 | -0.69 | -0.17 |
+| CPU s | 63 | 55 | 50 | 54 | 75 | 44 | 72 | 78 | 71 | 93 | 77 | 63 | 60 | 65 | 66 | 82 |
 
 The seeds at tt:
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Lock, SWAP clear | 59 | 60 | 82 | 62 | 82 | 68 | 58 | 71 | 73 | 51 | 62 | 83 | 71 | 67 | 62 | 82 |
-| Lock, SWAP set | 58 | 60 | 66 | 65 | 86 | 82 | 69 | 71 | 64 | 62 | 55 | 72 | 71 | 63 | 73 | 75 |
-| Applied code | 59 | 60 | 74 | 64 | 84 | 75 | 64 | 71 | 69 | 57 | 59 | 78 | 71 | 65 | 68 | 79 |
-| Untrimmed (ps) | 1.44 | 0.76 | -0.81 | -0.41 | -3.21 | -2.88 | 1.19 | -0.25 | -1.52 | 0.30 | 0.59 | -2.63 | -2.57 | -0.34 | -1.52 | -2.78 |
-| Trimmed (ps) | 0.24 | -0.27 | 1.19 | -0.41 | 0.75 | -0.71 | 1.20 | 1.12 | -0.58 | -1.26 | -0.61 | 0.13 | -1.15 | -0.13 | -0.73 | 0.23 |
-| Pulse width distortion (ps) | -0.39 | -0.16 | -0.81 | -0.37 | 0.17 | -0.15 | 0.53 | 0.79 | 1.58 | 0.38 | 0.47 | -0.92 | 0.18 | 0.21 | 0.10 | -0.30 |
-| CPU s | 59 | 51 | 62 | 65 | 56 | 65 | 52 | 54 | 67 | 60 | 50 | 65 | 52 | 69 | 62 | 54 |
+| Lock, SWAP clear | 36 | 78 | 72 | 58 | 86 | 75 | 65 | 59 | 66 | 58 | 77 | 91 | 100 | 58 | 80 | 76 |
+| Lock, SWAP set | 75 | 47 | 74 | 59 | 70 | 60 | 66 | 74 | 85 | 58 | 54 | 66 | 99 | 82 | 55 | 87 |
+| Applied code | 56 | 63 | 73 | 59 | 78 | 68 | 66 | 67 | 76 | 58 | 66 | 79 | 100 | 70 | 68 | 82 |
+| Untrimmed (ps) | 0.78 | 0.58 | -1.24 | 0.80 | -2.82 | -1.25 | 0.92 | -1.00 | -0.85 | 0.85 | -0.53 | -3.23 | -3.75 | -1.21 | -0.91 | -2.75 |
+| Trimmed (ps) | -0.21 | 0.46 | -0.07 | 0.19 | -1.03 | -0.74 | 1.18 | -0.64 | 0.63 | 0.09 | -0.28 | -1.34 | 0.81 | -0.45 | -0.40 | -0.44 |
+| Pulse width distortion (ps) | 0.55 | 0.03 | 0.74 | 0.30 | 0.58 | -0.09 | -0.72 | 0.50 | -0.09 | 0.14 | -0.25 | -0.13 | -0.76 | -0.07 | -0.35 | -0.00 |
+| CPU s | 86 | 94 | 72 | 78 | 94 | 99 | 93 | 83 | 90 | 83 | 93 | 98 | 98 | 96 | 115 | 96 |
 
 The seeds at ff:
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Lock, SWAP clear | 60 | 59 | 88 | 63 | 84 | 67 | 58 | 72 | 74 | 47 | 61 | 87 | 73 | 67 | 63 | 86 |
-| Lock, SWAP set | 56 | 58 | 67 | 64 | 90 | 83 | 68 | 72 | 64 | 64 | 52 | 69 | 72 | 64 | 76 | 72 |
-| Applied code | 58 | 59 | 78 | 64 | 87 | 75 | 63 | 72 | 69 | 56 | 57 | 78 | 73 | 66 | 70 | 79 |
-| Untrimmed (ps) | -1.21 | -0.78 | 0.98 | 0.21 | 2.59 | 2.08 | -0.95 | 0.20 | 1.04 | -0.33 | -0.71 | 1.93 | 2.15 | 0.18 | 1.17 | 2.07 |
-| Trimmed (ps) | -0.11 | 0.19 | -0.90 | 0.20 | -0.69 | 0.53 | -0.52 | -0.92 | 0.38 | 1.02 | 0.54 | 0.04 | 0.91 | -0.10 | 0.33 | -0.03 |
-| Pulse width distortion (ps) | -0.29 | -0.10 | -0.50 | -0.25 | 0.10 | -0.10 | 0.39 | 0.53 | 1.13 | 0.26 | 0.32 | -0.64 | 0.16 | 0.16 | 0.12 | -0.19 |
-| CPU s | 73 | 74 | 80 | 83 | 70 | 76 | 62 | 62 | 70 | 70 | 67 | 70 | 72 | 74 | 71 | 65 |
+| Lock, SWAP clear | 28 | 81 | 76 | 56 | 92 | 77 | 65 | 59 | 66 | 60 | 78 | 95 | 106 | 56 | 87 | 75 |
+| Lock, SWAP set | 78 | 43 | 82 | 62 | 71 | 59 | 66 | 76 | 88 | 56 | 46 | 64 | 102 | 84 | 54 | 91 |
+| Applied code | 53 | 62 | 79 | 59 | 82 | 68 | 66 | 68 | 77 | 58 | 62 | 80 | 104 | 70 | 71 | 83 |
+| Untrimmed (ps) | -0.63 | -0.52 | 1.19 | -0.43 | 2.13 | 0.91 | -0.69 | 0.73 | 0.67 | -0.69 | -0.01 | 2.19 | 2.70 | 0.80 | 0.84 | 1.94 |
+| Trimmed (ps) | 0.29 | -0.35 | -0.05 | -0.03 | 0.72 | 0.60 | -0.85 | 0.41 | -0.33 | -0.20 | 0.16 | 0.84 | -0.54 | 0.32 | 0.30 | 0.44 |
+| Pulse width distortion (ps) | 0.36 | 0.01 | 0.50 | 0.22 | 0.36 | -0.08 | -0.51 | 0.35 | -0.07 | 0.07 | -0.19 | -0.13 | -0.54 | -0.04 | -0.23 | 0.00 |
+| CPU s | 94 | 101 | 89 | 92 | 94 | 92 | 113 | 82 | 94 | 66 | 68 | 68 | 72 | 73 | 80 | 79 |
 
-Seed 7 at tt applies code 64, so its two segments compare the same code on the same bits, and they agree within 0.01 ps. The signs at ff are reversed against tt and ss, because the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
+### Before the junction fixes
 
-The comparator's trip point, taken as the middle of the bracket that each seed's decisions leave, has a standard deviation of 6.1, 6.4 and 6.2 mV over the sixteen seeds at tt, ss and ff, or about 0.8 ps of replica UI mismatch (80 ps times the trip over VDD). The two locks of a seed differ by up to 21 codes for that reason (seed 3 at ff), and their mean removes it. The trip point of the detector alone lay inside the final bracket of the transistor decisions for 42 of the 48 seeds and at most 0.21 mV outside it for the others, while the bracket was 0.9 to 1.5 mV wide on average.
+With the junction rule alone the same bench gave 4.58 ps trimmed and 9.51 ps untrimmed at ss (seed 7 and seed 5), 3.20 ps of pulse width distortion and 93 CPU s a seed. The steps that brought it back, each run at ss with all sixteen seeds:
+
+| Design at ss | Trimmed, worst (ps) | Untrimmed, worst (ps) | Trimmed, standard deviation / mean (ps) | CPU s a seed, mean |
+|---|---|---|---|---|
+| Junction rule alone (ck_delay at 4.5 fF) | 4.58 | 9.51 | 1.80 / 1.66 | 93 |
+| New ckbuf and dcc_trim, read at 150 ps not yet in (ck_delay at 8 fF) | 4.66 | 8.61 | 1.74 / 0.97 | 92 |
+| Also sel2 branch devices doubled and the read at 150 ps (ck_delay at 8 fF) | 3.06 | 8.70 | 1.10 / 0.91 | 58 |
+| Also ck_delay at 7 fF (the results above) | 2.85 | 7.85 | 1.12 / 0.66 | 67 |
+
+The first row was run on a tree with the junction rule and the former driver (build/runs/duty_ss of that tree), the others in build/runs/duty1_ss, duty2_ss and duty3_ss. The new trim adds 16 devices with a threshold offset, which shifts the random draws of the cells after it, so the seeds of the first row are not the same draws as those of the others. The seeds of the last three rows are the same draws scaled to the new fin counts.
 
 ### Cost before and after
 
@@ -155,6 +162,22 @@ The figures below are the CPU seconds of ngspice a seed. They were taken on a sh
 With the repeated 23-bit run (build/duty3/CORNER, 50 bits a code instead of 48), a seed took 59, 57 and 71 CPU s on average at tt, ss and ff, and at most 69, 63 and 83 CPU s, in runs with five workers while other simulations shared the machine.
 
 Before the change a seed took 12 to 25 decision runs, about half of them corrections of the duty_rc start. A decision run at tt took 1560 Newton iterations, 650 of them in dynamic gmin stepping, and now takes about 850 (source stepping, B-source clocks, the lane's tolerances). The PRBS run is now 60 to 66 % of a seed. Its time step cannot be raised: a step of 2 ps moved the figure of seed 7 at tt by 0.26 ps against a 0.5 ps step. The budget of 60 CPU s a seed is therefore met only for some seeds. The three corners take about 50 to 54 CPU minutes together.
+
+### Cost with the junctions
+
+The junction rule raised the cost at ss from 64 to 93 CPU s a seed, because a seed took 14 to 21 decision runs instead of about 9. Two causes added runs. The trim stepped backward at 63 to 64, so the search, which takes the change of the settled input between two codes as the slope, aimed some seeds tens of codes away (code 30 for seed 10). And the comparator resolved 105 to 123 ps after the sample, so 30 of 68 decisions in the first run with the new trim went on to the long run of 600 ps. With the monotonic trim and the read at 150 ps no decision needed the long run, and a seed took 7 to 13 decision runs at ss:
+
+| Run (build/runs/duty3_CORNER) | tt | ss | ff |
+|---|---|---|---|
+| CPU s a seed, mean / max | 92 / 115 | 67 / 93 | 85 / 113 |
+| Decision runs a seed, mean (range) | 11.2 (8 to 15) | 10.4 (7 to 13) | 10.4 (8 to 14) |
+| CPU s of decisions / PRBS run / trip sweep, mean | 36.0 / 54.1 / 1.7 | 24.9 / 40.4 / 1.4 | 35.5 / 47.6 / 1.7 |
+| Decisions sent to the long run | 0 | 0 | 0 |
+| Decision runs repeated for the operating point | 0 | 0 | 4 |
+
+The tt and ss runs aimed their first decisions with the former slopes of 1.9 and 3.1 mV a code, and the ff run with the present 0.82 mV. Other simulations shared the machine during all three runs (load average 5.7 to 7 on 8 cores during the tt run). The PRBS runs, whose length and time step are the same at every corner, took 54 and 48 CPU s at tt and ff against 40 s at ss and 41 to 44 s in the runs before the junction rule, so the figures at tt and ff carry the load of the machine and are not comparable run to run. The aim of 64 to 80 CPU s a seed is met at ss and missed at tt and ff in these runs.
+
+The CPU seconds of the same PRBS run ranged from 31 to 56 s between seeds at ss with the same deck length, so most of the spread between seeds and between runs is the load of the shared machine.
 
 ### Resolution
 
@@ -188,16 +211,20 @@ The bench's 1.5 ps step stays within 0.08 ps of the 0.5 ps step, and a 2 ps step
 
 ### Selector path mismatch
 
-The trimmed residual is the difference between MAIN's A-path and B-path clock delays less that of the replica, because the double lock cancels only what the swap inverts. benches/sel2_path_study.py puts a one-sigma offset of vt_sigma_fin/sqrt(fins) on each device of one sel2 in turn, at ss, and sums the squares of the changes of the cell's even-minus-odd UI mismatch:
+The trimmed residual is the difference between MAIN's A-path and B-path clock delays less that of the replica, because the double lock cancels only what the swap inverts. benches/sel2_path_study.py puts a one-sigma offset of vt_sigma_fin/sqrt(fins) on each device of one sel2 in turn, at ss, and sums the squares of the changes of the cell's even-minus-odd UI mismatch. The output inverters and the cross-coupled pair are shared by both paths and do not contribute.
 
-| Device of each of the four data branches | Fins | Offset at one sigma (mV) | Mismatch (ps) |
-|---|---|---|---|
-| Transmission gate nmos | 4 | 15.0 | 0.29 |
-| Transmission gate pmos | 4 | 15.0 | 0.20 |
-| Input inverter pmos | 3 | 17.3 | 0.09 |
-| Input inverter nmos | 3 | 17.3 | 0.05 |
+The junction rule puts about 0.5 fF of drain junction on M and MB, and the pass gates then take longer to move them, so the same offsets move the edges further. With the former 3-fin input inverters and 4-fin pass gates one sel2 added 1.00 ps at one sigma at ss (0.73 ps before the rule), or 1.41 ps for MAIN and the replica together, about 4.2 ps at three sigma. The branch devices are therefore 6 and 8 fins:
 
-The output inverters and the cross-coupled pair are shared by both paths and do not contribute. One sel2 adds 0.73 ps at one sigma, and the replica and MAIN together 1.03 ps. With the paired measure the trimmed figures have a standard deviation of 1.21 ps over the sixteen seeds at ss (0.78 ps at tt, 0.57 ps at ff), so at ss the selectors explain most of it, and the rest is the lock's rounding. Scaling the branch devices by 2 gave 0.41 ps a cell (0.58 ps for the pair), and by 4 gave 0.27 ps (0.38 ps), at 32 and 64 clock gate fins a cell a phase instead of 16. The cost in CKD load and trim range, and the benches that a change needs, are in the failure note on the selector path mismatch. No sel2 change is built. The limit is met without one (see the results), and a larger cell would load CKD and slow the crossing into ffe_delay.
+| Device of each of the four data branches | Fins | Offset at one sigma (mV) | Mismatch (ps), 3 and 4 fins | Mismatch (ps), 6 and 8 fins |
+|---|---|---|---|---|
+| Pass gate nmos | 8 | 10.6 | 0.39 | 0.19 |
+| Pass gate pmos | 8 | 10.6 | 0.26 | 0.13 |
+| Input inverter pmos | 6 | 12.2 | 0.15 | 0.06 |
+| Input inverter nmos | 6 | 12.2 | 0.07 | 0.03 |
+| One sel2, root sum of squares | | | 1.00 | 0.47 |
+| MAIN and the replica together | | | 1.41 | 0.67 |
+
+The study's CK-to-output delay falls from 21.9 to 17.3 ps. Each sel2 now loads CKD and CKBD with 32 fins of gate a phase instead of 16, about 195 fins a phase in all instead of 131, and each latch output that feeds a selector carries 12 fins of input inverter instead of 6. The runs are `.venv/bin/python benches/sel2_path_study.py --header build/runs/duty1_ss/spec/duty/ss/header.spice --netlist build/runs/duty1_ss/spec/duty/ss/cells.spice --scales 1` (and 2), transistors, with the junctions.
 
 ## Detector bench
 
@@ -223,5 +250,5 @@ The error of 10 ps is larger than the replica's own rise and fall skew (up to 2.
 - The UI widths come from two periods of one 23-bit PRBS7 run a code, the same bits for both codes. Data-dependent loading of CKD by the latches moves the CKD mismatch by up to 1.7 ps from one period to the next, and the pairs of boundaries see the same loading, so a longer or different run can still move the figure by a few tenths of a picosecond. The run was not varied.
 - The SR latch behind the comparator starts each decision run from the operating point, which with source stepping left DCC_UP high in the runs examined. A comparator that did not fire at all would therefore read as an up decision. The bench checks only that DCC_UP ends at a rail.
 - The trip sweep of the detector alone holds DY and DYB with ideal sources and only aims the search. Every lock code comes from the transient of the whole deck.
-- The budget of 60 CPU s a seed is missed on average at every corner (63 to 72 CPU s), mostly because of the PRBS run.
+- The budget of 60 CPU s a seed is missed on average at every corner (67 to 92 CPU s in the runs above), mostly because of the PRBS run.
 - The doubled-wire case, the crossed corners and a second seed set were not run.
