@@ -19,6 +19,8 @@ ck_delay loads its first-stage outputs (CKM, CKBM) with 8 fF·cscale to set CKD 
 
 Not built, because ck_delay sets the serializer's crossing into ffe_delay and belongs with that work. CKD must come later through stages that settle at ss, for example the 4.5 fF load with the remaining 4.5 ps of delay from a further inverter pair, so that the duty gain at ss falls to about 1. With a gain of 1, the present ckbuf and dcc_trim give 0.19 ps a code at CK at ss and 0.076 at ff, and capacitors about 1.7 times larger would then give ±8 ps at ff with a step of about 0.33 ps at ss. That was not run.
 
+The load is now 7 fF·cscale. With it, dcc_range at CKD gives a mean step of 0.282 ps and at most 0.380 ps at ss, and a range of +5.09 / -5.22 ps at ff (build/runs/dr3_ss and dr3_ff).
+
 ## Runs
 
 Scratch decks of the trim_weights circuit (build/runs/probe, transistors, not kept) at codes 0, 15, 16, 31, 32, 63, 64, 95, 96 and 127, measured at CK and at CKD, with C1 and C2 of ck_delay at 8 fF and at 4.5 fF·cscale.

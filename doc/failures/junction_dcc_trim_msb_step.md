@@ -14,6 +14,20 @@ Bits 4, 5 and 6 are built from 1, 2 and 4 equal units (313.2 aF·cscale on a 2-f
 
 An off unit loads its node with about 0.13 fF in series, so the seven units add about 0.3 fF a node against the three former bits. This is far from the 127 unit cells that stopped the clock (see the failure note on the unit banks).
 
+## Result
+
+Every step is positive in `signoff sim signoff/bastap.toml dcc_range --corner CORNER --out build/runs/dr3_CORNER` (transistors, ck_delay at 7 fF), and with `--at wscale=2` at tt (build/runs/dr3w2_tt):
+
+| dcc_range at CKD | tt | ss | ff | tt, wscale 2 |
+|---|---|---|---|---|
+| trim_range_up_ps / trim_range_down_ps | +7.85 / -8.04 | +17.56 / -18.27 | +5.09 / -5.22 | +6.73 / -7.10 |
+| trim_step_mean_ps | 0.125 | 0.282 | 0.081 | 0.109 |
+| trim_step_max_ps (code) | 0.170 (39 to 40) | 0.380 (7 to 8) | 0.130 (87 to 88) | 0.315 (63 to 64) |
+| trim_step_min_ps (code) | 0.090 (111 to 112) | 0.185 (64 to 65) | 0.060 (80 to 81) | 0.070 (106 to 107) |
+| Step 63 to 64 | 0.120 | 0.270 | 0.110 | 0.315 |
+
+With wires doubled, scratch decks at codes 15, 16, 31, 32, 63, 64, 95 and 96 gave 1.33 ps at ss and 0.19 ps at ff for each of the four unit steps, positive but larger than one LSB, because the doubled wire takes more weight from the small bits. The range at ff is short of ±8 ps (see the failure note on ck_delay's duty gain).
+
 ## Runs
 
 Scratch decks of the trim_weights circuit at codes 0, 15, 16, 31, 32, 63, 64, 95, 96 and 127 (build/runs/probe, transistors, not kept), then dcc_range and trim_weights at tt, ss and ff and dcc_range with wscale 2 on the committed cell (see the duty page and the clock generator's trim figures).
