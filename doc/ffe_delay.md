@@ -37,7 +37,7 @@ A selector only switches on a CK edge, because the latch it reads is stable for 
 
 ### Latch and selector timing
 
-E and O change together, 30 to 66 ps after CK rises (ff to ss). Both enter through latches that close on the same rising edge of CKD. In the tables below, CK stands for CKD.
+E and O change together, 33 to 74 ps after CK rises (ff to ss with doubled wires). Both enter through latches that close on the same rising edge of CKD. In the tables below, CK stands for CKD.
 
 | Latch | Transparent while | Input | Read by |
 |---|---|---|---|
@@ -124,27 +124,27 @@ All figures come from transistors (schematic netlists of the leaf cells with the
 
 | Figure | tt, unequal loads | tt | ss | ff | ss, wscale 2 |
 |---|---|---|---|---|---|
-| order_errors | 0 | TT_order | SS_order | FF_order | SW_order |
+| order_errors | 0 | 0 | 0 | 0 | 0 |
 | bits_compared | 357 | 357 | 357 | 357 | 357 |
-| pre_offset_ps | -0.76 | TT_pre | SS_pre | FF_pre | SW_pre |
-| main_offset_ps | 0.94 | TT_main | SS_main | FF_main | SW_main |
-| post_offset_ps | -0.19 | TT_post | SS_post | FF_post | SW_post |
-| tap_offset_max_ps | 0.94 | TT_max | SS_max | FF_max | SW_max |
-| tap_skew_ps | 1.85 | TT_skew | SS_skew | FF_skew | SW_skew |
-| complement_skew_ps | 0.37 | TT_comp | SS_comp | FF_comp | SW_comp |
-| tap_jitter_ps | 2.23 | TT_jit | SS_jit | FF_jit | SW_jit |
-| clock_to_tap_ps | 35.8 | TT_ctt | SS_ctt | FF_ctt | SW_ctt |
-| ckd_delay_ps | 16.4 | TT_ckd | SS_ckd | FF_ckd | SW_ckd |
-| ckd_to_pre_ps | 18.9 | TT_c2p | SS_c2p | FF_c2p | SW_c2p |
-| entry_hold_ps | -11.7 | TT_eh | SS_eh | FF_eh | SW_eh |
-| entry_setup_ps | 16.7 | TT_es | SS_es | FF_es | SW_es |
-| entry_hold_margin_ps | 35 | TT_ehm | SS_ehm | FF_ehm | SW_ehm |
-| entry_setup_margin_ps | 40 | TT_esm | SS_esm | FF_esm | SW_esm |
-| power_uw | 610 | TT_pw | SS_pw | FF_pw | SW_pw |
-| energy_fj_per_bit | 24.4 | TT_en | SS_en | FF_en | SW_en |
-| CPU seconds | 271 (wall) | TT_cpu | SS_cpu | FF_cpu | SW_cpu |
+| pre_offset_ps | -0.76 | 0.00 | 0.01 | -0.00 | -0.03 |
+| main_offset_ps | 0.94 | 0.02 | 0.01 | 0.02 | 0.06 |
+| post_offset_ps | -0.19 | -0.02 | -0.02 | -0.02 | -0.03 |
+| tap_offset_max_ps | 0.94 | 0.02 | 0.02 | 0.02 | 0.06 |
+| tap_skew_ps | 1.85 | 0.21 | 0.28 | 0.18 | 0.77 |
+| complement_skew_ps | 0.37 | 0.42 | 1.38 | 0.15 | 1.97 |
+| tap_jitter_ps | 2.23 | 0.70 | 3.27 | 0.28 | 9.74 |
+| clock_to_tap_ps | 35.8 | 41.7 | 55.5 | 31.6 | 63.3 |
+| ckd_delay_ps | 16.4 | 19.8 | 26.4 | 14.7 | 28.7 |
+| ckd_to_pre_ps | 18.9 | 21.3 | 28.5 | 16.3 | 33.6 |
+| entry_hold_ps | -11.7 | -11.0 | -13.7 | -9.0 | -14.2 |
+| entry_setup_ps | 16.7 | 15.0 | 18.7 | 11.0 | 22.1 |
+| entry_hold_margin_ps | 35 | 31 | 27 | 34 | 25 |
+| entry_setup_margin_ps | 40 | 45 | 48 | 44 | 47 |
+| power_uw | 610 | 734 | 633 | 862 | 734 |
+| energy_fj_per_bit | 24.4 | 29.4 | 25.3 | 34.5 | 29.4 |
+| CPU seconds | 271 (wall) | 256 | 245 | 246 | 239 |
 
-With unequal loads MAIN came 1.7 ps after PRE at tt, and POST 0.6 ps after it. With the equal loads every tap sits within 0.06 ps of its ideal place at every run, against the aim of 0.5 ps. The power is that of the block's own supply, which now charges the real predriver inputs on the tap lines. The tap jitter of 9.6 ps at ss with doubled wires is the spread of all clock-to-tap delays, rising and falling edges of all three taps together; it was not broken down further, and the tap skew there, taken transition by transition, stays at 0.77 ps.
+With unequal loads MAIN came 1.7 ps after PRE at tt, and POST 0.6 ps after it. With the equal loads every tap sits within 0.06 ps of its ideal place in every run, against the aim of 0.5 ps. The power is that of the block's own supply, which now charges the real predriver inputs on the tap lines. The tap jitter of 9.7 ps at ss with doubled wires is the spread of all clock-to-tap delays, rising and falling edges of all three taps together. It was not broken down further, and the tap skew there, taken transition by transition, stays at 0.77 ps.
 
 At ss the clock-to-tap delay is more than half a CK period, which is why the bench places the slots from CKD. A bench that places them from CK accepts a tap edge only up to 45 ps after the CK edge and starts its search 5 ps after it, so at ss it would count late edges as missing or take the edge of the previous bit for the current one.
 
@@ -152,7 +152,7 @@ At ss the clock-to-tap delay is more than half a CK period, which is why the ben
 
 E and O leave serializer rank 3 one divider delay plus one mux delay after CK rises. An A slot starts at a falling edge of C2 and a B slot at a rising edge. L1E and L1O close on the next CKD rise, and PRE reads L1E as soon as CKD is high, so the output of L1E must also settle before that rise. The timing budget asks for 15 ps of setup and hold at tt, ss and ff, each with wscale 1 and 2.
 
-Two limits meet at ss with doubled wires. The latest change of E must reach L1E early enough, and because L1E only opens on the CKD fall, 40 ps before it closes, its own delay from that opening edge to Q must leave 15 ps as well. At ff the earliest change must still come 15 ps after the closing CKD rise. The rank 3 fix therefore brings the four edges of E and O and the two edges of C2 close together, so that the latest edge at ss is not a different edge from the earliest one at ff, makes latch_hr faster from its clock, and then sets CKD to share the remaining room between the ss setup and the ff hold. The cells are described in the serializer and clock generator user guides, and each attempt is recorded in the failure note Rank 3 into ffe_delay misses at ss with doubled wires.
+Two limits meet at ss with doubled wires. The latest change of E must reach L1E early enough, and because L1E only opens on the CKD fall, 40 ps before it closes, its own delay from that opening edge to Q must leave 15 ps as well. At ff the earliest change must still come 15 ps after the CKD rise that closed the latch on the bit before. The rank 3 fix therefore brings the four edges of E and O and the two edges of C2 close together, so that the latest edge at ss is not a different edge from the earliest one at ff, makes latch_hr faster from its clock, and then sets CKD to share the remaining room between the ss setup and the ff hold. The cells are described in the serializer and clock generator user guides, and each attempt is recorded in the failure note Rank 3 into ffe_delay misses at ss with doubled wires.
 
 ### Crossing testbench
 
@@ -204,9 +204,46 @@ The known answers below were checked at tt on private copies of the deck:
 - E and O were driven from PULSE sources through 100 Ω, with every E change placed 30 ps after a CKD rise and every O change 85 ps after one, 5 ps past the next closing edge. The deck reported an E setup of 49.6 ps and a hold of 30.3 ps, an O setup of -5.4 ps, and all 24 O changes in l1_missed. The few tenths of a picosecond are the RC delay from the sources to the pins.
 - The rank 1 launch was moved 10 ps later and E and O were swapped at the stage. rank1_launch_ps moved by 10.0 ps and every setup and hold stayed within 0.3 ps, because rank 2 retimes the data on C4. order_errors was 18, the figure for a swapped pair.
 
+### Lane and duty with the fix
+
+The lane bench at ss with doubled wires (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=2`) stops before its transistor run, in the model's duty characterization. At trim code 127 CK itself no longer falls below 0.14 V there, so CKD and DY stop toggling, and this happens with the former timing cells as well. The transistor lane at the chosen codes was run instead through bench lane_chosen, which runs benches/lane.py with `--codes 1,22,9` and no model (`signoff sim signoff/bastap.toml lane_chosen --corner ss --at wscale=2`, run folder build/runs/f5_lane_chosen_ss_w2, transistors).
+
+| Figure, lane at the chosen codes, 128 bits of PRBS7 | ss, wscale 2 |
+|---|---|
+| errors | 0 |
+| eye_height_mv | 44.4 |
+| eye_width_ui | 0.699 |
+| energy_pj (per bit) | 0.275 |
+| rank0_setup_ps / rank0_hold_ps | 312.4 / 322.9 |
+| cpu_s_per_bit | 1.23 |
+| CPU seconds of the run | 325 |
+
+Before the fix and the junction areas the lane bench made 2 errors in this case, with a closed eye (-23.0 mV). The eye is now open but 44.4 mV is short of the 55 mV aimed at for this case. The crossing does not limit it (no bit is wrong and every crossing keeps 15 ps), and the eye height at this setting depends on the driver and the pad loads, which were not studied here.
+
+The duty bench at ss (`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss`, run folder build/runs/f5_duty_ss, transistors with threshold mismatch, 16 seeds) no longer meets the duty row with the fix.
+
+| Figure, duty bench at ss | with the fix | junction areas alone | before the junction areas |
+|---|---|---|---|
+| mismatch_trimmed_ps, worst of 16 seeds (at most 3 ps) | 6.40 | 4.58 | 2.27 |
+| mismatch_untrimmed_ps | 12.44 | 9.51 | 5.15 |
+| pulse_width_distortion_ps | 3.13 | 3.20 | 2.34 |
+| cpu_s_per_seed_mean / max | 91.8 / 138.1 | 93 (mean) | 64 / 70 |
+
+The junction areas alone already broke the row (the failure note Duty mismatch at ss after the junctions), and the fix makes it worse. Seven of the 16 seeds end above 3 ps after the trim, and several of them end further from zero than they started (seed 8 from -1.49 ps to 6.40 ps), so the replica no longer shows the duty error that the tap selectors see. The 16-fin latches and the 7 fF load both act on CKD and CKBD. A run with the former 8-fin latches and the rest of the fix gave 5.68 ps trimmed (build/runs/x_duty_ss_latch8), so the latches account for about 0.7 ps of the increase. The whole command took 1481 CPU seconds.
+
+The lane at ff with wires at 1, for the hold side (`signoff sim signoff/bastap.toml lane --corner ff --at wscale=1`, run folder build/runs/f5_lane_ff, transistors against the model), makes no error at any of its three settings.
+
+| Setting (pre, main, post) | errors of 128 | transistor eye | model eye |
+|---|---|---|---|
+| 1, 22, 9 (chosen by the model) | 0 | 86.5 mV | 88.6 mV |
+| 0, 22, 10 | 0 | 84.4 mV | 87.6 mV |
+| 2, 20, 8 | 0 | 81.9 mV | 83.5 mV |
+
+At the chosen codes the eye is 0.888 UI wide, the energy is 0.327 pJ/bit, and rank 0 keeps 544.1 ps of setup and 95.4 ps of hold. The model differs from the transistors by at most 3.8 %. The lane took 1.42 CPU s a simulated UI (1107 CPU seconds of ngspice), and the whole command 1296 CPU seconds.
+
 ## Not yet run
 
-- The ffe_delay testbench with the resized ck_delay and the replica, at any corner. Its results above predate both.
-- The crossing testbench with the resized ck_delay and doubled wires, and with the rank 3 fix.
-- Threshold mismatch in this testbench. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
+- The ffe_delay testbench at tt and ff with doubled wires. Its ss run with doubled wires is in the table above.
+- Threshold mismatch in the crossing and ffe_delay testbenches. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.
+- The rising and falling delays of ck_delay with the 7 fF load and the 16-fin latches, measured on their own.
