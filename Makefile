@@ -42,7 +42,7 @@ lane: all
 	signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt
 	@echo "eye diagrams: s1/eye.png, s2/eye.png and s3/eye.png in the lane's run folder under build/lane_tt"
 
-# design-review studies at tt, ss, ff and ss with wires doubled; the lane's
+# design-review studies at tt, ss and ff, each with wires at 1 and 2; the lane's
 # rank 0 margins come from the lane runs of the last signoff run
 REVIEW_BENCHES := crossing mux_settle
 
@@ -50,9 +50,9 @@ review: all
 	@mkdir -p build/review
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss ff; do \
-	    signoff sim signoff/bastap.toml $$bench --corner $$corner > build/review/$$bench.$$corner.txt 2>&1 || true; \
+	    signoff sim signoff/bastap.toml $$bench --corner $$corner --out build/review/$$bench.$$corner > build/review/$$bench.$$corner.txt 2>&1 || true; \
+	    signoff sim signoff/bastap.toml $$bench --corner $$corner --at wscale=2 --out build/review/$$bench.$$corner.w2 > build/review/$$bench.$${corner}_wscale_2.txt 2>&1 || true; \
 	  done; \
-	  signoff sim signoff/bastap.toml $$bench --corner ss --at wscale=2 > build/review/$$bench.ss_wscale_2.txt 2>&1 || true; \
 	done
 	for run in tt ss ff ss_wscale_2; do \
 	  cp build/signoff/bastap/spec/lane/$$run/command.log build/review/lane.$$run.txt 2>/dev/null || true; \

@@ -5,15 +5,17 @@ import re
 import sys
 from pathlib import Path
 
-RUNS = [("tt", False), ("ss", False), ("ff", False), ("ss", True)]
+RUNS = [("tt", False), ("ss", False), ("ff", False), ("tt", True), ("ss", True), ("ff", True)]
+LANE_RUNS = [("tt", False), ("ss", False), ("ff", False), ("ss", True)]
 LIMIT_PS = 15.0
 STUDIES = [
     ("crossing", "Finding 1: E and O into ffe_delay",
-     ["e_setup_ps", "o_setup_ps", "l1e_setup_ps", "l1o_setup_ps", "entry_setup_ps", "entry_hold_ps", "order_errors"]),
+     ["e_setup_ps", "o_setup_ps", "l1e_setup_ps", "l1o_setup_ps", "entry_setup_ps", "entry_hold_ps", "order_errors"],
+     RUNS),
     ("mux_settle", "Finding 2: mux2_tspc slots against the next capture edge",
-     ["a_settle_ps", "b_settle_ps", "a_margin_ps", "b_margin_ps"]),
+     ["a_settle_ps", "b_settle_ps", "a_margin_ps", "b_margin_ps", "order_errors"], RUNS),
     ("lane", "Finding 3: rank 0 margins in the lane",
-     ["rank0_setup_ps", "rank0_hold_ps", "errors", "bits"]),
+     ["rank0_setup_ps", "rank0_hold_ps", "errors", "bits"], LANE_RUNS),
 ]
 MARGINS = {"e_setup_ps", "o_setup_ps", "l1e_setup_ps", "l1o_setup_ps", "entry_setup_ps", "entry_hold_ps",
            "a_margin_ps", "b_margin_ps", "rank0_setup_ps", "rank0_hold_ps"}
@@ -57,11 +59,11 @@ def read_figures(path, bench, corner, doubled):
     return figures
 
 
-def study_table(folder, bench, title, names):
+def study_table(folder, bench, title, names, runs=RUNS):
     lines = [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
              "   * - run"] + [f"     - {name}" for name in names]
     misses = []
-    for corner, doubled in RUNS:
+    for corner, doubled in runs:
         run = label(corner, doubled)
         path = folder / f"{bench}.{corner}{'_wscale_2' if doubled else ''}.txt"
         lines.append(f"   * - {run}")
@@ -93,9 +95,9 @@ def main(argv):
     output = Path(argv[2]) if len(argv) > 2 else Path("doc/review_runs.rst")
     lines = [".. Written by scripts/review_table.py from the outputs in build/review (make review).", ""]
     total = 0
-    for bench, title, names in STUDIES:
+    for bench, title, names, runs in STUDIES:
         print(f"review: {bench}", flush=True)
-        table, misses = study_table(folder, bench, title, names)
+        table, misses = study_table(folder, bench, title, names, runs)
         lines += table
         total += len(misses)
     output.write_text("\n".join(lines))

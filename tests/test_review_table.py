@@ -16,7 +16,7 @@ def test_margin_under_limit_is_listed(tmp_path):
     print("review: a 9 ps margin is a listed miss")
     write_runs(tmp_path, "mux_settle", {"a_settle_ps": 20, "b_settle_ps": 25, "a_margin_ps": 40, "b_margin_ps": 9})
     _, misses = review_table.study_table(tmp_path, "mux_settle", "t", ["a_settle_ps", "b_settle_ps", "a_margin_ps", "b_margin_ps"])
-    assert len(misses) == 4
+    assert len(misses) == len(review_table.RUNS)
     assert all("b_margin_ps = 9 ps" in miss for miss in misses)
 
 
@@ -54,12 +54,12 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     with pytest.raises(ValueError):
         review_table.read_figures(tmp_path / "bad.txt", "crossing", "tt", False)
     _, misses = review_table.study_table(tmp_path, "crossing", "t", ["entry_setup_ps"])
-    assert len(misses) == 4
+    assert len(misses) == len(review_table.RUNS)
 
 
 def test_range_in_a_wanted_figure_is_a_miss(tmp_path):
     print("review: a figure printed as a range is not read as a value")
     write_runs(tmp_path, "mux_settle", {"a_margin_ps": "1e-11..2e-11"})
     table, misses = review_table.study_table(tmp_path, "mux_settle", "t", ["a_margin_ps"])
-    assert len(misses) == 4
+    assert len(misses) == len(review_table.RUNS)
     assert "     - unreadable" in table
