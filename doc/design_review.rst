@@ -18,12 +18,12 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - E and O entered ffe_delay on opposite CK edges. Both rank 3 outputs change together, 28 to 55 ps after CK rises from ff to ss, so with six latches the first E and O latches closed 40 ps apart and left under 10 ps of window at one corner. Every even and odd bit pair would then swap.
      - Blocks prbs7_errors
      - Both first latches (L1E, L1O) are transparent while CK is low and close on the same rising edge. The odd chain has a seventh latch.
-     - ``make review-crossing``: the crossing bench (clkdiv16 stage 1, rank 3 and ffe_delay with real loads) prints both entry margins at tt, ss, ff and ss with wires doubled. Results below. The lane's prbs7_errors at every corner.
+     - ``make review``: the crossing bench (clkdiv16 stage 1, rank 3 and ffe_delay with real loads) prints both entry margins at tt, ss and ff, each with wires at 1 and 2. Results below. The lane's prbs7_errors at every corner.
    * - 2
      - mux2_tspc passed input A in the phase in which A changes, so each A slot started with a runt of the old bit. At rank 3 at ss the slot settled about 4 ps before the next latch closed.
      - Blocks prbs7_errors at ss
      - A is passed while the select clock is low, and B through a latch transparent while the clock is low, so each input is held for its whole selected phase.
-     - ``make review-mux``: the mux_settle bench prints each slot's settle time against the next capture edge, loaded by the next rank. Results below.
+     - ``make review``: the mux_settle bench prints each slot's settle time against the next capture edge, loaded by the next rank. Results below.
    * - 3
      - The lane launched D with no clock latency. d_cosim switches D as WCK crosses the bridge threshold, and one kit buffer adds about 18 ps at ff, which was the whole hold margin at rank 0. The lane tested a race that the chip does not have and never the setup side.
      - Costs margin, false errors at ff
@@ -68,12 +68,14 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - A detector offset can rail one lock. At ff the trim reaches about 6 ps, and a 16 mV offset is worth about 1.7 ps. A clock that needs +4.5 ps then asks for +6.2 ps in one lock, rails, and leaves the part overcorrected by about 1.5 ps, 3.2 ps in all with the other terms, although the right code was in range.
      - Blocks duty_mismatch_trimmed for such parts
      - The trim range must cover the needed correction plus the detector's worst error at the same step (a seventh bit, or a wider range at the ss step of 0.4 ps). The loop always runs both locks and applies their mean, and the duty bench uses the logic's rail rule.
-     - The seven-bit trim covers +8.51 and -8.96 ps at ff and steps at most 0.363 ps at ss, measured at CKD by dcc_range (clock generator page). The logic runs both locks and keeps the rail code on saturation (logic bench), and the duty bench applies the same rules.
+     - With junction areas on every device, the seven-bit trim covers +5.09 and -5.22 ps at ff and steps at most 0.380 ps at ss, every step positive, measured at CKD by dcc_range (`signoff sim signoff/bastap.toml dcc_range --corner C`, duty page). The ff range misses the +-8 ps asked for and stands in signoff/pending (dcc_trim_range_ff). The logic runs both locks and keeps the rail code on saturation (logic bench), and the duty bench applies the same rules.
 
 Changes found in simulation
 ---------------------------
 
-The crossing bench showed that E and O reach ffe_delay 50 to 66 ps after CK rises at ss, not the 28 to 55 ps that finding 1 assumed, because the first divider stage takes about 36 ps and the falling edge of a rank 3 B slot about 29 ps more. The first latches then missed bits at ss. Every latch and selector of ffe_delay now runs on CK and CKB delayed by two inverting stages (the leaf cell ck_delay), so the whole stage captures later and its taps stay aligned. This is a change of the architecture, and it was reviewed with the first lane below (R1 to R3). At ss with wires doubled the crossing still misses (see below).
+The crossing bench showed that E and O reach ffe_delay 50 to 66 ps after CK rises at ss, not the 28 to 55 ps that finding 1 assumed, because the first divider stage takes about 36 ps and the falling edge of a rank 3 B slot about 29 ps more. The first latches then missed bits at ss. Every latch and selector of ffe_delay now runs on CK and CKB delayed by two inverting stages (the leaf cell ck_delay), so the whole stage captures later and its taps stay aligned. This is a change of the architecture, and it was reviewed with the first lane below (R1 to R3).
+
+Source and drain junction areas were later put on every device (finding L4, junctions page). They add about 31 aF to the drain of every fin, which slowed the rank 3 crossing until it missed at ss with normal wires (L1O setup -8.1 ps), raised the trimmed duty mismatch at ss from 2.27 to 4.58 ps, and made the trim step back from code 63 to 64. Rank 3, the divider's output buffer, latch_hr and the ck_delay load were changed for R2 below, and the clock buffer, the trim and sel2 were sized again for the duty row (duty page, and the failure notes junction_*.md and duty_after_rank3_fix.md).
 
 Review of the delayed clock and of the first lane
 -------------------------------------------------
@@ -97,8 +99,8 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
    * - R2
      - The planned rank 3 fix cannot restore 15 ps at ss with wires doubled. The B slot's L1E setup is -7.9 ps there.
      - Blocks wires_doubled_errors, costs margin
-     - Rank 3's B slot must arrive at least 18 ps earlier at ss with wires doubled, with the ff hold kept at 15 ps.
-     - Not built yet (listed in signoff/pending). The lane at ss with wires doubled makes 1 error in 128 bits with the eye closed (lane page).
+     - Rank 3's B slot must arrive at least 18 ps earlier at ss with wires doubled, with the ff hold kept at 15 ps. Rank 3 (mux2_tspc) now switches its four output edges at equal strength with no fight between its branches, the divider's output buffer drives C2 harder, latch_hr is twice as wide, and ck_delay's first stage carries 7 fF, so CKD comes 4.1 ps later. The L1E output arrives 18.2 ps earlier at ss with wires doubled.
+     - The crossing bench at tt, ss and ff, each with wires at 1 and 2 (``make review``, and the doubled-wire page): the worst setup is 15.6 ps at ss with wires doubled, the worst hold 18.9 ps at ff, with no bit out of order. The lane at ss with wires doubled (lane page and README).
    * - R3
      - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
      - Costs margin, false fail flags
@@ -117,28 +119,28 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
    * - L3
      - The three tap lines carry unequal loads, so MAIN lags its place by 2.1 to 3.2 ps.
      - Costs margin
-     - Every tap line carries the same load, and the ffe_delay bench loads each tap as the driver does.
-     - Not built yet (listed in signoff/pending).
+     - Every tap line carries the same load, and the ffe_delay bench loads each tap as the driver does. The predriver takes idle half-size input stages (its loads parameter), so that every tap line carries 17 n and 17 p fins of input.
+     - The ffe_delay bench loads each tap with the real ffe_driver and prints each tap's offset from the mean of the three: at most 0.06 ps at tt, ss, ff and ss with wires doubled (`signoff sim signoff/bastap.toml ffe_delay --corner C`, transistors, ffe_delay page). The tap lines measure 4.27 to 4.29 fF at tt (FFE driver page).
    * - L4
      - No device carries junction geometry, which could add up to about 90 fF a side at the pad.
      - Could block return_loss
-     - Junction area and perimeter from one rule per fin on every device, and output pairs no larger than the tail current needs.
-     - Not built yet (listed in signoff/pending). The driver now has one unit a tap with the unit count as each device's multiplier, which does not change its capacitance.
+     - Junction area and perimeter from one rule per fin on every device, and output pairs no larger than the tail current needs. The rule (918 nm² and 68 nm a fin, from the fin pitch and the contacted gate pitch) is written once in the device symbols, and the output pairs went from 192 to 96 fins a unit.
+     - The junction bench reads one fin's drain capacitance with and without the rule (42.5 and 11.3 aF at tt, junctions page). The driver bench gives the return loss at every corner and with wires doubled (README and FFE driver page). The 14 dB aim is not reached at ss, where the pad and termination alone leave 14.6 dB (signoff/pending, return_loss_aim).
    * - L5
      - Slow and cold is not covered, where the main tail node dips to 0.126 V under PRBS7.
      - Costs margin
      - Each block's shortest bench runs once at the crossed corners.
-     - Not run yet (listed in signoff/pending).
+     - ``make corners`` runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and both passive crossings, from the corners of corners/bastap_crossed.toml, and writes the crossed-corner page.
    * - L6
      - The tail DAC compresses by 4 to 6 % from code 1 to code 31, and IREF had no spread.
      - Costs margin for model_agreement
      - The model takes a per-code current table from a block run at the corner.
-     - The model bench sweeps each tap's tail current at the corner: the current per unit falls 4.4, 5.5 and 3.9 % from code 1 to 31 at tt, ss and ff (model page). IREF at plus and minus 10 % is not run yet (listed with L5).
+     - The model bench sweeps each tap's tail current at the corner: the current per unit falls 4.4, 5.5 and 3.9 % from code 1 to 31 at tt, ss and ff (model page). The driver bench takes irefscale, and ``make corners`` runs it at 0.9 and 1.1 at tt, ss and ff (crossed-corner page).
    * - L7
      - Data disturbs the bias line by 4.3 mV peak to peak.
      - Costs margin
-     - Local decoupling on the tail gate nets.
-     - Not built yet (listed in signoff/pending).
+     - Local decoupling on the tail gate nets. Every tail unit carries 24 fF (cscale) on its gate, and the bias filter went from 10 to 5 kΩ so that a code step still settles within the bring-up's wait.
+     - The driver bench runs 127 bits of PRBS7 at the lane's codes and prints vb_ripple_mv and tail_gate_ripple_mv at every corner and with wires doubled (README, FFE driver page).
 
 Recorded runs
 -------------

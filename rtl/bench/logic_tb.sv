@@ -30,7 +30,7 @@ module logic_tb;
   // Corners of the duty path: trim step (ps a code) and untrimmed UI mismatch (ps)
   localparam int CORNERS = 3;
   string corner_name [CORNERS] = '{"tt", "ss", "ff"};
-  real   corner_step [CORNERS] = '{0.13, 0.2, 0.07};
+  real   corner_step [CORNERS] = '{0.125, 0.282, 0.081};
   real   corner_error [CORNERS] = '{-0.96, -1.68, -0.79};
 
   logic        clk = 1'b0;

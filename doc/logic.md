@@ -140,7 +140,7 @@ The script compiles both benches with Icarus into the run folder, runs them, and
 
 The reset test starts from all registers unknown, holds reset for three edges, and counts the output bits that are x or z at each of the eight read addresses, in reset and one cycle after release.
 
-The testbench closes the loop of bastap_logic around model/duty_path.sv and prints each case with pass or FAIL as it runs. The trim steps at the three corners are assumptions, because the seven-bit trim has not been measured yet: 0.13 ps a code at tt, 0.2 at ss and 0.07 at ff. The untrimmed errors of the bring-up cases are those that dcc_range measured on the six-bit trim at its nominal code (−0.96, −1.68 and −0.79 ps).
+The testbench closes the loop of bastap_logic around model/duty_path.sv and prints each case with pass or FAIL as it runs. The trim steps at the three corners are the mean steps that dcc_range measured at CKD on the seven-bit trim with junction areas on every device: 0.125 ps a code at tt, 0.282 at ss and 0.081 at ff (duty page). The untrimmed errors of the bring-up cases are those that dcc_range measured on the six-bit trim at its nominal code (−0.96, −1.68 and −0.79 ps).
 
 | Case | Setting | Checks |
 |---|---|---|
