@@ -130,15 +130,16 @@ def main():
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
+        process = os.environ["SIGNOFF_PROCESS"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this through signoff sim") from None
-    if corner not in LAUNCH:
-        raise SystemExit(f"corner {corner} has no launch delay")
+    if process not in LAUNCH:
+        raise SystemExit(f"process {process} of corner {corner} has no launch delay")
 
     print(f"writing the deck for corner {corner} in {folder}", flush=True)
     path = folder / "word_source_check.sp"
-    path.write_text(deck(header, netlist, folder, LAUNCH[corner]))
+    path.write_text(deck(header, netlist, folder, LAUNCH[process]))
 
     print("running ngspice", flush=True)
     (folder / "waves.txt").unlink(missing_ok=True)
