@@ -1,0 +1,21 @@
+# Crossed corners and doubled wires, outside CI
+
+CORNER_SLOTS ?= 2
+WIRES_DUTY ?=
+LANE_RUN ?= build/signoff/bastap
+LANE_LABEL ?= the signoff run in $(LANE_RUN)
+
+.PHONY: corners wires
+
+# run every block bench at the crossings, then write the table even if runs failed
+corners: netlist
+	rm -rf build/corners
+	$(VENV_PYTHON) scripts/corner_runs.py corners --runs build/corners --slots $(CORNER_SLOTS)
+	$(VENV_PYTHON) scripts/corner_table.py corners --runs build/corners --output doc/corners.md
+
+# run the block benches at wscale 1 and 2, the 16-seed duty bench only with WIRES_DUTY=1
+wires: netlist
+	rm -rf build/wires
+	$(VENV_PYTHON) scripts/corner_runs.py wires --runs build/wires --slots $(CORNER_SLOTS) $(if $(WIRES_DUTY),--duty)
+	$(VENV_PYTHON) scripts/corner_table.py wires --runs build/wires --output doc/wires_doubled.md \
+	  --lane-run $(LANE_RUN) --lane-label "$(LANE_LABEL)" $(if $(WIRES_DUTY),--duty)
