@@ -13,7 +13,7 @@ from pathlib import Path
 
 TIMING = "15 ps at every crossing (architecture, timing budget)"
 CONFIG = "signoff/bastap.toml"
-LIMITS = "signoff/bastap.limits.toml"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "bastap.limits.toml"
 DUTY_SEEDS = "1,2"
 
 
@@ -458,7 +458,7 @@ def lane_figures(folder):
     values = folder / "spec" / "values.csv"
     if not values.is_file():
         raise ValueError(f"no values.csv in {folder / 'spec'}")
-    limits = tomllib.loads(Path(LIMITS).read_text())
+    limits = tomllib.loads(LIMITS.read_text())
     rows = {row["name"]: row for row in limits.get("spec", [])}
     found = {}
     with values.open() as handle:
