@@ -172,7 +172,7 @@ WIRE_BENCHES = ["clkgen", "dcc_range", "serializer", "crossing", "ffe_delay", "m
                 "word_source_check"]
 DUTY_ENVIRONMENT = (("DUTY_SEEDS", DUTY_SEEDS), ("DUTY_WORKERS", "2"))
 REFUSED = re.compile(r"SIGNOFF ERROR: the deck of bench \S+ never uses \{(rscale|cscale)\}")
-ITEM = re.compile(r"^(\w+)=(.*)$")
+ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=(.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -235,34 +235,55 @@ def same_settings(printed, wanted):
     return printed.keys() == wanted.keys() and all(math.isclose(printed[k], wanted[k]) for k in wanted)
 
 
-def summary_figures(text, bench, case):
-    # Find the summary line of this run and read its items
-    lines = []
+def summary_count(text, bench, case):
+    # Count the summary lines that signoff printed for this run
+    count = 0
     for line in text.splitlines():
         if not line.startswith(bench + " ") or ":" not in line:
             continue
-        label, _, items = line[len(bench) + 1:].partition(":")
+        label = line[len(bench) + 1:].partition(":")[0]
         try:
             corner, settings = parse_label(label)
         except ValueError:
             continue
         if corner == case.corner and same_settings(settings, case.settings):
-            lines.append(items)
-    if len(lines) != 1:
-        raise ValueError(f"{len(lines)} summary lines for {bench} at {case.title}")
-    figures = {}
-    for item in lines[0].split(","):
-        item = item.strip()
-        if not item:
+            count += 1
+    return count
+
+
+def run_log(out, bench, case):
+    # Find the log of the run folder whose name carries exactly the case's settings
+    found = []
+    for place in sorted((out / "spec" / bench).glob("*")):
+        words = place.name.split("_")
+        if len(words) % 2 != 1:
             continue
-        match = ITEM.match(item)
-        if not match:
-            raise ValueError(f"unparsed item '{item}'")
         try:
-            figures[match.group(1)] = parse_value(match.group(2))
+            settings = {words[i]: float(words[i + 1]) for i in range(1, len(words), 2)}
         except ValueError:
-            figures[match.group(1)] = None
-    return figures
+            continue
+        if words[0] == case.corner and same_settings(settings, case.settings):
+            found += [path for path in (place / "run.log", place / "command.log") if path.is_file()]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} run logs for {bench} at {case.title} in {out / 'spec' / bench}")
+    return found[0]
+
+
+def log_figures(path, names):
+    # Read every value printed as NAME = VALUE for the wanted names
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = ASSIGNMENT.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        text = match.group(2).strip()
+        if not re.fullmatch(NUMBER, text):
+            values[match.group(1)] = None
+            continue
+        if match.group(1) in values and values[match.group(1)] is None:
+            continue
+        values.setdefault(match.group(1), []).append(float(text))
+    return {name: None if found is None else (min(found), max(found)) for name, found in values.items()}
 
 
 def read_run(folder, bench, case):
@@ -290,9 +311,13 @@ def read_run(folder, bench, case):
     if exit_code != 0:
         last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
         return failed(run, f"signoff sim exited with {exit_code}: {last[0][:160]}")
+    count = summary_count(text, bench, case)
+    if count != 1:
+        return failed(run, f"{count} summary lines of signoff sim for {bench} at {case.title}")
     try:
-        run.figures = summary_figures(text, bench, case)
-    except ValueError as error:
+        run.figures = log_figures(run_log(folder / bench / case.key, bench, case),
+                                  {figure.name for figure in BENCHES[bench]})
+    except (ValueError, OSError) as error:
         return failed(run, str(error))
     return run
 
@@ -328,7 +353,7 @@ def margin(figure, value):
 def number(value):
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    return f"{value:.5g}"
+    return f"{value:.2f}" if abs(value) >= 1 else f"{value:.3g}"
 
 
 def judge(run, figure):
@@ -383,9 +408,9 @@ def corner_section(bench, runs):
     return lines, failures, misses
 
 
-def judged_list():
-    lines = ["| Bench | Figure | Limit or aim | Taken from |", "|---|---|---|---|"]
-    for bench in CORNER_BENCHES + ["mux_settle"]:
+def judged_list(benches):
+    lines = ["| Testbench | Figure | Limit or aim | Taken from |", "|---|---|---|---|"]
+    for bench in benches:
         for figure in BENCHES[bench]:
             if figure.judged:
                 lines.append(f"| {bench} | {figure.name} | {figure.limit_text()} {figure.unit} | {figure.source} |")
@@ -435,7 +460,7 @@ def corners_document(folder):
         "or cscale is refused by signoff at the crossings of passives against transistors, and is shown as refused. "
         "A failed run, an unreadable figure or a figure that was not printed is shown as FAILED.",
         "",
-    ] + judged_list() + ["", "## Results", ""]
+    ] + judged_list(CORNER_BENCHES) + ["", "## Results", ""]
     failures, misses = [], []
     for bench in CORNER_BENCHES:
         section, bench_failures, bench_misses = corner_section(bench, runs_by_bench[bench])

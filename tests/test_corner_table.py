@@ -11,26 +11,36 @@ FF_HOT = ct.CROSSINGS[1]
 SS_PASSIVES = ct.CROSSINGS[2]
 
 
-def write_run(folder, bench, case, text, exit_code=0, cpu=12.5):
+def write_run(folder, bench, case, figures, exit_code=0, cpu=12.5, label=None, log_name="run.log", extra=""):
+    # Leave what signoff sim leaves: its printed summary and the run folder's log
     place = folder / bench
     place.mkdir(parents=True, exist_ok=True)
-    (place / f"{case.key}.log").write_text(text)
+    name = "_".join([case.corner] + [f"{key}_{float(value)}" for key, value in sorted(case.settings)])
+    if label is None:
+        label = " ".join([case.corner] + [f"{key}={float(value)}" for key, value in sorted(case.settings)])
+    run = place / case.key / "spec" / bench / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / log_name).write_text("Circuit: bench\nmeas_time           =  1.2e-09 from=  0 to=  1e-09\n"
+                                + "".join(f"{key} = {value}\n" for key, value in figures) + extra)
+    summary = ", ".join(f"{key}={value}" for key, value in figures)
+    (place / f"{case.key}.log").write_text(f"{bench} {label}: {summary}\nNot a sign-off.\n")
     (place / f"{case.key}.json").write_text(json.dumps({"cpu_s": cpu, "exit": exit_code, "command": "x"}))
 
 
-def summary(bench, label, items):
-    return f"some log line\n{bench} {label}: " + ", ".join(f"{k}={v}" for k, v in items.items()) + "\nNot a sign-off.\n"
+def write_refusal(folder, bench, case, name):
+    place = folder / bench
+    place.mkdir(parents=True, exist_ok=True)
+    (place / f"{case.key}.log").write_text(f"SIGNOFF ERROR: the deck of bench {bench} never uses {{{name}}}, "
+                                           "which this row or its corners set\n")
+    (place / f"{case.key}.json").write_text(json.dumps({"cpu_s": 1, "exit": 2, "command": "x"}))
 
 
 def test_known_runs_give_a_known_table(tmp_path):
     print("corner_table: detector runs with a known table")
-    write_run(tmp_path, "detector", SS_COLD, summary("detector", "ss temp=-40.0",
-                                                     {"up": "0.1..0.6", "detector_cases": 4, "sign_errors": 0}))
-    write_run(tmp_path, "detector", FF_HOT, summary("detector", "ff temp=125.0 vdd=0.665",
-                                                    {"detector_cases": 4, "sign_errors": 2}), cpu=20)
+    write_run(tmp_path, "detector", SS_COLD, [("detector_cases", 4), ("sign_errors", 0)])
+    write_run(tmp_path, "detector", FF_HOT, [("detector_cases", 4), ("sign_errors", 2)], cpu=20)
     for case in ct.CROSSINGS[2:]:
-        write_run(tmp_path, "detector", case, "SIGNOFF ERROR: the deck of bench detector never uses {cscale}, "
-                  "which this row or its corners set\n", exit_code=2, cpu=1)
+        write_refusal(tmp_path, "detector", case, "cscale")
     runs = [ct.read_run(tmp_path, "detector", case) for case in ct.corner_cases("detector")]
     lines, failures, misses = ct.corner_section("detector", runs)
     assert lines[4] == "| sign_errors | decisions | at most 0 | 0 | **2 (misses by 2)** | refused | refused |"
@@ -41,18 +51,38 @@ def test_known_runs_give_a_known_table(tmp_path):
     assert "--at vdd=0.665 --at temp=125" in misses[0]
 
 
-def test_doubled_wire_line_is_kept_apart(tmp_path):
-    print("corner_table: the wscale 2 line of the same crossing is not read")
-    text = (summary("driver", "ss temp=-40.0 wscale=2", {"return_loss_db": 9.0})
-            + summary("driver", "ss temp=-40.0", {"return_loss_db": 13.0}))
-    write_run(tmp_path, "driver", SS_COLD, text)
+def test_every_printed_value_is_judged(tmp_path):
+    print("corner_table: repeated values of a figure give its worst, in both orders")
+    write_run(tmp_path, "crossing", SS_COLD, [("l1e_setup_ps", 16.7), ("l1e_setup_ps", 12.1)])
+    write_run(tmp_path, "crossing", FF_HOT, [("l1e_setup_ps", 12.1), ("l1e_setup_ps", 16.7)])
+    for case in (SS_COLD, FF_HOT):
+        run = ct.read_run(tmp_path, "crossing", case)
+        assert run.figures["l1e_setup_ps"] == (12.1, 16.7)
+        figure = next(figure for figure in ct.BENCHES["crossing"] if figure.name == "l1e_setup_ps")
+        assert ct.judge(run, figure) == ("**12.10 (misses by 2.90)**", "miss")
+
+
+def test_command_log_is_read(tmp_path):
+    print("corner_table: a command bench's figures come from its command.log")
+    write_run(tmp_path, "duty", SS_COLD, [("mismatch_trimmed_ps", 2.2684), ("rail_locks", 0)],
+              log_name="command.log")
+    run = ct.read_run(tmp_path, "duty", SS_COLD)
+    assert run.figures == {"mismatch_trimmed_ps": (2.2684, 2.2684), "rail_locks": (0.0, 0.0)}
+
+
+def test_doubled_wire_run_is_kept_apart(tmp_path):
+    print("corner_table: the wscale 2 run of the same crossing is not read")
+    write_run(tmp_path, "driver", SS_COLD, [("return_loss_db", 13.0)])
+    doubled = ct.Case(SS_COLD.key, SS_COLD.title, "ss", (("temp", -40), ("wscale", 2)))
+    write_run(tmp_path / "other", "driver", doubled, [("return_loss_db", 9.0)])
+    (tmp_path / "other" / "driver" / SS_COLD.key / "spec" / "driver" / "ss_temp_-40.0_wscale_2.0").rename(
+        tmp_path / "driver" / SS_COLD.key / "spec" / "driver" / "ss_temp_-40.0_wscale_2")
     run = ct.read_run(tmp_path, "driver", SS_COLD)
     assert run.figures["return_loss_db"] == (13.0, 13.0)
-    doubled = ct.wire_cases("driver")[3]
-    assert doubled.key == "ss_w2"
-    write_run(tmp_path, "driver", doubled, summary("driver", "ss wscale=2", {"return_loss_db": 12.5})
-              + summary("driver", "ss", {"return_loss_db": 12.9}))
-    assert ct.read_run(tmp_path, "driver", doubled).figures["return_loss_db"] == (12.5, 12.5)
+    wires = ct.wire_cases("driver")[3]
+    assert wires.key == "ss_w2"
+    write_run(tmp_path, "driver", wires, [("return_loss_db", 12.5)], label="ss wscale=2")
+    assert ct.read_run(tmp_path, "driver", wires).figures["return_loss_db"] == (12.5, 12.5)
 
 
 @pytest.mark.parametrize("low, high, limits, expected", [
@@ -89,29 +119,33 @@ def test_missing_run_fails(tmp_path):
     lines, failures, _ = ct.corner_section("clkgen", [run])
     assert "**FAILED**" in lines[4]
     assert any("no output" in failure for failure in failures)
+    write_run(tmp_path, "clkgen", FF_HOT, [("wck_freq_mhz", 781.25)])
+    (tmp_path / "clkgen" / FF_HOT.key / "spec" / "clkgen" / "ff_temp_125.0_vdd_0.665" / "run.log").unlink()
+    run = ct.read_run(tmp_path, "clkgen", FF_HOT)
+    assert run.status == "failed" and "0 run logs" in run.message
 
 
 def test_garbled_and_absent_figures_fail(tmp_path):
     print("corner_table: an unreadable or absent figure is a failure, never a zero")
-    write_run(tmp_path, "channel", SS_COLD, summary("channel", "ss temp=-40.0", {"loss_db": "1.4e1.2"}))
-    write_run(tmp_path, "channel", FF_HOT, summary("channel", "ff temp=125.0 vdd=0.665", {"delay_ns": 1.2}))
+    write_run(tmp_path, "channel", SS_COLD, [("loss_db", "1.4e1.2")])
+    write_run(tmp_path, "channel", FF_HOT, [("delay_ns", 1.2)])
     runs = [ct.read_run(tmp_path, "channel", case) for case in (SS_COLD, FF_HOT)]
     lines, failures, misses = ct.corner_section("channel", runs)
     assert lines[4] == "| loss_db | dB | 13.5 to 14.5 | **FAILED: unreadable** | **FAILED: not printed** |"
     assert len(failures) == 2 and misses == []
-    write_run(tmp_path, "channel", SS_PASSIVES, "channel ss cscale=0.9 rscale=0.9: loss_db\n")
-    run = ct.read_run(tmp_path, "channel", SS_PASSIVES)
-    assert run.status == "failed" and "unparsed" in run.message
+    write_run(tmp_path, "channel", SS_PASSIVES, [("loss_db", 14.0), ("loss_db", "nan")])
+    assert ct.read_run(tmp_path, "channel", SS_PASSIVES).figures["loss_db"] is None
 
 
 def test_failed_run_fails(tmp_path):
-    print("corner_table: a run that exits non-zero is a failure even with figures")
-    write_run(tmp_path, "serializer", SS_COLD, summary("serializer", "ss temp=-40.0", {"order_errors": 0})
-              + "Error: ngspice aborted\n", exit_code=1)
+    print("corner_table: a run that exits non-zero, or leaves no summary, is a failure even with figures")
+    write_run(tmp_path, "serializer", SS_COLD, [("order_errors", 0)], exit_code=1)
     run = ct.read_run(tmp_path, "serializer", SS_COLD)
     assert run.status == "failed" and "exited with 1" in run.message
-    write_run(tmp_path, "driver", ct.IREF_CASES[0], "SIGNOFF ERROR: the deck of bench driver never uses "
-              "{irefscale}, which this row or its corners set\n", exit_code=2)
+    write_run(tmp_path, "serializer", FF_HOT, [("order_errors", 0)], label="ff temp=125.0")
+    run = ct.read_run(tmp_path, "serializer", FF_HOT)
+    assert run.status == "failed" and "0 summary lines" in run.message
+    write_refusal(tmp_path, "driver", ct.IREF_CASES[0], "irefscale")
     assert ct.read_run(tmp_path, "driver", ct.IREF_CASES[0]).status == "failed"
 
 
@@ -137,9 +171,9 @@ def test_lane_rows_are_paired(tmp_path):
     (spec / "lane" / "ss" / "command.log").write_text("rank0_setup_ps = 306.8\nrank0_hold_ps = 317.1\n")
     lines, failures, misses = ct.lane_section(tmp_path, "run X")
     assert failures == []
-    assert "| eye_height_mv | mV | at least 35 | 87.5 | **-23 (misses by 58)** | -110.5 |" in lines
+    assert "| eye_height_mv | mV | at least 35 | 87.50 | **-23 (misses by 58)** | -110.5 |" in lines
     assert "| errors | bits | at most 0 | 0 | **2 (misses by 2)** | -2 |" in lines
-    assert "| rank0_hold_ps | ps | at least 15 | 317.1 | not in the run | none |" in lines
+    assert "| rank0_hold_ps | ps | at least 15 | 317.10 | not in the run | none |" in lines
     assert len(misses) == 2
     (spec / "values.csv").write_text("row,where,value,unit,netlist\neye_height,ss,eighty,mV,schematic\n")
     _, failures, _ = ct.lane_section(tmp_path, "run X")
