@@ -15,6 +15,7 @@ TIMING = "15 ps at every crossing (architecture, timing budget)"
 CONFIG = "signoff/bastap.toml"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "bastap.limits.toml"
 DUTY_SEEDS = "1,2"
+LANE_LOG_FIGURES = ["errors", "bits", "eye_height_mv", "eye_width_ui", "rank0_setup_ps", "rank0_hold_ps"]
 
 
 @dataclass(frozen=True)
@@ -353,7 +354,7 @@ def margin(figure, value):
 def number(value):
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
-    return f"{value:.2f}" if abs(value) >= 1 else f"{value:.3g}"
+    return f"{value:.2f}" if abs(value) >= 1 else f"{value:.4g}"
 
 
 def judge(run, figure):
@@ -501,23 +502,31 @@ def lane_figures(folder):
             name = row["figure"].removeprefix("lane.")
             figure = Figure(name, row.get("unit", ""), row.get("min"), row.get("max"), f"row {record['row']}")
             found.setdefault(name, {"figure": figure})[where] = value
+    # fill in from the command logs what the rows leave out
     for where, run in (("ss", "ss"), ("ss wscale=2", "ss_wscale_2")):
         log = folder / "spec" / "lane" / run / "command.log"
         if not log.is_file():
             continue
-        for name in ("rank0_setup_ps", "rank0_hold_ps"):
-            match = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", log.read_text(errors="replace"))
-            if match:
-                found.setdefault(name, {"figure": Figure(name, "ps", 15, None, TIMING)})[where] = float(match[-1])
+        text = log.read_text(errors="replace")
+        for name in LANE_LOG_FIGURES:
+            match = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", text)
+            if not match:
+                continue
+            entry = found.setdefault(name, {"figure": Figure(name, "ps", 15, None, TIMING)})
+            entry.setdefault(where, float(match[-1]))
     if not found:
         raise ValueError(f"no lane figure at ss in {values}")
     return found
 
 
+def signed(value):
+    return f"{value:+.2f}" if abs(value) >= 1 else f"{value:+.3g}"
+
+
 def change_text(figure, one, two):
     if figure.judged:
-        return f"{margin(figure, two) - margin(figure, one):+.4g}"
-    return f"{two - one:+.4g} (value)"
+        return signed(margin(figure, two) - margin(figure, one))
+    return f"{signed(two - one)} (value)"
 
 
 def cell(run, figure):
@@ -553,9 +562,10 @@ def wire_section(bench, runs):
                 texts.append("none")
             cells += texts
         lines.append(f"| {figure.name} | {figure.unit} | {figure.limit_text()} | " + " | ".join(cells) + " |")
-    lines.append("| CPU s of the run | s | | " + " | ".join(
-        " | ".join("not recorded" if r.cpu_s is None else f"{r.cpu_s:.0f}" for r in pair) + " | " for pair in pairs)
-        + " |")
+    costs = []
+    for pair in pairs:
+        costs += ["not recorded" if run.cpu_s is None else f"{run.cpu_s:.0f}" for run in pair] + [""]
+    lines.append("| CPU s of the run | s | | " + " | ".join(costs) + " |")
     lines.append("")
     for run in runs:
         if run.status != "ok":

@@ -106,10 +106,10 @@ def test_margin_sign_and_change():
     errors = ct.Figure("errors", "bits", None, 0)
     assert ct.margin(setup, 20.0) == 5.0 and ct.margin(setup, 9.0) == -6.0
     assert ct.margin(errors, 2.0) == -2.0
-    assert ct.change_text(setup, 30.0, 20.0) == "-10"
-    assert ct.change_text(setup, 20.0, 30.0) == "+10"
-    assert ct.change_text(errors, 0.0, 2.0) == "-2"
-    assert ct.change_text(ct.Figure("power", "uW"), 80.0, 90.0) == "+10 (value)"
+    assert ct.change_text(setup, 30.0, 20.0) == "-10.00"
+    assert ct.change_text(setup, 20.0, 30.0) == "+10.00"
+    assert ct.change_text(errors, 0.0, 2.0) == "-2.00"
+    assert ct.change_text(ct.Figure("power", "uW"), 80.0, 90.0) == "+10.00 (value)"
 
 
 def test_missing_run_fails(tmp_path):
@@ -171,8 +171,8 @@ def test_lane_rows_are_paired(tmp_path):
     (spec / "lane" / "ss" / "command.log").write_text("rank0_setup_ps = 306.8\nrank0_hold_ps = 317.1\n")
     lines, failures, misses = ct.lane_section(tmp_path, "run X")
     assert failures == []
-    assert "| eye_height_mv | mV | at least 35 | 87.50 | **-23 (misses by 58)** | -110.5 |" in lines
-    assert "| errors | bits | at most 0 | 0 | **2 (misses by 2)** | -2 |" in lines
+    assert "| eye_height_mv | mV | at least 35 | 87.50 | **-23 (misses by 58)** | -110.50 |" in lines
+    assert "| errors | bits | at most 0 | 0 | **2 (misses by 2)** | -2.00 |" in lines
     assert "| rank0_hold_ps | ps | at least 15 | 317.10 | not in the run | none |" in lines
     assert len(misses) == 2
     (spec / "values.csv").write_text("row,where,value,unit,netlist\neye_height,ss,eighty,mV,schematic\n")
