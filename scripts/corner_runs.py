@@ -34,11 +34,16 @@ def start(folder, bench, case):
     return process, log, time.monotonic(), words
 
 
+def revision():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
 def finish(folder, bench, case, status, usage, began, words):
     cpu = usage.ru_utime + usage.ru_stime
     exit_code = os.waitstatus_to_exitcode(status)
     record = {"cpu_s": round(cpu, 1), "wall_s": round(time.monotonic() - began, 1), "exit": exit_code,
-              "command": " ".join(words)}
+              "command": " ".join(words), "revision": revision()}
     (folder / bench / f"{case.key}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"corner_runs: done {bench} at {case.title}, exit {exit_code}, {cpu:.0f} CPU s", flush=True)
     return cpu
@@ -82,8 +87,6 @@ def main(argv=None):
     if args.only:
         plan = [(bench, case) for bench, case in plan if bench in args.only]
     folder.mkdir(parents=True, exist_ok=True)
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    (folder / "revision.txt").write_text((revision.stdout.strip() or "unknown") + "\n")
     print(f"corner_runs: {len(plan)} runs in {folder}, {args.slots} at once", flush=True)
     began = time.monotonic()
     total = run_plan(folder, plan, args.slots, args.keep)

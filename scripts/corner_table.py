@@ -68,6 +68,7 @@ class Run:
     message: str = ""
     figures: dict = field(default_factory=dict)
     cpu_s: float | None = None
+    revision: str = "not recorded"
 
 
 # judged and reported figures of every block bench
@@ -296,6 +297,7 @@ def read_run(folder, bench, case):
             record = json.loads(cost.read_text())
             run.cpu_s = float(record["cpu_s"])
             exit_code = int(record["exit"])
+            run.revision = str(record.get("revision", "not recorded"))
         except (ValueError, KeyError, TypeError):
             return failed(run, f"unreadable run record {cost}")
     else:
@@ -380,7 +382,7 @@ def judge(run, figure):
 # corners table
 def corner_section(bench, runs):
     figures = BENCHES[bench]
-    lines = [f"### {bench}", "", "| Figure | Unit | Limit or aim | " + " | ".join(r.case.title for r in runs) + " |",
+    lines = [f"### {bench}", "", f"Runs made on revision {revision_text(runs)}.", "", "| Figure | Unit | Limit or aim | " + " | ".join(r.case.title for r in runs) + " |",
              "|---" * (3 + len(runs)) + "|"]
     failures, misses = [], []
     for figure in figures:
@@ -418,9 +420,9 @@ def judged_list(benches):
     return lines
 
 
-def revision_text(folder):
-    path = folder / "revision.txt"
-    return path.read_text().strip() if path.is_file() else "not recorded"
+def revision_text(runs):
+    found = sorted({run.revision for run in runs})
+    return " and ".join(found) if found else "not recorded"
 
 
 def total_cpu(runs):
@@ -453,7 +455,7 @@ def corners_document(folder):
         "workers), not the 16 seeds of the duty row, so its figure is the worst of two seeds.",
         "",
         "Run `make corners` to repeat every run and rewrite this page. The runs are kept in build/corners, one "
-        f"folder a testbench and crossing. They were made on revision {revision_text(folder)}.",
+        "folder a testbench and crossing, and each testbench below names the revision that its runs were made on.",
         "",
         "## Judged figures",
         "",
@@ -535,7 +537,7 @@ def cell(run, figure):
 
 
 def wire_section(bench, runs):
-    lines = [f"### {bench}", "",
+    lines = [f"### {bench}", "", f"Runs made on revision {revision_text(runs)}.", "",
              "| Figure | Unit | Limit or aim | " + " | ".join(
                  f"{corner} wscale 1 | {corner} wscale 2 | change in margin" for corner in ("tt", "ss", "ff")) + " |",
              "|---" * 12 + "|"]
@@ -649,8 +651,8 @@ def wires_document(folder, lane_folder, label, with_duty):
         "negative change means the doubled wires cost margin. For a reported figure without a limit the change in "
         "its value is given. A figure in bold misses its limit or aim.",
         "",
-        f"Run `make wires` to repeat the runs (kept in build/wires) and rewrite this page. The block runs were made on "
-        f"revision {revision_text(folder)}.",
+        "Run `make wires` to repeat the runs (kept in build/wires) and rewrite this page. Each testbench below names "
+        "the revision that its runs were made on.",
         "",
         "## Results",
         "",

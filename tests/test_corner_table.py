@@ -43,9 +43,9 @@ def test_known_runs_give_a_known_table(tmp_path):
         write_refusal(tmp_path, "detector", case, "cscale")
     runs = [ct.read_run(tmp_path, "detector", case) for case in ct.corner_cases("detector")]
     lines, failures, misses = ct.corner_section("detector", runs)
-    assert lines[4] == "| sign_errors | decisions | at most 0 | 0 | **2 (misses by 2)** | refused | refused |"
-    assert lines[5] == "| detector_cases | decisions | at least 4 | 4 | 4 | refused | refused |"
-    assert lines[6] == "| CPU s of the run | s | | 12 | 20 | 1 | 1 |"
+    assert lines[6] == "| sign_errors | decisions | at most 0 | 0 | **2 (misses by 2)** | refused | refused |"
+    assert lines[7] == "| detector_cases | decisions | at least 4 | 4 | 4 | refused | refused |"
+    assert lines[8] == "| CPU s of the run | s | | 12 | 20 | 1 | 1 |"
     assert failures == []
     assert len(misses) == 1 and misses[0].startswith("detector at ff, 125 °C, 0.665 V: sign_errors = 2 decisions")
     assert "--at vdd=0.665 --at temp=125" in misses[0]
@@ -117,7 +117,7 @@ def test_missing_run_fails(tmp_path):
     run = ct.read_run(tmp_path, "clkgen", SS_COLD)
     assert run.status == "failed" and "no output" in run.message
     lines, failures, _ = ct.corner_section("clkgen", [run])
-    assert "**FAILED**" in lines[4]
+    assert "**FAILED**" in lines[6]
     assert any("no output" in failure for failure in failures)
     write_run(tmp_path, "clkgen", FF_HOT, [("wck_freq_mhz", 781.25)])
     (tmp_path / "clkgen" / FF_HOT.key / "spec" / "clkgen" / "ff_temp_125.0_vdd_0.665" / "run.log").unlink()
@@ -131,7 +131,7 @@ def test_garbled_and_absent_figures_fail(tmp_path):
     write_run(tmp_path, "channel", FF_HOT, [("delay_ns", 1.2)])
     runs = [ct.read_run(tmp_path, "channel", case) for case in (SS_COLD, FF_HOT)]
     lines, failures, misses = ct.corner_section("channel", runs)
-    assert lines[4] == "| loss_db | dB | 13.5 to 14.5 | **FAILED: unreadable** | **FAILED: not printed** |"
+    assert lines[6] == "| loss_db | dB | 13.5 to 14.5 | **FAILED: unreadable** | **FAILED: not printed** |"
     assert len(failures) == 2 and misses == []
     write_run(tmp_path, "channel", SS_PASSIVES, [("loss_db", 14.0), ("loss_db", "nan")])
     assert ct.read_run(tmp_path, "channel", SS_PASSIVES).figures["loss_db"] is None
