@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-TIMING = "15 ps at every crossing (architecture, timing budget)"
+TIMING = "the 15 ps timing budget of the architecture"
 CONFIG = "signoff/bastap.toml"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "bastap.limits.toml"
 DUTY_SEEDS = "1,2"
@@ -451,7 +451,7 @@ def corners_document(folder):
     lines += [
         "",
         "The ss corner already runs at 0.665 V. The IREF cases scale the driver's bias current and run only on the "
-        f"driver testbench. The duty testbench runs seeds {DUTY_SEEDS} at each crossing (DUTY_SEEDS={DUTY_SEEDS}, two "
+        f"driver testbench. The duty testbench runs seeds {DUTY_SEEDS.replace(',', ' and ')} at each crossing (DUTY_SEEDS={DUTY_SEEDS}, two "
         "workers), not the 16 seeds of the duty row, so its figure is the worst of two seeds.",
         "",
         "Run `make corners` to repeat every run and rewrite this page. The runs are kept in build/corners, one "
@@ -470,10 +470,14 @@ def corners_document(folder):
         lines += section
         failures += bench_failures
         misses += bench_misses
+    refused = [f"{run.bench} at {run.case.title}" for run in every_run if run.status == "refused"]
     lines += ["## Misses and failures", ""]
     lines += [f"- Miss: {miss}" for miss in misses] + [f"- Failure: {failure}" for failure in failures]
+    if refused:
+        lines.append(f"- Not run, refused by signoff because the deck never names rscale or cscale: "
+                     f"{', '.join(refused)}")
     if not misses and not failures:
-        lines.append("Every judged figure met its limit or aim at every crossing.")
+        lines.append("Every judged figure met its limit or aim at every crossing that ran.")
     lines += ["", "## CPU time", "",
               f"The {len(every_run)} runs took {total_cpu(every_run):.0f} CPU s in all (ngspice and signoff, "
               "children included), as listed under each testbench above.", ""]
