@@ -136,6 +136,8 @@ BENCHES = {
         Figure("vtail_min_v", "V"),
         Figure("vtail_static_v", "V"),
         Figure("driver_ma", "mA"),
+        Figure("vb_ripple_mv", "mV"),
+        Figure("tail_gate_ripple_mv", "mV"),
     ],
     "detector": [
         Figure("sign_errors", "decisions", None, 0, "the detector_sign row"),
