@@ -35,8 +35,13 @@ def start(folder, bench, case):
 
 
 def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
+    # Name the last commit that changed the design, not this script or the pages
+    design = ["xschem", "spice", "benches", "signoff", "rtl", "model"]
+    done = subprocess.run(["git", "log", "-1", "--format=%h", "--"] + design, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--"] + design,
+                             capture_output=True, text=True)
+    name = done.stdout.strip() or "unknown"
+    return name + ("-dirty" if changed.stdout.strip() else "")
 
 
 def finish(folder, bench, case, status, usage, began, words):
