@@ -120,6 +120,7 @@ BENCHES = {
         Figure("entry_setup_margin_ps", "ps", 15, None, TIMING),
         Figure("entry_hold_margin_ps", "ps", 15, None, TIMING),
         Figure("tap_skew_ps", "ps"),
+        Figure("tap_offset_max_ps", "ps"),
         Figure("tap_jitter_ps", "ps"),
         Figure("clock_to_tap_ps", "ps"),
     ],
