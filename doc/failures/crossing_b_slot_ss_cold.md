@@ -10,8 +10,8 @@ This is the slow falling B-slot edge of the rank 3 mux described in design revie
 
 ## Fix
 
-Not fixed here. Rank 3 must launch the B slot at least 8.4 ps earlier at ss and -40 °C, on top of what R2 asks for with the wires doubled, while keeping 15 ps of hold at ff. The fix belongs to the serializer's rank 3.
+The B slot needed at least 8.4 ps more setup at ss and -40 °C, with 15 ps of hold kept at ff. The later revision of rank 3 and the clock cells (mux2_tspc, ck_delay, div2_tspc and latch_hr in revision 75628fe) gives it: the same run then shows an L1E setup of 26.6 ps at ss and -40 °C and 29.4 ps at ff with 125 °C and 0.665 V, and the worst hold is 21.1 ps.
 
 ## Run
 
-`signoff sim signoff/bastap.toml crossing --corner ss --at temp=-40` from `make corners`, transistors (schematic netlists of the leaf cells), after the junction areas were added. The table is in the crossed-corner page.
+`signoff sim signoff/bastap.toml crossing --corner ss --at temp=-40` from `make corners`, transistors (schematic netlists of the leaf cells), at revision 295e160 (junction areas added) and again at revision 75628fe. The table is in the crossed-corner page.
