@@ -356,6 +356,12 @@ def margin(figure, value):
     return min(sides)
 
 
+def shortfall(figure, value):
+    # Say how far a value lies outside its limit, and on which side
+    word = "short" if figure.low is not None and value < figure.low else "over"
+    return f"{number(-margin(figure, value))} {figure.unit} {word}"
+
+
 def number(value):
     if value == int(value) and abs(value) < 1e6:
         return str(int(value))
@@ -396,8 +402,8 @@ def corner_section(bench, runs):
             if problem == "miss":
                 value = worst(figure, run.figures[figure.name])
                 misses.append(f"{bench} at {run.case.title}: {figure.name} = {number(value)} {figure.unit} against "
-                              f"{figure.limit_text()} ({figure.source}), {number(-margin(figure, value))} "
-                              f"{figure.unit} short (`{run.case.command(bench)}`)")
+                              f"{figure.limit_text()} ({figure.source}), {shortfall(figure, value)} "
+                              f"(`{run.case.command(bench)}`)")
             elif problem:
                 failures.append(f"{bench} at {run.case.title}: {problem} (`{run.case.command(bench)}`)")
         lines.append(f"| {figure.name} | {figure.unit} | {figure.limit_text()} | " + " | ".join(cells) + " |")
@@ -560,7 +566,7 @@ def wire_section(bench, runs):
                 if problem == "miss":
                     value = worst(figure, run.figures[figure.name])
                     misses.append(f"{bench} at {run.case.title}: {figure.name} = {number(value)} {figure.unit} "
-                                  f"against {figure.limit_text()}, {number(-margin(figure, value))} {figure.unit} short")
+                                  f"against {figure.limit_text()}, {shortfall(figure, value)}")
                 elif problem:
                     failures.append(f"{bench} at {run.case.title}: {problem}")
             values = [run.figures.get(figure.name) if run.status == "ok" else None for run in (one, two)]
@@ -604,7 +610,7 @@ def lane_section(lane_folder, label):
             if room < 0:
                 texts.append(f"**{number(value)} (misses by {number(-room)})**")
                 misses.append(f"lane at {where}: {name} = {number(value)} {figure.unit} against "
-                              f"{figure.limit_text()}, {number(-room)} {figure.unit} short")
+                              f"{figure.limit_text()}, {shortfall(figure, value)}")
             else:
                 texts.append(number(value))
         both = [entry.get(where) for where in ("ss", "ss wscale=2")]

@@ -48,7 +48,7 @@ def test_known_runs_give_a_known_table(tmp_path):
     assert lines[8] == "| CPU s of the run | s | | 12 | 20 | 1 | 1 |"
     assert failures == []
     assert len(misses) == 1 and misses[0].startswith("detector at ff, 125 °C, 0.665 V: sign_errors = 2 decisions")
-    assert "--at vdd=0.665 --at temp=125" in misses[0]
+    assert "--at vdd=0.665 --at temp=125" in misses[0] and "2 decisions over" in misses[0]
 
 
 def test_every_printed_value_is_judged(tmp_path):
@@ -106,6 +106,7 @@ def test_margin_sign_and_change():
     errors = ct.Figure("errors", "bits", None, 0)
     assert ct.margin(setup, 20.0) == 5.0 and ct.margin(setup, 9.0) == -6.0
     assert ct.margin(errors, 2.0) == -2.0
+    assert ct.shortfall(setup, 9.0) == "6 ps short" and ct.shortfall(errors, 2.0) == "2 bits over"
     assert ct.change_text(setup, 30.0, 20.0) == "-10.00"
     assert ct.change_text(setup, 20.0, 30.0) == "+10.00"
     assert ct.change_text(errors, 0.0, 2.0) == "-2.00"
