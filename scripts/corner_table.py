@@ -193,7 +193,9 @@ def wire_cases(bench):
 
 
 def duty_wire_cases():
-    return [Case(f"{corner}_w2", f"{corner}, wscale 2", corner, (("wscale", 2),)) for corner in ("tt", "ss", "ff")]
+    # keep the 16 seeds inside two cores
+    return [Case(f"{corner}_w2", f"{corner}, wscale 2", corner, (("wscale", 2),), (("DUTY_WORKERS", "2"),))
+            for corner in ("tt", "ss", "ff")]
 
 
 def corners_plan():
@@ -623,7 +625,7 @@ def duty_section(folder, with_duty, lane_folder, label):
     lines = ["### duty", ""]
     if not with_duty:
         return lines + ["The duty testbench was not run with doubled wires (WIRES_DUTY was not set). Its 16 seeds at "
-                        "three corners cost about 55 CPU minutes.", ""], [], []
+                        "three corners cost about 55 CPU minutes. Run `make wires WIRES_DUTY=1` to add it.", ""], [], []
     runs = [read_run(folder, "duty", case) for case in duty_wire_cases()]
     figure = BENCHES["duty"][0]
     base = {}
