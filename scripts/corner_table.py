@@ -317,7 +317,8 @@ def read_run(folder, bench, case):
     if exit_code is None:
         return failed(run, "no exit code recorded")
     if exit_code != 0:
-        last = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
+        last = [line for line in text.splitlines()
+                if line.strip() and not line.startswith("Not a sign-off")][-1:] or ["no output"]
         return failed(run, f"signoff sim exited with {exit_code}: {last[0][:160]}")
     count = summary_count(text, bench, case)
     if count != 1:
