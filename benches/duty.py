@@ -33,7 +33,10 @@ RC_NODES = ["xdet.xaverage.mid", "xdet.avg", "xdet.xaverage.midb", "xdet.avgb"]
 # Decision timing: the StrongARM fires once, on a WCK rise after the clock path has run
 # a few periods from its operating point.
 SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "3")) * CK_PERIOD + 30e-12
-DECIDE_STOP = SAMPLE_AT + 100e-12
+
+# Read DCC_UP 150 ps after the sample. With the junctions a decision took 105 to 123 ps at
+# ss, so a read at 100 ps sent 44 % of them to the long run.
+DECIDE_STOP = SAMPLE_AT + 150e-12
 LONG_DECISION = 600e-12
 DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
 
@@ -50,7 +53,7 @@ NOMINAL = 64
 
 # Change of the settled detector input a code (V) by process, the mean of earlier runs of
 # this bench, only to aim the first decisions of a seed
-SLOPE_A_CODE = {"tt": 1.9e-3, "ss": 3.1e-3, "ff": 1.4e-3}
+SLOPE_A_CODE = {"tt": 1.2e-3, "ss": 2.75e-3, "ff": 0.82e-3}
 
 # Trip sweep of the detector alone: WCK rise and read-out, and the coarse and fine steps
 TRIP_WCK_AT = 50e-12
