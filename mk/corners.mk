@@ -1,17 +1,20 @@
 # Crossed corners and doubled wires, outside CI
 
 CORNER_SLOTS ?= 2
+CORNER_BENCHES ?=
 WIRES_DUTY ?=
 LANE_RUN ?= build/signoff/bastap
 LANE_LABEL ?= the signoff run in $(LANE_RUN)
 
 .PHONY: corners wires
 
-# run every block bench at the crossings, then write the table even if runs failed
+# run every block bench at the crossed corners, then write the table even if runs failed
 corners: netlist
 	rm -rf build/corners
-	$(VENV_PYTHON) scripts/corner_runs.py corners --runs build/corners --slots $(CORNER_SLOTS)
-	$(VENV_PYTHON) scripts/corner_table.py corners --runs build/corners --output doc/corners.md
+	$(VENV_PYTHON) scripts/corner_runs.py corners --runs build/corners --slots $(CORNER_SLOTS) \
+	  $(if $(CORNER_BENCHES),--only $(CORNER_BENCHES))
+	$(VENV_PYTHON) scripts/corner_table.py corners --runs build/corners --output doc/corners.md \
+	  $(if $(CORNER_BENCHES),--only $(CORNER_BENCHES))
 
 # run the block benches at wscale 1 and 2, the 16-seed duty bench only with WIRES_DUTY=1
 wires: netlist

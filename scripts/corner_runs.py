@@ -10,14 +10,14 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from scripts.corner_table import CONFIG, corners_plan, wires_plan  # noqa: E402
+from scripts.corner_table import corners_plan, wires_plan  # noqa: E402
 
 # The duty bench runs its seeds in two workers, so it takes both slots.
 SLOTS = {"duty": 2}
 
 
 def command(bench, case, out):
-    return ["signoff", "sim", CONFIG, bench, "--corner", case.corner] + case.at_options() + ["--out", str(out)]
+    return ["signoff", "sim", case.config, bench, "--corner", case.corner] + case.at_options() + ["--out", str(out)]
 
 
 def start(folder, bench, case):
@@ -36,7 +36,7 @@ def start(folder, bench, case):
 
 def revision():
     # Name the last commit that changed the design, not this script or the pages
-    design = ["xschem", "spice", "benches", "signoff", "rtl", "model"]
+    design = ["xschem", "spice", "benches", "signoff", "corners", "rtl", "model"]
     done = subprocess.run(["git", "log", "-1", "--format=%h", "--"] + design, capture_output=True, text=True)
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--"] + design,
                              capture_output=True, text=True)

@@ -13,7 +13,9 @@ from pathlib import Path
 
 TIMING = "the 15 ps timing budget of the architecture"
 CONFIG = "signoff/bastap.toml"
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "bastap.limits.toml"
+CROSSED_CONFIG = "corners/bastap_crossed.toml"
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "bastap.limits.toml"
 DUTY_SEEDS = "1,2"
 LANE_LOG_FIGURES = ["errors", "bits", "eye_height_mv", "eye_width_ui", "rank0_setup_ps", "rank0_hold_ps"]
 
@@ -47,6 +49,7 @@ class Case:
     corner: str
     settings: tuple = ()
     environment: tuple = ()
+    config: str = CONFIG
 
     def at_options(self):
         options = []
@@ -55,7 +58,7 @@ class Case:
         return options
 
     def command(self, bench):
-        words = ["signoff sim", CONFIG, bench, "--corner", self.corner] + self.at_options()
+        words = ["signoff sim", self.config, bench, "--corner", self.corner] + self.at_options()
         prefix = " ".join(f"{name}={value}" for name, value in self.environment)
         return (prefix + " " if prefix else "") + " ".join(words)
 
@@ -162,11 +165,12 @@ BENCHES = {
     ],
 }
 
+# corners of corners/bastap_crossed.toml
 CROSSINGS = [
-    Case("ss_cold", "ss, -40 °C", "ss", (("temp", -40),)),
-    Case("ff_hot_low", "ff, 125 °C, 0.665 V", "ff", (("vdd", 0.665), ("temp", 125))),
-    Case("ss_passives_low", "ss, R and C -10 %", "ss", (("rscale", 0.9), ("cscale", 0.9))),
-    Case("ff_passives_high", "ff, R and C +10 %", "ff", (("rscale", 1.1), ("cscale", 1.1))),
+    Case("ss_cold", "ss, -40 °C", "ss_cold", config=CROSSED_CONFIG),
+    Case("ff_hot_low", "ff, 125 °C, 0.665 V", "ff_hot_low", config=CROSSED_CONFIG),
+    Case("ss_rc_low", "ss, R and C -10 %", "ss_rc_low", config=CROSSED_CONFIG),
+    Case("ff_rc_high", "ff, R and C +10 %", "ff_rc_high", config=CROSSED_CONFIG),
 ]
 IREF_CASES = [Case(f"{corner}_iref_{scale:g}", f"{corner}, IREF {'-' if scale < 1 else '+'}10 %", corner,
                    (("irefscale", scale),))
@@ -176,13 +180,12 @@ CORNER_BENCHES = ["clkgen", "dcc_range", "serializer", "crossing", "ffe_delay", 
 WIRE_BENCHES = ["clkgen", "dcc_range", "serializer", "crossing", "ffe_delay", "mux_settle", "driver", "detector",
                 "word_source_check"]
 DUTY_ENVIRONMENT = (("DUTY_SEEDS", DUTY_SEEDS), ("DUTY_WORKERS", "2"))
-REFUSED = re.compile(r"SIGNOFF ERROR: the deck of bench \S+ never uses \{(rscale|cscale)\}")
 ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=(.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def corner_cases(bench):
-    cases = [Case(c.key, c.title, c.corner, c.settings, DUTY_ENVIRONMENT if bench == "duty" else ())
+    cases = [Case(c.key, c.title, c.corner, c.settings, DUTY_ENVIRONMENT if bench == "duty" else (), c.config)
              for c in CROSSINGS]
     return cases + IREF_CASES if bench == "driver" else cases
 
@@ -200,6 +203,15 @@ def duty_wire_cases():
 
 def corners_plan():
     return [(bench, case) for bench in CORNER_BENCHES for case in corner_cases(bench)]
+
+
+def crossed_corners(path=ROOT / CROSSED_CONFIG):
+    # Read process, supply, temperature and passives of each crossed corner
+    corners = {}
+    for entry in tomllib.loads(path.read_text()).get("corner", []):
+        params = entry.get("params", {})
+        corners[entry["name"]] = (entry["process"], entry["vdd"], entry["temp"], params["rscale"], params["cscale"])
+    return corners
 
 
 def wires_plan(with_duty):
@@ -262,14 +274,17 @@ def run_log(out, bench, case):
     # Find the log of the run folder whose name carries exactly the case's settings
     found = []
     for place in sorted((out / "spec" / bench).glob("*")):
-        words = place.name.split("_")
-        if len(words) % 2 != 1:
+        # Take the corner name whole, since a crossed corner's name holds underscores
+        if place.name != case.corner and not place.name.startswith(case.corner + "_"):
+            continue
+        words = place.name[len(case.corner) + 1:].split("_") if place.name != case.corner else []
+        if len(words) % 2:
             continue
         try:
-            settings = {words[i]: float(words[i + 1]) for i in range(1, len(words), 2)}
+            settings = {words[i]: float(words[i + 1]) for i in range(0, len(words), 2)}
         except ValueError:
             continue
-        if words[0] == case.corner and same_settings(settings, case.settings):
+        if same_settings(settings, case.settings):
             found += [path for path in (place / "run.log", place / "command.log") if path.is_file()]
     if len(found) != 1:
         raise ValueError(f"{len(found)} run logs for {bench} at {case.title} in {out / 'spec' / bench}")
@@ -310,16 +325,12 @@ def read_run(folder, bench, case):
     if not log.is_file():
         return failed(run, f"no output at {log}")
     text = log.read_text(errors="replace")
-    if REFUSED.search(text):
-        run.status = "refused"
-        run.message = REFUSED.search(text).group(0).removeprefix("SIGNOFF ERROR: ")
-        return run
     if exit_code is None:
         return failed(run, "no exit code recorded")
     if exit_code != 0:
         last = [line for line in text.splitlines()
                 if line.strip() and not line.startswith("Not a sign-off")][-1:] or ["no output"]
-        return failed(run, f"signoff sim exited with {exit_code}: {last[0][:160]}")
+        return failed(run, f"signoff sim exited with {exit_code}: {last[0][:300]}")
     count = summary_count(text, bench, case)
     if count != 1:
         return failed(run, f"{count} summary lines of signoff sim for {bench} at {case.title}")
@@ -373,8 +384,6 @@ def number(value):
 
 def judge(run, figure):
     # Return the cell text and a miss or failure message, or None
-    if run.status == "refused":
-        return "refused", None
     if run.status == "failed":
         return "**FAILED**", None
     pair = run.figures.get(figure.name, "absent")
@@ -416,10 +425,6 @@ def corner_section(bench, runs):
     for run in runs:
         if run.status == "failed":
             failures.append(f"{bench} at {run.case.title}: {run.message} (`{run.case.command(bench)}`)")
-        elif run.status == "refused":
-            lines.append(f"At {run.case.title} signoff refused the run, because {run.message}.")
-    if any(run.status == "refused" for run in runs):
-        lines.append("")
     return lines, failures, misses
 
 
@@ -441,55 +446,77 @@ def total_cpu(runs):
     return sum(run.cpu_s for run in runs if run.cpu_s is not None)
 
 
-def corners_document(folder):
-    runs_by_bench = {bench: [read_run(folder, bench, case) for case in corner_cases(bench)]
-                     for bench in CORNER_BENCHES}
+def corners_document(folder, only=None):
+    benches = [bench for bench in CORNER_BENCHES if only is None or bench in only]
+    skipped = [bench for bench in CORNER_BENCHES if bench not in benches]
+    runs_by_bench = {bench: [read_run(folder, bench, case) for case in corner_cases(bench)] for bench in benches}
     every_run = [run for runs in runs_by_bench.values() for run in runs]
+    corners = crossed_corners()
     lines = [
         "# Crossed corners",
         "",
         "The locked corners pair the slow process with 125 °C and the fast process with -40 °C. The specification "
         "allows 0.7 V ±5 %, -40 to 125 °C and resistors and capacitors ±10 %, so each block's shortest testbench is "
-        "also run once at the crossings below. Every figure comes from transistors (schematic netlists of the leaf "
-        "cells), and every column is one `signoff sim` run of the testbench at the corner and settings named.",
+        "also run at the crossed corners below. Every figure comes from transistors (schematic netlists of the leaf "
+        "cells), and every column is one `signoff sim` run of the testbench at the corner named.",
         "",
-        "| Crossing | Corner | Settings | Command |",
-        "|---|---|---|---|",
+        f"The crossed corners are defined in the configuration {CROSSED_CONFIG}, which includes "
+        f"{CONFIG} and adds four corners. It is kept outside signoff/, because CI runs every configuration "
+        "in that folder. The rows of the included configuration are judged at these corners too, so a summary "
+        "of `signoff sim` may name a row that misses at a crossed corner.",
+        "",
+        "| Crossed corner | Process | Supply (V) | Temperature (°C) | rscale and cscale | Command |",
+        "|---|---|---|---|---|---|",
     ]
-    for case in CROSSINGS + IREF_CASES:
-        settings = ", ".join(f"{name} = {value:g}" for name, value in case.settings)
-        bench = "driver" if case in IREF_CASES else "BENCH"
-        lines.append(f"| {case.title} | {case.corner} | {settings} | `{case.command(bench)}` |")
+    for case in CROSSINGS:
+        if case.corner not in corners:
+            raise ValueError(f"corner {case.corner} is not in {CROSSED_CONFIG}")
+        process, vdd, temp, rscale, cscale = corners[case.corner]
+        passives = f"{rscale:g}" if rscale == cscale else f"{rscale:g} and {cscale:g}"
+        lines.append(f"| {case.corner} ({case.title}) | {process} | {vdd:g} | {temp:g} | {passives} | "
+                     f"`{case.command('BENCH')}` |")
     lines += [
         "",
-        "The ss corner already runs at 0.665 V. The IREF cases scale the driver's bias current and run only on the "
-        f"driver testbench. The duty testbench runs seeds {DUTY_SEEDS.replace(',', ' and ')} at each crossing (DUTY_SEEDS={DUTY_SEEDS}, two "
-        "workers), not the 16 seeds of the duty row, so its figure is the worst of two seeds.",
+        "The driver testbench also runs with its bias current scaled at the locked corners of "
+        f"{CONFIG}, as listed below.",
+        "",
+        "| Case | Corner | Settings | Command |",
+        "|---|---|---|---|",
+    ]
+    for case in IREF_CASES:
+        settings = ", ".join(f"{name} = {value:g}" for name, value in case.settings)
+        lines.append(f"| {case.title} | {case.corner} | {settings} | `{case.command('driver')}` |")
+    lines += [
+        "",
+        f"The duty testbench runs seeds {DUTY_SEEDS.replace(',', ' and ')} at each crossed corner "
+        f"(DUTY_SEEDS={DUTY_SEEDS}, two workers), not the 16 seeds of the duty row, so its figure is the worst of "
+        "two seeds.",
         "",
         "Run `make corners` to repeat every run and rewrite this page. The runs are kept in build/corners, one "
-        "folder a testbench and crossing, and each testbench below names the revision that its runs were made on.",
+        "folder a testbench and case, and each testbench below names the revision that its runs were made on. "
+        "`make corners CORNER_BENCHES=\"detector channel\"` runs only the testbenches named, and this page then "
+        "lists the others as not yet run.",
         "",
         "## Judged figures",
         "",
-        "A figure in bold misses its limit or aim, and the amount is given. A testbench whose deck never uses rscale "
-        "or cscale is refused by signoff at the crossings of passives against transistors, and is shown as refused. "
-        "A failed run, an unreadable figure or a figure that was not printed is shown as FAILED.",
+        "A figure in bold misses its limit or aim, and the amount is given. A failed run, including a run that "
+        "signoff refused, an unreadable figure or a figure that was not printed is shown as FAILED.",
         "",
     ] + judged_list(CORNER_BENCHES) + ["", "## Results", ""]
     failures, misses = [], []
-    for bench in CORNER_BENCHES:
+    for bench in benches:
         section, bench_failures, bench_misses = corner_section(bench, runs_by_bench[bench])
         lines += section
         failures += bench_failures
         misses += bench_misses
-    refused = [f"{run.bench} at {run.case.title}" for run in every_run if run.status == "refused"]
+    if skipped:
+        lines += [f"Not yet run at the crossed corners, so no figure is given: {', '.join(skipped)}.", ""]
     lines += ["## Misses and failures", ""]
     lines += [f"- Miss: {miss}" for miss in misses] + [f"- Failure: {failure}" for failure in failures]
-    if refused:
-        lines.append(f"- Not run, refused by signoff because the deck never names rscale or cscale: "
-                     f"{', '.join(refused)}")
+    if skipped:
+        lines.append(f"- Not yet run: {', '.join(skipped)}")
     if not misses and not failures:
-        lines.append("Every judged figure met its limit or aim at every crossing that ran.")
+        lines.append("Every judged figure met its limit or aim at every case that ran.")
     lines += ["", "## CPU time", "",
               f"The {len(every_run)} runs took {total_cpu(every_run):.0f} CPU s in all (ngspice and signoff, "
               "children included), as listed under each testbench above.", ""]
@@ -704,13 +731,14 @@ def main(argv=None):
                         help="folder of the signoff run that holds the lane at ss")
     parser.add_argument("--lane-label", default=None, help="how the page names that run")
     parser.add_argument("--duty", action="store_true", help="read the duty runs with doubled wires")
+    parser.add_argument("--only", nargs="+", choices=CORNER_BENCHES, help="crossed corners of these benches alone")
     args = parser.parse_args(argv)
 
     if args.table == "corners":
         folder = args.runs or Path("build/corners")
         output = args.output or Path("doc/corners.md")
         print(f"corner_table: reading the runs in {folder}", flush=True)
-        lines, failures, misses = corners_document(folder)
+        lines, failures, misses = corners_document(folder, args.only)
     else:
         folder = args.runs or Path("build/wires")
         output = args.output or Path("doc/wires_doubled.md")

@@ -9,6 +9,7 @@ from scripts import corner_table as ct
 SS_COLD = ct.CROSSINGS[0]
 FF_HOT = ct.CROSSINGS[1]
 SS_PASSIVES = ct.CROSSINGS[2]
+FF_PASSIVES = ct.CROSSINGS[3]
 
 
 def write_run(folder, bench, case, figures, exit_code=0, cpu=12.5, label=None, log_name="run.log", extra=""):
@@ -36,19 +37,52 @@ def write_refusal(folder, bench, case, name):
 
 
 def test_known_runs_give_a_known_table(tmp_path):
-    print("corner_table: detector runs with a known table")
+    print("corner_table: detector runs with a known table, a refusal failing")
     write_run(tmp_path, "detector", SS_COLD, [("detector_cases", 4), ("sign_errors", 0)])
     write_run(tmp_path, "detector", FF_HOT, [("detector_cases", 4), ("sign_errors", 2)], cpu=20)
-    for case in ct.CROSSINGS[2:]:
-        write_refusal(tmp_path, "detector", case, "cscale")
+    write_run(tmp_path, "detector", SS_PASSIVES, [("detector_cases", 3), ("sign_errors", 0)], cpu=9)
+    write_refusal(tmp_path, "detector", FF_PASSIVES, "cscale")
     runs = [ct.read_run(tmp_path, "detector", case) for case in ct.corner_cases("detector")]
     lines, failures, misses = ct.corner_section("detector", runs)
-    assert lines[6] == "| sign_errors | decisions | at most 0 | 0 | **2 (misses by 2)** | refused | refused |"
-    assert lines[7] == "| detector_cases | decisions | at least 4 | 4 | 4 | refused | refused |"
-    assert lines[8] == "| CPU s of the run | s | | 12 | 20 | 1 | 1 |"
-    assert failures == []
-    assert len(misses) == 1 and misses[0].startswith("detector at ff, 125 °C, 0.665 V: sign_errors = 2 decisions")
-    assert "--at vdd=0.665 --at temp=125" in misses[0] and "2 decisions over" in misses[0]
+    assert lines[6] == "| sign_errors | decisions | at most 0 | 0 | **2 (misses by 2)** | 0 | **FAILED** |"
+    assert lines[7] == "| detector_cases | decisions | at least 4 | 4 | 4 | **3 (misses by 1)** | **FAILED** |"
+    assert lines[8] == "| CPU s of the run | s | | 12 | 20 | 9 | 1 |"
+    assert len(failures) == 1 and "exited with 2" in failures[0] and "never uses {cscale}" in failures[0]
+    assert len(misses) == 2 and misses[0].startswith("detector at ff, 125 °C, 0.665 V: sign_errors = 2 decisions")
+    assert "`signoff sim corners/bastap_crossed.toml detector --corner ff_hot_low`" in misses[0]
+    assert "2 decisions over" in misses[0] and "1 decisions short" in misses[1]
+
+
+def test_crossed_corners_come_from_their_configuration():
+    print("corner_table: the four crossed corners, their settings and the locked parameter keys")
+    corners = ct.crossed_corners()
+    assert corners == {
+        "ss_cold": ("ss", 0.665, -40, 1.1, 1.1),
+        "ff_hot_low": ("ff", 0.665, 125, 0.9, 0.9),
+        "ss_rc_low": ("ss", 0.665, 125, 0.9, 0.9),
+        "ff_rc_high": ("ff", 0.735, -40, 1.1, 1.1),
+    }
+    assert [case.corner for case in ct.CROSSINGS] == list(corners)
+    assert all(case.config == ct.CROSSED_CONFIG and case.settings == () for case in ct.CROSSINGS)
+    config = ct.tomllib.loads((ct.ROOT / ct.CROSSED_CONFIG).read_text())
+    locked = ct.tomllib.loads(ct.LIMITS.read_text())["corner"][0]["params"]
+    assert config["include"] == ct.CONFIG
+    for entry in config["corner"]:
+        assert entry["params"].keys() == locked.keys()
+        assert {key: entry["params"][key] for key in ("cwire", "wscale", "vt_sigma_fin")} == \
+            {key: locked[key] for key in ("cwire", "wscale", "vt_sigma_fin")}
+    assert all(case.config == ct.CONFIG for case in ct.IREF_CASES)
+
+
+def test_corner_with_underscores_finds_its_folder(tmp_path):
+    print("corner_table: ss_rc_low is not read from the ss folder, nor ss from ss_rc_low")
+    write_run(tmp_path, "channel", SS_PASSIVES, [("loss_db", 14.1)])
+    locked_ss = ct.Case(SS_PASSIVES.key, "ss", "ss")
+    write_run(tmp_path / "other", "channel", locked_ss, [("loss_db", 13.0)])
+    (tmp_path / "other" / "channel" / SS_PASSIVES.key / "spec" / "channel" / "ss").rename(
+        tmp_path / "channel" / SS_PASSIVES.key / "spec" / "channel" / "ss")
+    assert ct.read_run(tmp_path, "channel", SS_PASSIVES).figures["loss_db"] == (14.1, 14.1)
+    assert ct.run_log(tmp_path / "channel" / SS_PASSIVES.key, "channel", locked_ss).parent.name == "ss"
 
 
 def test_every_printed_value_is_judged(tmp_path):
@@ -72,12 +106,14 @@ def test_command_log_is_read(tmp_path):
 
 def test_doubled_wire_run_is_kept_apart(tmp_path):
     print("corner_table: the wscale 2 run of the same crossing is not read")
-    write_run(tmp_path, "driver", SS_COLD, [("return_loss_db", 13.0)])
-    doubled = ct.Case(SS_COLD.key, SS_COLD.title, "ss", (("temp", -40), ("wscale", 2)))
+    iref = ct.IREF_CASES[2]
+    assert iref.key == "ss_iref_0.9"
+    write_run(tmp_path, "driver", iref, [("return_loss_db", 13.0)])
+    doubled = ct.Case(iref.key, iref.title, "ss", (("irefscale", 0.9), ("wscale", 2)))
     write_run(tmp_path / "other", "driver", doubled, [("return_loss_db", 9.0)])
-    (tmp_path / "other" / "driver" / SS_COLD.key / "spec" / "driver" / "ss_temp_-40.0_wscale_2.0").rename(
-        tmp_path / "driver" / SS_COLD.key / "spec" / "driver" / "ss_temp_-40.0_wscale_2")
-    run = ct.read_run(tmp_path, "driver", SS_COLD)
+    (tmp_path / "other" / "driver" / iref.key / "spec" / "driver" / "ss_irefscale_0.9_wscale_2.0").rename(
+        tmp_path / "driver" / iref.key / "spec" / "driver" / "ss_irefscale_0.9_wscale_2")
+    run = ct.read_run(tmp_path, "driver", iref)
     assert run.figures["return_loss_db"] == (13.0, 13.0)
     wires = ct.wire_cases("driver")[3]
     assert wires.key == "ss_w2"
@@ -121,7 +157,7 @@ def test_missing_run_fails(tmp_path):
     assert "**FAILED**" in lines[6]
     assert any("no output" in failure for failure in failures)
     write_run(tmp_path, "clkgen", FF_HOT, [("wck_freq_mhz", 781.25)])
-    (tmp_path / "clkgen" / FF_HOT.key / "spec" / "clkgen" / "ff_temp_125.0_vdd_0.665" / "run.log").unlink()
+    (tmp_path / "clkgen" / FF_HOT.key / "spec" / "clkgen" / "ff_hot_low" / "run.log").unlink()
     run = ct.read_run(tmp_path, "clkgen", FF_HOT)
     assert run.status == "failed" and "0 run logs" in run.message
 
@@ -148,6 +184,8 @@ def test_failed_run_fails(tmp_path):
     assert run.status == "failed" and "0 summary lines" in run.message
     write_refusal(tmp_path, "driver", ct.IREF_CASES[0], "irefscale")
     assert ct.read_run(tmp_path, "driver", ct.IREF_CASES[0]).status == "failed"
+    write_refusal(tmp_path, "clkgen", SS_PASSIVES, "rscale")
+    assert ct.read_run(tmp_path, "clkgen", SS_PASSIVES).status == "failed"
 
 
 def test_page_is_written_and_exit_is_nonzero(tmp_path):
@@ -156,6 +194,24 @@ def test_page_is_written_and_exit_is_nonzero(tmp_path):
     assert ct.main(["corners", "--runs", str(tmp_path / "none"), "--output", str(output)]) == 1
     text = output.read_text()
     assert "**FAILED**" in text and "- Failure: clkgen at ss, -40 °C: no output" in text
+    assert "Not yet run" not in text
+
+
+def test_benches_left_out_are_named_without_figures(tmp_path):
+    print("corner_table: with --only, the other benches are listed as not yet run, never with figures")
+    for case in ct.CROSSINGS:
+        write_run(tmp_path, "channel", case, [("loss_db", 14.0)])
+    write_run(tmp_path, "clkgen", SS_COLD, [("wck_freq_mhz", 781.25)])
+    output = tmp_path / "corners.md"
+    assert ct.main(["corners", "--runs", str(tmp_path), "--output", str(output), "--only", "channel"]) == 0
+    text = output.read_text()
+    assert "### channel" in text and "### clkgen" not in text and "781" not in text
+    assert "- Not yet run: clkgen, dcc_range, serializer, crossing, ffe_delay, driver, detector, " \
+           "word_source_check, duty" in text
+    assert "The 4 runs took" in text
+    assert ct.main(["corners", "--runs", str(tmp_path / "none"), "--output", str(output), "--only", "channel"]) == 1
+    with pytest.raises(SystemExit):
+        ct.main(["corners", "--runs", str(tmp_path), "--output", str(output), "--only", "nobench"])
 
 
 def test_lane_rows_are_paired(tmp_path):
