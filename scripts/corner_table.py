@@ -458,7 +458,8 @@ def corners_document(folder, only=None):
         "The locked corners pair the slow process with 125 °C and the fast process with -40 °C. The specification "
         "allows 0.7 V ±5 %, -40 to 125 °C and resistors and capacitors ±10 %, so each block's shortest testbench is "
         "also run at the crossed corners below. Every figure comes from transistors (schematic netlists of the leaf "
-        "cells), and every column is one `signoff sim` run of the testbench at the corner named.",
+        "cells), except the channel testbench, which holds the channel and its terminations alone. Every column is "
+        "one `signoff sim` run of the testbench at the corner named.",
         "",
         f"The crossed corners are defined in the configuration {CROSSED_CONFIG}, which includes "
         f"{CONFIG} and adds four corners. It is kept outside signoff/, because CI runs every configuration "
