@@ -82,7 +82,7 @@ Runs made on revision 5966c96.
 |---|---|---|---|---|---|---|
 | sign_errors | decisions | at most 0 | 0 | 0 | 0 | 0 |
 | detector_cases | decisions | at least 4 | 4 | 4 | 4 | 4 |
-| CPU s of the run | s | | 10 | 12 | 8 | 9 |
+| CPU s of the run | s | | 10 | 7 | 8 | 9 |
 
 ### channel
 
@@ -118,4 +118,4 @@ Not yet run at the crossed corners, so no figure is given: clkgen, dcc_range, se
 
 ## CPU time
 
-The 12 runs took 60 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
+The 12 runs took 54 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
