@@ -82,7 +82,7 @@ Runs made on revision 5966c96.
 |---|---|---|---|---|---|---|
 | sign_errors | decisions | at most 0 | 0 | 0 | 0 | 0 |
 | detector_cases | decisions | at least 4 | 4 | 4 | 4 | 4 |
-| CPU s of the run | s | | 10 | 7 | 8 | 9 |
+| CPU s of the run | s | | 6 | 6 | 6 | 7 |
 
 ### channel
 
@@ -91,7 +91,7 @@ Runs made on revision 5966c96.
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | loss_db | dB | 13.5 to 14.5 | 14.00 | 14.00 | 14.00 | 14.00 |
-| CPU s of the run | s | | 3 | 3 | 3 | 3 |
+| CPU s of the run | s | | 2 | 2 | 2 | 2 |
 
 ### word_source_check
 
@@ -104,7 +104,7 @@ Runs made on revision 5966c96.
 | undecided_samples | samples | at most 0 | **FAILED** | **FAILED** | **FAILED** | **FAILED** |
 | bits | bits | at least 256 | **FAILED** | **FAILED** | **FAILED** | **FAILED** |
 | launch_delay_ps | ps | reported | **FAILED** | **FAILED** | **FAILED** | **FAILED** |
-| CPU s of the run | s | | 2 | 2 | 2 | 2 |
+| CPU s of the run | s | | 1 | 1 | 1 | 1 |
 
 Not yet run at the crossed corners, so no figure is given: clkgen, dcc_range, serializer, crossing, ffe_delay, driver, duty.
 
@@ -118,4 +118,4 @@ Not yet run at the crossed corners, so no figure is given: clkgen, dcc_range, se
 
 ## CPU time
 
-The 12 runs took 54 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
+The 12 runs took 41 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
