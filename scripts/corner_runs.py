@@ -35,9 +35,9 @@ def start(folder, bench, case):
 
 
 def revision():
-    # Name the last commit that changed the design, not this script or the pages
+    # Name the commit that was run, since after a merge the last commit on the design paths can be older than the tree
     design = ["xschem", "spice", "benches", "signoff", "corners", "rtl", "model"]
-    done = subprocess.run(["git", "log", "-1", "--format=%h", "--"] + design, capture_output=True, text=True)
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--"] + design,
                              capture_output=True, text=True)
     name = done.stdout.strip() or "unknown"
