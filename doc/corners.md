@@ -76,7 +76,7 @@ A figure in bold misses its limit or aim, and the amount is given. A failed run,
 
 ### detector
 
-Runs made on revision 5966c96.
+Runs made on revision 16d0bbd.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Runs made on revision 5966c96.
 
 ### channel
 
-Runs made on revision 5966c96.
+Runs made on revision 16d0bbd.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Runs made on revision 5966c96.
 
 ### word_source_check
 
-Runs made on revision 5966c96.
+Runs made on revision 16d0bbd.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Runs made on revision 5966c96.
 | undecided_samples | samples | at most 0 | **FAILED** | **FAILED** | **FAILED** | **FAILED** |
 | bits | bits | at least 256 | **FAILED** | **FAILED** | **FAILED** | **FAILED** |
 | launch_delay_ps | ps | reported | **FAILED** | **FAILED** | **FAILED** | **FAILED** |
-| CPU s of the run | s | | 1 | 1 | 1 | 1 |
+| CPU s of the run | s | | 1 | 1 | 1 | 2 |
 
 Not yet run at the crossed corners, so no figure is given: clkgen, dcc_range, serializer, crossing, ffe_delay, driver, duty.
 
