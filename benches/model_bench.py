@@ -449,6 +449,7 @@ def noise_deck(corner):
 
 # Duty run: CKD and the replica at three trim codes, each held for eight CK periods
 DUTY_CODES = (0, 64, 127)
+NOMINAL_CODE = 64
 DUTY_START = 400e-12
 DUTY_HOLD = 640e-12
 CK_PERIOD = 2 * UI
@@ -498,9 +499,12 @@ def duty_deck(corner):
     lines += [".save v(xdelay.ckd) v(dy) v(vdd)",
               f".tran 1p {stop * 1e12:.4g}p 0 1p uic",
               ".control", "run", "let half = vecmax(v(vdd))/2"]
+    # Read the replica at the nominal code alone, the only one that the model takes from it. At the
+    # top code with doubled wires at ss, CKD's low phase is too short for the replica to follow.
     for index, code in enumerate(DUTY_CODES):
         begin = DUTY_START + (index + 1) * DUTY_HOLD - 4.5 * CK_PERIOD
-        for net, name in (("v(xdelay.ckd)", "ckd"), ("v(dy)", "dy")):
+        nets = (("v(xdelay.ckd)", "ckd"), ("v(dy)", "dy")) if code == NOMINAL_CODE else (("v(xdelay.ckd)", "ckd"),)
+        for net, name in nets:
             lines += [f"meas tran fall_a when {net}=$&half fall=1 td={begin * 1e12:.4g}p",
                       f"meas tran rise_a when {net}=$&half rise=1 td=$&fall_a",
                       f"meas tran fall_b when {net}=$&half fall=1 td=$&rise_a",
@@ -647,8 +651,8 @@ def duty_parameters(text):
     """Trim step, mismatch at the nominal code and replica skew from the duty run."""
     found = read_echoes(text, "duty")
     values = {}
-    for name in ("ckd", "dy"):
-        for code in DUTY_CODES:
+    for name, codes in (("ckd", DUTY_CODES), ("dy", (NOMINAL_CODE,))):
+        for code in codes:
             key = f"{name} {code}"
             if key not in found:
                 raise ModelError(f"the duty run printed no {name} mismatch at code {code}")
@@ -657,7 +661,7 @@ def duty_parameters(text):
     if not low < nominal < high:
         raise ModelError(f"the CKD mismatch does not rise with the trim code: {low}, {nominal}, {high} ps")
     return {"step_ps": (high - low) / (DUTY_CODES[-1] - DUTY_CODES[0]), "nominal_mismatch_ps": nominal,
-            "offset_ps": 0.0, "skew_ps": values["dy", 64] - nominal,
+            "offset_ps": 0.0, "skew_ps": values["dy", NOMINAL_CODE] - nominal,
             "range_ps": (low - nominal, high - nominal), "source": "blocks"}
 
 

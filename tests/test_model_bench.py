@@ -320,6 +320,14 @@ def test_duty_parameters_are_read():
     assert duty["skew_ps"] == pytest.approx(-1.5)
 
 
+def test_duty_parameters_need_the_replica_at_the_nominal_code_alone():
+    print("duty run without the replica at the rail codes")
+    values = {("ckd", 0): -15.0, ("ckd", 64): -2.0, ("dy", 64): 1.0, ("ckd", 127): 10.4}
+    duty = model_bench.duty_parameters(duty_log(values))
+    assert duty["skew_ps"] == pytest.approx(3.0)
+    assert duty["nominal_mismatch_ps"] == -2.0
+
+
 @pytest.mark.parametrize("case", ["missing", "falling"])
 def test_duty_parameters_refuse_bad_runs(case):
     print(f"duty run: {case}")
