@@ -99,6 +99,14 @@ make test
 
 `bash .ci/run` also installs the system packages, checks that every tool is there, runs `make test`, prints signoff/pending and the CPU time of the run.
 
+Three longer studies run outside CI, as make targets whose results are committed in doc/:
+
+| Target | What it runs | Page | Cost |
+|---|---|---|---|
+| `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | about 66 CPU minutes |
+| `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | about 75 CPU minutes, 55 more with the duty bench |
+| `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | about 16 CPU minutes |
+
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/bastap.toml duty --corner ss`. The lane bench at one corner without its doubled-wire variant is `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1`.
 
 ## The lane deck
@@ -128,6 +136,9 @@ No behavioural stand-in, ideal switch, delay or amplifier sits in or between the
 | doc/model.md | Real-number model, its parameters and its agreement with the transistors |
 | doc/channel.md | Channel model and its pulse check |
 | doc/lane.md | The lane bench, its measurements and its simulation cost |
+| doc/junctions.md | Source and drain junction rule on every device, and its capacitance per fin |
+| doc/corners.md | Crossed corners, written by `make corners` |
+| doc/wires_doubled.md | Every block bench with wires at 1 and 2, side by side, written by `make wires` |
 | doc/design_review.rst | Design reviews of the plan and of the first lane, with the runs that cover each finding |
 | doc/failures/ | Design failures met on the way, each with its cause and fix |
 
