@@ -2,8 +2,6 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -13,22 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "asap7"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
-def run(folder, text):
-    # Run a deck and return its log, failing on any ngspice error
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^(error|.*aborted)", log), log[-2000:]
-    return log
-
-
-def figure(log, name):
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
-    assert found, f"{name} is not in the log"
-    return float(found[-1])
+from ngspice_decks import figure, run  # noqa: E402
 
 
 def tt_header(folder):
@@ -44,7 +27,6 @@ def tt_header(folder):
                       ".include cells.spice", ""])
 
 
-@needs_ngspice
 def test_driver_return_loss_of_a_known_rc_load(tmp_path):
     print("driver bench: de-embedded return loss of 60 ohm and 200 fF a side")
     bench = (ROOT / "benches" / "driver.sp").read_text()
@@ -62,7 +44,6 @@ def test_driver_return_loss_of_a_known_rc_load(tmp_path):
     assert worst == pytest.approx(expected, abs=0.01)
 
 
-@needs_ngspice
 def test_driver_deemphasis_with_the_post_tap_swapped_is_negative(tmp_path):
     print("driver bench: de-emphasis with POST and POSTB swapped")
     bench = (ROOT / "benches" / "driver.sp").read_text()
@@ -74,7 +55,6 @@ def test_driver_deemphasis_with_the_post_tap_swapped_is_negative(tmp_path):
     assert figure(log, "deemphasis_db") < -3
 
 
-@needs_ngspice
 def test_channel_loss_of_a_known_attenuator(tmp_path):
     print("channel bench: loss of a matched 10 dB attenuator")
     bench = (ROOT / "benches" / "channel.sp").read_text()

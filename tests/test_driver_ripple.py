@@ -1,8 +1,6 @@
 """Known answers for the driver bench's PRBS7 drive and bias ripple lines"""
 
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,27 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import prbs  # noqa: E402
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+from ngspice_decks import figure, run  # noqa: E402
 
 UI = 40e-12
 START = 100e-12
 SLOTS = 129
 SUPPLY = 0.7
-
-
-def run(folder, text):
-    # Run a deck and return its log, failing on any ngspice error
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"(?im)^(error|.*aborted)", log), log[-2000:]
-    return log
-
-
-def figure(log, name):
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
-    assert found, f"{name} is not in the log"
-    return float(found[-1])
 
 
 def bench_lines(first, last):
@@ -59,7 +42,6 @@ def drive_deck():
                       ".endc", ".end", ""])
 
 
-@needs_ngspice
 def test_prbs_drive_carries_prbs7_one_ui_apart(tmp_path):
     print("driver bench: PRBS7 drive of PRE, MAIN and POST and their complements")
     run(tmp_path, drive_deck())
@@ -108,7 +90,6 @@ SPIKE = "0 0.35 2000p 0.35 2002p 0.37 2004p 0.35 5300p 0.35"
 STEP = "0 0.35 3000p 0.35 3002p 0.3506 3202p 0.3506 3204p 0.35 5300p 0.35"
 
 
-@needs_ngspice
 @pytest.mark.parametrize("main_gate, post_gate", [(SPIKE, STEP), (STEP, SPIKE)])
 def test_ripple_lines_give_known_peak_and_ui_mean(tmp_path, main_gate, post_gate):
     print("driver bench: ripple of known VB and tail gate waveforms")
@@ -118,7 +99,6 @@ def test_ripple_lines_give_known_peak_and_ui_mean(tmp_path, main_gate, post_gate
     assert figure(log, "tail_gate_ripple_ui_mv") == pytest.approx(1.0, abs=0.02)
 
 
-@needs_ngspice
 def test_ripple_lines_fail_without_a_tail_gate(tmp_path):
     print("driver bench: ripple lines with the post tail gate missing")
     with pytest.raises(AssertionError):

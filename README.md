@@ -17,37 +17,38 @@ bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed 
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of revision f0c86e0, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF OPEN`, exit 0). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 14b2f7b, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF OPEN`, exit 0). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise.
 
 | Row (the specification's limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | transistors |
-| Far-end eye height, chosen taps (at least 35 mV at ss) | 91.2 mV | 87.5 mV | 89.2 mV | lane | transistors |
-| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.888 UI | 0.890 UI | 0.895 UI | lane | transistors |
-| Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.294 pJ/bit | 0.266 pJ/bit | 0.325 pJ/bit | lane | transistors |
-| Output return loss to 6.25 GHz (at least 10 dB) | 14.0 dB | 12.9 dB | 14.8 dB | driver | transistors |
-| Post-cursor de-emphasis range (at least 8 dB at ss) | 23.3 dB | 22.8 dB | 23.5 dB | driver | transistors |
-| Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | 1.26 ps | 2.27 ps | 1.02 ps | duty | transistors with threshold mismatch |
-| Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.21 ps | 5.15 ps | 2.59 ps | duty | transistors with threshold mismatch |
-| Pulse width distortion at the pad after trim, worst of 16 seeds (reported) | 1.58 ps | 2.34 ps | 1.13 ps | duty | transistors with threshold mismatch |
-| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.1 % | 4.7 % | 3.9 % | lane | model and transistors |
-| Model far-end eye height, chosen taps (at least 35 mV) | 93.5 mV | 91.6 mV | 91.1 mV | model | model |
-| Bathtub width at 1e-12 (stretch, estimate with 0.3 ps rms jitter and 0.58 to 0.62 mV rms noise) | 0.777 UI | 0.770 UI | 0.783 UI | model | model |
+| Far-end eye height, chosen taps (at least 35 mV at ss) | 88.4 mV | 86.7 mV | 87.0 mV | lane | transistors |
+| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.884 UI | 0.863 UI | 0.888 UI | lane | transistors |
+| Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.300 pJ/bit | 0.270 pJ/bit | 0.332 pJ/bit | lane | transistors |
+| Output return loss to 6.25 GHz (at least 10 dB) | 13.3 dB | 12.3 dB | 14.1 dB | driver | transistors |
+| Post-cursor de-emphasis range (at least 8 dB at ss) | 22.9 dB | 22.1 dB | 23.1 dB | driver | transistors |
+| Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | 1.34 ps | 2.85 ps | 0.85 ps | duty | transistors with threshold mismatch |
+| Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.75 ps | 7.85 ps | 2.70 ps | duty | transistors with threshold mismatch |
+| Pulse width distortion at the pad after trim, worst of 16 seeds (reported) | 0.76 ps | 1.30 ps | 0.53 ps | duty | transistors with threshold mismatch |
+| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.8 % | 5.3 % | 3.5 % | lane | model and transistors |
+| Model far-end eye height, chosen taps (at least 35 mV) | 90.7 mV | 89.3 mV | 88.5 mV | model | model |
+| Bathtub width at 1e-12 (stretch, estimate with 0.3 ps rms jitter and 0.55 to 0.57 mV rms noise) | 0.783 UI | 0.747 UI | 0.781 UI | model | model |
 | Channel loss at 12.5 GHz between 50 Ω ports (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | channel | model of the board |
 | DCC_UP sign errors at ±10 ps, SWAP clear and set (project row, 0) | 0 | 0 | 0 | detector | transistors |
 | Logic bench failures, unreachable case included (0) | 0 of 54 cases | | | logic | RTL in Icarus around the real-number duty path |
 | Unknown outputs after reset in Icarus (0) | 0 | | | logic | RTL |
-| Rank 0 setup / hold at the slice's pins (reported) | 463 / 166 ps | 307 / 317 ps | 537 / 96 ps | lane | transistors |
+| Rank 0 setup / hold at the slice's pins (reported) | 473 / 167 ps | 321 / 317 ps | 544 / 96 ps | lane | transistors |
+| VB / tail gate ripple under 127 bits of PRBS7, peak to peak (reported) | 0.50 / 2.45 mV | 0.34 / 2.04 mV | 0.61 / 2.55 mV | driver | transistors |
 
-The duty row is met at every corner. The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, and what remains is mostly the difference between each selector's own A-path and B-path clock delays, which the replica does not share (1.21 ps standard deviation over the seeds at ss, see doc/duty.md). The bench measures the mismatch over two periods of a 23-bit PRBS7 run, so that each transition counts once on each UI parity and the pulse width distortion is kept out of it and reported on its own. The former 48-bit window read that distortion as mismatch, which gave 4.15 ps at ss (doc/failures/duty_window_parity.md). The flow rows are not built yet and stand in signoff/pending.
+The duty row is met at every corner, with 0.15 ps to spare at ss. The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, and what remains is mostly the difference between each selector's own A-path and B-path clock delays, which the replica does not share (doc/duty.md). The junction areas doubled that term's sensitivity to threshold offsets, so sel2's branches were doubled, and the clock buffer and trim were sized again (doc/failures/junction_*.md). The bench measures the mismatch over two periods of a 23-bit PRBS7 run, so that each transition counts once on each UI parity and the pulse width distortion is kept out of it and reported on its own. The flow rows are not built yet and stand in signoff/pending.
 
-The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at every corner, through a search on the logic's PRBS7 with the codes written through the TAPS register. The lane runs those codes and two other settings, and compares the model's eye with the transistors' at each:
+The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at tt and ff and pre 2, main 21, post 9 at ss, through a search on the logic's PRBS7 with the codes written through the TAPS register. The lane runs those codes and two other settings, and compares the model's eye with the transistors' at each:
 
 | Setting (pre, main, post) | tt transistors / model | ss transistors / model | ff transistors / model |
 |---|---|---|---|
-| 1, 22, 9 (chosen) | 91.2 / 93.5 mV | 87.5 / 91.6 mV | 89.2 / 91.1 mV |
-| 0, 22, 10 | 88.8 / 92.5 mV | 87.4 / 89.9 mV | 87.1 / 90.6 mV |
-| 2, 20, 8 | 86.6 / 87.4 mV | 82.3 / 86.0 mV | 84.6 / 84.9 mV |
+| chosen (1, 22, 9 at tt and ff, 2, 21, 9 at ss) | 88.4 / 90.7 mV | 86.7 / 89.3 mV | 87.0 / 88.5 mV |
+| 0, 22, 10 | 85.8 / 90.0 mV | 83.6 / 88.0 mV | 84.7 / 87.7 mV |
+| 2, 20, 8 | 83.9 / 85.3 mV | 81.0 / 84.3 mV | 82.3 / 83.4 mV |
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
@@ -55,7 +56,11 @@ The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at every c
 
 The eye is written by benches/lane.py (through benches/plot_eye.py) into each setting's run folder, and the one above is the chosen setting at tt, copied from the CI run above. The channel plot is made by scripts/plot_channel.py from the channel model.
 
-With every wire load doubled at ss, the lane makes 2 errors in 128 bits and its eye is closed (-23.0 mV), because the crossing from serializer rank 3 into ffe_delay misses (L1E setup -16.3 ps in the crossing bench). The driver keeps 12.5 dB of return loss there. These rows are reported and gate nothing, and the rank 3 fix is open in signoff/pending.
+### Doubled wires and crossed corners
+
+With every wire load doubled at ss, the lane of the same CI run makes no error in 128 bits, with an eye of 71.6 mV and 0.857 UI at the chosen codes (1, 22, 9), so every doubled-wire row is met and the eye keeps the 55 mV aim. The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff with doubled wires. Rank 3 of the serializer was rebuilt for this case (design review R2), and the crossing into ffe_delay keeps at least 15 ps of setup and hold at tt, ss and ff with wires at 1 and 2. doc/wires_doubled.md (written by `make wires`) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin. The duty trim's range at ff is the one figure that misses there (listed in signoff/pending).
+
+doc/corners.md (written by `make corners`) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, with two listed exceptions: the duty trim covers only ±5.8 ps at ff, 0.665 V and 125 °C, and the duty bench stopped at ss with R and C 10 % low, because the StrongARM decided inconsistently within 0.11 mV of its threshold on one seed.
 
 ### Simulation cost
 

@@ -220,6 +220,8 @@ The lane bench at ss with doubled wires (`signoff sim signoff/bastap.toml lane -
 
 Before the fix and the junction areas the lane bench made 2 errors in this case, with a closed eye (-23.0 mV). The eye is now open but 44.4 mV is short of the 55 mV aimed at for this case. The crossing does not limit it (no bit is wrong and every crossing keeps 15 ps), and the eye height at this setting depends on the driver and the pad loads, which were not studied here.
 
+The clock buffer, the trim and sel2 were sized again for the junction areas after these runs (duty page). CKD then toggles at trim code 127 at ss with doubled wires, with a low phase of about 24 ps that the replica no longer follows, so the model bench reads the replica at the nominal code alone, which is all the model takes from it. On revision 418ae0d the lane bench at ss with doubled wires (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=2`, transistors) makes no error in 128 bits, with an eye of 71.6 mV and 0.857 UI at the chosen codes 1, 22, 9, so the 55 mV aim is met there. Which change raised the eye from 44.4 mV was not traced.
+
 The duty bench at ss (`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss`, run folder build/runs/f5_duty_ss, transistors with threshold mismatch, 16 seeds) no longer meets the duty row with the fix.
 
 | Figure, duty bench at ss | with the fix | junction areas alone | before the junction areas |
@@ -229,7 +231,7 @@ The duty bench at ss (`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --cor
 | pulse_width_distortion_ps | 3.13 | 3.20 | 2.34 |
 | cpu_s_per_seed_mean / max | 91.8 / 138.1 | 93 (mean) | 64 / 70 |
 
-The junction areas alone already broke the row (the failure note Duty mismatch at ss after the junctions), and the fix makes it worse. Seven of the 16 seeds end above 3 ps after the trim, and several of them end further from zero than they started (seed 8 from -1.49 ps to 6.40 ps), so the replica no longer shows the duty error that the tap selectors see. The 16-fin latches and the 7 fF load both act on CKD and CKBD. A run with the former 8-fin latches and the rest of the fix gave 5.68 ps trimmed (build/runs/x_duty_ss_latch8), so the latches account for about 0.7 ps of the increase. The whole command took 1481 CPU seconds.
+The junction areas alone already broke the row (the failure note Duty mismatch at ss after the junctions), and the fix made it worse. The duty path was then sized again (duty page), and the CI run of the merged design meets the row at every corner (README). Seven of the 16 seeds end above 3 ps after the trim, and several of them end further from zero than they started (seed 8 from -1.49 ps to 6.40 ps), so the replica no longer shows the duty error that the tap selectors see. The 16-fin latches and the 7 fF load both act on CKD and CKBD. A run with the former 8-fin latches and the rest of the fix gave 5.68 ps trimmed (build/runs/x_duty_ss_latch8), so the latches account for about 0.7 ps of the increase. The whole command took 1481 CPU seconds.
 
 The lane at ff with wires at 1, for the hold side (`signoff sim signoff/bastap.toml lane --corner ff --at wscale=1`, run folder build/runs/f5_lane_ff, transistors against the model), makes no error at any of its three settings.
 

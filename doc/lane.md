@@ -77,31 +77,31 @@ Each setting's folder keeps lane.sp, lane.log, the waveforms (lane.dat, far_end.
 
 ## Results
 
-Every figure below comes from transistors (the schematic netlists of the leaf cells, no layout), in the lane bench of the CI run of revision f0c86e0 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml`, folders build/signoff/bastap/spec/lane/CORNER). The model (benches/model_bench.py) chose the codes at each corner. Setting 2 is pre 0, main 22, post 10 and setting 3 the first cut, pre 2, main 20, post 8.
+Every figure below comes from transistors (the schematic netlists of the leaf cells with junction areas, no layout), in the lane bench of the CI run of revision 14b2f7b (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml`, folders build/signoff/bastap/spec/lane/CORNER). The model (benches/model_bench.py) chose the codes at each corner. Setting 2 is pre 0, main 22, post 10 and setting 3 the first cut, pre 2, main 20, post 8.
 
 | Figure | tt | ss | ff | ss, wscale=2 |
 |---|---|---|---|---|
-| errors (of bits) | 0 of 128 | 0 of 128 | 0 of 128 | 2 of 128 |
-| eye_height_mv | 91.2 | 87.5 | 89.2 | -23.0 |
-| eye_width_ui | 0.888 | 0.890 | 0.895 | 0.000 |
-| energy_pj | 0.294 | 0.266 | 0.325 | 0.276 |
-| rank0_setup_ps / rank0_hold_ps | 463 / 166 | 307 / 317 | 537 / 96 | 297 / 323 |
-| supply_drift_pct (chosen codes) | 0.91 | 0.46 | 0.71 | 0.39 |
-| supply_drift_pct of the other settings | 0.94 / 0.84 | 0.49 / 0.88 | 0.74 / 0.66 | not run |
-| chosen codes (pre, main, post) | 1, 22, 9 | 1, 22, 9 | 1, 22, 9 | 1, 22, 9 |
-| eye_mv_s1 / s2 / s3 | 91.2 / 88.8 / 86.6 | 87.5 / 87.4 / 82.3 | 89.2 / 87.1 / 84.6 | -23.0 |
-| model_eye_mv_s1 / s2 / s3 | 93.5 / 92.5 / 87.4 | 91.6 / 89.9 / 86.0 | 91.1 / 90.6 / 84.9 | not compared |
-| model_error_pct | 4.1 | 4.7 | 3.9 | not compared |
-| cpu_s_per_bit | 1.27 | 1.31 | 1.42 | 1.25 |
-| CPU s of the ngspice runs (cpu_s) | 992 | 1023 | 1107 | 324 |
+| errors (of bits) | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 |
+| eye_height_mv | 88.4 | 86.7 | 87.0 | 71.6 |
+| eye_width_ui | 0.884 | 0.863 | 0.888 | 0.857 |
+| energy_pj | 0.300 | 0.270 | 0.332 | 0.280 |
+| rank0_setup_ps / rank0_hold_ps | 473 / 167 | 321 / 317 | 544 / 96 | 311 / 323 |
+| supply_drift_pct (chosen codes) | 0.30 | 0.38 | 0.25 | 0.39 |
+| supply_drift_pct of the other settings | 0.32 / 0.29 | 0.41 / 0.36 | 0.27 / 0.24 | not run |
+| chosen codes (pre, main, post) | 1, 22, 9 | 2, 21, 9 | 1, 22, 9 | 1, 22, 9 |
+| eye_mv_s1 / s2 / s3 | 88.4 / 85.8 / 83.9 | 86.7 / 83.6 / 81.0 | 87.0 / 84.7 / 82.3 | 71.6 |
+| model_eye_mv_s1 / s2 / s3 | 90.7 / 90.0 / 85.3 | 89.3 / 88.0 / 84.3 | 88.5 / 87.7 / 83.4 | not compared |
+| model_error_pct | 4.8 | 5.3 | 3.5 | not compared |
+| cpu_s_per_bit | 1.26 | 1.33 | 1.40 | 1.30 |
+| CPU s of the ngspice runs (cpu_s) | 984 | 1039 | 1091 | 339 |
 
-With every wire load doubled at ss the lane makes 2 errors in 128 bits and its eye is closed (-23.0 mV), because the crossing from serializer rank 3 into ffe_delay misses there (the ffe_delay page records a negative L1E setup at ss with doubled wires). That run compares the chosen codes alone. The doubled-wire rows are reported and gate nothing.
+With every wire load doubled at ss the lane compares the chosen codes alone. The doubled-wire rows are reported and gate nothing, and all of them are met.
 
-The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at ff, tt and ss) against the transistor WCK. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct reads up to 0.94 % at tt and the check has little room there. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 1.40, 1.00 and 1.71 % at tt, ss and ff (1.47 % at ss with doubled wires), because the switching current of the clocks and the logic follows the data. That figure is reported only.
+The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at ff, tt and ss) against the transistor WCK. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct has read up to 0.94 % at tt in earlier runs. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 0.61, 0.17 and 0.89 % at tt, ss and ff (0.04 % at ss with doubled wires) in the run above, because the switching current of the clocks and the logic follows the data. That figure is reported only.
 
 ![Far-end eye at tt](img/eye_tt.png)
 
-The eye above is the chosen setting (s1/eye.png) of the lane at tt in the CI run of revision f0c86e0 (`bash .ci/run` on a clean clone), copied to doc/img/eye_tt.png.
+The eye above is the chosen setting (s1/eye.png) of the lane at tt in the CI run of revision 14b2f7b (`bash .ci/run` on a clean clone), copied to doc/img/eye_tt.png.
 
 ## Simulation cost
 
