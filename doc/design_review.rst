@@ -100,7 +100,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - The planned rank 3 fix cannot restore 15 ps at ss with wires doubled. The B slot's L1E setup is -7.9 ps there.
      - Blocks wires_doubled_errors, costs margin
      - Rank 3's B slot must arrive at least 18 ps earlier at ss with wires doubled, with the ff hold kept at 15 ps. Rank 3 (mux2_tspc) now switches its four output edges at equal strength with no fight between its branches, the divider's output buffer drives C2 harder, latch_hr is twice as wide, and ck_delay's first stage carries 7 fF, so CKD comes 4.1 ps later. The L1E output arrives 18.2 ps earlier at ss with wires doubled.
-     - The crossing bench at tt, ss and ff, each with wires at 1 and 2 (``make review``, and the doubled-wire page): the worst setup is 15.6 ps at ss with wires doubled, the worst hold 18.9 ps at ff, with no bit out of order. The lane at ss with wires doubled (lane page and README).
+     - The crossing bench at tt, ss and ff, each with wires at 1 and 2 (``make review``, results below, and the doubled-wire page). With the fix alone the worst setup was 15.6 ps at ss with wires doubled and the worst hold 18.9 ps at ff (ffe_delay page). The larger sel2 of the duty rebalance then loaded CKD and the latch outputs, and on revision 14b2f7b the L1E setup at ss with wires doubled is 14.7 ps, 0.3 ps short of 15 ps, with no bit out of order (listed in signoff/pending). The lane at ss with wires doubled makes no error in 128 bits, with a 71.6 mV eye (README).
    * - R3
      - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
      - Costs margin, false fail flags
@@ -145,7 +145,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
 Recorded runs
 -------------
 
-The runs below come from transistors (schematic netlists of the leaf cells, no layout). The crossing and mux_settle figures come from `signoff sim` of each bench at tt, ss, ff and ss with wires doubled on the design of revision 1556b9d, as `make review` runs them. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run of the same revision on a clean clone, copied into build/review before scripts/review_table.py wrote the table. A margin under 15 ps is a listed miss, not a CI failure. The crossing bench builds rank 2 from mux2_latch, as the serializer does. The mux_settle study still feeds rank 3 from two mux2_tspc cells (listed in signoff/pending).
+The runs below come from transistors (schematic netlists of the leaf cells with junction areas, no layout). The crossing and mux_settle figures come from `signoff sim` of each bench at tt, ss and ff, each with wires at 1 and 2, on the design of revision 14b2f7b, as `make review` runs them. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run of the same revision on a clean clone, copied into build/review before scripts/review_table.py wrote the table. A margin under 15 ps is a listed miss, not a CI failure. The crossing bench builds rank 2 from mux2_latch, as the serializer does, and so does the mux_settle study.
 
 The crossing bench times every figure against the delayed clock CKD that closes the first latches. The mux_settle bench drives its cells from bench clocks with an assumed divider delay of 15 ps, so its margins are those of the cell against an ideal capture edge. The real clock path, with its measured divider delays, is the crossing bench.
 

@@ -15,39 +15,55 @@ Finding 1: E and O into ffe_delay
      - entry_hold_ps
      - order_errors
    * - tt
-     - 46.28
-     - 46.56
-     - 28.7
-     - 31.81
-     - 28.7
-     - 22.42
+     - 53.52
+     - 53.4
+     - 26.93
+     - 29.19
+     - 26.93
+     - 22.02
      - 0
    * - ss
-     - 35.55
-     - 35.98
-     - 16.69
-     - 21.5
-     - 16.69
-     - 28.47
+     - 45.97
+     - 44.62
+     - 21.21
+     - 23.05
+     - 21.21
+     - 28.73
      - 0
    * - ff
-     - 52.93
-     - 53.16
-     - 31.52
-     - 33.71
-     - 31.52
-     - 18.7
+     - 57.9
+     - 57.84
+     - 30.04
+     - 31.68
+     - 30.04
+     - 17.94
+     - 0
+   * - tt, wires doubled
+     - 50.59
+     - 50.16
+     - 23.98
+     - 27.44
+     - 23.98
+     - 26.1
      - 0
    * - ss, wires doubled
-     - 22.76
-     - 23.09
-     - -16.3
-     - 4.111
-     - -16.3
-     - 36.22
-     - 2
+     - 41.01
+     - 38.48
+     - 14.72
+     - 15.87
+     - 14.72
+     - 35.12
+     - 0
+   * - ff, wires doubled
+     - 55.8
+     - 55.74
+     - 27.94
+     - 30.35
+     - 27.94
+     - 20.75
+     - 0
 
-Listed misses: l1e_setup_ps = -16.3 ps at ss, wires doubled; l1o_setup_ps = 4.11 ps at ss, wires doubled; entry_setup_ps = -16.3 ps at ss, wires doubled.
+Listed misses: l1e_setup_ps = 14.7 ps at ss, wires doubled; entry_setup_ps = 14.7 ps at ss, wires doubled.
 
 Finding 2: mux2_tspc slots against the next capture edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -60,26 +76,43 @@ Finding 2: mux2_tspc slots against the next capture edge
      - b_settle_ps
      - a_margin_ps
      - b_margin_ps
+     - order_errors
    * - tt
-     - 20.31
-     - 25.32
-     - 44.69
-     - 39.68
+     - 23.63
+     - 19.12
+     - 41.37
+     - 45.88
+     - 0
    * - ss
-     - 27.37
-     - 34.24
-     - 37.63
-     - 30.76
+     - 32.57
+     - 25.95
+     - 32.43
+     - 39.05
+     - 0
    * - ff
-     - 15.8
-     - 19.55
-     - 49.2
-     - 45.45
+     - 18.2
+     - 14.68
+     - 46.8
+     - 50.32
+     - 0
+   * - tt, wires doubled
+     - 27.52
+     - 22.67
+     - 37.48
+     - 42.33
+     - 0
    * - ss, wires doubled
-     - 37.13
-     - 45.04
-     - 27.87
-     - 19.96
+     - 38.55
+     - 31.02
+     - 26.45
+     - 33.98
+     - 0
+   * - ff, wires doubled
+     - 20.62
+     - 17.26
+     - 44.38
+     - 47.74
+     - 0
 
 Every margin is at least 15 ps.
 
@@ -95,24 +128,24 @@ Finding 3: rank 0 margins in the lane
      - errors
      - bits
    * - tt
-     - 463.3
-     - 166.3
+     - 472.6
+     - 166.6
      - 0
      - 128
    * - ss
-     - 306.7
-     - 316.8
+     - 320.9
+     - 317
      - 0
      - 128
    * - ff
-     - 535.4
-     - 95.59
+     - 544.2
+     - 95.8
      - 0
      - 128
    * - ss, wires doubled
-     - 297.1
-     - 323
-     - 2
+     - 311.4
+     - 323.1
+     - 0
      - 128
 
 Every margin is at least 15 ps.

@@ -58,7 +58,7 @@ The eye is written by benches/lane.py (through benches/plot_eye.py) into each se
 
 ### Doubled wires and crossed corners
 
-With every wire load doubled at ss, the lane of the same CI run makes no error in 128 bits, with an eye of 71.6 mV and 0.857 UI at the chosen codes (1, 22, 9), so every doubled-wire row is met and the eye keeps the 55 mV aim. The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff with doubled wires. Rank 3 of the serializer was rebuilt for this case (design review R2), and the crossing into ffe_delay keeps at least 15 ps of setup and hold at tt, ss and ff with wires at 1 and 2. doc/wires_doubled.md (written by `make wires`) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin. The duty trim's range at ff is the one figure that misses there (listed in signoff/pending).
+With every wire load doubled at ss, the lane of the same CI run makes no error in 128 bits, with an eye of 71.6 mV and 0.857 UI at the chosen codes (1, 22, 9), so every doubled-wire row is met and the eye keeps the 55 mV aim. The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff with doubled wires. Rank 3 of the serializer was rebuilt for this case (design review R2). The crossing into ffe_delay keeps at least 15 ps of setup and hold at tt, ss and ff with wires at 1 and 2, except the L1E setup at ss with doubled wires, which is 14.7 ps (doc/review_runs.rst, listed in signoff/pending). doc/wires_doubled.md (written by `make wires`) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin. The duty trim's range at ff also misses there (listed in signoff/pending).
 
 doc/corners.md (written by `make corners`) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, with two listed exceptions: the duty trim covers only ±5.8 ps at ff, 0.665 V and 125 °C, and the duty bench stopped at ss with R and C 10 % low, because the StrongARM decided inconsistently within 0.11 mV of its threshold on one seed.
 
@@ -66,11 +66,11 @@ doc/corners.md (written by `make corners`) runs each block's shortest bench at s
 
 | Bench | tt | ss | ff | ss, wires doubled |
 |---|---|---|---|---|
-| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.27 | 1.31 | 1.42 | 1.25 |
-| lane, ngspice CPU s of the three settings of 10.4 ns | 992 | 1023 | 1107 | 324 (chosen codes only) |
-| duty, CPU s a seed, mean / worst (aim 60) | 68 / 77 | 64 / 70 | 76 / 84 | |
+| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.06 | 1.14 | 1.17 | 1.12 |
+| lane, ngspice CPU s of the three settings of 10.4 ns | 830 | 886 | 911 | 292 (chosen codes only) |
+| duty, CPU s a seed, mean / worst (aim 60) | 70 / 87 | 66 / 78 | 75 / 94 | |
 
-The whole `.ci/run` above took 1399 s (23.3 minutes) on 8 cores and 137.4 CPU minutes (136.7 user, 0.7 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. On a machine with 2 cores it would take at least 69 minutes, inside CI's 120. The CPU seconds of a lane run vary by about 15 % with the load of the machine while ngspice's counters stay the same (doc/lane.md, Simulation cost), so the lane at ff, at 1.42 here, has read up to 1.57 in a run beside other simulations. A second `.ci/run` on a clean clone of revision a0bb4e5, whose changes are to documents and signoff/pending only, gave the same rows and took 1478 s and 145.2 CPU minutes (144.5 user, 0.7 system), with the lane at 1.34, 1.37 and 1.49 CPU s a UI at tt, ss and ff and the duty bench at 72, 68 and 80 CPU s a seed on average. The duty bench's cost a seed stands in signoff/pending.
+These costs are from a second `.ci/run`, on a clean clone of revision ff28e37, whose changes since 14b2f7b are documents, signoff/pending and a shared helper of the deck tests. It gave every row figure equal to the run above, exit 0, 223 project tests passed, `SIGNOFF OPEN` with 15 of 18 spec items (the three flow rows open) and 3 of 3 faults, in 2113 s on 8 cores and 130.6 CPU minutes (129.9 user, 0.7 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. `make wires` shared the machine with it for its first 27 minutes, which stretched its wall time. The run of 14b2f7b took 1995 s and 150.9 CPU minutes while `make corners`, `make review` and `make wires` ran beside it, and an earlier run of the same design on a quieter machine took 1099 s and 125.3 CPU minutes, but its post-tap fault did not apply. The CPU seconds of identical lane runs vary by about 15 % with the load of the machine (doc/lane.md, Simulation cost). The duty bench's cost a seed stands in signoff/pending.
 
 ## What you need
 
@@ -108,9 +108,9 @@ Three longer studies run outside CI, as make targets whose results are committed
 
 | Target | What it runs | Page | Cost |
 |---|---|---|---|
-| `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | about 66 CPU minutes |
-| `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | about 75 CPU minutes, 55 more with the duty bench |
-| `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | about 16 CPU minutes |
+| `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | 97 CPU minutes on revision 14b2f7b, beside other simulations |
+| `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 124 CPU minutes on revision 14b2f7b, beside a CI run, and about 55 more with the duty bench |
+| `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | 17 CPU minutes on revision 14b2f7b |
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/bastap.toml duty --corner ss`. The lane bench at one corner without its doubled-wire variant is `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1`.
 
