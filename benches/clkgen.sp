@@ -1,5 +1,20 @@
 clkgen bench: duty, skew and divider delays at trim code 64
-.include spice/clkgen.sp
+
+* clkgen level with the buffer and the divider on their own supplies
+* This copies spice/clkgen.sp, because the level gives every cell one VDD pin. The power budget's
+* tests compare the two, so keep them equal when the level changes.
+.subckt clkgen_supplies CKP CKN TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CK CKB C2 C4 C8 WCK VDDBUF VDDDIV VSS
+xbuffer CKP CKN CK CKB SP1 SP2 SN1 SN2 VDDBUF VSS ckbuf
+xtrim TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SP1 SP2 SN1 SN2 VDDBUF VSS dcc_trim
+xstage1 CK C2 VDDDIV VSS div2_tspc
+xstage2 C2 C4 VDDDIV VSS div2_tspc
+xstage3 C4 C8 VDDDIV VSS div2_tspc
+xstage4 C8 WCK VDDDIV VSS div2_tspc
+cwire_ck CK VSS {1f*wscale}
+cwire_c2 C2 VSS {1f*wscale}
+cwire_c4 C4 VSS {1f*wscale}
+cwire_c8 C8 VSS {1f*wscale}
+.ends clkgen_supplies
 
 .param code=64
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
@@ -9,6 +24,7 @@ clkgen bench: duty, skew and divider delays at trim code 64
 * The dividers have no reset and no operating point of their own, so the run starts from a powered-down
 * state with uic and the supply ramps up under a running clock.
 vsupply vdd 0 pwl(0 0 100p {vdd})
+vdivider vdd_divider 0 pwl(0 0 100p {vdd})
 
 * 12.5 GHz pad clock, 10 ps 20-80 % edges through 50 ohm per side
 vckp srcp 0 pulse(0 {vdd} 20p 16.667p 16.667p 23.333p 80p)
@@ -25,7 +41,7 @@ vtrim2 trim2 0 {vdd*b2}
 vtrim1 trim1 0 {vdd*b1}
 vtrim0 trim0 0 {vdd*b0}
 
-xdut ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
+xdut ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd vdd_divider 0 clkgen_supplies
 
 * CK spine (20 um) and its clock pins: seven latch_hr, three sel2, replica sel2
 cspine_ck ck 0 {4f*wscale}
@@ -88,7 +104,10 @@ meas tran wck_a when v(wck)=$&half rise=1 td=1.5n
 meas tran wck_b when v(wck)=$&half rise=2 td=1.5n
 let wck_freq_mhz = 1e-6/(wck_b - wck_a)
 meas tran supply_current avg i(vsupply) from=2n to=4.56n
-let clkgen_power_uw = -1e6*supply_current*vecmax(v(vdd))
+meas tran divider_current avg i(vdivider) from=2n to=4.56n
+let ckbuf_power_uw = -1e6*supply_current*vecmax(v(vdd))
+let divider_power_uw = -1e6*divider_current*vecmax(v(vdd))
+let clkgen_power_uw = ckbuf_power_uw + divider_power_uw
 
 echo "ck_duty_pct = $&ck_duty_pct"
 echo "ckb_duty_pct = $&ckb_duty_pct"
@@ -99,6 +118,8 @@ echo "c8_delay_ps = $&c8_delay_ps"
 echo "wck_delay_ps = $&wck_delay_ps"
 echo "wck_freq_mhz = $&wck_freq_mhz"
 echo "clkgen_power_uw = $&clkgen_power_uw"
+echo "ckbuf_power_uw = $&ckbuf_power_uw"
+echo "divider_power_uw = $&divider_power_uw"
 
 * UI mismatch (CK high minus CK low) at three codes
 foreach trimcode 0 64 127

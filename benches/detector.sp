@@ -5,6 +5,7 @@ detector bench: replica, duty_rc and StrongARM at known duty errors
 .param err=10 swap=0
 
 vsupply vdd 0 {vdd}
+vdetector vdd_detector 0 {vdd}
 
 * 12.5 GHz clock pair with 10 ps 20-80 % edges through 100 ohm
 vck ck_src 0 pulse(0 {vdd} 20p 16.667p 16.667p {40p + err*0.5p - 16.667p} 80p)
@@ -27,14 +28,14 @@ cline_dy dy 0 {4f*wscale}
 cline_dyb dyb 0 {4f*wscale}
 
 * the detector and its wire to the logic
-xdet dy dyb wck dcc_up vdd 0 duty_detector
+xdet dy dyb wck dcc_up vdd_detector 0 duty_detector
 cload_up dcc_up 0 {2f + 4f*wscale}
 
 * start duty_rc at mid supply, not at the replica's static level
 .ic v(xdet.avg)={vdd/2} v(xdet.avgb)={vdd/2} v(xdet.xaverage.mid)={vdd/2} v(xdet.xaverage.midb)={vdd/2}
 
 .options klu
-.save v(vdd) v(ckd) v(dcc_up) v(xdet.avg) v(xdet.avgb)
+.save v(vdd) v(ckd) v(dcc_up) v(xdet.avg) v(xdet.avgb) i(vdetector)
 
 .control
 set num_threads=1
@@ -69,5 +70,15 @@ foreach swapvalue 0 1
 end
 echo "detector_cases = $&cases"
 echo "sign_errors = $&sign_errors"
+
+* run one whole WCK cycle, a decision and a precharge, for the detector's own supply
+alterparam swap=0
+alterparam err=10
+reset
+echo "detector: one WCK cycle for the supply power"
+tran 1p 2.7n 0 2p
+meas tran detector_current avg i(vdetector) from=1.25n to=2.53n
+let detector_power_uw = -1e6*detector_current*vecmax(v(vdd))
+echo "detector_power_uw = $&detector_power_uw"
 .endc
 .end

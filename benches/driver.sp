@@ -223,6 +223,28 @@ let settled = start + 16 * $ui
 set stop = $&stop
 set settled = $&settled
 tran 2p $stop 0 2p
+
+* Split the supply power of the PRBS7 run
+* The tail current leaves through the on-chip termination (VDD) and the line (VLINE). What
+* else VDD gives goes to the predrivers and the DAC code inverters. IREF is drawn from VDD in
+* the lane, so the bias counts VDD times IREF.
+let drive_v = v(vdd)[0]
+let term_ohms = @r.xdut.xterm.r1[resistance]
+let term_drawn = (2 * v(vdd) - v(txp) - v(txn)) / term_ohms
+meas tran driver_supply avg i(vdd) from=$settled to=$stop
+meas tran line_supply avg i(vline) from=$settled to=$stop
+meas tran term_current avg term_drawn from=$settled to=$stop
+let predriver_power = 1e6 * drive_v * (-driver_supply - term_current)
+let termination_power = 1e6 * drive_v * term_current
+let line_power = -1e6 * drive_v * line_supply
+let bias_power = 1e6 * drive_v * @iref[dc]
+let tail_current = 1000 * (term_current - line_supply)
+set predriver_power = $&predriver_power
+set termination_power = $&termination_power
+set line_power = $&line_power
+set bias_power = $&bias_power
+set tail_current = $&tail_current
+
 meas tran vb_high max v(xdut.vb) from=$settled to=$stop
 meas tran vb_low min v(xdut.vb) from=$settled to=$stop
 meas tran main_gate_high max v(xdut.xtail_main4.gate) from=$settled to=$stop
@@ -266,5 +288,10 @@ echo "driver_ma = $&current"
 echo "vb_ripple_mv = $vb_ripple"
 echo "tail_gate_ripple_mv = $gate_ripple"
 echo "tail_gate_ripple_ui_mv = $&gate_ui_ripple"
+echo "prbs_tail_ma = $tail_current"
+echo "predriver_power_uw = $predriver_power"
+echo "termination_power_uw = $termination_power"
+echo "line_power_uw = $line_power"
+echo "bias_power_uw = $bias_power"
 .endc
 .end

@@ -1,11 +1,46 @@
 ffe_delay testbench
 
-.include spice/ffe_delay.sp
+* ffe_delay level with ck_delay on its own supply
+* This copies spice/ffe_delay.sp, because the level gives every cell one VDD pin. The power
+* budget's tests compare the two, so keep them equal when the level changes.
+.subckt ffe_delay_supplies E O CK CKB SWAP PRE PREB MAIN MAINB POST POSTB DY DYB VDD VDDCK VSS
+XCKD CK CKB SWAP CKD CKBD SWAPB VDDCK VSS ck_delay
+XL1E E CKBD CKD L1E L1EB VDD VSS latch_hr
+XL1O O CKBD CKD L1O L1OB VDD VSS latch_hr
+XL2E L1E CKD CKBD L2E L2EB VDD VSS latch_hr
+XL3E L2E CKBD CKD L3E L3EB VDD VSS latch_hr
+XL2O L1O CKD CKBD L2O L2OB VDD VSS latch_hr
+XL3O L2O CKBD CKD L3O L3OB VDD VSS latch_hr
+XL4O L3O CKD CKBD L4O L4OB VDD VSS latch_hr
+XPRE L1E L2O L1EB L2OB CKD CKBD PRE PREB VDD VSS sel2
+XMAIN L3O L2E L3OB L2EB CKD CKBD MAIN MAINB VDD VSS sel2
+XPOST L3E L4O L3EB L4OB CKD CKBD POST POSTB VDD VSS sel2
+XDUTY SWAPB SWAP SWAP SWAPB CKD CKBD DY DYB VDD VSS sel2
+CL1E L1E VSS {0.8f*wscale}
+CL1EB L1EB VSS {0.8f*wscale}
+CL2E L2E VSS {0.8f*wscale}
+CL2EB L2EB VSS {0.8f*wscale}
+CL3E L3E VSS {0.8f*wscale}
+CL3EB L3EB VSS {0.8f*wscale}
+CL1O L1O VSS {0.8f*wscale}
+CL2O L2O VSS {0.8f*wscale}
+CL2OB L2OB VSS {0.8f*wscale}
+CL3O L3O VSS {0.8f*wscale}
+CL3OB L3OB VSS {0.8f*wscale}
+CL4O L4O VSS {0.8f*wscale}
+CL4OB L4OB VSS {0.8f*wscale}
+CCKD CKD VSS {3.2f*wscale}
+CCKBD CKBD VSS {3.2f*wscale}
+CCK CK VSS {0.4f*wscale}
+CCKB CKB VSS {0.4f*wscale}
+.ends ffe_delay_supplies
+
 .include spice/ffe_driver.sp
 .param tlaunch=40p
 
 * feed the block alone
 VSUP VDD 0 {vdd}
+VSUPCK VDDCK 0 {vdd}
 
 * drive the clock through 100 ohm and the top-level spine
 VCK CKS 0 PULSE(0 {vdd} 0 10p 10p 30p 80p)
@@ -39,7 +74,7 @@ CE E 0 {2f*wscale}
 CO O 0 {2f*wscale}
 
 VSWAP SWAP 0 0
-XDUT E O CK CKB SWAP PRE PREB MAIN MAINB POST POSTB DY DYB VDD 0 ffe_delay
+XDUT E O CK CKB SWAP PRE PREB MAIN MAINB POST POSTB DY DYB VDD VDDCK 0 ffe_delay_supplies
 
 * load the replica with its wire and the detector's averaging network
 CDY DY 0 {4f*wscale}
@@ -234,7 +269,10 @@ while run lt 13
     let ckd_delay_ps = (ckd_edge - ck_edge) * 1e12
     let ckd_to_pre_ps = delay_pre * 1e12
     meas tran supply avg i(vsup) from=1.005n to=5.085n > /dev/null
-    let power_uw = -supply * 2 * half * 1e6
+    meas tran supply_ck avg i(vsupck) from=1.005n to=5.085n > /dev/null
+    let latch_selector_power_uw = -supply * 2 * half * 1e6
+    let ck_delay_power_uw = -supply_ck * 2 * half * 1e6
+    let power_uw = latch_selector_power_uw + ck_delay_power_uw
     let energy_fj_per_bit = power_uw * 1e-6 / 25e9 * 1e15
     meas tran e_edge when v(e)=$&half cross=1 td=$&ck_edge > /dev/null
     let const.pin_offset = e_edge - ckd_edge - 40e-12
@@ -248,6 +286,8 @@ while run lt 13
     echo "ckd_to_pre_ps = $&ckd_to_pre_ps"
     echo "power_uw = $&power_uw"
     echo "energy_fj_per_bit = $&energy_fj_per_bit"
+    echo "ck_delay_power_uw = $&ck_delay_power_uw"
+    echo "latch_selector_power_uw = $&latch_selector_power_uw"
 
     * place each tap against the mean of the three
     * The three taps share CKD, so each one's ideal place is the common clock-to-tap delay, and

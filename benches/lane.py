@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
+from benches.flow import FlowError, read_launch  # noqa: E402
 from benches.word_source_check import harness_text  # noqa: E402
 
 UI = 40e-12
@@ -34,9 +35,6 @@ AWAY = {"pre": 0, "main": 22, "post": 10}
 SPARE = {"pre": 1, "main": 19, "post": 6}
 TAP_BITS = {"pre": 3, "main": 5, "post": 4}
 TAP_FIELDS = {"pre": "PRECODE", "main": "MAINCODE", "post": "POSTCODE"}
-
-# Logic launch delay (clock tree plus clock-to-output) until the flow reports it
-LAUNCH_PS = {"ff": 80, "tt": 150, "ss": 300}
 
 # Far-end receiver of the bench, and the load of the logic input on DCC_UP
 RX_OHMS = 50
@@ -90,8 +88,7 @@ def corner_from_environment():
         raise LaneError("the lane runs under signoff, which sets " + ", ".join(missing)
                         + " (run: signoff sim signoff/bastap.toml lane --corner tt)")
     process = os.environ["SIGNOFF_PROCESS"]
-    if process not in LAUNCH_PS:
-        raise LaneError(f"no launch delay is known for process '{process}'")
+    launch_ps(process)
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not Path(os.environ[name]).is_file():
             raise LaneError(f"{name} names {os.environ[name]}, which does not exist")
@@ -212,9 +209,20 @@ def clock_source(name, node, inverted):
     return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
 
 
+def launch_ps(process):
+    """The logic's launch delay at a process corner, from the flow's clock-to-output."""
+    try:
+        delays = read_launch()
+    except FlowError as error:
+        raise LaneError(str(error)) from None
+    if process not in delays:
+        raise LaneError(f"no launch delay is known for process '{process}'")
+    return delays[process]
+
+
 def lane_deck(corner, taps, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
     taps = check_taps(taps)
-    launch = LAUNCH_PS[corner["process"]]
+    launch = launch_ps(corner["process"])
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
     ports = subckt_ports(SPICE / "bastap.sp", "bastap")
     nets, sources = top_connections(ports, taps, corner["vdd"])
@@ -582,6 +590,8 @@ def main(argv=None):
                 print(f"cpu_s_per_bit = {cpu / uis:.6g}")
                 return 0
             figures, failures = lane_figures(results, settings, cpu, uis)
+        if not args.model:
+            figures["launch_ps"] = launch_ps(corner["process"])
     except (LaneError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

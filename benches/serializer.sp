@@ -19,7 +19,9 @@ VWCK SWCK VSS PULSE(0 {vdd} 140p 10p 10p 630p 1280p)
 RWCK SWCK WCK 50
 
 * launch delay by corner, keyed on the supply because the header names no corner
-.param launch = {vdd < 0.69 ? 300p : (vdd > 0.71 ? 80p : 150p)}
+* The word's clock-to-output from the logic's flow, as in flow/launch_delay.txt before its
+* word source allowance (tests/test_flow.py holds the two equal).
+.param launch = {vdd < 0.69 ? 568p : (vdd > 0.71 ? 135p : 284p)}
 
 * five words, one WCK cycle each
 * Bit n of word k is bit k of n, so every D pin carries its own 5-bit code and any

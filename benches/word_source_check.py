@@ -10,12 +10,12 @@ from bisect import bisect_left
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from flow import FlowError, read_launch  # noqa: E402
 from prbs import prbs7_bits, words  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "word_source.sp"
 VVP = ROOT / "build" / "word_source" / "prbs7_word.vvp"
-LAUNCH = {"ff": 80e-12, "tt": 150e-12, "ss": 300e-12}
 SEED = 0x7F
 
 PERIOD = 1.28e-9
@@ -134,12 +134,16 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this through signoff sim") from None
-    if process not in LAUNCH:
+    try:
+        launch = read_launch()
+    except FlowError as error:
+        raise SystemExit(str(error)) from None
+    if process not in launch:
         raise SystemExit(f"process {process} of corner {corner} has no launch delay")
 
     print(f"writing the deck for corner {corner} in {folder}", flush=True)
     path = folder / "word_source_check.sp"
-    path.write_text(deck(header, netlist, folder, LAUNCH[process]))
+    path.write_text(deck(header, netlist, folder, launch[process] * 1e-12))
 
     print("running ngspice", flush=True)
     (folder / "waves.txt").unlink(missing_ok=True)

@@ -170,6 +170,7 @@ module bastap_model;
     real         predicted [];
     int          bits [];
     real         difference;
+    int          trace;
 
     if (!$value$plusargs("parameters=%s", parameter_path))
       $fatal(1, "model: no +parameters=FILE");
@@ -192,11 +193,18 @@ module bastap_model;
     write_register(CTRL, 32'h0000_0007);
 
     // Run the sequencer and the duty loop to MISSION
+    trace = $fopen("trim_trace.txt", "w");
+    if (trace == 0)
+      $fatal(1, "model: cannot write trim_trace.txt");
+    $fwrite(trace, "cycle state trim swap dcc_up lock_clear lock_set\n");
     cycles = 0;
     do begin
       read_register(STATUS, status);
       cycles++;
+      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", cycles, status[2:0], trim, swap, dcc_up, status[13:7],
+              status[20:14]);
     end while (status[2:0] != MISSION && cycles < BRINGUP_CYCLES);
+    $fclose(trace);
     if (status[2:0] != MISSION)
       $fatal(1, "model: bring-up sits in state %0d after %0d cycles", status[2:0], cycles);
     $display("model: note bring-up reached MISSION after %0d WCK cycles", cycles);
@@ -219,16 +227,22 @@ module bastap_model;
     best_height = -1.0e9;
     searched = 0;
     chosen = '{0, 0, 0};
+    trace = $fopen("search_trace.txt", "w");
+    if (trace == 0)
+      $fatal(1, "model: cannot write search_trace.txt");
+    $fwrite(trace, "pre main post eye_mv\n");
     for (int pre = 0; pre < CODE_COUNT[PRE]; pre++)
       for (int post = 0; post < CODE_COUNT[POST]; post++)
         for (int main = 0; main < CODE_COUNT[MAIN] && pre + main + post <= MAX_UNITS; main++) begin
           setting_eye(pre, main, post, height, width, phase);
           searched++;
+          $fwrite(trace, "%0d %0d %0d %.4f\n", pre, main, post, height * 1.0e3);
           if (height > best_height) begin
             best_height = height;
             chosen = '{pre, main, post};
           end
         end
+    $fclose(trace);
     $display("model: note searched %0d settings over %0d bits, best pre %0d main %0d post %0d at %.2f mV",
              searched, eye_bit_count(), chosen[PRE], chosen[MAIN], chosen[POST], best_height * 1.0e3);
 

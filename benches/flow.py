@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+"""bastap logic flow bench"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
+STA_SCRIPT = ROOT / "flow" / "sta.tcl"
+LAUNCH_FILE = ROOT / "flow" / "launch_delay.txt"
+
+DESIGN = "bastap_logic"
+PLATFORM = "asap7"
+WORD_BITS = 32
+THREADS = 1
+
+# Library corners of the kit, by the flow's names for their lists
+LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
+
+# The word source's bridge, 15 ps edge and 1.5 kOhm take D to the rank 0 pin 16 to 17 ps after its
+# launch (the lane's rank 0 hold margin less the launch delay at ff, tt and ss). The flow's
+# clock-to-output already drives the word wire, so the lane launches this much earlier.
+WORD_SOURCE_DELAY_PS = 16
+
+# Lane corner: library corner and the word bit that it takes
+# ss threatens rank 0's setup side, so it takes the latest bit at the slow library, and ff the
+# hold side, so it takes the earliest bit at the fast library. tt takes the midpoint of the
+# earliest and latest bits at the typical library.
+LANE_CORNERS = {"ss": ("slow", "latest"), "tt": ("typical", "midpoint"), "ff": ("fast", "earliest")}
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def flow_command(work, *targets):
+    return ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
+            f"NUM_CORES={THREADS}", *targets]
+
+
+def flow_folders(work):
+    tail = Path(PLATFORM) / DESIGN / "base"
+    return {name: Path(work) / name / tail for name in ("results", "reports", "logs")}
+
+
+def library_files(work):
+    """The kit's Liberty files of each library corner, as the flow lists them."""
+    names = [f"print-{variable}" for variable in LIBRARIES.values()]
+    result = subprocess.run(flow_command(work, "-s", *names), capture_output=True, text=True)
+    if result.returncode != 0:
+        raise FlowError(f"the flow could not list its libraries (exit {result.returncode})\n{result.stderr[-2000:]}")
+    listed = dict(re.findall(r"^(\w+): (.*)$", result.stdout, re.M))
+    files = {}
+    for corner, variable in LIBRARIES.items():
+        paths = listed.get(variable, "").split()
+        if not paths or not all(Path(path).is_file() for path in paths):
+            raise FlowError(f"the flow lists no readable Liberty files for {corner} ({variable})")
+        files[corner] = paths
+    return files
+
+
+def route_violations(reports, logs):
+    """Detailed-route DRC markers and antenna violations of a finished flow."""
+    drc = Path(reports) / "5_route_drc.rpt"
+    log = Path(logs) / "5_2_route.log"
+    antennas = Path(reports) / "drt_antennas.log"
+    for path in (drc, log, antennas):
+        if not path.is_file():
+            raise FlowError(f"the flow left no {path}")
+
+    markers = len(re.findall(r"^\s*violation type:", drc.read_text(errors="replace"), re.M))
+    text = log.read_text(errors="replace")
+    counted = re.findall(r"Number of violations = (\d+)\.", text)
+    if not counted:
+        raise FlowError(f"{log} reports no count of violations")
+    if int(counted[-1]) != markers:
+        raise FlowError(f"{log} ends with {counted[-1]} violations and {drc} holds {markers} markers")
+
+    # Take the antenna counts of the last check, which lists its violations in drt_antennas.log
+    nets = re.findall(r"Found (\d+) net violations", text)
+    pins = re.findall(r"Found (\d+) pin violations", text)
+    if not nets or not pins:
+        raise FlowError(f"{log} reports no antenna count")
+    return {"drc_markers": markers, "antenna_nets": int(nets[-1]), "antenna_pins": int(pins[-1])}
+
+
+STA_LINE = re.compile(r"^(setup_slack_ns|hold_slack_ns|power_uw) = (\S+)$")
+ENDPOINT_LINE = re.compile(r"^(setup|hold)_endpoint = (\S+)$")
+OUTPUT_LINE = re.compile(r"^clock_to_output (max|min) word\[(\d+)\] = (\S+)$")
+
+
+def parse_sta(text):
+    """Slacks, power and each word bit's clock-to-output from the output of flow/sta.tcl."""
+    figures = {}
+    endpoints = {}
+    outputs = {"max": {}, "min": {}}
+    for line in text.splitlines():
+        line = line.strip()
+        for pattern in (STA_LINE, OUTPUT_LINE):
+            match = pattern.match(line)
+            if not match:
+                continue
+            *keys, value = match.groups()
+            try:
+                number = float(value)
+            except ValueError:
+                raise FlowError(f"the timing report line '{line}' holds no number") from None
+            if number != number or abs(number) == float("inf"):
+                raise FlowError(f"the timing report line '{line}' holds no finite number")
+            if pattern is STA_LINE:
+                figures[keys[0]] = number
+            else:
+                outputs[keys[0]][int(keys[1])] = number
+        match = ENDPOINT_LINE.match(line)
+        if match:
+            endpoints[match.group(1)] = match.group(2)
+
+    missing = [name for name in ("setup_slack_ns", "hold_slack_ns", "power_uw") if name not in figures]
+    if missing:
+        raise FlowError("the timing report has no " + ", ".join(missing))
+    for delay, bits in outputs.items():
+        if sorted(bits) != list(range(WORD_BITS)):
+            raise FlowError(f"the timing report gives the {delay} clock-to-output of {len(bits)} word bits, "
+                            f"not of word[0] to word[{WORD_BITS - 1}]")
+    for bit in range(WORD_BITS):
+        if outputs["min"][bit] > outputs["max"][bit]:
+            raise FlowError(f"word[{bit}] has a min clock-to-output above its max")
+    figures["endpoints"] = endpoints
+    figures["outputs"] = outputs
+    return figures
+
+
+def run_sta(work, corner, libraries):
+    folders = flow_folders(work)
+    log = Path(work) / f"sta_{corner}.log"
+    environment = dict(os.environ, FLOW_RESULTS=str(folders["results"]), FLOW_SDC=str(CONSTRAINTS),
+                       STA_LIBS=" ".join(libraries))
+    with open(log, "w") as output:
+        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)],
+                                cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^(Error|\[ERROR)", text, re.M):
+        tail = "\n".join(text.splitlines()[-10:])
+        raise FlowError(f"timing at the {corner} library failed (exit {result.returncode}); see {log}\n{tail}")
+    return parse_sta(text)
+
+
+def launch_delays(timing):
+    """The lane's launch delay at each of its corners, in ps, from the word's clock-to-output."""
+    delays = {}
+    for lane_corner, (library, bit) in LANE_CORNERS.items():
+        outputs = timing[library]["outputs"]
+        latest = max(outputs["max"].values()) * 1e3
+        earliest = min(outputs["min"].values()) * 1e3
+        flow_ps = {"latest": latest, "earliest": earliest, "midpoint": (latest + earliest) / 2}[bit]
+        delays[lane_corner] = round(flow_ps - WORD_SOURCE_DELAY_PS)
+        if delays[lane_corner] <= 0:
+            raise FlowError(f"the {lane_corner} launch delay comes out at {delays[lane_corner]} ps")
+    return delays
+
+
+def launch_text(delays, timing, label):
+    lines = [
+        "# Logic launch delay of D[31:0] for the lane, in ps",
+        f"# Generated by benches/flow.py from {label}. Do not edit.",
+        "# Each is the word's clock-to-output at the kit's library corner less the word source's own "
+        f"{WORD_SOURCE_DELAY_PS} ps.",
+    ]
+    for lane_corner, (library, bit) in LANE_CORNERS.items():
+        outputs = timing[library]["outputs"]
+        lines.append(f"# {lane_corner}: {bit} word bit at the {library} library "
+                     f"(earliest {min(outputs['min'].values()) * 1e3:.1f} ps, "
+                     f"latest {max(outputs['max'].values()) * 1e3:.1f} ps)")
+    lines += [f"{lane_corner} {delays[lane_corner]}" for lane_corner in LANE_CORNERS]
+    return "\n".join(lines) + "\n"
+
+
+def read_launch(path=LAUNCH_FILE):
+    """The lane's launch delays in ps by corner, from a file written by this bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"there is no launch delay file {path} (make launch writes it from a flow run)")
+    delays = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(\w+) (\d+)", line.strip())
+        if not match:
+            raise FlowError(f"{path} line {number} is not 'corner delay_ps': {line!r}")
+        if match.group(1) in delays:
+            raise FlowError(f"{path} line {number} repeats corner {match.group(1)}")
+        delays[match.group(1)] = int(match.group(2))
+    missing = [corner for corner in LANE_CORNERS if corner not in delays]
+    if missing:
+        raise FlowError(f"{path} gives no launch delay for " + ", ".join(missing))
+    return delays
+
+
+def run_flow(work):
+    folders = flow_folders(work)
+    target = folders["logs"] / "6_report.log"
+    log = Path(work) / "flow.log"
+    print(f"flow: running the stock flow into {work} with {THREADS} threads", flush=True)
+    with open(log, "w") as output:
+        result = subprocess.run(flow_command(work, str(target)), stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
+        raise FlowError(f"the flow failed (exit {result.returncode}); see {log}\n{tail}")
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (folders["results"] / name).is_file():
+            raise FlowError(f"the flow finished without {folders['results'] / name}")
+    return folders
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the logic through the stock OpenROAD flow")
+    parser.add_argument("--work", help="flow folder (default: $SIGNOFF_DIR/orfs, else build/flow)")
+    parser.add_argument("--launch", metavar="FILE", help="write the lane's launch delays into FILE")
+    args = parser.parse_args(argv)
+
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME must name the stock flow's folder")
+    work = Path(args.work or (Path(os.environ["SIGNOFF_DIR"]) / "orfs" if os.environ.get("SIGNOFF_DIR")
+                              else ROOT / "build" / "flow")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folders = run_flow(work)
+    violations = route_violations(folders["reports"], folders["logs"])
+
+    # Time the routed logic at each library corner, one corner a session
+    timing = {}
+    for corner, libraries in library_files(work).items():
+        print(f"flow: timing at the {corner} library", flush=True)
+        timing[corner] = run_sta(work, corner, libraries)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    delays = launch_delays(timing)
+    label = f"the flow run in {work}"
+    (work / "launch_delay.txt").write_text(launch_text(delays, timing, label))
+    if args.launch:
+        Path(args.launch).write_text(launch_text(delays, timing, f"the flow run in {work.relative_to(ROOT) if work.is_relative_to(ROOT) else work} (make launch)"))
+
+    figures = {
+        "route_violations": violations["drc_markers"] + violations["antenna_nets"] + violations["antenna_pins"],
+        "drc_markers": violations["drc_markers"],
+        "antenna_violations": violations["antenna_nets"] + violations["antenna_pins"],
+        "setup_slack_ns": timing["slow"]["setup_slack_ns"],
+        "hold_slack_ns": timing["fast"]["hold_slack_ns"],
+        "typical_setup_slack_ns": timing["typical"]["setup_slack_ns"],
+        "typical_hold_slack_ns": timing["typical"]["hold_slack_ns"],
+        "logic_power_uw": timing["typical"]["power_uw"],
+    }
+    for corner in LIBRARIES:
+        outputs = timing[corner]["outputs"]
+        figures[f"word_output_latest_{corner}_ns"] = max(outputs["max"].values())
+        figures[f"word_output_earliest_{corner}_ns"] = min(outputs["min"].values())
+    for lane_corner, delay in delays.items():
+        figures[f"launch_{lane_corner}_ps"] = delay
+    figures["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    print(f"flow: worst setup at {timing['slow']['endpoints'].get('setup', '?')} (slow), "
+          f"worst hold at {timing['fast']['endpoints'].get('hold', '?')} (fast)")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
