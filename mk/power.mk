@@ -4,8 +4,8 @@ POWER_BENCHES := clkgen ffe_delay serializer driver detector
 POWER_SLOTS ?= 2
 LANE_RUN ?= build/signoff/bastap
 LANE_LOG ?= $(LANE_RUN)/spec/lane/tt/command.log
-LOGIC_POWER ?=
-LOGIC_LABEL ?=
+LOGIC_POWER ?= $(LANE_RUN)/spec/flow/tt/command.log
+LOGIC_LABEL ?= the flow bench of that run, typical library, vectorless
 
 .PHONY: power power_runs power_table
 
