@@ -1,6 +1,6 @@
 # bastap
 
-bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed on the ASAP7 predictive PDK with low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ±5 % from -40 to 125 °C. It takes a 32-bit word at 781.25 MHz, serializes it with half-rate clocking from a 12.5 GHz differential clock, and drives the pad through a three-tap CML FFE (pre, main, post). The taps are 1 UI apart because three half-rate 2:1 selectors read even and odd streams that half-rate latches have delayed by one UI each, so no latch or clock runs at 25 GHz. A duty-cycle loop trims the half-rate clock so that the odd and even UIs stay equal, and the logic brings the slice up and holds its codes. This is a pre-layout design: leaf cells are xschem schematics, everything above them is hand-written SPICE, the logic is SystemVerilog, and the real-number model that chooses the tap codes is SystemVerilog run in Verilator.
+bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed on the ASAP7 predictive PDK with low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V ±5 % from -40 to 125 °C. It takes a 32-bit word at 781.25 MHz, serializes it with half-rate clocking from a 12.5 GHz differential clock, and drives the pad through a three-tap CML FFE (pre, main, post). The taps are 1 UI apart because three half-rate 2:1 selectors read even and odd streams that half-rate latches have delayed by one UI each, so no latch or clock runs at 25 GHz. A duty-cycle loop trims the half-rate clock so that the odd and even UIs stay equal, and the logic brings the slice up and holds its codes. This is a pre-layout design: leaf cells are xschem schematics, everything above them is hand-written SPICE, the logic is SystemVerilog placed and routed by the kit's stock OpenROAD flow, and the real-number model that chooses the tap codes is SystemVerilog run in Verilator.
 
 ```
  CKP/CKN 12.5 GHz ─► ckbuf + dcc_trim ─┬─ CK/CKB ─► ck_delay ─ CKD/CKBD ───────┐
@@ -17,60 +17,63 @@ bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed 
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 14b2f7b, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF OPEN`, exit 0). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of revision CIREV, which runs `signoff run signoff/bastap.toml` whole (CIVERDICT). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, from the routed logic or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise. doc/datasheet.md gives the same figures with the slice's ports, registers, bring-up, power budget and plots.
 
 | Row (the specification's limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | transistors |
-| Far-end eye height, chosen taps (at least 35 mV at ss) | 88.4 mV | 86.7 mV | 87.0 mV | lane | transistors |
-| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.884 UI | 0.863 UI | 0.888 UI | lane | transistors |
+| Far-end eye height, chosen taps (at least 35 mV at ss) | 88.5 mV | 86.7 mV | 86.8 mV | lane | transistors |
+| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.884 UI | 0.863 UI | 0.887 UI | lane | transistors |
 | Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.300 pJ/bit | 0.270 pJ/bit | 0.332 pJ/bit | lane | transistors |
 | Output return loss to 6.25 GHz (at least 10 dB) | 13.3 dB | 12.3 dB | 14.1 dB | driver | transistors |
 | Post-cursor de-emphasis range (at least 8 dB at ss) | 22.9 dB | 22.1 dB | 23.1 dB | driver | transistors |
 | Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | 1.34 ps | 2.85 ps | 0.85 ps | duty | transistors with threshold mismatch |
 | Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.75 ps | 7.85 ps | 2.70 ps | duty | transistors with threshold mismatch |
-| Pulse width distortion at the pad after trim, worst of 16 seeds (reported) | 0.76 ps | 1.30 ps | 0.53 ps | duty | transistors with threshold mismatch |
-| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.8 % | 5.3 % | 3.5 % | lane | model and transistors |
+| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.7 % | 5.4 % | 3.8 % | lane | model and transistors |
 | Model far-end eye height, chosen taps (at least 35 mV) | 90.7 mV | 89.3 mV | 88.5 mV | model | model |
 | Bathtub width at 1e-12 (stretch, estimate with 0.3 ps rms jitter and 0.55 to 0.57 mV rms noise) | 0.783 UI | 0.747 UI | 0.781 UI | model | model |
 | Channel loss at 12.5 GHz between 50 Ω ports (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | channel | model of the board |
 | DCC_UP sign errors at ±10 ps, SWAP clear and set (project row, 0) | 0 | 0 | 0 | detector | transistors |
 | Logic bench failures, unreachable case included (0) | 0 of 54 cases | | | logic | RTL in Icarus around the real-number duty path |
 | Unknown outputs after reset in Icarus (0) | 0 | | | logic | RTL |
-| Rank 0 setup / hold at the slice's pins (reported) | 473 / 167 ps | 321 / 317 ps | 544 / 96 ps | lane | transistors |
-| VB / tail gate ripple under 127 bits of PRBS7, peak to peak (reported) | 0.50 / 2.45 mV | 0.34 / 2.04 mV | 0.61 / 2.55 mV | driver | transistors |
+| Violations after detailed routing (0) | 0 | | | flow | routed logic |
+| Worst setup slack, slow library, 5 % derate (at least 0) | 47.1 ps | | | flow | routed logic, extracted wires |
+| Worst hold slack, fast library, 5 % derate (at least 0) | 13.7 ps | | | flow | routed logic, extracted wires |
+| Rank 0 setup / hold at the slice's pins, with the flow's launch delays (reported) | 355 / 284 ps | 69 / 569 ps | 505 / 135 ps | lane | transistors |
 
-The duty row is met at every corner, with 0.15 ps to spare at ss. The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, and what remains is mostly the difference between each selector's own A-path and B-path clock delays, which the replica does not share (doc/duty.md). The junction areas doubled that term's sensitivity to threshold offsets, so sel2's branches were doubled, and the clock buffer and trim were sized again (doc/failures/junction_*.md). The bench measures the mismatch over two periods of a 23-bit PRBS7 run, so that each transition counts once on each UI parity and the pulse width distortion is kept out of it and reported on its own. The flow rows are not built yet and stand in signoff/pending.
+Every row of the specification is met at every corner. The duty row is met with 0.15 ps to spare at ss. The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, and what remains is mostly the difference between each selector's own A-path and B-path clock delays, which the replica does not share (doc/duty.md).
+
+The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (doc/flow.md). The flow's slack rows sit in the first column, because the flow takes the kit's own library corners (slow at 0.63 V and 100 °C, fast at 0.77 V and 25 °C), and neither of them is one of the slice's corners. The lane launches the word at the flow's clock-to-output: 552 ps after WCK at ss (the latest bit at the slow library), 268 ps at tt (the midpoint at the typical library) and 119 ps at ff (the earliest bit at the fast library), each less the word source's own 16 ps. Before, it assumed 300, 150 and 80 ps. The ss launch leaves rank 0 with 69 ps of setup, down from 321 ps.
 
 The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at tt and ff and pre 2, main 21, post 9 at ss, through a search on the logic's PRBS7 with the codes written through the TAPS register. The lane runs those codes and two other settings, and compares the model's eye with the transistors' at each:
 
 | Setting (pre, main, post) | tt transistors / model | ss transistors / model | ff transistors / model |
 |---|---|---|---|
-| chosen (1, 22, 9 at tt and ff, 2, 21, 9 at ss) | 88.4 / 90.7 mV | 86.7 / 89.3 mV | 87.0 / 88.5 mV |
-| 0, 22, 10 | 85.8 / 90.0 mV | 83.6 / 88.0 mV | 84.7 / 87.7 mV |
-| 2, 20, 8 | 83.9 / 85.3 mV | 81.0 / 84.3 mV | 82.3 / 83.4 mV |
+| chosen (1, 22, 9 at tt and ff, 2, 21, 9 at ss) | 88.5 / 90.7 mV | 86.7 / 89.3 mV | 86.8 / 88.5 mV |
+| 0, 22, 10 | 85.9 / 90.0 mV | 83.5 / 88.0 mV | 84.5 / 87.7 mV |
+| 2, 20, 8 | 83.9 / 85.3 mV | 81.0 / 84.3 mV | 82.1 / 83.4 mV |
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
-![Channel loss and pulse](doc/img/channel_loss.png)
+The eyes at every corner, the bathtub estimate and a training trace of the duty loop and the tap search are drawn by scripts/plot_datasheet.py (`make plots`) from the CI run above and shown in doc/datasheet.md. The channel plot is made by scripts/plot_channel.py from the channel model.
 
-The eye is written by benches/lane.py (through benches/plot_eye.py) into each setting's run folder, and the one above is the chosen setting at tt, copied from the CI run above. The channel plot is made by scripts/plot_channel.py from the channel model.
+### Power
+
+The block benches at tt add up to 0.312 pJ/bit for what the lane's energy counts, 3.8 % above the lane's 0.300 pJ/bit, and the far-end termination carries about a third of the total (doc/datasheet.md, Power budget, `make power`). The logic adds 742 µW (0.030 pJ/bit) from the flow's vectorless power report at the typical library.
+
+### Release check
+
+`signoff run signoff/bastap.toml --release` was run once, on a clean clone of revision 7721df2 with the lock beside it, after `make all lint`. It ended `SIGNOFF PASS`: the lock 2 of 2, spec 18 of 18 (every row at every corner) and faults 4 of 4, in 1050 s for the rows and 490 s for the faults on 8 cores. The items that signoff/pending still lists are the project's own rows and aims beyond the specification (the duty trim's range and step, the doubled-wire crossing, the return loss aim, the duty bench's cost and its stop at one crossed corner), which the release bars do not judge. Each of them stands there with its best figure.
 
 ### Doubled wires and crossed corners
 
-With every wire load doubled at ss, the lane of the same CI run makes no error in 128 bits, with an eye of 71.6 mV and 0.857 UI at the chosen codes (1, 22, 9), so every doubled-wire row is met and the eye keeps the 55 mV aim. The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff with doubled wires. Rank 3 of the serializer was rebuilt for this case (design review R2). The crossing into ffe_delay keeps at least 15 ps of setup and hold at tt, ss and ff with wires at 1 and 2, except the L1E setup at ss with doubled wires, which is 14.7 ps (doc/review_runs.rst, listed in signoff/pending). doc/wires_doubled.md (written by `make wires`) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin. The duty trim's range at ff also misses there (listed in signoff/pending).
+With every wire load doubled at ss, the lane of the same CI run makes no error in 128 bits, with an eye of 71.6 mV and 0.857 UI at the chosen codes (1, 22, 9), so every doubled-wire row is met and the eye keeps the 55 mV aim. The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff with doubled wires. The crossing into ffe_delay keeps at least 15 ps of setup and hold at tt, ss and ff with wires at 1 and 2, except the L1E setup at ss with doubled wires, which is 14.7 ps (doc/review_runs.rst, listed in signoff/pending). doc/wires_doubled.md (written by `make wires`) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin. The duty trim's range at ff also misses there (listed in signoff/pending). Those block runs predate the flow's launch delays, so their serializer and word source figures were taken at the former assumed ones.
 
 doc/corners.md (written by `make corners`) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, with two listed exceptions: the duty trim covers only ±5.8 ps at ff, 0.665 V and 125 °C, and the duty bench stopped at ss with R and C 10 % low, because the StrongARM decided inconsistently within 0.11 mV of its threshold on one seed.
 
 ### Simulation cost
 
-| Bench | tt | ss | ff | ss, wires doubled |
-|---|---|---|---|---|
-| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.06 | 1.14 | 1.17 | 1.12 |
-| lane, ngspice CPU s of the three settings of 10.4 ns | 830 | 886 | 911 | 292 (chosen codes only) |
-| duty, CPU s a seed, mean / worst (aim 60) | 70 / 87 | 66 / 78 | 75 / 94 | |
-
-These costs are from a second `.ci/run`, on a clean clone of revision ff28e37, whose changes since 14b2f7b are documents, signoff/pending and a shared helper of the deck tests. It gave every row figure equal to the run above, exit 0, 223 project tests passed, `SIGNOFF OPEN` with 15 of 18 spec items (the three flow rows open) and 3 of 3 faults, in 2113 s on 8 cores and 130.6 CPU minutes (129.9 user, 0.7 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. `make wires` shared the machine with it for its first 27 minutes, which stretched its wall time. The run of 14b2f7b took 1995 s and 150.9 CPU minutes while `make corners`, `make review` and `make wires` ran beside it, and an earlier run of the same design on a quieter machine took 1099 s and 125.3 CPU minutes, but its post-tap fault did not apply. The CPU seconds of identical lane runs vary by about 15 % with the load of the machine (doc/lane.md, Simulation cost). The duty bench's cost a seed stands in signoff/pending.
+CICOST
 
 ## What you need
 
@@ -83,10 +86,11 @@ The flow runs on a Linux machine with these tools on PATH:
 | xschem | Netlisting the leaf cells |
 | Icarus Verilog (iverilog) | The logic inside the lane through d_cosim, the logic bench and the reset test |
 | Verilator 5 with `--timing`, and a C++20 compiler | Lint of the logic, and the real-number model, which make builds once into build/model |
-| Yosys with read_slang | A synthesis check of the logic (every module maps to gates with no latch) |
+| Yosys with read_slang | A synthesis check of the logic (every module maps to gates with no latch), and the flow's synthesis |
+| OpenROAD and the stock OpenROAD flow scripts, with `$FLOW_HOME` naming their flow/ folder | Placing, routing and timing the logic on the asap7 platform (doc/flow.md) |
 | Python 3.11 | Benches, measurements and plots (packages pinned in requirements.txt, installed into .venv by make) |
 
-The ASAP7 kit must be under `$PDK_ROOT/asap7` (models/ngspice, models/osdi/bsimcmg.osdi and the standard-cell SPICE netlists).
+The ASAP7 kit must be under `$PDK_ROOT/asap7` (models/ngspice, models/osdi/bsimcmg.osdi and the standard-cell SPICE netlists). The flow's `make lvs` fails as installed, so the flow bench stops after the final report and runs no LVS, and the routing check is the detailed router's own DRC and antenna check.
 
 ## Running
 
@@ -104,13 +108,16 @@ make test
 
 `bash .ci/run` also installs the system packages, checks that every tool is there, runs `make test`, prints signoff/pending and the CPU time of the run.
 
-Three longer studies run outside CI, as make targets whose results are committed in doc/:
+Longer studies run outside CI, as make targets whose results are committed in doc/:
 
 | Target | What it runs | Page | Cost |
 |---|---|---|---|
 | `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | 97 CPU minutes on revision 14b2f7b, beside other simulations |
 | `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 124 CPU minutes on revision 14b2f7b, beside a CI run, and about 55 more with the duty bench |
 | `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | 17 CPU minutes on revision 14b2f7b |
+| `make launch` | the logic's flow into build/flow, which rewrites flow/launch_delay.txt from the word's clock-to-output (`make flow` runs the flow alone) | doc/flow.md | 8 to 9 CPU minutes |
+| `make power` | the block benches at tt with each block on its own supply, then the power budget against a signoff run's lane energy and flow power report (LANE_RUN, default build/signoff/bastap) | doc/datasheet.md, Power budget | 8 CPU minutes |
+| `make plots` | the eyes, bathtub and training trace of a signoff run (PLOTS_RUN, default build/signoff/bastap) | doc/datasheet.md, Plots | under a minute |
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/bastap.toml duty --corner ss`. The lane bench at one corner without its doubled-wire variant is `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1`.
 
@@ -126,7 +133,7 @@ benches/lane.py builds the lane deck from these subcircuits, every one of them t
 | Channel | channel, channel_ladder, channel_section, channel_series, channel_shunt, channel_line | spice/channel.sp |
 | Bench word source | word_source (rtl/bench/word_source_top.sv, which runs bastap_logic from reset, through d_cosim, then a bridge with 15 ps edges through 1.5 kΩ a bit) | benches/word_source.sp |
 
-No behavioural stand-in, ideal switch, delay or amplifier sits in or between the slice's blocks. The only ideal parts are the resistors and capacitors (scaled by rscale and cscale), the bench's sources, and the word source's bridges, resistors and launch delay, which stand in for the logic's output flip-flops, clock tree and clock-to-output.
+No behavioural stand-in, ideal switch, delay or amplifier sits in or between the slice's blocks. The only ideal parts are the resistors and capacitors (scaled by rscale and cscale), the bench's sources, and the word source's bridges, resistors and launch delay, which stand in for the logic's output flip-flops, clock tree and clock-to-output. The launch delay at each corner is read from flow/launch_delay.txt, which `make launch` generates from the flow's clock-to-output.
 
 ## Documents
 
@@ -142,6 +149,8 @@ No behavioural stand-in, ideal switch, delay or amplifier sits in or between the
 | doc/channel.md | Channel model and its pulse check |
 | doc/lane.md | The lane bench, its measurements and its simulation cost |
 | doc/junctions.md | Source and drain junction rule on every device, and its capacitance per fin |
+| doc/flow.md | The logic's flow: configuration, constraints, slack, clock-to-output and the lane's launch delays |
+| doc/datasheet.md | Datasheet: ports, registers, bring-up, results at every corner, doubled wires, crossed corners, power budget and plots |
 | doc/corners.md | Crossed corners, written by `make corners` |
 | doc/wires_doubled.md | Every block bench with wires at 1 and 2, side by side, written by `make wires` |
 | doc/design_review.rst | Design reviews of the plan and of the first lane, with the runs that cover each finding |

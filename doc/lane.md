@@ -25,7 +25,7 @@ benches/lane.py writes one folder for each setting (s1, s2, s3) in the run folde
 | Part | In the deck |
 |---|---|
 | Clock | CKP and CKN from 0 to VDD per side, 12.5 GHz, 10 ps edges (20 to 80 %), each through 50 Ω. Each side is a B-source trapezoid, which has the edges of a PULSE without its breakpoints. |
-| Word | The logic (word_source_top in build/word_source/prbs7_word.vvp) in Icarus through d_cosim, clocked by the transistor WCK and launched 80, 150 or 300 ps after WCK at ff, tt or ss. Each bit leaves a bridge with 15 ps edges through 1.5 kΩ·rscale, which stands in for the logic's output flip-flop and buffer. WCK is loaded by one BUFx2 kit cell and 4 fF·wscale for the logic's clock tree. |
+| Word | The logic (word_source_top in build/word_source/prbs7_word.vvp) in Icarus through d_cosim, clocked by the transistor WCK and launched 119, 268 or 552 ps after WCK at ff, tt or ss. These launch delays come from the word's clock-to-output in the logic's flow, less the word source's own 16 ps, and are read from flow/launch_delay.txt (doc/flow.md). Each bit leaves a bridge with 15 ps edges through 1.5 kΩ·rscale, which stands in for the logic's output flip-flop and buffer. WCK is loaded by one BUFx2 kit cell and 4 fF·wscale for the logic's clock tree. |
 | Slice | spice/bastap.sp, connected pin by pin by the names on its .subckt line. TRIM is at mid code (the MSB set), SWAP is low, DCC_UP is loaded by 1 fF as a logic input, and IREF is 50 µA. A pin that the bench does not know fails the run. |
 | Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports |
 | Far end | 50 Ω to a receiver supply at VDD and 150 fF per side |
@@ -97,7 +97,7 @@ Every figure below comes from transistors (the schematic netlists of the leaf ce
 
 With every wire load doubled at ss the lane compares the chosen codes alone. The doubled-wire rows are reported and gate nothing, and all of them are met.
 
-The rank 0 margins are those of the word source's launch (80, 150 and 300 ps at ff, tt and ss) against the transistor WCK. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct has read up to 0.94 % at tt in earlier runs. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 0.61, 0.17 and 0.89 % at tt, ss and ff (0.04 % at ss with doubled wires) in the run above, because the switching current of the clocks and the logic follows the data. That figure is reported only.
+The rank 0 margins are those of the word source's launch (119, 268 and 552 ps at ff, tt and ss, from the logic's flow) against the transistor WCK. The figures in the table above were taken with the former assumed launch delays of 80, 150 and 300 ps, and the datasheet gives the margins with the flow's delays. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct has read up to 0.94 % at tt in earlier runs. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 0.61, 0.17 and 0.89 % at tt, ss and ff (0.04 % at ss with doubled wires) in the run above, because the switching current of the clocks and the logic follows the data. That figure is reported only.
 
 ![Far-end eye at tt](img/eye_tt.png)
 
