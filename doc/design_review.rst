@@ -27,8 +27,8 @@ The severity says what the fault would have cost: a row that it blocks, or margi
    * - 3
      - The lane launched D with no clock latency. d_cosim switches D as WCK crosses the bridge threshold, and one kit buffer adds about 18 ps at ff, which was the whole hold margin at rank 0. The lane tested a race that the chip does not have and never the setup side.
      - Costs margin, false errors at ff
-     - The lane delays D by the logic's launch delay (80, 150 and 300 ps at ff, tt and ss until the flow reports it) and prints the rank 0 setup and hold margins.
-     - The lane at tt, ss and ff (rank0_setup_ps, rank0_hold_ps). Results below.
+     - The lane delays D by the logic's launch delay and prints the rank 0 setup and hold margins. The delays were assumed at 80, 150 and 300 ps at ff, tt and ss, and now come from the word's clock-to-output in the logic's flow (119, 268 and 552 ps, flow/launch_delay.txt, doc/flow.md).
+     - The lane at tt, ss and ff (rank0_setup_ps, rank0_hold_ps), and the flow bench's clock-to-output. Results below.
    * - 4
      - The duty replica turned its own rise and fall skew and the StrongARM offset into duty error, 1.2 to 2.5 ps plus about 2 ps at ss, which PRBS data never sees.
      - Blocks duty_mismatch_trimmed at ss

@@ -179,7 +179,7 @@ The figures come from the RTL in Icarus 13 around the real-number duty path mode
 
 The same testbench, built with `verilator --binary --timing` as a cross-check outside the sign-off bench, printed the same 54 case lines (about 50 CPU s to compile and 0.2 s to run).
 
-Verilator lint with -Wall is clean on the logic and on the model (`make lint_logic`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 991 cells). Timing has not been checked, because the OpenROAD flow is not built yet.
+Verilator lint with -Wall is clean on the logic and on the model (`make lint_logic`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 991 cells). The kit's stock OpenROAD flow places and routes it, and the routed logic meets setup at the slow library corner and hold at the fast one with a 5 % derate (doc/flow.md).
 
 ## Word source for the lane
 
