@@ -17,7 +17,7 @@ bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed 
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of revision CIREV, which runs `signoff run signoff/bastap.toml` whole (CIVERDICT). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, from the routed logic or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise. doc/datasheet.md gives the same figures with the slice's ports, registers, bring-up, power budget and plots.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 6dd0c82, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF PASS`, exit 0). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, from the routed logic or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise. doc/datasheet.md gives the same figures with the slice's ports, registers, bring-up, power budget and plots.
 
 | Row (the specification's limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
@@ -73,7 +73,14 @@ doc/corners.md (written by `make corners`) runs each block's shortest bench at s
 
 ### Simulation cost
 
-CICOST
+| Bench | tt | ss | ff | ss, wires doubled |
+|---|---|---|---|---|
+| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 0.98 | 1.00 | 1.04 | 1.11 |
+| lane, ngspice CPU s of the three settings of 10.4 ns | 763 | 781 | 814 | 289 (chosen codes only) |
+| duty, CPU s a seed, mean / worst (aim 60) | 51 / 64 | 47 / 57 | 57 / 72 | |
+| flow, CPU s of the flow and its timing (one run, no corners) | 517 | | | |
+
+These costs are from the CI run above. It exited 0 with 304 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 18 of 18 in 1011 s, faults 4 of 4 in 452 s), in 1555 s on 8 cores and 118.9 CPU minutes (117.3 user, 1.6 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. Nothing else ran on the machine during it. The flow bench and the layout fault rerun the flow once each, about 8 CPU minutes a run on one thread. The faults run one after the other, so the layout fault's flow adds about 8 minutes to the wall time. The CPU seconds of identical lane runs vary by about 15 % with the load of the machine (doc/lane.md, Simulation cost). The duty bench's worst seed stands in signoff/pending against its aim.
 
 ## What you need
 
@@ -116,7 +123,7 @@ Longer studies run outside CI, as make targets whose results are committed in do
 | `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 124 CPU minutes on revision 14b2f7b, beside a CI run, and about 55 more with the duty bench |
 | `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | 17 CPU minutes on revision 14b2f7b |
 | `make launch` | the logic's flow into build/flow, which rewrites flow/launch_delay.txt from the word's clock-to-output (`make flow` runs the flow alone) | doc/flow.md | 8 to 9 CPU minutes |
-| `make power` | the block benches at tt with each block on its own supply, then the power budget against a signoff run's lane energy and flow power report (LANE_RUN, default build/signoff/bastap) | doc/datasheet.md, Power budget | 8 CPU minutes |
+| `make power` | the block benches at tt with each block on its own supply, then the power budget against a signoff run's lane energy and flow power report (LANE_RUN, default build/signoff/bastap) | doc/datasheet.md, Power budget | 7 CPU minutes on revision 6dd0c82 |
 | `make plots` | the eyes, bathtub and training trace of a signoff run (PLOTS_RUN, default build/signoff/bastap) | doc/datasheet.md, Plots | under a minute |
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/bastap.toml duty --corner ss`. The lane bench at one corner without its doubled-wire variant is `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1`.

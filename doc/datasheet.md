@@ -70,7 +70,7 @@ The loop waits 16 cycles after each trim step, takes a majority of three decisio
 
 ## Results
 
-Every figure in this section comes from the CI run of revision CIREV (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole), unless a row says otherwise. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise.
+Every figure in this section comes from the CI run of revision 6dd0c82 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole), unless a row says otherwise. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise.
 
 | Figure (limit) | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|
@@ -167,11 +167,11 @@ The budget adds up the slice's supply power block by block at tt, each block on 
 | Tails, share through the far-end 50 Ω termination | driver | 2762.5 | 110.50 | 32.4 % |
 | Duty detector (duty_rc, strongarm) | detector | 4.8 | 0.19 | 0.1 % |
 | Logic (bastap_logic) | OpenROAD power report | 742.3 | 29.69 | 8.7 % |
-| Total | | 8539.0 | 341.56 | 100 % |
+| Total | | 8538.9 | 341.56 | 100 % |
 
-Every block but the logic is a transistor figure (schematic netlists of the leaf cells, no layout) from a block bench at tt, `signoff sim signoff/bastap.toml BENCH --corner tt --at wscale=1 --out build/power/BENCH` for BENCH in clkgen, detector, driver, ffe_delay, serializer. They ran on revision bb35b1e with uncommitted changes. Energy is power over 25 Gb/s. The logic's figure is the OpenROAD flow's power report, read from build/power_inputs/logic_power.txt (power_uw of the typical-library timing run in build/flow_u25/sta_typical.log, vectorless).
+Every block but the logic is a transistor figure (schematic netlists of the leaf cells, no layout) from a block bench at tt, `signoff sim signoff/bastap.toml BENCH --corner tt --at wscale=1 --out build/power/BENCH` for BENCH in clkgen, detector, driver, ffe_delay, serializer. They ran on revision 6dd0c82. Energy is power over 25 Gb/s. The logic's figure is the OpenROAD flow's power report, read from build/signoff/bastap/spec/flow/tt/command.log (the flow bench of the CI run of 6dd0c82, copied into build/signoff/bastap; typical library, vectorless).
 
-The blocks that the lane's energy counts (all but the logic) add up to 7796.6 µW, or 0.3119 pJ/bit, against the lane's energy_pj of 0.3005 pJ/bit in build/plots_lane_tt/spec/lane/tt_wscale_1.0/command.log, a difference of +3.8 %.
+The blocks that the lane's energy counts (all but the logic) add up to 7796.6 µW, or 0.3119 pJ/bit, against the lane's energy_pj of 0.3005 pJ/bit in build/signoff/bastap/spec/lane/tt/command.log, a difference of +3.8 %.
 
 The far-end termination carries 32.4 % of the total (35.4 % of what the lane counts), because the lane's energy includes the far-end receiver's supply. The split of the tail current is that of the driver bench, whose 50 Ω line ends at the pad, so in the lane the channel's resistance moves a little of it to the on-chip termination. The serializer bench carries its own 5-bit word codes, not PRBS7.
 
