@@ -202,6 +202,14 @@ def read_launch(path=LAUNCH_FILE):
     return delays
 
 
+def launch_delay(process, path=LAUNCH_FILE):
+    """The lane's launch delay in ps at one process corner."""
+    delays = read_launch(path)
+    if process not in delays:
+        raise FlowError(f"no launch delay is known for process '{process}'")
+    return delays[process]
+
+
 def run_flow(work):
     folders = flow_folders(work)
     target = folders["logs"] / "6_report.log"

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
-from benches.flow import FlowError, read_launch  # noqa: E402
+from benches.flow import FlowError, launch_delay  # noqa: E402
 from benches.word_source_check import harness_text  # noqa: E402
 
 UI = 40e-12
@@ -212,12 +212,9 @@ def clock_source(name, node, inverted):
 def launch_ps(process):
     """The logic's launch delay at a process corner, from the flow's clock-to-output."""
     try:
-        delays = read_launch()
+        return launch_delay(process)
     except FlowError as error:
         raise LaneError(str(error)) from None
-    if process not in delays:
-        raise LaneError(f"no launch delay is known for process '{process}'")
-    return delays[process]
 
 
 def lane_deck(corner, taps, stop=STOP_S, probes=(), start=START_OPTIONS[0]):

@@ -10,7 +10,7 @@ from bisect import bisect_left
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from flow import FlowError, read_launch  # noqa: E402
+from flow import FlowError, launch_delay  # noqa: E402
 from prbs import prbs7_bits, words  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,15 +135,13 @@ def main():
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this through signoff sim") from None
     try:
-        launch = read_launch()
+        launch = launch_delay(process)
     except FlowError as error:
-        raise SystemExit(str(error)) from None
-    if process not in launch:
-        raise SystemExit(f"process {process} of corner {corner} has no launch delay")
+        raise SystemExit(f"corner {corner}: {error}") from None
 
     print(f"writing the deck for corner {corner} in {folder}", flush=True)
     path = folder / "word_source_check.sp"
-    path.write_text(deck(header, netlist, folder, launch[process] * 1e-12))
+    path.write_text(deck(header, netlist, folder, launch * 1e-12))
 
     print("running ngspice", flush=True)
     (folder / "waves.txt").unlink(missing_ok=True)

@@ -175,3 +175,13 @@ def test_serializer_deck_launches_at_the_flow_delays():
     assert match, "benches/serializer.sp has no launch parameter keyed on the supply"
     ss, ff, tt = (int(value) - flow.WORD_SOURCE_DELAY_PS for value in match.groups())
     assert flow.read_launch() == {"ss": ss, "tt": tt, "ff": ff}
+
+
+def test_launch_delay_of_one_process(tmp_path):
+    print("flow: one process's launch delay, and a process the file lacks")
+    path = tmp_path / "launch_delay.txt"
+    path.write_text("ss 552\ntt 268\nff 119\n")
+    assert flow.launch_delay("ff", path) == 119
+    assert flow.launch_delay("ss", path) == 552
+    with pytest.raises(flow.FlowError, match="process 'sf'"):
+        flow.launch_delay("sf", path)
