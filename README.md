@@ -80,7 +80,7 @@ doc/corners.md (written by `make corners`) runs each block's shortest bench at s
 | duty, CPU s a seed, mean / worst (aim 60) | 51 / 64 | 47 / 57 | 57 / 72 | |
 | flow, CPU s of the flow and its timing (one run, no corners) | 517 | | | |
 
-These costs are from the CI run above. It exited 0 with 304 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 18 of 18 in 1011 s, faults 4 of 4 in 452 s), in 1555 s on 8 cores and 118.9 CPU minutes (117.3 user, 1.6 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. Nothing else ran on the machine during it. The flow bench and the layout fault rerun the flow once each, about 8 CPU minutes a run on one thread. The faults run one after the other, so the layout fault's flow adds about 8 minutes to the wall time. The CPU seconds of identical lane runs vary by about 15 % with the load of the machine (doc/lane.md, Simulation cost). The duty bench's worst seed stands in signoff/pending against its aim.
+These costs are from the CI run above. It exited 0 with 304 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 18 of 18 in 1011 s, faults 4 of 4 in 452 s), in 1555 s on 8 cores and 118.9 CPU minutes (117.3 user, 1.6 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. Nothing else ran on the machine during it. The flow bench and the layout fault rerun the flow once each, about 8 CPU minutes a run on one thread. The faults run one after the other, so the layout fault's flow adds about 8 minutes to the wall time. The CPU seconds of identical lane runs vary by about 15 % with the load of the machine (doc/lane.md, Simulation cost). The duty bench's worst seed stands in signoff/pending against its aim. A second `bash .ci/run`, on a clean clone of revision a038de4 (one shared launch-delay lookup for the lane and the word source check, and documents), gave the same values.csv, 305 tests passed and `SIGNOFF PASS`, in 1598 s and 121.4 CPU minutes (119.8 user, 1.6 system), with the duty bench at 56 / 52 / 59 CPU s a seed on average and 85 / 76 / 80 at worst.
 
 ## What you need
 
