@@ -239,7 +239,7 @@ def read_model_output(text, settings):
     if not finished:
         raise ModelError("the model did not finish (no 'model: done' line)")
     needed = ["eye_height_mv", "eye_width_ui", "pre_code", "main_code", "post_code", "ui_mismatch_ps",
-              "trim_code", "bits"]
+              "trim_code", "lock_code_clear", "lock_code_set", "bits"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ModelError("the model printed no " + ", ".join(missing))
@@ -796,6 +796,8 @@ def run_model(corner, folder, settings):
         "rx_noise_mv": RX_NOISE_V * 1e3,
         "target_ber": TARGET_BER,
         "trim_code": int(figures["trim_code"]),
+        "lock_code_clear": int(figures["lock_code_clear"]),
+        "lock_code_set": int(figures["lock_code_set"]),
         "ui_mismatch_ps": figures["ui_mismatch_ps"],
         "dcc_locked": int(figures["dcc_locked"]),
         "dcc_fail": int(figures["dcc_fail"]),

@@ -212,6 +212,8 @@ module bastap_model;
     $display("model: dcc_fail = %0d", status[5]);
     $display("model: bringup_timeout = %0d", status[3]);
     $display("model: trim_code = %0d", trim);
+    $display("model: lock_code_clear = %0d", status[13:7]);
+    $display("model: lock_code_set = %0d", status[20:14]);
     $display("model: ui_mismatch_ps = %.4f", mismatch_ps);
     if ((trim == 7'd0 || trim == 7'd127) && !status[5])
       $error("model: the trim sits at code %0d without the fail flag", trim);

@@ -128,7 +128,8 @@ def test_bathtub_refuses_bad_input():
 def model_log(extra=(), drop=None):
     lines = ["model: note corner tt", "model: eye_height_mv = 52.5", "model: eye_width_ui = 0.8",
              "model: pre_code = 1", "model: main_code = 21", "model: post_code = 9",
-             "model: ui_mismatch_ps = 0.1", "model: trim_code = 64", "model: bits = 300",
+             "model: ui_mismatch_ps = 0.1", "model: trim_code = 64", "model: lock_code_clear = 63",
+             "model: lock_code_set = 65", "model: bits = 300",
              "model: setting 0 pre 0 main 22 post 10 eye_mv = 48.0", *extra, "model: done"]
     return "\n".join(line for line in lines if line != drop) + "\n"
 
@@ -141,7 +142,8 @@ def test_model_output_is_read():
     assert eyes == [48.0]
 
 
-@pytest.mark.parametrize("case", ["unfinished", "garbled", "not_a_number", "no_eye", "no_setting", "wrong_codes"])
+@pytest.mark.parametrize("case", ["unfinished", "garbled", "not_a_number", "no_eye", "no_lock_code", "no_setting",
+                                  "wrong_codes"])
 def test_model_output_refuses_bad_logs(case):
     print(f"model output: {case}")
     settings = [{"pre": 0, "main": 22, "post": 10}]
@@ -154,6 +156,8 @@ def test_model_output_refuses_bad_logs(case):
         text = text.replace("= 52.5", "= fifty")
     elif case == "no_eye":
         text = model_log(drop="model: eye_height_mv = 52.5")
+    elif case == "no_lock_code":
+        text = model_log(drop="model: lock_code_set = 65")
     elif case == "no_setting":
         settings = settings + [{"pre": 2, "main": 20, "post": 8}]
     else:
