@@ -52,6 +52,7 @@ CLOCK_EDGE_S = CK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
 SETTLED = 0.01
 
 PARALLEL_RUNS = 3
+TRIM_BITS = 7
 
 # Solver tolerances of the operating point, and of the transient after its first picosecond
 # The looser transient tolerances fail the operating point of some settings at ss, where the
@@ -165,13 +166,22 @@ def level_files(tops):
     return sorted(files)
 
 
-def top_connections(ports, taps, vdd):
+def trim_levels(trim, width):
+    """Level of each TRIM pin for a trim code, TRIM0 the least significant bit."""
+    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim < 2 ** width:
+        raise LaneError(f"trim code {trim!r} does not fit in the top's {width} trim bits")
+    return {f"TRIM{bit}": (int(trim) >> bit) & 1 for bit in range(width)}
+
+
+def top_connections(ports, taps, vdd, trim):
     """Net of every top-level pin, and the static sources that the lane adds for them."""
     trims = sorted((port for port in ports if re.fullmatch(r"TRIM\d+", port, re.I)),
                    key=lambda port: -int(port[4:]))
     if [int(port[4:]) for port in trims] != list(range(len(trims) - 1, -1, -1)) or not trims:
         raise LaneError(f"the top's trim pins {trims} are not TRIMn down to TRIM0")
-    levels = {f"TRIM{bit}": int(bit == len(trims) - 1) for bit in range(len(trims))}
+
+    # Hold the trim code that the logic found, with the replica in its mission polarity
+    levels = trim_levels(trim, len(trims))
     for name, value in taps.items():
         levels.update(code_bits(name, value))
     levels["SWAP"] = 0
@@ -217,14 +227,14 @@ def launch_ps(process):
         raise LaneError(str(error)) from None
 
 
-def lane_deck(corner, taps, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
+def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
     taps = check_taps(taps)
     launch = launch_ps(corner["process"])
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
     ports = subckt_ports(SPICE / "bastap.sp", "bastap")
-    nets, sources = top_connections(ports, taps, corner["vdd"])
+    nets, sources = top_connections(ports, taps, corner["vdd"], trim)
 
-    lines = [f"* bastap lane at {corner['corner']}", ""]
+    lines = [f"* bastap lane at {corner['corner']}, trim code {trim}", ""]
     lines += [f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {path}" for path in level_files(["bastap", "channel"])]
     lines += [".include word_source.sp", ""]
@@ -422,18 +432,18 @@ def write_eye(folder, t, waves, first, sent, title):
         raise LaneError(f"the eye plot of {folder} could not be written")
 
 
-def run_setting(corner, folder, taps, stop=STOP_S, probes=()):
+def run_setting(corner, folder, taps, trim, stop=STOP_S, probes=()):
     """Run the transistor lane at one tap setting in its own folder."""
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "word_source.sp").write_text(harness_text(folder))
-    print(f"lane: {corner['corner']} pre {taps['pre']} main {taps['main']} post {taps['post']} in {folder}",
-          flush=True)
+    print(f"lane: {corner['corner']} pre {taps['pre']} main {taps['main']} post {taps['post']} trim {trim} "
+          f"in {folder}", flush=True)
     started = time.time()
 
     # Try the start options in turn while the operating point fails to converge
     for attempt, start in enumerate(START_OPTIONS, start=1):
-        (folder / "lane.sp").write_text(lane_deck(corner, taps, stop, probes, start))
+        (folder / "lane.sp").write_text(lane_deck(corner, taps, trim, stop, probes, start))
         try:
             log = run_ngspice(folder, "lane.sp")
             break
@@ -457,14 +467,15 @@ def evaluate(corner, folder, taps, stop=STOP_S):
     return figures, failures
 
 
-def run_lane(corner, settings, stop=STOP_S, probes=(), measure_runs=True):
-    """Run the lane at each setting, at most PARALLEL_RUNS at once, and measure each."""
+def run_lane(corner, settings, trim, stop=STOP_S, probes=(), measure_runs=True):
+    """Run the lane at each setting and one trim code, at most PARALLEL_RUNS at once, and measure each."""
     folder = corner["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     folders = [folder / f"s{index}" for index in range(1, len(settings) + 1)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        jobs = [pool.submit(run_setting, corner, path, taps, stop, probes) for path, taps in zip(folders, settings)]
+        jobs = [pool.submit(run_setting, corner, path, taps, trim, stop, probes)
+                for path, taps in zip(folders, settings)]
         errors = [job.exception() for job in jobs]
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -501,7 +512,7 @@ def comparison_settings(chosen):
     return [dict(chosen)] + others[:2]
 
 
-def lane_figures(results, settings, cpu, uis, model_eyes=None):
+def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model_error_pct"):
     figures = dict(results[0][0])
     failures = list(results[0][1])
     for index, ((found, problems), taps) in enumerate(zip(results, settings), start=1):
@@ -525,32 +536,51 @@ def lane_figures(results, settings, cpu, uis, model_eyes=None):
                 continue
             errors.append(abs(model_eye - transistor) / transistor * 100)
         if errors:
-            figures["model_error_pct"] = max(errors)
+            figures[error_name] = max(errors)
     figures["cpu_s_per_bit"] = cpu / uis
     figures["cpu_s"] = cpu
     return figures, failures
+
+
+def model_trim(model):
+    """The trim code that the logic found on the model, the mean of its two locks."""
+    try:
+        trim = model["figures"]["trim_code"]
+    except (KeyError, TypeError):
+        raise LaneError("the model printed no trim_code, so the lane has no trim to run at") from None
+    if isinstance(trim, float) and trim.is_integer():
+        trim = int(trim)
+    trim_levels(trim, TRIM_BITS)
+    return trim
 
 
 def run_with_model(corner):
     candidates = [dict(AWAY), dict(FIRST_CUT), dict(SPARE)]
     model = call_model(corner, candidates)
     chosen = check_taps({name: int(model["chosen"][name]) for name in ("pre", "main", "post")})
+    trim = model_trim(model)
     settings = comparison_settings(chosen)
     eyes = [float(model["figures"]["eye_height_mv"]) if taps == chosen
             else float(model["eye_mv"][candidates.index(taps)]) for taps in settings]
-    print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}", flush=True)
+    print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}, "
+          f"and the logic trimmed to code {trim}", flush=True)
 
-    # Run the chosen codes alone in a study of scaled wires, whose rows read no model comparison
-    if is_study(corner):
+    # Run the chosen codes alone with scaled wires, and compare them with the model under their own name
+    error_name = "model_error_pct"
+    scale = wire_scale(corner)
+    if scale != 1:
         print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run", flush=True)
-        settings, eyes = settings[:1], None
-    results, cpu, uis = run_lane(corner, settings)
-    return lane_figures(results, settings, cpu, uis, eyes)
+        settings, eyes = settings[:1], eyes[:1]
+        error_name = "model_error_wires_doubled_pct" if scale == 2 else "model_error_wscale_pct"
+    results, cpu, uis = run_lane(corner, settings, trim)
+    figures, failures = lane_figures(results, settings, cpu, uis, eyes, error_name)
+    figures["trim_code"] = trim
+    return figures, failures
 
 
-def is_study(corner):
+def wire_scale(corner):
     try:
-        return float(corner.get("wscale", 1)) != 1
+        return float(corner.get("wscale", 1))
     except ValueError:
         raise LaneError(f"wscale '{corner['wscale']}' is not a number") from None
 
@@ -568,11 +598,15 @@ def main(argv=None):
     mode.add_argument("--model", action="store_true", help="run the model alone and print its figures")
     mode.add_argument("--codes", action="append", metavar="PRE,MAIN,POST",
                       help="run the transistor lane at these codes without the model (repeat for more settings)")
+    parser.add_argument("--trim", type=int, metavar="CODE",
+                        help="with --codes, hold this trim code instead of the one that the logic finds on the model")
     parser.add_argument("--stop", type=float, metavar="NS",
                         help="stop the transient early and skip the measurements (speed and accuracy studies)")
     parser.add_argument("--probe", action="append", default=[], metavar="VECTOR",
                         help="save another vector in lane.dat, for example v(xdut.ck)")
     args = parser.parse_args(argv)
+    if args.trim is not None and not args.codes:
+        parser.error("--trim goes with --codes; --lane and --model take the trim that the logic finds")
     try:
         corner = corner_from_environment()
         if args.model:
@@ -581,12 +615,18 @@ def main(argv=None):
             figures, failures = run_with_model(corner)
         else:
             settings = [parse_codes(text) for text in args.codes]
+            if args.trim is None:
+                trim = model_trim(call_model(corner, []))
+            else:
+                trim = args.trim
+                trim_levels(trim, TRIM_BITS)
             stop = STOP_S if args.stop is None else args.stop * 1e-9
-            results, cpu, uis = run_lane(corner, settings, stop, args.probe, args.stop is None)
+            results, cpu, uis = run_lane(corner, settings, trim, stop, args.probe, args.stop is None)
             if args.stop is not None:
                 print(f"cpu_s_per_bit = {cpu / uis:.6g}")
                 return 0
             figures, failures = lane_figures(results, settings, cpu, uis)
+            figures["trim_code"] = trim
         if not args.model:
             figures["launch_ps"] = launch_ps(corner["process"])
     except (LaneError, ValueError) as error:

@@ -253,7 +253,7 @@ def test_deck_refuses_too_many_units():
     print("lane: tap codes over 32 units")
     corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
     with pytest.raises(lane.LaneError, match="32 units"):
-        lane.lane_deck(corner, {"pre": 7, "main": 20, "post": 8})
+        lane.lane_deck(corner, {"pre": 7, "main": 20, "post": 8}, 64)
 
 
 NEW_TOP = (["CKP", "CKN"] + [f"D{bit}" for bit in range(32)] + [f"TRIM{bit}" for bit in range(6, -1, -1)]
@@ -264,7 +264,7 @@ NEW_TOP = (["CKP", "CKN"] + [f"D{bit}" for bit in range(32)] + [f"TRIM{bit}" for
 def test_top_pins_connect_by_name_with_mid_trim():
     print("lane: pins of the seven-bit top, in a shuffled order")
     ports = list(reversed(NEW_TOP))
-    nets, sources = lane.top_connections(ports, {"pre": 2, "main": 20, "post": 8}, VDD)
+    nets, sources = lane.top_connections(ports, {"pre": 2, "main": 20, "post": 8}, VDD, 64)
     assert nets[ports.index("VSS")] == "0" and nets[ports.index("TXP")] == "txp"
     assert nets[ports.index("D17")] == "d17"
     levels = {line.split()[1]: float(line.split()[3]) for line in sources if line.startswith("V")}
@@ -278,9 +278,58 @@ def test_top_pins_connect_by_name_with_mid_trim():
 def test_top_pins_of_the_six_bit_top():
     print("lane: pins of the six-bit top without SWAP and DCC_UP")
     ports = [port for port in NEW_TOP if port not in ("TRIM6", "SWAP", "DCC_UP")]
-    _, sources = lane.top_connections(ports, {"pre": 2, "main": 20, "post": 8}, VDD)
+    _, sources = lane.top_connections(ports, {"pre": 2, "main": 20, "post": 8}, VDD, 32)
     levels = {line.split()[1]: float(line.split()[3]) for line in sources if line.startswith("V")}
     assert levels["trim5"] == VDD and "trim6" not in levels and "swap" not in levels
+
+
+def trim_pin_levels(ports, trim):
+    _, sources = lane.top_connections(ports, {"pre": 2, "main": 20, "post": 8}, VDD, trim)
+    levels = {line.split()[1]: float(line.split()[3]) for line in sources if line.startswith("V")}
+    return [int(levels[f"trim{bit}"] == VDD) for bit in range(7)], levels["swap"]
+
+
+@pytest.mark.parametrize("order", ["TRIM6 first", "TRIM0 first"])
+def test_trim_code_reaches_its_pins(order):
+    print(f"lane: trim codes 73 and 60 on the top's TRIM pins, {order}")
+    ports = list(NEW_TOP)
+    if order == "TRIM0 first":
+        at = ports.index("TRIM6")
+        ports[at:at + 7] = [f"TRIM{bit}" for bit in range(7)]
+
+    # 73 is 1001001 and 60 is 0111100, so a reversed bit order or an inverted code shows
+    bits, swap = trim_pin_levels(ports, 73)
+    assert bits == [1, 0, 0, 1, 0, 0, 1] and swap == 0
+    bits, _ = trim_pin_levels(ports, 60)
+    assert bits == [0, 0, 1, 1, 1, 1, 0]
+    assert trim_pin_levels(ports, 127)[0] == [1] * 7 and trim_pin_levels(ports, 0)[0] == [0] * 7
+
+
+@pytest.mark.parametrize("trim", [128, -1, 64.5, "64", None, True])
+def test_trim_code_out_of_range_fails(trim):
+    print(f"lane: trim code {trim!r} on a seven-bit top")
+    with pytest.raises(lane.LaneError, match="trim code"):
+        lane.top_connections(list(NEW_TOP), {"pre": 2, "main": 20, "post": 8}, VDD, trim)
+
+
+def test_deck_carries_the_trim_code():
+    print("lane: deck at trim code 68")
+    corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
+    lines = lane.lane_deck(corner, lane.FIRST_CUT, 68).splitlines()
+    levels = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith("Vtrim")}
+    assert [int(levels[f"Vtrim{bit}"] == VDD) for bit in range(7)] == [0, 0, 1, 0, 0, 0, 1]
+    assert "Vswap swap 0 0" in lines
+
+
+@pytest.mark.parametrize("figures, fails", [({"trim_code": 68}, False), ({"trim_code": 68.0}, False),
+                                            ({}, True), ({"trim_code": 200}, True), ({"trim_code": 67.5}, True)])
+def test_model_trim_is_read_and_checked(figures, fails):
+    print(f"lane: the model's trim figures {figures}")
+    if fails:
+        with pytest.raises(lane.LaneError):
+            lane.model_trim({"figures": figures})
+    else:
+        assert lane.model_trim({"figures": figures}) == 68
 
 
 @pytest.mark.parametrize("change, match", [
@@ -291,7 +340,7 @@ def test_top_pins_of_the_six_bit_top():
 def test_unknown_or_missing_top_pins_fail(change, match):
     print(f"lane: top pins that must fail ({match})")
     with pytest.raises(lane.LaneError, match=match):
-        lane.top_connections(change(list(NEW_TOP)), {"pre": 2, "main": 20, "post": 8}, VDD)
+        lane.top_connections(change(list(NEW_TOP)), {"pre": 2, "main": 20, "post": 8}, VDD, 64)
 
 
 def test_clock_source_has_the_pulse_edges():
@@ -373,35 +422,71 @@ def test_model_mode_prints_the_model_figures(monkeypatch, capsys, tmp_path):
     assert seen["corner"] == "ss" and seen["folder"] == tmp_path / "model"
 
 
-@pytest.mark.parametrize("wscale, runs", [("1", 3), ("1.0", 3), ("2", 1)])
-def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_path, wscale, runs):
+@pytest.mark.parametrize("wscale, runs, error_name", [("1", 3, "model_error_pct"), ("1.0", 3, "model_error_pct"),
+                                                      ("2", 1, "model_error_wires_doubled_pct"),
+                                                      ("3", 1, "model_error_wscale_pct")])
+def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_path, wscale, runs, error_name):
     print(f"lane: --lane at wscale={wscale}")
     seen = {}
 
     def run_model(corner, folder, settings):
-        return {"figures": {"eye_height_mv": 50.0}, "chosen": {"pre": 1, "main": 21, "post": 9},
+        return {"figures": {"eye_height_mv": 50.0, "trim_code": 73}, "chosen": {"pre": 1, "main": 21, "post": 9},
                 "eye_mv": [30.0, 40.0, 45.0]}
 
-    def run_lane(corner, settings, *args, **kwargs):
-        seen["settings"] = settings
-        found = {"eye_height_mv": 48.0, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
+    def run_lane(corner, settings, trim, *args, **kwargs):
+        seen.update(settings=settings, trim=trim)
+        found = {"eye_height_mv": 40.0, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
         return [(dict(found), []) for _ in settings], 10.0, 250.0 * len(settings)
 
     monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
     monkeypatch.setattr(lane, "run_lane", run_lane)
     corner = {"corner": "ss", "process": "ss", "vdd": 0.665, "dir": tmp_path, "wscale": wscale}
     figures, failures = lane.run_with_model(corner)
-    assert len(seen["settings"]) == runs
+    assert len(seen["settings"]) == runs and seen["trim"] == 73 and figures["trim_code"] == 73
     assert seen["settings"][0] == {"pre": 1, "main": 21, "post": 9}
-    assert ("model_error_pct" in figures) == (runs == 3)
+    names = {"model_error_pct", "model_error_wires_doubled_pct", "model_error_wscale_pct"}
+    assert names & set(figures) == {error_name}
+
+    # The chosen setting's model eye of 50 mV against the transistors' 40 mV is 25 % off
     if runs == 3:
         assert figures["model_eye_mv_s2"] == 30.0 and figures["model_eye_mv_s3"] == 40.0
+        assert figures[error_name] == pytest.approx(25.0)
+    else:
+        assert figures["model_eye_mv_s1"] == 50.0 and figures[error_name] == pytest.approx(25.0)
+
+
+def test_codes_mode_takes_the_trim_from_the_model_or_the_option(monkeypatch, tmp_path, capsys):
+    print("lane: --codes at the model's trim code, then at --trim 70")
+    seen = {}
+
+    def run_model(corner, folder, settings):
+        seen["model_runs"] = seen.get("model_runs", 0) + 1
+        return {"figures": {"trim_code": 58}, "chosen": {"pre": 1, "main": 21, "post": 9}, "eye_mv": []}
+
+    def run_lane(corner, settings, trim, *args, **kwargs):
+        seen["trim"] = trim
+        found = {"eye_height_mv": 40.0, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
+        return [(dict(found), []) for _ in settings], 10.0, 250.0
+
+    monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
+    monkeypatch.setattr(lane, "run_lane", run_lane)
+    monkeypatch.setattr(lane, "launch_ps", lambda process: 268)
+    for name, value in {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665"}.items():
+        monkeypatch.setenv(name, value)
+    assert lane.main(["--codes", "1,22,9"]) == 0
+    assert seen == {"model_runs": 1, "trim": 58} and "trim_code = 58" in capsys.readouterr().out
+    assert lane.main(["--codes", "1,22,9", "--trim", "70"]) == 0
+    assert seen == {"model_runs": 1, "trim": 70}
+    assert lane.main(["--codes", "1,22,9", "--trim", "128"]) == 1
+    with pytest.raises(SystemExit):
+        lane.main(["--lane", "--trim", "70"])
 
 
 def test_deck_starts_from_its_operating_point():
     print("lane: deck that starts from the operating point of the whole lane")
     corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
-    deck = lane.lane_deck(corner, lane.FIRST_CUT)
+    deck = lane.lane_deck(corner, lane.FIRST_CUT, 64)
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and "uic" not in tran[0]
     assert "rshunt=1e9" in deck and ".ic" not in deck
@@ -421,7 +506,7 @@ Transient iterations for the last time point = 0"""
 def test_deck_keeps_the_default_trtol_beside_the_word_source():
     print("lane: deck that sets xtrtol, and loosens its tolerances after the operating point")
     corner = {"corner": "ff", "process": "ff", "vdd": VDD, "header": "h", "netlist": "n"}
-    lines = lane.lane_deck(corner, lane.FIRST_CUT).splitlines()
+    lines = lane.lane_deck(corner, lane.FIRST_CUT, 64).splitlines()
     control = lines[lines.index(".control"):lines.index(".endc")]
     steps = ["set strict_errorhandling", "set xtrtol=7", "stop when time > 1e-12", "run", "delete all",
              "option reltol=5e-3 vntol=1e-4 abstol=1e-9", "resume", "rusage all"]
@@ -482,11 +567,11 @@ def test_failed_operating_point_is_retried_with_the_next_options(tmp_path, monke
     monkeypatch.setattr(lane, "harness_text", lambda folder: "* word source\n")
     monkeypatch.setattr(lane, "write_spiceinit", lambda folder: None)
     corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
-    lane.run_setting(corner, tmp_path / "s1", lane.FIRST_CUT)
+    lane.run_setting(corner, tmp_path / "s1", lane.FIRST_CUT, 64)
     assert "rshunt=1e8" in (tmp_path / "s1" / "lane.sp").read_text()
     assert (tmp_path / "s1" / "lane_start1.log").is_file()
 
     # Every option failing fails the run
     script.write_text("#!/bin/sh\necho 'Error: The operating point could not be simulated successfully.'\nexit 0\n")
     with pytest.raises(lane.LaneError, match="ngspice failed"):
-        lane.run_setting(corner, tmp_path / "s2", lane.FIRST_CUT)
+        lane.run_setting(corner, tmp_path / "s2", lane.FIRST_CUT, 64)
