@@ -6,11 +6,11 @@ The lane bench carries a PRBS7 word stream through the whole slice, the pad and 
 
 | Command | What it runs | Figures |
 |---|---|---|
-| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings | The transistor figures of the chosen setting, each setting's transistor and model eye, and model_error_pct |
+| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye, and model_error_pct (model_error_wires_doubled_pct with wscale 2) |
 | `benches/lane.py --model` | The model alone | The model's own figures, which signoff reads as model.NAME |
-| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes, without the model (repeat the option for more settings) | The transistor figures of the first setting and each setting's eye |
+| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye |
 
-`--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study, whose rows read no model comparison) it runs the chosen codes alone. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
+`--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study) it runs the chosen codes alone and compares them with the model as model_error_wires_doubled_pct, which the project's own row holds at 20 % at ss with wscale 2. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
 
 ```
 signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/lane/ss
@@ -26,7 +26,7 @@ benches/lane.py writes one folder for each setting (s1, s2, s3) in the run folde
 |---|---|
 | Clock | CKP and CKN from 0 to VDD per side, 12.5 GHz, 10 ps edges (20 to 80 %), each through 50 Ω. Each side is a B-source trapezoid, which has the edges of a PULSE without its breakpoints. |
 | Word | The logic (word_source_top in build/word_source/prbs7_word.vvp) in Icarus through d_cosim, clocked by the transistor WCK and launched 119, 268 or 552 ps after WCK at ff, tt or ss. These launch delays come from the word's clock-to-output in the logic's flow, less the word source's own 16 ps, and are read from flow/launch_delay.txt (doc/flow.md). Each bit leaves a bridge with 15 ps edges through 1.5 kΩ·rscale, which stands in for the logic's output flip-flop and buffer. WCK is loaded by one BUFx2 kit cell and 4 fF·wscale for the logic's clock tree. |
-| Slice | spice/bastap.sp, connected pin by pin by the names on its .subckt line. TRIM is at mid code (the MSB set), SWAP is low, DCC_UP is loaded by 1 fF as a logic input, and IREF is 50 µA. A pin that the bench does not know fails the run. |
+| Slice | spice/bastap.sp, connected pin by pin by the names on its .subckt line. TRIM carries the trim code that the logic found on the model at the same corner and wscale (the mean of its two locks, printed as trim_code), SWAP is low, DCC_UP is loaded by 1 fF as a logic input, and IREF is 50 µA. A pin that the bench does not know fails the run. |
 | Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports |
 | Far end | 50 Ω to a receiver supply at VDD and 150 fF per side |
 
