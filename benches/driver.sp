@@ -14,31 +14,79 @@ vbench VBENCH 0 {vdd}
 vline VLINE 0 {vdd}
 iref VBENCH IREF {50u*irefscale}
 
-* Drive the taps through 50 ohm and selector-sized inverters
+* Clock the tap selectors at half rate through 50 ohm and the CKD wire (16 um a phase)
+* CKD crosses mid-rail every 40 ps and is high in the even UIs, so A is selected in those. Its
+* edges take 15 ps from 20 to 80 %, near what ck_delay gives CKD under its lane load at ss.
+vckd CKD_DRIVE 0 pulse(0 {vdd} 67.5p 25p 25p 15p 80p)
+vckbd CKBD_DRIVE 0 pulse({vdd} 0 67.5p 25p 25p 15p 80p)
+rckd CKD_DRIVE CKD 50
+rckbd CKBD_DRIVE CKBD 50
+cwire_ckd CKD 0 {3.2f*wscale}
+cwire_ckbd CKBD 0 {3.2f*wscale}
+
+* Feed each selector input through 50 ohm and an inverter sized as latch_hr's output
+* A latch output changes half a UI after the clock edge that deselects it, so it holds for the
+* whole phase in which the selector passes it. Each source is the complement of its input,
+* because the inverter turns it over.
 * MAIN carries 0000 1 0000 11111111 00000000 after two idle bits, and POST the same one UI later.
-* Each source is the complement of its tap because the inverter turns it over.
-vmain_drive MAIN_DRIVE 0 pwl(0p {vdd} 235p {vdd} 245p 0 275p 0 285p {vdd} 435p {vdd} 445p 0 755p 0 765p {vdd})
-vmainb_drive MAINB_DRIVE 0 pwl(0p 0 235p 0 245p {vdd} 275p {vdd} 285p 0 435p 0 445p {vdd} 755p {vdd} 765p 0)
-vpost_drive POST_DRIVE 0 pwl(0p {vdd} 275p {vdd} 285p 0 315p 0 325p {vdd} 475p {vdd} 485p 0 795p 0 805p {vdd})
-vpostb_drive POSTB_DRIVE 0 pwl(0p 0 275p 0 285p {vdd} 315p {vdd} 325p 0 475p 0 485p {vdd} 795p {vdd} 805p 0)
-vpre_drive PRE_DRIVE 0 pwl(0p {vdd} 1160p {vdd})
-vpreb_drive PREB_DRIVE 0 pwl(0p 0 1160p 0)
-.subckt bench_inverter A Y VDD VSS
-N1 Y A VDD VDD pmos_lvt l=20n nfin=4 m=1 asej={4 * 27n * (54n-20n)} adej={4 * 27n * (54n-20n)} psej={4 * 2 * (54n-20n)} pdej={4 * 2 * (54n-20n)}
-N2 Y A VSS VSS nmos_lvt l=20n nfin=4 m=1 asej={4 * 27n * (54n-20n)} adej={4 * 27n * (54n-20n)} psej={4 * 2 * (54n-20n)} pdej={4 * 2 * (54n-20n)}
+vmain_a_drive MAIN_A_DRIVE 0 pwl(0p {vdd} 215p {vdd} 225p 0 295p 0 305p {vdd} 455p {vdd} 465p 0 775p 0 785p {vdd})
+vmain_ab_drive MAIN_AB_DRIVE 0 pwl(0p 0 215p 0 225p {vdd} 295p {vdd} 305p 0 455p 0 465p {vdd} 775p {vdd} 785p 0)
+vmain_b_drive MAIN_B_DRIVE 0 pwl(0p {vdd} 415p {vdd} 425p 0 735p 0 745p {vdd})
+vmain_bb_drive MAIN_BB_DRIVE 0 pwl(0p 0 415p 0 425p {vdd} 735p {vdd} 745p 0)
+vpost_a_drive POST_A_DRIVE 0 pwl(0p {vdd} 455p {vdd} 465p 0 775p 0 785p {vdd})
+vpost_ab_drive POST_AB_DRIVE 0 pwl(0p 0 455p 0 465p {vdd} 775p {vdd} 785p 0)
+vpost_b_drive POST_B_DRIVE 0 pwl(0p {vdd} 255p {vdd} 265p 0 335p 0 345p {vdd} 495p {vdd} 505p 0 815p 0 825p {vdd})
+vpost_bb_drive POST_BB_DRIVE 0 pwl(0p 0 255p 0 265p {vdd} 335p {vdd} 345p 0 495p 0 505p {vdd} 815p {vdd} 825p 0)
+vpre_a_drive PRE_A_DRIVE 0 pwl(0p {vdd} 1160p {vdd})
+vpre_ab_drive PRE_AB_DRIVE 0 pwl(0p 0 1160p 0)
+vpre_b_drive PRE_B_DRIVE 0 pwl(0p {vdd} 1160p {vdd})
+vpre_bb_drive PRE_BB_DRIVE 0 pwl(0p 0 1160p 0)
+.subckt latch_output A Y VDD VSS
+N1 Y A VDD VDD pmos_lvt l=20n nfin=16 m=1 asej={16 * 27n * (54n-20n)} adej={16 * 27n * (54n-20n)} psej={16 * 2 * (54n-20n)} pdej={16 * 2 * (54n-20n)}
+N2 Y A VSS VSS nmos_lvt l=20n nfin=16 m=1 asej={16 * 27n * (54n-20n)} adej={16 * 27n * (54n-20n)} psej={16 * 2 * (54n-20n)} pdej={16 * 2 * (54n-20n)}
+C1 Y VSS {cwire*wscale}
 .ends
-rmain MAIN_DRIVE MAIN_IN 50
-xmain MAIN_IN MAIN VBENCH 0 bench_inverter
-rmainb MAINB_DRIVE MAINB_IN 50
-xmainb MAINB_IN MAINB VBENCH 0 bench_inverter
-rpost POST_DRIVE POST_IN 50
-xpost POST_IN POST VBENCH 0 bench_inverter
-rpostb POSTB_DRIVE POSTB_IN 50
-xpostb POSTB_IN POSTB VBENCH 0 bench_inverter
-rpre PRE_DRIVE PRE_IN 50
-xpre PRE_IN PRE VBENCH 0 bench_inverter
-rpreb PREB_DRIVE PREB_IN 50
-xpreb PREB_IN PREB VBENCH 0 bench_inverter
+rpre_a PRE_A_DRIVE PRE_A_IN 50
+xpre_a PRE_A_IN PRE_A VBENCH 0 latch_output
+cwire_pre_a PRE_A 0 {0.8f*wscale}
+rpre_ab PRE_AB_DRIVE PRE_AB_IN 50
+xpre_ab PRE_AB_IN PRE_AB VBENCH 0 latch_output
+cwire_pre_ab PRE_AB 0 {0.8f*wscale}
+rpre_b PRE_B_DRIVE PRE_B_IN 50
+xpre_b PRE_B_IN PRE_B VBENCH 0 latch_output
+cwire_pre_b PRE_B 0 {0.8f*wscale}
+rpre_bb PRE_BB_DRIVE PRE_BB_IN 50
+xpre_bb PRE_BB_IN PRE_BB VBENCH 0 latch_output
+cwire_pre_bb PRE_BB 0 {0.8f*wscale}
+rmain_a MAIN_A_DRIVE MAIN_A_IN 50
+xmain_a MAIN_A_IN MAIN_A VBENCH 0 latch_output
+cwire_main_a MAIN_A 0 {0.8f*wscale}
+rmain_ab MAIN_AB_DRIVE MAIN_AB_IN 50
+xmain_ab MAIN_AB_IN MAIN_AB VBENCH 0 latch_output
+cwire_main_ab MAIN_AB 0 {0.8f*wscale}
+rmain_b MAIN_B_DRIVE MAIN_B_IN 50
+xmain_b MAIN_B_IN MAIN_B VBENCH 0 latch_output
+cwire_main_b MAIN_B 0 {0.8f*wscale}
+rmain_bb MAIN_BB_DRIVE MAIN_BB_IN 50
+xmain_bb MAIN_BB_IN MAIN_BB VBENCH 0 latch_output
+cwire_main_bb MAIN_BB 0 {0.8f*wscale}
+rpost_a POST_A_DRIVE POST_A_IN 50
+xpost_a POST_A_IN POST_A VBENCH 0 latch_output
+cwire_post_a POST_A 0 {0.8f*wscale}
+rpost_ab POST_AB_DRIVE POST_AB_IN 50
+xpost_ab POST_AB_IN POST_AB VBENCH 0 latch_output
+cwire_post_ab POST_AB 0 {0.8f*wscale}
+rpost_b POST_B_DRIVE POST_B_IN 50
+xpost_b POST_B_IN POST_B VBENCH 0 latch_output
+cwire_post_b POST_B 0 {0.8f*wscale}
+rpost_bb POST_BB_DRIVE POST_BB_IN 50
+xpost_bb POST_BB_IN POST_BB VBENCH 0 latch_output
+cwire_post_bb POST_BB 0 {0.8f*wscale}
+
+* Select each tap in a sel2 cell, as in ffe_delay
+xpre_select PRE_A PRE_B PRE_AB PRE_BB CKD CKBD PRE PREB VBENCH 0 sel2
+xmain_select MAIN_A MAIN_B MAIN_AB MAIN_BB CKD CKBD MAIN MAINB VBENCH 0 sel2
+xpost_select POST_A POST_B POST_AB POST_BB CKD CKBD POST POSTB VBENCH 0 sel2
 
 * Add the tap lines, 10 um each
 cline_main MAIN 0 {2f*wscale}
@@ -139,6 +187,13 @@ meas tran low_n min v(txn)
 meas tran tail_main min v(xdut.tail_main)
 meas tran tail_static find v(xdut.tail_main) at=$&at_flat_up
 let swing = 1000 * (flat_up - flat_down)
+
+* Compare the lone one, five UIs ahead of the run, with the settled level of the run
+let lone_from = t_up - 5.5 * $ui
+let lone_to = t_up - 3 * $ui
+meas tran lone_peak max vd from=$&lone_from to=$&lone_to
+let lone_ratio = lone_peak / flat_up
+set lone_ratio = $&lone_ratio
 let low_single = min(low_p, low_n)
 set swing = $&swing
 set tail_static = $&tail_static
@@ -147,7 +202,8 @@ set tail_main = $&tail_main
 
 * Run PRBS7 on all three taps at the lane's codes to read the bias ripple
 * The drives are rebuilt as PWL vectors after reset: PRE carries bit k in slot k, MAIN in
-* slot k+1 and POST in slot k+2, so all 127 bits pass every tap.
+* slot k+1 and POST in slot k+2, so all 127 bits pass every tap. Slot k is an even UI of the
+* clock when k is even, so its bit goes to input A, and to B otherwise.
 alterparam precode=1
 alterparam maincode=22
 alterparam postcode=9
@@ -169,55 +225,92 @@ while k < slots
   end
   let k = k + 1
 end
-let start = 100p
-let pre_pwl = vector(2 + 4 * slots)
-let main_pwl = vector(2 + 4 * slots)
-let post_pwl = vector(2 + 4 * slots)
-let pre_pwl[1] = supply_v
-let main_pwl[1] = supply_v
-let post_pwl[1] = supply_v
+let start = 80p
+let pairs = floor((slots + 1) / 2)
+let pre_a_pwl = vector(2 + 4 * pairs)
+let pre_a_pwl[1] = supply_v
+let pre_b_pwl = pre_a_pwl
+let main_a_pwl = pre_a_pwl
+let main_b_pwl = pre_a_pwl
+let post_a_pwl = pre_a_pwl
+let post_b_pwl = pre_a_pwl
+
+* Latch each slot's bit into its input half a UI before the slot, for two UIs
 let k = 0
-while k < slots
-  let pre_bit = bits[k]
+while k < 2 * pairs
+  let pre_bit = 0
   let main_bit = 0
   let post_bit = 0
+  if k < slots
+    let pre_bit = bits[k]
+  end
   if k >= 1
     let main_bit = bits[k-1]
   end
   if k >= 2
     let post_bit = bits[k-2]
   end
-  let at = 2 + 4 * k
-  let pre_pwl[at] = start + k * $ui + 5p
-  let pre_pwl[at+1] = supply_v * (1 - pre_bit)
-  let pre_pwl[at+2] = start + (k + 1) * $ui - 5p
-  let pre_pwl[at+3] = supply_v * (1 - pre_bit)
-  let main_pwl[at] = pre_pwl[at]
-  let main_pwl[at+1] = supply_v * (1 - main_bit)
-  let main_pwl[at+2] = pre_pwl[at+2]
-  let main_pwl[at+3] = supply_v * (1 - main_bit)
-  let post_pwl[at] = pre_pwl[at]
-  let post_pwl[at+1] = supply_v * (1 - post_bit)
-  let post_pwl[at+2] = pre_pwl[at+2]
-  let post_pwl[at+3] = supply_v * (1 - post_bit)
+  let at = 2 + 4 * floor(k / 2)
+  let change = start + (k - 0.5) * $ui
+  if k - 2 * floor(k / 2) = 0
+    let pre_a_pwl[at] = change + 5p
+    let pre_a_pwl[at+1] = supply_v * (1 - pre_bit)
+    let pre_a_pwl[at+2] = change + 2 * $ui - 5p
+    let pre_a_pwl[at+3] = supply_v * (1 - pre_bit)
+    let main_a_pwl[at] = pre_a_pwl[at]
+    let main_a_pwl[at+1] = supply_v * (1 - main_bit)
+    let main_a_pwl[at+2] = pre_a_pwl[at+2]
+    let main_a_pwl[at+3] = supply_v * (1 - main_bit)
+    let post_a_pwl[at] = pre_a_pwl[at]
+    let post_a_pwl[at+1] = supply_v * (1 - post_bit)
+    let post_a_pwl[at+2] = pre_a_pwl[at+2]
+    let post_a_pwl[at+3] = supply_v * (1 - post_bit)
+  else
+    let pre_b_pwl[at] = change + 5p
+    let pre_b_pwl[at+1] = supply_v * (1 - pre_bit)
+    let pre_b_pwl[at+2] = change + 2 * $ui - 5p
+    let pre_b_pwl[at+3] = supply_v * (1 - pre_bit)
+    let main_b_pwl[at] = pre_b_pwl[at]
+    let main_b_pwl[at+1] = supply_v * (1 - main_bit)
+    let main_b_pwl[at+2] = pre_b_pwl[at+2]
+    let main_b_pwl[at+3] = supply_v * (1 - main_bit)
+    let post_b_pwl[at] = pre_b_pwl[at]
+    let post_b_pwl[at+1] = supply_v * (1 - post_bit)
+    let post_b_pwl[at+2] = pre_b_pwl[at+2]
+    let post_b_pwl[at+3] = supply_v * (1 - post_bit)
+  end
   let k = k + 1
 end
-let preb_pwl = pre_pwl
-let mainb_pwl = main_pwl
-let postb_pwl = post_pwl
+
+* Complement every input for its AB or BB twin
+let pre_ab_pwl = pre_a_pwl
+let pre_bb_pwl = pre_b_pwl
+let main_ab_pwl = main_a_pwl
+let main_bb_pwl = main_b_pwl
+let post_ab_pwl = post_a_pwl
+let post_bb_pwl = post_b_pwl
 let k = 1
-while k < 2 + 4 * slots
-  let preb_pwl[k] = supply_v - pre_pwl[k]
-  let mainb_pwl[k] = supply_v - main_pwl[k]
-  let postb_pwl[k] = supply_v - post_pwl[k]
+while k < 2 + 4 * pairs
+  let pre_ab_pwl[k] = supply_v - pre_a_pwl[k]
+  let pre_bb_pwl[k] = supply_v - pre_b_pwl[k]
+  let main_ab_pwl[k] = supply_v - main_a_pwl[k]
+  let main_bb_pwl[k] = supply_v - main_b_pwl[k]
+  let post_ab_pwl[k] = supply_v - post_a_pwl[k]
+  let post_bb_pwl[k] = supply_v - post_b_pwl[k]
   let k = k + 2
 end
-alter @vpre_drive[pwl] = pre_pwl
-alter @vpreb_drive[pwl] = preb_pwl
-alter @vmain_drive[pwl] = main_pwl
-alter @vmainb_drive[pwl] = mainb_pwl
-alter @vpost_drive[pwl] = post_pwl
-alter @vpostb_drive[pwl] = postb_pwl
+alter @vpre_a_drive[pwl] = pre_a_pwl
+alter @vpre_ab_drive[pwl] = pre_ab_pwl
+alter @vpre_b_drive[pwl] = pre_b_pwl
+alter @vpre_bb_drive[pwl] = pre_bb_pwl
+alter @vmain_a_drive[pwl] = main_a_pwl
+alter @vmain_ab_drive[pwl] = main_ab_pwl
+alter @vmain_b_drive[pwl] = main_b_pwl
+alter @vmain_bb_drive[pwl] = main_bb_pwl
+alter @vpost_a_drive[pwl] = post_a_pwl
+alter @vpost_ab_drive[pwl] = post_ab_pwl
+alter @vpost_b_drive[pwl] = post_b_pwl
+alter @vpost_bb_drive[pwl] = post_bb_pwl
 let stop = start + slots * $ui
 let settled = start + 16 * $ui
 set stop = $&stop
@@ -281,6 +374,7 @@ echo "return_loss_main_case_db = $loss_main"
 echo "return_loss_db = $&loss"
 echo "deemphasis_db = $deemphasis"
 echo "swing_mvppd = $swing"
+echo "lone_bit_swing_ratio = $lone_ratio"
 echo "vout_low_v = $&low"
 echo "vtail_min_v = $&tail"
 echo "vtail_static_v = $tail_static"

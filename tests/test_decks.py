@@ -55,6 +55,37 @@ def test_driver_deemphasis_with_the_post_tap_swapped_is_negative(tmp_path):
     assert figure(log, "deemphasis_db") < -3
 
 
+def lone_bit_deck(lone_peak, run_overshoot, with_run=True):
+    # Feed the main-31 lines of the bench a known pad waveform, 0.2 V settled either way
+    bench = (ROOT / "benches" / "driver.sp").read_text().splitlines()
+    start = bench.index('echo "driver bench: tran, main 31"')
+    stop = next(i for i, line in enumerate(bench) if i > start and line.startswith("set lone_ratio"))
+    run_points = "500p 0 520p {} 540p 0.2 800p 0.2 820p 0 840p -0.2".format(run_overshoot) if with_run else ""
+    differential = f"0 -0.2 280p -0.2 300p {lone_peak} 310p {lone_peak} 330p -0.2 480p -0.2 {run_points} 1160p -0.2"
+    return "\n".join([
+        "lone bit lines of the driver bench",
+        f"vdiff TXP TXN pwl({differential})",
+        "vtxn TXN 0 0.5",
+        ".subckt driver_stub", "vtail tail_main 0 0.3", ".ends",
+        "xdut driver_stub",
+        ".control", "set ui = 40e-12", *bench[start:stop + 1],
+        'echo "lone_bit_swing_ratio = $lone_ratio"',
+        ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("lone_peak, run_overshoot, expected", [(0.1, 0.3, 0.5), (0.25, 0.22, 1.25), (-0.2, 0.2, -1.0)])
+def test_driver_lone_bit_ratio_of_a_known_waveform(tmp_path, lone_peak, run_overshoot, expected):
+    print(f"driver bench: lone bit at {lone_peak} V against a 0.2 V run that peaks at {run_overshoot} V")
+    log = run(tmp_path, lone_bit_deck(lone_peak, run_overshoot))
+    assert figure(log, "lone_bit_swing_ratio") == pytest.approx(expected, abs=0.005)
+
+
+def test_driver_lone_bit_ratio_fails_without_the_run(tmp_path):
+    print("driver bench: lone bit with no run of ones to settle on")
+    with pytest.raises(AssertionError):
+        run(tmp_path, lone_bit_deck(0.1, 0.2, with_run=False))
+
+
 def test_channel_loss_of_a_known_attenuator(tmp_path):
     print("channel bench: loss of a matched 10 dB attenuator")
     bench = (ROOT / "benches" / "channel.sp").read_text()

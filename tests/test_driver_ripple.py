@@ -14,9 +14,10 @@ import prbs  # noqa: E402
 from ngspice_decks import figure, run  # noqa: E402
 
 UI = 40e-12
-START = 100e-12
+START = 80e-12
 SLOTS = 129
 SUPPLY = 0.7
+TAPS = (("pre", 0), ("main", 1), ("post", 2))
 
 
 def bench_lines(first, last):
@@ -29,35 +30,47 @@ def bench_lines(first, last):
 
 def drive_deck():
     sources = []
-    for tap in ("pre", "main", "post"):
-        for suffix, level in (("", SUPPLY), ("b", 0)):
-            node = f"{tap}{suffix}_drive".upper()
-            sources.append(f"v{tap}{suffix}_drive {node} 0 pwl(0p {level} 1160p {level})")
-            sources.append(f"r{tap}{suffix} {node} 0 1k")
+    nodes = []
+    for tap, _ in TAPS:
+        for part, level in (("a", SUPPLY), ("ab", 0), ("b", SUPPLY), ("bb", 0)):
+            node = f"{tap}_{part}_drive".upper()
+            sources.append(f"v{tap}_{part}_drive {node} 0 pwl(0p {level} 1160p {level})")
+            sources.append(f"r{tap}_{part} {node} 0 1k")
+            nodes.append(f"v({node})")
+    clock = bench_lines("vckd CKD_DRIVE", "vckd CKD_DRIVE").replace("{vdd}", str(SUPPLY))
     block = bench_lines("let supply_v = @vbench[dc]", "tran 2p $stop 0 2p")
     return "\n".join(["PRBS7 drive of the driver bench", f"vbench VBENCH 0 {SUPPLY}", "rbench VBENCH 0 1k",
-                      *sources, ".control", "set ui = 40e-12", "op", block,
-                      "wrdata drive.txt v(PRE_DRIVE) v(PREB_DRIVE) v(MAIN_DRIVE) v(MAINB_DRIVE)"
-                      " v(POST_DRIVE) v(POSTB_DRIVE)",
+                      clock, "rckd CKD_DRIVE 0 1k", *sources, ".control", "set ui = 40e-12", "op", block,
+                      "set wr_singlescale", "wrdata drive.txt v(CKD_DRIVE) " + " ".join(nodes),
                       ".endc", ".end", ""])
 
 
-def test_prbs_drive_carries_prbs7_one_ui_apart(tmp_path):
-    print("driver bench: PRBS7 drive of PRE, MAIN and POST and their complements")
+def test_prbs_drive_feeds_each_selector_as_latch_outputs(tmp_path):
+    print("driver bench: PRBS7 drive of the selector inputs of PRE, MAIN and POST")
     run(tmp_path, drive_deck())
     data = np.loadtxt(tmp_path / "drive.txt")
     time = data[:, 0]
     assert time[-1] == pytest.approx(START + SLOTS * UI, abs=1e-12)
-    middles = START + (np.arange(SLOTS) + 0.5) * UI
+    starts = START + np.arange(SLOTS) * UI
     bits = np.array(prbs.prbs7_bits(127) + [0, 0])
+    even = np.arange(SLOTS) % 2 == 0
 
-    # Each drive is the complement of its tap, because the bench inverter turns it over
-    for column, lag in ((1, 0), (5, 1), (9, 2)):
-        tap = np.concatenate([np.zeros(lag), bits[:SLOTS - lag]])
-        drive = np.interp(middles, time, data[:, column])
-        complement = np.interp(middles, time, data[:, column + 2])
-        np.testing.assert_allclose(drive, SUPPLY * (1 - tap), atol=1e-6)
-        np.testing.assert_allclose(complement, SUPPLY * tap, atol=1e-6)
+    # Check that CKD is high in the even slots and crosses mid-rail at the slot edges
+    clock = data[:, 1]
+    np.testing.assert_array_equal(np.interp(starts + UI / 2, time, clock) > SUPPLY / 2, even)
+    np.testing.assert_allclose(np.interp(starts[:8], time, clock), SUPPLY / 2, atol=0.01)
+
+    # Each source is the complement of its input, because the latch output inverter turns it over
+    for index, (tap, lag) in enumerate(TAPS):
+        stream = np.concatenate([np.zeros(lag), bits[:SLOTS - lag]])
+        columns = {part: data[:, 2 + 4 * index + offset] for offset, part in enumerate(("a", "ab", "b", "bb"))}
+        for part in ("a", "b"):
+            np.testing.assert_allclose(columns[part] + columns[part + "b"], SUPPLY, atol=1e-6)
+
+        # The selected input holds the slot's bit from a quarter UI before the slot to its end
+        for at in (starts - UI / 4, starts + UI / 2, starts + UI):
+            selected = np.where(even, np.interp(at, time, columns["a"]), np.interp(at, time, columns["b"]))
+            np.testing.assert_allclose(selected, SUPPLY * (1 - stream), atol=1e-6, err_msg=f"{tap} tap")
 
     # The taps differ, so a swapped lag would not pass
     assert bits[:20].tolist() != np.concatenate([[0], bits[:19]]).tolist()

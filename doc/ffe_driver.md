@@ -50,21 +50,22 @@ predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a 
 
 ## Testbench
 
-The testbench drives every tap input through 50 Ω and a 4-fin inverter, with 10 ps source edges and 2 fF·wscale of tap line. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. IREF is 50 µA·irefscale from its own supply, and irefscale is 1 unless signoff sets it (`--at irefscale=0.9`). signoff writes its value after the deck's own .param line, so it overrides the default, which was checked by the 9 % drop of driver_ma at irefscale 0.9. It runs three cases at each corner:
+Each tap input pair is driven by a sel2 cell, the selector that drives it in ffe_delay, with 2 fF·wscale of tap line on each output as in the lane. The three selectors run on bench clocks CKD and CKBD of 80 ps, which have 15 ps edges (20 to 80 %) through 50 Ω and carry the 3.2 fF·wscale CKD wire. That is about what ck_delay gives CKD under its lane load at ss (15.6 ps, 18.8 ps with wires doubled, from a study deck of ffe_delay). CKD is high in the even UIs, in which each selector passes its A input, and it passes B in the odd UIs. Each of the four selector inputs (A, B, AB, BB) comes from a PWL source with 10 ps edges through 50 Ω and a 16-fin inverter, sized as the output inverter of latch_hr, with the 0.8 fF·wscale latch output wire. As a latch output would, each input changes half a UI after the clock edge that deselects it and holds for the whole phase in which it is passed. The selectors and these inverters run from the bench supply, so predriver_power_uw still counts the driver alone. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. IREF is 50 µA·irefscale from its own supply, and irefscale is 1 unless signoff sets it (`--at irefscale=0.9`). signoff writes its value after the deck's own .param line, so it overrides the default, which was checked by the 9 % drop of driver_ma at irefscale 0.9. It runs three cases at each corner:
 
 - De-emphasis: main 17, post 15 and pre 0, the most post-heavy setting within 32 units. MAIN carries 0000 1 0000 11111111 00000000 and POST the same pattern one UI (40 ps) later.
 - Main alone: main 31 with the same MAIN pattern.
-- Bias ripple: the lane's codes (pre 1, main 22, post 9) with 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones) on every tap, PRE first, MAIN one UI later and POST two UIs later, through the same 50 Ω and inverters.
+- Bias ripple: the lane's codes (pre 1, main 22, post 9) with 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones) on every tap, PRE first, MAIN one UI later and POST two UIs later, through the same selectors.
 
 The first two cases start with an .ac run from 100 MHz to 6.25 GHz with every tap input held low. The line stays connected so that the driver keeps its real bias point, and its 100 Ω is removed from the measured differential impedance to give Zd looking into the pad. Return loss is −20 log10 |(Zd − 100)/(Zd + 100)|, and return_loss_db is the worst of both cases over the band.
 
-The PRBS7 drive is built in the deck's control section as PWL vectors after the last reset, so the deck needs no pattern file. Its transient runs 129 UIs with a 2 ps step limit, which moved the ripple by 1 % against a 1 ps limit and halves its cost. The ripple is read from UI 16 on, when the first pass of the pattern has loaded the tails.
+The PRBS7 drive is built in the deck's control section as PWL vectors after the last reset, so the deck needs no pattern file. Each tap's stream is split into its even slots, which go to A, and its odd slots, which go to B, and the first slot starts at 80 ps, on a rising edge of CKD. Its transient runs 129 UIs with a 2 ps step limit, which moved the ripple by 1 % against a 1 ps limit and halves its cost. The ripple is read from UI 16 on, when the first pass of the pattern has loaded the tails.
 
 | Figure | Definition |
 |---|---|
 | return_loss_db | Worst differential return loss, 100 MHz to 6.25 GHz, first two cases |
 | deemphasis_db | 20 log10 of the peak-to-peak amplitude of the transition bit over that of the eighth bit of a run, at mid-UI after the zero crossing, de-emphasis case |
 | swing_mvppd | Settled differential swing, main alone |
+| lone_bit_swing_ratio | Peak of TXP − TXN during the isolated one of MAIN over the settled level of the run of eight ones, main alone. The peak is searched from 5.5 to 3 UIs before the run's zero crossing. |
 | vout_low_v | Lowest single-ended pad voltage, first two cases |
 | vtail_min_v | Lowest common-source voltage of an active tap during the first two transients |
 | vtail_static_v | Settled main common source at code 31 |
@@ -75,27 +76,42 @@ The PRBS7 drive is built in the deck's control section as PWL vectors after the 
 
 The tail current follows its gate averaged over about a UI, so tail_gate_ripple_ui_mv is the figure that the decoupling is sized by. A millivolt on the gate moves the tail current by about 1.3 % at tt (VB moves by 0.78 mV for 1 % more IREF).
 
-The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive six resistors, and every tap and complement must carry prbs7_bits of benches/prbs.py at its lag. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run.
+The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive twelve resistors beside the bench's CKD source. CKD must cross mid-rail at the first eight slot edges and be high in every even slot, and the input that a selector passes in each slot must carry that slot's bit of prbs7_bits of benches/prbs.py at the tap's lag, from a quarter UI before the slot to its end, with its complement beside it. The lone bit lines are run on known pad waveforms, a lone one of 0.1 V and of 0.25 V against a run settled at 0.2 V that overshoots to 0.3 V and to 0.22 V, and a lost one, and must give 0.5, 1.25 and −1. Without the run of ones they must fail. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run.
 
 ## Sizing with junctions
 
-Every device carries the junction rule of the junctions page, which adds 31 aF to each drain fin. The former 192-fin pairs put 2688 drain fins on each pad (fourteen units), and the bench's return loss fell to 10.3 dB at ss and 9.99 dB at ss with wires doubled (doc/failures/junction_return_loss.md). The pair devices were halved to 96 fins. That is as small as they can go while the static common source at main 31 stays at 0.24 V or more at ss, below which the tail units lose current fast (7 % from 0.3 V to 0.2 V at ss). The predriver shrank with the pairs, and its output stage keeps its pmos skew (12/7), so that the complementary gates cross high and the common source does not fall below the former 0.146 V at ss. With 150 fF of pad at ss, the pad alone leaves 14.6 dB (14.1 dB with wires doubled), so the aim of 14 dB cannot be reached at ss by sizing.
+Every device carries the junction rule of the junctions page, which adds 31 aF to each drain fin. The former 192-fin pairs put 2688 drain fins on each pad (fourteen units), and the bench's return loss fell to 10.3 dB at ss and 9.99 dB at ss with wires doubled (doc/failures/junction_return_loss.md). The pair devices were halved to 96 fins. That is as small as they can go while the static common source at main 31 stays at 0.24 V or more at ss, below which the tail units lose current fast (7 % from 0.3 V to 0.2 V at ss). The predriver shrank with the pairs, and its output stage keeps its pmos skew (12/7), so that the complementary gates cross high. With the former 4-fin stand-in for the selector, whose rising edge was the slower one, the common source stayed above 0.146 V at ss. Behind the real sel2 the gates cross at about 0.40 V at ss and the common source dips to 0.112 V (Results). With 150 fF of pad at ss, the pad alone leaves 14.6 dB (14.1 dB with wires doubled), so the aim of 14 dB cannot be reached at ss by sizing.
 
 ## Tail gate decoupling
 
-Each data edge pulls the tap's common source down by up to 0.13 V, and the drain-to-gate capacitance of the tail devices couples that onto their gates. A gate reaches VB only through its 2-fin code switch, which is too slow to hold it during an edge, so capacitance on VB does not help the gates (doc/failures/tail_gate_ripple.md). Each tail unit therefore carries 24 fF·cscale from its gate to VSS, which holds the gate ripple averaged over a UI to about 0.7 mV, or about 1 % of the tail current. The kit has no capacitor device, so this is an ideal capacitor scaled by cscale, like the bias filter and the pad, and stands for a metal-finger capacitor over the tail array. A MOS capacitor was not used, because the gates sit at 0.34 to 0.36 V (ff to ss), near threshold, where its capacitance depends strongly on bias and corner, and its gate current would be taken from IREF.
+Each data edge pulls the tap's common source down by up to 0.13 V, and the drain-to-gate capacitance of the tail devices couples that onto their gates. A gate reaches VB only through its 2-fin code switch, which is too slow to hold it during an edge, so capacitance on VB does not help the gates (doc/failures/tail_gate_ripple.md). Each tail unit therefore carries 24 fF·cscale from its gate to VSS, which holds the gate ripple averaged over a UI to 0.68 to 1.24 mV (ff to ss with wires doubled), or at most about 1.6 % of the tail current. The kit has no capacitor device, so this is an ideal capacitor scaled by cscale, like the bias filter and the pad, and stands for a metal-finger capacitor over the tail array. A MOS capacitor was not used, because the gates sit at 0.34 to 0.36 V (ff to ss), near threshold, where its capacitance depends strongly on bias and corner, and its gate current would be taken from IREF.
 
 The 53 tail units carry 1.27 pF of gate capacitors in all. The capacitors of a unit that is switched on are charged from VB, so a code change pulls VB far down. The bias filter resistor was lowered from 10 kΩ to 5 kΩ·rscale for that reason, and a step from all codes zero to pre 1, main 22 and post 9 settles within 1 % of the output in 43 ns at tt and 51 ns at ss, inside the 82 ns that the bring-up waits after it writes the taps (doc/failures/tail_gate_capacitor_settling.md).
 
 ## Results
 
-These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) in the driver testbench, `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/r5_CORNER`, which also runs each corner with wires doubled. The 10 dB return loss and 8 dB de-emphasis are the specification's limits.
+These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) in the driver testbench with the sel2 tap source, on revision 3621b57 with the changes of the lone bit note (doc/failures/driver_bench_tap_source.md), `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER`, which also runs each corner with wires doubled. `signoff sim signoff/bastap.toml driver --corner ss --at wscale=2 --out build/runs/drv_ss_w2` gave the same figures at ss with wires doubled. The 10 dB return loss and 8 dB de-emphasis are the specification's limits.
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
 | return_loss_db | 13.3 | 12.3 | 14.1 | 12.9 | 11.9 | 13.6 |
-| deemphasis_db | 22.9 | 22.1 | 23.1 | 22.9 | 22.0 | 23.1 |
+| deemphasis_db | 22.9 | 22.2 | 23.1 | 23.0 | 22.2 | 23.1 |
 | swing_mvppd | 378 | 378 | 368 | 378 | 378 | 368 |
+| lone_bit_swing_ratio | 1.019 | 0.990 | 1.038 | 1.014 | 0.980 | 1.030 |
+| vout_low_v | 0.492 | 0.458 | 0.534 | 0.491 | 0.458 | 0.532 |
+| vtail_min_v | 0.142 | 0.112 | 0.197 | 0.139 | 0.113 | 0.192 |
+| vtail_static_v | 0.295 | 0.242 | 0.351 | 0.296 | 0.244 | 0.351 |
+| driver_ma | 8.22 | 7.87 | 8.45 | 8.25 | 7.90 | 8.49 |
+| vb_ripple_mv | 0.62 | 0.54 | 0.69 | 0.65 | 0.54 | 0.75 |
+| tail_gate_ripple_mv | 2.85 | 2.64 | 2.78 | 2.86 | 2.67 | 2.95 |
+| tail_gate_ripple_ui_mv | 0.81 | 1.01 | 0.68 | 0.90 | 1.24 | 0.79 |
+
+With the former 4-fin stand-in for the selector, the bench gave the figures below where they differ. They are the figures that this page gave before (run folders build/runs/r5_CORNER), which `signoff sim signoff/bastap.toml driver --corner ss --at wscale=2 --out build/runs/drv_before_ss_w2` repeats on 3621b57 at ss with wires doubled. The lone bit ratios come from copies of that bench's deck with the ratio added (study decks, not kept). Return loss did not move, and the swing moved by 0.1 % at most.
+
+| Figure, 4-fin stand-in | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
+|---|---|---|---|---|---|---|
+| deemphasis_db | 22.9 | 22.1 | 23.1 | 22.9 | 22.0 | 23.1 |
+| lone_bit_swing_ratio | 1.035 | 1.007 | 1.053 | 1.028 | 0.576 | 1.043 |
 | vout_low_v | 0.495 | 0.461 | 0.536 | 0.496 | 0.462 | 0.535 |
 | vtail_min_v | 0.170 | 0.149 | 0.216 | 0.170 | 0.156 | 0.209 |
 | vtail_static_v | 0.295 | 0.241 | 0.351 | 0.296 | 0.242 | 0.351 |
@@ -104,13 +120,15 @@ These figures come from the transistors (schematic netlists of the leaf cells, w
 | tail_gate_ripple_mv | 2.45 | 2.04 | 2.55 | 2.53 | 2.22 | 2.70 |
 | tail_gate_ripple_ui_mv | 0.68 | 0.75 | 0.62 | 0.76 | 0.64 | 0.69 |
 
+The real selector lifts the tap to 0.87 of the rail within a lone UI at ss with wires doubled, where the stand-in reached 0.71, so the isolated bit now reaches the pad (doc/failures/driver_bench_tap_source.md). Its rising and falling tap edges are also closer to each other than the stand-in's, so the pair gates cross lower and the common source dips 0.02 to 0.04 V further at each edge. The tail gates and VB ripple more for the same reason.
+
 Before the junction rule, with 192-fin pairs and no gate capacitors, the bench gave 14.0, 12.9 and 14.8 dB of return loss at tt, ss and ff (12.5 dB at ss with wires doubled), 23.3, 22.8 and 23.5 dB of de-emphasis, 387, 388 and 375 mVppd of swing and a vtail_min_v of 0.159, 0.146 and 0.209 V. The junctions alone took the return loss to 11.2, 10.3 and 12.0 dB (9.99 dB at ss with wires doubled).
 
-The swing at main 31 implies a main tail current of 7.57 mA at tt, 7.21 mA at ss and 7.78 mA at ff, against 7.75 mA nominal, so the smaller pairs cost 2 to 3 % of swing through the lower common source. The short dip of the common source to vtail_min_v lasts a few picoseconds at each edge, and the static value is what keeps the tail in saturation. The ideal de-emphasis of main 17 with post 15 is 24.1 dB. Under the same PRBS7 without the gate capacitors, VB rippled by 3.3 mV and the tail gates by 28 mV peak to peak (7.6 mV over a UI) at tt.
+The swing at main 31 implies a main tail current of 7.57 mA at tt, 7.22 mA at ss and 7.78 mA at ff, against 7.75 mA nominal, so the smaller pairs cost 2 to 3 % of swing through the lower common source. The short dip of the common source to vtail_min_v lasts a few picoseconds at each edge, and the static value is what keeps the tail in saturation. The ideal de-emphasis of main 17 with post 15 is 24.1 dB. Under the same PRBS7 without the gate capacitors, VB rippled by 3.3 mV and the tail gates by 28 mV peak to peak (7.6 mV over a UI) at tt.
 
 ## Reference current spread
 
-IREF has a stated spread of ±10 %. The testbench takes irefscale, and `signoff sim signoff/bastap.toml driver --corner CORNER --at irefscale=0.9,1.1 --at wscale=1 --out build/runs/iref_CORNER` runs both ends (transistors):
+IREF has a stated spread of ±10 %. The testbench takes irefscale, and `signoff sim signoff/bastap.toml driver --corner CORNER --at irefscale=0.9,1.1 --at wscale=1 --out build/runs/iref_CORNER` runs both ends (transistors). These runs were made with the former 4-fin stand-in for the selector and were not repeated with sel2, so their vtail_min_v and ripple figures read as those of the stand-in in Results:
 
 | Figure | tt, 0.9 | tt, 1.1 | ss, 0.9 | ss, 1.1 | ff, 0.9 | ff, 1.1 |
 |---|---|---|---|---|---|---|
@@ -132,9 +150,10 @@ The PRBS7 case costs more than the rest of the bench together. The ngspice CPU s
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | Before (192-fin pairs, no junctions, two cases) | 8.5 | 11.2 | 9.8 |
-| Now (three cases) | 24 to 33 | 27 to 31 | 20 to 33 |
+| Three cases, 4-fin stand-in | 24 to 33 | 24 to 31 | 20 to 33 |
+| Three cases, sel2 tap source | 58 | 40 to 48 | 50 |
 
-The range of the present figures comes from repeated runs under different loads of the machine. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it now costs about 1.2 to 2.4 CPU minutes more than before.
+The range of the figures comes from repeated runs under different loads of the machine. The sel2 figures are the mean of the pair that `--corner CORNER` runs (build/runs/drv_CORNER) and, at ss, the single run at ss with wires doubled (48 s, build/runs/drv_ss_w2), where the stand-in bench took 24 s in the same session (build/runs/drv_before_ss_w2). The three selectors and their twelve input inverters about double the bench's cost. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it costs about 5 CPU minutes, 1.5 to 2.5 more than with the stand-in.
 
 ## Lane
 
@@ -152,4 +171,4 @@ The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 
 
 ## Limitations
 
-Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The testbench stands in for the selectors with a 4-fin inverter, and with that stand-in the lone bit of the main-31 case reaches only 0.58 of the settled swing at ss with wires doubled (1.01 with normal wires), see doc/failures/junction_lone_bit.md. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The settling after a code step was measured with a study deck that is not kept, and no bench checks it. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
+Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The selectors' inputs come from inverters sized as a latch output, not from latch_hr itself, and CKD from a bench source, not from ck_delay. A lone UI is settled by the selector's output stage, and the lone bit moved by under 0.01 between CKD edges of 10 and 19 ps at ss with wires doubled (study decks, not kept). The common source now dips to 0.112 V at ss at each edge, which no row judges. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The settling after a code step was measured with a study deck that is not kept, and no bench checks it. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
