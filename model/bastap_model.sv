@@ -183,83 +183,132 @@ module bastap_model;
     $display("model: note corner %s, pulse record %0d ps, main cursor at %0d ps", corner, length, cursor_index);
 
     // Reset, then start bring-up with PRBS7
-    rst_n = 1'b0;
-    reg_write = 1'b0;
-    reg_addr = '0;
-    reg_wdata = '0;
-    repeat (4) @(posedge clk);
-    @(negedge clk);
-    rst_n = 1'b1;
-    write_register(CTRL, 32'h0000_0007);
+    begin : bring_up
+      localparam logic [2:0] TAPS_STEP = 3'd3;
+      int taps_entered;
+      int recurrence_errors;
+      int taps_cycles;
+      int trim_file;
+      bit traced;
 
-    // Run the sequencer and the duty loop to MISSION
-    trace = $fopen("trim_trace.txt", "w");
-    if (trace == 0)
-      $fatal(1, "model: cannot write trim_trace.txt");
-    $fwrite(trace, "cycle state trim swap dcc_up lock_clear lock_set\n");
-    cycles = 0;
-    do begin
-      read_register(STATUS, status);
-      cycles++;
-      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", cycles, status[2:0], trim, swap, dcc_up, status[13:7],
-              status[20:14]);
-    end while (status[2:0] != MISSION && cycles < BRINGUP_CYCLES);
-    $fclose(trace);
-    if (status[2:0] != MISSION)
-      $fatal(1, "model: bring-up sits in state %0d after %0d cycles", status[2:0], cycles);
-    $display("model: note bring-up reached MISSION after %0d WCK cycles", cycles);
-    $display("model: dcc_locked = %0d", status[6]);
-    $display("model: dcc_fail = %0d", status[5]);
-    $display("model: bringup_timeout = %0d", status[3]);
-    $display("model: trim_code = %0d", trim);
-    $display("model: lock_code_clear = %0d", status[13:7]);
-    $display("model: lock_code_set = %0d", status[20:14]);
-    $display("model: ui_mismatch_ps = %.4f", mismatch_ps);
-    if ((trim == 7'd0 || trim == 7'd127) && !status[5])
-      $error("model: the trim sits at code %0d without the fail flag", trim);
+      rst_n = 1'b0;
+      reg_write = 1'b0;
+      reg_addr = '0;
+      reg_wdata = '0;
+      repeat (4) @(posedge clk);
+      @(negedge clk);
+      rst_n = 1'b1;
+      write_register(CTRL, 32'h0000_0007);
 
-    // Record PRBS7 from the logic and search every tap setting on it
-    first = words.size() + 1;
-    wait (words.size() >= first + RECORD_WORDS + 1);
-    load_record(first);
-    centre_eye(int'(precode), int'(maincode), int'(postcode), mismatch_ps);
-    $display("model: note eye centred %0d ps after the main edge, %0d ps from the main cursor",
-             centre_index, centre_index - cursor_index);
-    prepare_record(mismatch_ps);
-    best_height = -1.0e9;
-    searched = 0;
-    chosen = '{0, 0, 0};
-    trace = $fopen("search_trace.txt", "w");
-    if (trace == 0)
-      $fatal(1, "model: cannot write search_trace.txt");
-    $fwrite(trace, "pre main post eye_mv\n");
-    for (int pre = 0; pre < CODE_COUNT[PRE]; pre++)
-      for (int post = 0; post < CODE_COUNT[POST]; post++)
-        for (int main = 0; main < CODE_COUNT[MAIN] && pre + main + post <= MAX_UNITS; main++) begin
-          setting_eye(pre, main, post, height, width, phase);
-          searched++;
-          $fwrite(trace, "%0d %0d %0d %.4f\n", pre, main, post, height * 1.0e3);
-          if (height > best_height) begin
-            best_height = height;
-            chosen = '{pre, main, post};
-          end
+      // Trace the duty loop once a cycle until MISSION, beside the register accesses below
+      trim_file = $fopen("trim_trace.txt", "w");
+      if (trim_file == 0)
+        $fatal(1, "model: cannot write trim_trace.txt");
+      $fwrite(trim_file, "cycle state trim swap dcc_up lock_clear lock_set\n");
+      traced = 1'b0;
+      fork
+        begin : trim_tracer
+          int line;
+          line = 0;
+          do begin
+            @(negedge clk);
+            line++;
+            $fwrite(trim_file, "%0d %0d %0d %0d %0d %0d %0d\n", line, slice_logic.state, trim, swap, dcc_up,
+                    slice_logic.lock_code_clear, slice_logic.lock_code_set);
+          end while (slice_logic.state != MISSION && line < 2 * BRINGUP_CYCLES);
+          $fclose(trim_file);
+          traced = 1'b1;
         end
-    $fclose(trace);
-    $display("model: note searched %0d settings over %0d bits, best pre %0d main %0d post %0d at %.2f mV",
-             searched, eye_bit_count(), chosen[PRE], chosen[MAIN], chosen[POST], best_height * 1.0e3);
+      join_none
 
-    // Centre the eye again at the chosen codes
-    centre_eye(chosen[PRE], chosen[MAIN], chosen[POST], mismatch_ps);
-    $display("model: note eye centred %0d ps from the main cursor at the chosen codes", centre_index - cursor_index);
+      // Run the sequencer and the duty loop until the TAPS step waits for the host
+      cycles = 0;
+      do begin
+        read_register(STATUS, status);
+        cycles++;
+      end while (status[2:0] < TAPS_STEP && cycles < BRINGUP_CYCLES);
+      if (status[2:0] != TAPS_STEP)
+        $fatal(1, "model: bring-up sits in state %0d after %0d cycles instead of TAPS", status[2:0], cycles);
+      $display("model: note bring-up reached TAPS after %0d WCK cycles", cycles);
+      $display("model: dcc_locked = %0d", status[6]);
+      $display("model: dcc_fail = %0d", status[5]);
+      $display("model: trim_code = %0d", trim);
+      $display("model: lock_code_clear = %0d", status[13:7]);
+      $display("model: lock_code_set = %0d", status[20:14]);
+      $display("model: ui_mismatch_ps = %.4f", mismatch_ps);
+      if ((trim == 7'd0 || trim == 7'd127) && !status[5])
+        $error("model: the trim sits at code %0d without the fail flag", trim);
 
-    // Write the chosen codes through the register block
-    write_register(TAPS, {20'd0, 4'(chosen[POST]), 5'(chosen[MAIN]), 3'(chosen[PRE])});
-    read_register(STATUS, status);
-    if (status[4])
-      $fatal(1, "model: the logic refused the chosen taps");
-    repeat (2) @(posedge clk);
-    if (int'(precode) != chosen[PRE] || int'(maincode) != chosen[MAIN] || int'(postcode) != chosen[POST])
-      $fatal(1, "model: the logic applies pre %0d main %0d post %0d after the write", precode, maincode, postcode);
+      // Record PRBS7 from the logic while TAPS waits, and search every tap setting on it
+      taps_entered = words.size();
+      first = words.size() + 1;
+      wait (words.size() >= first + RECORD_WORDS + 1);
+      load_record(first);
+      recurrence_errors = 0;
+      for (int n = 7; n < record_bits.size(); n++)
+        if (record_bits[n] != (record_bits[n - 6] ^ record_bits[n - 7]))
+          recurrence_errors++;
+      if (recurrence_errors != 0)
+        $fatal(1, "model: %0d of the %0d recorded bits break PRBS7", recurrence_errors, record_bits.size());
+      centre_eye(int'(precode), int'(maincode), int'(postcode), mismatch_ps);
+      $display("model: note eye centred %0d ps after the main edge, %0d ps from the main cursor",
+               centre_index, centre_index - cursor_index);
+      prepare_record(mismatch_ps);
+      best_height = -1.0e9;
+      searched = 0;
+      chosen = '{0, 0, 0};
+      trace = $fopen("search_trace.txt", "w");
+      if (trace == 0)
+        $fatal(1, "model: cannot write search_trace.txt");
+      $fwrite(trace, "pre main post eye_mv\n");
+      for (int pre = 0; pre < CODE_COUNT[PRE]; pre++)
+        for (int post = 0; post < CODE_COUNT[POST]; post++)
+          for (int main = 0; main < CODE_COUNT[MAIN] && pre + main + post <= MAX_UNITS; main++) begin
+            setting_eye(pre, main, post, height, width, phase);
+            searched++;
+            $fwrite(trace, "%0d %0d %0d %.4f\n", pre, main, post, height * 1.0e3);
+            if (height > best_height) begin
+              best_height = height;
+              chosen = '{pre, main, post};
+            end
+          end
+      $fclose(trace);
+      $display("model: note searched %0d settings over %0d bits, best pre %0d main %0d post %0d at %.2f mV",
+               searched, eye_bit_count(), chosen[PRE], chosen[MAIN], chosen[POST], best_height * 1.0e3);
+
+      // Centre the eye again at the chosen codes
+      centre_eye(chosen[PRE], chosen[MAIN], chosen[POST], mismatch_ps);
+      $display("model: note eye centred %0d ps from the main cursor at the chosen codes", centre_index - cursor_index);
+
+      // Write the chosen codes through the register block while the sequencer still waits in TAPS
+      read_register(STATUS, status);
+      if (status[2:0] != TAPS_STEP || status[3])
+        $fatal(1, "model: the sequencer left TAPS (state %0d, time-out %0d) before the tap write", status[2:0],
+               status[3]);
+      write_register(TAPS, {20'd0, 4'(chosen[POST]), 5'(chosen[MAIN]), 3'(chosen[PRE])});
+      taps_cycles = words.size() - taps_entered;
+      read_register(STATUS, status);
+      if (status[4])
+        $fatal(1, "model: the logic refused the chosen taps");
+      $display("model: note the chosen taps were written %0d WCK cycles into TAPS, whose time-out is %0d",
+               taps_cycles, slice_logic.TAPS_TIMEOUT);
+
+      // Wait for MISSION with the chosen codes applied
+      cycles = 0;
+      do begin
+        read_register(STATUS, status);
+        cycles++;
+      end while (status[2:0] != MISSION && cycles < BRINGUP_CYCLES);
+      if (status[2:0] != MISSION)
+        $fatal(1, "model: bring-up sits in state %0d after the tap write", status[2:0]);
+      $display("model: note bring-up reached MISSION %0d WCK cycles after the tap write", cycles);
+      $display("model: bringup_timeout = %0d", status[3]);
+      if (status[3])
+        $error("model: bring-up timed out in state %0d", status[23:21]);
+      if (int'(precode) != chosen[PRE] || int'(maincode) != chosen[MAIN] || int'(postcode) != chosen[POST])
+        $fatal(1, "model: the logic applies pre %0d main %0d post %0d after the write", precode, maincode, postcode);
+      wait (traced);
+    end
 
     // Run the far end live with the codes that the logic applies
     // The record starts in the middle of the last slot before the word, so that no edge

@@ -5,11 +5,9 @@
 module bastap_logic #(
   parameter int RESET_CYCLES = 4,
   parameter int SETTLE_CYCLES = 64,
-  parameter int TAPS_CYCLES = 64,
-  parameter int RESET_TIMEOUT = 16,
-  parameter int SETTLE_TIMEOUT = 128,
-  parameter int DCC_TIMEOUT = 16384,
-  parameter int TAPS_TIMEOUT = 256,
+  parameter int DCC_TIMEOUT = 4096,
+  parameter int TAPS_TIMEOUT = 4096,
+  parameter int TAPS_SETTLE_CYCLES = 64,
   parameter int WAIT_CYCLES = 16
 ) (
   input  logic        clk,
@@ -43,6 +41,8 @@ module bastap_logic #(
   logic [4:0]  main;
   logic [3:0]  post;
   logic        tap_error;
+  logic        tap_write;
+  logic        taps_written;
   logic [6:0]  dcc_code;
   logic        dcc_manual;
   logic        dcc_swap;
@@ -53,6 +53,8 @@ module bastap_logic #(
   logic        clear;
   logic        loop_start;
   logic        loop_abort;
+  logic        loop_expire;
+  logic        restore_taps;
   logic        timeout;
   logic [2:0]  timeout_state;
 
@@ -70,36 +72,37 @@ module bastap_logic #(
   logic [31:0] prbs31;
 
   bastap_registers registers (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .reg_write (reg_write),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_rdata (reg_rdata),
-    .status    (status),
-    .dcc_locked(dcc_locked),
-    .dcc_fail  (dcc_fail),
-    .enable    (enable),
-    .start     (start),
-    .pattern   (pattern),
-    .pre       (pre),
-    .main      (main),
-    .post      (post),
-    .tap_error (tap_error),
-    .dcc_code  (dcc_code),
-    .dcc_manual(dcc_manual),
-    .dcc_swap  (dcc_swap),
-    .fixed_word(fixed_word)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .reg_write   (reg_write),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_rdata   (reg_rdata),
+    .status      (status),
+    .dcc_locked  (dcc_locked),
+    .dcc_fail    (dcc_fail),
+    .restore_taps(restore_taps),
+    .enable      (enable),
+    .start       (start),
+    .pattern     (pattern),
+    .pre         (pre),
+    .main        (main),
+    .post        (post),
+    .tap_error   (tap_error),
+    .tap_write   (tap_write),
+    .taps_written(taps_written),
+    .dcc_code    (dcc_code),
+    .dcc_manual  (dcc_manual),
+    .dcc_swap    (dcc_swap),
+    .fixed_word  (fixed_word)
   );
 
   bastap_sequencer #(
-    .RESET_CYCLES  (RESET_CYCLES),
-    .SETTLE_CYCLES (SETTLE_CYCLES),
-    .TAPS_CYCLES   (TAPS_CYCLES),
-    .RESET_TIMEOUT (RESET_TIMEOUT),
-    .SETTLE_TIMEOUT(SETTLE_TIMEOUT),
-    .DCC_TIMEOUT   (DCC_TIMEOUT),
-    .TAPS_TIMEOUT  (TAPS_TIMEOUT)
+    .RESET_CYCLES      (RESET_CYCLES),
+    .SETTLE_CYCLES     (SETTLE_CYCLES),
+    .DCC_TIMEOUT       (DCC_TIMEOUT),
+    .TAPS_TIMEOUT      (TAPS_TIMEOUT),
+    .TAPS_SETTLE_CYCLES(TAPS_SETTLE_CYCLES)
   ) sequencer (
     .clk          (clk),
     .rst_n        (rst_n),
@@ -107,10 +110,14 @@ module bastap_logic #(
     .start        (start),
     .manual       (dcc_manual),
     .loop_done    (loop_done),
+    .tap_write    (tap_write),
+    .taps_written (taps_written),
     .state        (state),
     .clear        (clear),
     .loop_start   (loop_start),
     .loop_abort   (loop_abort),
+    .loop_expire  (loop_expire),
+    .restore_taps (restore_taps),
     .timeout      (timeout),
     .timeout_state(timeout_state)
   );
@@ -123,6 +130,7 @@ module bastap_logic #(
     .clear          (clear),
     .start          (loop_start),
     .abort          (loop_abort),
+    .expire         (loop_expire),
     .dcc_up         (dcc_up),
     .trim           (loop_trim),
     .swap           (loop_swap),
@@ -145,9 +153,8 @@ module bastap_logic #(
     .word (prbs31)
   );
 
-  // Flag a time-out of the DCC step as a failed calibration
   assign dcc_locked = loop_locked;
-  assign dcc_fail = loop_fail || (timeout && timeout_state == DCC);
+  assign dcc_fail = loop_fail;
 
   assign status = {8'd0, timeout_state, lock_code_set, lock_code_clear,
                    dcc_locked, dcc_fail, tap_error, timeout, state};
@@ -170,13 +177,13 @@ module bastap_logic #(
   assign trim = dcc_manual ? dcc_code : loop_trim;
   assign swap = dcc_manual ? dcc_swap : loop_swap;
 
-  // Apply tap writes from the TAPS step on, so the bias settles on the final load
+  // Apply the taps once the host has written them in this bring-up, or in MISSION
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       precode <= 3'd2;
       maincode <= 5'd20;
       postcode <= 4'd8;
-    end else if (state == TAPS || state == MISSION) begin
+    end else if ((state == TAPS && taps_written) || state == MISSION) begin
       precode <= pre;
       maincode <= main;
       postcode <= post;

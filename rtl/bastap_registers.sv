@@ -12,6 +12,7 @@ module bastap_registers (
   input  logic [31:0] status,
   input  logic        dcc_locked,
   input  logic        dcc_fail,
+  input  logic        restore_taps,
   output logic        enable,
   output logic        start,
   output logic [1:0]  pattern,
@@ -19,6 +20,8 @@ module bastap_registers (
   output logic [4:0]  main,
   output logic [3:0]  post,
   output logic        tap_error,
+  output logic        tap_write,
+  output logic        taps_written,
   output logic [6:0]  dcc_code,
   output logic        dcc_manual,
   output logic        dcc_swap,
@@ -35,9 +38,10 @@ module bastap_registers (
   localparam logic [6:0] NOMINAL_CODE = 7'd64;
   localparam int MAX_UNITS = 32;
 
-  // Count the tap units of a write
+  // Count the tap units of a write, and accept it at 32 units or less
   logic [6:0] units;
   assign units = 7'(reg_wdata[2:0]) + 7'(reg_wdata[7:3]) + 7'(reg_wdata[11:8]);
+  assign tap_write = reg_write && reg_addr == TAPS && units <= 7'(MAX_UNITS);
 
   // Store writes
   always_ff @(posedge clk) begin
@@ -49,28 +53,40 @@ module bastap_registers (
       main <= 5'd20;
       post <= 4'd8;
       tap_error <= 1'b0;
+      taps_written <= 1'b0;
       dcc_code <= NOMINAL_CODE;
       dcc_manual <= 1'b0;
       dcc_swap <= 1'b0;
       fixed_word <= 32'd0;
     end else begin
       start <= 1'b0;
+
+      // Go back to the reset taps after a TAPS time-out
+      if (restore_taps) begin
+        pre <= 3'd2;
+        main <= 5'd20;
+        post <= 4'd8;
+      end
+
       if (reg_write) begin
         case (reg_addr)
           CTRL: begin
             enable <= reg_wdata[0];
             start <= reg_wdata[1] & reg_wdata[0];
             pattern <= reg_wdata[3:2];
+            if (reg_wdata[1] & reg_wdata[0])
+              taps_written <= 1'b0;
           end
           TAPS: begin
             // Refuse more than 32 units and keep the old codes
-            if (units > 7'(MAX_UNITS)) begin
-              tap_error <= 1'b1;
-            end else begin
+            if (tap_write) begin
               pre <= reg_wdata[2:0];
               main <= reg_wdata[7:3];
               post <= reg_wdata[11:8];
               tap_error <= 1'b0;
+              taps_written <= 1'b1;
+            end else begin
+              tap_error <= 1'b1;
             end
           end
           DCC: begin

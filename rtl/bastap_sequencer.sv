@@ -5,11 +5,9 @@
 module bastap_sequencer #(
   parameter int RESET_CYCLES = 4,
   parameter int SETTLE_CYCLES = 64,
-  parameter int TAPS_CYCLES = 64,
-  parameter int RESET_TIMEOUT = 16,
-  parameter int SETTLE_TIMEOUT = 128,
-  parameter int DCC_TIMEOUT = 16384,
-  parameter int TAPS_TIMEOUT = 256
+  parameter int DCC_TIMEOUT = 4096,
+  parameter int TAPS_TIMEOUT = 4096,
+  parameter int TAPS_SETTLE_CYCLES = 64
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -17,10 +15,14 @@ module bastap_sequencer #(
   input  logic       start,
   input  logic       manual,
   input  logic       loop_done,
+  input  logic       tap_write,
+  input  logic       taps_written,
   output logic [2:0] state,
   output logic       clear,
   output logic       loop_start,
   output logic       loop_abort,
+  output logic       loop_expire,
+  output logic       restore_taps,
   output logic       timeout,
   output logic [2:0] timeout_state
 );
@@ -31,24 +33,24 @@ module bastap_sequencer #(
   localparam logic [2:0] TAPS = 3'd3;
   localparam logic [2:0] MISSION = 3'd4;
 
-  localparam int COUNT_BITS = 16;
-  localparam logic [COUNT_BITS-1:0] COUNT_MAX = '1;
+  localparam int LONGEST = DCC_TIMEOUT > TAPS_TIMEOUT ? DCC_TIMEOUT : TAPS_TIMEOUT;
+  localparam int COUNT_BITS = $clog2(LONGEST);
 
   // Every count and time-out must fit the step counter
-  if (RESET_CYCLES < 1 || SETTLE_CYCLES < 1 || TAPS_CYCLES < 1) begin : check_cycles
-    $error("bastap_sequencer: every step must last at least one cycle");
+  if (RESET_CYCLES < 1 || SETTLE_CYCLES < 1 || TAPS_SETTLE_CYCLES < 1 || DCC_TIMEOUT < 2
+      || TAPS_TIMEOUT < 2) begin : check_counts
+    $error("bastap_sequencer: every step must last at least one cycle and every time-out two");
   end
-  if (RESET_TIMEOUT < 1 || SETTLE_TIMEOUT < 1 || DCC_TIMEOUT < 1 || TAPS_TIMEOUT < 1
-      || RESET_TIMEOUT > int'(COUNT_MAX) || SETTLE_TIMEOUT > int'(COUNT_MAX)
-      || DCC_TIMEOUT > int'(COUNT_MAX) || TAPS_TIMEOUT > int'(COUNT_MAX)) begin : check_timeouts
-    $error("bastap_sequencer: time-outs must lie between 1 and %0d cycles", int'(COUNT_MAX));
+  if (RESET_CYCLES > LONGEST || SETTLE_CYCLES > LONGEST || TAPS_SETTLE_CYCLES > LONGEST) begin : check_width
+    $error("bastap_sequencer: a fixed count is longer than the longest time-out");
   end
 
   // Cycles already spent in the step, and whether bring-up is under way
   logic [COUNT_BITS-1:0] count;
   logic                  running;
+  logic                  taps_applied;
 
-  // Decide when the step ends
+  // Decide when the step ends; only DCC and TAPS wait on an outside event
   logic       finished;
   logic       expired;
   logic [2:0] next_step;
@@ -58,28 +60,30 @@ module bastap_sequencer #(
     next_step = state;
     case (state)
       RESET: begin
-        finished = count >= COUNT_BITS'(RESET_CYCLES - 1);
-        expired = count >= COUNT_BITS'(RESET_TIMEOUT - 1);
+        finished = count == COUNT_BITS'(RESET_CYCLES - 1);
         next_step = SETTLE;
       end
       SETTLE: begin
-        finished = count >= COUNT_BITS'(SETTLE_CYCLES - 1);
-        expired = count >= COUNT_BITS'(SETTLE_TIMEOUT - 1);
+        finished = count == COUNT_BITS'(SETTLE_CYCLES - 1);
         next_step = DCC;
       end
       DCC: begin
         finished = manual || loop_done;
-        expired = count >= COUNT_BITS'(DCC_TIMEOUT - 1);
+        expired = count == COUNT_BITS'(DCC_TIMEOUT - 1);
         next_step = TAPS;
       end
       TAPS: begin
-        finished = count >= COUNT_BITS'(TAPS_CYCLES - 1);
-        expired = count >= COUNT_BITS'(TAPS_TIMEOUT - 1);
+        finished = taps_applied && count == COUNT_BITS'(TAPS_SETTLE_CYCLES - 1);
+        expired = !taps_applied && !taps_written && !tap_write && count == COUNT_BITS'(TAPS_TIMEOUT - 1);
         next_step = MISSION;
       end
       default: ;
     endcase
   end
+
+  // Put the reset taps back in the register on the edge that the TAPS time-out fires, so
+  // that MISSION never applies a tap write from before the start
+  assign restore_taps = enable && !start && running && state == TAPS && expired;
 
   // Step through bring-up
   always_ff @(posedge clk) begin
@@ -87,15 +91,18 @@ module bastap_sequencer #(
       state <= RESET;
       running <= 1'b0;
       count <= '0;
+      taps_applied <= 1'b0;
       clear <= 1'b0;
       loop_start <= 1'b0;
       loop_abort <= 1'b0;
+      loop_expire <= 1'b0;
       timeout <= 1'b0;
       timeout_state <= RESET;
     end else begin
       clear <= 1'b0;
       loop_start <= 1'b0;
       loop_abort <= 1'b0;
+      loop_expire <= 1'b0;
 
       if (!enable) begin
         // Drop back to RESET and stop the loop if it was calibrating
@@ -103,26 +110,35 @@ module bastap_sequencer #(
         state <= RESET;
         running <= 1'b0;
         count <= '0;
+        taps_applied <= 1'b0;
       end else if (start) begin
         state <= RESET;
         running <= 1'b1;
         count <= '0;
+        taps_applied <= 1'b0;
         clear <= 1'b1;
         loop_abort <= running && state == DCC;
         timeout <= 1'b0;
         timeout_state <= RESET;
       end else if (running && state != MISSION) begin
-        if (finished || expired) begin
-          // A time-out is recorded, and bring-up goes on to the next step
-          if (!finished) begin
-            timeout <= 1'b1;
-            timeout_state <= state;
-          end
+        if (finished) begin
           loop_abort <= state == DCC && !loop_done;
           state <= next_step;
           count <= '0;
           loop_start <= next_step == DCC && !manual;
-        end else if (count != COUNT_MAX) begin
+        end else if (expired) begin
+          // Record the first time-out, put the safe setting in place and go on
+          timeout <= 1'b1;
+          if (!timeout)
+            timeout_state <= state;
+          loop_expire <= state == DCC;
+          state <= next_step;
+          count <= '0;
+        end else if (state == TAPS && taps_written && !taps_applied) begin
+          // Count the bias settling from the cycle that the written taps reach the driver
+          taps_applied <= 1'b1;
+          count <= '0;
+        end else begin
           count <= count + 1'b1;
         end
       end

@@ -12,6 +12,7 @@ module duty_loop #(
   input  logic       clear,
   input  logic       start,
   input  logic       abort,
+  input  logic       expire,
   input  logic       dcc_up,
   output logic [6:0] trim,
   output logic       swap,
@@ -67,7 +68,8 @@ module duty_loop #(
   assign saturated = at_rail && rail_steps == RAIL_BITS'(SATURATION_STEPS - 1);
   assign frozen = !at_rail && reversal && reversals == 2'd1;
 
-  // Combine the two lock codes: a lone rail code wins, else the mean, rounded half up
+  // Combine the two lock codes: a lone rail code wins, two rails at one end keep it, two
+  // rails at opposite ends mean a stuck detector and give the nominal code, else the mean
   logic [6:0] mean_code;
   logic [6:0] result_code;
   assign mean_code = 7'((8'(lock_code_clear) + 8'(trim) + 8'd1) >> 1);
@@ -76,6 +78,8 @@ module duty_loop #(
       result_code = lock_code_clear;
     else if (!railed_clear && saturated)
       result_code = trim;
+    else if (railed_clear && saturated)
+      result_code = lock_code_clear == trim ? trim : NOMINAL_CODE;
     else
       result_code = mean_code;
   end
@@ -101,7 +105,14 @@ module duty_loop #(
     end else begin
       done <= 1'b0;
 
-      if (abort) begin
+      if (expire) begin
+        // Give up on the detector: nominal code, SWAP clear, fail set
+        phase <= IDLE;
+        trim <= NOMINAL_CODE;
+        swap <= 1'b0;
+        locked <= 1'b0;
+        fail <= 1'b1;
+      end else if (abort) begin
         // Stop where the code is, with the replica back in its mission polarity
         phase <= IDLE;
         swap <= 1'b0;

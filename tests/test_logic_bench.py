@@ -68,6 +68,46 @@ def test_bench_fails_without_its_model(tmp_path):
     assert not re.search(r"(?m)^failures = ", done.stdout)
 
 
+def bench_failures(folder):
+    """Run benches/logic_bench.sh in a copy and return its failures figure and the failed cases."""
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    done = subprocess.run(["bash", "benches/logic_bench.sh"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = re.findall(r"(?m)^failures = (\d+)$", done.stdout)
+    assert len(found) == 1, done.stdout
+    return int(found[0]), sorted(re.findall(r"(?m)^case (\S+): FAIL", done.stdout))
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"{old!r} not found once in {path}"
+    path.write_text(text.replace(old, new))
+
+
+def test_bench_fails_when_the_dcc_time_out_cannot_fire(tmp_path):
+    need_icarus()
+    copy_project(tmp_path)
+    print("raising DCC_TIMEOUT to 8192, past the 5151 cycles of the once-reversing detector")
+    edit(tmp_path / "rtl" / "bastap_logic.sv", "parameter int DCC_TIMEOUT = 4096,", "parameter int DCC_TIMEOUT = 8192,")
+    failures, failed = bench_failures(tmp_path)
+    print(f"failures = {failures}: {failed}")
+    assert failed == ["timeout_dcc_and_taps", "timeout_dcc_once_reversing"]
+    assert failures == 2
+
+
+def test_bench_fails_when_a_refused_write_ends_taps(tmp_path):
+    need_icarus()
+    copy_project(tmp_path)
+    print("letting a refused TAPS write count as the host's write, its codes still refused")
+    edit(tmp_path / "rtl" / "bastap_registers.sv", "              tap_error <= 1'b1;\n",
+         "              tap_error <= 1'b1;\n              taps_written <= 1'b1;\n")
+    failures, failed = bench_failures(tmp_path)
+    print(f"failures = {failures}: {failed}")
+    assert failed == ["timeout_taps_stale_and_refused_writes"]
+    assert failures == 1
+
+
 # Clock the PRBS31 generator with reset held for two edges, then print every word
 PRBS31_BENCH = """
 `timescale 1ps / 1ps

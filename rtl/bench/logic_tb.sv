@@ -4,13 +4,6 @@
 
 module logic_tb;
 
-  localparam int DUTS = 5;
-  localparam int MAIN = 0;
-  localparam int RESET_STALL = 1;
-  localparam int SETTLE_STALL = 2;
-  localparam int DCC_STALL = 3;
-  localparam int TAPS_STALL = 4;
-
   localparam logic [2:0] CTRL = 3'd0;
   localparam logic [2:0] TAPS = 3'd1;
   localparam logic [2:0] DCC = 3'd2;
@@ -25,54 +18,58 @@ module logic_tb;
 
   localparam logic [31:0] START_PRBS7 = 32'h7;
   localparam logic [31:0] CLOCK_WORD = 32'h5555_5555;
+  localparam logic [31:0] RESET_TAPS = 32'h8a2;
   localparam int BRING_UP_CYCLES = 20000;
 
-  // Corners of the duty path: trim step (ps a code) and untrimmed UI mismatch (ps)
+  // Product time-outs and the TAPS settling count, as bastap_logic sets them by default
+  localparam int DCC_TIMEOUT = 4096;
+  localparam int TAPS_TIMEOUT = 4096;
+  localparam int TAPS_SETTLE_CYCLES = 64;
+
+  // Corners of the duty path: trim step (ps a code) and untrimmed UI mismatch at code 64 (ps)
   localparam int CORNERS = 3;
   string corner_name [CORNERS] = '{"tt", "ss", "ff"};
   real   corner_step [CORNERS] = '{0.125, 0.282, 0.081};
-  real   corner_error [CORNERS] = '{-0.96, -1.68, -0.79};
+  real   corner_error [CORNERS] = '{-0.53, 1.36, -0.70};
+
+  // Range of the 16 mismatch seeds: untrimmed extremes and largest detector error (ps)
+  real   seed_error_low [CORNERS] = '{-3.75, -7.85, -0.69};
+  real   seed_error_high [CORNERS] = '{0.92, 2.29, 2.70};
+  real   seed_detector [CORNERS] = '{2.5, 3.1, 2.1};
 
   logic        clk = 1'b0;
-  logic        rst_n [DUTS];
-  logic        reg_write [DUTS];
-  logic [2:0]  reg_addr [DUTS];
-  logic [31:0] reg_wdata [DUTS];
-  wire  [31:0] reg_rdata [DUTS];
-  wire         dcc_up [DUTS];
-  wire  [31:0] word [DUTS];
-  wire  [6:0]  trim [DUTS];
-  wire         swap [DUTS];
-  wire  [2:0]  precode [DUTS];
-  wire  [4:0]  maincode [DUTS];
-  wire  [3:0]  postcode [DUTS];
-  wire  [2:0]  state [DUTS];
+  logic        rst_n;
+  logic        reg_write;
+  logic [2:0]  reg_addr;
+  logic [31:0] reg_wdata;
+  wire  [31:0] reg_rdata;
+  logic        dcc_up;
+  wire  [31:0] word;
+  wire  [6:0]  trim;
+  wire         swap;
+  wire  [2:0]  precode;
+  wire  [4:0]  maincode;
+  wire  [3:0]  postcode;
+  wire  [2:0]  state;
 
   always #640 clk = ~clk;
 
-  // Clock a stalled slice only while its own case runs, to save simulation time
-  logic clock_on [DUTS];
-  logic slice_clk [DUTS];
-  always_comb
-    for (int i = 0; i < DUTS; i++)
-      slice_clk[i] = clk & (i == MAIN || clock_on[i]);
-
-  // Main slice, closed around a linear path or a tabled one
-  logic main_up;
-  logic table_up;
-  logic use_table = 1'b0;
-  real  main_mismatch;
-  real  table_mismatch;
-
-  bastap_logic dut_main (
-    .clk(clk), .rst_n(rst_n[MAIN]), .reg_write(reg_write[MAIN]), .reg_addr(reg_addr[MAIN]),
-    .reg_wdata(reg_wdata[MAIN]), .reg_rdata(reg_rdata[MAIN]), .dcc_up(dcc_up[MAIN]), .word(word[MAIN]),
-    .trim(trim[MAIN]), .swap(swap[MAIN]), .precode(precode[MAIN]), .maincode(maincode[MAIN]),
-    .postcode(postcode[MAIN])
+  bastap_logic dut (
+    .clk(clk), .rst_n(rst_n), .reg_write(reg_write), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+    .reg_rdata(reg_rdata), .dcc_up(dcc_up), .word(word), .trim(trim), .swap(swap), .precode(precode),
+    .maincode(maincode), .postcode(postcode)
   );
 
+  assign state = dut.state;
+
+  // Duty paths: a linear one and a tabled one
+  logic path_up;
+  logic table_up;
+  real  path_mismatch;
+  real  table_mismatch;
+
   duty_path path (
-    .clk(clk), .trim(trim[MAIN]), .swap(swap[MAIN]), .dcc_up(main_up), .mismatch_ps(main_mismatch)
+    .clk(clk), .trim(trim), .swap(swap), .dcc_up(path_up), .mismatch_ps(path_mismatch)
   );
 
   duty_path #(
@@ -81,69 +78,34 @@ module logic_tb;
     .SKEW_PS(0.4),
     .OFFSET_PS(-0.9)
   ) table_path (
-    .clk(clk), .trim(trim[MAIN]), .swap(swap[MAIN]), .dcc_up(table_up), .mismatch_ps(table_mismatch)
+    .clk(clk), .trim(trim), .swap(swap), .dcc_up(table_up), .mismatch_ps(table_mismatch)
   );
 
-  assign dcc_up[MAIN] = use_table ? table_up : main_up;
-  assign state[MAIN] = dut_main.state;
+  // Detector behind DCC_UP: a duty path, or a held detector that never gives a normal lock
+  typedef enum int {LINEAR, TABLED, STUCK_HIGH, STUCK_LOW, ONCE_REVERSING} detector_t;
+  detector_t detector = LINEAR;
+  logic      reversed = 1'b0;
 
-  // Slices whose steps are stalled by bench settings beyond their time-outs
-  logic stall_up [DUTS];
-  real  stall_mismatch [DUTS];
+  // Reverse once, on the first cycle at code 0, and never again
+  always @(posedge clk)
+    if (detector == ONCE_REVERSING && trim === 7'd0)
+      reversed <= 1'b1;
 
-  bastap_logic #(.RESET_CYCLES(64)) dut_reset_stall (
-    .clk(slice_clk[RESET_STALL]), .rst_n(rst_n[RESET_STALL]), .reg_write(reg_write[RESET_STALL]),
-    .reg_addr(reg_addr[RESET_STALL]), .reg_wdata(reg_wdata[RESET_STALL]), .reg_rdata(reg_rdata[RESET_STALL]),
-    .dcc_up(dcc_up[RESET_STALL]), .word(word[RESET_STALL]), .trim(trim[RESET_STALL]), .swap(swap[RESET_STALL]),
-    .precode(precode[RESET_STALL]), .maincode(maincode[RESET_STALL]), .postcode(postcode[RESET_STALL])
-  );
+  always_comb begin
+    case (detector)
+      TABLED: dcc_up = table_up;
+      STUCK_HIGH: dcc_up = 1'b1;
+      STUCK_LOW: dcc_up = 1'b0;
+      ONCE_REVERSING: dcc_up = reversed;
+      default: dcc_up = path_up;
+    endcase
+  end
 
-  bastap_logic #(.SETTLE_CYCLES(1024)) dut_settle_stall (
-    .clk(slice_clk[SETTLE_STALL]), .rst_n(rst_n[SETTLE_STALL]), .reg_write(reg_write[SETTLE_STALL]),
-    .reg_addr(reg_addr[SETTLE_STALL]), .reg_wdata(reg_wdata[SETTLE_STALL]), .reg_rdata(reg_rdata[SETTLE_STALL]),
-    .dcc_up(dcc_up[SETTLE_STALL]), .word(word[SETTLE_STALL]), .trim(trim[SETTLE_STALL]), .swap(swap[SETTLE_STALL]),
-    .precode(precode[SETTLE_STALL]), .maincode(maincode[SETTLE_STALL]), .postcode(postcode[SETTLE_STALL])
-  );
-
-  bastap_logic #(.WAIT_CYCLES(1024)) dut_dcc_stall (
-    .clk(slice_clk[DCC_STALL]), .rst_n(rst_n[DCC_STALL]), .reg_write(reg_write[DCC_STALL]),
-    .reg_addr(reg_addr[DCC_STALL]), .reg_wdata(reg_wdata[DCC_STALL]), .reg_rdata(reg_rdata[DCC_STALL]),
-    .dcc_up(dcc_up[DCC_STALL]), .word(word[DCC_STALL]), .trim(trim[DCC_STALL]), .swap(swap[DCC_STALL]),
-    .precode(precode[DCC_STALL]), .maincode(maincode[DCC_STALL]), .postcode(postcode[DCC_STALL])
-  );
-
-  bastap_logic #(.TAPS_CYCLES(1024)) dut_taps_stall (
-    .clk(slice_clk[TAPS_STALL]), .rst_n(rst_n[TAPS_STALL]), .reg_write(reg_write[TAPS_STALL]),
-    .reg_addr(reg_addr[TAPS_STALL]), .reg_wdata(reg_wdata[TAPS_STALL]), .reg_rdata(reg_rdata[TAPS_STALL]),
-    .dcc_up(dcc_up[TAPS_STALL]), .word(word[TAPS_STALL]), .trim(trim[TAPS_STALL]), .swap(swap[TAPS_STALL]),
-    .precode(precode[TAPS_STALL]), .maincode(maincode[TAPS_STALL]), .postcode(postcode[TAPS_STALL])
-  );
-
-  duty_path reset_stall_path (
-    .clk(slice_clk[RESET_STALL]), .trim(trim[RESET_STALL]), .swap(swap[RESET_STALL]), .dcc_up(stall_up[RESET_STALL]),
-    .mismatch_ps(stall_mismatch[RESET_STALL])
-  );
-
-  duty_path settle_stall_path (
-    .clk(slice_clk[SETTLE_STALL]), .trim(trim[SETTLE_STALL]), .swap(swap[SETTLE_STALL]), .dcc_up(stall_up[SETTLE_STALL]),
-    .mismatch_ps(stall_mismatch[SETTLE_STALL])
-  );
-
-  duty_path taps_stall_path (
-    .clk(slice_clk[TAPS_STALL]), .trim(trim[TAPS_STALL]), .swap(swap[TAPS_STALL]), .dcc_up(stall_up[TAPS_STALL]),
-    .mismatch_ps(stall_mismatch[TAPS_STALL])
-  );
-
-  // Hold the DCC slice's decision high, so its loop walks the whole range
-  assign dcc_up[RESET_STALL] = stall_up[RESET_STALL];
-  assign dcc_up[SETTLE_STALL] = stall_up[SETTLE_STALL];
-  assign dcc_up[DCC_STALL] = 1'b1;
-  assign dcc_up[TAPS_STALL] = stall_up[TAPS_STALL];
-
-  assign state[RESET_STALL] = dut_reset_stall.state;
-  assign state[SETTLE_STALL] = dut_settle_stall.state;
-  assign state[DCC_STALL] = dut_dcc_stall.state;
-  assign state[TAPS_STALL] = dut_taps_stall.state;
+  // Host behaviour during bring-up: never write TAPS, write it at once after the start,
+  // or write it once it reads the TAPS step in STATUS
+  typedef enum int {NEVER, AFTER_START, IN_TAPS} host_t;
+  host_t       host = IN_TAPS;
+  logic [31:0] host_taps = {20'd0, 4'd9, 5'd22, 3'd1};
 
   // The lane's word source, started by its own clock
   logic        source_on = 1'b0;
@@ -151,19 +113,18 @@ module logic_tb;
 
   word_source_top source (.clk(clk & source_on), .word(source_word));
 
-  // Count the cycles in each state and watch the main word and swap
-  int  state_cycles [DUTS][8];
+  // Count the cycles in each state and watch the word and swap
+  int  state_cycles [8];
   int  clock_word_misses;
   bit  swap_seen;
 
   always @(posedge clk) begin
     #1;
-    for (int i = 0; i < DUTS; i++)
-      if (!$isunknown(state[i]))
-        state_cycles[i][state[i]]++;
-    if (state[MAIN] == DCC_STATE && word[MAIN] !== CLOCK_WORD)
+    if (!$isunknown(state))
+      state_cycles[state]++;
+    if (state == DCC_STATE && word !== CLOCK_WORD)
       clock_word_misses++;
-    if (swap[MAIN] === 1'b1)
+    if (swap === 1'b1)
       swap_seen = 1'b1;
   end
 
@@ -193,57 +154,73 @@ module logic_tb;
     end
   endtask
 
-  // Register access on one slice
-  task automatic write_register(input int index, input logic [2:0] address, input logic [31:0] data);
+  // Register access
+  task automatic write_register(input logic [2:0] address, input logic [31:0] data);
     @(negedge clk);
-    reg_write[index] = 1'b1;
-    reg_addr[index] = address;
-    reg_wdata[index] = data;
+    reg_write = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
     @(negedge clk);
-    reg_write[index] = 1'b0;
-    reg_addr[index] = STATUS;
+    reg_write = 1'b0;
+    reg_addr = STATUS;
   endtask
 
-  task automatic read_register(input int index, input logic [2:0] address, output logic [31:0] data);
+  task automatic read_register(input logic [2:0] address, output logic [31:0] data);
     @(negedge clk);
-    reg_addr[index] = address;
-    #1 data = reg_rdata[index];
-    reg_addr[index] = STATUS;
+    reg_addr = address;
+    #1 data = reg_rdata;
+    reg_addr = STATUS;
   endtask
 
-  task automatic reset_slice(input int index);
+  task automatic reset_slice();
     @(negedge clk);
-    rst_n[index] = 1'b0;
+    rst_n = 1'b0;
     repeat (3) @(negedge clk);
-    rst_n[index] = 1'b1;
+    rst_n = 1'b1;
   endtask
 
-  // Start bring-up and wait for MISSION
-  task automatic bring_up(input int index, input int limit, output bit reached, output int cycles);
+  // Start bring-up, play the host, and wait for MISSION
+  task automatic bring_up(input int limit, output bit reached, output int cycles);
+    realtime started;
+    bit      written;
+
     clock_word_misses = 0;
     swap_seen = 1'b0;
-    write_register(index, CTRL, START_PRBS7);
+    reversed = 1'b0;
+    write_register(CTRL, START_PRBS7);
+    started = $realtime;
     for (int s = 0; s < 8; s++)
-      state_cycles[index][s] = 0;
+      state_cycles[s] = 0;
+    written = 1'b0;
+    if (host == AFTER_START) begin
+      write_register(TAPS, host_taps);
+      written = 1'b1;
+    end
     reached = 1'b0;
-    for (cycles = 0; cycles < limit; cycles++) begin
+    cycles = 0;
+    while (cycles < limit) begin
       @(posedge clk);
       #2;
-      if (state[index] == MISSION_STATE) begin
+      cycles = int'(($realtime - started) / 1280.0);
+      if (state == MISSION_STATE) begin
         reached = 1'b1;
         break;
+      end
+      if (host == IN_TAPS && !written && state == TAPS_STATE) begin
+        write_register(TAPS, host_taps);
+        written = 1'b1;
       end
     end
   endtask
 
-  // Collect consecutive words of the main slice, from the current one on
+  // Collect consecutive words, from the current one on
   bit sent [4096];
 
   task automatic capture(input int count);
     for (int w = 0; w < count; w++) begin
       #1;
       for (int k = 0; k < 32; k++)
-        sent[32 * w + k] = word[MAIN][k];
+        sent[32 * w + k] = word[k];
       @(posedge clk);
     end
   endtask
@@ -270,7 +247,7 @@ module logic_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // Run one bring-up of the main slice on a linear path and check the double lock
+  // Run one bring-up on a linear path and check the double lock
   task automatic duty_case(input string name, input real step, input real error, input real skew,
                            input real offset, input real noise);
     bit          reached;
@@ -285,12 +262,12 @@ module logic_tb;
     string       figures;
 
     begin_case();
-    use_table = 1'b0;
+    detector = LINEAR;
     path.configure(step, error, skew, offset, noise);
-    reset_slice(MAIN);
-    bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
-    read_register(MAIN, STATUS, status);
-    read_register(MAIN, DCC, dcc);
+    reset_slice();
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    read_register(STATUS, status);
+    read_register(DCC, dcc);
     lock_clear = status[13:7];
     lock_set = status[20:14];
 
@@ -303,17 +280,17 @@ module logic_tb;
     expect_that(status[3] == 1'b0, "time-out");
     expect_that(status[5] == 1'b0 && dcc[10] == 1'b0, "fail set");
     expect_that(status[6] == 1'b1 && dcc[9] == 1'b1, "not locked");
-    expect_that(swap[MAIN] == 1'b0, "SWAP left set");
+    expect_that(swap == 1'b0, "SWAP left set");
     expect_that(swap_seen, "no lock with SWAP set");
     expect_that(clock_word_misses == 0, "word not the clock pattern during DCC");
-    expect_that(magnitude(main_mismatch) <= tolerance, "residual mismatch over 1.5 steps");
+    expect_that(magnitude(path_mismatch) <= tolerance, "residual mismatch over 1.5 steps");
     if (noise == 0.0) begin
       expect_that(magnitude(real'(lock_clear) - ideal_clear) <= 1.0 + 1e-9, "SWAP-clear lock code off");
       expect_that(magnitude(real'(lock_set) - ideal_set) <= 1.0 + 1e-9, "SWAP-set lock code off");
-      expect_that(trim[MAIN] == 7'((8'(lock_clear) + 8'(lock_set) + 8'd1) >> 1), "trim is not the mean");
+      expect_that(trim == 7'((8'(lock_clear) + 8'(lock_set) + 8'd1) >> 1), "trim is not the mean");
     end
-    $sformat(figures, "(codes %0d and %0d, ideal %.1f and %.1f, trim %0d, residual %.3f ps, %0d cycles)",
-             lock_clear, lock_set, ideal_clear, ideal_set, trim[MAIN], main_mismatch, cycles);
+    $sformat(figures, "(codes %0d and %0d, ideal %.1f and %.1f, trim %0d, residual %.3f ps, DCC %0d cycles)",
+             lock_clear, lock_set, ideal_clear, ideal_set, trim, path_mismatch, state_cycles[DCC_STATE]);
     end_case(name, figures);
   endtask
 
@@ -329,11 +306,11 @@ module logic_tb;
     string       figures;
 
     begin_case();
-    use_table = 1'b0;
+    detector = LINEAR;
     path.configure(step, error, 0.0, offset, 0.0);
-    reset_slice(MAIN);
-    bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
-    read_register(MAIN, STATUS, status);
+    reset_slice();
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    read_register(STATUS, status);
     lock_clear = status[13:7];
     lock_set = status[20:14];
     rail_residual = error + step * (real'(rail) - 64.0);
@@ -342,42 +319,49 @@ module logic_tb;
     expect_that(status[3] == 1'b0, "time-out");
     expect_that(status[5] == 1'b1, "fail not set");
     expect_that(status[6] == 1'b0, "locked set");
-    expect_that(trim[MAIN] == rail, "rail code not kept");
-    expect_that(swap[MAIN] == 1'b0, "SWAP left set");
-    expect_that(magnitude(main_mismatch - rail_residual) < 1e-9, "residual is not the rail's");
+    expect_that(trim == rail, "rail code not kept");
+    expect_that(swap == 1'b0, "SWAP left set");
+    expect_that(magnitude(path_mismatch - rail_residual) < 1e-9, "residual is not the rail's");
     expect_that(lock_clear == rail || lock_set == rail, "no lock at the rail");
     if (other_locks)
       expect_that(lock_clear != rail || lock_set != rail, "both locks railed");
-    $sformat(figures, "(codes %0d and %0d, trim %0d, residual %.3f ps, %0d cycles)",
-             lock_clear, lock_set, trim[MAIN], main_mismatch, cycles);
+    else
+      expect_that(lock_clear == rail && lock_set == rail, "a lock left the rail");
+    $sformat(figures, "(codes %0d and %0d, trim %0d, residual %.3f ps, DCC %0d cycles)",
+             lock_clear, lock_set, trim, path_mismatch, state_cycles[DCC_STATE]);
     end_case(name, figures);
   endtask
 
-  // Run one stalled slice and check its time-out
-  task automatic timeout_case(input string name, input int index, input logic [2:0] stalled,
-                              input int limit, input bit dcc_fails);
+  // Run one bring-up whose locks rail at opposite ends, which must give mid code with fail set
+  task automatic opposite_rails_case(input string name, input detector_t held, input real offset,
+                                     input logic [6:0] rail_clear);
     bit          reached;
     int          cycles;
     logic [31:0] status;
+    logic [31:0] dcc;
     string       figures;
 
     begin_case();
-    @(negedge clk);
-    clock_on[index] = 1'b1;
-    reset_slice(index);
-    bring_up(index, 40000, reached, cycles);
-    read_register(index, STATUS, status);
+    detector = held;
+    path.configure(0.125, -0.53, 0.0, offset, 0.0);
+    reset_slice();
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    read_register(STATUS, status);
+    read_register(DCC, dcc);
     expect_that(reached, "MISSION not reached");
-    expect_that(status[3] == 1'b1, "no time-out");
-    expect_that(status[23:21] == stalled, "wrong state recorded");
-    expect_that(status[5] == dcc_fails, "DCC fail flag wrong");
-    expect_that(state_cycles[index][stalled] == limit, "time-out not at its count");
-    expect_that(swap[index] == 1'b0, "SWAP left set");
-    $sformat(figures, "(state %0d recorded, %0d cycles in the stalled step, %0d to MISSION)",
-             status[23:21], state_cycles[index][stalled], cycles);
+    expect_that(status[3] == 1'b0, "time-out");
+    expect_that(status[13:7] == rail_clear && status[20:14] == 7'd127 - rail_clear, "locks not at opposite rails");
+    expect_that(trim == 7'd64, "mid code not applied");
+    expect_that(status[5] == 1'b1 && dcc[10] == 1'b1, "fail not set");
+    expect_that(status[6] == 1'b0, "locked set");
+    expect_that(swap == 1'b0, "SWAP left set");
+    expect_that(state_cycles[DCC_STATE] < DCC_TIMEOUT, "DCC not ended by the loop");
+    expect_that(precode == host_taps[2:0] && maincode == host_taps[7:3] && postcode == host_taps[11:8],
+                "host taps not applied");
+    $sformat(figures, "(codes %0d and %0d, trim %0d, DCC %0d cycles)", status[13:7], status[20:14], trim,
+             state_cycles[DCC_STATE]);
     end_case(name, figures);
-    @(negedge clk);
-    clock_on[index] = 1'b0;
+    detector = LINEAR;
   endtask
 
   int          errors;
@@ -385,43 +369,42 @@ module logic_tb;
   int          cycles;
   logic [31:0] value;
   logic [31:0] status;
+  logic [31:0] dcc;
   string       figures;
   real         span;
+  real         error;
 
   initial begin
-    for (int i = 0; i < DUTS; i++) begin
-      rst_n[i] = 1'b0;
-      clock_on[i] = 1'b0;
-      reg_write[i] = 1'b0;
-      reg_addr[i] = STATUS;
-      reg_wdata[i] = 32'd0;
-      for (int s = 0; s < 8; s++)
-        state_cycles[i][s] = 0;
-    end
+    rst_n = 1'b0;
+    reg_write = 1'b0;
+    reg_addr = STATUS;
+    reg_wdata = 32'd0;
+    for (int s = 0; s < 8; s++)
+      state_cycles[s] = 0;
     clock_word_misses = 0;
     swap_seen = 1'b0;
     $display("logic bench: starting");
 
     // Reset values
     begin_case();
-    reset_slice(MAIN);
-    read_register(MAIN, CTRL, value);
+    reset_slice();
+    read_register(CTRL, value);
     expect_that(value == 32'h4, "CTRL");
-    read_register(MAIN, TAPS, value);
-    expect_that(value == 32'h8a2, "TAPS");
-    read_register(MAIN, DCC, value);
+    read_register(TAPS, value);
+    expect_that(value == RESET_TAPS, "TAPS");
+    read_register(DCC, value);
     expect_that(value == 32'd64, "DCC");
-    read_register(MAIN, STATUS, value);
+    read_register(STATUS, value);
     expect_that(value == 32'd0, "STATUS");
-    read_register(MAIN, WORD, value);
+    read_register(WORD, value);
     expect_that(value == 32'd0, "WORD");
-    expect_that(trim[MAIN] == 7'd64 && swap[MAIN] == 1'b0, "trim and swap");
-    expect_that(precode[MAIN] == 3'd2 && maincode[MAIN] == 5'd20 && postcode[MAIN] == 4'd8, "tap codes");
+    expect_that(trim == 7'd64 && swap == 1'b0, "trim and swap");
+    expect_that(precode == 3'd2 && maincode == 5'd20 && postcode == 4'd8, "tap codes");
     end_case("reset_values", "");
 
     // PRBS7 from reset
     begin_case();
-    reset_slice(MAIN);
+    reset_slice();
     capture(40);
     expect_that(sent[0] && sent[1] && sent[2] && sent[3] && sent[4] && sent[5] && sent[6], "seed word");
     errors = recurrence_errors(1280, 7, 6);
@@ -437,7 +420,7 @@ module logic_tb;
 
     // PRBS31
     begin_case();
-    write_register(MAIN, CTRL, 32'h8);
+    write_register(CTRL, 32'h8);
     capture(100);
     errors = recurrence_errors(3200, 31, 28);
     expect_that(errors == 0, "recurrence");
@@ -448,68 +431,87 @@ module logic_tb;
 
     // Clock and fixed words
     begin_case();
-    write_register(MAIN, CTRL, 32'hc);
+    write_register(CTRL, 32'hc);
     @(negedge clk);
-    expect_that(word[MAIN] == CLOCK_WORD, "clock pattern");
-    write_register(MAIN, WORD, 32'h1234_abcd);
-    write_register(MAIN, CTRL, 32'h0);
+    expect_that(word == CLOCK_WORD, "clock pattern");
+    write_register(WORD, 32'h1234_abcd);
+    write_register(CTRL, 32'h0);
     @(negedge clk);
-    expect_that(word[MAIN] == 32'h1234_abcd, "fixed word");
+    expect_that(word == 32'h1234_abcd, "fixed word");
     end_case("clock_and_fixed_words", "");
 
     // Refused tap writes keep the old codes, in reset and in MISSION
     begin_case();
-    reset_slice(MAIN);
-    write_register(MAIN, TAPS, {20'd0, 4'd15, 5'd31, 3'd7});
-    read_register(MAIN, TAPS, value);
-    read_register(MAIN, STATUS, status);
-    expect_that(value == 32'h8a2, "53 units stored");
+    reset_slice();
+    write_register(TAPS, {20'd0, 4'd15, 5'd31, 3'd7});
+    read_register(TAPS, value);
+    read_register(STATUS, status);
+    expect_that(value == RESET_TAPS, "53 units stored");
     expect_that(status[4] == 1'b1, "tap_error not set");
     path.configure(0.13, 0.0, 0.0, 0.0, 0.0);
-    bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
+    host = NEVER;
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    host = IN_TAPS;
     expect_that(reached, "MISSION not reached");
-    expect_that(precode[MAIN] == 3'd2 && maincode[MAIN] == 5'd20 && postcode[MAIN] == 4'd8, "codes lost");
-    write_register(MAIN, TAPS, {20'd0, 4'd8, 5'd24, 3'd1});
-    read_register(MAIN, TAPS, value);
-    read_register(MAIN, STATUS, status);
-    expect_that(value == 32'h8a2 && status[4] == 1'b1, "33 units taken");
-    expect_that(precode[MAIN] == 3'd2 && maincode[MAIN] == 5'd20 && postcode[MAIN] == 4'd8, "codes lost");
-    write_register(MAIN, TAPS, {20'd0, 4'd8, 5'd20, 3'd4});
-    read_register(MAIN, TAPS, value);
-    read_register(MAIN, STATUS, status);
+    expect_that(precode == 3'd2 && maincode == 5'd20 && postcode == 4'd8, "codes lost");
+    write_register(TAPS, {20'd0, 4'd8, 5'd24, 3'd1});
+    read_register(TAPS, value);
+    read_register(STATUS, status);
+    expect_that(value == RESET_TAPS && status[4] == 1'b1, "33 units taken");
+    expect_that(precode == 3'd2 && maincode == 5'd20 && postcode == 4'd8, "codes lost");
+    write_register(TAPS, {20'd0, 4'd8, 5'd20, 3'd4});
+    read_register(TAPS, value);
+    read_register(STATUS, status);
     expect_that(value == 32'h8a4 && status[4] == 1'b0, "32 units refused");
     @(negedge clk);
-    expect_that(precode[MAIN] == 3'd4 && maincode[MAIN] == 5'd20 && postcode[MAIN] == 4'd8, "32 units not applied");
-    write_register(MAIN, TAPS, {20'd0, 4'd15, 5'd31, 3'd7});
-    read_register(MAIN, TAPS, value);
-    read_register(MAIN, STATUS, status);
+    expect_that(precode == 3'd4 && maincode == 5'd20 && postcode == 4'd8, "32 units not applied");
+    write_register(TAPS, {20'd0, 4'd15, 5'd31, 3'd7});
+    read_register(TAPS, value);
+    read_register(STATUS, status);
     expect_that(value == 32'h8a4 && status[4] == 1'b1, "53 units taken in MISSION");
-    expect_that(precode[MAIN] == 3'd4 && maincode[MAIN] == 5'd20 && postcode[MAIN] == 4'd8, "codes lost");
+    expect_that(precode == 3'd4 && maincode == 5'd20 && postcode == 4'd8, "codes lost");
     end_case("refused_tap_write", "");
 
-    // Bring-up at each corner, with the sequence checked
+    // Bring-up at each corner, the host writing the taps once it sees TAPS
     for (int c = 0; c < CORNERS; c++) begin
       begin_case();
-      use_table = 1'b0;
+      detector = LINEAR;
       path.configure(corner_step[c], corner_error[c], 0.5, 0.8, 0.0);
-      reset_slice(MAIN);
-      write_register(MAIN, TAPS, {20'd0, 4'd6, 5'd22, 3'd0});
-      bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
-      read_register(MAIN, STATUS, status);
+      reset_slice();
+      host_taps = {20'd0, 4'd6, 5'd22, 3'd0};
+      bring_up(BRING_UP_CYCLES, reached, cycles);
+      read_register(STATUS, status);
       expect_that(reached, "MISSION not reached");
-      expect_that(state_cycles[MAIN][RESET_STATE] == 4, "RESET is not 4 cycles");
-      expect_that(state_cycles[MAIN][SETTLE_STATE] == 64, "SETTLE is not 64 cycles");
-      expect_that(state_cycles[MAIN][TAPS_STATE] == 64, "TAPS is not 64 cycles");
+      expect_that(state_cycles[RESET_STATE] == 4, "RESET is not 4 cycles");
+      expect_that(state_cycles[SETTLE_STATE] == 64, "SETTLE is not 64 cycles");
+      expect_that(state_cycles[TAPS_STATE] == TAPS_SETTLE_CYCLES + 2, "TAPS is not the write and 64 cycles");
       expect_that(status[3] == 1'b0 && status[5] == 1'b0 && status[6] == 1'b1, "flags");
       expect_that(clock_word_misses == 0, "word not the clock pattern during DCC");
-      expect_that(precode[MAIN] == 3'd0 && maincode[MAIN] == 5'd22 && postcode[MAIN] == 4'd6, "taps not applied");
-      expect_that(magnitude(main_mismatch) <= 1.5 * corner_step[c] + 1e-9, "residual over 1.5 steps");
+      expect_that(precode == 3'd0 && maincode == 5'd22 && postcode == 4'd6, "taps not applied");
+      expect_that(magnitude(path_mismatch) <= 1.5 * corner_step[c] + 1e-9, "residual over 1.5 steps");
       capture(8);
       expect_that(recurrence_errors(256, 7, 6) == 0, "PRBS7 not back in MISSION");
-      $sformat(figures, "(untrimmed %.2f ps, trim %0d, residual %.3f ps, DCC %0d cycles, %0d to MISSION)",
-               corner_error[c], trim[MAIN], main_mismatch, state_cycles[MAIN][DCC_STATE], cycles);
+      $sformat(figures, "(untrimmed %s%.2f ps, trim %0d, residual %.3f ps, DCC %0d cycles, TAPS %0d, %0d to MISSION)",
+               corner_error[c] < 0.0 ? "-" : "+", magnitude(corner_error[c]), trim, path_mismatch, state_cycles[DCC_STATE], state_cycles[TAPS_STATE], cycles);
       end_case({"bring_up_", corner_name[c]}, figures);
     end
+    host_taps = {20'd0, 4'd9, 5'd22, 3'd1};
+
+    // A tap write right after the start counts, and TAPS only lets the bias settle
+    begin_case();
+    detector = LINEAR;
+    path.configure(0.125, -0.53, 0.5, 0.8, 0.0);
+    reset_slice();
+    host = AFTER_START;
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    host = IN_TAPS;
+    read_register(STATUS, status);
+    expect_that(reached, "MISSION not reached");
+    expect_that(status[3] == 1'b0, "time-out");
+    expect_that(state_cycles[TAPS_STATE] == TAPS_SETTLE_CYCLES + 1, "TAPS is not 65 cycles");
+    expect_that(precode == 3'd1 && maincode == 5'd22 && postcode == 4'd9, "taps not applied");
+    $sformat(figures, "(TAPS %0d cycles)", state_cycles[TAPS_STATE]);
+    end_case("taps_written_after_start", figures);
 
     // Convergence across the trim range, for both signs of error and offset
     for (int c = 0; c < CORNERS; c++) begin
@@ -523,73 +525,89 @@ module logic_tb;
       end
     end
 
+    // The mismatch seeds' range: each untrimmed extreme with the largest detector error of each sign
+    for (int c = 0; c < CORNERS; c++)
+      for (int e = 0; e < 2; e++)
+        for (int d = -1; d <= 1; d += 2) begin
+          error = e == 0 ? seed_error_low[c] : seed_error_high[c];
+          $sformat(figures, "seed_range_%s_error_%s%.2f_detector_%s%.1f", corner_name[c], error < 0.0 ? "-" : "+",
+                   magnitude(error), d < 0 ? "-" : "+", seed_detector[c]);
+          duty_case(figures, corner_step[c], error, 0.5, d * seed_detector[c] - 0.5, 0.0);
+        end
+
     // Decision noise against the majority vote
     duty_case("converge_tt_noise_0.15ps", 0.13, 2.0, 0.5, -1.0, 0.15);
     duty_case("converge_ss_noise_0.2ps", 0.2, -4.0, -0.6, 1.5, 0.2);
 
     // Nonmonotonic trim table
     begin_case();
-    use_table = 1'b1;
-    reset_slice(MAIN);
-    bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
-    read_register(MAIN, STATUS, status);
+    detector = TABLED;
+    reset_slice();
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    read_register(STATUS, status);
     expect_that(reached, "MISSION not reached");
     expect_that(status[5] == 1'b0 && status[6] == 1'b1, "flags");
     expect_that(magnitude(table_mismatch) <= 1.5 * 0.2 + 0.33 / 2.0 + 1e-9, "residual over 1.5 steps and half the backward step");
     $sformat(figures, "(codes %0d and %0d, trim %0d, residual %.3f ps)", status[13:7], status[20:14],
-             trim[MAIN], table_mismatch);
+             trim, table_mismatch);
     end_case("converge_table_msb_back", figures);
-    use_table = 1'b0;
+    detector = LINEAR;
 
     // Design review finding 9 and its mirror images: one lock rails, the rail code is kept
     rail_case("finding9_ff_5.5ps_offset_+1.2", 0.07, -5.5, 1.2, 7'd127, 1'b1);
     rail_case("finding9_ff_5.5ps_offset_-1.2", 0.07, -5.5, -1.2, 7'd127, 1'b1);
     rail_case("finding9_ff_-5.5ps_offset_-1.2", 0.07, 5.5, -1.2, 7'd0, 1'b1);
 
-    // Unreachable errors: both locks rail, fail is raised and bring-up still reaches MISSION
+    // Unreachable errors: both locks rail at one end, fail is raised and the rail code kept
     rail_case("unreachable_tt_-12ps", 0.13, -12.0, 0.4, 7'd127, 1'b0);
     rail_case("unreachable_ss_+15ps", 0.2, 15.0, -0.4, 7'd0, 1'b0);
+
+    // Locks at opposite rails, in each order: a stuck detector, or an offset past the trim range
+    opposite_rails_case("opposite_rails_stuck_high", STUCK_HIGH, 0.0, 7'd127);
+    opposite_rails_case("opposite_rails_stuck_low", STUCK_LOW, 0.0, 7'd0);
+    opposite_rails_case("opposite_rails_tt_offset_+12ps", LINEAR, 12.0, 7'd0);
+    opposite_rails_case("opposite_rails_tt_offset_-12ps", LINEAR, -12.0, 7'd127);
 
     // A second start after a failed calibration clears the flags and calibrates again
     begin_case();
     path.configure(0.13, -1.5, 0.3, -0.6, 0.0);
-    bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
-    read_register(MAIN, STATUS, status);
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    read_register(STATUS, status);
     expect_that(reached, "MISSION not reached");
     expect_that(status[5] == 1'b0 && status[6] == 1'b1 && status[3] == 1'b0, "flags not renewed");
     expect_that(status[13:7] != 7'd0 && status[20:14] != 7'd0, "lock codes not renewed");
-    expect_that(state_cycles[MAIN][SETTLE_STATE] == 64, "SETTLE is not 64 cycles");
-    expect_that(magnitude(main_mismatch) <= 1.5 * 0.13 + 1e-9, "residual over 1.5 steps");
+    expect_that(state_cycles[SETTLE_STATE] == 64, "SETTLE is not 64 cycles");
+    expect_that(magnitude(path_mismatch) <= 1.5 * 0.13 + 1e-9, "residual over 1.5 steps");
     $sformat(figures, "(codes %0d and %0d, trim %0d, residual %.3f ps)", status[13:7], status[20:14],
-             trim[MAIN], main_mismatch);
+             trim, path_mismatch);
     end_case("restart_after_fail", figures);
 
     // Manual trim skips the loop
     begin_case();
-    reset_slice(MAIN);
+    reset_slice();
     path.configure(0.13, 3.0, 0.0, 0.0, 0.0);
-    write_register(MAIN, DCC, 32'h1e4);
+    write_register(DCC, 32'h1e4);
     @(negedge clk);
-    expect_that(trim[MAIN] == 7'd100 && swap[MAIN] == 1'b1, "manual code not applied");
-    bring_up(MAIN, BRING_UP_CYCLES, reached, cycles);
-    read_register(MAIN, STATUS, status);
+    expect_that(trim == 7'd100 && swap == 1'b1, "manual code not applied");
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    read_register(STATUS, status);
     expect_that(reached, "MISSION not reached");
-    expect_that(state_cycles[MAIN][DCC_STATE] <= 2, "loop ran");
+    expect_that(state_cycles[DCC_STATE] <= 2, "loop ran");
     expect_that(status[6:5] == 2'b00 && status[3] == 1'b0, "flags");
-    expect_that(trim[MAIN] == 7'd100 && swap[MAIN] == 1'b1, "manual code lost");
+    expect_that(trim == 7'd100 && swap == 1'b1, "manual code lost");
     end_case("manual_trim", "");
 
     // Clearing enable stops bring-up
     begin_case();
-    reset_slice(MAIN);
+    reset_slice();
     path.configure(0.13, 1.0, 0.0, 0.0, 0.0);
-    write_register(MAIN, CTRL, START_PRBS7);
+    write_register(CTRL, START_PRBS7);
     repeat (300) @(posedge clk);
-    expect_that(state[MAIN] == DCC_STATE, "not in DCC");
-    write_register(MAIN, CTRL, 32'h4);
+    expect_that(state == DCC_STATE, "not in DCC");
+    write_register(CTRL, 32'h4);
     repeat (40) @(posedge clk);
-    expect_that(state[MAIN] == RESET_STATE, "not back in RESET");
-    expect_that(swap[MAIN] == 1'b0, "SWAP left set");
+    expect_that(state == RESET_STATE, "not back in RESET");
+    expect_that(swap == 1'b0, "SWAP left set");
     end_case("enable_cleared", "");
 
     // The lane's word source sends PRBS7 from its seed without any register access
@@ -614,11 +632,90 @@ module logic_tb;
     $sformat(figures, "(320 bits from the second edge, %0d break x^7 + x^6 + 1 or the period)", errors);
     end_case("word_source_prbs7", figures);
 
-    // Time-outs, each step held past its count by a bench setting
-    timeout_case("timeout_reset", RESET_STALL, RESET_STATE, 16, 1'b0);
-    timeout_case("timeout_settle", SETTLE_STALL, SETTLE_STATE, 128, 1'b0);
-    timeout_case("timeout_dcc", DCC_STALL, DCC_STATE, 16384, 1'b1);
-    timeout_case("timeout_taps", TAPS_STALL, TAPS_STATE, 256, 1'b0);
+    // TAPS time-out: the host never writes, so the reset taps stay and MISSION sends PRBS7
+    begin_case();
+    detector = LINEAR;
+    path.configure(0.125, -0.53, 0.5, 0.8, 0.0);
+    reset_slice();
+    host = NEVER;
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    host = IN_TAPS;
+    read_register(STATUS, status);
+    read_register(DCC, dcc);
+    read_register(TAPS, value);
+    expect_that(reached, "MISSION not reached");
+    expect_that(status[3] == 1'b1, "no time-out");
+    expect_that(status[23:21] == TAPS_STATE, "time-out not recorded in TAPS");
+    expect_that(state_cycles[TAPS_STATE] == TAPS_TIMEOUT, "time-out not at TAPS_TIMEOUT");
+    expect_that(status[5] == 1'b0 && dcc[10] == 1'b0 && status[6] == 1'b1, "duty flags touched");
+    expect_that(value == RESET_TAPS && precode == 3'd2 && maincode == 5'd20 && postcode == 4'd8, "reset taps not kept");
+    expect_that(magnitude(path_mismatch) <= 1.5 * 0.125 + 1e-9, "residual over 1.5 steps");
+    capture(8);
+    expect_that(recurrence_errors(256, 7, 6) == 0, "PRBS7 not sent in MISSION");
+    $sformat(figures, "(state %0d recorded, %0d cycles in TAPS, taps %0d %0d %0d, %0d to MISSION)",
+             status[23:21], state_cycles[TAPS_STATE], precode, maincode, postcode, cycles);
+    end_case("timeout_taps_no_write", figures);
+
+    // TAPS time-out: a write before the start and a refused write in TAPS are not the awaited write
+    begin_case();
+    reset_slice();
+    write_register(TAPS, {20'd0, 4'd9, 5'd22, 3'd1});
+    read_register(TAPS, value);
+    expect_that(value == 32'h9b1, "write before the start not stored");
+    host = IN_TAPS;
+    host_taps = {20'd0, 4'd15, 5'd31, 3'd7};
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    host_taps = {20'd0, 4'd9, 5'd22, 3'd1};
+    read_register(STATUS, status);
+    read_register(TAPS, value);
+    expect_that(reached, "MISSION not reached");
+    expect_that(status[3] == 1'b1 && status[23:21] == TAPS_STATE, "no time-out in TAPS");
+    expect_that(status[4] == 1'b1, "tap_error not set");
+    expect_that(state_cycles[TAPS_STATE] == TAPS_TIMEOUT, "time-out not at TAPS_TIMEOUT");
+    expect_that(value == RESET_TAPS && precode == 3'd2 && maincode == 5'd20 && postcode == 4'd8, "reset taps not restored");
+    $sformat(figures, "(register %h after the time-out, taps %0d %0d %0d)", value, precode, maincode, postcode);
+    end_case("timeout_taps_stale_and_refused_writes", figures);
+
+    // DCC time-out: a detector that reverses once at code 0 and never again holds the lock
+    // back for longer than DCC_TIMEOUT, and the nominal code goes on with fail set
+    begin_case();
+    reset_slice();
+    detector = ONCE_REVERSING;
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    read_register(STATUS, status);
+    read_register(DCC, dcc);
+    expect_that(reached, "MISSION not reached");
+    expect_that(status[3] == 1'b1 && status[23:21] == DCC_STATE, "no time-out in DCC");
+    expect_that(state_cycles[DCC_STATE] == DCC_TIMEOUT, "time-out not at DCC_TIMEOUT");
+    expect_that(status[5] == 1'b1 && dcc[10] == 1'b1 && status[6] == 1'b0, "fail not set");
+    expect_that(status[13:7] == 7'd127 && status[20:14] == 7'd0, "SWAP-clear lock not at 127 or a SWAP-set lock recorded");
+    expect_that(trim == 7'd64 && swap == 1'b0, "mid code with SWAP clear not applied");
+    expect_that(state_cycles[TAPS_STATE] == TAPS_SETTLE_CYCLES + 2, "TAPS not run normally");
+    expect_that(precode == 3'd1 && maincode == 5'd22 && postcode == 4'd9, "host taps not applied");
+    capture(8);
+    expect_that(recurrence_errors(256, 7, 6) == 0, "PRBS7 not sent in MISSION");
+    $sformat(figures, "(state %0d recorded, %0d cycles in DCC, SWAP-clear lock %0d, trim %0d, %0d to MISSION)",
+             status[23:21], state_cycles[DCC_STATE], status[13:7], trim, cycles);
+    end_case("timeout_dcc_once_reversing", figures);
+
+    // Both time-outs in one bring-up: STATUS keeps the first
+    begin_case();
+    reset_slice();
+    detector = ONCE_REVERSING;
+    host = NEVER;
+    bring_up(BRING_UP_CYCLES, reached, cycles);
+    host = IN_TAPS;
+    read_register(STATUS, status);
+    expect_that(reached, "MISSION not reached");
+    expect_that(status[3] == 1'b1 && status[23:21] == DCC_STATE, "first time-out not recorded");
+    expect_that(state_cycles[DCC_STATE] == DCC_TIMEOUT && state_cycles[TAPS_STATE] == TAPS_TIMEOUT,
+                "time-outs not at their counts");
+    expect_that(status[5] == 1'b1 && trim == 7'd64, "DCC safe setting missing");
+    expect_that(precode == 3'd2 && maincode == 5'd20 && postcode == 4'd8, "TAPS safe setting missing");
+    $sformat(figures, "(state %0d recorded, DCC %0d and TAPS %0d cycles, %0d to MISSION)", status[23:21],
+             state_cycles[DCC_STATE], state_cycles[TAPS_STATE], cycles);
+    end_case("timeout_dcc_and_taps", figures);
+    detector = LINEAR;
 
     $display("logic bench: %0d failed cases", failures);
     $display("failures = %0d", failures);
