@@ -175,7 +175,7 @@ The junction rule raised the cost at ss from 64 to 93 CPU s a seed, because a se
 | Decisions sent to the long run | 0 | 0 | 0 |
 | Decision runs repeated for the operating point | 0 | 0 | 4 |
 
-The tt and ss runs aimed their first decisions with the former slopes of 1.9 and 3.1 mV a code, and the ff run with the present 0.82 mV. Other simulations shared the machine during all three runs (load average 5.7 to 7 on 8 cores during the tt run). The PRBS runs, whose length and time step are the same at every corner, took 54 and 48 CPU s at tt and ff against 40 s at ss and 41 to 44 s in the runs before the junction rule, so the figures at tt and ff carry the load of the machine and are not comparable run to run. The aim of 64 to 80 CPU s a seed is met at ss and missed at tt and ff in these runs.
+The tt and ss runs aimed their first decisions with the former slopes of 1.9 and 3.1 mV a code, and the ff run with the present 0.82 mV. Other simulations shared the machine during all three runs (load average 5.7 to 7 on 8 cores during the tt run). The PRBS runs, whose length and time step are the same at every corner, took 54 and 48 CPU s at tt and ff against 40 s at ss and 41 to 44 s in the runs before the junction rule, so the figures at tt and ff carry the load of the machine and are not comparable run to run. The aim of 60 CPU s a seed is missed on average at every corner in these runs (signoff/pending, duty_cpu_time).
 
 The CPU seconds of the same PRBS run ranged from 31 to 56 s between seeds at ss with the same deck length, so most of the spread between seeds and between runs is the load of the shared machine.
 
@@ -224,7 +224,7 @@ The junction rule puts about 0.5 fF of drain junction on M and MB, and the pass 
 | One sel2, root sum of squares | | | 1.00 | 0.47 |
 | MAIN and the replica together | | | 1.41 | 0.67 |
 
-The study's CK-to-output delay falls from 21.9 to 17.3 ps. Each sel2 now loads CKD and CKBD with 32 fins of gate a phase instead of 16, about 195 fins a phase in all instead of 131, and each latch output that feeds a selector carries 12 fins of input inverter instead of 6. The runs are `.venv/bin/python benches/sel2_path_study.py --header build/runs/duty1_ss/spec/duty/ss/header.spice --netlist build/runs/duty1_ss/spec/duty/ss/cells.spice --scales 1` (and 2), transistors, with the junctions.
+The study's CK-to-output delay falls from 21.9 to 17.3 ps. Each sel2 now loads CKD and CKBD with 32 fins of gate a phase instead of 16, about 251 fins a phase in all instead of 187 with the 16-fin latches, and each latch output that feeds a selector carries 12 fins of input inverter instead of 6. The runs are `.venv/bin/python benches/sel2_path_study.py --header build/runs/duty1_ss/spec/duty/ss/header.spice --netlist build/runs/duty1_ss/spec/duty/ss/cells.spice --scales 1` (and 2), transistors, with the junctions.
 
 ## Detector bench
 

@@ -55,7 +55,7 @@ The flip-flops are dynamic. At rank 0 a stage holds its node for up to 640 ps (a
 .subckt mux2_latch A B S Y VDD VSS
 ```
 
-Rank 0 reads the word straight from the logic's flip-flops, which hold every bit from the launch after one WCK rise to the launch after the next (80 to 300 ps after the rise). The inputs of ranks 1 and 2 are outputs of the rank before, which change only one divider delay and one clock-to-output delay after a rising edge of the cell's own clock. In all three ranks A is therefore stable for the whole low phase of S, in which it is selected, and it is passed to the mux without retiming. B is selected in the high phase, at whose start the inputs change, so B goes through a latch that is transparent while S is low and holds from the rising edge of S. The latch, its keeper, the clocked-inverter mux and the output inverter are sized as in mux2_tspc, and an inverter of 1 fin on each side buffers B into the latch. The cell has 24 devices against the 50 of mux2_tspc, so the 28 cells of ranks 0 to 2 take 728 devices out of the lane.
+Rank 0 reads the word straight from the logic's flip-flops, which hold every bit from the launch after one WCK rise to the launch after the next (135 to 568 ps after the rise at the logic's flow corners, see the logic flow page). The inputs of ranks 1 and 2 are outputs of the rank before, which change only one divider delay and one clock-to-output delay after a rising edge of the cell's own clock. In all three ranks A is therefore stable for the whole low phase of S, in which it is selected, and it is passed to the mux without retiming. B is selected in the high phase, at whose start the inputs change, so B goes through a latch that is transparent while S is low and holds from the rising edge of S. The latch and its keeper are sized as in mux2_tspc's B latch (3 and 2 fins, 1-fin keeper), and a 1-fin inverter buffers B into the latch. The mux is smaller than in mux2_tspc, because ranks 0 to 2 drive only the next rank: its clocked inverters have 6 fins a device, the output inverter 8 nmos and 12 pmos fins, and SB comes from a 4/6-fin inverter. The cell has 24 devices against the 52 of mux2_tspc, so the 28 cells of ranks 0 to 2 take 784 devices out of the lane.
 
 A mux2_latch cell sends the value that its inputs hold during the low phase, where mux2_tspc sends the value captured at the rising edge before it. A word therefore reaches E and O one WCK, one C8 and one C4 period (2.24 ns) earlier than it did through four ranks of mux2_tspc. The B latch must hold past the rising edge of S, which the divider delay and the clock-to-output delay of the rank before provide at ranks 1 and 2 and the launch delay of the logic at rank 0. A must settle before S falls.
 
@@ -76,7 +76,7 @@ E carries D0, D2, ..., D30 and O carries D1, D3, ..., D31 in that time order. E 
 
 Each rank captures on the rising edge of its clock. A slot of rank r starts one clock-to-output delay after an edge of the rank's own clock, and that edge follows a rising edge of the next faster clock by one divider delay. The hold margin at each crossing is therefore the divider delay plus the clock-to-output delay, and the setup margin is the rest of the faster clock's period.
 
-Rank 0 is different because WCK is also the logic's clock and rank 0 does not retime A. The word changes one launch delay after WCK rises (80, 150 and 300 ps at ff, tt and ss). The hold margin of the B latch is that launch delay, and the setup margin of A is half the WCK period (640 ps) less the launch delay.
+Rank 0 is different because WCK is also the logic's clock and rank 0 does not retime A. The word changes one launch delay after WCK rises, which is the word's clock-to-output from the logic's flow (135, 284 and 568 ps at ff, tt and ss, flow/launch_delay.txt before its 16 ps allowance for the lane's word source). The hold margin of the B latch is that launch delay, and the setup margin of A is half the WCK period (640 ps) less the launch delay.
 
 At rank 3 the slot must settle before ffe_delay captures it. The capturing CK rise comes 80 ps after the CK rise that made the selecting C2 edge, that is 80 ps less the divider delay after the C2 edge. An A slot starts at a falling edge of C2 and a B slot at a rising edge.
 
@@ -90,23 +90,26 @@ benches/serializer.sp drives the four clocks from PULSE sources with 10 ps edges
 
 Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every pin carries its own 5-bit code and any misrouted pin gives order errors. The bench samples E and O 65 ps into each slot and compares the 128 bits of words 1 to 4 with the expected order. Word 0 is held only until the first launch, so rank 0 never reads its A half.
 
+The figures below are from transistors (schematic netlists of mux2_latch and mux2_tspc with junction areas, no layout, wscale 1), on revision 7767260, with the launch delays of the logic's flow: `signoff sim signoff/bastap.toml serializer --corner CORNER --out build/runs/pg_serializer_CORNER`.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| Launch delay after WCK rises (ps) | 284 | 568 | 135 |
 | order_errors (of 128 bits) | 0 | 0 | 0 |
-| rank0_setup_ps | 489.6 | 339.6 | 559.8 |
-| rank0_hold_ps | 150.4 | 300.5 | 80.2 |
-| serializer_uw | 85.5 | 77.9 | 102.1 |
-| CPU time of the run (s) | 197 | 205 | 189 |
+| rank0_setup_ps | 355.6 | 71.6 | 504.8 |
+| rank0_hold_ps | 284.3 | 568.5 | 135.2 |
+| serializer_uw | 147.6 | 135.6 | 171.4 |
+| CPU seconds of the run | 145 | 171 | 124 |
 
-The table above predates the junction areas and the present rank 3 and divider sizes. With them, the bench at tt (`signoff sim signoff/bastap.toml serializer --corner tt --at wscale=1`, run folder build/runs/f5_ser_tt) gives 0 order errors of 128 bits, a rank 0 setup of 489.6 ps and hold of 150.4 ps, and 147.6 µW (serializer_uw), in 142 CPU seconds. The power rose from 85.5 µW with the larger rank 3 cells and the junction areas. The bench drives its clocks from ideal sources, so the divider is not part of it. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff.
+Before the launch delays came from the flow, the bench launched the word 150, 300 and 80 ps after WCK rose at tt, ss and ff, and the rank 0 margins moved with it (489.6 / 150.4 ps at tt). The doubled-wire page (`make wires`, revision ff28e37) still shows those margins. The setup margin at ss is now the tight side, 71.6 ps against 15 ps. The power is that of the tree alone and does not depend on the launch delay (147.6 µW at tt both before and after). The bench drives its clocks from ideal sources, so the divider is not part of it. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff, before the junction areas.
 
-The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 3.9 fJ per bit. The serializer bench was not run with doubled wires.
+The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 5.9 fJ per bit. With doubled wires the bench was run only by `make wires` on revision ff28e37, at the former launch delays (doc/wires_doubled.md).
 
 ### Rank 3 settle
 
 benches/mux_settle.sp drives two rank 2 mux2_latch cells from C4 and one rank 3 cell from C2, with C4 rising 15 ps after C2. Each clock comes from a PULSE source with 10 ps edges through 200 Ω. The rank 2 inputs are driven through 200 Ω and change 40 ps after each C4 rise, as a rank 1 output would. A mux2_latch cell passes A in the C4 low phase after the rise that launched it and B in the high phase after that, so Y carries each word one C4 period earlier than the former retiming rank 2 did, and the expected pattern is the former one advanced by four slots. The rank 3 output carries 1 fF for the latch_hr input (an estimate made for the 8-fin latch, which the 16-fin latch exceeds) and 2 fF·wscale of wire. The bench times 21 changes of the output (8 in A slots, 13 in B slots) from the 50 % crossing of the selecting C2 edge to the output's 90 % (rising) or 10 % (falling) crossing, and prints the worst of each slot. It also prints the worst delay to the 50 % crossing (a_delay_ps, b_delay_ps), and order_errors, the slots of 44 whose level 60 ps after the slot starts differs from the expected bit. The margin is 80 ps less a 15 ps divider delay less the settle time.
 
-The runs below are `signoff sim signoff/bastap.toml mux_settle --corner CORNER --at wscale=W` with the junction areas and the present cells (run folders build/runs/f5_ms_*).
+The runs below are `signoff sim signoff/bastap.toml mux_settle --corner CORNER --at wscale=W` with the junction areas and the present cells (run folders build/runs/f5_ms_*). `make review` on revision 14b2f7b, whose cells are those of revision 7767260, gave the same figures to the 0.1 ps shown (doc/review_runs.rst, Finding 2).
 
 | Run | a_delay_ps | b_delay_ps | a_settle_ps | b_settle_ps | a_margin_ps | b_margin_ps | order_errors | CPU s |
 |---|---|---|---|---|---|---|---|---|
@@ -121,12 +124,11 @@ The margin is taken to the capturing CK edge, and the setup time of latch_hr is 
 
 ## Running the benches
 
-Netlist the cells with `make build/xschem/mux2_tspc.spice build/xschem/mux2_latch.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 190 to 210 CPU seconds a corner and mux_settle 14 to 18.
+Netlist the cells with `make build/xschem/mux2_tspc.spice build/xschem/mux2_latch.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 124 to 171 CPU seconds a corner and mux_settle 14 to 18.
 
 Both benches set `.option rshunt=1e9`. Without it the operating point fails, because the flip-flops' dynamic nodes have no DC path. The shunt draws 0.7 nA at 0.7 V, which moves a 0.3 fF node by about 1.5 mV over a 640 ps hold.
 
 ## Open points
 
 - mux_settle drives C2 and C4 from ideal PULSE sources, so its margins assume a 15 ps divider delay. The crossing bench, which contains the real divider, gives the true margins of rank 3 into ffe_delay (see the ffe_delay user guide, Crossing results).
-- The serializer bench was run at tt only with the rank 3 and divider sizes above. Its ss and ff figures predate them.
 - Some O changes of A slots arrive up to 5 ps later than the others at ss with doubled wires, and their cause was not traced.

@@ -24,3 +24,5 @@ The load is now 7 fF·cscale. With it, dcc_range at CKD gives a mean step of 0.2
 ## Runs
 
 Scratch decks of the trim_weights circuit (build/runs/probe, transistors, not kept) at codes 0, 15, 16, 31, 32, 63, 64, 95, 96 and 127, measured at CK and at CKD, with C1 and C2 of ck_delay at 8 fF and at 4.5 fF·cscale.
+
+dcc_range on revision 7767260 gives the same figures (`signoff sim signoff/bastap.toml dcc_range --corner CORNER --out build/runs/pg_dcc_range_CORNER`, clock generator user guide).

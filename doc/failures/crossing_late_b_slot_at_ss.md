@@ -19,3 +19,7 @@ This fixes every corner but ss with doubled wires. There the falling B-slot edge
 The failure was shown by bench crossing at ss and at ss with `--at wscale=2`, schematic netlists, run with `signoff sim signoff/bastap.toml crossing`.
 
 The fix was checked with the crossing bench, which times every figure against CKD, from transistors at tt, ss, ff, and at ss with `--at wscale=2`. The worst L1E setup is 15.5 ps at ss and the worst hold is 17.5 ps at ff, with no wrong bit. At ss with doubled wires the L1E setup is -7.9 ps, 3 changes miss their latch and 4 of 48 bits are wrong. The figures of every corner are in the ffe_delay user guide, section Crossing results. Bench ffe_delay at tt with ck_delay gives no order error and a tap skew of 0.27 ps.
+
+## Later design
+
+The fight in the rank 3 B slot was later removed by resizing mux2_tspc and the divider's output buffer, together with a faster latch_hr and a 7 fF load in ck_delay (failure note Rank 3 into ffe_delay misses at ss with doubled wires). ck_delay's delays above belong to its first cut.

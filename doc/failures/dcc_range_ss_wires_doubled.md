@@ -15,3 +15,7 @@ Not fixed here. The bench must show whether CKD still toggles at codes near 127 
 ## Run
 
 `signoff sim signoff/bastap.toml dcc_range --corner ss --at wscale=2` from `make wires`, transistors (schematic netlists of the leaf cells), revision ea2b4fb.
+
+## Later design
+
+With the trim built from unit banks and the later clock cells, the same run completes. On revision ff28e37 (`make wires`, doc/wires_doubled.md) dcc_range at ss with wscale 2 finds every step positive, with the largest step 1.53 ps against the 0.4 ps of the duty budget (signoff/pending, dcc_trim_wires_doubled). The bench itself was not changed.

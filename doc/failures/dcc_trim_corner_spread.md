@@ -15,3 +15,7 @@ The two skewed stages of each phase now pull up through an ideal resistor of 6 k
 ## Run that showed it
 
 Exploratory ngspice decks of the buffer chain with ideal trim capacitors at ss and ff, run through the development signoff configuration and not kept in the project. The current figures come from the dcc_range bench.
+
+## Later design
+
+With junction areas on every device the 6 kΩ stage no longer settled within a half period at ss, so the skewed stages now pull up through 3 kΩ·rscale behind a 16-fin pmos (failure note Clock buffer rise too slow at ss with the junctions). The trim is measured at CKD since ck_delay was added, and its range at ff is still short of ±8 ps (signoff/pending, dcc_trim_range_ff).

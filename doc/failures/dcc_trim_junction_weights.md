@@ -15,3 +15,7 @@ Not fixed here. The bit capacitors of dcc_trim must be sized again against the w
 ## Run
 
 The tt figures come from revision ea2b4fb and those of the crossed corners from revision 75628fe, which also holds the later ck_delay, div2_tspc and latch_hr. `signoff sim signoff/bastap.toml dcc_range` at `--corner tt --at wscale=1` and `--at wscale=2` from `make wires`, and at `--corner ss --at temp=-40` and `--corner ff --at vdd=0.665 --at temp=125` from `make corners`, transistors (schematic netlists of the leaf cells) after the junction areas were added.
+
+## Later design
+
+The fix was built later. Bits 4 to 6 are 1, 2 and 4 equal units with their own switch nodes, and bits 0 to 3 were sized again against the wire and a 1-fin junction (failure note Duty trim step backward at code 64 with the junctions). dcc_range then finds every step positive at tt, ss and ff.

@@ -15,3 +15,7 @@ The bit capacitors were resized so that C²/(C + 0.15 fF) is binary (45, 68, 103
 ## Run that showed it
 
 The dcc_range bench at tt, ss and ff with the first capacitor set (schematic netlists, development signoff configuration).
+
+## Later design
+
+The trim now has seven bits and the capacitors above are gone. Bits 0 to 3 are single capacitors of 51.8, 77.2, 117.6 and 184.3 aF·cscale on 1-fin switches, and bits 4 to 6 are 1, 2 and 4 equal units of 313.2 aF·cscale, each on its own 2-fin switch (failure note Duty trim step backward at code 64 with the junctions).

@@ -15,3 +15,7 @@ The bits went back to one capacitor and one switch node each, with the capacitor
 ## Run that showed it
 
 A private transient of clkgen, ffe_delay and the detector at code 64 and tt (CK stuck high from 0.6 ns on).
+
+## Later design
+
+With junction areas on every device the single capacitors of the upper bits lost weight to their switch junctions, and the trim stepped backward at code 64. Bits 4, 5 and 6 are now built from 1, 2 and 4 equal units of 313.2 aF·cscale, each with its own 2-fin switch and switch node, which is seven units a bank against the 127 that stopped the clock (failure note Duty trim step backward at code 64 with the junctions). Bits 0 to 3 keep one capacitor each.

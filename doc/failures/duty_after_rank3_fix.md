@@ -15,3 +15,7 @@ None yet. Either change can only be undone at the cost of the crossing at ss wit
 ## Run
 
 `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/f5_duty_ss`, transistors with threshold mismatch, at the commit that sets ck_delay to 7 fF. The figure without the fix is from the failure note Duty mismatch at ss after the junctions.
+
+## Later design
+
+The clock and selector path was sized again with the junctions and the new loads on. ckbuf got 3 kΩ and 16-fin pmos in its skewed stages, dcc_trim unit banks for bits 4 to 6, sel2 6-fin input inverters and 8-fin pass gates, and ck_delay 7 fF on its first stage. The duty bench then gave 2.85 ps trimmed at ss as its worst seed, within the 3 ps limit (Duty-cycle detector and loop, Results).

@@ -72,3 +72,7 @@ The lane was not run. The run folders were not kept.
 ## Later finding
 
 Both the trial's figures and today's in the tables above came from the former 48-bit window of the PRBS run, which read the pulse width distortion as UI mismatch (see the failure note on the pattern window). That is why seeds 7 to 9 kept most of their figure with the selectors' path mismatch halved. With the paired measure today's design meets the limit at every corner (2.27 ps at ss), so the trial was not repeated.
+
+## Later design
+
+With junction areas on every device the selector part doubled, and the same branch sizes (6-fin input inverters and 8-fin pass gates) went into the design (failure note Selector path offsets doubled by the junctions). sel2 no longer keeps its 3 and 4 fin branch devices.

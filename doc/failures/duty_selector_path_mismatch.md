@@ -41,3 +41,7 @@ The duty bench at ss after its cost was cut gave the same picture (build/duty2/s
 ## Later finding
 
 The figures above came from the former 48-bit window of the PRBS run, which put every rising transition on one parity and read the pulse width distortion as UI mismatch (see the failure note on the pattern window). With the paired measure the same design gives 2.27 ps at ss as its worst seed (1.26 ps at tt, 1.02 ps at ff), and the trimmed figures have a standard deviation of 1.21 ps at ss. The selector part estimated here (1.03 ps at one sigma) remains the largest term, and no sel2 change is built.
+
+## Later design
+
+sel2's branch devices were later doubled after all, to 6-fin input inverters and 8-fin pass gates, once the junction areas had doubled the selector part (failure note Selector path offsets doubled by the junctions). The statement above that no sel2 change is built held until then.

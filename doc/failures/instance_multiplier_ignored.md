@@ -15,3 +15,7 @@ spice/ffe_driver.sp repeats each predriver, pair and tail unit as separate insta
 ## Run
 
 A two-line check deck simulated at tt through `signoff sim` with the schematic flow. It is not kept in the project.
+
+## Later design
+
+spice/ffe_driver.sp now places each tap's predriver and pair units, and each tail DAC bit, as one instance whose units parameter sets every device's m, which is exact for identical units in parallel and saves devices. The instance m is still not used.

@@ -15,3 +15,7 @@ The resistors are 3 kΩ·rscale and the pmos in series with them 16 fins. SP1 th
 ## Runs
 
 Transients of the trim_weights circuit (`signoff sim signoff/bastap.toml trim_weights --corner ss`, deck build/runs/tw0_ss) with SP1, SP2, CK and CKD saved, and the same circuit at codes 0, 15, 16, 31, 32, 63, 64, 95, 96 and 127 with the resistor at 6k, 4k, 3k and 2k and the pmos at 8, 12, 16 and 24 fins (scratch decks in build/runs/probe, transistors, not kept in the project).
+
+## Later finding
+
+The skewed nodes still fall short of the rail at ss. The design review measured peaks of 0.567 and 0.565 V of 0.665 V at code 64, and a UI-width jitter gain of about 1.6 from ckbuf and ck_delay together (Design review, Review of the trained slice, T4). The architecture asks for every clock node to reach at least 95 % of the rail within its half period at ss, which is not met yet.

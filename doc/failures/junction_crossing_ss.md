@@ -15,3 +15,7 @@ None yet. The rank 3 fix of design review R2 must now also cover ss with normal 
 ## Run
 
 `signoff sim signoff/bastap.toml lane --corner ss --at wscale=1` and `signoff sim signoff/bastap.toml crossing --corner ss`, transistors, on the branch and on a copy of the tree at the commit that added the junction rule alone.
+
+## Later design
+
+The rank 3 fix was built later (failure note Rank 3 into ffe_delay misses at ss with doubled wires). On revision 14b2f7b the crossing bench at ss keeps 21.2 ps of L1E setup (`make review`, doc/review_runs.rst), and in the CI run of 6dd0c82 the lane at ss makes no error in 128 bits (datasheet, Results).

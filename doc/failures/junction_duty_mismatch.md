@@ -15,3 +15,7 @@ None yet. The clock and selector path must be re-balanced with the junctions on.
 ## Run
 
 `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss`, transistors with threshold mismatch, on the branch with the new driver and on a copy of the tree at the commit that added the junction rule alone.
+
+## Later design
+
+The clock buffer, the trim and sel2 were sized again later, and the duty bench at ss now gives 2.85 ps trimmed as its worst seed (Duty-cycle detector and loop, Results, and the failure note Selector path offsets doubled by the junctions).

@@ -12,7 +12,7 @@ The mean of the trimmed figures is a second part. It fell from 0.91 to 0.66 ps w
 
 ## Fix
 
-The input inverters of sel2 are 6 fins and the pass gates 8 fins, which brings one cell to 0.47 ps at one sigma at ss (0.67 ps for the pair). The worst trimmed seed at ss fell from 4.66 to 3.06 ps with ck_delay at 8 fF and to 2.85 ps with ck_delay at 7 fF. The CKD load grows from about 131 to 195 fins of gate a phase.
+The input inverters of sel2 are 6 fins and the pass gates 8 fins, which brings one cell to 0.47 ps at one sigma at ss (0.67 ps for the pair). The worst trimmed seed at ss fell from 4.66 to 3.06 ps with ck_delay at 8 fF and to 2.85 ps with ck_delay at 7 fF. The CKD load grows from about 187 to 251 fins of gate a phase, counted with the 16-fin latches.
 
 ## Runs
 

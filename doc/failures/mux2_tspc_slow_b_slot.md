@@ -17,3 +17,7 @@ The output inverter is now 8 nmos and 12 pmos fins, the clocked inverters of the
 benches/mux_settle.sp at ss, and at ss with `--at wscale=2`, schematic netlists, run with `signoff sim signoff/bastap.toml mux_settle --corner ss` (and `--at wscale=2`).
 
 After the fix, the same bench gives a B slot settle of 34.2 ps at ss (30.8 ps of margin) and 45.0 ps at ss with doubled wires (20.0 ps of margin).
+
+## Later design
+
+The rank 3 fix resized the cell again. SB is now a 12/16-fin inverter, the mux stacks are 10 fins (A), 18 fins (B pull-up) and 6 fins (B pull-down), and the output inverter has 14 nmos and 22 pmos fins (failure note Rank 3 into ffe_delay misses at ss with doubled wires). The present settle times are in the serializer user guide (Rank 3 settle).
