@@ -42,7 +42,7 @@ The severity says what the fault would have cost: a row that it blocks, or margi
    * - 6
      - The duty budget came to 3.4 to 4.2 ps when recomputed. Sixty fins a side give a 3 sigma offset of 16.4 mV, and the trim step at ss is about twice its ff value.
      - Costs margin
-     - The swapped double lock, the two RC sections and a sixth trim bit that holds the ss step at 0.4 ps bring the budget to about 2.0 ps.
+     - The swapped double lock, the two RC sections and a sixth trim bit that holds the ss step at 0.4 ps bring the budget to about 2.0 ps. The trim later took a seventh bit (R3).
      - The duty bench reports the lock codes and the trimmed mismatch. It meets the limit at every corner, 1.26, 2.27 and 1.02 ps worst of 16 seeds at tt, ss and ff. Each selector's A-path against B-path clock delay, a term that the budget did not carry, makes most of what remains (1.21 ps standard deviation at ss). The dcc_range bench measures the seven-bit trim at CKD (clock generator page).
    * - 7
      - The model's driver pulse was taken into the pad alone. Without the line's 50 ohm the pad pole at ss falls from 30.7 to 14.6 GHz, and the model's eye came out 26 to 32 % low.
@@ -105,7 +105,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
      - Costs margin, false fail flags
      - A seventh trim bit, measured at CKD with the real loads. ck_delay has a first stage about four times larger and balanced rise and fall delays.
-     - dcc_range at CKD over all 128 codes: +12.35/-12.85, +19.68/-20.61 and +8.51/-8.96 ps at tt, ss and ff, every step positive, the worst ss step 0.363 ps. ck_delay's rise and fall delays agree within 0.06 ps at every corner (clock generator and duty pages).
+     - dcc_range at CKD over all 128 codes, on revision 7767260: +7.85/-8.04, +17.56/-18.27 and +5.09/-5.22 ps about code 64 at tt, ss and ff, every step positive, the worst ss step 0.380 ps (clock generator page). The ff range misses ±8 ps and stands in signoff/pending (dcc_trim_range_ff). Before the junction areas the range was +12.35/-12.85, +19.68/-20.61 and +8.51/-8.96 ps. ck_delay's rise and fall delays agreed within 0.06 ps at every corner when measured with the former 8-fin latches.
    * - L1
      - The lane was measured while the tail bias was still settling, so energy read 19 to 27 % low and the eye was read on a growing signal.
      - False figures on energy and eye height
@@ -139,7 +139,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
    * - L7
      - Data disturbs the bias line by 4.3 mV peak to peak.
      - Costs margin
-     - Local decoupling on the tail gate nets. Every tail unit carries 24 fF (cscale) on its gate, and the bias filter went from 10 to 5 kΩ so that a code step still settles within the bring-up's wait.
+     - Local decoupling on the tail gate nets. Every tail unit carries 24 fF (cscale) on its gate, and the bias filter went from 10 to 5 kΩ so that a code step still settles within the bring-up's wait. A tap write in MISSION does not settle so fast (T3 below).
      - The driver bench runs 127 bits of PRBS7 at the lane's codes and prints vb_ripple_mv and tail_gate_ripple_mv at every corner and with wires doubled (README, FFE driver page).
 
 Recorded runs

@@ -34,11 +34,11 @@ The transient starts from the operating point of the whole lane, with the tap co
 
 A start from zero (uic) was tried first, with the driver's and the channel's node voltages set from separate operating-point and settling runs of the driver. It left VB 23 mV high within the first 50 ps, because the devices' internal nodes started at zero while their pins did not, and VB then took about 3 ns a time constant to return (doc/failures/lane_start_from_zero.md).
 
-The word source has its own check, `signoff sim signoff/bastap.toml word_source_check --corner tt`, which clocks it with a kit inverter and compares 256 bits with PRBS7. With the bridge and 1.5 kΩ it gave 0 errors and a launch delay of 167 ps to the 50 % crossing at tt in 6 CPU seconds, where the 64 kit cells gave 178 ps in 193 CPU seconds.
+The word source has its own check, `signoff sim signoff/bastap.toml word_source_check --corner tt`, which clocks it with a kit inverter and compares 256 bits with PRBS7. With the bridge and 1.5 kΩ it gave 0 errors in 6 CPU seconds at tt, and with the launch parameter at the 150 ps of that run the 50 % crossing came 167 ps after WCK, where the 64 kit cells gave 178 ps in 193 CPU seconds. The word source therefore adds about 16 ps of its own, which flow/launch_delay.txt takes off the flow's clock-to-output.
 
 The transient runs 10.4 ns with a 1.5 ps maximum step and KLU, with trtol at ngspice's default of 7, which the deck must set itself because of the word source's XSPICE devices. The operating point uses reltol=3e-3 and vntol=1e-5, and the transient after its first picosecond reltol=5e-3, vntol=0.1 mV and abstol=1 nA (see Simulation cost). Sparse 1.3 stalls on the word source's bridges.
 
-Each tap setting has its own transient. A code change in a running lane pulls VB down by several millivolts, and it recovers with a time constant of about 2.5 ns (doc/failures/tail_bias_code_step.md), which would cost more simulated time than a start from the operating point.
+Each tap setting has its own transient. A code change in a running lane pulls VB down as the new tail units charge their gate capacitors, and the output takes 20 to 29 ns to settle within 1 % (doc/failures/tail_bias_code_step.md), which would cost far more simulated time than a start from the operating point.
 
 ## Measurements
 
@@ -97,7 +97,7 @@ Every figure below comes from transistors (the schematic netlists of the leaf ce
 
 With every wire load doubled at ss the lane compares the chosen codes alone. The doubled-wire rows are reported and gate nothing, and all of them are met.
 
-The rank 0 margins are those of the word source's launch (119, 268 and 552 ps at ff, tt and ss, from the logic's flow) against the transistor WCK. The figures in the table above were taken with the former assumed launch delays of 80, 150 and 300 ps, and the datasheet gives the margins with the flow's delays. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct has read up to 0.94 % at tt in earlier runs. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 0.61, 0.17 and 0.89 % at tt, ss and ff (0.04 % at ss with doubled wires) in the run above, because the switching current of the clocks and the logic follows the data. That figure is reported only.
+The rank 0 margins are those of the word source's launch (120, 270 and 565 ps at ff, tt and ss, from the logic's flow, flow/launch_delay.txt) against the transistor WCK. The figures in the table above were taken with the former assumed launch delays of 80, 150 and 300 ps, and the datasheet gives the margins with the flow's delays. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct has read up to 0.94 % at tt in earlier runs. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 0.61, 0.17 and 0.89 % at tt, ss and ff (0.04 % at ss with doubled wires) in the run above, because the switching current of the clocks and the logic follows the data. That figure is reported only.
 
 ![Far-end eye at tt](img/eye_tt.png)
 
