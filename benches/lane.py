@@ -554,7 +554,16 @@ def model_trim(model):
     return trim
 
 
+def refuse_other_lines():
+    """Stop when the model is asked for another line than the one in the lane's deck."""
+    length = os.environ.get("BASTAP_CHANNEL_LENGTH", "").strip()
+    if length and length not in ("1", "1.0"):
+        raise LaneError(f"BASTAP_CHANNEL_LENGTH={length} sets the model's line alone; the transistor lane "
+                        "runs the 14 dB line, so unset it")
+
+
 def run_with_model(corner):
+    refuse_other_lines()
     candidates = [dict(AWAY), dict(FIRST_CUT), dict(SPARE)]
     model = call_model(corner, candidates)
     chosen = check_taps({name: int(model["chosen"][name]) for name in ("pre", "main", "post")})
@@ -616,6 +625,7 @@ def main(argv=None):
         else:
             settings = [parse_codes(text) for text in args.codes]
             if args.trim is None:
+                refuse_other_lines()
                 trim = model_trim(call_model(corner, []))
             else:
                 trim = args.trim

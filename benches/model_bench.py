@@ -27,25 +27,54 @@ MAX_UNITS = 32
 # Codes held in the block runs, the logic's reset codes
 REFERENCE = {"pre": 2, "main": 20, "post": 8}
 
-# Tap pulses in the driver run, far enough apart that each pad pulse has settled
-PULSE_START = {"pre": 100e-12, "main": 1100e-12, "post": 2100e-12}
-PULSE_WINDOW = 1000e-12
-DRIVER_STOP = 3.1e-9
-EDGE = 10e-12
+# Tap pulses behind the real selector
+# Each tap is pulsed in its own run, once in the slot that sel2 passes while CKD is high (its A
+# input) and once in the slot of its B input, so that no earlier pulse comes back from the far
+# end into the record. The latch is loaded after SETTLE_CYCLES periods of the bench clock.
+CLOCK_PERIOD = 2 * UI
+CLOCK_EDGE = CLOCK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
+CLOCK_SOURCE_OHMS = 100
+LATCH_SOURCE_OHMS = 100
+LATCH_LAUNCH = 50e-12
+SLOTS = ("a", "b")
+PULSE_ORDER = tuple((tap, slot) for tap in TAPS for slot in SLOTS)
+SETTLE_CYCLES = 4
+PAD_RECORD = 1000e-12
+BASELINE = 60e-12
+PAD_SETTLED = 0.01
+PULSE_STOP = (SETTLE_CYCLES + 3) * CLOCK_PERIOD + PAD_RECORD
 
-# Far-end pulse record, from the start of the tap pulse
-FAR_END_STOP = 3.2e-9
+# Pad admittance without the line, read at the Nyquist frequency
+ADMITTANCE_HZ = 6.25e9
+
+# Far-end pulse record
+# The record ends where the pulse has stayed below TAIL_FRACTION of its peak, and the far-end
+# run goes GUARD_UI past the longest record to show that it stays there. A record of 240 UI
+# still leaves 127 eye bits in the model's 416 bits while the main cursor lies within 45 UI
+# of its edge, and the model counts them again itself.
+TAIL_FRACTION = 1e-3
+MAX_RECORD_UI = 240
+GUARD_UI = 20
+FAR_END_STOP = (MAX_RECORD_UI + GUARD_UI + 2) * UI
+
+# Line length as a multiple of the project's 14 dB line, taken from the environment
+CHANNEL_LENGTH_VARIABLE = "BASTAP_CHANNEL_LENGTH"
 
 # Receiver noise and random jitter that the bathtub assumes
 RX_NOISE_V = 0.5e-3
 RJ_S = 0.3e-12
 TARGET_BER = 1e-12
 
-# Bench receiver and pad lead, as in the lane
+# Bench receiver and the wires of spice/bastap.sp and spice/ffe_delay.sp at 0.2 fF/um
 RX_OHMS = 50
 RX_FARADS = 150e-15
-LEAD = "6f*wscale"
-TAP_LINE = "2f*wscale"
+LEAD = "30*0.2f*wscale"
+TAP_LINE = "10*0.2f*wscale"
+CK_SPINE = "20*0.2f*wscale"
+STAGE_CK = "0.4f*wscale"
+STAGE_CKD = "3.2f*wscale"
+LATCH_WIRE = "0.8f*wscale"
+REPLICA_LINE = "20*0.2f*wscale"
 
 # Noise band at the far end
 NOISE_START_HZ = 1e6
@@ -332,78 +361,183 @@ def code_voltages(codes):
     return [f".param {params}"] + lines
 
 
-def junctions(fins):
-    """Source and drain junction area and perimeter, by the device symbols' rule per fin."""
-    area = f"{{{fins} * 27n * (54n-20n)}}"
-    perimeter = f"{{{fins} * 2 * (54n-20n)}}"
-    return f"asej={area} adej={area} psej={perimeter} pdej={perimeter}"
+def channel_length(length=None):
+    """Line length as a multiple of the 14 dB line, from the argument or else the environment."""
+    if length is None:
+        text = os.environ.get(CHANNEL_LENGTH_VARIABLE, "").strip()
+        if not text:
+            return 1.0
+        try:
+            length = float(text)
+        except ValueError:
+            raise ModelError(f"{CHANNEL_LENGTH_VARIABLE}='{text}' is not a number") from None
+    if not math.isfinite(length) or not 0 < length <= 4:
+        raise ModelError(f"a channel of {length} times the 14 dB line is out of range (above 0, at most 4)")
+    return float(length)
 
 
-def driver_fixture(corner, codes, drives):
-    """Driver with its tap sources, codes, pad lead, channel and far end."""
+def driver_fixture(corner, codes, drives, length=None):
+    """Driver behind static tap sources, with its codes, pad leads, channel and far end.
+
+    length None takes the line from the environment, and length 0 leaves the line and far end out.
+    """
+    return driver_lines(corner, codes, static_tap_sources(drives), length)
+
+
+def driver_lines(corner, codes, sources, length=None):
     lines = [f".include {corner['header']}", f".include {corner['netlist']}",
              f".include {ROOT / 'spice' / 'ffe_driver.sp'}", f".include {ROOT / 'spice' / 'channel.sp'}", ""]
 
-    # Selector output stage, sized as in sel2
-    lines += [".subckt model_tap_source A AB Y YB VDD VSS",
-              f"N1 Y A VDD VDD pmos_lvt l=20n nfin=8 {junctions(8)}",
-              f"N2 Y A VSS VSS nmos_lvt l=20n nfin=8 {junctions(8)}",
-              f"N3 YB AB VDD VDD pmos_lvt l=20n nfin=8 {junctions(8)}",
-              f"N4 YB AB VSS VSS nmos_lvt l=20n nfin=8 {junctions(8)}",
-              f"N5 YB Y VDD VDD pmos_lvt l=20n nfin=2 {junctions(2)}",
-              f"N6 YB Y VSS VSS nmos_lvt l=20n nfin=2 {junctions(2)}",
-              f"N7 Y YB VDD VDD pmos_lvt l=20n nfin=2 {junctions(2)}",
-              f"N8 Y YB VSS VSS nmos_lvt l=20n nfin=2 {junctions(2)}",
-              ".ends", ""]
-
     # Supplies: driver, tap sources, far end
     lines += ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Vrx vrx 0 {vdd}", "Iref vdd iref 50u", ""]
+    lines += sources
 
-    # Tap inputs through 50 ohm and the selector's output stage, with 10 um tap lines
+    # Add the 10 um tap lines
     for tap in TAPS:
-        drive, driveb = drives[tap]
-        lines += [f"V{tap}_a {tap}_a 0 {drive}", f"V{tap}_ab {tap}_ab 0 {driveb}",
-                  f"R{tap}_a {tap}_a {tap}_ai 50", f"R{tap}_ab {tap}_ab {tap}_abi 50",
-                  f"X{tap}_source {tap}_ai {tap}_abi {tap} {tap}b vbench 0 model_tap_source",
-                  f"C{tap}_line {tap} 0 {{{TAP_LINE}}}", f"C{tap}b_line {tap}b 0 {{{TAP_LINE}}}"]
+        lines += [f"C{tap}_line {tap} 0 {{{TAP_LINE}}}", f"C{tap}b_line {tap}b 0 {{{TAP_LINE}}}"]
     lines.append("")
 
     lines += code_voltages(codes) + [""]
     pins = " ".join(f"{tap}code{bit}" for tap in TAPS for bit in reversed(range(TAP_BITS[tap])))
     lines += [f"Xdut pre preb main mainb post postb {pins} iref txp txn vdd 0 ffe_driver",
-              f"Clead_p txp 0 {{{LEAD}}}", f"Clead_n txn 0 {{{LEAD}}}",
-              "Xchannel txp txn rxp rxn channel",
+              f"Clead_p txp 0 {{{LEAD}}}", f"Clead_n txn 0 {{{LEAD}}}"]
+    if length == 0:
+        return lines + [""]
+
+    # Sense the current into each line, which the far-end run takes up
+    lines += ["Vsense_p txp chp 0", "Vsense_n txn chn 0",
+              f"Xchannel chp chn rxp rxn channel length={channel_length(length):.6g}",
               f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
               f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
     return lines
 
 
+def static_tap_sources(drives):
+    """One sel2 a tap with its B input selected and its inputs held by bench sources."""
+    # A high drive holds the tap low, as a latch's QB does, so it feeds the complement inputs
+    # With the A input selected, the main tail current sweep at tt failed its first attempt at
+    # code 1, so the B input is selected, with which every sweep at tt, ss and ff passes.
+    lines = ["Vckd_static ckd_static 0 0", "Vckbd_static ckbd_static 0 {vdd}"]
+    for tap in TAPS:
+        drive, driveb = drives[tap]
+        lines += [f"V{tap}_a {tap}_a 0 {drive}", f"V{tap}_ab {tap}_ab 0 {driveb}",
+                  f"X{tap}_select {tap}_ab {tap}_ab {tap}_a {tap}_a ckd_static ckbd_static {tap} {tap}b "
+                  "vbench 0 sel2"]
+    return lines + [""]
+
+
 def low_drive():
-    # The source inverts, so a high source holds the tap low
+    # The tap follows the second level, so a high first level holds it low
     return ("{vdd}", "0")
 
 
-def pulse_drive(start):
-    points = [(0, 1), (start, 1), (start + EDGE, 0), (start + UI, 0), (start + UI + EDGE, 1)]
-    high = " ".join(f"{t * 1e12:.4g}p {{vdd*{level}}}" for t, level in points)
-    low = " ".join(f"{t * 1e12:.4g}p {{vdd*{1 - level}}}" for t, level in points)
-    return (f"PWL({high})", f"PWL({low})")
+def clock_wave(name, node, inverted):
+    # A B-source trapezoid has the edges of a PULSE without its breakpoints
+    phase = f"(time-{CLOCK_EDGE / 2:.6g})/{CLOCK_PERIOD:.6g}+0.25"
+    wrapped = f"({phase}-floor({phase}))"
+    level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CLOCK_PERIOD / CLOCK_EDGE:.6g}))"
+    return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
 
 
-def pulse_deck(corner):
-    drives = {tap: pulse_drive(PULSE_START[tap]) for tap in TAPS}
-    lines = [f"* bastap model block: tap pulses into the lane load at {corner['corner']}", ""]
-    lines += driver_fixture(corner, REFERENCE, drives)
-    lines += [".save v(txp) v(txn)",
-              f".tran 1p {DRIVER_STOP * 1e12:.4g}p 0 1p",
+def launch_time(slot):
+    """Time at which the pulsed latch input rises, LATCH_LAUNCH after the CK edge of its slot."""
+    at = CLOCK_EDGE / 2 + SETTLE_CYCLES * CLOCK_PERIOD + LATCH_LAUNCH
+    return at + (CLOCK_PERIOD / 2 if slot == "b" else 0.0)
+
+
+def latch_drive(slot):
+    """PWL that holds a latch input high for one CK period."""
+    at = launch_time(slot)
+    points = [(0.0, 0), (at - CLOCK_EDGE / 2, 0), (at + CLOCK_EDGE / 2, 1),
+              (at + CLOCK_PERIOD - CLOCK_EDGE / 2, 1), (at + CLOCK_PERIOD + CLOCK_EDGE / 2, 0)]
+    return "PWL(" + " ".join(f"{t * 1e12:.4f}p {{vdd*{level}}}" for t, level in points) + ")"
+
+
+def clocked_tap_sources(corner, pulsed):
+    """Each tap from its own sel2, fed by two latch_hr cells, on a real ck_delay as in ffe_delay.
+
+    pulsed names the tap and slot whose latch takes a 1 for one CK period.
+    """
+    # Bench CK and CKB through 100 ohm, with the top-level spine and the stage's own wire
+    lines = [clock_wave("Bck", "ck_src", False), clock_wave("Bckb", "ckb_src", True),
+             f"Rck ck_src ck {CLOCK_SOURCE_OHMS}", f"Rckb ckb_src ckb {CLOCK_SOURCE_OHMS}",
+             f"Cspine_ck ck 0 {{{CK_SPINE}}}", f"Cspine_ckb ckb 0 {{{CK_SPINE}}}",
+             f"Cstage_ck ck 0 {{{STAGE_CK}}}", f"Cstage_ckb ckb 0 {{{STAGE_CK}}}", ""]
+
+    # Delay the clock onto the wire of the eleven cells that ffe_delay hangs on it
+    lines += ["Vswap swap 0 0", "Xck_delay ck ckb swap ckd ckbd swapb vbench 0 ck_delay",
+              f"Cckd ckd 0 {{{STAGE_CKD}}}", f"Cckbd ckbd 0 {{{STAGE_CKD}}}", ""]
+
+    # Load the wire with the duty replica and the seventh latch, which idle here
+    lines += ["Xreplica swapb swap swap swapb ckd ckbd dy dyb vbench 0 sel2",
+              f"Cdy dy 0 {{{REPLICA_LINE}}}", f"Cdyb dyb 0 {{{REPLICA_LINE}}}",
+              "Vidle idle_d 0 0", "Xidle_latch idle_d ckbd ckd idle_q idle_qb vbench 0 latch_hr",
+              f"Cidle_q idle_q 0 {{{LATCH_WIRE}}}", f"Cidle_qb idle_qb 0 {{{LATCH_WIRE}}}", ""]
+
+    # Feed each selector from a latch open while CKD is low (A) and one open while it is high (B)
+    for tap in TAPS:
+        for slot, clock in (("a", "ckbd ckd"), ("b", "ckd ckbd")):
+            drive = latch_drive(slot) if (tap, slot) == pulsed else "0"
+            lines += [f"V{tap}_d{slot} {tap}_d{slot}_src 0 {drive}",
+                      f"R{tap}_d{slot} {tap}_d{slot}_src {tap}_d{slot} {LATCH_SOURCE_OHMS}",
+                      f"X{tap}_latch_{slot} {tap}_d{slot} {clock} {tap}_q{slot} {tap}_q{slot}b vbench 0 latch_hr",
+                      f"C{tap}_q{slot} {tap}_q{slot} 0 {{{LATCH_WIRE}}}",
+                      f"C{tap}_q{slot}b {tap}_q{slot}b 0 {{{LATCH_WIRE}}}"]
+        lines += [f"X{tap}_select {tap}_qa {tap}_qb {tap}_qab {tap}_qbb ckd ckbd {tap} {tap}b vbench 0 sel2", ""]
+
+    # Start every latch holding a 0, because the operating point leaves a closed latch undecided
+    # QB is the latch's storage node and one of its pins.
+    held = " ".join(f"v({net})={corner['vdd']:.6g}"
+                    for net in [f"{tap}_q{slot}b" for tap in TAPS for slot in SLOTS] + ["idle_qb"])
+    return lines + [f".ic {held}", ""]
+
+
+def pulse_saved(tap):
+    return ["v(txp)", "v(txn)", f"v({tap})", f"v({tap}b)", "i(vsense_p)", "i(vsense_n)"]
+
+
+def pulse_deck(corner, tap, slot, length=None):
+    lines = [f"* bastap model block: {tap} pulse in slot {slot.upper()} behind its selector into the lane load "
+             f"at {corner['corner']}", ""]
+    lines += driver_lines(corner, REFERENCE, clocked_tap_sources(corner, (tap, slot)), length)
+    saved = " ".join(pulse_saved(tap))
+    lines += [f".save {saved}",
+              f".tran 1p {PULSE_STOP * 1e12:.6g}p 0 1p",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              "wrdata pad.dat v(txp) v(txn)",
+              f"wrdata pad_{tap}_{slot}.dat {saved}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def admittance_deck(corner):
+    """Pad admittance of the driver at the reference codes, without the line."""
+    lines = [f"* bastap model block: pad admittance at {corner['corner']}", ""]
+    lines += driver_fixture(corner, REFERENCE, {tap: low_drive() for tap in TAPS}, 0)
+    lines += ["Ipad_p 0 txp dc 0 ac 0.5", "Ipad_n 0 txn dc 0 ac 0.5 180",
+              ".control",
+              f"ac lin 1 {ADMITTANCE_HZ:.6g} {ADMITTANCE_HZ:.6g}",
+              "let admittance = 1/(v(txp)-v(txn))",
+              "let conductance = real(admittance)",
+              "let susceptance = imag(admittance)",
+              "echo \"pad conductance = $&conductance\"",
+              "echo \"pad susceptance = $&susceptance\"",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pad_admittance(text):
+    """Conductance and capacitance of each pad side, from the admittance run's log."""
+    found = read_echoes(text, "pad")
+    if "conductance" not in found or "susceptance" not in found:
+        raise ModelError("the admittance run printed no pad conductance or susceptance")
+    conductance, capacitance = found["conductance"], found["susceptance"] / (2 * math.pi * ADMITTANCE_HZ)
+    if not 1 / 200 < conductance < 1 / 10 or not 0 < capacitance < 1e-12:
+        raise ModelError(f"a pad of {conductance * 1e3:.3f} mS and {capacitance * 1e15:.1f} fF is not a driver pad")
+    return conductance, capacitance
 
 
 def current_deck(corner, tap, options="", descending=False):
@@ -516,20 +650,28 @@ def duty_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def far_end_deck(pad_pulses, stop):
-    # The far end is a linear function of the pad voltage, so each pad pulse
-    # taken into the whole load drives one line of the same channel here.
+def far_end_deck(pad_pulses, admittance, stop, length=None):
+    """One line a tap, driven at the pad by the Norton equivalent of its pad pulse.
+
+    Each source gives the current into the line plus what the pad's own conductance and
+    capacitance draw, into that conductance and capacitance, so the pad follows its record
+    and then terminates the line as the driver does when the far end's reflection returns.
+    """
+    conductance, capacitance = admittance
     lines = ["* bastap model block: far-end pulses of the pad pulses", "",
              f".include {ROOT / 'spice' / 'channel.sp'}", ""]
     for tap in TAPS:
-        times, values = pad_pulses[tap]
-        points = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
-        lines += [f"V{tap} pad_{tap} 0 PWL({points})",
-                  f"X{tap} pad_{tap} far_{tap} channel_line",
+        times, voltage, current = pad_pulses[tap]
+        norton = current + conductance * voltage + capacitance * np.gradient(voltage, times)
+        norton[-1] = 0.0
+        points = " ".join(f"{t:.6e} {i:.6e}" for t, i in zip(times, norton))
+        lines += [f"I{tap} 0 pad_{tap} PWL({points})",
+                  f"R{tap}_pad pad_{tap} 0 {1 / conductance:.6g}", f"C{tap}_pad pad_{tap} 0 {capacitance:.6g}",
+                  f"X{tap} pad_{tap} far_{tap} channel_line length={channel_length(length):.6g}",
                   f"R{tap} far_{tap} 0 {RX_OHMS}", f"C{tap} far_{tap} 0 {RX_FARADS}", ""]
     saved = " ".join(f"v(far_{tap})" for tap in TAPS)
     lines += [f".save {saved}",
-              f".tran 1p {stop * 1e12:.4g}p 0 1p",
+              f".tran 1p {stop * 1e12:.6g}p 0 1p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata far.dat {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -561,28 +703,107 @@ def read_columns(path, names):
     return data[:, 0], columns
 
 
-def pad_pulses(t, pad):
-    """Each tap's pad pulse, baseline removed, from its own start."""
-    pulses = {}
-    for tap in TAPS:
-        start = PULSE_START[tap]
-        before = (t > start - 60e-12) & (t < start)
-        if np.count_nonzero(before) < 5:
-            raise ModelError(f"too few points before the {tap} pulse")
-        baseline = pad[before].mean()
-        grid = np.arange(0.0, PULSE_WINDOW + STEP / 2, STEP)
-        values = np.interp(start + grid, t, pad) - baseline
-        peak = np.max(np.abs(values))
-        if peak < 1e-3:
-            raise ModelError(f"the {tap} tap moved the pad by only {peak * 1e3:.3f} mV")
+def line_pulse(t, line, start, stop):
+    """Rising and falling zero crossings of the one pulse that a tap line makes in a window."""
+    inside = np.nonzero((t >= start) & (t < stop))[0]
+    if inside.size < 10:
+        raise ModelError(f"the pulse run holds too few points from {start * 1e12:.0f} to {stop * 1e12:.0f} ps")
+    high = line[inside] > 0
+    rises = np.nonzero(~high[:-1] & high[1:])[0]
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    if high[0] or rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise ModelError(f"the line makes {rises.size} rises and {falls.size} falls from {start * 1e12:.0f} "
+                         f"to {stop * 1e12:.0f} ps, not one pulse from low")
 
-        # Fail when the pulse has not settled by the next one
-        residue = np.max(np.abs(values[-10:]))
-        if residue > 0.01 * peak:
-            raise ModelError(f"the {tap} pad pulse keeps {residue / peak:.1%} of its peak at its end")
-        values[-1] = 0.0
-        pulses[tap] = (grid, values)
-    return pulses
+    def crossing(position):
+        index = inside[position]
+        return t[index] - line[index] * (t[index + 1] - t[index]) / (line[index + 1] - line[index])
+
+    rise, fall = crossing(rises[0]), crossing(falls[0])
+    if not 0.5 * UI < fall - rise < 1.5 * UI:
+        raise ModelError(f"the line pulse from {rise * 1e12:.1f} ps is {(fall - rise) * 1e12:.1f} ps wide, not one UI")
+    return rise, fall
+
+
+def pad_pulses(records):
+    """Each tap's pad pulse from the rise of its line, the mean of its A and B slots.
+
+    records holds, for every tap and slot, the time points and at each of them the pad
+    voltage, the tap line and the current into the line, all differential. The baseline is
+    the mean over the 60 ps before the line rises. Returns, for every tap, the time grid from
+    the rise with the pad voltage and line current on it, and the width of every line pulse.
+    """
+    grid = np.arange(0.0, PAD_RECORD + STEP / 2, STEP)
+    pulses, widths = {}, {}
+    for tap in TAPS:
+        voltages, currents = [], []
+        for slot in SLOTS:
+            if (tap, slot) not in records:
+                raise ModelError(f"there is no {tap} pulse in slot {slot.upper()}")
+            t, pad, line, current = (np.asarray(wave, dtype=float) for wave in records[tap, slot])
+            if t.ndim != 1 or any(wave.shape != t.shape for wave in (pad, line, current)):
+                raise ModelError(f"the {tap} {slot.upper()} waves do not match their time points")
+            if not all(np.all(np.isfinite(wave)) for wave in (t, pad, line, current)) or np.any(np.diff(t) <= 0):
+                raise ModelError(f"the {tap} {slot.upper()} run holds a time or value that is not usable")
+            try:
+                rise, fall = line_pulse(t, line, SETTLE_CYCLES * CLOCK_PERIOD, t[-1])
+            except ModelError as error:
+                raise ModelError(f"the {tap} line in slot {slot.upper()}: {error}") from None
+            if rise + PAD_RECORD > t[-1]:
+                raise ModelError(f"the {tap} {slot.upper()} run ends {(t[-1] - rise) * 1e12:.0f} ps after the line "
+                                 f"rises, short of the {PAD_RECORD * 1e12:.0f} ps record")
+            widths[tap, slot] = fall - rise
+
+            # Remove the baseline before the rise
+            before = (t > rise - BASELINE) & (t < rise)
+            if np.count_nonzero(before) < 5:
+                raise ModelError(f"too few points before the {tap} {slot.upper()} pulse")
+            voltage = np.interp(rise + grid, t, pad) - pad[before].mean()
+            peak = np.max(np.abs(voltage))
+            if peak < 1e-3:
+                raise ModelError(f"the {tap} tap moved the pad by only {peak * 1e3:.3f} mV in slot {slot.upper()}")
+
+            # Fail when the pulse has not settled by the end of its record
+            residue = np.max(np.abs(voltage[-10:]))
+            if residue > PAD_SETTLED * peak:
+                raise ModelError(f"the {tap} {slot.upper()} pad pulse keeps {residue / peak:.1%} of its peak "
+                                 "at its end")
+            voltages.append(voltage)
+            currents.append(np.interp(rise + grid, t, current) - current[before].mean())
+
+        # Average the two slots, whose widths differ by the duty error of CKD
+        voltage, current = (voltages[0] + voltages[1]) / 2, (currents[0] + currents[1]) / 2
+        voltage[-1], current[-1] = 0.0, 0.0
+        pulses[tap] = (grid, voltage, current)
+    return pulses, widths
+
+
+def record_length(pulse, fraction=TAIL_FRACTION, longest=MAX_RECORD_UI, guard=GUARD_UI, phases=PHASES):
+    """Whole UIs of a pulse up to and including one whole UI below fraction of its peak.
+
+    The pulse must go on at least guard UIs past the record, so that the tail is seen to stay
+    below the fraction, and the record may be at most longest UIs.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 * phases:
+        raise ModelError(f"a pulse of shape {pulse.shape} is too short to measure its tail")
+    if not np.all(np.isfinite(pulse)):
+        raise ModelError("the pulse holds a value that is not finite")
+    if not 0 < fraction < 1:
+        raise ModelError(f"a tail fraction of {fraction} is out of range")
+    peak = np.max(np.abs(pulse))
+    if peak <= 0:
+        raise ModelError("the pulse is flat")
+    last = int(np.nonzero(np.abs(pulse) >= fraction * peak)[0][-1])
+    length = last // phases + 2
+    if length > longest:
+        tail = np.max(np.abs(pulse[longest * phases:])) / peak
+        raise ModelError(f"the pulse keeps {tail:.3%} of its peak after {longest} UI, the longest record, "
+                         f"and reaches {fraction:.3%} of it as late as {last / phases:.1f} UI")
+    if pulse.size < (length + guard) * phases:
+        raise ModelError(f"the pulse ends {pulse.size / phases - length:.1f} UI after its {length} UI record, "
+                         f"short of the {guard} UI that show its tail stays below {fraction:.3%} of its peak")
+    return length
 
 
 def read_echoes(text, prefix):
@@ -684,22 +905,45 @@ def simulate_blocks(corner, folder):
     driver_noise = found["total"]
     print(f"model: far-end noise of the driver and load {driver_noise * 1e3:.3f} mV rms", flush=True)
 
-    # Tap pulses at the pad, then through the channel to the far end
-    (folder / "pulse.sp").write_text(pulse_deck(corner))
-    cpu["pulse"], _ = run_ngspice(folder, "pulse.sp")
-    t, waves = read_columns(folder / "pad.dat", ["v(txp)", "v(txn)"])
-    pads = pad_pulses(t, waves["v(txp)"] - waves["v(txn)"])
-    (folder / "far.sp").write_text(far_end_deck(pads, FAR_END_STOP))
+    # Tap pulses behind the selectors at the pad, one run a tap and slot
+    length = channel_length()
+    print(f"model: channel {length:g} times the 14 dB line", flush=True)
+    records = {}
+    cpu["pulse"] = 0.0
+    for tap, slot in PULSE_ORDER:
+        deck = f"pulse_{tap}_{slot}.sp"
+        (folder / deck).write_text(pulse_deck(corner, tap, slot, length))
+        cpu["pulse"] += run_ngspice(folder, deck)[0]
+        saved = pulse_saved(tap)
+        t, waves = read_columns(folder / f"pad_{tap}_{slot}.dat", saved)
+        records[tap, slot] = (t, waves[saved[0]] - waves[saved[1]], waves[saved[2]] - waves[saved[3]],
+                              waves[saved[4]] - waves[saved[5]])
+    pads, widths = pad_pulses(records)
+    print("model: tap line pulses in slots A and B: " + ", ".join(
+        f"{tap} {widths[tap, 'a'] * 1e12:.2f} and {widths[tap, 'b'] * 1e12:.2f} ps" for tap in TAPS), flush=True)
+
+    # Pad admittance, then the far end of every pad pulse
+    (folder / "admittance.sp").write_text(admittance_deck(corner))
+    cpu["admittance"], text = run_ngspice(folder, "admittance.sp")
+    admittance = pad_admittance(text)
+    print(f"model: pad {1 / admittance[0]:.2f} ohm and {admittance[1] * 1e15:.1f} fF a side without the line",
+          flush=True)
+    (folder / "far.sp").write_text(far_end_deck(pads, admittance, FAR_END_STOP, length))
     cpu["far_end"], _ = run_ngspice(folder, "far.sp")
     t, waves = read_columns(folder / "far.dat", [f"v(far_{tap})" for tap in TAPS])
+    if t[-1] < FAR_END_STOP - STEP:
+        raise ModelError(f"the far-end run stops at {t[-1] * 1e9:.3f} ns, short of {FAR_END_STOP * 1e9:.3f} ns")
 
     # Per-unit-symbol pulse responses, normalised to the tail current at the reference code
-    grid = np.arange(int((FAR_END_STOP - 2 * STEP) / UI) * PHASES) * STEP
-    pulses = {}
-    for tap in TAPS:
-        # The tap went from -1 to +1 and back, twice the response to a unit symbol
-        response = np.interp(grid, t, waves[f"v(far_{tap})"]) / 2
-        pulses[tap] = response / currents[tap][REFERENCE[tap]]
+    # The line went from -1 to +1 and back, twice the response to a unit symbol.
+    grid = np.arange(int(round((FAR_END_STOP - 2 * STEP) / STEP))) * STEP
+    responses = {tap: np.interp(grid, t, waves[f"v(far_{tap})"]) / 2 / currents[tap][REFERENCE[tap]]
+                 for tap in TAPS}
+
+    # End the record where every tap's tail stays below the fraction
+    record_ui = max(record_length(responses[tap]) for tap in TAPS)
+    pulses = {tap: responses[tap][:record_ui * PHASES] for tap in TAPS}
+    print(f"model: pulse record {record_ui} UI, tails below {TAIL_FRACTION:.2%} of their peaks", flush=True)
     print("model: far-end pulse peaks per mA: " + ", ".join(
         f"{tap} {pulses[tap][np.argmax(np.abs(pulses[tap]))] * 1e-3 * 1e3:.2f} mV" for tap in TAPS), flush=True)
 
@@ -713,6 +957,8 @@ def simulate_blocks(corner, folder):
     return {
         "corner": corner["corner"],
         "pulse": pulses,
+        "record_ui": record_ui,
+        "channel_length": length,
         "current": currents,
         "driver_noise": driver_noise,
         "duty": duty,
@@ -806,6 +1052,8 @@ def run_model(corner, folder, settings):
         "trim_step_ps": parameters["duty"]["step_ps"],
         "mismatch_code64_ps": parameters["duty"]["nominal_mismatch_ps"],
         "replica_skew_ps": parameters["duty"]["skew_ps"],
+        "channel_length": parameters["channel_length"],
+        "pulse_record_ui": parameters["record_ui"],
         "block_cpu_s": sum(parameters["cpu"].values()),
         "model_cpu_s": model_cpu,
     }

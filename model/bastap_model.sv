@@ -332,8 +332,9 @@ module bastap_model;
     for (int i = 0; i < predicted.size(); i++)
       if (predicted[i] - live[i] > difference || live[i] - predicted[i] > difference)
         difference = predicted[i] > live[i] ? predicted[i] - live[i] : live[i] - predicted[i];
-    // The simulator keeps the edge times to 1 fs, which moves a steep far end by a few uV
-    if (difference > 50.0e-6)
+    $display("model: note the live far end departs from the superposition by %g V, %g V allowed", difference,
+             superposition_tolerance(int'(precode), int'(maincode), int'(postcode)));
+    if (difference > superposition_tolerance(int'(precode), int'(maincode), int'(postcode)))
       $fatal(1, "model: the live far end departs from the superposition by %g V", difference);
 
     $display("model: eye_height_mv = %.4f", height * 1.0e3);

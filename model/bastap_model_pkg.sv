@@ -14,12 +14,16 @@ package bastap_model_pkg;
   localparam int CODE_COUNT [TAP_COUNT] = '{8, 32, 16};
   localparam string TAP_NAME [TAP_COUNT] = '{"pre", "main", "post"};
 
+  // The bench ends each pulse record once its tail stays below this fraction of its peak
+  localparam real TAIL_FRACTION = 1.0e-3;
+
   // Block parameters at the corner
   string corner;
   real   ui_ps;
   real   step_ps;
   int    length;
   real   pulse [];
+  real   pulse_peak [TAP_COUNT];
   real   steps [];
   real   current [TAP_COUNT][32];
   real   duty_step_ps;
@@ -186,6 +190,36 @@ package bastap_model_pkg;
     if (cursor_index + 2 * PHASES > length)
       $fatal(1, "model: the main cursor sits at the end of the pulse record");
     centre_index = cursor_index;
+
+    // Refuse a record that ends before its tail has fallen below the fraction
+    for (int tap = 0; tap < TAP_COUNT; tap++) begin
+      pulse_peak[tap] = 0.0;
+      for (int i = 0; i < length; i++)
+        if (abs_value(pulse[tap * length + i]) > pulse_peak[tap])
+          pulse_peak[tap] = abs_value(pulse[tap * length + i]);
+      for (int i = length - PHASES; i < length; i++)
+        if (abs_value(pulse[tap * length + i]) > TAIL_FRACTION * pulse_peak[tap])
+          $fatal(1, "model: the %s pulse record ends on %g of its peak, above the tail fraction %g",
+                 TAP_NAME[tap], abs_value(pulse[tap * length + i]) / pulse_peak[tap], TAIL_FRACTION);
+    end
+  endfunction
+
+  function automatic real abs_value(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Largest departure of the live far end from the superposition at a setting
+  // The simulator rounds every live slot delay to 1 fs, so an edge drifts by up to 16 fs over
+  // the 32 slots of a word and is read that far from where the superposition reads it. Within
+  // the record this moves a steep edge by a few uV, for which 50 uV is kept. Past the record a
+  // step response repeats its last UI and climbs back within 1 ps by up to the tail, at most
+  // TAIL_FRACTION of its pulse peak, so each tap adds its symbol step (2) times its current,
+  // that tail and 16 fs/1 ps.
+  function automatic real superposition_tolerance(input int pre, input int main, input int post);
+    real swing;
+    swing = tap_current(PRE, pre) * pulse_peak[PRE] + tap_current(MAIN, main) * pulse_peak[MAIN]
+            + tap_current(POST, post) * pulse_peak[POST];
+    return 50.0e-6 + 2.0 * swing * TAIL_FRACTION * 0.016;
   endfunction
 
   // Step response of a tap at a time after its edge; past the record it repeats its last UI
@@ -259,7 +293,7 @@ package bastap_model_pkg;
     real best_height;
     int  first;
     first = first_eye_bit();
-    if (record_bits.size() - 32 - first < MIN_EYE_BITS)
+    if (eye_bit_count() < MIN_EYE_BITS)
       $fatal(1, "model: the record is too short to centre the eye");
     weight[PRE] = tap_current(PRE, pre);
     weight[MAIN] = tap_current(MAIN, main);
@@ -269,7 +303,7 @@ package bastap_model_pkg;
     for (int offset = -PHASES; offset < PHASES; offset++) begin
       lowest_one = 1.0e9;
       highest_zero = -1.0e9;
-      for (int n = first; n < record_bits.size() - 32; n++) begin
+      for (int n = first; n < first + eye_bit_count(); n++) begin
         value = 0.0;
         for (int tap = 0; tap < TAP_COUNT; tap++)
           value += weight[tap] * unit_far_end(tap, real'(n) * ui_ps + real'(cursor_index + offset) * step_ps,
@@ -292,9 +326,11 @@ package bastap_model_pkg;
     return (length + PHASES - 1) / PHASES + 1;
   endfunction
 
-  // Eye bits end a word before the record, which holds the precursors of the last ones
+  // Eye bits end where the bit record still holds every bit that reaches their samples
+  // A sample sits up to a UI past the main cursor, and the pre line runs a bit ahead, so the
+  // record must hold the main cursor's delay and three bits more past the last eye bit.
   function automatic int eye_bit_count();
-    return record_bits.size() - 32 - first_eye_bit();
+    return record_bits.size() - first_eye_bit() - (cursor_index + PHASES - 1) / PHASES - 3;
   endfunction
 
   // Take the unit far end of every tap at every sample of the record

@@ -33,39 +33,39 @@ CD5 d5 0 {0.6899p*share}
 .ends
 
 * One of 48 sections
-.subckt channel_section a b
-XC a channel_shunt share={1/48}
-XS a b channel_series share={1/48}
+.subckt channel_section a b length=1
+XC a channel_shunt share={length/48}
+XS a b channel_series share={length/48}
 .ends
 
 * Half the ladder
-.subckt channel_ladder a b
-XH1 a n1 channel_series share={0.5/48}
-X1 n1 n2 channel_section
-X2 n2 n3 channel_section
-X3 n3 n4 channel_section
-X4 n4 n5 channel_section
-X5 n5 n6 channel_section
-X6 n6 n7 channel_section
-X7 n7 n8 channel_section
-X8 n8 n9 channel_section
-X9 n9 n10 channel_section
-X10 n10 n11 channel_section
-X11 n11 n12 channel_section
-X12 n12 n13 channel_section
-X13 n13 n14 channel_section
-X14 n14 n15 channel_section
-X15 n15 n16 channel_section
-X16 n16 n17 channel_section
-X17 n17 n18 channel_section
-X18 n18 n19 channel_section
-X19 n19 n20 channel_section
-X20 n20 n21 channel_section
-X21 n21 n22 channel_section
-X22 n22 n23 channel_section
-X23 n23 n24 channel_section
-XC24 n24 channel_shunt share={1/48}
-XH2 n24 b channel_series share={0.5/48}
+.subckt channel_ladder a b length=1
+XH1 a n1 channel_series share={length*0.5/48}
+X1 n1 n2 channel_section length={length}
+X2 n2 n3 channel_section length={length}
+X3 n3 n4 channel_section length={length}
+X4 n4 n5 channel_section length={length}
+X5 n5 n6 channel_section length={length}
+X6 n6 n7 channel_section length={length}
+X7 n7 n8 channel_section length={length}
+X8 n8 n9 channel_section length={length}
+X9 n9 n10 channel_section length={length}
+X10 n10 n11 channel_section length={length}
+X11 n11 n12 channel_section length={length}
+X12 n12 n13 channel_section length={length}
+X13 n13 n14 channel_section length={length}
+X14 n14 n15 channel_section length={length}
+X15 n15 n16 channel_section length={length}
+X16 n16 n17 channel_section length={length}
+X17 n17 n18 channel_section length={length}
+X18 n18 n19 channel_section length={length}
+X19 n19 n20 channel_section length={length}
+X20 n20 n21 channel_section length={length}
+X21 n21 n22 channel_section length={length}
+X22 n22 n23 channel_section length={length}
+X23 n23 n24 channel_section length={length}
+XC24 n24 channel_shunt share={length/48}
+XH2 n24 b channel_series share={length*0.5/48}
 .ends
 
 * One line, 50 ohm to ground
@@ -73,15 +73,16 @@ XH2 n24 b channel_series share={0.5/48}
 * low, and the lossless T line adds the remaining 1.05 ns. The T line sits between the two
 * halves of the ladder because a ladder at one end leaves a lossless cavity between its own
 * small mismatch and the 150 fF at the other end, which ripples the loss by 0.16 dB.
-.subckt channel_line a b
-XA a m1 channel_ladder
-T1 m1 0 m2 0 z0=50 td=1.05n rel=10
-XB m2 b channel_ladder
+* length scales the whole line, loss and delay, and 1 is the 14 dB line of the lane.
+.subckt channel_line a b length=1
+XA a m1 channel_ladder length={length}
+T1 m1 0 m2 0 z0=50 td={1.05n*length} rel=10
+XB m2 b channel_ladder length={length}
 .ends
 
 * Differential pair
 * The two lines are not coupled, so the odd and even mode impedances are both 50 ohm.
-.subckt channel INP INN OUTP OUTN
-XP INP OUTP channel_line
-XN INN OUTN channel_line
+.subckt channel INP INN OUTP OUTN length=1
+XP INP OUTP channel_line length={length}
+XN INN OUTN channel_line length={length}
 .ends

@@ -575,3 +575,14 @@ def test_failed_operating_point_is_retried_with_the_next_options(tmp_path, monke
     script.write_text("#!/bin/sh\necho 'Error: The operating point could not be simulated successfully.'\nexit 0\n")
     with pytest.raises(lane.LaneError, match="ngspice failed"):
         lane.run_setting(corner, tmp_path / "s2", lane.FIRST_CUT, 64)
+
+
+@pytest.mark.parametrize("length, fails", [("", False), ("1", False), ("1.25", True)])
+def test_lane_refuses_the_model_on_another_line(monkeypatch, length, fails):
+    print(f"lane: BASTAP_CHANNEL_LENGTH={length!r}")
+    monkeypatch.setenv("BASTAP_CHANNEL_LENGTH", length)
+    if fails:
+        with pytest.raises(lane.LaneError, match="14 dB line"):
+            lane.refuse_other_lines()
+    else:
+        lane.refuse_other_lines()

@@ -1,6 +1,7 @@
 """Model bench measurements, files and binary"""
 
 import math
+import re
 import subprocess
 
 import numpy as np
@@ -8,6 +9,8 @@ import pytest
 from scipy.special import erfcinv
 
 from benches import model_bench
+
+ROOT = model_bench.ROOT
 
 PHASES = model_bench.PHASES
 STEP = model_bench.STEP
@@ -245,6 +248,40 @@ def test_model_binary_refuses_bad_parameters(tmp_path, case):
     assert "model: done" not in result.stdout
 
 
+def test_model_binary_agrees_with_itself_on_a_long_delay(tmp_path):
+    print("model binary with the main cursor 42 UI after its edge, behind a 1 % slope from 2 UI")
+    parameters = synthetic_parameters(10.0)
+    index = np.arange(60 * PHASES)
+    cursor = 42 * PHASES
+    triangle = np.maximum(0.0, 1 - np.abs(index - cursor) / PHASES)
+    slope = np.where((index > 2 * PHASES) & (index < cursor - PHASES), 0.01, 0.0)
+    parameters["pulse"] = {"main": 10.0 * (triangle + slope),
+                           "pre": -1.0 * np.maximum(0.0, 1 - np.abs(index - cursor - PHASES) / PHASES),
+                           "post": -1.0 * np.maximum(0.0, 1 - np.abs(index - cursor + PHASES) / PHASES)}
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+    assert figures["main_code"] > 0
+
+    # The bit record must reach 42 UI and three bits past the last eye bit
+    assert 127 <= figures["bits"] <= 416 - 61 - 42 - 3
+    departure = re.search(r"departs from the superposition by (\S+) V", result.stdout)
+    assert departure and float(departure.group(1)) < 1e-6
+
+
+def test_model_binary_refuses_a_record_cut_on_its_tail(tmp_path):
+    print("model binary with a main pulse that ends on 0.5 % of its peak")
+    parameters = synthetic_parameters(10.0)
+    main = parameters["pulse"]["main"].copy()
+    main[-2 * PHASES:] = 0.005 * 10.0
+    parameters["pulse"]["main"] = main
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode != 0
+    assert "tail fraction" in result.stdout + result.stderr
+
+
 # Block simulation outputs
 
 
@@ -281,33 +318,205 @@ def test_current_table_refuses_bad_sweeps(tmp_path, case):
         model_bench.current_table(tmp_path, "post")
 
 
-def pad_wave(settle_share):
-    t = np.arange(0, model_bench.DRIVER_STOP, 1e-12)
-    pad = np.full_like(t, -0.06)
+def ramp(t, start, stop, edge=10e-12):
+    # A line from -1 to +1 at start and back at stop, with linear edges
+    rising = np.clip((t - start) / edge + 0.5, 0, 1)
+    falling = np.clip((t - stop) / edge + 0.5, 0, 1)
+    return 2 * (rising - falling) - 1
+
+
+def pulse_records(settle_share=0.0, widths=None, amplitudes=None, lines=None):
+    # Every tap and slot rises 100 ps after the settling cycles, and its pad pulse is a
+    # 60 ps half sine of the amplitude given, on a baseline of -60 mV, with a slow tail
+    t = np.arange(0, model_bench.PULSE_STOP, 1e-12)
+    widths = widths or {"a": 41e-12, "b": 39e-12}
+    amplitudes = amplitudes or {"a": 0.1, "b": 0.12}
+    records = {}
     for tap, sign in (("pre", -1), ("main", 1), ("post", -1)):
-        start = model_bench.PULSE_START[tap]
-        inside = (t >= start) & (t < start + 60e-12)
-        pad[inside] += sign * 0.1 * np.sin(np.pi * (t[inside] - start) / 60e-12)
-        later = t >= start + 60e-12
-        pad[later] += sign * 0.1 * settle_share * np.exp(-(t[later] - start - 60e-12) / 20e-9)
-    return t, pad
+        for slot in model_bench.SLOTS:
+            rise = model_bench.SETTLE_CYCLES * model_bench.CLOCK_PERIOD + 100e-12
+            line = 0.7 * ramp(t, rise, rise + widths[slot])
+            if lines is not None:
+                line = lines(t, rise, line)
+            pad = np.full_like(t, -0.06)
+            inside = (t >= rise) & (t < rise + 60e-12)
+            pad[inside] += sign * amplitudes[slot] * np.sin(np.pi * (t[inside] - rise) / 60e-12)
+            later = t >= rise + 60e-12
+            pad[later] += sign * amplitudes[slot] * settle_share * np.exp(-(t[later] - rise - 60e-12) / 20e-9)
+            current = 0.004 + (pad + 0.06) / 50
+            records[tap, slot] = (t, pad, line, current)
+    return records
 
 
-def test_pad_pulses_are_cut_from_their_baselines():
-    print("pad pulses")
-    t, pad = pad_wave(0.0)
-    pulses = model_bench.pad_pulses(t, pad)
-    grid, main = pulses["main"]
-    assert np.max(main) == pytest.approx(0.1, rel=1e-3)
-    assert np.min(pulses["post"][1]) == pytest.approx(-0.1, rel=1e-3)
-    assert main[-1] == 0
+def test_pad_pulses_are_the_mean_of_both_slots_from_the_line_rise():
+    print("pad pulses of 100 and 120 mV in slots A and B, lines 41 and 39 ps wide")
+    pulses, widths = model_bench.pad_pulses(pulse_records())
+    grid, main, current = pulses["main"]
+    assert grid[0] == 0 and grid[1] == pytest.approx(model_bench.STEP)
+    assert np.max(main) == pytest.approx(0.11, rel=1e-3)
+    assert np.argmax(main) == pytest.approx(30, abs=1)
+    assert np.min(pulses["post"][1]) == pytest.approx(-0.11, rel=1e-3)
+    assert np.max(current) == pytest.approx(0.11 / 50, rel=1e-3)
+    assert main[-1] == 0 and current[-1] == 0
+    assert widths["pre", "a"] == pytest.approx(41e-12, abs=0.01e-12)
+    assert widths["pre", "b"] == pytest.approx(39e-12, abs=0.01e-12)
 
 
 def test_pad_pulses_refuse_an_unsettled_pulse():
     print("pad pulse that has not settled")
-    t, pad = pad_wave(0.05)
     with pytest.raises(model_bench.ModelError):
-        model_bench.pad_pulses(t, pad)
+        model_bench.pad_pulses(pulse_records(settle_share=0.05))
+
+
+@pytest.mark.parametrize("case", ["two_pulses", "never_rises", "starts_high", "too_wide", "missing_slot",
+                                  "short_run", "nan"])
+def test_pad_pulses_refuse_garbled_runs(case):
+    print(f"pad pulses: {case}")
+    if case == "two_pulses":
+        records = pulse_records(lines=lambda t, rise, line: np.maximum(line, 0.7 * ramp(t, rise + 200e-12,
+                                                                                          rise + 240e-12)))
+    elif case == "never_rises":
+        records = pulse_records(lines=lambda t, rise, line: np.full_like(line, -0.7))
+    elif case == "starts_high":
+        records = pulse_records(lines=lambda t, rise, line: np.where(t < rise - 50e-12, 0.7, line))
+    elif case == "too_wide":
+        records = pulse_records(widths={"a": 80e-12, "b": 40e-12})
+    elif case == "missing_slot":
+        records = pulse_records()
+        del records["post", "b"]
+    elif case == "short_run":
+        records = {key: tuple(wave[:1000] for wave in value) for key, value in pulse_records().items()}
+    else:
+        records = pulse_records()
+        t, pad, line, current = records["main", "a"]
+        pad = pad.copy()
+        pad[700] = math.nan
+        records["main", "a"] = (t, pad, line, current)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.pad_pulses(records)
+
+
+def decaying_pulse(ui, tau_ui, sign=1.0):
+    # A pulse that peaks at 1 in its tenth UI and then decays with a time constant
+    index = np.arange(ui * PHASES)
+    start = 10 * PHASES
+    pulse = np.where(index < start, index / start, np.exp(-(index - start) / (tau_ui * PHASES)))
+    return sign * pulse
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_record_ends_one_ui_after_the_tail_falls_below_the_fraction(sign):
+    print(f"record of an exponential tail of 10 UI, sign {sign:+.0f}")
+    pulse = decaying_pulse(260, 10, sign)
+
+    # The tail falls below 0.1 % 10 ln(1000) UI after the peak, in UI 79, and UI 80 closes the record
+    last = 10 * PHASES + int(math.floor(10 * PHASES * math.log(1000)))
+    assert last // PHASES == 79
+    assert model_bench.record_length(pulse, 1e-3) == 81
+    assert np.max(np.abs(pulse[80 * PHASES:81 * PHASES])) < 1e-3
+    assert model_bench.record_length(pulse, 1e-2) == (10 * PHASES + int(10 * PHASES * math.log(100))) // PHASES + 2
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_record_reaches_the_last_bump_above_the_fraction(late_first):
+    print(f"record with two reflections, the {'later' if late_first else 'earlier'} one above the fraction")
+    pulse = decaying_pulse(260, 5)
+    early, late = (100 * PHASES, 150 * PHASES)
+    pulse[early] = 5e-4 if late_first else 2e-3
+    pulse[late] = 2e-3 if late_first else 5e-4
+    assert model_bench.record_length(pulse, 1e-3) == (152 if late_first else 102)
+
+
+@pytest.mark.parametrize("case", ["never_falls", "no_guard", "too_short", "nan", "flat"])
+def test_record_refuses_a_tail_that_stays_up_or_a_garbled_pulse(case):
+    print(f"record length: {case}")
+    pulse = decaying_pulse(model_bench.MAX_RECORD_UI + model_bench.GUARD_UI + 2, 10)
+    if case == "never_falls":
+        pulse = decaying_pulse(model_bench.MAX_RECORD_UI + model_bench.GUARD_UI + 2, 40)
+    elif case == "no_guard":
+        pulse = pulse[:90 * PHASES]
+    elif case == "too_short":
+        pulse = pulse[:PHASES]
+    elif case == "nan":
+        pulse[500] = math.nan
+    else:
+        pulse = np.zeros_like(pulse)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.record_length(pulse, 1e-3)
+
+
+@pytest.mark.parametrize("text, expected", [(None, 1.0), ("", 1.0), ("1.25", 1.25), (" 2 ", 2.0)])
+def test_channel_length_comes_from_the_environment(monkeypatch, text, expected):
+    print(f"channel length from '{text}'")
+    if text is None:
+        monkeypatch.delenv(model_bench.CHANNEL_LENGTH_VARIABLE, raising=False)
+    else:
+        monkeypatch.setenv(model_bench.CHANNEL_LENGTH_VARIABLE, text)
+    assert model_bench.channel_length() == expected
+    assert model_bench.channel_length(1.5) == 1.5
+
+
+@pytest.mark.parametrize("text", ["long", "0", "-1", "nan", "9"])
+def test_channel_length_refuses_a_bad_value(monkeypatch, text):
+    print(f"channel length '{text}'")
+    monkeypatch.setenv(model_bench.CHANNEL_LENGTH_VARIABLE, text)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.channel_length()
+
+
+def test_pad_admittance_is_read():
+    print("pad admittance of 50 ohm and 200 fF")
+    susceptance = 2 * math.pi * model_bench.ADMITTANCE_HZ * 200e-15
+    conductance, capacitance = model_bench.pad_admittance(f"pad conductance = 0.02\npad susceptance = {susceptance}\n")
+    assert conductance == pytest.approx(0.02)
+    assert capacitance == pytest.approx(200e-15)
+
+
+@pytest.mark.parametrize("text", ["pad conductance = 0.02\n", "pad conductance = 0.02\npad susceptance = -1e-3\n",
+                                  "pad conductance = 2\npad susceptance = 1e-3\n",
+                                  "pad conductance = x\npad susceptance = 1e-3\n"])
+def test_pad_admittance_refuses_a_bad_run(text):
+    print(f"pad admittance: {text!r}")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.pad_admittance(text)
+
+
+def norton_reference(folder, length):
+    # A linear driver, a 40 ps current pulse into 50 ohm and 200 fF at the pad, with the whole
+    # line and far end, run long enough that the far end's reflection comes back twice
+    deck = "\n".join([
+        "* Norton reference", f".include {ROOT / 'spice' / 'channel.sp'}",
+        "Ipad 0 pad PWL(0 0 100p 0 110p 2m 140p 2m 150p 0)", "Rpad pad 0 50", "Cpad pad 0 200f",
+        "Vsense pad line 0", f"Xline line far channel_line length={length}", "Rfar far 0 50", "Cfar far 0 150f",
+        ".tran 1p 6n 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata reference.dat v(pad) i(vsense) v(far)", ".endc", ".end", ""])
+    (folder / "reference.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return model_bench.read_columns(folder / "reference.dat", ["v(pad)", "i(vsense)", "v(far)"])
+
+
+def test_far_end_of_the_norton_pad_matches_the_whole_line(tmp_path):
+    print("far end from a 1 ns pad record against one run of pad, line and far end")
+    length = 1.0
+    t, waves = norton_reference(tmp_path, length)
+    grid = np.arange(0.0, model_bench.PAD_RECORD + STEP / 2, STEP)
+    voltage = np.interp(grid, t, waves["v(pad)"])
+    current = np.interp(grid, t, waves["i(vsense)"])
+    voltage[-1] = current[-1] = 0.0
+    pulses = {tap: (grid, voltage, current) for tap in model_bench.TAPS}
+    deck = model_bench.far_end_deck(pulses, (1 / 50, 200e-15), 6e-9, length)
+    (tmp_path / "far.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "far.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    far_t, far = model_bench.read_columns(tmp_path / "far.dat", ["v(far_main)"])
+    expected = np.interp(far_t, t, waves["v(far)"])
+    peak = np.max(np.abs(expected))
+
+    # The reflection that the far end sends back reaches the far end again at about 3.6 ns
+    echo = (far_t > 3.4e-9) & (far_t < 4.4e-9)
+    assert np.max(np.abs(expected[echo])) > 2e-3 * peak
+    assert np.max(np.abs(far["v(far_main)"] - expected)) < 2e-3 * peak
 
 
 def duty_log(values):

@@ -12,7 +12,7 @@ Every parameter comes from transistor simulations of the blocks at the same corn
 | model/ffe_channel.sv | Driver and channel: the real far-end voltage, recomputed every picosecond |
 | model/duty_path.sv | Duty path: UI mismatch against trim code, replica skew, detector offset and decision |
 | benches/model_bench.py | Block simulations, parameter file, model run, eye check and bathtub |
-| mk/model.mk | Verilator build of the model |
+| mk/model.mk | Verilator build of the model, and the tap search on a longer line (make model_long_line) |
 
 ## Far-end voltage
 
@@ -30,13 +30,13 @@ where s_tap is the step response of the tap per ampere of tail current. It is bu
 
     s_tap(t) = Σ_k≥0 h_tap(t − k·T)
 
-The pulse responses are held on a 1 ps grid (40 points a UI) for 79 UIs, and s is interpolated linearly between grid points because an odd slot can start between them. Past the end of the record, s repeats its last UI. The pre and post pairs are cross-wired in the driver, so their pulse responses are negative and no sign is added in the model.
+The pulse responses are held on a 1 ps grid (40 points a UI) for as many UIs as the pulse record needs (see Pulse record), and s is interpolated linearly between grid points because an odd slot can start between them. Past the end of the record, s repeats its last UI. The pre and post pairs are cross-wired in the driver, so their pulse responses are negative and no sign is added in the model.
 
-The superposition holds because the load (pad, lead, channel and far end) is linear, and the CML pairs switch their whole tail current, so the driver acts as a switched current into that load. The pulse is still taken from the transistors, so the pairs' switching edges, the predriver delay and the drain capacitance on the pad are in it.
+The superposition holds because the load (pad, lead, channel and far end) is linear, and the CML pairs switch their whole tail current, so the driver acts as a switched current into that load. The pulse is still taken from the transistors behind the real tap selector, so the selector's output edges and tap wire, the pairs' switching edges, the predriver delay and the drain capacitance on the pad are in it.
 
 ## Eye and bathtub
 
-The far end is sampled at 40 phases a UI, centred on the eye. The centre is found once at the logic's reset codes and again at the chosen codes, as the phase of the largest inner height within a UI either side of the main cursor. The eye is measured over 304 bits of PRBS7 from the logic (at least 127 are required, and both ones and zeros).
+The far end is sampled at 40 phases a UI, centred on the eye. The centre is found once at the logic's reset codes and again at the chosen codes, as the phase of the largest inner height within a UI either side of the main cursor. The eye is measured over the bits of PRBS7 from the logic whose samples see the whole pulse record and whose later bits, as far as the main cursor's delay reaches, are still in the model's 416-bit record. That leaves 412 bits less the record and the main cursor's delay, each in whole UI (278 to 280 bits on the 14 dB line). At least 127 are required, and both ones and zeros.
 
 | Figure | Definition |
 |---|---|
@@ -54,19 +54,37 @@ where dv/dt is the local slope of the far end. The rate at a phase is the mean o
 
 ## Parameters
 
-benches/model_bench.py runs five short decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. Each tap input is driven like a selector drives it: a rail-to-rail source with 10 ps edges through 50 Ω into an output stage sized as in sel2 (8-fin inverters with 2-fin cross-coupled inverters), with a 10 µm tap line (2 fF·wscale). The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side). Every run starts from its operating point, so the bias is settled.
+benches/model_bench.py runs its block decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side). Each tap line carries its 10 µm wire (2 fF·wscale a side), as in spice/bastap.sp. Every run starts from its operating point, so the bias is settled.
 
 | Parameter | Deck | Method |
 |---|---|---|
 | Tail current per code, each tap | current_pre.sp, current_main.sp, current_post.sp | One dc sweep a tap over its codes, the other two taps at code 0. The current is the supply current of the driver and the far end, less the current at code 0. A sweep that fails is run again downwards, then with looser absolute tolerances (abstol 0.1 nA, vntol 10 µV), and the bench fails when all four fail. |
 | Far-end noise | noise.sp | .noise of the differential far end, its output noise integrated from 1 MHz to 100 GHz, at the reset codes with the taps static |
-| Pulse at the pad | pulse.sp | One transient with a one-UI pulse on each tap in turn, 1 ns apart, at the reset codes (pre 2, main 20, post 8) |
-| Pulse at the far end | far.sp | The same channel, driven at its input by each pad pulse, into the far end |
+| Pulse at the pad | pulse_TAP_SLOT.sp, six runs | One transient for each tap in each of its two slots, at the reset codes (pre 2, main 20, post 8), behind the real selector, see below |
+| Pad admittance | admittance.sp | .ac of the driver at the reset codes without the line, at 6.25 GHz, read as a conductance and a capacitance a side |
+| Pulse at the far end | far.sp | One line of the same channel a tap, driven at its input by the Norton equivalent of the pad pulse, into the far end, for 10.48 ns |
 | Duty path | duty.sp | One transient of clkgen, ffe_delay with its replica, and duty_detector, with the trim held at codes 0, 64 and 127, see below |
 
-The far end of a linear channel with a fixed far-end load is a linear function of its input voltage, so the far-end pulse is computed from the pad pulse in a second, passive deck. The pad pulse is still taken with the whole channel and far end attached, so the driver sees the lane's own load. The only part left out is the reflection that returns to the pad after about 2.4 ns, which is past the 1 ns window of each pad pulse. This was checked once at tt against a 3 ns transient of the driver with the whole channel, in which the two far-end pulses agreed within 0.16 mV on a 111 mV peak. The check deck is not kept in the project. The pad pulse must have settled to 1 % of its peak at the end of its window, or the bench fails.
+In the current and noise decks each tap line is driven by its own sel2, held static with its B input selected. With the A input selected, the main tap's current sweep at tt failed its first attempt at code 1 (trouble at node iref) and cost a second sweep.
 
-Each pulse is divided by two (the tap moved from −1 to +1 and back) and by the tail current of its reference code, so the model scales it by the current of any code. The tail current per unit falls as the code rises, because the tail node drops with the current:
+### Tap pulses
+
+Each tap is pulsed behind the real tap source, a sel2 on CKD and CKBD from a real ck_delay, with its A and B inputs driven by two latch_hr cells as in ffe_delay: the A latch is open while CKD is low and the B latch while it is high. The clock wire carries the same eleven cells as in ffe_delay (the three tap selectors, the duty replica, six tap latches and a seventh latch that idles) and the stage's own wires (3.2 fF·wscale on CKD and CKBD, 0.8 fF·wscale on every latch output). CK and CKB come from the bench, from 0 to VDD with 10 ps edges (20 to 80 %) through 100 Ω and the 20 µm spine (4 fF·wscale), as in the ffe_delay bench. The ffe_delay page gives the CK to CKD delay at each corner. The tap sources run on their own supply, so the current decks read the driver alone.
+
+A run loads one latch with a 1 for one CK period, 50 ps after the CK edge of its slot and through 100 Ω with 10 ps edges, while every other latch holds 0. The tap line then makes one pulse of one UI, in the slot that CKD high selects (A) or the one that CKD low selects (B), and the other two taps stay low at their reference codes. The pad pulse is recorded for 1 ns from the zero crossing of the rising tap line, less its mean over the 60 ps before it, and must have settled to 1 % of its peak by the end, or the bench fails. Each run lasts 1.56 ns, so the reflection that comes back from the far end after about 2.4 ns never reaches its record. The bench fails when a tap line does not make exactly one pulse from low, of 0.5 to 1.5 UI, or when a pad pulse moves the pad by less than 1 mV.
+
+The model's pulse of a tap is the mean of its A and B pulses. Their widths differ by the duty error of CKD, which the bench clock leaves untrimmed, and the mean is one UI wide to first order. The trimmed duty error enters the model through the slot times instead. The widths at the tap line, taken at its zero crossings, are printed:
+
+| Corner | A and B slot widths of the pre, main and post lines (ps) |
+|---|---|
+| tt | 39.81 and 39.97, 39.80 and 39.96, 39.80 and 39.96 |
+| ss | 39.17 and 39.33, 39.08 and 39.25, 39.14 and 39.31 |
+| ff | 39.86 and 40.02, 39.86 and 40.02, 39.86 and 40.02 |
+| ss, wires doubled | 36.30 and 36.48, 36.32 and 36.50, 36.31 and 36.48 |
+
+The far end of a linear channel with a fixed far-end load is a linear function of its input voltage, so the far-end pulse is computed from the pad pulse in a second, passive deck. The pad pulse is taken with the whole channel and far end attached, so the driver sees the lane's own load, and the pulse run also records the current into each line. The far-end deck drives each line with that current plus what the pad's own conductance and capacitance draw at the pad voltage, into that conductance and capacitance. The pad then follows its record for the first nanosecond and afterwards terminates the line as the driver does, so the far end's reflection is absorbed at the pad as on the board and reaches the far end again at about 3.6 ns with its real size. A test compares this with one run of a linear pad, the whole line and the far end.
+
+Each pulse is divided by two (the tap moved from −1 to +1 and back) and by the tail current of its reference code, so the model scales it by the current of any code. Nothing is scaled by the swing that the tap line reaches, so a selector that falls short of the rails shows in the model. The tail current per unit falls as the code rises, because the tail node drops with the current:
 
 | Corner | Main, one unit at code 1 (mA) | Main, per unit at code 31 (mA) | Fall (%) | Full codes, pre / main / post (mA) |
 |---|---|---|---|---|
@@ -75,6 +93,12 @@ Each pulse is divided by two (the tap moved from −1 to +1 and back) and by the
 | ff | 0.2659 | 0.2555 | 3.9 | 1.796 / 7.920 / 3.841 |
 
 These come from the model bench runs listed under Results (the current decks, transistors).
+
+### Pulse record
+
+The far-end run lasts 10.48 ns from the rise of the tap line. The pulse record ends one whole UI after the last sample at or above 0.1 % of the pulse's peak (TAIL_FRACTION in benches/model_bench.py and model/bastap_model_pkg.sv), taken over all three taps, so every record has the same length. The run must go on for at least 20 UI past the record, which shows that the tail stays below the fraction, and the record may hold at most 240 UI, which leaves 127 eye bits in the model's 416-bit record while the main cursor lies within 45 UI of its edge. The model counts the eye bits again and stops below 127. The bench stops with the fraction still reached, and the UI where it was last reached, when either fails. The model stops as well when the last UI of a record it reads holds 0.1 % of the peak or more.
+
+On the 14 dB line the record holds 100 to 102 UI, because the far end's reflection returns at about 3.6 ns with more than 0.1 % of the peak. The former record of 79 UI cut a tail that still held 0.67 % of the peak on the longer line of the design review (Design review, Review of the trained slice, T7).
 
 ### Duty path
 
@@ -90,7 +114,11 @@ The detector offset is 0, because the run carries no device mismatch, and the tr
 
 ## Search and register write
 
-After bring-up, the model records twelve words of PRBS7 from the logic (and one more whose bits only reach the last eye bits through the precursors), takes the unit far end of each tap at every sample, and evaluates every setting with pre 0 to 7, main 0 to 31 and post 0 to 15 whose units add up to 32 at most (2815 settings). The setting with the largest inner eye height wins, and the first one found wins a tie. The model writes it to TAPS, checks that STATUS.tap_error stays clear and that the logic applies the codes, and then runs the far end live: the serializer drives the tap lines, ffe_channel recomputes the far-end voltage every picosecond with the codes that the logic applies, and the samples are taken from that signal. The live samples must agree with the superposition on the same bits to within 50 µV, or the model stops.
+After bring-up, the model records twelve words of PRBS7 from the logic (and one more whose bits only reach the last eye bits through the precursors), takes the unit far end of each tap at every sample, and evaluates every setting with pre 0 to 7, main 0 to 31 and post 0 to 15 whose units add up to 32 at most (2815 settings). The setting with the largest inner eye height wins, and the first one found wins a tie. The model writes it to TAPS, checks that STATUS.tap_error stays clear and that the logic applies the codes, and then runs the far end live: the serializer drives the tap lines, ffe_channel recomputes the far-end voltage every picosecond with the codes that the logic applies, and the samples are taken from that signal. The live samples must agree with the superposition on the same bits, or the model stops. Both take the same bits, because the eye bits end where the bit record still holds every bit that reaches their samples (see Eye and bathtub, and the failure note Model stops on a longer line). They then differ only because the simulator rounds each live slot delay to 1 fs, so an edge drifts by up to 16 fs over the 32 slots of a word. Within the record this moves a steep edge by a few µV, and 50 µV is allowed for it. Past the record a step response repeats its last UI and climbs back within 1 ps by up to the tail, so each tap adds its symbol step (2) times its current, its pulse peak, the tail fraction and 16 fs/1 ps:
+
+    tolerance = 50 µV + 2 · 0.001 · 0.016 · Σ_tap I_tap(code) · peak_tap
+
+The second term is about 3 µV at the chosen codes. The model prints the departure and the tolerance. On the runs under Results the departure was 0.3 to 6.0 µV.
 
 Any list of settings passed to run_model is judged on the same record, and its eyes are returned in eye_mv.
 
@@ -104,28 +132,46 @@ The model stops with an error when:
 - the trim ends at a rail without the fail flag,
 - the logic refuses the chosen taps or does not apply them,
 - an eye has fewer than 127 bits or lacks ones or zeros,
-- the live far end departs from the superposition.
+- a pulse record ends on a tail of 0.1 % of its peak or more,
+- the live far end departs from the superposition by more than its tolerance.
 
-benches/model_bench.py fails when a deck fails (it reads each log, because ngspice can exit 0 after an aborted run), when an output file is short or garbled, when the model exits non-zero or prints a line it cannot parse, and when its own eye measurement on the model's samples differs from the model's.
+benches/model_bench.py fails when a deck fails (it reads each log, because ngspice can exit 0 after an aborted run), when an output file is short or garbled, when a tap line makes no clean one-UI pulse or a pad pulse has not settled, when a far-end pulse does not fall below 0.1 % of its peak within 240 UI, when the model exits non-zero or prints a line it cannot parse, and when its own eye measurement on the model's samples differs from the model's.
 
 ## Results
 
-All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells). Each run is `signoff sim signoff/bastap.toml model --corner CORNER --out build/model/CORNER`, which runs `benches/lane.py --model`.
+All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells), on revision 3621b57 with the changes of this work. Each run is `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/pul_model_CORNER`, and `--at wscale=2 --out build/runs/pul_model_ss_w2` for doubled wires, which runs `benches/lane.py --model` on the 14 dB line.
 
-| Figure | tt | ss | ff |
+| Figure | tt | ss | ff | ss, wires doubled |
+|---|---|---|---|---|
+| Chosen codes (pre / main / post) | 1 / 22 / 9 | 1 / 22 / 9 | 1 / 22 / 9 | 1 / 22 / 9 |
+| eye_height_mv (at least 35) | 91.35 | 90.02 | 88.67 | 88.64 |
+| eye_width_ui | 0.888 | 0.883 | 0.890 | 0.891 |
+| bathtub_width_ui at 1e-12 (estimate) | 0.779 | 0.772 | 0.779 | 0.781 |
+| noise_mv (driver 0.248 / 0.270 / 0.232 / 0.270 mV with 0.5 mV at the receiver) | 0.558 | 0.568 | 0.551 | 0.568 |
+| Far-end pulse peak per mA, pre / main / post (mV) | −10.81 / 10.62 / −10.64 | −11.26 / 10.91 / −10.97 | −10.20 / 10.08 / −10.08 | −10.54 / 10.17 / −10.24 |
+| Pulse record (UI) | 101 | 102 | 100 | 101 |
+| Live far end against the superposition (µV, about 53 allowed) | 0.30 | 6.02 | 2.14 | 3.36 |
+| trim_step_ps | 0.125 | 0.283 | 0.081 | 0.424 |
+| mismatch_code64_ps | −0.533 | 1.365 | −0.704 | 3.368 |
+| replica_skew_ps | −2.82 | −8.22 | −1.11 | −22.51 |
+| Trim code and UI mismatch after both locks | 68, −0.032 ps | 60, +0.233 ps | 73, +0.027 ps | 56, −0.023 ps |
+| Bits in the eye | 279 | 278 | 280 | 279 |
+
+The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no other jitter than the ISI and duty mismatch in the waveform. It is an estimate over 278 to 280 bits, not a measured error rate. The eye takes fewer bits than with the former 79-UI record (304), because the first eye bit must see the whole record and the last must leave the main cursor's delay in the bit record (see Eye and bathtub).
+
+With the pulses taken behind the real selector instead of a bench source sized as its output stage, the chosen codes stay 1, 22, 9 at tt and ff and move from 2, 21, 9 to 1, 22, 9 at ss. The eye moves from 90.7, 89.3 and 88.5 mV (the model of the CI run of revision 6dd0c82) to 91.35, 90.02 and 88.67 mV at tt, ss and ff. The transistor lane of that CI run gave 88.5, 86.7 and 86.8 mV at the chosen codes with TRIM at code 64, so the model now reads 3.2, 3.8 and 2.2 % high at tt, ss and ff against those runs.
+
+### Doubled wires
+
+With every wire doubled at ss, the selector's output edges slow, each isolated tap pulse narrows from about 39.2 ps to 36.4 ps at the tap line, and the far-end pulses fall by 7 %. The eye falls far less, from 90.02 to 88.64 mV, because the narrower pulse carries less intersymbol interference as well as a smaller cursor. Taking the pulse behind the real selector therefore does not close the gap that the design review found (Design review, Review of the trained slice, T6):
+
+| Run (ss, wires doubled, chosen codes 1 / 22 / 9) | TRIM | Eye height (mV) | Model against it |
 |---|---|---|---|
-| Chosen codes (pre / main / post) | 1 / 22 / 9 | 1 / 22 / 9 | 1 / 22 / 9 |
-| eye_height_mv (at least 35) | 93.5 | 91.6 | 91.1 |
-| eye_width_ui | 0.885 | 0.879 | 0.891 |
-| bathtub_width_ui at 1e-12 (estimate) | 0.777 | 0.770 | 0.783 |
-| noise_mv (driver 0.325 / 0.361 / 0.288 mV with 0.5 mV at the receiver) | 0.596 | 0.617 | 0.577 |
-| trim_step_ps | 0.199 | 0.318 | 0.138 |
-| mismatch_code64_ps | −2.22 | −1.90 | −1.98 |
-| replica_skew_ps | −1.24 | −5.03 | 0.09 |
-| Trim code and UI mismatch after both locks | 75, −0.037 ps | 70, +0.009 ps | 78, −0.058 ps |
-| Bits in the eye | 304 | 304 | 304 |
+| Model, build/runs/pul_model_ss_w2 | 56 from both locks | 88.64 | |
+| Transistor lane of the CI run of revision 6dd0c82 | 64 | 71.65 | +23.7 % |
+| Transistor lane, `signoff sim signoff/bastap.toml lane --corner ss --at wscale=2` on revision 5759ba7 with the model of this work | 56 | 53.96 (0.702 UI, 0 errors in 128 bits) | +64.3 % |
 
-The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no other jitter than the ISI and duty mismatch in the waveform. It is an estimate over 304 bits, not a measured error rate.
+The second lane run holds TRIM at the code that the logic found on the model, and its eye is 17.7 mV smaller than at code 64. The model's duty path is a straight line through codes 0, 64 and 127 (0.424 ps a code here), while the trim's own step reaches 1.53 ps at ss with doubled wires (signoff/pending, dcc_trim_wires_doubled), and the model's two locks sit at codes 109 and 3, so code 56 probably leaves the lane with a larger UI mismatch than code 64. The lane's UI mismatch at code 56 was not measured. Besides the trim, the model leaves out the data-dependent tap jitter (a spread of 9.7 ps of clock-to-tap delays at ss with doubled wires on the ffe_delay page) and the difference between rising and falling tap edges, which shortens every isolated 1 and lengthens every isolated 0 by about 3.6 ps. Both need terms that depend on the bits, not only on the tap codes.
 
 ## Agreement with the transistor lane
 
@@ -149,17 +195,18 @@ The model reads slightly high at every setting, which fits its ideal tap alignme
 
 ## Planted fault
 
-tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.sp in the same sense as the main pair, so the post tap adds to the cursor. The model bench then measures a post pulse of the main pulse's sign, the search drops the post tap, and the eye closes to 32.4, 31.3 and 30.9 mV at tt, ss and ff (pre 4 main 28, pre 3 main 29 and pre 4 main 28, post 0), under the 35 mV of model_eye_height. These figures come from run_model on a copy of the project with the patch applied, outside signoff, with the corners' header and netlist from the runs under Results.
+tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.sp in the same sense as the main pair, so the post tap adds to the cursor. The model bench then measures a post pulse of the main pulse's sign, the search drops the post tap, and the eye closes to 29.13, 28.06 and 29.04 mV at tt, ss and ff (pre 4, main 28, post 0 at each), under the 35 mV of model_eye_height. These figures come from `signoff sim signoff/bastap.toml model --corner CORNER` on a copy of revision 3621b57 with the changes of this work and the patch applied, outside the fault check of signoff run.
 
 ## CPU time
 
-| Corner | Block decks (CPU s) | Model (CPU s) | Whole bench (CPU s) |
+| Run | Block decks (CPU s) | Model (CPU s) | Whole bench (s) |
 |---|---|---|---|
-| tt | 95 (current 48, noise 1, pulse 13, far end 5, duty 28) | 6.3 | 104 |
-| ss | 76 (current 28, noise 1, pulse 14, far end 6, duty 27) | 6.2 | 85 |
-| ff | 88 (current 50, noise 1, pulse 9, far end 5, duty 23) | 6.0 | 97 |
+| tt | 216 (current 49, noise 1, pulse 128, admittance 1, far end 7, duty 30) | 3.3 | 220 |
+| ss | 189 (current 37, noise 1, pulse 118, admittance 1, far end 8, duty 25) | 3.3 | 192 |
+| ff | 197 (current 64, noise 1, pulse 101, admittance 0, far end 7, duty 23) | 2.5 | 199 |
+| ss, wires doubled | 175 (current 43, noise 1, pulse 100, admittance 1, far end 7, duty 24) | 3.0 | 178 |
 
-The tail current sweeps (28 to 50 CPU s) and the duty run (23 to 28 CPU s) take most of the block time. The sweeps are slow because ngspice falls back to gmin stepping at most codes, and a sweep that has to be repeated adds up to a minute. The model is built once by make (about 45 CPU s) and never inside a bench.
+These are the runs under Results, two at a time on a machine with two cores for them. The six pulse runs (100 to 128 CPU s) take most of the block time, because they carry 180 devices of ck_delay, latches and selectors beside the driver, where the former bench source had 24. The whole bench costs about twice the former 85 to 104 CPU s. The tail current sweeps (37 to 64 CPU s) are slow because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 45 CPU s) and never inside a bench.
 
 ## Running the model
 
@@ -171,9 +218,34 @@ signoff sim signoff/bastap.toml model --corner tt --out build/model/tt
 
 The run folder (build/model/tt/spec/model/tt/model) keeps the decks, their logs, the parameter file (model.parameters), the model's log and its far-end samples (samples.txt, one bit a line: the bit, then 40 samples in volts).
 
+The line is the project's own 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of it (above 0 and at most 4). spice/channel.sp scales the whole line, its loss and its delay, by its length parameter. The lane calls run_model, which reads the same variable, so leave it unset for the lane.
+
+## A longer line
+
+`make model_long_line` runs the tap search at tt on a line 1.25 times as long as the project's own, about 225 mm, with BASTAP_CHANNEL_LENGTH=1.25 (run folder build/model_long_line/signoff). It first runs the deck of the channel bench at that length with plain ngspice (build/model_long_line/channel.sp). On revision 3621b57 with the changes of this work it gave:
+
+| Figure | 14 dB line (build/runs/pul_model_tt) | Line 1.25 times as long |
+|---|---|---|
+| Loss at 12.5 GHz between 50 Ω ports (dB) | 14.00 | 17.58 |
+| Loss at 12.5 GHz into the far end's 150 fF (dB) | 14.35 | 17.91 |
+| Delay at 6.25 GHz (ns) | 1.20 | 1.50 |
+| Main cursor after its edge (ps) | 1256 | 1559 |
+| Pulse record (UI) | 101 | 122 |
+| Far-end main pulse peak per mA (mV) | 10.62 | 8.67 |
+| Chosen codes (pre / main / post) | 1 / 22 / 9 | 3 / 20 / 9 |
+| eye_height_mv | 91.35 | 60.30 |
+| eye_width_ui | 0.888 | 0.843 |
+| bathtub_width_ui at 1e-12 (estimate) | 0.779 | 0.720 |
+| Bits in the eye | 279 | 251 |
+| Live far end against the superposition (µV) | 0.30 | 0.25 |
+
+The loss of the 14 dB line is from `signoff sim signoff/bastap.toml channel --corner tt --out build/runs/pul_channel_tt`. The longer line's eye comes from the model alone. No transistor lane was run on it.
+
 ## Limits
 
-- The taps are driven directly, not through ffe_delay, so the model has no tap skew between the selectors and no data-dependent selector jitter.
+- Each tap's pulse is taken behind its own selector and latches, not through the seven-latch chain of ffe_delay, and is timed from the rise of its own line, so the model has no tap skew between the selectors and no data-dependent selector jitter.
+- A tap edge is the same whichever way it goes, so a rising edge that lags the falling one (about 3.6 ps at the tap line at ss with doubled wires) is modelled as a narrower pulse for every symbol, not as a shorter 1 and a longer 0.
+- The far-end deck terminates the line at the pad with the conductance and capacitance of the driver at 6.25 GHz, so the second reflection of each pulse is modelled with that single-frequency admittance.
 - The pulse is taken at the reset codes and scaled by current, so a change of the pulse shape with the code is not modelled.
 - The bias line's slow response to a pulse (about 0.2 mV at the pad after 1 ns) is kept only within the 1 ns window.
 - The duty path is a straight line through three codes, with no detector offset.
