@@ -581,40 +581,40 @@ def noise_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-# Duty run: CKD and the replica at three trim codes, each held for eight CK periods
+# Duty runs: one transient from zero for each trim code and SWAP value
+# CKD is read at every code, and the replica and the tap lines around the nominal code, where
+# the locks sit. At the top code with doubled wires at ss, CKD's low phase is too short for the
+# replica to follow. One more run at the nominal code starts duty_rc DUTY_PROBE volts out of
+# balance, to measure how much of duty_rc's state the replica's average carries.
 DUTY_CODES = (0, 64, 127)
 NOMINAL_CODE = 64
-DUTY_START = 400e-12
-DUTY_HOLD = 640e-12
+SLOPE_CODES = (56, 72)
+DUTY_STEPS = ((0, 0), (56, 0), (64, 0), (72, 0), (127, 0), (64, 1))
+DUTY_SETTLE = 680e-12
+DUTY_PROBE = 0.06
+DUTY_PERIODS = 4
 CK_PERIOD = 2 * UI
 
 
 def duty_deck(corner):
-    lines = [f"* bastap model block: duty trim at CKD at {corner['corner']}", "",
+    lines = [f"* bastap model block: duty trim at CKD and the replica's RC average at {corner['corner']}", "",
              f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in ("clkgen.sp", "ffe_delay.sp", "duty_detector.sp")]
     lines.append("")
 
     # Supply ramp and the 12.5 GHz bench clock with 10 ps edges through 50 ohm
-    # The dividers' loops defeat the operating point, so the run starts from zero.
+    # The dividers' loops defeat the operating point, so every run starts from zero.
     rise = CK_PERIOD / 8 / 0.6
     pulse = f"{rise * 1e12:.4g}p {rise * 1e12:.4g}p {(CK_PERIOD / 2 - rise) * 1e12:.4g}p {CK_PERIOD * 1e12:.4g}p"
     lines += ["Vdd vdd 0 PWL(0 0 100p {vdd})",
               f"Vckp ckp_src 0 PULSE(0 {{vdd}} 20p {pulse})", f"Vckn ckn_src 0 PULSE({{vdd}} 0 20p {pulse})",
               "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
 
-    # Step the trim through its codes
+    # Trim code and SWAP, set for each run
+    lines.append(f".param code={NOMINAL_CODE} swapped=0")
     for bit in range(7):
-        points = ["0 0"]
-        level = 0
-        for index, code in enumerate(DUTY_CODES):
-            new = (code >> bit) & 1
-            at = DUTY_START + index * DUTY_HOLD if index else 0.0
-            if new != level:
-                points += [f"{at * 1e12:.4g}p {{vdd*{level}}}", f"{at * 1e12 + 5:.4g}p {{vdd*{new}}}"]
-                level = new
-        lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
-    lines.append("Vswap swap 0 0")
+        lines.append(f"Vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
+    lines.append("Vswap swap 0 {vdd*swapped}")
 
     # Clock path, delay stage with its replica, and detector, with their loads
     lines += ["Xclock ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen",
@@ -628,24 +628,47 @@ def duty_deck(corner):
     lines += ["Cline_dy dy 0 {4f*wscale}", "Cline_dyb dyb 0 {4f*wscale}",
               "Xdetector dy dyb wck dcc_up vdd 0 duty_detector", "Cload_up dcc_up 0 {2f + 4f*wscale}", ""]
 
-    # Measure the high time less the low time over the last four CK periods of each code
-    stop = DUTY_START + len(DUTY_CODES) * DUTY_HOLD
-    lines += [".save v(xdelay.ckd) v(dy) v(vdd)",
-              f".tran 1p {stop * 1e12:.4g}p 0 1p uic",
-              ".control", "run", "let half = vecmax(v(vdd))/2"]
-    # Read the replica at the nominal code alone, the only one that the model takes from it. At the
-    # top code with doubled wires at ss, CKD's low phase is too short for the replica to follow.
-    for index, code in enumerate(DUTY_CODES):
-        begin = DUTY_START + (index + 1) * DUTY_HOLD - 4.5 * CK_PERIOD
-        nets = (("v(xdelay.ckd)", "ckd"), ("v(dy)", "dy")) if code == NOMINAL_CODE else (("v(xdelay.ckd)", "ckd"),)
-        for net, name in nets:
-            lines += [f"meas tran fall_a when {net}=$&half fall=1 td={begin * 1e12:.4g}p",
-                      f"meas tran rise_a when {net}=$&half rise=1 td=$&fall_a",
-                      f"meas tran fall_b when {net}=$&half fall=1 td=$&rise_a",
-                      f"meas tran rise_b when {net}=$&half rise=1 td=$&fall_b",
-                      f"meas tran fall_c when {net}=$&half fall=1 td=$&rise_b",
+    # Start duty_rc at mid supply, or unbalanced for the probe run
+    lines.append(".param probe=0")
+    nodes = (("xdetector.avg", "xdetector.xaverage.mid", "+"), ("xdetector.avgb", "xdetector.xaverage.midb", "-"))
+    lines.append(".ic " + " ".join(f"v({node})={{vdd/2 {sign} probe/2}}" for *pair, sign in nodes for node in pair))
+
+    begin = DUTY_SETTLE
+    end = begin + DUTY_PERIODS * CK_PERIOD
+    stop = end + CK_PERIOD / 2
+    window = f"from={begin * 1e12:.4g}p to={end * 1e12:.4g}p"
+    saved = " ".join(f"v({net}) v({net}b)" for net in TAPS)
+    lines += ["", f".save v(xdelay.ckd) v(dy) v(dyb) v(vdd) {saved} "
+                  "v(xdetector.xaverage.mid) v(xdetector.xaverage.midb)", ".control"]
+    runs = [(code, swap, 0.0) for code, swap in DUTY_STEPS] + [(NOMINAL_CODE, 0, DUTY_PROBE)]
+    for index, (code, swap, probe) in enumerate(runs):
+        lines += [f"alterparam code={code}", f"alterparam swapped={swap}", f"alterparam probe={probe:g}", "reset"]
+        lines += [f"tran 1p {stop * 1e12:.4g}p 0 1p uic", "let supply = vecmax(v(vdd))", "let half = supply/2"]
+        if index == 0:
+            lines.append("echo \"duty supply = $&supply\"")
+
+        # Measure CKD's high time less its low time over two periods after the clock path settles
+        if not swap and not probe:
+            lines += [f"meas tran fall_a when v(xdelay.ckd)=$&half fall=1 td={begin * 1e12:.4g}p",
+                      "meas tran rise_a when v(xdelay.ckd)=$&half rise=1 td=$&fall_a",
+                      "meas tran fall_b when v(xdelay.ckd)=$&half fall=1 td=$&rise_a",
+                      "meas tran rise_b when v(xdelay.ckd)=$&half rise=1 td=$&fall_b",
+                      "meas tran fall_c when v(xdelay.ckd)=$&half fall=1 td=$&rise_b",
                       "let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a) + (fall_c - rise_b) - (rise_b - fall_b))/2",
-                      f"echo \"duty {name} {code} = $&value\""]
+                      f"echo \"duty ckd {code} = $&value\""]
+
+        # Average DY less DYB and duty_rc's first section over whole CK periods, and each tap line
+        # The tap selectors pass the static latch outputs, so each tap line is a clock of its own.
+        if code == NOMINAL_CODE or code in SLOPE_CODES:
+            suffix = "_swap" if swap else "_probe" if probe else ""
+            pairs = [(f"average{suffix}", "dy", "dyb"),
+                     (f"state{suffix}", "xdetector.xaverage.mid", "xdetector.xaverage.midb")]
+            pairs += [] if swap or probe else [(tap, tap, f"{tap}b") for tap in TAPS]
+            for name, true, complement in pairs:
+                lines += [f"meas tran area_true integ v({true}) {window}",
+                          f"meas tran area_complement integ v({complement}) {window}",
+                          f"let value = 1e3*(area_true - area_complement)/{(end - begin) * 1e12:.6g}e-12",
+                          f"echo \"duty {name} {code} = $&value\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -869,21 +892,71 @@ def current_tables(corner, folder):
 
 
 def duty_parameters(text):
-    """Trim step, mismatch at the nominal code and replica skew from the duty run."""
+    """Trim step at CKD, and the UI mismatch and skew that the replica shows the detector.
+
+    DY and DYB droop into duty_rc, so each replica average is first taken to the value that duty_rc
+    settles to, with the leak of duty_rc's state into the average measured by the probe run. Each
+    average (a line less its complement over whole CK periods, in mV) is then turned into ps of
+    CKD mismatch with its own slope between the codes either side of the nominal one. SWAP
+    inverts the replica's view of the two clock phases but not its skew, so half the difference
+    of the two views at the nominal code is the UI mismatch, and half their sum is the skew.
+    """
     found = read_echoes(text, "duty")
-    values = {}
-    for name, codes in (("ckd", DUTY_CODES), ("dy", (NOMINAL_CODE,))):
-        for code in codes:
-            key = f"{name} {code}"
-            if key not in found:
-                raise ModelError(f"the duty run printed no {name} mismatch at code {code}")
-            values[name, code] = found[key]
-    low, nominal, high = (values["ckd", code] for code in DUTY_CODES)
-    if not low < nominal < high:
-        raise ModelError(f"the CKD mismatch does not rise with the trim code: {low}, {nominal}, {high} ps")
-    return {"step_ps": (high - low) / (DUTY_CODES[-1] - DUTY_CODES[0]), "nominal_mismatch_ps": nominal,
-            "offset_ps": 0.0, "skew_ps": values["dy", NOMINAL_CODE] - nominal,
-            "range_ps": (low - nominal, high - nominal), "source": "blocks"}
+
+    def value(key):
+        if key not in found:
+            raise ModelError(f"the duty run printed no '{key}'")
+        return found[key]
+
+    # Trim step and range at CKD
+    low, ckd, high = (value(f"ckd {code}") for code in DUTY_CODES)
+    if not low < ckd < high:
+        raise ModelError(f"the CKD mismatch does not rise with the trim code: {low}, {ckd}, {high} ps")
+    below, above = SLOPE_CODES
+    ckd_below, ckd_above = value(f"ckd {below}"), value(f"ckd {above}")
+    if not ckd_below < ckd < ckd_above:
+        raise ModelError(f"the CKD mismatch does not rise from code {below} to {above}: "
+                         f"{ckd_below}, {ckd}, {ckd_above} ps")
+
+    # Leak of duty_rc's first section into the replica average, from the probe run
+    nominal = NOMINAL_CODE
+    shift = value(f"state {nominal}") - value(f"state_probe {nominal}")
+    if abs(shift) < 0.25 * DUTY_PROBE * 1e3:
+        raise ModelError(f"the probe run moved duty_rc by only {shift:.3f} mV")
+    leak = (value(f"average {nominal}") - value(f"average_probe {nominal}")) / shift
+    if not 0 <= leak < 0.5:
+        raise ModelError(f"the replica average leaks {leak:.3f} of duty_rc's state, outside 0 to 0.5")
+
+    def settled(name, code):
+        return (value(f"{name} {code}") - leak * value(f"{name.replace('average', 'state')} {code}")) / (1 - leak)
+
+    def view(first, middle, last, name):
+        # Slope against CKD, and the nominal code's average in ps of CKD mismatch
+        if not (first < middle < last or first > middle > last):
+            raise ModelError(f"the {name} average does not follow CKD from code {below} to {above}: "
+                             f"{first}, {middle}, {last} mV")
+        slope = (last - first) / (ckd_above - ckd_below)
+        return slope, middle / slope
+
+    # Replica with SWAP clear and set
+    slope, clear = view(*(settled("average", code) for code in (below, nominal, above)), "replica")
+    if slope <= 0:
+        raise ModelError(f"the replica's average falls as CKD's high phase grows ({slope:.3f} mV/ps)")
+    swapped = settled("average_swap", nominal) / slope
+    mismatch = (clear - swapped) / 2
+
+    # Tap lines against the replica, and the worst of them
+    taps = {tap: view(*(value(f"{tap} {code}") for code in (below, nominal, above)), tap)[1] for tap in TAPS}
+    worst = max(TAPS, key=lambda tap: abs(taps[tap] - mismatch))
+
+    supply = value("supply")
+    if not supply > 0:
+        raise ModelError(f"the duty run printed a supply of {supply} V")
+    return {"step_ps": (high - low) / (DUTY_CODES[-1] - DUTY_CODES[0]), "nominal_mismatch_ps": mismatch,
+            "skew_ps": (clear + swapped) / 2, "offset_ps": 0.0, "ckd_mismatch_ps": ckd, "leak": leak,
+            "slope_mv_per_ps": slope, "replica_gain": slope / (supply * 1e3 / (CK_PERIOD * 1e12)),
+            "tap_mismatch_ps": taps, "tap_difference_ps": taps[worst] - mismatch, "worst_tap": worst,
+            "range_ps": (low - ckd, high - ckd), "source": "blocks"}
 
 
 def simulate_blocks(corner, folder):
@@ -947,12 +1020,17 @@ def simulate_blocks(corner, folder):
     print("model: far-end pulse peaks per mA: " + ", ".join(
         f"{tap} {pulses[tap][np.argmax(np.abs(pulses[tap]))] * 1e-3 * 1e3:.2f} mV" for tap in TAPS), flush=True)
 
-    # Duty trim at CKD and the replica's own skew
+    # Duty trim at CKD, and the UI mismatch and skew that the replica's RC average shows
     (folder / "duty.sp").write_text(duty_deck(corner))
     cpu["duty"], text = run_ngspice(folder, "duty.sp")
     duty = duty_parameters(text)
-    print(f"model: trim step {duty['step_ps']:.3f} ps a code, mismatch {duty['nominal_mismatch_ps']:.3f} ps at "
-          f"code 64, replica skew {duty['skew_ps']:.3f} ps", flush=True)
+    print(f"model: trim step {duty['step_ps']:.3f} ps a code, CKD mismatch {duty['ckd_mismatch_ps']:.3f} ps at "
+          f"code {NOMINAL_CODE}", flush=True)
+    print(f"model: the replica average moves {duty['slope_mv_per_ps']:.3f} mV per ps of CKD mismatch (gain "
+          f"{duty['replica_gain']:.3f}, leak {duty['leak']:.3f}) and shows {duty['nominal_mismatch_ps']:.3f} ps of UI mismatch and "
+          f"{duty['skew_ps']:.3f} ps of skew at code {NOMINAL_CODE}", flush=True)
+    print("model: tap lines at code " + str(NOMINAL_CODE) + ": " + ", ".join(
+        f"{tap} {duty['tap_mismatch_ps'][tap]:.3f} ps" for tap in TAPS), flush=True)
 
     return {
         "corner": corner["corner"],
@@ -1051,7 +1129,10 @@ def run_model(corner, folder, settings):
         "tail_ma_at_chosen": sum(currents[tap][chosen[tap]] for tap in TAPS) * 1e3,
         "trim_step_ps": parameters["duty"]["step_ps"],
         "mismatch_code64_ps": parameters["duty"]["nominal_mismatch_ps"],
+        "ckd_mismatch_code64_ps": parameters["duty"]["ckd_mismatch_ps"],
         "replica_skew_ps": parameters["duty"]["skew_ps"],
+        "replica_gain": parameters["duty"]["replica_gain"],
+        "tap_difference_ps": parameters["duty"]["tap_difference_ps"],
         "channel_length": parameters["channel_length"],
         "pulse_record_ui": parameters["record_ui"],
         "block_cpu_s": sum(parameters["cpu"].values()),

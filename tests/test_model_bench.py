@@ -520,38 +520,169 @@ def test_far_end_of_the_norton_pad_matches_the_whole_line(tmp_path):
 
 
 def duty_log(values):
-    return "\n".join(f"duty {name} {code} = {value}" for (name, code), value in values.items()) + "\n"
+    lines = []
+    for key, value in values.items():
+        name = " ".join(str(part) for part in key) if isinstance(key, tuple) else key
+        lines.append(f"duty {name} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def duty_values(step=0.2, ckd=-2.0, slope=17.5, mismatch=-0.4, skew=0.3, taps=None, supply=0.7, leak=0.2):
+    # Each settled average is its slope times the line's view of CKD. SWAP inverts the replica's
+    # view but not its skew, and main passes its inputs in the other phase, so its slope is negative.
+    # The replica's printed average carries part of duty_rc's state in its window.
+    nominal = model_bench.NOMINAL_CODE
+    taps = taps or {"pre": mismatch, "main": mismatch, "post": mismatch}
+    codes = (*model_bench.DUTY_CODES, *model_bench.SLOPE_CODES)
+    offsets = {code: step * (code - nominal) for code in codes}
+    values = {"supply": supply}
+    values.update({("ckd", code): ckd + offset for code, offset in offsets.items()})
+    replica = {("average", code): slope * (mismatch + offsets[code] + skew)
+               for code in (*model_bench.SLOPE_CODES, nominal)}
+    replica["average_swap", nominal] = slope * (-mismatch + skew)
+    replica["average_probe", nominal] = replica["average", nominal]
+    for index, ((name, code), settled) in enumerate(replica.items()):
+        state = 3.0 * (index + 1) - 7.0 + (1e3 * model_bench.DUTY_PROBE if name == "average_probe" else 0.0)
+        values[name, code] = (1 - leak) * settled + leak * state
+        values[name.replace("average", "state"), code] = state
+    for code in (*model_bench.SLOPE_CODES, nominal):
+        for tap, view in taps.items():
+            sign = -1 if tap == "main" else 1
+            values[tap, code] = sign * 0.9 * slope * (view + offsets[code])
+    return values
+
+
+def test_duty_deck_prints_what_the_parameters_read():
+    print("duty deck echoes against the parameter reader")
+    corner = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
+    deck = model_bench.duty_deck(corner)
+    printed = set(re.findall(r'echo "duty (\S+(?: \S+)?) = ', deck))
+    needed = {" ".join(str(part) for part in key) if isinstance(key, tuple) else key for key in duty_values()}
+    assert needed <= printed
+    assert deck.count("tran 1p") == len(model_bench.DUTY_STEPS) + 1
+    assert "integ v(dy)" in deck and "integ v(dyb)" in deck and "integ v(mainb)" in deck
+
+    # Check the windows and the start of duty_rc
+    for start, stop in re.findall(r"integ v\(dy\) from=(\S+)p to=(\S+)p", deck):
+        periods = (float(stop) - float(start)) / (model_bench.CK_PERIOD * 1e12)
+        assert periods == pytest.approx(round(periods)) and round(periods) >= 1
+    assert re.search(r"^\.ic v\(xdetector\.avg\)=\{vdd/2 \+ probe/2\} .* v\(xdetector\.avgb\)=\{vdd/2 - probe/2\}",
+                     deck, re.M)
+    assert deck.count("alterparam probe=0\n") == len(model_bench.DUTY_STEPS)
+    assert f"alterparam probe={model_bench.DUTY_PROBE:g}\n" in deck
 
 
 def test_duty_parameters_are_read():
-    print("duty run")
-    values = {("ckd", 0): -15.0, ("dy", 0): -17.0, ("ckd", 64): -2.0, ("dy", 64): -3.5,
-              ("ckd", 127): 10.4, ("dy", 127): 10.0}
+    print("duty run with -0.4 ps of UI mismatch and 0.3 ps of skew in the replica, CKD at -2 ps")
+    duty = model_bench.duty_parameters(duty_log(duty_values()))
+    assert duty["step_ps"] == pytest.approx(0.2)
+    assert duty["ckd_mismatch_ps"] == pytest.approx(-2.0)
+    assert duty["slope_mv_per_ps"] == pytest.approx(17.5)
+    assert duty["replica_gain"] == pytest.approx(2.0)
+    assert duty["nominal_mismatch_ps"] == pytest.approx(-0.4)
+    assert duty["skew_ps"] == pytest.approx(0.3)
+    assert duty["leak"] == pytest.approx(0.2)
+    assert duty["offset_ps"] == 0.0
+    assert duty["tap_mismatch_ps"] == pytest.approx({"pre": -0.4, "main": -0.4, "post": -0.4})
+    assert duty["tap_difference_ps"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("mismatch, skew", [(1.0, -0.5), (-0.5, 1.0)])
+def test_duty_mismatch_and_skew_keep_their_swap_parity(mismatch, skew):
+    print(f"duty run with {mismatch} ps of UI mismatch and {skew} ps of skew")
+    duty = model_bench.duty_parameters(duty_log(duty_values(ckd=1.5, mismatch=mismatch, skew=skew)))
+    assert duty["nominal_mismatch_ps"] == pytest.approx(mismatch)
+    assert duty["skew_ps"] == pytest.approx(skew)
+    assert duty["ckd_mismatch_ps"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("leak", [0.0, 0.35])
+def test_duty_averages_are_taken_to_duty_rc_settled(leak):
+    print(f"duty run whose replica averages leak {leak} of duty_rc's state")
+    duty = model_bench.duty_parameters(duty_log(duty_values(leak=leak)))
+    assert duty["leak"] == pytest.approx(leak)
+    assert duty["nominal_mismatch_ps"] == pytest.approx(-0.4)
+    assert duty["skew_ps"] == pytest.approx(0.3)
+    assert duty["slope_mv_per_ps"] == pytest.approx(17.5)
+
+
+def test_duty_replica_below_zero_asks_for_a_higher_code():
+    print("replica average 3.5 mV low with SWAP clear and high with SWAP set")
+    values = duty_values(mismatch=0.0, skew=0.0, leak=0.0)
+    nominal = model_bench.NOMINAL_CODE
+    for name, change in (("average", -3.5), ("average_swap", 3.5), ("average_probe", -3.5)):
+        values[name, nominal] += change
     duty = model_bench.duty_parameters(duty_log(values))
-    assert duty["step_ps"] == pytest.approx(25.4 / 127)
-    assert duty["nominal_mismatch_ps"] == -2.0
-    assert duty["skew_ps"] == pytest.approx(-1.5)
+    assert duty["nominal_mismatch_ps"] == pytest.approx(-0.2)
+    assert duty["skew_ps"] == pytest.approx(0.0)
 
 
-def test_duty_parameters_need_the_replica_at_the_nominal_code_alone():
-    print("duty run without the replica at the rail codes")
-    values = {("ckd", 0): -15.0, ("ckd", 64): -2.0, ("dy", 64): 1.0, ("ckd", 127): 10.4}
-    duty = model_bench.duty_parameters(duty_log(values))
-    assert duty["skew_ps"] == pytest.approx(3.0)
-    assert duty["nominal_mismatch_ps"] == -2.0
+@pytest.mark.parametrize("order", [("pre", "post"), ("post", "pre")])
+def test_duty_takes_the_worst_tap_in_either_order(order):
+    near, far = order
+    print(f"tap {far} 0.3 ps from the replica, {near} 0.1 ps")
+    taps = {"pre": -0.4, "main": -0.45, "post": -0.4}
+    taps[near] = -0.3
+    taps[far] = -0.7
+    duty = model_bench.duty_parameters(duty_log(duty_values(taps=taps)))
+    assert duty["worst_tap"] == far
+    assert duty["tap_difference_ps"] == pytest.approx(-0.3)
+    assert duty["tap_mismatch_ps"]["main"] == pytest.approx(-0.45)
 
 
-@pytest.mark.parametrize("case", ["missing", "falling"])
+@pytest.mark.parametrize("case", ["no_swap", "no_slope_code", "no_tap", "no_supply", "not_a_number", "falling_ckd",
+                                  "replica_not_following", "replica_inverted", "flat_replica", "no_probe",
+                                  "probe_not_moved", "leak_too_large"])
 def test_duty_parameters_refuse_bad_runs(case):
     print(f"duty run: {case}")
-    values = {("ckd", 0): -15.0, ("dy", 0): -17.0, ("ckd", 64): -2.0, ("dy", 64): -3.5,
-              ("ckd", 127): 10.4, ("dy", 127): 10.0}
-    if case == "missing":
-        del values["dy", 64]
-    else:
+    values = duty_values()
+    nominal = model_bench.NOMINAL_CODE
+    low, high = model_bench.SLOPE_CODES
+    text = None
+    if case == "no_swap":
+        del values["average_swap", nominal]
+    elif case == "no_slope_code":
+        del values["average", high]
+    elif case == "no_tap":
+        del values["post", low]
+    elif case == "no_supply":
+        del values["supply"]
+    elif case == "not_a_number":
+        text = duty_log(values).replace(f"average {nominal} = ", f"average {nominal} = x")
+    elif case == "falling_ckd":
         values["ckd", 0], values["ckd", 127] = values["ckd", 127], values["ckd", 0]
+    elif case == "replica_not_following":
+        values["average", nominal] = values["average", high] + 1.0
+    elif case == "replica_inverted":
+        values["average", low], values["average", high] = values["average", high], values["average", low]
+    elif case == "flat_replica":
+        for code in model_bench.SLOPE_CODES:
+            values["average", code] = values["average", nominal]
+            values["state", code] = values["state", nominal]
+    elif case == "no_probe":
+        del values["state_probe", nominal]
+    elif case == "probe_not_moved":
+        values["state_probe", nominal] = values["state", nominal] + 1.0
+    else:
+        values = duty_values(leak=0.6)
     with pytest.raises(model_bench.ModelError):
-        model_bench.duty_parameters(duty_log(values))
+        model_bench.duty_parameters(text if text is not None else duty_log(values))
+
+
+@pytest.mark.parametrize("skew", [1.0, -1.0])
+def test_model_binary_locks_where_the_replica_crosses_zero(tmp_path, skew):
+    print(f"model binary with 1 ps of UI mismatch and {skew} ps of replica skew from the duty run")
+    parameters = synthetic_parameters(10.0)
+    parameters["duty"] = model_bench.duty_parameters(duty_log(duty_values(mismatch=1.0, skew=skew)))
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+
+    # SWAP clear locks where the mismatch is -skew, SWAP set where it is +skew
+    assert abs(figures["lock_code_clear"] - (64 - (1.0 + skew) / 0.2)) <= 1.5
+    assert abs(figures["lock_code_set"] - (64 - (1.0 - skew) / 0.2)) <= 1.5
+    assert abs(figures["trim_code"] - 59) <= 1
 
 
 def test_model_binary_trims_the_duty_error(tmp_path):

@@ -54,7 +54,7 @@ where dv/dt is the local slope of the far end. The rate at a phase is the mean o
 
 ## Parameters
 
-benches/model_bench.py runs its block decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side). Each tap line carries its 10 µm wire (2 fF·wscale a side), as in spice/bastap.sp. Every run starts from its operating point, so the bias is settled.
+benches/model_bench.py runs its block decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side). Each tap line carries its 10 µm wire (2 fF·wscale a side), as in spice/bastap.sp. Every run but the duty path starts from its operating point, so the bias is settled. The duty path starts from zero, because the dividers' loops defeat the operating point.
 
 | Parameter | Deck | Method |
 |---|---|---|
@@ -63,7 +63,7 @@ benches/model_bench.py runs its block decks at the corner through $SIGNOFF_HEADE
 | Pulse at the pad | pulse_TAP_SLOT.sp, six runs | One transient for each tap in each of its two slots, at the reset codes (pre 2, main 20, post 8), behind the real selector, see below |
 | Pad admittance | admittance.sp | .ac of the driver at the reset codes without the line, at 6.25 GHz, read as a conductance and a capacitance a side |
 | Pulse at the far end | far.sp | One line of the same channel a tap, driven at its input by the Norton equivalent of the pad pulse, into the far end, for 10.48 ns |
-| Duty path | duty.sp | One transient of clkgen, ffe_delay with its replica, and duty_detector, with the trim held at codes 0, 64 and 127, see below |
+| Duty path | duty.sp | Seven transients of clkgen, ffe_delay with its replica, and duty_detector, one for each trim code and SWAP value, see below |
 
 In the current and noise decks each tap line is driven by its own sel2, held static with its B input selected. With the A input selected, the main tap's current sweep at tt failed its first attempt at code 1 (trouble at node iref) and cost a second sweep.
 
@@ -102,15 +102,60 @@ On the 14 dB line the record holds 100 to 102 UI, because the far end's reflecti
 
 ### Duty path
 
-The duty path is linear in the trim code. Its parameters come from one transient (duty.sp) of clkgen, ffe_delay with its replica selector, and duty_detector, with the loads of the dcc_range bench, started from zero under the bench clock. The trim is held at codes 0, 64 and 127 for eight CK periods each, and the mismatch (high time minus low time) is the mean of the two CK periods before the end of each hold.
+The duty path is linear in the trim code. Its parameters come from duty.sp, which holds clkgen, ffe_delay with its replica selector, and duty_detector, with the loads of the dcc_range bench, under the bench clock. The dividers have no operating point, so every setting is a transient of its own from zero: codes 0, 56, 64, 72 and 127 with SWAP clear, code 64 with SWAP set, and code 64 again with duty_rc started 60 mV out of balance. The clock path settles for 680 ps, and the figures are taken over the next four CK periods. E is held high and O low, so every latch output is static and each tap line is a 12.5 GHz clock, like DY.
+
+The StrongARM compares the two outputs of duty_rc, which settle to the averages of DY and DYB in about 20 ns. The deck integrates DY − DYB over the four whole CK periods instead. DY and DYB droop into duty_rc's first resistors, so this average also carries part of duty_rc's own state (the mean of MID − MIDB in the same window). The run that starts out of balance measures that part, the leak, and each replica average is taken to the value that duty_rc settles to:
+
+    settled = (average − leak · state) / (1 − leak)
+
+A study deck at ss (not kept) held codes 64 and 72 for 24 and 20 ns. duty_rc settled to −7.2 and +17.1 mV, against −7.16 and +17.14 mV from this formula and −4.7 and +15.9 mV from the bare average of the short window.
+
+Each settled average is turned into ps of CKD mismatch with the slope of the replica's average between codes 56 and 72, against CKD's mismatch (high time minus low time at VDD/2) at the same codes. SWAP exchanges the replica's inputs. It therefore inverts the UI mismatch that the replica sees, and leaves a skew of the replica's own as it is. With v_clear and v_set the replica's views at code 64:
 
 | Parameter | Definition |
 |---|---|
-| trim_step_ps | (mismatch at code 127 − mismatch at code 0)/127, at CKD |
-| mismatch_code64_ps | Mismatch at CKD at the nominal code 64 |
-| replica_skew_ps | Mismatch of the replica output DY less that of CKD, at code 64 |
+| trim_step_ps | (CKD mismatch at code 127 − CKD mismatch at code 0)/127 |
+| mismatch_code64_ps | (v_clear − v_set)/2, the UI mismatch at code 64 that the model gives the replica and the taps |
+| replica_skew_ps | (v_clear + v_set)/2 |
+| ckd_mismatch_code64_ps | CKD mismatch at code 64 (reported) |
+| replica_gain | The replica's slope over VDD/80 ps, the slope of an ideal rail-to-rail replica (reported) |
+| tap_difference_ps | The tap line's view at code 64 furthest from mismatch_code64_ps, less mismatch_code64_ps (reported). Each tap line's view is its average over its own slope. The tap lines carry no RC, so their averages need no leak. |
 
-The detector offset is 0, because the run carries no device mismatch, and the trim's departure from a straight line between the three codes is not modelled. The loop then locks within a code or two of zero mismatch, so the duty path moves the eye far less than the other terms.
+The detector offset is 0. The model carries no device mismatch, and the StrongARM is symmetric, with a dummy load on the free side of its latch. A study deck (not kept) bisected the comparator's trip point at DC, with both inputs at VDD/2 behind 10 kΩ and 120 fF, and found it within 3 µV of zero at tt, ss and ff, about 0.0003 ps.
+
+The signs follow the transistor detector. A positive average means that DY is high for longer than it is low with SWAP clear, and benches/detector.sp then expects DCC_UP low. model/duty_path.sv forms (SWAP ? −mismatch : mismatch) + skew and asserts DCC_UP when the sum is negative, so it decides as the transistor detector does at both values of SWAP. The bench fails when the replica's slope is not positive, when an average does not move monotonically from code 56 to 72, or when the leak lies outside 0 to 0.5.
+
+The views at code 64, in ps of CKD mismatch, from the model bench runs listed under Duty loop against the transistor detector:
+
+| Corner | CKD crossing | Replica (mismatch_code64_ps) | replica_skew_ps | Pre | Main | Post | replica_gain | Leak |
+|---|---|---|---|---|---|---|---|---|
+| tt | −0.525 | −0.409 | 0.002 | −0.387 | −0.422 | −0.387 | 1.11 | 0.126 |
+| ss | +1.348 | −0.648 | 0.003 | −0.601 | −0.676 | −0.600 | 1.34 | 0.209 |
+| ff | −0.701 | −0.313 | 0.002 | −0.304 | −0.319 | −0.304 | 1.05 | 0.086 |
+| ss, wires doubled | +3.354 | −0.556 | 0.003 | −0.491 | −0.562 | −0.490 | 3.39 | 0.381 |
+
+The replica and the three tap selectors see the same split of the CK period within 0.07 ps, while CKD's crossing at VDD/2 lies up to 3.9 ps away from it, so the model gives the replica's view to the taps as well. The skew that SWAP leaves alone is under 0.01 ps, because DY and DYB share the replica's rise and fall asymmetry and the difference of their averages cancels it. The model used to take its mismatch from CKD's crossings and its skew from single-ended crossings of DY, which keep that asymmetry (−2.8, −8.2 and −1.1 ps at tt, ss and ff, −22.5 ps at ss with doubled wires). Its two lock codes then sat 45, 58 and 27 codes apart.
+
+At the top code at ss with doubled wires, CKD's low phase is too short for the replica to follow, so the replica is read at codes 56 to 72 alone. There the replica's gain of 3.39 and its leak of 0.38 are the largest. A study deck (not kept) held code 64 there for 20 ns, and DY − DYB averaged −15.65 mV over its last four periods, against −15.59 mV from the formula. The slope there was not checked against long runs.
+
+The seven duty runs take 62 to 87 CPU s a corner in these runs, against 17 to 25 CPU s for the single run that they replace.
+
+## Duty loop against the transistor detector
+
+The logic locks twice, with SWAP clear and then set, and applies the mean of the two lock codes, rounded half up. The model prints both lock codes and the applied trim code, and the duty bench does the same two locks with the transistor detector for each of its 16 seeds.
+
+| Corner | Model: locks, SWAP clear / set | Model: trim_code | Model: ui_mismatch_ps | Transistors: locks, SWAP clear / set | Transistors: gap, set − clear | Transistors: applied code |
+|---|---|---|---|---|---|---|
+| tt | 67 / 67 | 67 | −0.033 | 71.1 / 69.4 | −1.6 ± 5.0 | 70.6 ± 2.7 |
+| ss | 66 / 66 | 66 | −0.083 | 72.3 / 71.6 | −0.6 ± 2.9 | 72.1 ± 2.3 |
+| ff | 67 / 67 | 67 | −0.069 | 72.3 / 70.1 | −2.2 ± 6.3 | 71.4 ± 3.2 |
+| ss, wires doubled | 65 / 65 | 65 | −0.134 | not run | not run | not run |
+
+The model's figures come from the model, with its parameters from schematic block runs: `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/det_model_CORNER`, and `--corner ss --at wscale=2 --out build/runs/det_model_ss_wscale2`, on revision 3621b57 with the changes of this work. The transistor figures are means over the 16 seeds of the table that the duty bench prints at the end of its log (build/signoff/bastap/spec/duty/CORNER/command.log) in the sign-off run of revision 7767260 (`signoff run signoff/bastap.toml`), on schematic netlists with threshold mismatch. Each ± is one standard error of the mean. The circuits and the duty bench are the same from revision 6dd0c82 to the revision of this work. The duty bench does not run with doubled wires.
+
+The model's two locks sit at the same code at every corner, since its skew is under 0.01 ps and it has no offset. On transistors, each seed's comparator offset (its trip point has a spread of about 6 mV at one sigma over the seeds) moves the two locks apart by up to 50 codes either way, and the mean gap of −0.6 to −2.2 codes agrees with zero within its standard error.
+
+The applied codes do not agree as well. The transistor means lie 3.6, 6.1 and 4.4 codes above the model's trim code at tt, ss and ff, which is 1.3, 2.6 and 1.4 standard errors, or 0.45, 1.73 and 0.36 ps of CKD mismatch. The cause was not found. It is not the detector's skew or offset, which the mean of the two locks cancels. Nor is it the duty bench's own deck, which has clkgen without its dividers, a bench WCK and looser tolerances. A study deck (not kept) built from that deck with every threshold offset at zero held code 64 at ss for 24 ns, and duty_rc settled to −7.0 mV there, against −7.2 mV in the model's deck.
 
 ## Search and register write
 
@@ -248,4 +293,4 @@ The loss of the 14 dB line is from `signoff sim signoff/bastap.toml channel --co
 - The far-end deck terminates the line at the pad with the conductance and capacitance of the driver at 6.25 GHz, so the second reflection of each pulse is modelled with that single-frequency admittance.
 - The pulse is taken at the reset codes and scaled by current, so a change of the pulse shape with the code is not modelled.
 - The bias line's slow response to a pulse (about 0.2 mV at the pad after 1 ns) is kept only within the 1 ns window.
-- The duty path is a straight line through three codes, with no detector offset.
+- The duty path is a straight line in the trim code, with its step from codes 0 and 127 and its mismatch at code 64, and has no detector offset. All three taps get the replica's mismatch.
