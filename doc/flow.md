@@ -41,15 +41,15 @@ Note that the kit's library corners are not the slice's. The slow library is cha
 
 ## Results
 
-The figures below come from the flow run of `make launch` on revision 7721df2 (build/flow). They are figures of the routed logic with extracted wires, from OpenSTA, not of transistors.
+The figures below come from the flow run of `make launch` on revision 3621b57 with the bring-up time-outs of the logic page (build/flow), which gave the same figures as the flow bench (`signoff sim signoff/bastap.toml flow`). They are figures of the routed logic with extracted wires, from OpenSTA, not of transistors.
 
 | Figure | Slow library | Fast library | Typical library |
 |---|---|---|---|
-| Worst setup slack | 47.1 ps (word[1]) | | 230.6 ps |
-| Worst hold slack | | 13.7 ps (a register input) | 30.0 ps |
-| Word clock-to-output, earliest bit | 266.9 ps | 134.8 ps | 182.6 ps |
-| Word clock-to-output, latest bit | 567.9 ps | 283.5 ps | 384.4 ps |
-| Power at 781.25 MHz, vectorless | | | 742 µW |
+| Worst setup slack | 33.9 ps (word[22]) | | 225.4 ps |
+| Worst hold slack | | 11.4 ps (a register input) | 23.9 ps |
+| Word clock-to-output, earliest bit | 267.7 ps | 135.5 ps | 183.3 ps |
+| Word clock-to-output, latest bit | 581.1 ps | 289.4 ps | 389.6 ps |
+| Power at 781.25 MHz, vectorless | | | 720 µW |
 
 The detailed router ended with no DRC marker and the antenna check with no violation. The setup side of the word is the longest path, because the word leaves through the pattern multiplexer after its flip-flop, so its clock-to-output takes the multiplexer and the clock tree. The latest bit's path starts at the sequencer's state register, which does not toggle in MISSION, and the earliest bit's path starts at the PRBS register.
 
@@ -61,11 +61,11 @@ The transistor lane launches every word bit at one delay after WCK, through the 
 
 | Lane corner | Library corner and bit | Launch delay |
 |---|---|---|
-| ss | Slow library, latest bit (567.9 ps) | 552 ps |
-| tt | Typical library, midpoint of the earliest and latest bits (283.5 ps) | 268 ps |
-| ff | Fast library, earliest bit (134.8 ps) | 119 ps |
+| ss | Slow library, latest bit (581.1 ps) | 565 ps |
+| tt | Typical library, midpoint of the earliest and latest bits (286.5 ps) | 270 ps |
+| ff | Fast library, earliest bit (135.5 ps) | 120 ps |
 
-The ss lane takes the latest bit, because the slow corner threatens rank 0's setup side, and the ff lane takes the earliest bit, because the fast corner threatens its hold side. The typical delay is taken from the kit's typical library, which matches the slice's tt corner (0.7 V, 25 °C), at the midpoint of the two bits. The serializer testbench launches its word at the flow's own figures (568, 284 and 135 ps), since its sources have no bridge delay, and a test holds it equal to flow/launch_delay.txt.
+The ss lane takes the latest bit, because the slow corner threatens rank 0's setup side, and the ff lane takes the earliest bit, because the fast corner threatens its hold side. The typical delay is taken from the kit's typical library, which matches the slice's tt corner (0.7 V, 25 °C), at the midpoint of the two bits. The serializer testbench launches its word at the flow's own figures (581, 286 and 136 ps), since its sources have no bridge delay, and a test holds it equal to flow/launch_delay.txt.
 
 `make launch` reruns the flow and rewrites flow/launch_delay.txt. The bench writes the same file into its own run folder on every run, so you can compare the two after a change to the logic.
 
