@@ -142,6 +142,66 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - Local decoupling on the tail gate nets. Every tail unit carries 24 fF (cscale) on its gate, and the bias filter went from 10 to 5 kΩ so that a code step still settles within the bring-up's wait. A tap write in MISSION does not settle so fast (T3 below).
      - The driver bench runs 127 bits of PRBS7 at the lane's codes and prints vb_ripple_mv and tail_gate_ripple_mv at every corner and with wires doubled (README, FFE driver page).
 
+Review of the trained slice
+---------------------------
+
+A later review recomputed the lane's eye, errors and energy from the saved waveforms of a clean-clone CI run and found the printed figures right within 1 %, and the logic passed every bad-input register sequence that was tried. It then read how the slice is trained: the trim path from the logic to the lane, the model beyond the project's own channel and wire load, the bring-up time-outs and the pages (T1 to T9). No limit was eased. T2, T3 and T4 are margins of the analog blocks, and each stands in signoff/pending until its fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The lane held TRIM at 64 with SWAP clear and dropped the trim code that the logic found on the model, so every lane ran untrimmed while the model's eye was taken at its trimmed residual.
+     - model_agreement compared unlike cases
+     - The lane's TRIM pins carry the logic's trim code from the model at the same corner and wscale (the mean of its two locks), and the lane prints trim_code. ``--codes`` runs the model for the code unless ``--trim`` gives one.
+     - tests/test_lane.py sets codes 73, 60, 0 and 127 on the TRIM pins with the top's pins in both orders, and codes out of range fail. The lane at every corner prints trim_code (TRIM_RESULTS).
+   * - T2
+     - The duty row passes by count, not at 3σ. At ss the 16 seeds give \|mean\| + 3σ of 4.06 ps against 3 ps, and the bench runs the main tap alone.
+     - The binding duty row fails for a few percent of parts
+     - The duty bench with pre and post on prints \|mean\| + 3σ, held under 3 ps. Not built yet.
+     - Listed in signoff/pending (duty_row_3sigma).
+   * - T3
+     - A tap write in MISSION collapses the driver. At the major carry (main 15 to 16) the output stays under 90 % of its swing for 12 to 17 ns in a study run, because each tail unit's 24 fF gate capacitor charges from VB when the unit turns on.
+     - Burst errors on a retune after bring-up
+     - Precharge an off unit's gate network or drive VB from a low impedance. Not built yet.
+     - Study run in doc/failures/tail_bias_code_step.md. Listed in signoff/pending (driver_tap_write_dip).
+   * - T4
+     - ckbuf's skewed nodes do not settle within a half period at ss, so a CKP edge displaced by 2 ps moves the same CKD edge by 2.52 ps and the next by -1.08 ps.
+     - Erodes the duty and jitter margins
+     - Every clock node settles within its half period at ss. Not built yet.
+     - Listed in signoff/pending (clock_path_memory_ss), with the trim range at ff (dcc_trim_range_ff).
+   * - T5
+     - The model took the replica skew from single-ended DY crossings, which put its two lock codes 45, 58 and 27 codes apart where the transistor locks sit within two codes on average.
+     - The model was wrong about the loop, and its trim code reached the lane
+     - The duty deck integrates DY − DYB as the StrongARM compares them, corrected for duty_rc's own droop. The replica's skew is under 0.01 ps, and the replica's view also sets the UI mismatch.
+     - The model prints lock_code_clear and lock_code_set. The model page sets them beside the duty bench's locks at every corner (doc/failures/model_detector_crossings.md).
+   * - T6
+     - The model missed the doubled-wire loss by 24 % at ss, because each tap's pulse was driven from a bench stand-in for the selector, and the lane skipped the comparison when wscale was not 1.
+     - The doubled-wire margins could not be read from the model
+     - Each tap's pulse is taken behind real latch_hr and sel2 cells on a real ck_delay, with the tap wires, in its A and its B slot, and the lane compares the chosen codes with doubled wires.
+     - The project's own row model_agreement_wires_doubled (lane.model_error_wires_doubled_pct at most 20 % at ss with wscale 2). AGREEMENT_RESULT
+   * - T7
+     - On a longer board line the model stopped on its own superposition check, because its 79-UI pulse record cut a tail that still held 0.67 % of the peak.
+     - A board team could not read taps and eyes for another channel
+     - The pulse record runs until its tail stays under 0.1 % of the peak, and the check's tolerance follows from that fraction. The eye bits also stop one cursor delay before the record ends (doc/failures/model_longer_line_superposition.md).
+     - ``make model_long_line`` runs the tap search at tt on a line 1.25 times as long (17.6 dB at 12.5 GHz), model page.
+   * - T8
+     - RESET, SETTLE and TAPS were fixed counts under time-outs that could never fire, and the DCC time-out of 16384 cycles lay above the longest lock that any detector can force.
+     - Dead logic
+     - RESET and SETTLE have no time-out. TAPS waits for an accepted tap write since the start, and on its 4096-cycle time-out keeps the reset taps and sets STATUS. DCC times out at 4096 cycles, above every double lock of a working or stuck detector, with mid code and fail. Locks at opposite rails give mid code with fail.
+     - The logic bench fires each time-out with the product's parameters by holding its event (a host that never writes, a detector that reverses once and never again), and runs opposite-rail locks in both orders (logic page).
+   * - T9
+     - doc/clkgen.md, doc/ffe_delay.md and a failure note described an earlier design, and the logic bench used the six-bit trim's duty errors.
+     - The documents no longer described the design
+     - The pages were rewritten from current runs, each figure naming its run, and every page under doc/ was read once against the netlists. The logic bench uses -0.53, +1.36 and -0.70 ps.
+     - The clock generator and delay stage pages, with their runs on revision 7767260.
+
 Recorded runs
 -------------
 
