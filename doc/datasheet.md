@@ -49,7 +49,7 @@ The logic (bastap_logic) runs on WCK with a synchronous active-low reset and a r
 | 0 | CTRL | [0] enable, [1] start, [3:2] pattern (0 fixed word, 1 PRBS7, 2 PRBS31, 3 clock) | PRBS7 |
 | 1 | TAPS | [2:0] pre, [7:3] main, [11:8] post | 2, 20, 8 |
 | 2 | DCC | [6:0] code, [7] manual, [8] swap, [9] locked, [10] fail | code 64 |
-| 3 | STATUS | [2:0] state, [3] timeout, [4] tap_error, [5] dcc_fail, [6] dcc_locked, [13:7] and [20:14] the two lock codes, [23:21] the state whose time-out fired | 0 |
+| 3 | STATUS | [2:0] state, [3] timeout (a DCC or TAPS time-out in this bring-up), [4] tap_error, [5] dcc_fail, [6] dcc_locked, [13:7] and [20:14] the two lock codes, [23:21] the step whose time-out fired first (2 DCC, 3 TAPS, 0 for none) | 0 |
 | 4 | WORD | [31:0] fixed word | 0 |
 
 A TAPS write of more than 32 units (8 mA) in all is refused, and STATUS.tap_error is set. doc/logic.md gives every field and the loop's rules.
@@ -60,13 +60,13 @@ Bring-up starts when CTRL.enable and CTRL.start are written together, and ends i
 
 | Step | What happens | Length |
 |---|---|---|
-| RESET | Flags and lock codes cleared, trim at 64 with SWAP clear | 4 cycles |
-| SETTLE | The driver bias and the dividers settle | 64 cycles (82 ns) |
-| DCC | The clock pattern is sent, and the duty loop locks with SWAP clear and then with SWAP set and applies the mean of the two codes | until both locks end, time-out 16384 cycles |
-| TAPS | The TAPS register is applied and the bias settles on its new load | 64 cycles |
+| RESET | Flags and lock codes cleared, trim at 64 with SWAP clear | 4 cycles, no time-out |
+| SETTLE | The driver bias and the dividers settle | 64 cycles (82 ns), no time-out |
+| DCC | The clock pattern is sent, and the duty loop locks with SWAP clear and then with SWAP set and applies the mean of the two codes | until both locks end. Time-out 4096 cycles (5.24 µs), after which trim 64 with SWAP clear and DCC.fail |
+| TAPS | Waits for an accepted TAPS write made since the start (one in an earlier step counts), then 64 cycles for the bias to settle on its new load | time-out 4096 cycles without a write, after which the reset taps 2, 20, 8 are applied |
 | MISSION | CTRL.pattern is sent with the applied codes | until stopped |
 
-The loop waits 16 cycles after each trim step, takes a majority of three decisions and steps by one code, and a lock ends at its second reversal. A lock that sits at a rail and still asks to go further for eight steps sets DCC.fail and keeps the rail code. The tap codes are chosen by a search on the model (every legal setting, 2815 in all) and written through TAPS. The training trace below shows one bring-up and the search at tt.
+The loop waits 16 cycles after each trim step, takes a majority of three decisions and steps by one code, and a lock ends at its second reversal. A lock that sits at a rail and still asks to go further for eight steps sets DCC.fail and keeps the rail code. When the two locks rail at opposite ends the detector is taken as stuck, and the loop applies code 64 with DCC.fail. A time-out sets STATUS.timeout and goes on with the safe setting. The tap codes are chosen by a search on the model (every legal setting, 2815 in all) and written through TAPS while the sequencer waits in TAPS. The training trace below shows one bring-up and the search at tt.
 
 ## Results
 
