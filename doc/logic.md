@@ -181,7 +181,7 @@ The script compiles both benches with Icarus into the run folder, runs them, and
 
 The reset test starts from all registers unknown, holds reset for three edges, and counts the output bits that are x or z at each of the eight read addresses, in reset and one cycle after release.
 
-The testbench closes the loop of bastap_logic, with its product parameters, around model/duty_path.sv and prints each case with pass or FAIL as it runs. The trim step and the untrimmed UI mismatch at code 64 of each corner are the trim_step_ps and mismatch_code64_ps that the model bench's duty-path block run (duty.sp, schematic, no mismatch) printed: 0.125 ps a code and −0.53 ps at tt, 0.282 ps and +1.36 ps at ss, 0.081 ps and −0.70 ps at ff (the model runs under Results). The range cases take the extremes of the duty bench's 16 mismatch seeds (transistors with threshold mismatch, duty page): untrimmed errors from −3.75 to +0.92 ps at tt, −7.85 to +2.29 ps at ss and −0.69 to +2.70 ps at ff, and detector errors (replica skew plus StrongARM offset, half the distance between a seed's two lock codes) of up to 2.44, 3.10 and 2.03 ps, rounded up to 2.5, 3.1 and 2.1 ps. Between them, the cases hold both signs of the untrimmed error at every corner.
+The testbench closes the loop of bastap_logic, with its product parameters, around model/duty_path.sv and prints each case with pass or FAIL as it runs. The trim step and the untrimmed UI mismatch at code 64 of each corner are those of the clock generator's block runs at CKD (dcc_range, schematic, no mismatch): 0.125 ps a code and −0.53 ps at tt, 0.282 ps and +1.36 ps at ss, 0.081 ps and −0.70 ps at ff. The model now reads the mismatch as the replica and the tap lines see it, which is −0.41, −0.65 and −0.31 ps at code 64 (model page, Duty path), and the range cases below span both sets. The range cases take the extremes of the duty bench's 16 mismatch seeds (transistors with threshold mismatch, duty page): untrimmed errors from −3.75 to +0.92 ps at tt, −7.85 to +2.29 ps at ss and −0.69 to +2.70 ps at ff, and detector errors (replica skew plus StrongARM offset, half the distance between a seed's two lock codes) of up to 2.44, 3.10 and 2.03 ps, rounded up to 2.5, 3.1 and 2.1 ps. Between them, the cases hold both signs of the untrimmed error at every corner.
 
 Unless a case says otherwise, the bench plays a host that writes pre 1, main 22, post 9 to TAPS as soon as it reads the TAPS step in STATUS. The TAPS step then lasts 66 cycles: the write, one cycle to apply it, and 64 to settle.
 
@@ -249,6 +249,6 @@ tests/faults/logic_swap_not_inverted.patch removes the inversion of DCC_UP while
 
 ## Known limits
 
-- The corner trim steps and untrimmed errors are those of the duty-path block runs without mismatch, and the trim is taken as linear between its rails. The table case takes its backward MSB step from the six-bit measurement at ss.
+- The corner trim steps and untrimmed errors are those of the duty-path block runs without mismatch, and the trim is taken as linear between its rails. The table case takes its backward MSB step from the measurement of the former six-bit trim at ss, which the seven-bit trim no longer has (every step of dcc_range is positive).
 - The model's detector is a sign with a first-order lag. It has no hysteresis and no metastability, and its offset is a constant.
 - The manual code is not checked against the loop's result, and a manual write during DCC ends the step with the loop stopped.
