@@ -27,10 +27,14 @@ MAX_UNITS = 32
 # Codes held in the block runs, the logic's reset codes
 REFERENCE = {"pre": 2, "main": 20, "post": 8}
 
-# Tap pulses behind the real selector
-# Each tap is pulsed in its own run, once in the slot that sel2 passes while CKD is high (its A
-# input) and once in the slot of its B input, so that no earlier pulse comes back from the far
-# end into the record. The latch is loaded after SETTLE_CYCLES periods of the bench clock.
+# Tap runs behind the real selector
+# Each tap is pulsed in its own run, once from the slot that sel2 passes while CKD is high (its A
+# input) and once from the slot of its B input, so that no earlier pulse comes back from the far
+# end into the record. The latches are loaded after SETTLE_CYCLES periods of the bench clock.
+# The line carries a run of RUN_UI ones, not a lone bit. A lone bit does not settle on the tap
+# line (0.8 of its swing at ss with doubled wires), and the predriver passes it on at full swing
+# but about 4 ps narrow, so a sum of lone pulses leaves every longer run short. The line settles
+# within the run, so the run is a whole step less the same step RUN_UI UI later.
 CLOCK_PERIOD = 2 * UI
 CLOCK_EDGE = CLOCK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
 CLOCK_SOURCE_OHMS = 100
@@ -39,10 +43,14 @@ LATCH_LAUNCH = 50e-12
 SLOTS = ("a", "b")
 PULSE_ORDER = tuple((tap, slot) for tap in TAPS for slot in SLOTS)
 SETTLE_CYCLES = 4
+RUN_UI = 8
 PAD_RECORD = 1000e-12
 BASELINE = 60e-12
 PAD_SETTLED = 0.01
 PULSE_STOP = (SETTLE_CYCLES + 3) * CLOCK_PERIOD + PAD_RECORD
+
+# Lone bits are read at the predriver output alone, which has settled 100 ps after the bit
+LONE_STOP = (SETTLE_CYCLES + 3) * CLOCK_PERIOD + 100e-12
 
 # Pad admittance without the line, read at the Nyquist frequency
 ADMITTANCE_HZ = 6.25e9
@@ -222,9 +230,12 @@ def write_parameters(path, parameters):
     lines.append(f"corner {parameters['corner']}")
     lines.append(f"ui_ps {UI * 1e12:.6g}")
     lines.append(f"phases {PHASES}")
+    lines.append(f"run_ui {parameters['run_ui']}")
     for tap in TAPS:
         pulse = parameters["pulse"][tap]
         lines.append(f"pulse {tap} {len(pulse)} " + " ".join(f"{value:.6e}" for value in pulse))
+    for tap in TAPS:
+        lines.append(f"lone_shift {tap} {parameters['lone_shift'][tap] * 1e12:.6g}")
     for tap in TAPS:
         table = parameters["current"][tap]
         lines.append(f"current {tap} {len(table)} " + " ".join(f"{value:.6e}" for value in table))
@@ -445,19 +456,26 @@ def launch_time(slot):
     return at + (CLOCK_PERIOD / 2 if slot == "b" else 0.0)
 
 
-def latch_drive(slot):
-    """PWL that holds a latch input high for one CK period."""
-    at = launch_time(slot)
+def latch_drive(at, periods):
+    """PWL that holds a latch input high for a number of CK periods from a time."""
+    hold = periods * CLOCK_PERIOD
     points = [(0.0, 0), (at - CLOCK_EDGE / 2, 0), (at + CLOCK_EDGE / 2, 1),
-              (at + CLOCK_PERIOD - CLOCK_EDGE / 2, 1), (at + CLOCK_PERIOD + CLOCK_EDGE / 2, 0)]
+              (at + hold - CLOCK_EDGE / 2, 1), (at + hold + CLOCK_EDGE / 2, 0)]
     return "PWL(" + " ".join(f"{t * 1e12:.4f}p {{vdd*{level}}}" for t, level in points) + ")"
 
 
-def clocked_tap_sources(corner, pulsed):
+def clocked_tap_sources(corner, pulsed, run_ui=RUN_UI):
     """Each tap from its own sel2, fed by two latch_hr cells, on a real ck_delay as in ffe_delay.
 
-    pulsed names the tap and slot whose latch takes a 1 for one CK period.
+    pulsed names the tap and the slot that its run of run_ui ones starts in. The latch of that
+    slot takes a 1 for run_ui/2 CK periods, rounded up, and the other one for run_ui/2 rounded
+    down, half a period after the first.
     """
+    tap_pulsed, first = pulsed
+    other = "b" if first == "a" else "a"
+    starts = {first: launch_time(first), other: launch_time(other) + (CLOCK_PERIOD if other == "a" else 0.0)}
+    periods = {first: (run_ui + 1) // 2, other: run_ui // 2}
+
     # Bench CK and CKB through 100 ohm, with the top-level spine and the stage's own wire
     lines = [clock_wave("Bck", "ck_src", False), clock_wave("Bckb", "ckb_src", True),
              f"Rck ck_src ck {CLOCK_SOURCE_OHMS}", f"Rckb ckb_src ckb {CLOCK_SOURCE_OHMS}",
@@ -477,7 +495,7 @@ def clocked_tap_sources(corner, pulsed):
     # Feed each selector from a latch open while CKD is low (A) and one open while it is high (B)
     for tap in TAPS:
         for slot, clock in (("a", "ckbd ckd"), ("b", "ckd ckbd")):
-            drive = latch_drive(slot) if (tap, slot) == pulsed else "0"
+            drive = latch_drive(starts[slot], periods[slot]) if tap == tap_pulsed and periods[slot] else "0"
             lines += [f"V{tap}_d{slot} {tap}_d{slot}_src 0 {drive}",
                       f"R{tap}_d{slot} {tap}_d{slot}_src {tap}_d{slot} {LATCH_SOURCE_OHMS}",
                       f"X{tap}_latch_{slot} {tap}_d{slot} {clock} {tap}_q{slot} {tap}_q{slot}b vbench 0 latch_hr",
@@ -493,21 +511,22 @@ def clocked_tap_sources(corner, pulsed):
 
 
 def pulse_saved(tap):
-    return ["v(txp)", "v(txn)", f"v({tap})", f"v({tap}b)", "i(vsense_p)", "i(vsense_n)"]
+    return ["v(txp)", "v(txn)", f"v({tap})", f"v({tap}b)", "i(vsense_p)", "i(vsense_n)",
+            f"v(xdut.gate_{tap}p)", f"v(xdut.gate_{tap}n)"]
 
 
-def pulse_deck(corner, tap, slot, length=None):
-    lines = [f"* bastap model block: {tap} pulse in slot {slot.upper()} behind its selector into the lane load "
-             f"at {corner['corner']}", ""]
-    lines += driver_lines(corner, REFERENCE, clocked_tap_sources(corner, (tap, slot)), length)
+def pulse_deck(corner, tap, slot, length=None, run_ui=RUN_UI, prefix="pad", stop=PULSE_STOP):
+    lines = [f"* bastap model block: {tap} run of {run_ui} UI from slot {slot.upper()} behind its selector into the "
+             f"lane load at {corner['corner']}", ""]
+    lines += driver_lines(corner, REFERENCE, clocked_tap_sources(corner, (tap, slot), run_ui), length)
     saved = " ".join(pulse_saved(tap))
     lines += [f".save {saved}",
-              f".tran 1p {PULSE_STOP * 1e12:.6g}p 0 1p",
+              f".tran 1p {stop * 1e12:.6g}p 0 1p",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              f"wrdata pad_{tap}_{slot}.dat {saved}",
+              f"wrdata {prefix}_{tap}_{slot}.dat {saved}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -686,7 +705,11 @@ def far_end_deck(pad_pulses, admittance, stop, length=None):
     for tap in TAPS:
         times, voltage, current = pad_pulses[tap]
         norton = current + conductance * voltage + capacitance * np.gradient(voltage, times)
-        norton[-1] = 0.0
+
+        # Start and end every source at zero
+        # The pad is already moving where the line crosses zero, and the deck's operating point
+        # would hold that first current as an offset of the far end until the pulse arrives.
+        norton[0], norton[-1] = 0.0, 0.0
         points = " ".join(f"{t:.6e} {i:.6e}" for t, i in zip(times, norton))
         lines += [f"I{tap} 0 pad_{tap} PWL({points})",
                   f"R{tap}_pad pad_{tap} 0 {1 / conductance:.6g}", f"C{tap}_pad pad_{tap} 0 {capacitance:.6g}",
@@ -726,8 +749,8 @@ def read_columns(path, names):
     return data[:, 0], columns
 
 
-def line_pulse(t, line, start, stop):
-    """Rising and falling zero crossings of the one pulse that a tap line makes in a window."""
+def line_pulse(t, line, start, stop, width_ui=1):
+    """Rising and falling zero crossings of the one pulse of width_ui UI that a tap line makes in a window."""
     inside = np.nonzero((t >= start) & (t < stop))[0]
     if inside.size < 10:
         raise ModelError(f"the pulse run holds too few points from {start * 1e12:.0f} to {stop * 1e12:.0f} ps")
@@ -743,13 +766,14 @@ def line_pulse(t, line, start, stop):
         return t[index] - line[index] * (t[index + 1] - t[index]) / (line[index + 1] - line[index])
 
     rise, fall = crossing(rises[0]), crossing(falls[0])
-    if not 0.5 * UI < fall - rise < 1.5 * UI:
-        raise ModelError(f"the line pulse from {rise * 1e12:.1f} ps is {(fall - rise) * 1e12:.1f} ps wide, not one UI")
+    if not (width_ui - 0.5) * UI < fall - rise < (width_ui + 0.5) * UI:
+        raise ModelError(f"the line pulse from {rise * 1e12:.1f} ps is {(fall - rise) * 1e12:.1f} ps wide, "
+                         f"not {width_ui} UI")
     return rise, fall
 
 
-def pad_pulses(records):
-    """Each tap's pad pulse from the rise of its line, the mean of its A and B slots.
+def pad_pulses(records, width_ui=RUN_UI):
+    """Each tap's pad pulse from the rise of its line, the mean of its runs from slots A and B.
 
     records holds, for every tap and slot, the time points and at each of them the pad
     voltage, the tap line and the current into the line, all differential. The baseline is
@@ -769,7 +793,7 @@ def pad_pulses(records):
             if not all(np.all(np.isfinite(wave)) for wave in (t, pad, line, current)) or np.any(np.diff(t) <= 0):
                 raise ModelError(f"the {tap} {slot.upper()} run holds a time or value that is not usable")
             try:
-                rise, fall = line_pulse(t, line, SETTLE_CYCLES * CLOCK_PERIOD, t[-1])
+                rise, fall = line_pulse(t, line, SETTLE_CYCLES * CLOCK_PERIOD, t[-1], width_ui)
             except ModelError as error:
                 raise ModelError(f"the {tap} line in slot {slot.upper()}: {error}") from None
             if rise + PAD_RECORD > t[-1]:
@@ -801,6 +825,48 @@ def pad_pulses(records):
     return pulses, widths
 
 
+def gate_widths(records, width_ui):
+    """Width of the pulse at each predriver output, from its zero crossings.
+
+    records holds, for every tap and slot, the time points and the differential predriver
+    output, which may swing either way from its level before the pulse.
+    """
+    widths = {}
+    for (tap, slot), (t, gate) in records.items():
+        t, gate = np.asarray(t, dtype=float), np.asarray(gate, dtype=float)
+        if t.ndim != 1 or gate.shape != t.shape or not np.all(np.isfinite(gate)) or np.any(np.diff(t) <= 0):
+            raise ModelError(f"the {tap} {slot.upper()} predriver output is garbled")
+        start = np.searchsorted(t, SETTLE_CYCLES * CLOCK_PERIOD)
+        if start >= t.size:
+            raise ModelError(f"the {tap} {slot.upper()} run ends before its pulse")
+        sign = -1.0 if gate[start] > 0 else 1.0
+        try:
+            rise, fall = line_pulse(t, sign * gate, t[start], t[-1], width_ui)
+        except ModelError as error:
+            raise ModelError(f"the {tap} predriver output in slot {slot.upper()}: {error}") from None
+        widths[tap, slot] = fall - rise
+    return widths
+
+
+def lone_edge_shifts(run_widths, lone_widths, run_ui=RUN_UI):
+    """Shift of the edge that ends a one-UI run against one that ends a settled run, each tap.
+
+    Both widths are taken at the predriver output from slots A and B and averaged, so the
+    duty error of CKD cancels. A negative shift is an early edge.
+    """
+    shifts = {}
+    for tap in TAPS:
+        if any((tap, slot) not in widths for widths in (run_widths, lone_widths) for slot in SLOTS):
+            raise ModelError(f"the {tap} predriver widths lack a slot")
+        run = np.mean([run_widths[tap, slot] for slot in SLOTS]) - run_ui * UI
+        lone = np.mean([lone_widths[tap, slot] for slot in SLOTS]) - UI
+        shift = lone - run
+        if not np.isfinite(shift) or abs(shift) > UI / 4:
+            raise ModelError(f"the {tap} edge after a lone bit moves by {shift * 1e12:.2f} ps, beyond a quarter UI")
+        shifts[tap] = float(shift)
+    return shifts
+
+
 def record_length(pulse, fraction=TAIL_FRACTION, longest=MAX_RECORD_UI, guard=GUARD_UI, phases=PHASES):
     """Whole UIs of a pulse up to and including one whole UI below fraction of its peak.
 
@@ -827,6 +893,21 @@ def record_length(pulse, fraction=TAIL_FRACTION, longest=MAX_RECORD_UI, guard=GU
         raise ModelError(f"the pulse ends {pulse.size / phases - length:.1f} UI after its {length} UI record, "
                          f"short of the {guard} UI that show its tail stays below {fraction:.3%} of its peak")
     return length
+
+
+def one_ui_pulse(run, run_ui, phases=PHASES):
+    """One-UI pulse of the step whose runs of run_ui UI are given, on the same grid."""
+    if isinstance(run_ui, bool) or not isinstance(run_ui, int) or run_ui < 1:
+        raise ModelError(f"a run of {run_ui!r} UI is not a whole number of UI")
+    run = np.asarray(run, dtype=float)
+    if run.ndim != 1 or run.size < (run_ui + 2) * phases or not np.all(np.isfinite(run)):
+        raise ModelError(f"a run response of shape {run.shape} is too short or garbled for a run of {run_ui} UI")
+
+    # Sum the runs into the step, then take the step less itself one UI later
+    step = run.copy()
+    for index in range(run_ui * phases, step.size):
+        step[index] += step[index - run_ui * phases]
+    return step - np.concatenate([np.zeros(phases), step[:-phases]])
 
 
 def read_echoes(text, prefix):
@@ -978,22 +1059,36 @@ def simulate_blocks(corner, folder):
     driver_noise = found["total"]
     print(f"model: far-end noise of the driver and load {driver_noise * 1e3:.3f} mV rms", flush=True)
 
-    # Tap pulses behind the selectors at the pad, one run a tap and slot
+    # Tap runs and lone bits behind the selectors, one of each a tap and slot
     length = channel_length()
     print(f"model: channel {length:g} times the 14 dB line", flush=True)
-    records = {}
+    records, gates, lone_gates = {}, {}, {}
     cpu["pulse"] = 0.0
     for tap, slot in PULSE_ORDER:
-        deck = f"pulse_{tap}_{slot}.sp"
-        (folder / deck).write_text(pulse_deck(corner, tap, slot, length))
-        cpu["pulse"] += run_ngspice(folder, deck)[0]
         saved = pulse_saved(tap)
-        t, waves = read_columns(folder / f"pad_{tap}_{slot}.dat", saved)
-        records[tap, slot] = (t, waves[saved[0]] - waves[saved[1]], waves[saved[2]] - waves[saved[3]],
-                              waves[saved[4]] - waves[saved[5]])
+        for run_ui, prefix, stop in ((RUN_UI, "pad", PULSE_STOP), (1, "lone", LONE_STOP)):
+            deck = f"{prefix}_{tap}_{slot}.sp"
+            (folder / deck).write_text(pulse_deck(corner, tap, slot, length, run_ui, prefix, stop))
+            cpu["pulse"] += run_ngspice(folder, deck)[0]
+            t, waves = read_columns(folder / f"{prefix}_{tap}_{slot}.dat", saved)
+            gate = waves[saved[6]] - waves[saved[7]]
+            if run_ui == 1:
+                lone_gates[tap, slot] = (t, gate)
+                continue
+            gates[tap, slot] = (t, gate)
+            records[tap, slot] = (t, waves[saved[0]] - waves[saved[1]], waves[saved[2]] - waves[saved[3]],
+                                  waves[saved[4]] - waves[saved[5]])
     pads, widths = pad_pulses(records)
-    print("model: tap line pulses in slots A and B: " + ", ".join(
+    print(f"model: tap line runs of {RUN_UI} UI from slots A and B: " + ", ".join(
         f"{tap} {widths[tap, 'a'] * 1e12:.2f} and {widths[tap, 'b'] * 1e12:.2f} ps" for tap in TAPS), flush=True)
+
+    # Shift of the edge that ends a lone bit, at the predriver outputs
+    run_widths, lone_widths = gate_widths(gates, RUN_UI), gate_widths(lone_gates, 1)
+    shifts = lone_edge_shifts(run_widths, lone_widths)
+    print("model: predriver lone bits in slots A and B: " + ", ".join(
+        f"{tap} {lone_widths[tap, 'a'] * 1e12:.2f} and {lone_widths[tap, 'b'] * 1e12:.2f} ps" for tap in TAPS)
+        + "; edge after a lone bit moved by " + ", ".join(f"{tap} {shifts[tap] * 1e12:+.2f} ps" for tap in TAPS),
+        flush=True)
 
     # Pad admittance, then the far end of every pad pulse
     (folder / "admittance.sp").write_text(admittance_deck(corner))
@@ -1007,7 +1102,7 @@ def simulate_blocks(corner, folder):
     if t[-1] < FAR_END_STOP - STEP:
         raise ModelError(f"the far-end run stops at {t[-1] * 1e9:.3f} ns, short of {FAR_END_STOP * 1e9:.3f} ns")
 
-    # Per-unit-symbol pulse responses, normalised to the tail current at the reference code
+    # Per-unit-symbol run responses, normalised to the tail current at the reference code
     # The line went from -1 to +1 and back, twice the response to a unit symbol.
     grid = np.arange(int(round((FAR_END_STOP - 2 * STEP) / STEP))) * STEP
     responses = {tap: np.interp(grid, t, waves[f"v(far_{tap})"]) / 2 / currents[tap][REFERENCE[tap]]
@@ -1017,8 +1112,9 @@ def simulate_blocks(corner, folder):
     record_ui = max(record_length(responses[tap]) for tap in TAPS)
     pulses = {tap: responses[tap][:record_ui * PHASES] for tap in TAPS}
     print(f"model: pulse record {record_ui} UI, tails below {TAIL_FRACTION:.2%} of their peaks", flush=True)
-    print("model: far-end pulse peaks per mA: " + ", ".join(
-        f"{tap} {pulses[tap][np.argmax(np.abs(pulses[tap]))] * 1e-3 * 1e3:.2f} mV" for tap in TAPS), flush=True)
+    units = {tap: one_ui_pulse(pulses[tap], RUN_UI) for tap in TAPS}
+    print("model: far-end peaks per mA of the one-UI pulses: " + ", ".join(
+        f"{tap} {units[tap][np.argmax(np.abs(units[tap]))]:.2f} mV" for tap in TAPS), flush=True)
 
     # Duty trim at CKD, and the UI mismatch and skew that the replica's RC average shows
     (folder / "duty.sp").write_text(duty_deck(corner))
@@ -1035,6 +1131,8 @@ def simulate_blocks(corner, folder):
     return {
         "corner": corner["corner"],
         "pulse": pulses,
+        "run_ui": RUN_UI,
+        "lone_shift": shifts,
         "record_ui": record_ui,
         "channel_length": length,
         "current": currents,

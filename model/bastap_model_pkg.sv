@@ -17,11 +17,16 @@ package bastap_model_pkg;
   // The bench ends each pulse record once its tail stays below this fraction of its peak
   localparam real TAIL_FRACTION = 1.0e-3;
 
+  // Longest run of ones that the bench may pulse a tap with
+  localparam int MAX_RUN_UI = 16;
+
   // Block parameters at the corner
   string corner;
   real   ui_ps;
   real   step_ps;
   int    length;
+  int    run_ui;
+  real   lone_shift_ps [TAP_COUNT];
   real   pulse [];
   real   pulse_peak [TAP_COUNT];
   real   steps [];
@@ -77,6 +82,7 @@ package bastap_model_pkg;
     string name;
     bit    have_pulse [TAP_COUNT];
     bit    have_current [TAP_COUNT];
+    bit    have_shift [TAP_COUNT];
     bit    have_duty;
     bit    finished;
 
@@ -88,9 +94,11 @@ package bastap_model_pkg;
 
     have_pulse = '{default: 1'b0};
     have_current = '{default: 1'b0};
+    have_shift = '{default: 1'b0};
     have_duty = 1'b0;
     finished = 1'b0;
     length = 0;
+    run_ui = 0;
     ui_ps = 0.0;
     settings = -1;
     while (!finished) begin
@@ -103,6 +111,17 @@ package bastap_model_pkg;
           count = read_count(file, "phases");
           if (count != PHASES)
             $fatal(1, "model: the file has %0d phases a UI, the model takes %0d", count, PHASES);
+        end
+        "run_ui": begin
+          run_ui = read_count(file, "run_ui");
+          if (run_ui < 1 || run_ui > MAX_RUN_UI)
+            $fatal(1, "model: a pulse run of %0d UI is out of range (1 to %0d)", run_ui, MAX_RUN_UI);
+        end
+        "lone_shift": begin
+          if ($fscanf(file, "%s", name) != 1) $fatal(1, "model: lone_shift without a tap");
+          tap = tap_index(name);
+          lone_shift_ps[tap] = read_number(file, "a lone_shift");
+          have_shift[tap] = 1'b1;
         end
         "pulse": begin
           if ($fscanf(file, "%s", name) != 1) $fatal(1, "model: pulse without a tap");
@@ -151,9 +170,15 @@ package bastap_model_pkg;
     // Refuse an incomplete or inconsistent file
     if (ui_ps <= 0.0)
       $fatal(1, "model: %s gives no UI", path);
+    if (run_ui == 0)
+      $fatal(1, "model: %s gives no run_ui, the length of the pulsed run", path);
+    if (length < (run_ui + 2) * PHASES)
+      $fatal(1, "model: a pulse record of %0d samples is too short for a run of %0d UI", length, run_ui);
     for (tap = 0; tap < TAP_COUNT; tap++) begin
-      if (!have_pulse[tap] || !have_current[tap])
-        $fatal(1, "model: %s lacks the %s pulse or current table", path, TAP_NAME[tap]);
+      if (!have_pulse[tap] || !have_current[tap] || !have_shift[tap])
+        $fatal(1, "model: %s lacks the %s pulse, current table or lone_shift", path, TAP_NAME[tap]);
+      if (lone_shift_ps[tap] > ui_ps / 4.0 || lone_shift_ps[tap] < -ui_ps / 4.0)
+        $fatal(1, "model: a %s lone_shift of %g ps is beyond a quarter UI", TAP_NAME[tap], lone_shift_ps[tap]);
       if (current[tap][0] != 0.0)
         $fatal(1, "model: the %s current at code 0 must be 0", TAP_NAME[tap]);
       for (int code = 1; code < CODE_COUNT[tap]; code++)
@@ -168,23 +193,30 @@ package bastap_model_pkg;
     build_steps();
   endtask
 
-  // Sum each pulse response into a step response, and find the main cursor
+  // Sum each run response into a step response, and find the main cursor
+  // A run of run_ui UI is a step less the same step run_ui UI later, so the step is the sum of
+  // the run responses at that spacing. The cursor is taken on the one-UI pulse of that step.
   function automatic void build_steps();
     real peak;
+    real unit;
+    int  stride;
+    stride = run_ui * PHASES;
     steps = new[TAP_COUNT * length];
     for (int tap = 0; tap < TAP_COUNT; tap++)
       for (int i = 0; i < length; i++) begin
         steps[tap * length + i] = pulse[tap * length + i];
-        if (i >= PHASES)
-          steps[tap * length + i] += steps[tap * length + i - PHASES];
+        if (i >= stride)
+          steps[tap * length + i] += steps[tap * length + i - stride];
       end
     peak = 0.0;
     cursor_index = 0;
-    for (int i = 0; i < length; i++)
-      if (pulse[MAIN * length + i] > peak) begin
-        peak = pulse[MAIN * length + i];
+    for (int i = 0; i < length; i++) begin
+      unit = steps[MAIN * length + i] - (i >= PHASES ? steps[MAIN * length + i - PHASES] : 0.0);
+      if (unit > peak) begin
+        peak = unit;
         cursor_index = i;
       end
+    end
     if (peak <= 0.0)
       $fatal(1, "model: the main pulse never rises");
     if (cursor_index + 2 * PHASES > length)
@@ -267,15 +299,29 @@ package bastap_model_pkg;
     real value;
     int  previous;
     int  now;
+    int  last_edge;
     value = real'(tap_symbol(tap, 0)) * step_at(tap, time_ps + real'((length / PHASES + 2) * PHASES) * step_ps);
     previous = tap_symbol(tap, 0);
+    last_edge = -2;
     for (int slot = 1; slot < record_bits.size(); slot++) begin
       now = tap_symbol(tap, slot);
-      if (now != previous)
-        value += real'(now - previous) * step_at(tap, time_ps - slot_time(slot, mismatch_ps));
+      if (now != previous) begin
+        value += real'(now - previous)
+                 * step_at(tap, time_ps - slot_time(slot, mismatch_ps) - edge_shift(tap, slot - last_edge == 1));
+        last_edge = slot;
+      end
       previous = now;
     end
     return value;
+  endfunction
+
+  // Shift of an edge, moved when it ends a lone bit
+  // The tap line does not settle within one UI, so the next edge crosses early, and the
+  // predriver passes that crossing on at full swing. An early edge acts before its line toggles
+  // in the live far end, which is harmless because nothing reaches the far end within the
+  // line's delay.
+  function automatic real edge_shift(input int tap, input bit lone);
+    return lone ? lone_shift_ps[tap] : 0.0;
   endfunction
 
   // Sampling time of a bit at a phase, phases centred on the eye

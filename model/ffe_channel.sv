@@ -21,6 +21,7 @@ module ffe_channel (
   int  main_steps [$];
   int  post_steps [$];
   int  held [TAP_COUNT];
+  real last_edge [TAP_COUNT];
   real origin_ps;
   bit  running;
 
@@ -41,6 +42,7 @@ module ffe_channel (
     held[PRE] = pre_line ? 1 : -1;
     held[MAIN] = main_line ? 1 : -1;
     held[POST] = post_line ? 1 : -1;
+    last_edge = '{default: -1.0e9};
     origin_ps = origin;
     running = 1'b1;
   endtask
@@ -49,22 +51,33 @@ module ffe_channel (
     running = 1'b0;
   endtask
 
+  // Time of an edge, moved when the run it ends is one slot long
+  // A slot is one UI give or take half the UI mismatch, so a run under 1.5 UI is one slot. An
+  // edge at the start of slot 0 is held in the superposition's first symbol, so it starts no run.
+  function automatic real edge_time(input int tap);
+    real now;
+    now = $realtime - origin_ps;
+    edge_time = now + edge_shift(tap, (now - last_edge[tap]) < 1.5 * ui_ps);
+    if (now > ui_ps / 2.0)
+      last_edge[tap] = now;
+  endfunction
+
   // Record every edge of the tap lines
   always @(pre_line)
     if (running) begin
-      pre_times.push_back($realtime - origin_ps);
+      pre_times.push_back(edge_time(PRE));
       pre_steps.push_back(pre_line ? 2 : -2);
     end
 
   always @(main_line)
     if (running) begin
-      main_times.push_back($realtime - origin_ps);
+      main_times.push_back(edge_time(MAIN));
       main_steps.push_back(main_line ? 2 : -2);
     end
 
   always @(post_line)
     if (running) begin
-      post_times.push_back($realtime - origin_ps);
+      post_times.push_back(edge_time(POST));
       post_steps.push_back(post_line ? 2 : -2);
     end
 

@@ -200,7 +200,8 @@ def synthetic_parameters(height_per_amp):
               "pre": -0.1 * height_per_amp * np.maximum(0.0, 1 - np.abs(index - cursor - PHASES) / PHASES),
               "post": -0.1 * height_per_amp * np.maximum(0.0, 1 - np.abs(index - cursor + PHASES) / PHASES)}
     currents = {tap: [0.25e-3 * code for code in range(2 ** model_bench.TAP_BITS[tap])] for tap in model_bench.TAPS}
-    return {"corner": "tt", "pulse": pulses, "current": currents,
+    return {"corner": "tt", "pulse": pulses, "run_ui": 1, "lone_shift": {tap: 0.0 for tap in model_bench.TAPS},
+            "current": currents,
             "duty": {"step_ps": 0.01, "nominal_mismatch_ps": 0.0, "skew_ps": 0.0, "offset_ps": 0.0},
             "settings": [{"pre": 0, "main": 31, "post": 0}, {"pre": 0, "main": 16, "post": 0}]}
 
@@ -228,7 +229,62 @@ def test_model_binary_finds_the_known_eye(tmp_path):
     assert bits.size >= 127
 
 
-@pytest.mark.parametrize("case", ["missing", "truncated", "garbled", "falling_current"])
+def runs_of(pulses, run_ui):
+    # A run of run_ui ones is the sum of run_ui one-UI pulses a UI apart
+    runs = {}
+    for tap, pulse in pulses.items():
+        run = np.zeros(pulse.size + run_ui * PHASES)
+        for shift in range(run_ui):
+            run[shift * PHASES:shift * PHASES + pulse.size] += pulse
+        runs[tap] = run
+    return runs
+
+
+@pytest.mark.parametrize("run_ui", [2, 8])
+def test_model_binary_takes_the_step_from_runs(tmp_path, run_ui):
+    print(f"model binary on runs of {run_ui} UI of the synthetic triangle pulse")
+    parameters = synthetic_parameters(10.0)
+    parameters["pulse"] = runs_of(parameters["pulse"], run_ui)
+    parameters["run_ui"] = run_ui
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, eyes = model_bench.read_model_output(result.stdout, parameters["settings"])
+    assert figures["main_code"] == 31 and figures["pre_code"] == 0 and figures["post_code"] == 0
+    assert figures["eye_height_mv"] == pytest.approx(2 * 10.0 * 31 * 0.25e-3 * 1e3, rel=1e-3)
+    assert eyes[1] == pytest.approx(2 * 10.0 * 16 * 0.25e-3 * 1e3, rel=1e-3)
+
+
+def test_model_binary_reads_runs_at_their_own_length(tmp_path):
+    print("model binary on runs of 4 UI announced as runs of 2 UI")
+    parameters = synthetic_parameters(10.0)
+    parameters["pulse"] = runs_of(parameters["pulse"], 4)
+    parameters["run_ui"] = 2
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+    assert abs(figures["eye_height_mv"] - 2 * 10.0 * 31 * 0.25e-3 * 1e3) > 10
+
+
+@pytest.mark.parametrize("shift_ps, ratio", [(-5.0, 0.75), (-10.0, 0.5)])
+def test_model_binary_moves_the_edge_after_a_lone_bit(tmp_path, shift_ps, ratio):
+    # With the triangle pulse, a lone bit after a settled run whose falling edge comes early
+    # by d reaches 1 - 2d/UI of the swing at best, and every other pattern reaches more there
+    print(f"model binary with the main edge after a lone bit moved by {shift_ps} ps")
+    parameters = synthetic_parameters(10.0)
+    parameters["lone_shift"]["main"] = shift_ps * 1e-12
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures, eyes = model_bench.read_model_output(result.stdout, parameters["settings"])
+    assert figures["main_code"] == 31
+    assert figures["eye_height_mv"] == pytest.approx(ratio * 2 * 10.0 * 31 * 0.25e-3 * 1e3, rel=1e-3)
+    assert eyes[1] == pytest.approx(ratio * 2 * 10.0 * 16 * 0.25e-3 * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["missing", "truncated", "garbled", "falling_current", "no_run", "long_run",
+                                  "zero_run", "no_shift", "large_shift"])
 def test_model_binary_refuses_bad_parameters(tmp_path, case):
     print(f"model binary with a {case} parameter file")
     parameters = synthetic_parameters(10.0)
@@ -243,6 +299,16 @@ def test_model_binary_refuses_bad_parameters(tmp_path, case):
         path.write_text(text[: len(text) // 2])
     elif case == "garbled":
         path.write_text(text.replace("current main 32 0.000000e+00", "current main 32 zero"))
+    elif case == "no_run":
+        path.write_text(text.replace("run_ui 1\n", ""))
+    elif case == "long_run":
+        path.write_text(text.replace("run_ui 1\n", "run_ui 7\n"))
+    elif case == "zero_run":
+        path.write_text(text.replace("run_ui 1\n", "run_ui 0\n"))
+    elif case == "no_shift":
+        path.write_text(text.replace("lone_shift post 0\n", ""))
+    elif case == "large_shift":
+        path.write_text(text.replace("lone_shift post 0\n", "lone_shift post -11\n"))
     result = run_binary(tmp_path)
     assert result.returncode != 0
     assert "model: done" not in result.stdout
@@ -350,7 +416,7 @@ def pulse_records(settle_share=0.0, widths=None, amplitudes=None, lines=None):
 
 def test_pad_pulses_are_the_mean_of_both_slots_from_the_line_rise():
     print("pad pulses of 100 and 120 mV in slots A and B, lines 41 and 39 ps wide")
-    pulses, widths = model_bench.pad_pulses(pulse_records())
+    pulses, widths = model_bench.pad_pulses(pulse_records(), width_ui=1)
     grid, main, current = pulses["main"]
     assert grid[0] == 0 and grid[1] == pytest.approx(model_bench.STEP)
     assert np.max(main) == pytest.approx(0.11, rel=1e-3)
@@ -365,7 +431,7 @@ def test_pad_pulses_are_the_mean_of_both_slots_from_the_line_rise():
 def test_pad_pulses_refuse_an_unsettled_pulse():
     print("pad pulse that has not settled")
     with pytest.raises(model_bench.ModelError):
-        model_bench.pad_pulses(pulse_records(settle_share=0.05))
+        model_bench.pad_pulses(pulse_records(settle_share=0.05), width_ui=1)
 
 
 @pytest.mark.parametrize("case", ["two_pulses", "never_rises", "starts_high", "too_wide", "missing_slot",
@@ -393,7 +459,103 @@ def test_pad_pulses_refuse_garbled_runs(case):
         pad[700] = math.nan
         records["main", "a"] = (t, pad, line, current)
     with pytest.raises(model_bench.ModelError):
-        model_bench.pad_pulses(records)
+        model_bench.pad_pulses(records, width_ui=1)
+
+
+@pytest.mark.parametrize("width_ui", [1, model_bench.RUN_UI])
+def test_pad_pulses_take_lines_of_their_own_run_length(width_ui):
+    print(f"pad pulses of lines {width_ui} UI wide, read as runs of {width_ui} UI and of the other length")
+    other = model_bench.RUN_UI if width_ui == 1 else 1
+    records = pulse_records(widths={"a": width_ui * UI + 1e-12, "b": width_ui * UI - 1e-12})
+    _, widths = model_bench.pad_pulses(records, width_ui=width_ui)
+    assert widths["main", "a"] == pytest.approx(width_ui * UI + 1e-12, abs=0.01e-12)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.pad_pulses(records, width_ui=other)
+
+
+def gate_records(widths, inverted=False):
+    # Predriver outputs that swing 0.6 V from their level before the pulse, one per tap and slot
+    t = np.arange(0, model_bench.PULSE_STOP, 1e-12)
+    rise = model_bench.SETTLE_CYCLES * model_bench.CLOCK_PERIOD + 100e-12
+    return {(tap, slot): (t, (-1 if inverted else 1) * 0.6 * ramp(t, rise, rise + widths[slot]))
+            for tap in model_bench.TAPS for slot in model_bench.SLOTS}
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_lone_edge_shift_is_the_lone_width_less_the_run_width(inverted):
+    print(f"predriver lone bits of 36 and 37 ps against runs of 321 and 319 ps, inverted {inverted}")
+    runs = model_bench.gate_widths(gate_records({"a": 321e-12, "b": 319e-12}, inverted), model_bench.RUN_UI)
+    lones = model_bench.gate_widths(gate_records({"a": 36e-12, "b": 37e-12}, inverted), 1)
+    assert lones["main", "a"] == pytest.approx(36e-12, abs=0.01e-12)
+    shifts = model_bench.lone_edge_shifts(runs, lones)
+    assert shifts["post"] == pytest.approx(-3.5e-12, abs=0.01e-12)
+
+    # A wide lone bit moves the edge late
+    wide = model_bench.gate_widths(gate_records({"a": 42e-12, "b": 43e-12}, inverted), 1)
+    assert model_bench.lone_edge_shifts(runs, wide)["pre"] == pytest.approx(2.5e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("case", ["missing_slot", "beyond_quarter", "garbled", "run_as_lone"])
+def test_lone_edge_shift_refuses_bad_runs(case):
+    print(f"lone edge shift: {case}")
+    runs = model_bench.gate_widths(gate_records({"a": 320e-12, "b": 320e-12}), model_bench.RUN_UI)
+    lones = model_bench.gate_widths(gate_records({"a": 38e-12, "b": 38e-12}), 1)
+    with pytest.raises(model_bench.ModelError):
+        if case == "missing_slot":
+            del lones["main", "b"]
+            model_bench.lone_edge_shifts(runs, lones)
+        elif case == "beyond_quarter":
+            model_bench.lone_edge_shifts(runs, model_bench.gate_widths(gate_records({"a": 29e-12, "b": 29e-12}), 1))
+        elif case == "garbled":
+            records = gate_records({"a": 38e-12, "b": 38e-12})
+            t, gate = records["pre", "a"]
+            gate = gate.copy()
+            gate[900] = math.nan
+            records["pre", "a"] = (t, gate)
+            model_bench.gate_widths(records, 1)
+        else:
+            model_bench.gate_widths(gate_records({"a": 320e-12, "b": 320e-12}), 1)
+
+
+def step_of_lag(time_constant_ui, length_ui):
+    # First-order step that starts at 2 UI
+    index = np.arange(length_ui * PHASES)
+    return np.where(index < 2 * PHASES, 0.0, 1 - np.exp(-(index - 2 * PHASES) / (time_constant_ui * PHASES)))
+
+
+def delayed(wave, shift_ui):
+    return np.concatenate([np.zeros(shift_ui * PHASES), wave[:-shift_ui * PHASES]])
+
+
+def test_one_ui_pulse_of_a_run_is_the_step_less_itself_one_ui_later():
+    print("one-UI pulse of an 8 UI run of a first-order step with a 3 UI time constant")
+    step = step_of_lag(3.0, 200)
+    run = step - delayed(step, 8)
+    unit = model_bench.one_ui_pulse(run, 8)
+    expected = step - delayed(step, 1)
+    assert np.max(np.abs(unit - expected)) < 1e-12
+    assert np.max(unit) == pytest.approx(1 - math.exp(-1 / 3), rel=1e-6)
+
+    # Read at the wrong run length, the pulse is wrong by far more than a factor of 2 allows
+    assert np.max(np.abs(model_bench.one_ui_pulse(run, 4) - expected)) > 0.5 * np.max(expected)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "zero_run", "fraction"])
+def test_one_ui_pulse_refuses_bad_input(case):
+    print(f"one-UI pulse: {case}")
+    run = step_of_lag(3.0, 200) - delayed(step_of_lag(3.0, 200), 8)
+    run_ui = 8
+    if case == "short":
+        run = run[:9 * PHASES]
+    elif case == "nan":
+        run = run.copy()
+        run[100] = math.nan
+    elif case == "zero_run":
+        run_ui = 0
+    else:
+        run_ui = 2.5
+    with pytest.raises(model_bench.ModelError):
+        model_bench.one_ui_pulse(run, run_ui)
 
 
 def decaying_pulse(ui, tau_ui, sign=1.0):
@@ -517,6 +679,23 @@ def test_far_end_of_the_norton_pad_matches_the_whole_line(tmp_path):
     echo = (far_t > 3.4e-9) & (far_t < 4.4e-9)
     assert np.max(np.abs(expected[echo])) > 2e-3 * peak
     assert np.max(np.abs(far["v(far_main)"] - expected)) < 2e-3 * peak
+
+
+def test_far_end_starts_from_zero_under_a_moving_pad(tmp_path):
+    print("far end before the line delay, from a pad record that is already rising at its start")
+    grid = np.arange(0.0, model_bench.PAD_RECORD + STEP / 2, STEP)
+    voltage = 0.05 * np.clip((grid + 20e-12) / 100e-12, 0, 1) * np.exp(-grid / 300e-12)
+    current = voltage / 50
+    voltage[-1] = current[-1] = 0.0
+    pulses = {tap: (grid, voltage, current) for tap in model_bench.TAPS}
+    (tmp_path / "far.sp").write_text(model_bench.far_end_deck(pulses, (1 / 50, 200e-15), 2e-9, 1.0))
+    result = subprocess.run(["ngspice", "-b", "far.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    far_t, far = model_bench.read_columns(tmp_path / "far.dat", ["v(far_main)"])
+
+    # Nothing reaches the far end within the line's delay of about 1.2 ns, and later it does
+    assert np.max(np.abs(far["v(far_main)"][far_t < 0.8e-9])) < 1e-6
+    assert np.max(np.abs(far["v(far_main)"])) > 1e-3
 
 
 def duty_log(values):
@@ -697,3 +876,40 @@ def test_model_binary_trims_the_duty_error(tmp_path):
     # The swapped double lock cancels skew and offset, so the code lands near 64 - 3/0.2
     assert abs(figures["trim_code"] - 49) <= 2
     assert abs(figures["ui_mismatch_ps"]) <= 0.4
+
+
+def latch_windows(text, tap):
+    # High window of each latch source of a tap, from its PWL points, or None when it holds 0
+    windows = {}
+    for slot in model_bench.SLOTS:
+        match = re.search(rf"^V{tap}_d{slot} \S+ 0 (.*)$", text, re.M)
+        assert match, f"no source for the {tap} {slot} latch"
+        points = re.findall(r"([0-9.]+)p \{vdd\*([01])\}", match.group(1))
+        if not points:
+            windows[slot] = None
+            continue
+        times = [float(time) * 1e-12 for time, _ in points]
+        windows[slot] = ((times[1] + times[2]) / 2, (times[3] + times[4]) / 2)
+    return windows
+
+
+@pytest.mark.parametrize("first, run_ui", [("a", 8), ("b", 8), ("a", 1), ("b", 1), ("a", 3)])
+def test_tap_sources_load_a_run_of_the_given_length(first, run_ui):
+    print(f"tap sources for a run of {run_ui} UI from slot {first.upper()}")
+    corner = {"vdd": 0.7}
+    text = "\n".join(model_bench.clocked_tap_sources(corner, ("main", first), run_ui))
+    windows = latch_windows(text, "main")
+    other = "b" if first == "a" else "a"
+    start = model_bench.launch_time(first)
+    period = model_bench.CLOCK_PERIOD
+    assert windows[first][0] == pytest.approx(start, abs=1e-15)
+    assert windows[first][1] - windows[first][0] == pytest.approx((run_ui + 1) // 2 * period, abs=1e-15)
+    if run_ui == 1:
+        assert windows[other] is None
+    else:
+        assert windows[other][0] == pytest.approx(start + period / 2, abs=1e-15)
+        assert windows[other][1] - windows[other][0] == pytest.approx(run_ui // 2 * period, abs=1e-15)
+
+    # The other taps hold 0
+    assert latch_windows(text, "pre") == {"a": None, "b": None}
+    assert latch_windows(text, "post") == {"a": None, "b": None}

@@ -24,19 +24,21 @@ where T is 40 ps and Δ is the UI mismatch (even UI minus odd UI) that the duty 
 
 The far end is a sum over taps and edges:
 
-    v(t) = Σ_tap I_tap(code) · Σ_m (x_tap,m − x_tap,m−1) · s_tap(t − t_m)
+    v(t) = Σ_tap I_tap(code) · Σ_m (x_tap,m − x_tap,m−1) · s_tap(t − t_m − ε_tap,m)
 
-where s_tap is the step response of the tap per ampere of tail current. It is built from the pulse response h_tap, which is the far-end response to one UI of +1 on the tap line, per ampere:
+where s_tap is the step response of the tap per ampere of tail current. It is built from the run response r_tap, which is the far-end response to a run of R = 8 UI of +1 on the tap line, per ampere. A run is a step less the same step R UI later, so:
 
-    s_tap(t) = Σ_k≥0 h_tap(t − k·T)
+    s_tap(t) = Σ_k≥0 r_tap(t − k·R·T)
 
-The pulse responses are held on a 1 ps grid (40 points a UI) for as many UIs as the pulse record needs (see Pulse record), and s is interpolated linearly between grid points because an odd slot can start between them. Past the end of the record, s repeats its last UI. The pre and post pairs are cross-wired in the driver, so their pulse responses are negative and no sign is added in the model.
+The edge shift ε_tap,m is the lone shift of the tap when the edge in slot m ends a run of one UI on that line, and 0 otherwise. A lone bit does not settle on the tap line, so the edge that ends it crosses early and the predriver passes that crossing on at full swing (see Tap pulses). An early edge acts before its line toggles in the live far end, which does no harm because nothing reaches the far end within the line's delay of about 1.2 ns (see Tap pulses for why the far-end runs start from zero).
 
-The superposition holds because the load (pad, lead, channel and far end) is linear, and the CML pairs switch their whole tail current, so the driver acts as a switched current into that load. The pulse is still taken from the transistors behind the real tap selector, so the selector's output edges and tap wire, the pairs' switching edges, the predriver delay and the drain capacitance on the pad are in it.
+The run responses are held on a 1 ps grid (40 points a UI) for as many UIs as the pulse record needs (see Pulse record), and s is interpolated linearly between grid points because an odd slot or a moved edge can start between them. Past the end of the record, s repeats its last UI. The pre and post pairs are cross-wired in the driver, so their responses are negative and no sign is added in the model.
+
+The superposition holds because the load (pad, lead, channel and far end) is linear, and the CML pairs switch their whole tail current, so the driver acts as a switched current into that load. The runs are still taken from the transistors behind the real tap selector, so the selector's output edges and tap wire, the pairs' switching edges, the predriver delay and the drain capacitance on the pad are in them. What the superposition leaves out is any dependence of an edge on the bits before it other than the lone shift.
 
 ## Eye and bathtub
 
-The far end is sampled at 40 phases a UI, centred on the eye. The centre is found once at the logic's reset codes and again at the chosen codes, as the phase of the largest inner height within a UI either side of the main cursor. The eye is measured over the bits of PRBS7 from the logic whose samples see the whole pulse record and whose later bits, as far as the main cursor's delay reaches, are still in the model's 416-bit record. That leaves 412 bits less the record and the main cursor's delay, each in whole UI (278 to 280 bits on the 14 dB line). At least 127 are required, and both ones and zeros.
+The far end is sampled at 40 phases a UI, centred on the eye. The centre is found once at the logic's reset codes and again at the chosen codes, as the phase of the largest inner height within a UI either side of the main cursor. The eye is measured over the bits of PRBS7 from the logic whose samples see the whole pulse record and whose later bits, as far as the main cursor's delay reaches, are still in the model's 416-bit record. That leaves 412 bits less the record and the main cursor's delay, each in whole UI (232 to 241 bits on the 14 dB line). At least 127 are required, and both ones and zeros.
 
 | Figure | Definition |
 |---|---|
@@ -60,9 +62,9 @@ benches/model_bench.py runs its block decks at the corner through $SIGNOFF_HEADE
 |---|---|---|
 | Tail current per code, each tap | current_pre.sp, current_main.sp, current_post.sp | One dc sweep a tap over its codes, the other two taps at code 0. The current is the supply current of the driver and the far end, less the current at code 0. A sweep that fails is run again downwards, then with looser absolute tolerances (abstol 0.1 nA, vntol 10 µV), and the bench fails when all four fail. |
 | Far-end noise | noise.sp | .noise of the differential far end, its output noise integrated from 1 MHz to 100 GHz, at the reset codes with the taps static |
-| Pulse at the pad | pulse_TAP_SLOT.sp, six runs | One transient for each tap in each of its two slots, at the reset codes (pre 2, main 20, post 8), behind the real selector, see below |
+| Run at the pad, lone shift | pad_TAP_SLOT.sp and lone_TAP_SLOT.sp, twelve runs | One transient of a run of 8 UI and one of a lone bit for each tap from each of its two slots, at the reset codes (pre 2, main 20, post 8), behind the real selector, see below |
 | Pad admittance | admittance.sp | .ac of the driver at the reset codes without the line, at 6.25 GHz, read as a conductance and a capacitance a side |
-| Pulse at the far end | far.sp | One line of the same channel a tap, driven at its input by the Norton equivalent of the pad pulse, into the far end, for 10.48 ns |
+| Run at the far end | far.sp | One line of the same channel a tap, driven at its input by the Norton equivalent of the pad run, into the far end, for 10.48 ns |
 | Duty path | duty.sp | Seven transients of clkgen, ffe_delay with its replica, and duty_detector, one for each trim code and SWAP value, see below |
 
 In the current and noise decks each tap line is driven by its own sel2, held static with its B input selected. With the A input selected, the main tap's current sweep at tt failed its first attempt at code 1 (trouble at node iref) and cost a second sweep.
@@ -71,34 +73,38 @@ In the current and noise decks each tap line is driven by its own sel2, held sta
 
 Each tap is pulsed behind the real tap source, a sel2 on CKD and CKBD from a real ck_delay, with its A and B inputs driven by two latch_hr cells as in ffe_delay: the A latch is open while CKD is low and the B latch while it is high. The clock wire carries the same eleven cells as in ffe_delay (the three tap selectors, the duty replica, six tap latches and a seventh latch that idles) and the stage's own wires (3.2 fF·wscale on CKD and CKBD, 0.8 fF·wscale on every latch output). CK and CKB come from the bench, from 0 to VDD with 10 ps edges (20 to 80 %) through 100 Ω and the 20 µm spine (4 fF·wscale), as in the ffe_delay bench. The ffe_delay page gives the CK to CKD delay at each corner. The tap sources run on their own supply, so the current decks read the driver alone.
 
-A run loads one latch with a 1 for one CK period, 50 ps after the CK edge of its slot and through 100 Ω with 10 ps edges, while every other latch holds 0. The tap line then makes one pulse of one UI, in the slot that CKD high selects (A) or the one that CKD low selects (B), and the other two taps stay low at their reference codes. The pad pulse is recorded for 1 ns from the zero crossing of the rising tap line, less its mean over the 60 ps before it, and must have settled to 1 % of its peak by the end, or the bench fails. Each run lasts 1.56 ns, so the reflection that comes back from the far end after about 2.4 ns never reaches its record. The bench fails when a tap line does not make exactly one pulse from low, of 0.5 to 1.5 UI, or when a pad pulse moves the pad by less than 1 mV.
+A run loads the latch of its first slot with a 1 for four CK periods, 50 ps after the CK edge of that slot and through 100 Ω with 10 ps edges, and the latch of the other slot likewise half a CK period later, while every other latch holds 0. The tap line then carries a run of 8 UI of +1 that starts in the slot that CKD high selects (A) or in the one that CKD low selects (B), and the other two taps stay low at their reference codes. The pad run is recorded for 1 ns from the zero crossing of the rising tap line, less its mean over the 60 ps before it, and must have settled to 1 % of its peak by the end, or the bench fails. Each run lasts 1.56 ns, so the reflection that comes back from the far end after about 2.4 ns never reaches its record. The bench fails when a tap line does not make exactly one pulse from low, of 7.5 to 8.5 UI, or when a pad run moves the pad by less than 1 mV.
 
-The model's pulse of a tap is the mean of its A and B pulses. Their widths differ by the duty error of CKD, which the bench clock leaves untrimmed, and the mean is one UI wide to first order. The trimmed duty error enters the model through the slot times instead. The widths at the tap line, taken at its zero crossings, are printed:
+The model's run of a tap is the mean of its runs from A and B, which hold four slots of each kind, so the duty error of CKD (which the bench clock leaves untrimmed) cancels. The trimmed duty error enters the model through the slot times instead. The tap line settles within the run, so the run is a whole step less the same step 8 UI later. A lone bit is not, and the model cannot take its step from one. With doubled wires at ss a lone bit reaches only 0.77 to 0.81 of the line's swing, and the predriver restores the swing but passes on the early crossing of the edge that ends it.
 
-| Corner | A and B slot widths of the pre, main and post lines (ps) |
-|---|---|
-| tt | 39.81 and 39.97, 39.80 and 39.96, 39.80 and 39.96 |
-| ss | 39.17 and 39.33, 39.08 and 39.25, 39.14 and 39.31 |
-| ff | 39.86 and 40.02, 39.86 and 40.02, 39.86 and 40.02 |
-| ss, wires doubled | 36.30 and 36.48, 36.32 and 36.50, 36.31 and 36.48 |
+The lone shift is measured in a second transient for each tap and slot (lone_TAP_SLOT.sp), which loads one latch for one CK period and makes a lone bit on the tap line. Its width at the zero crossings of the predriver output (GATE_TAPP − GATE_TAPN), less one UI, minus the width of the run at the same output less 8 UI, each the mean of slots A and B, is the tap's lone shift. The bench fails when a predriver output does not make exactly one pulse of the expected width, when a slot is missing, or when a shift is beyond a quarter UI, and the model stops when a tap lacks its shift or the shift is beyond a quarter UI. The bench prints the widths:
 
-The far end of a linear channel with a fixed far-end load is a linear function of its input voltage, so the far-end pulse is computed from the pad pulse in a second, passive deck. The pad pulse is taken with the whole channel and far end attached, so the driver sees the lane's own load, and the pulse run also records the current into each line. The far-end deck drives each line with that current plus what the pad's own conductance and capacitance draw at the pad voltage, into that conductance and capacitance. The pad then follows its record for the first nanosecond and afterwards terminates the line as the driver does, so the far end's reflection is absorbed at the pad as on the board and reaches the far end again at about 3.6 ns with its real size. A test compares this with one run of a linear pad, the whole line and the far end.
+| Corner | Lone bit at the predriver output in slots A and B, pre / main / post (ps) | Lone shift, pre / main / post (ps) |
+|---|---|---|
+| tt | 39.82 and 39.97 / 39.82 and 39.98 / 39.82 and 39.99 | −0.11 / −0.12 / −0.12 |
+| ss | 39.06 and 39.22 / 39.02 and 39.19 / 39.08 and 39.24 | −0.94 / −1.01 / −0.95 |
+| ff | 39.86 and 40.03 / 39.86 and 40.01 / 39.87 and 40.03 | −0.04 / −0.05 / −0.04 |
+| ss, wires doubled | 35.25 and 35.47 / 35.59 and 35.79 / 35.52 and 35.73 | −4.82 / −4.50 / −4.58 |
 
-Each pulse is divided by two (the tap moved from −1 to +1 and back) and by the tail current of its reference code, so the model scales it by the current of any code. Nothing is scaled by the swing that the tap line reaches, so a selector that falls short of the rails shows in the model. The tail current per unit falls as the code rises, because the tail node drops with the current:
+The runs of 8 UI measure 319.97 to 320.14 ps at the tap lines, and their widths at the predriver outputs differ from 8 UI by 0.2 ps at most, so nearly all of the shift is the lone bit's own. The lone deck stops 100 ps after the lone bit and its edges, so it costs about a third of a run's deck.
+
+The far end of a linear channel with a fixed far-end load is a linear function of its input voltage, so the far-end pulse is computed from the pad pulse in a second, passive deck. The pad pulse is taken with the whole channel and far end attached, so the driver sees the lane's own load, and the pulse run also records the current into each line. The far-end deck drives each line with that current plus what the pad's own conductance and capacitance draw at the pad voltage, into that conductance and capacitance. The pad then follows its record for the first nanosecond and afterwards terminates the line as the driver does, so the far end's reflection is absorbed at the pad as on the board and reaches the far end again at about 3.6 ns with its real size. Every source starts and ends at zero. The pad is already moving where the tap line crosses zero, and the deck's operating point held that first current (3.1 µA for the main tap at tt) as an offset of the far end (66.7 µV) until the pulse arrived, which put a step of that size at the very edge of every step response. A test compares this with one run of a linear pad, the whole line and the far end.
+
+Each run is divided by two (the tap moved from −1 to +1 and back) and by the tail current of its reference code, so the model scales it by the current of any code. Nothing is scaled by the swing that the tap line reaches, so a selector that falls short of the rails shows in the model. The tail current per unit falls as the code rises, because the tail node drops with the current:
 
 | Corner | Main, one unit at code 1 (mA) | Main, per unit at code 31 (mA) | Fall (%) | Full codes, pre / main / post (mA) |
 |---|---|---|---|---|
-| tt | 0.2611 | 0.2496 | 4.4 | 1.756 / 7.737 / 3.755 |
-| ss | 0.2530 | 0.2390 | 5.5 | 1.686 / 7.408 / 3.602 |
-| ff | 0.2659 | 0.2555 | 3.9 | 1.796 / 7.920 / 3.841 |
+| tt | 0.2598 | 0.2442 | 6.0 | 1.722 / 7.569 / 3.677 |
+| ss | 0.2539 | 0.2325 | 8.5 | 1.650 / 7.206 / 3.514 |
+| ff | 0.2646 | 0.2509 | 5.1 | 1.767 / 7.779 / 3.775 |
 
 These come from the model bench runs listed under Results (the current decks, transistors).
 
 ### Pulse record
 
-The far-end run lasts 10.48 ns from the rise of the tap line. The pulse record ends one whole UI after the last sample at or above 0.1 % of the pulse's peak (TAIL_FRACTION in benches/model_bench.py and model/bastap_model_pkg.sv), taken over all three taps, so every record has the same length. The run must go on for at least 20 UI past the record, which shows that the tail stays below the fraction, and the record may hold at most 240 UI, which leaves 127 eye bits in the model's 416-bit record while the main cursor lies within 45 UI of its edge. The model counts the eye bits again and stops below 127. The bench stops with the fraction still reached, and the UI where it was last reached, when either fails. The model stops as well when the last UI of a record it reads holds 0.1 % of the peak or more.
+The far-end run lasts 10.48 ns from the rise of the tap line. The pulse record ends one whole UI after the last sample at or above 0.1 % of the run's peak (TAIL_FRACTION in benches/model_bench.py and model/bastap_model_pkg.sv), taken over all three taps, so every record has the same length. The run must go on for at least 20 UI past the record, which shows that the tail stays below the fraction, and the record may hold at most 240 UI, which leaves 127 eye bits in the model's 416-bit record while the main cursor lies within 45 UI of its edge. The model counts the eye bits again and stops below 127. The bench stops with the fraction still reached, and the UI where it was last reached, when either fails. The model stops as well when the last UI of a record it reads holds 0.1 % of the peak or more.
 
-On the 14 dB line the record holds 100 to 102 UI, because the far end's reflection returns at about 3.6 ns with more than 0.1 % of the peak. The former record of 79 UI cut a tail that still held 0.67 % of the peak on the longer line of the design review (Design review, Review of the trained slice, T7).
+On the 14 dB line the record holds 139 to 148 UI, because the far end's reflection returns at about 3.6 ns with more than 0.1 % of the peak. The record of a run is longer than that of a lone pulse (100 to 102 UI), because a run carries more of the line's slow tail against its peak. The former record of 79 UI cut a tail that still held 0.67 % of the peak on the longer line of the design review (Design review, Review of the trained slice, T7).
 
 ### Duty path
 
@@ -163,7 +169,7 @@ After bring-up, the model records twelve words of PRBS7 from the logic (and one 
 
     tolerance = 50 µV + 2 · 0.001 · 0.016 · Σ_tap I_tap(code) · peak_tap
 
-The second term is about 3 µV at the chosen codes. The model prints the departure and the tolerance. On the runs under Results the departure was 0.3 to 6.0 µV.
+The second term is about 3 µV at the chosen codes. The model prints the departure and the tolerance. On the runs under Results the departure was 0.38 to 16.45 µV, the largest at ss, whose cause was not traced.
 
 Any list of settings passed to run_model is judged on the same record, and its eyes are returned in eye_mv.
 
@@ -171,7 +177,7 @@ Any list of settings passed to run_model is judged on the same record, and its e
 
 The model stops with an error when:
 
-- the parameter file is missing, garbled, incomplete or inconsistent (an unknown line, a short pulse, a current table that does not rise with the code, a pulse step other than 1 ps),
+- the parameter file is missing, garbled, incomplete or inconsistent (an unknown line, a short pulse, a current table that does not rise with the code, a pulse step other than 1 ps, a run length outside 1 to 16 UI or longer than the record allows, a tap without its lone shift or one beyond a quarter UI),
 - bring-up does not reach MISSION within 40000 WCK cycles,
 - the logic applies tap codes over 32 units, or its trim or swap is unknown after reset,
 - the trim ends at a rail without the fail flag,
@@ -180,43 +186,75 @@ The model stops with an error when:
 - a pulse record ends on a tail of 0.1 % of its peak or more,
 - the live far end departs from the superposition by more than its tolerance.
 
-benches/model_bench.py fails when a deck fails (it reads each log, because ngspice can exit 0 after an aborted run), when an output file is short or garbled, when a tap line makes no clean one-UI pulse or a pad pulse has not settled, when a far-end pulse does not fall below 0.1 % of its peak within 240 UI, when the model exits non-zero or prints a line it cannot parse, and when its own eye measurement on the model's samples differs from the model's.
+benches/model_bench.py fails when a deck fails (it reads each log, because ngspice can exit 0 after an aborted run), when an output file is short or garbled, when a tap line makes no clean run of 8 UI or a pad run has not settled, when a predriver output makes no clean lone bit or its lone shift is beyond a quarter UI, when a far-end pulse does not fall below 0.1 % of its peak within 240 UI, when the model exits non-zero or prints a line it cannot parse, and when its own eye measurement on the model's samples differs from the model's.
 
 ## Results
 
-All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells), on revision 3621b57 with the changes of this work. Each run is `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/pul_model_CORNER`, and `--at wscale=2 --out build/runs/pul_model_ss_w2` for doubled wires, which runs `benches/lane.py --model` on the 14 dB line.
+All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells), on revision bbabfd6 with the changes of this work. Each run is `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/agr_final_model_CORNER`, and `--at wscale=2 --out build/runs/agr_final_model_ss2` for doubled wires, which runs `benches/lane.py --model` on the 14 dB line.
 
 | Figure | tt | ss | ff | ss, wires doubled |
 |---|---|---|---|---|
-| Chosen codes (pre / main / post) | 1 / 22 / 9 | 1 / 22 / 9 | 1 / 22 / 9 | 1 / 22 / 9 |
-| eye_height_mv (at least 35) | 91.35 | 90.02 | 88.67 | 88.64 |
-| eye_width_ui | 0.888 | 0.883 | 0.890 | 0.891 |
-| bathtub_width_ui at 1e-12 (estimate) | 0.779 | 0.772 | 0.779 | 0.781 |
+| Chosen codes (pre / main / post) | 1 / 22 / 9 | 2 / 21 / 9 | 1 / 22 / 9 | 1 / 21 / 10 |
+| eye_height_mv (at least 35) | 90.49 | 89.65 | 88.14 | 84.72 |
+| eye_width_ui | 0.883 | 0.879 | 0.882 | 0.903 |
+| bathtub_width_ui at 1e-12 (estimate) | 0.772 | 0.771 | 0.769 | 0.795 |
 | noise_mv (driver 0.248 / 0.270 / 0.232 / 0.270 mV with 0.5 mV at the receiver) | 0.558 | 0.568 | 0.551 | 0.568 |
-| Far-end pulse peak per mA, pre / main / post (mV) | −10.81 / 10.62 / −10.64 | −11.26 / 10.91 / −10.97 | −10.20 / 10.08 / −10.08 | −10.54 / 10.17 / −10.24 |
-| Pulse record (UI) | 101 | 102 | 100 | 101 |
-| Live far end against the superposition (µV, about 53 allowed) | 0.30 | 6.02 | 2.14 | 3.36 |
+| Far-end peak of the one-UI pulse per mA, pre / main / post (mV) | −10.83 / 10.64 / −10.66 | −11.42 / 11.07 / −11.12 | −10.22 / 10.09 / −10.10 | −11.50 / 11.04 / −11.11 |
+| Lone shift of the main tap (ps) | −0.12 | −1.01 | −0.05 | −4.50 |
+| Pulse record (UI) | 143 | 139 | 148 | 139 |
+| Live far end against the superposition (µV, about 55 allowed) | 0.38 | 16.45 | 1.98 | 10.70 |
 | trim_step_ps | 0.125 | 0.283 | 0.081 | 0.424 |
 | mismatch_code64_ps | −0.533 | 1.365 | −0.704 | 3.368 |
 | replica_skew_ps | −2.82 | −8.22 | −1.11 | −22.51 |
 | Trim code and UI mismatch after both locks | 68, −0.032 ps | 60, +0.233 ps | 73, +0.027 ps | 56, −0.023 ps |
-| Bits in the eye | 279 | 278 | 280 | 279 |
+| Bits in the eye | 237 | 241 | 232 | 241 |
 
-The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no other jitter than the ISI and duty mismatch in the waveform. It is an estimate over 278 to 280 bits, not a measured error rate. The eye takes fewer bits than with the former 79-UI record (304), because the first eye bit must see the whole record and the last must leave the main cursor's delay in the bit record (see Eye and bathtub).
+The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no other jitter than the ISI, the lone shift and the duty mismatch in the waveform. It is an estimate over 232 to 241 bits, not a measured error rate. The eye takes fewer bits than with the former one-UI pulses (278 to 280), because the record of a run is longer (see Pulse record).
 
-With the pulses taken behind the real selector instead of a bench source sized as its output stage, the chosen codes stay 1, 22, 9 at tt and ff and move from 2, 21, 9 to 1, 22, 9 at ss. The eye moves from 90.7, 89.3 and 88.5 mV (the model of the CI run of revision 6dd0c82) to 91.35, 90.02 and 88.67 mV at tt, ss and ff. The transistor lane of that CI run gave 88.5, 86.7 and 86.8 mV at the chosen codes with TRIM at code 64, so the model now reads 3.2, 3.8 and 2.2 % high at tt, ss and ff against those runs.
+Against the transistor lane with TRIM at code 64 (the CI run of revision 6dd0c82 at ss and ff, and a recent lane run at tt with TRIM at code 68), the model reads 1.6 % high at tt (90.49 against 89.1 mV), 3.4 % high at ss (89.65 against 86.7 mV at pre 2, main 21, post 9) and 1.5 % high at ff (88.14 against 86.8 mV). Those lanes ran the same codes that the model chooses now. With doubled wires see the next section.
 
-### Doubled wires
+## Agreement with doubled wires
 
-With every wire doubled at ss, the selector's output edges slow, each isolated tap pulse narrows from about 39.2 ps to 36.4 ps at the tap line, and the far-end pulses fall by 7 %. The eye falls far less, from 90.02 to 88.64 mV, because the narrower pulse carries less intersymbol interference as well as a smaller cursor. Taking the pulse behind the real selector therefore does not close the gap that the design review found (Design review, Review of the trained slice, T6):
+The project holds the model's eye within 20 % of the transistor lane's at the chosen codes with every wire load doubled at ss (model_agreement_wires_doubled). With the model of revision bbabfd6 the lane's eye was 71.62 mV at pre 1, main 22, post 9, while the model gave 88.64 mV (build/runs/agr_model_ss2), only 1.38 mV under its eye with normal wires (90.02 mV in build/runs/pul_model_ss).
 
-| Run (ss, wires doubled, chosen codes 1 / 22 / 9) | TRIM | Eye height (mV) | Model against it |
+### Where the lane loses its eye
+
+The lane was run at ss with the codes 1, 22, 9 and TRIM at code 64, with probes on the tap lines, the predriver outputs and the pad (`benches/lane.py --codes 1,22,9 --trim 64 --probe ...` under the environment that signoff gives the lane at ss, with wscale set in its header). The table gives the far end at the lane's decision phase by the pattern of a bit and its neighbours (build/runs/agr_ss1 and agr_ss2, and the model's samples in build/runs/agr_model_ss2).
+
+| Figure (ss, codes 1 / 22 / 9) | Lane, wires at 1 | Lane, wires doubled | Model of revision bbabfd6, wires doubled |
 |---|---|---|---|
-| Model, build/runs/pul_model_ss_w2 | 56 from both locks | 88.64 | |
-| Transistor lane of the CI run of revision 6dd0c82 | 64 | 71.65 | +23.7 % |
-| Transistor lane, `signoff sim signoff/bastap.toml lane --corner ss --at wscale=2` on revision 5759ba7 with the model of this work | 56 | 53.96 (0.702 UI, 0 errors in 128 bits) | +64.3 % |
+| Eye height (mV) | 83.88 | 71.62 | 88.64 |
+| Lone 1 (010), mean and lowest (mV) | 45.9, 39.8 | 42.5, 34.8 | 47.6, 43.2 |
+| Run of ones (111), mean (mV) | 58.9 | 58.9 | 53.5 |
+| Lone bit on the tap line, share of the line's swing | 0.94 to 0.95 | 0.77 to 0.81 | 0.77 (bench) |
+| Lone bit at the predriver output, share of its swing | 0.99 to 1.00 | 0.96 to 0.99 | |
+| Edge after a one-UI run at the predriver outputs, against one after a longer run (ps) | −0.77 to −0.88 | −3.68 to −3.89 | not modelled |
 
-The second lane run holds TRIM at the code that the logic found on the model, and its eye is 17.7 mV smaller than at code 64. The model's duty path is a straight line through codes 0, 64 and 127 (0.424 ps a code here), while the trim's own step reaches 1.53 ps at ss with doubled wires (signoff/pending, dcc_trim_wires_doubled), and the model's two locks sit at codes 109 and 3, so code 56 probably leaves the lane with a larger UI mismatch than code 64. The lane's UI mismatch at code 56 was not measured. Besides the trim, the model leaves out the data-dependent tap jitter (a spread of 9.7 ps of clock-to-tap delays at ss with doubled wires on the ffe_delay page) and the difference between rising and falling tap edges, which shortens every isolated 1 and lengthens every isolated 0 by about 3.6 ps. Both need terms that depend on the bits, not only on the tap codes.
+The lane loses its eye in the lone bits. With doubled wires the sel2 output stage cannot bring a lone bit to the rails of the doubled tap wire and the predriver input, so the edge that ends it starts from 0.8 of the swing and crosses early. The predriver restores the swing, so the lone bit reaches the CML pairs at full swing but 3.7 to 3.9 ps narrow, while an edge after a run of two UI or more moves by 0.3 ps at most. A narrower bit at full swing is a shift in time, not a smaller pulse, so no single pulse shape serves both the lone bit and the run. The model summed the lone pulse into its step response, which read the lone bits about right but left a run of three ones 9 % short (53.5 against 58.9 mV), and with it the tail of intersymbol interference that closes the lane's eye. The CKD phases themselves stayed balanced at the selectors (the differential crossing of CKD and CKBD gave a high time 0.14 ps shorter than the low time with doubled wires and 0.55 ps with normal wires).
+
+To find which wires cost the eye, the same lane was run with wscale 2 on one group of wires at a time, by a copy of the netlists with those wire loads doubled:
+
+| Wires doubled (ss, codes 1 / 22 / 9, TRIM 64) | Eye height (mV) | Edge after a one-UI run, main predriver (ps) | Run folder |
+|---|---|---|---|
+| None | 83.88 | −0.88 | build/runs/agr_ss1 |
+| Clock (ckbuf, dcc_trim, div2_tspc, ck_delay, CK spine, CKD wire) | 84.11 | | build/runs/agr_split_clock |
+| Driver (predrv, cml_pair, tail_unit, bias, term_pad, driver wires, pad lead) | 82.87 | −1.07 | build/runs/agr_split_driver |
+| Delay stage data (latch_hr, sel2, latch wires, tap lines, replica line) | 76.03 | −2.97 | build/runs/agr_split_delay |
+| All | 71.62 | −3.68 | build/runs/agr_ss2 |
+
+The delay stage's own wires cost most of the eye, and the driver's add to it, because the doubled predriver input wires load the same tap line.
+
+### Attempts
+
+| Attempt | Model change | Run of the model (ss, wires doubled) | Model's codes | Model eye (mV) | Lane eye at those codes, TRIM 64 (mV) | Model against the lane |
+|---|---|---|---|---|---|---|
+| 1 | Lone pulses taken behind real latch_hr and sel2 cells on a real ck_delay (revision bbabfd6) | build/runs/agr_model_ss2 | 1 / 22 / 9 | 88.64 | 71.62 (build/runs/agr_ss2) | +23.7 % |
+| 2 | Step responses from runs of 8 UI instead of sums of lone pulses | build/runs/agr_a2_model_ss2 | 2 / 21 / 9 | 88.52 | 77.68 (build/runs/agr_a2_lane_ss2_2_21_9) | +14.0 % |
+| 3 | Attempt 2 and the lone shift, measured per tap at the predriver output | build/runs/agr_final_model_ss2 | 1 / 21 / 10 | 84.72 | 81.52 (build/runs/agr_a3_lane_ss2_1_21_10) | +3.9 % |
+
+Attempt 2 raised the settled far end of a long run from 63.84 to 72.22 mV at pre 1, main 22, post 9, but it also gave every lone bit its full width, so its eye barely moved. It chose pre 2, main 21, post 9 and met the limit there (+14.0 %), but at pre 1, main 22, post 9 it still read 87.96 mV against 71.62 mV (+22.8 %), so its agreement rested on the setting and not on the lone bits (the eyes of a setting that the model did not choose come from the model binary run again on that run's parameter file with the setting listed). Attempts 1 and 2 were run on the code of their own attempt. Attempt 3 keeps the step of attempt 2 and moves the edge that ends a lone bit by the shift that the bench measures (−4.82, −4.50 and −4.58 ps for pre, main and post at ss with doubled wires). At pre 1, main 22, post 9 it reads 76.12 mV against 71.62 mV (+6.3 %). It also finds that a larger post tap serves the doubled wires better, and chooses pre 1, main 21, post 10, at which the transistor lane's eye is 81.52 mV instead of 71.62 mV. With normal wires the model gave 91.35, 90.02 and 88.67 mV at tt, ss and ff in attempt 1 (build/runs/pul_model_CORNER, all at pre 1, main 22, post 9), 90.15, 89.06 and 87.50 mV in attempt 2 (build/runs/agr_a2_model_CORNER, pre 2, main 21, post 9 at ss, whose model binary was run again on the run's parameter file with a lone shift of 0, which is attempt 2's arithmetic), and 90.49, 89.65 and 88.14 mV in attempt 3, within 3.4 % of the transistor lanes (see Results). The lone shift there is at most 1.01 ps.
+
+In these runs attempt 3 is within the limit, at +3.9 %. The row itself was not judged, because the lane bench (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=2`) was not run with this model. The lane bench holds TRIM at the trim code that the logic finds on the model, which is 56 here, and a lane at code 56 gave 53.96 mV and 0.702 UI at pre 1, main 22, post 9 (revision 5759ba7). The model's duty path takes the mismatch of CKD from single-ended crossings at VDD/2 (+3.37 ps at code 64 with doubled wires), while the differential crossings of CKD and CKBD that the selectors see gave −0.14 ps in the lane at code 64 (+3.51 ps single-ended at CKD, +4.07 ps at CKBD). The row's figure therefore depends on the trim code that the lane runs at. At code 65 the lane gave 82.67 mV at pre 1, main 21, post 10 (build/runs/agr_a3_lane_ss2_1_21_10_t65), 2.5 % under the model.
 
 ## Agreement with the transistor lane
 
@@ -240,18 +278,18 @@ The model reads slightly high at every setting, which fits its ideal tap alignme
 
 ## Planted fault
 
-tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.sp in the same sense as the main pair, so the post tap adds to the cursor. The model bench then measures a post pulse of the main pulse's sign, the search drops the post tap, and the eye closes to 29.13, 28.06 and 29.04 mV at tt, ss and ff (pre 4, main 28, post 0 at each), under the 35 mV of model_eye_height. These figures come from `signoff sim signoff/bastap.toml model --corner CORNER` on a copy of revision 3621b57 with the changes of this work and the patch applied, outside the fault check of signoff run.
+tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.sp in the same sense as the main pair, so the post tap adds to the cursor. The model bench then measures a post pulse of the main pulse's sign, the search drops the post tap, and the eye closes to 29.13, 28.06 and 29.04 mV at tt, ss and ff (pre 4, main 28, post 0 at each), under the 35 mV of model_eye_height. These figures come from `signoff sim signoff/bastap.toml model --corner CORNER` on a copy of revision 3621b57 with the changes of this work and the patch applied, outside the fault check of signoff run. With the runs of 8 UI and the lone shift, the same patch on a copy of revision bbabfd6 with the changes of this work gave 28.81 mV at tt (pre 4, main 28, post 0), and ss and ff were not run.
 
 ## CPU time
 
 | Run | Block decks (CPU s) | Model (CPU s) | Whole bench (s) |
 |---|---|---|---|
-| tt | 216 (current 49, noise 1, pulse 128, admittance 1, far end 7, duty 30) | 3.3 | 220 |
-| ss | 189 (current 37, noise 1, pulse 118, admittance 1, far end 8, duty 25) | 3.3 | 192 |
-| ff | 197 (current 64, noise 1, pulse 101, admittance 0, far end 7, duty 23) | 2.5 | 199 |
-| ss, wires doubled | 175 (current 43, noise 1, pulse 100, admittance 1, far end 7, duty 24) | 3.0 | 178 |
+| tt | 265 (current 72, noise 1, pulse 158, admittance 1, far end 7, duty 26) | 3.0 | 269 |
+| ss | 238 (current 59, noise 1, pulse 150, admittance 1, far end 7, duty 21) | 2.8 | 242 |
+| ff | 267 (current 81, noise 1, pulse 152, admittance 1, far end 8, duty 24) | 3.5 | 271 |
+| ss, wires doubled | 201 (current 43, noise 1, pulse 129, admittance 0, far end 7, duty 20) | 2.3 | 203 |
 
-These are the runs under Results, two at a time on a machine with two cores for them. The six pulse runs (100 to 128 CPU s) take most of the block time, because they carry 180 devices of ck_delay, latches and selectors beside the driver, where the former bench source had 24. The whole bench costs about twice the former 85 to 104 CPU s. The tail current sweeps (37 to 64 CPU s) are slow because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 45 CPU s) and never inside a bench.
+These are the runs under Results, three at a time on a machine with three cores for them. The six runs of 8 UI and the six lone bits (150 to 158 CPU s) take most of the block time, because they carry 180 devices of ck_delay, latches and selectors beside the driver. The lone decks stop 100 ps after their bit, so the six of them add about a third to the former six pulse runs (100 to 128 CPU s). The tail current sweeps (59 to 81 CPU s) are slow because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 40 CPU s) and never inside a bench.
 
 ## Running the model
 
@@ -267,29 +305,29 @@ The line is the project's own 14 dB line unless BASTAP_CHANNEL_LENGTH gives anot
 
 ## A longer line
 
-`make model_long_line` runs the tap search at tt on a line 1.25 times as long as the project's own, about 225 mm, with BASTAP_CHANNEL_LENGTH=1.25 (run folder build/model_long_line/signoff). It first runs the deck of the channel bench at that length with plain ngspice (build/model_long_line/channel.sp). On revision 3621b57 with the changes of this work it gave:
+`make model_long_line` runs the tap search at tt on a line 1.25 times as long as the project's own, about 225 mm, with BASTAP_CHANNEL_LENGTH=1.25 (run folder build/model_long_line/signoff). It first runs the deck of the channel bench at that length with plain ngspice (build/model_long_line/channel.sp). The model figures below come from the same model run, `BASTAP_CHANNEL_LENGTH=1.25 signoff sim signoff/bastap.toml model --corner tt --out build/runs/agr_final_long_line`, on revision bbabfd6 with the changes of this work, and the line's losses and delay from the channel deck of `make model_long_line` on revision 3621b57, which this work does not change.
 
-| Figure | 14 dB line (build/runs/pul_model_tt) | Line 1.25 times as long |
+| Figure | 14 dB line (build/runs/agr_final_model_tt) | Line 1.25 times as long |
 |---|---|---|
 | Loss at 12.5 GHz between 50 Ω ports (dB) | 14.00 | 17.58 |
 | Loss at 12.5 GHz into the far end's 150 fF (dB) | 14.35 | 17.91 |
 | Delay at 6.25 GHz (ns) | 1.20 | 1.50 |
-| Main cursor after its edge (ps) | 1256 | 1559 |
-| Pulse record (UI) | 101 | 122 |
-| Far-end main pulse peak per mA (mV) | 10.62 | 8.67 |
+| Main cursor after its edge (ps) | 1257 | 1560 |
+| Pulse record (UI) | 143 | 154 |
+| Far-end main peak of the one-UI pulse per mA (mV) | 10.64 | 8.69 |
 | Chosen codes (pre / main / post) | 1 / 22 / 9 | 3 / 20 / 9 |
-| eye_height_mv | 91.35 | 60.30 |
-| eye_width_ui | 0.888 | 0.843 |
-| bathtub_width_ui at 1e-12 (estimate) | 0.779 | 0.720 |
-| Bits in the eye | 279 | 251 |
-| Live far end against the superposition (µV) | 0.30 | 0.25 |
+| eye_height_mv | 90.49 | 60.25 |
+| eye_width_ui | 0.883 | 0.842 |
+| bathtub_width_ui at 1e-12 (estimate) | 0.772 | 0.719 |
+| Bits in the eye | 237 | 219 |
+| Live far end against the superposition (µV) | 0.38 | 0.25 |
 
 The loss of the 14 dB line is from `signoff sim signoff/bastap.toml channel --corner tt --out build/runs/pul_channel_tt`. The longer line's eye comes from the model alone. No transistor lane was run on it.
 
 ## Limits
 
 - Each tap's pulse is taken behind its own selector and latches, not through the seven-latch chain of ffe_delay, and is timed from the rise of its own line, so the model has no tap skew between the selectors and no data-dependent selector jitter.
-- A tap edge is the same whichever way it goes, so a rising edge that lags the falling one (about 3.6 ps at the tap line at ss with doubled wires) is modelled as a narrower pulse for every symbol, not as a shorter 1 and a longer 0.
+- An edge moves only by whether it ends a one-UI run. The lone shift is measured on a lone bit after a settled run, so it is larger than the mean shift in the lane, where some lone bits follow short runs (−4.50 ps in the bench against −3.68 ps in the lane for the main tap at ss with doubled wires). Rising and falling edges are treated alike, which the lane bears out (its lone 1s and lone 0s at the predriver outputs are equally wide within about 1 ps).
 - The far-end deck terminates the line at the pad with the conductance and capacitance of the driver at 6.25 GHz, so the second reflection of each pulse is modelled with that single-frequency admittance.
 - The pulse is taken at the reset codes and scaled by current, so a change of the pulse shape with the code is not modelled.
 - The bias line's slow response to a pulse (about 0.2 mV at the pad after 1 ns) is kept only within the 1 ns window.
