@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """bastap real-number model bench"""
 
+import fcntl
+import hashlib
 import math
 import os
+import pickle
 import re
 import resource
 import subprocess
@@ -1142,6 +1145,71 @@ def simulate_blocks(corner, folder):
     }
 
 
+# Shared block simulations
+
+# The lane and the model bench run the same block decks at a corner, so the first run keeps its
+# parameters under a key of every input that the decks read, and a run with the same key waits for
+# it and takes them instead of simulating the blocks again.
+BLOCKS_FOLDER = ROOT / "build" / "model_blocks"
+BLOCKS_FORMAT = 1
+
+
+def _netlist_text(path):
+    # Drop comment lines, which name the bench that the netlist was written for
+    lines = Path(path).read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
+
+
+def blocks_key(corner):
+    """Hash of everything that the block decks read at a corner."""
+    digest = hashlib.sha256()
+
+    def add(label, text):
+        digest.update(f"{label}\0{len(text)}\0".encode())
+        digest.update(text.encode())
+
+    add("format", str(BLOCKS_FORMAT))
+    for name in ("corner", "process", "vdd"):
+        add(name, str(corner[name]))
+    add("header", Path(corner["header"]).read_text())
+    add("netlist", _netlist_text(corner["netlist"]))
+    for path in sorted((ROOT / "spice").glob("*.sp")):
+        add(f"spice/{path.name}", path.read_text())
+    add("bench", Path(__file__).read_text())
+    add("channel", repr(channel_length()))
+    add("pdk", os.environ.get("PDK_ROOT", ""))
+    return digest.hexdigest()[:24]
+
+
+def shared_blocks(corner, folder, simulate=None):
+    """The block parameters at the corner, simulated here or taken from a run with the same inputs."""
+    simulate = simulate or simulate_blocks
+    BLOCKS_FOLDER.mkdir(parents=True, exist_ok=True)
+    key = blocks_key(corner)
+    stored = BLOCKS_FOLDER / f"{key}.pickle"
+    with open(BLOCKS_FOLDER / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            try:
+                with open(stored, "rb") as handle:
+                    kept = pickle.load(handle)
+                parameters, origin = kept["parameters"], kept["folder"]
+                if kept["format"] != BLOCKS_FORMAT or parameters["corner"] != corner["corner"]:
+                    raise ValueError("another format or corner")
+            except Exception as error:
+                raise ModelError(f"the kept block parameters {stored} are unreadable ({error}); "
+                                 "delete the file to simulate the blocks again") from None
+            print(f"model: block simulations taken from {origin} (same inputs, key {key})", flush=True)
+            (folder / "blocks_from.txt").write_text(f"{origin}\n{key}\n")
+            return parameters, True
+        parameters = simulate(corner, folder)
+        partial = stored.with_suffix(".partial")
+        with open(partial, "wb") as handle:
+            pickle.dump({"format": BLOCKS_FORMAT, "folder": str(folder), "parameters": parameters}, handle)
+        partial.replace(stored)
+        return parameters, False
+
+
 # Model run
 
 
@@ -1178,10 +1246,11 @@ def run_model(corner, folder, settings):
     settings = [check_setting(setting) for setting in settings]
     started = time.time()
 
-    parameters = simulate_blocks(corner, folder)
-    parameters["settings"] = settings
+    parameters, reused = shared_blocks(corner, folder)
+    parameters = dict(parameters, settings=settings)
     write_parameters(folder / "model.parameters", parameters)
-    print(f"model: block simulations took {sum(parameters['cpu'].values()):.0f} CPU s ("
+    print(f"model: block simulations took {sum(parameters['cpu'].values()):.0f} CPU s"
+          + (" in the run that made them" if reused else "") + " ("
           + ", ".join(f"{name} {cpu:.0f}" for name, cpu in parameters["cpu"].items()) + ")", flush=True)
 
     model_cpu, text = run_binary(folder)
@@ -1233,7 +1302,8 @@ def run_model(corner, folder, settings):
         "tap_difference_ps": parameters["duty"]["tap_difference_ps"],
         "channel_length": parameters["channel_length"],
         "pulse_record_ui": parameters["record_ui"],
-        "block_cpu_s": sum(parameters["cpu"].values()),
+        "block_cpu_s": 0.0 if reused else sum(parameters["cpu"].values()),
+        "blocks_reused": int(reused),
         "model_cpu_s": model_cpu,
     }
     print(f"model: {corner['corner']} done in {time.time() - started:.0f} s", flush=True)

@@ -913,3 +913,68 @@ def test_tap_sources_load_a_run_of_the_given_length(first, run_ui):
     # The other taps hold 0
     assert latch_windows(text, "pre") == {"a": None, "b": None}
     assert latch_windows(text, "post") == {"a": None, "b": None}
+
+
+# Shared block simulations
+
+def shared_corner(tmp_path, cells="* The cells of bench model\nXa a b cell\n"):
+    (tmp_path / "header.spice").write_text("* ss\n.temp 125\n.param wscale=1\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    return {"corner": "ss", "process": "ss", "vdd": 0.665, "header": tmp_path / "header.spice",
+            "netlist": tmp_path / "cells.spice"}
+
+
+def test_block_key_follows_the_inputs_and_not_the_bench_name(tmp_path, monkeypatch):
+    print("model: block key against changed inputs")
+    monkeypatch.delenv(model_bench.CHANNEL_LENGTH_VARIABLE, raising=False)
+    corner = shared_corner(tmp_path)
+    key = model_bench.blocks_key(corner)
+    (tmp_path / "cells.spice").write_text("* The cells of bench lane\nXa a b cell\n")
+    assert model_bench.blocks_key(corner) == key
+    (tmp_path / "cells.spice").write_text("* The cells of bench lane\nXa a c cell\n")
+    assert model_bench.blocks_key(corner) != key
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\nXa a b cell\n")
+    (tmp_path / "header.spice").write_text("* ss\n.temp 125\n.param wscale=2\n")
+    assert model_bench.blocks_key(corner) != key
+    (tmp_path / "header.spice").write_text("* ss\n.temp 125\n.param wscale=1\n")
+    assert model_bench.blocks_key(corner) == key
+    monkeypatch.setenv(model_bench.CHANNEL_LENGTH_VARIABLE, "1.25")
+    assert model_bench.blocks_key(corner) != key
+
+
+def test_blocks_are_simulated_once_for_the_same_inputs(tmp_path, monkeypatch):
+    print("model: two runs with the same inputs share one block simulation")
+    monkeypatch.delenv(model_bench.CHANNEL_LENGTH_VARIABLE, raising=False)
+    monkeypatch.setattr(model_bench, "BLOCKS_FOLDER", tmp_path / "kept")
+    calls = []
+
+    def simulate(corner, folder):
+        calls.append(folder)
+        return {"corner": corner["corner"], "pulse": {"main": np.arange(3.0)}, "cpu": {"pulse": 5.0}}
+
+    corner = shared_corner(tmp_path)
+    first, second = tmp_path / "model", tmp_path / "lane"
+    first.mkdir()
+    second.mkdir()
+    made, reused = model_bench.shared_blocks(corner, first, simulate)
+    assert not reused and calls == [first]
+    taken, reused = model_bench.shared_blocks(corner, second, simulate)
+    assert reused and calls == [first]
+    assert np.array_equal(taken["pulse"]["main"], made["pulse"]["main"])
+    assert str(first) in (second / "blocks_from.txt").read_text()
+
+    # Another wire scale simulates again
+    (tmp_path / "header.spice").write_text("* ss\n.temp 125\n.param wscale=2\n")
+    _, reused = model_bench.shared_blocks(corner, second, simulate)
+    assert not reused and calls == [first, second]
+
+
+def test_garbled_kept_blocks_fail(tmp_path, monkeypatch):
+    print("model: a garbled file of kept block parameters")
+    monkeypatch.delenv(model_bench.CHANNEL_LENGTH_VARIABLE, raising=False)
+    monkeypatch.setattr(model_bench, "BLOCKS_FOLDER", tmp_path / "kept")
+    corner = shared_corner(tmp_path)
+    (tmp_path / "kept").mkdir()
+    (tmp_path / "kept" / f"{model_bench.blocks_key(corner)}.pickle").write_bytes(b"not a pickle")
+    with pytest.raises(model_bench.ModelError, match="unreadable"):
+        model_bench.shared_blocks(corner, tmp_path, lambda corner, folder: {})
