@@ -160,7 +160,7 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
      - The lane held TRIM at 64 with SWAP clear and dropped the trim code that the logic found on the model, so every lane ran untrimmed while the model's eye was taken at its trimmed residual.
      - model_agreement compared unlike cases
      - The lane's TRIM pins carry the logic's trim code from the model at the same corner and wscale (the mean of its two locks), and the lane prints trim_code. ``--codes`` runs the model for the code unless ``--trim`` gives one.
-     - tests/test_lane.py sets codes 73, 60, 0 and 127 on the TRIM pins with the top's pins in both orders, and codes out of range fail. The lane at every corner prints trim_code (TRIM_RESULTS).
+     - tests/test_lane.py sets codes 73, 60, 0 and 127 on the TRIM pins with the top's pins in both orders, and codes out of range fail. The lane at every corner prints trim_code (the README gives the codes of the last CI run).
    * - T2
      - The duty row passes by count, not at 3σ. At ss the 16 seeds give \|mean\| + 3σ of 4.06 ps against 3 ps, and the bench runs the main tap alone.
      - The binding duty row fails for a few percent of parts
@@ -185,7 +185,7 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
      - The model missed the doubled-wire loss by 24 % at ss, because each tap's pulse was driven from a bench stand-in for the selector, and the lane skipped the comparison when wscale was not 1.
      - The doubled-wire margins could not be read from the model
      - Each tap's pulse is taken behind real latch_hr and sel2 cells on a real ck_delay, with the tap wires, in its A and its B slot, and the lane compares the chosen codes with doubled wires.
-     - The project's own row model_agreement_wires_doubled (lane.model_error_wires_doubled_pct at most 20 % at ss with wscale 2). AGREEMENT_RESULT
+     - The project's own row model_agreement_wires_doubled (lane.model_error_wires_doubled_pct at most 20 % at ss with wscale 2). Moving the pulses behind the real cells left the model 23.7 % high. The lane showed that with doubled wires a lone bit leaves the predriver 3.7 to 3.9 ps narrow at full swing, so the model now builds its step responses from runs of 8 UI and moves the edge that ends a lone bit by the shift that its bench measures (doc/failures/model_lone_bit_narrowing.md). The lane bench at ss with wscale 2 then gave 82.67 mV against the model's 84.39 mV at pre 1, main 21, post 10 and trim 65, 2.1 % (build/runs/c_lane_ss_w2 on revision 01855f0).
    * - T7
      - On a longer board line the model stopped on its own superposition check, because its 79-UI pulse record cut a tail that still held 0.67 % of the peak.
      - A board team could not read taps and eyes for another channel
