@@ -18,6 +18,9 @@ import numpy as np
 from scipy.special import erfc, erfcinv
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lane import clock_source  # noqa: E402
 MODEL_BINARY = ROOT / "build" / "model" / "bastap_model"
 
 UI = 40e-12
@@ -445,14 +448,6 @@ def low_drive():
     return ("{vdd}", "0")
 
 
-def clock_wave(name, node, inverted):
-    # A B-source trapezoid has the edges of a PULSE without its breakpoints
-    phase = f"(time-{CLOCK_EDGE / 2:.6g})/{CLOCK_PERIOD:.6g}+0.25"
-    wrapped = f"({phase}-floor({phase}))"
-    level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CLOCK_PERIOD / CLOCK_EDGE:.6g}))"
-    return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
-
-
 def launch_time(slot):
     """Time at which the pulsed latch input rises, LATCH_LAUNCH after the CK edge of its slot."""
     at = CLOCK_EDGE / 2 + SETTLE_CYCLES * CLOCK_PERIOD + LATCH_LAUNCH
@@ -480,7 +475,7 @@ def clocked_tap_sources(corner, pulsed, run_ui=RUN_UI):
     periods = {first: (run_ui + 1) // 2, other: run_ui // 2}
 
     # Bench CK and CKB through 100 ohm, with the top-level spine and the stage's own wire
-    lines = [clock_wave("Bck", "ck_src", False), clock_wave("Bckb", "ckb_src", True),
+    lines = [clock_source("Bck", "ck_src", False), clock_source("Bckb", "ckb_src", True),
              f"Rck ck_src ck {CLOCK_SOURCE_OHMS}", f"Rckb ckb_src ckb {CLOCK_SOURCE_OHMS}",
              f"Cspine_ck ck 0 {{{CK_SPINE}}}", f"Cspine_ckb ckb 0 {{{CK_SPINE}}}",
              f"Cstage_ck ck 0 {{{STAGE_CK}}}", f"Cstage_ckb ckb 0 {{{STAGE_CK}}}", ""]
