@@ -17,41 +17,43 @@ bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed 
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 6dd0c82, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF PASS`, exit 0). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, from the routed logic or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise. doc/datasheet.md gives the same figures with the slice's ports, registers, bring-up, power budget and plots.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 73fccc4, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF PASS`, exit 0). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, from the routed logic or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise. doc/datasheet.md gives the same figures with the slice's ports, registers, bring-up, power budget and plots.
 
 | Row (the specification's limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | transistors |
-| Far-end eye height, chosen taps (at least 35 mV at ss) | 88.5 mV | 86.7 mV | 86.8 mV | lane | transistors |
-| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.884 UI | 0.863 UI | 0.887 UI | lane | transistors |
+| Far-end eye height, chosen taps, at the logic's trim code (at least 35 mV at ss) | 89.1 mV | 87.8 mV | 86.9 mV | lane | transistors |
+| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.887 UI | 0.869 UI | 0.889 UI | lane | transistors |
 | Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.300 pJ/bit | 0.270 pJ/bit | 0.332 pJ/bit | lane | transistors |
 | Output return loss to 6.25 GHz (at least 10 dB) | 13.3 dB | 12.3 dB | 14.1 dB | driver | transistors |
-| Post-cursor de-emphasis range (at least 8 dB at ss) | 22.9 dB | 22.1 dB | 23.1 dB | driver | transistors |
+| Post-cursor de-emphasis range (at least 8 dB at ss) | 22.9 dB | 22.2 dB | 23.1 dB | driver | transistors |
 | Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | 1.34 ps | 2.85 ps | 0.85 ps | duty | transistors with threshold mismatch |
 | Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.75 ps | 7.85 ps | 2.70 ps | duty | transistors with threshold mismatch |
-| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.7 % | 5.4 % | 3.8 % | lane | model and transistors |
-| Model far-end eye height, chosen taps (at least 35 mV) | 90.7 mV | 89.3 mV | 88.5 mV | model | model |
-| Bathtub width at 1e-12 (stretch, estimate with 0.3 ps rms jitter and 0.55 to 0.57 mV rms noise) | 0.783 UI | 0.747 UI | 0.781 UI | model | model |
+| Model eye height against the transistors, worst of three settings (at most 20 %) | 3.4 % | 2.7 % | 2.7 % | lane | model and transistors |
+| Model eye height against the transistors with every wire doubled (project row, at most 20 % at ss) | | 2.1 % | | lane | model and transistors |
+| Model far-end eye height, chosen taps (at least 35 mV) | 90.4 mV | 89.9 mV | 88.0 mV | model | model |
+| Bathtub width at 1e-12 (stretch, estimate with 0.3 ps rms jitter and 0.55 to 0.57 mV rms noise) | 0.772 UI | 0.774 UI | 0.769 UI | model | model |
 | Channel loss at 12.5 GHz between 50 Ω ports (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | channel | model of the board |
 | DCC_UP sign errors at ±10 ps, SWAP clear and set (project row, 0) | 0 | 0 | 0 | detector | transistors |
-| Logic bench failures, unreachable case included (0) | 0 of 54 cases | | | logic | RTL in Icarus around the real-number duty path |
+| Logic bench failures, unreachable case included (0) | 0 of 71 cases | | | logic | RTL in Icarus around the real-number duty path |
 | Unknown outputs after reset in Icarus (0) | 0 | | | logic | RTL |
 | Violations after detailed routing (0) | 0 | | | flow | routed logic |
-| Worst setup slack, slow library, 5 % derate (at least 0) | 47.1 ps | | | flow | routed logic, extracted wires |
-| Worst hold slack, fast library, 5 % derate (at least 0) | 13.7 ps | | | flow | routed logic, extracted wires |
-| Rank 0 setup / hold at the slice's pins, with the flow's launch delays (reported) | 355 / 284 ps | 69 / 569 ps | 505 / 135 ps | lane | transistors |
+| Worst setup slack, slow library, 5 % derate (at least 0) | 33.9 ps | | | flow | routed logic, extracted wires |
+| Worst hold slack, fast library, 5 % derate (at least 0) | 11.4 ps | | | flow | routed logic, extracted wires |
+| Rank 0 setup / hold at the slice's pins, with the flow's launch delays (reported) | 352 / 286 ps | 57 / 582 ps | 504 / 136 ps | lane | transistors |
+| Duty trim code that the logic found on the model, on the lane's TRIM pins (reported) | 67 | 66 | 67 | model, lane | model |
 
-Every row of the specification is met at every corner. The duty row is met with 0.15 ps to spare at ss. The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, and what remains is mostly the difference between each selector's own A-path and B-path clock delays, which the replica does not share (doc/duty.md).
+Every row of the specification is met at every corner, and so is the project's own row on the model with doubled wires. The duty row is met with 0.15 ps to spare at ss. The transistor lane runs at the trim code that the logic found on the model at the same corner (the mean of its two locks, SWAP clear), so the model and the lane compare trimmed slices. The swapped double lock cancels the replica's rise and fall skew and the StrongARM's offset, and what remains is mostly the difference between each selector's own A-path and B-path clock delays, which the replica does not share (doc/duty.md).
 
-The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (doc/flow.md). The flow's slack rows sit in the first column, because the flow takes the kit's own library corners (slow at 0.63 V and 100 °C, fast at 0.77 V and 25 °C), and neither of them is one of the slice's corners. The lane launches the word at the flow's clock-to-output: 552 ps after WCK at ss (the latest bit at the slow library), 268 ps at tt (the midpoint at the typical library) and 119 ps at ff (the earliest bit at the fast library), each less the word source's own 16 ps. Before, it assumed 300, 150 and 80 ps. The ss launch leaves rank 0 with 69 ps of setup, down from 321 ps.
+The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (doc/flow.md). The flow's slack rows sit in the first column, because the flow takes the kit's own library corners (slow at 0.63 V and 100 °C, fast at 0.77 V and 25 °C), and neither of them is one of the slice's corners. The lane launches the word at the flow's clock-to-output: 565 ps after WCK at ss (the latest bit at the slow library), 270 ps at tt (the midpoint at the typical library) and 120 ps at ff (the earliest bit at the fast library), each less the word source's own 16 ps. The ss launch leaves rank 0 with 57 ps of setup.
 
-The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at tt and ff and pre 2, main 21, post 9 at ss, through a search on the logic's PRBS7 with the codes written through the TAPS register. The lane runs those codes and two other settings, and compares the model's eye with the transistors' at each:
+The real-number model chose pre 1, main 22, post 9 (units of 0.25 mA) at tt and ff and pre 2, main 21, post 9 at ss, through a search on the logic's PRBS7 with the codes written through the TAPS register while the logic waits in its TAPS step. Its tap responses come from runs of 8 UI behind real latches and selectors, with the edge that ends a lone bit moved by the shift that the predriver shows (doc/model.md). The lane runs those codes and two other settings, and compares the model's eye with the transistors' at each:
 
 | Setting (pre, main, post) | tt transistors / model | ss transistors / model | ff transistors / model |
 |---|---|---|---|
-| chosen (1, 22, 9 at tt and ff, 2, 21, 9 at ss) | 88.5 / 90.7 mV | 86.7 / 89.3 mV | 86.8 / 88.5 mV |
-| 0, 22, 10 | 85.9 / 90.0 mV | 83.5 / 88.0 mV | 84.5 / 87.7 mV |
-| 2, 20, 8 | 83.9 / 85.3 mV | 81.0 / 84.3 mV | 82.1 / 83.4 mV |
+| chosen (1, 22, 9 at tt and ff, 2, 21, 9 at ss) | 89.1 / 90.4 mV | 87.8 / 89.9 mV | 86.9 / 88.0 mV |
+| 0, 22, 10 | 86.6 / 89.6 mV | 85.2 / 87.5 mV | 84.8 / 87.1 mV |
+| 2, 20, 8 | 85.0 / 85.6 mV | 82.9 / 82.8 mV | 82.6 / 83.3 mV |
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
@@ -59,15 +61,15 @@ The eyes at every corner, the bathtub estimate and a training trace of the duty 
 
 ### Power
 
-The block benches at tt add up to 0.312 pJ/bit for what the lane's energy counts, 3.8 % above the lane's 0.300 pJ/bit, and the far-end termination carries about a third of the total (doc/datasheet.md, Power budget, `make power`). The logic adds 742 µW (0.030 pJ/bit) from the flow's vectorless power report at the typical library.
+The block benches at tt add up to 0.312 pJ/bit for what the lane's energy counts, 3.8 % above the lane's 0.300 pJ/bit, and the far-end termination carries about a third of the total (doc/datasheet.md, Power budget, `make power`). The logic adds 720 µW (0.029 pJ/bit) from the flow's vectorless power report at the typical library. The power budget's block runs were made before this run's changes, which touch no block of the slice.
 
 ### Release check
 
-`signoff run signoff/bastap.toml --release` was run once, on a clean clone of revision 7721df2 with the lock beside it, after `make all lint`. It ended `SIGNOFF PASS`: the lock 2 of 2, spec 18 of 18 (every row at every corner) and faults 4 of 4, in 1050 s for the rows and 490 s for the faults on 8 cores. The items that signoff/pending still lists are the project's own rows and aims beyond the specification (the duty trim's range and step, the doubled-wire crossing, the return loss aim, the duty bench's cost and its stop at one crossed corner), which the release bars do not judge. Each of them stands there with its best figure.
+`signoff run signoff/bastap.toml --release` was run once, on a clean clone of revision 7721df2 with the lock beside it, after `make all lint`. It ended `SIGNOFF PASS`: the lock 2 of 2, spec 18 of 18 (every row at every corner) and faults 4 of 4, in 1050 s for the rows and 490 s for the faults on 8 cores. The items that signoff/pending still lists are the project's own rows and aims beyond the specification (the duty trim's range and step, the doubled-wire crossing, the return loss aim, the duty bench's cost and its stop at one crossed corner), which the release bars do not judge. Each of them stands there with its best figure. The release check was not repeated on the revision of the results above.
 
 ### Doubled wires and crossed corners
 
-With every wire load doubled at ss, the lane of the same CI run makes no error in 128 bits, with an eye of 71.6 mV and 0.857 UI at the chosen codes (1, 22, 9), so every doubled-wire row is met and the eye keeps the 55 mV aim. The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff with doubled wires. The crossing into ffe_delay keeps at least 15 ps of setup and hold at tt, ss and ff with wires at 1 and 2, except the L1E setup at ss with doubled wires, which is 14.7 ps (doc/review_runs.rst, listed in signoff/pending). doc/wires_doubled.md (written by `make wires`) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin. The duty trim's range at ff also misses there (listed in signoff/pending). Those block runs predate the flow's launch delays, so their serializer and word source figures were taken at the former assumed ones.
+With every wire load doubled at ss, the model chooses pre 1, main 21, post 10 and the logic trims to code 65, and the lane of the same CI run makes no error in 128 bits, with an eye of 82.7 mV and 0.919 UI, so every doubled-wire row is met and the eye keeps the 55 mV aim. The model gives 84.4 mV there, 2.1 % above the transistors, within the project's 20 % row. Before the model took its tap responses from runs of 8 UI and the lone-bit shift, it read 23.7 % high (doc/model.md, Agreement with doubled wires). The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff with doubled wires. The crossing into ffe_delay keeps at least 15 ps of setup and hold at tt, ss and ff with wires at 1 and 2, except the L1E setup at ss with doubled wires, which is 14.7 ps (doc/review_runs.rst, listed in signoff/pending). doc/wires_doubled.md (written by `make wires`) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin. The duty trim's range at ff also misses there (listed in signoff/pending). Those block runs predate the flow's launch delays, so their serializer and word source figures were taken at the former assumed ones.
 
 doc/corners.md (written by `make corners`) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, with two listed exceptions: the duty trim covers only ±5.8 ps at ff, 0.665 V and 125 °C, and the duty bench stopped at ss with R and C 10 % low, because the StrongARM decided inconsistently within 0.11 mV of its threshold on one seed.
 
@@ -75,12 +77,13 @@ doc/corners.md (written by `make corners`) runs each block's shortest bench at s
 
 | Bench | tt | ss | ff | ss, wires doubled |
 |---|---|---|---|---|
-| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 0.98 | 1.00 | 1.04 | 1.11 |
-| lane, ngspice CPU s of the three settings of 10.4 ns | 763 | 781 | 814 | 289 (chosen codes only) |
-| duty, CPU s a seed, mean / worst (aim 60) | 51 / 64 | 47 / 57 | 57 / 72 | |
-| flow, CPU s of the flow and its timing (one run, no corners) | 517 | | | |
+| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.28 | 1.31 | 1.40 | 1.35 |
+| lane, ngspice CPU s of the three settings of 10.4 ns | 996 | 1022 | 1095 | 351 (chosen codes only) |
+| model, CPU s of the block decks (shared by the lane and the model bench at a corner) | 419 | 379 | 418 | 328 |
+| duty, CPU s a seed, mean / worst (aim 60) | 82 / 107 | 73 / 81 | 78 / 94 | |
+| flow, CPU s of the flow and its timing (one run, no corners) | 622 | | | |
 
-These costs are from the CI run above. It exited 0 with 304 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 18 of 18 in 1011 s, faults 4 of 4 in 452 s), in 1555 s on 8 cores and 118.9 CPU minutes (117.3 user, 1.6 system, from the shell's `times`), against an aim of 30 minutes and a budget of 150 CPU minutes. Nothing else ran on the machine during it. The flow bench and the layout fault rerun the flow once each, about 8 CPU minutes a run on one thread. The faults run one after the other, so the layout fault's flow adds about 8 minutes to the wall time. The CPU seconds of identical lane runs vary by about 15 % with the load of the machine (doc/lane.md, Simulation cost). The duty bench's worst seed stands in signoff/pending against its aim. A second `bash .ci/run`, on a clean clone of revision a038de4 (one shared launch-delay lookup for the lane and the word source check, and documents), gave the same values.csv, 305 tests passed and `SIGNOFF PASS`, in 1598 s and 121.4 CPU minutes (119.8 user, 1.6 system), with the duty bench at 56 / 52 / 59 CPU s a seed on average and 85 / 76 / 80 at worst.
+These costs are from the CI run above. It exited 0 with 415 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 19 of 19 in 1472 s, faults 4 of 4 in 606 s), in 2301 s on 8 cores and 193.6 CPU minutes (191.5 user, 2.1 system, from the shell's `times`). That misses both the aim of 30 minutes and the budget of 150 CPU minutes, and stands in signoff/pending (ci_cpu_budget). Two things add to it. The model's block decks now run the taps behind real latches and selectors and read the detector from seven duty runs, 232 CPU s at ss with doubled wires on a machine with one lane beside it (build/runs/c_model_ss_w2) against about 70 s before, and the lane and the model bench now share them at each corner. And every bench that this run did not change took 1.3 to 1.6 times the CPU time of the CI run of a038de4: the duty bench 82 / 73 / 78 CPU s a seed against 56 / 52 / 59, the lane 996 to 1095 CPU s against 763 to 814, the flow 622 against 517 CPU s, and the same model decks 328 CPU s inside this run against 232 s outside it. Beside it, only a one-minute pytest run of the model and lane tests ran, at its start. The flow bench and the layout fault rerun the flow once each on one thread. The faults run one after the other, so the layout fault's flow adds about 10 minutes to the wall time.
 
 ## What you need
 

@@ -70,43 +70,44 @@ The loop waits 16 cycles after each trim step, takes a majority of three decisio
 
 ## Results
 
-Every figure in this section comes from the CI run of revision 6dd0c82 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole), unless a row says otherwise. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise.
+Every figure in this section comes from the CI run of revision 73fccc4 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole), unless a row says otherwise. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise.
 
 | Figure (limit) | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|
 | PRBS7 errors through the channel (0) | 0 of 128 | 0 of 128 | 0 of 128 | transistors | lane |
-| Far-end eye height, chosen taps (at least 35 mV at ss) | 88.5 mV | 86.7 mV | 86.8 mV | transistors | lane |
-| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.884 UI | 0.863 UI | 0.887 UI | transistors | lane |
+| Far-end eye height, chosen taps, at the logic's trim code (at least 35 mV at ss) | 89.1 mV | 87.8 mV | 86.9 mV | transistors | lane |
+| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.887 UI | 0.869 UI | 0.889 UI | transistors | lane |
 | Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.300 pJ/bit | 0.270 pJ/bit | 0.332 pJ/bit | transistors | lane |
 | Output return loss to 6.25 GHz (at least 10 dB) | 13.3 dB | 12.3 dB | 14.1 dB | transistors | driver |
-| Post-cursor de-emphasis range (at least 8 dB at ss) | 22.9 dB | 22.1 dB | 23.1 dB | transistors | driver |
+| Post-cursor de-emphasis range (at least 8 dB at ss) | 22.9 dB | 22.2 dB | 23.1 dB | transistors | driver |
 | Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | 1.34 ps | 2.85 ps | 0.85 ps | transistors with threshold mismatch | duty |
 | Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.75 ps | 7.85 ps | 2.70 ps | transistors with threshold mismatch | duty |
 | Pulse width distortion at the pad after trim, worst of 16 seeds (reported) | 0.76 ps | 1.30 ps | 0.53 ps | transistors with threshold mismatch | duty |
-| Model eye height against the transistors, worst of three settings (at most 20 %) | 4.7 % | 5.4 % | 3.8 % | model and transistors | lane |
-| Model far-end eye height, chosen taps (at least 35 mV) | 90.7 mV | 89.3 mV | 88.5 mV | model | model |
-| Bathtub width at 1e-12 (stretch, estimate) | 0.783 UI | 0.747 UI | 0.781 UI | model | model |
+| Model eye height against the transistors, worst of three settings (at most 20 %) | 3.4 % | 2.7 % | 2.7 % | model and transistors | lane |
+| Model eye height against the transistors, every wire doubled (project row, at most 20 % at ss) | | 2.1 % | | model and transistors | lane |
+| Model far-end eye height, chosen taps (at least 35 mV) | 90.4 mV | 89.9 mV | 88.0 mV | model | model |
+| Bathtub width at 1e-12 (stretch, estimate) | 0.772 UI | 0.774 UI | 0.769 UI | model | model |
 | Channel loss at 12.5 GHz between 50 Ω ports (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | model of the board | channel |
 | DCC_UP sign errors at ±10 ps, SWAP clear and set (0) | 0 | 0 | 0 | transistors | detector |
-| Rank 0 setup / hold at the slice's pins, with the flow's launch delays (plan: at least 15 ps) | 355 / 284 ps | 69 / 569 ps | 505 / 135 ps | transistors | lane |
+| Rank 0 setup / hold at the slice's pins, with the flow's launch delays (plan: at least 15 ps) | 352 / 286 ps | 57 / 582 ps | 504 / 136 ps | transistors | lane |
 | Driver swing, PRBS7 (reported) | 378 mVppd | 378 mVppd | 368 mVppd | transistors | driver |
 | VB / tail gate ripple under PRBS7, peak to peak (reported) | 0.50 / 2.45 mV | 0.34 / 2.04 mV | 0.61 / 2.55 mV | transistors | driver |
-| Duty trim code that the logic found on the model | 68 | 60 | 73 | model | model |
+| Duty trim code that the logic found on the model, held on the lane's TRIM pins | 67 | 66 | 67 | model | model, lane |
 
-The bathtub assumes 0.3 ps rms random jitter and far-end noise of 0.558, 0.568 and 0.551 mV rms at tt, ss and ff (the driver's noise from a .noise run and 0.5 mV rms at the receiver), and no other jitter than the ISI and duty mismatch in the model's waveform. It is an estimate over 304 bits, not a measured error rate. Note that the transistor lane holds TRIM at the nominal code 64 with SWAP clear, so it runs with the untrimmed duty error of the nominal netlist, not at the trim codes in the last row.
+The bathtub assumes 0.3 ps rms random jitter and far-end noise of 0.558, 0.568 and 0.551 mV rms at tt, ss and ff (the driver's noise from a .noise run and 0.5 mV rms at the receiver), and no other jitter than the ISI and duty mismatch in the model's waveform. It is an estimate over 232 to 241 bits, not a measured error rate. The transistor lane holds TRIM at the trim code in the last row, with SWAP clear, as the logic applies it in MISSION.
 
 ### Logic
 
 | Figure (limit) | Value | Source | Bench |
 |---|---|---|---|
-| Logic bench failures, unreachable case included (0) | 0 of 54 cases | RTL in Icarus around the real-number duty path | logic |
+| Logic bench failures, unreachable case included (0) | 0 of 71 cases | RTL in Icarus around the real-number duty path | logic |
 | Unknown outputs after reset (0) | 0 | RTL in Icarus | logic |
 | Violations after detailed routing (0) | 0 | routed logic | flow |
-| Worst setup slack at the slow library corner, 5 % derate (at least 0) | 47.1 ps | routed logic, extracted wires | flow |
-| Worst hold slack at the fast library corner, 5 % derate (at least 0) | 13.7 ps | routed logic, extracted wires | flow |
+| Worst setup slack at the slow library corner, 5 % derate (at least 0) | 33.9 ps | routed logic, extracted wires | flow |
+| Worst hold slack at the fast library corner, 5 % derate (at least 0) | 11.4 ps | routed logic, extracted wires | flow |
 | Word clock-to-output, earliest and latest bit, slow library | 266.9 to 567.9 ps | routed logic, extracted wires | flow |
 | Word clock-to-output, earliest and latest bit, fast library | 134.8 to 283.5 ps | routed logic, extracted wires | flow |
-| Logic power at 781.25 MHz, typical library, vectorless | 742 µW | routed logic, extracted wires | flow |
+| Logic power at 781.25 MHz, typical library, vectorless | 720 µW | routed logic, extracted wires | flow |
 
 The kit's slow library is characterised at 0.63 V and 100 °C and its fast one at 0.77 V and 25 °C, so neither is one of the slice's corners. The lane launches the word 552, 268 and 119 ps after WCK at ss, tt and ff: the latest bit at the slow library, the midpoint at the typical library and the earliest bit at the fast library, each less the word source's own 16 ps (doc/flow.md).
 
@@ -122,7 +123,7 @@ The model chose pre 1, main 22, post 9 at tt and ff and pre 2, main 21, post 9 a
 
 ## Doubled wires
 
-With every wire load doubled, the lane at ss in the same CI run makes no error in 128 bits at the codes chosen at tt (1, 22, 9), with an eye of 71.6 mV and 0.857 UI, against 86.7 mV and 0.863 UI with normal wires. The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff. The block testbenches were run at wscale 1 and 2 by `make wires` on revisions 14b2f7b and ff28e37, before the launch delays came from the flow (doc/wires_doubled.md). The margins that move most are below, each the worst over tt, ss and ff, from transistors.
+With every wire load doubled, the lane at ss in the same CI run makes no error in 128 bits at the codes that the model chooses there (1, 21, 10) and trim code 65, with an eye of 82.7 mV and 0.919 UI, against 87.8 mV and 0.869 UI with normal wires. The model reads 84.4 mV, 2.1 % high (project row, at most 20 %). The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff. The block testbenches were run at wscale 1 and 2 by `make wires` on revisions 14b2f7b and ff28e37, before the launch delays came from the flow (doc/wires_doubled.md). The margins that move most are below, each the worst over tt, ss and ff, from transistors.
 
 | Figure (limit or aim) | Wires at 1 | Wires at 2 | Run |
 |---|---|---|---|
@@ -133,7 +134,7 @@ With every wire load doubled, the lane at ss in the same CI run makes no error i
 | ffe_delay entry setup / hold (at least 15 ps) | 44 / 25 ps | 44 / 24 ps | make wires, ff28e37 |
 | Rank 2 settle margin (at least 15 ps) | 32.4 ps (ss) | 26.5 ps (ss) | make wires, ff28e37 |
 | Return loss (at least 10 dB) | 12.3 dB (ss) | 11.9 dB (ss) | the CI run above |
-| Far-end eye at ss (at least 35 mV) | 86.7 mV | 71.6 mV | the CI run above |
+| Far-end eye at ss (at least 35 mV) | 87.8 mV | 82.7 mV | the CI run above |
 
 ## Crossed corners
 
@@ -196,4 +197,4 @@ The plots are made by committed scripts: scripts/plot_channel.py from the channe
 
 ## Open items
 
-The rows of the specification are met at every corner. signoff/pending lists what is not met yet: the duty trim's range at ff (±5.1 ps against ±8 ps) and its step with doubled wires at ss (1.53 ps against 0.4 ps), the rank 3 crossing at ss with doubled wires (14.7 ps against 15 ps), the return loss aim of 14 dB (12.3 dB at ss), the duty testbench's stop at ss with R and C 10 % low, the duty testbench's CPU time a seed, and an isolated bit behind the driver testbench's tap source at ss with doubled wires. The transistor lane does not yet run at the trim code that the logic found, and the model's detector and its doubled-wire loss do not yet follow the transistors.
+The rows of the specification are met at every corner. signoff/pending lists what is not met yet: the duty trim's range at ff (±5.1 ps against ±8 ps) and its step with doubled wires at ss (1.53 ps against 0.4 ps), the rank 3 crossing at ss with doubled wires (14.7 ps against 15 ps), the return loss aim of 14 dB (12.3 dB at ss), the duty testbench's stop at ss with R and C 10 % low, the duty testbench's CPU time a seed, and the CI run's time and CPU time. Three margins of the analog blocks are open and not built yet: the duty row judged at |mean| + 3σ with every tap on, a tap write in MISSION that collapses the output for 12 to 17 ns at the major carry, and the memory of the clock path at ss.

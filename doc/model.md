@@ -165,7 +165,7 @@ The applied codes do not agree as well. The transistor means lie 3.6, 6.1 and 4.
 
 ## Search and register write
 
-After bring-up, the model records twelve words of PRBS7 from the logic (and one more whose bits only reach the last eye bits through the precursors), takes the unit far end of each tap at every sample, and evaluates every setting with pre 0 to 7, main 0 to 31 and post 0 to 15 whose units add up to 32 at most (2815 settings). The setting with the largest inner eye height wins, and the first one found wins a tie. The model writes it to TAPS, checks that STATUS.tap_error stays clear and that the logic applies the codes, and then runs the far end live: the serializer drives the tap lines, ffe_channel recomputes the far-end voltage every picosecond with the codes that the logic applies, and the samples are taken from that signal. The live samples must agree with the superposition on the same bits, or the model stops. Both take the same bits, because the eye bits end where the bit record still holds every bit that reaches their samples (see Eye and bathtub, and the failure note Model stops on a longer line). They then differ only because the simulator rounds each live slot delay to 1 fs, so an edge drifts by up to 16 fs over the 32 slots of a word. Within the record this moves a steep edge by a few µV, and 50 µV is allowed for it. Past the record a step response repeats its last UI and climbs back within 1 ps by up to the tail, so each tap adds its symbol step (2) times its current, its pulse peak, the tail fraction and 16 fs/1 ps:
+While the sequencer waits in its TAPS step, which sends CTRL.pattern, the model records twelve words of PRBS7 from the logic (and one more whose bits only reach the last eye bits through the precursors), takes the unit far end of each tap at every sample, and evaluates every setting with pre 0 to 7, main 0 to 31 and post 0 to 15 whose units add up to 32 at most (2815 settings). The setting with the largest inner eye height wins, and the first one found wins a tie. The model writes it to TAPS, which ends the wait, checks that STATUS.tap_error stays clear, that bring-up reaches MISSION without a time-out and that the logic applies the codes, and then runs the far end live: the serializer drives the tap lines, ffe_channel recomputes the far-end voltage every picosecond with the codes that the logic applies, and the samples are taken from that signal. The live samples must agree with the superposition on the same bits, or the model stops. Both take the same bits, because the eye bits end where the bit record still holds every bit that reaches their samples (see Eye and bathtub, and the failure note Model stops on a longer line). They then differ only because the simulator rounds each live slot delay to 1 fs, so an edge drifts by up to 16 fs over the 32 slots of a word. Within the record this moves a steep edge by a few µV, and 50 µV is allowed for it. Past the record a step response repeats its last UI and climbs back within 1 ps by up to the tail, so each tap adds its symbol step (2) times its current, its pulse peak, the tail fraction and 16 fs/1 ps:
 
     tolerance = 50 µV + 2 · 0.001 · 0.016 · Σ_tap I_tap(code) · peak_tap
 
@@ -178,7 +178,8 @@ Any list of settings passed to run_model is judged on the same record, and its e
 The model stops with an error when:
 
 - the parameter file is missing, garbled, incomplete or inconsistent (an unknown line, a short pulse, a current table that does not rise with the code, a pulse step other than 1 ps, a run length outside 1 to 16 UI or longer than the record allows, a tap without its lone shift or one beyond a quarter UI),
-- bring-up does not reach MISSION within 40000 WCK cycles,
+- bring-up does not reach TAPS within 40000 WCK cycles, leaves TAPS before the write, ends with a time-out or does not reach MISSION,
+- the recorded words are not PRBS7,
 - the logic applies tap codes over 32 units, or its trim or swap is unknown after reset,
 - the trim ends at a rail without the fail flag,
 - the logic refuses the chosen taps or does not apply them,
@@ -190,28 +191,24 @@ benches/model_bench.py fails when a deck fails (it reads each log, because ngspi
 
 ## Results
 
-All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells), on revision bbabfd6 with the changes of this work. Each run is `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/agr_final_model_CORNER`, and `--at wscale=2 --out build/runs/agr_final_model_ss2` for doubled wires, which runs `benches/lane.py --model` on the 14 dB line.
+All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells), in the CI run of revision 73fccc4 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole). The columns tt, ss and ff are the model bench (`benches/lane.py --model`), and the doubled-wire column is the model inside the lane bench at ss with wscale 2.
 
 | Figure | tt | ss | ff | ss, wires doubled |
 |---|---|---|---|---|
 | Chosen codes (pre / main / post) | 1 / 22 / 9 | 2 / 21 / 9 | 1 / 22 / 9 | 1 / 21 / 10 |
-| eye_height_mv (at least 35) | 90.49 | 89.65 | 88.14 | 84.72 |
-| eye_width_ui | 0.883 | 0.879 | 0.882 | 0.903 |
-| bathtub_width_ui at 1e-12 (estimate) | 0.772 | 0.771 | 0.769 | 0.795 |
-| noise_mv (driver 0.248 / 0.270 / 0.232 / 0.270 mV with 0.5 mV at the receiver) | 0.558 | 0.568 | 0.551 | 0.568 |
-| Far-end peak of the one-UI pulse per mA, pre / main / post (mV) | −10.83 / 10.64 / −10.66 | −11.42 / 11.07 / −11.12 | −10.22 / 10.09 / −10.10 | −11.50 / 11.04 / −11.11 |
-| Lone shift of the main tap (ps) | −0.12 | −1.01 | −0.05 | −4.50 |
-| Pulse record (UI) | 143 | 139 | 148 | 139 |
-| Live far end against the superposition (µV, about 55 allowed) | 0.38 | 16.45 | 1.98 | 10.70 |
-| trim_step_ps | 0.125 | 0.283 | 0.081 | 0.424 |
-| mismatch_code64_ps | −0.533 | 1.365 | −0.704 | 3.368 |
-| replica_skew_ps | −2.82 | −8.22 | −1.11 | −22.51 |
-| Trim code and UI mismatch after both locks | 68, −0.032 ps | 60, +0.233 ps | 73, +0.027 ps | 56, −0.023 ps |
-| Bits in the eye | 237 | 241 | 232 | 241 |
+| eye_height_mv (at least 35) | 90.38 | 89.95 | 87.97 | 84.39 |
+| eye_width_ui | 0.883 | 0.882 | 0.882 | |
+| bathtub_width_ui at 1e-12 (estimate) | 0.772 | 0.774 | 0.769 | |
+| noise_mv (driver 0.248 / 0.270 / 0.232 mV with 0.5 mV at the receiver) | 0.558 | 0.568 | 0.551 | |
+| trim_step_ps | 0.125 | 0.282 | 0.081 | |
+| mismatch_code64_ps (the replica's view) / ckd_mismatch_code64_ps | −0.409 / −0.525 | −0.648 / +1.348 | −0.313 / −0.701 | |
+| replica_skew_ps | 0.002 | 0.003 | 0.002 | |
+| Lock codes (SWAP clear / set) and trim code | 67 / 67, 67 | 66 / 66, 66 | 67 / 67, 67 | 65 (trim) |
+| UI mismatch after both locks | −0.033 ps | −0.083 ps | −0.069 ps | |
+| Pulse record (UI) | 143 | 139 | 148 | |
+| Bits in the eye | 237 | 241 | 232 | |
 
 The bathtub assumes 0.3 ps rms random jitter and the noise in the table, and no other jitter than the ISI, the lone shift and the duty mismatch in the waveform. It is an estimate over 232 to 241 bits, not a measured error rate. The eye takes fewer bits than with the former one-UI pulses (278 to 280), because the record of a run is longer (see Pulse record).
-
-Against the transistor lane with TRIM at code 64 (the CI run of revision 6dd0c82 at ss and ff, and a recent lane run at tt with TRIM at code 68), the model reads 1.6 % high at tt (90.49 against 89.1 mV), 3.4 % high at ss (89.65 against 86.7 mV at pre 2, main 21, post 9) and 1.5 % high at ff (88.14 against 86.8 mV). Those lanes ran the same codes that the model chooses now. With doubled wires see the next section.
 
 ## Agreement with doubled wires
 
@@ -254,27 +251,26 @@ The delay stage's own wires cost most of the eye, and the driver's add to it, be
 
 Attempt 2 raised the settled far end of a long run from 63.84 to 72.22 mV at pre 1, main 22, post 9, but it also gave every lone bit its full width, so its eye barely moved. It chose pre 2, main 21, post 9 and met the limit there (+14.0 %), but at pre 1, main 22, post 9 it still read 87.96 mV against 71.62 mV (+22.8 %), so its agreement rested on the setting and not on the lone bits (the eyes of a setting that the model did not choose come from the model binary run again on that run's parameter file with the setting listed). Attempts 1 and 2 were run on the code of their own attempt. Attempt 3 keeps the step of attempt 2 and moves the edge that ends a lone bit by the shift that the bench measures (−4.82, −4.50 and −4.58 ps for pre, main and post at ss with doubled wires). At pre 1, main 22, post 9 it reads 76.12 mV against 71.62 mV (+6.3 %). It also finds that a larger post tap serves the doubled wires better, and chooses pre 1, main 21, post 10, at which the transistor lane's eye is 81.52 mV instead of 71.62 mV. With normal wires the model gave 91.35, 90.02 and 88.67 mV at tt, ss and ff in attempt 1 (build/runs/pul_model_CORNER, all at pre 1, main 22, post 9), 90.15, 89.06 and 87.50 mV in attempt 2 (build/runs/agr_a2_model_CORNER, pre 2, main 21, post 9 at ss, whose model binary was run again on the run's parameter file with a lone shift of 0, which is attempt 2's arithmetic), and 90.49, 89.65 and 88.14 mV in attempt 3, within 3.4 % of the transistor lanes (see Results). The lone shift there is at most 1.01 ps.
 
-In these runs attempt 3 is within the limit, at +3.9 %. The row itself was not judged, because the lane bench (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=2`) was not run with this model. The lane bench holds TRIM at the trim code that the logic finds on the model, which is 56 here, and a lane at code 56 gave 53.96 mV and 0.702 UI at pre 1, main 22, post 9 (revision 5759ba7). The model's duty path takes the mismatch of CKD from single-ended crossings at VDD/2 (+3.37 ps at code 64 with doubled wires), while the differential crossings of CKD and CKBD that the selectors see gave −0.14 ps in the lane at code 64 (+3.51 ps single-ended at CKD, +4.07 ps at CKBD). The row's figure therefore depends on the trim code that the lane runs at. At code 65 the lane gave 82.67 mV at pre 1, main 21, post 10 (build/runs/agr_a3_lane_ss2_1_21_10_t65), 2.5 % under the model.
+In these runs attempt 3 is within the limit, at +3.9 %. With the detector of the Duty path section, whose trim code at ss with doubled wires is 65, the lane bench itself (`signoff sim signoff/bastap.toml lane --corner ss --at wscale=2 --out build/runs/c_lane_ss_w2`, revision 01855f0) gave 82.67 mV at pre 1, main 21, post 10 against the model's 84.39 mV, 2.1 %, and the CI run of revision 73fccc4 gave the same figures. The earlier detector trimmed to code 56 there, where a lane gave 53.96 mV and 0.702 UI at pre 1, main 22, post 9.
 
 ## Agreement with the transistor lane
 
-The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the model first, then the transistor lane at the chosen codes and at two other settings, and prints model_error_pct, the worst difference in eye height relative to the transistors. The specification allows 20 %. Over 128 bits of the transistor lane it gave:
+The lane bench (`signoff sim signoff/bastap.toml lane --corner CORNER`) runs the model first, then the transistor lane at the chosen codes and at two other settings, with TRIM at the logic's trim code, and prints model_error_pct, the worst difference in eye height relative to the transistors. The specification allows 20 %. In the CI run of revision 73fccc4, over 128 bits of the transistor lane, it gave:
 
 | Corner | Setting (pre / main / post) | Model (mV) | Transistor lane (mV) | Difference |
 |---|---|---|---|---|
-| tt | 1 / 22 / 9, chosen | 93.5 | 91.2 | +2.5 % |
-| tt | 0 / 22 / 10 | 92.5 | 88.9 | +4.1 % |
-| tt | 2 / 20 / 8 | 87.4 | 86.5 | +1.0 % |
-| ss | 1 / 22 / 9, chosen | 91.6 | 87.4 | +4.7 % |
-| ss | 0 / 22 / 10 | 89.9 | 87.4 | +2.9 % |
-| ss | 2 / 20 / 8 | 86.0 | 82.3 | +4.5 % |
-| ff | 1 / 22 / 9, chosen | 91.1 | 89.2 | +2.1 % |
-| ff | 0 / 22 / 10 | 90.6 | 87.4 | +3.6 % |
-| ff | 2 / 20 / 8 | 84.9 | 84.6 | +0.3 % |
+| tt | 1 / 22 / 9, chosen | 90.38 | 89.13 | +1.4 % |
+| tt | 0 / 22 / 10 | 89.56 | 86.63 | +3.4 % |
+| tt | 2 / 20 / 8 | 85.55 | 85.04 | +0.6 % |
+| ss | 2 / 21 / 9, chosen | 89.95 | 87.84 | +2.4 % |
+| ss | 0 / 22 / 10 | 87.52 | 85.23 | +2.7 % |
+| ss | 2 / 20 / 8 | 82.76 | 82.85 | −0.1 % |
+| ff | 1 / 22 / 9, chosen | 87.97 | 86.88 | +1.3 % |
+| ff | 0 / 22 / 10 | 87.05 | 84.79 | +2.7 % |
+| ff | 2 / 20 / 8 | 83.32 | 82.61 | +0.9 % |
+| ss, wires doubled | 1 / 21 / 10, chosen | 84.39 | 82.67 | +2.1 % |
 
-model_error_pct was 4.07 % at tt, 4.71 % at ss and 3.60 % at ff.
-
-The model reads slightly high at every setting, which fits its ideal tap alignment (the taps are not driven through ffe_delay here).
+model_error_pct was 3.38 % at tt, 2.68 % at ss and 2.66 % at ff, and model_error_wires_doubled_pct 2.08 %.
 
 ## Planted fault
 
