@@ -36,6 +36,9 @@ module bastap_registers (
 
   localparam logic [1:0] PRBS7 = 2'd1;
   localparam logic [6:0] NOMINAL_CODE = 7'd64;
+  localparam logic [2:0] RESET_PRE = 3'd2;
+  localparam logic [4:0] RESET_MAIN = 5'd20;
+  localparam logic [3:0] RESET_POST = 4'd8;
   localparam int MAX_UNITS = 32;
 
   // Count the tap units of a write, and accept it at 32 units or less
@@ -49,9 +52,9 @@ module bastap_registers (
       enable <= 1'b0;
       start <= 1'b0;
       pattern <= PRBS7;
-      pre <= 3'd2;
-      main <= 5'd20;
-      post <= 4'd8;
+      pre <= RESET_PRE;
+      main <= RESET_MAIN;
+      post <= RESET_POST;
       tap_error <= 1'b0;
       taps_written <= 1'b0;
       dcc_code <= NOMINAL_CODE;
@@ -63,9 +66,9 @@ module bastap_registers (
 
       // Go back to the reset taps after a TAPS time-out
       if (restore_taps) begin
-        pre <= 3'd2;
-        main <= 5'd20;
-        post <= 4'd8;
+        pre <= RESET_PRE;
+        main <= RESET_MAIN;
+        post <= RESET_POST;
       end
 
       if (reg_write) begin
