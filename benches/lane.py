@@ -556,10 +556,15 @@ def model_trim(model):
 
 def refuse_other_lines():
     """Stop when the model is asked for another line than the one in the lane's deck."""
-    length = os.environ.get("BASTAP_CHANNEL_LENGTH", "").strip()
-    if length and length not in ("1", "1.0"):
-        raise LaneError(f"BASTAP_CHANNEL_LENGTH={length} sets the model's line alone; the transistor lane "
-                        "runs the 14 dB line, so unset it")
+    from benches.model_bench import CHANNEL_LENGTH_VARIABLE, ModelError, channel_length
+
+    try:
+        length = channel_length()
+    except ModelError as error:
+        raise LaneError(str(error)) from None
+    if length != 1:
+        raise LaneError(f"{CHANNEL_LENGTH_VARIABLE} sets the model's line alone to {length:g} times the "
+                        "14 dB line; the transistor lane runs the 14 dB line, so unset it")
 
 
 def run_with_model(corner):

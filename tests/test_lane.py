@@ -577,12 +577,13 @@ def test_failed_operating_point_is_retried_with_the_next_options(tmp_path, monke
         lane.run_setting(corner, tmp_path / "s2", lane.FIRST_CUT, 64)
 
 
-@pytest.mark.parametrize("length, fails", [("", False), ("1", False), ("1.25", True)])
+@pytest.mark.parametrize("length, fails", [("", None), ("1", None), ("1.00", None), ("1.25", "14 dB line"),
+                                            ("long", "not a number")])
 def test_lane_refuses_the_model_on_another_line(monkeypatch, length, fails):
     print(f"lane: BASTAP_CHANNEL_LENGTH={length!r}")
     monkeypatch.setenv("BASTAP_CHANNEL_LENGTH", length)
     if fails:
-        with pytest.raises(lane.LaneError, match="14 dB line"):
+        with pytest.raises(lane.LaneError, match=fails):
             lane.refuse_other_lines()
     else:
         lane.refuse_other_lines()
