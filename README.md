@@ -83,7 +83,7 @@ doc/corners.md (written by `make corners`) runs each block's shortest bench at s
 | duty, CPU s a seed, mean / worst (aim 60) | 82 / 107 | 73 / 81 | 78 / 94 | |
 | flow, CPU s of the flow and its timing (one run, no corners) | 622 | | | |
 
-These costs are from the CI run above. It exited 0 with 415 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 19 of 19 in 1472 s, faults 4 of 4 in 606 s), in 2301 s on 8 cores and 193.6 CPU minutes (191.5 user, 2.1 system, from the shell's `times`). That misses both the aim of 30 minutes and the budget of 150 CPU minutes, and stands in signoff/pending (ci_cpu_budget). Two things add to it. The model's block decks now run the taps behind real latches and selectors and read the detector from seven duty runs, 232 CPU s at ss with doubled wires on a machine with one lane beside it (build/runs/c_model_ss_w2) against about 70 s before, and the lane and the model bench now share them at each corner. And every bench that this run did not change took 1.3 to 1.6 times the CPU time of the CI run of a038de4: the duty bench 82 / 73 / 78 CPU s a seed against 56 / 52 / 59, the lane 996 to 1095 CPU s against 763 to 814, the flow 622 against 517 CPU s, and the model's decks at ss with doubled wires 328 CPU s inside this run against 216 CPU s alone on the quiet machine after it (build/runs/q_model_ss_w2, revision de03cd4, whose model decks are those of the CI run). With about twenty simulations at once on 8 cores, each CPU second does less work, so the run's CPU minutes depend on how it is spread as much as on its work. Beside it, only a one-minute pytest run of the model and lane tests ran, at its start. The flow bench and the layout fault rerun the flow once each on one thread. The faults run one after the other, so the layout fault's flow adds about 10 minutes to the wall time.
+These costs are from the CI run above. It exited 0 with 415 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 19 of 19 in 1472 s, faults 4 of 4 in 606 s), in 2301 s on 8 cores and 193.6 CPU minutes (191.5 user, 2.1 system, from the shell's `times`). That misses both the aim of 30 minutes and the budget of 150 CPU minutes, and stands in signoff/pending (ci_cpu_budget). Two things add to it. The model's block decks now run the taps behind real latches and selectors and read the detector from seven duty runs, 232 CPU s at ss with doubled wires on a machine with one lane beside it (build/runs/c_model_ss_w2) against about 70 s before, and the lane and the model bench now share them at each corner. And every bench that this run did not change took 1.3 to 1.6 times the CPU time of the CI run of a038de4: the duty bench 82 / 73 / 78 CPU s a seed against 56 / 52 / 59, the lane 996 to 1095 CPU s against 763 to 814, the flow 622 against 517 CPU s, and the model's decks at ss with doubled wires 328 CPU s inside this run against 216 CPU s alone on the quiet machine after it (build/runs/q_model_ss_w2, revision de03cd4, whose model decks are those of the CI run). With about twenty simulations at once on 8 cores, each CPU second does less work, so the run's CPU minutes depend on how it is spread as much as on its work. Beside it, only a one-minute pytest run of the model and lane tests ran, at its start. A second `bash .ci/run`, on a clean clone of revision 47f28b5 (the reset taps named once in the register block, and the lane's line-length check through the model bench's parser), gave the same figures, 417 tests passed and `SIGNOFF PASS` (spec 19 of 19 in 1235 s, faults 4 of 4 in 617 s), in 2050 s and 168.4 CPU minutes (166.4 user, 2.0 system), still over both aims. There the duty bench took 70 / 60 / 64 CPU s a seed on average, the lane 858 to 918 CPU s and the model's block decks 276 to 359 CPU s. The flow bench and the layout fault rerun the flow once each on one thread. The faults run one after the other, so the layout fault's flow adds about 10 minutes to the wall time.
 
 ## What you need
 
