@@ -17,6 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.cores import core_slots  # noqa: E402
 from benches import duty_measure as dm  # noqa: E402
 from benches import measure  # noqa: E402
 from benches.prbs import prbs7_bits  # noqa: E402
@@ -172,7 +173,7 @@ def run_ngspice(folder, deck_name, text):
     (folder / deck_name).write_text(text)
     log = folder / (Path(deck_name).stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
+    with core_slots(), open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

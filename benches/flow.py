@@ -10,6 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.cores import core_slots  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
@@ -215,7 +219,7 @@ def run_flow(work):
     target = folders["logs"] / "6_report.log"
     log = Path(work) / "flow.log"
     print(f"flow: running the stock flow into {work} with {THREADS} threads", flush=True)
-    with open(log, "w") as output:
+    with core_slots(), open(log, "w") as output:
         result = subprocess.run(flow_command(work, str(target)), stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])

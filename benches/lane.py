@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.cores import core_slots  # noqa: E402
 from benches import measure  # noqa: E402
 from benches.flow import FlowError, launch_delay  # noqa: E402
 from benches.word_source_check import harness_text  # noqa: E402
@@ -302,7 +303,7 @@ PAUSE = re.compile(r"^doAnalyses: [^\n]*\n\s*run simulation interrupted\n", re.M
 
 def run_ngspice(folder, deck_name):
     log = folder / (Path(deck_name).stem + ".log")
-    with open(log, "w") as output:
+    with core_slots(urgent=True), open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
     text = log.read_text(errors="replace")

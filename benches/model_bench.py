@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """bastap real-number model bench"""
 
-import fcntl
-import hashlib
 import math
 import os
-import pickle
 import re
 import resource
 import subprocess
@@ -20,6 +17,7 @@ from scipy.special import erfc, erfcinv
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.cores import core_slots  # noqa: E402
 from benches.lane import clock_source  # noqa: E402
 MODEL_BINARY = ROOT / "build" / "model" / "bastap_model"
 
@@ -348,7 +346,7 @@ def write_spiceinit(folder):
 def run_ngspice(folder, deck_name):
     log = folder / (Path(deck_name).stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
+    with core_slots(urgent=True), open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1140,71 +1138,6 @@ def simulate_blocks(corner, folder):
     }
 
 
-# Shared block simulations
-
-# The lane and the model bench run the same block decks at a corner, so the first run keeps its
-# parameters under a key of every input that the decks read, and a run with the same key waits for
-# it and takes them instead of simulating the blocks again.
-BLOCKS_FOLDER = ROOT / "build" / "model_blocks"
-BLOCKS_FORMAT = 1
-
-
-def _netlist_text(path):
-    # Drop comment lines, which name the bench that the netlist was written for
-    lines = Path(path).read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
-
-
-def blocks_key(corner):
-    """Hash of everything that the block decks read at a corner."""
-    digest = hashlib.sha256()
-
-    def add(label, text):
-        digest.update(f"{label}\0{len(text)}\0".encode())
-        digest.update(text.encode())
-
-    add("format", str(BLOCKS_FORMAT))
-    for name in ("corner", "process", "vdd"):
-        add(name, str(corner[name]))
-    add("header", Path(corner["header"]).read_text())
-    add("netlist", _netlist_text(corner["netlist"]))
-    for path in sorted((ROOT / "spice").glob("*.sp")):
-        add(f"spice/{path.name}", path.read_text())
-    add("bench", Path(__file__).read_text())
-    add("channel", repr(channel_length()))
-    add("pdk", os.environ.get("PDK_ROOT", ""))
-    return digest.hexdigest()[:24]
-
-
-def shared_blocks(corner, folder, simulate=None):
-    """The block parameters at the corner, simulated here or taken from a run with the same inputs."""
-    simulate = simulate or simulate_blocks
-    BLOCKS_FOLDER.mkdir(parents=True, exist_ok=True)
-    key = blocks_key(corner)
-    stored = BLOCKS_FOLDER / f"{key}.pickle"
-    with open(BLOCKS_FOLDER / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            try:
-                with open(stored, "rb") as handle:
-                    kept = pickle.load(handle)
-                parameters, origin = kept["parameters"], kept["folder"]
-                if kept["format"] != BLOCKS_FORMAT or parameters["corner"] != corner["corner"]:
-                    raise ValueError("another format or corner")
-            except Exception as error:
-                raise ModelError(f"the kept block parameters {stored} are unreadable ({error}); "
-                                 "delete the file to simulate the blocks again") from None
-            print(f"model: block simulations taken from {origin} (same inputs, key {key})", flush=True)
-            (folder / "blocks_from.txt").write_text(f"{origin}\n{key}\n")
-            return parameters, True
-        parameters = simulate(corner, folder)
-        partial = stored.with_suffix(".partial")
-        with open(partial, "wb") as handle:
-            pickle.dump({"format": BLOCKS_FORMAT, "folder": str(folder), "parameters": parameters}, handle)
-        partial.replace(stored)
-        return parameters, False
-
-
 # Model run
 
 
@@ -1241,11 +1174,10 @@ def run_model(corner, folder, settings):
     settings = [check_setting(setting) for setting in settings]
     started = time.time()
 
-    parameters, reused = shared_blocks(corner, folder)
+    parameters = simulate_blocks(corner, folder)
     parameters = dict(parameters, settings=settings)
     write_parameters(folder / "model.parameters", parameters)
-    print(f"model: block simulations took {sum(parameters['cpu'].values()):.0f} CPU s"
-          + (" in the run that made them" if reused else "") + " ("
+    print(f"model: block simulations took {sum(parameters['cpu'].values()):.0f} CPU s ("
           + ", ".join(f"{name} {cpu:.0f}" for name, cpu in parameters["cpu"].items()) + ")", flush=True)
 
     model_cpu, text = run_binary(folder)
@@ -1297,8 +1229,7 @@ def run_model(corner, folder, settings):
         "tap_difference_ps": parameters["duty"]["tap_difference_ps"],
         "channel_length": parameters["channel_length"],
         "pulse_record_ui": parameters["record_ui"],
-        "block_cpu_s": 0.0 if reused else sum(parameters["cpu"].values()),
-        "blocks_reused": int(reused),
+        "block_cpu_s": sum(parameters["cpu"].values()),
         "model_cpu_s": model_cpu,
     }
     print(f"model: {corner['corner']} done in {time.time() - started:.0f} s", flush=True)

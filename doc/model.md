@@ -287,7 +287,7 @@ tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.s
 
 These are the runs under Results, three at a time on a machine with three cores for them. The six runs of 8 UI and the six lone bits (150 to 158 CPU s) take most of the block time, because they carry 180 devices of ck_delay, latches and selectors beside the driver. The lone decks stop 100 ps after their bit, so the six of them add about a third to the former six pulse runs (100 to 128 CPU s). The tail current sweeps (59 to 81 CPU s) are slow because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 40 CPU s) and never inside a bench.
 
-The lane bench and the model bench run the same block decks at a corner. benches/model_bench.py keeps the block parameters of a run in build/model_blocks, under a hash of everything that the decks read (the corner's header, the cell netlists without their comment lines, every file under spice/, benches/model_bench.py itself and the line length), and a run with the same hash waits for the first one and takes its parameters, printing where they came from and blocks_reused = 1. In a whole sign-off run this saves one block simulation a corner. A run with other wires, another line or a patched copy of the design has another hash and simulates its own blocks. Delete build/model_blocks to simulate every corner again.
+The lane bench and the model bench each run the block decks of their corner themselves, and nothing is kept between runs, so a whole sign-off run simulates the blocks seven times, and the model fault three more.
 
 ## Running the model
 
