@@ -32,10 +32,18 @@ $(VENV_PYTHON): requirements.txt
 
 lint: lint_logic
 
-# project tests, then the whole sign-off
+# project tests beside the whole sign-off
+# The tests write their log to build/tests.log, which is printed once the sign-off ends, and
+# the sign-off's verdict is repeated last. Either failing fails the target.
 test: all lint $(CHECK_TARGETS)
-	$(VENV_PYTHON) -m pytest -q tests
-	signoff run signoff/bastap.toml
+	@mkdir -p build
+	@echo "make: project tests running beside the sign-off (build/tests.log)"
+	@$(VENV_PYTHON) -m pytest -q tests > build/tests.log 2>&1 & tests=$$!; \
+	signoff run signoff/bastap.toml | tee build/signoff.log; signoff_status=$${PIPESTATUS[0]}; \
+	wait $$tests; tests_status=$$?; \
+	echo; echo "make: project tests (exit $$tests_status):"; cat build/tests.log; \
+	echo; echo "make: sign-off (exit $$signoff_status), its last line:"; tail -n 1 build/signoff.log; \
+	[ $$signoff_status = 0 ] && [ $$tests_status = 0 ]
 
 # transistor lane at the typical corner, with its eye
 lane: all

@@ -22,7 +22,7 @@ LAUNCH_FILE = ROOT / "flow" / "launch_delay.txt"
 DESIGN = "bastap_logic"
 PLATFORM = "asap7"
 WORD_BITS = 32
-THREADS = 1
+ROUTE_THREADS = 4
 
 # Library corners of the kit, by the flow's names for their lists
 LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
@@ -43,9 +43,9 @@ class FlowError(RuntimeError):
     pass
 
 
-def flow_command(work, *targets):
+def flow_command(work, *targets, threads=1):
     return ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-            f"NUM_CORES={THREADS}", *targets]
+            f"NUM_CORES={threads}", *targets]
 
 
 def flow_folders(work):
@@ -216,14 +216,23 @@ def launch_delay(process, path=LAUNCH_FILE):
 
 def run_flow(work):
     folders = flow_folders(work)
-    target = folders["logs"] / "6_report.log"
     log = Path(work) / "flow.log"
-    print(f"flow: running the stock flow into {work} with {THREADS} threads", flush=True)
-    with core_slots(), open(log, "w") as output:
-        result = subprocess.run(flow_command(work, str(target)), stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
-        raise FlowError(f"the flow failed (exit {result.returncode}); see {log}\n{tail}")
+
+    # Route on as many free cores as there are, up to four, and the steps before on one
+    # The detailed router's result does not follow its thread count: the routed DEF of a run
+    # with four threads was the same, byte for byte, as that of a run with one.
+    steps = [(folders["results"] / "5_1_grt.odb", 1), (folders["logs"] / "6_report.log", ROUTE_THREADS)]
+    with open(log, "w") as output:
+        for target, most in steps:
+            with core_slots(most=most) as threads:
+                print(f"flow: running the stock flow to {target.name} with {threads} "
+                      f"thread{'s' if threads > 1 else ''}", flush=True)
+                output.flush()
+                result = subprocess.run(flow_command(work, str(target), threads=threads), stdout=output,
+                                        stderr=subprocess.STDOUT)
+            if result.returncode != 0:
+                tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
+                raise FlowError(f"the flow failed (exit {result.returncode}); see {log}\n{tail}")
     for name in ("6_final.odb", "6_final.spef"):
         if not (folders["results"] / name).is_file():
             raise FlowError(f"the flow finished without {folders['results'] / name}")
