@@ -110,13 +110,13 @@ Two commands do all the set-up on a fresh machine. To run the model and the tran
 make lane
 ```
 
-To pass the tests (the project's own tests, then `signoff run signoff/bastap.toml`, whole):
+To pass the tests (the project's own tests beside `signoff run signoff/bastap.toml`, whole, with the tests' log printed when the sign-off ends and the sign-off's last line repeated after it):
 
 ```
 make test
 ```
 
-`bash .ci/run` also installs the system packages, checks that every tool is there, runs `make test`, prints signoff/pending and the CPU time of the run.
+`bash .ci/run` also installs the system packages, checks that every tool is there, runs `make test`, prints signoff/pending and the CPU time of the run. Every simulation of the project's own benches and the flow holds a core slot of the machine while it runs (benches/cores.py, one slot a core, or `BASTAP_CORES` of them), so a whole run keeps about one simulation a core at a time however many benches the sign-off starts together.
 
 Longer studies run outside CI, as make targets whose results are committed in doc/:
 
