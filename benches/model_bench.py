@@ -46,15 +46,19 @@ LATCH_SOURCE_OHMS = 100
 LATCH_LAUNCH = 50e-12
 SLOTS = ("a", "b")
 PULSE_ORDER = tuple((tap, slot) for tap in TAPS for slot in SLOTS)
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 1
 RUN_UI = 8
 PAD_RECORD = 1000e-12
 BASELINE = 60e-12
 PAD_SETTLED = 0.01
-PULSE_STOP = (SETTLE_CYCLES + 3) * CLOCK_PERIOD + PAD_RECORD
 
-# Lone bits are read at the predriver output alone, which has settled 100 ps after the bit
-LONE_STOP = (SETTLE_CYCLES + 3) * CLOCK_PERIOD + 100e-12
+# Lone bits follow in the same transient
+# The latch of the run's first slot takes a lone bit LONE_PERIODS CK periods after the run, when
+# the pad record has ended, and the lone bit is read at the predriver output alone, which has
+# settled 100 ps after it. The pad does not settle by then (0.7 % of the main run's peak at
+# 1 ns, falling with about 1 ns), so a second pad record cannot share the transient.
+LONE_PERIODS = 14
+PULSE_STOP = (SETTLE_CYCLES + 3 + LONE_PERIODS) * CLOCK_PERIOD + 100e-12
 
 # Pad admittance without the line, read at the Nyquist frequency
 ADMITTANCE_HZ = 6.25e9
@@ -71,6 +75,18 @@ FAR_END_STOP = (MAX_RECORD_UI + GUARD_UI + 2) * UI
 
 # Line length as a multiple of the project's 14 dB line, taken from the environment
 CHANNEL_LENGTH_VARIABLE = "BASTAP_CHANNEL_LENGTH"
+
+# Far side of the line in the pulse runs
+# Nothing that passes the near ladder half of spice/channel.sp comes back to the pad within
+# ECHO_DELAY times the line length, so a pulse run that ends before then ends that half in
+# the lossless line's LINE_OHMS instead of the far half and the far end, which take a quarter
+# of its time. The far half's DC resistance (FAR_HALF_OHMS times the length) and RX_OHMS keep
+# the operating point, the part of them beyond LINE_OHMS bypassed by FAR_BYPASS so that it
+# carries no signal.
+ECHO_DELAY = 2 * (1.05e-9 + 75e-12)
+LINE_OHMS = 50
+FAR_HALF_OHMS = 1.092
+FAR_BYPASS = 1e-3
 
 # Receiver noise and random jitter that the bathtub assumes
 RX_NOISE_V = 0.5e-3
@@ -399,7 +415,7 @@ def driver_fixture(corner, codes, drives, length=None):
     return driver_lines(corner, codes, static_tap_sources(drives), length)
 
 
-def driver_lines(corner, codes, sources, length=None):
+def driver_lines(corner, codes, sources, length=None, far=True):
     lines = [f".include {corner['header']}", f".include {corner['netlist']}",
              f".include {ROOT / 'spice' / 'ffe_driver.sp'}", f".include {ROOT / 'spice' / 'channel.sp'}", ""]
 
@@ -419,12 +435,35 @@ def driver_lines(corner, codes, sources, length=None):
     if length == 0:
         return lines + [""]
 
+    return lines + line_load(length, far)
+
+
+def line_load(length=None, far=True):
+    """Both lines behind the pads, each with its current sense, and the far end.
+
+    Without far, each line is its near ladder half alone, ended in the lossless line's
+    impedance with the far side's DC path behind it (see ECHO_DELAY).
+    """
     # Sense the current into each line, which the far-end run takes up
-    lines += ["Vsense_p txp chp 0", "Vsense_n txn chn 0",
-              f"Xchannel chp chn rxp rxn channel length={channel_length(length):.6g}",
-              f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
-              f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
-    return lines
+    length = channel_length(length)
+    lines = ["Vsense_p txp chp 0", "Vsense_n txn chn 0"]
+    if far:
+        return lines + [f"Xchannel chp chn rxp rxn channel length={length:.6g}",
+                        f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
+                        f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
+
+    # End the near ladder half in the lossless line, with the far side's DC path behind it
+    for side in ("p", "n"):
+        lines += [f"Xnear_{side} ch{side} mid{side} channel_ladder length={length:.6g}",
+                  f"Rline_{side} mid{side} far{side} {LINE_OHMS}",
+                  f"Rfar_{side} far{side} vrx {FAR_HALF_OHMS * length + RX_OHMS - LINE_OHMS:.6g}",
+                  f"Cfar_{side} far{side} 0 {FAR_BYPASS:g}"]
+    return lines + [""]
+
+
+def echo_free(length, stop):
+    """Whether a run of the given length of time ends before the line can return anything to the pad."""
+    return ECHO_DELAY * channel_length(length) >= stop
 
 
 def static_tap_sources(drives):
@@ -452,25 +491,38 @@ def launch_time(slot):
     return at + (CLOCK_PERIOD / 2 if slot == "b" else 0.0)
 
 
-def latch_drive(at, periods):
-    """PWL that holds a latch input high for a number of CK periods from a time."""
-    hold = periods * CLOCK_PERIOD
-    points = [(0.0, 0), (at - CLOCK_EDGE / 2, 0), (at + CLOCK_EDGE / 2, 1),
-              (at + hold - CLOCK_EDGE / 2, 1), (at + hold + CLOCK_EDGE / 2, 0)]
+def lone_start(slot):
+    """Time from which a pulse run holds the lone bit of its first slot, where its latch input starts to rise."""
+    return launch_time(slot) + LONE_PERIODS * CLOCK_PERIOD - CLOCK_EDGE / 2
+
+
+def latch_drive(pulses):
+    """PWL that holds a latch input high for a number of CK periods from each of the times given."""
+    points = [(0.0, 0)]
+    for at, periods in pulses:
+        hold = periods * CLOCK_PERIOD
+        if at - CLOCK_EDGE / 2 <= points[-1][0]:
+            raise ModelError(f"a latch pulse at {at * 1e12:.1f} ps overlaps the one before it")
+        points += [(at - CLOCK_EDGE / 2, 0), (at + CLOCK_EDGE / 2, 1),
+                   (at + hold - CLOCK_EDGE / 2, 1), (at + hold + CLOCK_EDGE / 2, 0)]
     return "PWL(" + " ".join(f"{t * 1e12:.4f}p {{vdd*{level}}}" for t, level in points) + ")"
 
 
-def clocked_tap_sources(corner, pulsed, run_ui=RUN_UI):
+def clocked_tap_sources(corner, pulsed, run_ui=RUN_UI, lone=True):
     """Each tap from its own sel2, fed by two latch_hr cells, on a real ck_delay as in ffe_delay.
 
     pulsed names the tap and the slot that its run of run_ui ones starts in. The latch of that
     slot takes a 1 for run_ui/2 CK periods, rounded up, and the other one for run_ui/2 rounded
-    down, half a period after the first.
+    down, half a period after the first. With lone set, the first latch takes a 1 for one more
+    period LONE_PERIODS after its run.
     """
     tap_pulsed, first = pulsed
     other = "b" if first == "a" else "a"
     starts = {first: launch_time(first), other: launch_time(other) + (CLOCK_PERIOD if other == "a" else 0.0)}
     periods = {first: (run_ui + 1) // 2, other: run_ui // 2}
+    pulses = {slot: [(starts[slot], periods[slot])] if periods[slot] else [] for slot in SLOTS}
+    if lone:
+        pulses[first].append((starts[first] + LONE_PERIODS * CLOCK_PERIOD, 1))
 
     # Bench CK and CKB through 100 ohm, with the top-level spine and the stage's own wire
     lines = [clock_source("Bck", "ck_src", False), clock_source("Bckb", "ckb_src", True),
@@ -491,7 +543,7 @@ def clocked_tap_sources(corner, pulsed, run_ui=RUN_UI):
     # Feed each selector from a latch open while CKD is low (A) and one open while it is high (B)
     for tap in TAPS:
         for slot, clock in (("a", "ckbd ckd"), ("b", "ckd ckbd")):
-            drive = latch_drive(starts[slot], periods[slot]) if tap == tap_pulsed and periods[slot] else "0"
+            drive = latch_drive(pulses[slot]) if tap == tap_pulsed and pulses[slot] else "0"
             lines += [f"V{tap}_d{slot} {tap}_d{slot}_src 0 {drive}",
                       f"R{tap}_d{slot} {tap}_d{slot}_src {tap}_d{slot} {LATCH_SOURCE_OHMS}",
                       f"X{tap}_latch_{slot} {tap}_d{slot} {clock} {tap}_q{slot} {tap}_q{slot}b vbench 0 latch_hr",
@@ -511,21 +563,33 @@ def pulse_saved(tap):
             f"v(xdut.gate_{tap}p)", f"v(xdut.gate_{tap}n)"]
 
 
-def pulse_deck(corner, tap, slot, length=None, run_ui=RUN_UI, prefix="pad", stop=PULSE_STOP):
-    lines = [f"* bastap model block: {tap} run of {run_ui} UI from slot {slot.upper()} behind its selector into the "
-             f"lane load at {corner['corner']}", ""]
-    lines += driver_lines(corner, REFERENCE, clocked_tap_sources(corner, (tap, slot), run_ui), length)
+def pulse_deck(corner, tap, slot, length=None):
+    lines = [f"* bastap model block: {tap} run of {RUN_UI} UI and a lone bit from slot {slot.upper()} behind its "
+             f"selector into the lane load at {corner['corner']}", ""]
+    sources = clocked_tap_sources(corner, (tap, slot))
+    lines += driver_lines(corner, REFERENCE, sources, length, far=not echo_free(length, PULSE_STOP))
     saved = " ".join(pulse_saved(tap))
     lines += [f".save {saved}",
-              f".tran 1p {stop * 1e12:.6g}p 0 1p",
+              f".tran 1p {PULSE_STOP * 1e12:.6g}p 0 1p",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              f"wrdata {prefix}_{tap}_{slot}.dat {saved}",
+              f"wrdata pulse_{tap}_{slot}.dat {saved}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def split_pulse_run(t, waves, slot):
+    """Cut a pulse run where the lone bit's latch input starts to rise, into the run and the lone bit."""
+    t = np.asarray(t, dtype=float)
+    split = lone_start(slot)
+    if t.ndim != 1 or t.size < 2 or not t[0] < split < t[-1]:
+        raise ModelError(f"the slot {slot.upper()} pulse run does not reach its lone bit at {split * 1e12:.0f} ps")
+    run, lone = t < split, t >= split
+    return ((t[run], {name: np.asarray(wave)[run] for name, wave in waves.items()}),
+            (t[lone], {name: np.asarray(wave)[lone] for name, wave in waves.items()}))
 
 
 def admittance_deck(corner):
@@ -555,6 +619,48 @@ def pad_admittance(text):
     return conductance, capacitance
 
 
+# Gray walk of the tail codes
+# ngspice's dc sweep falls back to gmin stepping, about 1.2 s a point, when a step switches
+# whole tail segments at once, and a step of 44 mV on one code bit still fails where the tail
+# unit's inverter crosses its threshold. So the sweep walks the codes in Gray order, where one
+# bit changes from a code to the next, and moves that bit over CURRENT_SUBSTEPS points: in one
+# step to the lower level of CURRENT_RAMP, in equal steps of about 20 mV to the upper one, and
+# in one step to the rail.
+CURRENT_SUBSTEPS = 12
+CURRENT_RAMP = (0.35, 0.65)
+
+
+def gray_code(index):
+    return index ^ (index >> 1)
+
+
+def walk_bit(select, bit):
+    """Level of one code bit, as a share of the supply, along the Gray walk that a swept voltage selects.
+
+    The sweep moves the voltage by 1 V a point, and every CURRENT_SUBSTEPS points are one code.
+    """
+    # Round the swept voltage to its point, so that the level has no slope for Newton to follow
+    # A slope there extrapolates the first iterate of the next point along the wrong segment
+    # of the ramp, and the sweep then falls back to gmin stepping far more often.
+    steps = CURRENT_SUBSTEPS
+    position = f"(floor(v({select})+0.5)/{steps})"
+    index = f"floor({position}+1e-6)"
+    fraction = f"max(0,{position}-{index})"
+
+    def gray(number):
+        low = f"(floor(({number})/{2 ** bit})-2*floor(({number})/{2 ** (bit + 1)}))"
+        high = f"(floor(({number})/{2 ** (bit + 1)})-2*floor(({number})/{2 ** (bit + 2)}))"
+        return f"({low}+{high}-2*{low}*{high})"
+
+    # Move fast to the lower level, in equal steps to the upper one, and fast to the rail
+    low, high = CURRENT_RAMP
+    edge = 1 / steps
+    ramp = (f"min(1,max(0,max(min({low / edge:.6g}*{fraction},{low:.6g}+{(high - low) / (1 - 2 * edge):.6g}*"
+            f"({fraction}-{edge:.6g})),{high:.6g}+{(1 - high) / edge:.6g}*({fraction}-{1 - edge:.6g}))))")
+    now, following = gray(index), gray(f"{index}+1")
+    return f"({now}+{ramp}*({following}-{now}))"
+
+
 def current_deck(corner, tap, options="", descending=False):
     drives = {name: low_drive() for name in TAPS}
     lines = [f"* bastap model block: tail current per code at {corner['corner']}", ""]
@@ -566,15 +672,12 @@ def current_deck(corner, tap, options="", descending=False):
     decoders = []
     for name in TAPS:
         decoders.append(f"V{name}_select {name}_select 0 0")
-        code = f"(v({name}_select)+0.01)"
         for bit in range(TAP_BITS[name]):
-            weight = 2 ** bit
-            decoders.append(f"B{name}code{bit} {name}code{bit} 0 V={{vdd}}*(floor({code}/{weight})"
-                            f"-2*floor({code}/{2 * weight}))")
+            decoders.append(f"B{name}code{bit} {name}code{bit} 0 V={{vdd}}*{walk_bit(f'{name}_select', bit)}")
     lines += fixture[:start] + decoders + fixture[start + 1:]
 
     # Sweep one tap with the other two off
-    top = 2 ** TAP_BITS[tap] - 1
+    top = (2 ** TAP_BITS[tap] - 1) * CURRENT_SUBSTEPS
     sweep = f"dc v{tap}_select {top} 0 -1" if descending else f"dc v{tap}_select 0 {top} 1"
     lines += ([f".options {options}"] if options else []) + [
         ".control", "set wr_singlescale", "set wr_vecnames", sweep,
@@ -596,19 +699,48 @@ def noise_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-# Duty runs: one transient from zero for each trim code and SWAP value
+# Duty runs: the trim codes and SWAP in turn in one transient from zero, and a probe run
 # CKD is read at every code, and the replica and the tap lines around the nominal code, where
 # the locks sit. At the top code with doubled wires at ss, CKD's low phase is too short for the
-# replica to follow. One more run at the nominal code starts duty_rc DUTY_PROBE volts out of
-# balance, to measure how much of duty_rc's state the replica's average carries.
+# replica to follow, so the top code comes last. The first step holds the nominal code from
+# the start, and the probe run repeats that step alone with duty_rc started DUTY_PROBE volts
+# out of balance, to measure how much of duty_rc's state the replica's average carries. Every
+# later step changes the code half a CK period after the window before it, and its window
+# starts DUTY_HOLD after that one, a whole number of divider stage 1 periods later.
 DUTY_CODES = (0, 64, 127)
 NOMINAL_CODE = 64
 SLOPE_CODES = (56, 72)
-DUTY_STEPS = ((0, 0), (56, 0), (64, 0), (72, 0), (127, 0), (64, 1))
-DUTY_SETTLE = 680e-12
+DUTY_STEPS = ((64, 0), (56, 0), (72, 0), (64, 1), (0, 0), (127, 0))
+DUTY_SETTLE = 360e-12
+DUTY_HOLD = 480e-12
 DUTY_PROBE = 0.06
 DUTY_PERIODS = 4
+DUTY_EDGE = 10e-12
 CK_PERIOD = 2 * UI
+
+
+def duty_windows(steps=DUTY_STEPS, settle=DUTY_SETTLE, hold=DUTY_HOLD):
+    """Start and end of every step's window, and the time at which its code is applied."""
+    window = DUTY_PERIODS * CK_PERIOD
+    if not steps or steps[0] != (NOMINAL_CODE, 0):
+        raise ModelError(f"the duty steps must start at code {NOMINAL_CODE} with SWAP clear, not {steps[:1]}")
+    if hold < window + CK_PERIOD or abs(hold / (2 * CK_PERIOD) - round(hold / (2 * CK_PERIOD))) > 1e-6:
+        raise ModelError(f"a duty hold of {hold * 1e12:.1f} ps is not a whole number of {2 * CK_PERIOD * 1e12:.0f} ps "
+                         f"periods longer than the window")
+    windows = []
+    for index, _ in enumerate(steps):
+        begin = settle + index * hold
+        windows.append((begin - hold + window + CK_PERIOD / 2 if index else 0.0, begin, begin + window))
+    return windows
+
+
+def step_source(name, node, times, levels):
+    """PWL source that holds each level from its time on, with DUTY_EDGE ramps between levels."""
+    points = [(0.0, levels[0])]
+    for at, before, after in zip(times[1:], levels, levels[1:]):
+        if after != before:
+            points += [(at, before), (at + DUTY_EDGE, after)]
+    return f"{name} {node} 0 PWL(" + " ".join(f"{t * 1e12:.4f}p {{vdd*{level}}}" for t, level in points) + ")"
 
 
 def duty_deck(corner):
@@ -625,11 +757,12 @@ def duty_deck(corner):
               f"Vckp ckp_src 0 PULSE(0 {{vdd}} 20p {pulse})", f"Vckn ckn_src 0 PULSE({{vdd}} 0 20p {pulse})",
               "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
 
-    # Trim code and SWAP, set for each run
-    lines.append(f".param code={NOMINAL_CODE} swapped=0")
+    # Trim code and SWAP of each step
+    windows = duty_windows()
+    changes = [change for change, _, _ in windows]
     for bit in range(7):
-        lines.append(f"Vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
-    lines.append("Vswap swap 0 {vdd*swapped}")
+        lines.append(step_source(f"Vtrim{bit}", f"trim{bit}", changes, [(code >> bit) & 1 for code, _ in DUTY_STEPS]))
+    lines.append(step_source("Vswap", "swap", changes, [swap for _, swap in DUTY_STEPS]))
 
     # Clock path, delay stage with its replica, and detector, with their loads
     lines += ["Xclock ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen",
@@ -648,44 +781,51 @@ def duty_deck(corner):
     nodes = (("xdetector.avg", "xdetector.xaverage.mid", "+"), ("xdetector.avgb", "xdetector.xaverage.midb", "-"))
     lines.append(".ic " + " ".join(f"v({node})={{vdd/2 {sign} probe/2}}" for *pair, sign in nodes for node in pair))
 
-    begin = DUTY_SETTLE
-    end = begin + DUTY_PERIODS * CK_PERIOD
-    stop = end + CK_PERIOD / 2
-    window = f"from={begin * 1e12:.4g}p to={end * 1e12:.4g}p"
     saved = " ".join(f"v({net}) v({net}b)" for net in TAPS)
     lines += ["", f".save v(xdelay.ckd) v(dy) v(dyb) v(vdd) {saved} "
                   "v(xdetector.xaverage.mid) v(xdetector.xaverage.midb)", ".control"]
-    runs = [(code, swap, 0.0) for code, swap in DUTY_STEPS] + [(NOMINAL_CODE, 0, DUTY_PROBE)]
-    for index, (code, swap, probe) in enumerate(runs):
-        lines += [f"alterparam code={code}", f"alterparam swapped={swap}", f"alterparam probe={probe:g}", "reset"]
-        lines += [f"tran 1p {stop * 1e12:.4g}p 0 1p uic", "let supply = vecmax(v(vdd))", "let half = supply/2"]
-        if index == 0:
+
+    # Run every step, then the first step again with the probe
+    runs = ((0.0, list(zip(DUTY_STEPS, windows))), (DUTY_PROBE, [(DUTY_STEPS[0], windows[0])]))
+    for probe, steps in runs:
+        stop = steps[-1][1][2] + CK_PERIOD / 2
+        lines += [f"alterparam probe={probe:g}", "reset", f"tran 1p {stop * 1e12:.4g}p 0 1p uic",
+                  "let supply = vecmax(v(vdd))", "let half = supply/2"]
+        if not probe:
             lines.append("echo \"duty supply = $&supply\"")
-
-        # Measure CKD's high time less its low time over two periods after the clock path settles
-        if not swap and not probe:
-            lines += [f"meas tran fall_a when v(xdelay.ckd)=$&half fall=1 td={begin * 1e12:.4g}p",
-                      "meas tran rise_a when v(xdelay.ckd)=$&half rise=1 td=$&fall_a",
-                      "meas tran fall_b when v(xdelay.ckd)=$&half fall=1 td=$&rise_a",
-                      "meas tran rise_b when v(xdelay.ckd)=$&half rise=1 td=$&fall_b",
-                      "meas tran fall_c when v(xdelay.ckd)=$&half fall=1 td=$&rise_b",
-                      "let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a) + (fall_c - rise_b) - (rise_b - fall_b))/2",
-                      f"echo \"duty ckd {code} = $&value\""]
-
-        # Average DY less DYB and duty_rc's first section over whole CK periods, and each tap line
-        # The tap selectors pass the static latch outputs, so each tap line is a clock of its own.
-        if code == NOMINAL_CODE or code in SLOPE_CODES:
-            suffix = "_swap" if swap else "_probe" if probe else ""
-            pairs = [(f"average{suffix}", "dy", "dyb"),
-                     (f"state{suffix}", "xdetector.xaverage.mid", "xdetector.xaverage.midb")]
-            pairs += [] if swap or probe else [(tap, tap, f"{tap}b") for tap in TAPS]
-            for name, true, complement in pairs:
-                lines += [f"meas tran area_true integ v({true}) {window}",
-                          f"meas tran area_complement integ v({complement}) {window}",
-                          f"let value = 1e3*(area_true - area_complement)/{(end - begin) * 1e12:.6g}e-12",
-                          f"echo \"duty {name} {code} = $&value\""]
+        for (code, swap), (_, begin, end) in steps:
+            lines += duty_measures(code, swap, probe, begin, end)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def duty_measures(code, swap, probe, begin, end):
+    lines = []
+
+    # Measure CKD's high time less its low time over two periods after the clock path settles
+    if not swap and not probe:
+        lines += [f"meas tran fall_a when v(xdelay.ckd)=$&half fall=1 td={begin * 1e12:.4g}p",
+                  "meas tran rise_a when v(xdelay.ckd)=$&half rise=1 td=$&fall_a",
+                  "meas tran fall_b when v(xdelay.ckd)=$&half fall=1 td=$&rise_a",
+                  "meas tran rise_b when v(xdelay.ckd)=$&half rise=1 td=$&fall_b",
+                  "meas tran fall_c when v(xdelay.ckd)=$&half fall=1 td=$&rise_b",
+                  "let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a) + (fall_c - rise_b) - (rise_b - fall_b))/2",
+                  f"echo \"duty ckd {code} = $&value\""]
+
+    # Average DY less DYB and duty_rc's first section over whole CK periods, and each tap line
+    # The tap selectors pass the static latch outputs, so each tap line is a clock of its own.
+    if code == NOMINAL_CODE or code in SLOPE_CODES:
+        suffix = "_swap" if swap else "_probe" if probe else ""
+        pairs = [(f"average{suffix}", "dy", "dyb"),
+                 (f"state{suffix}", "xdetector.xaverage.mid", "xdetector.xaverage.midb")]
+        pairs += [] if swap or probe else [(tap, tap, f"{tap}b") for tap in TAPS]
+        window = f"from={begin * 1e12:.4g}p to={end * 1e12:.4g}p"
+        for name, true, complement in pairs:
+            lines += [f"meas tran area_true integ v({true}) {window}",
+                      f"meas tran area_complement integ v({complement}) {window}",
+                      f"let value = 1e3*(area_true - area_complement)/{(end - begin) * 1e12:.6g}e-12",
+                      f"echo \"duty {name} {code} = $&value\""]
+    return lines
 
 
 def far_end_deck(pad_pulses, admittance, stop, length=None):
@@ -930,9 +1070,14 @@ def current_table(folder, tap):
         raise ModelError(f"{path} holds a line that is not numeric") from None
     if data.ndim != 2 or data.shape[1] != 2:
         raise ModelError(f"{path} is garbled")
-    data = data[np.argsort(data[:, 0])]
-    if data.shape[0] != codes or not np.allclose(data[:, 0], np.arange(codes)):
+
+    # Keep the points that land on a code of the walk, and order them by code
+    position = data[:, 0] / CURRENT_SUBSTEPS
+    data = data[np.abs(position - np.round(position)) < 1e-6]
+    index = np.round(data[:, 0] / CURRENT_SUBSTEPS).astype(int)
+    if data.shape[0] != codes or sorted(index.tolist()) != list(range(codes)):
         raise ModelError(f"{path} does not hold codes 0 to {codes - 1}")
+    data = data[np.argsort([gray_code(number) for number in index])]
     table = data[:, 1] - data[0, 1]
     if np.any(np.diff(table) <= 0):
         raise ModelError(f"the {tap} tail current does not rise with its code: {table}")
@@ -942,8 +1087,11 @@ def current_table(folder, tap):
 # Sweeps tried in turn for each tap's current table
 # ngspice's dc sweep of the whole driver fails now and then at one code, at a corner that
 # changes with the circuit, and the same sweep downwards or with looser absolute
-# tolerances (far below the microampere steps of the table) gets through.
-CURRENT_SWEEPS = (("", False), ("", True), ("abstol=1e-10 vntol=1e-5", False), ("abstol=1e-10 vntol=1e-5", True))
+# tolerances (far below the microampere steps of the table) gets through. A point that Newton
+# reaches from its neighbour converges less tightly than one that gmin stepping finds, by up
+# to 0.04 % of a code's current at ss, so the first two sweeps tighten reltol to 1e-4.
+CURRENT_SWEEPS = (("reltol=1e-4", False), ("reltol=1e-4", True), ("abstol=1e-10 vntol=1e-5", False),
+                  ("abstol=1e-10 vntol=1e-5", True))
 
 
 def current_tables(corner, folder):
@@ -1062,18 +1210,18 @@ def simulate_blocks(corner, folder):
     cpu["pulse"] = 0.0
     for tap, slot in PULSE_ORDER:
         saved = pulse_saved(tap)
-        for run_ui, prefix, stop in ((RUN_UI, "pad", PULSE_STOP), (1, "lone", LONE_STOP)):
-            deck = f"{prefix}_{tap}_{slot}.sp"
-            (folder / deck).write_text(pulse_deck(corner, tap, slot, length, run_ui, prefix, stop))
-            cpu["pulse"] += run_ngspice(folder, deck)[0]
-            t, waves = read_columns(folder / f"{prefix}_{tap}_{slot}.dat", saved)
-            gate = waves[saved[6]] - waves[saved[7]]
-            if run_ui == 1:
-                lone_gates[tap, slot] = (t, gate)
-                continue
-            gates[tap, slot] = (t, gate)
-            records[tap, slot] = (t, waves[saved[0]] - waves[saved[1]], waves[saved[2]] - waves[saved[3]],
-                                  waves[saved[4]] - waves[saved[5]])
+        deck = f"pulse_{tap}_{slot}.sp"
+        (folder / deck).write_text(pulse_deck(corner, tap, slot, length))
+        cpu["pulse"] += run_ngspice(folder, deck)[0]
+        t, waves = read_columns(folder / f"pulse_{tap}_{slot}.dat", saved)
+        if t[-1] < PULSE_STOP - STEP:
+            raise ModelError(f"the {tap} {slot.upper()} pulse run stops at {t[-1] * 1e12:.0f} ps, short of "
+                             f"{PULSE_STOP * 1e12:.0f} ps")
+        (t, waves), (lone_t, lone_waves) = split_pulse_run(t, waves, slot)
+        gates[tap, slot] = (t, waves[saved[6]] - waves[saved[7]])
+        lone_gates[tap, slot] = (lone_t, lone_waves[saved[6]] - lone_waves[saved[7]])
+        records[tap, slot] = (t, waves[saved[0]] - waves[saved[1]], waves[saved[2]] - waves[saved[3]],
+                              waves[saved[4]] - waves[saved[5]])
     pads, widths = pad_pulses(records)
     print(f"model: tap line runs of {RUN_UI} UI from slots A and B: " + ", ".join(
         f"{tap} {widths[tap, 'a'] * 1e12:.2f} and {widths[tap, 'b'] * 1e12:.2f} ps" for tap in TAPS), flush=True)
