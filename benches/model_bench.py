@@ -699,48 +699,24 @@ def noise_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-# Duty runs: the trim codes and SWAP in turn in one transient from zero, and a probe run
+# Duty runs: one transient from zero for each trim code and SWAP value
 # CKD is read at every code, and the replica and the tap lines around the nominal code, where
 # the locks sit. At the top code with doubled wires at ss, CKD's low phase is too short for the
-# replica to follow, so the top code comes last. The first step holds the nominal code from
-# the start, and the probe run repeats that step alone with duty_rc started DUTY_PROBE volts
-# out of balance, to measure how much of duty_rc's state the replica's average carries. Every
-# later step changes the code half a CK period after the window before it, and its window
-# starts DUTY_HOLD after that one, a whole number of divider stage 1 periods later.
+# replica to follow. One more run at the nominal code starts duty_rc DUTY_PROBE volts out of
+# balance, to measure how much of duty_rc's state the replica's average carries. The codes
+# are not chained in one transient, because the leak correction holds only between runs whose
+# duty_rc states came the same way from the start (chained, the replica's gain moved from
+# 3.39 to 2.48 at ss with doubled wires). A run stops DUTY_MARGIN after its last reading: the
+# window of the averages, or the three CK periods that hold CKD's two whole periods.
 DUTY_CODES = (0, 64, 127)
 NOMINAL_CODE = 64
 SLOPE_CODES = (56, 72)
-DUTY_STEPS = ((64, 0), (56, 0), (72, 0), (64, 1), (0, 0), (127, 0))
-DUTY_SETTLE = 360e-12
-DUTY_HOLD = 480e-12
+DUTY_STEPS = ((0, 0), (56, 0), (64, 0), (72, 0), (127, 0), (64, 1))
+DUTY_SETTLE = 520e-12
 DUTY_PROBE = 0.06
 DUTY_PERIODS = 4
-DUTY_EDGE = 10e-12
 CK_PERIOD = 2 * UI
-
-
-def duty_windows(steps=DUTY_STEPS, settle=DUTY_SETTLE, hold=DUTY_HOLD):
-    """Start and end of every step's window, and the time at which its code is applied."""
-    window = DUTY_PERIODS * CK_PERIOD
-    if not steps or steps[0] != (NOMINAL_CODE, 0):
-        raise ModelError(f"the duty steps must start at code {NOMINAL_CODE} with SWAP clear, not {steps[:1]}")
-    if hold < window + CK_PERIOD or abs(hold / (2 * CK_PERIOD) - round(hold / (2 * CK_PERIOD))) > 1e-6:
-        raise ModelError(f"a duty hold of {hold * 1e12:.1f} ps is not a whole number of {2 * CK_PERIOD * 1e12:.0f} ps "
-                         f"periods longer than the window")
-    windows = []
-    for index, _ in enumerate(steps):
-        begin = settle + index * hold
-        windows.append((begin - hold + window + CK_PERIOD / 2 if index else 0.0, begin, begin + window))
-    return windows
-
-
-def step_source(name, node, times, levels):
-    """PWL source that holds each level from its time on, with DUTY_EDGE ramps between levels."""
-    points = [(0.0, levels[0])]
-    for at, before, after in zip(times[1:], levels, levels[1:]):
-        if after != before:
-            points += [(at, before), (at + DUTY_EDGE, after)]
-    return f"{name} {node} 0 PWL(" + " ".join(f"{t * 1e12:.4f}p {{vdd*{level}}}" for t, level in points) + ")"
+DUTY_MARGIN = CK_PERIOD / 8
 
 
 def duty_deck(corner):
@@ -757,12 +733,11 @@ def duty_deck(corner):
               f"Vckp ckp_src 0 PULSE(0 {{vdd}} 20p {pulse})", f"Vckn ckn_src 0 PULSE({{vdd}} 0 20p {pulse})",
               "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
 
-    # Trim code and SWAP of each step
-    windows = duty_windows()
-    changes = [change for change, _, _ in windows]
+    # Trim code and SWAP, set for each run
+    lines.append(f".param code={NOMINAL_CODE} swapped=0")
     for bit in range(7):
-        lines.append(step_source(f"Vtrim{bit}", f"trim{bit}", changes, [(code >> bit) & 1 for code, _ in DUTY_STEPS]))
-    lines.append(step_source("Vswap", "swap", changes, [swap for _, swap in DUTY_STEPS]))
+        lines.append(f"Vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}")
+    lines.append("Vswap swap 0 {vdd*swapped}")
 
     # Clock path, delay stage with its replica, and detector, with their loads
     lines += ["Xclock ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen",
@@ -781,51 +756,45 @@ def duty_deck(corner):
     nodes = (("xdetector.avg", "xdetector.xaverage.mid", "+"), ("xdetector.avgb", "xdetector.xaverage.midb", "-"))
     lines.append(".ic " + " ".join(f"v({node})={{vdd/2 {sign} probe/2}}" for *pair, sign in nodes for node in pair))
 
+    begin = DUTY_SETTLE
+    end = begin + DUTY_PERIODS * CK_PERIOD
+    window = f"from={begin * 1e12:.4g}p to={end * 1e12:.4g}p"
     saved = " ".join(f"v({net}) v({net}b)" for net in TAPS)
     lines += ["", f".save v(xdelay.ckd) v(dy) v(dyb) v(vdd) {saved} "
                   "v(xdetector.xaverage.mid) v(xdetector.xaverage.midb)", ".control"]
-
-    # Run every step, then the first step again with the probe
-    runs = ((0.0, list(zip(DUTY_STEPS, windows))), (DUTY_PROBE, [(DUTY_STEPS[0], windows[0])]))
-    for probe, steps in runs:
-        stop = steps[-1][1][2] + CK_PERIOD / 2
-        lines += [f"alterparam probe={probe:g}", "reset", f"tran 1p {stop * 1e12:.4g}p 0 1p uic",
-                  "let supply = vecmax(v(vdd))", "let half = supply/2"]
-        if not probe:
+    runs = [(code, swap, 0.0) for code, swap in DUTY_STEPS] + [(NOMINAL_CODE, 0, DUTY_PROBE)]
+    for index, (code, swap, probe) in enumerate(runs):
+        lines += [f"alterparam code={code}", f"alterparam swapped={swap}", f"alterparam probe={probe:g}", "reset"]
+        averaged = code == NOMINAL_CODE or code in SLOPE_CODES
+        stop = (end if averaged else begin + 3 * CK_PERIOD) + DUTY_MARGIN
+        lines += [f"tran 1p {stop * 1e12:.4g}p 0 1p uic", "let supply = vecmax(v(vdd))", "let half = supply/2"]
+        if index == 0:
             lines.append("echo \"duty supply = $&supply\"")
-        for (code, swap), (_, begin, end) in steps:
-            lines += duty_measures(code, swap, probe, begin, end)
+
+        # Measure CKD's high time less its low time over two periods after the clock path settles
+        if not swap and not probe:
+            lines += [f"meas tran fall_a when v(xdelay.ckd)=$&half fall=1 td={begin * 1e12:.4g}p",
+                      "meas tran rise_a when v(xdelay.ckd)=$&half rise=1 td=$&fall_a",
+                      "meas tran fall_b when v(xdelay.ckd)=$&half fall=1 td=$&rise_a",
+                      "meas tran rise_b when v(xdelay.ckd)=$&half rise=1 td=$&fall_b",
+                      "meas tran fall_c when v(xdelay.ckd)=$&half fall=1 td=$&rise_b",
+                      "let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a) + (fall_c - rise_b) - (rise_b - fall_b))/2",
+                      f"echo \"duty ckd {code} = $&value\""]
+
+        # Average DY less DYB and duty_rc's first section over whole CK periods, and each tap line
+        # The tap selectors pass the static latch outputs, so each tap line is a clock of its own.
+        if averaged:
+            suffix = "_swap" if swap else "_probe" if probe else ""
+            pairs = [(f"average{suffix}", "dy", "dyb"),
+                     (f"state{suffix}", "xdetector.xaverage.mid", "xdetector.xaverage.midb")]
+            pairs += [] if swap or probe else [(tap, tap, f"{tap}b") for tap in TAPS]
+            for name, true, complement in pairs:
+                lines += [f"meas tran area_true integ v({true}) {window}",
+                          f"meas tran area_complement integ v({complement}) {window}",
+                          f"let value = 1e3*(area_true - area_complement)/{(end - begin) * 1e12:.6g}e-12",
+                          f"echo \"duty {name} {code} = $&value\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def duty_measures(code, swap, probe, begin, end):
-    lines = []
-
-    # Measure CKD's high time less its low time over two periods after the clock path settles
-    if not swap and not probe:
-        lines += [f"meas tran fall_a when v(xdelay.ckd)=$&half fall=1 td={begin * 1e12:.4g}p",
-                  "meas tran rise_a when v(xdelay.ckd)=$&half rise=1 td=$&fall_a",
-                  "meas tran fall_b when v(xdelay.ckd)=$&half fall=1 td=$&rise_a",
-                  "meas tran rise_b when v(xdelay.ckd)=$&half rise=1 td=$&fall_b",
-                  "meas tran fall_c when v(xdelay.ckd)=$&half fall=1 td=$&rise_b",
-                  "let value = 1e12*((fall_b - rise_a) - (rise_a - fall_a) + (fall_c - rise_b) - (rise_b - fall_b))/2",
-                  f"echo \"duty ckd {code} = $&value\""]
-
-    # Average DY less DYB and duty_rc's first section over whole CK periods, and each tap line
-    # The tap selectors pass the static latch outputs, so each tap line is a clock of its own.
-    if code == NOMINAL_CODE or code in SLOPE_CODES:
-        suffix = "_swap" if swap else "_probe" if probe else ""
-        pairs = [(f"average{suffix}", "dy", "dyb"),
-                 (f"state{suffix}", "xdetector.xaverage.mid", "xdetector.xaverage.midb")]
-        pairs += [] if swap or probe else [(tap, tap, f"{tap}b") for tap in TAPS]
-        window = f"from={begin * 1e12:.4g}p to={end * 1e12:.4g}p"
-        for name, true, complement in pairs:
-            lines += [f"meas tran area_true integ v({true}) {window}",
-                      f"meas tran area_complement integ v({complement}) {window}",
-                      f"let value = 1e3*(area_true - area_complement)/{(end - begin) * 1e12:.6g}e-12",
-                      f"echo \"duty {name} {code} = $&value\""]
-    return lines
 
 
 def far_end_deck(pad_pulses, admittance, stop, length=None):

@@ -351,37 +351,99 @@ def test_model_binary_refuses_a_record_cut_on_its_tail(tmp_path):
 # Block simulation outputs
 
 
-def write_currents(folder, drop=None, garble=None, flat=None, descending=None):
+def unit_current(code):
+    return 1e-4 + 0.25e-3 * code * (1 - 0.002 * code)
+
+
+def write_currents(folder, drop=None, garble=None, flat=None, descending=None, missing=None):
+    # Every point of the Gray walk, with the drawn current of each code on its own points and
+    # the mean of the two codes on the points between them
+    steps = model_bench.CURRENT_SUBSTEPS
     for tap in model_bench.TAPS:
         codes = 2 ** model_bench.TAP_BITS[tap]
-        rows = [f"{code:.6e} {1e-4 + 0.25e-3 * code * (1 - 0.002 * code):.6e}" for code in range(codes)]
+        rows = []
+        for point in range((codes - 1) * steps + 1):
+            index, fraction = divmod(point, steps)
+            now = unit_current(model_bench.gray_code(index))
+            drawn = now if not fraction else (now + unit_current(model_bench.gray_code(index + 1))) / 2
+            rows.append(f"{point:.6e} {drawn:.6e}")
         if tap == descending:
             rows.reverse()
         if tap == drop:
             continue
         if tap == garble:
-            rows[3] = "3.0 nan-ish"
+            rows[3 * steps] = f"{3 * steps:.6e} nan-ish"
         if tap == flat:
-            rows[5] = rows[4].split()[0].replace("4.0", "5.0") + " " + rows[4].split()[1]
+            rows[5 * steps] = rows[4 * steps]
+        if tap == missing:
+            del rows[2 * steps]
         (folder / f"current_{tap}.dat").write_text("v-sweep drawn\n" + "\n".join(rows) + "\n")
 
 
 def test_current_table_is_read(tmp_path):
-    print("tail current tables, the main one swept downwards")
+    print("tail current tables from the Gray walk, the main one swept downwards")
     write_currents(tmp_path, descending="main")
     tables = {tap: model_bench.current_table(tmp_path, tap) for tap in model_bench.TAPS}
     assert tables["main"][0] == 0
     assert tables["main"][31] == pytest.approx(0.25e-3 * 31 * (1 - 0.002 * 31))
     assert tables["main"][1] == pytest.approx(0.25e-3 * (1 - 0.002))
+    assert tables["post"][8] == pytest.approx(0.25e-3 * 8 * (1 - 0.002 * 8))
     assert len(tables["pre"]) == 8 and len(tables["post"]) == 16
 
 
-@pytest.mark.parametrize("case", ["drop", "garble", "flat"])
+@pytest.mark.parametrize("case", ["drop", "garble", "flat", "missing"])
 def test_current_table_refuses_bad_sweeps(tmp_path, case):
     print(f"tail current table: {case}")
     write_currents(tmp_path, **{case: "post"})
     with pytest.raises(model_bench.ModelError):
         model_bench.current_table(tmp_path, "post")
+
+
+def walk_levels(tap, point):
+    # Evaluate each bit's B-source expression at one point of the sweep
+    name = f"{tap}_select"
+    levels = []
+    for bit in range(model_bench.TAP_BITS[tap]):
+        expression = model_bench.walk_bit(name, bit).replace(f"v({name})", repr(float(point)))
+        levels.append(eval(expression.replace("floor", "math.floor"), {"math": math}))
+    return np.array(levels)
+
+
+@pytest.mark.parametrize("tap", ["pre", "post"])
+def test_gray_walk_lands_on_every_code_and_moves_one_bit_at_a_time(tap):
+    print(f"{tap} code bits along the Gray walk of its current sweep")
+    steps = model_bench.CURRENT_SUBSTEPS
+    low, high = model_bench.CURRENT_RAMP
+    bits = model_bench.TAP_BITS[tap]
+    codes = 2 ** bits
+    seen = set()
+    previous = None
+    for point in range((codes - 1) * steps + 1):
+        levels = walk_levels(tap, point)
+        index, fraction = divmod(point, steps)
+        if not fraction:
+            code = int(sum(int(level) << bit for bit, level in enumerate(levels)))
+            assert np.all((levels == 0) | (levels == 1)) and code == model_bench.gray_code(index)
+            seen.add(code)
+
+        # The level holds between points, so Newton sees no slope to follow
+        assert np.array_equal(walk_levels(tap, point + 0.3), levels)
+        if previous is not None:
+            moved = np.nonzero(levels != previous)[0]
+            assert moved.size == 1
+            move = abs(levels[moved[0]] - previous[moved[0]])
+            if fraction in (1, 0):
+                assert min(abs(move - low), abs(move - (1 - high))) < 1e-6
+            else:
+                assert move == pytest.approx((high - low) / (steps - 2), abs=1e-6)
+        previous = levels
+    assert seen == set(range(codes))
+
+
+def test_gray_code_of_known_indices():
+    print("Gray codes of 0 to 7 and of 31")
+    assert [model_bench.gray_code(index) for index in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert model_bench.gray_code(31) == 16
 
 
 def ramp(t, start, stop, edge=10e-12):
@@ -751,6 +813,28 @@ def test_duty_deck_prints_what_the_parameters_read():
     assert f"alterparam probe={model_bench.DUTY_PROBE:g}\n" in deck
 
 
+def test_duty_runs_stop_after_their_last_reading():
+    print("duty runs: 850 ps where the averages are read, 770 ps where CKD alone is read")
+    deck = model_bench.duty_deck({"corner": "tt", "header": "header.spice", "netlist": "cells.spice"})
+    runs = re.findall(r"^alterparam code=(\d+)\n.*?^tran 1p (\S+)p 0 1p uic$(.*?)(?=^alterparam code=|\Z)",
+                      deck, re.M | re.S)
+    assert len(runs) == len(model_bench.DUTY_STEPS) + 1
+    begin = model_bench.DUTY_SETTLE
+    for code, stop, body in runs:
+        stop = float(stop) * 1e-12
+        ends = [float(end) * 1e-12 for end in re.findall(r"integ v\(\S+\) from=\S+p to=(\S+)p", body)]
+        if int(code) in (0, 127):
+            assert not ends
+            assert stop == pytest.approx(begin + 3 * model_bench.CK_PERIOD + model_bench.DUTY_MARGIN)
+        else:
+            assert ends and stop == pytest.approx(max(ends) + model_bench.DUTY_MARGIN)
+            assert max(ends) == pytest.approx(begin + model_bench.DUTY_PERIODS * model_bench.CK_PERIOD)
+
+        # CKD's five crossings fall within three periods of the window's start
+        if "fall_c" in body:
+            assert re.search(rf"td={begin * 1e12:.4g}p", body)
+
+
 def test_duty_parameters_are_read():
     print("duty run with -0.4 ps of UI mismatch and 0.3 ps of skew in the replica, CKD at -2 ps")
     duty = model_bench.duty_parameters(duty_log(duty_values()))
@@ -879,7 +963,7 @@ def test_model_binary_trims_the_duty_error(tmp_path):
 
 
 def latch_windows(text, tap):
-    # High window of each latch source of a tap, from its PWL points, or None when it holds 0
+    # High windows of each latch source of a tap, from its PWL points, or None when it holds 0
     windows = {}
     for slot in model_bench.SLOTS:
         match = re.search(rf"^V{tap}_d{slot} \S+ 0 (.*)$", text, re.M)
@@ -889,27 +973,147 @@ def latch_windows(text, tap):
             windows[slot] = None
             continue
         times = [float(time) * 1e-12 for time, _ in points]
-        windows[slot] = ((times[1] + times[2]) / 2, (times[3] + times[4]) / 2)
+        assert (len(times) - 1) % 4 == 0
+        windows[slot] = [((times[k + 1] + times[k + 2]) / 2, (times[k + 3] + times[k + 4]) / 2)
+                         for k in range(0, len(times) - 1, 4)]
     return windows
 
 
-@pytest.mark.parametrize("first, run_ui", [("a", 8), ("b", 8), ("a", 1), ("b", 1), ("a", 3)])
-def test_tap_sources_load_a_run_of_the_given_length(first, run_ui):
-    print(f"tap sources for a run of {run_ui} UI from slot {first.upper()}")
+@pytest.mark.parametrize("first, run_ui, lone", [("a", 8, True), ("b", 8, True), ("a", 1, False), ("b", 1, False),
+                                                 ("a", 3, False), ("b", 8, False)])
+def test_tap_sources_load_a_run_of_the_given_length(first, run_ui, lone):
+    print(f"tap sources for a run of {run_ui} UI from slot {first.upper()}, lone bit {lone}")
     corner = {"vdd": 0.7}
-    text = "\n".join(model_bench.clocked_tap_sources(corner, ("main", first), run_ui))
+    text = "\n".join(model_bench.clocked_tap_sources(corner, ("main", first), run_ui, lone))
     windows = latch_windows(text, "main")
     other = "b" if first == "a" else "a"
     start = model_bench.launch_time(first)
     period = model_bench.CLOCK_PERIOD
-    assert windows[first][0] == pytest.approx(start, abs=1e-15)
-    assert windows[first][1] - windows[first][0] == pytest.approx((run_ui + 1) // 2 * period, abs=1e-15)
+    assert windows[first][0][0] == pytest.approx(start, abs=1e-15)
+    assert windows[first][0][1] - windows[first][0][0] == pytest.approx((run_ui + 1) // 2 * period, abs=1e-15)
     if run_ui == 1:
         assert windows[other] is None
     else:
-        assert windows[other][0] == pytest.approx(start + period / 2, abs=1e-15)
-        assert windows[other][1] - windows[other][0] == pytest.approx(run_ui // 2 * period, abs=1e-15)
+        assert len(windows[other]) == 1
+        assert windows[other][0][0] == pytest.approx(start + period / 2, abs=1e-15)
+        assert windows[other][0][1] - windows[other][0][0] == pytest.approx(run_ui // 2 * period, abs=1e-15)
+
+    # The lone bit follows on the first slot's latch, one period long, after its run
+    if lone:
+        assert len(windows[first]) == 2
+        begin, end = windows[first][1]
+        assert begin == pytest.approx(start + model_bench.LONE_PERIODS * period, abs=1e-15)
+        assert end - begin == pytest.approx(period, abs=1e-15)
+        assert begin - model_bench.CLOCK_EDGE / 2 == pytest.approx(model_bench.lone_start(first), abs=1e-15)
+    else:
+        assert len(windows[first]) == 1
 
     # The other taps hold 0
     assert latch_windows(text, "pre") == {"a": None, "b": None}
     assert latch_windows(text, "post") == {"a": None, "b": None}
+
+
+def test_latch_drive_refuses_overlapping_pulses():
+    print("latch pulses of four periods at 100 ps and of one period 200 ps later")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.latch_drive([(100e-12, 4), (300e-12, 1)])
+
+
+def pulse_run(slot, run_width, lone_width, stop=None):
+    # One transient of a tap: the line and predriver output make a run and, LONE_PERIODS later,
+    # a lone bit, and the pad moves with the run alone
+    t = np.arange(0, stop or model_bench.PULSE_STOP, 1e-12)
+    rise = model_bench.launch_time(slot) + 80e-12
+    lone = rise + model_bench.LONE_PERIODS * model_bench.CLOCK_PERIOD
+    line = 0.7 * (ramp(t, rise, rise + run_width) + ramp(t, lone, lone + lone_width) + 1)
+    gate = -0.6 * (ramp(t, rise, rise + run_width) + ramp(t, lone, lone + lone_width) + 1)
+    pad = -0.06 + 0.1 * np.exp(-np.clip(t - rise, 0, None) / 100e-12) * (t >= rise)
+    names = ["v(txp)", "v(txn)", "v(main)", "v(mainb)", "i(vsense_p)", "i(vsense_n)", "v(xdut.gate_mainp)",
+             "v(xdut.gate_mainn)"]
+    waves = dict(zip(names, [pad / 2, -pad / 2, line / 2, -line / 2, pad / 100, -pad / 100, gate / 2, -gate / 2]))
+    return t, waves
+
+
+@pytest.mark.parametrize("slot", ["a", "b"])
+def test_pulse_run_splits_into_its_run_and_its_lone_bit(slot):
+    print(f"pulse run in slot {slot.upper()}: a run of 321 ps and a lone bit of 37 ps at the predriver output")
+    t, waves = pulse_run(slot, 321e-12, 37e-12)
+    (run_t, run), (lone_t, lone) = model_bench.split_pulse_run(t, waves, slot)
+    assert run_t[-1] < model_bench.lone_start(slot) <= lone_t[0]
+    assert run_t.size + lone_t.size == t.size
+    gate = ("v(xdut.gate_mainp)", "v(xdut.gate_mainn)")
+    widths = model_bench.gate_widths({("main", slot): (run_t, run[gate[0]] - run[gate[1]])}, model_bench.RUN_UI)
+    assert widths["main", slot] == pytest.approx(321e-12, abs=0.01e-12)
+    widths = model_bench.gate_widths({("main", slot): (lone_t, lone[gate[0]] - lone[gate[1]])}, 1)
+    assert widths["main", slot] == pytest.approx(37e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "garbled"])
+def test_pulse_run_split_refuses_a_run_without_its_lone_bit(case):
+    print(f"pulse run split: {case}")
+    t, waves = pulse_run("a", 320e-12, 38e-12, stop=model_bench.lone_start("a") - 10e-12 if case == "short" else None)
+    if case == "garbled":
+        t = t.reshape(-1, 2)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.split_pulse_run(t, waves, "a")
+
+
+def test_pulse_runs_end_the_line_only_where_no_echo_returns():
+    print("pulse runs on the 14 dB line, one 1.25 times as long and one half as long")
+    assert model_bench.echo_free(1.0, model_bench.PULSE_STOP)
+    assert model_bench.echo_free(1.25, model_bench.PULSE_STOP)
+    assert not model_bench.echo_free(0.5, model_bench.PULSE_STOP)
+    assert not model_bench.echo_free(1.0, 2.3e-9)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.echo_free(0.0, model_bench.PULSE_STOP)
+
+
+@pytest.mark.parametrize("length, near", [(1.0, True), (1.25, True), (0.5, False)])
+def test_pulse_deck_takes_the_near_line_half_where_no_echo_returns(length, near):
+    print(f"pulse deck on a line {length} times the 14 dB line")
+    corner = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 0.7}
+    deck = model_bench.pulse_deck(corner, "main", "b", length)
+    assert ("Xnear_p chp midp channel_ladder" in deck) == near
+    assert ("Xchannel chp chn rxp rxn channel" in deck) != near
+    assert re.search(rf"^\.tran 1p {model_bench.PULSE_STOP * 1e12:.6g}p 0 1p$", deck, re.M)
+    assert "wrdata pulse_main_b.dat" in deck
+    with pytest.raises(model_bench.ModelError):
+        model_bench.pulse_deck(corner, "main", "b", 5.0)
+
+
+def line_load_run(folder, length, far):
+    # A linear pad on a 4 mA bias with a 40 ps pulse of 2 mA, into one of the two line loads
+    name = "whole" if far else "near"
+    deck = "\n".join([
+        f"* line load, {name}", f".include {ROOT / 'spice' / 'channel.sp'}", "Vrx vrx 0 0.7",
+        "Ipad_p txp vrx PWL(0 4m 100p 4m 110p 6m 140p 6m 150p 4m)", "Rpad_p txp vrx 50", "Cpad_p txp 0 200f",
+        "Ipad_n txn vrx 4m", "Rpad_n txn vrx 50", "Cpad_n txn 0 200f",
+        *model_bench.line_load(length, far),
+        ".tran 1p 3n 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.dat v(txp) i(vsense_p) v(txn)", ".endc", ".end", ""])
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    t, waves = model_bench.read_columns(folder / f"{name}.dat", ["v(txp)", "i(vsense_p)", "v(txn)"])
+    grid = np.arange(0, 3e-9, 1e-12)
+    return grid, {key: np.interp(grid, t, wave) for key, wave in waves.items()}
+
+
+@pytest.mark.parametrize("length", [1.0, 1.25])
+def test_near_line_half_matches_the_whole_line_until_the_echo(tmp_path, length):
+    print(f"pad on the near ladder half and on the whole line {length} times the 14 dB line")
+    grid, whole = line_load_run(tmp_path, length, True)
+    _, near = line_load_run(tmp_path, length, False)
+    pad = whole["v(txp)"] - whole["v(txp)"][0]
+    current = whole["i(vsense_p)"] - whole["i(vsense_p)"][0]
+
+    # The same operating point, with the far half's DC resistance behind the line
+    assert near["v(txp)"][0] == pytest.approx(whole["v(txp)"][0], abs=1e-7)
+    assert near["v(txn)"][0] == pytest.approx(whole["v(txn)"][0], abs=1e-7)
+
+    # The same pad and line current until the echo comes back, 100 ps after the pulse starts
+    echo = 100e-12 + model_bench.ECHO_DELAY * length
+    before, after = grid < echo - 50e-12, grid > echo + 50e-12
+    assert np.max(np.abs(near["v(txp)"] - whole["v(txp)"])[before]) < 1e-5 * np.max(np.abs(pad))
+    assert np.max(np.abs(near["i(vsense_p)"] - whole["i(vsense_p)"])[before]) < 1e-5 * np.max(np.abs(current))
+    assert np.max(np.abs(near["v(txp)"] - whole["v(txp)"])[after]) > 2e-3 * np.max(np.abs(pad))
