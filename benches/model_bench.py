@@ -707,16 +707,31 @@ def noise_deck(corner):
 # are not chained in one transient, because the leak correction holds only between runs whose
 # duty_rc states came the same way from the start (chained, the replica's gain moved from
 # 3.39 to 2.48 at ss with doubled wires). A run stops DUTY_MARGIN after its last reading: the
-# window of the averages, or the three CK periods that hold CKD's two whole periods.
+# window of the averages, or the three CK periods that hold CKD's two whole periods. CKD alone
+# settles sooner than the averages (at ss with doubled wires, codes 0 and 127 read the same
+# from 360 ps to 2.4 ns within 0.01 ps), so the runs that read it alone start at DUTY_CKD_SETTLE.
 DUTY_CODES = (0, 64, 127)
 NOMINAL_CODE = 64
 SLOPE_CODES = (56, 72)
 DUTY_STEPS = ((0, 0), (56, 0), (64, 0), (72, 0), (127, 0), (64, 1))
 DUTY_SETTLE = 520e-12
+DUTY_CKD_SETTLE = 360e-12
 DUTY_PROBE = 0.06
 DUTY_PERIODS = 4
 CK_PERIOD = 2 * UI
 DUTY_MARGIN = CK_PERIOD / 8
+
+
+def trapezoid_clock(name, node, start, inverted=False):
+    """B-source bench clock of CK_PERIOD with edges of CLOCK_EDGE, whose first rise starts at start.
+
+    It has the edges of a PULSE without its breakpoints, each of which would restart the time
+    step small.
+    """
+    phase = f"(time-{start + CLOCK_EDGE / 2:.6g})/{CK_PERIOD:.6g}+0.25"
+    wrapped = f"({phase}-floor({phase}))"
+    level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CK_PERIOD / CLOCK_EDGE:.6g}))"
+    return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
 
 
 def duty_deck(corner):
@@ -725,13 +740,10 @@ def duty_deck(corner):
     lines += [f".include {ROOT / 'spice' / name}" for name in ("clkgen.sp", "ffe_delay.sp", "duty_detector.sp")]
     lines.append("")
 
-    # Supply ramp and the 12.5 GHz bench clock with 10 ps edges through 50 ohm
+    # Supply ramp and the 12.5 GHz bench clock with 10 ps edges through 50 ohm, rising from 20 ps
     # The dividers' loops defeat the operating point, so every run starts from zero.
-    rise = CK_PERIOD / 8 / 0.6
-    pulse = f"{rise * 1e12:.4g}p {rise * 1e12:.4g}p {(CK_PERIOD / 2 - rise) * 1e12:.4g}p {CK_PERIOD * 1e12:.4g}p"
-    lines += ["Vdd vdd 0 PWL(0 0 100p {vdd})",
-              f"Vckp ckp_src 0 PULSE(0 {{vdd}} 20p {pulse})", f"Vckn ckn_src 0 PULSE({{vdd}} 0 20p {pulse})",
-              "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
+    lines += ["Vdd vdd 0 PWL(0 0 100p {vdd})", trapezoid_clock("Bckp", "ckp_src", 20e-12),
+              trapezoid_clock("Bckn", "ckn_src", 20e-12, inverted=True), "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
 
     # Trim code and SWAP, set for each run
     lines.append(f".param code={NOMINAL_CODE} swapped=0")
@@ -756,9 +768,8 @@ def duty_deck(corner):
     nodes = (("xdetector.avg", "xdetector.xaverage.mid", "+"), ("xdetector.avgb", "xdetector.xaverage.midb", "-"))
     lines.append(".ic " + " ".join(f"v({node})={{vdd/2 {sign} probe/2}}" for *pair, sign in nodes for node in pair))
 
-    begin = DUTY_SETTLE
-    end = begin + DUTY_PERIODS * CK_PERIOD
-    window = f"from={begin * 1e12:.4g}p to={end * 1e12:.4g}p"
+    end = DUTY_SETTLE + DUTY_PERIODS * CK_PERIOD
+    window = f"from={DUTY_SETTLE * 1e12:.4g}p to={end * 1e12:.4g}p"
     saved = " ".join(f"v({net}) v({net}b)" for net in TAPS)
     lines += ["", f".save v(xdelay.ckd) v(dy) v(dyb) v(vdd) {saved} "
                   "v(xdetector.xaverage.mid) v(xdetector.xaverage.midb)", ".control"]
@@ -766,6 +777,7 @@ def duty_deck(corner):
     for index, (code, swap, probe) in enumerate(runs):
         lines += [f"alterparam code={code}", f"alterparam swapped={swap}", f"alterparam probe={probe:g}", "reset"]
         averaged = code == NOMINAL_CODE or code in SLOPE_CODES
+        begin = DUTY_SETTLE if averaged else DUTY_CKD_SETTLE
         stop = (end if averaged else begin + 3 * CK_PERIOD) + DUTY_MARGIN
         lines += [f"tran 1p {stop * 1e12:.4g}p 0 1p uic", "let supply = vecmax(v(vdd))", "let half = supply/2"]
         if index == 0:
@@ -791,7 +803,7 @@ def duty_deck(corner):
             for name, true, complement in pairs:
                 lines += [f"meas tran area_true integ v({true}) {window}",
                           f"meas tran area_complement integ v({complement}) {window}",
-                          f"let value = 1e3*(area_true - area_complement)/{(end - begin) * 1e12:.6g}e-12",
+                          f"let value = 1e3*(area_true - area_complement)/{(end - DUTY_SETTLE) * 1e12:.6g}e-12",
                           f"echo \"duty {name} {code} = $&value\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

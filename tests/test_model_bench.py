@@ -814,25 +814,48 @@ def test_duty_deck_prints_what_the_parameters_read():
 
 
 def test_duty_runs_stop_after_their_last_reading():
-    print("duty runs: 850 ps where the averages are read, 770 ps where CKD alone is read")
+    print("duty runs: 850 ps where the averages are read, 610 ps where CKD alone is read")
     deck = model_bench.duty_deck({"corner": "tt", "header": "header.spice", "netlist": "cells.spice"})
     runs = re.findall(r"^alterparam code=(\d+)\n.*?^tran 1p (\S+)p 0 1p uic$(.*?)(?=^alterparam code=|\Z)",
                       deck, re.M | re.S)
     assert len(runs) == len(model_bench.DUTY_STEPS) + 1
-    begin = model_bench.DUTY_SETTLE
+    period, margin = model_bench.CK_PERIOD, model_bench.DUTY_MARGIN
     for code, stop, body in runs:
         stop = float(stop) * 1e-12
         ends = [float(end) * 1e-12 for end in re.findall(r"integ v\(\S+\) from=\S+p to=(\S+)p", body)]
         if int(code) in (0, 127):
+            begin = model_bench.DUTY_CKD_SETTLE
             assert not ends
-            assert stop == pytest.approx(begin + 3 * model_bench.CK_PERIOD + model_bench.DUTY_MARGIN)
+            assert stop == pytest.approx(begin + 3 * period + margin)
         else:
-            assert ends and stop == pytest.approx(max(ends) + model_bench.DUTY_MARGIN)
-            assert max(ends) == pytest.approx(begin + model_bench.DUTY_PERIODS * model_bench.CK_PERIOD)
-
-        # CKD's five crossings fall within three periods of the window's start
+            begin = model_bench.DUTY_SETTLE
+            assert ends and stop == pytest.approx(max(ends) + margin)
+            assert max(ends) == pytest.approx(begin + model_bench.DUTY_PERIODS * period)
         if "fall_c" in body:
-            assert re.search(rf"td={begin * 1e12:.4g}p", body)
+            assert re.search(rf"fall_a when v\(xdelay\.ckd\)=\$&half fall=1 td={begin * 1e12:.4g}p$", body, re.M)
+    assert model_bench.DUTY_CKD_SETTLE < model_bench.DUTY_SETTLE
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_trapezoid_clock_has_the_bench_clock_edges(inverted):
+    print(f"trapezoid clock from 20 ps, inverted {inverted}")
+    line = model_bench.trapezoid_clock("Bck", "ck", 20e-12, inverted)
+    assert line.startswith("Bck ck 0 V={vdd}*")
+    expression = line.split("V={vdd}*", 1)[1]
+    edge, period = model_bench.CLOCK_EDGE, model_bench.CK_PERIOD
+
+    def level(at):
+        # The expression holds its times to six digits, so a level is good to about 1e-5
+        value = eval(expression.replace("time", repr(at)), {"min": min, "max": max, "abs": abs, "floor": math.floor})
+        return pytest.approx(1 - value if inverted else value, abs=1e-4)
+
+    # Low until 20 ps, a linear rise over one edge, high, and a fall half a period after the rise
+    assert level(0.0) == 0 and level(19e-12) == 0
+    assert level(20e-12 + edge / 4) == 0.25
+    assert level(20e-12 + edge) == 1 and level(20e-12 + period / 2) == 1
+    assert level(20e-12 + period / 2 + edge / 2) == 0.5
+    assert level(20e-12 + period / 2 + edge) == 0
+    assert level(20e-12 + 3 * period + edge / 2) == 0.5
 
 
 def test_duty_parameters_are_read():
