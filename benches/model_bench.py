@@ -79,8 +79,8 @@ CHANNEL_LENGTH_VARIABLE = "BASTAP_CHANNEL_LENGTH"
 # Far side of the line in the pulse runs
 # Nothing that passes the near ladder half of spice/channel.sp comes back to the pad within
 # ECHO_DELAY times the line length, so a pulse run that ends before then ends that half in
-# the lossless line's LINE_OHMS instead of the far half and the far end, which take a quarter
-# of its time. The far half's DC resistance (FAR_HALF_OHMS times the length) and RX_OHMS keep
+# the lossless line's LINE_OHMS instead of the far half and the far end, which took about a
+# fifth of its time. The far half's DC resistance (FAR_HALF_OHMS times the length) and RX_OHMS keep
 # the operating point, the part of them beyond LINE_OHMS bypassed by FAR_BYPASS so that it
 # carries no signal.
 ECHO_DELAY = 2 * (1.05e-9 + 75e-12)

@@ -56,28 +56,30 @@ where dv/dt is the local slope of the far end. The rate at a phase is the mean o
 
 ## Parameters
 
-benches/model_bench.py runs its block decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side). Each tap line carries its 10 µm wire (2 fF·wscale a side), as in spice/bastap.sp. Every run but the duty path starts from its operating point, so the bias is settled. The duty path starts from zero, because the dividers' loops defeat the operating point.
+benches/model_bench.py runs its block decks at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in the model's own run folder. The pad has its 30 µm lead (6 fF·wscale a side), then the channel of spice/channel.sp and the far end (50 Ω to a separate supply and 150 fF a side), of which the pulse runs keep the part that can reach the pad within the run (see Tap pulses). Each tap line carries its 10 µm wire (2 fF·wscale a side), as in spice/bastap.sp. Every run but the duty path starts from its operating point, so the bias is settled. The duty path starts from zero, because the dividers' loops defeat the operating point.
 
 | Parameter | Deck | Method |
 |---|---|---|
-| Tail current per code, each tap | current_pre.sp, current_main.sp, current_post.sp | One dc sweep a tap over its codes, the other two taps at code 0. The current is the supply current of the driver and the far end, less the current at code 0. A sweep that fails is run again downwards, then with looser absolute tolerances (abstol 0.1 nA, vntol 10 µV), and the bench fails when all four fail. |
+| Tail current per code, each tap | current_pre.sp, current_main.sp, current_post.sp | One dc sweep a tap that walks its codes in Gray order, the other two taps at code 0, see below. The current is the supply current of the driver and the far end, less the current at code 0. A sweep that fails is run again downwards, both with reltol 1e-4, then both ways with looser absolute tolerances (abstol 0.1 nA, vntol 10 µV) and the default reltol, and the bench fails when all four fail. |
 | Far-end noise | noise.sp | .noise of the differential far end, its output noise integrated from 1 MHz to 100 GHz, at the reset codes with the taps static |
-| Run at the pad, lone shift | pad_TAP_SLOT.sp and lone_TAP_SLOT.sp, twelve runs | One transient of a run of 8 UI and one of a lone bit for each tap from each of its two slots, at the reset codes (pre 2, main 20, post 8), behind the real selector, see below |
+| Run at the pad, lone shift | pulse_TAP_SLOT.sp, six runs | One transient for each tap from each of its two slots, at the reset codes (pre 2, main 20, post 8), behind the real selector: a run of 8 UI, and after its pad record a lone bit, see below |
 | Pad admittance | admittance.sp | .ac of the driver at the reset codes without the line, at 6.25 GHz, read as a conductance and a capacitance a side |
 | Run at the far end | far.sp | One line of the same channel a tap, driven at its input by the Norton equivalent of the pad run, into the far end, for 10.48 ns |
-| Duty path | duty.sp | Seven transients of clkgen, ffe_delay with its replica, and duty_detector, one for each trim code and SWAP value, see below |
+| Duty path | duty.sp | Seven transients of clkgen, ffe_delay with its replica, and duty_detector, one for each trim code and SWAP value and one with duty_rc out of balance, see below |
 
 In the current and noise decks each tap line is driven by its own sel2, held static with its B input selected. With the A input selected, the main tap's current sweep at tt failed its first attempt at code 1 (trouble at node iref) and cost a second sweep.
+
+A dc sweep that steps the binary code switches whole tail segments at once, and ngspice then falls back to gmin stepping at every code, about 1.2 CPU s a point. The current sweep therefore walks the codes in Gray order, in which one bit changes from a code to the next, and moves that bit over twelve points: in one point to 35 % of VDD, in ten points of about 20 mV to 65 %, where the tail unit's inverter switches, and in one point to the rail. Each code is read where the walk lands on it. The decoder holds its level between sweep points, because a slope in the swept voltage makes ngspice take its first iterate along the wrong segment of the ramp. The walk falls back to gmin stepping once or twice a corner. A point that Newton reaches from its neighbour converges less tightly than one found by gmin stepping, which left the table up to 0.04 % off at ss with the default reltol, hence reltol 1e-4 (see the failure note Tail current sweep in gmin stepping at every code).
 
 ### Tap pulses
 
 Each tap is pulsed behind the real tap source, a sel2 on CKD and CKBD from a real ck_delay, with its A and B inputs driven by two latch_hr cells as in ffe_delay: the A latch is open while CKD is low and the B latch while it is high. The clock wire carries the same eleven cells as in ffe_delay (the three tap selectors, the duty replica, six tap latches and a seventh latch that idles) and the stage's own wires (3.2 fF·wscale on CKD and CKBD, 0.8 fF·wscale on every latch output). CK and CKB come from the bench, from 0 to VDD with 10 ps edges (20 to 80 %) through 100 Ω and the 20 µm spine (4 fF·wscale), as in the ffe_delay bench. The ffe_delay page gives the CK to CKD delay at each corner. The tap sources run on their own supply, so the current decks read the driver alone.
 
-A run loads the latch of its first slot with a 1 for four CK periods, 50 ps after the CK edge of that slot and through 100 Ω with 10 ps edges, and the latch of the other slot likewise half a CK period later, while every other latch holds 0. The tap line then carries a run of 8 UI of +1 that starts in the slot that CKD high selects (A) or in the one that CKD low selects (B), and the other two taps stay low at their reference codes. The pad run is recorded for 1 ns from the zero crossing of the rising tap line, less its mean over the 60 ps before it, and must have settled to 1 % of its peak by the end, or the bench fails. Each run lasts 1.56 ns, so the reflection that comes back from the far end after about 2.4 ns never reaches its record. The bench fails when a tap line does not make exactly one pulse from low, of 7.5 to 8.5 UI, or when a pad run moves the pad by less than 1 mV.
+A run loads the latch of its first slot with a 1 for four CK periods, 50 ps after the CK edge of that slot and through 100 Ω with 10 ps edges, and the latch of the other slot likewise half a CK period later, while every other latch holds 0. The tap line then carries a run of 8 UI of +1 that starts in the slot that CKD high selects (A) or in the one that CKD low selects (B), and the other two taps stay low at their reference codes. The latches are loaded after one CK period of the bench clock, since the run starts from its operating point (four periods moved the pad record by less than 5 ppm of its peak). The pad run is recorded for 1 ns from the zero crossing of the rising tap line, less its mean over the 60 ps before it, and must have settled to 1 % of its peak by the end, or the bench fails. The bench fails when a tap line does not make exactly one pulse from low, of 7.5 to 8.5 UI, or when a pad run moves the pad by less than 1 mV.
 
 The model's run of a tap is the mean of its runs from A and B, which hold four slots of each kind, so the duty error of CKD (which the bench clock leaves untrimmed) cancels. The trimmed duty error enters the model through the slot times instead. The tap line settles within the run, so the run is a whole step less the same step 8 UI later. A lone bit is not, and the model cannot take its step from one. With doubled wires at ss a lone bit reaches only 0.77 to 0.81 of the line's swing, and the predriver restores the swing but passes on the early crossing of the edge that ends it.
 
-The lone shift is measured in a second transient for each tap and slot (lone_TAP_SLOT.sp), which loads one latch for one CK period and makes a lone bit on the tap line. Its width at the zero crossings of the predriver output (GATE_TAPP − GATE_TAPN), less one UI, minus the width of the run at the same output less 8 UI, each the mean of slots A and B, is the tap's lone shift. The bench fails when a predriver output does not make exactly one pulse of the expected width, when a slot is missing, or when a shift is beyond a quarter UI, and the model stops when a tap lacks its shift or the shift is beyond a quarter UI. The bench prints the widths:
+The lone shift is measured in the same transient. Fourteen CK periods after the run, when its pad record has ended, the latch of its first slot takes a 1 for one CK period and makes a lone bit on the tap line, and the bench cuts the transient where that latch input starts to rise. The pad has not settled by then (the main run still holds 0.7 % of its peak 1 ns after the rise, falling with a time constant of about 1 ns), so a tap's two runs cannot share a transient, but the predriver output, at which the lone bit is read, has. Its width at the zero crossings of the predriver output (GATE_TAPP − GATE_TAPN), less one UI, minus the width of the run at the same output less 8 UI, each the mean of slots A and B, is the tap's lone shift. The bench fails when a predriver output does not make exactly one pulse of the expected width, when a slot is missing, or when a shift is beyond a quarter UI, and the model stops when a tap lacks its shift or the shift is beyond a quarter UI. The bench prints the widths:
 
 | Corner | Lone bit at the predriver output in slots A and B, pre / main / post (ps) | Lone shift, pre / main / post (ps) |
 |---|---|---|
@@ -86,9 +88,11 @@ The lone shift is measured in a second transient for each tap and slot (lone_TAP
 | ff | 39.86 and 40.03 / 39.86 and 40.01 / 39.87 and 40.03 | −0.04 / −0.05 / −0.04 |
 | ss, wires doubled | 35.25 and 35.47 / 35.59 and 35.79 / 35.52 and 35.73 | −4.82 / −4.50 / −4.58 |
 
-The runs of 8 UI measure 319.97 to 320.14 ps at the tap lines, and their widths at the predriver outputs differ from 8 UI by 0.2 ps at most, so nearly all of the shift is the lone bit's own. The lone deck stops 100 ps after the lone bit and its edges, so it costs about a third of a run's deck.
+The runs of 8 UI measure 319.97 to 320.14 ps at the tap lines, and their widths at the predriver outputs differ from 8 UI by 0.2 ps at most, so nearly all of the shift is the lone bit's own. A pulse run stops 100 ps after the lone bit and its edges, 1.54 ns after it starts.
 
-The far end of a linear channel with a fixed far-end load is a linear function of its input voltage, so the far-end pulse is computed from the pad pulse in a second, passive deck. The pad pulse is taken with the whole channel and far end attached, so the driver sees the lane's own load, and the pulse run also records the current into each line. The far-end deck drives each line with that current plus what the pad's own conductance and capacitance draw at the pad voltage, into that conductance and capacitance. The pad then follows its record for the first nanosecond and afterwards terminates the line as the driver does, so the far end's reflection is absorbed at the pad as on the board and reaches the far end again at about 3.6 ns with its real size. Every source starts and ends at zero. The pad is already moving where the tap line crosses zero, and the deck's operating point held that first current (3.1 µA for the main tap at tt) as an offset of the far end (66.7 µV) until the pulse arrived, which put a step of that size at the very edge of every step response. A test compares this with one run of a linear pad, the whole line and the far end.
+Nothing that passes the near half of the line's ladder comes back to the pad within 2.25 ns on the 14 dB line (twice the 1.05 ns of the lossless section and the 75 ps of the near ladder half), and a pulse run ends after 1.54 ns. So the pulse run ends each line after its near ladder half in the lossless section's 50 Ω, with the far half's DC resistance (1.092 Ω on the 14 dB line) and the far end's 50 Ω behind it for the operating point, bypassed by 1 mF so that they carry no signal. The far half of the ladder and the far end took about a fifth of a run's CPU time. A test drives a linear pad into this load and into the whole line with its far end, and finds the same operating point and the same pad and line current within 10 ppm of the pulse until the echo returns. The run takes the whole line and far end on a line shorter than 0.68 times the 14 dB line, whose echo would return within the run.
+
+The far end of a linear channel with a fixed far-end load is a linear function of its input voltage, so the far-end pulse is computed from the pad pulse in a second, passive deck. The pad pulse is taken with the line attached, so the driver sees the lane's own load for as long as the run lasts, and the pulse run also records the current into each line. The far-end deck drives each line with that current plus what the pad's own conductance and capacitance draw at the pad voltage, into that conductance and capacitance. The pad then follows its record for the first nanosecond and afterwards terminates the line as the driver does, so the far end's reflection is absorbed at the pad as on the board and reaches the far end again at about 3.6 ns with its real size. Every source starts and ends at zero. The pad is already moving where the tap line crosses zero, and the deck's operating point held that first current (3.1 µA for the main tap at tt) as an offset of the far end (66.7 µV) until the pulse arrived, which put a step of that size at the very edge of every step response. A test compares this with one run of a linear pad, the whole line and the far end.
 
 Each run is divided by two (the tap moved from −1 to +1 and back) and by the tail current of its reference code, so the model scales it by the current of any code. Nothing is scaled by the swing that the tap line reaches, so a selector that falls short of the rails shows in the model. The tail current per unit falls as the code rises, because the tail node drops with the current:
 
@@ -108,7 +112,7 @@ On the 14 dB line the record holds 139 to 148 UI, because the far end's reflecti
 
 ### Duty path
 
-The duty path is linear in the trim code. Its parameters come from duty.sp, which holds clkgen, ffe_delay with its replica selector, and duty_detector, with the loads of the dcc_range bench, under the bench clock. The dividers have no operating point, so every setting is a transient of its own from zero: codes 0, 56, 64, 72 and 127 with SWAP clear, code 64 with SWAP set, and code 64 again with duty_rc started 60 mV out of balance. The clock path settles for 680 ps, and the figures are taken over the next four CK periods. E is held high and O low, so every latch output is static and each tap line is a 12.5 GHz clock, like DY.
+The duty path is linear in the trim code. Its parameters come from duty.sp, which holds clkgen, ffe_delay with its replica selector, and duty_detector, with the loads of the dcc_range bench, under the bench clock. The dividers have no operating point, so every setting is a transient of its own from zero: codes 0, 56, 64, 72 and 127 with SWAP clear, code 64 with SWAP set, and code 64 again with duty_rc started 60 mV out of balance. The clock path settles for 520 ps, and the figures are taken over the next four CK periods. A run at code 0 or 127 reads CKD alone, which has settled by 360 ps, so it reads from 360 ps and stops three periods later. The bench clock is a B-source trapezoid, which has the edges of a PULSE without its breakpoints, at each of which ngspice restarts its time step small. It saves about a seventh of the time points and moved mismatch_code64_ps by less than 0.001 ps and ckd_mismatch_code64_ps by 0.009 ps at most. The settings cannot share a transient, because the leak correction below holds only between runs whose duty_rc states came the same way from the start (see the failure note Duty steps chained in one transient). At ss with doubled wires, a settling of 520 ps instead of 680 ps moved mismatch_code64_ps and tap_difference_ps by less than 0.001 ps, and 360 ps moved them by 0.037 and 0.050 ps. E is held high and O low, so every latch output is static and each tap line is a 12.5 GHz clock, like DY.
 
 The StrongARM compares the two outputs of duty_rc, which settle to the averages of DY and DYB in about 20 ns. The deck integrates DY − DYB over the four whole CK periods instead. DY and DYB droop into duty_rc's first resistors, so this average also carries part of duty_rc's own state (the mean of MID − MIDB in the same window). The run that starts out of balance measures that part, the leak, and each replica average is taken to the value that duty_rc settles to:
 
@@ -144,7 +148,7 @@ The replica and the three tap selectors see the same split of the CK period with
 
 At the top code at ss with doubled wires, CKD's low phase is too short for the replica to follow, so the replica is read at codes 56 to 72 alone. There the replica's gain of 3.39 and its leak of 0.38 are the largest. A study deck (not kept) held code 64 there for 20 ns, and DY − DYB averaged −15.65 mV over its last four periods, against −15.59 mV from the formula. The slope there was not checked against long runs.
 
-The seven duty runs take 62 to 87 CPU s a corner in these runs, against 17 to 25 CPU s for the single run that they replace.
+The seven duty runs take 30 to 59 CPU s a corner in the runs under CPU time.
 
 ## Duty loop against the transistor detector
 
@@ -187,7 +191,7 @@ The model stops with an error when:
 - a pulse record ends on a tail of 0.1 % of its peak or more,
 - the live far end departs from the superposition by more than its tolerance.
 
-benches/model_bench.py fails when a deck fails (it reads each log, because ngspice can exit 0 after an aborted run), when an output file is short or garbled, when a tap line makes no clean run of 8 UI or a pad run has not settled, when a predriver output makes no clean lone bit or its lone shift is beyond a quarter UI, when a far-end pulse does not fall below 0.1 % of its peak within 240 UI, when the model exits non-zero or prints a line it cannot parse, and when its own eye measurement on the model's samples differs from the model's.
+benches/model_bench.py fails when a deck fails (it reads each log, because ngspice can exit 0 after an aborted run), when an output file is short or garbled, when a pulse run stops before its lone bit, when a tap line makes no clean run of 8 UI or a pad run has not settled, when a predriver output makes no clean lone bit or its lone shift is beyond a quarter UI, when a far-end pulse does not fall below 0.1 % of its peak within 240 UI, when the model exits non-zero or prints a line it cannot parse, and when its own eye measurement on the model's samples differs from the model's.
 
 ## Results
 
@@ -274,20 +278,30 @@ model_error_pct was 3.38 % at tt, 2.68 % at ss and 2.66 % at ff, and model_error
 
 ## Planted fault
 
-tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.sp in the same sense as the main pair, so the post tap adds to the cursor. The model bench then measures a post pulse of the main pulse's sign, the search drops the post tap, and the eye closes to 29.13, 28.06 and 29.04 mV at tt, ss and ff (pre 4, main 28, post 0 at each), under the 35 mV of model_eye_height. These figures come from `signoff sim signoff/bastap.toml model --corner CORNER` on a copy of revision 3621b57 with the changes of this work and the patch applied, outside the fault check of signoff run. With the runs of 8 UI and the lone shift, the same patch on a copy of revision bbabfd6 with the changes of this work gave 28.81 mV at tt (pre 4, main 28, post 0), and ss and ff were not run.
+tests/faults/model_post_tap_adds.patch wires the post pair of spice/ffe_driver.sp in the same sense as the main pair, so the post tap adds to the cursor. The model bench then measures a post pulse of the main pulse's sign, the search drops the post tap, and the eye closes to 29.13, 28.06 and 29.04 mV at tt, ss and ff (pre 4, main 28, post 0 at each), under the 35 mV of model_eye_height. These figures come from `signoff sim signoff/bastap.toml model --corner CORNER` on a copy of revision 3621b57 with the changes of this work and the patch applied, outside the fault check of signoff run. With the runs of 8 UI and the lone shift, the same patch on a copy of revision bbabfd6 with the changes of this work gave 28.81 mV at tt (pre 4, main 28, post 0), and ss and ff were not run. On copies of revisions 3c7d29a and 470992c with the patch, the eye closes to 28.70, 23.25 and 28.79 mV and to 28.70, 23.24 and 28.79 mV at tt, ss and ff (pre 4, main 28, post 0 at tt and ff, pre 5, main 27, post 0 at ss), in build/runs/g_model_CORNER and f_model_CORNER, which shows that the block decks of CPU time keep the fault.
 
 ## CPU time
 
-| Run | Block decks (CPU s) | Model (CPU s) | Whole bench (s) |
+Each bench that runs the model simulates the blocks itself, and nothing is kept between runs, so a whole sign-off run simulates them ten times: in the model bench at tt, ss and ff, in the lane bench at the same corners and at ss with doubled wires, and in the model fault at tt, ss and ff.
+
+| Corner | Former block decks (CPU s) | Present block decks (CPU s) | Present against former |
 |---|---|---|---|
-| tt | 265 (current 72, noise 1, pulse 158, admittance 1, far end 7, duty 26) | 3.0 | 269 |
-| ss | 238 (current 59, noise 1, pulse 150, admittance 1, far end 7, duty 21) | 2.8 | 242 |
-| ff | 267 (current 81, noise 1, pulse 152, admittance 1, far end 8, duty 24) | 3.5 | 271 |
-| ss, wires doubled | 201 (current 43, noise 1, pulse 129, admittance 0, far end 7, duty 20) | 2.3 | 203 |
+| tt | 278 (current 50, noise 1, pulse 144, admittance 1, far end 8, duty 73) | 140 (current 10, noise 1, pulse 67, admittance 1, far end 7, duty 55) | 50 % |
+| ss | 200 (current 38, noise 1, pulse 97, admittance 0, far end 7, duty 57) | 109 (current 11, noise 0, pulse 60, admittance 0, far end 6, duty 30) | 55 % |
+| ff | 255 (current 48, noise 1, pulse 146, admittance 1, far end 8, duty 52) | 156 (current 14, noise 1, pulse 78, admittance 1, far end 7, duty 55) | 61 % |
+| ss, wires doubled | 182 (current 35, noise 0, pulse 90, admittance 0, far end 7, duty 49) | 106 (current 10, noise 1, pulse 55, admittance 1, far end 7, duty 33) | 58 % |
 
-These are the runs under Results, three at a time on a machine with three cores for them. The six runs of 8 UI and the six lone bits (150 to 158 CPU s) take most of the block time, because they carry 180 devices of ck_delay, latches and selectors beside the driver. The lone decks stop 100 ps after their bit, so the six of them add about a third to the former six pulse runs (100 to 128 CPU s). The tail current sweeps (59 to 81 CPU s) are slow because ngspice falls back to gmin stepping at most codes. The model is built once by make (about 40 CPU s) and never inside a bench.
+The former decks are those of revision 3c7d29a and the present ones those of revision 470992c, both run by `signoff sim signoff/bastap.toml model --corner CORNER` (and `--corner ss --at wscale=2`) on the schematic netlists. The two runs of a corner ran at the same time, one corner after the other, while other simulations shared the machine (build/runs/r2_model_CORNER and n2_model_CORNER). The same runs repeated beside more of them gave 308 against 133, 260 against 157, 289 against 178 and 203 against 119 CPU s (build/runs/r_model_CORNER and n_model_CORNER), and four runs of the former decks at tt gave 248 to 308 CPU s. The time of a deck varies that much with the load, as the duty decks at ff show: 52 to 70 CPU s for the former and 55 to 59 CPU s for the present one in the bench runs, and 85 against 54 CPU s when the two decks of build/runs/r2_model_ff and n2_model_ff were run one after the other with plain ngspice. The work they do is steadier:
 
-The lane bench and the model bench each run the block decks of their corner themselves, and nothing is kept between runs, so a whole sign-off run simulates the blocks seven times, and the model fault three more.
+| Decks | Former | Present |
+|---|---|---|
+| Pulse runs | Twelve transients (six of 1.56 ns, six lone bits of 0.66 ns), twelve operating points, the whole line and far end | Six transients of 1.54 ns, six operating points, the near half of the line |
+| Tail current sweeps | 56 codes, each found by gmin stepping | 639 points of the Gray walk, of which one or two fall back to gmin stepping |
+| Duty runs | Seven transients of 1.04 ns, about 8,500 time points | Five of 0.85 ns and two of 0.61 ns, about 5,600 time points |
+
+The six pulse runs still take about half of the block time, because each carries 180 devices of ck_delay, latches and selectors beside the driver, at a step of 1 ps. A step of 1.5 ps in the duty runs would save a third of their time, and it moved ckd_mismatch_code64_ps by 0.017 ps at tt, so it was not taken. The model is built once by make (about 40 CPU s) and never inside a bench.
+
+The present decks give the model the same chosen codes, trim codes and lock codes as the former ones at all four corners, eye heights within 0.007 mV, run pulses and one-UI pulse peaks within 20 ppm, tail current tables within 0.006 %, lone shifts within 0.004 ps, trim step, mismatch, skew and tap figures within 0.001 ps, ckd_mismatch_code64_ps within 0.01 ps and the model's ui_mismatch_ps within 0.002 ps (model figures on transistor block runs, build/runs/n_model_CORNER against r_model_CORNER, and n2 against r2). The figures under Results therefore stand.
 
 ## Running the model
 
