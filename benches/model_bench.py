@@ -34,7 +34,9 @@ REFERENCE = {"pre": 2, "main": 20, "post": 8}
 # Tap runs behind the real selector
 # Each tap is pulsed in its own run, once from the slot that sel2 passes while CKD is high (its A
 # input) and once from the slot of its B input, so that no earlier pulse comes back from the far
-# end into the record. The latches are loaded after SETTLE_CYCLES periods of the bench clock.
+# end into the record. The latches are loaded after SETTLE_CYCLES periods of the bench clock,
+# and one serves because the run starts from its operating point (four moved the pad record by
+# less than 5 ppm of its peak).
 # The line carries a run of RUN_UI ones, not a lone bit. A lone bit does not settle on the tap
 # line (0.8 of its swing at ss with doubled wires), and the predriver passes it on at full swing
 # but about 4 ps narrow, so a sum of lone pulses leaves every longer run short. The line settles
