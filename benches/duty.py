@@ -30,6 +30,7 @@ SEEDS = list(range(1, 17))
 MISMATCH_CELLS = ["ckbuf", "dcc_trim", "ck_delay", "sel2", "duty_rc", "strongarm"]
 LEVELS = ["ffe_delay", "duty_detector", "ffe_driver"]
 RC_NODES = ["xdet.xaverage.mid", "xdet.avg", "xdet.xaverage.midb", "xdet.avgb"]
+SOURCE_NODES = ["vdd", "ckp_src", "ckn_src", "swap", "e_src", "o_src", "wck_src"]
 
 # Decision timing: the StrongARM fires once, on a WCK rise after the clock path has run
 # a few periods from its operating point.
@@ -47,10 +48,25 @@ DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
 OPTIONS = ".options klu gminsteps=0 reltol=3e-3 vntol=1e-5"
 PRBS_STEP = "1.5p"
 
-# A decision counts as settled when duty_rc sits within this of its steady state at the sample,
-# or when the steady state lies further on the side that the StrongARM chose
+# A decision stands when the steady state of duty_rc lies at or beyond an input at which the
+# StrongARM chose that side, or when duty_rc was within this of its steady state at the sample
+# (both sections)
 SETTLE_VOLTS = 0.1e-3
 NOMINAL = 64
+
+# The replica's output droops into duty_rc, so the settled input read from a run that did not
+# start settled is off by 0.07 to 0.2 times the network's error at the sample, in its direction.
+# The next start takes out 0.15 of it, and a decision from such a run keeps a margin of 0.3 of it.
+PULL = 0.15
+DROOP = 0.3
+
+# The trip point in the deck lay within 0.06 mV of the detector alone wherever the decisions
+# bracketed it to 0.01 mV
+ALONE_SPREAD = 0.15e-3
+
+# Decision runs at one code, and for one flip code
+RUNS_A_CODE = 6
+RUNS_A_FLIP = 40
 
 # Change of the settled detector input a code (V) by process, the mean of earlier runs of
 # this bench, only to aim the first decisions of a seed
@@ -61,7 +77,7 @@ TRIP_WCK_AT = 50e-12
 TRIP_READ_AT = 210e-12
 TRIP_SPAN = 40e-3
 TRIP_FINE = 0.1e-3
-TRIP_MARGIN = 0.5e-3
+TRIP_MARGIN = 0.1e-3
 
 # PRBS run: nominal code, then the trimmed code. The stream repeats a 23-bit run of PRBS7
 # (bits 29 to 51 from the all-ones seed: 12 ones, 12 transitions a period, runs up to four).
@@ -195,9 +211,10 @@ def deck_head(corner, cells_file, title):
     return [f"* {title}", f".include {corner['header']}", f".include {cells_file}", ""]
 
 
-def decision_deck(corner, cells_file, top, code, swap, initial, data_name, stop=DECIDE_STOP):
+def decision_deck(corner, cells_file, top, code, swap, initial, data_name, stop=DECIDE_STOP, newton=None):
     """One decision: the clock path from its operating point, duty_rc started at the given
-    node voltages, and one WCK rise into the StrongARM."""
+    node voltages, and one WCK rise into the StrongARM. Newton starts from the node voltages
+    in newton, when given, other than those of the sources and of duty_rc."""
     vdd = corner["vdd"]
     lines = deck_head(corner, cells_file, f"duty decision at code {code}, SWAP {swap}")
     lines += top + [""] + static_sources(vdd, code, swap)
@@ -208,6 +225,9 @@ def decision_deck(corner, cells_file, top, code, swap, initial, data_name, stop=
     lines.append(f"Vwck wck_src 0 PULSE(0 {vdd} {SAMPLE_AT - EDGE / 2:.5g} {EDGE:.5g} {EDGE:.5g} "
                  f"{CK_PERIOD * 8 - EDGE:.5g} {CK_PERIOD * 16:.5g})")
     lines.append(".ic " + " ".join(f"v({node})={initial[node]:.9g}" for node in RC_NODES))
+    if newton:
+        driven = RC_NODES + SOURCE_NODES + [f"trim{bit}" for bit in range(7)]
+        lines += dm.nodeset_lines(newton, driven)
     saved = ["v(dy)", "v(dyb)", "v(dcc_up)"] + [f"v({node})" for node in RC_NODES] + ["v(xdly.ckd)"]
     lines += [OPTIONS, f".tran 1p {stop:.5g} 0 {DECIDE_STEP}",
               ".save " + " ".join(saved),
@@ -271,15 +291,17 @@ class Seed:
         farads = 120e-15 * corner["cscale"] + corner["cwire"] * corner["wscale"]
         self.rc = dm.rc_matrices(10e3 * corner["rscale"], farads, farads)
         self.decisions = {0: {}, 1: {}}
+        self.tried = {0: {}, 1: {}}
+        self.solutions = {0: None, 1: None}
+        self.open_runs = 0
         self.trip_low = -math.inf
         self.trip_high = math.inf
         self.trip_alone = None
-        self.lowest_up = math.inf
-        self.highest_down = -math.inf
         self.flips = []
         self.ripples = []
 
     def _run(self, name, text):
+        """Run a deck with the operating point fallbacks; return the one that ran."""
         # The operating point of some decisions fails at ff. Such a run is repeated with gmin
         # stepping, then with the lane's start options (1 GOhm from every node to ground and a
         # gmin of 0.1 nS), and only then from zero with uic and the same duty_rc start, whose
@@ -306,22 +328,44 @@ class Seed:
         kind = name.split("_")[0].split(".")[0]
         runs, seconds = self.spent.get(kind, (0, 0.0))
         self.spent[kind] = (runs + 1, seconds + self.cpu - before)
+        return how
+
+    def newton_start(self, code, swap):
+        """Node voltages for Newton to start from: the operating point of the seed's latest
+        decision at this SWAP, with the trim's inverters set for the new code."""
+        solution = self.solutions[swap]
+        if solution is None:
+            return None
+        vdd = self.corner["vdd"]
+        start = dict(solution)
+
+        # Set the inverters ahead, because Newton does not flip one from the old code's
+        # operating point and the run then falls back to source stepping
+        for bit, value in enumerate(code_bits(code)):
+            if f"xtrim.trimb{bit}" not in start:
+                return None
+            start[f"xtrim.trimb{bit}"] = vdd * (1 - value)
+        return start
 
     def decide(self, code, swap, initial):
-        """Run one decision; return its record, or the corrected start when duty_rc was not settled."""
+        """Run one decision from the given duty_rc start and return its record."""
         name = f"decide_{code}_{swap}"
         names = ["v(dy)", "v(dyb)", "v(dcc_up)", "v(xdly.ckd)"] + [f"v({node})" for node in RC_NODES]
         vdd = self.corner["vdd"]
+        start = self.newton_start(code, swap)
 
         # A decision close to the trip point resolves slowly, so it gets the rest of WCK's high phase
         for stop in (DECIDE_STOP, SAMPLE_AT + LONG_DECISION):
-            deck = decision_deck(self.corner, self.cells_file, self.top, code, swap, initial, name + ".dat", stop)
-            self._run(name + ".sp", deck)
+            deck = decision_deck(self.corner, self.cells_file, self.top, code, swap, initial, name + ".dat",
+                                 stop, start)
+            how = self._run(name + ".sp", deck)
             t, waves = measure.read_wrdata(self.folder / (name + ".dat"), names)
             final = float(waves["v(dcc_up)"][-1])
             if not 0.2 * vdd < final < 0.8 * vdd:
                 break
             print(f"duty: seed {self.seed}: DCC_UP at {final:.3f} V at the end of {name}, run longer", flush=True)
+        if how != "from zero":
+            self.solutions[swap] = dm.parse_initial_solution((self.folder / (name + ".log")).read_text())
         a, b = self.rc
 
         # Steady state that the replica drives, against the state that the run reached
@@ -332,9 +376,15 @@ class Seed:
         now_dyb = np.array([np.interp(sample, t, waves[f"v({RC_NODES[2]})"]), np.interp(sample, t, waves[f"v({RC_NODES[3]})"])])
         settled = ss_dyb[1] - ss_dy[1]
         actual = now_dyb[1] - now_dy[1]
-        start = np.array([initial[node] for node in RC_NODES])
+        off = (now_dyb - ss_dyb) - (now_dy - ss_dy)
+        begin = np.array([initial[node] for node in RC_NODES])
         correction = np.concatenate([dm.initial_for(a, now_dy, ss_dy, sample), dm.initial_for(a, now_dyb, ss_dyb, sample)])
-        corrected = {node: value for node, value in zip(RC_NODES, start + correction)}
+        corrected = {node: value for node, value in zip(RC_NODES, begin + correction)}
+
+        # Aim the corrected start past the settled input read here, by the part of the error
+        # that the replica's droop is expected to add
+        aim = settled - PULL * float(np.sum(off))
+        corrected = self.shifted(corrected, aim - settled)
         if 0.2 * vdd < final < 0.8 * vdd:
             raise BenchError(f"seed {self.seed}: DCC_UP is still moving at the end of {name} ({final:.3f} V)")
         up = final > vdd / 2
@@ -343,7 +393,8 @@ class Seed:
         ripple = ripple_dyb - ripple_dy
         at_sample = float(ripple[-1])
         return {"code": code, "swap": swap, "up": up, "settled": settled, "actual": actual,
-                "error": actual - settled, "mean": mean_dyb - mean_dy, "initial": corrected,
+                "error": actual - settled, "start_error": float(np.sum(np.abs(off))), "aim": aim,
+                "mean": mean_dyb - mean_dy, "initial": corrected,
                 "ripple_sample": at_sample, "ripple_peak": float(np.max(np.abs(ripple)))}
 
     def sweep_trip(self, common):
@@ -358,14 +409,23 @@ class Seed:
         print(f"duty: seed {self.seed}: detector alone trips at {self.trip_alone * 1e3:+.3f} mV "
               f"(common mode {common:.3f} V)", flush=True)
 
+    def trip(self):
+        return dm.trip_estimate(self.trip_alone, self.trip_low, self.trip_high, TRIP_MARGIN)
+
     def slope(self, swap):
-        """Settled input change a code, measured where two codes are known, else from the trim step."""
+        """Settled input change a code near the trip point: from the two runs of this SWAP
+        nearest it, else from the other SWAP's with the sign turned, else the process's. A
+        measured slope more than three times off the process's is taken as noise."""
+        typical = SLOPE_A_CODE.get(self.corner["process"], 2e-3) * (1 if swap else -1)
         for side, sign in ((swap, 1), (1 - swap, -1)):
-            known = self.decisions[side]
-            if len(known) > 1:
-                codes = sorted(known)
-                return sign * (known[codes[-1]]["settled"] - known[codes[0]]["settled"]) / (codes[-1] - codes[0])
-        return SLOPE_A_CODE.get(self.corner["process"], 2e-3) * (1 if swap else -1)
+            records = self.tried[side]
+            if len(records) > 1:
+                trip = self.trip()
+                first, second = sorted(records.values(), key=lambda record: abs(record["aim"] - trip))[:2]
+                measured = sign * (first["aim"] - second["aim"]) / (first["code"] - second["code"])
+                if 1 / 3 < measured / typical < 3:
+                    return measured
+        return typical
 
     def shifted(self, start, change):
         """Start that moves duty_rc's differential at the sample by change, both sections alike.
@@ -383,11 +443,11 @@ class Seed:
         return moved
 
     def guess_initial(self, code, swap):
-        """duty_rc start for a code, from the settled starts found so far."""
-        known = self.decisions[swap]
+        """duty_rc start for a code, from the corrected starts of the runs so far."""
+        tried = self.tried[swap]
         vdd = self.corner["vdd"]
-        if not known:
-            other = self.decisions[1 - swap]
+        if not tried:
+            other = self.tried[1 - swap]
             if other:
                 nearest = min(other.values(), key=lambda record: abs(record["code"] - code))
                 mirrored = {}
@@ -396,104 +456,97 @@ class Seed:
                         mirrored[node] = nearest["initial"][partner]
                 return self.shifted(mirrored, self.slope(swap) * (code - nearest["code"]))
             return {node: vdd / 2 for node in RC_NODES}
-        codes = sorted(known)
-        nearest = min(codes, key=lambda value: abs(value - code))
-        guess = dict(known[nearest]["initial"])
-        if len(codes) == 1:
-            guess = self.shifted(guess, self.slope(swap) * (code - nearest))
-        else:
-            far = max(codes, key=lambda value: abs(value - nearest))
-            for node in RC_NODES:
-                slope = (known[far]["initial"][node] - known[nearest]["initial"][node]) / (far - nearest)
-                guess[node] += slope * (code - nearest)
-        return guess
+
+        starts = {number: [record["initial"][node] for node in RC_NODES] for number, record in tried.items()}
+        start = dm.interpolated_start(starts, code)
+        if start is None:
+            nearest = next(iter(tried.values()))
+            return self.shifted(nearest["initial"], self.slope(swap) * (code - nearest["code"]))
+        return {node: float(value) for node, value in zip(RC_NODES, start)}
 
     def asks_up(self, code, swap):
-        """The loop's direction at a code, from a settled decision of the transistor detector."""
+        """The loop's direction at a code from one decision run of the transistor detector, or
+        None when the run leaves the decision open."""
         if code in self.decisions[swap]:
-            return self.decisions[swap][code]["up"] != bool(swap)
-        initial = self.guess_initial(code, swap)
-        for _ in range(6):
-            record = self.decide(code, swap, initial)
-            print(f"duty: seed {self.seed}: code {code}, SWAP {swap}: dcc_up {int(record['up'])}, input "
-                  f"{record['actual'] * 1e3:+.3f} mV, settled {record['settled'] * 1e3:+.3f} mV", flush=True)
+            return self.decisions[swap][code]["stands"] != bool(swap)
+        earlier = self.tried[swap].get(code)
+        count = 1 + (earlier["count"] if earlier else 0)
+        if count > RUNS_A_CODE:
+            raise BenchError(f"seed {self.seed}: no decision at code {code}, SWAP {swap} stood in "
+                             f"{RUNS_A_CODE} runs ({earlier['start_error'] * 1e3:.3f} mV off settled)")
+        record = self.decide(code, swap, self.guess_initial(code, swap))
+        record["count"] = count
+        self.tried[swap][code] = record
+        if self.trip_alone is None:
+            first = record["initial"]
+            self.sweep_trip((first[RC_NODES[1]] + first[RC_NODES[3]]) / 2)
 
-            # The decision also stands when the settled input lies at or beyond an input at
-            # which the comparator chose the same side, in this run or an earlier one
-            if record["up"]:
-                self.lowest_up = min(self.lowest_up, record["actual"])
-                safe = record["settled"] >= self.lowest_up
-            else:
-                self.highest_down = max(self.highest_down, record["actual"])
-                safe = record["settled"] <= self.highest_down
-            if abs(record["error"]) < SETTLE_VOLTS or safe:
-                break
-            initial = record["initial"]
-        else:
-            raise BenchError(f"seed {self.seed}: duty_rc did not start settled at code {code}, SWAP {swap} "
-                             f"({record['error'] * 1e3:.3f} mV off)")
+        # Every run places the trip point against its own input at the sample
+        self.bracket(record)
+        stands = dm.standing_side(record["settled"], record["start_error"], record["up"], self.trip_high,
+                                  self.trip_low, (self.trip_alone - ALONE_SPREAD, self.trip_alone + ALONE_SPREAD),
+                                  SETTLE_VOLTS, DROOP)
+        verdict = "left open" if stands is None else f"stands {'up' if stands else 'down'}"
+        print(f"duty: seed {self.seed}: code {code}, SWAP {swap}: dcc_up {int(record['up'])}, input "
+              f"{record['actual'] * 1e3:+.3f} mV, settled {record['settled'] * 1e3:+.3f} mV, "
+              f"{record['start_error'] * 1e3:.3f} mV off, {verdict}", flush=True)
+        if stands is None:
+            self.open_runs += 1
+            return None
+        record["stands"] = stands
         self.decisions[swap][code] = record
         self.ripples.append((record["ripple_sample"], record["ripple_peak"]))
-        self.bracket(record)
-        return record["up"] != bool(swap)
+        return stands != bool(swap)
 
     def bracket(self, record):
-        """Narrow the trip point with one decision; one trip point must explain them all."""
+        """Narrow the trip point with one run; one trip point must explain them all."""
+        # The input of a run that did not start settled still moves while the StrongARM
+        # decides, so its decision places the trip point only to within a margin
+        margin = DROOP * record["start_error"]
         if record["up"]:
-            self.trip_high = min(self.trip_high, record["actual"])
+            self.trip_high = min(self.trip_high, record["actual"] + margin)
         else:
-            self.trip_low = max(self.trip_low, record["actual"])
-        if self.trip_low > self.trip_high:
+            self.trip_low = max(self.trip_low, record["actual"] - margin)
+        if self.trip_low >= self.trip_high:
             raise BenchError(f"seed {self.seed}: the StrongARM decided down at {self.trip_low * 1e3:+.3f} mV "
                              f"and up at {self.trip_high * 1e3:+.3f} mV")
 
     def predicted_flip(self, swap):
         """Code at which the settled input is expected to cross the StrongARM's trip point."""
-        known = self.decisions[swap]
-        if not known:
-            return self.flips[0] if self.flips else NOMINAL
-        if self.trip_alone is None:
-            first = next(iter(known.values()))["initial"]
-            self.sweep_trip((first[RC_NODES[1]] + first[RC_NODES[3]]) / 2)
-
-        # Trip from the detector alone wherever the decisions so far allow it
-        low, high, alone = self.trip_low, self.trip_high, self.trip_alone
-        if low < alone < high:
-            trip = alone
-        elif math.isfinite(low) and math.isfinite(high):
-            trip = (low + high) / 2
-        elif math.isfinite(low):
-            trip = low + TRIP_MARGIN
-        else:
-            trip = high - TRIP_MARGIN
-
-        slope = self.slope(swap)
-        if slope == 0:
-            return None
-        codes = sorted(known)
-        nearest = known[codes[len(codes) // 2]]
-        crossing = nearest["code"] + (trip - nearest["settled"]) / slope
-        return int(math.ceil(crossing))
+        tried = self.tried[swap]
+        if not tried:
+            return float(self.flips[0] if self.flips else NOMINAL)
+        settled = {code: record["aim"] for code, record in tried.items()}
+        return dm.crossing_code(settled, self.trip(), self.slope(swap))
 
     def find_flip(self, swap):
-        """First code that stops asking up, found with as few decisions as the trip estimate allows."""
+        """First code that stops asking up, found with as few decision runs as the estimate allows."""
         low, high = -1, dm.TOP_CODE + 1
-        for code, record in self.decisions[swap].items():
-            if record["up"] != bool(swap):
-                low = max(low, code)
+        repeat = None
+        outside = 0
+        for _ in range(RUNS_A_FLIP):
+            if high - low < 2:
+                return high
+
+            # Step twice as far inside each time the estimate falls outside the open codes again
+            if repeat is None:
+                estimate = self.predicted_flip(swap)
+                outside = 0 if low < estimate < high else outside + 1
+                code = dm.next_code(estimate, low, high, 2 ** max(outside - 1, 0))
             else:
-                high = min(high, code)
-        while high - low > 1:
-            guess = self.predicted_flip(swap)
-            candidates = [] if guess is None else [guess, guess - 1]
-            choice = next((code for code in candidates if low < code < high), None)
-            if choice is None:
-                choice = (low + high) // 2
-            if self.asks_up(choice, swap):
-                low = choice
+                code = repeat
+            answer = self.asks_up(code, swap)
+
+            # Repeat an open run until a decision of this SWAP stands, so that the search is aimed
+            # from at least one settled input
+            repeat = code if answer is None and not self.decisions[swap] else None
+            if answer is None:
+                continue
+            if answer:
+                low = code
             else:
-                high = choice
-        return high
+                high = code
+        raise BenchError(f"seed {self.seed}: SWAP {swap} took more than {RUNS_A_FLIP} decision runs")
 
 
 def pattern_bits(count):
@@ -624,11 +677,14 @@ def run_seed(corner, seed, folder):
           f"{state.runs} runs, {state.cpu:.1f} CPU s ({time.time() - started:.0f} s)", flush=True)
     spent = ", ".join(f"{kind} {runs} runs {seconds:.1f} s" for kind, (runs, seconds) in sorted(state.spent.items()))
     distinct = sum(len(state.decisions[swap]) for swap in (0, 1))
-    print(f"duty: seed {seed}: CPU by run: {spent}; {distinct} codes decided, {state.retries} repeated for the operating point", flush=True)
+    decisions = state.spent.get("decide", (0, 0.0))[0]
+    print(f"duty: seed {seed}: CPU by run: {spent}; {distinct} codes decided, {state.open_runs} runs left "
+          f"a decision open, {state.retries} repeated for the operating point", flush=True)
     return {"seed": seed, "locks": [lock[0] for lock in locks], "flips": flips, "applied": applied,
             "railed": railed, "untrimmed": untrimmed, "trimmed": trimmed, "distortion": distortion, "ripple": ripple, "ripple_peak": ripple_peak,
             "trip_alone": state.trip_alone, "trip_low": state.trip_low, "trip_high": state.trip_high, "cpu": state.cpu, "runs": state.runs,
-            "decisions": {swap: sorted((code, record["up"]) for code, record in state.decisions[swap].items())
+            "decision_runs": decisions,
+            "decisions": {swap: sorted((code, record["stands"]) for code, record in state.decisions[swap].items())
                           for swap in (0, 1)}}
 
 
@@ -649,16 +705,18 @@ def main(argv=None):
 
     # Per seed, then the worst over the seeds
     print("duty: seed  flip_clear flip_set  lock_clear lock_set applied  untrimmed_ps trimmed_ps  "
-          "trip_low_mv trip_high_mv  runs  cpu_s")
+          "trip_low_mv trip_high_mv  decisions  cpu_s")
     for result in results:
         print(f"duty: {result['seed']:4d}  {result['flips'][0]:10d} {result['flips'][1]:8d}  "
               f"{result['locks'][0]:10d} {result['locks'][1]:8d} {result['applied']:7d}  "
               f"{result['untrimmed']:12.3f} {result['trimmed']:10.3f}  "
               f"{result['trip_low'] * 1e3:11.3f} {result['trip_high'] * 1e3:12.3f}  "
-              f"{result['runs']:4d}  {result['cpu']:5.1f}")
+              f"{result['decision_runs']:9d}  {result['cpu']:5.1f}")
     trimmed, trimmed_seed = dm.worst_magnitude({r["seed"]: r["trimmed"] for r in results})
     untrimmed, untrimmed_seed = dm.worst_magnitude({r["seed"]: r["untrimmed"] for r in results})
     cpu = [r["cpu"] for r in results]
+    decisions = [r["decision_runs"] for r in results]
+    print(f"duty: decision runs a seed, mean {sum(decisions) / len(decisions):.1f}, most {max(decisions)}")
     print(f"duty: worst trimmed at seed {trimmed_seed}, worst untrimmed at seed {untrimmed_seed}")
     print(f"mismatch_trimmed_ps = {trimmed:.4f}")
     print(f"mismatch_untrimmed_ps = {untrimmed:.4f}")

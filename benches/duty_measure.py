@@ -383,3 +383,187 @@ def parse_trip_log(text, vdd):
     if not points:
         raise DutyError("no trip_point lines in the sweep log")
     return points
+
+
+# Flip search on the settled input
+
+def trip_estimate(alone, low, high, margin):
+    """Trip point to aim at, from the detector alone and the bracket (low, high) that the
+    transistor decisions leave.
+
+    The detector alone lies close to the trip point in the deck, so it is taken as it is inside
+    the bracket, and margin inside the nearer end (at most a quarter of the bracket) outside it.
+    With one end known the trip point is taken at most margin past it.
+    """
+    for value in (alone, low, high, margin):
+        if value is None or math.isnan(value):
+            raise DutyError(f"garbled trip bracket {alone!r}, {low!r}, {high!r}")
+    if low >= high:
+        raise DutyError(f"the trip bracket is crossed ({low:.6g} above {high:.6g})")
+    inside = min(margin, (high - low) / 4)
+    if alone <= low:
+        return low + inside
+    if alone >= high:
+        return high - inside
+    return alone
+
+
+def crossing_code(settled, trip, slope):
+    """Code at which the settled input of one SWAP is expected to reach trip.
+
+    settled maps codes to their settled inputs. Between the two neighbouring codes whose inputs
+    lie on either side of trip the crossing is interpolated. Otherwise it is extrapolated from
+    the two codes whose inputs lie nearest trip, or from a lone code with slope (input a code),
+    which also stands in for a measured slope more than three times off it or of the wrong sign.
+    """
+    points = sorted(dict(settled).items())
+    if not points:
+        raise DutyError("no settled input to aim the flip search")
+    for code, value in points:
+        if not isinstance(code, int) or not math.isfinite(value):
+            raise DutyError(f"garbled settled input {value!r} at code {code!r}")
+    if not math.isfinite(trip) or not math.isfinite(slope) or slope == 0:
+        raise DutyError(f"garbled trip point {trip!r} or slope {slope!r}")
+
+    # interpolate inside the narrowest pair of neighbours that straddles the trip point
+    pairs = [(first, second) for first, second in zip(points, points[1:])
+             if (first[1] - trip) * (second[1] - trip) <= 0 and first[1] != second[1]]
+    if pairs:
+        (low, at_low), (high, at_high) = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
+        return low + (trip - at_low) / (at_high - at_low) * (high - low)
+
+    # extrapolate from the nearest two, or from one with the given slope
+    nearest = sorted(points, key=lambda point: abs(point[1] - trip))
+    code, value = nearest[0]
+    if len(nearest) > 1:
+        other, other_value = nearest[1]
+        measured = (value - other_value) / (code - other)
+        if 1 / 3 < measured / slope < 3:
+            slope = measured
+    return code + (trip - value) / slope
+
+
+def next_code(estimate, low, high, stride=1):
+    """Code to decide next, strictly between low (the highest code known to ask up) and high
+    (the lowest known not to).
+
+    The flip is expected at the first code at or above the estimate, so that code and the one
+    under it are tried, the nearer to the estimate first. An estimate outside the bracket takes
+    the code stride codes inside the nearer end (at most the middle), and no estimate takes the middle.
+    """
+    if not isinstance(stride, int) or stride < 1:
+        raise DutyError(f"garbled stride {stride!r}")
+    if high - low < 2:
+        raise DutyError(f"no code is left between {low} and {high}")
+    if estimate is None:
+        return (low + high) // 2
+    if not math.isfinite(estimate):
+        raise DutyError(f"garbled flip estimate {estimate!r}")
+    above = math.ceil(estimate)
+    for code in sorted((above, above - 1), key=lambda code: (abs(code - estimate), code)):
+        if low < code < high:
+            return code
+    middle = (low + high) // 2
+    return min(low + stride, middle) if estimate <= low else max(high - stride, middle)
+
+
+def interpolated_start(starts, code):
+    """duty_rc start for a code, linear in the code between the settled starts of the nearest
+    known code on either side, or beyond the nearest two.
+
+    starts maps codes to arrays of node voltages; a lone code gives None.
+    """
+    starts = {known: np.asarray(value, dtype=float) for known, value in dict(starts).items()}
+    for known, value in starts.items():
+        if value.ndim != 1 or value.size == 0 or not np.all(np.isfinite(value)):
+            raise DutyError(f"garbled duty_rc start at code {known}")
+    if len({value.size for value in starts.values()}) > 1:
+        raise DutyError("the duty_rc starts do not hold the same nodes")
+    if code in starts:
+        return starts[code]
+    if len(starts) < 2:
+        return None
+    below = [known for known in starts if known < code]
+    above = [known for known in starts if known > code]
+    if below and above:
+        first, second = max(below), min(above)
+    else:
+        first, second = sorted(starts, key=lambda known: (abs(known - code), known))[:2]
+    weight = (code - first) / (second - first)
+    return starts[first] + weight * (starts[second] - starts[first])
+
+
+def standing_side(settled, error, up, lowest_up, highest_down, alone, tolerance, droop):
+    """Side (True for up) that the comparator takes at the settled input of one run, or None
+    when the run leaves it open.
+
+    error is how far duty_rc was from its steady state at the sample (both sections), and the
+    settled input read from the run may be off by droop times it. lowest_up and highest_down
+    bound the trip point from the decisions of every run, and alone = (low, high) bounds it from
+    the detector alone. A side stands when the settled input lies at or beyond an input of that
+    side by that margin. The run's own side stands when its settled input lies beyond the bound
+    of the detector alone by that margin, or when duty_rc was within tolerance of its steady state.
+    """
+    for value in (settled, error, tolerance, droop) + tuple(alone):
+        if value is None or not math.isfinite(value):
+            raise DutyError(f"garbled decision: settled {settled!r}, start error {error!r}, trip {alone!r}")
+    if error < 0 or alone[0] > alone[1] or not isinstance(up, bool) or math.isnan(lowest_up) or math.isnan(highest_down):
+        raise DutyError(f"garbled decision: error {error!r}, up {up!r}, bracket {highest_down!r} to {lowest_up!r}")
+    if highest_down >= lowest_up:
+        raise DutyError(f"one trip point cannot explain a down at {highest_down:.6g} and an up at {lowest_up:.6g}")
+    margin = droop * error
+    if settled - margin >= lowest_up:
+        return True
+    if settled + margin <= highest_down:
+        return False
+    if up and settled - margin >= alone[1]:
+        return True
+    if not up and settled + margin <= alone[0]:
+        return False
+    if error < tolerance:
+        return up
+    return None
+
+
+# Operating point of a run, to start the next one from
+
+def parse_initial_solution(text):
+    """Node voltages of the "Initial Transient Solution" table of an ngspice log."""
+    if "Initial Transient Solution" not in text:
+        raise DutyError("the log holds no initial transient solution")
+    table = text.split("Initial Transient Solution", 1)[1]
+    solution = {}
+    started = False
+    for line in table.splitlines():
+        words = line.split()
+        if not words or set(line.strip()) == {"-"}:
+            if started and not words:
+                break
+            continue
+        if words[0] in ("Node", "----"):
+            started = True
+            continue
+        if not started:
+            continue
+        if len(words) != 2:
+            raise DutyError(f"unparsed line in the initial solution: {line!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise DutyError(f"unparsed line in the initial solution: {line!r}") from None
+        if not math.isfinite(value):
+            raise DutyError(f"unparsed line in the initial solution: {line!r}")
+        if "#" not in words[0]:
+            solution[words[0]] = value
+    if not solution:
+        raise DutyError("the initial transient solution lists no node")
+    return solution
+
+
+def nodeset_lines(solution, leave_out, per_line=6):
+    """.nodeset lines for the node voltages of a solution, less the nodes named in leave_out."""
+    pairs = [f"v({node})={value:.6g}" for node, value in sorted(solution.items()) if node not in set(leave_out)]
+    if not pairs:
+        raise DutyError("no node is left for the nodeset")
+    return [(".nodeset " if index == 0 else "+ ") + " ".join(pairs[index:index + per_line])
+            for index in range(0, len(pairs), per_line)]
