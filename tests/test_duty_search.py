@@ -103,11 +103,24 @@ def test_next_code_keeps_inside_the_bracket():
     assert dm.next_code(-30.0, -1, 128) == 0
 
 
+def test_next_code_steps_further_inside_with_a_stride():
+    print("next_code: stride 4 from either end of 40 to 60, but not past the middle")
+    assert dm.next_code(20.0, 40, 60, 4) == 44
+    assert dm.next_code(80.0, 40, 60, 4) == 56
+    assert dm.next_code(80.0, 40, 60, 32) == 50
+    assert dm.next_code(20.0, 40, 60, 32) == 50
+    assert dm.next_code(52.3, 40, 60, 4) == 52
+
+
 def test_next_code_fails_without_a_code_left_or_on_garbled_estimate():
     with pytest.raises(dm.DutyError):
         dm.next_code(40.0, 40, 41)
     with pytest.raises(dm.DutyError):
         dm.next_code(math.nan, 0, 127)
+    with pytest.raises(dm.DutyError):
+        dm.next_code(80.0, 40, 60, 0)
+    with pytest.raises(dm.DutyError):
+        dm.next_code(80.0, 40, 60, 1.5)
 
 
 # duty_rc start
