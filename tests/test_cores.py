@@ -29,6 +29,15 @@ def hold_slot(folder, started, release):
         release.wait(30)
 
 
+def start_holder(folder):
+    context = multiprocessing.get_context("fork")
+    started, release = context.Event(), context.Event()
+    other = context.Process(target=hold_slot, args=(folder, started, release))
+    other.start()
+    assert started.wait(30)
+    return other, release
+
+
 def test_slots_are_counted_and_freed(two_cores):
     print("cores: two slots, held by one process, then freed")
     with cores.core_slots(most=3) as taken:
@@ -42,11 +51,7 @@ def test_slots_are_counted_and_freed(two_cores):
 
 def test_a_waiter_gets_the_slot_that_another_process_frees(two_cores):
     print("cores: a third run waits for one of two busy slots")
-    context = multiprocessing.get_context("fork")
-    started, release = context.Event(), context.Event()
-    other = context.Process(target=hold_slot, args=(two_cores, started, release))
-    other.start()
-    assert started.wait(30)
+    other, release = start_holder(two_cores)
     try:
         with cores.core_slots(most=2) as taken:
             assert taken == 1
@@ -69,11 +74,7 @@ def test_a_waiter_gets_the_slot_that_another_process_frees(two_cores):
 
 def test_a_dead_holder_frees_its_slot(two_cores):
     print("cores: the slot of a killed process is free at once")
-    context = multiprocessing.get_context("fork")
-    started, release = context.Event(), context.Event()
-    other = context.Process(target=hold_slot, args=(two_cores, started, release))
-    other.start()
-    assert started.wait(30)
+    other, release = start_holder(two_cores)
     assert len(cores._try_slots(two_cores, 2, 2)) == 1
     other.kill()
     other.join(30)
