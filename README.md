@@ -17,7 +17,7 @@ bastap is a 25 Gb/s NRZ transmitter slice for accelerator board links, designed 
 
 ## Results
 
-Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 73fccc4, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF PASS`, exit 0). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, from the routed logic or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise. doc/datasheet.md gives the same figures with the slice's ports, registers, bring-up, power budget and plots.
+Every figure below comes from the run of `bash .ci/run` on a clean clone of revision 21f38b1, which runs `signoff run signoff/bastap.toml` whole (`SIGNOFF PASS`, exit 0). Every device carries source and drain junction areas (doc/junctions.md). The Source column says whether a figure comes from transistors (the schematic netlists of the leaf cells, no layout), from the real-number model, from the routed logic or from the RTL. Each lane run compares 128 bits of PRBS7. A run that short proves no low error rate, and ngspice's devices are silent in transient, so the eyes carry no noise. doc/datasheet.md gives the same figures with the slice's ports, registers, bring-up, power budget and plots.
 
 | Row (the specification's limit) | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|
@@ -77,13 +77,17 @@ doc/corners.md (written by `make corners`) runs each block's shortest bench at s
 
 | Bench | tt | ss | ff | ss, wires doubled |
 |---|---|---|---|---|
-| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.28 | 1.31 | 1.40 | 1.35 |
-| lane, ngspice CPU s of the three settings of 10.4 ns | 996 | 1022 | 1095 | 351 (chosen codes only) |
-| model, CPU s of the block decks (shared by the lane and the model bench at a corner) | 419 | 379 | 418 | 328 |
-| duty, CPU s a seed, mean / worst (aim 60) | 82 / 107 | 73 / 81 | 78 / 94 | |
-| flow, CPU s of the flow and its timing (one run, no corners) | 622 | | | |
+| lane, cpu_s_per_bit (CPU s a simulated UI, limit 1.5, aim 1) | 1.20 | 1.26 | 1.29 | 1.25 |
+| lane, ngspice CPU s of the three settings of 10.4 ns | 935 | 981 | 1006 | 325 (chosen codes only) |
+| model, CPU s of the block decks in the lane bench / in the model bench | 199 / 183 | 189 / 175 | 221 / 200 | 153 / |
+| duty, CPU s a seed, mean / worst (aim 60) | 61.2 / 68.4 | 52.6 / 59.5 | 63.3 / 85.1 | |
+| flow, CPU s of the flow and its timing (one run, no corners) | 574 | | | |
 
-These costs are from the CI run above. It exited 0 with 415 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 19 of 19 in 1472 s, faults 4 of 4 in 606 s), in 2301 s on 8 cores and 193.6 CPU minutes (191.5 user, 2.1 system, from the shell's `times`). That misses both the aim of 30 minutes and the budget of 150 CPU minutes, and stands in signoff/pending (ci_cpu_budget). Two things add to it. The model's block decks now run the taps behind real latches and selectors and read the detector from seven duty runs, 232 CPU s at ss with doubled wires on a machine with one lane beside it (build/runs/c_model_ss_w2) against about 70 s before, and the lane and the model bench now share them at each corner. And every bench that this run did not change took 1.3 to 1.6 times the CPU time of the CI run of a038de4: the duty bench 82 / 73 / 78 CPU s a seed against 56 / 52 / 59, the lane 996 to 1095 CPU s against 763 to 814, the flow 622 against 517 CPU s, and the model's decks at ss with doubled wires 328 CPU s inside this run against 216 CPU s alone on the quiet machine after it (build/runs/q_model_ss_w2, revision de03cd4, whose model decks are those of the CI run). With about twenty simulations at once on 8 cores, each CPU second does less work, so the run's CPU minutes depend on how it is spread as much as on its work. Beside it, only a one-minute pytest run of the model and lane tests ran, at its start. A second `bash .ci/run`, on a clean clone of revision 47f28b5 (the reset taps named once in the register block, and the lane's line-length check through the model bench's parser), gave the same figures, 417 tests passed and `SIGNOFF PASS` (spec 19 of 19 in 1235 s, faults 4 of 4 in 617 s), in 2050 s and 168.4 CPU minutes (166.4 user, 2.0 system), still over both aims. There the duty bench took 70 / 60 / 64 CPU s a seed on average, the lane 858 to 918 CPU s and the model's block decks 276 to 359 CPU s. The flow bench and the layout fault rerun the flow once each on one thread. The faults run one after the other, so the layout fault's flow adds about 10 minutes to the wall time.
+These costs are from the CI run above, `bash .ci/run` on a clean clone of revision 21f38b1. It exited 0 with 470 project tests passed and `SIGNOFF PASS` (lock 2 of 2, spec 19 of 19 in 1216 s, faults 4 of 4 in 340 s), in 1618 s on 8 cores and 162.4 CPU minutes (160.4 user, 2.0 system, from the shell's `times`). The 30 minutes are met, and the 150 CPU minutes are not, which stands in signoff/pending (ci_cpu_budget). Of the CPU time, the ten lane runs take about 54 minutes, the 48 duty seeds 47, the ten block simulations of the model (seven in the benches, three under the model fault) 30, the two flow runs 19, the six driver decks 8 and the project tests 4.
+
+Four changes brought the run from the 2050 s and 168.4 CPU minutes of the CI run of 47f28b5 to these figures, although every bench now simulates its own blocks (three more block simulations than before, when the lane and the model bench shared them). The model's block decks run a tap's 8-UI run and its lone bit in one transient, end the line behind its near half while nothing can return from the far half, walk the tail codes in Gray order and settle the duty runs sooner (doc/model.md), so a block simulation costs 150 to 220 CPU s in the run against 276 to 359 before. The duty bench aims its flip search from every decision and starts Newton from the previous run's operating point (doc/duty.md), 8.2 to 10.4 decision runs a seed against 10.3 to 10.4. Every simulation of the project's benches holds a core slot, so at most one simulation a core runs at a time. The flow routes on as many free slots as there are, up to four, so the layout fault, which runs beside the other faults, took 5.6 minutes against about 10. The project tests run beside the sign-off.
+
+The same CPU seconds buy less work on some days than on others: the pulse deck of the main tap at tt took 8.7 to 13.0 CPU s on this machine within one hour with at most one other run beside it, and the lane's unchanged deck took 935 to 1006 CPU s here against 763 to 814 in the CI run of a038de4. A 1.5 ps step limit in the model's pulse and duty decks (build/runs/s15_model_*, revision 21f38b1 with the change) saved less than that spread and moved the lock at ff by one code, so it was not kept. The lane, whose deck was tuned in doc/lane.md, is a third of the run, and its three settings at a corner each start the slice from its operating point. Running them in one transient, with a tap write between settings, would save about a quarter of the lane, but a tap write now collapses the driver for up to 20 ns (driver_tap_write_dip), so that waits for hitless tap writes.
 
 ## What you need
 

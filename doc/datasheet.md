@@ -70,7 +70,7 @@ The loop waits 16 cycles after each trim step, takes a majority of three decisio
 
 ## Results
 
-Every figure in this section comes from the CI run of revision 73fccc4 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole), unless a row says otherwise. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise.
+Every figure in this section comes from the CI run of revision 21f38b1 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole), unless a row says otherwise. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise.
 
 | Figure (limit) | tt | ss | ff | Source | Bench |
 |---|---|---|---|---|---|

@@ -195,20 +195,20 @@ benches/model_bench.py fails when a deck fails (it reads each log, because ngspi
 
 ## Results
 
-All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells), in the CI run of revision 73fccc4 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole). The columns tt, ss and ff are the model bench (`benches/lane.py --model`), and the doubled-wire column is the model inside the lane bench at ss with wscale 2.
+All figures below come from the model, with its parameters from transistor block simulations (schematic netlists of the leaf cells), in the CI run of revision 21f38b1 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole). The columns tt, ss and ff are the model bench (`benches/lane.py --model`), and the doubled-wire column is the model inside the lane bench at ss with wscale 2.
 
 | Figure | tt | ss | ff | ss, wires doubled |
 |---|---|---|---|---|
 | Chosen codes (pre / main / post) | 1 / 22 / 9 | 2 / 21 / 9 | 1 / 22 / 9 | 1 / 21 / 10 |
-| eye_height_mv (at least 35) | 90.38 | 89.95 | 87.97 | 84.39 |
+| eye_height_mv (at least 35) | 90.38 | 89.94 | 87.97 | 84.39 |
 | eye_width_ui | 0.883 | 0.882 | 0.882 | |
 | bathtub_width_ui at 1e-12 (estimate) | 0.772 | 0.774 | 0.769 | |
 | noise_mv (driver 0.248 / 0.270 / 0.232 mV with 0.5 mV at the receiver) | 0.558 | 0.568 | 0.551 | |
 | trim_step_ps | 0.125 | 0.282 | 0.081 | |
-| mismatch_code64_ps (the replica's view) / ckd_mismatch_code64_ps | −0.409 / −0.525 | −0.648 / +1.348 | −0.313 / −0.701 | |
+| mismatch_code64_ps (the replica's view) / ckd_mismatch_code64_ps | −0.408 / −0.534 | −0.648 / +1.345 | −0.314 / −0.699 | |
 | replica_skew_ps | 0.002 | 0.003 | 0.002 | |
 | Lock codes (SWAP clear / set) and trim code | 67 / 67, 67 | 66 / 66, 66 | 67 / 67, 67 | 65 (trim) |
-| UI mismatch after both locks | −0.033 ps | −0.083 ps | −0.069 ps | |
+| UI mismatch after both locks | −0.032 ps | −0.084 ps | −0.070 ps | |
 | Pulse record (UI) | 143 | 139 | 148 | |
 | Bits in the eye | 237 | 241 | 232 | |
 
@@ -299,9 +299,9 @@ The former decks are those of revision 3c7d29a and the present ones those of rev
 | Tail current sweeps | 56 codes, each found by gmin stepping | 639 points of the Gray walk, of which one or two fall back to gmin stepping |
 | Duty runs | Seven transients of 1.04 ns, about 8,500 time points | Five of 0.85 ns and two of 0.61 ns, about 5,600 time points |
 
-The six pulse runs still take about half of the block time, because each carries 180 devices of ck_delay, latches and selectors beside the driver, at a step of 1 ps. A step of 1.5 ps in the duty runs would save a third of their time, and it moved ckd_mismatch_code64_ps by 0.017 ps at tt, so it was not taken. The model is built once by make (about 40 CPU s) and never inside a bench.
+The six pulse runs still take about half of the block time, because each carries 180 devices of ck_delay, latches and selectors beside the driver, at a step of 1 ps. A step of 1.5 ps in the duty runs would save a third of their time, and it moved ckd_mismatch_code64_ps by 0.017 ps at tt, so it was not taken. A step of 1.5 ps in both the pulse and the duty runs (build/runs/s15_model_CORNER, revision 21f38b1 with the change) moved the lock at ff from 67 to 68 and the eye at tt by 0.13 mV, and what it saved was within the spread of the machine from run to run, so it was not taken either. In the CI run of revision 21f38b1, with eight simulations at a time, a block simulation took 146 to 221 CPU s. The model is built once by make (about 40 CPU s) and never inside a bench.
 
-The present decks give the model the same chosen codes, trim codes and lock codes as the former ones at all four corners, eye heights within 0.007 mV, run pulses and one-UI pulse peaks within 20 ppm, tail current tables within 0.006 %, lone shifts within 0.004 ps, trim step, mismatch, skew and tap figures within 0.001 ps, ckd_mismatch_code64_ps within 0.01 ps and the model's ui_mismatch_ps within 0.002 ps (model figures on transistor block runs, build/runs/n_model_CORNER against r_model_CORNER, and n2 against r2). The figures under Results therefore stand.
+The present decks give the model the same chosen codes, trim codes and lock codes as the former ones at all four corners, eye heights within 0.007 mV, run pulses and one-UI pulse peaks within 20 ppm, tail current tables within 0.006 %, lone shifts within 0.004 ps, trim step, mismatch, skew and tap figures within 0.001 ps, ckd_mismatch_code64_ps within 0.01 ps and the model's ui_mismatch_ps within 0.002 ps (model figures on transistor block runs, build/runs/n_model_CORNER against r_model_CORNER, and n2 against r2). The figures under Results come from the present decks.
 
 ## Running the model
 
