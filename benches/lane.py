@@ -211,10 +211,10 @@ def top_connections(ports, taps, vdd, trim):
     return nets, sources
 
 
-def clock_source(name, node, inverted):
+def clock_source(name, node, inverted, start=0.0):
     # A B-source trapezoid has the edges of a PULSE without its breakpoints, each of which
-    # would restart the time step small.
-    phase = f"(time-{CLOCK_EDGE_S / 2:.6g})/{CK_PERIOD:.6g}+0.25"
+    # would restart the time step small. Its first rise starts at start.
+    phase = f"(time-{start + CLOCK_EDGE_S / 2:.6g})/{CK_PERIOD:.6g}+0.25"
     wrapped = f"({phase}-floor({phase}))"
     level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CK_PERIOD / CLOCK_EDGE_S:.6g}))"
     return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)

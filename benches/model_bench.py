@@ -724,18 +724,6 @@ CK_PERIOD = 2 * UI
 DUTY_MARGIN = CK_PERIOD / 8
 
 
-def trapezoid_clock(name, node, start, inverted=False):
-    """B-source bench clock of CK_PERIOD with edges of CLOCK_EDGE, whose first rise starts at start.
-
-    It has the edges of a PULSE without its breakpoints, each of which would restart the time
-    step small.
-    """
-    phase = f"(time-{start + CLOCK_EDGE / 2:.6g})/{CK_PERIOD:.6g}+0.25"
-    wrapped = f"({phase}-floor({phase}))"
-    level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CK_PERIOD / CLOCK_EDGE:.6g}))"
-    return f"{name} {node} 0 V={{vdd}}*" + (f"(1-{level})" if inverted else level)
-
-
 def duty_deck(corner):
     lines = [f"* bastap model block: duty trim at CKD and the replica's RC average at {corner['corner']}", "",
              f".include {corner['header']}", f".include {corner['netlist']}"]
@@ -744,8 +732,8 @@ def duty_deck(corner):
 
     # Supply ramp and the 12.5 GHz bench clock with 10 ps edges through 50 ohm, rising from 20 ps
     # The dividers' loops defeat the operating point, so every run starts from zero.
-    lines += ["Vdd vdd 0 PWL(0 0 100p {vdd})", trapezoid_clock("Bckp", "ckp_src", 20e-12),
-              trapezoid_clock("Bckn", "ckn_src", 20e-12, inverted=True), "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
+    lines += ["Vdd vdd 0 PWL(0 0 100p {vdd})", clock_source("Bckp", "ckp_src", False, start=20e-12),
+              clock_source("Bckn", "ckn_src", True, start=20e-12), "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
 
     # Trim code and SWAP, set for each run
     lines.append(f".param code={NOMINAL_CODE} swapped=0")

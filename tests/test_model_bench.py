@@ -837,9 +837,9 @@ def test_duty_runs_stop_after_their_last_reading():
 
 
 @pytest.mark.parametrize("inverted", [False, True])
-def test_trapezoid_clock_has_the_bench_clock_edges(inverted):
+def test_delayed_clock_source_has_the_bench_clock_edges(inverted):
     print(f"trapezoid clock from 20 ps, inverted {inverted}")
-    line = model_bench.trapezoid_clock("Bck", "ck", 20e-12, inverted)
+    line = model_bench.clock_source("Bck", "ck", inverted, start=20e-12)
     assert line.startswith("Bck ck 0 V={vdd}*")
     expression = line.split("V={vdd}*", 1)[1]
     edge, period = model_bench.CLOCK_EDGE, model_bench.CK_PERIOD
