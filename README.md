@@ -87,7 +87,7 @@ These costs are from the CI run above, `bash .ci/run` on a clean clone of revisi
 
 Four changes brought the run from the 2050 s and 168.4 CPU minutes of the CI run of 47f28b5 to these figures, although every bench now simulates its own blocks (three more block simulations than before, when the lane and the model bench shared them). The model's block decks run a tap's 8-UI run and its lone bit in one transient, end the line behind its near half while nothing can return from the far half, walk the tail codes in Gray order and settle the duty runs sooner (doc/model.md), so a block simulation costs 150 to 220 CPU s in the run against 276 to 359 before. The duty bench aims its flip search from every decision and starts Newton from the previous run's operating point (doc/duty.md), 8.2 to 10.4 decision runs a seed against 10.3 to 10.4. Every simulation of the project's benches holds a core slot, so at most one simulation a core runs at a time. The flow routes on as many free slots as there are, up to four, so the layout fault, which runs beside the other faults, took 5.6 minutes against about 10. The project tests run beside the sign-off.
 
-The same CPU seconds buy less work on some days than on others: the pulse deck of the main tap at tt took 8.7 to 13.0 CPU s on this machine within one hour with at most one other run beside it, and the lane's unchanged deck took 935 to 1006 CPU s here against 763 to 814 in the CI run of a038de4. A 1.5 ps step limit in the model's pulse and duty decks (build/runs/s15_model_*, revision 21f38b1 with the change) saved less than that spread and moved the lock at ff by one code, so it was not kept. The lane, whose deck was tuned in doc/lane.md, is a third of the run, and its three settings at a corner each start the slice from its operating point. Running them in one transient, with a tap write between settings, would save about a quarter of the lane, but a tap write now collapses the driver for up to 20 ns (driver_tap_write_dip), so that waits for hitless tap writes.
+A second `bash .ci/run`, on a clean clone of revision 69a39b5 (the model's duty runs clocked by the lane's clock source, with the same deck text), gave the same figures in every row, 470 tests passed and `SIGNOFF PASS` (spec 19 of 19 in 1279 s, faults 4 of 4 in 360 s), in 1712 s and 166.0 CPU minutes (163.9 user, 2.1 system). The same CPU seconds buy less work on some days than on others: the pulse deck of the main tap at tt took 8.7 to 13.0 CPU s on this machine within one hour with at most one other run beside it, and the lane's unchanged deck took 935 to 1006 CPU s here against 763 to 814 in the CI run of a038de4. A 1.5 ps step limit in the model's pulse and duty decks (build/runs/s15_model_*, revision 21f38b1 with the change) saved less than that spread and moved the lock at ff by one code, so it was not kept. The lane, whose deck was tuned in doc/lane.md, is a third of the run, and its three settings at a corner each start the slice from its operating point. Running them in one transient, with a tap write between settings, would save about a quarter of the lane, but a tap write now collapses the driver for up to 20 ns (driver_tap_write_dip), so that waits for hitless tap writes.
 
 ## What you need
 
