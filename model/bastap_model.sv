@@ -235,6 +235,10 @@ module bastap_model;
       $display("model: trim_code = %0d", trim);
       $display("model: lock_code_clear = %0d", status[13:7]);
       $display("model: lock_code_set = %0d", status[20:14]);
+      $display("model: note STATUS reads back trim %0d and swap %0d", status[30:24], status[31]);
+      if (status[31:24] !== {swap, trim})
+        $error("model: STATUS reads back trim %0d and swap %0d, but %0d and %0d are applied", status[30:24],
+               status[31], trim, swap);
       $display("model: ui_mismatch_ps = %.4f", mismatch_ps);
       if ((trim == 7'd0 || trim == 7'd127) && !status[5])
         $error("model: the trim sits at code %0d without the fail flag", trim);

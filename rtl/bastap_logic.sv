@@ -156,7 +156,8 @@ module bastap_logic #(
   assign dcc_locked = loop_locked;
   assign dcc_fail = loop_fail;
 
-  assign status = {8'd0, timeout_state, lock_code_set, lock_code_clear,
+  // Read back the applied trim and swap in the top byte
+  assign status = {swap, trim, timeout_state, lock_code_set, lock_code_clear,
                    dcc_locked, dcc_fail, tap_error, timeout, state};
 
   // Pick the word; the DCC step always sends the clock pattern

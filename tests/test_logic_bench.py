@@ -108,6 +108,35 @@ def test_bench_fails_when_a_refused_write_ends_taps(tmp_path):
     assert failures == 1
 
 
+STATUS_TOP = "assign status = {swap, trim,"
+
+
+def test_bench_fails_when_status_reads_back_the_loop_in_manual(tmp_path):
+    need_icarus()
+    copy_project(tmp_path)
+    print("reading back the loop's trim and swap in STATUS, which differ from the pins in manual only")
+    edit(tmp_path / "rtl" / "bastap_logic.sv", STATUS_TOP, "assign status = {loop_swap, loop_trim,")
+    failures, failed = bench_failures(tmp_path)
+    print(f"failures = {failures}: {failed}")
+    assert failed == ["manual_trim"]
+    assert failures == 1
+
+
+@pytest.mark.parametrize("top", ["{dcc_swap, dcc_code,", "{trim, swap,"])
+def test_bench_fails_on_a_wrong_status_read_back(tmp_path, top):
+    need_icarus()
+    copy_project(tmp_path)
+    print(f"reading back {top} in STATUS[31:24]")
+    edit(tmp_path / "rtl" / "bastap_logic.sv", STATUS_TOP, f"assign status = {top}")
+    failures, failed = bench_failures(tmp_path)
+    print(f"failures = {failures}: {failed}")
+    for name in ("bring_up_tt", "converge_ss_error_+0.00_offset_+1.2", "unreachable_tt_-12ps",
+                 "opposite_rails_stuck_high", "timeout_dcc_once_reversing", "manual_trim"):
+        assert name in failed
+    assert ("reset_values" in failed) == (top == "{trim, swap,")
+    assert failures == len(failed) >= 60
+
+
 # Clock the PRBS31 generator with reset held for two edges, then print every word
 PRBS31_BENCH = """
 `timescale 1ps / 1ps

@@ -128,6 +128,20 @@ module logic_tb;
       swap_seen = 1'b1;
   end
 
+  // Compare the read-back in STATUS[31:24] with the trim and swap pins whenever STATUS is addressed
+  int  readback_misses;
+  bit  readback_swap_seen;
+
+  always @(posedge clk) begin
+    #1;
+    if (reg_addr == STATUS && !$isunknown({trim, swap})) begin
+      if (reg_rdata[31:24] !== {swap, trim})
+        readback_misses++;
+      if (reg_rdata[31] === 1'b1)
+        readback_swap_seen = 1'b1;
+    end
+  end
+
   // Case bookkeeping
   int    failures = 0;
   int    case_misses;
@@ -136,6 +150,7 @@ module logic_tb;
   task automatic begin_case();
     case_misses = 0;
     case_notes = "";
+    readback_misses = 0;
   endtask
 
   task automatic expect_that(input bit condition, input string what);
@@ -143,6 +158,13 @@ module logic_tb;
       case_misses++;
       case_notes = {case_notes, " [", what, "]"};
     end
+  endtask
+
+  // Check a STATUS value read at the end of a case against the pins, and the watch during the case
+  task automatic expect_readback(input logic [31:0] status);
+    expect_that(status[30:24] === trim, "trim read-back differs from the pins");
+    expect_that(status[31] === swap, "swap read-back differs from the pin");
+    expect_that(readback_misses == 0, "read-back differed from the pins during the case");
   endtask
 
   task automatic end_case(input string name, input string figures);
@@ -186,6 +208,7 @@ module logic_tb;
 
     clock_word_misses = 0;
     swap_seen = 1'b0;
+    readback_swap_seen = 1'b0;
     reversed = 1'b0;
     write_register(CTRL, START_PRBS7);
     started = $realtime;
@@ -282,6 +305,8 @@ module logic_tb;
     expect_that(status[6] == 1'b1 && dcc[9] == 1'b1, "not locked");
     expect_that(swap == 1'b0, "SWAP left set");
     expect_that(swap_seen, "no lock with SWAP set");
+    expect_that(readback_swap_seen, "SWAP never read back set");
+    expect_readback(status);
     expect_that(clock_word_misses == 0, "word not the clock pattern during DCC");
     expect_that(magnitude(path_mismatch) <= tolerance, "residual mismatch over 1.5 steps");
     if (noise == 0.0) begin
@@ -322,6 +347,7 @@ module logic_tb;
     expect_that(trim == rail, "rail code not kept");
     expect_that(swap == 1'b0, "SWAP left set");
     expect_that(magnitude(path_mismatch - rail_residual) < 1e-9, "residual is not the rail's");
+    expect_readback(status);
     expect_that(lock_clear == rail || lock_set == rail, "no lock at the rail");
     if (other_locks)
       expect_that(lock_clear != rail || lock_set != rail, "both locks railed");
@@ -353,6 +379,7 @@ module logic_tb;
     expect_that(status[13:7] == rail_clear && status[20:14] == 7'd127 - rail_clear, "locks not at opposite rails");
     expect_that(trim == 7'd64, "mid code not applied");
     expect_that(status[5] == 1'b1 && dcc[10] == 1'b1, "fail not set");
+    expect_readback(status);
     expect_that(status[6] == 1'b0, "locked set");
     expect_that(swap == 1'b0, "SWAP left set");
     expect_that(state_cycles[DCC_STATE] < DCC_TIMEOUT, "DCC not ended by the loop");
@@ -395,7 +422,7 @@ module logic_tb;
     read_register(DCC, value);
     expect_that(value == 32'd64, "DCC");
     read_register(STATUS, value);
-    expect_that(value == 32'd0, "STATUS");
+    expect_that(value == 32'h4000_0000, "STATUS");
     read_register(WORD, value);
     expect_that(value == 32'd0, "WORD");
     expect_that(trim == 7'd64 && swap == 1'b0, "trim and swap");
@@ -489,6 +516,7 @@ module logic_tb;
       expect_that(clock_word_misses == 0, "word not the clock pattern during DCC");
       expect_that(precode == 3'd0 && maincode == 5'd22 && postcode == 4'd6, "taps not applied");
       expect_that(magnitude(path_mismatch) <= 1.5 * corner_step[c] + 1e-9, "residual over 1.5 steps");
+      expect_readback(status);
       capture(8);
       expect_that(recurrence_errors(256, 7, 6) == 0, "PRBS7 not back in MISSION");
       $sformat(figures, "(untrimmed %s%.2f ps, trim %0d, residual %.3f ps, DCC %0d cycles, TAPS %0d, %0d to MISSION)",
@@ -578,6 +606,7 @@ module logic_tb;
     expect_that(status[13:7] != 7'd0 && status[20:14] != 7'd0, "lock codes not renewed");
     expect_that(state_cycles[SETTLE_STATE] == 64, "SETTLE is not 64 cycles");
     expect_that(magnitude(path_mismatch) <= 1.5 * 0.13 + 1e-9, "residual over 1.5 steps");
+    expect_readback(status);
     $sformat(figures, "(codes %0d and %0d, trim %0d, residual %.3f ps)", status[13:7], status[20:14],
              trim, path_mismatch);
     end_case("restart_after_fail", figures);
@@ -589,13 +618,18 @@ module logic_tb;
     write_register(DCC, 32'h1e4);
     @(negedge clk);
     expect_that(trim == 7'd100 && swap == 1'b1, "manual code not applied");
+    read_register(STATUS, status);
+    expect_that(status[31:24] == {1'b1, 7'd100}, "manual code not read back before the start");
     bring_up(BRING_UP_CYCLES, reached, cycles);
     read_register(STATUS, status);
     expect_that(reached, "MISSION not reached");
     expect_that(state_cycles[DCC_STATE] <= 2, "loop ran");
     expect_that(status[6:5] == 2'b00 && status[3] == 1'b0, "flags");
     expect_that(trim == 7'd100 && swap == 1'b1, "manual code lost");
-    end_case("manual_trim", "");
+    expect_that(status[31:24] == {1'b1, 7'd100}, "manual code not read back");
+    expect_readback(status);
+    $sformat(figures, "(read back trim %0d, swap %0d)", status[30:24], status[31]);
+    end_case("manual_trim", figures);
 
     // Clearing enable stops bring-up
     begin_case();
@@ -690,6 +724,7 @@ module logic_tb;
     expect_that(status[5] == 1'b1 && dcc[10] == 1'b1 && status[6] == 1'b0, "fail not set");
     expect_that(status[13:7] == 7'd127 && status[20:14] == 7'd0, "SWAP-clear lock not at 127 or a SWAP-set lock recorded");
     expect_that(trim == 7'd64 && swap == 1'b0, "mid code with SWAP clear not applied");
+    expect_readback(status);
     expect_that(state_cycles[TAPS_STATE] == TAPS_SETTLE_CYCLES + 2, "TAPS not run normally");
     expect_that(precode == 3'd1 && maincode == 5'd22 && postcode == 4'd9, "host taps not applied");
     capture(8);
@@ -711,6 +746,7 @@ module logic_tb;
     expect_that(state_cycles[DCC_STATE] == DCC_TIMEOUT && state_cycles[TAPS_STATE] == TAPS_TIMEOUT,
                 "time-outs not at their counts");
     expect_that(status[5] == 1'b1 && trim == 7'd64, "DCC safe setting missing");
+    expect_readback(status);
     expect_that(precode == 3'd2 && maincode == 5'd20 && postcode == 4'd8, "TAPS safe setting missing");
     $sformat(figures, "(state %0d recorded, DCC %0d and TAPS %0d cycles, %0d to MISSION)", status[23:21],
              state_cycles[DCC_STATE], state_cycles[TAPS_STATE], cycles);
