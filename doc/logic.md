@@ -36,7 +36,7 @@ The parameters of bastap_logic set the step counts and time-outs below. Their de
 | 0 | CTRL | [0] enable, [1] start, [3:2] pattern (0 fixed word, 1 PRBS7, 2 PRBS31, 3 clock) | PRBS7, enable 0 | start reads 0 |
 | 1 | TAPS | [2:0] pre, [7:3] main, [11:8] post | pre 2, main 20, post 8 | read and write |
 | 2 | DCC | [6:0] code, [7] manual, [8] swap, [9] locked, [10] fail | code 64 | [9] and [10] read only |
-| 3 | STATUS | See below | 0 | read only |
+| 3 | STATUS | See below | 0x4000_0000 (trim 64) | read only |
 | 4 | WORD | [31:0] fixed word | 0 | read and write |
 
 Addresses 5 to 7 read 0 and ignore writes.
@@ -51,13 +51,14 @@ Addresses 5 to 7 read 0 and ignore writes.
 | [13:7] | lock code, SWAP clear | Code at the end of the first lock |
 | [20:14] | lock code, SWAP set | Code at the end of the second lock, 0 while that lock has not ended |
 | [23:21] | timeout_state | Step whose time-out fired first in this bring-up (2 DCC or 3 TAPS), 0 without a time-out |
-| [31:24] | | 0 |
+| [30:24] | trim | Trim code on the trim output, from the loop or from DCC.code in manual |
+| [31] | swap | SWAP on the swap output |
 
 A TAPS write of more than 32 units (pre + main + post) is refused. The old codes stay in the register and on the outputs, and STATUS.tap_error is set. The next accepted TAPS write clears it.
 
 Tap writes reach precode, maincode and postcode only from the TAPS step on. Before that the outputs keep their codes (the reset codes after a reset), so the bias line settles once, on its final load, in the TAPS step. In TAPS the register reaches the outputs on the cycle after the awaited write (see Bring-up), and in MISSION every accepted write reaches them one cycle later.
 
-With DCC.manual set, the trim and SWAP outputs come from DCC.code and DCC.swap, and the DCC step ends at once without running the loop. Otherwise they come from the loop. DCC.code also reads back what was written, not the applied code, which you find on the trim output and in the STATUS lock codes.
+With DCC.manual set, the trim and SWAP outputs come from DCC.code and DCC.swap, and the DCC step ends at once without running the loop. Otherwise they come from the loop. DCC.code also reads back what was written, not the applied code. The applied code and SWAP are read in STATUS[30:24] and STATUS[31], which follow the outputs in the same cycle.
 
 ## Word
 
@@ -187,7 +188,7 @@ Unless a case says otherwise, the bench plays a host that writes pre 1, main 22,
 
 | Case | Setting | Checks |
 |---|---|---|
-| reset_values | Reset | Every register's reset value, trim 64, SWAP clear, taps 2, 20, 8 |
+| reset_values | Reset | Every register's reset value (STATUS 0x4000_0000), trim 64, SWAP clear, taps 2, 20, 8 |
 | prbs7_polynomial | Pattern 1 from reset | 1280 bits obey x^7 + x^6 + 1, repeat every 127 bits, hold 64 ones a period and start with the seed. The same bits break x^7 + x^5 + 1. |
 | prbs31_polynomial | Pattern 2 | 3200 bits obey x^31 + x^28 + 1 and break x^7 + x^6 + 1, with 1400 to 1800 ones |
 | clock_and_fixed_words | Patterns 3 and 0 | 0x55555555, then the WORD register |
@@ -203,7 +204,7 @@ Unless a case says otherwise, the bench plays a host that writes pre 1, main 22,
 | opposite_rails_stuck_high, opposite_rails_stuck_low | DCC_UP held high or low, so the SWAP-clear lock rails at 127 and the SWAP-set lock at 0, or the reverse | Lock codes at opposite rails in that order, trim 64, fail set, locked clear, no time-out, the host's taps applied |
 | opposite_rails_tt_offset_±12ps | A detector offset of ±12 ps, past the trim range on both sides, one case for each order | As the stuck cases |
 | restart_after_fail | A second start, without reset, after the last opposite-rails case | Flags and lock codes renewed, locked set, SETTLE again 64 cycles, residual at most 1.5 steps |
-| manual_trim | DCC.manual with code 100 and SWAP set | Manual code and SWAP applied at once, DCC step skipped, no flags |
+| manual_trim | DCC.manual with code 100 and SWAP set | Manual code and SWAP applied at once and read back as 100 and 1 in STATUS[31:24], before the start and in MISSION, DCC step skipped, no flags |
 | enable_cleared | enable cleared during DCC | Back to RESET with SWAP clear |
 | word_source_prbs7 | rtl/bench/word_source_top.sv, as the lane runs it | 320 bits from the second rising edge obey x^7 + x^6 + 1, repeat every 127 bits and start with the seed |
 | timeout_taps_no_write | A working duty path, a host that never writes | Time-out recorded in TAPS after exactly 4096 cycles, DCC locked without fail, reset taps in the register and on the outputs, PRBS7 sent in MISSION |
@@ -211,9 +212,11 @@ Unless a case says otherwise, the bench plays a host that writes pre 1, main 22,
 | timeout_dcc_once_reversing | A detector that holds DCC_UP low until the trim first reaches code 0 and high from then on, a host that writes in TAPS | Time-out recorded in DCC after exactly 4096 cycles, SWAP-clear lock at 127 and no SWAP-set lock recorded, trim 64 with SWAP clear, DCC.fail set and locked clear, TAPS run as usual with the host's taps, PRBS7 sent in MISSION |
 | timeout_dcc_and_taps | The same detector and a host that never writes | Both time-outs at their counts, STATUS.timeout_state holds DCC, trim 64 and reset taps |
 
+The read-back of the applied trim and SWAP is checked in every case that ends a calibration: the bring-up, convergence, seed range, table, rail, opposite-rails, restart and DCC time-out cases, and manual_trim. STATUS[30:24] and STATUS[31] read at the end must equal the trim and swap pins, and a watch compares them with the pins on every cycle in which STATUS is addressed, which covers the SWAP-set lock. The calibration cases also require that SWAP is read back set at least once.
+
 Each time-out is made to fire by holding the event that its step waits for, never by changing a parameter of the logic: the DCC cases hold the detector, and the TAPS cases hold the host's write.
 
-The project tests in tests/test_logic_bench.py check the measurement itself: the reset test counts exactly 4 unknown bits when the reset of postcode is removed, the script fails when model/duty_path.sv is missing, prbs31_word matches the reference sequence of benches/prbs.py from its all-ones seed, the bench fails exactly the two DCC time-out cases when DCC_TIMEOUT is raised to 8192 cycles (past the 5151 cycles of the once-reversing detector), and it fails exactly timeout_taps_stale_and_refused_writes when a refused tap write is let count as the host's write.
+The project tests in tests/test_logic_bench.py check the measurement itself: the reset test counts exactly 4 unknown bits when the reset of postcode is removed, the script fails when model/duty_path.sv is missing, prbs31_word matches the reference sequence of benches/prbs.py from its all-ones seed, the bench fails exactly the two DCC time-out cases when DCC_TIMEOUT is raised to 8192 cycles (past the 5151 cycles of the once-reversing detector), and it fails exactly timeout_taps_stale_and_refused_writes when a refused tap write is let count as the host's write. Three wrong read-backs are caught as well. With the loop's trim and swap in STATUS[31:24] in place of the applied ones, exactly manual_trim fails. With DCC.code and DCC.swap there, or with trim and swap in the wrong order, every calibration case fails (60 and 61 cases).
 
 ## Results
 
@@ -233,11 +236,13 @@ The figures come from the RTL in Icarus 13 around the real-number duty path mode
 | timeout_dcc_once_reversing | time-out in DCC after 4096 cycles, SWAP-clear lock 127, trim 64, MISSION 4231 cycles after the start |
 | CPU time of the bench (both benches, compile included) | 5.9 s for the whole signoff sim |
 
+The read-back of the applied trim in STATUS[31:24] was added after that run. On revision 4fe2fa5, `signoff sim signoff/bastap.toml logic --out build/h_logic` gave failures 0 of 71 cases and unknown_outputs 0, with the same case figures as in the table, and manual_trim read back trim 100 with SWAP set.
+
 The same testbench, built with `verilator --binary --timing` as a cross-check outside the sign-off bench, printed the same 71 case lines (about 48 s to compile and 0.2 s to run).
 
-The model brings the slice up through the TAPS step as described above. `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/log_model_CORNER` (same revision and changes, the model with its parameters from schematic block runs) reached TAPS after 1021, 1268 and 698 polled cycles at tt, ss and ff, found the recorded 13 words to be PRBS7, wrote its chosen taps 16 cycles into TAPS at every corner, and reached MISSION 64 cycles after the write without a time-out. It chose pre 1, main 22, post 9 at tt and ff and pre 2, main 21, post 9 at ss, with trim codes 68, 60 and 73 (lock codes 90 and 46, 88 and 31, 86 and 59) and eyes of 90.73, 89.33 and 88.51 mV. The duty-path block runs of the same three runs printed the trim steps and untrimmed errors that the testbench uses (0.1252, 0.2829 and 0.0812 ps a code, −0.533, +1.365 and −0.704 ps at code 64).
+The model brings the slice up through the TAPS step as described above. `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/log_model_CORNER` (same revision and changes, the model with its parameters from schematic block runs) reached TAPS after 1021, 1268 and 698 polled cycles at tt, ss and ff, found the recorded 13 words to be PRBS7, wrote its chosen taps 16 cycles into TAPS at every corner, and reached MISSION 64 cycles after the write without a time-out. It chose pre 1, main 22, post 9 at tt and ff and pre 2, main 21, post 9 at ss, with trim codes 68, 60 and 73 (lock codes 90 and 46, 88 and 31, 86 and 59) and eyes of 90.73, 89.33 and 88.51 mV. The model prints the read-back of STATUS[31:24] when it reaches TAPS and reports an error when it differs from the trim and SWAP that it applies. The run `signoff sim signoff/bastap.toml model --corner tt --out build/h_model` on the files of revision 4fe2fa5 (its model parameters from schematic block runs) read back trim 67 with SWAP clear, equal to the applied code, and chose pre 1, main 22, post 9 with a 90.38 mV eye. The ss and ff corners were not rerun with the read-back. The duty-path block runs of the same three runs printed the trim steps and untrimmed errors that the testbench uses (0.1252, 0.2829 and 0.0812 ps a code, −0.533, +1.365 and −0.704 ps at code 64).
 
-Verilator lint with -Wall is clean on the logic and on the model (`make lint`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 1033 cells). The kit's stock OpenROAD flow places and routes it (`signoff sim signoff/bastap.toml flow --out build/runs/log_flow`, same revision and changes) with no routing violation, 33.9 ps of setup slack at the slow library corner (word[22]) and 11.4 ps of hold slack at the fast one, with a 5 % derate (doc/flow.md). The word's clock-to-output moved to 581.1 ps (latest bit, slow library), 286.5 ps (typical midpoint) and 135.5 ps (earliest bit, fast library), so `make launch` (the same flow, with identical figures) rewrote flow/launch_delay.txt to 565, 270 and 120 ps, and benches/serializer.sp launches at 581, 286 and 136 ps. The serializer bench at ss with the new launch (`signoff sim signoff/bastap.toml serializer --corner ss --out build/runs/log_serializer_ss`) kept 58.6 ps of rank 0 setup and 581 ps of hold, with no bit out of order. The lane was not rerun with the new launch delays.
+Verilator lint with -Wall is clean on the logic and on the model (`make lint`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 1049 cells on revision 4fe2fa5). The kit's stock OpenROAD flow places and routes it (`signoff sim signoff/bastap.toml flow --out build/runs/log_flow`, same revision and changes) with no routing violation, 33.9 ps of setup slack at the slow library corner (word[22]) and 11.4 ps of hold slack at the fast one, with a 5 % derate (doc/flow.md). The word's clock-to-output moved to 581.1 ps (latest bit, slow library), 286.5 ps (typical midpoint) and 135.5 ps (earliest bit, fast library), so `make launch` (the same flow, with identical figures) rewrote flow/launch_delay.txt to 565, 270 and 120 ps, and benches/serializer.sp launches at 581, 286 and 136 ps. The serializer bench at ss with the new launch (`signoff sim signoff/bastap.toml serializer --corner ss --out build/runs/log_serializer_ss`) kept 58.6 ps of rank 0 setup and 581 ps of hold, with no bit out of order. The lane was not rerun with the new launch delays.
 
 ## Word source for the lane
 
