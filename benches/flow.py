@@ -33,10 +33,14 @@ LIBRARIES = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical"
 WORD_SOURCE_DELAY_PS = 16
 
 # Lane corner: library corner and the word bit that it takes
-# ss threatens rank 0's setup side, so it takes the latest bit at the slow library, and ff the
-# hold side, so it takes the earliest bit at the fast library. tt takes the midpoint of the
-# earliest and latest bits at the typical library.
+# ss threatens rank 0's setup side, so it takes the latest data bit at the slow library, and ff the
+# hold side, so it takes the earliest data bit at the fast library. tt takes the midpoint of the
+# earliest and latest data bits at the typical library.
 LANE_CORNERS = {"ss": ("slow", "latest"), "tt": ("typical", "midpoint"), "ff": ("fast", "earliest")}
+
+# Rank 0 passes word[15:0] while WCK is low, so only they must settle before WCK falls. The lane
+# launches every bit at one delay, so its latest bit is taken from this half alone.
+LOW_HALF = range(16)
 
 
 class FlowError(RuntimeError):
@@ -94,49 +98,88 @@ def route_violations(reports, logs):
     return {"drc_markers": markers, "antenna_nets": int(nets[-1]), "antenna_pins": int(pins[-1])}
 
 
-STA_LINE = re.compile(r"^(setup_slack_ns|hold_slack_ns|power_uw) = (\S+)$")
-ENDPOINT_LINE = re.compile(r"^(setup|hold)_endpoint = (\S+)$")
-OUTPUT_LINE = re.compile(r"^clock_to_output (max|min) word\[(\d+)\] = (\S+)$")
+# Lines of flow/sta.tcl: slacks and power, worst paths, and each word bit's clock-to-output over
+# every path and over the paths from the PRBS generators
+FIGURE_LINE = re.compile(r"(setup_slack_ns|hold_slack_ns|power_uw) = (\S+)")
+PATH_LINE = re.compile(r"(setup|hold)_(startpoint|endpoint) = (\S+)")
+OUTPUT_LINE = re.compile(r"(clock_to_output|data_clock_to_output) (max|min) word\[(\d+)\] = (\S+)")
+START_LINE = re.compile(r"data_startpoint (max|min) word\[(\d+)\] = (\S+)")
+PATHS = ("setup_startpoint", "setup_endpoint", "hold_startpoint", "hold_endpoint")
+KEYS = ("setup_slack_ns", "hold_slack_ns", "power_uw", *PATHS, "clock_to_output", "data_clock_to_output",
+        "data_startpoint")
+
+
+def finite(text, line):
+    try:
+        number = float(text)
+    except ValueError:
+        raise FlowError(f"the timing report line '{line}' holds no number") from None
+    if number != number or abs(number) == float("inf"):
+        raise FlowError(f"the timing report line '{line}' holds no finite number")
+    return number
 
 
 def parse_sta(text):
-    """Slacks, power and each word bit's clock-to-output from the output of flow/sta.tcl."""
+    """Slacks, power, worst paths and each word bit's clock-to-output from the output of flow/sta.tcl."""
     figures = {}
-    endpoints = {}
-    outputs = {"max": {}, "min": {}}
+    paths = {}
+    outputs = {"clock_to_output": {"max": {}, "min": {}}, "data_clock_to_output": {"max": {}, "min": {}}}
+    starts = {"max": {}, "min": {}}
+    seen = set()
     for line in text.splitlines():
         line = line.strip()
-        for pattern in (STA_LINE, OUTPUT_LINE):
-            match = pattern.match(line)
-            if not match:
-                continue
-            *keys, value = match.groups()
-            try:
-                number = float(value)
-            except ValueError:
-                raise FlowError(f"the timing report line '{line}' holds no number") from None
-            if number != number or abs(number) == float("inf"):
-                raise FlowError(f"the timing report line '{line}' holds no finite number")
-            if pattern is STA_LINE:
-                figures[keys[0]] = number
-            else:
-                outputs[keys[0]][int(keys[1])] = number
-        match = ENDPOINT_LINE.match(line)
-        if match:
-            endpoints[match.group(1)] = match.group(2)
+        words = line.split()
+        if not words or words[0] not in KEYS:
+            continue
 
+        # Refuse a figure line that is garbled or given twice
+        key = line.split(" = ")[0]
+        if key in seen:
+            raise FlowError(f"the timing report repeats '{key}'")
+        seen.add(key)
+        match = FIGURE_LINE.fullmatch(line)
+        if match:
+            figures[match.group(1)] = finite(match.group(2), line)
+            continue
+        match = PATH_LINE.fullmatch(line)
+        if match:
+            paths[f"{match.group(1)}_{match.group(2)}"] = match.group(3)
+            continue
+        match = OUTPUT_LINE.fullmatch(line)
+        if match:
+            outputs[match.group(1)][match.group(2)][int(match.group(3))] = finite(match.group(4), line)
+            continue
+        match = START_LINE.fullmatch(line)
+        if match:
+            starts[match.group(1)][int(match.group(2))] = match.group(3)
+            continue
+        raise FlowError(f"the timing report line '{line}' is garbled")
+
+    # Check that every figure and every word bit is there
     missing = [name for name in ("setup_slack_ns", "hold_slack_ns", "power_uw") if name not in figures]
+    missing += [name for name in PATHS if name not in paths]
     if missing:
         raise FlowError("the timing report has no " + ", ".join(missing))
-    for delay, bits in outputs.items():
-        if sorted(bits) != list(range(WORD_BITS)):
-            raise FlowError(f"the timing report gives the {delay} clock-to-output of {len(bits)} word bits, "
-                            f"not of word[0] to word[{WORD_BITS - 1}]")
-    for bit in range(WORD_BITS):
-        if outputs["min"][bit] > outputs["max"][bit]:
-            raise FlowError(f"word[{bit}] has a min clock-to-output above its max")
-    figures["endpoints"] = endpoints
-    figures["outputs"] = outputs
+    bits = list(range(WORD_BITS))
+    for kind, delays in outputs.items():
+        for delay, values in delays.items():
+            if sorted(values) != bits:
+                raise FlowError(f"the timing report gives the {delay} {kind} of {len(values)} word bits, "
+                                f"not of word[0] to word[{WORD_BITS - 1}]")
+        for bit in bits:
+            if delays["min"][bit] > delays["max"][bit]:
+                raise FlowError(f"word[{bit}] has a min {kind} above its max")
+    for bit in bits:
+        if (outputs["data_clock_to_output"]["max"][bit] > outputs["clock_to_output"]["max"][bit] + 1e-6
+                or outputs["data_clock_to_output"]["min"][bit] < outputs["clock_to_output"]["min"][bit] - 1e-6):
+            raise FlowError(f"word[{bit}] has a data clock-to-output outside that of all its paths")
+    for delay, names in starts.items():
+        if sorted(names) != bits:
+            raise FlowError(f"the timing report names the {delay} data startpoint of {len(names)} word bits")
+    figures["paths"] = paths
+    figures["outputs"] = outputs["clock_to_output"]
+    figures["data_outputs"] = outputs["data_clock_to_output"]
+    figures["data_starts"] = starts
     return figures
 
 
@@ -155,13 +198,20 @@ def run_sta(work, corner, libraries):
     return parse_sta(text)
 
 
+def data_extremes(outputs):
+    """The latest data bit of the low half and the earliest data bit of the word, as (bit, ns)."""
+    latest = max(((bit, outputs["max"][bit]) for bit in LOW_HALF), key=lambda item: item[1])
+    earliest = min(outputs["min"].items(), key=lambda item: item[1])
+    return latest, earliest
+
+
 def launch_delays(timing):
-    """The lane's launch delay at each of its corners, in ps, from the word's clock-to-output."""
+    """The lane's launch delay at each of its corners, in ps, from the data bits' clock-to-output."""
     delays = {}
     for lane_corner, (library, bit) in LANE_CORNERS.items():
-        outputs = timing[library]["outputs"]
-        latest = max(outputs["max"].values()) * 1e3
-        earliest = min(outputs["min"].values()) * 1e3
+        (_, latest), (_, earliest) = data_extremes(timing[library]["data_outputs"])
+        latest *= 1e3
+        earliest *= 1e3
         flow_ps = {"latest": latest, "earliest": earliest, "midpoint": (latest + earliest) / 2}[bit]
         delays[lane_corner] = round(flow_ps - WORD_SOURCE_DELAY_PS)
         if delays[lane_corner] <= 0:
@@ -173,14 +223,20 @@ def launch_text(delays, timing, label):
     lines = [
         "# Logic launch delay of D[31:0] for the lane, in ps",
         f"# Generated by benches/flow.py from {label}. Do not edit.",
-        "# Each is the word's clock-to-output at the kit's library corner less the word source's own "
-        f"{WORD_SOURCE_DELAY_PS} ps.",
+        "# Each is the clock-to-output of the paths from the PRBS7 and PRBS31 generators to the word, at the",
+        f"# kit's library corner, less the word source's own {WORD_SOURCE_DELAY_PS} ps. The latest bit is taken "
+        "over word[15:0],",
+        "# which rank 0 passes while WCK is low, and the earliest over word[31:0].",
     ]
     for lane_corner, (library, bit) in LANE_CORNERS.items():
-        outputs = timing[library]["outputs"]
-        lines.append(f"# {lane_corner}: {bit} word bit at the {library} library "
-                     f"(earliest {min(outputs['min'].values()) * 1e3:.1f} ps, "
-                     f"latest {max(outputs['max'].values()) * 1e3:.1f} ps)")
+        outputs = timing[library]["data_outputs"]
+        starts = timing[library]["data_starts"]
+        (late_bit, latest), (early_bit, earliest) = data_extremes(outputs)
+        high_bit = max(range(len(LOW_HALF), WORD_BITS), key=lambda index: outputs["max"][index])
+        lines.append(f"# {lane_corner}: {bit} data bit at the {library} library, "
+                     f"earliest {earliest * 1e3:.1f} ps (word[{early_bit}] from {starts['min'][early_bit]}), "
+                     f"latest {latest * 1e3:.1f} ps (word[{late_bit}] from {starts['max'][late_bit]}), "
+                     f"word[31:16] latest {outputs['max'][high_bit] * 1e3:.1f} ps")
     lines += [f"{lane_corner} {delays[lane_corner]}" for lane_corner in LANE_CORNERS]
     return "\n".join(lines) + "\n"
 
@@ -212,6 +268,18 @@ def launch_delay(process, path=LAUNCH_FILE):
     if process not in delays:
         raise FlowError(f"no launch delay is known for process '{process}'")
     return delays[process]
+
+
+def slack_figures(timing):
+    """Setup and hold slack at every library corner, under the names that the rows judge."""
+    return {
+        "setup_slack_ns": timing["slow"]["setup_slack_ns"],
+        "hold_slack_ns": timing["fast"]["hold_slack_ns"],
+        "fast_setup_slack_ns": timing["fast"]["setup_slack_ns"],
+        "slow_hold_slack_ns": timing["slow"]["hold_slack_ns"],
+        "typical_setup_slack_ns": timing["typical"]["setup_slack_ns"],
+        "typical_hold_slack_ns": timing["typical"]["hold_slack_ns"],
+    }
 
 
 def run_flow(work):
@@ -272,22 +340,26 @@ def main(argv=None):
         "route_violations": violations["drc_markers"] + violations["antenna_nets"] + violations["antenna_pins"],
         "drc_markers": violations["drc_markers"],
         "antenna_violations": violations["antenna_nets"] + violations["antenna_pins"],
-        "setup_slack_ns": timing["slow"]["setup_slack_ns"],
-        "hold_slack_ns": timing["fast"]["hold_slack_ns"],
-        "typical_setup_slack_ns": timing["typical"]["setup_slack_ns"],
-        "typical_hold_slack_ns": timing["typical"]["hold_slack_ns"],
+        **slack_figures(timing),
         "logic_power_uw": timing["typical"]["power_uw"],
     }
     for corner in LIBRARIES:
         outputs = timing[corner]["outputs"]
         figures[f"word_output_latest_{corner}_ns"] = max(outputs["max"].values())
         figures[f"word_output_earliest_{corner}_ns"] = min(outputs["min"].values())
+        (_, latest), (_, earliest) = data_extremes(timing[corner]["data_outputs"])
+        figures[f"word_data_latest_{corner}_ns"] = latest
+        figures[f"word_data_earliest_{corner}_ns"] = earliest
     for lane_corner, delay in delays.items():
         figures[f"launch_{lane_corner}_ps"] = delay
     figures["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    print(f"flow: worst setup at {timing['slow']['endpoints'].get('setup', '?')} (slow), "
-          f"worst hold at {timing['fast']['endpoints'].get('hold', '?')} (fast)")
+    # Name the worst paths at each library corner
+    for corner in LIBRARIES:
+        paths = timing[corner]["paths"]
+        for check in ("setup", "hold"):
+            print(f"flow: worst {check} at the {corner} library from {paths[check + '_startpoint']} "
+                  f"to {paths[check + '_endpoint']}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -20,6 +20,7 @@ foreach {check delay} {setup max hold min} {
     error "no $check path was found"
   }
   puts "${check}_slack_ns = [ns [[lindex $ends 0] slack]]"
+  puts "${check}_startpoint = [get_full_name [[[[lindex $ends 0] path] start_path] pin]]"
   puts "${check}_endpoint = [get_full_name [[[lindex $ends 0] path] pin]]"
 }
 
@@ -32,6 +33,24 @@ foreach port [get_ports {word[*]}] {
       error "expected one $delay path to $name, found [llength $ends]"
     }
     puts "clock_to_output $delay $name = [ns [[[lindex $ends 0] path] arrival]]"
+  }
+}
+
+# Report each word bit's clock-to-output from the PRBS generators, the bits that carry data
+set generators [get_cells {prbs7_generator.* prbs31_generator.*}]
+if {[llength $generators] == 0} {
+  error "no flip-flop of the PRBS generators was found"
+}
+foreach port [get_ports {word[*]}] {
+  set name [get_full_name $port]
+  foreach delay {max min} {
+    set ends [find_timing_paths -from $generators -to $port -path_delay $delay]
+    if {[llength $ends] != 1} {
+      error "expected one $delay path from the PRBS generators to $name, found [llength $ends]"
+    }
+    set end [lindex $ends 0]
+    puts "data_clock_to_output $delay $name = [ns [[$end path] arrival]]"
+    puts "data_startpoint $delay $name = [get_full_name [[[$end path] start_path] pin]]"
   }
 }
 

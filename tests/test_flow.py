@@ -1,6 +1,9 @@
 """Logic flow bench: reports and launch delays"""
 
+import os
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -75,72 +78,234 @@ def test_route_log_without_antenna_check_fails(tmp_path):
 
 # Timing reports
 
+def word_times(order=1):
+    """Known clock-to-output of each word bit in ns, over all paths and from the PRBS generators.
+
+    The latest data bit of word[15:0] is word[9] at 0.5810 ns, a later data bit sits in the other half
+    (word[25], 0.7000 ns), and the earliest data bit is word[20] at 0.1355 ns. With order -1 the
+    values are mirrored within each half, so the same extremes land on word[6], word[22] and word[27].
+    """
+    data_max = {bit: 0.5000 + 0.0020 * (bit % 16) for bit in range(32)}
+    data_min = {bit: 0.1500 + 0.0010 * (bit % 16) for bit in range(32)}
+    data_max[9], data_max[25], data_min[20] = 0.5810, 0.7000, 0.1355
+    if order == -1:
+        mirror = {bit: 16 * (bit // 16) + 15 - bit % 16 for bit in range(32)}
+        data_max = {mirror[bit]: value for bit, value in data_max.items()}
+        data_min = {mirror[bit]: value for bit, value in data_min.items()}
+    all_max = {bit: value + 0.0300 for bit, value in data_max.items()}
+    all_min = {bit: value - 0.0100 for bit, value in data_min.items()}
+    return all_max, all_min, data_max, data_min
+
+
+def report(order=1, setup=0.0349, hold=-0.0021):
+    all_max, all_min, data_max, data_min = word_times(order)
+    lines = ["[WARNING STA-1212] some library line",
+             f"setup_slack_ns = {setup:.4f}",
+             "setup_startpoint = registers.pattern[1]$_SDFF_PP1_/CLK",
+             "setup_endpoint = word[5]",
+             f"hold_slack_ns = {hold:.4f}",
+             "hold_startpoint = loop.sync[0]$_SDFF_PN0_/CLK",
+             "hold_endpoint = loop.sync[1]$_SDFF_PN0_/D"]
+    for bit in reversed(range(32)):
+        lines += [f"clock_to_output max word[{bit}] = {all_max[bit]:.4f}",
+                  f"clock_to_output min word[{bit}] = {all_min[bit]:.4f}"]
+    for bit in reversed(range(32)):
+        lines += [f"data_clock_to_output max word[{bit}] = {data_max[bit]:.4f}",
+                  f"data_startpoint max word[{bit}] = prbs7_generator.word[{bit}]$_DFF_P_/CLK",
+                  f"data_clock_to_output min word[{bit}] = {data_min[bit]:.4f}",
+                  f"data_startpoint min word[{bit}] = prbs31_generator.word[{bit}]$_DFF_P_/CLK"]
+    lines += ["[INFO] vectorless power", "power_uw = 736.312"]
+    return "\n".join(lines) + "\n"
+
+
 def test_sta_known_report():
-    print("flow: slacks, power and 32 clock-to-output pairs")
-    timing = flow.parse_sta((CASES / "flow_sta.log").read_text())
+    print("flow: slacks, worst paths, power and 32 clock-to-output pairs of each kind")
+    timing = flow.parse_sta(report())
     assert timing["setup_slack_ns"] == pytest.approx(0.0349)
     assert timing["hold_slack_ns"] == pytest.approx(-0.0021)
     assert timing["power_uw"] == pytest.approx(736.312)
-    assert timing["endpoints"]["setup"] == "word[5]"
-    assert timing["outputs"]["max"][31] == pytest.approx(0.562)
-    assert timing["outputs"]["min"][0] == pytest.approx(0.300)
+    assert timing["paths"]["setup_endpoint"] == "word[5]"
+    assert timing["paths"]["setup_startpoint"].startswith("registers.pattern[1]")
+    assert timing["paths"]["hold_startpoint"].startswith("loop.sync[0]")
+    assert timing["outputs"]["max"][9] == pytest.approx(0.6110)
+    assert timing["outputs"]["min"][0] == pytest.approx(0.1400)
+    assert timing["data_outputs"]["max"][25] == pytest.approx(0.7000)
+    assert timing["data_outputs"]["min"][20] == pytest.approx(0.1355)
+    assert timing["data_starts"]["min"][20].startswith("prbs31_generator.word[20]")
 
 
-@pytest.mark.parametrize("drop", ["setup_slack_ns", "hold_slack_ns", "power_uw", "word[17]"])
+def test_sta_repeated_figure_fails():
+    print("flow: a report that gives setup_slack_ns twice, equal and unequal")
+    for second in ("0.0349", "-0.5000"):
+        text = report().replace("setup_slack_ns = 0.0349\n", f"setup_slack_ns = 0.0349\nsetup_slack_ns = {second}\n")
+        with pytest.raises(flow.FlowError, match="repeats 'setup_slack_ns'"):
+            flow.parse_sta(text)
+
+
+@pytest.mark.parametrize("line", ["data_clock_to_output max word[7]", "clock_to_output min word[30]",
+                                  "hold_endpoint", "data_startpoint max word[2]"])
+def test_sta_repeated_bit_line_fails(line):
+    print(f"flow: a report that repeats '{line}'")
+    kept = [row for row in report().splitlines() if row.startswith(line + " = ")]
+    assert len(kept) == 1
+    with pytest.raises(flow.FlowError, match="repeats"):
+        flow.parse_sta(report() + kept[0] + "\n")
+
+
+@pytest.mark.parametrize("drop", ["setup_slack_ns", "hold_slack_ns", "power_uw", "setup_startpoint", "hold_endpoint",
+                                  "clock_to_output max word[17]", "data_clock_to_output min word[3]",
+                                  "data_startpoint max word[31]"])
 def test_sta_missing_line_fails(drop):
     print(f"flow: a timing report without {drop}")
-    text = "\n".join(line for line in (CASES / "flow_sta.log").read_text().splitlines()
-                     if not (drop in line and (drop.startswith("word") or line.startswith(drop))))
+    text = "\n".join(line for line in report().splitlines() if not line.startswith(drop + " = "))
+    assert text != report().rstrip("\n")
     with pytest.raises(flow.FlowError):
         flow.parse_sta(text)
 
 
-@pytest.mark.parametrize("value", ["nan", "0.03x", "inf"])
-def test_sta_garbled_number_fails(value):
-    print(f"flow: a slack of {value}")
-    text = (CASES / "flow_sta.log").read_text().replace("setup_slack_ns = 0.0349", f"setup_slack_ns = {value}")
-    with pytest.raises(flow.FlowError, match="number"):
+@pytest.mark.parametrize("line", ["setup_slack_ns = nan", "setup_slack_ns = 0.03x", "setup_slack_ns = inf",
+                                  "setup_slack_ns 0.0349", "setup_slack_ns = 0.0349 ns",
+                                  "data_clock_to_output max word[x] = 0.5",
+                                  "data_clock_to_output max word[4] = ", "hold_endpoint ="])
+def test_sta_garbled_line_fails(line):
+    print(f"flow: a timing report with '{line}'")
+    key = line.split(" ")[0]
+    text = report() + line + "\n"
+    if key == "setup_slack_ns":
+        text = report().replace("setup_slack_ns = 0.0349", line)
+    with pytest.raises(flow.FlowError, match="garbled|number"):
         flow.parse_sta(text)
 
 
 def test_sta_min_above_max_fails():
     print("flow: word[3] earliest later than its latest")
-    text = (CASES / "flow_sta.log").read_text().replace("min word[3] = 0.2970", "min word[3] = 0.9000")
+    text = report().replace("clock_to_output min word[3] = 0.1430", "clock_to_output min word[3] = 0.9000")
+    assert text != report()
     with pytest.raises(flow.FlowError, match="word\\[3\\]"):
         flow.parse_sta(text)
 
 
-# Launch delays
-
-def timing_with(slow_max, fast_min, typical):
-    def outputs(maximum, minimum):
-        return {"max": dict(enumerate(maximum)), "min": dict(enumerate(minimum))}
-    return {"slow": {"outputs": outputs(slow_max, [0.27] * len(slow_max))},
-            "fast": {"outputs": outputs([0.29] * len(fast_min), fast_min)},
-            "typical": {"outputs": outputs(*typical)}}
+def test_sta_data_path_later_than_every_path_fails():
+    print("flow: word[12] with a data path later than its latest path")
+    text = report().replace("data_clock_to_output max word[12] = 0.5240", "data_clock_to_output max word[12] = 0.6000")
+    assert text != report()
+    with pytest.raises(flow.FlowError, match="word\\[12\\]"):
+        flow.parse_sta(text)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_launch_takes_latest_at_slow_and_earliest_at_fast(order):
-    print(f"flow: launch delays, bits in {'rising' if order == 1 else 'falling'} order")
-    slow_max = [0.500, 0.580, 0.543][::order]
-    fast_min = [0.150, 0.137, 0.140][::order]
-    typical = ([0.372, 0.395][::order], [0.185, 0.204][::order])
-    delays = flow.launch_delays(timing_with(slow_max, fast_min, typical))
-    assert delays["ss"] == 580 - flow.WORD_SOURCE_DELAY_PS
-    assert delays["ff"] == 137 - flow.WORD_SOURCE_DELAY_PS
-    assert delays["tt"] == round((395 + 185) / 2) - flow.WORD_SOURCE_DELAY_PS
+def test_slack_figures_take_each_library(order):
+    print(f"flow: the four slacks, libraries in {'one' if order == 1 else 'the other'} order")
+    corners = list(flow.LIBRARIES)[::order]
+    timing = {corner: {"setup_slack_ns": 0.010 * (index + 1), "hold_slack_ns": -0.001 * (index + 1)}
+              for index, corner in enumerate(corners)}
+    figures = flow.slack_figures(timing)
+    assert figures["setup_slack_ns"] == timing["slow"]["setup_slack_ns"]
+    assert figures["hold_slack_ns"] == timing["fast"]["hold_slack_ns"]
+    assert figures["fast_setup_slack_ns"] == timing["fast"]["setup_slack_ns"]
+    assert figures["slow_hold_slack_ns"] == timing["slow"]["hold_slack_ns"]
+    assert figures["typical_setup_slack_ns"] == timing["typical"]["setup_slack_ns"]
+    assert len(set(figures.values())) == 6
+
+
+# Word budgets of the constraints
+
+PORTS_ONLY = """module bastap_logic(clk, rst_n, reg_write, reg_addr, reg_wdata, reg_rdata, dcc_up, word, trim, swap,
+                   precode, maincode, postcode);
+  input clk, rst_n, reg_write, dcc_up;
+  input [2:0] reg_addr;
+  input [31:0] reg_wdata;
+  output [31:0] reg_rdata, word;
+  output [6:0] trim;
+  output swap;
+  output [2:0] precode;
+  output [4:0] maincode;
+  output [3:0] postcode;
+endmodule
+"""
+
+
+def test_constraints_give_each_half_of_the_word_its_budget(tmp_path):
+    if not os.environ.get("FLOW_HOME") or shutil.which("openroad") is None:
+        pytest.fail("openroad and $FLOW_HOME are needed to read the constraints")
+    print("flow: reading flow/constraint.sdc onto the logic's ports in OpenSTA")
+    listed = subprocess.run(flow.flow_command(tmp_path, "-s", "print-TECH_LEF"), capture_output=True, text=True,
+                            check=True).stdout
+    tech = re.search(r"^TECH_LEF: (\S+)$", listed, re.M).group(1)
+    (tmp_path / "ports.v").write_text(PORTS_ONLY)
+    script = [f"read_lef {tech}"] + [f"read_liberty {path}" for path in flow.library_files(tmp_path)["slow"]]
+    script += ["read_verilog ports.v", "link_design bastap_logic", f"read_sdc {flow.CONSTRAINTS}",
+               "write_sdc -no_timestamp written.sdc"]
+    (tmp_path / "read.tcl").write_text("\n".join(script) + "\n")
+    subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "read.tcl"], cwd=tmp_path, capture_output=True,
+                   check=True)
+
+    budgets = {}
+    for value, delay, bit in re.findall(r"^set_output_delay (\S+) .*-(max|min) .*\{word\[(\d+)\]\}",
+                                        (tmp_path / "written.sdc").read_text(), re.M):
+        budgets[(int(bit), delay)] = float(value)
+    print("flow: word[0] max", budgets.get((0, "max")), "word[31] max", budgets.get((31, "max")))
+    assert len(budgets) == 64
+    for bit in range(32):
+        assert budgets[(bit, "max")] == (655.0 if bit < 16 else 15.0), f"word[{bit}]"
+        assert budgets[(bit, "min")] == -15.0, f"word[{bit}]"
+
+
+# Launch delays
+
+def timing_with(order=1, scale=None):
+    """Parsed reports at the three libraries, the fast one 0.5 and the typical one 0.7 of the slow one."""
+    scale = scale or {"slow": 1.0, "fast": 0.5, "typical": 0.7}
+    timing = {}
+    for library, factor in scale.items():
+        parsed = flow.parse_sta(report(order))
+        for kind in ("outputs", "data_outputs"):
+            for delay in ("max", "min"):
+                parsed[kind][delay] = {bit: value * factor for bit, value in parsed[kind][delay].items()}
+        timing[library] = parsed
+    return timing
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_launch_takes_data_bits(order):
+    print(f"flow: launch delays from the data bits, bits in {'rising' if order == 1 else 'mirrored'} order")
+    delays = flow.launch_delays(timing_with(order))
+    assert delays["ss"] == round(581.0) - flow.WORD_SOURCE_DELAY_PS
+    assert delays["ff"] == round(0.5 * 135.5) - flow.WORD_SOURCE_DELAY_PS
+    assert delays["tt"] == round(0.7 * (581.0 + 135.5) / 2) - flow.WORD_SOURCE_DELAY_PS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_launch_latest_bit_is_from_the_low_half(order):
+    print("flow: the latest data bit is taken over word[15:0] and the earliest over the whole word")
+    data = timing_with(order)["slow"]["data_outputs"]
+    (late_bit, latest), (early_bit, earliest) = flow.data_extremes(data)
+    assert (late_bit, early_bit) == ((9, 20) if order == 1 else (6, 27))
+    assert latest == pytest.approx(0.5810)
+    assert earliest == pytest.approx(0.1355)
+    assert max(data["max"].values()) == pytest.approx(0.7000)
 
 
 def test_launch_below_word_source_delay_fails():
     print("flow: a clock-to-output shorter than the word source's own delay")
     with pytest.raises(flow.FlowError, match="ff launch delay"):
-        flow.launch_delays(timing_with([0.5], [0.010], ([0.4], [0.2])))
+        flow.launch_delays(timing_with(scale={"slow": 1.0, "fast": 0.05, "typical": 0.7}))
+
+
+def test_launch_text_names_bits_and_paths():
+    print("flow: the launch file's header names the bits and their startpoints")
+    timing = timing_with()
+    text = flow.launch_text(flow.launch_delays(timing), timing, "a test")
+    assert "PRBS7 and PRBS31 generators" in text
+    assert "word[15:0]" in text
+    assert "latest 581.0 ps (word[9] from prbs7_generator.word[9]" in text
+    assert "earliest 67.8 ps (word[20] from prbs31_generator.word[20]" in text
+    assert "word[31:16] latest 700.0 ps" in text
 
 
 def test_launch_file_round_trip(tmp_path):
     print("flow: launch delays written and read back")
-    timing = timing_with([0.580], [0.137], ([0.395], [0.185]))
+    timing = timing_with()
     delays = flow.launch_delays(timing)
     path = tmp_path / "launch_delay.txt"
     path.write_text(flow.launch_text(delays, timing, "a test"))
