@@ -242,7 +242,7 @@ The same testbench, built with `verilator --binary --timing` as a cross-check ou
 
 The model brings the slice up through the TAPS step as described above. `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/log_model_CORNER` (same revision and changes, the model with its parameters from schematic block runs) reached TAPS after 1021, 1268 and 698 polled cycles at tt, ss and ff, found the recorded 13 words to be PRBS7, wrote its chosen taps 16 cycles into TAPS at every corner, and reached MISSION 64 cycles after the write without a time-out. It chose pre 1, main 22, post 9 at tt and ff and pre 2, main 21, post 9 at ss, with trim codes 68, 60 and 73 (lock codes 90 and 46, 88 and 31, 86 and 59) and eyes of 90.73, 89.33 and 88.51 mV. The model prints the read-back of STATUS[31:24] when it reaches TAPS and reports an error when it differs from the trim and SWAP that it applies. The run `signoff sim signoff/bastap.toml model --corner tt --out build/h_model` on the files of revision 4fe2fa5 (its model parameters from schematic block runs) read back trim 67 with SWAP clear, equal to the applied code, and chose pre 1, main 22, post 9 with a 90.38 mV eye. The ss and ff corners were not rerun with the read-back. The duty-path block runs of the same three runs printed the trim steps and untrimmed errors that the testbench uses (0.1252, 0.2829 and 0.0812 ps a code, −0.533, +1.365 and −0.704 ps at code 64).
 
-Verilator lint with -Wall is clean on the logic and on the model (`make lint`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 1049 cells on revision 4fe2fa5). The kit's stock OpenROAD flow places and routes it (`signoff sim signoff/bastap.toml flow --out build/runs/log_flow`, same revision and changes) with no routing violation, 33.9 ps of setup slack at the slow library corner (word[22]) and 11.4 ps of hold slack at the fast one, with a 5 % derate (doc/flow.md). The word's clock-to-output moved to 581.1 ps (latest bit, slow library), 286.5 ps (typical midpoint) and 135.5 ps (earliest bit, fast library), so `make launch` (the same flow, with identical figures) rewrote flow/launch_delay.txt to 565, 270 and 120 ps, and benches/serializer.sp launches at 581, 286 and 136 ps. The serializer bench at ss with the new launch (`signoff sim signoff/bastap.toml serializer --corner ss --out build/runs/log_serializer_ss`) kept 58.6 ps of rank 0 setup and 581 ps of hold, with no bit out of order. The lane was not rerun with the new launch delays.
+Verilator lint with -Wall is clean on the logic and on the model (`make lint`). Yosys maps bastap_logic to generic gates with no latch and passes its check (`make synth_logic`, 1049 cells on revision 4fe2fa5). The kit's stock OpenROAD flow places and routes it (`signoff sim signoff/bastap.toml flow --out build/runs/log_flow`, same revision and changes) with no routing violation, 33.9 ps of setup slack at the slow library corner (word[22]) and 11.4 ps of hold slack at the fast one, with a 5 % derate (doc/flow.md). The word's clock-to-output moved to 581.1 ps (latest bit, slow library), 286.5 ps (typical midpoint) and 135.5 ps (earliest bit, fast library), so `make launch` (the same flow, with identical figures) rewrote flow/launch_delay.txt to 565, 270 and 120 ps, and benches/serializer.sp launches at 581, 286 and 136 ps. The serializer bench at ss with the new launch (`signoff sim signoff/bastap.toml serializer --corner ss --out build/runs/log_serializer_ss`) kept 58.6 ps of rank 0 setup and 581 ps of hold, with no bit out of order. The lane was not rerun with the new launch delays. Since then each half of the word has an output budget of its own, and the launch delays follow the PRBS paths to the word. The flow run of `make launch` on revision 7098472 (build/flow, routed logic at the kit's library corners) gave 46.6 ps of setup slack at the slow library (CTRL.pattern to word[11]), 12.8 ps of hold slack at the fast library, no routing violation, and launch delays of 410, 220 and 119 ps at ss, tt and ff (Logic flow, Results and Launch delays for the lane).
 
 ## Word source for the lane
 
