@@ -77,7 +77,7 @@ The delays follow the bits that carry data in MISSION, that is the paths from th
 | tt | Typical library, midpoint of the earliest and latest data bits (235.9 ps) | 220 ps | 270 ps (midpoint over all paths, 286.5 ps) |
 | ff | Fast library, earliest data bit (135.4 ps) | 119 ps | 120 ps (earliest bit, 135.5 ps) |
 
-The ss lane takes the latest bit, because the slow corner threatens rank 0's setup side, and the ff lane takes the earliest bit, because the fast corner threatens its hold side. The typical delay is taken from the kit's typical library, which matches the slice's tt corner (0.7 V, 25 °C), at the midpoint of the two bits. The former ss delay followed the latest bit over all paths, which starts at a static register (the sequencer's state register on 3621b57). In the run on 7098472 that bit arrives at 579.6 ps, 152 ps after the latest data bit. The serializer testbench launches its word at the flow's own figures, since its sources have no bridge delay, and a test holds it equal to flow/launch_delay.txt. The lane and the serializer bench were not rerun with the new delays.
+The ss lane takes the latest bit, because the slow corner threatens rank 0's setup side, and the ff lane takes the earliest bit, because the fast corner threatens its hold side. The typical delay is taken from the kit's typical library, which matches the slice's tt corner (0.7 V, 25 °C), at the midpoint of the two bits. The former ss delay followed the latest bit over all paths, which starts at a static register (the sequencer's state register on 3621b57). In the run on 7098472 that bit arrives at 579.6 ps, 152 ps after the latest data bit. The serializer testbench launches its word at the flow's own figures, since its sources have no bridge delay, and a test holds it equal to flow/launch_delay.txt. The serializer testbench still launches at 581, 286 and 136 ps, so that test fails until the testbench takes 426, 236 and 135 ps. The lane and the serializer bench were not rerun with the new delays.
 
 `make launch` reruns the flow and rewrites flow/launch_delay.txt, whose header names the earliest and latest data bits and the flip-flops that they start from. The bench writes the same file into its own run folder on every run, so you can compare the two after a change to the logic.
 
