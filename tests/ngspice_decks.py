@@ -2,9 +2,17 @@
 
 import re
 import shutil
-import subprocess
+import sys
+from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.cores import run_simulation  # noqa: E402
+
+# The longest driver deck takes about 40 CPU s, so a run still going at this many is a runaway
+DECK_CPU_S = 600
 
 
 def run(folder, text):
@@ -12,7 +20,7 @@ def run(folder, text):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = run_simulation(["ngspice", "-b", "deck.sp"], DECK_CPU_S, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(r"(?im)^(error|.*aborted)", log), log[-2000:]
     return log

@@ -154,7 +154,8 @@ def test_a_failing_command_keeps_its_exit_status(two_cores):
 
 def test_a_runaway_is_stopped_at_its_cpu_limit(two_cores):
     print("cores: a CPU-bound loop under a 1 s limit is stopped by SIGXCPU")
-    with pytest.raises(cores.CpuLimitError, match=r"-c 'while True: pass' was stopped by SIGXCPU at its CPU limit of 1 s"):
+    stopped = r"-c 'while True: pass' was stopped by SIGXCPU at its CPU limit of 1 s"
+    with pytest.raises(cores.CpuLimitError, match=stopped):
         cores.run_simulation([sys.executable, "-c", SPIN], 1)
     assert len(cores._try_slots(two_cores, 2, 2)) == 2
 

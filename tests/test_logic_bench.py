@@ -11,7 +11,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 from prbs import lfsr_bits, words  # noqa: E402
+from benches.cores import run_simulation  # noqa: E402
+
+# CPU limit of one Icarus compile or of the reset test, which take a few seconds
+ICARUS_CPU_S = 120
 
 RTL = ["bastap_logic.sv", "bastap_registers.sv", "bastap_sequencer.sv", "duty_loop.sv",
        "prbs7_word.sv", "prbs31_word.sv"]
@@ -28,6 +33,7 @@ def copy_project(folder, model=True):
     shutil.copytree(ROOT / "tests" / "cases", folder / "tests" / "cases")
     (folder / "benches").mkdir()
     shutil.copy(ROOT / "benches" / "logic_bench.sh", folder / "benches")
+    shutil.copy(ROOT / "benches" / "cores.py", folder / "benches")
     if model:
         (folder / "model").mkdir()
         shutil.copy(ROOT / "model" / "duty_path.sv", folder / "model")
@@ -36,8 +42,9 @@ def copy_project(folder, model=True):
 def unknown_outputs(folder):
     image = folder / "reset.vvp"
     sources = [str(folder / "rtl" / "bench" / "logic_reset_tb.sv")] + [str(folder / "rtl" / name) for name in RTL]
-    subprocess.run(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", str(image), *sources], check=True)
-    done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    run_simulation(["iverilog", "-g2012", "-s", "logic_reset_tb", "-o", str(image), *sources], ICARUS_CPU_S,
+                   check=True)
+    done = run_simulation(["vvp", "-n", str(image)], ICARUS_CPU_S, check=True, capture_output=True, text=True)
     found = re.findall(r"(?m)^unknown_outputs = (\d+)$", done.stdout)
     assert len(found) == 1, done.stdout
     return int(found[0])
@@ -140,9 +147,9 @@ def test_prbs31_matches_reference(tmp_path):
     bench = tmp_path / "prbs31_word_tb.sv"
     bench.write_text(PRBS31_BENCH)
     image = tmp_path / "prbs31_word_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "prbs31_word_tb", "-o", str(image), str(bench),
-                    str(ROOT / "rtl" / "prbs31_word.sv")], check=True)
-    done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    run_simulation(["iverilog", "-g2012", "-Wall", "-s", "prbs31_word_tb", "-o", str(image), str(bench),
+                    str(ROOT / "rtl" / "prbs31_word.sv")], ICARUS_CPU_S, check=True)
+    done = run_simulation(["vvp", "-n", str(image)], ICARUS_CPU_S, check=True, capture_output=True, text=True)
     found = [int(line.split()[1], 16) for line in done.stdout.splitlines() if line.startswith("word ")]
 
     print("comparing with x^31 + x^28 + 1 from an all-ones seed, and with x^31 + x^27 + 1")

@@ -2,19 +2,22 @@
 
 import math
 import re
-import subprocess
 
 import numpy as np
 import pytest
 from scipy.special import erfcinv
 
 from benches import model_bench
+from benches.cores import run_simulation
 
 ROOT = model_bench.ROOT
 
 PHASES = model_bench.PHASES
 STEP = model_bench.STEP
 UI = model_bench.UI
+
+# Stop a runaway model binary or line deck, each of which takes at most about 6 CPU s here
+SIMULATION_CPU_S = 120
 
 
 def triangle_eye(swing, closure, bits):
@@ -209,7 +212,7 @@ def synthetic_parameters(height_per_amp):
 def run_binary(folder):
     binary = model_bench.MODEL_BINARY
     assert binary.is_file(), f"{binary} is missing: run make model first"
-    return subprocess.run([str(binary), "+parameters=model.parameters", "+samples=samples.txt"],
+    return run_simulation([str(binary), "+parameters=model.parameters", "+samples=samples.txt"], SIMULATION_CPU_S,
                           cwd=folder, capture_output=True, text=True)
 
 
@@ -715,7 +718,8 @@ def norton_reference(folder, length):
         ".tran 1p 6n 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata reference.dat v(pad) i(vsense) v(far)", ".endc", ".end", ""])
     (folder / "reference.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_simulation(["ngspice", "-b", "reference.sp"], SIMULATION_CPU_S, cwd=folder, capture_output=True,
+                            text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     return model_bench.read_columns(folder / "reference.dat", ["v(pad)", "i(vsense)", "v(far)"])
 
@@ -731,7 +735,7 @@ def test_far_end_of_the_norton_pad_matches_the_whole_line(tmp_path):
     pulses = {tap: (grid, voltage, current) for tap in model_bench.TAPS}
     deck = model_bench.far_end_deck(pulses, (1 / 50, 200e-15), 6e-9, length)
     (tmp_path / "far.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "far.sp"], cwd=tmp_path, capture_output=True, text=True)
+    result = run_simulation(["ngspice", "-b", "far.sp"], SIMULATION_CPU_S, cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     far_t, far = model_bench.read_columns(tmp_path / "far.dat", ["v(far_main)"])
     expected = np.interp(far_t, t, waves["v(far)"])
@@ -751,7 +755,7 @@ def test_far_end_starts_from_zero_under_a_moving_pad(tmp_path):
     voltage[-1] = current[-1] = 0.0
     pulses = {tap: (grid, voltage, current) for tap in model_bench.TAPS}
     (tmp_path / "far.sp").write_text(model_bench.far_end_deck(pulses, (1 / 50, 200e-15), 2e-9, 1.0))
-    result = subprocess.run(["ngspice", "-b", "far.sp"], cwd=tmp_path, capture_output=True, text=True)
+    result = run_simulation(["ngspice", "-b", "far.sp"], SIMULATION_CPU_S, cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     far_t, far = model_bench.read_columns(tmp_path / "far.dat", ["v(far_main)"])
 
@@ -1115,7 +1119,8 @@ def line_load_run(folder, length, far):
         ".tran 1p 3n 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
         f"wrdata {name}.dat v(txp) i(vsense_p) v(txn)", ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    result = run_simulation(["ngspice", "-b", f"{name}.sp"], SIMULATION_CPU_S, cwd=folder, capture_output=True,
+                            text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     t, waves = model_bench.read_columns(folder / f"{name}.dat", ["v(txp)", "i(vsense_p)", "v(txn)"])
     grid = np.arange(0, 3e-9, 1e-12)

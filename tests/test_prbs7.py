@@ -1,7 +1,6 @@
 # PRBS7 reference and generator tests
 
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 from prbs import lfsr_bits, prbs7_bits, words  # noqa: E402
+from benches.cores import run_simulation  # noqa: E402
+
+# Compiling and simulating a few words takes well under a second
+ICARUS_CPU_S = 60
 
 CYCLES = 12
 
@@ -94,11 +98,11 @@ def test_rtl_matches_reference(tmp_path):
     bench = tmp_path / "prbs7_word_tb.sv"
     bench.write_text(TESTBENCH)
     image = tmp_path / "prbs7_word_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "prbs7_word_tb", "-o", str(image),
-                    str(bench), str(ROOT / "rtl" / "prbs7_word.sv")], check=True)
+    run_simulation(["iverilog", "-g2012", "-Wall", "-s", "prbs7_word_tb", "-o", str(image),
+                    str(bench), str(ROOT / "rtl" / "prbs7_word.sv")], ICARUS_CPU_S, check=True)
 
     print(f"simulating {CYCLES} words")
-    done = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    done = run_simulation(["vvp", "-n", str(image)], ICARUS_CPU_S, check=True, capture_output=True, text=True)
     found = [line.split()[1] for line in done.stdout.splitlines() if line.startswith("word ")]
     assert len(found) == CYCLES
     assert not any(set(text) & set("xXzZ") for text in found), found
