@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.cores import core_slots  # noqa: E402
+from benches.cores import CoreError, run_simulation  # noqa: E402
 from benches import measure  # noqa: E402
 from benches.flow import FlowError, launch_delay  # noqa: E402
 from benches.word_source_check import harness_text  # noqa: E402
@@ -54,6 +54,9 @@ SETTLED = 0.01
 
 PARALLEL_RUNS = 3
 TRIM_BITS = 7
+
+# CPU limit of one ngspice run, where a setting takes 300 to 400 CPU s
+NGSPICE_CPU_S = 3600
 
 # Solver tolerances of the operating point, and of the transient after its first picosecond
 # The looser transient tolerances fail the operating point of some settings at ss, where the
@@ -303,9 +306,12 @@ PAUSE = re.compile(r"^doAnalyses: [^\n]*\n\s*run simulation interrupted\n", re.M
 
 def run_ngspice(folder, deck_name):
     log = folder / (Path(deck_name).stem + ".log")
-    with core_slots(urgent=True), open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    try:
+        with open(log, "w") as output:
+            result = run_simulation(["ngspice", "-b", deck_name], NGSPICE_CPU_S, urgent=True, cwd=folder,
+                                    stdout=output, stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    except CoreError as error:
+        raise LaneError(f"{error}; see {log}") from None
     text = log.read_text(errors="replace")
 
     # Read the log too, because ngspice can exit 0 after an aborted transient

@@ -1,6 +1,7 @@
 """Lane bench measurements on synthetic waveforms"""
 
 import os
+import shutil
 import stat
 import sys
 import types
@@ -211,6 +212,25 @@ def test_nonzero_exit_fails(tmp_path, monkeypatch):
     print("lane: stand-in ngspice that exits 1")
     stand_in_ngspice(tmp_path, monkeypatch, "", 1)
     with pytest.raises(lane.LaneError, match="exit 1"):
+        lane.run_ngspice(tmp_path, "lane.sp")
+
+
+def test_runaway_run_is_stopped_at_its_cpu_limit(tmp_path, monkeypatch):
+    print("lane: stand-in ngspice that spins past a CPU limit of 1 s")
+    stand_in_ngspice(tmp_path, monkeypatch, "", 0)
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\nwhile :; do :; done\n")
+    monkeypatch.setattr(lane, "NGSPICE_CPU_S", 1)
+    with pytest.raises(lane.LaneError, match="ngspice -b lane.sp was stopped by SIGXCPU at its CPU limit of 1 s"):
+        lane.run_ngspice(tmp_path, "lane.sp")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("lane: no ngspice on PATH")
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "prlimit").symlink_to(shutil.which("prlimit"))
+    monkeypatch.setenv("PATH", str(bin_folder))
+    with pytest.raises(lane.LaneError, match="ngspice is not found"):
         lane.run_ngspice(tmp_path, "lane.sp")
 
 
