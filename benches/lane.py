@@ -519,7 +519,7 @@ def comparison_settings(chosen):
     return [dict(chosen)] + others[:2]
 
 
-def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model_error_pct"):
+def lane_figures(results, settings, cpu, uis, model_eyes=None):
     figures = dict(results[0][0])
     failures = list(results[0][1])
     for index, ((found, problems), taps) in enumerate(zip(results, settings), start=1):
@@ -543,7 +543,7 @@ def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model
                 continue
             errors.append(abs(model_eye - transistor) / transistor * 100)
         if errors:
-            figures[error_name] = max(errors)
+            figures["model_error_pct"] = max(errors)
     figures["cpu_s_per_bit"] = cpu / uis
     figures["cpu_s"] = cpu
     return figures, failures
@@ -586,15 +586,13 @@ def run_with_model(corner):
     print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}, "
           f"and the logic trimmed to code {trim}", flush=True)
 
-    # Run the chosen codes alone with scaled wires, and compare them with the model under their own name
-    error_name = "model_error_pct"
-    scale = wire_scale(corner)
-    if scale != 1:
-        print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run", flush=True)
+    # Run the chosen codes alone with scaled wires, so that model_error_pct then compares them alone
+    if wire_scale(corner) != 1:
+        print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run, "
+              "and model_error_pct compares them alone", flush=True)
         settings, eyes = settings[:1], eyes[:1]
-        error_name = "model_error_wires_doubled_pct" if scale == 2 else "model_error_wscale_pct"
     results, cpu, uis = run_lane(corner, settings, trim)
-    figures, failures = lane_figures(results, settings, cpu, uis, eyes, error_name)
+    figures, failures = lane_figures(results, settings, cpu, uis, eyes)
     figures["trim_code"] = trim
     return figures, failures
 

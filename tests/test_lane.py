@@ -442,15 +442,13 @@ def test_model_mode_prints_the_model_figures(monkeypatch, capsys, tmp_path):
     assert seen["corner"] == "ss" and seen["folder"] == tmp_path / "model"
 
 
-@pytest.mark.parametrize("wscale, runs, error_name", [("1", 3, "model_error_pct"), ("1.0", 3, "model_error_pct"),
-                                                      ("2", 1, "model_error_wires_doubled_pct"),
-                                                      ("3", 1, "model_error_wscale_pct")])
-def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_path, wscale, runs, error_name):
+@pytest.mark.parametrize("wscale, runs, error", [("1", 3, 25.0), ("1.0", 3, 25.0), ("2", 1, 10.0), ("3", 1, 10.0)])
+def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_path, wscale, runs, error):
     print(f"lane: --lane at wscale={wscale}")
     seen = {}
 
     def run_model(corner, folder, settings):
-        return {"figures": {"eye_height_mv": 50.0, "trim_code": 73}, "chosen": {"pre": 1, "main": 21, "post": 9},
+        return {"figures": {"eye_height_mv": 44.0, "trim_code": 73}, "chosen": {"pre": 1, "main": 21, "post": 9},
                 "eye_mv": [30.0, 40.0, 45.0]}
 
     def run_lane(corner, settings, trim, *args, **kwargs):
@@ -464,15 +462,17 @@ def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_p
     figures, failures = lane.run_with_model(corner)
     assert len(seen["settings"]) == runs and seen["trim"] == 73 and figures["trim_code"] == 73
     assert seen["settings"][0] == {"pre": 1, "main": 21, "post": 9}
-    names = {"model_error_pct", "model_error_wires_doubled_pct", "model_error_wscale_pct"}
-    assert names & set(figures) == {error_name}
+    assert not failures
+    assert [name for name in figures if name.startswith("model_error")] == ["model_error_pct"]
 
-    # The chosen setting's model eye of 50 mV against the transistors' 40 mV is 25 % off
+    # The chosen setting's model eye of 44 mV is 10 % off the transistors' 40 mV, and the
+    # 30 mV of the setting away from the optimum 25 %, so only a three-setting run reads 25 %
+    assert figures["model_eye_mv_s1"] == 44.0
+    assert figures["model_error_pct"] == pytest.approx(error)
     if runs == 3:
         assert figures["model_eye_mv_s2"] == 30.0 and figures["model_eye_mv_s3"] == 40.0
-        assert figures[error_name] == pytest.approx(25.0)
     else:
-        assert figures["model_eye_mv_s1"] == 50.0 and figures[error_name] == pytest.approx(25.0)
+        assert "model_eye_mv_s2" not in figures
 
 
 def test_codes_mode_takes_the_trim_from_the_model_or_the_option(monkeypatch, tmp_path, capsys):
