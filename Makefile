@@ -45,10 +45,30 @@ test: all lint $(CHECK_TARGETS)
 	echo; echo "make: sign-off (exit $$signoff_status), its last line:"; tail -n 1 build/signoff.log; \
 	[ $$signoff_status = 0 ] && [ $$tests_status = 0 ]
 
-# transistor lane at the typical corner, with its eye
+# transistor lane at the typical corner, with its eyes and its cost
+# signoff prints its summary only when the bench ends, so the bench's own progress is followed in
+# the command log of its run folder until signoff exits. signoff's exit status is the target's.
+LANE_OUT := build/lane_tt
+LANE_SIM = signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out $(LANE_OUT)
+
 lane: all
-	signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt
-	@echo "eye diagrams: s1/eye.png, s2/eye.png and s3/eye.png in the lane's run folder under build/lane_tt"
+	@rm -rf $(LANE_OUT) $(LANE_OUT).txt
+	@mkdir -p $(dir $(LANE_OUT))
+	@echo "make: $(LANE_SIM)"
+	@$(LANE_SIM) > $(LANE_OUT).txt 2>&1 & sim=$$!; \
+	log=; \
+	while [ -z "$$log" ] && kill -0 $$sim 2>/dev/null; do \
+	  sleep 1; log=$$(find $(LANE_OUT) -name command.log 2>/dev/null | head -n 1); \
+	done; \
+	[ -n "$$log" ] || log=$$(find $(LANE_OUT) -name command.log 2>/dev/null | head -n 1); \
+	[ -z "$$log" ] || tail -n +1 -f --pid=$$sim "$$log"; \
+	wait $$sim; status=$$?; \
+	echo; echo "make: signoff sim (exit $$status), saved in $(LANE_OUT).txt:"; cat $(LANE_OUT).txt; \
+	echo; echo "make: eye diagrams:"; \
+	find $(LANE_OUT) -name eye.png 2>/dev/null | sort | sed 's/^/  /' | grep . || echo "  none"; \
+	echo "make: CPU time of the model and the lane:"; \
+	{ [ -n "$$log" ] && grep -E '^(model|lane): .* took .*CPU s' "$$log"; } | sed 's/^/  /' | grep . || echo "  not printed"; \
+	exit $$status
 
 # design-review studies at tt, ss and ff, each with wires at 1 and 2; the lane's
 # rank 0 margins come from the lane runs of the last signoff run
