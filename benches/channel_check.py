@@ -4,11 +4,14 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from benches.cores import CoreError, run_simulation  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "channel.sp"
@@ -211,15 +214,19 @@ wrdata pulse.txt pulse
 """
 
 
+# CPU limit of one deck of the passive channel, which takes a few CPU s
+NGSPICE_CPU_S = 300
+
+
 def run_ngspice(ngspice, folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     print(f"running {name} in {folder}", flush=True)
     try:
-        done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise CheckError(f"ngspice did not start: {error}") from None
+        done = run_simulation([ngspice, "-b", deck.name], NGSPICE_CPU_S, cwd=folder, capture_output=True, text=True)
+    except (OSError, CoreError) as error:
+        raise CheckError(f"ngspice did not finish: {error}") from None
     log.write_text(done.stdout + done.stderr)
 
     # Read the log because an aborted run can still exit 0

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.cores import core_slots  # noqa: E402
+from benches.cores import CoreError, run_simulation  # noqa: E402
 from benches import duty_measure as dm  # noqa: E402
 from benches import measure  # noqa: E402
 from benches.prbs import prbs7_bits  # noqa: E402
@@ -184,14 +184,21 @@ def write_spiceinit(folder):
         f"osdi {osdi}\n")
 
 
+# CPU limit of one deck, where the longest, the PRBS run, takes about 45 CPU s
+NGSPICE_CPU_S = 900
+
+
 def run_ngspice(folder, deck_name, text):
     """Run one deck in folder and return its CPU seconds; any failure raises."""
     (folder / deck_name).write_text(text)
     log = folder / (Path(deck_name).stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with core_slots(), open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as output:
+            result = run_simulation(["ngspice", "-b", deck_name], NGSPICE_CPU_S, cwd=folder, stdout=output,
+                                    stderr=subprocess.STDOUT)
+    except CoreError as error:
+        raise BenchError(f"{error}; see {log}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 

@@ -17,7 +17,7 @@ from scipy.special import erfc, erfcinv
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.cores import core_slots  # noqa: E402
+from benches.cores import CoreError, run_simulation  # noqa: E402
 from benches.lane import clock_source  # noqa: E402
 MODEL_BINARY = ROOT / "build" / "model" / "bastap_model"
 
@@ -361,12 +361,21 @@ def write_spiceinit(folder):
         f"osdi {osdi}\n")
 
 
+# CPU limits of one block deck and of the model binary. A block simulation's decks take 150 to
+# 220 CPU s together, and the binary about 2 CPU s.
+NGSPICE_CPU_S = 1800
+MODEL_CPU_S = 600
+
+
 def run_ngspice(folder, deck_name):
     log = folder / (Path(deck_name).stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with core_slots(urgent=True), open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as output:
+            result = run_simulation(["ngspice", "-b", deck_name], NGSPICE_CPU_S, urgent=True, cwd=folder,
+                                    stdout=output, stderr=subprocess.STDOUT)
+    except CoreError as error:
+        raise ModelError(f"{error}; see {log}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
@@ -1275,9 +1284,12 @@ def run_binary(folder):
         raise ModelError(f"{MODEL_BINARY.relative_to(ROOT)} is missing: build it with make model")
     log = folder / "model.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        result = subprocess.run([str(MODEL_BINARY), "+parameters=model.parameters", "+samples=samples.txt"],
-                                cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as output:
+            result = run_simulation([str(MODEL_BINARY), "+parameters=model.parameters", "+samples=samples.txt"],
+                                    MODEL_CPU_S, urgent=True, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    except CoreError as error:
+        raise ModelError(f"{error}; see {log}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^%(Error|Fatal|Warning)", text, re.M):

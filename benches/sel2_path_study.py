@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -16,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
+from benches.cores import CoreError, run_simulation  # noqa: E402
 
 UI = 40e-12
 CK_PERIOD = 2 * UI
@@ -26,6 +26,10 @@ STOP = PERIODS * CK_PERIOD + 20e-12
 # Devices of one data branch, scaled together in an upsized copy; the output inverters and
 # the cross-coupled pair are shared by both paths and keep their size
 BRANCH = re.compile(r"^(N(?:[1-8]|1[1-8]))\s")
+
+
+# CPU limit of one study deck, which takes about 1 CPU s
+NGSPICE_CPU_S = 300
 
 
 class StudyError(RuntimeError):
@@ -97,7 +101,11 @@ def deck(header, netlist, cell, vdd, a_high, data_name):
 def delays(folder, text):
     """Mean delay (s) from the CK crossing to the Y crossing, after rises and after falls of CK."""
     (folder / "study.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        result = run_simulation(["ngspice", "-b", "study.sp"], NGSPICE_CPU_S, cwd=folder, capture_output=True,
+                                text=True)
+    except CoreError as error:
+        raise StudyError(str(error)) from None
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^(Error|.*aborted|.*[Tt]imestep too small)", log, re.M):
         raise StudyError("ngspice failed:\n" + "\n".join(log.splitlines()[-10:]))

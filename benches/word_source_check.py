@@ -10,6 +10,7 @@ from bisect import bisect_left
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cores import CoreError, run_simulation  # noqa: E402
 from flow import FlowError, launch_delay  # noqa: E402
 from prbs import prbs7_bits, words  # noqa: E402
 
@@ -17,6 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "word_source.sp"
 VVP = ROOT / "build" / "word_source" / "prbs7_word.vvp"
 SEED = 0x7F
+
+# CPU limit of the check's one deck, which takes about 6 CPU s
+NGSPICE_CPU_S = 300
 
 PERIOD = 1.28e-9
 FIRST_EDGE = 200e-12
@@ -146,8 +150,13 @@ def main():
     print("running ngspice", flush=True)
     (folder / "waves.txt").unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "word_source_check.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        with open(folder / "word_source_check.log", "w") as log:
+            done = run_simulation(["ngspice", "-b", path.name], NGSPICE_CPU_S, cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+    except CoreError as error:
+        print(f"ngspice failed: {error}", flush=True)
+        sys.exit(1)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = (folder / "word_source_check.log").read_text(errors="replace")
