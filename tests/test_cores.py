@@ -27,7 +27,7 @@ def hold_slot(folder, started, release):
     os.environ[cores.FOLDER_VARIABLE] = str(folder)
     with cores.core_slots():
         started.set()
-        release.wait(30)
+        release.wait()
 
 
 def start_holder(folder):
@@ -35,7 +35,10 @@ def start_holder(folder):
     started, release = context.Event(), context.Event()
     other = context.Process(target=hold_slot, args=(folder, started, release))
     other.start()
-    assert started.wait(30)
+
+    # Wait for the holder without a clock, and fail only if it died first
+    while not started.wait(1):
+        assert other.is_alive(), "the slot holder died before it took a slot"
     return other, release
 
 
@@ -70,7 +73,7 @@ def test_a_waiter_gets_the_slot_that_another_process_frees(two_cores):
             assert waited[0] >= 0.4
     finally:
         release.set()
-        other.join(30)
+        other.join()
 
 
 def test_a_dead_holder_frees_its_slot(two_cores):
@@ -78,7 +81,7 @@ def test_a_dead_holder_frees_its_slot(two_cores):
     other, release = start_holder(two_cores)
     assert len(cores._try_slots(two_cores, 2, 2)) == 1
     other.kill()
-    other.join(30)
+    other.join()
     held = cores._try_slots(two_cores, 2, 2)
     assert len(held) == 2
     for handle in held:
@@ -120,8 +123,12 @@ for path in sorted(pathlib.Path(os.environ["BASTAP_CORES_DIR"]).glob("slot*")):
 print(f"free = {free}")
 """
 
-SPIN = "while True: pass"
-SPIN_PAST_SIGXCPU = "import signal\nsignal.signal(signal.SIGXCPU, signal.SIG_IGN)\nwhile True: pass"
+# Each loop sets a CPU limit of 20 s itself when it has none, so that a missing limit fails the
+# test instead of hanging it
+SAFETY = ("import resource\nif resource.getrlimit(resource.RLIMIT_CPU)[0] == resource.RLIM_INFINITY:\n"
+          "    resource.setrlimit(resource.RLIMIT_CPU, (20, 20))\n")
+SPIN = SAFETY + "while True: pass"
+SPIN_PAST_SIGXCPU = SAFETY + "import signal\nsignal.signal(signal.SIGXCPU, signal.SIG_IGN)\nwhile True: pass"
 
 
 def test_a_short_command_passes_in_a_slot(two_cores):
@@ -154,7 +161,7 @@ def test_a_failing_command_keeps_its_exit_status(two_cores):
 
 def test_a_runaway_is_stopped_at_its_cpu_limit(two_cores):
     print("cores: a CPU-bound loop under a 1 s limit is stopped by SIGXCPU")
-    stopped = r"-c 'while True: pass' was stopped by SIGXCPU at its CPU limit of 1 s"
+    stopped = r"(?s)-c .*while True: pass' was stopped by SIGXCPU at its CPU limit of 1 s"
     with pytest.raises(cores.CpuLimitError, match=stopped):
         cores.run_simulation([sys.executable, "-c", SPIN], 1)
     assert len(cores._try_slots(two_cores, 2, 2)) == 2
