@@ -114,6 +114,8 @@ Two commands do all the set-up on a fresh machine. To run the model and the tran
 make lane
 ```
 
+It runs `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt`, prints the bench's progress while it runs, and ends with signoff's summary, the paths of the eye diagrams and the CPU seconds of the model and the lane (about 19 CPU minutes in all). It exits with signoff's status, 0 when the lane meets every row of its bench at tt (doc/lane.md, Modes).
+
 To pass the tests (the project's own tests beside `signoff run signoff/bastap.toml`, whole, with the tests' log printed when the sign-off ends and the sign-off's last line repeated after it):
 
 ```
@@ -121,6 +123,19 @@ make test
 ```
 
 `bash .ci/run` also installs the system packages, checks that every tool is there, runs `make test`, prints signoff/pending and the CPU time of the run. Every simulation of the project's own benches and the flow holds a core slot of the machine while it runs (benches/cores.py, one slot a core, or `BASTAP_CORES` of them), so a whole run keeps about one simulation a core at a time however many benches the sign-off starts together.
+
+The simulations of the tests hold core slots too, and every simulator run of the benches and the tests is stopped once it has used its CPU-time limit, far above its cost (benches/cores.py sets RLIMIT_CPU through prlimit of util-linux). A run that is stopped fails with a message that names the command and the limit. The project limits no test or bench by wall-clock time (signoff's own `minutes` for each bench aside), so a loaded machine makes a run slower without failing it.
+
+| Simulator run | CPU limit (s) | Cost (CPU s) |
+|---|---|---|
+| Lane, one setting (ngspice) | 3600 | 300 to 400 |
+| Model bench, one block deck (ngspice) | 1800 | 150 to 220 for all the decks of a block simulation |
+| Model binary in a bench | 600 | about 2 |
+| Duty bench, one deck (ngspice) | 900 | about 45 for the PRBS run, the longest |
+| Channel check, word source check, sel2 path study, one deck (ngspice) | 300 | 1 to 7 |
+| Logic bench, each Icarus compile / run | 120 / 300 | about 6 for the whole bench |
+| Test decks of the driver (ngspice) | 600 | up to about 40 |
+| Other test runs (model binary, line decks, Icarus) | 60 to 120 | up to about 6 |
 
 Longer studies run outside CI, as make targets whose results are committed in doc/:
 

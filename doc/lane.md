@@ -6,17 +6,21 @@ The lane bench carries a PRBS7 word stream through the whole slice, the pad and 
 
 | Command | What it runs | Figures |
 |---|---|---|
-| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye, and model_error_pct (model_error_wires_doubled_pct with wscale 2) |
+| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye, and model_error_pct, which covers the chosen codes alone with wscale other than 1 |
 | `benches/lane.py --model` | The model alone | The model's own figures, which signoff reads as model.NAME |
 | `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye |
 
-`--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study) it runs the chosen codes alone and compares them with the model as model_error_wires_doubled_pct, which the project's own row holds at 20 % at ss with wscale 2. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
+`--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study) it runs the chosen codes alone, so model_error_pct then compares that one setting with the model. The project's own row model_agreement_wires_doubled holds it at 20 % at ss with wscale 2. The figure keeps its name at every wire scale because `signoff sim` judges every row of a bench at the one point that it runs, and a name printed only at wscale 2 would fail `make lane` at tt as not measured. A bench entry of its own for the doubled-wire comparison would have run the lane at ss with wscale 2 twice in CI. Note that `signoff sim` at wscale 2 also judges the specification's model_agreement row on the one-setting figure. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
 
 ```
 signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/lane/ss
 ```
 
-Without `--at wscale=1`, signoff also runs the doubled-wire variant. Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops every transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
+Without `--at wscale=1`, signoff also runs the doubled-wire variant.
+
+`make lane` runs exactly this command at tt into build/lane_tt. While signoff runs, it prints the bench's progress from the command log of the run folder (build/lane_tt/spec/lane/tt_wscale_1.0/command.log), then signoff's summary (kept in build/lane_tt.txt), the paths of the three eye diagrams and the lines in which the model and the lane give their CPU seconds. It exits with signoff's status, which is 0 when every row of the lane bench is met at tt. The run costs about 19 CPU minutes (199 CPU s of block decks and 935 CPU s for the three settings at tt in the CI run of revision 21f38b1).
+
+Every ngspice run of the lane holds a core slot and is stopped after 3600 CPU s, against the 300 to 400 CPU s that a setting takes. A run stopped at its limit fails the bench with a message that names the deck and the limit (see the README, Running). Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops every transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
 
 ## Deck
 
@@ -57,7 +61,7 @@ The far-end differential voltage is sampled at 40 phases a UI on the bench clock
 | supply_drift_pct | Difference of the mean current of the far-end termination's supply between the first and the last quarter of the compared window, over the first |
 | total_supply_drift_pct | The same for the slice's and the termination's supply together |
 | errors_sN, eye_mv_sN, pre_code_sN, main_code_sN, post_code_sN | Errors, eye height and codes of setting N (1 is the chosen one) |
-| model_eye_mv_sN, model_error_pct | The model's eye height of setting N, and the worst of the three |model − transistor| / transistor × 100 |
+| model_eye_mv_sN, model_error_pct | The model's eye height of setting N, and the worst |model − transistor| / transistor × 100 of the settings run (three with wscale 1, the chosen one otherwise) |
 | cpu_s_per_bit, cpu_s | CPU seconds of all the ngspice runs divided by the simulated UIs, and their sum |
 
 The cell's own setup and hold times are not subtracted from the rank 0 margins. The far-end termination carries about half of the tail current and none of the switching current of the clocks and the logic. The settling check therefore uses its supply, because the slice's supply moves by several percent with the data over a quarter of the window.
