@@ -218,7 +218,8 @@ def test_nonzero_exit_fails(tmp_path, monkeypatch):
 def test_runaway_run_is_stopped_at_its_cpu_limit(tmp_path, monkeypatch):
     print("lane: stand-in ngspice that spins past a CPU limit of 1 s")
     stand_in_ngspice(tmp_path, monkeypatch, "", 0)
-    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\nwhile :; do :; done\n")
+    (tmp_path / "bin" / "ngspice").write_text("#!/bin/sh\n[ \"$(ulimit -t)\" = unlimited ] && ulimit -t 20\n"
+                                              "while :; do :; done\n")
     monkeypatch.setattr(lane, "NGSPICE_CPU_S", 1)
     with pytest.raises(lane.LaneError, match="ngspice -b lane.sp was stopped by SIGXCPU at its CPU limit of 1 s"):
         lane.run_ngspice(tmp_path, "lane.sp")
