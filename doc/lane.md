@@ -209,4 +209,4 @@ Against the first row, the second row moved the far-end differential voltage by 
 
 ## Tests
 
-tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, and the model comparison in both orders. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, and that a second pause or an abort after it fails. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
+tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, and the model comparison in both orders. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, that a second pause or an abort after it fails, and that a run past its CPU limit or a missing ngspice fails. tests/test_make_lane.py runs `make lane` with a stand-in for signoff sim that writes a command log line by line, and checks that the progress, signoff's summary, the eyes and the CPU lines come out in that order, that signoff's exit status is the target's, and that a run that stops before its run folder exists fails without waiting. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
