@@ -114,7 +114,7 @@ Two commands do all the set-up on a fresh machine. To run the model and the tran
 make lane
 ```
 
-It runs `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt`, prints the bench's progress while it runs, and ends with signoff's summary, the paths of the eye diagrams and the CPU seconds of the model and the lane (about 19 CPU minutes in all). It exits with signoff's status, 0 when the lane meets every row of its bench at tt (doc/lane.md, Modes).
+It runs `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt`, prints the bench's progress while it runs, and ends with signoff's summary, the paths of the eye diagrams and the CPU seconds of the model and the lane (about 19 CPU minutes in all). It exits with signoff's status, 0 when the lane meets every row of its bench at tt (Lane bench, Modes).
 
 To pass the tests (the project's own tests beside `signoff run signoff/bastap.toml`, whole, with the tests' log printed when the sign-off ends and the sign-off's last line repeated after it):
 
