@@ -137,7 +137,7 @@ The simulations of the tests hold core slots too, and every simulator run of the
 | Test decks of the driver (ngspice) | 600 | up to about 40 |
 | Other test runs (model binary, line decks, Icarus) | 60 to 120 | up to about 6 |
 
-The lane's and the duty bench's costs are those of the CI run of revision 21f38b1 and of doc/lane.md and doc/duty.md. The others were measured at tt on a lightly loaded machine while the limits were set: the model bench by `signoff sim signoff/bastap.toml model --corner tt` on revision fe75d24 (build/lanework/model_tt, 101 CPU s of block decks and 2.0 for the binary), the logic bench and the word source check on revision 04eccd3 and fe75d24, one pair of sel2 study decks with that run's header, and the tests from pytest's durations on revision e424124.
+The lane's and the duty bench's costs are those of the CI run of revision 21f38b1 and of the lane and duty pages. The others were measured at tt on a lightly loaded machine while the limits were set: the model bench by `signoff sim signoff/bastap.toml model --corner tt` on revision fe75d24 (build/lanework/model_tt, 101 CPU s of block decks and 2.0 for the binary), the logic bench and the word source check by `signoff sim` at tt on revisions e424124 and fe75d24, one pair of sel2 study decks with the model run's header, and the tests from pytest's durations on revision e424124.
 
 Longer studies run outside CI, as make targets whose results are committed in doc/:
 
