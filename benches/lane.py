@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.cores import core_slots  # noqa: E402
+from benches.cores import CoreError, run_simulation  # noqa: E402
 from benches import measure  # noqa: E402
 from benches.flow import FlowError, launch_delay  # noqa: E402
 from benches.word_source_check import harness_text  # noqa: E402
@@ -54,6 +54,9 @@ SETTLED = 0.01
 
 PARALLEL_RUNS = 3
 TRIM_BITS = 7
+
+# CPU limit of one ngspice run, where a setting takes 300 to 400 CPU s
+NGSPICE_CPU_S = 3600
 
 # Solver tolerances of the operating point, and of the transient after its first picosecond
 # The looser transient tolerances fail the operating point of some settings at ss, where the
@@ -303,9 +306,12 @@ PAUSE = re.compile(r"^doAnalyses: [^\n]*\n\s*run simulation interrupted\n", re.M
 
 def run_ngspice(folder, deck_name):
     log = folder / (Path(deck_name).stem + ".log")
-    with core_slots(urgent=True), open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    try:
+        with open(log, "w") as output:
+            result = run_simulation(["ngspice", "-b", deck_name], NGSPICE_CPU_S, urgent=True, cwd=folder,
+                                    stdout=output, stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=str(ROOT)))
+    except CoreError as error:
+        raise LaneError(f"{error}; see {log}") from None
     text = log.read_text(errors="replace")
 
     # Read the log too, because ngspice can exit 0 after an aborted transient
@@ -513,7 +519,7 @@ def comparison_settings(chosen):
     return [dict(chosen)] + others[:2]
 
 
-def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model_error_pct"):
+def lane_figures(results, settings, cpu, uis, model_eyes=None):
     figures = dict(results[0][0])
     failures = list(results[0][1])
     for index, ((found, problems), taps) in enumerate(zip(results, settings), start=1):
@@ -537,7 +543,7 @@ def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model
                 continue
             errors.append(abs(model_eye - transistor) / transistor * 100)
         if errors:
-            figures[error_name] = max(errors)
+            figures["model_error_pct"] = max(errors)
     figures["cpu_s_per_bit"] = cpu / uis
     figures["cpu_s"] = cpu
     return figures, failures
@@ -580,15 +586,13 @@ def run_with_model(corner):
     print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}, "
           f"and the logic trimmed to code {trim}", flush=True)
 
-    # Run the chosen codes alone with scaled wires, and compare them with the model under their own name
-    error_name = "model_error_pct"
-    scale = wire_scale(corner)
-    if scale != 1:
-        print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run", flush=True)
+    # Run the chosen codes alone with scaled wires, so that model_error_pct then compares them alone
+    if wire_scale(corner) != 1:
+        print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run, "
+              "and model_error_pct compares them alone", flush=True)
         settings, eyes = settings[:1], eyes[:1]
-        error_name = "model_error_wires_doubled_pct" if scale == 2 else "model_error_wscale_pct"
     results, cpu, uis = run_lane(corner, settings, trim)
-    figures, failures = lane_figures(results, settings, cpu, uis, eyes, error_name)
+    figures, failures = lane_figures(results, settings, cpu, uis, eyes)
     figures["trim_code"] = trim
     return figures, failures
 
