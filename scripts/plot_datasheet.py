@@ -46,6 +46,13 @@ class PlotError(RuntimeError):
     pass
 
 
+def revision_text(revision):
+    """A git revision as given on the command line, refused unless it is a hash."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", revision or ""):
+        raise PlotError(f"'{revision}' is not a git revision (7 to 40 hex digits)")
+    return revision
+
+
 @dataclass(frozen=True)
 class TrimTrace:
     cycle: np.ndarray
@@ -154,21 +161,21 @@ def read_search_trace(path):
 # Checks against the benches' own figures
 
 
-def bench_folder(run, bench, corner):
-    """Folder of a bench at a corner with wires at 1 (tt in a whole run, tt_wscale_1.0 from --at wscale=1)."""
+def bench_folder(run, bench, corner, wscale=1):
+    """Folder of a bench at a corner and wire scale (tt in a whole run, tt_wscale_1.0 from --at wscale=1)."""
     place = Path(run) / "spec" / bench
     found = []
     for folder in sorted(place.glob(f"{corner}*")):
         if not folder.is_dir():
             continue
-        if folder.name == corner:
+        if folder.name == corner and wscale == 1:
             found.append(folder)
             continue
         match = re.fullmatch(rf"{re.escape(corner)}_wscale_([0-9.]+)", folder.name)
-        if match and re.fullmatch(r"\d+(\.\d*)?", match.group(1)) and float(match.group(1)) == 1:
+        if match and re.fullmatch(r"\d+(\.\d*)?", match.group(1)) and float(match.group(1)) == wscale:
             found.append(folder)
     if not found:
-        raise PlotError(f"no {bench} run at {corner} with wires at 1 in {place} "
+        raise PlotError(f"no {bench} run at {corner} with wires at {wscale:g} in {place} "
                         f"(run: signoff sim signoff/bastap.toml {bench} --corner {corner})")
     if len(found) > 1:
         raise PlotError(f"{len(found)} {bench} runs at {corner} in {place}: " + ", ".join(f.name for f in found))
@@ -266,11 +273,33 @@ def model_training(run, corner):
 # Plots
 
 
-def draw_eye(found, output):
+def eye_title(found, revision):
     figures = found["figures"]
-    title = (f"{found['corner']}, {codes_text(figures)}, transistors\n"
-             f"{figures['eye_height_mv']:.1f} mV, {figures['eye_width_ui']:.3f} UI, "
-             f"{figures['errors']:.0f} errors in {figures['bits']:.0f} bits\nrun {shown(found['folder'])}/s1")
+    return (f"{found['corner']}, {codes_text(figures)}, transistors\n"
+            f"{figures['eye_height_mv']:.1f} mV, {figures['eye_width_ui']:.3f} UI, "
+            f"{figures['errors']:.0f} errors in {figures['bits']:.0f} bits\n"
+            f"run {shown(found['folder'])}/s1, revision {revision}")
+
+
+def bathtub_title(curves, revision):
+    rj = {f"{curve['figures']['rj_ps']:g}" for curve in curves}
+    bits = {f"{curve['figures']['bits']:.0f}" for curve in curves}
+    parents = {curve["folder"].parent for curve in curves}
+    if len(curves) > 1 and len(parents) == 1:
+        folders = f"{shown(parents.pop())}/CORNER for " + ", ".join(curve["corner"] for curve in curves)
+    else:
+        folders = ", ".join(shown(curve["folder"]) for curve in curves)
+    return (f"Bathtub estimate from the model, {' or '.join(sorted(rj))} ps rms random jitter, "
+            f"{' or '.join(sorted(bits))} bits\nrun {folders}, revision {revision}")
+
+
+def training_title(found, revision):
+    return (f"Training in the model at {found['corner']}: duty loop in bring-up, then tap search\n"
+            f"run {shown(found['folder'])}/model, revision {revision}")
+
+
+def draw_eye(found, output, revision):
+    title = eye_title(found, revision)
     status = plot_eye.main([str(found["far_end"]), FAR_END, "--ui", str(lane.UI),
                             "--start", repr(float(found["start"])), "--count", str(lane.COMPARED_BITS),
                             "--phases", str(lane.PHASES), "--bits", str(found["sent"]), "--run", title,
@@ -279,7 +308,7 @@ def draw_eye(found, output):
         raise PlotError(f"the eye at {found['corner']} could not be drawn")
 
 
-def draw_bathtub(curves, output):
+def draw_bathtub(curves, output, revision):
     figure = Figure(figsize=(6, 4), dpi=100)
     axes = figure.add_subplot()
     phases = (np.arange(model_bench.PHASES) - model_bench.PHASES // 2) / model_bench.PHASES
@@ -294,15 +323,7 @@ def draw_bathtub(curves, output):
     axes.axhline(model_bench.TARGET_BER, color="black", lw=0.8, ls="--")
     axes.text(0, model_bench.TARGET_BER * 3, f"{model_bench.TARGET_BER:.0e}", fontsize=8, ha="center")
 
-    rj = {f"{curve['figures']['rj_ps']:g}" for curve in curves}
-    bits = {f"{curve['figures']['bits']:.0f}" for curve in curves}
-    parents = {curve["folder"].parent for curve in curves}
-    if len(curves) > 1 and len(parents) == 1:
-        folders = f"{shown(parents.pop())}/CORNER for " + ", ".join(curve["corner"] for curve in curves)
-    else:
-        folders = ", ".join(shown(curve["folder"]) for curve in curves)
-    axes.set_title(f"Bathtub estimate from the model, {' or '.join(sorted(rj))} ps rms random jitter, "
-                   f"{' or '.join(sorted(bits))} bits\nrun {folders}", fontsize=8)
+    axes.set_title(bathtub_title(curves, revision), fontsize=8)
     axes.set_ylim(BER_FLOOR, 1)
     axes.set_xlim(phases[0], phases[-1])
     axes.set_xlabel("sampling phase from the eye centre (UI)")
@@ -313,7 +334,7 @@ def draw_bathtub(curves, output):
     plot_eye.save(figure, output)
 
 
-def draw_training(found, output):
+def draw_training(found, output, revision):
     figures, trim, search = found["figures"], found["trim"], found["search"]
     figure = Figure(figsize=(6, 6.4), dpi=100)
     top, bottom = figure.subplots(2, 1, height_ratios=(1, 1.1))
@@ -369,8 +390,7 @@ def draw_training(found, output):
     bottom.set_ylabel("post code", fontsize=8)
     bottom.tick_params(labelsize=7)
 
-    figure.suptitle(f"Training in the model at {found['corner']}: duty loop in bring-up, then tap search\n"
-                    f"run {shown(found['folder'])}/model", fontsize=8)
+    figure.suptitle(training_title(found, revision), fontsize=8)
     figure.tight_layout()
     plot_eye.save(figure, output)
 
@@ -379,6 +399,8 @@ def parse(argv):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from a signoff run.")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "bastap",
                         help="signoff run folder, the one that holds spec/ (default build/signoff/bastap)")
+    parser.add_argument("--revision", required=True,
+                        help="git revision that the run was made on, written into every plot")
     parser.add_argument("--lane-run", type=Path, help="run folder of the lane, if not --run")
     parser.add_argument("--model-run", type=Path, help="run folder of the model bench, if not --run")
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS),
@@ -395,6 +417,8 @@ def main(argv=None):
     lane_run = args.lane_run or args.run
     model_run = args.model_run or args.run
     try:
+        revision = revision_text(args.revision)
+
         # Read and check every input before drawing anything
         eyes, curves, training = [], [], None
         if "eyes" in args.only:
@@ -413,13 +437,13 @@ def main(argv=None):
         # Draw
         args.output.mkdir(parents=True, exist_ok=True)
         for found in eyes:
-            draw_eye(found, args.output / f"eye_{found['corner']}.png")
+            draw_eye(found, args.output / f"eye_{found['corner']}.png", revision)
         if curves:
-            draw_bathtub(curves, args.output / "bathtub.png")
+            draw_bathtub(curves, args.output / "bathtub.png", revision)
             print(f"plot_datasheet: wrote {args.output / 'bathtub.png'}", flush=True)
         if training:
             path = args.output / f"training_{training['corner']}.png"
-            draw_training(training, path)
+            draw_training(training, path, revision)
             print(f"plot_datasheet: wrote {path}", flush=True)
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

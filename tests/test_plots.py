@@ -19,6 +19,7 @@ SEARCH_TRACE = CASES / "plot_search_trace.txt"
 
 PHASES = model_bench.PHASES
 MAX_PNG_BYTES = 100_000
+REVISION = "abc1234"
 
 
 def edited(tmp_path, source, old, new, name=None):
@@ -193,7 +194,7 @@ def lane_folder(run, corner, height_mv=100.0, width_ui=1.0):
 def test_eye_is_drawn_from_a_lane_run(tmp_path):
     print("eye from a synthetic lane run at tt")
     lane_folder(tmp_path / "run", "tt")
-    assert plots.main(["--run", str(tmp_path / "run"), "--corners", "tt", "--only", "eyes",
+    assert plots.main(["--revision", REVISION, "--run", str(tmp_path / "run"), "--corners", "tt", "--only", "eyes",
                        "--output", str(tmp_path / "img")]) == 0
     image = tmp_path / "img" / "eye_tt.png"
     assert image.is_file() and image.stat().st_size < MAX_PNG_BYTES
@@ -209,7 +210,7 @@ def test_eye_refuses_a_bad_lane_run(tmp_path, case):
     elif case == "no_sent_bits":
         (folder / "s1" / "sent.txt").unlink()
     corners = ["tt", "ss"] if case == "no_corner" else ["tt"]
-    assert plots.main(["--run", str(tmp_path / "run"), "--corners", *corners, "--only", "eyes",
+    assert plots.main(["--revision", REVISION, "--run", str(tmp_path / "run"), "--corners", *corners, "--only", "eyes",
                        "--output", str(tmp_path / "img")]) == 1
     assert not (tmp_path / "img" / "eye_tt.png").exists()
 
@@ -250,7 +251,7 @@ def test_bathtub_is_drawn_from_model_runs(tmp_path):
         assert curve["width"] == pytest.approx(1 - reach * sigma / 0.1, abs=1.5 / PHASES)
     assert curves[0]["width"] > curves[1]["width"] + 0.1
 
-    assert plots.main(["--run", str(run), "--corners", "tt", "ss", "--only", "bathtub",
+    assert plots.main(["--revision", REVISION, "--run", str(run), "--corners", "tt", "ss", "--only", "bathtub",
                        "--output", str(tmp_path / "img")]) == 0
     image = tmp_path / "img" / "bathtub.png"
     assert image.is_file() and image.stat().st_size < MAX_PNG_BYTES
@@ -274,7 +275,7 @@ def test_training_is_drawn_from_a_model_run(tmp_path):
     print("training trace from a synthetic model run")
     run = tmp_path / "run"
     model_folder(run, "tt", 2.0)
-    assert plots.main(["--run", str(run), "--only", "training", "--output", str(tmp_path / "img")]) == 0
+    assert plots.main(["--revision", REVISION, "--run", str(run), "--only", "training", "--output", str(tmp_path / "img")]) == 0
     image = tmp_path / "img" / "training_tt.png"
     assert image.is_file() and image.stat().st_size < MAX_PNG_BYTES
 
@@ -295,3 +296,44 @@ def test_training_refuses_a_bad_model_run(tmp_path, case):
         log.write_text(log.read_text().replace("post_code = 9", "post_code = 8"))
     with pytest.raises(plots.PlotError):
         plots.model_training(run, "tt")
+
+
+# Revision of the run in every plot
+
+
+def test_every_title_names_the_revision(tmp_path):
+    print("titles: the eye, the bathtub and the training trace carry the run's revision")
+    run = tmp_path / "run"
+    lane_folder(run, "tt")
+    model_folder(run, "tt", 2.0)
+    model_folder(run, "ss", 4.0)
+    eye = plots.eye_title(plots.lane_eye(run, "tt"), "1f2e3d4")
+    bathtub = plots.bathtub_title([plots.model_bathtub(run, corner) for corner in ("tt", "ss")], "1f2e3d4")
+    training = plots.training_title(plots.model_training(run, "tt"), "1f2e3d4")
+    for title in (eye, bathtub, training):
+        assert title.endswith("revision 1f2e3d4")
+    assert "spec/lane/tt/s1" in eye and "transistors" in eye
+    assert "spec/model/CORNER for tt, ss" in bathtub and "from the model" in bathtub
+    assert "spec/model/tt/model" in training and "in the model" in training
+
+
+@pytest.mark.parametrize("revision", ["", "HEAD", "abc12", "abc1234-dirty", "ABC1234"])
+def test_plots_refuse_a_missing_or_garbled_revision(tmp_path, revision):
+    print(f"revision: '{revision}' is refused")
+    lane_folder(tmp_path / "run", "tt")
+    assert plots.main(["--revision", revision, "--run", str(tmp_path / "run"), "--corners", "tt",
+                       "--only", "eyes", "--output", str(tmp_path / "img")]) == 1
+    assert not (tmp_path / "img" / "eye_tt.png").exists()
+    with pytest.raises(SystemExit):
+        plots.main(["--run", str(tmp_path / "run"), "--corners", "tt", "--only", "eyes",
+                    "--output", str(tmp_path / "img")])
+
+
+def test_bench_folder_takes_doubled_wires_by_scale(tmp_path):
+    print("bench folder: ss_wscale_2 is the doubled-wire run, ss the run at wires 1")
+    for name in ("ss", "ss_wscale_2"):
+        (tmp_path / "spec" / "lane" / name).mkdir(parents=True)
+    assert plots.bench_folder(tmp_path, "lane", "ss").name == "ss"
+    assert plots.bench_folder(tmp_path, "lane", "ss", wscale=2).name == "ss_wscale_2"
+    with pytest.raises(plots.PlotError):
+        plots.bench_folder(tmp_path, "lane", "tt", wscale=2)
