@@ -75,7 +75,8 @@ XSPICE_TRTOL = 7
 START_OPTIONS = ["rshunt=1e9 gmin=1e-10", "rshunt=1e8 gmin=1e-10"]
 
 SPICE = ROOT / "spice"
-SAVED = ["v(rxp)", "v(rxn)", "v(wck)", "i(vdd)", "i(vrx)"] + [f"v(d{bit})" for bit in range(WORD_BITS)]
+SAVED = (["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(wck)", "i(vdd)", "i(vrx)"]
+         + [f"v(d{bit})" for bit in range(WORD_BITS)])
 
 
 class LaneError(RuntimeError):
@@ -409,6 +410,8 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
         "energy_pj": energy * 1e12,
         "rank0_setup_ps": setup * 1e12,
         "rank0_hold_ps": hold * 1e12,
+        "latency_ui": measure.word_latency(edges[STARTUP_WORDS - 1:], data_edges, sent, t,
+                                           waves["v(txp)"] - waves["v(txn)"], UI) / UI,
         "sample_phase_ui": found.eye.phase / PHASES,
         "supply_drift_pct": drift.fraction * 100,
         "total_supply_drift_pct": total.fraction * 100,

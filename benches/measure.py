@@ -431,3 +431,63 @@ def setup_hold(clock_edges, data_edges):
     worst_hold = int(np.argmin(holds))
     return Margins(float(setups[worst_setup]), float(holds[worst_hold]),
                    float(edges[worst_setup]), float(edges[worst_hold]), int(edges.size))
+
+
+def word_launches(clock_edges, data_edges):
+    """Median data edge between each pair of clock edges, the time that each word leaves."""
+    clock = np.asarray(clock_edges, dtype=float)
+    data = np.sort(np.asarray(data_edges, dtype=float))
+    if clock.ndim != 1 or clock.size < 2 or np.any(np.diff(clock) <= 0):
+        raise ValueError("clock edges must be at least two increasing times")
+    launches = []
+    for start, stop in zip(clock[:-1], clock[1:]):
+        inside = data[(data > start) & (data < stop)]
+        if inside.size == 0:
+            raise ValueError(f"no data edge between the clock edges at {start:.6e} and {stop:.6e}")
+        launches.append(float(np.median(inside)))
+    return np.array(launches)
+
+
+def word_latency(clock_edges, data_edges, bits, t, v, ui, share=0.9):
+    """Delay from each word's launch to the zero crossing of v at the start of each of its bits.
+
+    clock_edges[k] and clock_edges[k + 1] bracket the launch of word k, which holds bits
+    k * width to (k + 1) * width - 1, the first of them sent first.
+    """
+    bits = _bit_array(bits, "bits")
+    launches = word_launches(clock_edges, data_edges)
+    if bits.size % launches.size:
+        raise ValueError(f"{bits.size} bits do not split into {launches.size} words")
+    width = bits.size // launches.size
+    starts = np.repeat(launches, width) + np.tile(np.arange(width), launches.size) * ui
+
+    # Pair every crossing with every bit edge of its direction
+    delays, owners = [], []
+    for direction, level in (("rising", 1), ("falling", 0)):
+        crossings = crossing_times(t, v, 0.0, direction)
+        edges = np.flatnonzero((bits[1:] != bits[:-1]) & (bits[1:] == level)) + 1
+        if crossings.size == 0 or edges.size == 0:
+            continue
+        pairs = crossings[:, None] - starts[edges][None, :]
+        delays.append(pairs[pairs > 0])
+        owners.append(np.broadcast_to(crossings[:, None], pairs.shape)[pairs > 0])
+    if not delays:
+        raise ValueError("v does not cross zero at any bit edge")
+    delays, owners = np.concatenate(delays), np.concatenate(owners)
+
+    # Take the delay that the most crossings share
+    ordered = np.sort(delays)
+    counts = np.searchsorted(ordered, ordered + ui / 4) - np.searchsorted(ordered, ordered - ui / 4)
+    best = ordered[int(np.argmax(counts))]
+    matched = np.abs(delays - best) < ui / 4
+    delay = float(np.mean(delays[matched]))
+
+    # Every crossing inside the span of the bits must sit at that delay
+    span = (owners > starts[0] + delay - ui / 2) & (owners < starts[-1] + delay + ui / 2)
+    inside = np.unique(owners[span])
+    if inside.size < 8:
+        raise ValueError(f"only {inside.size} crossings of v fall within the bits' span")
+    if np.unique(owners[matched & span]).size < share * inside.size:
+        raise ValueError(f"only {np.unique(owners[matched & span]).size} of {inside.size} crossings sit at "
+                         f"one delay from their bits, so v does not carry the bits")
+    return delay

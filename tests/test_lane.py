@@ -61,6 +61,7 @@ def synthetic(sent_override=None, invert=False, current=(1e-3, 0.5e-3), stop=STO
     differential = ramp_wave(t, boundaries, symbols, EDGE)
     waves["v(rxp)"] = VDD - 0.1 + differential / 2
     waves["v(rxn)"] = VDD - 0.1 - differential / 2
+    waves["v(txp)"], waves["v(txn)"] = waves["v(rxp)"], waves["v(rxn)"]
 
     waves["i(vdd)"] = np.full_like(t, -current[0])
     waves["i(vrx)"] = np.full_like(t, -current[1])
@@ -81,6 +82,9 @@ def test_clean_lane_has_no_errors_and_the_known_eye():
     # Edges of 10 ps cross zero 5 ps after each boundary, so the eye is 40 ps wide less nothing
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
     assert figures["supply_drift_pct"] == pytest.approx(0, abs=1e-9)
+
+    # Word k leaves D at LAUNCH after edge k and its first bit crosses a word period and LATENCY after that edge
+    assert figures["latency_ui"] == pytest.approx((lane.WORD_PERIOD + LATENCY - LAUNCH) / lane.UI, abs=0.01)
 
 
 def test_energy_counts_both_supplies():

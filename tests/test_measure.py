@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.measure import (align_bits, crossing_times, energy_per_bit, eye_metrics,  # noqa: E402
                            phase_eye, prbs_violations, read_wrdata, resample, sample_phases, setup_hold,
-                           supply_drift)
+                           supply_drift, word_latency)
 
 UI = 40e-12
 
@@ -402,3 +402,58 @@ def test_prbs_violations_find_a_flipped_bit():
     assert prbs_violations(bits)[0] == 150
     with pytest.raises(ValueError):
         prbs_violations(bits[:5])
+
+
+# latency from the word's launch to the pad
+
+WORD_BITS = 32
+WORD_PERIOD = WORD_BITS * UI
+
+
+def launched_words(words, launch, latency_ui, invert=False):
+    """Clock edges, data edges and a pad waveform whose bits trail each word's launch by latency_ui."""
+    bits = prbs7(words * WORD_BITS)
+    clock = 0.1e-9 + np.arange(words + 1) * WORD_PERIOD
+    data = []
+    previous = np.zeros(WORD_BITS, dtype=np.int8)
+    for k in range(words):
+        word = bits[k * WORD_BITS:(k + 1) * WORD_BITS]
+        changed = np.flatnonzero(word != previous)
+        data += [clock[k] + launch] * changed.size
+        previous = word
+    pad_bits = np.concatenate((np.zeros(64, dtype=np.int8), bits, np.zeros(8, dtype=np.int8)))
+    offset = clock[0] + launch + latency_ui * UI - 64 * UI
+    levels = np.where(pad_bits == 1, -0.1 if invert else 0.1, 0.1 if invert else -0.1)
+    t, v = nrz(pad_bits, levels, 12e-12, points=8)
+    return clock, np.array(data), bits, t + offset, v
+
+
+def test_latency_of_a_known_delay():
+    print("latency: the pad trails each word's launch by 37.3 UI")
+    clock, data, bits, t, v = launched_words(8, 300e-12, 37.3)
+    assert word_latency(clock, data, bits, t, v, UI) / UI == pytest.approx(37.3, abs=0.01)
+
+
+def test_latency_follows_the_launch_and_takes_edges_in_any_order():
+    print("latency: a later launch shortens it by as much, and shuffled data edges change nothing")
+    clock, data, bits, t, v = launched_words(8, 300e-12, 37.3)
+    base = word_latency(clock, data, bits, t, v, UI)
+    later = word_latency(clock, data + 100e-12, bits, t, v, UI)
+    assert base - later == pytest.approx(100e-12, abs=0.2e-12)
+    shuffled = np.random.default_rng(3).permutation(data)
+    assert word_latency(clock, shuffled, bits, t, v, UI) == pytest.approx(base, abs=1e-15)
+
+
+def test_latency_refuses_an_inverted_pad_and_bad_input():
+    print("latency: an inverted pad, a word without a launch and bits that do not fill the words all fail")
+    clock, data, bits, t, v = launched_words(8, 300e-12, 37.3, invert=True)
+    with pytest.raises(ValueError, match="does not carry the bits"):
+        word_latency(clock, data, bits, t, v, UI)
+    clock, data, bits, t, v = launched_words(8, 300e-12, 37.3)
+    quiet = data[(data < clock[3]) | (data > clock[4])]
+    with pytest.raises(ValueError, match="no data edge"):
+        word_latency(clock, quiet, bits, t, v, UI)
+    with pytest.raises(ValueError, match="do not split"):
+        word_latency(clock, data, bits[:-1], t, v, UI)
+    with pytest.raises(ValueError, match="does not cross"):
+        word_latency(clock, data, bits, t, np.full_like(v, 0.1), UI)
