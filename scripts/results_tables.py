@@ -337,6 +337,31 @@ COST = [
      blank],
 ]
 
+MODEL = [
+    ["Chosen codes (pre / main / post)",
+     *every(lambda c: joined(*(figure("model", f"{tap}_code", c, 0) for tap in ("pre", "main", "post")))),
+     joined(*(figure("lane", f"{tap}_code", "ss", 0, scale=2) for tap in ("pre", "main", "post")))],
+    ["eye_height_mv (at least 35)", *every(lambda c: row("model_eye_height", c, 2)),
+     figure("lane", "model_eye_mv_s1", "ss", 2, scale=2)],
+    ["eye_width_ui", *every(lambda c: figure("model", "eye_width_ui", c, 3)), blank],
+    ["bathtub_width_ui at 1e-12 (estimate)", *every(lambda c: row("bathtub_width", c, 3)), blank],
+    ["noise_mv, and the driver's share (driver_noise_mv)",
+     *every(lambda c: joined(figure("model", "noise_mv", c, 3), figure("model", "driver_noise_mv", c, 3))), blank],
+    ["trim_step_ps", *every(lambda c: figure("model", "trim_step_ps", c, 3)), blank],
+    ["mismatch_code64_ps (the replica's view) / ckd_mismatch_code64_ps",
+     *every(lambda c: joined(figure("model", "mismatch_code64_ps", c, 3),
+                             figure("model", "ckd_mismatch_code64_ps", c, 3))), blank],
+    ["replica_skew_ps", *every(lambda c: figure("model", "replica_skew_ps", c, 3)), blank],
+    ["Lock codes (SWAP clear / set) and trim code",
+     *every(lambda c: joined(joined(figure("model", "lock_code_clear", c, 0), figure("model", "lock_code_set", c, 0)),
+                             figure("model", "trim_code", c, 0), separator=", ")),
+     lambda run: f"{fixed(run.figure('lane', 'trim_code', 'ss', 2), 0)} (trim)"],
+    ["UI mismatch after both locks (ui_mismatch_ps)", *every(lambda c: figure("model", "ui_mismatch_ps", c, 3, "ps")),
+     blank],
+    ["Pulse record (UI)", *every(lambda c: figure("model", "pulse_record_ui", c, 0)), blank],
+    ["Bits in the eye", *every(lambda c: figure("model", "bits", c, 0)), blank],
+]
+
 TABLES = {
     "results": (["Figure (limit)", "tt", "ss", "ff", "Source", "Bench"], RESULTS),
     "logic": (["Figure (limit)", "Value", "Source", "Bench"], LOGIC),
@@ -345,11 +370,13 @@ TABLES = {
     "wires": (["Figure (limit)", "Corner", "Wires at 1", "Wires doubled", "Source", "Bench"], WIRES),
     "bringup": (["Bring-up in the model", "tt", "ss", "ff"], BRINGUP),
     "cost": (["Bench", "tt", "ss", "ff", "ss, wires doubled"], COST),
+    "model": (["Figure", "tt", "ss", "ff", "ss, wires doubled"], MODEL),
 }
 
 PAGES = {
     "README.md": ("results", "cost"),
     "doc/datasheet.md": ("results", "logic", "settings", "wires", "bringup"),
+    "doc/model.md": ("model",),
 }
 
 
