@@ -48,82 +48,138 @@ The logic (bastap_logic) runs on WCK with a synchronous active-low reset and a r
 |---|---|---|---|
 | 0 | CTRL | [0] enable, [1] start, [3:2] pattern (0 fixed word, 1 PRBS7, 2 PRBS31, 3 clock) | PRBS7 |
 | 1 | TAPS | [2:0] pre, [7:3] main, [11:8] post | 2, 20, 8 |
-| 2 | DCC | [6:0] code, [7] manual, [8] swap, [9] locked, [10] fail | code 64 |
-| 3 | STATUS | [2:0] state, [3] timeout (a DCC or TAPS time-out in this bring-up), [4] tap_error, [5] dcc_fail, [6] dcc_locked, [13:7] and [20:14] the two lock codes, [23:21] the step whose time-out fired first (2 DCC, 3 TAPS, 0 for none) | 0 |
+| 2 | DCC | [6:0] manual code, [7] manual, [8] manual swap, [9] locked, [10] fail | code 64 |
+| 3 | STATUS | Read only, see below | 0x4000_0000 |
 | 4 | WORD | [31:0] fixed word | 0 |
 
-A TAPS write of more than 32 units (8 mA) in all is refused, and STATUS.tap_error is set. doc/logic.md gives every field and the loop's rules.
+A TAPS write of more than 32 units (8 mA) in all is refused, and STATUS.tap_error is set. The Logic page gives every field and the loop's rules.
+
+### STATUS
+
+| Bits | Field | Meaning |
+|---|---|---|
+| [2:0] | state | Sequencer step: 0 RESET, 1 SETTLE, 2 DCC, 3 TAPS, 4 MISSION. Codes 5 to 7 are never used. |
+| [3] | timeout | A DCC or TAPS time-out fired in this bring-up |
+| [4] | tap_error | The last TAPS write was refused |
+| [5] | dcc_fail | A lock railed, or the two locks railed at opposite ends |
+| [6] | dcc_locked | Both locks ended without a fail |
+| [13:7] | lock_clear | Lock code with SWAP clear |
+| [20:14] | lock_set | Lock code with SWAP set |
+| [23:21] | timeout_state | The step whose time-out fired first (2 DCC, 3 TAPS, 0 none) |
+| [30:24] | trim | Trim code applied on the TRIM pins |
+| [31] | swap | SWAP applied on its pin |
+
+To read the applied trim, read STATUS and take bits [30:24]. In MISSION after a good lock it is the rounded mean of lock_clear and lock_set, with swap clear. After a fail it is the rail code or 64, and with DCC.manual set it is the manual code. DCC[6:0] reads back the manual code that was written, not the applied one. At reset STATUS reads 0x4000_0000 (trim 64, every other field 0).
+
+### Register port timing
+
+The host runs on WCK, which the slice drives at 781.25 MHz (1280 ps). The logic's flow times the port against these constraints at the logic's clock pin, with 10 ps of clock uncertainty and a 5 % derate.
+
+| Port | Direction | Constraint against the rising edge of WCK |
+|---|---|---|
+| rst_n, reg_write, reg_addr[2:0], reg_wdata[31:0] | in | Launched by the host on WCK, valid at most 256 ps after the edge (input delay 256 ps max, 0 min) |
+| reg_rdata[31:0] | out | Captured by the host on the next edge. The read port must leave 256 ps before it (output delay 256 ps max, 0 min). |
+
+A write takes effect on the first rising edge of WCK with reg_write asserted. The read data is a multiplexer of the address and the registers, so an address launched on one edge is read on the next. Reset is synchronous and must be held for at least one edge of WCK. The Logic flow page gives the slack of these paths at the kit's library corners.
 
 ## Bring-up
 
 Bring-up starts when CTRL.enable and CTRL.start are written together, and ends in MISSION in every case, so that software reads the flags.
 
-| Step | What happens | Length |
-|---|---|---|
-| RESET | Flags and lock codes cleared, trim at 64 with SWAP clear | 4 cycles, no time-out |
-| SETTLE | The driver bias and the dividers settle | 64 cycles (82 ns), no time-out |
-| DCC | The clock pattern is sent, and the duty loop locks with SWAP clear and then with SWAP set and applies the mean of the two codes | until both locks end. Time-out 4096 cycles (5.24 µs), after which trim 64 with SWAP clear and DCC.fail |
-| TAPS | Waits for an accepted TAPS write made since the start (one in an earlier step counts), then 64 cycles for the bias to settle on its new load | time-out 4096 cycles without a write, after which the reset taps 2, 20, 8 are applied |
-| MISSION | CTRL.pattern is sent with the applied codes | until stopped |
+| Step | Code | What happens | Length |
+|---|---|---|---|
+| RESET | 0 | Flags and lock codes cleared, trim at 64 with SWAP clear | 4 cycles, no time-out |
+| SETTLE | 1 | The driver bias and the dividers settle | 64 cycles (82 ns), no time-out |
+| DCC | 2 | The clock pattern is sent, and the duty loop locks with SWAP clear and then with SWAP set and applies the mean of the two codes | until both locks end. Time-out 4096 cycles (5.24 µs), after which trim 64 with SWAP clear and DCC.fail |
+| TAPS | 3 | Waits for an accepted TAPS write made since the start (one in an earlier step counts), then 64 cycles for the bias to settle on its new load | time-out 4096 cycles without a write, after which the reset taps 2, 20, 8 are applied |
+| MISSION | 4 | CTRL.pattern is sent with the applied codes | until stopped |
 
-The loop waits 16 cycles after each trim step, takes a majority of three decisions and steps by one code, and a lock ends at its second reversal. A lock that sits at a rail and still asks to go further for eight steps sets DCC.fail and keeps the rail code. When the two locks rail at opposite ends the detector is taken as stuck, and the loop applies code 64 with DCC.fail. A time-out sets STATUS.timeout and goes on with the safe setting. The tap codes are chosen by a search on the model (every legal setting, 2815 in all) and written through TAPS while the sequencer waits in TAPS. The training trace below shows one bring-up and the search at tt.
+The loop waits 16 cycles after each trim step, takes a majority of three decisions and steps by one code, and a lock ends at its second reversal. A lock that sits at a rail and still asks to go further for eight steps sets DCC.fail and keeps the rail code. When the two locks rail at opposite ends the detector is taken as stuck, and the loop applies code 64 with DCC.fail. A time-out sets STATUS.timeout and goes on with the safe setting. The tap codes are chosen by a search on the model (every legal setting, 2815 in all) and written through TAPS while the sequencer waits in TAPS. To bring the slice up, you write CTRL with enable and start, poll STATUS until state reads 3, write TAPS, and poll until state reads 4. The longest bring-up that the time-outs allow is 4 + 64 + 4096 + 4096 cycles, about 10.6 µs.
+
+### Lock time
+
+The table gives one bring-up of the model at each corner, from the model's training trace in the sign-off run. The model writes its taps 16 cycles after it reads the TAPS step, so the time to MISSION includes that wait and the 64 cycles of bias settling.
+
+<!-- begin table bringup: to be generated by scripts/results_tables.py from the next CI run; do not edit -->
+This table is written by `make tables` from the model's training traces of the next CI run.
+<!-- end table bringup -->
+
+The logic bench gives the same steps around its linear duty path model, with the corner's trim step and untrimmed error (RTL in Icarus, `signoff sim signoff/bastap.toml logic --corner tt --out build/d/logic` on revision 04eccd3). In its cases bring_up_tt, bring_up_ss and bring_up_ff the duty loop took 496, 287 and 705 cycles (0.63, 0.37 and 0.90 µs), and MISSION came 631, 422 and 840 cycles (0.81, 0.54 and 1.08 µs) after the start, with a host that writes TAPS as soon as it reads the TAPS step.
+
+### Tap writes in MISSION
+
+The logic takes a TAPS write in MISSION and applies it on the next cycle, but the driver does not change its taps without a disturbance. Each tail unit that turns on charges its 24 fF gate capacitor from the bias line, so VB sags and every tap loses current. At the main tap's major carry (main 15 to 16) the output stays below 90 % of its swing for 12 to 17 ns (transistors, study run on revision 7767260, failure note "Tail bias disturbed by a code change"). Expect a burst of errors after any tap write in MISSION, and write new taps only while the link can take errors. Hitless tap writes are not built yet and are listed in signoff/pending (driver_tap_write_dip).
+
+## Output
+
+A 1 on D drives TXP above TXN. Bit 0 of D is sent first. Every lane run checks this, because the lane bench fails when the far end carries the sent bits inverted, and the channel model does not invert. In the driver, MAIN high pulls TXN low (FFE output driver, Ports).
+
+The driver is a CML stage that sinks its tail current from a pad terminated with 50 Ω to VDD on each side. It is specified into a DC-coupled receiver with 50 Ω to VDD per side, as in the benches, and no other termination was run. The tail current divides between the two sides, so the common mode is VDD less 12.5 Ω times the tail current. The driver bench at tt with the lane's codes (pre 1, main 22, post 9) and PRBS7 gave 7.88 mA of tail current and 3.94 mA through the on-chip terminations, a common mode of 0.602 V (transistors, `signoff sim signoff/bastap.toml driver --corner tt --at wscale=1 --out build/d/driver` on revision 04eccd3). The lowest single-ended pad voltage in the same run was 0.492 V, with main 31 alone. The common mode's ripple under data is not measured by any kept bench.
+
+The latency from D to the pad is the time from a word's launch at the D pins (the 50 % crossing of its bits) to the zero crossing of TXP − TXN that starts its first bit. The lane prints it as latency_ui, and the Results table below gives it at every corner. Add the logic's launch delay after WCK (same table) for the latency from the edge of WCK that launches the word. LATENCY_STUDY
+
+## Reference clock
+
+The only reference clock run so far is the bench clock of the lane and duty benches. CKP and CKN swing from 0 to VDD per side, exactly complementary, at 12.5 GHz with a 50 % duty cycle, with 10 ps edges (20 to 80 %) and each through 50 Ω. It carries no jitter, and ngspice's devices add no noise in transient.
+
+The duty tolerance of the slice is not characterised yet. A duty bench run with the high time of the input clock 4 ps longer or shorter than half its period (a 55/45 clock) railed both locks at ff and set DCC.fail, and left -3.75 ps of UI mismatch at +4 ps (Design review, Review of the standing specification). A 55/45 clock therefore fails bring-up at ff. The trim's range at ff is also short of its aim (Open items).
+
+The jitter that the slice accepts is not characterised either. The bathtub estimate assumes 0.3 ps rms of random jitter at the far end, beside the far-end noise that the model states, and no other jitter than the ISI and duty mismatch in the model's waveform. A reference clock that adds more jitter at the pad leaves less width than the bathtub shows. The clock path also has memory at ss, where an input edge moved by 2 ps moves the same CKD edge by 2.52 ps and the next by -1.08 ps (listed in signoff/pending as clock_path_memory_ss).
 
 ## Results
 
-Every figure in this section comes from the CI run of revision 21f38b1 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml` whole), unless a row says otherwise. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise.
+The tables in this section are written by scripts/results_tables.py (`make tables`) from a whole sign-off run, the CI run of `bash .ci/run` on a clean clone, and each names the run and its revision in its first line. Transistor figures come from the schematic netlists of the leaf cells with junction areas and no layout. Each lane run compares 128 bits of PRBS7, which proves no low error rate, and ngspice's devices are silent in transient, so the transistor eyes carry no noise. The README's Results give the judgement of every row.
 
-| Figure (limit) | tt | ss | ff | Source | Bench |
-|---|---|---|---|---|---|
-| PRBS7 errors through the channel (0) | 0 of 128 | 0 of 128 | 0 of 128 | transistors | lane |
-| Far-end eye height, chosen taps, at the logic's trim code (at least 35 mV at ss) | 89.1 mV | 87.8 mV | 86.9 mV | transistors | lane |
-| Far-end eye width, chosen taps (at least 0.35 UI at ss) | 0.887 UI | 0.869 UI | 0.889 UI | transistors | lane |
-| Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.300 pJ/bit | 0.270 pJ/bit | 0.332 pJ/bit | transistors | lane |
-| Output return loss to 6.25 GHz (at least 10 dB) | 13.3 dB | 12.3 dB | 14.1 dB | transistors | driver |
-| Post-cursor de-emphasis range (at least 8 dB at ss) | 22.9 dB | 22.2 dB | 23.1 dB | transistors | driver |
-| Odd/even UI mismatch after duty trim, worst of 16 seeds (at most 3 ps) | 1.34 ps | 2.85 ps | 0.85 ps | transistors with threshold mismatch | duty |
-| Odd/even UI mismatch untrimmed, worst of 16 seeds (reported) | 3.75 ps | 7.85 ps | 2.70 ps | transistors with threshold mismatch | duty |
-| Pulse width distortion at the pad after trim, worst of 16 seeds (reported) | 0.76 ps | 1.30 ps | 0.53 ps | transistors with threshold mismatch | duty |
-| Model eye height against the transistors, worst of three settings (at most 20 %) | 3.4 % | 2.7 % | 2.7 % | model and transistors | lane |
-| Model eye height against the transistors, every wire doubled (project row, at most 20 % at ss) | | 2.1 % | | model and transistors | lane |
-| Model far-end eye height, chosen taps (at least 35 mV) | 90.4 mV | 89.9 mV | 88.0 mV | model | model |
-| Bathtub width at 1e-12 (stretch, estimate) | 0.772 UI | 0.774 UI | 0.769 UI | model | model |
-| Channel loss at 12.5 GHz between 50 Ω ports (13.5 to 14.5 dB) | 14.0 dB | 14.0 dB | 14.0 dB | model of the board | channel |
-| DCC_UP sign errors at ±10 ps, SWAP clear and set (0) | 0 | 0 | 0 | transistors | detector |
-| Rank 0 setup / hold at the slice's pins, with the flow's launch delays (plan: at least 15 ps) | 352 / 286 ps | 57 / 582 ps | 504 / 136 ps | transistors | lane |
-| Driver swing, PRBS7 (reported) | 378 mVppd | 378 mVppd | 368 mVppd | transistors | driver |
-| VB / tail gate ripple under PRBS7, peak to peak (reported) | 0.50 / 2.45 mV | 0.34 / 2.04 mV | 0.61 / 2.55 mV | transistors | driver |
-| Duty trim code that the logic found on the model, held on the lane's TRIM pins | 67 | 66 | 67 | model | model, lane |
+<!-- begin table results: to be generated by scripts/results_tables.py from the next CI run; do not edit -->
+This table is written by `make tables` from the next CI run. Until then the README's Results give the figures of the CI run of revision 21f38b1.
+<!-- end table results -->
 
-The bathtub assumes 0.3 ps rms random jitter and far-end noise of 0.558, 0.568 and 0.551 mV rms at tt, ss and ff (the driver's noise from a .noise run and 0.5 mV rms at the receiver), and no other jitter than the ISI and duty mismatch in the model's waveform. It is an estimate over 232 to 241 bits, not a measured error rate. The transistor lane holds TRIM at the trim code in the last row, with SWAP clear, as the logic applies it in MISSION.
+The bathtub assumes 0.3 ps rms random jitter and the far-end noise that the model prints (the driver's noise from a .noise run and 0.5 mV rms at the receiver), and no other jitter than the ISI and duty mismatch in the model's waveform. It is an estimate over the model's bits, not a measured error rate. The transistor lane holds TRIM at the trim code in the table, with SWAP clear, as the logic applies it in MISSION. Rank 0's margins are taken at the slice's pins with the word launched at the flow's clock-to-output, from flow/launch_delay.txt.
 
 ### Logic
 
-| Figure (limit) | Value | Source | Bench |
-|---|---|---|---|
-| Logic bench failures, unreachable case included (0) | 0 of 71 cases | RTL in Icarus around the real-number duty path | logic |
-| Unknown outputs after reset (0) | 0 | RTL in Icarus | logic |
-| Violations after detailed routing (0) | 0 | routed logic | flow |
-| Worst setup slack at the slow library corner, 5 % derate (at least 0) | 33.9 ps | routed logic, extracted wires | flow |
-| Worst hold slack at the fast library corner, 5 % derate (at least 0) | 11.4 ps | routed logic, extracted wires | flow |
-| Word clock-to-output, earliest and latest bit, slow library | 266.9 to 567.9 ps | routed logic, extracted wires | flow |
-| Word clock-to-output, earliest and latest bit, fast library | 134.8 to 283.5 ps | routed logic, extracted wires | flow |
-| Logic power at 781.25 MHz, typical library, vectorless | 720 µW | routed logic, extracted wires | flow |
+<!-- begin table logic: to be generated by scripts/results_tables.py from the next CI run; do not edit -->
+This table is written by `make tables` from the logic and flow benches of the next CI run.
+<!-- end table logic -->
 
-The kit's slow library is characterised at 0.63 V and 100 °C and its fast one at 0.77 V and 25 °C, so neither is one of the slice's corners. The lane launches the word 552, 268 and 119 ps after WCK at ss, tt and ff: the latest bit at the slow library, the midpoint at the typical library and the earliest bit at the fast library, each less the word source's own 16 ps (doc/flow.md).
+The kit's slow library is characterised at 0.63 V and 100 °C and its fast one at 0.77 V and 25 °C, so neither is one of the slice's corners. The lane launches the word at the latest bit of the slow library at ss, the midpoint at the typical library at tt and the earliest bit of the fast library at ff, each less the word source's own 16 ps (Logic flow, Launch delays for the lane).
 
 ### FFE settings
 
-The model chose pre 1, main 22, post 9 at tt and ff and pre 2, main 21, post 9 at ss. The lane runs those codes and two other settings and compares each eye height with the model's.
+The lane runs the model's chosen codes and two other settings, and compares each transistor eye height with the model's.
+
+<!-- begin table settings: to be generated by scripts/results_tables.py from the next CI run; do not edit -->
+Until `make tables` is run on the next CI run, this table holds the figures of the CI run of revision 21f38b1, copied by hand.
 
 | Setting (pre, main, post) | tt transistors / model | ss transistors / model | ff transistors / model |
 |---|---|---|---|
-| Chosen | 88.5 / 90.7 mV | 86.7 / 89.3 mV | 86.8 / 88.5 mV |
-| 0, 22, 10 | 85.9 / 90.0 mV | 83.5 / 88.0 mV | 84.5 / 87.7 mV |
-| 2, 20, 8 | 83.9 / 85.3 mV | 81.0 / 84.3 mV | 82.1 / 83.4 mV |
+| chosen (1, 22, 9 at tt and ff, 2, 21, 9 at ss) | 89.1 / 90.4 mV | 87.8 / 89.9 mV | 86.9 / 88.0 mV |
+| 0, 22, 10 | 86.6 / 89.6 mV | 85.2 / 87.5 mV | 84.8 / 87.1 mV |
+| 2, 20, 8 | 85.0 / 85.6 mV | 82.9 / 82.8 mV | 82.6 / 83.3 mV |
+<!-- end table settings -->
 
 ## Doubled wires
 
-With every wire load doubled, the lane at ss in the same CI run makes no error in 128 bits at the codes that the model chooses there (1, 21, 10) and trim code 65, with an eye of 82.7 mV and 0.919 UI, against 87.8 mV and 0.869 UI with normal wires. The model reads 84.4 mV, 2.1 % high (project row, at most 20 %). The driver keeps 12.9, 11.9 and 13.6 dB of return loss at tt, ss and ff. The block testbenches were run at wscale 1 and 2 by `make wires` on revisions 14b2f7b and ff28e37, before the launch delays came from the flow (doc/wires_doubled.md). The margins that move most are below, each the worst over tt, ss and ff, from transistors.
+In the doubled-wire variant every wire load is doubled. The lane runs it at ss with the codes and the trim that the model finds with doubled wires, and the driver at every corner.
+
+<!-- begin table wires: to be generated by scripts/results_tables.py from the next CI run; do not edit -->
+Until `make tables` is run on the next CI run, this table holds the figures of the CI run of revision 21f38b1, copied by hand.
+
+| Figure (limit) | Corner | Wires at 1 | Wires doubled | Source | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors through the channel (0) | ss | 0 of 128 | 0 of 128 | transistors | lane |
+| Far-end eye height, chosen taps (at least 35 mV) | ss | 87.8 mV | 82.7 mV | transistors | lane |
+| Far-end eye width, chosen taps (at least 0.35 UI) | ss | 0.869 UI | 0.919 UI | transistors | lane |
+| Model eye height at the chosen taps | ss | 89.9 mV | 84.4 mV | model | lane |
+| Model eye height against the transistors (at most 20 %) | ss | 2.7 % | 2.1 % | model and transistors | lane |
+| Chosen taps (pre, main, post) | ss | 2, 21, 9 | 1, 21, 10 | model | lane |
+| Duty trim code on the lane's TRIM pins | ss | 66 | 65 | model | lane |
+| Output return loss to 6.25 GHz (at least 10 dB) | tt | 13.3 dB | 12.9 dB | transistors | driver |
+| Output return loss to 6.25 GHz (at least 10 dB) | ss | 12.3 dB | 11.9 dB | transistors | driver |
+| Output return loss to 6.25 GHz (at least 10 dB) | ff | 14.1 dB | 13.6 dB | transistors | driver |
+<!-- end table wires -->
+
+The block testbenches were run at wscale 1 and 2 by `make wires` on revisions 14b2f7b and ff28e37, before the launch delays came from the flow (Doubled wires page). The margins that move most are below, each the worst over tt, ss and ff, from transistors.
 
 | Figure (limit or aim) | Wires at 1 | Wires at 2 | Run |
 |---|---|---|---|
@@ -133,12 +189,10 @@ With every wire load doubled, the lane at ss in the same CI run makes no error i
 | Largest duty trim step (at most 0.4 ps) | 0.38 ps (ss) | 1.53 ps (ss), missed | make wires, ff28e37 |
 | ffe_delay entry setup / hold (at least 15 ps) | 44 / 25 ps | 44 / 24 ps | make wires, ff28e37 |
 | Rank 2 settle margin (at least 15 ps) | 32.4 ps (ss) | 26.5 ps (ss) | make wires, ff28e37 |
-| Return loss (at least 10 dB) | 12.3 dB (ss) | 11.9 dB (ss) | the CI run above |
-| Far-end eye at ss (at least 35 mV) | 87.8 mV | 82.7 mV | the CI run above |
 
 ## Crossed corners
 
-Each block's shortest testbench also runs at the crossings that the ranges allow: ss at -40 °C, ff at 0.665 V and 125 °C, and ss and ff with R and C moved against the process (`make corners`, doc/corners.md, revisions 14b2f7b and 418ae0d, transistors). Every block works at every crossed corner with two exceptions.
+Each block's shortest testbench also runs at the crossings that the ranges allow: ss at -40 °C, ff at 0.665 V and 125 °C, and ss and ff with R and C moved against the process (`make corners`, Crossed corners page, revisions 14b2f7b and 418ae0d, transistors). Every block works at every crossed corner with two exceptions.
 
 | Testbench | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|
@@ -181,7 +235,7 @@ You can rerun the benches and the table with `make power LANE_RUN=FOLDER LOGIC_P
 
 ## Plots
 
-The plots are made by committed scripts: scripts/plot_channel.py from the channel model, and scripts/plot_datasheet.py (`make plots`) from the lane and model folders of a signoff run. The eyes, the bathtub and the training trace below come from the CI run named above.
+The plots are drawn by committed scripts: scripts/plot_channel.py from the channel model, and scripts/plot_datasheet.py (`make plots PLOTS_REVISION=REV`) from the lane and model folders of a sign-off run. Each eye, bathtub and training plot names the run folder, its revision and whether it comes from transistors or the model in its title. The images committed now were drawn before the titles carried a revision, from the CI run that the README's Results name, and `make plots` on the next CI run replaces them.
 
 ![Channel loss and pulse response](img/channel_loss.png)
 
@@ -197,4 +251,4 @@ The plots are made by committed scripts: scripts/plot_channel.py from the channe
 
 ## Open items
 
-The rows of the specification are met at every corner. signoff/pending lists what is not met yet: the duty trim's range at ff (±5.1 ps against ±8 ps) and its step with doubled wires at ss (1.53 ps against 0.4 ps), the rank 3 crossing at ss with doubled wires (14.7 ps against 15 ps), the return loss aim of 14 dB (12.3 dB at ss), the duty testbench's stop at ss with R and C 10 % low, the duty testbench's CPU time a seed, and the CI run's time and CPU time. Three margins of the analog blocks are open and not built yet: the duty row judged at |mean| + 3σ with every tap on, a tap write in MISSION that collapses the output for 12 to 17 ns at the major carry, and the memory of the clock path at ss.
+The rows of the specification were met at every corner in the last CI run (README, Results). signoff/pending lists what is not met yet: the duty trim's range at ff (±5.1 ps against ±8 ps) and its step with doubled wires at ss (1.53 ps against 0.4 ps), the rank 3 crossing at ss with doubled wires (14.7 ps against 15 ps), the return loss aim of 14 dB, the duty testbench's stop at ss with R and C 10 % low, the duty testbench's CPU time a seed, and the CI run's time and CPU time. Three margins of the analog blocks are open and not built yet: the duty row judged at |mean| + 3σ with every tap on, a tap write in MISSION that collapses the output for 12 to 17 ns at the major carry, and the memory of the clock path at ss. The reference clock's duty and jitter tolerance are not characterised, and a 55/45 clock fails bring-up at ff (Reference clock).

@@ -210,7 +210,7 @@ How the crossing came to this design, attempt by attempt, is recorded in the fai
 
 ### Lane and duty
 
-The transistor lane runs this stage behind the real serializer and in front of the real driver. In the CI run of revision 6dd0c82 (datasheet, Results) it makes no error in 128 bits of PRBS7 at tt, ss and ff, and none at ss with doubled wires, where the far-end eye is 71.6 mV and 0.857 UI at the codes 1, 22, 9. The duty bench in the same run, with threshold mismatch on ck_delay and the four selectors, gives a worst trimmed UI mismatch of 1.34, 2.85 and 0.85 ps over 16 seeds at tt, ss and ff (duty page). These runs were not repeated here.
+The transistor lane runs this stage behind the real serializer and in front of the real driver, and the duty bench runs it with threshold mismatch on ck_delay and the four selectors. The datasheet's Results and Doubled wires tables give their errors, eyes and trimmed UI mismatch from the last CI run.
 
 ## Not yet run
 

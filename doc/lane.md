@@ -77,31 +77,11 @@ Each setting's folder keeps lane.sp, lane.log, the waveforms (lane.dat, far_end.
 
 ## Results
 
-Every figure below comes from transistors (the schematic netlists of the leaf cells with junction areas, no layout), in the lane bench of the CI run of revision 14b2f7b (`bash .ci/run` on a clean clone, which runs `signoff run signoff/bastap.toml`, folders build/signoff/bastap/spec/lane/CORNER). The model (benches/model_bench.py) chose the codes at each corner. Setting 2 is pre 0, main 22, post 10 and setting 3 the first cut, pre 2, main 20, post 8.
+The lane's figures from the last CI run are in the datasheet's tables, written by scripts/results_tables.py from the sign-off run: errors, eye height and width, energy, rank 0's margins, the launch delay, latency_ui, the chosen codes and trim code in Results, each setting's transistor and model eye in FFE settings, the doubled-wire run in Doubled wires, and cpu_s_per_bit and cpu_s in the README's Simulation cost. With every wire load doubled at ss the lane compares the chosen codes alone, and those rows are reported and gate nothing.
 
-| Figure | tt | ss | ff | ss, wscale=2 |
-|---|---|---|---|---|
-| errors (of bits) | 0 of 128 | 0 of 128 | 0 of 128 | 0 of 128 |
-| eye_height_mv | 88.4 | 86.7 | 87.0 | 71.6 |
-| eye_width_ui | 0.884 | 0.863 | 0.888 | 0.857 |
-| energy_pj | 0.300 | 0.270 | 0.332 | 0.280 |
-| rank0_setup_ps / rank0_hold_ps | 473 / 167 | 321 / 317 | 544 / 96 | 311 / 323 |
-| supply_drift_pct (chosen codes) | 0.30 | 0.38 | 0.25 | 0.39 |
-| supply_drift_pct of the other settings | 0.32 / 0.29 | 0.41 / 0.36 | 0.27 / 0.24 | not run |
-| chosen codes (pre, main, post) | 1, 22, 9 | 2, 21, 9 | 1, 22, 9 | 1, 22, 9 |
-| eye_mv_s1 / s2 / s3 | 88.4 / 85.8 / 83.9 | 86.7 / 83.6 / 81.0 | 87.0 / 84.7 / 82.3 | 71.6 |
-| model_eye_mv_s1 / s2 / s3 | 90.7 / 90.0 / 85.3 | 89.3 / 88.0 / 84.3 | 88.5 / 87.7 / 83.4 | not compared |
-| model_error_pct | 4.8 | 5.3 | 3.5 | not compared |
-| cpu_s_per_bit | 1.26 | 1.33 | 1.40 | 1.30 |
-| CPU s of the ngspice runs (cpu_s) | 984 | 1039 | 1091 | 339 |
+supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt in the CI run of revision 14b2f7b, with no trend), so supply_drift_pct has read up to 0.94 % at tt in earlier runs. The slice's and the termination's supplies together (total_supply_drift_pct) move more, because the switching current of the clocks and the logic follows the data, and that figure is reported only.
 
-With every wire load doubled at ss the lane compares the chosen codes alone. The doubled-wire rows are reported and gate nothing, and all of them are met.
-
-The rank 0 margins are those of the word source's launch (120, 270 and 565 ps at ff, tt and ss, from the logic's flow, flow/launch_delay.txt) against the transistor WCK. The figures in the table above were taken with the former assumed launch delays of 80, 150 and 300 ps, and the datasheet gives the margins with the flow's delays. supply_drift_pct is not a pure settling figure. The termination's current also moves with the data by a few tenths of a percent from one 32-bit quarter to the next (3.91 to 3.95 mA over 0.64 ns windows at tt, with no trend), so supply_drift_pct has read up to 0.94 % at tt in earlier runs. The slice's and the termination's supplies together (total_supply_drift_pct) moved by 0.61, 0.17 and 0.89 % at tt, ss and ff (0.04 % at ss with doubled wires) in the run above, because the switching current of the clocks and the logic follows the data. That figure is reported only.
-
-![Far-end eye at tt](img/eye_tt.png)
-
-The eye above is the chosen setting (s1/eye.png) of the lane at tt in the CI run of revision 14b2f7b (`bash .ci/run` on a clean clone), copied to doc/img/eye_tt.png.
+The eye of the chosen setting is left in each run as s1/eye.png, and the datasheet's Plots show the eyes that scripts/plot_datasheet.py draws from the CI run, each titled with its run and revision.
 
 ## Simulation cost
 
@@ -114,7 +94,7 @@ The deck keeps the 1.5 ps maximum step and the start from the operating point, a
 
 ### Whole lane
 
-The table compares the runs of the results above (before) with the deck as it is now, both from `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1 --out FOLDER` on transistors. The counters are those of setting 1. The differences compare each setting's far-end differential voltage and WCK crossings with the same setting of the run before, from 1 ns to the end of the run.
+The table compares the lane runs of the CI run of revision 14b2f7b (before) with the deck as it is now, both from `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1 --out FOLDER` on transistors. The counters are those of setting 1. The differences compare each setting's far-end differential voltage and WCK crossings with the same setting of the run before, from 1 ns to the end of the run.
 
 | Figure | tt before | tt now | ss before | ss now | ff before | ff now |
 |---|---|---|---|---|---|---|
