@@ -28,7 +28,7 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - The lane launched D with no clock latency. d_cosim switches D as WCK crosses the bridge threshold, and one kit buffer adds about 18 ps at ff, which was the whole hold margin at rank 0. The lane tested a race that the chip does not have and never the setup side.
      - Costs margin, false errors at ff
      - The lane delays D by the logic's launch delay and prints the rank 0 setup and hold margins. The delays were assumed at 80, 150 and 300 ps at ff, tt and ss, and now come from the word's clock-to-output in the logic's flow (119, 268 and 552 ps, flow/launch_delay.txt, doc/flow.md).
-     - The lane at tt, ss and ff (rank0_setup_ps, rank0_hold_ps), and the flow bench's clock-to-output. Results below.
+     - The lane at tt, ss and ff (rank0_setup_ps, rank0_hold_ps, in the datasheet's Results), and the flow bench's clock-to-output. Results below.
    * - 4
      - The duty replica turned its own rise and fall skew and the StrongARM offset into duty error, 1.2 to 2.5 ps plus about 2 ps at ss, which PRBS data never sees.
      - Blocks duty_mismatch_trimmed at ss
@@ -43,7 +43,7 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - The duty budget came to 3.4 to 4.2 ps when recomputed. Sixty fins a side give a 3 sigma offset of 16.4 mV, and the trim step at ss is about twice its ff value.
      - Costs margin
      - The swapped double lock, the two RC sections and a sixth trim bit that holds the ss step at 0.4 ps bring the budget to about 2.0 ps. The trim later took a seventh bit (R3).
-     - The duty bench reports the lock codes and the trimmed mismatch. It meets the limit at every corner, 1.26, 2.27 and 1.02 ps worst of 16 seeds at tt, ss and ff. Each selector's A-path against B-path clock delay, a term that the budget did not carry, makes most of what remains (1.21 ps standard deviation at ss). The dcc_range bench measures the seven-bit trim at CKD (clock generator page).
+     - The duty bench reports the lock codes and the trimmed mismatch. Its worst of 16 seeds at each corner is the duty row of the datasheet's Results. Each selector's A-path against B-path clock delay, a term that the budget did not carry, makes most of what remains (1.21 ps standard deviation at ss). The dcc_range bench measures the seven-bit trim at CKD (clock generator page).
    * - 7
      - The model's driver pulse was taken into the pad alone. Without the line's 50 ohm the pad pole at ss falls from 30.7 to 14.6 GHz, and the model's eye came out 26 to 32 % low.
      - Blocks model_agreement at ss
@@ -95,12 +95,12 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - The duty replica could not reach the delayed clock. On CK the loop would trim CK and leave ck_delay's own odd/even error (1.0 to 2.2 ps) in the taps.
      - Blocks duty_mismatch_trimmed
      - The replica sel2 sits inside ffe_delay on the CKD and CKBD wire of the tap selectors. ffe_delay takes SWAP and brings out DY and DYB.
-     - The duty bench at tt, ss and ff with threshold mismatch (duty page). It shows a remaining term that the replica does not share, each selector's A-path against B-path clock delay, which leaves at most 2.27 ps at ss over 16 seeds.
+     - The duty bench at tt, ss and ff with threshold mismatch (duty page). It shows a remaining term that the replica does not share, each selector's A-path against B-path clock delay, which sets most of the trimmed mismatch in the datasheet's Results.
    * - R2
      - The planned rank 3 fix cannot restore 15 ps at ss with wires doubled. The B slot's L1E setup is -7.9 ps there.
      - Blocks wires_doubled_errors, costs margin
      - Rank 3's B slot must arrive at least 18 ps earlier at ss with wires doubled, with the ff hold kept at 15 ps. Rank 3 (mux2_tspc) now switches its four output edges at equal strength with no fight between its branches, the divider's output buffer drives C2 harder, latch_hr is twice as wide, and ck_delay's first stage carries 7 fF, so CKD comes 4.1 ps later. The L1E output arrives 18.2 ps earlier at ss with wires doubled.
-     - The crossing bench at tt, ss and ff, each with wires at 1 and 2 (``make review``, results below, and the doubled-wire page). With the fix alone the worst setup was 15.6 ps at ss with wires doubled and the worst hold 18.9 ps at ff (ffe_delay page). The larger sel2 of the duty rebalance then loaded CKD and the latch outputs, and on revision 14b2f7b the L1E setup at ss with wires doubled is 14.7 ps, 0.3 ps short of 15 ps, with no bit out of order (listed in signoff/pending). The lane at ss with wires doubled makes no error in 128 bits, with a 71.6 mV eye (README).
+     - The crossing bench at tt, ss and ff, each with wires at 1 and 2 (``make review``, results below, and the doubled-wire page). With the fix alone the worst setup was 15.6 ps at ss with wires doubled and the worst hold 18.9 ps at ff (ffe_delay page). The larger sel2 of the duty rebalance then loaded CKD and the latch outputs, and on revision 14b2f7b the L1E setup at ss with wires doubled is 14.7 ps, 0.3 ps short of 15 ps, with no bit out of order (listed in signoff/pending). The lane at ss with wires doubled is in the datasheet's Doubled wires table.
    * - R3
      - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
      - Costs margin, false fail flags
@@ -110,7 +110,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - The lane was measured while the tail bias was still settling, so energy read 19 to 27 % low and the eye was read on a growing signal.
      - False figures on energy and eye height
      - The lane starts from an operating point of the slice taken in the same run and fails when the far-end termination's mean current moves by more than 1 % between the first and last quarters of its window. The logic's SETTLE step covers the bias time constant.
-     - supply_drift_pct at every corner and setting, 0.38 to 0.71 % (lane page), and a test on a ramping synthetic current.
+     - supply_drift_pct at every corner and setting, which fails the lane above 1 % (lane page, Measurements), and a test on a ramping synthetic current.
    * - L2
      - The lane read the eye height at the eye's edge (38.6 mV at ss against 49.5 mV at the centre of the same waveform).
      - False figure on eye height
@@ -125,7 +125,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - No device carries junction geometry, which could add up to about 90 fF a side at the pad.
      - Could block return_loss
      - Junction area and perimeter from one rule per fin on every device, and output pairs no larger than the tail current needs. The rule (918 nm² and 68 nm a fin, from the fin pitch and the contacted gate pitch) is written once in the device symbols, and the output pairs went from 192 to 96 fins a unit.
-     - The junction bench reads one fin's drain capacitance with and without the rule (42.5 and 11.3 aF at tt, junctions page). The driver bench gives the return loss at every corner and with wires doubled (README and FFE driver page). The 14 dB aim is not reached at ss, where the pad and termination alone leave 14.6 dB (signoff/pending, return_loss_aim).
+     - The junction bench reads one fin's drain capacitance with and without the rule (42.5 and 11.3 aF at tt, junctions page). The driver bench gives the return loss at every corner and with wires doubled (datasheet, Results and Doubled wires). The 14 dB aim is not reached at ss, where the pad and termination alone leave 14.6 dB (signoff/pending, return_loss_aim).
    * - L5
      - Slow and cold is not covered, where the main tail node dips to 0.126 V under PRBS7.
      - Costs margin
@@ -140,7 +140,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - Data disturbs the bias line by 4.3 mV peak to peak.
      - Costs margin
      - Local decoupling on the tail gate nets. Every tail unit carries 24 fF (cscale) on its gate, and the bias filter went from 10 to 5 kΩ so that a code step still settles within the bring-up's wait. A tap write in MISSION does not settle so fast (T3 below).
-     - The driver bench runs 127 bits of PRBS7 at the lane's codes and prints vb_ripple_mv and tail_gate_ripple_mv at every corner and with wires doubled (README, FFE driver page).
+     - The driver bench runs 127 bits of PRBS7 at the lane's codes and prints vb_ripple_mv and tail_gate_ripple_mv at every corner and with wires doubled (datasheet, Results, and FFE driver page).
 
 Review of the trained slice
 ---------------------------
@@ -160,7 +160,7 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
      - The lane held TRIM at 64 with SWAP clear and dropped the trim code that the logic found on the model, so every lane ran untrimmed while the model's eye was taken at its trimmed residual.
      - model_agreement compared unlike cases
      - The lane's TRIM pins carry the logic's trim code from the model at the same corner and wscale (the mean of its two locks), and the lane prints trim_code. ``--codes`` runs the model for the code unless ``--trim`` gives one.
-     - tests/test_lane.py sets codes 73, 60, 0 and 127 on the TRIM pins with the top's pins in both orders, and codes out of range fail. The lane at every corner prints trim_code (the README gives the codes of the last CI run).
+     - tests/test_lane.py sets codes 73, 60, 0 and 127 on the TRIM pins with the top's pins in both orders, and codes out of range fail. The lane at every corner prints trim_code (datasheet, Results).
    * - T2
      - The duty row passes by count, not at 3σ. At ss the 16 seeds give \|mean\| + 3σ of 4.06 ps against 3 ps, and the bench runs the main tap alone.
      - The binding duty row fails for a few percent of parts
