@@ -167,7 +167,7 @@ No behavioural stand-in, ideal switch, delay or amplifier sits in or between the
 | doc/lane.md | The lane bench, its measurements and its simulation cost |
 | doc/junctions.md | Source and drain junction rule on every device, and its capacitance per fin |
 | doc/flow.md | The logic's flow: configuration, constraints, slack, clock-to-output and the lane's launch delays |
-| doc/datasheet.md | Datasheet: ports, registers, bring-up, results at every corner, doubled wires, crossed corners, power budget and plots |
+| doc/datasheet.md | Datasheet: ports, registers and their timing, bring-up and lock time, output polarity, common mode and latency, reference clock, results at every corner, doubled wires, crossed corners, power budget and plots |
 | doc/corners.md | Crossed corners, written by `make corners` |
 | doc/wires_doubled.md | Every block bench with wires at 1 and 2, side by side, written by `make wires` |
 | doc/design_review.rst | Design reviews of the plan and of the first lane, with the runs that cover each finding |
