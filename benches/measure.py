@@ -434,18 +434,23 @@ def setup_hold(clock_edges, data_edges):
 
 
 def word_launches(clock_edges, data_edges):
-    """Median data edge between each pair of clock edges, the time that each word leaves."""
+    """Time that each word leaves, one typical launch delay after the clock edge before it.
+
+    The delay is the median over the words of their median data edge. A word equal to the
+    one before it has no data edge and takes the same delay.
+    """
     clock = np.asarray(clock_edges, dtype=float)
     data = np.sort(np.asarray(data_edges, dtype=float))
     if clock.ndim != 1 or clock.size < 2 or np.any(np.diff(clock) <= 0):
         raise ValueError("clock edges must be at least two increasing times")
-    launches = []
+    delays = []
     for start, stop in zip(clock[:-1], clock[1:]):
         inside = data[(data > start) & (data < stop)]
-        if inside.size == 0:
-            raise ValueError(f"no data edge between the clock edges at {start:.6e} and {stop:.6e}")
-        launches.append(float(np.median(inside)))
-    return np.array(launches)
+        if inside.size:
+            delays.append(float(np.median(inside)) - start)
+    if not delays:
+        raise ValueError(f"no data edge between the clock edges from {clock[0]:.6e} to {clock[-1]:.6e}")
+    return clock[:-1] + float(np.median(delays))
 
 
 def word_latency(clock_edges, data_edges, bits, t, v, ui, share=0.9):

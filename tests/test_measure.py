@@ -435,7 +435,7 @@ def test_latency_of_a_known_delay():
 
 
 def test_latency_follows_the_launch_and_takes_edges_in_any_order():
-    print("latency: a later launch shortens it by as much, and shuffled data edges change nothing")
+    print("latency: a later launch shortens it by as much, and shuffled or missing data edges change nothing")
     clock, data, bits, t, v = launched_words(8, 300e-12, 37.3)
     base = word_latency(clock, data, bits, t, v, UI)
     later = word_latency(clock, data + 100e-12, bits, t, v, UI)
@@ -443,16 +443,19 @@ def test_latency_follows_the_launch_and_takes_edges_in_any_order():
     shuffled = np.random.default_rng(3).permutation(data)
     assert word_latency(clock, shuffled, bits, t, v, UI) == pytest.approx(base, abs=1e-15)
 
+    # A word equal to the one before has no data edge and takes the others' launch delay
+    quiet = data[(data < clock[3]) | (data > clock[4])]
+    assert word_latency(clock, quiet, bits, t, v, UI) == pytest.approx(base, abs=1e-15)
+
 
 def test_latency_refuses_an_inverted_pad_and_bad_input():
-    print("latency: an inverted pad, a word without a launch and bits that do not fill the words all fail")
+    print("latency: an inverted pad, no data edge and bits that do not fill the words all fail")
     clock, data, bits, t, v = launched_words(8, 300e-12, 37.3, invert=True)
     with pytest.raises(ValueError, match="does not carry the bits"):
         word_latency(clock, data, bits, t, v, UI)
     clock, data, bits, t, v = launched_words(8, 300e-12, 37.3)
-    quiet = data[(data < clock[3]) | (data > clock[4])]
     with pytest.raises(ValueError, match="no data edge"):
-        word_latency(clock, quiet, bits, t, v, UI)
+        word_latency(clock, data[data > clock[-1]], bits, t, v, UI)
     with pytest.raises(ValueError, match="do not split"):
         word_latency(clock, data, bits[:-1], t, v, UI)
     with pytest.raises(ValueError, match="does not cross"):
