@@ -116,7 +116,9 @@ A 1 on D drives TXP above TXN. Bit 0 of D is sent first. Every lane run checks t
 
 The driver is a CML stage that sinks its tail current from a pad terminated with 50 Ω to VDD on each side. It is specified into a DC-coupled receiver with 50 Ω to VDD per side, as in the benches, and no other termination was run. The tail current divides between the two sides, so the common mode is VDD less 12.5 Ω times the tail current. The driver bench at tt with the lane's codes (pre 1, main 22, post 9) and PRBS7 gave 7.88 mA of tail current and 3.94 mA through the on-chip terminations, a common mode of 0.602 V (transistors, `signoff sim signoff/bastap.toml driver --corner tt --at wscale=1 --out build/d/driver` on revision 04eccd3). The lowest single-ended pad voltage in the same run was 0.492 V, with main 31 alone. The common mode's ripple under data is not measured by any kept bench.
 
-The latency from D to the pad is the time from a word's launch at the D pins (the 50 % crossing of its bits) to the zero crossing of TXP − TXN that starts its first bit. The lane prints it as latency_ui, and the Results table below gives it at every corner. Add the logic's launch delay after WCK (same table) for the latency from the edge of WCK that launches the word. LATENCY_STUDY
+The latency from D to the pad is the time from a word's launch at the D pins (the 50 % crossing of its bits) to the zero crossing of TXP − TXN that starts its first bit. The lane prints it as latency_ui, and the Results table below gives it at every corner. Add the logic's launch delay after WCK (same table) for the latency from the edge of WCK that launches the word.
+
+One transistor lane has measured it so far, at tt with the chosen codes (pre 1, main 22, post 9) and trim code 67, in `signoff sim signoff/bastap.toml lane_chosen --corner tt --at wscale=1 --out build/d/lane_chosen` on revision 8dbd768. That run stopped in the first version of the measurement, on a word equal to the one before it, so its saved waveform was measured again with the measurement of revision b431c27 (no new simulation). The first bit of each word crossed at the pad 28.37 UI (1.135 ns) after the word's launch at D, and the launch came 286 ps after WCK rose, so the latency from the edge of WCK is 35.5 UI (1.42 ns). The same waveform gave 0 errors in 128 bits, an eye of 89.1 mV and 0.887 UI and rank 0 margins of 352 and 286 ps, and a mean common mode at the pad of 0.599 V.
 
 ## Reference clock
 
