@@ -61,7 +61,7 @@ A TAPS write of more than 32 units (8 mA) in all is refused, and STATUS.tap_erro
 | [2:0] | state | Sequencer step: 0 RESET, 1 SETTLE, 2 DCC, 3 TAPS, 4 MISSION. Codes 5 to 7 are never used. |
 | [3] | timeout | A DCC or TAPS time-out fired in this bring-up |
 | [4] | tap_error | The last TAPS write was refused |
-| [5] | dcc_fail | A lock railed, or the two locks railed at opposite ends |
+| [5] | dcc_fail | A lock railed, the two locks railed at opposite ends, or DCC timed out |
 | [6] | dcc_locked | Both locks ended without a fail |
 | [13:7] | lock_clear | Lock code with SWAP clear |
 | [20:14] | lock_set | Lock code with SWAP set |
@@ -80,7 +80,7 @@ The host runs on WCK, which the slice drives at 781.25 MHz (1280 ps). The logic'
 | rst_n, reg_write, reg_addr[2:0], reg_wdata[31:0] | in | Launched by the host on WCK, valid at most 256 ps after the edge (input delay 256 ps max, 0 min) |
 | reg_rdata[31:0] | out | Captured by the host on the next edge. The read port must leave 256 ps before it (output delay 256 ps max, 0 min). |
 
-A write takes effect on the first rising edge of WCK with reg_write asserted. The read data is a multiplexer of the address and the registers, so an address launched on one edge is read on the next. Reset is synchronous and must be held for at least one edge of WCK. The Logic flow page gives the slack of these paths at the kit's library corners.
+A write takes effect on the first rising edge of WCK with reg_write asserted. The read data is a multiplexer of the address and the registers, so an address launched on one edge is read on the next. Reset is synchronous, so WCK must run while rst_n is held low. The reset test holds it for three edges. The Logic flow page gives the slack of these paths at the kit's library corners.
 
 ## Bring-up
 
@@ -94,7 +94,7 @@ Bring-up starts when CTRL.enable and CTRL.start are written together, and ends i
 | TAPS | 3 | Waits for an accepted TAPS write made since the start (one in an earlier step counts), then 64 cycles for the bias to settle on its new load | time-out 4096 cycles without a write, after which the reset taps 2, 20, 8 are applied |
 | MISSION | 4 | CTRL.pattern is sent with the applied codes | until stopped |
 
-The loop waits 16 cycles after each trim step, takes a majority of three decisions and steps by one code, and a lock ends at its second reversal. A lock that sits at a rail and still asks to go further for eight steps sets DCC.fail and keeps the rail code. When the two locks rail at opposite ends the detector is taken as stuck, and the loop applies code 64 with DCC.fail. A time-out sets STATUS.timeout and goes on with the safe setting. The tap codes are chosen by a search on the model (every legal setting, 2815 in all) and written through TAPS while the sequencer waits in TAPS. To bring the slice up, you write CTRL with enable and start, poll STATUS until state reads 3, write TAPS, and poll until state reads 4. The longest bring-up that the time-outs allow is 4 + 64 + 4096 + 4096 cycles, about 10.6 µs.
+The loop waits 16 cycles after each trim step, takes a majority of three decisions and steps by one code, and a lock ends at its second reversal. A lock that sits at a rail and still asks to go further for eight steps sets DCC.fail and keeps the rail code. When the two locks rail at opposite ends the detector is taken as stuck, and the loop applies code 64 with DCC.fail. A time-out sets STATUS.timeout and goes on with the safe setting. The tap codes are chosen by a search on the model (every legal setting, 2815 in all) and written through TAPS while the sequencer waits in TAPS. To bring the slice up, you write CTRL with enable and start, poll STATUS until state reads 3, write TAPS, and poll until state reads 4. The time-outs bound a bring-up to about 8,330 cycles (10.7 µs): 4 in RESET, 64 in SETTLE, at most 4096 in DCC and, in TAPS, a write just before its 4096-cycle time-out followed by 64 cycles of settling.
 
 ### Lock time
 
@@ -124,7 +124,7 @@ One transistor lane has measured it so far, at tt with the chosen codes (pre 1, 
 
 The only reference clock run so far is the bench clock of the lane and duty benches. CKP and CKN swing from 0 to VDD per side, exactly complementary, at 12.5 GHz with a 50 % duty cycle, with 10 ps edges (20 to 80 %) and each through 50 Ω. It carries no jitter, and ngspice's devices add no noise in transient.
 
-The duty tolerance of the slice is not characterised yet. A duty bench run with the high time of the input clock 4 ps longer or shorter than half its period (a 55/45 clock) railed both locks at ff and set DCC.fail, and left -3.75 ps of UI mismatch at +4 ps (Design review, Review of the standing specification). A 55/45 clock therefore fails bring-up at ff. The trim's range at ff is also short of its aim (Open items).
+The duty tolerance of the slice is not characterised yet. A duty bench run with the high time of the input clock 4 ps longer or shorter than half its period (a 55/45 clock) railed both locks at ff and set DCC.fail, and left -3.75 ps of UI mismatch at +4 ps (Design review of the plan, Review of the standing specification). A 55/45 clock therefore fails bring-up at ff. The trim's range at ff is also short of its aim (Open items).
 
 The jitter that the slice accepts is not characterised either. The bathtub estimate assumes 0.3 ps rms of random jitter at the far end, beside the far-end noise that the model states, and no other jitter than the ISI and duty mismatch in the model's waveform. A reference clock that adds more jitter at the pad leaves less width than the bathtub shows. The clock path also has memory at ss, where an input edge moved by 2 ps moves the same CKD edge by 2.52 ps and the next by -1.08 ps (listed in signoff/pending as clock_path_memory_ss).
 
