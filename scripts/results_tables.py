@@ -239,6 +239,15 @@ RESULTS = [
      *every(lambda c: row("channel_loss", c, 1, "dB")), "model of the board", "channel"],
     ["DCC_UP sign errors at ±10 ps, SWAP clear and set (0)",
      *every(lambda c: row("detector_sign", c, 0)), "transistors", "detector"],
+    ["Logic bench failures, unreachable case included (0)",
+     lambda run: f"{fixed(run.row('logic_bench', 'tt'), 0)} of {run.count('logic', CASE_LINE, 'tt')} cases", blank,
+     blank, "RTL in Icarus around the real-number duty path", "logic"],
+    ["Unknown outputs after reset (0)", row("logic_reset", "tt", 0), blank, blank, "RTL in Icarus", "logic"],
+    ["Violations after detailed routing (0)", row("flow_route", "tt", 0), blank, blank, "routed logic", "flow"],
+    ["Worst setup slack at the slow library corner, 5 % derate (at least 0)",
+     row("flow_setup_slack", "tt", 1, "ps", factor=1000), blank, blank, "routed logic, extracted wires", "flow"],
+    ["Worst hold slack at the fast library corner, 5 % derate (at least 0)",
+     row("flow_hold_slack", "tt", 1, "ps", factor=1000), blank, blank, "routed logic, extracted wires", "flow"],
     ["Rank 0 setup / hold at the slice's pins (plan: at least 15 ps)",
      *every(lambda c: joined(figure("lane", "rank0_setup_ps", c, 0), figure("lane", "rank0_hold_ps", c, 0),
                              unit="ps")), "transistors", "lane"],
@@ -257,15 +266,6 @@ RESULTS = [
 ]
 
 LOGIC = [
-    ["Logic bench failures, unreachable case included (0)",
-     lambda run: f"{fixed(run.row('logic_bench', 'tt'), 0)} of {run.count('logic', CASE_LINE, 'tt')} cases",
-     "RTL in Icarus around the real-number duty path", "logic"],
-    ["Unknown outputs after reset (0)", row("logic_reset", "tt", 0), "RTL in Icarus", "logic"],
-    ["Violations after detailed routing (0)", row("flow_route", "tt", 0), "routed logic", "flow"],
-    ["Worst setup slack at the slow library corner, 5 % derate (at least 0)",
-     row("flow_setup_slack", "tt", 1, "ps", factor=1000), "routed logic, extracted wires", "flow"],
-    ["Worst hold slack at the fast library corner, 5 % derate (at least 0)",
-     row("flow_hold_slack", "tt", 1, "ps", factor=1000), "routed logic, extracted wires", "flow"],
     *[[f"Word clock-to-output, earliest and latest bit, {library} library",
        joined(figure("flow", f"word_output_earliest_{library}_ns", "tt", 1, factor=1000),
               figure("flow", f"word_output_latest_{library}_ns", "tt", 1, factor=1000), unit="ps", separator=" to "),
@@ -364,7 +364,7 @@ MODEL = [
 
 TABLES = {
     "results": (["Figure (limit)", "tt", "ss", "ff", "Source", "Bench"], RESULTS),
-    "logic": (["Figure (limit)", "Value", "Source", "Bench"], LOGIC),
+    "logic": (["Figure", "Value", "Source", "Bench"], LOGIC),
     "settings": (["Setting", "tt: codes, transistors / model", "ss: codes, transistors / model",
                   "ff: codes, transistors / model"], SETTINGS),
     "wires": (["Figure (limit)", "Corner", "Wires at 1", "Wires doubled", "Source", "Bench"], WIRES),

@@ -64,8 +64,10 @@ def test_figures_land_in_their_cells(project):
     assert "| lane, cpu_s_per_bit (CPU s a simulated UI) | 1.20 | 1.26 | 1.29 | 1.25 |" in readme
     assert "| lane, CPU s of the model's block decks inside the lane bench | 199 | 189 | 221 | 153 |" in readme
     assert "| flow, CPU s of the flow and its timing (one run, no corners) | 574 |  |  |  |" in readme
-    assert "| Logic bench failures, unreachable case included (0) | 0 of 3 cases |" in datasheet
-    assert "| Worst setup slack at the slow library corner, 5 % derate (at least 0) | 33.9 ps |" in datasheet
+    for text in (readme, datasheet):
+        assert "| Logic bench failures, unreachable case included (0) | 0 of 3 cases |  |  |" in text
+        assert "| Worst setup slack at the slow library corner, 5 % derate (at least 0) | 33.9 ps |  |  |" in text
+    assert "| Logic power at 781.25 MHz, typical library, vectorless | 720 µW |" in datasheet
     assert "| 267.7 to 581.1 ps |" in datasheet and "| 270 / 565 / 120 ps |" in datasheet
     assert "| 1 (chosen) | 1, 22, 9: 89.1 / 90.4 mV | 2, 21, 9: 87.8 / 89.9 mV | 1, 22, 9: 86.9 / 88.0 mV |" in datasheet
     assert "| 3 | 2, 20, 8: 85.0 / 85.6 mV | 2, 20, 8: 82.9 / 82.8 mV | 2, 20, 8: 82.6 / 83.3 mV |" in datasheet

@@ -136,7 +136,7 @@ The tables in this section are written by scripts/results_tables.py (`make table
 This table is written by `make tables` from the next CI run. Until then the README's Results give the figures of the CI run of revision 21f38b1.
 <!-- end table results -->
 
-The bathtub assumes 0.3 ps rms random jitter and the far-end noise that the model prints (the driver's noise from a .noise run and 0.5 mV rms at the receiver), and no other jitter than the ISI and duty mismatch in the model's waveform. It is an estimate over the model's bits, not a measured error rate. The transistor lane holds TRIM at the trim code in the table, with SWAP clear, as the logic applies it in MISSION. Rank 0's margins are taken at the slice's pins with the word launched at the flow's clock-to-output, from flow/launch_delay.txt.
+The bathtub assumes 0.3 ps rms random jitter and the far-end noise that the model prints (the driver's noise from a .noise run and 0.5 mV rms at the receiver), and no other jitter than the ISI and duty mismatch in the model's waveform. It is an estimate over the model's bits, not a measured error rate. The transistor lane holds TRIM at the trim code in the table, with SWAP clear, as the logic applies it in MISSION. Rank 0's margins are taken at the slice's pins with the word launched at the flow's clock-to-output, from flow/launch_delay.txt. The logic's and the flow's rows sit in the tt column, because the logic bench simulates the RTL and the flow takes the kit's own library corners.
 
 ### Logic
 
