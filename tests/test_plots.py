@@ -275,7 +275,8 @@ def test_training_is_drawn_from_a_model_run(tmp_path):
     print("training trace from a synthetic model run")
     run = tmp_path / "run"
     model_folder(run, "tt", 2.0)
-    assert plots.main(["--revision", REVISION, "--run", str(run), "--only", "training", "--output", str(tmp_path / "img")]) == 0
+    assert plots.main(["--revision", REVISION, "--run", str(run), "--only", "training",
+                       "--output", str(tmp_path / "img")]) == 0
     image = tmp_path / "img" / "training_tt.png"
     assert image.is_file() and image.stat().st_size < MAX_PNG_BYTES
 

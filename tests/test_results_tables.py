@@ -69,7 +69,8 @@ def test_figures_land_in_their_cells(project):
         assert "| Worst setup slack at the slow library corner, 5 % derate (at least 0) | 33.9 ps |  |  |" in text
     assert "| Logic power at 781.25 MHz, typical library, vectorless | 720 µW |" in datasheet
     assert "| 267.7 to 581.1 ps |" in datasheet and "| 270 / 565 / 120 ps |" in datasheet
-    assert "| 1 (chosen) | 1, 22, 9: 89.1 / 90.4 mV | 2, 21, 9: 87.8 / 89.9 mV | 1, 22, 9: 86.9 / 88.0 mV |" in datasheet
+    assert "| 1 (chosen) | 1, 22, 9: 89.1 / 90.4 mV | 2, 21, 9: 87.8 / 89.9 mV | 1, 22, 9: 86.9 / 88.0 mV |" \
+        in datasheet
     assert "| 3 | 2, 20, 8: 85.0 / 85.6 mV | 2, 20, 8: 82.9 / 82.8 mV | 2, 20, 8: 82.6 / 83.3 mV |" in datasheet
     assert "| Far-end eye height, chosen taps (at least 35 mV) | ss | 87.8 mV | 82.7 mV | transistors | lane |" \
         in datasheet
@@ -126,7 +127,8 @@ def test_rows_in_either_order_give_the_same_tables(project):
 
 @pytest.mark.parametrize("old, new, message", [
     ("eye_height,ss,87.81,mV,schematic\n", "", "no row eye_height at ss"),
-    ("model_agreement_wires_doubled,ss wscale=2,2.08,%,schematic\n", "", "model_agreement_wires_doubled at ss wscale=2"),
+    ("model_agreement_wires_doubled,ss wscale=2,2.08,%,schematic\n", "",
+     "model_agreement_wires_doubled at ss wscale=2"),
     ("eye_height,ss,87.81,", "eye_height,ss,eighty,", "not a number"),
     ("eye_height,ss,87.81,", "eye_height,ss,nan,", "not a number"),
     ("return_loss,tt,13.34,dB,schematic", "return_loss,tt,13.34,dB", "fields"),
