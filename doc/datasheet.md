@@ -237,7 +237,7 @@ You can rerun the benches and the table with `make power LANE_RUN=FOLDER LOGIC_P
 
 ## Plots
 
-The plots are drawn by committed scripts: scripts/plot_channel.py from the channel model, and scripts/plot_datasheet.py (`make plots PLOTS_REVISION=REV`) from the lane and model folders of a sign-off run. Each eye, bathtub and training plot names the run folder, its revision and whether it comes from transistors or the model in its title. The images committed now were drawn before the titles carried a revision, from the CI run that the README's Results name, and `make plots` on the next CI run replaces them.
+The plots are drawn by committed scripts: scripts/plot_channel.py from the channel model, and scripts/plot_datasheet.py (`make plots PLOTS_REVISION=REV`) from the lane and model folders of a sign-off run. Each eye, bathtub and training plot names the run folder, its revision and whether it comes from transistors or the model in its title. The images committed now were drawn from the CI run of revision 73fccc4, before the titles carried a revision, so their figures differ a little from the tables above. `make plots` on the next CI run replaces them.
 
 ![Channel loss and pulse response](img/channel_loss.png)
 
