@@ -112,7 +112,7 @@ The logic takes a TAPS write in MISSION and applies it on the next cycle, but th
 
 ## Output
 
-A 1 on D drives TXP above TXN. Bit 0 of D is sent first. Every lane run checks this, because the lane bench fails when the far end carries the sent bits inverted, and the channel model does not invert. In the driver, MAIN high pulls TXN low (FFE output driver, Ports).
+A 1 on D drives TXP above TXN. Bit 0 of D is sent first. Every lane run checks this, because the lane bench fails when the far end carries the sent bits inverted, and the channel model does not invert. In the driver, MAIN high pulls TXN low (FFE output driver).
 
 The driver is a CML stage that sinks its tail current from a pad terminated with 50 Ω to VDD on each side. It is specified into a DC-coupled receiver with 50 Ω to VDD per side, as in the benches, and no other termination was run. The tail current divides between the two sides, so the common mode is VDD less 12.5 Ω times the tail current. The driver bench at tt with the lane's codes (pre 1, main 22, post 9) and PRBS7 gave 7.88 mA of tail current and 3.94 mA through the on-chip terminations, a common mode of 0.602 V (transistors, `signoff sim signoff/bastap.toml driver --corner tt --at wscale=1 --out build/d/driver` on revision 04eccd3). The lowest single-ended pad voltage in the same run was 0.492 V, in its cases of main 31 alone and of main 17 with post 15. The common mode's ripple under data is not measured by any kept bench.
 
