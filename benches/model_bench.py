@@ -273,11 +273,11 @@ def write_parameters(path, parameters):
 
 
 FIGURE_LINE = re.compile(r"^model: (\w+) = (\S+)$")
-SETTING_LINE = re.compile(r"^model: setting (\d+) pre (\d+) main (\d+) post (\d+) eye_mv = (\S+)$")
+SETTING_LINE = re.compile(r"^model: setting (\d+) pre (\d+) main (\d+) post (\d+) eye_mv = (\S+) eye_width_ui = (\S+)$")
 
 
 def read_model_output(text, settings):
-    """Figures, per-setting eyes and the sample file name from the model's log."""
+    """Figures, and the eye height and width of every requested setting, from the model's log."""
     figures, eyes = {}, {}
     finished = False
     for line in text.splitlines():
@@ -286,7 +286,8 @@ def read_model_output(text, settings):
         match = SETTING_LINE.match(line)
         if match:
             index = int(match.group(1))
-            eyes[index] = (tuple(int(match.group(k)) for k in (2, 3, 4)), _number(match.group(5), line))
+            eyes[index] = (tuple(int(match.group(k)) for k in (2, 3, 4)), _number(match.group(5), line),
+                           _number(match.group(6), line))
             continue
         if line == "model: done":
             finished = True
@@ -305,15 +306,16 @@ def read_model_output(text, settings):
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ModelError("the model printed no " + ", ".join(missing))
-    eye_mv = []
+    eye_mv, eye_width = [], []
     for index, setting in enumerate(settings):
         if index not in eyes:
             raise ModelError(f"the model printed no eye for setting {index}")
-        codes, value = eyes[index]
+        codes, height, width = eyes[index]
         if codes != (setting["pre"], setting["main"], setting["post"]):
             raise ModelError(f"setting {index} came back as {codes}, not {setting}")
-        eye_mv.append(value)
-    return figures, eye_mv
+        eye_mv.append(height)
+        eye_width.append(width)
+    return figures, eye_mv, eye_width
 
 
 def _number(text, line):
@@ -1300,8 +1302,11 @@ def run_model(corner, folder, settings):
           + ", ".join(f"{name} {cpu:.0f}" for name, cpu in parameters["cpu"].items()) + ")", flush=True)
 
     model_cpu, text = run_binary(folder)
-    figures, eye_mv = read_model_output(text, settings)
+    figures, eye_mv, eye_width = read_model_output(text, settings)
     print(f"model: the model took {model_cpu:.1f} CPU s", flush=True)
+    for setting, height, width in zip(settings, eye_mv, eye_width):
+        print(f"model: pre {setting['pre']} main {setting['main']} post {setting['post']} gives an eye of "
+              f"{height:.2f} mV and {width:.3f} UI", flush=True)
 
     # Check the model's eye on its own samples, then estimate the bathtub
     bits, samples = read_samples(folder / "samples.txt", PHASES)
@@ -1352,7 +1357,7 @@ def run_model(corner, folder, settings):
         "model_cpu_s": model_cpu,
     }
     print(f"model: {corner['corner']} done in {time.time() - started:.0f} s", flush=True)
-    return {"figures": result_figures, "chosen": chosen, "eye_mv": eye_mv}
+    return {"figures": result_figures, "chosen": chosen, "eye_mv": eye_mv, "eye_width_ui": eye_width}
 
 
 def corner_from_environment():

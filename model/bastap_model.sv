@@ -352,8 +352,8 @@ module bastap_model;
       if (settings_pre[i] + settings_main[i] + settings_post[i] > MAX_UNITS)
         $fatal(1, "model: setting %0d asks for more than %0d units", i, MAX_UNITS);
       setting_eye(settings_pre[i], settings_main[i], settings_post[i], height, width, phase);
-      $display("model: setting %0d pre %0d main %0d post %0d eye_mv = %.4f", i, settings_pre[i],
-               settings_main[i], settings_post[i], height * 1.0e3);
+      $display("model: setting %0d pre %0d main %0d post %0d eye_mv = %.4f eye_width_ui = %.4f", i,
+               settings_pre[i], settings_main[i], settings_post[i], height * 1.0e3, width);
     end
     $display("model: done");
     $finish;

@@ -133,20 +133,31 @@ def model_log(extra=(), drop=None):
              "model: pre_code = 1", "model: main_code = 21", "model: post_code = 9",
              "model: ui_mismatch_ps = 0.1", "model: trim_code = 64", "model: lock_code_clear = 63",
              "model: lock_code_set = 65", "model: bits = 300",
-             "model: setting 0 pre 0 main 22 post 10 eye_mv = 48.0", *extra, "model: done"]
+             "model: setting 0 pre 0 main 22 post 10 eye_mv = 48.0 eye_width_ui = 0.71", *extra, "model: done"]
     return "\n".join(line for line in lines if line != drop) + "\n"
 
 
 def test_model_output_is_read():
     print("model output")
-    figures, eyes = model_bench.read_model_output(model_log(), [{"pre": 0, "main": 22, "post": 10}])
-    assert figures["eye_height_mv"] == 52.5
+    figures, eyes, widths = model_bench.read_model_output(model_log(), [{"pre": 0, "main": 22, "post": 10}])
+    assert figures["eye_height_mv"] == 52.5 and figures["eye_width_ui"] == 0.8
     assert figures["main_code"] == 21
-    assert eyes == [48.0]
+    assert eyes == [48.0] and widths == [0.71]
+
+
+def test_model_output_keeps_each_setting_with_its_own_eye():
+    print("model output: two settings printed in reverse order")
+    lines = ["model: setting 1 pre 2 main 20 post 8 eye_mv = 30.5 eye_width_ui = 0.62",
+             "model: setting 0 pre 0 main 22 post 10 eye_mv = 48.0 eye_width_ui = 0.71"]
+    text = model_log().replace("model: setting 0 pre 0 main 22 post 10 eye_mv = 48.0 eye_width_ui = 0.71",
+                               "\n".join(lines))
+    settings = [{"pre": 0, "main": 22, "post": 10}, {"pre": 2, "main": 20, "post": 8}]
+    _, eyes, widths = model_bench.read_model_output(text, settings)
+    assert eyes == [48.0, 30.5] and widths == [0.71, 0.62]
 
 
 @pytest.mark.parametrize("case", ["unfinished", "garbled", "not_a_number", "no_eye", "no_lock_code", "no_setting",
-                                  "wrong_codes"])
+                                  "wrong_codes", "no_setting_width", "garbled_setting_width"])
 def test_model_output_refuses_bad_logs(case):
     print(f"model output: {case}")
     settings = [{"pre": 0, "main": 22, "post": 10}]
@@ -163,6 +174,10 @@ def test_model_output_refuses_bad_logs(case):
         text = model_log(drop="model: lock_code_set = 65")
     elif case == "no_setting":
         settings = settings + [{"pre": 2, "main": 20, "post": 8}]
+    elif case == "no_setting_width":
+        text = text.replace(" eye_width_ui = 0.71", "")
+    elif case == "garbled_setting_width":
+        text = text.replace("eye_width_ui = 0.71", "eye_width_ui = wide")
     else:
         settings = [{"pre": 1, "main": 22, "post": 10}]
     with pytest.raises(model_bench.ModelError):
@@ -219,7 +234,7 @@ def test_model_binary_finds_the_known_eye(tmp_path):
     model_bench.write_parameters(tmp_path / "model.parameters", parameters)
     result = run_binary(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures, eyes = model_bench.read_model_output(result.stdout, parameters["settings"])
+    figures, eyes, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
 
     # No ISI at the cursor, so the eye is twice the main swing; pre and post only close it
     assert figures["pre_code"] == 0 and figures["post_code"] == 0 and figures["main_code"] == 31
@@ -227,6 +242,41 @@ def test_model_binary_finds_the_known_eye(tmp_path):
     assert eyes[1] == pytest.approx(2 * 10.0 * 16 * 0.25e-3 * 1e3, rel=1e-3)
     bits, samples = model_bench.read_samples(tmp_path / "samples.txt", PHASES)
     assert bits.size >= 127
+
+
+def skewed_eye(post_tail, pre_tail):
+    # Worst-case inner height of a triangle pulse with tails a UI late (a) and a UI early (b):
+    # 2((1 - a - b) - 2d(1 - a)) for d > 0 and 2((1 - a - b) + 2d(1 - b)) for d < 0, in UI of d
+    peak = 1 - post_tail - pre_tail
+    return 2 * peak, peak / (2 * (1 - post_tail)) + peak / (2 * (1 - pre_tail))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_model_binary_prints_each_setting_with_its_own_eye_width(tmp_path, order):
+    # The main pulse has a tail of half its peak a UI late and a quarter a UI early. A post tap
+    # at the cursor cancels code/16 of the late tail, so post 4 leaves a quarter of it.
+    print(f"model binary: eye widths of two settings in the order {order}")
+    parameters = synthetic_parameters(10.0)
+    index = np.arange(8 * PHASES)
+    cursor = 4 * PHASES
+
+    def triangle(centre):
+        return np.maximum(0.0, 1 - np.abs(index - centre) / PHASES)
+
+    parameters["pulse"]["main"] = 10.0 * (triangle(cursor) + 0.5 * triangle(cursor + PHASES)
+                                          + 0.25 * triangle(cursor - PHASES))
+    parameters["pulse"]["post"] = -10.0 * triangle(cursor)
+    swing_mv = 10.0 * 16 * 0.25e-3 * 1e3
+    known = [({"pre": 0, "main": 16, "post": 0}, *skewed_eye(0.5, 0.25)),
+             ({"pre": 0, "main": 16, "post": 4}, *skewed_eye(0.25, 0.25))]
+    known = [known[k] for k in order]
+    parameters["settings"] = [setting for setting, _, _ in known]
+    model_bench.write_parameters(tmp_path / "model.parameters", parameters)
+    result = run_binary(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, eyes, widths = model_bench.read_model_output(result.stdout, parameters["settings"])
+    assert eyes == pytest.approx([height * swing_mv for _, height, _ in known], rel=1e-3)
+    assert widths == pytest.approx([width for _, _, width in known], abs=0.005)
 
 
 def runs_of(pulses, run_ui):
@@ -249,7 +299,7 @@ def test_model_binary_takes_the_step_from_runs(tmp_path, run_ui):
     model_bench.write_parameters(tmp_path / "model.parameters", parameters)
     result = run_binary(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures, eyes = model_bench.read_model_output(result.stdout, parameters["settings"])
+    figures, eyes, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
     assert figures["main_code"] == 31 and figures["pre_code"] == 0 and figures["post_code"] == 0
     assert figures["eye_height_mv"] == pytest.approx(2 * 10.0 * 31 * 0.25e-3 * 1e3, rel=1e-3)
     assert eyes[1] == pytest.approx(2 * 10.0 * 16 * 0.25e-3 * 1e3, rel=1e-3)
@@ -263,7 +313,7 @@ def test_model_binary_reads_runs_at_their_own_length(tmp_path):
     model_bench.write_parameters(tmp_path / "model.parameters", parameters)
     result = run_binary(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+    figures, _, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
     assert abs(figures["eye_height_mv"] - 2 * 10.0 * 31 * 0.25e-3 * 1e3) > 10
 
 
@@ -277,7 +327,7 @@ def test_model_binary_moves_the_edge_after_a_lone_bit(tmp_path, shift_ps, ratio)
     model_bench.write_parameters(tmp_path / "model.parameters", parameters)
     result = run_binary(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures, eyes = model_bench.read_model_output(result.stdout, parameters["settings"])
+    figures, eyes, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
     assert figures["main_code"] == 31
     assert figures["eye_height_mv"] == pytest.approx(ratio * 2 * 10.0 * 31 * 0.25e-3 * 1e3, rel=1e-3)
     assert eyes[1] == pytest.approx(ratio * 2 * 10.0 * 16 * 0.25e-3 * 1e3, rel=1e-3)
@@ -327,7 +377,7 @@ def test_model_binary_agrees_with_itself_on_a_long_delay(tmp_path):
     model_bench.write_parameters(tmp_path / "model.parameters", parameters)
     result = run_binary(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+    figures, _, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
     assert figures["main_code"] > 0
 
     # The bit record must reach 42 UI and three bits past the last eye bit
@@ -963,7 +1013,7 @@ def test_model_binary_locks_where_the_replica_crosses_zero(tmp_path, skew):
     model_bench.write_parameters(tmp_path / "model.parameters", parameters)
     result = run_binary(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+    figures, _, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
 
     # SWAP clear locks where the mismatch is -skew, SWAP set where it is +skew
     assert abs(figures["lock_code_clear"] - (64 - (1.0 + skew) / 0.2)) <= 1.5
@@ -978,7 +1028,7 @@ def test_model_binary_trims_the_duty_error(tmp_path):
     model_bench.write_parameters(tmp_path / "model.parameters", parameters)
     result = run_binary(tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
+    figures, _, _ = model_bench.read_model_output(result.stdout, parameters["settings"])
 
     # The swapped double lock cancels skew and offset, so the code lands near 64 - 3/0.2
     assert abs(figures["trim_code"] - 49) <= 2
