@@ -2,6 +2,7 @@
 """bastap lane bench"""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -74,6 +75,13 @@ XSPICE_TRTOL = 7
 # instead of resuming into a second failed attempt before the next options are tried.
 START_OPTIONS = ["rshunt=1e9 gmin=1e-10", "rshunt=1e8 gmin=1e-10"]
 
+# Line length as a multiple of the 14 dB line, read from the model's own variable
+# A longer line runs longer by its added delay, so the compared window keeps its distance from
+# the first PRBS7 bit at the far end.
+LENGTH_VARIABLE = "BASTAP_CHANNEL_LENGTH"
+LONGEST_LINE = 4
+LINE_DELAY_S = 1.2e-9
+
 SPICE = ROOT / "spice"
 SAVED = ["v(rxp)", "v(rxn)", "v(wck)", "i(vdd)", "i(vrx)"] + [f"v(d{bit})" for bit in range(WORD_BITS)]
 
@@ -106,7 +114,30 @@ def corner_from_environment():
     for name, value in os.environ.items():
         if name.startswith("SIGNOFF_") and name not in fixed:
             corner[name[len("SIGNOFF_"):].lower()] = value
+    corner["channel_length"] = channel_length()
     return corner
+
+
+def channel_length():
+    """Line length from the environment, 1 when the variable is unset."""
+    text = os.environ.get(LENGTH_VARIABLE)
+    if text is None:
+        return 1.0
+    example = "give the line as a multiple of the 14 dB line, for example 1.25, or unset it"
+    if not text.strip():
+        raise LaneError(f"{LENGTH_VARIABLE} is set but empty; {example}")
+    try:
+        length = float(text)
+    except ValueError:
+        raise LaneError(f"{LENGTH_VARIABLE}='{text}' is not a number; {example}") from None
+    if not math.isfinite(length) or not 0 < length <= LONGEST_LINE:
+        raise LaneError(f"{LENGTH_VARIABLE}={text.strip()} is out of range: the line must be above 0 "
+                        f"and at most {LONGEST_LINE} times the 14 dB line")
+    return length
+
+
+def lane_stop(length):
+    return STOP_S + max(0.0, length - 1) * LINE_DELAY_S
 
 
 def parse_codes(text):
@@ -234,8 +265,13 @@ def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0]
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
     ports = subckt_ports(SPICE / "bastap.sp", "bastap")
     nets, sources = top_connections(ports, taps, corner["vdd"], trim)
+    length = corner.get("channel_length", 1.0)
+    line = "" if length == 1 else f" length={length:.6g}"
 
-    lines = [f"* bastap lane at {corner['corner']}, trim code {trim}", ""]
+    title = f"* bastap lane at {corner['corner']}, trim code {trim}"
+    if line:
+        title += f", line {length:.6g} times the 14 dB line"
+    lines = [title, ""]
     lines += [f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {path}" for path in level_files(["bastap", "channel"])]
     lines += [".include word_source.sp", ""]
@@ -255,7 +291,7 @@ def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0]
 
     # Connect the slice, channel and far end
     lines += ["Xdut " + " ".join(nets) + " bastap"]
-    lines += ["Xchannel txp txn rxp rxn channel",
+    lines += ["Xchannel txp txn rxp rxn channel" + line,
               f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
               f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
 
@@ -513,12 +549,13 @@ def comparison_settings(chosen):
     return [dict(chosen)] + others[:2]
 
 
-def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model_error_pct"):
+def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model_error_pct", model_widths=None):
     figures = dict(results[0][0])
     failures = list(results[0][1])
     for index, ((found, problems), taps) in enumerate(zip(results, settings), start=1):
         figures[f"errors_s{index}"] = found["errors"]
         figures[f"eye_mv_s{index}"] = found["eye_height_mv"]
+        figures[f"eye_width_ui_s{index}"] = found["eye_width_ui"]
         figures[f"supply_drift_pct_s{index}"] = found["supply_drift_pct"]
         for name, value in taps.items():
             figures[f"{name}_code_s{index}"] = value
@@ -530,6 +567,8 @@ def lane_figures(results, settings, cpu, uis, model_eyes=None, error_name="model
         errors = []
         for index, (found, model_eye) in enumerate(zip(results, model_eyes), start=1):
             figures[f"model_eye_mv_s{index}"] = model_eye
+            if model_widths is not None:
+                figures[f"model_eye_width_ui_s{index}"] = model_widths[index - 1]
             transistor = found[0]["eye_height_mv"]
             if transistor <= 0:
                 failures.append(f"setting {index} has a closed transistor eye ({transistor:.2f} mV), "
@@ -555,28 +594,31 @@ def model_trim(model):
     return trim
 
 
-def refuse_other_lines():
-    """Stop when the model is asked for another line than the one in the lane's deck."""
-    from benches.model_bench import CHANNEL_LENGTH_VARIABLE, ModelError, channel_length
-
+def check_model_line(model, length):
+    """Stop unless the model ran on the line of the lane's deck."""
     try:
-        length = channel_length()
-    except ModelError as error:
-        raise LaneError(str(error)) from None
-    if length != 1:
-        raise LaneError(f"{CHANNEL_LENGTH_VARIABLE} sets the model's line alone to {length:g} times the "
-                        "14 dB line; the transistor lane runs the 14 dB line, so unset it")
+        model_length = float(model["figures"]["channel_length"])
+    except (KeyError, TypeError, ValueError):
+        raise LaneError("the model printed no channel_length, so its line cannot be matched with the lane's") from None
+    if abs(model_length - length) > 1e-9:
+        raise LaneError(f"the model ran on a line {model_length:g} times the 14 dB line and the lane on one "
+                        f"{length:g} times it")
 
 
 def run_with_model(corner):
-    refuse_other_lines()
     candidates = [dict(AWAY), dict(FIRST_CUT), dict(SPARE)]
     model = call_model(corner, candidates)
+    check_model_line(model, corner["channel_length"])
     chosen = check_taps({name: int(model["chosen"][name]) for name in ("pre", "main", "post")})
     trim = model_trim(model)
     settings = comparison_settings(chosen)
-    eyes = [float(model["figures"]["eye_height_mv"]) if taps == chosen
-            else float(model["eye_mv"][candidates.index(taps)]) for taps in settings]
+    try:
+        eyes = [float(model["figures"]["eye_height_mv"]) if taps == chosen
+                else float(model["eye_mv"][candidates.index(taps)]) for taps in settings]
+        widths = [float(model["figures"]["eye_width_ui"]) if taps == chosen
+                  else float(model["eye_width_ui"][candidates.index(taps)]) for taps in settings]
+    except (KeyError, IndexError, TypeError) as error:
+        raise LaneError(f"the model returned no eye height or width for a compared setting ({error!r})") from None
     print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}, "
           f"and the logic trimmed to code {trim}", flush=True)
 
@@ -585,10 +627,10 @@ def run_with_model(corner):
     scale = wire_scale(corner)
     if scale != 1:
         print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run", flush=True)
-        settings, eyes = settings[:1], eyes[:1]
+        settings, eyes, widths = settings[:1], eyes[:1], widths[:1]
         error_name = "model_error_wires_doubled_pct" if scale == 2 else "model_error_wscale_pct"
-    results, cpu, uis = run_lane(corner, settings, trim)
-    figures, failures = lane_figures(results, settings, cpu, uis, eyes, error_name)
+    results, cpu, uis = run_lane(corner, settings, trim, lane_stop(corner["channel_length"]))
+    figures, failures = lane_figures(results, settings, cpu, uis, eyes, error_name, widths)
     figures["trim_code"] = trim
     return figures, failures
 
@@ -624,6 +666,8 @@ def main(argv=None):
         parser.error("--trim goes with --codes; --lane and --model take the trim that the logic finds")
     try:
         corner = corner_from_environment()
+        if not args.model:
+            print(f"lane: channel {corner['channel_length']:g} times the 14 dB line", flush=True)
         if args.model:
             figures, failures = call_model(corner, [])["figures"], []
         elif args.lane:
@@ -631,12 +675,13 @@ def main(argv=None):
         else:
             settings = [parse_codes(text) for text in args.codes]
             if args.trim is None:
-                refuse_other_lines()
-                trim = model_trim(call_model(corner, []))
+                model = call_model(corner, [])
+                check_model_line(model, corner["channel_length"])
+                trim = model_trim(model)
             else:
                 trim = args.trim
                 trim_levels(trim, TRIM_BITS)
-            stop = STOP_S if args.stop is None else args.stop * 1e-9
+            stop = lane_stop(corner["channel_length"]) if args.stop is None else args.stop * 1e-9
             results, cpu, uis = run_lane(corner, settings, trim, stop, args.probe, args.stop is None)
             if args.stop is not None:
                 print(f"cpu_s_per_bit = {cpu / uis:.6g}")
@@ -645,6 +690,7 @@ def main(argv=None):
             figures["trim_code"] = trim
         if not args.model:
             figures["launch_ps"] = launch_ps(corner["process"])
+            figures["channel_length"] = corner["channel_length"]
     except (LaneError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ import types
 import numpy as np
 import pytest
 
-from benches import lane
+from benches import lane, model_bench
 from benches.prbs import prbs7_bits
 
 VDD = 0.7
@@ -19,6 +19,12 @@ LAUNCH = 150e-12
 EDGE = 10e-12
 LATENCY = 1.32e-9
 SWING = 0.05
+
+
+# Run every test on the 14 dB line unless it sets another
+@pytest.fixture(autouse=True)
+def default_line(monkeypatch):
+    monkeypatch.delenv(lane.LENGTH_VARIABLE, raising=False)
 
 
 def ramp_wave(t, times, levels, edge):
@@ -374,11 +380,16 @@ def test_comparison_settings_avoid_the_chosen_codes():
 def test_model_error_is_the_worst_of_three(transistor, model):
     print(f"lane: model eyes {model} against transistor eyes {transistor}")
     settings = [lane.FIRST_CUT, lane.AWAY, lane.SPARE]
-    results = [({"eye_height_mv": eye, "errors": 0, "bits": 160, "supply_drift_pct": 0.1}, []) for eye in transistor]
-    figures, failures = lane.lane_figures(results, settings, 100.0, 50.0, list(model))
+    results = [({"eye_height_mv": eye, "eye_width_ui": eye / 100, "errors": 0, "bits": 160, "supply_drift_pct": 0.1},
+                [])
+               for eye in transistor]
+    model_widths = [eye / 200 for eye in model]
+    figures, failures = lane.lane_figures(results, settings, 100.0, 50.0, list(model), model_widths=model_widths)
     assert figures["model_error_pct"] == pytest.approx(50.0)
     assert figures["model_eye_mv_s2"] == pytest.approx(75.0)
     assert figures["eye_mv_s1"] == pytest.approx(transistor[0])
+    assert [figures[f"eye_width_ui_s{index}"] for index in (1, 2, 3)] == pytest.approx([eye / 100 for eye in transistor])
+    assert [figures[f"model_eye_width_ui_s{index}"] for index in (1, 2, 3)] == pytest.approx(model_widths)
     assert figures["cpu_s_per_bit"] == pytest.approx(2.0)
     assert failures == []
 
@@ -386,7 +397,7 @@ def test_model_error_is_the_worst_of_three(transistor, model):
 def test_closed_transistor_eye_fails_the_comparison():
     print("lane: model compared with a closed eye")
     settings = [lane.FIRST_CUT, lane.AWAY, lane.SPARE]
-    results = [({"eye_height_mv": eye, "errors": 0, "bits": 160, "supply_drift_pct": 0.1}, [])
+    results = [({"eye_height_mv": eye, "eye_width_ui": 0.5, "errors": 0, "bits": 160, "supply_drift_pct": 0.1}, [])
                for eye in (40.0, -3.0, 30.0)]
     _, failures = lane.lane_figures(results, settings, 100.0, 50.0, [40.0, 10.0, 30.0])
     assert any("closed" in failure for failure in failures)
@@ -430,17 +441,18 @@ def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_p
     seen = {}
 
     def run_model(corner, folder, settings):
-        return {"figures": {"eye_height_mv": 50.0, "trim_code": 73}, "chosen": {"pre": 1, "main": 21, "post": 9},
-                "eye_mv": [30.0, 40.0, 45.0]}
+        return {"figures": {"eye_height_mv": 50.0, "eye_width_ui": 0.8, "trim_code": 73, "channel_length": 1.0},
+                "chosen": {"pre": 1, "main": 21, "post": 9},
+                "eye_mv": [30.0, 40.0, 45.0], "eye_width_ui": [0.6, 0.7, 0.75]}
 
     def run_lane(corner, settings, trim, *args, **kwargs):
-        seen.update(settings=settings, trim=trim)
-        found = {"eye_height_mv": 40.0, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
+        seen.update(settings=settings, trim=trim, stop=args[0])
+        found = {"eye_height_mv": 40.0, "eye_width_ui": 0.5, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
         return [(dict(found), []) for _ in settings], 10.0, 250.0 * len(settings)
 
     monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
     monkeypatch.setattr(lane, "run_lane", run_lane)
-    corner = {"corner": "ss", "process": "ss", "vdd": 0.665, "dir": tmp_path, "wscale": wscale}
+    corner = {"corner": "ss", "process": "ss", "vdd": 0.665, "dir": tmp_path, "wscale": wscale, "channel_length": 1.0}
     figures, failures = lane.run_with_model(corner)
     assert len(seen["settings"]) == runs and seen["trim"] == 73 and figures["trim_code"] == 73
     assert seen["settings"][0] == {"pre": 1, "main": 21, "post": 9}
@@ -448,11 +460,14 @@ def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_p
     assert names & set(figures) == {error_name}
 
     # The chosen setting's model eye of 50 mV against the transistors' 40 mV is 25 % off
+    assert seen["stop"] == lane.STOP_S
     if runs == 3:
         assert figures["model_eye_mv_s2"] == 30.0 and figures["model_eye_mv_s3"] == 40.0
+        assert [figures[f"model_eye_width_ui_s{index}"] for index in (1, 2, 3)] == [0.8, 0.6, 0.7]
         assert figures[error_name] == pytest.approx(25.0)
     else:
         assert figures["model_eye_mv_s1"] == 50.0 and figures[error_name] == pytest.approx(25.0)
+        assert figures["model_eye_width_ui_s1"] == 0.8 and "model_eye_width_ui_s2" not in figures
 
 
 def test_codes_mode_takes_the_trim_from_the_model_or_the_option(monkeypatch, tmp_path, capsys):
@@ -461,11 +476,12 @@ def test_codes_mode_takes_the_trim_from_the_model_or_the_option(monkeypatch, tmp
 
     def run_model(corner, folder, settings):
         seen["model_runs"] = seen.get("model_runs", 0) + 1
-        return {"figures": {"trim_code": 58}, "chosen": {"pre": 1, "main": 21, "post": 9}, "eye_mv": []}
+        return {"figures": {"trim_code": 58, "channel_length": 1.0}, "chosen": {"pre": 1, "main": 21, "post": 9},
+                "eye_mv": []}
 
     def run_lane(corner, settings, trim, *args, **kwargs):
         seen["trim"] = trim
-        found = {"eye_height_mv": 40.0, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
+        found = {"eye_height_mv": 40.0, "eye_width_ui": 0.5, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
         return [(dict(found), []) for _ in settings], 10.0, 250.0
 
     monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
@@ -577,13 +593,103 @@ def test_failed_operating_point_is_retried_with_the_next_options(tmp_path, monke
         lane.run_setting(corner, tmp_path / "s2", lane.FIRST_CUT, 64)
 
 
-@pytest.mark.parametrize("length, fails", [("", None), ("1", None), ("1.00", None), ("1.25", "14 dB line"),
-                                            ("long", "not a number")])
-def test_lane_refuses_the_model_on_another_line(monkeypatch, length, fails):
-    print(f"lane: BASTAP_CHANNEL_LENGTH={length!r}")
-    monkeypatch.setenv("BASTAP_CHANNEL_LENGTH", length)
-    if fails:
-        with pytest.raises(lane.LaneError, match=fails):
-            lane.refuse_other_lines()
-    else:
-        lane.refuse_other_lines()
+# Line length
+
+@pytest.mark.parametrize("text, length", [(None, 1.0), ("1", 1.0), ("1.00", 1.0), ("1.25", 1.25), (" 0.8 ", 0.8),
+                                          ("4", 4.0)])
+def test_line_length_comes_from_the_model_variable(monkeypatch, text, length):
+    print(f"lane: {lane.LENGTH_VARIABLE}={text!r}")
+    assert lane.LENGTH_VARIABLE == model_bench.CHANNEL_LENGTH_VARIABLE
+    if text is not None:
+        monkeypatch.setenv(lane.LENGTH_VARIABLE, text)
+    assert lane.channel_length() == length
+    assert model_bench.channel_length() == length
+
+
+@pytest.mark.parametrize("text, match", [("", "set but empty"), ("  ", "set but empty"), ("long", "not a number"),
+                                         ("1.2.5", "not a number"), ("0", "out of range"), ("-1.25", "out of range"),
+                                         ("-0", "out of range"), ("nan", "out of range"), ("inf", "out of range"),
+                                         ("4.5", "out of range")])
+def test_line_length_refuses_a_missing_garbled_or_out_of_range_value(monkeypatch, text, match):
+    print(f"lane: {lane.LENGTH_VARIABLE}={text!r} must be refused")
+    monkeypatch.setenv(lane.LENGTH_VARIABLE, text)
+    with pytest.raises(lane.LaneError, match=match) as error:
+        lane.channel_length()
+    assert lane.LENGTH_VARIABLE in str(error.value)
+
+    # The model refuses every such line too, except an empty one, which it reads as the 14 dB line
+    if text.strip():
+        with pytest.raises(model_bench.ModelError):
+            model_bench.channel_length()
+
+
+@pytest.mark.parametrize("text", ["", "0", "-2", "long"])
+def test_lane_refuses_a_bad_line_before_the_model_runs(monkeypatch, capsys, tmp_path, text):
+    print(f"lane: --lane with {lane.LENGTH_VARIABLE}={text!r}")
+
+    def run_model(corner, folder, settings):
+        raise AssertionError("the model ran on a refused line")
+
+    monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
+    for name, value in {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7",
+                        lane.LENGTH_VARIABLE: text}.items():
+        monkeypatch.setenv(name, value)
+    assert lane.main(["--lane"]) == 1
+    assert lane.LENGTH_VARIABLE in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("length", [1.25, 0.8])
+def test_deck_puts_the_line_length_on_the_channel_alone(length):
+    print(f"lane: deck on a line {length} times the 14 dB line")
+    corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
+    default = lane.lane_deck(corner, lane.FIRST_CUT, 64).splitlines()
+    assert lane.lane_deck(dict(corner, channel_length=1.0), lane.FIRST_CUT, 64).splitlines() == default
+    longer = lane.lane_deck(dict(corner, channel_length=length), lane.FIRST_CUT, 64).splitlines()
+    changed = [(before, after) for before, after in zip(default, longer) if before != after]
+    assert len(longer) == len(default)
+    assert changed == [("* bastap lane at tt, trim code 64",
+                        f"* bastap lane at tt, trim code 64, line {length:g} times the 14 dB line"),
+                       ("Xchannel txp txn rxp rxn channel", f"Xchannel txp txn rxp rxn channel length={length:g}")]
+
+
+@pytest.mark.parametrize("length, extra_ns", [(1.0, 0.0), (0.8, 0.0), (1.25, 0.3), (2.0, 1.2)])
+def test_longer_line_runs_longer_by_its_added_delay(length, extra_ns):
+    print(f"lane: stop time on a line {length} times the 14 dB line")
+    assert lane.lane_stop(length) == pytest.approx(lane.STOP_S + extra_ns * 1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("figures, match", [({"channel_length": 1.0}, "1.25"), ({}, "no channel_length"),
+                                            ({"channel_length": "long"}, "no channel_length")])
+def test_model_on_another_line_than_the_lane_fails(figures, match):
+    print(f"lane: model figures {figures} against a lane line of 1.25")
+    with pytest.raises(lane.LaneError, match=match):
+        lane.check_model_line({"figures": figures}, 1.25)
+    lane.check_model_line({"figures": {"channel_length": 1.25}}, 1.25)
+
+
+def test_lane_runs_the_model_line_and_prints_it(monkeypatch, capsys, tmp_path):
+    print("lane: --codes on a line 1.25 times the 14 dB line")
+    seen = {}
+
+    def run_model(corner, folder, settings):
+        seen["model_line"] = os.environ[lane.LENGTH_VARIABLE]
+        return {"figures": {"trim_code": 58, "channel_length": 1.25}, "chosen": {"pre": 1, "main": 21, "post": 9},
+                "eye_mv": []}
+
+    def run_lane(corner, settings, trim, stop, *args, **kwargs):
+        seen.update(length=corner["channel_length"], stop=stop)
+        found = {"eye_height_mv": 40.0, "eye_width_ui": 0.5, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
+        return [(dict(found), []) for _ in settings], 10.0, 250.0
+
+    monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
+    monkeypatch.setattr(lane, "run_lane", run_lane)
+    monkeypatch.setattr(lane, "launch_ps", lambda process: 268)
+    for name, value in {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": str(tmp_path),
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7",
+                        lane.LENGTH_VARIABLE: "1.25"}.items():
+        monkeypatch.setenv(name, value)
+    assert lane.main(["--codes", "1,22,9"]) == 0
+    out = capsys.readouterr().out
+    assert "lane: channel 1.25 times the 14 dB line" in out and "channel_length = 1.25" in out
+    assert seen == {"model_line": "1.25", "length": 1.25, "stop": pytest.approx(lane.STOP_S + 0.3e-9)}
