@@ -13,6 +13,17 @@ The channel is the project's own model of a 100 Ω coupled differential board st
 
 Ground is node 0 inside the subcircuit. You can find the model in spice/channel.sp.
 
+The subcircuit takes a parameter length (1 by default), the line as a multiple of the 14 dB line. It scales every series and shunt element and the T line's delay together, so the delay grows in proportion and the loss in dB about in proportion. The model and the lane bench set it from BASTAP_CHANNEL_LENGTH. The ladder keeps its 48 sections at every length, so a section of the line 1.25 times as long holds 3.9 ps, which lies between the 32-section and 48-section rows under Section count. The section count was not checked again at that length.
+
+| Figure | 14 dB line | Line 1.25 times as long |
+|---|---|---|
+| loss_db (12.5 GHz, between 50 Ω ports) | 14.00 dB | 17.58 dB |
+| loss_6g25_db | 7.83 dB | 9.80 dB |
+| delay_ns (6.25 GHz) | 1.201 ns | 1.501 ns |
+| loss_receiver_db (12.5 GHz, with 150 fF a side) | 14.35 dB | 17.91 dB |
+
+These figures come from the channel model in ngspice. The longer line's column comes from the channel bench's deck with `length=1.25` on its channel instance, run with plain ngspice by `make lane_long_line` on revision ac73ed9 (build/lane_long_line/channel.log).
+
 ## Model
 
 Each line is one half of the ladder (24 sections), the T line (50 Ω, 1.05 ns, rel=10) and the other half. The ladder holds only 150 ps of delay, so 48 sections of 3.1 ps are enough for 12.5 GHz and beyond. A section contains one 48th of the series impedance and of the shunt admittance below, and each half is closed by half a series section at both ends.

@@ -6,9 +6,9 @@ The lane bench carries a PRBS7 word stream through the whole slice, the pad and 
 
 | Command | What it runs | Figures |
 |---|---|---|
-| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye, and model_error_pct (model_error_wires_doubled_pct with wscale 2) |
+| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye height and width, and model_error_pct (model_error_wires_doubled_pct with wscale 2) |
 | `benches/lane.py --model` | The model alone | The model's own figures, which signoff reads as model.NAME |
-| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye |
+| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye height and width |
 
 `--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study) it runs the chosen codes alone and compares them with the model as model_error_wires_doubled_pct, which the project's own row holds at 20 % at ss with wscale 2. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
 
@@ -16,7 +16,9 @@ The lane bench carries a PRBS7 word stream through the whole slice, the pad and 
 signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/lane/ss
 ```
 
-Without `--at wscale=1`, signoff also runs the doubled-wire variant. Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops every transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
+Without `--at wscale=1`, signoff also runs the doubled-wire variant. Every lane command works in $SIGNOFF_DIR and needs the corner from signoff.
+
+The lane runs on the project's 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of that line (above 0 and at most 4), which is the variable that the model reads. The length goes on the channel instance of every lane deck and into the model's block decks, so the model chooses its codes on the line that the transistors then run. The lane prints the length it ran as channel_length and fails when the model reports another one. A variable that is set but empty, not a number, zero, negative or above 4 stops every mode with a message before anything is simulated. A line longer than the 14 dB line delays the far end by about 1.2 ns for each multiple, so the transient runs longer by that delay (10.7 ns at 1.25), and the compared window keeps its distance from the first PRBS7 bit. With the variable unset, the deck is exactly the one of the 14 dB line. `--stop NS` stops every transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
 
 ## Deck
 
@@ -27,7 +29,7 @@ benches/lane.py writes one folder for each setting (s1, s2, s3) in the run folde
 | Clock | CKP and CKN from 0 to VDD per side, 12.5 GHz, 10 ps edges (20 to 80 %), each through 50 Ω. Each side is a B-source trapezoid, which has the edges of a PULSE without its breakpoints. |
 | Word | The logic (word_source_top in build/word_source/prbs7_word.vvp) in Icarus through d_cosim, clocked by the transistor WCK and launched 119, 268 or 552 ps after WCK at ff, tt or ss. These launch delays come from the word's clock-to-output in the logic's flow, less the word source's own 16 ps, and are read from flow/launch_delay.txt (doc/flow.md). Each bit leaves a bridge with 15 ps edges through 1.5 kΩ·rscale, which stands in for the logic's output flip-flop and buffer. WCK is loaded by one BUFx2 kit cell and 4 fF·wscale for the logic's clock tree. |
 | Slice | spice/bastap.sp, connected pin by pin by the names on its .subckt line. TRIM carries the trim code that the logic found on the model at the same corner and wscale (the mean of its two locks, printed as trim_code), SWAP is low, DCC_UP is loaded by 1 fF as a logic input, and IREF is 50 µA. A pin that the bench does not know fails the run. |
-| Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports |
+| Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports, or the length of BASTAP_CHANNEL_LENGTH on its length parameter |
 | Far end | 50 Ω to a receiver supply at VDD and 150 fF per side |
 
 The transient starts from the operating point of the whole lane, with the tap codes, the static data of the first word and the clock sources at time zero, so the driver's bias line (5 kΩ and 200 fF, with 24 fF on every tail gate), its tails and the channel with its T lines start settled. The dynamic nodes of the dividers and flip-flops have no DC path, so `.options rshunt=1e9` puts 1 GΩ from every node to ground (0.7 nA at VDD), and `gmin=1e-10` helps the StrongARM's latch through gmin stepping. If the operating point still fails, the run is repeated with rshunt=1e8 (7 nA at VDD), and the first log is kept as lane_start1.log. Nothing is cached between runs.
@@ -44,26 +46,28 @@ Each tap setting has its own transient. A code change in a running lane pulls VB
 
 The sent bits are read from D[31:0] 10 ps before each rising edge of WCK. The first two words carry the logic's reset and are left out, and every later bit must obey the PRBS7 recurrence b[n] = b[n-6] xor b[n-7], or the run fails.
 
-The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over the last 128 UIs before the end of the run (ending 0.3 ns early), with one guard UI on either side. The first PRBS7 bit reaches the far end about 4.1 ns into the run at tt and 4.5 ns at ss, so the window starts at least ten UIs later. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The decision phase has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the decision phase, interpolated between phases, against the decision phase's alignment. A far end that carries the bits inverted is a failure.
+The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over the last 128 UIs before the end of the run (ending 0.3 ns early), with one guard UI on either side. The first PRBS7 bit reaches the far end about 4.1 ns into the run at tt and 4.5 ns at ss, so the window starts at least ten UIs later. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The bits are decided and the eye height is read at the best phase, which has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the best phase, interpolated between phases, against the best phase's alignment. A far end that carries the bits inverted is a failure.
 
 | Figure | Meaning |
 |---|---|
-| errors, bits | Bit errors at the decision phase of the chosen setting, and the number of bits compared there |
-| eye_height_mv | Inner eye height at the decision phase: the lowest sample of a 1 minus the highest sample of a 0 |
-| eye_width_ui | Width of the open eye between interpolated edges, in UI |
+| errors, bits | Bit errors at the best phase of the chosen setting, and the number of bits compared there |
+| eye_height_mv | Inner eye height at the best phase: the lowest sample of a 1 minus the highest sample of a 0 |
+| eye_width_ui | Width of the open eye between the interpolated zero crossings of the inner height, in UI |
 | energy_pj | Energy from the slice's supply and the far-end termination's supply over whole word periods, divided by the bits sent in them |
 | rank0_setup_ps | Worst time from the last D transition to WCK falling, at the slice's pins (50 % crossings). Rank 0 reads A while WCK is low. |
 | rank0_hold_ps | Worst time from WCK rising to the next D transition. Rank 0 latches B at that edge. |
 | supply_drift_pct | Difference of the mean current of the far-end termination's supply between the first and the last quarter of the compared window, over the first |
 | total_supply_drift_pct | The same for the slice's and the termination's supply together |
-| errors_sN, eye_mv_sN, pre_code_sN, main_code_sN, post_code_sN | Errors, eye height and codes of setting N (1 is the chosen one) |
-| model_eye_mv_sN, model_error_pct | The model's eye height of setting N, and the worst of the three |model − transistor| / transistor × 100 |
+| errors_sN, eye_mv_sN, eye_width_ui_sN, pre_code_sN, main_code_sN, post_code_sN | Errors, eye height and width and codes of setting N (1 is the chosen one) |
+| model_eye_mv_sN, model_eye_width_ui_sN, model_error_pct | The model's eye height and width of setting N, each at the model's own best phase, and the worst of the three |model − transistor| / transistor × 100 of the heights |
+| channel_length | The line that the lane and the model ran, as a multiple of the 14 dB line |
 | cpu_s_per_bit, cpu_s | CPU seconds of all the ngspice runs divided by the simulated UIs, and their sum |
 
 The cell's own setup and hold times are not subtracted from the rank 0 margins. The far-end termination carries about half of the tail current and none of the switching current of the clocks and the logic. The settling check therefore uses its supply, because the slice's supply moves by several percent with the data over a quarter of the window.
 
 A run fails (exits non-zero after printing its figures) when:
 
+- BASTAP_CHANNEL_LENGTH is set but empty, garbled, zero, negative or above 4, or the model ran on another line;
 - ngspice exits non-zero, or its log holds an error, a time step too small or an aborted analysis, even with exit status 0;
 - the transient ends before its stop time, which also leaves fewer bits to compare (bits falls below 127 and the row prbs7_bits fails);
 - the sent bits break the PRBS7 recurrence, the far end is inverted, or WCK does not run;
@@ -205,4 +209,4 @@ Against the first row, the second row moved the far-end differential voltage by 
 
 ## Tests
 
-tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, and the model comparison in both orders. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, and that a second pause or an abort after it fails. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
+tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, the model comparison in both orders with each setting's eye widths, and the line length. The length tests take it from BASTAP_CHANNEL_LENGTH as the model does, refuse an empty, garbled, zero, negative, infinite or too long value before the model runs, check that a deck at 1.25 or 0.8 differs from the default deck only in its title and its channel instance, that the run lengthens by the added delay, and that a model on another line fails the run. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, and that a second pause or an abort after it fails. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.

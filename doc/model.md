@@ -38,7 +38,7 @@ The superposition holds because the load (pad, lead, channel and far end) is lin
 
 ## Eye and bathtub
 
-The far end is sampled at 40 phases a UI, centred on the eye. The centre is found once at the logic's reset codes and again at the chosen codes, as the phase of the largest inner height within a UI either side of the main cursor. The eye is measured over the bits of PRBS7 from the logic whose samples see the whole pulse record and whose later bits, as far as the main cursor's delay reaches, are still in the model's 416-bit record. That leaves 412 bits less the record and the main cursor's delay, each in whole UI (232 to 241 bits on the 14 dB line). At least 127 are required, and both ones and zeros.
+The far end is sampled at 40 phases a UI, centred on the best phase, the phase of the largest inner height. That phase is found once at the logic's reset codes and again at the chosen codes, within a UI either side of the main cursor. Every eye height is then read at the best phase of its own setting among the 40 sampled phases, so an eye edge that falls outside them is taken at the first or last phase, and the width cannot exceed 39/40 UI. The eye is measured over the bits of PRBS7 from the logic whose samples see the whole pulse record and whose later bits, as far as the main cursor's delay reaches, are still in the model's 416-bit record. That leaves 412 bits less the record and the main cursor's delay, each in whole UI (232 to 241 bits on the 14 dB line). At least 127 are required, and both ones and zeros.
 
 | Figure | Definition |
 |---|---|
@@ -175,7 +175,7 @@ While the sequencer waits in its TAPS step, which sends CTRL.pattern, the model 
 
 The second term is about 3 µV at the chosen codes. The model prints the departure and the tolerance. On the runs under Results the departure was 0.38 to 16.45 µV, the largest at ss, whose cause was not traced.
 
-Any list of settings passed to run_model is judged on the same record, and its eyes are returned in eye_mv.
+Any list of settings passed to run_model is judged on the same record. The model prints the eye height and width of each (`model: setting N pre P main M post Q eye_mv = H eye_width_ui = W` in model.log), benches/model_bench.py prints them in the bench's log and returns them in eye_mv and eye_width_ui, and it fails when a setting's line lacks either figure.
 
 ## Checks
 
@@ -313,7 +313,7 @@ signoff sim signoff/bastap.toml model --corner tt --out build/model/tt
 
 The run folder (build/model/tt/spec/model/tt/model) keeps the decks, their logs, the parameter file (model.parameters), the model's log and its far-end samples (samples.txt, one bit a line: the bit, then 40 samples in volts).
 
-The line is the project's own 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of it (above 0 and at most 4). spice/channel.sp scales the whole line, its loss and its delay, by its length parameter. The lane calls run_model, which reads the same variable, so leave it unset for the lane.
+The line is the project's own 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of it (above 0 and at most 4). spice/channel.sp scales the whole line, its loss and its delay, by its length parameter. The lane bench reads the same variable, puts the same length on the channel of its transistor decks and checks that the model ran on it, so the model's codes and the transistor lane share one line.
 
 ## A longer line
 
