@@ -400,7 +400,7 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
         raise LaneError(f"only {max(count, 0)} UIs of the compared window were simulated")
     samples = measure.sample_phases(t, differential, UI, first - UI, count + 2, PHASES)
 
-    # Align each phase on its own and decide at the eye's centre
+    # Align each phase on its own and decide at the best phase
     found = measure.phase_eye(samples, sent, min_bits=min(32, count))
     if found.inverted:
         raise LaneError("the far end carries the sent bits inverted")
@@ -648,10 +648,13 @@ def print_figures(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="bastap lane bench")
+    parser = argparse.ArgumentParser(description="bastap lane bench",
+                                     epilog=f"Every mode runs on a line {LENGTH_VARIABLE} times the 14 dB line "
+                                            "(1 when the variable is unset).")
     mode = parser.add_mutually_exclusive_group(required=True)
     mode.add_argument("--lane", action="store_true",
-                      help="run the model, then the transistor lane at its codes and two other settings")
+                      help="run the model, then the transistor lane at its codes and two other settings, "
+                           "and print each eye's height at its best phase and its width")
     mode.add_argument("--model", action="store_true", help="run the model alone and print its figures")
     mode.add_argument("--codes", action="append", metavar="PRE,MAIN,POST",
                       help="run the transistor lane at these codes without the model (repeat for more settings)")
