@@ -132,6 +132,8 @@ Longer studies run outside CI, as make targets whose results are committed in do
 | `make launch` | the logic's flow into build/flow, which rewrites flow/launch_delay.txt from the word's clock-to-output (`make flow` runs the flow alone) | doc/flow.md | 8 to 9 CPU minutes |
 | `make power` | the block benches at tt with each block on its own supply, then the power budget against a signoff run's lane energy and flow power report (LANE_RUN, default build/signoff/bastap) | doc/datasheet.md, Power budget | 7 CPU minutes on revision 6dd0c82 |
 | `make plots` | the eyes, bathtub and training trace of a signoff run (PLOTS_RUN, default build/signoff/bastap) | doc/datasheet.md, Plots | under a minute |
+| `make model_long_line` | the channel bench's deck on a line 1.25 times the 14 dB line, then the model's tap search at tt on that line (BASTAP_CHANNEL_LENGTH=1.25) | Real-number model, A longer line | about 2 CPU minutes, as the model's part of the lane_long_line run |
+| `make lane_long_line` | the channel bench's deck on a line 1.25 times the 14 dB line, then the model and the transistor lane at tt on that line, at the model's codes and its two comparison settings (BASTAP_CHANNEL_LENGTH=1.25) | Lane bench, A longer line | 12 CPU minutes on revision ac73ed9, beside other simulations |
 
 While you work on one block, run one bench at one corner, for example `signoff sim signoff/bastap.toml duty --corner ss`. The lane bench at one corner without its doubled-wire variant is `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1`.
 

@@ -207,6 +207,41 @@ The table below is an earlier benchmark over the first 5 ns at tt, on the revisi
 
 Against the first row, the second row moved the far-end differential voltage by at most 0.26 mV from 1 to 5 ns, the 6 WCK crossings by at most 0.23 ps, the 100 CK crossings by at most 0.08 ps and the 50 C2 crossings by at most 0.14 ps. The third row starts the driver's bias from an operating point, which is meant to change the far end. The last two rows change the design, so that a word leaves the serializer earlier, and their waveforms were not compared with the first row. The serializer bench checks their word order at tt, ss and ff (see the serializer page). An abstol of 1 nA on top of the third row gave 2.45 CPU s a UI and was not kept then. Row 9 of the solver benchmark shows that it saves 1 % of the Newton iterations, which the CPU seconds of single runs cannot resolve. The first 5 ns are mostly start-up. With the top level that carries the duty detector and the seven-bit trim (1220 devices), cpu_s_per_bit is the sum over the three settings divided by their 780 simulated UIs.
 
+## A longer line
+
+To check another board line on transistors, set BASTAP_CHANNEL_LENGTH for the lane bench as you would for the model. `make lane_long_line` runs the channel bench's deck on a line 1.25 times as long as the 14 dB line with plain ngspice, then the lane bench at tt with wires at 1 on that line:
+
+```
+BASTAP_CHANNEL_LENGTH=1.25 signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_long_line/signoff
+```
+
+It prints the line's loss, the lane's progress and its figures, and it ends with the lane bench's own exit status. signoff sim itself exits 1 on a good run here, because the project's doubled-wire row (model_agreement_wires_doubled) has no figure at wscale 1. signoff names the bench's exit in its output when it is not 0, and the target fails when the bench left no figures.
+
+The figures below come from one run of `make lane_long_line` on revision ac73ed9 (run folder build/lane_long_line/signoff/spec/lane/tt_wscale_1.0). The lane's figures are transistors (the schematic netlists of the leaf cells, no layout). The model's figures come from the real-number model with its parameters from the transistor block decks of the same run, and the losses from the channel model.
+
+| Figure | Line 1.25 times as long, tt |
+|---|---|
+| Loss at 12.5 GHz between 50 Ω ports, and into the far end's 150 fF | 17.58 dB, 17.91 dB |
+| Delay at 6.25 GHz | 1.50 ns |
+| Codes that the model chose (pre, main, post) | 3, 20, 9 |
+| trim_code (locks with SWAP clear and set) | 67 (67 and 67) |
+| Bits compared and errors | 128 bits and 0 errors at each of the three settings |
+| model_error_pct | 5.6 |
+| energy_pj | 0.302 |
+| supply_drift_pct of s1, s2 and s3 | 0.29, 0.31 and 0.28 |
+| Bits in the model's eye | 219 |
+| CPU s | 128 for the model's block decks, 2.2 for the model and 609 for the three lane settings of 10.7 ns |
+
+| Setting (pre, main, post) | Transistors, eye height at the best phase and width | Model, eye height at the best phase and width | Model against the transistors (height) |
+|---|---|---|---|
+| 3, 20, 9 (chosen) | 58.69 mV, 0.837 UI | 60.25 mV, 0.842 UI | +2.7 % |
+| 0, 22, 10 | 53.09 mV, 0.877 UI | 56.07 mV, 0.892 UI | +5.6 % |
+| 2, 20, 8 | 51.25 mV, 0.836 UI | 52.43 mV, 0.842 UI | +2.3 % |
+
+The model's codes also give the largest of the three eyes on transistors. The model reads every eye height 2.3 to 5.6 % high, against 0.6 to 3.4 % on the 14 dB line at tt (Real-number model, Agreement with the transistor lane), and its widths lie within 0.015 UI of the transistors'. Three settings of 128 bits prove no low error rate. Only tt with wires at 1 was run on this line, and the specification's rows hold the 14 dB line, so none of them is judged here.
+
+Each setting took 7171 time points (none rejected) and 23048 to 23060 transient iterations, against 6968 time points and 24038 iterations for the 10.4 ns of the 14 dB line at tt (Simulation cost, Whole lane), so the longer line costs no more for each simulated UI. The run shared the machine with other simulations, and the three settings of the 14 dB line took between 763 and 1006 CPU s at tt, ss and ff in earlier CI runs, so compare the counters rather than the 609 CPU s.
+
 ## Tests
 
 tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, the model comparison in both orders with each setting's eye widths, and the line length. The length tests take it from BASTAP_CHANNEL_LENGTH as the model does, refuse an empty, garbled, zero, negative, infinite or too long value before the model runs, check that a deck at 1.25 or 0.8 differs from the default deck only in its title and its channel instance, that the run lengthens by the added delay, and that a model on another line fails the run. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, and that a second pause or an abort after it fails. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.

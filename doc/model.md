@@ -334,7 +334,7 @@ The line is the project's own 14 dB line unless BASTAP_CHANNEL_LENGTH gives anot
 | Bits in the eye | 237 | 219 |
 | Live far end against the superposition (µV) | 0.38 | 0.25 |
 
-The loss of the 14 dB line is from `signoff sim signoff/bastap.toml channel --corner tt --out build/runs/pul_channel_tt`. The longer line's eye comes from the model alone. No transistor lane was run on it.
+The loss of the 14 dB line is from `signoff sim signoff/bastap.toml channel --corner tt --out build/runs/pul_channel_tt`. The lane bench page, under A longer line, runs the transistor lane on the same line at tt, where the model chose the same codes and gave the same eye (60.25 mV and 0.842 UI), and compares the two at three settings.
 
 ## Limits
 
