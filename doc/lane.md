@@ -18,7 +18,7 @@ signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/lane/
 
 Without `--at wscale=1`, signoff also runs the doubled-wire variant. Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops every transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
 
-The lane runs on the project's 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of that line (above 0 and at most 4), which is the variable that the model reads. The length goes on the channel instance of every lane deck and into the model's block decks, so the model chooses its codes on the line that the transistors then run. The lane prints the length it ran as channel_length and fails when the model reports another one. A variable that is set but empty, not a number, zero, negative or above 4 stops every mode with a message before anything is simulated. A longer line adds about 1.2 ns of delay for each added multiple of the 14 dB line, so the transient runs longer by that delay (10.7 ns at 1.25) and the compared window keeps its distance from the first PRBS7 bit. A shorter line keeps the 10.4 ns. With the variable unset, the deck is exactly the one of the 14 dB line.
+The lane runs on the project's 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of that line (above 0 and at most 4), which is the variable that the model reads. The length goes on the channel instance of every lane deck and into the model's block decks, so the model chooses its codes on the line that the transistors then run. The lane prints the length it ran as channel_length, and it stops before the transistor runs when the model reports another one. A variable that is set but empty, not a number, zero, negative or above 4 stops every mode with a message before anything is simulated. A longer line adds about 1.2 ns of delay for each added multiple of the 14 dB line, so the transient runs longer by that delay (10.7 ns at 1.25) and the compared window keeps its distance from the first PRBS7 bit. A shorter line keeps the 10.4 ns. With the variable unset, the deck is exactly the one of the 14 dB line.
 
 ## Deck
 
@@ -67,7 +67,6 @@ The cell's own setup and hold times are not subtracted from the rank 0 margins. 
 
 A run fails (exits non-zero after printing its figures) when:
 
-- BASTAP_CHANNEL_LENGTH is set but empty, garbled, zero, negative or above 4, or the model ran on another line;
 - ngspice exits non-zero, or its log holds an error, a time step too small or an aborted analysis, even with exit status 0;
 - the transient ends before its stop time, which also leaves fewer bits to compare (bits falls below 127 and the row prbs7_bits fails);
 - the sent bits break the PRBS7 recurrence, the far end is inverted, or WCK does not run;
