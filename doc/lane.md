@@ -6,9 +6,9 @@ The lane bench carries a PRBS7 word stream through the whole slice, the pad and 
 
 | Command | What it runs | Figures |
 |---|---|---|
-| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye, and model_error_pct, which covers the chosen codes alone with wscale other than 1 |
+| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye height and width, and model_error_pct, which covers the chosen codes alone with wscale other than 1 |
 | `benches/lane.py --model` | The model alone | The model's own figures, which signoff reads as model.NAME |
-| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye |
+| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye height and width |
 
 `--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study) it runs the chosen codes alone, so model_error_pct then compares that one setting with the model. The project's own row model_agreement_wires_doubled holds it at 20 % at ss with wscale 2. The figure keeps its name at every wire scale because `signoff sim` judges every row of a bench at the one point that it runs, and a name printed only at wscale 2 would fail `make lane` at tt as not measured. A bench entry of its own for the doubled-wire comparison would have run the lane at ss with wscale 2 twice in CI. Note that `signoff sim` at wscale 2 also judges the specification's model_agreement row on the one-setting figure. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
 
@@ -22,6 +22,8 @@ Without `--at wscale=1`, signoff also runs the doubled-wire variant.
 
 Every ngspice run of the lane holds a core slot and is stopped after 3600 CPU s, against the 300 to 400 CPU s that a setting takes. A run stopped at its limit fails the bench with a message that names the deck and the limit (see the README, Running). Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops every transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
 
+The lane runs on the project's 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of that line (above 0 and at most 4), which is the variable that the model reads. The length goes on the channel instance of every lane deck and into the model's block decks, so the model chooses its codes on the line that the transistors then run. The lane prints the length it ran as channel_length, and it stops before the transistor runs when the model reports another one. A variable that is set but empty, not a number, zero, negative or above 4 stops every mode with a message before anything is simulated. A longer line adds about 1.2 ns of delay for each added multiple of the 14 dB line, so the transient runs longer by that delay (10.7 ns at 1.25) and the compared window keeps its distance from the first PRBS7 bit. A shorter line keeps the 10.4 ns. With the variable unset, the deck is exactly the one of the 14 dB line.
+
 ## Deck
 
 benches/lane.py writes one folder for each setting (s1, s2, s3) in the run folder, each with its own lane.sp, and up to three settings run at once, each in one ngspice with one thread.
@@ -31,7 +33,7 @@ benches/lane.py writes one folder for each setting (s1, s2, s3) in the run folde
 | Clock | CKP and CKN from 0 to VDD per side, 12.5 GHz, 10 ps edges (20 to 80 %), each through 50 Ω. Each side is a B-source trapezoid, which has the edges of a PULSE without its breakpoints. |
 | Word | The logic (word_source_top in build/word_source/prbs7_word.vvp) in Icarus through d_cosim, clocked by the transistor WCK and launched 119, 268 or 552 ps after WCK at ff, tt or ss. These launch delays come from the word's clock-to-output in the logic's flow, less the word source's own 16 ps, and are read from flow/launch_delay.txt (doc/flow.md). Each bit leaves a bridge with 15 ps edges through 1.5 kΩ·rscale, which stands in for the logic's output flip-flop and buffer. WCK is loaded by one BUFx2 kit cell and 4 fF·wscale for the logic's clock tree. |
 | Slice | spice/bastap.sp, connected pin by pin by the names on its .subckt line. TRIM carries the trim code that the logic found on the model at the same corner and wscale (the mean of its two locks, printed as trim_code), SWAP is low, DCC_UP is loaded by 1 fF as a logic input, and IREF is 50 µA. A pin that the bench does not know fails the run. |
-| Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports |
+| Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports, or the length of BASTAP_CHANNEL_LENGTH on its length parameter |
 | Far end | 50 Ω to a receiver supply at VDD and 150 fF per side |
 
 The transient starts from the operating point of the whole lane, with the tap codes, the static data of the first word and the clock sources at time zero, so the driver's bias line (5 kΩ and 200 fF, with 24 fF on every tail gate), its tails and the channel with its T lines start settled. The dynamic nodes of the dividers and flip-flops have no DC path, so `.options rshunt=1e9` puts 1 GΩ from every node to ground (0.7 nA at VDD), and `gmin=1e-10` helps the StrongARM's latch through gmin stepping. If the operating point still fails, the run is repeated with rshunt=1e8 (7 nA at VDD), and the first log is kept as lane_start1.log. Nothing is cached between runs.
@@ -48,20 +50,21 @@ Each tap setting has its own transient. A code change in a running lane pulls VB
 
 The sent bits are read from D[31:0] 10 ps before each rising edge of WCK. The first two words carry the logic's reset and are left out, and every later bit must obey the PRBS7 recurrence b[n] = b[n-6] xor b[n-7], or the run fails.
 
-The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over the last 128 UIs before the end of the run (ending 0.3 ns early), with one guard UI on either side. The first PRBS7 bit reaches the far end about 4.1 ns into the run at tt and 4.5 ns at ss, so the window starts at least ten UIs later. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The decision phase has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the decision phase, interpolated between phases, against the decision phase's alignment. A far end that carries the bits inverted is a failure.
+The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over the last 128 UIs before the end of the run (ending 0.3 ns early), with one guard UI on either side. The first PRBS7 bit reaches the far end about 4.1 ns into the run at tt and 4.5 ns at ss, so the window starts at least ten UIs later. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The bits are decided and the eye height is read at the best phase, which has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the best phase, interpolated between phases, against the best phase's alignment. A far end that carries the bits inverted is a failure.
 
 | Figure | Meaning |
 |---|---|
-| errors, bits | Bit errors at the decision phase of the chosen setting, and the number of bits compared there |
-| eye_height_mv | Inner eye height at the decision phase: the lowest sample of a 1 minus the highest sample of a 0 |
-| eye_width_ui | Width of the open eye between interpolated edges, in UI |
+| errors, bits | Bit errors at the best phase of the chosen setting, and the number of bits compared there |
+| eye_height_mv | Inner eye height at the best phase: the lowest sample of a 1 minus the highest sample of a 0 |
+| eye_width_ui | Width of the open eye between the interpolated zero crossings of the inner height, in UI |
 | energy_pj | Energy from the slice's supply and the far-end termination's supply over whole word periods, divided by the bits sent in them |
 | rank0_setup_ps | Worst time from the last D transition to WCK falling, at the slice's pins (50 % crossings). Rank 0 reads A while WCK is low. |
 | rank0_hold_ps | Worst time from WCK rising to the next D transition. Rank 0 latches B at that edge. |
 | supply_drift_pct | Difference of the mean current of the far-end termination's supply between the first and the last quarter of the compared window, over the first |
 | total_supply_drift_pct | The same for the slice's and the termination's supply together |
-| errors_sN, eye_mv_sN, pre_code_sN, main_code_sN, post_code_sN | Errors, eye height and codes of setting N (1 is the chosen one) |
-| model_eye_mv_sN, model_error_pct | The model's eye height of setting N, and the worst |model − transistor| / transistor × 100 of the settings run (three with wscale 1, the chosen one otherwise) |
+| errors_sN, eye_mv_sN, eye_width_ui_sN, pre_code_sN, main_code_sN, post_code_sN | Errors, eye height and width and codes of setting N (1 is the chosen one) |
+| model_eye_mv_sN, model_eye_width_ui_sN, model_error_pct | The model's eye height and width of setting N, each at the model's own best phase, and the worst |model − transistor| / transistor × 100 of the heights of the settings run (three with wscale 1, the chosen one otherwise) |
+| channel_length | The line that the lane and the model ran, as a multiple of the 14 dB line |
 | cpu_s_per_bit, cpu_s | CPU seconds of all the ngspice runs divided by the simulated UIs, and their sum |
 
 The cell's own setup and hold times are not subtracted from the rank 0 margins. The far-end termination carries about half of the tail current and none of the switching current of the clocks and the logic. The settling check therefore uses its supply, because the slice's supply moves by several percent with the data over a quarter of the window.
@@ -187,6 +190,41 @@ The table below is an earlier benchmark over the first 5 ns at tt, on the revisi
 
 Against the first row, the second row moved the far-end differential voltage by at most 0.26 mV from 1 to 5 ns, the 6 WCK crossings by at most 0.23 ps, the 100 CK crossings by at most 0.08 ps and the 50 C2 crossings by at most 0.14 ps. The third row starts the driver's bias from an operating point, which is meant to change the far end. The last two rows change the design, so that a word leaves the serializer earlier, and their waveforms were not compared with the first row. The serializer bench checks their word order at tt, ss and ff (see the serializer page). An abstol of 1 nA on top of the third row gave 2.45 CPU s a UI and was not kept then. Row 9 of the solver benchmark shows that it saves 1 % of the Newton iterations, which the CPU seconds of single runs cannot resolve. The first 5 ns are mostly start-up. With the top level that carries the duty detector and the seven-bit trim (1220 devices), cpu_s_per_bit is the sum over the three settings divided by their 780 simulated UIs.
 
+## A longer line
+
+To check another board line on transistors, set BASTAP_CHANNEL_LENGTH for the lane bench as you would for the model. `make lane_long_line` runs the channel bench's deck on a line 1.25 times as long as the 14 dB line with plain ngspice, then the lane bench at tt with wires at 1 on that line:
+
+```
+BASTAP_CHANNEL_LENGTH=1.25 signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_long_line/signoff
+```
+
+It prints the line's loss, the lane's progress and its figures, and it ends with the lane bench's own exit status. signoff sim itself exits 1 on a good run here, because the project's doubled-wire row (model_agreement_wires_doubled) has no figure at wscale 1. signoff names the bench's exit in its output when it is not 0, and the target fails when the bench left no figures.
+
+The figures below come from one run of `make lane_long_line` on revision ac73ed9 (run folder build/lane_long_line/signoff/spec/lane/tt_wscale_1.0). The lane's figures are transistors (the schematic netlists of the leaf cells, no layout). The model's figures come from the real-number model with its parameters from the transistor block decks of the same run, and the losses from the channel model.
+
+| Figure | Line 1.25 times as long, tt |
+|---|---|
+| Loss at 12.5 GHz between 50 Ω ports, and into the far end's 150 fF | 17.58 dB, 17.91 dB |
+| Delay at 6.25 GHz | 1.50 ns |
+| Codes that the model chose (pre, main, post) | 3, 20, 9 |
+| trim_code (locks with SWAP clear and set) | 67 (67 and 67) |
+| Bits compared and errors | 128 bits and 0 errors at each of the three settings |
+| model_error_pct | 5.6 |
+| energy_pj | 0.302 |
+| supply_drift_pct of s1, s2 and s3 | 0.29, 0.31 and 0.28 |
+| Bits in the model's eye | 219 |
+| CPU s | 128 for the model's block decks, 2.2 for the model and 609 for the three lane settings of 10.7 ns |
+
+| Setting (pre, main, post) | Transistors, eye height at the best phase and width | Model, eye height at the best phase and width | Model against the transistors (height) |
+|---|---|---|---|
+| 3, 20, 9 (chosen) | 58.69 mV, 0.837 UI | 60.25 mV, 0.842 UI | +2.7 % |
+| 0, 22, 10 | 53.09 mV, 0.877 UI | 56.07 mV, 0.892 UI | +5.6 % |
+| 2, 20, 8 | 51.25 mV, 0.836 UI | 52.43 mV, 0.842 UI | +2.3 % |
+
+The model's codes also give the largest of the three eyes on transistors. The model reads every eye height 2.3 to 5.6 % high, against 0.6 to 3.4 % on the 14 dB line at tt (Real-number model, Agreement with the transistor lane), and its widths lie within 0.015 UI of the transistors'. Three settings of 128 bits prove no low error rate. Only tt with wires at 1 was run on this line, and the specification's rows hold the 14 dB line, so none of them is judged here.
+
+Each setting took 7171 time points (none rejected) and 23048 to 23060 transient iterations, against 6968 time points and 24038 iterations for the 10.4 ns of the 14 dB line at tt (Simulation cost, Whole lane), so the longer line costs no more for each simulated UI. The run shared the machine with other simulations, and the three settings of the 14 dB line took between 763 and 1006 CPU s at tt, ss and ff in earlier CI runs, so compare the counters rather than the 609 CPU s.
+
 ## Tests
 
-tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, and the model comparison in both orders. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, that a second pause or an abort after it fails, and that a run past its CPU limit or a missing ngspice fails. tests/test_make_lane.py runs `make lane` with a stand-in for signoff sim that writes a command log line by line, and checks that the progress, signoff's summary, the eyes and the CPU lines come out in that order, that signoff's exit status is the target's, and that a run that stops before its run folder exists fails without waiting. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
+tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, the model comparison in both orders with each setting's eye widths, and the line length. The length tests take it from BASTAP_CHANNEL_LENGTH as the model does, refuse an empty, garbled, zero, negative, infinite or too long value before the model runs, check that a deck at 1.25 or 0.8 differs from the default deck only in its title and its channel instance, that the run lengthens by the added delay, and that a model on another line fails the run. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, that a second pause or an abort after it fails, and that a run past its CPU limit or a missing ngspice fails. tests/test_make_lane.py runs `make lane` with a stand-in for signoff sim that writes a command log line by line, and checks that the progress, signoff's summary, the eyes and the CPU lines come out in that order, that signoff's exit status is the target's, and that a run that stops before its run folder exists fails without waiting. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
