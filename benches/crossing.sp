@@ -4,6 +4,10 @@ crossing bench: clkdiv16 stage 1, serializer rank 3 and ffe_delay
 .include spice/duty_detector.sp
 .include spice/ffe_driver.sp
 
+* route estimates of the levels (their subcircuits stay unused)
+.include spice/serializer.sp
+.include spice/bastap.sp
+
 .param launch=20n
 .param precode=2 maincode=22 postcode=8
 
@@ -32,13 +36,17 @@ vtrim0 trim0 0 0
 * divide the clock
 xclkgen ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen
 
-* add the CK spine, 20 um a phase
-cspine_ck ck 0 {4f*wscale}
-cspine_ckb ckb 0 {4f*wscale}
+* add the CK spine
+cspine_ck ck 0 {bastap_ck_spine*wscale}
+cspine_ckb ckb 0 {bastap_ck_spine*wscale}
 
-* load C8 and WCK with rank 1, rank 0 and the logic clock root
-cload_c8 c8 0 {8*2f + 2f*wscale}
-cload_wck wck 0 {16*2f + 3f + 2f*wscale}
+* load C8 and WCK with rank 1, rank 0 and the logic clock root, and their routes
+cload_c8 c8 0 {8*2f + serializer_c8_run*wscale}
+cload_wck wck 0 {16*2f + 3f + (serializer_wck_run + bastap_wck_route)*wscale}
+
+* add the C4 and C2 runs
+crun_c4 c4 0 {serializer_c4_run*wscale}
+crun_c2 c2 0 {serializer_c2_run*wscale}
 
 * launch the rank 1 outputs after each C4 rise
 * Source j carries bits j, j+8, ... of a 48-bit sequence, so E and O make every pair of
@@ -79,38 +87,50 @@ rr1_4 src4 r1_4 200
 rr1_5 src5 r1_5 200
 rr1_6 src6 r1_6 200
 rr1_7 src7 r1_7 200
+cr1_0 r1_0 0 {serializer_rank1_net*wscale}
+cr1_1 r1_1 0 {serializer_rank1_net*wscale}
+cr1_2 r1_2 0 {serializer_rank1_net*wscale}
+cr1_3 r1_3 0 {serializer_rank1_net*wscale}
+cr1_4 r1_4 0 {serializer_rank1_net*wscale}
+cr1_5 r1_5 0 {serializer_rank1_net*wscale}
+cr1_6 r1_6 0 {serializer_rank1_net*wscale}
+cr1_7 r1_7 0 {serializer_rank1_net*wscale}
 
 * build rank 2 on C4
 x2_0 r1_0 r1_4 c4 r2_0 vdd 0 mux2_latch
 x2_1 r1_1 r1_5 c4 r2_1 vdd 0 mux2_latch
 x2_2 r1_2 r1_6 c4 r2_2 vdd 0 mux2_latch
 x2_3 r1_3 r1_7 c4 r2_3 vdd 0 mux2_latch
+cr2_0 r2_0 0 {serializer_rank2_net*wscale}
+cr2_1 r2_1 0 {serializer_rank2_net*wscale}
+cr2_2 r2_2 0 {serializer_rank2_net*wscale}
+cr2_3 r2_3 0 {serializer_rank2_net*wscale}
 
 * build rank 3 on C2
 xe r2_0 r2_2 c2 e vdd 0 mux2_tspc
 xo r2_1 r2_3 c2 o vdd 0 mux2_tspc
 
-* add the E and O leads, 10 um each
-cline_e e 0 {2f*wscale}
-cline_o o 0 {2f*wscale}
+* add the E and O leads
+cline_e e 0 {bastap_stream*wscale}
+cline_o o 0 {bastap_stream*wscale}
 
 * capture E and O
 vswap swap 0 0
 xdly e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay
 
 * load the replica with the detector
-cline_dy dy 0 {4f*wscale}
-cline_dyb dyb 0 {4f*wscale}
+cline_dy dy 0 {bastap_replica_line*wscale}
+cline_dyb dyb 0 {bastap_replica_line*wscale}
 xdet dy dyb wck dcc_up vdd 0 duty_detector
-cload_up dcc_up 0 {2f + 4f*wscale}
+cload_up dcc_up 0 {2f + bastap_dcc_up_line*wscale}
 
-* add the tap lines, 10 um each
-ctap_pre pre 0 {2f*wscale}
-ctap_preb preb 0 {2f*wscale}
-ctap_main main 0 {2f*wscale}
-ctap_mainb mainb 0 {2f*wscale}
-ctap_post post 0 {2f*wscale}
-ctap_postb postb 0 {2f*wscale}
+* add the tap lines
+ctap_pre pre 0 {bastap_tap_line*wscale}
+ctap_preb preb 0 {bastap_tap_line*wscale}
+ctap_main main 0 {bastap_tap_line*wscale}
+ctap_mainb mainb 0 {bastap_tap_line*wscale}
+ctap_post post 0 {bastap_tap_line*wscale}
+ctap_postb postb 0 {bastap_tap_line*wscale}
 
 * set the tap codes, 32 units in all
 vprecode2 precode2 0 {vdd*(floor(precode/4)-2*floor(precode/8))}
@@ -132,9 +152,9 @@ xdrv pre preb main mainb post postb precode2 precode1 precode0
 + maincode4 maincode3 maincode2 maincode1 maincode0 postcode3 postcode2 postcode1 postcode0
 + iref txp txn vdd 0 ffe_driver
 
-* load the pads with their leads (30 um) and the line
-clead_p txp 0 {6f*wscale}
-clead_n txn 0 {6f*wscale}
+* load the pads with their leads and the line
+clead_p txp 0 {bastap_lead*wscale}
+clead_n txn 0 {bastap_lead*wscale}
 rline_p txp vline 50
 rline_n txn vline 50
 

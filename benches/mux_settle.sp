@@ -1,5 +1,9 @@
 * rank 3 settle behind mux2_latch rank 2
 
+* route estimates of the levels (their subcircuits stay unused)
+.include spice/serializer.sp
+.include spice/bastap.sp
+
 * supplies
 VDUT VDD 0 {vdd}
 VGND VSS 0 0
@@ -27,9 +31,11 @@ RRB1 SRB1 RB1 200
 XR2A RA0 RB0 C4 Q2A VDD VSS mux2_latch
 XR2B RA1 RB1 C4 Q2B VDD VSS mux2_latch
 XR3 Q2A Q2B C2 Y VDD VSS mux2_tspc
+CQ2A Q2A VSS {serializer_rank2_net*wscale}
+CQ2B Q2B VSS {serializer_rank2_net*wscale}
 
-* ffe_delay latch input and 10 um of wire
-CLOAD Y VSS {1f + 2f*wscale}
+* ffe_delay latch input and the E lead
+CLOAD Y VSS {1f + bastap_stream*wscale}
 
 * give the dynamic nodes a DC path, 0.7 nA at 0.7 V, or the operating point fails
 .option rshunt=1e9

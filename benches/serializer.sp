@@ -2,6 +2,9 @@
 
 .include spice/serializer.sp
 
+* route estimates of the top level (its subcircuit stays unused)
+.include spice/bastap.sp
+
 * supplies
 VDUT VDD 0 {vdd}
 VGND VSS 0 0
@@ -91,44 +94,44 @@ RD30 SD30 D30 200
 VD31 SD31 VSS PWL(0 {vdd})
 RD31 SD31 D31 200
 
-* word bus from the logic, 30 um each
-CD0 D0 VSS {6f*wscale}
-CD1 D1 VSS {6f*wscale}
-CD2 D2 VSS {6f*wscale}
-CD3 D3 VSS {6f*wscale}
-CD4 D4 VSS {6f*wscale}
-CD5 D5 VSS {6f*wscale}
-CD6 D6 VSS {6f*wscale}
-CD7 D7 VSS {6f*wscale}
-CD8 D8 VSS {6f*wscale}
-CD9 D9 VSS {6f*wscale}
-CD10 D10 VSS {6f*wscale}
-CD11 D11 VSS {6f*wscale}
-CD12 D12 VSS {6f*wscale}
-CD13 D13 VSS {6f*wscale}
-CD14 D14 VSS {6f*wscale}
-CD15 D15 VSS {6f*wscale}
-CD16 D16 VSS {6f*wscale}
-CD17 D17 VSS {6f*wscale}
-CD18 D18 VSS {6f*wscale}
-CD19 D19 VSS {6f*wscale}
-CD20 D20 VSS {6f*wscale}
-CD21 D21 VSS {6f*wscale}
-CD22 D22 VSS {6f*wscale}
-CD23 D23 VSS {6f*wscale}
-CD24 D24 VSS {6f*wscale}
-CD25 D25 VSS {6f*wscale}
-CD26 D26 VSS {6f*wscale}
-CD27 D27 VSS {6f*wscale}
-CD28 D28 VSS {6f*wscale}
-CD29 D29 VSS {6f*wscale}
-CD30 D30 VSS {6f*wscale}
-CD31 D31 VSS {6f*wscale}
+* add the word bus from the logic
+CD0 D0 VSS {bastap_word_line*wscale}
+CD1 D1 VSS {bastap_word_line*wscale}
+CD2 D2 VSS {bastap_word_line*wscale}
+CD3 D3 VSS {bastap_word_line*wscale}
+CD4 D4 VSS {bastap_word_line*wscale}
+CD5 D5 VSS {bastap_word_line*wscale}
+CD6 D6 VSS {bastap_word_line*wscale}
+CD7 D7 VSS {bastap_word_line*wscale}
+CD8 D8 VSS {bastap_word_line*wscale}
+CD9 D9 VSS {bastap_word_line*wscale}
+CD10 D10 VSS {bastap_word_line*wscale}
+CD11 D11 VSS {bastap_word_line*wscale}
+CD12 D12 VSS {bastap_word_line*wscale}
+CD13 D13 VSS {bastap_word_line*wscale}
+CD14 D14 VSS {bastap_word_line*wscale}
+CD15 D15 VSS {bastap_word_line*wscale}
+CD16 D16 VSS {bastap_word_line*wscale}
+CD17 D17 VSS {bastap_word_line*wscale}
+CD18 D18 VSS {bastap_word_line*wscale}
+CD19 D19 VSS {bastap_word_line*wscale}
+CD20 D20 VSS {bastap_word_line*wscale}
+CD21 D21 VSS {bastap_word_line*wscale}
+CD22 D22 VSS {bastap_word_line*wscale}
+CD23 D23 VSS {bastap_word_line*wscale}
+CD24 D24 VSS {bastap_word_line*wscale}
+CD25 D25 VSS {bastap_word_line*wscale}
+CD26 D26 VSS {bastap_word_line*wscale}
+CD27 D27 VSS {bastap_word_line*wscale}
+CD28 D28 VSS {bastap_word_line*wscale}
+CD29 D29 VSS {bastap_word_line*wscale}
+CD30 D30 VSS {bastap_word_line*wscale}
+CD31 D31 VSS {bastap_word_line*wscale}
 
-* serializer into the ffe_delay latch inputs and 10 um of wire
+* serializer into the ffe_delay latch inputs and the E and O leads
 XSER D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31 WCK C8 C4 C2 E O VDD VSS serializer
-CE E VSS {1f + 2f*wscale}
-CO O VSS {1f + 2f*wscale}
+CE E VSS {1f + bastap_stream*wscale}
+CO O VSS {1f + bastap_stream*wscale}
 
 * give the dynamic nodes a DC path, 0.7 nA at 0.7 V, or the operating point fails
 .option rshunt=1e9
