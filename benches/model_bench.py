@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.cores import core_slots  # noqa: E402
 from benches.lane import clock_source  # noqa: E402
+from benches.level_wires import level_wire  # noqa: E402
 MODEL_BINARY = ROOT / "build" / "model" / "bastap_model"
 
 UI = 40e-12
@@ -95,16 +96,24 @@ RX_NOISE_V = 0.5e-3
 RJ_S = 0.3e-12
 TARGET_BER = 1e-12
 
-# Bench receiver and the wires of spice/bastap.sp and spice/ffe_delay.sp at 0.2 fF/um
+# Bench receiver
 RX_OHMS = 50
 RX_FARADS = 150e-15
-LEAD = "30*0.2f*wscale"
-TAP_LINE = "10*0.2f*wscale"
-CK_SPINE = "20*0.2f*wscale"
-STAGE_CK = "0.4f*wscale"
-STAGE_CKD = "3.2f*wscale"
-LATCH_WIRE = "0.8f*wscale"
-REPLICA_LINE = "20*0.2f*wscale"
+
+# Wires, read from the levels so that the block decks load what the lane loads
+LEAD = level_wire("bastap.sp", "Clead_p")
+TAP_LINE = level_wire("bastap.sp", "Ctap_pre")
+CK_SPINE = level_wire("bastap.sp", "Cspine_ck")
+STREAM = level_wire("bastap.sp", "Cstream_e")
+REPLICA_LINE = level_wire("bastap.sp", "Creplica_dy")
+DCC_UP_LINE = level_wire("bastap.sp", "Cdcc_up")
+WCK_ROUTE = level_wire("bastap.sp", "Croute_wck") + " + " + level_wire("serializer.sp", "Cwck_run")
+C8_RUN = level_wire("serializer.sp", "Cc8_run")
+C4_RUN = level_wire("serializer.sp", "Cc4_run")
+C2_RUN = level_wire("serializer.sp", "Cc2_run")
+STAGE_CK = level_wire("ffe_delay.sp", "CCK")
+STAGE_CKD = level_wire("ffe_delay.sp", "CCKD")
+LATCH_WIRE = level_wire("ffe_delay.sp", "CL1E")
 
 # Noise band at the far end
 NOISE_START_HZ = 1e6
@@ -743,15 +752,15 @@ def duty_deck(corner):
 
     # Clock path, delay stage with its replica, and detector, with their loads
     lines += ["Xclock ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen",
-              "Cspine_ck ck 0 {4f*wscale}", "Cspine_ckb ckb 0 {4f*wscale}",
-              "Cload_c2 c2 0 {2*2f + 2f*wscale}", "Cload_c4 c4 0 {4*2f + 2f*wscale}",
-              "Cload_c8 c8 0 {8*2f + 2f*wscale}", "Cload_wck wck 0 {16*2f + 3f + 2f*wscale}",
+              f"Cspine_ck ck 0 {{{CK_SPINE}}}", f"Cspine_ckb ckb 0 {{{CK_SPINE}}}",
+              f"Cload_c2 c2 0 {{2*2f + {C2_RUN}}}", f"Cload_c4 c4 0 {{4*2f + {C4_RUN}}}",
+              f"Cload_c8 c8 0 {{8*2f + {C8_RUN}}}", f"Cload_wck wck 0 {{16*2f + 3f + {WCK_ROUTE}}}",
               "Ve e_src 0 {vdd}", "Vo o_src 0 0", "Re e_src e 200", "Ro o_src o 200",
-              "Cline_e e 0 {2f*wscale}", "Cline_o o 0 {2f*wscale}",
+              f"Cline_e e 0 {{{STREAM}}}", f"Cline_o o 0 {{{STREAM}}}",
               "Xdelay e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay"]
-    lines += [f"Ctap_{net} {net} 0 {{2f*wscale + 1.5f}}" for net in ("pre", "preb", "main", "mainb", "post", "postb")]
-    lines += ["Cline_dy dy 0 {4f*wscale}", "Cline_dyb dyb 0 {4f*wscale}",
-              "Xdetector dy dyb wck dcc_up vdd 0 duty_detector", "Cload_up dcc_up 0 {2f + 4f*wscale}", ""]
+    lines += [f"Ctap_{net} {net} 0 {{{TAP_LINE} + 1.5f}}" for net in ("pre", "preb", "main", "mainb", "post", "postb")]
+    lines += [f"Cline_dy dy 0 {{{REPLICA_LINE}}}", f"Cline_dyb dyb 0 {{{REPLICA_LINE}}}",
+              "Xdetector dy dyb wck dcc_up vdd 0 duty_detector", f"Cload_up dcc_up 0 {{2f + {DCC_UP_LINE}}}", ""]
 
     # Start duty_rc at mid supply, or unbalanced for the probe run
     lines.append(".param probe=0")
