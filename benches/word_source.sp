@@ -3,6 +3,19 @@
 * Use KLU. Under Sparse 1.3 the operating point of the bridge-driven cells fails.
 .option klu
 
+* Take the logic's output cell at the corner
+* The values are keyed on the supply, because the header names no corner. The resistance gives
+* the kit cell's rising delay slope (1.71, 2.56 and 1.16 ps/fF at tt, ss and ff, the slower
+* direction). The cell's edges are faster than any resistance with that slope gives, so the
+* bridge takes 5 ps, within 0.2 ps of a step's edge. The launch delays allow the word source
+* 16 ps from its launch to the rank 0 pin, so the launch moves by the lag, the stand-in's own
+* delay at the word load less those 16 ps (drive_lag_ps of the check). The lag is rounded to
+* whole picoseconds, because Icarus runs in 1 ps steps and a delay of half a picosecond stopped
+* the check on a time step too small.
+.param word_drive_ohms = {vdd < 0.69 ? 3700 : (vdd > 0.71 ? 1680 : 2470)}
+.param word_drive_edge = 5p
+.param word_drive_lag = {vdd < 0.69 ? 4p : (vdd > 0.71 ? -6p : -2p)}
+
 .subckt word_source WCK D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + D16 D17 D18 D19 D20 D21 D22 D23 D24 D25 D26 D27 D28 D29 D30 D31
 + VDDL VSS
@@ -16,51 +29,53 @@ Ctree clock_tree VSS {4f*wscale}
 Asense [WCK] [clock] word_source_sense
 .model word_source_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* Run the RTL, its outputs delayed by the launch delay
+* Run the RTL, its outputs delayed by the launch delay less the lag
 * Icarus lists a vector MSB first.
 Artl [clock] [word31 word30 word29 word28 word27 word26 word25 word24 word23 word22 word21 word20 word19 word18 word17 word16
 + word15 word14 word13 word12 word11 word10 word9 word8 word7 word6 word5 word4 word3 word2 word1 word0] word_source_rtl
-.model word_source_rtl d_cosim delay={launch} simulation="ivlng" sim_args=["$ROOT/build/word_source/prbs7_word.vvp"]
+.model word_source_rtl d_cosim delay={launch - word_drive_lag} simulation="ivlng" sim_args=["$ROOT/build/word_source/prbs7_word.vvp"]
 
-* Drive each bit with real edges through the logic's output resistance
-* An ideal bridge stands in for the output flip-flop and its buffer. The 1.5 kOhm and 15 ps
-* edges give 15 ps from 20 to 80 % at the rank 0 pin at tt, where the kit's INVx2 and BUFx2
-* gave 18 ps rising and 15 ps falling, without the parasitic nodes of 64 extracted cells.
-Adrive [word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15
-+ word16 word17 word18 word19 word20 word21 word22 word23 word24 word25 word26 word27 word28 word29 word30 word31]
-+ [edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 edge8 edge9 edge10 edge11 edge12 edge13 edge14 edge15
-+ edge16 edge17 edge18 edge19 edge20 edge21 edge22 edge23 edge24 edge25 edge26 edge27 edge28 edge29 edge30 edge31] word_source_drive
-.model word_source_drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=15p t_fall=15p
-Rsource0 edge0 D0 {1.5k*rscale}
-Rsource1 edge1 D1 {1.5k*rscale}
-Rsource2 edge2 D2 {1.5k*rscale}
-Rsource3 edge3 D3 {1.5k*rscale}
-Rsource4 edge4 D4 {1.5k*rscale}
-Rsource5 edge5 D5 {1.5k*rscale}
-Rsource6 edge6 D6 {1.5k*rscale}
-Rsource7 edge7 D7 {1.5k*rscale}
-Rsource8 edge8 D8 {1.5k*rscale}
-Rsource9 edge9 D9 {1.5k*rscale}
-Rsource10 edge10 D10 {1.5k*rscale}
-Rsource11 edge11 D11 {1.5k*rscale}
-Rsource12 edge12 D12 {1.5k*rscale}
-Rsource13 edge13 D13 {1.5k*rscale}
-Rsource14 edge14 D14 {1.5k*rscale}
-Rsource15 edge15 D15 {1.5k*rscale}
-Rsource16 edge16 D16 {1.5k*rscale}
-Rsource17 edge17 D17 {1.5k*rscale}
-Rsource18 edge18 D18 {1.5k*rscale}
-Rsource19 edge19 D19 {1.5k*rscale}
-Rsource20 edge20 D20 {1.5k*rscale}
-Rsource21 edge21 D21 {1.5k*rscale}
-Rsource22 edge22 D22 {1.5k*rscale}
-Rsource23 edge23 D23 {1.5k*rscale}
-Rsource24 edge24 D24 {1.5k*rscale}
-Rsource25 edge25 D25 {1.5k*rscale}
-Rsource26 edge26 D26 {1.5k*rscale}
-Rsource27 edge27 D27 {1.5k*rscale}
-Rsource28 edge28 D28 {1.5k*rscale}
-Rsource29 edge29 D29 {1.5k*rscale}
-Rsource30 edge30 D30 {1.5k*rscale}
-Rsource31 edge31 D31 {1.5k*rscale}
+* Drive each bit through the stand-in for the logic's output cell
+Xdrive0 word0 D0 word_drive
+Xdrive1 word1 D1 word_drive
+Xdrive2 word2 D2 word_drive
+Xdrive3 word3 D3 word_drive
+Xdrive4 word4 D4 word_drive
+Xdrive5 word5 D5 word_drive
+Xdrive6 word6 D6 word_drive
+Xdrive7 word7 D7 word_drive
+Xdrive8 word8 D8 word_drive
+Xdrive9 word9 D9 word_drive
+Xdrive10 word10 D10 word_drive
+Xdrive11 word11 D11 word_drive
+Xdrive12 word12 D12 word_drive
+Xdrive13 word13 D13 word_drive
+Xdrive14 word14 D14 word_drive
+Xdrive15 word15 D15 word_drive
+Xdrive16 word16 D16 word_drive
+Xdrive17 word17 D17 word_drive
+Xdrive18 word18 D18 word_drive
+Xdrive19 word19 D19 word_drive
+Xdrive20 word20 D20 word_drive
+Xdrive21 word21 D21 word_drive
+Xdrive22 word22 D22 word_drive
+Xdrive23 word23 D23 word_drive
+Xdrive24 word24 D24 word_drive
+Xdrive25 word25 D25 word_drive
+Xdrive26 word26 D26 word_drive
+Xdrive27 word27 D27 word_drive
+Xdrive28 word28 D28 word_drive
+Xdrive29 word29 D29 word_drive
+Xdrive30 word30 D30 word_drive
+Xdrive31 word31 D31 word_drive
 .ends word_source
+
+* Drive a word bit like the logic's output cell
+* An ideal bridge and a resistor stand in for the kit's BUFx2_ASAP7_75t_L, whose extracted nodes
+* would slow the lane. The resistor carries no rscale, because its value comes from the cell at
+* the corner.
+.subckt word_drive BIT OUT
+Abridge [BIT] [edge] word_drive_bridge
+.model word_drive_bridge dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise={word_drive_edge} t_fall={word_drive_edge}
+Rout edge OUT {word_drive_ohms}
+.ends word_drive
