@@ -9,11 +9,29 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches.cores import core_slots  # noqa: E402
 from scripts.corner_table import corners_plan, wires_plan  # noqa: E402
 
 # The duty bench runs its seeds in two workers, so it takes both slots.
 SLOTS = {"duty": 2}
+
+# Benches that hold the machine's core slots themselves; every other run is held here
+OWN_SLOTS = {"duty", "word_source_check"}
+
+
+def held(words):
+    return [sys.executable, str(Path(__file__).resolve()), "hold", "--"] + words
+
+
+def hold(words):
+    # Run a command while this process holds one core slot of the machine
+    if not words:
+        print("corner_runs: hold needs a command", flush=True)
+        return 2
+    with core_slots():
+        return subprocess.run(words).returncode
 
 
 def command(bench, case, out):
@@ -29,7 +47,8 @@ def start(folder, bench, case):
     environment = dict(os.environ, **dict(case.environment))
     words = command(bench, case, place / case.key)
     log = (place / f"{case.key}.log").open("w")
-    process = subprocess.Popen(words, stdout=log, stderr=subprocess.STDOUT, env=environment)
+    started = words if bench in OWN_SLOTS else held(words)
+    process = subprocess.Popen(started, stdout=log, stderr=subprocess.STDOUT, env=environment)
     print(f"corner_runs: start {bench} at {case.title}", flush=True)
     return process, log, time.monotonic(), words
 
@@ -78,6 +97,10 @@ def run_plan(folder, plan, slots, keep):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["hold"]:
+        return hold(argv[2:] if argv[1:2] == ["--"] else argv[1:])
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("plan", choices=["corners", "wires"])
     parser.add_argument("--runs", type=Path, help="folder of the runs")
