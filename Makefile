@@ -6,7 +6,7 @@ VENV_PYTHON ?= .venv/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist venv lint test lane review clean
+.PHONY: all netlist venv lint test lane review review_runs review_table clean
 
 # each mk/*.mk adds its products to BUILD_TARGETS and its checks to CHECK_TARGETS
 BUILD_TARGETS :=
@@ -50,20 +50,29 @@ lane: all
 	signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt
 	@echo "eye diagrams: s1/eye.png, s2/eye.png and s3/eye.png in the lane's run folder under build/lane_tt"
 
-# design-review studies at tt, ss and ff, each with wires at 1 and 2; the lane's
-# rank 0 margins come from the lane runs of the last signoff run
+# design-review studies at tt, ss and ff, each with wires at 1 and 2, then their table
+# The table takes the lane's rank 0 margins from the lane runs of a signoff run (LANE_RUN), so
+# review_table can be run again on its own once that run exists.
 REVIEW_BENCHES := crossing mux_settle
+LANE_RUN ?= build/signoff/bastap
 
-review: all
+review: review_runs
+	$(MAKE) review_table
+
+review_runs: all
 	@mkdir -p build/review
 	for bench in $(REVIEW_BENCHES); do \
 	  for corner in tt ss ff; do \
-	    signoff sim signoff/bastap.toml $$bench --corner $$corner --out build/review/$$bench.$$corner > build/review/$$bench.$$corner.txt 2>&1 || true; \
-	    signoff sim signoff/bastap.toml $$bench --corner $$corner --at wscale=2 --out build/review/$$bench.$$corner.w2 > build/review/$$bench.$${corner}_wscale_2.txt 2>&1 || true; \
+	    $(VENV_PYTHON) scripts/corner_runs.py hold -- signoff sim signoff/bastap.toml $$bench --corner $$corner \
+	      --out build/review/$$bench.$$corner > build/review/$$bench.$$corner.txt 2>&1 || true; \
+	    $(VENV_PYTHON) scripts/corner_runs.py hold -- signoff sim signoff/bastap.toml $$bench --corner $$corner \
+	      --at wscale=2 --out build/review/$$bench.$$corner.w2 > build/review/$$bench.$${corner}_wscale_2.txt 2>&1 || true; \
 	  done; \
 	done
+
+review_table:
 	for run in tt ss ff ss_wscale_2; do \
-	  cp build/signoff/bastap/spec/lane/$$run/command.log build/review/lane.$$run.txt 2>/dev/null || true; \
+	  cp $(LANE_RUN)/spec/lane/$$run/command.log build/review/lane.$$run.txt 2>/dev/null || true; \
 	done
 	$(VENV_PYTHON) scripts/review_table.py build/review doc/review_runs.rst
 

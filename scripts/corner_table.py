@@ -156,6 +156,12 @@ BENCHES = {
         Figure("undecided_samples", "samples", None, 0, "every sample at a logic level"),
         Figure("bits", "bits", 256, None, "bits compared by the bench"),
         Figure("launch_delay_ps", "ps"),
+        Figure("launch_delay_max_ps", "ps"),
+        Figure("cell_slope_rise_ps_per_ff", "ps/fF"),
+        Figure("drive_slope_rise_ps_per_ff", "ps/fF"),
+        Figure("cell_edge_rise_ps", "ps"),
+        Figure("drive_edge_rise_ps", "ps"),
+        Figure("drive_lag_ps", "ps"),
     ],
     "duty": [
         Figure("mismatch_trimmed_ps", "ps", None, 3, "the specification's duty mismatch"),

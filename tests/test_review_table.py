@@ -1,5 +1,8 @@
 """Design-review table from run outputs"""
 
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from scripts import review_table
@@ -63,3 +66,16 @@ def test_range_in_a_wanted_figure_is_a_miss(tmp_path):
     table, misses = review_table.study_table(tmp_path, "mux_settle", "t", ["a_margin_ps"])
     assert len(misses) == len(review_table.RUNS)
     assert "     - unreadable" in table
+
+
+@pytest.mark.parametrize("target, script", [("review_table", "scripts/review_table.py"),
+                                            ("wires_table", "scripts/corner_table.py wires")])
+def test_table_targets_write_from_existing_runs(target, script):
+    print(f"make {target} writes its table and starts no simulation")
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run(["make", "-n", "-C", str(root), target, "LANE_RUN=build/other"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert script in done.stdout
+    assert "build/other" in done.stdout
+    assert "signoff sim" not in done.stdout and "corner_runs.py" not in done.stdout
