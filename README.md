@@ -145,9 +145,11 @@ benches/lane.py builds the lane deck from these subcircuits, every one of them t
 | Blocks | clkgen, serializer, ffe_delay, ffe_driver, duty_detector | spice/*.sp |
 | Top | bastap | spice/bastap.sp |
 | Channel | channel, channel_ladder, channel_section, channel_series, channel_shunt, channel_line | spice/channel.sp |
-| Bench word source | word_source (rtl/bench/word_source_top.sv, which runs bastap_logic from reset, through d_cosim, then a bridge with 15 ps edges through 1.5 kΩ a bit) | benches/word_source.sp |
+| Bench word source | word_source (rtl/bench/word_source_top.sv, which runs bastap_logic from reset, through d_cosim, then a bridge with 5 ps edges through a resistor a bit that stands in for the logic's output cell) | benches/word_source.sp |
 
 No behavioural stand-in, ideal switch, delay or amplifier sits in or between the slice's blocks. The only ideal parts are the resistors and capacitors (scaled by rscale and cscale), the bench's sources, and the word source's bridges, resistors and launch delay, which stand in for the logic's output flip-flops, clock tree and clock-to-output. The launch delay at each corner is read from flow/launch_delay.txt, which `make launch` generates from the flow's clock-to-output.
+
+The word source's resistor gives the delay slope per fF of the kit's BUFx2_ASAP7_75t_L, the logic's output cell, at the corner: 2.47, 3.70 and 1.68 kΩ at tt, ss and ff for slopes of 1.71, 2.56 and 1.16 ps/fF, the cell's rising edge, which is the slower one. Doubled wires therefore move the word as far as they would move the cell (10.2, 15.4 and 6.9 ps for the 6 fF of the word wire). The cell's 20 to 80 % edges at the word wire (18.5, 27.9 and 12.8 ps) are faster than any resistor with that slope allows, so the stand-in's edges are 3.7, 5.5 and 2.3 ps slower than the cell's. The launch delays allow the word source 16 ps from its launch to the rank 0 pin, and the stand-in moves its launch by its own delay beyond that, rounded to whole picoseconds. The values are keyed on the supply, so a crossed corner at 0.665 V takes the ss values. The word source check (`signoff sim signoff/bastap.toml word_source_check --corner CORNER`) simulates the cell and the stand-in side by side at the word wire of wscale 1 and 2 and prints both slopes and edges, from the kit's transistors and the stand-in. These figures come from its runs in build/wires on revision 047eb46.
 
 ## Documents
 

@@ -19,7 +19,23 @@ The serializer turns the 32-bit word from the logic into the even and odd 12.5 G
 | O | out | Odd bits D1, D3, ..., D31 at 12.5 Gb/s, changing together with E |
 | VDD, VSS | supply | 0.7 V |
 
-Every clock pin loads its clock with about 2.0 fF at tt. This was found from the charge drawn over one S edge of a single cell in a scratch transient, which is not kept as a bench. The level adds no wire. The word bus (30 µm per bit) is added by the top level, and the 10 µm leads from E and O to ffe_delay must be added by the level above as well.
+Every clock pin loads its clock with about 2.0 fF at tt. This was found from the charge drawn over one S edge of a single cell in a scratch transient, which is not kept as a bench.
+
+## Routes
+
+The level loads its clock runs and rank nets with estimated routes at 0.2 fF/µm, each times wscale. The estimates are `.param` lines at the top of spice/serializer.sp.
+
+| Parameter | Net | Length | Load at wscale 1 |
+|---|---|---|---|
+| serializer_wck_run | WCK along the 16 cells of rank 0 | 20 µm | 4 fF |
+| serializer_c8_run | C8 along the 8 cells of rank 1 | 10 µm | 2 fF |
+| serializer_c4_run | C4 along the 4 cells of rank 2 | 5 µm | 1 fF |
+| serializer_c2_run | C2 to the 2 cells of rank 3 | 5 µm | 1 fF |
+| serializer_rank0_net | each R0_r, half the rank 0 row on average, since R0_r and R0_(r+8) meet at one rank 1 cell | 10 µm | 2 fF |
+| serializer_rank1_net | each R1_r | 5 µm | 1 fF |
+| serializer_rank2_net | each R2_r | 5 µm | 1 fF |
+
+The top level (spice/bastap.sp) adds the routes between the blocks in the same way: WCK from the divider to rank 0, the duty detector and the logic's clock root (bastap_wck_route, 10 µm), each word bit from the logic (bastap_word_line, 30 µm) and the E and O leads to ffe_delay (bastap_stream, 10 µm). clkgen carries 5 µm on C2, C4 and C8 between its stages. The crossing bench, the serializer and mux_settle benches and the model's block decks read these parameters from the levels, so an edit of an estimate moves the lane, the benches and the model together. Before the routes were added, the level carried no wire, and the top level none on WCK, so doubled wires left these nets unchanged.
 
 ## mux2_tspc
 
@@ -76,40 +92,42 @@ E carries D0, D2, ..., D30 and O carries D1, D3, ..., D31 in that time order. E 
 
 Each rank captures on the rising edge of its clock. A slot of rank r starts one clock-to-output delay after an edge of the rank's own clock, and that edge follows a rising edge of the next faster clock by one divider delay. The hold margin at each crossing is therefore the divider delay plus the clock-to-output delay, and the setup margin is the rest of the faster clock's period.
 
-Rank 0 is different because WCK is also the logic's clock and rank 0 does not retime A. The word changes one launch delay after WCK rises, which is the word's clock-to-output from the logic's flow (135, 284 and 568 ps at ff, tt and ss, flow/launch_delay.txt before its 16 ps allowance for the lane's word source). The hold margin of the B latch is that launch delay, and the setup margin of A is half the WCK period (640 ps) less the launch delay.
+Rank 0 is different because WCK is also the logic's clock and rank 0 does not retime A. The word changes one launch delay after WCK rises, which is the word's clock-to-output from the logic's flow (136, 286 and 581 ps at ff, tt and ss, flow/launch_delay.txt before its 16 ps allowance for the lane's word source). The hold margin of the B latch is that launch delay, and the setup margin of A is half the WCK period (640 ps) less the launch delay.
+
+The flow times the word into 7 fF, the 30 µm word wire and a rank 0 input, so its clock-to-output holds only at wscale 1. With doubled wires the kit's BUFx2_ASAP7_75t_L, which drives each word bit, moves the word later by its delay slope times the 6 fF of added wire: 10.2, 15.4 and 6.9 ps at tt, ss and ff, from slopes of 1.71, 2.56 and 1.16 ps/fF on its rising edge (the word source check's runs in build/wires on revision 047eb46, the kit's transistors). The lane's word source follows that slope (the bastap overview, The lane deck). The serializer bench drives D through 200 Ω and leaves that move out, so its rank 0 setup with doubled wires is optimistic by about that much, and the lane gives the rank 0 margins with the logic's drive.
 
 At rank 3 the slot must settle before ffe_delay captures it. The capturing CK rise comes 80 ps after the CK rise that made the selecting C2 edge, that is 80 ps less the divider delay after the C2 edge. An A slot starts at a falling edge of C2 and a B slot at a rising edge.
 
 ## Results
 
-All figures come from transistors (schematic netlists of mux2_latch and mux2_tspc, with junction areas where a run says so) run with `signoff sim signoff/bastap.toml serializer --corner CORNER` and `mux_settle`. No mismatch and no extracted layout was simulated. The timing of rank 3 into ffe_delay, with the real divider, is given in the ffe_delay user guide (Crossing results).
+All figures come from transistors (schematic netlists of the leaf cells, with junction areas where a run says so) run with `signoff sim signoff/bastap.toml serializer --corner CORNER`, `mux_settle` and `crossing`. No mismatch and no extracted layout was simulated.
 
 ### Word order, rank 0 and power
 
-benches/serializer.sp drives the four clocks from PULSE sources with 10 ps edges, each rising 15 ps after the faster one. Each source resistance is 800 Ω divided by the number of clock pins on that clock, so every pin sees the same RC. The word changes one launch delay after WCK rises, with the delay chosen by the supply of the corner. Each D pin is driven through 200 Ω with 8 ps edges and carries 6 fF·wscale of bus wire. E and O are each loaded with 1 fF for the latch_hr input and 2 fF·wscale of wire.
+benches/serializer.sp drives the four clocks from PULSE sources with 10 ps edges, each rising 15 ps after the faster one. Each source resistance is 800 Ω divided by the number of clock pins on that clock, so every pin sees the same RC. The word changes one launch delay after WCK rises, with the delay chosen by the supply of the corner. Each D pin is driven through 200 Ω with 8 ps edges and carries the top level's word wire. E and O are each loaded with 1 fF for the latch_hr input and the top level's lead. The level's own routes come with it.
 
 Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every pin carries its own 5-bit code and any misrouted pin gives order errors. The bench samples E and O 65 ps into each slot and compares the 128 bits of words 1 to 4 with the expected order. Word 0 is held only until the first launch, so rank 0 never reads its A half.
 
-The figures below are from transistors (schematic netlists of mux2_latch and mux2_tspc with junction areas, no layout, wscale 1), on revision 7767260, with the launch delays of the logic's flow: `signoff sim signoff/bastap.toml serializer --corner CORNER --out build/runs/pg_serializer_CORNER`.
+The figures below are from transistors (schematic netlists of mux2_latch and mux2_tspc with junction areas, no layout), with the routes of the levels, run by `make wires` (`scripts/corner_runs.py wires --runs build/wires --slots 4`) on revision 047eb46, each run `signoff sim signoff/bastap.toml serializer --corner CORNER --at wscale=W` in build/wires/serializer.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Launch delay after WCK rises (ps) | 284 | 568 | 135 |
-| order_errors (of 128 bits) | 0 | 0 | 0 |
-| rank0_setup_ps | 355.6 | 71.6 | 504.8 |
-| rank0_hold_ps | 284.3 | 568.5 | 135.2 |
-| serializer_uw | 147.6 | 135.6 | 171.4 |
-| CPU seconds of the run | 145 | 171 | 124 |
+| Figure | tt | tt, wscale 2 | ss | ss, wscale 2 | ff | ff, wscale 2 |
+|---|---|---|---|---|---|---|
+| Launch delay after WCK rises (ps) | 286 | 286 | 581 | 581 | 136 | 136 |
+| order_errors (of 128 bits) | 0 | 0 | 0 | 0 | 0 | 0 |
+| rank0_setup_ps | 353.8 | 353.0 | 58.7 | 57.9 | 504.0 | 503.1 |
+| rank0_hold_ps | 286.1 | 287.0 | 581.3 | 582.1 | 136.0 | 136.8 |
+| serializer_uw | 157.2 | 192.6 | 143.9 | 176.0 | 182.2 | 221.4 |
+| CPU seconds of the run | 83 | 83 | 81 | 83 | 67 | 69 |
 
-Before the launch delays came from the flow, the bench launched the word 150, 300 and 80 ps after WCK rose at tt, ss and ff, and the rank 0 margins moved with it (489.6 / 150.4 ps at tt). The doubled-wire page (`make wires`, revision ff28e37) still shows those margins. The setup margin at ss is now the tight side, 71.6 ps against 15 ps. The power is that of the tree alone and does not depend on the launch delay (147.6 µW at tt both before and after). The bench drives its clocks from ideal sources, so the divider is not part of it. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff, before the junction areas.
+The setup margin at ss is the tight side, 58.7 ps against 15 ps. The routes raised the power at tt from 147.6 to 157.2 µW (revision 7767260, no routes, launch 284 ps), and the rank 0 margins moved only with the launch delay. The power is that of the tree alone and does not depend on the launch delay. The bench drives its clocks from ideal sources, so the divider is not part of it. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff, before the junction areas and the routes.
 
-The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 5.9 fJ per bit. With doubled wires the bench was run only by `make wires` on revision ff28e37, at the former launch delays (doc/wires_doubled.md).
+The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 6.3 fJ per bit.
 
 ### Rank 3 settle
 
-benches/mux_settle.sp drives two rank 2 mux2_latch cells from C4 and one rank 3 cell from C2, with C4 rising 15 ps after C2. Each clock comes from a PULSE source with 10 ps edges through 200 Ω. The rank 2 inputs are driven through 200 Ω and change 40 ps after each C4 rise, as a rank 1 output would. A mux2_latch cell passes A in the C4 low phase after the rise that launched it and B in the high phase after that, so Y carries each word one C4 period earlier than the former retiming rank 2 did, and the expected pattern is the former one advanced by four slots. The rank 3 output carries 1 fF for the latch_hr input (an estimate made for the 8-fin latch, which the 16-fin latch exceeds) and 2 fF·wscale of wire. The bench times 21 changes of the output (8 in A slots, 13 in B slots) from the 50 % crossing of the selecting C2 edge to the output's 90 % (rising) or 10 % (falling) crossing, and prints the worst of each slot. It also prints the worst delay to the 50 % crossing (a_delay_ps, b_delay_ps), and order_errors, the slots of 44 whose level 60 ps after the slot starts differs from the expected bit. The margin is 80 ps less a 15 ps divider delay less the settle time.
+benches/mux_settle.sp drives two rank 2 mux2_latch cells from C4 and one rank 3 cell from C2, with C4 rising 15 ps after C2. Each clock comes from a PULSE source with 10 ps edges through 200 Ω. The rank 2 inputs are driven through 200 Ω and change 40 ps after each C4 rise, as a rank 1 output would. A mux2_latch cell passes A in the C4 low phase after the rise that launched it and B in the high phase after that, so Y carries each word one C4 period earlier than the former retiming rank 2 did, and the expected pattern is the former one advanced by four slots. The rank 3 output carries 1 fF for the latch_hr input (an estimate made for the 8-fin latch, which the 16-fin latch exceeds) and the top level's E lead, and each rank 2 output its route. The bench times 21 changes of the output (8 in A slots, 13 in B slots) from the 50 % crossing of the selecting C2 edge to the output's 90 % (rising) or 10 % (falling) crossing, and prints the worst of each slot. It also prints the worst delay to the 50 % crossing (a_delay_ps, b_delay_ps), and order_errors, the slots of 44 whose level 60 ps after the slot starts differs from the expected bit. The margin is 80 ps less a 15 ps divider delay less the settle time.
 
-The runs below are `signoff sim signoff/bastap.toml mux_settle --corner CORNER --at wscale=W` with the junction areas and the present cells (run folders build/runs/f5_ms_*). `make review` on revision 14b2f7b, whose cells are those of revision 7767260, gave the same figures to the 0.1 ps shown (doc/review_runs.rst, Finding 2).
+The runs below are `signoff sim signoff/bastap.toml mux_settle --corner CORNER --at wscale=W` with the junction areas and the present cells (run folders build/runs/f5_ms_*). `make review` on revision 14b2f7b, whose cells are those of revision 7767260, gave the same figures to the 0.1 ps shown, and so did its runs on revision 047eb46 with the rank 2 routes (build/review), because rank 3 retimes both inputs.
 
 | Run | a_delay_ps | b_delay_ps | a_settle_ps | b_settle_ps | a_margin_ps | b_margin_ps | order_errors | CPU s |
 |---|---|---|---|---|---|---|---|---|
@@ -122,9 +140,24 @@ The A slot is now the slower one, because the B slot's slow edge got the larger 
 
 The margin is taken to the capturing CK edge, and the setup time of latch_hr is not subtracted. The real divider delay is 19 to 45 ps rather than 15 ps, which the crossing bench includes.
 
+### Rank 3 into ffe_delay with the routes
+
+The crossing bench runs clkgen, rank 2, rank 3 and ffe_delay with the routes of the levels. The table gives its runs of `make review` on revision 047eb46 (build/review), from transistors, in ps. The margins are taken against CKD inside ffe_delay, as in the ffe_delay user guide (Crossing results).
+
+| Run | e_setup_ps | o_setup_ps | e_hold_ps | o_hold_ps | l1e_setup_ps | l1o_setup_ps |
+|---|---|---|---|---|---|---|
+| tt | 52.6 | 52.5 | 22.8 | 22.7 | 26.9 | 29.2 |
+| tt, wscale 2 | 48.9 | 48.2 | 27.5 | 27.5 | 24.0 | 27.4 |
+| ss | 44.8 | 43.3 | 29.8 | 29.9 | 20.9 | 22.3 |
+| ss, wscale 2 | 38.6 | 35.7 | 37.2 | 37.5 | **13.2** | **13.5** |
+| ff | 57.3 | 57.2 | 18.5 | 18.4 | 30.0 | 31.7 |
+| ff, wscale 2 | 54.6 | 54.5 | 21.7 | 21.7 | 27.9 | 30.3 |
+
+Every bit arrives in order and none is missed. The L1E and L1O setups at ss with doubled wires miss the 15 ps of the timing budget by 1.8 and 1.5 ps, against 14.7 and 15.9 ps before the routes. The loss is the C2 run alone (failure note C2 route costs the rank 3 crossing at ss).
+
 ## Running the benches
 
-Netlist the cells with `make build/xschem/mux2_tspc.spice build/xschem/mux2_latch.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 124 to 171 CPU seconds a corner and mux_settle 14 to 18.
+Netlist the cells with `make build/xschem/mux2_tspc.spice build/xschem/mux2_latch.spice`, then run `signoff sim signoff/bastap.toml serializer --corner tt` or `signoff sim signoff/bastap.toml mux_settle --corner ss --at wscale=2`. The serializer bench takes 67 to 83 CPU seconds a corner and mux_settle 14 to 18.
 
 Both benches set `.option rshunt=1e9`. Without it the operating point fails, because the flip-flops' dynamic nodes have no DC path. The shunt draws 0.7 nA at 0.7 V, which moves a 0.3 fF node by about 1.5 mV over a 640 ps hold.
 
