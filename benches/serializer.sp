@@ -24,7 +24,7 @@ RWCK SWCK WCK 50
 * launch delay by corner, keyed on the supply because the header names no corner
 * The word's clock-to-output from the logic's flow, as in flow/launch_delay.txt before its
 * word source allowance (tests/test_flow.py holds the two equal).
-.param launch = {vdd < 0.69 ? 581p : (vdd > 0.71 ? 136p : 286p)}
+.param launch = {vdd < 0.69 ? 426p : (vdd > 0.71 ? 135p : 236p)}
 
 * five words, one WCK cycle each
 * Bit n of word k is bit k of n, so every D pin carries its own 5-bit code and any
