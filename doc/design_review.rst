@@ -202,6 +202,76 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
      - The pages were rewritten from current runs, each figure naming its run, and every page under doc/ was read once against the netlists. The logic bench uses -0.53, +1.36 and -0.70 ps.
      - The clock generator and delay stage pages, with their runs on revision 7767260.
 
+Review of the standing specification
+------------------------------------
+
+Once a clean clone signed off every row, five reviewers with no part in the design read the netlists and the saved waveforms at ss, reran short decks of their own, ran the duty bench with an input clock that carries a duty error, recomputed the duty statistics and the lane's figures, drove the logic with 32 bad-input cases and followed the README as a new user would (U1 to U11). The model held within 4 % of the transistors at every setting and line they tried, and the recomputed eye, errors and energy agreed within 1 %. No limit was eased. U3 to U7 are margins of the clock path, the duty bench and the driver, and each stands in signoff/pending until its fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - ``make lane`` printed every tt figure and then exited 2, because the project's doubled-wire model row judged a figure that the lane printed only with wscale 2, and `signoff sim` judges every row of a bench at the one point that it runs. The target was also silent for 15 minutes.
+     - A new user's first run ended in an error
+     - The project's row model_agreement_wires_doubled judges lane.model_error_pct at ss with wscale 2. The lane prints that name at every point, and with wscale 2 it compares the chosen codes alone, as the row says. A bench entry of its own would have run the ss lane with doubled wires twice in CI. ``make lane`` follows the bench's command log while it runs and ends with the paths of the eyes and the CPU lines.
+     - tests/test_make_lane.py runs the target with a stand-in for `signoff sim` (progress, order of the output, exit status). tests/test_lane.py checks the one comparison name at wscale 1, 2 and 3 with known answers. The run of ``make lane`` on a clean clone with an empty HOME is recorded in the README (Running).
+   * - U2
+     - On a loaded machine a project test killed ngspice at a 120 s wall-clock limit, and .ci/run exited 2 while the sign-off passed. The tests' simulations ran outside the core slots.
+     - A landing could be refused for the machine's load
+     - Every simulator run of the benches and the tests goes through benches/cores.py, which holds a core slot and stops a runaway at a CPU-time limit (RLIMIT_CPU through prlimit) with a message that names the command and the limit. No test or bench has a wall-clock limit.
+     - tests/test_cores.py (a short run passes, a CPU-bound loop is stopped, a missing command fails, the slot is held and freed) and tests/test_cpu_limits.py (each bench's stop path). The CI run in the README.
+   * - U3
+     - Each duty decision reads the replica 3 CK periods after the clock path starts from its operating point, when CKD's high-minus-low time is still moving at ss (+3.78 ps against +3.13 ps settled). The nominal lock moves from 66 to 69.
+     - The duty row and the model comparison read a clock that the chip never sees
+     - Decisions on a settled clock. Not built yet.
+     - Listed in signoff/pending (duty_settled_decisions).
+   * - U4
+     - Over the 16 seeds \|mean\| + 3σ is 2.17, 3.99 and 1.52 ps at tt, ss and ff, against 3 ps.
+     - A few percent of parts miss the binding row
+     - As T2, on a settled clock. Not built yet.
+     - Listed in signoff/pending (duty_row_3sigma).
+   * - U5
+     - A 55/45 reference clock (±4 ps on 80 ps) rails both locks at ff and sets fail with −3.75 ps left. At ss the clock path has a duty gain of 2 to 2.6.
+     - A real reference clock can fail bring-up
+     - A clock path with a duty gain near 1 and a trim of ±8 ps at ff. Not built yet. The datasheet says that the tolerance is not characterised.
+     - Listed in signoff/pending (refclk_duty_tolerance, clock_path_memory_ss, dcc_trim_range_ff).
+   * - U6
+     - At ss the CML pair's gates cross at 0.415 V, and the common source falls from 0.287 to 0.142 V at every data edge. The tail current swings from about 4.7 to 9.0 mA, and the pad's common mode moves by 55 mVpp. The driver page said the opposite.
+     - Data-dependent current and common-mode noise on the pad
+     - Gates that cross near VDD − 0.1 V. Not built yet. The driver page now states the finding.
+     - Listed in signoff/pending (driver_tail_collapse).
+   * - U7
+     - The benches' supplies are ideal, so the supply ripple under PRBS7 (4.6 to 9.4 mA at ss) is never seen.
+     - Supply-induced jitter is unmeasured
+     - A lane at ss behind a stated package and grid. Not built yet.
+     - Listed in signoff/pending (lane_supply_network).
+   * - U8
+     - serializer.sp carried no wire on its rank nets or its WCK, C8 and C4 runs, bastap.sp's WCK was lighter than the crossing bench assumed, and the word source's 1.5 kΩ moved the word half as much as the logic's output cell with doubled wires.
+     - The crossing margins with doubled wires were optimistic
+     - Route estimates at 0.2 fF/µm times wscale on the rank nets and the WCK, C8, C4 and C2 runs are parameters of the levels, which the crossing, serializer and mux_settle benches and the model's block decks read (benches/level_wires.py). The word source's resistance follows the slope of the kit's BUFx2 at each corner (2470, 3700 and 1680 Ω at tt, ss and ff).
+     - tests/test_level_wires.py and tests/test_word_drive.py. ``make review_runs`` and ``make wires_runs`` on revision REV_STUDY, tabled in the Recorded runs below and on the Doubled wires page. The rank 3 crossing at ss with doubled wires now keeps 13.2 / 13.5 ps of L1E / L1O setup, under the 15 ps of the plan, listed in signoff/pending (crossing_ss_wires_doubled).
+   * - U9
+     - Every word bit had the output budget that only bits 0 to 15 need, the launch delay followed a static control register, setup was printed at the slow library only and hold at the fast only, and the parser took the last of repeated lines.
+     - The launch delay described a static path, and two of four checks were unprinted
+     - Bits 0 to 15 and 16 to 31 have output budgets of their own, the launch delay follows the paths from the PRBS generators, the flow bench prints setup and hold at both library corners, and its parser refuses a repeated, missing or garbled line.
+     - tests/test_flow.py, and the flow bench of the CI run (Logic flow page, datasheet Results).
+   * - U10
+     - Results were copied by hand into five documents and went stale, and the datasheet lacked the STATUS map, the read-back of the applied trim, the register timing, the polarity, the latency, the clock tolerance and the lock time.
+     - The documents disagreed with the design after every change
+     - scripts/results_tables.py writes the result tables of the README, the datasheet and the model page from a sign-off run between generated markers, the plots carry their run's revision, and other pages point to the tables. STATUS[30:24] and STATUS[31] read back the applied trim and swap, and the datasheet's bring-up sections answer the board team's questions.
+     - tests/test_results_tables.py and tests/test_plots.py. ``make tables`` and ``make plots`` on the CI run of revision REV_CI. The logic bench checks the read-back in every lock, fail and manual case.
+   * - U11
+     - The lane could not run the longer or shorter lines on which the model runs its tap search, the model printed a width for its chosen setting only, and "eye at the centre" was the best phase.
+     - A board team could not check another channel on transistors
+     - The lane takes the model's line length (BASTAP_CHANNEL_LENGTH), the model prints the width of every setting that it compares, and the pages say that the eye height is read at the best phase.
+     - tests/test_lane.py (the deck at 1.25 and 0.8, refused lengths). ``make lane_long_line`` on revision ac73ed9 ran the lane at tt on a line 1.25 times as long (17.6 dB): 0 errors in 384 bits over three settings, the model within 5.6 % of the transistors (Lane bench, A longer line).
+
 Recorded runs
 -------------
 

@@ -51,7 +51,7 @@ def test_figures_land_in_their_cells(project):
     assert generate(project) == 0
     readme, datasheet, model = pages(project)
     for text in (readme, datasheet):
-        assert ("| Far-end eye height, chosen taps, at the logic's trim code (at least 35 mV at ss) "
+        assert ("| Far-end eye height at the best phase, chosen taps, at the logic's trim code (at least 35 mV at ss) "
                 "| 89.1 mV | 87.8 mV | 86.9 mV | transistors | lane |") in text
         assert "| Energy from clock input to pad (at most 1.8 pJ/bit at tt) | 0.300 pJ/bit | 0.270 pJ/bit " \
                "| 0.332 pJ/bit | transistors | lane |" in text
@@ -72,7 +72,7 @@ def test_figures_land_in_their_cells(project):
     assert "| 1 (chosen) | 1, 22, 9: 89.1 / 90.4 mV | 2, 21, 9: 87.8 / 89.9 mV | 1, 22, 9: 86.9 / 88.0 mV |" \
         in datasheet
     assert "| 3 | 2, 20, 8: 85.0 / 85.6 mV | 2, 20, 8: 82.9 / 82.8 mV | 2, 20, 8: 82.6 / 83.3 mV |" in datasheet
-    assert "| Far-end eye height, chosen taps (at least 35 mV) | ss | 87.8 mV | 82.7 mV | transistors | lane |" \
+    assert "| Far-end eye height at the best phase, chosen taps (at least 35 mV) | ss | 87.8 mV | 82.7 mV | transistors | lane |" \
         in datasheet
     assert "| Chosen taps (pre, main, post) | ss | 2, 21, 9 | 1, 21, 10 | model | lane |" in datasheet
     assert "| Output return loss to 6.25 GHz (at least 10 dB) | ff | 14.1 dB | 13.6 dB |" in datasheet

@@ -116,7 +116,9 @@ Two commands do all the set-up on a fresh machine. To run the model and the tran
 make lane
 ```
 
-It runs `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt`, prints the bench's progress while it runs, and ends with signoff's summary, the paths of the eye diagrams and the CPU seconds of the model and the lane (about 19 CPU minutes in all). It exits with signoff's status, 0 when the lane meets every row of its bench at tt (Lane bench, Modes).
+It runs `signoff sim signoff/bastap.toml lane --corner tt --at wscale=1 --out build/lane_tt`, prints the bench's progress while it runs, and ends with signoff's summary, the paths of the eye diagrams and the CPU seconds of the model and the lane. It exits with signoff's status, 0 when the lane meets every row of its bench at tt (Lane bench, Modes).
+
+`make lane` was run on a clean clone of revision 091a043 with an empty HOME. It built everything from source (the Python environment included), printed the bench's progress and exited 0 after 272 s, with every row of the lane bench met at tt. The model's block decks took 79 CPU s and the three lane settings 428 CPU s while the doubled-wire and design-review study runs shared the machine, and the whole target, build included, 9.1 CPU minutes (from the shell's `times`). The same lane settings take about twice as many CPU seconds when CI keeps every core busy (Simulation cost).
 
 To pass the tests (the project's own tests beside `signoff run signoff/bastap.toml`, whole, with the tests' log printed when the sign-off ends and the sign-off's last line repeated after it):
 

@@ -46,7 +46,7 @@ Each tap is one predrv and one cml_pair instance, and each code bit is one tail_
 | bias | A diode of 8 fins that sinks IREF, and a 5 kΩ, 200 fF filter to VB. |
 | term_pad | 50 Ω·rscale to VDD and 150 fF·cscale to VSS per side. |
 
-predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a loads parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail and the common source does not collapse at each edge.
+predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a loads parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail. That is not high enough at ss. There the gates cross at 0.415 V, both devices are half on, and the common source falls from 0.287 to 0.142 V at every data edge (0.112 V in the driver bench's vtail_min_v), so the tail device leaves saturation and the pad's common mode moves with the data (Design review, Review of the standing specification, U6). A crossing near VDD − 0.1 V is not built yet, and signoff/pending lists it as driver_tail_collapse.
 
 ## Testbench
 
