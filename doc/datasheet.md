@@ -118,8 +118,6 @@ The driver is a CML stage that sinks its tail current from a pad terminated with
 
 The latency from D to the pad is the time from a word's launch at the D pins (the 50 % crossing of its bits) to the zero crossing of TXP − TXN that starts its first bit. The lane prints it as latency_ui, and the Results table below gives it at every corner. Add the logic's launch delay after WCK (same table) for the latency from the edge of WCK that launches the word.
 
-One transistor lane has measured it so far, at tt with the chosen codes (pre 1, main 22, post 9) and trim code 67, in `signoff sim signoff/bastap.toml lane_chosen --corner tt --at wscale=1 --out build/d/lane_chosen` on revision 8dbd768. That run stopped in the first version of the measurement, on a word equal to the one before it, so its saved waveform was measured again with the measurement of revision b431c27 (no new simulation). The first bit of each word crossed at the pad 28.37 UI (1.135 ns) after the word's launch at D, and the launch came 286 ps after WCK rose, so the latency from the edge of WCK is 35.5 UI (1.42 ns). The same waveform gave 0 errors in 128 bits, an eye of 89.1 mV and 0.887 UI and rank 0 margins of 352 and 286 ps, and a mean common mode at the pad of 0.599 V.
-
 ## Reference clock
 
 The only reference clock run so far is the bench clock of the lane and duty benches. CKP and CKN swing from 0 to VDD per side, exactly complementary, at 12.5 GHz with a 50 % duty cycle, with 10 ps edges (20 to 80 %) and each through 50 Ω. It carries no jitter, and ngspice's devices add no noise in transient.
