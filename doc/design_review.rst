@@ -255,7 +255,7 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
      - serializer.sp carried no wire on its rank nets or its WCK, C8 and C4 runs, bastap.sp's WCK was lighter than the crossing bench assumed, and the word source's 1.5 kΩ moved the word half as much as the logic's output cell with doubled wires.
      - The crossing margins with doubled wires were optimistic
      - Route estimates at 0.2 fF/µm times wscale on the rank nets and the WCK, C8, C4 and C2 runs are parameters of the levels, which the crossing, serializer and mux_settle benches and the model's block decks read (benches/level_wires.py). The word source's resistance follows the slope of the kit's BUFx2 at each corner (2470, 3700 and 1680 Ω at tt, ss and ff).
-     - tests/test_level_wires.py and tests/test_word_drive.py. ``make review_runs`` and ``make wires_runs`` on revision REV_STUDY, tabled in the Recorded runs below and on the Doubled wires page. The rank 3 crossing at ss with doubled wires now keeps 13.2 / 13.5 ps of L1E / L1O setup, under the 15 ps of the plan, listed in signoff/pending (crossing_ss_wires_doubled).
+     - tests/test_level_wires.py and tests/test_word_drive.py. ``make review_runs`` and ``make wires_runs`` on a clean clone of revision 091a043, tabled in the Recorded runs below and on the Doubled wires page. The rank 3 crossing at ss with doubled wires now keeps 13.2 / 13.5 ps of L1E / L1O setup, under the 15 ps of the plan, listed in signoff/pending (crossing_ss_wires_doubled).
    * - U9
      - Every word bit had the output budget that only bits 0 to 15 need, the launch delay followed a static control register, setup was printed at the slow library only and hold at the fast only, and the parser took the last of repeated lines.
      - The launch delay described a static path, and two of four checks were unprinted
@@ -265,7 +265,7 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
      - Results were copied by hand into five documents and went stale, and the datasheet lacked the STATUS map, the read-back of the applied trim, the register timing, the polarity, the latency, the clock tolerance and the lock time.
      - The documents disagreed with the design after every change
      - scripts/results_tables.py writes the result tables of the README, the datasheet and the model page from a sign-off run between generated markers, the plots carry their run's revision, and other pages point to the tables. STATUS[30:24] and STATUS[31] read back the applied trim and swap, and the datasheet's bring-up sections answer the board team's questions.
-     - tests/test_results_tables.py and tests/test_plots.py. ``make tables`` and ``make plots`` on the CI run of revision REV_CI. The logic bench checks the read-back in every lock, fail and manual case.
+     - tests/test_results_tables.py and tests/test_plots.py. ``make tables`` and ``make plots`` on the CI run of revision ef31063. The logic bench checks the read-back in every lock, fail and manual case.
    * - U11
      - The lane could not run the longer or shorter lines on which the model runs its tap search, the model printed a width for its chosen setting only, and "eye at the centre" was the best phase.
      - A board team could not check another channel on transistors
@@ -275,7 +275,7 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
 Recorded runs
 -------------
 
-The runs below come from transistors (schematic netlists of the leaf cells with junction areas, no layout). The crossing and mux_settle figures come from `signoff sim` of each bench at tt, ss and ff, each with wires at 1 and 2, on the design of revision 14b2f7b, as `make review` runs them. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run of the same revision on a clean clone, copied into build/review before scripts/review_table.py wrote the table. A margin under 15 ps is a listed miss, not a CI failure. The crossing bench builds rank 2 from mux2_latch, as the serializer does, and so does the mux_settle study.
+The runs below come from transistors (schematic netlists of the leaf cells with junction areas, no layout). The crossing and mux_settle figures come from `signoff sim` of each bench at tt, ss and ff, each with wires at 1 and 2, on a clean clone of revision 091a043, as `make review_runs` runs them, with the route estimates of the levels. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run of revision ef31063 on a clean clone, whose netlists and benches are those of 091a043, copied into build/review by `make review_table` before scripts/review_table.py wrote the table. A margin under 15 ps is a listed miss, not a CI failure. The crossing bench builds rank 2 from mux2_latch, as the serializer does, and so does the mux_settle study.
 
 The crossing bench times every figure against the delayed clock CKD that closes the first latches. The mux_settle bench drives its cells from bench clocks with an assumed divider delay of 15 ps, so its margins are those of the cell against an ideal capture edge. The real clock path, with its measured divider delays, is the crossing bench.
 

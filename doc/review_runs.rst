@@ -15,55 +15,55 @@ Finding 1: E and O into ffe_delay
      - entry_hold_ps
      - order_errors
    * - tt
-     - 53.52
-     - 53.4
+     - 52.65
+     - 52.52
      - 26.93
      - 29.19
      - 26.93
-     - 22.02
+     - 22.72
      - 0
    * - ss
-     - 45.97
-     - 44.62
-     - 21.21
-     - 23.05
-     - 21.21
-     - 28.73
+     - 44.78
+     - 43.3
+     - 20.9
+     - 22.35
+     - 20.9
+     - 29.78
      - 0
    * - ff
-     - 57.9
-     - 57.84
+     - 57.27
+     - 57.21
      - 30.04
-     - 31.68
+     - 31.69
      - 30.04
-     - 17.94
+     - 18.41
      - 0
    * - tt, wires doubled
-     - 50.59
-     - 50.16
-     - 23.98
-     - 27.44
-     - 23.98
-     - 26.1
+     - 48.9
+     - 48.2
+     - 23.95
+     - 27.37
+     - 23.95
+     - 27.48
      - 0
    * - ss, wires doubled
-     - 41.01
-     - 38.48
-     - 14.72
-     - 15.87
-     - 14.72
-     - 35.12
+     - 38.61
+     - 35.73
+     - 13.15
+     - 13.45
+     - 13.15
+     - 37.19
      - 0
    * - ff, wires doubled
-     - 55.8
-     - 55.74
-     - 27.94
+     - 54.58
+     - 54.52
+     - 27.93
      - 30.35
-     - 27.94
-     - 20.75
+     - 27.93
+     - 21.66
      - 0
 
-Listed misses: l1e_setup_ps = 14.7 ps at ss, wires doubled; entry_setup_ps = 14.7 ps at ss, wires doubled.
+Listed misses: l1e_setup_ps = 13.2 ps at ss, wires doubled; l1o_setup_ps = 13.5 ps at ss, wires doubled; entry_setup_ps = 13.2 ps at ss, wires doubled.
 
 Finding 2: mux2_tspc slots against the next capture edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -128,23 +128,23 @@ Finding 3: rank 0 margins in the lane
      - errors
      - bits
    * - tt
-     - 472.6
-     - 166.6
+     - 403.4
+     - 236.6
      - 0
      - 128
    * - ss
-     - 320.9
-     - 317
+     - 213.3
+     - 425.4
      - 0
      - 128
    * - ff
-     - 544.2
-     - 95.8
+     - 504.9
+     - 135.8
      - 0
      - 128
    * - ss, wires doubled
-     - 311.4
-     - 323.1
+     - 196.4
+     - 440.9
      - 0
      - 128
 

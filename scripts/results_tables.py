@@ -289,7 +289,7 @@ SETTINGS = [
 WIRES = [
     ["PRBS7 errors through the channel (0)", "ss",
      out_of(row("prbs7_errors", "ss", 0), row("prbs7_bits", "ss", 0)),
-     out_of(row("wires_doubled_errors", "ss", 0, scale=2), row("prbs7_bits", "ss", 0, scale=2)), "transistors", "lane"],
+     out_of(row("wires_doubled_errors", "ss", 0, scale=2), figure("lane", "bits", "ss", 0, scale=2)), "transistors", "lane"],
     ["Far-end eye height at the best phase, chosen taps (at least 35 mV)", "ss", row("eye_height", "ss", 1, "mV"),
      row("wires_doubled_eye_height", "ss", 1, "mV", scale=2), "transistors", "lane"],
     ["Far-end eye width, chosen taps (at least 0.35 UI)", "ss", row("eye_width", "ss", 3, "UI"),

@@ -71,7 +71,7 @@ The flip-flops are dynamic. At rank 0 a stage holds its node for up to 640 ps (a
 .subckt mux2_latch A B S Y VDD VSS
 ```
 
-Rank 0 reads the word straight from the logic's flip-flops, which hold every bit from the launch after one WCK rise to the launch after the next (135 to 568 ps after the rise at the logic's flow corners, see the logic flow page). The inputs of ranks 1 and 2 are outputs of the rank before, which change only one divider delay and one clock-to-output delay after a rising edge of the cell's own clock. In all three ranks A is therefore stable for the whole low phase of S, in which it is selected, and it is passed to the mux without retiming. B is selected in the high phase, at whose start the inputs change, so B goes through a latch that is transparent while S is low and holds from the rising edge of S. The latch and its keeper are sized as in mux2_tspc's B latch (3 and 2 fins, 1-fin keeper), and a 1-fin inverter buffers B into the latch. The mux is smaller than in mux2_tspc, because ranks 0 to 2 drive only the next rank: its clocked inverters have 6 fins a device, the output inverter 8 nmos and 12 pmos fins, and SB comes from a 4/6-fin inverter. The cell has 24 devices against the 52 of mux2_tspc, so the 28 cells of ranks 0 to 2 take 784 devices out of the lane.
+Rank 0 reads the word straight from the logic's flip-flops, which hold every bit from the launch after one WCK rise to the launch after the next (119 to 410 ps after the rise at the logic's flow corners, plus the word source's 16 ps, see the logic flow page). The inputs of ranks 1 and 2 are outputs of the rank before, which change only one divider delay and one clock-to-output delay after a rising edge of the cell's own clock. In all three ranks A is therefore stable for the whole low phase of S, in which it is selected, and it is passed to the mux without retiming. B is selected in the high phase, at whose start the inputs change, so B goes through a latch that is transparent while S is low and holds from the rising edge of S. The latch and its keeper are sized as in mux2_tspc's B latch (3 and 2 fins, 1-fin keeper), and a 1-fin inverter buffers B into the latch. The mux is smaller than in mux2_tspc, because ranks 0 to 2 drive only the next rank: its clocked inverters have 6 fins a device, the output inverter 8 nmos and 12 pmos fins, and SB comes from a 4/6-fin inverter. The cell has 24 devices against the 52 of mux2_tspc, so the 28 cells of ranks 0 to 2 take 784 devices out of the lane.
 
 A mux2_latch cell sends the value that its inputs hold during the low phase, where mux2_tspc sends the value captured at the rising edge before it. A word therefore reaches E and O one WCK, one C8 and one C4 period (2.24 ns) earlier than it did through four ranks of mux2_tspc. The B latch must hold past the rising edge of S, which the divider delay and the clock-to-output delay of the rank before provide at ranks 1 and 2 and the launch delay of the logic at rank 0. A must settle before S falls.
 
@@ -92,7 +92,7 @@ E carries D0, D2, ..., D30 and O carries D1, D3, ..., D31 in that time order. E 
 
 Each rank captures on the rising edge of its clock. A slot of rank r starts one clock-to-output delay after an edge of the rank's own clock, and that edge follows a rising edge of the next faster clock by one divider delay. The hold margin at each crossing is therefore the divider delay plus the clock-to-output delay, and the setup margin is the rest of the faster clock's period.
 
-Rank 0 is different because WCK is also the logic's clock and rank 0 does not retime A. The word changes one launch delay after WCK rises, which is the word's clock-to-output from the logic's flow (136, 286 and 581 ps at ff, tt and ss, flow/launch_delay.txt before its 16 ps allowance for the lane's word source). The hold margin of the B latch is that launch delay, and the setup margin of A is half the WCK period (640 ps) less the launch delay.
+Rank 0 is different because WCK is also the logic's clock and rank 0 does not retime A. The word changes one launch delay after WCK rises, which is the word's clock-to-output from the logic's flow (135, 236 and 426 ps at ff, tt and ss, flow/launch_delay.txt before its 16 ps allowance for the lane's word source). The hold margin of the B latch is that launch delay, and the setup margin of A is half the WCK period (640 ps) less the launch delay.
 
 The flow times the word into 7 fF, the 30 µm word wire and a rank 0 input, so its clock-to-output holds only at wscale 1. With doubled wires the kit's BUFx2_ASAP7_75t_L, which drives each word bit, moves the word later by its delay slope times the 6 fF of added wire: 10.2, 15.4 and 6.9 ps at tt, ss and ff, from slopes of 1.71, 2.56 and 1.16 ps/fF on its rising edge (the word source check's runs in build/wires on revision 047eb46, the kit's transistors). The lane's word source follows that slope (the bastap overview, The lane deck). The serializer bench drives D through 200 Ω and leaves that move out, so its rank 0 setup with doubled wires is optimistic by about that much, and the lane gives the rank 0 margins with the logic's drive.
 
@@ -108,18 +108,18 @@ benches/serializer.sp drives the four clocks from PULSE sources with 10 ps edges
 
 Five words are sent, one per WCK cycle. Bit n of word k is bit k of n, so every pin carries its own 5-bit code and any misrouted pin gives order errors. The bench samples E and O 65 ps into each slot and compares the 128 bits of words 1 to 4 with the expected order. Word 0 is held only until the first launch, so rank 0 never reads its A half.
 
-The figures below are from transistors (schematic netlists of mux2_latch and mux2_tspc with junction areas, no layout), with the routes of the levels, run by `make wires` (`scripts/corner_runs.py wires --runs build/wires --slots 4`) on revision 047eb46, each run `signoff sim signoff/bastap.toml serializer --corner CORNER --at wscale=W` in build/wires/serializer.
+The figures below are from transistors (schematic netlists of mux2_latch and mux2_tspc with junction areas, no layout), with the routes of the levels, run by `make wires_runs CORNER_SLOTS=4` on a clean clone of revision 091a043, each run `signoff sim signoff/bastap.toml serializer --corner CORNER --at wscale=W` in build/wires/serializer.
 
 | Figure | tt | tt, wscale 2 | ss | ss, wscale 2 | ff | ff, wscale 2 |
 |---|---|---|---|---|---|---|
-| Launch delay after WCK rises (ps) | 286 | 286 | 581 | 581 | 136 | 136 |
+| Launch delay after WCK rises (ps) | 236 | 236 | 426 | 426 | 135 | 135 |
 | order_errors (of 128 bits) | 0 | 0 | 0 | 0 | 0 | 0 |
-| rank0_setup_ps | 353.8 | 353.0 | 58.7 | 57.9 | 504.0 | 503.1 |
-| rank0_hold_ps | 286.1 | 287.0 | 581.3 | 582.1 | 136.0 | 136.8 |
+| rank0_setup_ps | 403.8 | 403.0 | 213.8 | 212.9 | 505.0 | 504.1 |
+| rank0_hold_ps | 236.2 | 237.0 | 426.3 | 427.1 | 135.0 | 135.8 |
 | serializer_uw | 157.2 | 192.6 | 143.9 | 176.0 | 182.2 | 221.4 |
-| CPU seconds of the run | 83 | 83 | 81 | 83 | 67 | 69 |
+| CPU seconds of the run | 72 | 73 | 80 | 78 | 66 | 65 |
 
-The setup margin at ss is the tight side, 58.7 ps against 15 ps. The routes raised the power at tt from 147.6 to 157.2 µW (revision 7767260, no routes, launch 284 ps), and the rank 0 margins moved only with the launch delay. The power is that of the tree alone and does not depend on the launch delay. The bench drives its clocks from ideal sources, so the divider is not part of it. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff, before the junction areas and the routes.
+The hold margin at ff is the tight side, 135 ps against 15 ps. The launch delays follow the paths from the PRBS generators since the flow gave each half of the word its own output budget, which moved the ss launch from 581 to 426 ps and gave rank 0 155 ps more setup at ss. The routes raised the power at tt from 147.6 to 157.2 µW (revision 7767260, no routes, launch 284 ps), and the rank 0 margins moved only with the launch delay. The power is that of the tree alone and does not depend on the launch delay. The bench drives its clocks from ideal sources, so the divider is not part of it. With mux2_tspc in all four ranks the same bench once gave 98.1, 93.0 and 117.0 µW and took 371, 408 and 339 CPU seconds at tt, ss and ff, before the junction areas and the routes.
 
 The rank 0 margins are the times between the 50 % crossings of D21 and WCK at the cell pins, worst of a rising and a falling bit: setup to WCK falling, where rank 0 starts to read A, and hold past WCK rising, where it latches B. The cell's own setup and hold times are not subtracted. serializer_uw is the mean power from the serializer's supply over four WCK cycles, which leaves out the power that the clock sources spend on the clock pins. At 25 Gb/s the tt figure is 6.3 fJ per bit.
 
@@ -142,18 +142,7 @@ The margin is taken to the capturing CK edge, and the setup time of latch_hr is 
 
 ### Rank 3 into ffe_delay with the routes
 
-The crossing bench runs clkgen, rank 2, rank 3 and ffe_delay with the routes of the levels. The table gives its runs of `make review` on revision 047eb46 (build/review), from transistors, in ps. The margins are taken against CKD inside ffe_delay, as in the ffe_delay user guide (Crossing results).
-
-| Run | e_setup_ps | o_setup_ps | e_hold_ps | o_hold_ps | l1e_setup_ps | l1o_setup_ps |
-|---|---|---|---|---|---|---|
-| tt | 52.6 | 52.5 | 22.8 | 22.7 | 26.9 | 29.2 |
-| tt, wscale 2 | 48.9 | 48.2 | 27.5 | 27.5 | 24.0 | 27.4 |
-| ss | 44.8 | 43.3 | 29.8 | 29.9 | 20.9 | 22.3 |
-| ss, wscale 2 | 38.6 | 35.7 | 37.2 | 37.5 | **13.2** | **13.5** |
-| ff | 57.3 | 57.2 | 18.5 | 18.4 | 30.0 | 31.7 |
-| ff, wscale 2 | 54.6 | 54.5 | 21.7 | 21.7 | 27.9 | 30.3 |
-
-Every bit arrives in order and none is missed. The L1E and L1O setups at ss with doubled wires miss the 15 ps of the timing budget by 1.8 and 1.5 ps, against 14.7 and 15.9 ps before the routes. The loss is the C2 run alone (failure note C2 route costs the rank 3 crossing at ss).
+The crossing bench runs clkgen, rank 2, rank 3 and ffe_delay with the routes of the levels. Its runs of `make review_runs` at tt, ss and ff with wires at 1 and 2 (transistors, on a clean clone of revision 091a043) are tabled in the design review's Recorded runs, with the margins taken against CKD inside ffe_delay, as in the ffe_delay user guide (Crossing results). Every bit arrives in order and none is missed. The L1E and L1O setups at ss with doubled wires miss the 15 ps of the timing budget, against 14.7 and 15.9 ps before the routes. The loss is the C2 run alone (failure note C2 route costs the rank 3 crossing at ss), and signoff/pending lists it.
 
 ## Running the benches
 
