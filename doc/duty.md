@@ -189,7 +189,7 @@ The junction rule raised the cost at ss from 64 to 93 CPU s a seed, because a se
 | Decisions sent to the long run | 0 | 0 | 0 |
 | Decision runs repeated for the operating point | 0 | 0 | 4 |
 
-The tt and ss runs aimed their first decisions with the former slopes of 1.9 and 3.1 mV a code, and the ff run with the present 0.82 mV. Other simulations shared the machine during all three runs (load average 5.7 to 7 on 8 cores during the tt run). The PRBS runs, whose length and time step are the same at every corner, took 54 and 48 CPU s at tt and ff against 40 s at ss and 41 to 44 s in the runs before the junction rule, so the figures at tt and ff carry the load of the machine and are not comparable run to run. The aim of 60 CPU s a seed is missed on average at every corner in these runs (signoff/pending, duty_cpu_time).
+The tt and ss runs aimed their first decisions with the former slopes of 1.9 and 3.1 mV a code, and the ff run with the present 0.82 mV. Other simulations shared the machine during all three runs (load average 5.7 to 7 on 8 cores during the tt run). The PRBS runs, whose length and time step are the same at every corner, took 54 and 48 CPU s at tt and ff against 40 s at ss and 41 to 44 s in the runs before the junction rule, so the figures at tt and ff carry the load of the machine and are not comparable run to run. The aim of 60 CPU s a seed is missed on average at every corner in these runs. The CI run of revision ef31063 met it on a faster host, with 26 to 32 CPU s a seed on average (README, Simulation cost).
 
 The CPU seconds of the same PRBS run ranged from 31 to 56 s between seeds at ss with the same deck length, so most of the spread between seeds and between runs is the load of the shared machine.
 
