@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.cores import CoreError, run_simulation  # noqa: E402
 from benches import duty_measure as dm  # noqa: E402
+from benches.level_wires import level_wire  # noqa: E402
 from benches import measure  # noqa: E402
 from benches.prbs import prbs7_bits  # noqa: E402
 
@@ -32,14 +33,18 @@ LEVELS = ["ffe_delay", "duty_detector", "ffe_driver"]
 RC_NODES = ["xdet.xaverage.mid", "xdet.avg", "xdet.xaverage.midb", "xdet.avgb"]
 SOURCE_NODES = ["vdd", "ckp_src", "ckn_src", "swap", "e_src", "o_src", "wck_src"]
 
-# Decision timing: the StrongARM fires once, on a WCK rise after the clock path has run
-# a few periods from its operating point.
-SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "3")) * CK_PERIOD + 30e-12
+# Decision timing: the clock path runs from its operating point for DUTY_SAMPLE_PERIODS CK
+# periods, by which CKD's high-minus-low time has settled, and WCK then fires the votes.
+SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "8")) * CK_PERIOD + 30e-12
 
-# Read DCC_UP 150 ps after the sample. With the junctions a decision took 105 to 123 ps at
-# ss, so a read at 100 ps sent 44 % of them to the long run.
-DECIDE_STOP = SAMPLE_AT + 150e-12
-LONG_DECISION = 600e-12
+# Vote spacing and WCK high time. The bench spaces the votes 3 CK periods apart instead of the
+# chip's 16, which would cost 2.6 ns more a run. A vote that has not resolved 10 ps before WCK
+# falls, or a StrongARM not reset at the next rise, sends the run to the chip's own spacing.
+# With the junctions a decision took 105 to 123 ps at ss.
+BENCH_VOTES = (3 * CK_PERIOD, 2 * CK_PERIOD)
+CHIP_VOTES = (16 * CK_PERIOD, 8 * CK_PERIOD)
+READ_BEFORE_FALL = 10e-12
+RESET_NODES = ["xdet.xcompare.outp", "xdet.xcompare.outn", "xdet.xcompare.x", "xdet.xcompare.y"]
 DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
 
 # Source stepping finds the operating point in about a third of the iterations that gmin
@@ -64,6 +69,10 @@ DROOP = 0.3
 # bracketed it to 0.01 mV
 ALONE_SPREAD = 0.15e-3
 
+# Decisions of one seed may cross by this much. The StrongARM's trip also follows its input
+# common mode and the latch's start, so runs that start settled disagreed by up to 0.11 mV.
+DECISION_SPREAD = 0.15e-3
+
 # Decision runs at one code, and for one flip code
 RUNS_A_CODE = 6
 RUNS_A_FLIP = 40
@@ -87,7 +96,25 @@ PATTERN_OFFSET = 29
 PATTERN_BITS = 23
 SETTLE_BITS = 4
 FILL_PERIODS = 4
-MAIN_CODE = 20
+
+# Driver setting of the PRBS run in tap units, pre and post on so that every tap selector's
+# own mismatch reaches the pad, and the width of each code
+TAP_SETTING = {"pre": 2, "main": 21, "post": 9}
+TAP_BITS = {"pre": 3, "main": 5, "post": 4}
+
+# Nominal device: no mismatch draw, with the pad clock's high time as drawn and 4 ps longer
+# and shorter (a 55/45 clock), the period unchanged
+CASES = {"nominal": 0.0, "clock_high_plus4": 4e-12, "clock_high_minus4": -4e-12}
+
+# Route loads from the levels, as the model's duty deck takes them
+CK_SPINE = level_wire("bastap.sp", "Cspine_ck")
+CK_TO_STAGE1 = level_wire("clkgen.sp", "cwire_ck")
+STREAM = level_wire("bastap.sp", "Cstream_e")
+TAP_LINE = level_wire("bastap.sp", "Ctap_pre")
+REPLICA_LINE = level_wire("bastap.sp", "Creplica_dy")
+DCC_UP_LINE = level_wire("bastap.sp", "Cdcc_up")
+WCK_ROUTE = level_wire("bastap.sp", "Croute_wck") + " + " + level_wire("serializer.sp", "Cwck_run")
+LEAD = level_wire("bastap.sp", "Clead_p")
 
 
 class BenchError(RuntimeError):
@@ -125,45 +152,48 @@ def code_bits(code, width=7):
     return [(code >> bit) & 1 for bit in range(width)]
 
 
-def clock_source(name, node, vdd, inverted):
+def clock_source(name, node, vdd, inverted, high_change=0.0):
     # A B-source trapezoid has the edges of a PULSE without its breakpoints, each of which
     # would restart the time step small. The first rise starts at 20 ps, as the PULSE did.
-    phase = f"(time-{CLOCK_DELAY + EDGE / 2:.6g})/{CK_PERIOD:.6g}+0.25"
-    wrapped = f"({phase}-floor({phase}))"
-    level = f"min(1,max(0,0.5+(0.25-abs({wrapped}-0.5))*{CK_PERIOD / EDGE:.6g}))"
+    if not abs(high_change) < CK_PERIOD / 2 - 2 * EDGE:
+        raise BenchError(f"a high time change of {high_change * 1e12:.3g} ps leaves no flat top")
+    phase = f"(time-{CLOCK_DELAY:.6g})/{CK_PERIOD:.6g}"
+    within = f"({phase}-floor({phase}))*{CK_PERIOD / EDGE:.6g}"
+    fall = (CK_PERIOD / 2 + high_change + EDGE) / EDGE
+    level = f"min(1,max(0,min({within},{fall:.6g}-{within})))"
     return f"{name} {node} 0 V={vdd}*" + (f"(1-{level})" if inverted else level)
 
 
-def bench_top(vdd, prbs=None):
+def bench_top(vdd, high_change=0.0):
     """Instance and source lines shared by the decision and PRBS decks."""
     lines = [
         "* supply and pad clock, 10 ps edges through 50 ohm a side",
         f"Vdd vdd 0 {vdd}",
-        clock_source("Bckp", "ckp_src", vdd, False),
-        clock_source("Bckn", "ckn_src", vdd, True),
+        clock_source("Bckp", "ckp_src", vdd, False, high_change),
+        clock_source("Bckn", "ckn_src", vdd, True, high_change),
         "Rckp ckp_src ckp 50",
         "Rckn ckn_src ckn 50",
         "",
         "* clock buffer and trim as in clkgen, with divider stage 1 as its clock pin",
         "xbuffer ckp ckn ck ckb sp1 sp2 sn1 sn2 vdd 0 ckbuf",
         "xtrim trim6 trim5 trim4 trim3 trim2 trim1 trim0 sp1 sp2 sn1 sn2 vdd 0 dcc_trim",
-        "cstage1 ck 0 {1f + 1f*wscale}",
-        "cspine_ck ck 0 {4f*wscale}",
-        "cspine_ckb ckb 0 {4f*wscale}",
+        f"cstage1 ck 0 {{1f + {CK_TO_STAGE1}}}",
+        f"cspine_ck ck 0 {{{CK_SPINE}}}",
+        f"cspine_ckb ckb 0 {{{CK_SPINE}}}",
         "",
         "* delay stage with the replica, and the detector",
         "xdly e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay",
-        "cline_e e 0 {2f*wscale}",
-        "cline_o o 0 {2f*wscale}",
-        "cline_dy dy 0 {4f*wscale}",
-        "cline_dyb dyb 0 {4f*wscale}",
+        f"cline_e e 0 {{{STREAM}}}",
+        f"cline_o o 0 {{{STREAM}}}",
+        f"cline_dy dy 0 {{{REPLICA_LINE}}}",
+        f"cline_dyb dyb 0 {{{REPLICA_LINE}}}",
         "xdet dy dyb wck dcc_up vdd 0 duty_detector",
-        "cload_up dcc_up 0 {2f + 4f*wscale}",
+        f"cload_up dcc_up 0 {{2f + {DCC_UP_LINE}}}",
         "Rwck wck_src wck 100",
-        "cwck wck 0 {16*2f + 3f + 2f*wscale}",
+        f"cwck wck 0 {{16*2f + 3f + {WCK_ROUTE}}}",
     ]
     for tap in ("pre", "preb", "main", "mainb", "post", "postb"):
-        lines.append(f"ctap_{tap} {tap} 0 {{2f*wscale}}")
+        lines.append(f"ctap_{tap} {tap} 0 {{{TAP_LINE}}}")
     return lines
 
 
@@ -218,10 +248,17 @@ def deck_head(corner, cells_file, title):
     return [f"* {title}", f".include {corner['header']}", f".include {cells_file}", ""]
 
 
-def decision_deck(corner, cells_file, top, code, swap, initial, data_name, stop=DECIDE_STOP, newton=None):
+def vote_rises(votes, timing):
+    """Middle of each WCK rise that fires a vote."""
+    spacing, _ = timing
+    return [SAMPLE_AT + vote * spacing for vote in range(votes)]
+
+
+def decision_deck(corner, cells_file, top, code, swap, initial, data_name, votes=2, timing=BENCH_VOTES,
+                  newton=None, stop=None):
     """One decision: the clock path from its operating point, duty_rc started at the given
-    node voltages, and one WCK rise into the StrongARM. Newton starts from the node voltages
-    in newton, when given, other than those of the sources and of duty_rc."""
+    node voltages, and WCK rises into the StrongARM, one a vote. Newton starts from the node
+    voltages in newton, when given, other than those of the sources and of duty_rc."""
     vdd = corner["vdd"]
     lines = deck_head(corner, cells_file, f"duty decision at code {code}, SWAP {swap}")
     lines += top + [""] + static_sources(vdd, code, swap)
@@ -229,13 +266,17 @@ def decision_deck(corner, cells_file, top, code, swap, initial, data_name, stop=
               f"Ve e_src 0 {vdd}", "Vo o_src 0 0", "Re e_src e 200", "Ro o_src o 200"]
     for tap in ("pre", "preb", "main", "mainb", "post", "postb"):
         lines.append(f"cdrv_{tap} {tap} 0 1.5f")
+    spacing, high = timing
     lines.append(f"Vwck wck_src 0 PULSE(0 {vdd} {SAMPLE_AT - EDGE / 2:.5g} {EDGE:.5g} {EDGE:.5g} "
-                 f"{CK_PERIOD * 8 - EDGE:.5g} {CK_PERIOD * 16:.5g})")
+                 f"{high - EDGE:.5g} {spacing:.5g})")
     lines.append(".ic " + " ".join(f"v({node})={initial[node]:.9g}" for node in RC_NODES))
     if newton:
         driven = RC_NODES + SOURCE_NODES + [f"trim{bit}" for bit in range(7)]
         lines += dm.nodeset_lines(newton, driven)
-    saved = ["v(dy)", "v(dyb)", "v(dcc_up)"] + [f"v({node})" for node in RC_NODES] + ["v(xdly.ckd)"]
+    if stop is None:
+        stop = vote_rises(votes, timing)[-1] + high - READ_BEFORE_FALL / 2
+    saved = (["v(dy)", "v(dyb)", "v(dcc_up)"] + [f"v({node})" for node in RC_NODES] + ["v(xdly.ckd)"]
+             + [f"v({node})" for node in RESET_NODES])
     lines += [OPTIONS, f".tran 1p {stop:.5g} 0 {DECIDE_STEP}",
               ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -272,13 +313,16 @@ def trip_deck(corner, cells_file, top, common, low, high, steps):
 class Seed:
     """One mismatch draw: its netlist, its decisions and its CPU time."""
 
-    def __init__(self, corner, seed, folder):
+    def __init__(self, corner, seed, folder, high_change=0.0):
+        """seed is a mismatch seed, or None for the nominal device with no draw."""
         self.corner = corner
         self.seed = seed
+        self.name = f"seed {seed}" if seed is not None else f"nominal, clock high {high_change * 1e12:+.0f} ps"
         self.folder = folder
         self.cpu = 0.0
         self.runs = 0
         self.retries = 0
+        self.slow_runs = 0
         self.spent = {}
         folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(folder)
@@ -286,11 +330,14 @@ class Seed:
         # Draw the mismatch: every device of the listed cells gets its own offset
         cells = corner["netlist"].read_text()
         levels = "\n".join((ROOT / "spice" / f"{level}.sp").read_text() for level in LEVELS)
-        subckts = dm.read_subckts(cells + "\n" + levels)
-        rng = np.random.default_rng(seed)
         vdd = corner["vdd"]
-        self.top, copies, self.drawn = dm.mismatch_netlist(bench_top(vdd), subckts, MISMATCH_CELLS,
-                                                           corner["sigma"], rng)
+        if seed is None:
+            self.top, copies, self.drawn = bench_top(vdd, high_change), "", []
+        else:
+            subckts = dm.read_subckts(cells + "\n" + levels)
+            rng = np.random.default_rng(seed)
+            self.top, copies, self.drawn = dm.mismatch_netlist(bench_top(vdd, high_change), subckts, MISMATCH_CELLS,
+                                                               corner["sigma"], rng)
         self.cells_file = folder / "cells.spice"
         self.cells_file.write_text(cells + "\n" + levels + "\n" + copies + "\n")
 
@@ -321,7 +368,7 @@ class Seed:
                                             for line in text.splitlines()) + "\n")]
         for attempt, (how, deck) in enumerate(attempts):
             if attempt:
-                print(f"duty: seed {self.seed}: {name} has no operating point, repeated {how}", flush=True)
+                print(f"duty: {self.name}: {name} has no operating point, repeated {how}", flush=True)
                 self.retries += 1
             try:
                 self.cpu += run_ngspice(self.folder, name, deck)
@@ -354,55 +401,96 @@ class Seed:
             start[f"xtrim.trimb{bit}"] = vdd * (1 - value)
         return start
 
-    def decide(self, code, swap, initial):
-        """Run one decision from the given duty_rc start and return its record."""
-        name = f"decide_{code}_{swap}"
-        names = ["v(dy)", "v(dyb)", "v(dcc_up)", "v(xdly.ckd)"] + [f"v({node})" for node in RC_NODES]
+    def read_votes(self, t, waves, votes, timing):
+        """DCC_UP of each vote, or None when a vote has not resolved before WCK falls or the
+        StrongARM has not reset before the next rise."""
         vdd = self.corner["vdd"]
+        _, high = timing
+        rises = vote_rises(votes, timing)
+        decided = []
+        for index, rise in enumerate(rises):
+            if index:
+                before = rise - EDGE
+                lowest = min(float(np.interp(before, t, waves[f"v({node})"])) for node in RESET_NODES)
+                if lowest < 0.9 * vdd:
+                    print(f"duty: {self.name}: the StrongARM is at {lowest:.3f} V before vote {index + 1}", flush=True)
+                    return None
+            read = rise + high - READ_BEFORE_FALL
+            outputs = [float(np.interp(read, t, waves[f"v({node})"])) for node in RESET_NODES[:2]]
+            latch = float(np.interp(read, t, waves["v(dcc_up)"]))
+            if min(outputs) > 0.2 * vdd or max(outputs) < 0.8 * vdd or 0.2 * vdd < latch < 0.8 * vdd:
+                print(f"duty: {self.name}: vote {index + 1} has not resolved {READ_BEFORE_FALL * 1e12:.0f} ps "
+                      f"before WCK falls (DCC_UP {latch:.3f} V)", flush=True)
+                return None
+            decided.append(latch > vdd / 2)
+        return decided
+
+    def vote_state(self, t, waves, rise):
+        """duty_rc at one vote against the steady state that the replica drives."""
+        a, b = self.rc
+        sample = rise + 5e-12
+        ss_dy, _, ripple_dy = dm.rc_periodic(a, b, t, waves["v(dy)"], sample, CK_PERIOD)
+        ss_dyb, _, ripple_dyb = dm.rc_periodic(a, b, t, waves["v(dyb)"], sample, CK_PERIOD)
+        now_dy = np.array([np.interp(sample, t, waves[f"v({node})"]) for node in RC_NODES[:2]])
+        now_dyb = np.array([np.interp(sample, t, waves[f"v({node})"]) for node in RC_NODES[2:]])
+        return {"sample": sample, "ss": (ss_dy, ss_dyb), "now": (now_dy, now_dyb),
+                "settled": float(ss_dyb[1] - ss_dy[1]), "actual": float(now_dyb[1] - now_dy[1]),
+                "off": (now_dyb - ss_dyb) - (now_dy - ss_dy), "ripple": ripple_dyb - ripple_dy}
+
+    def decide(self, code, swap, initial):
+        """Run one decision, the logic's majority of three votes, from the given duty_rc start
+        and return its record."""
+        name = f"decide_{code}_{swap}"
+        names = (["v(dy)", "v(dyb)", "v(dcc_up)", "v(xdly.ckd)"] + [f"v({node})" for node in RC_NODES]
+                 + [f"v({node})" for node in RESET_NODES])
         start = self.newton_start(code, swap)
 
-        # A decision close to the trip point resolves slowly, so it gets the rest of WCK's high phase
-        for stop in (DECIDE_STOP, SAMPLE_AT + LONG_DECISION):
-            deck = decision_deck(self.corner, self.cells_file, self.top, code, swap, initial, name + ".dat",
-                                 stop, start)
-            how = self._run(name + ".sp", deck)
-            t, waves = measure.read_wrdata(self.folder / (name + ".dat"), names)
-            final = float(waves["v(dcc_up)"][-1])
-            if not 0.2 * vdd < final < 0.8 * vdd:
+        # Two equal votes settle the majority, so the third is run only after a split. A vote
+        # that does not resolve in the bench's spacing is run again at the chip's.
+        for timing in (BENCH_VOTES, CHIP_VOTES):
+            count = 2
+            while True:
+                deck = decision_deck(self.corner, self.cells_file, self.top, code, swap, initial, name + ".dat",
+                                     count, timing, start)
+                how = self._run(name + ".sp", deck)
+                t, waves = measure.read_wrdata(self.folder / (name + ".dat"), names)
+                votes = self.read_votes(t, waves, count, timing)
+                if votes is None or dm.majority(votes) is not None or count == 3:
+                    break
+                count = 3
+            if votes is not None:
                 break
-            print(f"duty: seed {self.seed}: DCC_UP at {final:.3f} V at the end of {name}, run longer", flush=True)
+            self.slow_runs += 1
+        else:
+            raise BenchError(f"{self.name}: a vote at code {code}, SWAP {swap} did not resolve at the chip's WCK spacing")
         if how != "from zero":
             self.solutions[swap] = dm.parse_initial_solution((self.folder / (name + ".log")).read_text())
-        a, b = self.rc
+        if timing == CHIP_VOTES:
+            print(f"duty: {self.name}: code {code}, SWAP {swap} voted at the chip's WCK spacing", flush=True)
+        a, _ = self.rc
 
-        # Steady state that the replica drives, against the state that the run reached
-        sample = SAMPLE_AT + 5e-12
-        ss_dy, times, ripple_dy = dm.rc_periodic(a, b, t, waves["v(dy)"], sample, CK_PERIOD)
-        ss_dyb, _, ripple_dyb = dm.rc_periodic(a, b, t, waves["v(dyb)"], sample, CK_PERIOD)
-        now_dy = np.array([np.interp(sample, t, waves[f"v({RC_NODES[0]})"]), np.interp(sample, t, waves[f"v({RC_NODES[1]})"])])
-        now_dyb = np.array([np.interp(sample, t, waves[f"v({RC_NODES[2]})"]), np.interp(sample, t, waves[f"v({RC_NODES[3]})"])])
-        settled = ss_dyb[1] - ss_dy[1]
-        actual = now_dyb[1] - now_dy[1]
-        off = (now_dyb - ss_dyb) - (now_dy - ss_dy)
+        # Steady state that the replica drives, against the state that the run reached at each vote
+        states = [self.vote_state(t, waves, rise) for rise in vote_rises(len(votes), timing)]
+        first = states[0]
+        ss_dy, ss_dyb = first["ss"]
+        now_dy, now_dyb = first["now"]
+        settled, off = first["settled"], first["off"]
         begin = np.array([initial[node] for node in RC_NODES])
-        correction = np.concatenate([dm.initial_for(a, now_dy, ss_dy, sample), dm.initial_for(a, now_dyb, ss_dyb, sample)])
+        correction = np.concatenate([dm.initial_for(a, now_dy, ss_dy, first["sample"]),
+                                     dm.initial_for(a, now_dyb, ss_dyb, first["sample"])])
         corrected = {node: value for node, value in zip(RC_NODES, begin + correction)}
 
         # Aim the corrected start past the settled input read here, by the part of the error
         # that the replica's droop is expected to add
         aim = settled - PULL * float(np.sum(off))
         corrected = self.shifted(corrected, aim - settled)
-        if 0.2 * vdd < final < 0.8 * vdd:
-            raise BenchError(f"seed {self.seed}: DCC_UP is still moving at the end of {name} ({final:.3f} V)")
-        up = final > vdd / 2
-        mean_dy = float(np.mean(np.interp(np.linspace(sample - CK_PERIOD, sample, 401), t, waves["v(dy)"])))
-        mean_dyb = float(np.mean(np.interp(np.linspace(sample - CK_PERIOD, sample, 401), t, waves["v(dyb)"])))
-        ripple = ripple_dyb - ripple_dy
-        at_sample = float(ripple[-1])
-        return {"code": code, "swap": swap, "up": up, "settled": settled, "actual": actual,
-                "error": actual - settled, "start_error": float(np.sum(np.abs(off))), "aim": aim,
-                "mean": mean_dyb - mean_dy, "initial": corrected,
-                "ripple_sample": at_sample, "ripple_peak": float(np.max(np.abs(ripple)))}
+        ripple = first["ripple"]
+        return {"code": code, "swap": swap, "up": dm.majority(votes), "settled": settled,
+                "actual": first["actual"], "error": first["actual"] - settled,
+                "start_error": float(np.sum(np.abs(off))), "aim": aim, "initial": corrected,
+                "votes": [(state["actual"], float(np.sum(np.abs(state["off"]))), vote)
+                          for state, vote in zip(states, votes)],
+                "ripple_sample": float(ripple[-1]), "ripple_peak": float(np.max(np.abs(ripple)))}
 
     def sweep_trip(self, common):
         """Trip point of the detector alone at the given input common mode."""
@@ -411,13 +499,13 @@ class Seed:
         self._run("trip.sp", trip_deck(self.corner, self.cells_file, self.top, common, -TRIP_SPAN, TRIP_SPAN, steps))
         low, high = dm.trip_bracket(dm.parse_trip_log((self.folder / "trip.log").read_text(), vdd))
         if high - low > TRIP_FINE:
-            raise BenchError(f"seed {self.seed}: the trip sweep left a bracket of {(high - low) * 1e3:.3f} mV")
+            raise BenchError(f"{self.name}: the trip sweep left a bracket of {(high - low) * 1e3:.3f} mV")
         self.trip_alone = (low + high) / 2
-        print(f"duty: seed {self.seed}: detector alone trips at {self.trip_alone * 1e3:+.3f} mV "
+        print(f"duty: {self.name}: detector alone trips at {self.trip_alone * 1e3:+.3f} mV "
               f"(common mode {common:.3f} V)", flush=True)
 
     def trip(self):
-        return dm.trip_estimate(self.trip_alone, self.trip_low, self.trip_high, TRIP_MARGIN)
+        return dm.trip_estimate(self.trip_alone, self.trip_low, self.trip_high, TRIP_MARGIN, DECISION_SPREAD)
 
     def slope(self, swap):
         """Settled input change a code near the trip point: from the two runs of this SWAP
@@ -479,7 +567,7 @@ class Seed:
         earlier = self.tried[swap].get(code)
         count = 1 + (earlier["count"] if earlier else 0)
         if count > RUNS_A_CODE:
-            raise BenchError(f"seed {self.seed}: no decision at code {code}, SWAP {swap} stood in "
+            raise BenchError(f"{self.name}: no decision at code {code}, SWAP {swap} stood in "
                              f"{RUNS_A_CODE} runs ({earlier['start_error'] * 1e3:.3f} mV off settled)")
         record = self.decide(code, swap, self.guess_initial(code, swap))
         record["count"] = count
@@ -492,9 +580,12 @@ class Seed:
         self.bracket(record)
         stands = dm.standing_side(record["settled"], record["start_error"], record["up"], self.trip_high,
                                   self.trip_low, (self.trip_alone - ALONE_SPREAD, self.trip_alone + ALONE_SPREAD),
-                                  SETTLE_VOLTS, DROOP)
+                                  SETTLE_VOLTS, DROOP, DECISION_SPREAD)
         verdict = "left open" if stands is None else f"stands {'up' if stands else 'down'}"
-        print(f"duty: seed {self.seed}: code {code}, SWAP {swap}: dcc_up {int(record['up'])}, input "
+        cast = record.get("votes", [(record["actual"], record["start_error"], record["up"])])
+        votes = " ".join(str(int(vote)) for _, _, vote in cast)
+        inputs = " ".join(f"{actual * 1e3:+.3f}" for actual, _, _ in cast)
+        print(f"duty: {self.name}: code {code}, SWAP {swap}: votes {votes} at {inputs} mV, dcc_up {int(record['up'])}, input "
               f"{record['actual'] * 1e3:+.3f} mV, settled {record['settled'] * 1e3:+.3f} mV, "
               f"{record['start_error'] * 1e3:.3f} mV off, {verdict}", flush=True)
         if stands is None:
@@ -509,13 +600,14 @@ class Seed:
         """Narrow the trip point with one run; one trip point must explain them all."""
         # The input of a run that did not start settled still moves while the StrongARM
         # decides, so its decision places the trip point only to within a margin
-        margin = DROOP * record["start_error"]
-        if record["up"]:
-            self.trip_high = min(self.trip_high, record["actual"] + margin)
-        else:
-            self.trip_low = max(self.trip_low, record["actual"] - margin)
-        if self.trip_low >= self.trip_high:
-            raise BenchError(f"seed {self.seed}: the StrongARM decided down at {self.trip_low * 1e3:+.3f} mV "
+        votes = record.get("votes", [(record["actual"], record["start_error"], record["up"])])
+        for actual, error, up in votes:
+            if up:
+                self.trip_high = min(self.trip_high, actual + DROOP * error)
+            else:
+                self.trip_low = max(self.trip_low, actual - DROOP * error)
+        if self.trip_low >= self.trip_high + DECISION_SPREAD:
+            raise BenchError(f"{self.name}: the StrongARM decided down at {self.trip_low * 1e3:+.3f} mV "
                              f"and up at {self.trip_high * 1e3:+.3f} mV")
 
     def predicted_flip(self, swap):
@@ -553,7 +645,7 @@ class Seed:
                 low = code
             else:
                 high = code
-        raise BenchError(f"seed {self.seed}: SWAP {swap} took more than {RUNS_A_FLIP} decision runs")
+        raise BenchError(f"{self.name}: SWAP {swap} took more than {RUNS_A_FLIP} decision runs")
 
 
 def pattern_bits(count):
@@ -562,8 +654,23 @@ def pattern_bits(count):
     return [run[k % PATTERN_BITS] for k in range(count)]
 
 
+def tap_sources(vdd, setting=None):
+    """Code pin sources of ffe_driver for a setting in tap units."""
+    setting = dict(TAP_SETTING if setting is None else setting)
+    if set(setting) != set(TAP_BITS):
+        raise BenchError(f"a driver setting needs pre, main and post, got {sorted(setting)}")
+    lines = []
+    for tap, width in TAP_BITS.items():
+        units = setting[tap]
+        if not isinstance(units, int) or not 0 <= units < 2 ** width:
+            raise BenchError(f"{tap} {units!r} does not fit the driver's {width}-bit code")
+        for bit in range(width):
+            lines.append(f"V{tap}code{bit} {tap}code{bit} 0 {vdd * ((units >> bit) & 1)}")
+    return lines
+
+
 def prbs_deck(corner, cells_file, top, codes, data_name):
-    """PRBS7 through the real selectors and the driver's main tap, one code a segment."""
+    """PRBS7 through the real selectors and the driver with pre and post on, one code a segment."""
     vdd = corner["vdd"]
     segment = (SETTLE_BITS + 2 * PATTERN_BITS) * UI
     start = FILL_PERIODS * CK_PERIOD + 20e-12
@@ -599,19 +706,13 @@ def prbs_deck(corner, cells_file, top, codes, data_name):
         lines.append(f"V{name} {name}_src 0 PWL({' '.join(points)})")
         lines.append(f"R{name} {name}_src {name} 200")
 
-    # driver main tap into the pad and the line
-    main = [(MAIN_CODE >> bit) & 1 for bit in range(5)]
-    lines.append("* driver with the main tap alone, into the pad leads and the line")
-    for bit in range(3):
-        lines.append(f"Vprecode{bit} precode{bit} 0 0")
-    for bit in range(4):
-        lines.append(f"Vpostcode{bit} postcode{bit} 0 0")
-    for bit in range(5):
-        lines.append(f"Vmaincode{bit} maincode{bit} 0 {vdd * main[bit]}")
+    # driver into the pad leads and the line
+    lines.append("* driver at pre {pre}, main {main}, post {post}, into the pad leads and the line".format(**TAP_SETTING))
+    lines += tap_sources(vdd)
     lines += ["Iref vdd iref 50u",
               "xdrv pre preb main mainb post postb precode2 precode1 precode0 maincode4 maincode3 maincode2 "
               "maincode1 maincode0 postcode3 postcode2 postcode1 postcode0 iref txp txn vdd 0 ffe_driver",
-              "clead_p txp 0 {6f*wscale}", "clead_n txn 0 {6f*wscale}",
+              f"clead_p txp 0 {{{LEAD}}}", f"clead_n txn 0 {{{LEAD}}}",
               f"Vline vline 0 {vdd}", "Rline_p txp vline 50", "Rline_n txn vline 50", ""]
 
     stop = start + len(codes) * segment + 10e-12
@@ -638,7 +739,7 @@ def prbs_mismatch(seed, codes):
     falls = measure.crossing_times(t, waves["v(xdly.ckd)"], vdd / 2, "falling")
     falls = falls[falls > start]
     if falls.size == 0:
-        raise BenchError(f"seed {seed.seed}: CKD never falls in the PRBS run")
+        raise BenchError(f"{seed.name}: CKD never falls in the PRBS run")
 
     # One UI grid for every segment, so that even and odd stay the same UIs across codes.
     # A pad crossing trails the CKD edge that makes it by less than a period, so each
@@ -657,10 +758,11 @@ def prbs_mismatch(seed, codes):
     return mismatch, distortion
 
 
-def run_seed(corner, seed, folder):
+def run_seed(corner, seed, folder, high_change=0.0):
     started = time.time()
-    state = Seed(corner, seed, folder)
-    print(f"duty: seed {seed}: {len(state.drawn)} devices with a threshold offset", flush=True)
+    state = Seed(corner, seed, folder, high_change)
+    name = state.name
+    print(f"duty: {name}: {len(state.drawn)} devices with a threshold offset", flush=True)
 
     # Both locks, each from the flip code of the settled decisions
     locks = []
@@ -671,7 +773,7 @@ def run_seed(corner, seed, folder):
         state.flips.append(flip)
         lock = dm.loop_lock(lambda code, f=flip: code < f)
         locks.append(lock)
-        print(f"duty: seed {seed}: SWAP {swap} flips at code {flip}, locks at {lock[0]}"
+        print(f"duty: {name}: SWAP {swap} flips at code {flip}, locks at {lock[0]}"
               + (" (rail)" if lock[1] else ""), flush=True)
     applied, railed = dm.combine_locks(*locks)
 
@@ -679,20 +781,46 @@ def run_seed(corner, seed, folder):
     (untrimmed, trimmed), (_, distortion) = prbs_mismatch(state, [NOMINAL, applied])
     ripple = max(abs(value) for value, _ in state.ripples)
     ripple_peak = max(peak for _, peak in state.ripples)
-    print(f"duty: seed {seed}: code {applied}, untrimmed {untrimmed:.3f} ps, trimmed {trimmed:.3f} ps, "
+    print(f"duty: {name}: code {applied}, untrimmed {untrimmed:.3f} ps, trimmed {trimmed:.3f} ps, "
           f"pulse width distortion {distortion:.3f} ps, "
           f"{state.runs} runs, {state.cpu:.1f} CPU s ({time.time() - started:.0f} s)", flush=True)
     spent = ", ".join(f"{kind} {runs} runs {seconds:.1f} s" for kind, (runs, seconds) in sorted(state.spent.items()))
     distinct = sum(len(state.decisions[swap]) for swap in (0, 1))
     decisions = state.spent.get("decide", (0, 0.0))[0]
-    print(f"duty: seed {seed}: CPU by run: {spent}; {distinct} codes decided, {state.open_runs} runs left "
-          f"a decision open, {state.retries} repeated for the operating point", flush=True)
-    return {"seed": seed, "locks": [lock[0] for lock in locks], "flips": flips, "applied": applied,
-            "railed": railed, "untrimmed": untrimmed, "trimmed": trimmed, "distortion": distortion, "ripple": ripple, "ripple_peak": ripple_peak,
-            "trip_alone": state.trip_alone, "trip_low": state.trip_low, "trip_high": state.trip_high, "cpu": state.cpu, "runs": state.runs,
-            "decision_runs": decisions,
+    print(f"duty: {name}: CPU by run: {spent}; {distinct} codes decided, {state.open_runs} runs left "
+          f"a decision open, {state.slow_runs} sent to the chip's WCK spacing, "
+          f"{state.retries} repeated for the operating point", flush=True)
+    return {"seed": seed, "name": name, "locks": [lock[0] for lock in locks], "flips": flips, "applied": applied,
+            "railed": railed, "untrimmed": untrimmed, "trimmed": trimmed, "distortion": distortion, "ripple": ripple,
+            "ripple_peak": ripple_peak, "trip_alone": state.trip_alone, "trip_low": state.trip_low,
+            "trip_high": state.trip_high, "cpu": state.cpu, "runs": state.runs, "decision_runs": decisions,
             "decisions": {swap: sorted((code, record["stands"]) for code, record in state.decisions[swap].items())
                           for swap in (0, 1)}}
+
+
+def settling_study(corner, seed, folder, code=NOMINAL, periods=20):
+    """High-minus-low time of CKD and DY in each CK period from the operating point, with the
+    StrongARM idle, for one seed at one code and SWAP clear."""
+    state = Seed(corner, seed, folder)
+    initial = {node: corner["vdd"] / 2 for node in RC_NODES}
+    stop = CLOCK_DELAY + periods * CK_PERIOD + 10e-12
+    deck = decision_deck(corner, state.cells_file, state.top, code, 0, initial, "settle.dat", 1, (stop, stop), stop=stop)
+    state._run("settle.sp", deck)
+    t, waves = measure.read_wrdata(folder / "settle.dat", ["v(xdly.ckd)", "v(dy)"])
+    vdd = corner["vdd"]
+    print(f"duty: {state.name}: settling at code {code}, SWAP clear: period, CKD and DY high minus low (ps)")
+    for node in ("v(xdly.ckd)", "v(dy)"):
+        rises = measure.crossing_times(t, waves[node], vdd / 2, "rising")
+        falls = measure.crossing_times(t, waves[node], vdd / 2, "falling")
+        if rises.size < periods // 2 or falls.size < periods // 2:
+            raise BenchError(f"{node} crosses mid supply only {rises.size} and {falls.size} times")
+    ckd = dm.high_minus_low(*[measure.crossing_times(t, waves["v(xdly.ckd)"], vdd / 2, edge) for edge in ("rising", "falling")])
+    dy = dm.high_minus_low(*[measure.crossing_times(t, waves["v(dy)"], vdd / 2, edge) for edge in ("rising", "falling")])
+    for period, (at, value) in enumerate(ckd, 1):
+        replica = next((other for start, other in dy if abs(start - at) < CK_PERIOD / 2), math.nan)
+        print(f"duty: settling {period:3d} {at * 1e12:8.1f} ps  CKD {value * 1e12:+.3f}  DY {replica * 1e12:+.3f}")
+    print(f"duty: settling at {state.cpu:.1f} CPU s")
+    return 0
 
 
 def main(argv=None):
@@ -700,15 +828,29 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=int(os.environ.get("DUTY_WORKERS", "4")))
     seeds = [int(word) for word in os.environ["DUTY_SEEDS"].split(",")] if os.environ.get("DUTY_SEEDS") else SEEDS
     parser.add_argument("--seeds", type=int, nargs="*", default=seeds)
+    parser.add_argument("--no-nominal", action="store_true", default=os.environ.get("DUTY_NOMINAL") == "0",
+                        help="leave out the nominal device and its clock cases")
+    settling = int(os.environ["DUTY_SETTLING"]) if os.environ.get("DUTY_SETTLING") else None
+    parser.add_argument("--settling", type=int, metavar="SEED", default=settling,
+                        help="print CKD's and DY's high minus low time a period for one seed, then stop")
     args = parser.parse_args(argv)
     if args.workers < 1 or not args.seeds:
         raise BenchError("at least one worker and one seed are needed")
     corner = corner_from_environment()
-    print(f"duty: corner {corner['corner']}, seeds {args.seeds}, {args.workers} workers", flush=True)
+    if args.settling is not None:
+        return settling_study(corner, args.settling, corner["dir"] / f"settling{args.settling}")
+    cases = {} if args.no_nominal else CASES
+    print(f"duty: corner {corner['corner']}, seeds {args.seeds}, nominal cases {list(cases)}, {args.workers} workers",
+          flush=True)
+    print("duty: PRBS run at pre {pre}, main {main}, post {post} (tap units)".format(**TAP_SETTING), flush=True)
 
+    # Seeds and the nominal cases share the workers
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
-        futures = {seed: pool.submit(run_seed, corner, seed, corner["dir"] / f"seed{seed}") for seed in args.seeds}
+        futures = {case: pool.submit(run_seed, corner, None, corner["dir"] / case, change)
+                   for case, change in cases.items()}
+        futures.update({seed: pool.submit(run_seed, corner, seed, corner["dir"] / f"seed{seed}") for seed in args.seeds})
         results = [futures[seed].result() for seed in args.seeds]
+        nominal = {case: futures[case].result() for case in cases}
 
     # Per seed, then the worst over the seeds
     print("duty: seed  flip_clear flip_set  lock_clear lock_set applied  untrimmed_ps trimmed_ps  "
@@ -735,6 +877,33 @@ def main(argv=None):
     print(f"rail_locks = {sum(r['railed'] for r in results)}")
     print(f"cpu_s_per_seed_max = {max(cpu):.1f}")
     print(f"cpu_s_per_seed_mean = {sum(cpu) / len(cpu):.1f}")
+
+    # Nominal device, then the reference clock 4 ps longer and shorter high
+    for case, result in nominal.items():
+        print(f"duty: {result['name']}: locks {result['locks'][0]} and {result['locks'][1]}, code {result['applied']}, "
+              f"untrimmed {result['untrimmed']:+.3f} ps, trimmed {result['trimmed']:+.3f} ps, "
+              f"fail {int(result['railed'])}, {result['cpu']:.1f} CPU s", flush=True)
+    if "nominal" in nominal:
+        result = nominal["nominal"]
+        print(f"nominal_lock_clear = {result['locks'][0]}")
+        print(f"nominal_lock_set = {result['locks'][1]}")
+        print(f"nominal_code = {result['applied']}")
+    for case in ("clock_high_plus4", "clock_high_minus4"):
+        if case in nominal:
+            print(f"{case}_trimmed_ps = {abs(nominal[case]['trimmed']):.4f}")
+            print(f"{case}_fail = {int(nominal[case]['railed'])}")
+    if nominal:
+        print(f"cpu_s_nominal_max = {max(r['cpu'] for r in nominal.values()):.1f}")
+    total = sum(cpu) + sum(r["cpu"] for r in nominal.values())
+    print(f"duty: whole bench {total / 60:.1f} CPU minutes")
+
+    # Statistic last, since one seed cannot give it
+    mean, sigma, figure = dm.three_sigma({r["seed"]: r["trimmed"] for r in results})
+    print(f"duty: trimmed over {len(results)} seeds: mean {mean:+.3f} ps, sigma {sigma:.3f} ps "
+          "(sample standard deviation)")
+    print(f"mismatch_trimmed_mean_ps = {mean:.4f}")
+    print(f"mismatch_trimmed_sigma_ps = {sigma:.4f}")
+    print(f"mismatch_3sigma_ps = {figure:.4f}")
     return 0
 
 

@@ -211,6 +211,42 @@ def grid_start(crossings, ui, reference):
     return reference + phase
 
 
+def three_sigma(values):
+    """Mean, sample standard deviation and |mean| + 3 sigma of the signed figures of the seeds.
+
+    Sigma is the sample standard deviation (n - 1 in the divisor), which one seed cannot give.
+    """
+    values = dict(values)
+    for seed, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DutyError(f"seed {seed} gave no finite figure")
+    if len(values) < 2:
+        raise DutyError(f"a standard deviation needs at least two seeds, got {len(values)}")
+    figures = np.array(list(values.values()), dtype=float)
+    mean = float(np.mean(figures))
+    sigma = float(np.std(figures, ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def high_minus_low(rises, falls):
+    """(rise time, high time minus low time) for every whole period of a clock, from its
+    mid-supply crossings."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    for times in (rises, falls):
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise DutyError("the crossing times are not a finite rising list")
+    periods = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise DutyError(f"{inside.size} falls between the rises at {begin:.4e} and {end:.4e}")
+        periods.append((float(begin), float((inside[0] - begin) - (end - inside[0]))))
+    if not periods:
+        raise DutyError("no whole period between the crossings")
+    return periods
+
+
 def worst_magnitude(values):
     """Largest magnitude over the seeds, with the seed that gave it."""
     values = dict(values)
@@ -265,6 +301,20 @@ def combine_locks(clear, set_):
     if railed_set and not railed_clear:
         return code_set, True
     return (code_clear + code_set + 1) // 2, railed_clear or railed_set
+
+
+def majority(votes):
+    """The logic's majority of three StrongARM decisions, or None while two disagree.
+
+    Two equal votes settle the majority, so a third is needed only after a split.
+    """
+    votes = list(votes)
+    if not 2 <= len(votes) <= 3 or not all(isinstance(vote, bool) for vote in votes):
+        raise DutyError(f"garbled votes {votes!r}")
+    ups = sum(votes)
+    if len(votes) == 2:
+        return votes[0] if ups != 1 else None
+    return ups >= 2
 
 
 def flip_code(asks_up, low=0, high=TOP_CODE):
@@ -387,9 +437,9 @@ def parse_trip_log(text, vdd):
 
 # Flip search on the settled input
 
-def trip_estimate(alone, low, high, margin):
+def trip_estimate(alone, low, high, margin, spread=0.0):
     """Trip point to aim at, from the detector alone and the bracket (low, high) that the
-    transistor decisions leave.
+    transistor decisions leave. A bracket crossed by less than spread gives its middle.
 
     The detector alone lies close to the trip point in the deck, so it is taken as it is inside
     the bracket, and margin inside the nearer end (at most a quarter of the bracket) outside it.
@@ -398,8 +448,10 @@ def trip_estimate(alone, low, high, margin):
     for value in (alone, low, high, margin):
         if value is None or math.isnan(value):
             raise DutyError(f"garbled trip bracket {alone!r}, {low!r}, {high!r}")
-    if low >= high:
+    if low >= high + spread:
         raise DutyError(f"the trip bracket is crossed ({low:.6g} above {high:.6g})")
+    if low >= high:
+        return (low + high) / 2
     inside = min(margin, (high - low) / 4)
     if alone <= low:
         return low + inside
@@ -493,7 +545,7 @@ def interpolated_start(starts, code):
     return starts[first] + weight * (starts[second] - starts[first])
 
 
-def standing_side(settled, error, up, lowest_up, highest_down, alone, tolerance, droop):
+def standing_side(settled, error, up, lowest_up, highest_down, alone, tolerance, droop, spread=0.0):
     """Side (True for up) that the comparator takes at the settled input of one run, or None
     when the run leaves it open.
 
@@ -503,18 +555,22 @@ def standing_side(settled, error, up, lowest_up, highest_down, alone, tolerance,
     the detector alone. A side stands when the settled input lies at or beyond an input of that
     side by that margin. The run's own side stands when its settled input lies beyond the bound
     of the detector alone by that margin, or when duty_rc was within tolerance of its steady state.
+    Decisions may cross by less than spread, and a settled input between them then stands only
+    by its own run.
     """
     for value in (settled, error, tolerance, droop) + tuple(alone):
         if value is None or not math.isfinite(value):
             raise DutyError(f"garbled decision: settled {settled!r}, start error {error!r}, trip {alone!r}")
     if error < 0 or alone[0] > alone[1] or not isinstance(up, bool) or math.isnan(lowest_up) or math.isnan(highest_down):
         raise DutyError(f"garbled decision: error {error!r}, up {up!r}, bracket {highest_down!r} to {lowest_up!r}")
-    if highest_down >= lowest_up:
+    if highest_down >= lowest_up + spread:
         raise DutyError(f"one trip point cannot explain a down at {highest_down:.6g} and an up at {lowest_up:.6g}")
+
+    # Inside a crossed bracket the input alone does not set the side
     margin = droop * error
-    if settled - margin >= lowest_up:
+    if settled - margin >= lowest_up and settled - margin > highest_down:
         return True
-    if settled + margin <= highest_down:
+    if settled + margin <= highest_down and settled + margin < lowest_up:
         return False
     if up and settled - margin >= alone[1]:
         return True

@@ -271,7 +271,9 @@ class ModelSeed(duty.Seed):
     def __init__(self, settled, trip, offset=0.3 * MV, pull=0.15, process="tt"):
         self.corner = {"vdd": 0.7, "process": process}
         self.seed = 0
+        self.name = "seed 0"
         self.cpu = 0.0
+        self.slow_runs = 0
         self.runs = 0
         self.retries = 0
         self.spent = {}
