@@ -324,3 +324,84 @@ def test_duty_pattern_is_an_odd_run_of_prbs7():
     run = bits[:duty.PATTERN_BITS]
     transitions = sum(run[k] != run[k - 1] for k in range(duty.PATTERN_BITS))
     assert sum(run) == 12 and transitions == 12
+
+
+# Spread over the seeds
+
+def test_three_sigma_known_answer_with_the_sample_deviation():
+    print("three_sigma: 1, 2, 3 and 4 ps give a mean of 2.5 ps and a sample sigma of 1.291 ps")
+    mean, sigma, figure = dm.three_sigma({1: 1.0, 2: 2.0, 3: 3.0, 4: 4.0})
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(math.sqrt(5 / 3))
+    assert figure == pytest.approx(2.5 + 3 * math.sqrt(5 / 3))
+
+
+def test_three_sigma_takes_the_magnitude_of_a_negative_mean():
+    print("three_sigma: -0.5, -1.5 and +0.4 ps give |mean| + 3 sigma in either order")
+    values = [-0.5, -1.5, 0.4]
+    sigma = float(np.std(values, ddof=1))
+    for order in (values, values[::-1]):
+        mean, spread, figure = dm.three_sigma(dict(enumerate(order)))
+        assert mean == pytest.approx(-0.5333333)
+        assert spread == pytest.approx(sigma)
+        assert figure == pytest.approx(0.5333333 + 3 * sigma)
+
+
+def test_three_sigma_refuses_one_seed_and_garbled_figures():
+    print("three_sigma: one seed has no sigma")
+    with pytest.raises(dm.DutyError, match="at least two seeds"):
+        dm.three_sigma({7: 1.2})
+    with pytest.raises(dm.DutyError):
+        dm.three_sigma({})
+    for garbled in (math.nan, math.inf, None, "1.2", True):
+        print(f"three_sigma: a seed giving {garbled!r}")
+        with pytest.raises(dm.DutyError):
+            dm.three_sigma({1: 1.0, 2: garbled, 3: 0.5})
+
+
+# Clock settling
+
+def test_high_minus_low_known_answer_and_sign():
+    rises = np.arange(6) * 80e-12
+    print("high_minus_low: 44 ps high in an 80 ps period gives +8 ps, 36 ps gives -8 ps")
+    longer = dm.high_minus_low(rises, rises[:-1] + 44e-12)
+    shorter = dm.high_minus_low(rises, rises[:-1] + 36e-12)
+    assert len(longer) == 5
+    assert all(value == pytest.approx(8e-12) for _, value in longer)
+    assert all(value == pytest.approx(-8e-12) for _, value in shorter)
+    assert [at for at, _ in longer] == pytest.approx(list(rises[:-1]))
+
+
+def test_high_minus_low_fails_on_missing_or_garbled_edges():
+    rises = np.arange(4) * 80e-12
+    falls = rises[:-1] + 40e-12
+    print("high_minus_low: a missing fall, two falls in a period, unsorted or NaN times")
+    with pytest.raises(dm.DutyError):
+        dm.high_minus_low(rises, falls[[0, 2]])
+    with pytest.raises(dm.DutyError):
+        dm.high_minus_low(rises, np.sort(np.concatenate([falls, [50e-12]])))
+    with pytest.raises(dm.DutyError):
+        dm.high_minus_low(rises[::-1], falls)
+    with pytest.raises(dm.DutyError):
+        dm.high_minus_low(rises, np.array([40e-12, math.nan, 200e-12]))
+    with pytest.raises(dm.DutyError):
+        dm.high_minus_low(rises[:1], falls[:1])
+
+
+# The logic's vote
+
+def test_majority_of_three_and_a_split_of_two():
+    print("majority: two equal votes settle it, a split waits for the third")
+    assert dm.majority([True, True]) is True
+    assert dm.majority([False, False]) is False
+    assert dm.majority([True, False]) is None
+    assert dm.majority([True, False, True]) is True
+    assert dm.majority([False, True, False]) is False
+    assert dm.majority([True, True, False]) is True
+
+
+def test_majority_fails_on_garbled_votes():
+    for votes in ([True], [True, True, True, False], [1, 0], [True, None], []):
+        print(f"majority: {votes!r}")
+        with pytest.raises(dm.DutyError):
+            dm.majority(votes)
