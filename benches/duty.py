@@ -267,8 +267,11 @@ def decision_deck(corner, cells_file, top, code, swap, initial, data_name, votes
     for tap in ("pre", "preb", "main", "mainb", "post", "postb"):
         lines.append(f"cdrv_{tap} {tap} 0 1.5f")
     spacing, high = timing
-    lines.append(f"Vwck wck_src 0 PULSE(0 {vdd} {SAMPLE_AT - EDGE / 2:.5g} {EDGE:.5g} {EDGE:.5g} "
-                 f"{high - EDGE:.5g} {spacing:.5g})")
+    if votes:
+        lines.append(f"Vwck wck_src 0 PULSE(0 {vdd} {SAMPLE_AT - EDGE / 2:.5g} {EDGE:.5g} {EDGE:.5g} "
+                     f"{high - EDGE:.5g} {spacing:.5g})")
+    else:
+        lines.append("Vwck wck_src 0 0")
     lines.append(".ic " + " ".join(f"v({node})={initial[node]:.9g}" for node in RC_NODES))
     if newton:
         driven = RC_NODES + SOURCE_NODES + [f"trim{bit}" for bit in range(7)]
@@ -317,7 +320,10 @@ class Seed:
         """seed is a mismatch seed, or None for the nominal device with no draw."""
         self.corner = corner
         self.seed = seed
-        self.name = f"seed {seed}" if seed is not None else f"nominal, clock high {high_change * 1e12:+.0f} ps"
+        if seed is not None:
+            self.name = f"seed {seed}"
+        else:
+            self.name = "nominal" + (f", clock high {high_change * 1e12:+.0f} ps" if high_change else "")
         self.folder = folder
         self.cpu = 0.0
         self.runs = 0
@@ -799,12 +805,21 @@ def run_seed(corner, seed, folder, high_change=0.0):
 
 
 def settling_study(corner, seed, folder, code=NOMINAL, periods=20):
-    """High-minus-low time of CKD and DY in each CK period from the operating point, with the
-    StrongARM idle, for one seed at one code and SWAP clear."""
+    """High-minus-low time of CKD and DY in each CK period from the operating point, for one
+    seed (None for the nominal device) at one code and SWAP clear."""
     state = Seed(corner, seed, folder)
+
+    # Start duty_rc settled, from two decisions, so that DY's load follows the clock alone
     initial = {node: corner["vdd"] / 2 for node in RC_NODES}
+    for _ in range(2):
+        record = state.decide(code, 0, initial)
+        initial = record["initial"]
+        print(f"duty: {state.name}: code {code}, settled {record['settled'] * 1e3:+.3f} mV, "
+              f"{record['start_error'] * 1e3:.3f} mV off", flush=True)
+
+    # WCK stays low, so that the StrongARM does not kick duty_rc
     stop = CLOCK_DELAY + periods * CK_PERIOD + 10e-12
-    deck = decision_deck(corner, state.cells_file, state.top, code, 0, initial, "settle.dat", 1, (stop, stop), stop=stop)
+    deck = decision_deck(corner, state.cells_file, state.top, code, 0, initial, "settle.dat", 0, stop=stop)
     state._run("settle.sp", deck)
     t, waves = measure.read_wrdata(folder / "settle.dat", ["v(xdly.ckd)", "v(dy)"])
     vdd = corner["vdd"]
@@ -830,15 +845,16 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, nargs="*", default=seeds)
     parser.add_argument("--no-nominal", action="store_true", default=os.environ.get("DUTY_NOMINAL") == "0",
                         help="leave out the nominal device and its clock cases")
-    settling = int(os.environ["DUTY_SETTLING"]) if os.environ.get("DUTY_SETTLING") else None
-    parser.add_argument("--settling", type=int, metavar="SEED", default=settling,
-                        help="print CKD's and DY's high minus low time a period for one seed, then stop")
+    parser.add_argument("--settling", metavar="SEED", default=os.environ.get("DUTY_SETTLING"),
+                        help="print CKD's and DY's high minus low time a period for one seed or the nominal "
+                             "device (nominal), then stop")
     args = parser.parse_args(argv)
     if args.workers < 1 or not args.seeds:
         raise BenchError("at least one worker and one seed are needed")
     corner = corner_from_environment()
     if args.settling is not None:
-        return settling_study(corner, args.settling, corner["dir"] / f"settling{args.settling}")
+        seed = None if args.settling == "nominal" else int(args.settling)
+        return settling_study(corner, seed, corner["dir"] / f"settling_{args.settling}")
     cases = {} if args.no_nominal else CASES
     print(f"duty: corner {corner['corner']}, seeds {args.seeds}, nominal cases {list(cases)}, {args.workers} workers",
           flush=True)
