@@ -37,10 +37,11 @@ SOURCE_NODES = ["vdd", "ckp_src", "ckn_src", "swap", "e_src", "o_src", "wck_src"
 # periods, by which CKD's high-minus-low time has settled, and WCK then fires the votes.
 SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "8")) * CK_PERIOD + 30e-12
 
-# Vote spacing and WCK high time. The bench spaces the votes 3 CK periods apart instead of the
-# chip's 16, which would cost 2.6 ns more a run. A vote that has not resolved 10 ps before WCK
-# falls, or a StrongARM not reset at the next rise, sends the run to the chip's own spacing.
-# With the junctions a decision took 105 to 123 ps at ss.
+# Vote spacing and WCK high time. The votes are 3 CK periods apart instead of the chip's 16,
+# which would make a run of two votes 2.6 ns long instead of 1.07 ns. A decision takes 105 to
+# 123 ps at ss. A vote
+# not resolved 10 ps before WCK falls, or a StrongARM not reset at the next rise, sends the run
+# to the chip's own spacing.
 BENCH_VOTES = (3 * CK_PERIOD, 2 * CK_PERIOD)
 CHIP_VOTES = (16 * CK_PERIOD, 8 * CK_PERIOD)
 READ_BEFORE_FALL = 10e-12
@@ -69,8 +70,9 @@ DROOP = 0.3
 # bracketed it to 0.01 mV
 ALONE_SPREAD = 0.15e-3
 
-# Decisions of one seed may cross by this much. The StrongARM's trip also follows its input
-# common mode and the latch's start, so runs that start settled disagreed by up to 0.11 mV.
+# Votes of one seed may cross by this much (a down above an up), because the StrongARM's trip
+# also follows its input common mode, the latch's start and the kick of the vote before. Two
+# runs at ss with R and C 10 % low crossed by 0.11 mV.
 DECISION_SPREAD = 0.15e-3
 
 # Decision runs at one code, and for one flip code
