@@ -39,9 +39,8 @@ SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "8")) * CK_PERIOD + 30e-
 
 # Vote spacing and WCK high time. The votes are 3 CK periods apart instead of the chip's 16,
 # which would make a run of two votes 2.6 ns long instead of 1.07 ns. A decision takes 105 to
-# 123 ps at ss. A vote
-# not resolved 10 ps before WCK falls, or a StrongARM not reset at the next rise, sends the run
-# to the chip's own spacing.
+# 123 ps at ss. A vote not resolved 10 ps before WCK falls, or a StrongARM not reset at the
+# next rise, sends the run to the chip's own spacing.
 BENCH_VOTES = (3 * CK_PERIOD, 2 * CK_PERIOD)
 CHIP_VOTES = (16 * CK_PERIOD, 8 * CK_PERIOD)
 READ_BEFORE_FALL = 10e-12
