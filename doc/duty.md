@@ -50,7 +50,7 @@ The logic's duty loop locks twice from code 64, first with SWAP clear and then w
 
 benches/duty.py is a command bench (`signoff sim signoff/bastap.toml duty --corner CORNER`). For each of 16 fixed seeds it draws a threshold offset (delvtrand) of vt_sigma_fin/sqrt(nfin·m) for every device of ckbuf, dcc_trim, ck_delay, the four sel2, duty_rc and strongarm, giving each instance its own copy of its cell. The nominal device, with no draw, is run three more times: with the bench's clock, and with the pad clock's high time 4 ps longer and 4 ps shorter (a 55/45 clock, the same 50 Ω a side, 10 ps edges and period). One worker runs each seed or case with one ngspice thread. DUTY_WORKERS sets the number of workers (4 by default), DUTY_SEEDS (for example 8,12) runs a subset of the seeds while you work, and DUTY_NOMINAL=0 leaves out the three nominal cases.
 
-The bench deck holds ckbuf and dcc_trim wired as in clkgen, the whole ffe_delay level, and duty_detector. The pad clock swings 0 to VDD with 10 ps edges through 50 Ω a side. Divider stage 1 is replaced by a capacitor for its clock pin, because the dividers have no operating point, and WCK comes from a bench source through 100 Ω. The route loads are read from the levels (benches/level_wires.py), as the model's duty deck reads them: the CK spine, the stage 1 wire of clkgen, the E and O streams, the tap lines, DY and DYB, DCC_UP, the pad leads, and WCK's route to the detector and the serializer's WCK run. The pin loads on WCK (16 rank 0 cells at 2 fF and 3 fF of logic) and on DCC_UP (2 fF) are the bench's own.
+The bench deck holds ckbuf and dcc_trim wired as in clkgen, the whole ffe_delay level, and duty_detector. The pad clock swings 0 to VDD with 10 ps edges through 50 Ω a side. Divider stage 1 is replaced by a capacitor for its clock pin, because the dividers have no operating point, and WCK comes from a bench source through 100 Ω. The route loads are read from the levels (benches/level_wires.py), as the model's duty deck reads them: the CK spine, the stage 1 wire of clkgen, the E and O streams, the tap lines, DY and DYB, DCC_UP, the pad leads, and WCK's route to the detector and the serializer's WCK run. The pin loads on WCK (16·2 fF + 3 fF, as in the model's duty deck) and on DCC_UP (2 fF) are typed in the bench.
 
 ### Decisions
 
@@ -58,7 +58,7 @@ ngspice's devices are silent, so the majority decision at a given code is a fixe
 
 Each decision is one transient from the operating point of the clock path, with duty_rc started at a given state. WCK first rises 8 CK periods and 30 ps (670 ps) after the start, when CKD's high-minus-low time has settled (see the results). It then fires the StrongARM like the logic's vote of three: the votes come from real StrongARM decisions in the same transient, and between them duty_rc stays connected to the replica and carries the kick of each evaluation, as it does on the chip. Two equal votes settle the majority, so a run stops after the second vote, and after a split it is repeated with a third. DCC_UP is read 10 ps before WCK falls.
 
-The chip spaces its votes one WCK period (1.28 ns, 16 CK periods) apart. The bench spaces them 3 CK periods (240 ps) apart, with WCK high for 160 ps, so that a run with two votes lasts 1.07 ns instead of 2.6 ns. With the junction rule a decision takes 105 to 123 ps at ss, which fits in the 160 ps, and the 80 ps low phase resets the comparator. A spacing of 2 CK periods would leave under 100 ps of high phase. A whole number of CK periods keeps every vote at the same phase of the duty_rc ripple, as on the chip. A vote stands only when both StrongARM outputs and DCC_UP are at rails at the read, and the next vote only when the four reset nodes of the StrongARM (OUTP, OUTN, X and Y) are above 0.9 VDD before WCK rises. Otherwise the run is repeated at the chip's spacing with WCK high for 640 ps, and the bench fails if a vote still does not resolve.
+The chip spaces its votes one WCK period (1.28 ns, 16 CK periods) apart. The bench spaces them 3 CK periods (240 ps) apart, with WCK high for 160 ps, so that a run with two votes lasts 1.07 ns instead of 2.6 ns. With the junction rule a decision takes 105 to 123 ps at ss, which fits in the 160 ps, and the 80 ps low phase resets the comparator, which every run checks. A spacing of 2 CK periods would leave 80 ps of high phase with the same low phase. A whole number of CK periods keeps every vote at the same phase of the duty_rc ripple, as on the chip. A vote stands only when both StrongARM outputs and DCC_UP are at rails at the read, and the next vote only when the four reset nodes of the StrongARM (OUTP, OUTN, X and Y) are above 0.9 VDD before WCK rises. Otherwise the run is repeated at the chip's spacing with WCK high for 640 ps, and the bench fails if a vote still does not resolve.
 
 The replica's last period before the first vote gives the periodic steady state of the RC network, and its output differential is the run's settled input. The run's error is how far the network's state at the first vote lies from that steady state, the differential of the first section (MID) and of the output section added. From the run, a corrected start is found through the network's transition matrix, so that a second run at the same code starts close to settled. The settled input read from a run with a large error is itself off, because the replica's output droops into the 10 kΩ of the first section: repeated runs put it about 0.07 to 0.2 times the error away from the converged value (ff to ss), in the direction of the error. The corrected start therefore aims 0.15 times the error past the settled input, and a repeated run lands within about a fifth of the former error.
 
@@ -109,7 +109,7 @@ You can print CKD's and DY's high-minus-low time for every CK period of one run 
 
 ## Results
 
-Every figure below comes from transistors (schematic netlists, no layout, with the junction rule) in `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/NAME`: build/runs/v2_tt on revision 2220e32, and build/runs/v3_ss and v3_ff on 6fc318e. The two revisions make the same decks and decisions and differ only in the name of the nominal case in the log and the settling run. The sixteen seeds (1 to 16) carry threshold mismatch, and the nominal cases carry none. The design is the one on those revisions: ckbuf with 3 kΩ and 16-fin pmos in its skewed stages, dcc_trim with bits 4 to 6 built from equal units, sel2 with 6-fin input inverters and 8-fin pass gates, and ck_delay with 7 fF on its first stage. The clock buffer, trim and ck_delay are being redesigned, so these figures will move with them.
+Every figure below comes from transistors (schematic netlists, no layout, with the junction rule) in `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/NAME`: build/runs/v4_tt on revision 982b314, and build/runs/v3_ss and v3_ff on 6fc318e. The bench on the two revisions differs only in its comments. The sixteen seeds (1 to 16) carry threshold mismatch, and the nominal cases carry none. The design is the one on those revisions: ckbuf with 3 kΩ and 16-fin pmos in its skewed stages, dcc_trim with bits 4 to 6 built from equal units, sel2 with 6-fin input inverters and 8-fin pass gates, and ck_delay with 7 fF on its first stage. The figures follow the clock path, so they move with any change to ckbuf, dcc_trim or ck_delay.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -127,14 +127,14 @@ Every figure below comes from transistors (schematic netlists, no layout, with t
 | Decision runs a seed (a split counts twice), mean / most | 9.5 / 14 | 9.5 / 13 | 11.9 / 14 |
 | Decisions whose first two votes split, of all decisions | 7 of 161 | 10 of 164 | 7 of 198 |
 | Runs sent to the chip's WCK spacing | 0 | 0 | 0 |
-| CPU s a seed, mean / max | 44.8 / 66.8 | 41.3 / 48.0 | 52.1 / 66.9 |
-| CPU s of decisions / PRBS run / trip sweep, mean of the 19 runs | 23.2 / 19.5 / 0.7 | 22.2 / 17.9 / 0.7 | 28.3 / 20.1 / 0.8 |
-| CPU s of the slowest nominal case | 43.8 | 40.1 | 40.7 |
-| CPU minutes, whole bench (16 seeds and 3 nominal cases) | 13.8 | 12.9 | 15.6 |
+| CPU s a seed, mean / max | 43.7 / 56.8 | 41.3 / 48.0 | 52.1 / 66.9 |
+| CPU s of decisions / PRBS run / trip sweep, mean of the 19 runs | 22.7 / 19.5 / 0.7 | 22.2 / 17.9 / 0.7 | 28.3 / 20.1 / 0.8 |
+| CPU s of the slowest nominal case | 45.9 | 40.1 | 40.7 |
+| CPU minutes, whole bench (16 seeds and 3 nominal cases) | 13.6 | 12.9 | 15.6 |
 
-The rows of the specification and the rows duty_mismatch_3sigma at tt and ff pass. duty_mismatch_3sigma fails at ss (3.58 ps), and the rows of the 55/45 clock fail at tt and ff, where both locks rail (see the failure notes on the 3-sigma figure at ss and on the 55/45 clock). The nominal device locks at 67, 66 and 67 at tt, ss and ff, against 68, 60 and 73 that the logic finds on the model (Design review, Review of the trained slice, T1). The sigma is the sample standard deviation of the 16 signed figures.
+The rows of the specification and the rows duty_mismatch_3sigma at tt and ff pass. duty_mismatch_3sigma fails at ss (3.58 ps). With the 55/45 clock both locks rail at tt and ff, so both fail rows fail there, and at ff the shorter high time also leaves 3.62 ps (see the failure notes on the 3-sigma figure at ss and on the 55/45 clock). The nominal device locks at 67, 66 and 67 at tt, ss and ff, against 68, 60 and 73 that the logic finds on the model (Design review, Review of the trained slice, T1). The sigma is the sample standard deviation of the 16 signed figures. Seed 7 still ends worse after the trim at every corner (0.89 to 1.14 ps at tt, 1.79 to 2.10 ps at ss and -0.65 to -0.81 ps at ff).
 
-The aim of 60 CPU s a seed is met on average at every corner, and by every seed at ss, while one seed at tt (seed 1) and one at ff (seed 7) took 67 CPU s, each with 14 decision runs. A decision run with two votes lasts 1.07 ns and takes about 2.5 CPU s, against 0.9 CPU s for the former single decision of 0.34 ns (seed 1 at ss, build/runs/base_ss on revision f5e9825). The main-tap-alone PRBS run was left out, so the PRBS run still takes a single transient of two segments.
+The aim of 60 CPU s a seed is met on average at every corner, and by every seed at tt and ss, while seed 7 at ff took 67 CPU s with 14 decision runs. The same decks of seed 1 at tt took 57 CPU s here and 67 CPU s in an earlier run on a busier machine (build/runs/v2_tt, revision 2220e32), so a seed's CPU time moves by about a sixth with the load of the shared machine. A decision run with two votes lasts 1.07 ns and takes about 2.5 CPU s, against 0.9 CPU s for the former single decision of 0.34 ns (seed 1 at ss, build/runs/base_ss on revision f5e9825). The main-tap-alone PRBS run was left out, so the PRBS run still takes a single transient of two segments.
 
 ### Settled clock
 
@@ -157,9 +157,9 @@ The seeds at tt:
 | Lock, SWAP set | 74 | 47 | 74 | 58 | 70 | 60 | 66 | 74 | 85 | 58 | 54 | 66 | 99 | 81 | 55 | 87 |
 | Applied code | 55 | 63 | 73 | 58 | 78 | 68 | 66 | 66 | 76 | 58 | 66 | 79 | 100 | 70 | 68 | 82 |
 | Untrimmed (ps) | 0.70 | 0.62 | -1.27 | 0.77 | -2.83 | -1.26 | 0.89 | -1.14 | -0.87 | 0.98 | -0.58 | -3.18 | -3.65 | -1.27 | -0.84 | -2.76 |
-| Trimmed (ps) | -0.45 | 0.49 | -0.08 | 0.04 | -1.02 | -0.73 | 1.14 | -0.90 | 0.61 | 0.22 | -0.34 | -1.33 | 0.91 | -0.51 | -0.33 | -0.44 |
+| Trimmed (ps) | -0.45 | 0.49 | -0.08 | 0.04 | -1.02 | -0.74 | 1.14 | -0.90 | 0.61 | 0.22 | -0.34 | -1.33 | 0.91 | -0.51 | -0.33 | -0.44 |
 | Decision runs | 14 | 9 | 7 | 11 | 12 | 8 | 9 | 11 | 9 | 10 | 8 | 8 | 9 | 10 | 8 | 9 |
-| CPU s | 67 | 51 | 44 | 46 | 52 | 40 | 40 | 44 | 39 | 43 | 38 | 39 | 44 | 45 | 43 | 41 |
+| CPU s | 57 | 43 | 38 | 47 | 49 | 39 | 43 | 45 | 41 | 49 | 41 | 40 | 43 | 44 | 39 | 41 |
 
 The seeds at ss:
 
@@ -169,7 +169,7 @@ The seeds at ss:
 | Lock, SWAP set | 68 | 53 | 71 | 56 | 73 | 64 | 65 | 71 | 80 | 60 | 59 | 71 | 95 | 76 | 59 | 81 |
 | Applied code | 57 | 62 | 71 | 57 | 78 | 68 | 65 | 66 | 74 | 59 | 65 | 78 | 94 | 70 | 66 | 79 |
 | Untrimmed (ps) | 1.47 | 1.40 | -2.19 | 2.16 | -5.83 | -2.44 | 1.79 | -2.08 | -1.82 | 1.90 | -0.69 | -6.23 | -7.54 | -2.34 | -1.28 | -4.99 |
-| Trimmed (ps) | -0.48 | 0.87 | -0.09 | 0.18 | -1.62 | -1.25 | 2.10 | -1.49 | 0.90 | 0.49 | -0.38 | -1.99 | 1.20 | -0.56 | -0.69 | -0.65 |
+| Trimmed (ps) | -0.48 | 0.87 | -0.09 | 0.19 | -1.62 | -1.25 | 2.10 | -1.49 | 0.90 | 0.49 | -0.38 | -1.99 | 1.20 | -0.56 | -0.69 | -0.65 |
 | Decision runs | 11 | 9 | 7 | 10 | 13 | 7 | 7 | 10 | 11 | 11 | 10 | 9 | 9 | 9 | 11 | 8 |
 | CPU s | 41 | 37 | 32 | 40 | 47 | 34 | 32 | 40 | 44 | 47 | 44 | 45 | 44 | 44 | 48 | 40 |
 
@@ -180,8 +180,8 @@ The seeds at ff:
 | Lock, SWAP clear | 28 | 81 | 76 | 56 | 92 | 77 | 65 | 59 | 66 | 60 | 78 | 95 | 106 | 55 | 87 | 75 |
 | Lock, SWAP set | 78 | 43 | 82 | 62 | 70 | 59 | 66 | 76 | 88 | 56 | 47 | 64 | 102 | 84 | 54 | 91 |
 | Applied code | 53 | 62 | 79 | 59 | 81 | 68 | 66 | 68 | 77 | 58 | 63 | 80 | 104 | 70 | 71 | 83 |
-| Untrimmed (ps) | -0.58 | -0.53 | 1.21 | -0.44 | 2.20 | 0.96 | -0.65 | 0.80 | 0.73 | -0.68 | 0.05 | 2.22 | 2.69 | 0.79 | 0.81 | 1.98 |
-| Trimmed (ps) | 0.33 | -0.36 | -0.03 | -0.04 | 0.79 | 0.65 | -0.81 | 0.47 | -0.26 | -0.18 | 0.14 | 0.84 | -0.59 | 0.30 | 0.25 | 0.40 |
+| Untrimmed (ps) | -0.58 | -0.53 | 1.21 | -0.44 | 2.20 | 0.96 | -0.65 | 0.80 | 0.74 | -0.68 | 0.05 | 2.22 | 2.69 | 0.79 | 0.81 | 1.98 |
+| Trimmed (ps) | 0.33 | -0.36 | -0.03 | -0.04 | 0.79 | 0.65 | -0.81 | 0.47 | -0.26 | -0.18 | 0.14 | 0.85 | -0.59 | 0.30 | 0.25 | 0.40 |
 | Decision runs | 14 | 14 | 11 | 12 | 11 | 9 | 14 | 10 | 12 | 11 | 11 | 13 | 12 | 12 | 14 | 10 |
 | CPU s | 56 | 56 | 50 | 52 | 49 | 43 | 67 | 48 | 52 | 47 | 48 | 54 | 56 | 53 | 58 | 45 |
 

@@ -22,4 +22,4 @@ None in the bench. The rows duty_refclk_high_plus4, duty_refclk_high_minus4 and 
 
 ## Runs
 
-`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/v3_CORNER` on revision 6fc318e for ss and ff, and build/runs/v2_tt on 2220e32, nominal device (transistors, no threshold mismatch), with pre 2, main 21 and post 9.
+`DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/NAME`, build/runs/v4_tt on revision 982b314 and v3_ss and v3_ff on 6fc318e, nominal device (transistors, no threshold mismatch), with pre 2, main 21 and post 9.
