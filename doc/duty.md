@@ -147,7 +147,7 @@ The settling runs show CKD's high-minus-low time for each CK period from the ope
 | Seed 1, CKD (ps) | +2.963 | +3.059 | +3.055 | +3.086 | +3.091 | +3.079 |
 | Seed 1, DY (ps) | +5.196 | +5.324 | +5.322 | +5.357 | +5.365 | +5.357 |
 
-The first vote reads the replica over the seventh period. There CKD lies within 0.04 ps of its value in the sixteenth period, against 0.12 ps short in the third, and a trim step at ss is about 0.3 ps. The ss seeds' trimmed mean moved from +0.64 ps (main tap alone, three periods, revision 762b8dd) to -0.22 ps, and the nominal device locks at 66, where the former bench gave 69 (Design review, Review of the standing specification, U3).
+The first vote reads the replica over the seventh period. There CKD lies within 0.04 ps of its value in the sixteenth period, where it was 0.12 to 0.13 ps short in the third. The ss seeds' trimmed mean moved from +0.64 ps (main tap alone, three periods, revision 762b8dd) to -0.22 ps, and the nominal device locks at 66, where the former bench gave 69 (Design review, Review of the standing specification, U3).
 
 The seeds at tt:
 

@@ -6,7 +6,7 @@ Each decision run started the clock path from its operating point and fired the 
 
 ## Cause
 
-ckbuf, dcc_trim and ck_delay start from their DC operating point, and CKD's high-minus-low time takes several periods to reach its periodic value. For the nominal device at ss and code 64 it is +1.320 ps in the third period, +1.423 ps in the eighth and +1.438 ps in the sixteenth. For seed 1 it is +2.963, +3.055 and +3.091 ps. The third period is 0.12 ps short for both, which is about a third of a trim step at ss, and DY follows it.
+ckbuf, dcc_trim and ck_delay start from their DC operating point, and CKD's high-minus-low time takes several periods to reach its periodic value. For the nominal device at ss and code 64 it is +1.320 ps in the third period, +1.423 ps in the eighth and +1.438 ps in the sixteenth. For seed 1 it is +2.963, +3.055 and +3.091 ps. The third period is 0.12 to 0.13 ps short for both, and DY follows it.
 
 ## Fix
 
