@@ -41,8 +41,8 @@ SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "8")) * CK_PERIOD + 30e-
 # which would make a run of two votes 2.6 ns long instead of 1.07 ns. A decision takes 105 to
 # 123 ps at ss. A vote not resolved 10 ps before WCK falls, or a StrongARM not reset at the
 # next rise, sends the run to the chip's own spacing.
-BENCH_VOTES = (3 * CK_PERIOD, 2 * CK_PERIOD)
 CHIP_VOTES = (16 * CK_PERIOD, 8 * CK_PERIOD)
+BENCH_VOTES = CHIP_VOTES if os.environ.get("DUTY_CHIP_SPACING") == "1" else (3 * CK_PERIOD, 2 * CK_PERIOD)
 READ_BEFORE_FALL = 10e-12
 RESET_NODES = ["xdet.xcompare.outp", "xdet.xcompare.outn", "xdet.xcompare.x", "xdet.xcompare.y"]
 DECIDE_STEP = os.environ.get("DUTY_STEP", "2p")
