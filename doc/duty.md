@@ -58,7 +58,7 @@ ngspice's devices are silent, so the majority decision at a given code is a fixe
 
 Each decision is one transient from the operating point of the clock path, with duty_rc started at a given state. WCK first rises 8 CK periods and 30 ps (670 ps) after the start, when CKD's high-minus-low time has settled (see the results). It then fires the StrongARM like the logic's vote of three: the votes come from real StrongARM decisions in the same transient, and between them duty_rc stays connected to the replica and carries the kick of each evaluation, as it does on the chip. Two equal votes settle the majority, so a run stops after the second vote, and after a split it is repeated with a third. DCC_UP is read 10 ps before WCK falls.
 
-The chip spaces its votes one WCK period (1.28 ns, 16 CK periods) apart. The bench spaces them 3 CK periods (240 ps) apart, with WCK high for 160 ps, so that a run with two votes lasts 1.07 ns instead of 2.6 ns. With the junction rule a decision takes 105 to 123 ps at ss, which fits in the 160 ps, and the 80 ps low phase resets the comparator, which every run checks. A spacing of 2 CK periods would leave 80 ps of high phase with the same low phase. A whole number of CK periods keeps every vote at the same phase of the duty_rc ripple, as on the chip. A vote stands only when both StrongARM outputs and DCC_UP are at rails at the read, and the next vote only when the four reset nodes of the StrongARM (OUTP, OUTN, X and Y) are above 0.9 VDD before WCK rises. Otherwise the run is repeated at the chip's spacing with WCK high for 640 ps, and the bench fails if a vote still does not resolve.
+The chip spaces its votes one WCK period (1.28 ns, 16 CK periods) apart. The bench spaces them 3 CK periods (240 ps) apart, with WCK high for 160 ps, so that a run with two votes lasts 1.07 ns instead of 2.6 ns. With the junction rule a decision takes 105 to 123 ps at ss, which fits in the 160 ps, and the 80 ps low phase resets the comparator, which every run checks. A spacing of 2 CK periods would leave 80 ps of high phase with the same low phase. A whole number of CK periods keeps every vote at the same phase of the duty_rc ripple, as on the chip. A vote stands only when both StrongARM outputs and DCC_UP are at rails at the read, and the next vote only when the four reset nodes of the StrongARM (OUTP, OUTN, X and Y) are above 0.9 VDD before WCK rises. Otherwise the run is repeated at the chip's spacing with WCK high for 640 ps, and the bench fails if a vote still does not resolve. DUTY_CHIP_SPACING=1 runs every vote at the chip's spacing. Seeds 1, 7 and 13 at ss gave the same locks, applied codes and figures that way as at the bench's spacing, and took 69 to 89 CPU s a seed against 32 to 44 CPU s (`DUTY_CHIP_SPACING=1 DUTY_SEEDS=1,7,13 DUTY_NOMINAL=0 DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/chip_ss` on revision a4df4eb, against build/runs/v3_ss).
 
 The replica's last period before the first vote gives the periodic steady state of the RC network, and its output differential is the run's settled input. The run's error is how far the network's state at the first vote lies from that steady state, the differential of the first section (MID) and of the output section added. From the run, a corrected start is found through the network's transition matrix, so that a second run at the same code starts close to settled. The settled input read from a run with a large error is itself off, because the replica's output droops into the 10 kΩ of the first section: repeated runs put it about 0.07 to 0.2 times the error away from the converged value (ff to ss), in the direction of the error. The corrected start therefore aims 0.15 times the error past the settled input, and a repeated run lands within about a fifth of the former error.
 

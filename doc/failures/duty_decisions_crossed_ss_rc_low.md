@@ -14,4 +14,4 @@ The votes of a seed may cross by up to 0.15 mV, the spread already allowed betwe
 
 ## Runs
 
-`DUTY_SEEDS=1 DUTY_WORKERS=1 signoff sim corners/bastap_crossed.toml duty --corner ss_rc_low` on a checkout of 14b2f7b reproduced the stop. The data files of its runs decide_33_0 and decide_77_1 were read with the present bench's vote_state. The present bench finished seeds 1 and 2 there (build/runs/v3_rclow, revision 6fc318e).
+`DUTY_SEEDS=1 DUTY_WORKERS=1 signoff sim corners/bastap_crossed.toml duty --corner ss_rc_low` on a checkout of 14b2f7b reproduced the stop. The data files of its runs decide_33_0 and decide_77_1 (kept with its log in build/runs/trace_rclow_14b2f7b) were read with the present bench's vote_state. The present bench finished seeds 1 and 2 there (build/runs/v3_rclow, revision 6fc318e).
