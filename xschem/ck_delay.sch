@@ -25,14 +25,14 @@ C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=CKM1}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=CK}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VSS}
-C {pmos_lvt.sym} 840 0 0 0 {name=N3 model=pmos_lvt nfin=12 m=1}
-T {12 fins: half the third stage, settles at ss} 880 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 840 0 0 0 {name=N3 model=pmos_lvt nfin=13 m=1}
+T {13 fins: half the third stage, settles at ss} 880 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=CKM1}
 C {lab_pin.sym} 860 30 0 0 {name=l11 lab=CKM2}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VDD}
-C {nmos_lvt.sym} 1260 0 0 0 {name=N4 model=nmos_lvt nfin=8 m=1}
-T {8 fins: rise and fall of CKD balanced} 1300 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1260 0 0 0 {name=N4 model=nmos_lvt nfin=9 m=1}
+T {9 fins: rise and fall of CKD balanced} 1300 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=CKM2}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=CKM1}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=VSS}
@@ -77,14 +77,14 @@ C {lab_pin.sym} 860 230 0 0 {name=l39 lab=CKBM1}
 C {lab_pin.sym} 820 260 0 0 {name=l40 lab=CKB}
 C {lab_pin.sym} 860 290 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 860 260 0 0 {name=l42 lab=VSS}
-C {pmos_lvt.sym} 1260 260 0 0 {name=N11 model=pmos_lvt nfin=12 m=1}
-T {12 fins: half the third stage, settles at ss} 1300 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1260 260 0 0 {name=N11 model=pmos_lvt nfin=13 m=1}
+T {13 fins: half the third stage, settles at ss} 1300 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 230 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1240 260 0 0 {name=l44 lab=CKBM1}
 C {lab_pin.sym} 1280 290 0 0 {name=l45 lab=CKBM2}
 C {lab_pin.sym} 1280 260 0 0 {name=l46 lab=VDD}
-C {nmos_lvt.sym} 1680 260 0 0 {name=N12 model=nmos_lvt nfin=8 m=1}
-T {8 fins: rise and fall of CKD balanced} 1720 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1680 260 0 0 {name=N12 model=nmos_lvt nfin=9 m=1}
+T {9 fins: rise and fall of CKD balanced} 1720 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 230 0 0 {name=l47 lab=CKBM2}
 C {lab_pin.sym} 1660 260 0 0 {name=l48 lab=CKBM1}
 C {lab_pin.sym} 1700 290 0 0 {name=l49 lab=VSS}
