@@ -6,13 +6,43 @@ The delay stage turns the even and odd 12.5 Gb/s streams (E, O) from the seriali
 
 ### Delayed clock (ck_delay)
 
-Every latch and selector runs on CKD and CKBD, which ck_delay makes from CK and CKB with two inverters per phase. The first inverter of each phase (17 fins p, 12 fins n) sets most of the delay. It is about four times the size of the first cut, so its share of the random duty error halves, and a 7 fF·cscale capacitor on its output sets the delay. The capacitor was 4.5 fF until the rank 3 fix, and the larger value moves the capture window of L1E and L1O later (see Crossing from the serializer). It cannot grow much further: with 8 fF the short CKD phase at trim code 127 at ss became a runt that the duty replica no longer followed. At ss the first inverter does not swing its loaded node fully within a half period, so ck_delay passes a change of CK's high time on to CKD with a gain of about 1.46 (Design review, Review of the trained slice, T4), which is also what holds the trim range at ff short of ±8 ps (clock generator user guide). The second inverter (24 fins p, 17 fins n) drives the eleven clock pins and the local wire. A pair of 2-fin cross-coupled inverters between CKD and CKBD pulls their crossings together, and a 1-fin inverter makes SWAPB for the duty replica.
+Every latch and selector runs on CKD and CKBD, which ck_delay makes from CK and CKB with four inverters per phase. Every stage is sized so that its output settles well within the half period at ss, which keeps the change of CK's high time that reaches CKD equal to the change at CK (a duty gain near 1) and keeps the delay of one edge independent of the edge before it.
 
-The delay from the CK rise to the CKD rise is given under Results for the ffe_delay bench (ckd_delay_ps, CK from an ideal source through 100 Ω) and under Crossing results for the crossing bench (CK from the real clkgen).
+| Stage | pmos fins | nmos fins | Drives | Reason |
+|---|---|---|---|---|
+| 1 | 17 | 12 | 3 fF·cscale and stage 2 | Four times the first cut, so its share of the random duty error halves. The capacitor sets the CK to CKD delay |
+| 2 | 13 | 9 | stage 3 | The smallest stage, so its ratio sets the balance of the rise and fall delays |
+| 3 | 24 | 17 | stage 4 | Fanout of two into the output stage |
+| 4 | 48 | 34 | CKD or CKBD | About 251 fins of clock pins and the clock wire, with 10 ps edges at ss with doubled wires |
 
-With the former 8-fin latches, the rising and falling delays of ck_delay agreed within 0.06 ps at every corner (a 1 ns transient of clkgen, ffe_delay and the detector at code 64, not kept as a bench). They were not measured again with the 16-fin latches and the 6/8-fin sel2 branches. The duty bench covers their effect on the UI mismatch.
+A pair of 2-fin cross-coupled inverters between CKD and CKBD pulls their crossings together, and a 1-fin inverter makes SWAPB for the duty replica. The stage count is even, so CKD has the polarity of CK, as before.
+
+At ss with doubled wires E reaches L1E a few picoseconds before CKD falls to open it, so the L1E setup there is CKD's shortest low time less the delay from that CKD fall to L1E. The settled stages keep CKD's low time within 38.0 to 38.6 ps there, against 37.3 to 39.3 ps with the former cell, and the 48/34-fin output stage gives 9.3 to 9.7 ps edges (20 to 80 %) where the former cell gave 18 ps. L1E then follows the CKD fall by 20.8 ps instead of 24.3 ps. A heavier load on the former cell made CKD later but spread its low time further, so it gained almost nothing (failure note A later CKD alone does not lift L1E at ss with doubled wires). The 3 fF capacitor places CKD between the setup at ss with doubled wires and the hold at ff (see Crossing from the serializer). The second stage's 13/9 fins come from the balance of the rise and fall delays (failure note ck_delay's fall ran ahead of its rise).
+
+A smaller output stage saves power at a small cost in timing. With 16/11 and 32/23 fins in the last two stages and 3 fF, ck_delay_power_uw at tt was 367.2 µW against 423.6 µW, the L1E setup at ss with doubled wires 17.20 ps and the hold at ff 16.16 ps (scratch copies of the ffe_delay and crossing decks of revision 78d8dd7 with the cell replaced). The larger stage is kept for its 0.45 ps more hold at ff and its sharper edges, which cut the tap jitter at tt from 0.30 to 0.19 ps.
+
+The former cell had two inverters a phase (17/12 and 24/17 fins) with 7 fF·cscale on the first stage's output. That node did not settle at ss, so it passed a change of CK's high time on to CKD with a gain of 1.42, and of 2.0 with doubled wires (Design review, Review of the trained slice, T4). The gain also multiplied every duty error ahead of it and held the trim range at ff to about ±5 ps (failure note ck_delay multiplies the duty error at ss).
 
 The whole stage moves with CKD, so the taps keep their 1 UI spacing and leave the stage one CK to CKD delay later.
+
+#### Delay, duty gain and settling
+
+The figures below are from transistors (schematic netlists with junction areas) in a scratch transient deck that is not kept: the real clkgen at trim code 64 with its pad clock (10 ps edges through 50 Ω per side), the CK spine and the divider loads of the crossing bench, and the ffe_delay level with E and O toggling every 160 ps and its taps and replica on their wire loads. The new cell is revision 78d8dd7 and the former one revision f5e9825. Each delay is the mean over nine settled cycles from 0.8 ns. The duty gain is the change of CKD's high-minus-low time over that of CK, with the pad's high time 1.5 ps (ss), 1.8 ps (tt) or 1.9 ps (ff) longer and shorter, which moves CK's high time by about 2 ps (2.5 ps at ss with doubled wires).
+
+| Figure | tt | ss | ff | tt, wscale 2 | ss, wscale 2 | ff, wscale 2 |
+|---|---|---|---|---|---|---|
+| CK rise to CKD rise (ps) | 23.38 | 32.15 | 17.48 | 25.59 | 35.44 | 18.96 |
+| CK fall to CKD fall (ps) | 23.39 | 32.05 | 17.62 | 25.74 | 35.30 | 19.25 |
+| CKB rise to CKBD rise (ps) | 23.16 | 31.84 | 17.33 | 25.29 | 35.00 | 18.76 |
+| CKB fall to CKBD fall (ps) | 23.33 | 31.89 | 17.60 | 25.62 | 35.04 | 19.20 |
+| Duty gain, CK to CKD | 1.004 | 1.016 | 1.001 | 1.005 | 1.053 | 1.002 |
+| Duty gain, CKB to CKBD | 1.004 | 1.018 | 1.001 | 1.006 | 1.051 | 1.002 |
+| Former cell, CK rise / fall to CKD (ps) | 21.79 / 21.48 | 29.65 / 29.48 | 15.70 / 15.55 | 24.52 / 24.42 | 32.75 / 32.95 | 17.62 / 17.70 |
+| Former cell, duty gain CK to CKD | 1.053 | 1.420 | 1.009 | 1.112 | 2.009 | 1.016 |
+
+At ss every node of the new cell passes 95 % of the rail at most 12.4 ps after its VDD/2 crossing with doubled wires (11.7 ps with wires at 1), and every node swings from below 0 % to above 100 % of the rail at every corner. In the former cell the first stage's output went only from 4.3 to 94.5 % of the rail at ss with doubled wires, and CKD from 5.9 to 94.8 %.
+
+In the same deck at ss, one pad rise was delayed by 2 ps. With wires at 1 the next CK edge moved by −0.32 ps and the next CKD edge by −0.37 ps, and with doubled wires by −0.65 and −0.77 ps. ck_delay therefore adds 0.05 and 0.12 ps of memory to what ckbuf passes on, where the former cell added 0.67 and 1.79 ps.
 
 ### Duty replica
 
@@ -116,34 +146,39 @@ signoff sim signoff/bastap.toml ffe_delay --corner tt
 
 ## Results
 
-The figures below are from transistors (schematic netlists of the leaf cells with junction areas, the ffe_delay and ffe_driver levels, no layout), on revision 7767260, one run a corner with wscale 1: `signoff sim signoff/bastap.toml ffe_delay --corner CORNER --out build/runs/pg_ffe_delay_CORNER`. The wscale 2 columns come from `make wires` on revision ff28e37 with uncommitted changes, as the doubled-wire page records (doc/wires_doubled.md, run folders under build/wires). That page's wscale 1 figures agree with the runs here, so its wscale 2 figures are taken to describe the same circuit. It gives only some of the figures, so the other cells are empty.
+The figures below are from transistors (schematic netlists of the leaf cells with junction areas, the ffe_delay and ffe_driver levels, no layout), on revision 78d8dd7, one run a corner: `signoff sim signoff/bastap.toml ffe_delay --corner CORNER --out build/runs/v5_ffe_delay_CORNER_w1`, and with `--at wscale=2` for the wscale 2 columns. The rows marked former are from revision 7767260 with the former ck_delay (wscale 1), and from `make wires` on revision ff28e37 (wscale 2, the doubled-wire page), where that page gives them.
 
 | Figure | tt | ss | ff | tt, wscale 2 | ss, wscale 2 | ff, wscale 2 |
 |---|---|---|---|---|---|---|
 | order_errors (of bits_compared) | 0 of 357 | 0 of 357 | 0 of 357 | 0 of 357 | 0 of 357 | 0 of 357 |
-| pre_offset_ps | 0.00 | 0.01 | 0.00 | | | |
-| main_offset_ps | 0.03 | 0.02 | 0.03 | | | |
-| post_offset_ps | −0.03 | −0.03 | −0.03 | | | |
-| tap_offset_max_ps | 0.03 | 0.03 | 0.03 | 0.04 | 0.05 | 0.03 |
-| tap_skew_ps | 0.23 | 0.31 | 0.23 | 0.26 | 0.38 | 0.23 |
-| complement_skew_ps | 0.30 | 0.78 | 0.25 | | | |
-| tap_jitter_ps | 0.49 | 1.70 | 0.37 | 0.73 | 4.34 | 0.44 |
-| clock_to_tap_ps | 40.4 | 54.0 | 30.6 | 46.7 | 61.4 | 35.3 |
-| ckd_delay_ps | 20.9 | 27.7 | 15.6 | | | |
-| ckd_to_pre_ps | 18.9 | 25.8 | 14.4 | | | |
-| entry_hold_ps | −11.1 | −12.9 | −8.8 | | | |
-| entry_setup_ps | 15.1 | 19.9 | 11.8 | | | |
-| entry_hold_margin_ps | 30 | 25 | 33 | 29 | 24 | 32 |
-| entry_setup_margin_ps | 46 | 48 | 44 | 46 | 47 | 44 |
-| ck_delay_power_uw | 324.7 | 276.2 | 377.9 | | | |
-| latch_selector_power_uw | 483.7 | 419.1 | 572.3 | | | |
-| power_uw | 808.4 | 695.3 | 950.2 | | | |
-| energy_fj_per_bit | 32.3 | 27.8 | 38.0 | | | |
-| Seconds of the run (wall at wscale 1, CPU at wscale 2) | 269 | 260 | 219 | 236 | 233 | 233 |
+| pre_offset_ps | 0.00 | 0.02 | 0.00 | 0.00 | −0.01 | 0.00 |
+| main_offset_ps | 0.01 | −0.01 | 0.01 | 0.01 | 0.03 | 0.01 |
+| post_offset_ps | −0.01 | −0.01 | −0.01 | −0.01 | −0.02 | −0.01 |
+| tap_offset_max_ps | 0.01 | 0.02 | 0.01 | 0.01 | 0.03 | 0.01 |
+| tap_skew_ps | 0.11 | 0.17 | 0.12 | 0.10 | 0.21 | 0.11 |
+| complement_skew_ps | 0.18 | 0.45 | 0.18 | 0.41 | 0.69 | 0.23 |
+| tap_jitter_ps | 0.19 | 1.05 | 0.16 | 0.62 | 3.48 | 0.23 |
+| clock_to_tap_ps | 40.9 | 54.6 | 31.6 | 46.5 | 61.7 | 35.7 |
+| ckd_delay_ps | 22.7 | 30.2 | 17.6 | 24.0 | 32.1 | 18.5 |
+| ckd_to_pre_ps | 17.6 | 23.9 | 13.4 | 21.4 | 28.6 | 16.1 |
+| entry_hold_ps | −9.9 | −11.4 | −7.8 | −10.5 | −12.5 | −7.9 |
+| entry_setup_ps | 13.9 | 18.4 | 10.8 | 15.5 | 20.5 | 11.9 |
+| entry_hold_margin_ps | 27 | 21 | 30 | 26 | 20 | 29 |
+| entry_setup_margin_ps | 49 | 52 | 47 | 49 | 52 | 47 |
+| ck_delay_power_uw | 423.6 | 364.5 | 507.8 | 471.3 | 406.7 | 560.6 |
+| latch_selector_power_uw | 483.4 | 417.1 | 573.0 | 601.8 | 500.2 | 712.2 |
+| power_uw | 906.9 | 781.6 | 1080.7 | 1073.1 | 906.9 | 1272.8 |
+| energy_fj_per_bit | 36.3 | 31.3 | 43.2 | 42.9 | 36.3 | 50.9 |
+| Wall seconds of the ngspice run | 132 | 126 | 138 | 138 | 128 | 140 |
+| Former, tap_skew_ps | 0.23 | 0.31 | 0.23 | 0.26 | 0.38 | 0.23 |
+| Former, tap_jitter_ps | 0.49 | 1.70 | 0.37 | 0.73 | 4.34 | 0.44 |
+| Former, ckd_delay_ps | 20.9 | 27.7 | 15.6 | | | |
+| Former, entry_hold_margin_ps / entry_setup_margin_ps | 30 / 46 | 25 / 48 | 33 / 44 | 29 / 46 | 24 / 47 | 32 / 44 |
+| Former, ck_delay_power_uw | 324.7 | 276.2 | 377.9 | | | |
 
-Every tap sits within 0.05 ps of its ideal place in every run, against the aim of 0.5 ps, because every tap line carries the driver's eight and a half predriver units of input load. The tap jitter is the spread of all clock-to-tap delays, rising and falling edges of all three taps together. It grows to 4.3 ps at ss with doubled wires, and was not broken down further, while the tap skew there, taken transition by transition, stays at 0.38 ps.
+Every tap sits within 0.03 ps of its ideal place in every run, against the aim of 0.5 ps, because every tap line carries the driver's eight and a half predriver units of input load. The tap jitter is the spread of all clock-to-tap delays, rising and falling edges of all three taps together. It is 3.5 ps at ss with doubled wires, where the former cell gave 4.3 ps, and was not broken down further, while the tap skew there, taken transition by transition, stays at 0.21 ps. The bench's entry window moves 4 ps later at ss with the later CKD, which is the direction that the crossing at ss needs.
 
-The power budget in the datasheet reads ck_delay_power_uw and latch_selector_power_uw from this bench at tt (`make power`, revision 6dd0c82). Its 324.7 and 483.7 µW (808.4 µW together) agree with the tt run above. Both count the block's two supplies under the same PRBS7 stimulus, with the tap lines and the real predriver inputs that the selectors charge.
+The four-stage ck_delay takes 30 to 34 % more power than the former cell, 423.6 against 324.7 µW at tt. The power budget in the datasheet reads ck_delay_power_uw and latch_selector_power_uw from this bench at tt (`make power`, revision 6dd0c82, before the four-stage cell), so its ck_delay row still gives 324.7 µW. Both figures count the block's two supplies under the same PRBS7 stimulus, with the tap lines and the real predriver inputs that the selectors charge.
 
 At ss the clock-to-tap delay is more than half a CK period, which is why the bench places the slots from CKD. A bench that places them from CK accepts a tap edge only up to 45 ps after the CK edge and starts its search 5 ps after it, so at ss it would count late edges as missing or take the edge of the previous bit for the current one.
 
@@ -177,29 +212,32 @@ A swapped pair or a slip of one UI gives 18 order errors at every alignment.
 
 ### Crossing results
 
-The figures below are from transistors (schematic netlists of every leaf cell in the bench, with junction areas, no layout), with the trim at code 64 and the replica and duty detector on CKD and DY, on revision 7767260: `signoff sim signoff/bastap.toml crossing --corner CORNER --at wscale=W --out build/runs/pg_crossing_CORNER_wW`.
+The figures below are from transistors (schematic netlists of every leaf cell in the bench, with junction areas, no layout), with the trim at code 64 and the replica and duty detector on CKD and DY, on revision 78d8dd7: `signoff sim signoff/bastap.toml crossing --corner CORNER --at wscale=W --out build/runs/v5_crossing_CORNER_wW`. The rows marked former are the same runs on revision f5e9825, with the former ck_delay.
 
 | Figure | tt | ss | ff | tt, wscale 2 | ss, wscale 2 | ff, wscale 2 |
 |---|---|---|---|---|---|---|
-| CK to CKD delay, ckd_delay_ps | 21.8 | 29.6 | 15.7 | 24.5 | 32.7 | 17.6 |
-| E pin setup, e_setup_ps | 53.5 | 46.0 | 57.9 | 50.6 | 41.0 | 55.8 |
-| O pin setup, o_setup_ps | 53.4 | 44.6 | 57.8 | 50.2 | 38.5 | 55.7 |
-| L1E setup, l1e_setup_ps | 26.9 | 21.2 | 30.0 | 24.0 | 14.7 | 27.9 |
-| L1O setup, l1o_setup_ps | 29.2 | 23.0 | 31.7 | 27.4 | 15.9 | 30.3 |
-| A slot setup, a_slot_setup_ps | 27.2 | 21.2 | 30.3 | 24.2 | 14.7 | 28.2 |
-| B slot setup, b_slot_setup_ps | 26.9 | 21.4 | 30.0 | 24.0 | 14.7 | 27.9 |
-| E hold, e_hold_ps | 22.1 | 28.7 | 18.0 | 26.1 | 35.1 | 20.8 |
-| O hold, o_hold_ps | 22.0 | 28.9 | 17.9 | 26.1 | 35.2 | 20.7 |
-| Entry hold, entry_hold_ps | 22.0 | 28.7 | 17.9 | 26.1 | 35.1 | 20.7 |
+| CK to CKD delay, ckd_delay_ps | 23.4 | 32.2 | 17.5 | 25.6 | 35.5 | 19.0 |
+| E pin setup, e_setup_ps | 54.2 | 47.1 | 59.1 | 49.9 | 41.4 | 56.0 |
+| O pin setup, o_setup_ps | 54.2 | 46.0 | 59.1 | 49.3 | 39.0 | 55.9 |
+| L1E setup, l1e_setup_ps | 28.3 | 23.7 | 31.1 | 25.9 | 17.4 | 29.4 |
+| L1O setup, l1o_setup_ps | 30.4 | 25.3 | 32.7 | 28.9 | 17.3 | 31.6 |
+| A slot setup, a_slot_setup_ps | 28.5 | 23.8 | 31.3 | 26.1 | 17.3 | 29.6 |
+| B slot setup, b_slot_setup_ps | 28.3 | 23.7 | 31.1 | 25.9 | 17.4 | 29.4 |
+| E hold, e_hold_ps | 21.2 | 27.2 | 16.6 | 26.4 | 34.3 | 20.2 |
+| O hold, o_hold_ps | 21.2 | 27.2 | 16.6 | 26.4 | 34.3 | 20.3 |
+| Entry hold, entry_hold_ps | 21.2 | 27.2 | 16.6 | 26.4 | 34.3 | 20.2 |
 | l1_missed | 0 | 0 | 0 | 0 | 0 | 0 |
 | order_errors, of 48 | 0 | 0 | 0 | 0 | 0 | 0 |
-| CKD to PRE, ckd_to_pre_ps | 18.5 | 24.9 | 14.0 | 22.4 | 29.6 | 16.8 |
-| rank1_launch_ps | 55.8 | 68.5 | 40.4 | 59.9 | 74.3 | 50.3 |
-| CPU seconds of the command | 106 | 82 | 110 | 104 | 86 | 96 |
+| CKD to PRE, ckd_to_pre_ps | 17.0 | 23.0 | 12.9 | 20.6 | 27.5 | 15.5 |
+| rank1_launch_ps | 56.2 | 69.1 | 47.7 | 60.6 | 75.2 | 50.9 |
+| Former, ckd_delay_ps | 21.8 | 29.6 | 15.7 | 24.5 | 32.7 | 17.6 |
+| Former, l1e_setup_ps / l1o_setup_ps | 26.9 / 29.2 | 20.9 / 22.3 | 30.0 / 31.7 | 24.0 / 27.4 | 13.2 / 13.5 | 27.9 / 30.3 |
+| Former, entry_hold_ps | 22.7 | 29.8 | 18.4 | 27.5 | 37.2 | 21.7 |
+| Wall seconds of the ngspice run | 57 | 53 | 69 | 57 | 60 | 61 |
 
-Every run keeps at least 15 ps of setup and hold, with no missed change and no wrong bit, except the setup at ss with doubled wires. There the L1E setup is 14.72 ps (the A slot 14.72 ps and the B slot 14.75 ps), 0.28 ps short of the 15 ps of the timing budget, although no change is missed and no bit is wrong. It is listed in signoff/pending (crossing_ss_wires_doubled). With the rank 3 fix alone it was 15.6 ps, before sel2's branch devices were doubled for the duty row, which loads CKD and the latch outputs. The tightest hold is 17.9 ps at ff. Every figure that the doubled-wire page (`make wires`, revision ff28e37) and the design review's run page (`make review`, revision 14b2f7b, doc/review_runs.rst) give is the same here to the 0.1 ps shown.
+Every run keeps at least 15 ps of setup and hold, with no missed change and no wrong bit. The tightest setup is the L1O setup of 17.29 ps at ss with doubled wires, where the former cell gave 13.15 ps of L1E setup, and the tightest hold is 16.61 ps at ff with wires at 1, where it was 18.41 ps. CKD comes 2.8 ps later than before at ss with doubled wires and 1.8 ps later at ff, but most of the 4.2 ps gained in L1E setup there comes from the settled stages, which keep CKD's low time steady and its edges sharp, so that L1E opens sooner (see Delayed clock). The 3 fF on ck_delay's first stage shares the remaining room between these two. A trial cell with 2 fF (and 12/8 and 48/35 fins in its second and fourth stages), whose CKD came 1.6 ps earlier at ss with doubled wires, left 15.71 ps of L1O setup there and 17.24 ps of hold at ff, in scratch copies of the same decks.
 
-The two benches drive CK differently (the real ckbuf here, an ideal source through 100 Ω in the ffe_delay bench), and the crossing bench's CK to CKD delay is 0.1 to 1.9 ps longer. rank1_launch_ps shows where the rank 1 sources landed after the C4 rise, and no run printed the bench's warning that the divider phase moved between its two runs.
+The two benches drive CK differently (the real ckbuf here, an ideal source through 100 Ω in the ffe_delay bench), and the crossing bench's CK to CKD delay is up to 3.4 ps longer (ss with doubled wires) and 0.1 ps shorter at ff. rank1_launch_ps shows where the rank 1 sources landed after the C4 rise, and no run printed the bench's warning that the divider phase moved between its two runs.
 
 The known answers below were checked at tt on private copies of the deck:
 
@@ -214,8 +252,8 @@ The transistor lane runs this stage behind the real serializer and in front of t
 
 ## Not yet run
 
-- The ffe_delay testbench with doubled wires on this revision. The wscale 2 figures above come from `make wires` on revision ff28e37.
+- A kept clock bench for ck_delay's duty gain, settling and edge memory. The figures under Delay, duty gain and settling come from a scratch deck.
+- The duty bench, the lane and make corners with the four-stage ck_delay.
 - Threshold mismatch in the crossing and ffe_delay testbenches. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.
-- The rising and falling delays of ck_delay with the 7 fF load, the 16-fin latches and the 6/8-fin sel2 branches, measured on their own.
 - The clock load of the stage in femtofarads with the present cells.
