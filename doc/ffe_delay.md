@@ -248,12 +248,28 @@ How the crossing came to this design, attempt by attempt, is recorded in the fai
 
 ### Lane and duty
 
-The transistor lane runs this stage behind the real serializer and in front of the real driver, and the duty bench runs it with threshold mismatch on ck_delay and the four selectors. The datasheet's Results and Doubled wires tables give their errors, eyes and trimmed UI mismatch from the last CI run.
+The transistor lane runs this stage behind the real serializer and in front of the real driver, and the duty bench runs it with threshold mismatch on ck_delay and the four selectors. The datasheet's Results and Doubled wires tables give their errors, eyes and trimmed UI mismatch from the last CI run, which had the former ck_delay.
+
+With the four-stage cell, the duty bench and dcc_range gave the figures below (transistors, revision 78d8dd7, `signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/v5_duty_CORNER` with DUTY_WORKERS=2, and `signoff sim signoff/bastap.toml dcc_range --corner CORNER --out build/runs/v5_dcc_range_CORNER_w1`, with `--at wscale=2` for the doubled wires). The former figures are those of the datasheet (duty bench from the CI run of ef31063, dcc_range from `make wires` on 091a043).
+
+| Figure | tt | ss | ff | ss, wscale 2 | ff, wscale 2 |
+|---|---|---|---|---|---|
+| mismatch_trimmed_ps, worst of 16 seeds (at most 3) | 0.98 | 2.04 | 0.63 | | |
+| Former | 1.34 | 2.85 | 0.85 | | |
+| mismatch_untrimmed_ps, worst of 16 seeds | 2.93 | 4.87 | 2.21 | | |
+| Former | 3.75 | 7.85 | 2.70 | | |
+| pulse_width_distortion_ps, worst of 16 seeds | 1.11 | 1.63 | 0.78 | | |
+| Former | 0.76 | 1.30 | 0.53 | | |
+| dcc_range trim_range_up_ps / trim_range_down_ps at CKD | | +12.33 / −12.64 | +5.06 / −5.17 | +12.06 / −12.47 | +3.98 / −4.17 |
+| dcc_range trim_step_mean_ps / trim_step_max_ps | | 0.197 / 0.24 | 0.081 / 0.12 | 0.193 / 0.58 | 0.064 / 0.20 |
+| Former trim_step_max_ps, or range at ff | | 0.38 | +5.09 / −5.22 | 1.53 | +4.04 / −4.24 |
+
+With a duty gain near 1, the trim step at CKD at ss falls to that at CK (0.19 ps a code, failure note ck_delay multiplies the duty error at ss), and the ratio of the mean step at ss to that at ff is 2.4. The range at ff does not change, because the former cell's gain there was already 1. The largest step at ss with doubled wires, 0.58 ps, falls on the major carries of the trim code (31 to 32, 63 to 64, 95 to 96), where the former cell's gain of 2 made it 1.53 ps. Every seed locked without reaching a rail. The pulse width distortion, which the bench reports without a limit, grew by 0.25 to 0.35 ps at every corner. It was not traced further.
 
 ## Not yet run
 
 - A kept clock bench for ck_delay's duty gain, settling and edge memory. The figures under Delay, duty gain and settling come from a scratch deck.
-- The duty bench, the lane and make corners with the four-stage ck_delay.
+- The lane and make corners with the four-stage ck_delay, and the duty bench with doubled wires.
 - Threshold mismatch in the crossing and ffe_delay testbenches. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.
 - The clock load of the stage in femtofarads with the present cells.
