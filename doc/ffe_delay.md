@@ -237,6 +237,15 @@ The figures below are from transistors (schematic netlists of every leaf cell in
 
 Every run keeps at least 15 ps of setup and hold, with no missed change and no wrong bit. The tightest setup is the L1O setup of 17.29 ps at ss with doubled wires, where the former cell gave 13.15 ps of L1E setup, and the tightest hold is 16.61 ps at ff with wires at 1, where it was 18.41 ps. CKD comes 2.8 ps later than before at ss with doubled wires and 1.8 ps later at ff, but most of the 4.2 ps gained in L1E setup there comes from the settled stages, which keep CKD's low time steady and its edges sharp, so that L1E opens sooner (see Delayed clock). The 3 fF on ck_delay's first stage shares the remaining room between these two. A trial cell with 2 fF (and 12/8 and 48/35 fins in its second and fourth stages), whose CKD came 1.6 ps earlier at ss with doubled wires, left 15.71 ps of L1O setup there and 17.24 ps of hold at ff, in scratch copies of the same decks.
 
+The crossed corners of the Crossed corners page were run as well on revision 78d8dd7 (`signoff sim corners/bastap_crossed.toml crossing --corner NAME --out build/runs/v5_crossing_NAME`, wscale 1). Every setup and hold stays above 15 ps, with no missed change and no wrong bit. The former figures are those of that page (revision 14b2f7b).
+
+| Figure | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
+|---|---|---|---|---|
+| ckd_delay_ps | 28.0 | 22.2 | 31.2 | 18.0 |
+| entry_setup_ps | 25.9 | 28.7 | 23.5 | 31.2 |
+| entry_hold_ps | 24.1 | 20.5 | 28.1 | 16.2 |
+| Former, entry_setup_ps / entry_hold_ps | 24.1 / 24.3 | 27.5 / 22.3 | 20.9 / 30.4 | 30.2 / 16.9 |
+
 The two benches drive CK differently (the real ckbuf here, an ideal source through 100 Ω in the ffe_delay bench), and the crossing bench's CK to CKD delay is up to 3.4 ps longer (ss with doubled wires) and 0.1 ps shorter at ff. rank1_launch_ps shows where the rank 1 sources landed after the C4 rise, and no run printed the bench's warning that the divider phase moved between its two runs.
 
 The known answers below were checked at tt on private copies of the deck:
@@ -269,7 +278,7 @@ With a duty gain near 1, the trim step at CKD at ss falls to that at CK (0.19 ps
 ## Not yet run
 
 - A kept clock bench for ck_delay's duty gain, settling and edge memory. The figures under Delay, duty gain and settling come from a scratch deck.
-- The lane and make corners with the four-stage ck_delay, and the duty bench with doubled wires.
+- The lane with the four-stage ck_delay, the duty bench with doubled wires, and make corners for benches other than the crossing.
 - Threshold mismatch in the crossing and ffe_delay testbenches. The duty bench runs the stage with mismatch on ck_delay and the four selectors and with the clock from the real ckbuf (see the duty page), but it measures UI widths, not the entry window.
 - A check for glitches on the taps inside a slot. The search judges bits at mid-UI and crossing times only.
 - The clock load of the stage in femtofarads with the present cells.
