@@ -17,7 +17,7 @@ Every latch and selector runs on CKD and CKBD, which ck_delay makes from CK and 
 
 A pair of 2-fin cross-coupled inverters between CKD and CKBD pulls their crossings together, and a 1-fin inverter makes SWAPB for the duty replica. The stage count is even, so CKD has the polarity of CK, as before.
 
-At ss with doubled wires E reaches L1E a few picoseconds before CKD falls to open it, so the L1E setup there is CKD's shortest low time less the delay from that CKD fall to L1E. The settled stages keep CKD's low time within 38.0 to 38.6 ps there, against 37.3 to 39.3 ps with the former cell, and the 48/34-fin output stage gives 9.3 to 9.7 ps edges (20 to 80 %) where the former cell gave 18 ps. L1E then follows the CKD fall by 20.8 ps instead of 24.3 ps. A heavier load on the former cell made CKD later but spread its low time further, so it gained almost nothing (failure note A later CKD alone does not lift L1E at ss with doubled wires). The 3 fF capacitor places CKD between the setup at ss with doubled wires and the hold at ff (see Crossing from the serializer). The second stage's 13/9 fins come from the balance of the rise and fall delays (failure note ck_delay's fall ran ahead of its rise).
+At ss with doubled wires E reaches L1E a few picoseconds before CKD falls to open it, so the L1E setup there is CKD's shortest low time less the delay from that CKD fall to L1E. The settled stages keep CKD's low time within 38.3 to 38.9 ps there, against 37.3 to 39.3 ps with the former cell, and the 48/34-fin output stage gives 9.3 to 9.7 ps edges (20 to 80 %) where the former cell gave 18 ps. L1E then follows the CKD fall by 21.2 ps instead of 24.3 ps, in the worst cycle of each (the crossing deck of revision 78d8dd7 at ss with doubled wires, run again with CKD, E and L1E written out). A heavier load on the former cell made CKD later but spread its low time further, so it gained almost nothing (failure note A later CKD alone does not lift L1E at ss with doubled wires). The 3 fF capacitor places CKD between the setup at ss with doubled wires and the hold at ff (see Crossing from the serializer). The second stage's 13/9 fins come from the balance of the rise and fall delays (failure note ck_delay's fall ran ahead of its rise).
 
 A smaller output stage saves power at a small cost in timing. With 16/11 and 32/23 fins in the last two stages and 3 fF, ck_delay_power_uw at tt was 367.2 µW against 423.6 µW, the L1E setup at ss with doubled wires 17.20 ps and the hold at ff 16.16 ps (scratch copies of the ffe_delay and crossing decks of revision 78d8dd7 with the cell replaced). The larger stage is kept for its 0.45 ps more hold at ff and its sharper edges, which cut the tap jitter at tt from 0.30 to 0.19 ps.
 
