@@ -26,3 +26,7 @@ The load is now 7 fF·cscale. With it, dcc_range at CKD gives a mean step of 0.2
 Scratch decks of the trim_weights circuit (build/runs/probe, transistors, not kept) at codes 0, 15, 16, 31, 32, 63, 64, 95, 96 and 127, measured at CK and at CKD, with C1 and C2 of ck_delay at 8 fF and at 4.5 fF·cscale.
 
 dcc_range on revision 7767260 gives the same figures (`signoff sim signoff/bastap.toml dcc_range --corner CORNER --out build/runs/pg_dcc_range_CORNER`, clock generator user guide).
+
+## Later design
+
+ck_delay was later rebuilt from four inverters a phase (17/12 fins with 3 fF·cscale on its output, then 13/9, 24/17 and 48/34 fins), every node of which reaches 95 % of the rail within its half period at ss. Its duty gain from CK to CKD came to 1.00 to 1.05 at every corner, with wires at 1 and 2 (scratch decks on revision 78d8dd7, ffe_delay user guide). The statement above that the fix is not built held until then.
