@@ -1,5 +1,9 @@
 clkgen bench: duty, skew and divider delays at trim code 64
 
+* route estimates of the levels (their subcircuits stay unused)
+.include spice/serializer.sp
+.include spice/bastap.sp
+
 * clkgen level with the buffer and the divider on their own supplies
 * This copies spice/clkgen.sp, because the level gives every cell one VDD pin. The power budget's
 * tests compare the two, so keep them equal when the level changes.
@@ -44,16 +48,16 @@ vtrim0 trim0 0 {vdd*b0}
 xdut ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd vdd_divider 0 clkgen_supplies
 
 * CK spine (20 um) and its clock pins: seven latch_hr, three sel2, replica sel2
-cspine_ck ck 0 {4f*wscale}
-cspine_ckb ckb 0 {4f*wscale}
+cspine_ck ck 0 {bastap_ck_spine*wscale}
+cspine_ckb ckb 0 {bastap_ck_spine*wscale}
 cpins_ck ck 0 12f
 cpins_ckb ckb 0 12f
 
-* serializer clock pins at 2 fF each, 10 um of routing, logic clock root on WCK
-cload_c2 c2 0 {2*2f + 2f*wscale}
-cload_c4 c4 0 {4*2f + 2f*wscale}
-cload_c8 c8 0 {8*2f + 2f*wscale}
-cload_wck wck 0 {16*2f + 3f + 2f*wscale}
+* serializer clock pins at 2 fF each with their runs, logic clock root on WCK
+cload_c2 c2 0 {2*2f + serializer_c2_run*wscale}
+cload_c4 c4 0 {4*2f + serializer_c4_run*wscale}
+cload_c8 c8 0 {8*2f + serializer_c8_run*wscale}
+cload_wck wck 0 {16*2f + 3f + (serializer_wck_run + bastap_wck_route)*wscale}
 
 .control
 set num_threads=1
