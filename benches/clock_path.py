@@ -258,6 +258,8 @@ def main(argv=None):
         for node, name in (("ck", "ck"), ("xdly.ckd", "ckd")):
             moves, noise, same = cm.edge_moves(reference[node], edges[f"{sense}_shifted"][node], pad, direction, SHIFT)
             print(f"ckp_to_{name}_ps_{sense} = {(reference[node][same][0] - pad_cross) * 1e12:.4f}")
+            if name == "ck":
+                print(f"edge_move_next_ps_{sense}_ck = {moves[1] * 1e12:.4f}")
         print(f"edge_move_same_ps_{sense} = {moves[0] * 1e12:.4f}")
         print(f"edge_move_next_ps_{sense} = {moves[1] * 1e12:.4f}")
         print(f"edge_move_second_ps_{sense} = {moves[2] * 1e12:.4f}")
@@ -276,6 +278,12 @@ def main(argv=None):
         print(f"duty_gain_{name} = {gain:.4f}")
     print(f"duty_gain_min = {min(gains):.4f}")
     print(f"duty_gain_max = {max(gains):.4f}")
+    for name in ("high_longer", "high_shorter"):
+        gain = cm.duty_gain(cm.period_mismatch(reference["ck"], start, 2),
+                            cm.period_mismatch(edges[name]["ck"], start, 2),
+                            cm.period_mismatch(reference["ckp"], start, 2),
+                            cm.period_mismatch(edges[name]["ckp"], start, 2))
+        print(f"duty_gain_{name}_ck = {gain:.4f}")
     ck_mismatch = cm.period_mismatch(reference["ck"], start, 2)
     ckd_mismatch = cm.period_mismatch(reference["xdly.ckd"], start, 2)
     print(f"ui_mismatch_ps_ck = {ck_mismatch * 1e12:.4f}")
