@@ -186,8 +186,8 @@ C {lab_pin.sym} 2540 750 0 0 {name=l109 lab=TRIMC6}
 C {lab_pin.sym} 2500 780 0 0 {name=l110 lab=TRIMB6}
 C {lab_pin.sym} 2540 810 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 2540 780 0 0 {name=l112 lab=VSS}
-C {nmos_lvt.sym} 0 1040 0 0 {name=N29 model=nmos_lvt nfin=1 m=1}
-T {1 fin: bit 0 on the first node alone} 40 990 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 1040 0 0 {name=N29 model=nmos_lvt nfin=2 m=1}
+T {2 fins: bit 0 on the first node alone, which weighs a fin 0.3 times the second} 40 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1010 0 0 {name=l113 lab=TRIMB0}
 C {lab_pin.sym} -20 1040 0 0 {name=l114 lab=SP1}
 C {lab_pin.sym} 20 1070 0 0 {name=l115 lab=TRIMB0}
@@ -264,8 +264,8 @@ C {lab_pin.sym} 2120 1270 0 0 {name=l161 lab=TRIMB6}
 C {lab_pin.sym} 2080 1300 0 0 {name=l162 lab=SP2}
 C {lab_pin.sym} 2120 1330 0 0 {name=l163 lab=TRIMB6}
 C {lab_pin.sym} 2120 1300 0 0 {name=l164 lab=VSS}
-C {nmos_lvt.sym} 2520 1300 0 0 {name=N42 model=nmos_lvt nfin=1 m=1}
-T {1 fin: bit 0 on the first node alone} 2560 1250 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2520 1300 0 0 {name=N42 model=nmos_lvt nfin=2 m=1}
+T {2 fins: bit 0 on the first node alone, which weighs a fin 0.3 times the second} 2560 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 1270 0 0 {name=l165 lab=TRIMC0}
 C {lab_pin.sym} 2500 1300 0 0 {name=l166 lab=SN1}
 C {lab_pin.sym} 2540 1330 0 0 {name=l167 lab=TRIMC0}
