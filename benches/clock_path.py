@@ -117,7 +117,7 @@ def clock_nodes(subckts):
         for net in sorted(own if own is not None else nets):
             if net in SKIPPED or net == "0":
                 continue
-            nodes[resolve(subckts, path, net)] = f"{cell}.{net}"
+            nodes.setdefault(resolve(subckts, path, net), f"{cell}.{net}")
     return nodes
 
 
