@@ -37,8 +37,7 @@ LEVELS = ["spice/clkgen.sp", "spice/ffe_delay.sp", "spice/duty_detector.sp",
 CLKGEN = "xclk ckp ckn trim6 trim5 trim4 trim3 trim2 trim1 trim0 ck ckb c2 c4 c8 wck vdd 0 clkgen"
 FFE_DELAY = "xdly e o ck ckb swap pre preb main mainb post postb dy dyb vdd 0 ffe_delay"
 
-# Nets left out of the swing check: supplies, the bench's pad inputs, the static SWAP
-# pair, and the trim's code lines and switch nodes, which sit at a rail or float on purpose.
+# The swing check leaves out the supplies, the bench's pad inputs and the static SWAP pair
 SKIPPED = {"vdd", "vss", "ckp", "ckn", "swap", "swapb"}
 
 
@@ -214,7 +213,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
 
-    # Nodes of the clock path
+    # List the nodes of the clock path
     text = corner["netlist"].read_text() + "\n" + "\n".join((ROOT / level).read_text() for level in LEVELS[:2])
     subckts = dm.read_subckts(text)
     nodes = clock_nodes(subckts)
@@ -222,7 +221,7 @@ def main(argv=None):
     print(f"clock_path: corner {corner['corner']}, wscale {corner['wscale']:g}, "
           f"{len(nodes)} nodes checked for swing, {PERIODS} periods a run, measured after {WAIT}", flush=True)
 
-    # Runs: reference, one edge shifted each way, the high time changed, the code ends
+    # Run the reference, one edge shifted each way, the high time changed and the code ends
     runs = {"reference": (NOMINAL, edge_times(PERIODS), sorted(set(edges_saved) | set(nodes))),
             "rise_shifted": (NOMINAL, edge_times(PERIODS, "rise"), edges_saved),
             "fall_shifted": (NOMINAL, edge_times(PERIODS, "fall"), edges_saved),
@@ -243,13 +242,13 @@ def main(argv=None):
              for name, (t, waves) in results.items()}
     start = WAIT * PERIOD
 
-    # Settling: CKD's mismatch over two periods after the wait and four periods later
+    # Compare CKD's mismatch after the wait with that four periods later
     reference = edges["reference"]
     settled = cm.period_mismatch(reference["xdly.ckd"], start, 2)
     after_four = cm.period_mismatch(reference["xdly.ckd"], start + 4 * PERIOD, 2)
     print(f"settle_drift_ps = {(after_four - settled) * 1e12:.4f}")
 
-    # Edge moves, and the delay of the same edge from CKP
+    # Measure the edge moves and the delay of the same edge from CKP
     rises, falls = edge_times(PERIODS)
     later = []
     for sense, shifted_at, direction in (("rise", rises[SHIFTED_PERIOD], 1), ("fall", falls[SHIFTED_PERIOD], -1)):
@@ -267,7 +266,7 @@ def main(argv=None):
         later += [abs(move) for move in moves[1:]]
     print(f"edge_move_later_ps_max = {max(later) * 1e12:.4f}")
 
-    # Duty gain from CKP to CKD
+    # Measure the duty gain from CKP to CKD and to CK
     gains = []
     for name in ("high_longer", "high_shorter"):
         gain = cm.duty_gain(cm.period_mismatch(reference["xdly.ckd"], start, 2),
@@ -289,7 +288,7 @@ def main(argv=None):
     print(f"ui_mismatch_ps_ck = {ck_mismatch * 1e12:.4f}")
     print(f"ui_mismatch_ps_ckd = {ckd_mismatch * 1e12:.4f}")
 
-    # Lowest swing of every node at each code
+    # Find the lowest swing of every node at each code
     lowest = {}
     for code in CODES:
         name = "reference" if code == NOMINAL else f"code{code}"

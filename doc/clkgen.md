@@ -19,34 +19,36 @@ The clock generator buffers the 12.5 GHz pad clock into CK and CKB, trims their 
 | WCK | out | 781.25 MHz word clock for rank 0 and the logic |
 | VDD, VSS | supply | 0.7 V |
 
-The CK spine (20 µm, 4 fF·wscale per phase) is not part of the level and must be added by the level above. The level adds 5 µm of wire (1 fF·wscale) on CK and on each divider link.
+The CK spine (bastap_ck_spine in spice/bastap.sp, 4 fF·wscale a phase) is not part of the level and must be added by the level above. The level adds 5 µm of wire (1 fF·wscale) on CK and on each divider link.
 
 ## Clock buffer
 
-Each phase of ckbuf is a chain of four inverting stages from its pad input to its output. The first two stages (outputs SP1 and SP2, or SN1 and SN2) are skewed: a 16-fin pmos pulls up through an ideal 3 kΩ·rscale resistor, and a 12-fin nmos pulls down directly. Their rising edges are slow and carry the trim, and because one skewed stage acts on each pad edge, the chain stays balanced at nominal code. The last two stages square the edges and drive the load (8/6 fins, then 28/20 fins). Weak cross-coupled inverters join the two phases at the third stage (2 fins) and at the outputs (4 fins), so CK and CKB cross close together.
+ckbuf times each edge of CK from one pad phase. The P chain, driven by CKP, sets CK's falling edge, and the N chain, driven by CKN, sets CK's rising edge. Both chains are built alike, so a threshold offset of the pad inputs shifts both edges of CK the same way.
 
-The resistor is used because the trim step of a plain skewed inverter changes by a factor of four to five between ss and ff. With the resistor, the step follows mostly the R and C spreads. The first cut had 6 kΩ behind an 8-fin pmos. With junction areas on every device its skewed nodes no longer finished their rise within a half period at ss, so the resistor was halved and the pmos doubled (failure note Clock buffer rise too slow at ss with the junctions).
+Each chain has two trimmed stages in series. The first (SP1, SN1) rises slowly through a 1.25 kΩ·rscale resistor behind a 20-fin pmos and falls fast through a 12-fin nmos. The second (SP2, SN2) falls slowly through 1.25 kΩ·rscale over a 16-fin nmos and rises fast through a 12-fin pmos. The slow edges of both stages follow the same pad edge, and the resistor, not the transistor, sets most of each slow edge, so the trim changes less between ss and ff than it would behind a transistor alone. The stage that reads a slow rise has a strong pmos and switches late in the rise, and the inverter that reads a slow fall (CPI, CNI, 8/8 fins) switches late in the fall, so a large share of each node's time constant reaches the edge while the node still settles within its half period. The fast edges of a chain come before its slow ones and arm the latch for the other chain.
 
-The skewed nodes still do not reach the rail at ss. The design review measured peaks of 0.567 and 0.565 V of 0.665 V at code 64, and a CKP edge delayed by 2 ps moved the same CKD edge by 2.52 ps and the next one by −1.08 ps (Design review, Review of the trained slice, T4). The architecture asks that every node of the clock path settle within its half period at ss, so that a displaced edge moves the next ones by under 0.2 ps. That is not met yet, and no kept bench measures it (signoff/pending, clock_path_memory_ss).
+A latch of two nodes, YP and YN, joins the chains. YP is pulled down by the P chain (CPI) and pulled up by the N chain through an inverter (CNB), and YN the other way round, so a pull-up and a pull-down never fight. Between the edges the latch nodes hold their level on their own capacitance. The node that follows the chain through the inverter moves one stage later, so BP and BN each interpolate between the early node (10/8 fins) and the inverse of the late node (YNI, YPI, then 6/4 fins). Both CK edges then see the same mix, and the weight of the later input sets CK's duty at code 64. The output inverters (56/40 fins) drive CK and CKB, and 10-fin cross-coupled inverters pull them to cross together.
+
+The former buffer had one skewed stage a pad edge in each phase and a 3 kΩ resistor. Its skewed nodes reached only 79 % of VDD at ss, and an edge moved the next ones by up to 1.08 ps. The failure notes One trimmed chain from CKP was slow and spread over corners, The ckbuf latch's lag set CK's duty, A ratioed latch gave the clock path memory and CK did not settle at ss with doubled wires record the steps to this design.
 
 ## Duty trim
 
-dcc_trim hangs seven binary-weighted switched-capacitor banks on the skewed nodes. Each bit is a capacitor to a switch node that an nmos_lvt switch grounds when the bit is on. The code banks sit on SP1 and SN2, and the complement banks (through seven 1-fin inverters) sit on SP2 and SN1, so every bit moves both edges of both phases in the same direction. One always-on LSB on SP2 and SN1 balances the banks at code 64.
+dcc_trim hangs nmos varactors on the four trimmed nodes. A varactor's gate is the node and its source and drain are a static code line. While the line is low, the channel forms once the node passes the threshold, and the varactor adds its gate capacitance to the node. While the line is high it adds only its overlap. The code lines are TRIMB (the inverted bits) for SP1 and SP2 and TRIMC (the bits) for SN1 and SN2, so a higher code slows the P chain and speeds up the N chain. CK's high phase, and so that of CKD, grows with the code, and the UI mismatch (high time minus low time) rises with it.
 
-A higher TRIM code makes the high phase of CK, and so of CKD, longer (and that of CKB shorter). The UI mismatch (high time minus low time) rises with the code.
+Every bit is made of whole fins, so the weights stay binary at every corner and wire scale, and the code lines carry no switch node that a wire could load. Bits 1 to 6 split their fins equally between the two nodes of a chain. A fin on the first node moves the edge about a third as much as a fin on the second, so bit 0 is two fins on the first node alone (failure note Varactor bit 0 weighed a quarter of bit 1).
 
-| Bit | Capacitors on each skewed node | Switch |
-|---|---|---|
-| 0 | 51.8 aF·cscale | 1 fin |
-| 1 | 77.2 aF·cscale | 1 fin |
-| 2 | 117.6 aF·cscale | 1 fin |
-| 3 | 184.3 aF·cscale | 1 fin |
-| 4 | one unit of 313.2 aF·cscale | 2 fins a unit |
-| 5 | two units | 2 fins a unit |
-| 6 | four units | 2 fins a unit |
-| Always on (SP2, SN1) | 51.8 aF·cscale | 1 fin, gate at VDD |
+| Bit | SP1, SN1 (fins) | SP2, SN2 (fins) | Line drivers (fins) |
+|---|---|---|---|
+| 0 | 2 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+| 2 | 2 | 2 | 1 |
+| 3 | 4 | 4 | 2 |
+| 4 | 8 | 8 | 2 |
+| 5 | 16 | 16 | 4 |
+| 6 | 32 | 32 | 8 |
+| Always on (SN2, gate line at VSS) | | 1 | |
 
-An off bit leaves its capacitor in series with what its switch node carries (the 0.15 fF·wscale wire and the switch's drain junction), so a bit adds only C²/(C + Cnode) when it turns on. Bits 0 to 3 are sized so that this is binary at ss (cscale 1.1) with the wire and a 1-fin junction, because the step limit applies at ss. Bits 4 to 6 are built from equal units, each with its own switch and switch node, so bit 6 weighs exactly twice bit 5 and four times bit 4 at every corner and wire scale. The unit is sized at 0.985 of 16 LSB by the same rule. A larger Cnode (wires doubled, or cscale 0.9 at ff) takes more weight from the small bits than from the unit, which makes the steps at the unit carries (15 to 16, 31 to 32, 63 to 64, 95 to 96) larger, but never backward (failure note Duty trim step backward at code 64 with the junctions).
+Each bit has an inverter for TRIMB and a second one for TRIMC. The varactors' channel charge kicks the lines in every period (by 50 to 75 mV at ss in scratch runs of the clock_path decks, not kept), the same in each period, so the upper bits get 2 to 8 fins of driver to hold them. The always-on fin on SN2 balances the two chains at code 64.
 
 The lane holds the code at 64. The duty loop of the logic moves it.
 
@@ -58,117 +60,146 @@ The divider has no reset. In the benches the supply ramps from zero under a runn
 
 ## Results
 
+Every figure below comes from transistors (schematic netlists of the leaf cells with junction areas, no layout). The runs of the present cells are on revision 0e3cca8 (dcc_range, trim_weights, clkgen) and 091c5bb (clock_path, which differs from 0e3cca8 only in the labels of the checked nodes). ck_delay is the four-stage version with a 48/34-fin output stage.
+
+### clock_path bench
+
+benches/clock_path.py runs the pad clock through clkgen and ffe_delay to CKD, with the loads of dcc_range, in seven runs of 20 CK periods. The pad clock is a PWL source with 16.667 ps ramps (10 ps from 20 to 80 %) through 50 Ω a side. Each run starts from zero with the supply ramping over 100 ps, and every figure is read after 12 periods. settle_drift_ps is the change of CKD's UI mismatch from the two periods after the wait to the two periods four periods later, which shows that 12 periods are enough.
+
+| Run | What differs from the reference |
+|---|---|
+| reference | code 64 |
+| rise_shifted, fall_shifted | the rising or falling edge of period 14 of CKP and CKN 2 ps later |
+| high_longer, high_shorter | every falling edge of CKP and CKN 2 ps later or earlier |
+| code0, code127 | the trim code |
+
+The moves are the shifted run's CKD edges minus the reference's. The same edge is the first CKD edge of the shifted edge's direction after the CKP edge that moved by more than a quarter of the shift, and the next and second edges follow it. The duty gain is the change of CKD's high-minus-low time over that of CKP, both read at their own nodes. The swing share is the lowest, over the half periods in the window, of a node's peak over VDD in a high half period and of one minus its trough over VDD in a low one, taken over every net of ckbuf, the four trimmed nodes and every net of ck_delay other than SWAP and SWAPB. The code lines of dcc_trim are static and are left out.
+
+`signoff sim signoff/bastap.toml clock_path --corner CORNER [--at wscale=2] --out build/runs/fin_cp_CORNER`, revision 091c5bb. The lowest swing is at SN1 (codes 0 and 64) or SP1 (code 127) in every run.
+
+| Figure | tt | ss | ff | ss, wscale 2 | ff, wscale 2 |
+|---|---|---|---|---|---|
+| ckp_to_ck_ps_rise / _fall | 42.9 / 43.1 | 53.8 / 54.5 | 35.3 / 35.3 | 58.5 / 59.3 | 37.8 / 37.9 |
+| ckp_to_ckd_ps_rise / _fall | 65.6 / 65.7 | 85.0 / 85.6 | 52.4 / 52.3 | 92.2 / 93.0 | 56.0 / 56.3 |
+| edge_move_same_ps_rise / _fall | 2.01 / 2.01 | 2.06 / 2.06 | 2.00 / 2.00 | 2.09 / 2.11 | 2.00 / 2.00 |
+| edge_move_next_ps_rise / _fall | −0.011 / −0.012 | −0.087 / −0.083 | −0.002 / −0.002 | −0.157 / −0.138 | −0.004 / −0.004 |
+| edge_move_second_ps_rise / _fall | 0.000 / 0.000 | 0.002 / 0.002 | 0.000 / 0.000 | 0.005 / 0.006 | 0.000 / 0.000 |
+| edge_move_later_ps_max | 0.012 | 0.087 | 0.002 | 0.157 | 0.004 |
+| edge_move_next_ps_rise_ck / _fall_ck | −0.008 / −0.006 | −0.065 / −0.054 | −0.002 / −0.001 | −0.117 / −0.088 | −0.002 / −0.002 |
+| duty_gain_high_longer / _shorter | 1.008 / 1.009 | 1.071 / 1.074 | 1.003 / 1.000 | 1.125 / 1.128 | 1.003 / 1.003 |
+| duty_gain_high_longer_ck / _shorter_ck | 1.005 / 1.006 | 1.050 / 1.052 | 1.001 / 1.000 | 1.086 / 1.090 | 1.002 / 1.002 |
+| ui_mismatch_ps_ck / _ckd, code 64 | 0.39 / 0.19 | 1.36 / 1.26 | −0.05 / −0.10 | 1.58 / 1.56 | 0.19 / 0.44 |
+| swing_share_pct_code0 / 64 / 127 | 97.8 / 99.7 / 97.8 | 96.8 / 98.8 / 96.8 | 97.7 / 99.7 / 97.7 | 96.2 / 98.3 / 96.2 | 97.4 / 99.5 / 97.5 |
+| settle_drift_ps | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| edge_move_noise_ps_rise / _fall | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 |
+| cpu_s | 107 | 113 | 118 | 111 | 117 |
+
+The former cells, with the former ck_delay (7 fF on its first stage), gave the figures below, at tt and ss on revision 3ec3bcd and at ff on revision ced1fec, which holds the same cells and bench (`signoff sim signoff/bastap.toml clock_path --corner CORNER --out build/runs/cp_base_CORNER`). The lowest swing was at SN1 or SP1 at every corner. The ss figures agree with those of the design review (Design review, Review of the trained slice, T4).
+
+| Figure (former cells) | tt | ss | ff |
+|---|---|---|---|
+| ckp_to_ck_ps_rise / _fall | 37.3 / 37.5 | 46.5 / 47.4 | 30.1 / 30.0 |
+| ckp_to_ckd_ps_rise / _fall | 59.1 / 58.9 | 76.2 / 76.9 | 45.7 / 45.5 |
+| edge_move_same_ps_rise / _fall | 2.14 / 2.11 | 2.61 / 2.52 | 2.05 / 2.04 |
+| edge_move_next_ps_rise / _fall | −0.153 / −0.183 | −0.964 / −1.075 | −0.049 / −0.062 |
+| edge_move_second_ps_rise / _fall | 0.007 / 0.007 | 0.181 / 0.202 | 0.001 / 0.001 |
+| duty_gain_high_longer / _shorter | 1.151 / 1.149 | 1.884 / 1.871 | 1.051 / 1.049 |
+| ui_mismatch_ps_ck / _ckd, code 64 | 0.27 / −0.53 | 1.76 / 1.35 | −0.18 / −0.70 |
+| swing_share_pct_code0 / 64 / 127 | 85.9 / 90.2 / 86.2 | 79.5 / 85.0 / 79.8 | 90.6 / 93.7 / 90.8 |
+| cpu_s | 107 | 107 | 104 |
+
 ### clkgen bench
 
 benches/clkgen.sp holds the level with the buffer and the trim on one supply and the four dividers on another, so that the power budget can read the two apart. It drives CKP and CKN from 0 to VDD with 10 ps edges (20 to 80 %) through 50 Ω, holds the code at 64 with DC sources and loads the outputs as follows:
 
 | Net | Load in the clkgen bench |
 |---|---|
-| CK, CKB | 4 fF·wscale spine and 12 fF, an estimate for the clock pins, which overstates the first stage of ck_delay that CK now drives |
-| C2 | 2 mux2_tspc clock pins at 2 fF and 2 fF·wscale of wire |
-| C4 | 4 pins and 2 fF·wscale |
-| C8 | 8 pins and 2 fF·wscale |
-| WCK | 16 pins, 3 fF for the logic clock input and 2 fF·wscale |
+| CK, CKB | bastap_ck_spine·wscale and 12 fF, an estimate for the clock pins, which overstates the first stage of ck_delay that CK now drives |
+| C2 | 2 mux2_tspc clock pins at 2 fF and serializer_c2_run·wscale |
+| C4 | 4 pins and serializer_c4_run·wscale |
+| C8 | 8 pins and serializer_c8_run·wscale |
+| WCK | 16 pins, 3 fF for the logic clock input, and (serializer_wck_run + bastap_wck_route)·wscale |
 
 Each divider's next stage is real, inside the level. Duty is averaged over 16 periods after 3 ns. The UI mismatch at codes 0, 64 and 127 comes from a second run of 1.2 ns at each code, measured at CK over six periods.
 
-The figures below are from transistors (schematic netlists of the leaf cells with junction areas, no layout, wscale 1), on revision 7767260, one run a corner: `signoff sim signoff/bastap.toml clkgen --corner CORNER --out build/runs/pg_clkgen_CORNER`.
+`signoff sim signoff/bastap.toml clkgen --corner tt --out build/runs/fin_clkgen_tt`, revision 0e3cca8, against the former cells on revision 7767260 (`build/runs/pg_clkgen_tt`, whose loads were the bench's own copies of the same values):
 
-| Figure (clkgen bench, code 64) | tt | ss | ff |
-|---|---|---|---|
-| ck_duty_pct (%) | 50.99 | 51.87 | 50.60 |
-| ckb_duty_pct (%) | 51.20 | 52.33 | 50.75 |
-| ck_skew_ps, CK rising against CKB falling | −0.35 | −1.13 | −0.13 |
-| c2_delay_ps | 30.1 | 41.0 | 22.6 |
-| c4_delay_ps | 61.5 | 84.3 | 46.1 |
-| c8_delay_ps | 97.3 | 134.2 | 72.5 |
-| wck_delay_ps | 142.1 | 197.7 | 105.0 |
-| wck_freq_mhz | 781.25 | 781.25 | 781.25 |
-| ckbuf_power_uw (buffer and trim) | 443.8 | 379.0 | 508.1 |
-| divider_power_uw | 120.2 | 106.7 | 137.7 |
-| clkgen_power_uw | 564.1 | 485.7 | 645.8 |
-| ui_mismatch_ps at CK, code 0 / 64 / 127 | −6.43 / 1.64 / 9.54 | −13.95 / 2.94 / 19.68 | −4.16 / 1.03 / 6.12 |
-| Wall seconds of the run | 67 | 61 | 53 |
+| Figure (clkgen bench, tt, code 64) | Present cells | Former cells |
+|---|---|---|
+| ck_duty_pct (%) | 50.55 | 50.99 |
+| ckb_duty_pct (%) | 50.73 | 51.20 |
+| ck_skew_ps, CK rising against CKB falling | −0.24 | −0.35 |
+| c2_delay_ps | 28.8 | 30.1 |
+| c4_delay_ps | 59.5 | 61.5 |
+| c8_delay_ps | 95.1 | 97.3 |
+| wck_delay_ps | 141.8 | 142.1 |
+| wck_freq_mhz | 781.25 | 781.25 |
+| ckbuf_power_uw (buffer and trim) | 668.5 | 443.8 |
+| divider_power_uw | 117.3 | 120.2 |
+| clkgen_power_uw | 785.8 | 564.1 |
+| ui_mismatch_ps at CK, code 0 / 64 / 127 | −7.87 / 0.91 / 9.90 | −6.43 / 1.64 / 9.54 |
 
-The power budget in the datasheet reads ckbuf_power_uw and divider_power_uw from this bench at tt (`make power`, revision 6dd0c82), and its 443.8 and 120.2 µW (564.0 µW together) agree with the tt run above. Both count the same two supplies under the same stimulus, the running clock at code 64. The capacitors that stand for the clock pins are charged from these supplies (CK and CKB from the buffer's, C2 to WCK from the divider's), so the budget counts the clock pins' switching here. The serializer and ffe_delay benches drive their clock pins from ideal sources and leave that power out, so it is not counted twice.
+The buffer and trim draw 1.51 times their former power, mostly in the two series stages of each chain and the larger output drivers. The power budget in the datasheet still reads the former 443.8 µW. C2's delay from CK moved by 1.3 ps, so the timing of rank 3 into ffe_delay stays as it was, while CKP to CK grew by 5 ps at tt (clock_path bench).
 
 ### dcc_range bench
 
-The trim is measured in dcc_range at CKD, the clock that the latches, the selectors and the duty replica use. The bench holds clkgen with its dividers and estimated serializer and logic loads, the whole ffe_delay level (ck_delay, seven latches, three tap selectors and the replica) with 2 fF·wscale of wire and 1.5 fF of predriver input on each tap, and the duty detector on DY and DYB. The code counts from 0 to 127, four CK periods a code, and each figure is the mean of two consecutive periods, because divider stage 1 makes alternate periods differ by about 0.15 ps (failure note Trim LSB measured at half its weight). ui_mismatch_ps is CKD high time minus CKD low time.
+The trim is measured in dcc_range at CKD, the clock that the latches, the selectors and the duty replica use. The bench holds clkgen with its dividers and the serializer and logic loads with the levels' route estimates, the whole ffe_delay level (ck_delay, seven latches, three tap selectors and the replica) with bastap_tap_line·wscale of wire and 1.5 fF of predriver input on each tap, and the duty detector on DY and DYB. The code counts from 0 to 127, eight CK periods a code. Each figure is the mean of the two periods that start after five periods of the code, because divider stage 1 makes alternate periods differ (failure note Trim LSB measured at half its weight) and because the clock must have settled (failure note dcc_range read the clock two periods after a code change). settle_drift_ps_max is the largest change over the codes from the two periods before. ui_mismatch_ps is CKD high time minus CKD low time.
 
-The figures below are from transistors (schematic netlists of the leaf cells with junction areas, no layout, wscale 1), on revision 7767260: `signoff sim signoff/bastap.toml dcc_range --corner CORNER --out build/runs/pg_dcc_range_CORNER`.
+`signoff sim signoff/bastap.toml dcc_range --corner CORNER [--at wscale=2] --out build/runs/fin_dr_CORNER`, revision 0e3cca8:
 
-| Figure (dcc_range bench, at CKD) | tt | ss | ff |
-|---|---|---|---|
-| ui_mismatch_ps at code 0 | −8.56 | −16.83 | −5.91 |
-| ui_mismatch_nominal_ps (code 64) | −0.52 | 1.44 | −0.69 |
-| ui_mismatch_ps at code 127 | 7.33 | 19.00 | 4.40 |
-| Range about code 64, trim_range_up_ps / trim_range_down_ps | +7.85 / −8.04 | +17.56 / −18.27 | +5.09 / −5.22 |
-| Mean step, trim_step_mean_ps | 0.125 | 0.282 | 0.081 |
-| Largest step, trim_step_max_ps (codes) | 0.170 (39 to 40, and the same at 55, 71, 87 and 103) | 0.380 (7 to 8) | 0.130 (87 to 88) |
-| Smallest step, trim_step_min_ps (codes) | 0.090 (111 to 112) | 0.185 (64 to 65) | 0.060 (80 to 81, 86 to 87, 109 to 110) |
-| Step from code 63 to 64 | 0.120 | 0.270 | 0.110 |
-| CPU seconds of the run | 415 | 431 | 417 |
+| Figure (dcc_range, at CKD) | tt | ss | ff | ss, wscale 2 | ff, wscale 2 |
+|---|---|---|---|---|---|
+| ui_mismatch_ps at code 0 / 64 / 127 | −8.63 / 0.19 / 9.12 | −6.78 / 1.26 / 9.35 | −10.31 / −0.13 / 10.21 | −6.75 / 1.55 / 9.94 | −9.84 / 0.42 / 10.82 |
+| trim_range_up_ps / trim_range_down_ps | +8.93 / −8.82 | +8.09 / −8.04 | +10.34 / −10.18 | +8.38 / −8.30 | +10.40 / −10.26 |
+| trim_step_mean_ps | 0.140 | 0.127 | 0.162 | 0.131 | 0.163 |
+| trim_step_max_ps (codes) | 0.17 (58 to 59) | 0.18 (116 to 117) | 0.20 (33 to 34, 45 to 46, 53 to 54 and more) | 0.18 (78 to 79, 108 to 109, 112 to 113 and more) | 0.20 (33 to 34, 45 to 46, 49 to 50 and more) |
+| trim_step_min_ps (codes) | 0.07 (111 to 112) | 0.03 (15 to 16) | 0.10 (111 to 112) | 0.04 (15 to 16, 79 to 80, 111 to 112) | 0.10 (15 to 16, 111 to 112) |
+| Step from code 63 to 64 | 0.09 | 0.07 | 0.12 | 0.07 | 0.12 |
+| settle_drift_ps_max | 0.010 | 0.000 | 0.010 | 0.005 | 0.010 |
 
-Every step is positive at every corner, so the trim is monotonic, and the largest step at ss is 0.380 ps, under the 0.4 ps of the duty budget. The range about code 64 misses the ±8 ps asked for at ff (+5.09 / −5.22 ps) and, by 0.15 ps on the long side, at tt (+7.85 ps). The ff shortfall is listed in signoff/pending (dcc_trim_range_ff), and the tt one is not. A larger trim would raise the ss step over 0.4 ps, because ck_delay passes a change of CK's high time on to CKD with a gain of about 1.46 at ss (Design review, Review of the trained slice, T4) against about 1.0 at ff (failure note ck_delay multiplies the duty error at ss). These figures are the same as those of the runs recorded when the unit banks went in (failure note Duty trim step backward at code 64 with the junctions), and as those of `make wires` on revision ff28e37.
+Every step is positive at every corner and wire scale, so the trim is monotonic. The smallest steps are at the carries into bit 4 (15 to 16, 47 to 48, 111 to 112), where bit 0 comes out slightly heavy. The range covers ±8 ps about code 64 at tt and at ff, and ss follows within 1 ps of tt, because the varactors' gate capacitance is larger at ff, which offsets most of the resistor and transistor spread.
 
-The UI mismatch at CKD against the code, every eighth code:
+The UI mismatch at CKD against the code, every sixteenth code (ps):
 
-| Code | tt (ps) | ss (ps) | ff (ps) |
-|---|---|---|---|
-| 0 | −8.56 | −16.83 | −5.91 |
-| 8 | −7.53 | −14.21 | −5.25 |
-| 16 | −6.54 | −11.83 | −4.61 |
-| 24 | −5.51 | −9.49 | −3.95 |
-| 32 | −4.54 | −7.22 | −3.30 |
-| 40 | −3.50 | −5.03 | −2.64 |
-| 48 | −2.53 | −2.90 | −2.00 |
-| 56 | −1.50 | −0.70 | −1.34 |
-| 64 | −0.52 | 1.44 | −0.69 |
-| 72 | 0.51 | 3.56 | −0.04 |
-| 80 | 1.48 | 5.65 | 0.61 |
-| 88 | 2.50 | 7.83 | 1.27 |
-| 96 | 3.47 | 10.00 | 1.90 |
-| 104 | 4.49 | 12.22 | 2.56 |
-| 112 | 5.44 | 14.45 | 3.18 |
-| 120 | 6.47 | 16.84 | 3.85 |
-| 127 | 7.33 | 19.00 | 4.40 |
-
-A least-squares fit of the 128 codes to an offset plus seven bit weights gives the weights below (ps). The fit leaves at most 0.03 ps at tt, 0.44 ps at ss and 0.02 ps at ff. At ss the mean step over 16 codes runs from 0.31 ps near code 0 down to 0.27 ps near code 64 and back to 0.30 ps near the top, which a fixed weight per bit cannot follow. Bits 4 to 6 come out in the ratio 1 : 2 : 4 within 2 % at every corner, as the equal units intend.
-
-| Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | offset |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.120 | 0.245 | 0.499 | 1.027 | 1.999 | 3.997 | 8.000 | −8.54 |
-| ss | 0.269 | 0.557 | 1.140 | 2.308 | 4.488 | 8.922 | 17.491 | −16.38 |
-| ff | 0.077 | 0.155 | 0.319 | 0.660 | 1.295 | 2.599 | 5.205 | −5.90 |
+| Code | tt | ss | ff | ss, wscale 2 | ff, wscale 2 |
+|---|---|---|---|---|---|
+| 0 | −8.63 | −6.78 | −10.31 | −6.75 | −9.84 |
+| 16 | −6.55 | −4.82 | −7.96 | −4.69 | −7.50 |
+| 32 | −4.39 | −2.79 | −5.51 | −2.62 | −4.99 |
+| 48 | −2.14 | −0.80 | −2.91 | −0.54 | −2.32 |
+| 64 | 0.19 | 1.26 | −0.13 | 1.55 | 0.42 |
+| 80 | 2.51 | 3.28 | 2.66 | 3.65 | 3.18 |
+| 96 | 4.80 | 5.32 | 5.33 | 5.74 | 5.90 |
+| 112 | 7.02 | 7.36 | 7.88 | 7.86 | 8.45 |
+| 127 | 9.12 | 9.35 | 10.21 | 9.94 | 10.82 |
 
 ### trim_weights bench
 
-benches/trim_weights.sp gives the single-bit weights in under a minute. It runs the dcc_range circuit at code 0, at each bit alone and at code 127, and prints each bit's weight against code 0. The figures below are from transistors on revision 7767260: `signoff sim signoff/bastap.toml trim_weights --corner CORNER --out build/runs/pg_trim_weights_CORNER`.
+benches/trim_weights.sp gives the single-bit weights in about a minute. It runs the dcc_range circuit at code 0, at each bit alone and at code 127, eight periods a code as in dcc_range, and prints each bit's weight against code 0. `signoff sim signoff/bastap.toml trim_weights --corner CORNER --out build/runs/fin_tw_CORNER`, revision 0e3cca8:
 
 | trim_weights bench (ps) | tt | ss | ff |
 |---|---|---|---|
-| trim_weight_ps_bit0 | 0.122 | 0.326 | 0.075 |
-| trim_weight_ps_bit1 | 0.249 | 0.657 | 0.154 |
-| trim_weight_ps_bit2 | 0.506 | 1.313 | 0.317 |
-| trim_weight_ps_bit3 | 1.036 | 2.610 | 0.659 |
-| trim_weight_ps_bit4 | 2.019 | 4.975 | 1.300 |
-| trim_weight_ps_bit5 | 4.031 | 9.580 | 2.611 |
-| trim_weight_ps_bit6 | 8.038 | 18.268 | 5.217 |
-| ui_mismatch_ps at code 0 / 64 / 127 | −8.56 / −0.52 / 7.34 | −16.83 / 1.44 / 19.11 | −5.91 / −0.69 / 4.40 |
-| CPU seconds of the run | 40 | 38 | 35 |
+| trim_weight_ps_bit0 | 0.132 | 0.154 | 0.119 |
+| trim_weight_ps_bit1 | 0.262 | 0.259 | 0.292 |
+| trim_weight_ps_bit2 | 0.526 | 0.512 | 0.584 |
+| trim_weight_ps_bit3 | 1.059 | 1.023 | 1.192 |
+| trim_weight_ps_bit4 | 2.080 | 1.980 | 2.353 |
+| trim_weight_ps_bit5 | 4.242 | 3.989 | 4.803 |
+| trim_weight_ps_bit6 | 8.819 | 8.039 | 10.176 |
+| ui_mismatch_ps at code 0 / 64 / 127 | −8.63 / 0.19 / 9.11 | −6.78 / 1.25 / 9.34 | −10.31 / −0.13 / 10.21 |
+| Wall seconds of the run | 41 | 34 | 40 |
 
-The single-bit weights are taken against code 0, where the step at ss is largest, so at ss they run up to 21 % above the fitted weights (bit 0). At tt and ff they agree with the fit within about 2 %. The code 0 and 127 figures agree with dcc_range within 0.11 ps, and the code 64 figure is the same.
+Bits 1 to 6 are binary within 6 % at every corner. Bit 0 is 0.50 of bit 1 at tt, 0.59 at ss and 0.41 at ff.
 
 ## Known limits
 
-- At code 64 the UI mismatch at CKD is −0.52, +1.44 and −0.69 ps at tt, ss and ff (dcc_range), not zero. The duty loop trims it, but the transistor lane holds TRIM at 64 and so runs with this error (Design review, Review of the trained slice, T1).
-- The range about code 64 is +5.09 / −5.22 ps at ff and +7.85 / −8.04 ps at tt, short of ±8 ps.
-- With doubled wires, `make wires` on revision ff28e37 gave a largest step of 1.53 ps at ss, every step still positive, and a range of +4.04 / −4.24 ps at ff (doc/wires_doubled.md, signoff/pending, dcc_trim_wires_doubled). Those runs were not repeated here.
-- The skewed nodes of ckbuf do not reach the rail within a half period at ss (Design review, Review of the trained slice, T4), and no kept bench measures the settling or the jitter gain.
+- At code 64 the UI mismatch at CKD is 0.19, 1.26 and −0.13 ps at tt, ss and ff (dcc_range), not zero. The duty loop trims it, but the transistor lane holds TRIM at 64 and so runs with this error (Design review, Review of the trained slice, T1).
+- CKP to CK takes 5 to 8 ps longer than with the former buffer (clock_path bench). Every clock of the slice moves with CK, so the crossings inside it keep their timing, but a bench that places sources against the pad clock sees the shift.
+- The latch nodes YP and YN hold their level on their own capacitance for about 30 ps between the edges. A stopped pad clock leaves them floating.
 - Start-up was simulated from a powered-down state only. The divider was not started from forced internal states.
 - The loads of the serializer and the logic are estimates, not the cells themselves, and the clkgen bench's 12 fF on CK and CKB overstates ck_delay's first stage.
+- The duty bench, the crossing bench and the lane were not run with these cells.
 
 ## Running the benches
 
-The benches need the netlists of the leaf cells (`make netlist`). A clkgen run takes about one CPU minute a corner, a trim_weights run under one CPU minute and a dcc_range run about seven. Run them with `make netlist` and, for example, `signoff sim signoff/bastap.toml clkgen --corner ss`.
+The benches need the netlists of the leaf cells (`make netlist`). A clock_path run takes about two CPU minutes a corner in three ngspice runs at a time, a clkgen run about one CPU minute, a trim_weights run under one minute and a dcc_range run about eight. Run them with `make netlist` and, for example, `signoff sim signoff/bastap.toml clock_path --corner ss --at wscale=2`.
