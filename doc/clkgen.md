@@ -198,7 +198,7 @@ Bits 1 to 6 are binary within 6 % at every corner. Bit 0 is 0.50 of bit 1 at tt,
 - The latch nodes YP and YN hold their level on their own capacitance for about 30 ps between the edges. A stopped pad clock leaves them floating.
 - Start-up was simulated from a powered-down state only. The divider was not started from forced internal states.
 - The loads of the serializer and the logic are estimates, not the cells themselves, and the clkgen bench's 12 fF on CK and CKB overstates ck_delay's first stage.
-- The duty bench, the crossing bench and the lane were not run with these cells.
+- With these cells the crossing bench was run at ss alone, where the L1E and L1O setups (23.41 and 25.15 ps) and the entry hold (27.55 ps) stay within 0.4 ps of the ffe_delay user guide's figures (`signoff sim signoff/bastap.toml crossing --corner ss --out build/runs/chk_crossing_ss`, revision 1e40960). The duty bench was run at tt with seed 1 alone, which locked and gave a trimmed UI mismatch of 0.87 ps (`DUTY_SEEDS=1 DUTY_WORKERS=1 signoff sim signoff/bastap.toml duty --corner tt --out build/runs/chk_duty_tt`, revision 1e40960). The lane was not run.
 
 ## Running the benches
 
