@@ -91,9 +91,13 @@ LINE_OHMS = 50
 FAR_HALF_OHMS = 1.092
 FAR_BYPASS = 1e-3
 
-# Receiver noise and random jitter that the bathtub assumes
+# Receiver noise and random jitter that the bathtub assumes. The jitter is the reference
+# clock's at CKP, passed to the pad with the clock path's jitter gain, which the clock path
+# bench holds near 1 (a displaced CKP edge moves the next CKD edges by under 0.2 ps).
 RX_NOISE_V = 0.5e-3
-RJ_S = 0.3e-12
+REFCLK_RJ_S = 0.3e-12
+CLOCK_JITTER_GAIN = 1.0
+RJ_S = REFCLK_RJ_S * CLOCK_JITTER_GAIN
 TARGET_BER = 1e-12
 
 # Bench receiver
@@ -1354,6 +1358,7 @@ def run_model(corner, folder, settings):
         "bits": int(figures["bits"]),
         "dj_ui": 1.0 - figures["eye_width_ui"],
         "rj_ps": RJ_S * 1e12,
+        "jitter_gain": CLOCK_JITTER_GAIN,
         "noise_mv": noise * 1e3,
         "driver_noise_mv": parameters["driver_noise"] * 1e3,
         "rx_noise_mv": RX_NOISE_V * 1e3,

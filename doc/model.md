@@ -47,12 +47,13 @@ The far end is sampled at 40 phases a UI, centred on the best phase, the phase o
 | bathtub_width_ui | Width of the phases where the estimated bit error rate is below 1e-12, interpolated on the logarithm of the rate |
 | dj_ui | Deterministic closure of the eye width, 1 − eye_width_ui (ISI and duty) |
 | rj_ps, noise_mv | Random jitter and total noise that the bathtub assumes |
+| jitter_gain | Jitter gain of the clock path from CKP to the pad that the bathtub assumes |
 
 The bathtub is an estimate. Each sample is taken as Gaussian about its noiseless value, with
 
     σ² = σ_v² + (dv/dt)² · σ_rj²
 
-where dv/dt is the local slope of the far end. The rate at a phase is the mean over the bits of Q(margin/σ), with the margin measured from 0 V. The noise σ_v is the driver's far-end noise from a .noise run of the driver into its load, added in power to 0.5 mV rms at the receiver. The random jitter σ_rj is 0.3 ps rms. ngspice's devices are silent in transient, so no noise is in the waveform itself.
+where dv/dt is the local slope of the far end. The rate at a phase is the mean over the bits of Q(margin/σ), with the margin measured from 0 V. The noise σ_v is the driver's far-end noise from a .noise run of the driver into its load, added in power to 0.5 mV rms at the receiver. The random jitter σ_rj is the reference clock's 0.3 ps rms at CKP times the clock path's jitter gain, which the bathtub takes as 1. The clock path bench holds that assumption: a CKP edge delayed by 2 ps moves the next two CKD edges by at most 0.2 ps (the project's rows clock_edge_memory and clock_edge_memory_wires_doubled, Clock generator page), so an edge's displacement reaches the pad once and does not grow over the following UIs. ngspice's devices are silent in transient, so no noise is in the waveform itself.
 
 ## Parameters
 
