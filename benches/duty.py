@@ -745,7 +745,11 @@ def prbs_mismatch(seed, codes):
     """Signed UI mismatch (even minus odd, ps) of each code's segment."""
     if not seed.capture_phases:
         raise BenchError(f"{seed.name}: no decision run gave the CKD phase for the PRBS launch")
-    capture = dm.clock_phase(np.array(seed.capture_phases), CK_PERIOD, spread_limit=2e-12)
+
+    # The trim moves the CKD rise by a few picoseconds between codes, and a launch anywhere
+    # near midway leaves the first latches a wide margin, so only a spread past a quarter
+    # period is taken as a broken clock
+    capture = dm.clock_phase(np.array(seed.capture_phases), CK_PERIOD, spread_limit=CK_PERIOD / 4)
     deck, start, segment = prbs_deck(seed.corner, seed.cells_file, seed.top, codes, "prbs.dat", capture)
     seed._run("prbs.sp", deck)
     t, waves = measure.read_wrdata(seed.folder / "prbs.dat", ["v(txp)", "v(txn)", "v(xdly.ckd)", "v(main)", "v(mainb)"])
