@@ -14,8 +14,8 @@ C {opin.sym} -300 -680 0 0 {name=p7 lab=SN1}
 C {opin.sym} -300 -720 0 0 {name=p8 lab=SN2}
 C {iopin.sym} -300 -760 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -300 -800 0 0 {name=p10 lab=VSS}
-C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=20 m=1}
-T {20 fins: small against the resistor at ss, so R sets the step} 40 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=28 m=1}
+T {28 fins: the resistor, not the pmos, sets the slow rise at ss} 40 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CKP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SP1U}
@@ -30,14 +30,14 @@ C {lab_pin.sym} 860 -30 0 0 {name=l7 lab=SP1}
 C {lab_pin.sym} 820 0 0 0 {name=l8 lab=CKP}
 C {lab_pin.sym} 860 30 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 860 0 0 0 {name=l10 lab=VSS}
-C {pmos_lvt.sym} 1260 0 0 0 {name=N3 model=pmos_lvt nfin=12 m=1}
-T {12 fins: fast rise, settles with every varactor on} 1300 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1260 0 0 0 {name=N3 model=pmos_lvt nfin=16 m=1}
+T {16 fins: fast rise, reads the slow rise late so varactors weigh more} 1300 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 -30 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 1240 0 0 0 {name=l12 lab=SP1}
 C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=SP2}
 C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=VDD}
-C {res.sym} 1680 0 0 0 {name=R2 m=1 value="\{1.25k*rscale\}"}
-T {1.25k: slow fall, sets the weight of a varactor fin} 1720 -50 0 0 0.15 0.15 {}
+C {res.sym} 1680 0 0 0 {name=R2 m=1 value="\{1.9k*rscale\}"}
+T {1.9k: slow fall, most of the trim's weight} 1720 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1680 -30 0 0 {name=l15 lab=SP2}
 C {lab_pin.sym} 1680 30 0 0 {name=l16 lab=SP2D}
 C {nmos_lvt.sym} 2100 0 0 0 {name=N4 model=nmos_lvt nfin=16 m=1}
@@ -46,20 +46,20 @@ C {lab_pin.sym} 2120 -30 0 0 {name=l17 lab=SP2D}
 C {lab_pin.sym} 2080 0 0 0 {name=l18 lab=SP1}
 C {lab_pin.sym} 2120 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l20 lab=VSS}
-C {pmos_lvt.sym} 2520 0 0 0 {name=N5 model=pmos_lvt nfin=8 m=1}
-T {8 fins: rises before the next edge at ss with doubled wires} 2560 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2520 0 0 0 {name=N5 model=pmos_lvt nfin=6 m=1}
+T {6 fins: with the 12-fin nmos reads the slow fall late} 2560 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2500 0 0 0 {name=l22 lab=SP2}
 C {lab_pin.sym} 2540 30 0 0 {name=l23 lab=CPI}
 C {lab_pin.sym} 2540 0 0 0 {name=l24 lab=VDD}
-C {nmos_lvt.sym} 0 260 0 0 {name=N6 model=nmos_lvt nfin=8 m=1}
-T {8 fins: reads the late part of the slow fall} 40 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 260 0 0 {name=N6 model=nmos_lvt nfin=12 m=1}
+T {12 fins: reads the late part of the slow fall} 40 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 230 0 0 {name=l25 lab=CPI}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=SP2}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=VSS}
-C {pmos_lvt.sym} 420 260 0 0 {name=N7 model=pmos_lvt nfin=20 m=1}
-T {20 fins: small against the resistor at ss, so R sets the step} 460 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 420 260 0 0 {name=N7 model=pmos_lvt nfin=28 m=1}
+T {28 fins: the resistor, not the pmos, sets the slow rise at ss} 460 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 230 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 400 260 0 0 {name=l30 lab=CKN}
 C {lab_pin.sym} 440 290 0 0 {name=l31 lab=SN1U}
@@ -74,14 +74,14 @@ C {lab_pin.sym} 1280 230 0 0 {name=l35 lab=SN1}
 C {lab_pin.sym} 1240 260 0 0 {name=l36 lab=CKN}
 C {lab_pin.sym} 1280 290 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 1280 260 0 0 {name=l38 lab=VSS}
-C {pmos_lvt.sym} 1680 260 0 0 {name=N9 model=pmos_lvt nfin=12 m=1}
-T {12 fins: fast rise, settles with every varactor on} 1720 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1680 260 0 0 {name=N9 model=pmos_lvt nfin=16 m=1}
+T {16 fins: fast rise, reads the slow rise late so varactors weigh more} 1720 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 230 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=SN1}
 C {lab_pin.sym} 1700 290 0 0 {name=l41 lab=SN2}
 C {lab_pin.sym} 1700 260 0 0 {name=l42 lab=VDD}
-C {res.sym} 2100 260 0 0 {name=R4 m=1 value="\{1.25k*rscale\}"}
-T {1.25k: slow fall, sets the weight of a varactor fin} 2140 210 0 0 0.15 0.15 {}
+C {res.sym} 2100 260 0 0 {name=R4 m=1 value="\{1.9k*rscale\}"}
+T {1.9k: slow fall, most of the trim's weight} 2140 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 230 0 0 {name=l43 lab=SN2}
 C {lab_pin.sym} 2100 290 0 0 {name=l44 lab=SN2D}
 C {nmos_lvt.sym} 2520 260 0 0 {name=N10 model=nmos_lvt nfin=16 m=1}
@@ -90,14 +90,14 @@ C {lab_pin.sym} 2540 230 0 0 {name=l45 lab=SN2D}
 C {lab_pin.sym} 2500 260 0 0 {name=l46 lab=SN1}
 C {lab_pin.sym} 2540 290 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 2540 260 0 0 {name=l48 lab=VSS}
-C {pmos_lvt.sym} 0 520 0 0 {name=N11 model=pmos_lvt nfin=8 m=1}
-T {8 fins: rises before the next edge at ss with doubled wires} 40 470 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 520 0 0 {name=N11 model=pmos_lvt nfin=6 m=1}
+T {6 fins: with the 12-fin nmos reads the slow fall late} 40 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 490 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=SN2}
 C {lab_pin.sym} 20 550 0 0 {name=l51 lab=CNI}
 C {lab_pin.sym} 20 520 0 0 {name=l52 lab=VDD}
-C {nmos_lvt.sym} 420 520 0 0 {name=N12 model=nmos_lvt nfin=8 m=1}
-T {8 fins: reads the late part of the slow fall} 460 470 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 420 520 0 0 {name=N12 model=nmos_lvt nfin=12 m=1}
+T {12 fins: reads the late part of the slow fall} 460 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 490 0 0 {name=l53 lab=CNI}
 C {lab_pin.sym} 400 520 0 0 {name=l54 lab=SN2}
 C {lab_pin.sym} 440 550 0 0 {name=l55 lab=VSS}
@@ -174,50 +174,50 @@ C {lab_pin.sym} 2540 750 0 0 {name=l101 lab=YNI}
 C {lab_pin.sym} 2500 780 0 0 {name=l102 lab=YN}
 C {lab_pin.sym} 2540 810 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 2540 780 0 0 {name=l104 lab=VSS}
-C {pmos_lvt.sym} 0 1040 0 0 {name=N25 model=pmos_lvt nfin=10 m=1}
-T {10 fins: main interpolator input, with the 6-fin side cancels the latch lag} 40 990 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 1040 0 0 {name=N25 model=pmos_lvt nfin=15 m=1}
+T {15 fins: main interpolator input, BP settles at ss with doubled wires} 40 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1010 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} -20 1040 0 0 {name=l106 lab=YP}
 C {lab_pin.sym} 20 1070 0 0 {name=l107 lab=BP}
 C {lab_pin.sym} 20 1040 0 0 {name=l108 lab=VDD}
-C {nmos_lvt.sym} 420 1040 0 0 {name=N26 model=nmos_lvt nfin=8 m=1}
-T {8 fins: main interpolator input, with the 4-fin side cancels the latch lag} 460 990 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 420 1040 0 0 {name=N26 model=nmos_lvt nfin=12 m=1}
+T {12 fins: main interpolator input, with the 6-fin side cancels the latch lag} 460 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 1010 0 0 {name=l109 lab=BP}
 C {lab_pin.sym} 400 1040 0 0 {name=l110 lab=YP}
 C {lab_pin.sym} 440 1070 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 440 1040 0 0 {name=l112 lab=VSS}
-C {pmos_lvt.sym} 840 1040 0 0 {name=N27 model=pmos_lvt nfin=6 m=1}
-T {6 fins: weight of the later input, sets CK's duty at code 64} 880 990 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 840 1040 0 0 {name=N27 model=pmos_lvt nfin=9 m=1}
+T {9 fins: weight of the later input, sets CK's duty at code 64} 880 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 1010 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 820 1040 0 0 {name=l114 lab=YNI}
 C {lab_pin.sym} 860 1070 0 0 {name=l115 lab=BP}
 C {lab_pin.sym} 860 1040 0 0 {name=l116 lab=VDD}
-C {nmos_lvt.sym} 1260 1040 0 0 {name=N28 model=nmos_lvt nfin=4 m=1}
-T {4 fins: weight of the later input, sets CK's duty at code 64} 1300 990 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1260 1040 0 0 {name=N28 model=nmos_lvt nfin=6 m=1}
+T {6 fins: weight of the later input, sets CK's duty at code 64} 1300 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 1010 0 0 {name=l117 lab=BP}
 C {lab_pin.sym} 1240 1040 0 0 {name=l118 lab=YNI}
 C {lab_pin.sym} 1280 1070 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 1280 1040 0 0 {name=l120 lab=VSS}
-C {pmos_lvt.sym} 1680 1040 0 0 {name=N29 model=pmos_lvt nfin=10 m=1}
-T {10 fins: main interpolator input, with the 6-fin side cancels the latch lag} 1720 990 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1680 1040 0 0 {name=N29 model=pmos_lvt nfin=15 m=1}
+T {15 fins: main interpolator input, BN settles at ss with doubled wires} 1720 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 1010 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 1660 1040 0 0 {name=l122 lab=YN}
 C {lab_pin.sym} 1700 1070 0 0 {name=l123 lab=BN}
 C {lab_pin.sym} 1700 1040 0 0 {name=l124 lab=VDD}
-C {nmos_lvt.sym} 2100 1040 0 0 {name=N30 model=nmos_lvt nfin=8 m=1}
-T {8 fins: main interpolator input, with the 4-fin side cancels the latch lag} 2140 990 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2100 1040 0 0 {name=N30 model=nmos_lvt nfin=12 m=1}
+T {12 fins: main interpolator input, with the 6-fin side cancels the latch lag} 2140 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1010 0 0 {name=l125 lab=BN}
 C {lab_pin.sym} 2080 1040 0 0 {name=l126 lab=YN}
 C {lab_pin.sym} 2120 1070 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 2120 1040 0 0 {name=l128 lab=VSS}
-C {pmos_lvt.sym} 2520 1040 0 0 {name=N31 model=pmos_lvt nfin=6 m=1}
-T {6 fins: weight of the later input, sets CK's duty at code 64} 2560 990 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2520 1040 0 0 {name=N31 model=pmos_lvt nfin=9 m=1}
+T {9 fins: weight of the later input, sets CK's duty at code 64} 2560 990 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 1010 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 2500 1040 0 0 {name=l130 lab=YPI}
 C {lab_pin.sym} 2540 1070 0 0 {name=l131 lab=BN}
 C {lab_pin.sym} 2540 1040 0 0 {name=l132 lab=VDD}
-C {nmos_lvt.sym} 0 1300 0 0 {name=N32 model=nmos_lvt nfin=4 m=1}
-T {4 fins: weight of the later input, sets CK's duty at code 64} 40 1250 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 1300 0 0 {name=N32 model=nmos_lvt nfin=6 m=1}
+T {6 fins: weight of the later input, sets CK's duty at code 64} 40 1250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1270 0 0 {name=l133 lab=BN}
 C {lab_pin.sym} -20 1300 0 0 {name=l134 lab=YPI}
 C {lab_pin.sym} 20 1330 0 0 {name=l135 lab=VSS}

@@ -18,170 +18,170 @@ C {iopin.sym} -300 -280 0 0 {name=p10 lab=SN1}
 C {iopin.sym} -300 -240 0 0 {name=p11 lab=SN2}
 C {iopin.sym} -300 -200 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p13 lab=VSS}
-C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=1 m=1}
-T {1 fin: static code} 40 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 40 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=TRIM0}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=TRIMB0}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {nmos_lvt.sym} 420 0 0 0 {name=N2 model=nmos_lvt nfin=1 m=1}
-T {1 fin: static code} 460 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 420 0 0 0 {name=N2 model=nmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 460 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 -30 0 0 {name=l5 lab=TRIMB0}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=TRIM0}
 C {lab_pin.sym} 440 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 440 0 0 0 {name=l8 lab=VSS}
-C {pmos_lvt.sym} 840 0 0 0 {name=N3 model=pmos_lvt nfin=1 m=1}
-T {1 fin: static code} 880 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 840 0 0 0 {name=N3 model=pmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 880 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=TRIMB0}
 C {lab_pin.sym} 860 30 0 0 {name=l11 lab=TRIMC0}
 C {lab_pin.sym} 860 0 0 0 {name=l12 lab=VDD}
-C {nmos_lvt.sym} 1260 0 0 0 {name=N4 model=nmos_lvt nfin=1 m=1}
-T {1 fin: static code} 1300 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1260 0 0 0 {name=N4 model=nmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 1300 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=TRIMC0}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=TRIMB0}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
-C {pmos_lvt.sym} 1680 0 0 0 {name=N5 model=pmos_lvt nfin=1 m=1}
-T {1 fin: static code} 1720 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1680 0 0 0 {name=N5 model=pmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 1720 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=TRIM1}
 C {lab_pin.sym} 1700 30 0 0 {name=l19 lab=TRIMB1}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 lab=VDD}
-C {nmos_lvt.sym} 2100 0 0 0 {name=N6 model=nmos_lvt nfin=1 m=1}
-T {1 fin: static code} 2140 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2100 0 0 0 {name=N6 model=nmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 2140 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 -30 0 0 {name=l21 lab=TRIMB1}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=TRIM1}
 C {lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
-C {pmos_lvt.sym} 2520 0 0 0 {name=N7 model=pmos_lvt nfin=1 m=1}
-T {1 fin: static code} 2560 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2520 0 0 0 {name=N7 model=pmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 2560 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 2500 0 0 0 {name=l26 lab=TRIMB1}
 C {lab_pin.sym} 2540 30 0 0 {name=l27 lab=TRIMC1}
 C {lab_pin.sym} 2540 0 0 0 {name=l28 lab=VDD}
-C {nmos_lvt.sym} 0 260 0 0 {name=N8 model=nmos_lvt nfin=1 m=1}
-T {1 fin: static code} 40 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 260 0 0 {name=N8 model=nmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 40 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 230 0 0 {name=l29 lab=TRIMC1}
 C {lab_pin.sym} -20 260 0 0 {name=l30 lab=TRIMB1}
 C {lab_pin.sym} 20 290 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 260 0 0 {name=l32 lab=VSS}
-C {pmos_lvt.sym} 420 260 0 0 {name=N9 model=pmos_lvt nfin=1 m=1}
-T {1 fin: static code} 460 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 420 260 0 0 {name=N9 model=pmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 460 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 230 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 400 260 0 0 {name=l34 lab=TRIM2}
 C {lab_pin.sym} 440 290 0 0 {name=l35 lab=TRIMB2}
 C {lab_pin.sym} 440 260 0 0 {name=l36 lab=VDD}
-C {nmos_lvt.sym} 840 260 0 0 {name=N10 model=nmos_lvt nfin=1 m=1}
-T {1 fin: static code} 880 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 840 260 0 0 {name=N10 model=nmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 880 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 230 0 0 {name=l37 lab=TRIMB2}
 C {lab_pin.sym} 820 260 0 0 {name=l38 lab=TRIM2}
 C {lab_pin.sym} 860 290 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 860 260 0 0 {name=l40 lab=VSS}
-C {pmos_lvt.sym} 1260 260 0 0 {name=N11 model=pmos_lvt nfin=1 m=1}
-T {1 fin: static code} 1300 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1260 260 0 0 {name=N11 model=pmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 1300 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 230 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1240 260 0 0 {name=l42 lab=TRIMB2}
 C {lab_pin.sym} 1280 290 0 0 {name=l43 lab=TRIMC2}
 C {lab_pin.sym} 1280 260 0 0 {name=l44 lab=VDD}
-C {nmos_lvt.sym} 1680 260 0 0 {name=N12 model=nmos_lvt nfin=1 m=1}
-T {1 fin: static code} 1720 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1680 260 0 0 {name=N12 model=nmos_lvt nfin=2 m=1}
+T {2 fins: holds the line against the varactors' charge} 1720 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 230 0 0 {name=l45 lab=TRIMC2}
 C {lab_pin.sym} 1660 260 0 0 {name=l46 lab=TRIMB2}
 C {lab_pin.sym} 1700 290 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1700 260 0 0 {name=l48 lab=VSS}
-C {pmos_lvt.sym} 2100 260 0 0 {name=N13 model=pmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 2140 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2100 260 0 0 {name=N13 model=pmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 2140 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 230 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 2080 260 0 0 {name=l50 lab=TRIM3}
 C {lab_pin.sym} 2120 290 0 0 {name=l51 lab=TRIMB3}
 C {lab_pin.sym} 2120 260 0 0 {name=l52 lab=VDD}
-C {nmos_lvt.sym} 2520 260 0 0 {name=N14 model=nmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 2560 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2520 260 0 0 {name=N14 model=nmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 2560 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 230 0 0 {name=l53 lab=TRIMB3}
 C {lab_pin.sym} 2500 260 0 0 {name=l54 lab=TRIM3}
 C {lab_pin.sym} 2540 290 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 2540 260 0 0 {name=l56 lab=VSS}
-C {pmos_lvt.sym} 0 520 0 0 {name=N15 model=pmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 40 470 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 520 0 0 {name=N15 model=pmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 40 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 490 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} -20 520 0 0 {name=l58 lab=TRIMB3}
 C {lab_pin.sym} 20 550 0 0 {name=l59 lab=TRIMC3}
 C {lab_pin.sym} 20 520 0 0 {name=l60 lab=VDD}
-C {nmos_lvt.sym} 420 520 0 0 {name=N16 model=nmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 460 470 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 420 520 0 0 {name=N16 model=nmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 460 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 490 0 0 {name=l61 lab=TRIMC3}
 C {lab_pin.sym} 400 520 0 0 {name=l62 lab=TRIMB3}
 C {lab_pin.sym} 440 550 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 440 520 0 0 {name=l64 lab=VSS}
-C {pmos_lvt.sym} 840 520 0 0 {name=N17 model=pmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 880 470 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 840 520 0 0 {name=N17 model=pmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 880 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 490 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 820 520 0 0 {name=l66 lab=TRIM4}
 C {lab_pin.sym} 860 550 0 0 {name=l67 lab=TRIMB4}
 C {lab_pin.sym} 860 520 0 0 {name=l68 lab=VDD}
-C {nmos_lvt.sym} 1260 520 0 0 {name=N18 model=nmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 1300 470 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1260 520 0 0 {name=N18 model=nmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 1300 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 490 0 0 {name=l69 lab=TRIMB4}
 C {lab_pin.sym} 1240 520 0 0 {name=l70 lab=TRIM4}
 C {lab_pin.sym} 1280 550 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1280 520 0 0 {name=l72 lab=VSS}
-C {pmos_lvt.sym} 1680 520 0 0 {name=N19 model=pmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 1720 470 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1680 520 0 0 {name=N19 model=pmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 1720 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 490 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1660 520 0 0 {name=l74 lab=TRIMB4}
 C {lab_pin.sym} 1700 550 0 0 {name=l75 lab=TRIMC4}
 C {lab_pin.sym} 1700 520 0 0 {name=l76 lab=VDD}
-C {nmos_lvt.sym} 2100 520 0 0 {name=N20 model=nmos_lvt nfin=2 m=1}
-T {2 fins: holds the line against the varactors' charge} 2140 470 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2100 520 0 0 {name=N20 model=nmos_lvt nfin=4 m=1}
+T {4 fins: holds the line against the varactors' charge} 2140 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 490 0 0 {name=l77 lab=TRIMC4}
 C {lab_pin.sym} 2080 520 0 0 {name=l78 lab=TRIMB4}
 C {lab_pin.sym} 2120 550 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 2120 520 0 0 {name=l80 lab=VSS}
-C {pmos_lvt.sym} 2520 520 0 0 {name=N21 model=pmos_lvt nfin=4 m=1}
-T {4 fins: holds the line against the varactors' charge} 2560 470 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2520 520 0 0 {name=N21 model=pmos_lvt nfin=8 m=1}
+T {8 fins: holds the line against the varactors' charge} 2560 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 490 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 2500 520 0 0 {name=l82 lab=TRIM5}
 C {lab_pin.sym} 2540 550 0 0 {name=l83 lab=TRIMB5}
 C {lab_pin.sym} 2540 520 0 0 {name=l84 lab=VDD}
-C {nmos_lvt.sym} 0 780 0 0 {name=N22 model=nmos_lvt nfin=4 m=1}
-T {4 fins: holds the line against the varactors' charge} 40 730 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 780 0 0 {name=N22 model=nmos_lvt nfin=8 m=1}
+T {8 fins: holds the line against the varactors' charge} 40 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 750 0 0 {name=l85 lab=TRIMB5}
 C {lab_pin.sym} -20 780 0 0 {name=l86 lab=TRIM5}
 C {lab_pin.sym} 20 810 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 20 780 0 0 {name=l88 lab=VSS}
-C {pmos_lvt.sym} 420 780 0 0 {name=N23 model=pmos_lvt nfin=4 m=1}
-T {4 fins: holds the line against the varactors' charge} 460 730 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 420 780 0 0 {name=N23 model=pmos_lvt nfin=8 m=1}
+T {8 fins: holds the line against the varactors' charge} 460 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 440 750 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 400 780 0 0 {name=l90 lab=TRIMB5}
 C {lab_pin.sym} 440 810 0 0 {name=l91 lab=TRIMC5}
 C {lab_pin.sym} 440 780 0 0 {name=l92 lab=VDD}
-C {nmos_lvt.sym} 840 780 0 0 {name=N24 model=nmos_lvt nfin=4 m=1}
-T {4 fins: holds the line against the varactors' charge} 880 730 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 840 780 0 0 {name=N24 model=nmos_lvt nfin=8 m=1}
+T {8 fins: holds the line against the varactors' charge} 880 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 860 750 0 0 {name=l93 lab=TRIMC5}
 C {lab_pin.sym} 820 780 0 0 {name=l94 lab=TRIMB5}
 C {lab_pin.sym} 860 810 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 860 780 0 0 {name=l96 lab=VSS}
-C {pmos_lvt.sym} 1260 780 0 0 {name=N25 model=pmos_lvt nfin=8 m=1}
-T {8 fins: holds the line against the varactors' charge} 1300 730 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1260 780 0 0 {name=N25 model=pmos_lvt nfin=16 m=1}
+T {16 fins: holds the line against the varactors' charge} 1300 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 750 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1240 780 0 0 {name=l98 lab=TRIM6}
 C {lab_pin.sym} 1280 810 0 0 {name=l99 lab=TRIMB6}
 C {lab_pin.sym} 1280 780 0 0 {name=l100 lab=VDD}
-C {nmos_lvt.sym} 1680 780 0 0 {name=N26 model=nmos_lvt nfin=8 m=1}
-T {8 fins: holds the line against the varactors' charge} 1720 730 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1680 780 0 0 {name=N26 model=nmos_lvt nfin=16 m=1}
+T {16 fins: holds the line against the varactors' charge} 1720 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 750 0 0 {name=l101 lab=TRIMB6}
 C {lab_pin.sym} 1660 780 0 0 {name=l102 lab=TRIM6}
 C {lab_pin.sym} 1700 810 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 1700 780 0 0 {name=l104 lab=VSS}
-C {pmos_lvt.sym} 2100 780 0 0 {name=N27 model=pmos_lvt nfin=8 m=1}
-T {8 fins: holds the line against the varactors' charge} 2140 730 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2100 780 0 0 {name=N27 model=pmos_lvt nfin=16 m=1}
+T {16 fins: holds the line against the varactors' charge} 2140 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 750 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 2080 780 0 0 {name=l106 lab=TRIMB6}
 C {lab_pin.sym} 2120 810 0 0 {name=l107 lab=TRIMC6}
 C {lab_pin.sym} 2120 780 0 0 {name=l108 lab=VDD}
-C {nmos_lvt.sym} 2520 780 0 0 {name=N28 model=nmos_lvt nfin=8 m=1}
-T {8 fins: holds the line against the varactors' charge} 2560 730 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2520 780 0 0 {name=N28 model=nmos_lvt nfin=16 m=1}
+T {16 fins: holds the line against the varactors' charge} 2560 730 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 750 0 0 {name=l109 lab=TRIMC6}
 C {lab_pin.sym} 2500 780 0 0 {name=l110 lab=TRIMB6}
 C {lab_pin.sym} 2540 810 0 0 {name=l111 lab=VSS}
@@ -342,8 +342,8 @@ C {lab_pin.sym} 1700 1790 0 0 {name=l213 lab=TRIMC6}
 C {lab_pin.sym} 1660 1820 0 0 {name=l214 lab=SN2}
 C {lab_pin.sym} 1700 1850 0 0 {name=l215 lab=TRIMC6}
 C {lab_pin.sym} 1700 1820 0 0 {name=l216 lab=VSS}
-C {nmos_lvt.sym} 2100 1820 0 0 {name=N55 model=nmos_lvt nfin=1 m=1}
-T {1 fin: always on, balances the banks at code 64} 2140 1770 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2100 1820 0 0 {name=N55 model=nmos_lvt nfin=4 m=1}
+T {4 fins: always on, center the code-64 duty between ss and ff} 2140 1770 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 1790 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 2080 1820 0 0 {name=l218 lab=SN2}
 C {lab_pin.sym} 2120 1850 0 0 {name=l219 lab=VSS}
