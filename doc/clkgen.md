@@ -25,9 +25,9 @@ The CK spine (bastap_ck_spine in spice/bastap.sp, 4 fF·wscale a phase) is not p
 
 ckbuf times each edge of CK from one pad phase. The P chain, driven by CKP, sets CK's falling edge, and the N chain, driven by CKN, sets CK's rising edge. Both chains are built alike, so a threshold offset of the pad inputs shifts both edges of CK the same way.
 
-Each chain has two trimmed stages in series. The first (SP1, SN1) rises slowly through a 1.25 kΩ·rscale resistor behind a 20-fin pmos and falls fast through a 12-fin nmos. The second (SP2, SN2) falls slowly through 1.25 kΩ·rscale over a 16-fin nmos and rises fast through a 12-fin pmos. The slow edges of both stages follow the same pad edge, and the resistor, not the transistor, sets most of each slow edge, so the trim changes less between ss and ff than it would behind a transistor alone. The stage that reads a slow rise has a strong pmos and switches late in the rise, and the inverter that reads a slow fall (CPI, CNI, 8/8 fins) switches late in the fall, so a large share of each node's time constant reaches the edge while the node still settles within its half period. The fast edges of a chain come before its slow ones and arm the latch for the other chain.
+Each chain has two trimmed stages in series. The first (SP1, SN1) rises slowly through a 1.25 kΩ·rscale resistor behind a 28-fin pmos and falls fast through a 12-fin nmos. The second (SP2, SN2) falls slowly through 1.9 kΩ·rscale over a 16-fin nmos and rises fast through a 16-fin pmos. The slow edges of both stages follow the same pad edge, and the resistor, not the transistor, sets most of each slow edge, so the trim changes less between ss and ff than it would behind a transistor alone. Both slow edges are read late. The second stage's 16-fin pmos holds its output high until the first node is well up, and the inverter that reads a slow fall (CPI, CNI, a 6-fin pmos against a 12-fin nmos) switches low in the fall. A varactor fin then moves the edge by a larger share of the time constant it adds, while the node still settles within its half period. The second stage has the larger resistor, because raising it cost the clock path less memory for each picosecond of range than more varactor fins did, and the first stage's pmos is sized so that SP1 and SN1 still settle with every varactor on at ss. The fast edges of a chain come before its slow ones and arm the latch for the other chain.
 
-A latch of two nodes, YP and YN, joins the chains. YP is pulled down by the P chain (CPI) and pulled up by the N chain through an inverter (CNB), and YN the other way round, so a pull-up and a pull-down never fight. Between the edges the latch nodes hold their level on their own capacitance. The node that follows the chain through the inverter moves one stage later, so BP and BN each interpolate between the early node (10/8 fins) and the inverse of the late node (YNI, YPI, then 6/4 fins). Both CK edges then see the same mix, and the weight of the later input sets CK's duty at code 64. The output inverters (56/40 fins) drive CK and CKB, and 10-fin cross-coupled inverters pull them to cross together.
+A latch of two nodes, YP and YN, joins the chains. YP is pulled down by the P chain (CPI) and pulled up by the N chain through an inverter (CNB), and YN the other way round, so a pull-up and a pull-down never fight. Between the edges the latch nodes hold their level on their own capacitance. The node that follows the chain through the inverter moves one stage later, so BP and BN each interpolate between the early node (15/12 fins) and the inverse of the late node (YNI, YPI, then 9/6 fins). Both CK edges then see the same mix, and the weight of the later input sets CK's duty at code 64. The output inverters (56/40 fins) drive CK and CKB, and 10-fin cross-coupled inverters pull them to cross together.
 
 The former buffer had one skewed stage a pad edge in each phase and a 3 kΩ resistor. Its skewed nodes reached only 79 % of VDD at ss, and an edge moved the next ones by up to 1.08 ps. The failure notes One trimmed chain from CKP was slow and spread over corners, The ckbuf latch's lag set CK's duty, A ratioed latch gave the clock path memory and CK did not settle at ss with doubled wires record the steps to this design.
 
@@ -35,20 +35,20 @@ The former buffer had one skewed stage a pad edge in each phase and a 3 kΩ resi
 
 dcc_trim hangs nmos varactors on the four trimmed nodes. A varactor's gate is the node and its source and drain are a static code line. While the line is low, the channel forms once the node passes the threshold, and the varactor adds its gate capacitance to the node. While the line is high it adds only its overlap. The code lines are TRIMB (the inverted bits) for SP1 and SP2 and TRIMC (the bits) for SN1 and SN2, so a higher code slows the P chain and speeds up the N chain. CK's high phase, and so that of CKD, grows with the code, and the UI mismatch (high time minus low time) rises with it.
 
-Every bit is made of whole fins, so the weights stay binary at every corner and wire scale, and the code lines carry no switch node that a wire could load. Bits 1 to 6 split their fins equally between the two nodes of a chain. A fin on the first node moves the edge about a third as much as a fin on the second, so bit 0 is two fins on the first node alone (failure note Varactor bit 0 weighed a quarter of bit 1).
+Every bit is made of whole fins, so the weights stay binary at every corner and wire scale, and the code lines carry no switch node that a wire could load. Bits 1 to 6 split their fins equally between the two nodes of a chain. A fin on the first node moves the edge about a third as much as a fin on the second at ss and a fifth as much at ff, so bit 0 is two fins on the first node alone (failure note Varactor bit 0 weighed a quarter of bit 1).
 
 | Bit | SP1, SN1 (fins) | SP2, SN2 (fins) | Line drivers (fins) |
 |---|---|---|---|
-| 0 | 2 | 0 | 1 |
-| 1 | 1 | 1 | 1 |
-| 2 | 2 | 2 | 1 |
-| 3 | 4 | 4 | 2 |
-| 4 | 8 | 8 | 2 |
-| 5 | 16 | 16 | 4 |
-| 6 | 32 | 32 | 8 |
-| Always on (SN2, gate line at VSS) | | 1 | |
+| 0 | 2 | 0 | 2 |
+| 1 | 1 | 1 | 2 |
+| 2 | 2 | 2 | 2 |
+| 3 | 4 | 4 | 4 |
+| 4 | 8 | 8 | 4 |
+| 5 | 16 | 16 | 8 |
+| 6 | 32 | 32 | 16 |
+| Always on (SN2, gate line at VSS) | | 4 | |
 
-Each bit has an inverter for TRIMB and a second one for TRIMC. The varactors' channel charge kicks the lines in every period (by 50 to 75 mV at ss in scratch runs of the clock_path decks, not kept), the same in each period, so the upper bits get 2 to 8 fins of driver to hold them. The always-on fin on SN2 balances the two chains at code 64.
+Each bit has an inverter for TRIMB and a second one for TRIMC. The varactors' channel charge kicks the lines in every period (by 50 to 75 mV at ss in scratch runs of the clock_path decks, not kept), the same in each period, so every bit gets 2 to 16 fins of driver to hold them. A kick that a displaced edge changes also moves the next edge, and with half these drivers (1 to 8 fins) the largest edge move at ss with doubled wires was 0.193 ps instead of 0.189 ps (scratch runs with the former interpolator, failure note Higher second-stage resistors gave the clock path memory). The four always-on fins on SN2 set the UI mismatch at code 64 midway between ss and ff, whose mismatch differs by about 1.1 ps.
 
 The lane holds the code at 64. The duty loop of the logic moves it.
 
