@@ -210,7 +210,7 @@ Bits 1 to 6 are binary within 5 % at every corner. Bit 0 is 0.41 of bit 1 at tt,
 - The latch nodes YP and YN hold their level on their own capacitance for about 30 ps between the edges. A stopped pad clock leaves them floating.
 - Start-up was simulated from a powered-down state only. The divider was not started from forced internal states.
 - The loads of the serializer and the logic are estimates, not the cells themselves, and the clkgen bench's 12 fF on CK and CKB overstates ck_delay's first stage.
-- With the widened trim the duty bench was run with seed 1 and the nominal cases at ss and ff (`DUTY_SEEDS=1 DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/w_duty_CORNER`, revision ba51962). The nominal device locked at code 70 at ss and 69 at ff with a trimmed UI mismatch of −0.08 and −0.07 ps at the pad, and seed 1 at code 67 and 68 with −1.35 and −0.72 ps. With the pad clock's high time 4 ps longer the lock was at code 25 at ss (8.05 ps untrimmed, 0.18 ps trimmed) and 34 at ff, and with it 4 ps shorter at code 116 at ss and 105 at ff, so no case reached a rail. The bench then stopped before the PRBS run of the ±4 ps cases at ff and of the −4 ps case at ss, so those cases have no trimmed figure (failure note The duty bench stopped on the CKD phase spread of a wide trim). The crossing bench and the lane were not run with these cells.
+- With the widened trim the duty bench was run with seed 1 and the nominal cases at ss and ff (`DUTY_SEEDS=1 DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/w_duty_CORNER`, revision 0a4dc93, whose cells are those of ba51962). The nominal device locked at code 70 at ss and 69 at ff with a trimmed UI mismatch of −0.08 and −0.07 ps at the pad, and seed 1 at code 67 and 68 with −1.35 and −0.72 ps. With the pad clock's high time 4 ps longer the lock was at code 25 at ss (8.05 ps untrimmed, 0.18 ps trimmed) and 34 at ff, and with it 4 ps shorter at code 116 at ss and 105 at ff, so no case reached a rail. The bench then stopped before the PRBS run of the ±4 ps cases at ff and of the −4 ps case at ss, so those cases have no trimmed figure (failure note The duty bench stopped on the CKD phase spread of a wide trim). The crossing bench and the lane were not run with these cells.
 
 ## Running the benches
 

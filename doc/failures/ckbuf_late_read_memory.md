@@ -6,13 +6,13 @@ Reading the slow edges later widened the trim at ss from ±8.0 to ±9.8 ps (CPI 
 
 | ckbuf change from the former cell | Range at ss (ps) | edge_move_later_ps_max (ps) | swing_share_pct_min (%) |
 |---|---|---|---|
-| CPI, CNI 4p/12n | +10.54 / −10.43 | 0.214 | 95.9 at SN1 |
-| CPI, CNI 6p/12n, N3 and N9 16 fins | +10.51 / −10.60 | 0.174 | 95.6 at SN1 |
-| as above, R2 and R4 1.45 kΩ | +11.03 / −11.16 | 0.181 | 95.6 at SN1 |
+| CPI, CNI 4p/12n | +10.43 / −10.54 | 0.214 | 95.9 at BP |
+| CPI, CNI 6p/12n, N3 and N9 16 fins | +10.51 / −10.60 | 0.174 | 95.6 at SN1 and SP1 |
+| as above, R2 and R4 1.45 kΩ | +11.03 / −11.16 | 0.181 | 95.6 at SN1 and SP1 |
 | as above, N1 and N7 28 fins, R2 and R4 1.9 kΩ | +11.78 / −11.93 | 0.193 | 95.9 at BP |
-| as above, interpolator 1.5 times larger | +12.01 / −12.18 | 0.168 | 97.1 at BP |
+| as above, line drivers doubled and interpolator 1.5 times larger | +12.01 / −12.18 | 0.168 | 97.1 at SN1 and SP1 |
 
-Edge move and swing are from the clock path bench at ss with wscale 2.
+Edge move and swing are from the clock path bench at ss with wscale 2. With the line drivers doubled alone, the fourth row's edge move was 0.189 ps.
 
 ## Cause
 

@@ -7,13 +7,13 @@ The trim had to grow from about ±8 ps to at least ±11 ps about code 64 at ss. 
 | Fins a side, first node / second node (bits 1 to 6) | Range at ss (ps) | edge_move_later_ps_max, ss, wscale 2 (ps) | swing_share_pct_min, ss, wscale 2 |
 |---|---|---|---|
 | 63 / 63 (the former trim) | +8.09 / −8.04 | 0.157 | 96.2 |
-| 0 / 126, every fin on the second node | +9.46 / −9.40 | 0.253 | 96.0 |
+| 0 / 126, every fin on the second node | +9.46 / −9.40 | 0.253 | 96.0 at SN2 |
 | 63 / 126 | +12.99 / −13.01 | 0.270 | 96.2 |
 | 126 / 63 | +10.98 / −10.88 | 0.195 | 87.9 at SN1 and SP1 |
 
 ## Cause
 
-Each varactor fin loads its node whether or not it trims it. Fins on the first node (SP1, SN1) slow its rise, and at code 0 or 127 that node no longer reaches the top of its swing in a half period. Fins on the second node (SP2, SN2) slow its fall, which starts late in the half period, so the node is not settled at the next fast edge and a displaced edge moves the one after it. A second-node fin weighs less than the three first-node fins the former design assumed when the node is heavily loaded, so moving every fin to the second node gained only 1.4 ps.
+Each varactor fin loads its node whether or not it trims it. Fins on the first node (SP1, SN1) slow its rise, and at code 0 or 127 that node no longer reaches the top of its swing in a half period. Fins on the second node (SP2, SN2) slow its fall, which starts late in the half period, so the node is not settled at the next fast edge and a displaced edge moves the one after it. Once the second node is heavily loaded, a fin there weighs less than three first-node fins, so moving every fin to the second node gained only 1.4 ps.
 
 ## Fix
 

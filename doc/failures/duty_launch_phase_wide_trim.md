@@ -14,4 +14,4 @@ None in the clock cells, since a trim that moves the duty by ±12 ps must move t
 
 ## Runs
 
-`DUTY_SEEDS=1 DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/w_duty_ss`, revision ba51962 (transistors). The CKD phases were read from the case's decision waveforms (decide_CODE_SWAP.dat) with a scratch script, not kept.
+`DUTY_SEEDS=1 DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/w_duty_ss`, revision 0a4dc93, whose cells are those of ba51962 (transistors). The same stop came at ff, after both ±4 ps cases had locked. The CKD phases were read from the case's decision waveforms (decide_CODE_SWAP.dat) with a scratch script, not kept.
