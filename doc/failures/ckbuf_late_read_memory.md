@@ -20,7 +20,7 @@ A 4-fin pmos in CPI raised CPI slowly, and CPI's rise is the edge that pulls YP 
 
 ## Fix
 
-The interpolator is 1.5 times larger (15p/12n and 9p/6n fins), which keeps the 3:2 weight of its inputs and the duty at code 64. Four always-on fins on SN2 that center the code-64 duty then raised the edge move from 0.168 to 0.178 ps.
+The interpolator is 1.5 times larger (15p/12n and 9p/6n fins), which keeps the ratio of its two inputs and so the duty at code 64. Four always-on fins on SN2 that center the code-64 duty then raised the edge move from 0.168 to 0.178 ps.
 
 ## Runs
 
