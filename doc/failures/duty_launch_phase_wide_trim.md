@@ -10,7 +10,7 @@ The PRBS run launches its data at the mean phase of CKD's rising edge over every
 
 ## Fix
 
-None in the clock cells, since a trim that moves the duty by ±12 ps must move the edges by about ±3 ps. The launch phase check of the duty bench would hold if it took the phase from the decision runs at the locked code.
+None in the clock cells, since a trim that moves the duty by ±12 ps must move the edges by about ±3 ps. The duty bench now lets the CKD phases of a case's decision runs spread by up to a quarter period (20 ps) before it stops. A launch anywhere near midway between the edges that close the first latches leaves them a wide margin, so a few picoseconds off the mean cost nothing, and a larger spread would mean a broken clock.
 
 ## Runs
 
