@@ -206,3 +206,18 @@ def test_missing_or_doubled_markers_fail(project, capsys, page, old, new, messag
     print(f"tables: {page} with {message} is refused")
     replace_in(project / page, old, new)
     refused(project, capsys, message)
+
+
+def test_duty_and_clock_path_rows_land_in_their_cells(project):
+    print("tables: the 3-sigma, 55/45 and clock path rows carry their corners' figures")
+    assert generate(project) == 0
+    readme, datasheet, _ = pages(project)
+    for text in (readme, datasheet):
+        assert "(project row, at most 3 ps) | 1.94 ps | 2.82 ps | 1.37 ps |" in text
+        assert "nominal device (project rows, at most 3 ps) | 0.03 / 0.06 ps | 0.18 / 0.10 ps | 0.26 / 0.09 ps |" in text
+        assert "shorter (project rows, 0) | 0 / 0 | 0 / 0 | 0 / 1 |" in text
+        assert "and the applied code | 65 / 65, applied 65 | 70 / 71, applied 71 | 69 / 69, applied 69 |" in text
+        assert "(project row, at most 0.2 ps) | 0.017 ps | 0.099 ps | 0.002 ps |" in text
+        assert "(project row, at most 0.2 ps at ss) |  | 0.178 ps |  |" in text
+        assert "(project rows, 0.8 to 1.2) | 1.013 / 1.014 | 1.082 / 1.086 | 1.000 / 1.001 |" in text
+        assert "at least 95 % at ss) | 98.0 % | 97.5 % | 97.8 % |" in text
