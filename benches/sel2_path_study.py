@@ -54,6 +54,26 @@ def devices(lines):
     return result
 
 
+def scaled(fins, scale):
+    """Fins of a branch device scaled by scale, to the nearest whole fin."""
+    result = int(round(fins * scale))
+    if result < 1:
+        raise StudyError(f"scale {scale} leaves a {fins}-fin device without a fin")
+    return result
+
+
+def clock_fins(lines):
+    """Fins of gate on CK, and on CKB, in a sel2 body."""
+    fins = {"CK": 0, "CKB": 0}
+    for line in lines:
+        found = re.match(r"^N\d+\s+\S+\s+(\S+)\s.*nfin=(\d+)\s+m=(\d+)", line)
+        if found and found.group(1).upper() in fins:
+            fins[found.group(1).upper()] += int(found.group(2)) * int(found.group(3))
+    if not all(fins.values()):
+        raise StudyError("sel2 has no gate on CK or on CKB")
+    return fins
+
+
 def variant(lines, scale, offsets):
     """sel2 copy with its branch devices scaled and a threshold offset on chosen devices."""
     body = []
@@ -64,8 +84,8 @@ def variant(lines, scale, offsets):
             line = ".ends sel2_study"
         name = line.split()[0] if line.strip() else ""
         if BRANCH.match(line):
-            line = re.sub(r"nfin=(\d+)", lambda m: f"nfin={int(m.group(1)) * scale}", line)
-            line = re.sub(r"([ap][sd]ej=\{)(\d+)", lambda m: f"{m.group(1)}{int(m.group(2)) * scale}", line)
+            line = re.sub(r"nfin=(\d+)", lambda m: f"nfin={scaled(int(m.group(1)), scale)}", line)
+            line = re.sub(r"([ap][sd]ej=\{)(\d+)", lambda m: f"{m.group(1)}{scaled(int(m.group(2)), scale)}", line)
         if name in offsets:
             line += f" delvtrand={offsets[name]:.6e}"
         body.append(line)
@@ -146,7 +166,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--scales", type=int, nargs="*", default=[1, 2, 4])
+    parser.add_argument("--scales", type=float, nargs="*", default=[1, 2, 4])
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:
         raise StudyError("give --header and --netlist, or run under signoff")
@@ -169,17 +189,18 @@ def main(argv=None):
             rows = []
             for name, fins in devices(lines):
                 if BRANCH.match(name + " "):
-                    fins *= scale
+                    fins = scaled(fins, scale)
                 sigma = sigma_fin / math.sqrt(fins)
                 shifted, _ = mismatch(folder, header, netlist, lines, vdd, scale, {name: sigma})
                 rows.append((name, fins, sigma, shifted - nominal))
                 squares += (shifted - nominal) ** 2
             for name, fins, sigma, change in rows:
-                print(f"study: scale {scale}: {name} {fins} fins, {sigma * 1e3:.1f} mV: "
+                print(f"study: scale {scale:g}: {name} {fins} fins, {sigma * 1e3:.1f} mV: "
                       f"{change * 1e12:+.3f} ps", flush=True)
-            print(f"study: scale {scale}: CK-to-output delay {after['rising'] * 1e12:.2f} ps, "
+            gates = clock_fins(variant(lines, scale, {}).splitlines())
+            print(f"study: scale {scale:g}: CK-to-output delay {after['rising'] * 1e12:.2f} ps, "
                   f"nominal mismatch {nominal * 1e12:+.3f} ps, sigma {math.sqrt(squares) * 1e12:.3f} ps, "
-                  f"clock gate fins {16 * scale} a clock phase", flush=True)
+                  f"clock gate fins {gates['CK']} on CK and {gates['CKB']} on CKB", flush=True)
     return 0
 
 

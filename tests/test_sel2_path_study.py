@@ -78,3 +78,28 @@ def test_devices_and_missing_cell():
         study.read_sel2(".subckt other A\n.ends\n")
     with pytest.raises(study.StudyError):
         study.devices(["* nothing"])
+
+
+def test_variant_scales_by_half_steps_to_whole_fins():
+    text = study.variant([".subckt sel2 A B AB BB CK CKB Y YB VDD VSS",
+                          "N1 IA A VDD VDD pmos_lvt l=20n nfin=6 m=1 asej={6 * 27n * (54n-20n)}",
+                          "N3 M CK IA VSS nmos_lvt l=20n nfin=8 m=1 asej={8 * 27n * (54n-20n)}",
+                          "N9 Y M VDD VDD pmos_lvt l=20n nfin=8 m=1", ".ends"], 1.5, {})
+    assert "N1 IA A VDD VDD pmos_lvt l=20n nfin=9 m=1 asej={9 * 27n * (54n-20n)}" in text
+    assert "N3 M CK IA VSS nmos_lvt l=20n nfin=12 m=1 asej={12 * 27n * (54n-20n)}" in text
+    assert "N9 Y M VDD VDD pmos_lvt l=20n nfin=8 m=1" in text
+    with pytest.raises(study.StudyError):
+        study.scaled(1, 0.25)
+
+
+def test_clock_fins_counts_each_phase_apart():
+    lines = [".subckt sel2 A B AB BB CK CKB Y YB VDD VSS",
+             "N3 M CK IA VSS nmos_lvt l=20n nfin=8 m=1",
+             "N4 IA CKB M VDD pmos_lvt l=20n nfin=6 m=2",
+             "N7 M CKB IB VSS nmos_lvt l=20n nfin=5 m=1",
+             "N9 Y M VDD VDD pmos_lvt l=20n nfin=8 m=1", ".ends"]
+    assert study.clock_fins(lines) == {"CK": 8, "CKB": 17}
+    swapped = [line.replace(" CK ", " XX ").replace(" CKB ", " CK ").replace(" XX ", " CKB ") for line in lines]
+    assert study.clock_fins(swapped) == {"CK": 17, "CKB": 8}
+    with pytest.raises(study.StudyError):
+        study.clock_fins(lines[:1] + lines[2:])
