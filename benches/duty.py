@@ -37,6 +37,9 @@ SOURCE_NODES = ["vdd", "ckp_src", "ckn_src", "swap", "e_src", "o_src", "wck_src"
 # periods, by which CKD's high-minus-low time has settled, and WCK then fires the votes.
 SAMPLE_AT = float(os.environ.get("DUTY_SAMPLE_PERIODS", "8")) * CK_PERIOD + 30e-12
 
+# CKD edges from this time on give the phase at which the PRBS run launches E and O
+SETTLED_FROM = 4 * CK_PERIOD
+
 # Vote spacing and WCK high time. The votes are 3 CK periods apart instead of the chip's 16,
 # which would make a run of two votes 2.6 ns long instead of 1.07 ns. A decision takes 105 to
 # 123 ps at ss. A vote not resolved 10 ps before WCK falls, or a StrongARM not reset at the
@@ -330,6 +333,7 @@ class Seed:
         self.runs = 0
         self.retries = 0
         self.slow_runs = 0
+        self.capture_phases = []
         self.spent = {}
         folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(folder)
@@ -472,6 +476,8 @@ class Seed:
             raise BenchError(f"{self.name}: a vote at code {code}, SWAP {swap} did not resolve at the chip's WCK spacing")
         if how != "from zero":
             self.solutions[swap] = dm.parse_initial_solution((self.folder / (name + ".log")).read_text())
+        rises = measure.crossing_times(t, waves["v(xdly.ckd)"], self.corner["vdd"] / 2, "rising")
+        self.capture_phases.append(dm.clock_phase(rises[rises > SETTLED_FROM], CK_PERIOD))
         if timing == CHIP_VOTES:
             print(f"duty: {self.name}: code {code}, SWAP {swap} voted at the chip's WCK spacing", flush=True)
         a, _ = self.rc
@@ -676,9 +682,14 @@ def tap_sources(vdd, setting=None):
     return lines
 
 
-def prbs_deck(corner, cells_file, top, codes, data_name):
-    """PRBS7 through the real selectors and the driver with pre and post on, one code a segment."""
+def prbs_deck(corner, cells_file, top, codes, data_name, capture_phase):
+    """PRBS7 through the real selectors and the driver with pre and post on, one code a segment.
+
+    E and O change half a period after the CKD rise that closes the first latches, as the
+    serializer's rank 3 outputs do, whatever the delay from the pad clock to CKD.
+    """
     vdd = corner["vdd"]
+    launch = (capture_phase + CK_PERIOD / 2) % CK_PERIOD
     segment = (SETTLE_BITS + 2 * PATTERN_BITS) * UI
     start = FILL_PERIODS * CK_PERIOD + 20e-12
     lines = deck_head(corner, cells_file, "duty PRBS7 UI widths")
@@ -700,14 +711,14 @@ def prbs_deck(corner, cells_file, top, codes, data_name):
         lines.append(f"Vtrim{bit} trim{bit} 0 PWL({' '.join(points)})")
     lines.append("Vswap swap 0 0")
 
-    # even bits on E and odd bits on O, launched together on each pad clock rise
+    # even bits on E and odd bits on O, launched together midway between capture edges
     bits = pattern_bits(2 * FILL_PERIODS + len(codes) * (SETTLE_BITS + 2 * PATTERN_BITS))
     lines.append("* PRBS7 on E and O through the serializer's output impedance")
     for name, offset in (("e", 0), ("o", 1)):
         stream = bits[offset::2]
         points = [f"0 {vdd * stream[0]}"]
         for k in range(1, len(stream)):
-            at = 20e-12 + k * CK_PERIOD
+            at = launch + k * CK_PERIOD
             points.append(f"{at - EDGE / 2:.6g} {vdd * stream[k - 1]}")
             points.append(f"{at + EDGE / 2:.6g} {vdd * stream[k]}")
         lines.append(f"V{name} {name}_src 0 PWL({' '.join(points)})")
@@ -732,7 +743,10 @@ def prbs_deck(corner, cells_file, top, codes, data_name):
 
 def prbs_mismatch(seed, codes):
     """Signed UI mismatch (even minus odd, ps) of each code's segment."""
-    deck, start, segment = prbs_deck(seed.corner, seed.cells_file, seed.top, codes, "prbs.dat")
+    if not seed.capture_phases:
+        raise BenchError(f"{seed.name}: no decision run gave the CKD phase for the PRBS launch")
+    capture = dm.clock_phase(np.array(seed.capture_phases), CK_PERIOD, spread_limit=2e-12)
+    deck, start, segment = prbs_deck(seed.corner, seed.cells_file, seed.top, codes, "prbs.dat", capture)
     seed._run("prbs.sp", deck)
     t, waves = measure.read_wrdata(seed.folder / "prbs.dat", ["v(txp)", "v(txn)", "v(xdly.ckd)"])
     vdd = seed.corner["vdd"]

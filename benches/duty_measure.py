@@ -211,6 +211,23 @@ def grid_start(crossings, ui, reference):
     return reference + phase
 
 
+def clock_phase(edges, period, spread_limit=None):
+    """Phase within one period of a set of edge times, their circular mean.
+
+    Fails on fewer than two edges, and when spread_limit is given and an edge lies further
+    than that from the mean phase.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise DutyError("at least two finite edge times are needed for a clock phase")
+    angles = 2 * np.pi * (edges % period) / period
+    phase = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) / (2 * np.pi) * period
+    offsets = (edges - phase + period / 2) % period - period / 2
+    if spread_limit is not None and np.max(np.abs(offsets)) > spread_limit:
+        raise DutyError(f"the edges lie up to {np.max(np.abs(offsets)) * 1e12:.2f} ps from their mean phase")
+    return float(phase)
+
+
 def three_sigma(values):
     """Mean, sample standard deviation and |mean| + 3 sigma of the signed figures of the seeds.
 

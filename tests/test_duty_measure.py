@@ -405,3 +405,33 @@ def test_majority_fails_on_garbled_votes():
         print(f"majority: {votes!r}")
         with pytest.raises(dm.DutyError):
             dm.majority(votes)
+
+
+# clock phase of the CKD edges
+
+def test_clock_phase_known_answer():
+    period = 80e-12
+    edges = np.array([23e-12 + k * period for k in range(6)])
+    assert dm.clock_phase(edges, period) == pytest.approx(23e-12, abs=1e-15)
+
+
+def test_clock_phase_across_the_period_boundary():
+    period = 80e-12
+    edges = np.array([79e-12, 161e-12, 239e-12, 321e-12])
+    phase = dm.clock_phase(edges, period)
+    assert min(phase, period - phase) == pytest.approx(0.0, abs=1e-14)
+
+
+def test_clock_phase_refuses_a_spread_beyond_the_limit():
+    period = 80e-12
+    edges = np.array([10e-12, 90e-12, 175e-12])
+    with pytest.raises(dm.DutyError):
+        dm.clock_phase(edges, period, spread_limit=2e-12)
+    assert dm.clock_phase(edges, period, spread_limit=5e-12) == pytest.approx(11.67e-12, abs=0.05e-12)
+
+
+def test_clock_phase_refuses_missing_or_garbled_edges():
+    with pytest.raises(dm.DutyError):
+        dm.clock_phase(np.array([5e-12]), 80e-12)
+    with pytest.raises(dm.DutyError):
+        dm.clock_phase(np.array([5e-12, np.nan, 165e-12]), 80e-12)
