@@ -733,7 +733,7 @@ def prbs_deck(corner, cells_file, top, codes, data_name, capture_phase):
               f"clead_p txp 0 {{{LEAD}}}", f"clead_n txn 0 {{{LEAD}}}",
               f"Vline vline 0 {vdd}", "Rline_p txp vline 50", "Rline_n txn vline 50", ""]
 
-    stop = start + len(codes) * segment + 10e-12
+    stop = start + len(codes) * segment + UI / 2 + 10e-12
     saved = ["v(txp)", "v(txn)", "v(xdly.ckd)"]
     lines += [OPTIONS, f".tran 1p {stop:.5g} 0 {PRBS_STEP}", ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -772,7 +772,9 @@ def prbs_mismatch(seed, codes):
     for index in range(len(codes)):
         begin = start + index * segment
         first_index = int(math.ceil((begin + 2 * CK_PERIOD - first) / UI))
-        inside = (crossings > begin + 2 * CK_PERIOD - UI / 2) & (crossings < begin + segment)
+        # Keep half a UI past the segment's end, because the window's last boundary can fall in
+        # the segment's last UI and its crossing a few picoseconds after the end
+        inside = (crossings > begin + 2 * CK_PERIOD - UI / 2) & (crossings < begin + segment + UI / 2)
         mismatch.append(1e12 * dm.paired_mismatch(crossings[inside], UI, first, PATTERN_BITS, first_index))
         distortion.append(1e12 * dm.pulse_width_distortion(crossings[inside], rising[inside], UI, first,
                                                           PATTERN_BITS, first_index))
