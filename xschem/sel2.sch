@@ -63,14 +63,14 @@ C {lab_pin.sym} 1220 170 0 0 {name=l29 lab=IB}
 C {lab_pin.sym} 1180 200 0 0 {name=l30 lab=CK}
 C {lab_pin.sym} 1220 230 0 0 {name=l31 lab=M}
 C {lab_pin.sym} 1220 200 0 0 {name=l32 lab=VDD}
-C {pmos_lvt.sym} 0 400 0 0 {name=N9 model=pmos_lvt nfin=8 m=1}
-T {8 fins: 4 fF tap load, 15 ps edge at ss} 40 350 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 0 400 0 0 {name=N9 model=pmos_lvt nfin=16 m=1}
+T {16 fins: less replica skew between the two locks, no rail at ss} 40 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=M}
 C {lab_pin.sym} 20 430 0 0 {name=l35 lab=Y}
 C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VDD}
-C {nmos_lvt.sym} 400 400 0 0 {name=N10 model=nmos_lvt nfin=8 m=1}
-T {8 fins: 4 fF tap load, 15 ps edge at ss} 440 350 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 400 400 0 0 {name=N10 model=nmos_lvt nfin=16 m=1}
+T {16 fins: less replica skew between the two locks, no rail at ss} 440 350 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=Y}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=M}
 C {lab_pin.sym} 420 430 0 0 {name=l39 lab=VSS}
@@ -123,14 +123,14 @@ C {lab_pin.sym} 420 770 0 0 {name=l69 lab=IBB}
 C {lab_pin.sym} 380 800 0 0 {name=l70 lab=CK}
 C {lab_pin.sym} 420 830 0 0 {name=l71 lab=MB}
 C {lab_pin.sym} 420 800 0 0 {name=l72 lab=VDD}
-C {pmos_lvt.sym} 800 800 0 0 {name=N19 model=pmos_lvt nfin=8 m=1}
-T {8 fins: 4 fF tap load, 15 ps edge at ss} 840 750 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 800 800 0 0 {name=N19 model=pmos_lvt nfin=16 m=1}
+T {16 fins: less replica skew between the two locks, no rail at ss} 840 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 770 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 780 800 0 0 {name=l74 lab=MB}
 C {lab_pin.sym} 820 830 0 0 {name=l75 lab=YB}
 C {lab_pin.sym} 820 800 0 0 {name=l76 lab=VDD}
-C {nmos_lvt.sym} 1200 800 0 0 {name=N20 model=nmos_lvt nfin=8 m=1}
-T {8 fins: 4 fF tap load, 15 ps edge at ss} 1240 750 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 1200 800 0 0 {name=N20 model=nmos_lvt nfin=16 m=1}
+T {16 fins: less replica skew between the two locks, no rail at ss} 1240 750 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 770 0 0 {name=l77 lab=YB}
 C {lab_pin.sym} 1180 800 0 0 {name=l78 lab=MB}
 C {lab_pin.sym} 1220 830 0 0 {name=l79 lab=VSS}
