@@ -734,7 +734,7 @@ def prbs_deck(corner, cells_file, top, codes, data_name, capture_phase):
               f"Vline vline 0 {vdd}", "Rline_p txp vline 50", "Rline_n txn vline 50", ""]
 
     stop = start + len(codes) * segment + UI / 2 + 10e-12
-    saved = ["v(txp)", "v(txn)", "v(xdly.ckd)"]
+    saved = ["v(txp)", "v(txn)", "v(xdly.ckd)", "v(main)", "v(mainb)"]
     lines += [OPTIONS, f".tran 1p {stop:.5g} 0 {PRBS_STEP}", ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {data_name} " + " ".join(saved), ".endc", ".end"]
@@ -748,7 +748,7 @@ def prbs_mismatch(seed, codes):
     capture = dm.clock_phase(np.array(seed.capture_phases), CK_PERIOD, spread_limit=2e-12)
     deck, start, segment = prbs_deck(seed.corner, seed.cells_file, seed.top, codes, "prbs.dat", capture)
     seed._run("prbs.sp", deck)
-    t, waves = measure.read_wrdata(seed.folder / "prbs.dat", ["v(txp)", "v(txn)", "v(xdly.ckd)"])
+    t, waves = measure.read_wrdata(seed.folder / "prbs.dat", ["v(txp)", "v(txn)", "v(xdly.ckd)", "v(main)", "v(mainb)"])
     vdd = seed.corner["vdd"]
     pad = waves["v(txp)"] - waves["v(txn)"]
     rises = measure.crossing_times(t, pad, 0.0, "rising")
@@ -757,16 +757,20 @@ def prbs_mismatch(seed, codes):
     rising = np.concatenate([np.ones(rises.size, bool), np.zeros(drops.size, bool)])
     order = np.argsort(crossings)
     crossings, rising = crossings[order], rising[order]
-    falls = measure.crossing_times(t, waves["v(xdly.ckd)"], vdd / 2, "falling")
-    falls = falls[falls > start]
-    if falls.size == 0:
-        raise BenchError(f"{seed.name}: CKD never falls in the PRBS run")
+    rises = measure.crossing_times(t, waves["v(xdly.ckd)"], vdd / 2, "rising")
+    rises = rises[rises > start]
+    if rises.size == 0:
+        raise BenchError(f"{seed.name}: CKD never rises in the PRBS run")
 
-    # One UI grid for every segment, so that even and odd stay the same UIs across codes.
-    # A pad crossing trails the CKD edge that makes it by less than a period, so each
-    # segment is measured over two pattern periods from two CK periods after its code is set.
+    # One UI grid for every segment, so that even and odd stay the same UIs across codes. The
+    # main tap line places the grid's parity: its UIs that start after a CKD rise are the even
+    # ones. Each segment is measured over two pattern periods from two CK periods after its
+    # code is set.
+    tap = waves["v(main)"] - waves["v(mainb)"]
+    tap_crossings = np.sort(np.concatenate([measure.crossing_times(t, tap, 0.0, "rising"),
+                                            measure.crossing_times(t, tap, 0.0, "falling")]))
     used = crossings[crossings > start + 2 * CK_PERIOD]
-    first = dm.grid_start(used, UI, falls[0])
+    first = dm.pad_grid_start(tap_crossings[tap_crossings > start + CK_PERIOD], used, UI, rises[0], PATTERN_BITS)
     mismatch = []
     distortion = []
     for index in range(len(codes)):

@@ -228,6 +228,45 @@ def clock_phase(edges, period, spread_limit=None):
     return float(phase)
 
 
+def pad_grid_start(tap_crossings, pad_crossings, ui, reference, period):
+    """First boundary of the pad's UI grid that starts the same UI as the tap line's first
+    boundary at or after reference. With reference at a CKD rise, that UI is one that the
+    selector passes while CKD is high, so the even UIs of the grid are the high-phase UIs.
+
+    The pad's crossings trail the tap line's by the driver's delay, which can lie near a whole
+    UI, so the pad grid's phase alone cannot tell even from odd. The tap line's crossings follow
+    the CKD edge by the selector's delay alone, well under a UI. The transitions of both carry
+    the same pattern, whose shift from the tap line to the pad is found by matching the
+    boundaries that carry a transition; causality then fixes the driver's delay to under one
+    pattern period.
+    """
+    first_tap = grid_start(tap_crossings, ui, reference)
+    tap_index, _ = _grid_offsets(tap_crossings, ui, first_tap)
+    pad_phase = grid_start(pad_crossings, ui, first_tap) - first_tap
+    pad_index, _ = _grid_offsets(pad_crossings, ui, first_tap + pad_phase)
+    if tap_index.max() - tap_index.min() < 2 * period or pad_index.max() - pad_index.min() < 2 * period:
+        raise DutyError("the tap line and the pad must each cross over at least two pattern periods")
+
+    # Count the boundaries that carry a transition in one record and not in the other, over
+    # the UIs that both records cover, for each shift
+    scores = []
+    for shift in range(period):
+        moved = pad_index - shift
+        low = max(int(tap_index.min()), int(moved.min()))
+        high = min(int(tap_index.max()), int(moved.max()))
+        if high - low < 2 * period:
+            raise DutyError("the tap line's and the pad's crossings overlap by under two pattern periods")
+        tap_set = {int(index) for index in tap_index if low <= index <= high}
+        pad_set = {int(index) for index in moved if low <= index <= high}
+        scores.append((len(tap_set ^ pad_set), shift))
+    scores.sort()
+    best_misses, shift = scores[0]
+    if best_misses > 2 or scores[1][0] < 4 * max(best_misses, 1):
+        raise DutyError(f"the pad's transitions match no single shift of the tap line's "
+                        f"(best {best_misses} boundaries apart, next {scores[1][0]})")
+    return first_tap + pad_phase + shift * ui
+
+
 def three_sigma(values):
     """Mean, sample standard deviation and |mean| + 3 sigma of the signed figures of the seeds.
 

@@ -435,3 +435,52 @@ def test_clock_phase_refuses_missing_or_garbled_edges():
         dm.clock_phase(np.array([5e-12]), 80e-12)
     with pytest.raises(dm.DutyError):
         dm.clock_phase(np.array([5e-12, np.nan, 165e-12]), 80e-12)
+
+
+# pad grid placed from the main tap line
+
+def tap_and_pad(delay, mismatch=3e-12, rise=7e-12, selector=14e-12, periods=5):
+    # high-phase UIs start at the CKD rises, each mismatch/2 longer than a half period
+    run = prbs7_bits(29 + 23)[29:]
+    bits = [run[k % 23] for k in range(23 * periods)]
+    starts = [rise + selector]
+    for k in range(1, len(bits) + 1):
+        starts.append(starts[-1] + (UI + mismatch / 2 if (k - 1) % 2 == 0 else UI - mismatch / 2))
+    tap = np.array([starts[k] for k in range(1, len(bits)) if bits[k] != bits[k - 1]])
+    return tap, tap + delay
+
+
+@pytest.mark.parametrize("delay", [22e-12, 38e-12, 41.5e-12, 55e-12, 79e-12, 121e-12])
+def test_pad_grid_start_keeps_the_high_phase_even(delay):
+    tap, pad = tap_and_pad(delay)
+    first = dm.pad_grid_start(tap, pad, UI, 7e-12, 23)
+    index = int(round((first - (7e-12 + 14e-12 + delay)) / UI))
+    assert index % 2 == 0
+    assert abs(first - (7e-12 + 14e-12 + delay + index * UI)) < 3e-12
+    mismatch = dm.paired_mismatch(pad, UI, first, 23, int(math.ceil((pad[0] - first) / UI)))
+    assert mismatch == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_pad_grid_start_follows_the_sign_of_the_mismatch():
+    tap, pad = tap_and_pad(39e-12, mismatch=-5e-12)
+    first = dm.pad_grid_start(tap, pad, UI, 7e-12, 23)
+    mismatch = dm.paired_mismatch(pad, UI, first, 23, int(math.ceil((pad[0] - first) / UI)))
+    assert mismatch == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_pad_grid_start_refuses_a_pad_of_another_pattern():
+    tap, pad = tap_and_pad(40e-12)
+    rng = np.random.default_rng(5)
+    keep = rng.random(pad.size) > 0.4
+    with pytest.raises(dm.DutyError):
+        dm.pad_grid_start(tap, pad[keep], UI, 7e-12, 23)
+
+
+def test_pad_grid_start_refuses_short_or_garbled_records():
+    tap, pad = tap_and_pad(40e-12)
+    with pytest.raises(dm.DutyError):
+        dm.pad_grid_start(tap[:10], pad, UI, 7e-12, 23)
+    garbled = pad.copy()
+    garbled[4] = np.nan
+    with pytest.raises(dm.DutyError):
+        dm.pad_grid_start(tap, garbled, UI, 7e-12, 23)
