@@ -26,14 +26,14 @@ The second kept those branch devices and doubled the output inverters (N9, N10, 
 
 | Duty bench, 16 seeds | ss, 6/8-fin branches, 8-fin outputs | ss, 12/16-fin branches, 8-fin outputs | ss, 12/16-fin branches, 8-fin outputs | tt, final | ss, final | ff, final |
 |---|---|---|---|---|---|---|
-| Bench of revision | 37b3d2d | 37b3d2d | a17ffeb | d2061ae | a17ffeb | d2061ae |
+| Bench of revision | 37b3d2d | 37b3d2d | a17ffeb | d2061ae | a17ffeb | a17ffeb |
 | abs(mean) + 3 sigma (ps) | 3.24 | 2.56 | 2.53 | 1.43 | 1.99 | 0.95 |
-| Mean, sigma (ps) | -0.20, 1.01 | +0.12, 0.81 | -0.12, 0.80 | +0.17, 0.42 | -0.31, 0.56 | +0.19, 0.25 |
-| Worst trimmed seed (ps) | 9: +2.05 | 9: +2.33 | 9: +2.12 | 16: +0.77 | 8: -1.03 | 16: +0.52 |
+| Mean, sigma (ps) | -0.20, 1.01 | +0.12, 0.81 | -0.12, 0.80 | +0.17, 0.42 | -0.31, 0.56 | -0.19, 0.25 |
+| Worst trimmed seed (ps) | 9: +2.05 | 9: +2.33 | 9: +2.12 | 16: +0.77 | 8: -1.03 | 16: -0.52 |
 | rail_locks | 1 | 1 | 1 | 0 | 0 | 0 |
 | Worst pulse width distortion (ps) | 1.45 (13 seeds printed) | 1.46 (13 seeds printed) | 1.87 | 0.88 | 1.25 | 0.61 |
 
-The duty bench changed while these runs were made. From 605b414 on it launches E and O midway between the CKD rises that close the first latches instead of on the pad clock's rise, from d2061ae on it keeps the crossings half a UI past each segment's end, and from a6428f6 on it takes the grid's parity from the main tap line. The first two columns were read from the waveforms, since the bench of 37b3d2d stopped on its pattern window. The final cell's run at ss gave the same figures to the last digit on the bench of d2061ae (build/runs/duty_ss_s2o) and of a17ffeb, and its tt and ff runs were not repeated on a17ffeb. On the bench of a17ffeb the 16-fin outputs alone take the figure at ss from 2.53 to 1.99 ps, remove the rail lock of seed 9, and take the worst pulse width distortion from 1.87 to 1.25 ps. In every run the nominal device with the pad clock high 4 ps shorter locks at the rail at ss, so row duty_refclk_high_minus4_fail stays missed there (open item refclk_duty_tolerance).
+The duty bench changed while these runs were made. From 605b414 on it launches E and O midway between the CKD rises that close the first latches instead of on the pad clock's rise, from d2061ae on it keeps the crossings half a UI past each segment's end, and from a6428f6 on it takes the grid's parity from the main tap line. The first two columns were read from the waveforms, since the bench of 37b3d2d stopped on its pattern window. The final cell's run at ss gave the same figures to the last digit on the bench of d2061ae (build/runs/duty_ss_s2o) and of a17ffeb, and its run at ff on a17ffeb gave the figures of d2061ae with every sign turned, since the grid's parity now follows the main tap line (build/runs/duty_ff_final against duty_ff_s2o). Its tt run was not repeated on a17ffeb. On the bench of a17ffeb the 16-fin outputs alone take the figure at ss from 2.53 to 1.99 ps, remove the rail lock of seed 9, and take the worst pulse width distortion from 1.87 to 1.25 ps. In every run the nominal device with the pad clock high 4 ps shorter locks at the rail at ss, so row duty_refclk_high_minus4_fail stays missed there (open item refclk_duty_tolerance).
 
 CKD and CKBD each carry 379 fins of gate a phase instead of 251: seven latch_hr at 17 fins, four sel2 at 64 fins instead of 32, and ck_delay's cross-coupled pair at 4. Each latch output that feeds a selector carries 24 fins of input inverter instead of 12. The output inverters load M and MB with 32 fins instead of 16, and the tap lines see stronger drivers.
 
@@ -78,5 +78,5 @@ Transistors (schematic netlists with junction areas), threshold mismatch on ever
 - 6/8-fin branches, on df2a2c3: `signoff sim signoff/bastap.toml crossing --corner ss --at wscale=2 --out build/runs/cross_ss_w2_base`, `crossing --corner ff --out build/runs/cross_ff_base` and `ffe_delay --corner ss --out build/runs/ffe_delay_ss_base`.
 - 12/16-fin branches and 8-fin outputs, on 5e6b71e: the same crossing and ffe_delay runs (cross_ss_w2_s2, cross_ff_s2, ffe_delay_ss_s2), `signoff sim signoff/bastap.toml dcc_range --corner ss --out build/runs/dcc_range_ss_s2`, and `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/duty_CORNER_s2` at tt, ss and ff.
 - `.venv/bin/python benches/sel2_path_study.py --header build/runs/duty_ss_s2o/spec/duty/ss/header.spice --netlist build/runs/duty_ss_s2o/spec/duty/ss/cells.spice --scales 1` on d21383d.
-- Final cell, on d21383d: the same crossing and ffe_delay runs (cross_ss_w2_s2o, cross_ff_s2o, ffe_delay_ss_s2o) and the duty bench at tt, ss and ff (duty_CORNER_s2o), and on a17ffeb `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/duty_ss_final`.
+- Final cell, on d21383d: the same crossing and ffe_delay runs (cross_ss_w2_s2o, cross_ff_s2o, ffe_delay_ss_s2o) and the duty bench at tt, ss and ff (duty_CORNER_s2o), and on a17ffeb `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/duty_ss_final` and the same at ff (duty_ff_final).
 - 12/16-fin branches and 8-fin outputs on the bench of a17ffeb: the same duty run at ss with the sel2 netlist of 5e6b71e (build/runs/duty_ss_s2_head).
