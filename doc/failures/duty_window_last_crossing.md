@@ -10,10 +10,14 @@ The window of a segment holds boundaries first_index to first_index + 45, and fi
 
 ## Fix
 
-Not made in the bench. When the cut is moved half a UI out (crossings before the segment's end plus UI/2), every seed is read, and the seeds that the bench did print keep their figures to the last digit. The extra crossings that the wider cut takes in lie outside the window's boundaries, which the pairing ignores. The 3-sigma figures that the failure note Duty 3-sigma at ss on the new clock path gives were read that way from the runs' own waveforms (prbs.dat of each seed), with the bench's own grid, pairing and three-sigma functions.
+The bench now keeps the crossings half a UI past each segment's end and runs the PRBS deck that far. When the cut is moved half a UI out (crossings before the segment's end plus UI/2), every seed is read, and the seeds that the bench did print keep their figures to the last digit. The extra crossings that the wider cut takes in lie outside the window's boundaries, which the pairing ignores. The 3-sigma figures that the failure note Duty 3-sigma at ss on the new clock path gives were read that way from the runs' own waveforms (prbs.dat of each seed), with the bench's own grid, pairing and three-sigma functions.
 
 ## Runs
 
 - `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/duty_ss_base` on revision 37b3d2d, and `--out build/runs/duty_ss_s2` on 5e6b71e, transistors with threshold mismatch.
 - The positions of the last boundaries against the cut: the same one-off reading.
 - The reading: a one-off script under build/study (not kept) that calls benches/duty_measure.py on each seed's prbs.dat.
+
+## Later finding
+
+The stop of seeds 5 and 10 in a later run on the merged design had a second cause, a bit captured one UI late in the first latches, because the bench launched E and O on the pad clock's edge (failure note Duty bench launched E and O on the pad clock's edge). Both fixes are in the bench.
