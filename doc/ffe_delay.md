@@ -56,7 +56,7 @@ QB is the storage node itself, so it is one stage from D and Q is two. Load QB w
 
 ### Selector (sel2)
 
-Y follows A while CK is high and B while CK is low. Each input goes through its own 6-fin inverter and an 8-fin transmission gate onto an internal node (M), and an 8-fin inverter drives the tap line. YB is built the same way from AB and BB. A pair of weak 2-fin cross-coupled inverters between Y and YB pulls their crossings together. The branch devices were doubled from 3 and 4 fins once the junction areas had doubled the selectors' share of the duty mismatch (failure note Selector path offsets doubled by the junctions).
+Y follows A while CK is high and B while CK is low. Each input goes through its own 12-fin inverter and a 16-fin transmission gate onto an internal node (M), and a 16-fin inverter drives the tap line. YB is built the same way from AB and BB. A pair of weak 2-fin cross-coupled inverters between Y and YB pulls their crossings together. The branch devices were doubled from 3 and 4 fins once the junction areas had doubled the selectors' share of the duty mismatch (failure note Selector path offsets doubled by the junctions), and doubled again, with the output inverters, to hold the duty row at three sigma on the rebuilt clock path (failure note Duty 3-sigma at ss on the new clock path). The study of one cell's path offsets gives 0.36 ps at one sigma at ss for this cell, against 0.54 ps with 6- and 8-fin branches.
 
 A selector only switches on a CK edge, because the latch it reads is stable for the whole phase in which it is selected. The clock-to-tap delay therefore sets the tap timing, and it is the same for all three selectors as long as CKD and CKBD reach them through one balanced wire.
 
@@ -112,7 +112,7 @@ The replica's AB and BB are the complements of its A and B (SWAP and SWAPB).
 
 Every net that a leaf cell drives carries cwire·wscale. The level adds 0.8 fF·wscale on every latch output that leaves a latch (about 4 µm), 3.2 fF·wscale on each of CKD and CKBD (16 µm to the eleven cells), and 0.4 fF·wscale on CK and CKB for the 2 µm lead to ck_delay. The top level adds the CK spine and the 10 µm tap lines.
 
-Counted from the netlists, each of CKD and CKBD drives about 251 fins of gate: 17 fins a latch (the 16-fin pass gate device and the 1-fin keeper device on each clock pin) for seven latches, 32 fins a sel2 for four selectors, and 4 fins of ck_delay's cross-coupled pair. A latch D input is a 16+16-fin inverter and a sel2 data input a 6+6-fin inverter. Their capacitance was not measured with the present cells. CK and CKB see the 17/12-fin first inverter of ck_delay and its lead.
+Counted from the netlists, each of CKD and CKBD drives about 379 fins of gate: 17 fins a latch (the 16-fin pass gate device and the 1-fin keeper device on each clock pin) for seven latches, 64 fins a sel2 for four selectors, and 4 fins of ck_delay's cross-coupled pair. A latch D input is a 16+16-fin inverter and a sel2 data input a 12+12-fin inverter. Their capacitance was not measured with the present cells. CK and CKB see the 17/12-fin first inverter of ck_delay and its lead.
 
 ## Testbench
 
