@@ -37,32 +37,32 @@ C {lab_pin.sym} 1280 -30 0 0 {name=l13 lab=CKM2}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=CKM1}
 C {lab_pin.sym} 1280 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=VSS}
-C {pmos_lvt.sym} 1680 0 0 0 {name=N5 model=pmos_lvt nfin=24 m=1}
-T {24 fins: fanout two into the output stage} 1720 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 1680 0 0 0 {name=N5 model=pmos_lvt nfin=32 m=1}
+T {32 fins: fanout two into the output stage} 1720 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1700 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=CKM2}
 C {lab_pin.sym} 1700 30 0 0 {name=l19 lab=CKM3}
 C {lab_pin.sym} 1700 0 0 0 {name=l20 lab=VDD}
-C {nmos_lvt.sym} 2100 0 0 0 {name=N6 model=nmos_lvt nfin=17 m=1}
-T {17 fins: fall matched to the rise} 2140 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2100 0 0 0 {name=N6 model=nmos_lvt nfin=23 m=1}
+T {23 fins: fall matched to the rise} 2140 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 -30 0 0 {name=l21 lab=CKM3}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=CKM2}
 C {lab_pin.sym} 2120 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 2120 0 0 0 {name=l24 lab=VSS}
-C {pmos_lvt.sym} 2520 0 0 0 {name=N7 model=pmos_lvt nfin=48 m=1}
-T {48 fins: sharp CKD edges into eleven cells open L1E sooner} 2560 -50 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2520 0 0 0 {name=N7 model=pmos_lvt nfin=64 m=1}
+T {64 fins: sharp CKD edges into the eleven cells' 379 fins} 2560 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 2500 0 0 0 {name=l26 lab=CKM3}
 C {lab_pin.sym} 2540 30 0 0 {name=l27 lab=CKD}
 C {lab_pin.sym} 2540 0 0 0 {name=l28 lab=VDD}
-C {nmos_lvt.sym} 2940 0 0 0 {name=N8 model=nmos_lvt nfin=34 m=1}
-T {34 fins: fall matched to the rise} 2980 -50 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2940 0 0 0 {name=N8 model=nmos_lvt nfin=45 m=1}
+T {45 fins: fall matched to the rise} 2980 -50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2960 -30 0 0 {name=l29 lab=CKD}
 C {lab_pin.sym} 2920 0 0 0 {name=l30 lab=CKM3}
 C {lab_pin.sym} 2960 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 2960 0 0 0 {name=l32 lab=VSS}
-C {capa.sym} 0 260 0 0 {name=C1 m=1 value="\{3f*cscale\}"}
-T {3f: sets CK to CKD for the rank 3 crossing, settles at ss} 40 210 0 0 0.15 0.15 {}
+C {capa.sym} 0 260 0 0 {name=C1 m=1 value="\{3.5f*cscale\}"}
+T {3.5f: sets CK to CKD for the rank 3 crossing, settles at ss} 40 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 230 0 0 {name=l33 lab=CKM1}
 C {lab_pin.sym} 0 290 0 0 {name=l34 lab=VSS}
 C {pmos_lvt.sym} 420 260 0 0 {name=N9 model=pmos_lvt nfin=17 m=1}
@@ -89,32 +89,32 @@ C {lab_pin.sym} 1700 230 0 0 {name=l47 lab=CKBM2}
 C {lab_pin.sym} 1660 260 0 0 {name=l48 lab=CKBM1}
 C {lab_pin.sym} 1700 290 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 1700 260 0 0 {name=l50 lab=VSS}
-C {pmos_lvt.sym} 2100 260 0 0 {name=N13 model=pmos_lvt nfin=24 m=1}
-T {24 fins: fanout two into the output stage} 2140 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2100 260 0 0 {name=N13 model=pmos_lvt nfin=32 m=1}
+T {32 fins: fanout two into the output stage} 2140 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2120 230 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 2080 260 0 0 {name=l52 lab=CKBM2}
 C {lab_pin.sym} 2120 290 0 0 {name=l53 lab=CKBM3}
 C {lab_pin.sym} 2120 260 0 0 {name=l54 lab=VDD}
-C {nmos_lvt.sym} 2520 260 0 0 {name=N14 model=nmos_lvt nfin=17 m=1}
-T {17 fins: fall matched to the rise} 2560 210 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 2520 260 0 0 {name=N14 model=nmos_lvt nfin=23 m=1}
+T {23 fins: fall matched to the rise} 2560 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2540 230 0 0 {name=l55 lab=CKBM3}
 C {lab_pin.sym} 2500 260 0 0 {name=l56 lab=CKBM2}
 C {lab_pin.sym} 2540 290 0 0 {name=l57 lab=VSS}
 C {lab_pin.sym} 2540 260 0 0 {name=l58 lab=VSS}
-C {pmos_lvt.sym} 2940 260 0 0 {name=N15 model=pmos_lvt nfin=48 m=1}
-T {48 fins: sharp CKD edges into eleven cells open L1E sooner} 2980 210 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 2940 260 0 0 {name=N15 model=pmos_lvt nfin=64 m=1}
+T {64 fins: sharp CKD edges into the eleven cells' 379 fins} 2980 210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2960 230 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 2920 260 0 0 {name=l60 lab=CKBM3}
 C {lab_pin.sym} 2960 290 0 0 {name=l61 lab=CKBD}
 C {lab_pin.sym} 2960 260 0 0 {name=l62 lab=VDD}
-C {nmos_lvt.sym} 0 520 0 0 {name=N16 model=nmos_lvt nfin=34 m=1}
-T {34 fins: fall matched to the rise} 40 470 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 0 520 0 0 {name=N16 model=nmos_lvt nfin=45 m=1}
+T {45 fins: fall matched to the rise} 40 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 490 0 0 {name=l63 lab=CKBD}
 C {lab_pin.sym} -20 520 0 0 {name=l64 lab=CKBM3}
 C {lab_pin.sym} 20 550 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 20 520 0 0 {name=l66 lab=VSS}
-C {capa.sym} 420 520 0 0 {name=C2 m=1 value="\{3f*cscale\}"}
-T {3f: sets CK to CKD for the rank 3 crossing, settles at ss} 460 470 0 0 0.15 0.15 {}
+C {capa.sym} 420 520 0 0 {name=C2 m=1 value="\{3.5f*cscale\}"}
+T {3.5f: sets CK to CKD for the rank 3 crossing, settles at ss} 460 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 490 0 0 {name=l67 lab=CKBM1}
 C {lab_pin.sym} 420 550 0 0 {name=l68 lab=VSS}
 C {pmos_lvt.sym} 840 520 0 0 {name=N17 model=pmos_lvt nfin=2 m=1}

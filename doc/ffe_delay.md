@@ -10,10 +10,10 @@ Every latch and selector runs on CKD and CKBD, which ck_delay makes from CK and 
 
 | Stage | pmos fins | nmos fins | Drives | Reason |
 |---|---|---|---|---|
-| 1 | 17 | 12 | 3 fF·cscale and stage 2 | Four times the first cut, so its share of the random duty error halves. The capacitor sets the CK to CKD delay |
+| 1 | 17 | 12 | 3.5 fF·cscale and stage 2 | Four times the first cut, so its share of the random duty error halves. The capacitor sets the CK to CKD delay |
 | 2 | 13 | 9 | stage 3 | The smallest stage, so its ratio sets the balance of the rise and fall delays |
-| 3 | 24 | 17 | stage 4 | Fanout of two into the output stage |
-| 4 | 48 | 34 | CKD or CKBD | About 251 fins of clock pins and the clock wire, with 10 ps edges at ss with doubled wires |
+| 3 | 32 | 23 | stage 4 | Fanout of two into the output stage |
+| 4 | 64 | 45 | CKD or CKBD | About 379 fins of clock pins and the clock wire. With the former 48/34 fins and 24/17 before them, sel2's larger devices raised the clock path bench's next-edge move at ss with doubled wires to 0.221 ps, and these sizes with 3.5 fF bring it to 0.199 ps (clock_path and crossing benches on revision cbf5606 with the cell edited) |
 
 A pair of 2-fin cross-coupled inverters between CKD and CKBD pulls their crossings together, and a 1-fin inverter makes SWAPB for the duty replica. The stage count is even, so CKD has the polarity of CK, as before.
 
