@@ -60,7 +60,7 @@ The divider has no reset. In the benches the supply ramps from zero under a runn
 
 ## Results
 
-Every figure below comes from transistors (schematic netlists of the leaf cells with junction areas, no layout). The runs of the present cells are on revision ba51962. The cells before the trim was widened were run on revision 0e3cca8 (dcc_range, trim_weights, clkgen) and 091c5bb (clock_path, which differs from 0e3cca8 only in the labels of the checked nodes). ck_delay is the four-stage version with a 48/34-fin output stage.
+Every figure below comes from transistors (schematic netlists of the leaf cells with junction areas, no layout). The runs of the present cells are on revision ba51962. The cells before the trim was widened were run on revision 0e3cca8 (dcc_range, trim_weights, clkgen) and 091c5bb (clock_path, which differs from 0e3cca8 only in the labels of the checked nodes). ck_delay is the four-stage version with a 48/34-fin output stage. sel2's devices and ck_delay's last two stages were later enlarged (ffe_delay user guide), and the clock path rows of the README's results come from the sign-off run of that design.
 
 ### clock_path bench
 

@@ -76,9 +76,9 @@ The clock sources are B-source trapezoids with the edges of the former PULSE sou
 
 ### UI mismatch
 
-With both lock codes known, one transient sends PRBS7 through E and O (200 Ω sources with 10 ps edges), with the trim at 64 for the first segment and at the applied code for the second. The taps drive ffe_driver at pre 2, main 21 and post 9 (tap units of its code pins) into the pad leads and a 50 Ω line to VDD a side, so that the mismatch of each tap selector's own clock paths reaches the pad. The bench prints the setting in its log. The run's time step is at most 1.5 ps.
+With both lock codes known, one transient sends PRBS7 through E and O (200 Ω sources with 10 ps edges, changed half a period after the CKD rises that the decision runs recorded, midway between the edges that close the first latches, as the serializer's rank 3 outputs change), with the trim at 64 for the first segment and at the applied code for the second. The taps drive ffe_driver at pre 2, main 21 and post 9 (tap units of its code pins) into the pad leads and a 50 Ω line to VDD a side, so that the mismatch of each tap selector's own clock paths reaches the pad. The bench prints the setting in its log. The run's time step is at most 1.5 ps.
 
-The stream repeats one 23-bit run of PRBS7 (bits 29 to 51 from the all-ones seed, with 12 ones, 12 transitions a period and runs of up to four). Each segment is 50 bits, 4 bits for the new code to settle and then exactly two periods. Because the period is odd, each transition falls once on a boundary that starts an even UI and once on one that starts an odd UI, 23 bits later, with the same bits before it. Each crossing of TXP minus TXN is placed on the nearest boundary of one ideal 40 ps grid for the whole run, whose phase is the circular mean of all crossings, so both segments keep the same even and odd UIs. The mismatch is twice the mean, over the pairs of boundaries, of the odd-start offset minus the even-start offset, which equals the mean even UI minus the mean odd UI. Rise and fall asymmetry and inter-symbol interference, the pre and post taps' included, are the same in both members of a pair, so they drop out. A pattern whose rising edges sit mostly on one parity reads the pulse width distortion as UI mismatch (see the failure note on the pattern window), so the distortion is printed as its own figure, the mean offset of the falling crossings minus that of the rising ones over the same window. The latency from CKD to the pad crossing is close to one UI at tt, so the bench does not tie the sign to a CKD edge, and only the magnitude is judged.
+The stream repeats one 23-bit run of PRBS7 (bits 29 to 51 from the all-ones seed, with 12 ones, 12 transitions a period and runs of up to four). Each segment is 50 bits, 4 bits for the new code to settle and then exactly two periods. Because the period is odd, each transition falls once on a boundary that starts an even UI and once on one that starts an odd UI, 23 bits later, with the same bits before it. Each crossing of TXP minus TXN is placed on the nearest boundary of one ideal 40 ps grid for the whole run, whose phase is the circular mean of all crossings, so both segments keep the same even and odd UIs. The run also saves the main tap line, whose crossings follow the CKD edges by the selector's delay alone. Its UIs that start after a CKD rise are the high-phase UIs, and the pad's transitions are matched to the tap line's by the shift that puts both on the same boundaries, so the pad's even UIs are the high-phase UIs whatever the driver's delay (failure note Duty bench labelled even and odd UIs by the pad grid's phase). The mismatch is twice the mean, over the pairs of boundaries, of the odd-start offset minus the even-start offset, which equals the mean even UI minus the mean odd UI. Rise and fall asymmetry and inter-symbol interference, the pre and post taps' included, are the same in both members of a pair, so they drop out. A pattern whose rising edges sit mostly on one parity reads the pulse width distortion as UI mismatch (see the failure note on the pattern window), so the distortion is printed as its own figure, the mean offset of the falling crossings minus that of the rising ones over the same window. A positive mismatch means that the high-phase UIs are longer, and it rises with the trim code. The rows judge the magnitude.
 
 | Figure | Meaning |
 |---|---|
