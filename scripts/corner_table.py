@@ -94,6 +94,13 @@ BENCHES = {
         Figure("ui_mismatch_nominal_ps", "ps"),
         Figure("trim_step_mean_ps", "ps"),
     ],
+    "clock_path": [
+        Figure("edge_move_later_ps_max", "ps", None, 0.2, "the clock path's edge memory"),
+        Figure("duty_gain_min", "", 0.8, None, "a duty gain near 1 from CKP to CKD"),
+        Figure("duty_gain_max", "", None, 1.2, "a duty gain near 1 from CKP to CKD"),
+        Figure("swing_share_pct_min", "%", 95, None, "every clock node at 95 % of the rail within its half period"),
+        Figure("ckp_to_ck_ps_rise", "ps"),
+    ],
     "serializer": [
         Figure("order_errors", "bits", None, 0, "word order"),
         Figure("bits_checked", "bits", 128, None, "bits compared by the bench"),
@@ -168,6 +175,11 @@ BENCHES = {
         Figure("rail_locks", "seeds", None, 0, "no lock at a rail of the trim"),
         Figure("mismatch_untrimmed_ps", "ps"),
         Figure("pulse_width_distortion_ps", "ps"),
+        Figure("clock_high_plus4_trimmed_ps", "ps", None, 3, "the 55/45 reference clock"),
+        Figure("clock_high_minus4_trimmed_ps", "ps", None, 3, "the 55/45 reference clock"),
+        Figure("clock_high_plus4_fail", "flag", None, 0, "the 55/45 reference clock"),
+        Figure("clock_high_minus4_fail", "flag", None, 0, "the 55/45 reference clock"),
+        Figure("nominal_code", "code"),
     ],
 }
 
@@ -181,9 +193,9 @@ CROSSINGS = [
 IREF_CASES = [Case(f"{corner}_iref_{scale:g}", f"{corner}, IREF {'-' if scale < 1 else '+'}10 %", corner,
                    (("irefscale", scale),))
               for corner in ("tt", "ss", "ff") for scale in (0.9, 1.1)]
-CORNER_BENCHES = ["clkgen", "dcc_range", "serializer", "crossing", "ffe_delay", "driver", "detector", "channel",
+CORNER_BENCHES = ["clkgen", "dcc_range", "clock_path", "serializer", "crossing", "ffe_delay", "driver", "detector", "channel",
                   "word_source_check", "duty"]
-WIRE_BENCHES = ["clkgen", "dcc_range", "serializer", "crossing", "ffe_delay", "mux_settle", "driver", "detector",
+WIRE_BENCHES = ["clkgen", "dcc_range", "clock_path", "serializer", "crossing", "ffe_delay", "mux_settle", "driver", "detector",
                 "word_source_check"]
 DUTY_ENVIRONMENT = (("DUTY_SEEDS", DUTY_SEEDS), ("DUTY_WORKERS", "2"))
 ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=(.*)$")

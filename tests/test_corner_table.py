@@ -206,7 +206,7 @@ def test_benches_left_out_are_named_without_figures(tmp_path):
     assert ct.main(["corners", "--runs", str(tmp_path), "--output", str(output), "--only", "channel"]) == 0
     text = output.read_text()
     assert "### channel" in text and "### clkgen" not in text and "781" not in text
-    assert "- Not yet run: clkgen, dcc_range, serializer, crossing, ffe_delay, driver, detector, " \
+    assert "- Not yet run: clkgen, dcc_range, clock_path, serializer, crossing, ffe_delay, driver, detector, " \
            "word_source_check, duty" in text
     assert "The 4 runs took" in text
     assert ct.main(["corners", "--runs", str(tmp_path / "none"), "--output", str(output), "--only", "channel"]) == 1
