@@ -227,7 +227,7 @@ RESULTS = [
     ["Pulse width distortion at the pad after trim, worst of 16 seeds (reported)",
      *every(lambda c: figure("duty", "pulse_width_distortion_ps", c, 2, "ps")),
      "transistors with threshold mismatch", "duty"],
-    ["Odd/even UI mismatch after duty trim, |mean| + 3σ of 16 seeds, pre 2, main 21, post 9 (project row, at most 3 ps)",
+    ["Odd/even UI mismatch after duty trim, \\|mean\\| + 3σ of 16 seeds, pre 2, main 21, post 9 (project row, at most 3 ps)",
      *every(lambda c: row("duty_mismatch_3sigma", c, 2, "ps")), "transistors with threshold mismatch", "duty"],
     ["Odd/even UI mismatch after duty trim with a 55/45 reference clock, high time 4 ps longer / shorter, "
      "nominal device (project rows, at most 3 ps)",
