@@ -69,7 +69,7 @@ The real-number model chooses the tap codes (units of 0.25 mA) through a search 
 
 ![Far-end eye at tt](doc/img/eye_tt.png)
 
-The eyes at every corner, the bathtub estimate and a training trace of the duty loop and the tap search are drawn by scripts/plot_datasheet.py (`make plots PLOTS_REVISION=REV`) from a sign-off run, and each names its run folder and revision in its title. They are shown in the datasheet's Plots. The eye above, like the other committed plots, was drawn from the CI run of revision ef31063 (transistors). The channel plot is made by scripts/plot_channel.py from the channel model.
+The eyes at every corner, the bathtub estimate and a training trace of the duty loop and the tap search are drawn by scripts/plot_datasheet.py (`make plots PLOTS_REVISION=REV`) from a sign-off run, and each names its run folder and revision in its title. They are shown in the datasheet's Plots. The eye above, like the other committed plots, was drawn from the CI run of revision df6e65b (transistors). The channel plot is made by scripts/plot_channel.py from the channel model.
 
 ### Power
 

@@ -270,7 +270,7 @@ You can rerun the benches and the table with `make power LANE_RUN=FOLDER LOGIC_P
 
 ## Plots
 
-The plots are drawn by committed scripts: scripts/plot_channel.py from the channel model, and scripts/plot_datasheet.py (`make plots PLOTS_REVISION=REV`) from the lane and model folders of a sign-off run. Each eye, bathtub and training plot names the run folder, its revision and whether it comes from transistors or the model in its title. The images committed now were drawn from the CI run of revision ef31063, the run of the tables above.
+The plots are drawn by committed scripts: scripts/plot_channel.py from the channel model, and scripts/plot_datasheet.py (`make plots PLOTS_REVISION=REV`) from the lane and model folders of a sign-off run. Each eye, bathtub and training plot names the run folder, its revision and whether it comes from transistors or the model in its title. The images committed now were drawn from the CI run of revision df6e65b, the run of the tables above.
 
 ![Channel loss and pulse response](img/channel_loss.png)
 

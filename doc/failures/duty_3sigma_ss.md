@@ -15,3 +15,7 @@ None in the bench. The row stays failed at ss until the selectors' own clock pat
 ## Runs
 
 `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner ss --out build/runs/v3_ss` on revision 6fc318e, transistors with threshold mismatch.
+
+## Later design
+
+The clock path was rebuilt (ckbuf, dcc_trim and ck_delay settle within each half period, with a duty gain near 1) and sel2's branch devices and output inverters were doubled (failure note Duty 3-sigma at ss on the new clock path). In the CI run of revision df6e65b the figure is 1.38, 1.79 and 0.90 ps at tt, ss and ff (README, Results).

@@ -23,3 +23,7 @@ None in the bench. The rows duty_refclk_high_plus4, duty_refclk_high_minus4 and 
 ## Runs
 
 `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/NAME`, build/runs/v4_tt on revision 982b314 and v3_ss and v3_ff on 6fc318e, nominal device (transistors, no threshold mismatch), with pre 2, main 21 and post 9.
+
+## Later design
+
+With the rebuilt clock path (duty gain 1.0 to 1.1 from CKP to CKD) and the trim widened to about ±12 ps about code 64 at every corner (Clock generator page), the CI run of revision df6e65b trims both cases to at most 0.17 ps with fail clear at tt, ss and ff (README, Results).
