@@ -109,6 +109,10 @@ You can print CKD's and DY's high-minus-low time for every CK period of one run 
 
 ## Results
 
+The duty rows of the present design, with its rebuilt clock path, widened trim and larger sel2, are in the result tables of the README and the datasheet, written from the CI run of revision df6e65b: the worst trimmed seed is 0.81, 0.95 and 0.55 ps at tt, ss and ff, |mean| + 3σ is 1.38, 1.79 and 0.90 ps, both 55/45 cases trim to at most 0.17 ps with fail clear, and the nominal device locks at 69, 70 and 69, the same codes that the logic finds on the model. The README's Simulation cost gives the bench's CPU seconds a seed.
+
+### Runs on the former clock path
+
 Every figure below comes from transistors (schematic netlists, no layout, with the junction rule) in `DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/NAME`: build/runs/v4_tt on revision 982b314, and build/runs/v3_ss and v3_ff on 6fc318e. The bench on the two revisions differs only in its comments. The sixteen seeds (1 to 16) carry threshold mismatch, and the nominal cases carry none. The design is the one on those revisions: ckbuf with 3 kΩ and 16-fin pmos in its skewed stages, dcc_trim with bits 4 to 6 built from equal units, sel2 with 6-fin input inverters and 8-fin pass gates, and ck_delay with 7 fF on its first stage. The figures follow the clock path, so they move with any change to ckbuf, dcc_trim or ck_delay.
 
 | Figure | tt | ss | ff |
