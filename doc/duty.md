@@ -109,7 +109,7 @@ You can print CKD's and DY's high-minus-low time for every CK period of one run 
 
 ## Results
 
-The duty rows of the present design, with its rebuilt clock path, widened trim and larger sel2, are in the result tables of the README and the datasheet, written from the CI run of revision df6e65b: the worst trimmed seed is 0.81, 0.95 and 0.55 ps at tt, ss and ff, |mean| + 3σ is 1.38, 1.79 and 0.90 ps, both 55/45 cases trim to at most 0.17 ps with fail clear, and the nominal device locks at 69, 70 and 69, the same codes that the logic finds on the model. The README's Simulation cost gives the bench's CPU seconds a seed.
+The duty rows of the present design, with its rebuilt clock path, widened trim and larger sel2, are in the result tables of the README and the datasheet, written from the CI run of revision df6e65b: the worst trimmed seed, |mean| + 3σ, both 55/45 cases with their fail flags and the nominal device's lock codes, which are the codes that the logic finds on the model. The README's Simulation cost gives the bench's CPU seconds a seed.
 
 ### Runs on the former clock path
 

@@ -18,4 +18,4 @@ None in the bench. The row stays failed at ss until the selectors' own clock pat
 
 ## Later design
 
-The clock path was rebuilt (ckbuf, dcc_trim and ck_delay settle within each half period, with a duty gain near 1) and sel2's branch devices and output inverters were doubled (failure note Duty 3-sigma at ss on the new clock path). In the CI run of revision df6e65b the figure is 1.38, 1.79 and 0.90 ps at tt, ss and ff (README, Results).
+The clock path was rebuilt (ckbuf, dcc_trim and ck_delay settle within each half period, with a duty gain near 1) and sel2's branch devices and output inverters were doubled (failure note Duty 3-sigma at ss on the new clock path). The CI run of revision df6e65b meets the row at tt, ss and ff (README, Results).

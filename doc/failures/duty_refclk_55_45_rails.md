@@ -26,4 +26,4 @@ None in the bench. The rows duty_refclk_high_plus4, duty_refclk_high_minus4 and 
 
 ## Later design
 
-With the rebuilt clock path (duty gain 1.0 to 1.1 from CKP to CKD) and the trim widened to about ±12 ps about code 64 at every corner (Clock generator page), the CI run of revision df6e65b trims both cases to at most 0.17 ps with fail clear at tt, ss and ff (README, Results).
+With the rebuilt clock path (duty gain 1.0 to 1.1 from CKP to CKD) and the trim widened to about ±12 ps about code 64 at every corner (Clock generator page), the CI run of revision df6e65b meets both rows and both fail rows at tt, ss and ff (README, Results).
