@@ -15,55 +15,55 @@ Finding 1: E and O into ffe_delay
      - entry_hold_ps
      - order_errors
    * - tt
-     - 52.65
-     - 52.52
-     - 26.93
-     - 29.19
-     - 26.93
-     - 22.72
+     - 55.73
+     - 55.69
+     - 27.25
+     - 30.55
+     - 27.25
+     - 19.98
      - 0
    * - ss
-     - 44.78
-     - 43.3
-     - 20.9
-     - 22.35
-     - 20.9
-     - 29.78
+     - 49.05
+     - 47.86
+     - 22.34
+     - 26.11
+     - 22.34
+     - 25.67
      - 0
    * - ff
-     - 57.27
-     - 57.21
-     - 30.04
-     - 31.69
-     - 30.04
-     - 18.41
+     - 60.29
+     - 60.26
+     - 30.31
+     - 32.83
+     - 30.31
+     - 15.66
      - 0
    * - tt, wires doubled
-     - 48.9
-     - 48.2
-     - 23.95
-     - 27.37
-     - 23.95
-     - 27.48
+     - 51.22
+     - 50.55
+     - 24.98
+     - 29.29
+     - 24.98
+     - 25.5
      - 0
    * - ss, wires doubled
-     - 38.61
-     - 35.73
-     - 13.15
-     - 13.45
-     - 13.15
-     - 37.19
+     - 43.01
+     - 40.65
+     - 16.57
+     - 18.92
+     - 16.57
+     - 33.37
      - 0
    * - ff, wires doubled
-     - 54.58
-     - 54.52
-     - 27.93
-     - 30.35
-     - 27.93
-     - 21.66
+     - 57.08
+     - 56.97
+     - 28.73
+     - 31.93
+     - 28.73
+     - 19.46
      - 0
 
-Listed misses: l1e_setup_ps = 13.2 ps at ss, wires doubled; l1o_setup_ps = 13.5 ps at ss, wires doubled; entry_setup_ps = 13.2 ps at ss, wires doubled.
+Every margin is at least 15 ps.
 
 Finding 2: mux2_tspc slots against the next capture edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -128,23 +128,23 @@ Finding 3: rank 0 margins in the lane
      - errors
      - bits
    * - tt
-     - 403.4
-     - 236.6
+     - 403.8
+     - 236.1
      - 0
      - 128
    * - ss
      - 213.3
-     - 425.4
+     - 425.6
      - 0
      - 128
    * - ff
-     - 504.9
-     - 135.8
+     - 504.6
+     - 136
      - 0
      - 128
    * - ss, wires doubled
-     - 196.4
-     - 440.9
+     - 196.5
+     - 440.8
      - 0
      - 128
 
