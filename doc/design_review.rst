@@ -275,7 +275,7 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
 Recorded runs
 -------------
 
-The runs below come from transistors (schematic netlists of the leaf cells with junction areas, no layout). The crossing and mux_settle figures come from `signoff sim` of each bench at tt, ss and ff, each with wires at 1 and 2, on a clean clone of revision 091a043, as `make review_runs` runs them, with the route estimates of the levels. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run of revision ef31063 on a clean clone, whose netlists and benches are those of 091a043, copied into build/review by `make review_table` before scripts/review_table.py wrote the table. A margin under 15 ps is a listed miss, not a CI failure. The crossing bench builds rank 2 from mux2_latch, as the serializer does, and so does the mux_settle study.
+The runs below come from transistors (schematic netlists of the leaf cells with junction areas, no layout). The crossing and mux_settle figures come from `signoff sim` of each bench at tt, ss and ff, each with wires at 1 and 2, on a clean clone of revision 81a1173 (whose circuits are those of df6e65b), as `make review_runs` runs them, with the route estimates of the levels. The lane's rank 0 margins come from the lane runs of `signoff run signoff/bastap.toml` in the CI run of revision df6e65b on a clean clone, copied into build/review by `make review_table` before scripts/review_table.py wrote the table. A margin under 15 ps is a listed miss, not a CI failure. The crossing bench builds rank 2 from mux2_latch, as the serializer does, and so does the mux_settle study.
 
 The crossing bench times every figure against the delayed clock CKD that closes the first latches. The mux_settle bench drives its cells from bench clocks with an assumed divider delay of 15 ps, so its margins are those of the cell against an ideal capture edge. The real clock path, with its measured divider delays, is the crossing bench.
 
