@@ -99,8 +99,8 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
    * - R2
      - The planned rank 3 fix cannot restore 15 ps at ss with wires doubled. The B slot's L1E setup is -7.9 ps there.
      - Blocks wires_doubled_errors, costs margin
-     - Rank 3's B slot must arrive at least 18 ps earlier at ss with wires doubled, with the ff hold kept at 15 ps. Rank 3 (mux2_tspc) now switches its four output edges at equal strength with no fight between its branches, the divider's output buffer drives C2 harder, latch_hr is twice as wide, and ck_delay's first stage carries 7 fF, so CKD comes 4.1 ps later. The L1E output arrives 18.2 ps earlier at ss with wires doubled.
-     - The crossing bench at tt, ss and ff, each with wires at 1 and 2 (``make review``, results below, and the doubled-wire page). With the fix alone the worst setup was 15.6 ps at ss with wires doubled and the worst hold 18.9 ps at ff (ffe_delay page). The larger sel2 of the duty rebalance then loaded CKD and the latch outputs, and on revision 14b2f7b the L1E setup at ss with wires doubled is 14.7 ps, 0.3 ps short of 15 ps, with no bit out of order (listed in signoff/pending). The lane at ss with wires doubled is in the datasheet's Doubled wires table.
+     - Rank 3's B slot must arrive at least 18 ps earlier at ss with wires doubled, with the ff hold kept at 15 ps. Rank 3 (mux2_tspc) now switches its four output edges at equal strength with no fight between its branches, the divider's output buffer drives C2 harder, latch_hr is twice as wide, and ck_delay's first stage carries 7 fF, so CKD comes 4.1 ps later. The L1E output arrives 18.2 ps earlier at ss with wires doubled. ck_delay was later rebuilt from four settled inverters a phase (17/12 fins with 3.5 fF·cscale, 13/9, 32/23 and 64/45), which keep CKD's low time steady and its edges sharp, so that L1E opens sooner (ffe_delay page).
+     - The crossing bench at tt, ss and ff, each with wires at 1 and 2 (``make review`` on revision 81a1173, whose circuits are those of df6e65b, results below). Every setup and hold is at least 15 ps with no bit out of order. The tightest are the L1E setup at ss with wires doubled, 16.6 ps, and the entry hold at ff, 15.7 ps. The lane at ss with wires doubled is in the datasheet's Doubled wires table.
    * - R3
      - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
      - Costs margin, false fail flags
@@ -145,7 +145,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
 Review of the trained slice
 ---------------------------
 
-A later review recomputed the lane's eye, errors and energy from the saved waveforms of a clean-clone CI run and found the printed figures right within 1 %, and the logic passed every bad-input register sequence that was tried. It then read how the slice is trained: the trim path from the logic to the lane, the model beyond the project's own channel and wire load, the bring-up time-outs and the pages (T1 to T9). No limit was eased. T2, T3 and T4 are margins of the analog blocks, and each stands in signoff/pending until its fix is built.
+A later review recomputed the lane's eye, errors and energy from the saved waveforms of a clean-clone CI run and found the printed figures right within 1 %, and the logic passed every bad-input register sequence that was tried. It then read how the slice is trained: the trim path from the logic to the lane, the model beyond the project's own channel and wire load, the bring-up time-outs and the pages (T1 to T9). No limit was eased. T2, T3 and T4 are margins of the analog blocks. T2 and T4 are built, and T3 stands in signoff/pending until its fix is built.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +164,8 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
    * - T2
      - The duty row passes by count, not at 3σ. At ss the 16 seeds give \|mean\| + 3σ of 4.06 ps against 3 ps, and the bench runs the main tap alone.
      - The binding duty row fails for a few percent of parts
-     - The duty bench with pre and post on prints \|mean\| + 3σ, held under 3 ps. Not built yet.
-     - Listed in signoff/pending (duty_row_3sigma).
+     - The duty bench runs with pre 2, main 21 and post 9 and prints \|mean\| + 3σ, which the project's row duty_mismatch_3sigma holds at 3 ps. sel2's branch devices and output inverters were doubled, and the clock path settles (T4).
+     - The duty bench at tt, ss and ff in the CI run of revision df6e65b (README, Results), and the failure note Duty 3-sigma at ss on the new clock path for the parts of the residual and the sel2 trials.
    * - T3
      - A tap write in MISSION collapses the driver. At the major carry (main 15 to 16) the output stays under 90 % of its swing for 12 to 17 ns in a study run, because each tail unit's 24 fF gate capacitor charges from VB when the unit turns on.
      - Burst errors on a retune after bring-up
@@ -174,8 +174,8 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
    * - T4
      - ckbuf's skewed nodes do not settle within a half period at ss, so a CKP edge displaced by 2 ps moves the same CKD edge by 2.52 ps and the next by -1.08 ps.
      - Erodes the duty and jitter margins
-     - Every clock node settles within its half period at ss. Not built yet.
-     - Listed in signoff/pending (clock_path_memory_ss), with the trim range at ff (dcc_trim_range_ff).
+     - ckbuf, dcc_trim and ck_delay were rebuilt so that every node reaches 95 % of the rail within its half period at ss (Clock generator and ffe_delay pages).
+     - The clock path bench (benches/clock_path.py) delays one CKP edge by 2 ps and prints the moves of the next two CKD edges, the duty gain from CKP to CKD and the lowest node swing. The project's rows clock_edge_memory, clock_edge_memory_wires_doubled, clock_duty_gain_low, clock_duty_gain_high and clock_node_swing hold them, and the CI run of revision df6e65b meets them (README, Results). The bathtub states the jitter gain of 1 that it assumes (Real-number model page).
    * - T5
      - The model took the replica skew from single-ended DY crossings, which put its two lock codes 45, 58 and 27 codes apart where the transistor locks sit within two codes on average.
      - The model was wrong about the loop, and its trim code reached the lane
@@ -205,7 +205,7 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
 Review of the standing specification
 ------------------------------------
 
-Once a clean clone signed off every row, five reviewers with no part in the design read the netlists and the saved waveforms at ss, reran short decks of their own, ran the duty bench with an input clock that carries a duty error, recomputed the duty statistics and the lane's figures, drove the logic with 32 bad-input cases and followed the README as a new user would (U1 to U11). The model held within 4 % of the transistors at every setting and line they tried, and the recomputed eye, errors and energy agreed within 1 %. No limit was eased. U3 to U7 are margins of the clock path, the duty bench and the driver, and each stands in signoff/pending until its fix is built.
+Once a clean clone signed off every row, five reviewers with no part in the design read the netlists and the saved waveforms at ss, reran short decks of their own, ran the duty bench with an input clock that carries a duty error, recomputed the duty statistics and the lane's figures, drove the logic with 32 bad-input cases and followed the README as a new user would (U1 to U11). The model held within 4 % of the transistors at every setting and line they tried, and the recomputed eye, errors and energy agreed within 1 %. No limit was eased. U3 to U7 are margins of the clock path, the duty bench and the driver. U3 to U5 are built, and U6 and U7 stand in signoff/pending until their fixes are built.
 
 .. list-table::
    :header-rows: 1
@@ -229,18 +229,18 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
    * - U3
      - Each duty decision reads the replica 3 CK periods after the clock path starts from its operating point, when CKD's high-minus-low time is still moving at ss (+3.78 ps against +3.13 ps settled). The nominal lock moves from 66 to 69.
      - The duty row and the model comparison read a clock that the chip never sees
-     - Decisions on a settled clock. Not built yet.
-     - Listed in signoff/pending (duty_settled_decisions).
+     - Each decision fires the StrongARM 8 CK periods after the clock path starts, when CKD's high-minus-low time is within 0.04 ps of its value after 16 periods at ss, and takes the logic's vote of three (Duty-cycle detector and loop page).
+     - The duty bench at every corner. Its nominal device locks at the codes that the logic finds on the model at tt, ss and ff in the CI run of revision df6e65b (README, Results).
    * - U4
      - Over the 16 seeds \|mean\| + 3σ is 2.17, 3.99 and 1.52 ps at tt, ss and ff, against 3 ps.
      - A few percent of parts miss the binding row
-     - As T2, on a settled clock. Not built yet.
-     - Listed in signoff/pending (duty_row_3sigma).
+     - As T2, on a settled clock.
+     - duty.mismatch_3sigma_ps at tt, ss and ff, held by the project's row duty_mismatch_3sigma and met in the CI run of revision df6e65b (README, Results).
    * - U5
      - A 55/45 reference clock (±4 ps on 80 ps) rails both locks at ff and sets fail with −3.75 ps left. At ss the clock path has a duty gain of 2 to 2.6.
      - A real reference clock can fail bring-up
-     - A clock path with a duty gain near 1 and a trim of ±8 ps at ff. Not built yet. The datasheet says that the tolerance is not characterised.
-     - Listed in signoff/pending (refclk_duty_tolerance, clock_path_memory_ss, dcc_trim_range_ff).
+     - The clock path passes an input duty error on with a gain of 1.0 to 1.2 (T4), and the trim covers about ±12 ps about code 64 at every corner. The datasheet states a tolerance of ±4 ps.
+     - The duty bench runs its nominal device with the reference clock's high time 4 ps longer and shorter at every corner, held by the project's rows duty_refclk_high_plus4, duty_refclk_high_minus4 and their fail rows, met in the CI run of revision df6e65b (README, Results), and at the crossed corners (Crossed corners page).
    * - U6
      - At ss the CML pair's gates cross at 0.415 V, and the common source falls from 0.287 to 0.142 V at every data edge. The tail current swings from about 4.7 to 9.0 mA, and the pad's common mode moves by 55 mVpp. The driver page said the opposite.
      - Data-dependent current and common-mode noise on the pad
