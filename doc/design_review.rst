@@ -105,7 +105,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
      - Costs margin, false fail flags
      - A seventh trim bit, measured at CKD with the real loads. ck_delay has a first stage about four times larger and balanced rise and fall delays. ckbuf and dcc_trim were later rebuilt, each pad phase with its own chain of a slow rise and a slow fall through resistors and binary nmos varactors on static code lines, and the trim was widened so that a 55/45 reference clock is trimmed at every corner (Clock generator page).
-     - dcc_range at CKD over all 128 codes, each code held 8 CK periods (``make wires_runs`` on revision 81a1173, whose circuits are those of df6e65b, Doubled wires page): at least +12.25 / -12.42 ps about code 64 at tt, ss and ff with wires at 1 and 2, every step positive, the largest step at ss 0.225 ps. The former cell's range of +5.09 / -5.22 ps at ff is in the clock generator page's history.
+     - dcc_range at CKD over all 128 codes, each code held 8 CK periods (``make wires_runs`` on revision 81a1173, whose circuits are those of df6e65b, Doubled wires page): at least +12.25 / -12.42 ps about code 64 at tt, ss and ff with wires at 1 and 2, every step positive, the largest step at ss 0.225 ps. The former cells gave +5.09 / -5.22 ps at ff on revision 7767260.
    * - L1
      - The lane was measured while the tail bias was still settling, so energy read 19 to 27 % low and the eye was read on a growing signal.
      - False figures on energy and eye height
