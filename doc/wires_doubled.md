@@ -10,37 +10,50 @@ Run `make wires` to repeat the runs (kept in build/wires) and rewrite this page.
 
 ### clkgen
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| wck_freq_mhz | MHz | 780.25 to 782.25 | 781.25 | 781.25 | +0 | 781.25 | 781.25 | +0 | 781.25 | 781.25 | +0 |
-| ui_mismatch_ps_code0 | ps | at most 0 | -6.43 | -4.78 | -1.66 | -13.95 | -14.58 | +0.628 | -4.16 | -2.55 | -1.60 |
-| ui_mismatch_ps_code127 | ps | at least 0 | 9.54 | 9.42 | -0.117 | 19.68 | 24.32 | +4.64 | 6.12 | 5.68 | -0.434 |
-| ui_mismatch_ps_code64 | ps | reported | 1.64 | 2.50 | +0.86 (value) | 2.94 | 4.81 | +1.88 (value) | 1.03 | 1.66 | +0.629 (value) |
-| ck_duty_pct | % | reported | 50.99 | 51.54 | +0.555 (value) | 51.87 | 53.07 | +1.20 (value) | 50.60 | 51.00 | +0.399 (value) |
-| ck_skew_ps | ps | reported | -0.35 | -0.476 | -0.126 (value) | -1.13 | -1.89 | -0.754 (value) | -0.133 | -0.172 | -0.039 (value) |
-| wck_delay_ps | ps | reported | 142.06 | 163.30 | +21.24 (value) | 197.66 | 227.99 | +30.32 (value) | 104.96 | 119.55 | +14.58 (value) |
-| clkgen_power_uw | µW | reported | 564.06 | 652.45 | +88.39 (value) | 485.71 | 540.16 | +54.45 (value) | 645.85 | 750.59 | +104.75 (value) |
-| CPU s of the run | s | | 31 | 32 |  | 32 | 32 |  | 32 | 32 |  |
+| wck_freq_mhz | MHz | 780.25 to 782.25 | 781.25 | 781.25 | +0 | 781.25 | 781.25 | -0.001 | 781.25 | 781.25 | +0 |
+| ui_mismatch_ps_code0 | ps | at most 0 | -12.14 | -12.07 | -0.073 | -11.44 | -12.38 | +0.935 | -14.30 | -14.16 | -0.14 |
+| ui_mismatch_ps_code127 | ps | at least 0 | 12.68 | 12.87 | +0.19 | 12.93 | 13.41 | +0.481 | 13.93 | 14.11 | +0.179 |
+| ui_mismatch_ps_code64 | ps | reported | 0.3626 | 0.5159 | +0.153 (value) | 0.8742 | 0.7439 | -0.13 (value) | -0.06135 | 0.09935 | +0.161 (value) |
+| ck_duty_pct | % | reported | 50.20 | 50.32 | +0.122 (value) | 50.55 | 50.47 | -0.0763 (value) | 49.94 | 50.04 | +0.1 (value) |
+| ck_skew_ps | ps | reported | -0.41 | -0.307 | +0.103 (value) | -0.603 | -0.365 | +0.238 (value) | -0.285 | -0.235 | +0.05 (value) |
+| wck_delay_ps | ps | reported | 141.71 | 163.25 | +21.53 (value) | 197.29 | 228.41 | +31.11 (value) | 104.76 | 119.56 | +14.80 (value) |
+| clkgen_power_uw | µW | reported | 828.63 | 929.94 | +101.31 (value) | 721.96 | 809.60 | +87.64 (value) | 975.11 | 1087.28 | +112.17 (value) |
+| CPU s of the run | s | | 36 | 39 |  | 35 | 40 |  | 40 | 39 |  |
 
 ### dcc_range
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| trim_range_up_ps | ps | at least 8 | **7.85 (misses by 0.15)** | **6.72 (misses by 1.28)** | -1.12 | 17.56 | 27.60 | +10.04 | **5.09 (misses by 2.91)** | **4.04 (misses by 3.96)** | -1.05 |
-| trim_range_down_ps | ps | at most -8 | -8.04 | **-7.10 (misses by 0.899)** | -0.941 | -18.27 | -25.95 | +7.68 | **-5.22 (misses by 2.78)** | **-4.24 (misses by 3.76)** | -0.985 |
-| trim_step_min_ps | ps | at least 0 | 0.09 | 0.07 | -0.02 | 0.185 | 0.02 | -0.165 | 0.06 | 0.04 | -0.02 |
-| trim_step_max_ps | ps | at most 0.4 | 0.17 | 0.315 | -0.145 | 0.3795 | **1.53 (misses by 1.13)** | -1.15 | 0.13 | 0.195 | -0.065 |
-| ui_mismatch_nominal_ps | ps | reported | -0.52 | 0.775 | +1.29 (value) | 1.44 | 3.62 | +2.19 (value) | -0.69 | 0.445 | +1.14 (value) |
-| trim_step_mean_ps | ps | reported | 0.1251 | 0.1089 | -0.0163 (value) | 0.2821 | 0.4216 | +0.14 (value) | 0.08119 | 0.06513 | -0.0161 (value) |
-| CPU s of the run | s | | 212 | 210 |  | 207 | 208 |  | 232 | 215 |  |
+| trim_range_up_ps | ps | at least 8 | 12.38 | 12.44 | +0.06 | 12.25 | 12.65 | +0.405 | 13.95 | 14.04 | +0.09 |
+| trim_range_down_ps | ps | at most -8 | -12.55 | -12.65 | +0.0988 | -12.42 | -12.87 | +0.457 | -14.27 | -14.25 | -0.0217 |
+| trim_step_min_ps | ps | at least 0 | 0.16 | 0.16 | +0 | 0.15 | 0.15 | +0 | 0.13 | 0.14 | +0.01 |
+| trim_step_max_ps | ps | at most 0.4 | 0.24 | 0.24 | +0 | 0.21 | 0.225 | -0.015 | 0.31 | 0.32 | -0.01 |
+| ui_mismatch_nominal_ps | ps | reported | -0.04 | 0.39 | +0.43 (value) | 0.87 | 1.00 | +0.135 (value) | -0.3 | 0.12 | +0.42 (value) |
+| trim_step_mean_ps | ps | reported | 0.1963 | 0.1976 | +0.00125 (value) | 0.1942 | 0.201 | +0.00679 (value) | 0.2222 | 0.2228 | +0.000537 (value) |
+| CPU s of the run | s | | 516 | 511 |  | 481 | 514 |  | 584 | 561 |  |
+
+### clock_path
+
+Runs made on revision 81a1173.
+
+| Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| edge_move_later_ps_max | ps | at most 0.2 | 0.0202 | 0.0269 | -0.0067 | 0.1194 | 0.1991 | -0.0797 | 0.0023 | 0.0049 | -0.0026 |
+| duty_gain_min |  | at least 0.8 | 1.02 | 1.02 | +0.0065 | 1.10 | 1.16 | +0.0563 | 1.00 | 1.00 | +0.0026 |
+| duty_gain_max |  | at most 1.2 | 1.02 | 1.02 | -0.0071 | 1.11 | 1.16 | -0.0589 | 1.00 | 1.00 | -0.0022 |
+| swing_share_pct_min | % | at least 95 | 98.04 | 97.75 | -0.288 | 97.53 | 96.97 | -0.554 | 97.78 | 97.53 | -0.248 |
+| ckp_to_ck_ps_rise | ps | reported | 47.29 | 50.70 | +3.40 (value) | 58.30 | 62.96 | +4.66 (value) | 39.73 | 42.22 | +2.49 (value) |
+| CPU s of the run | s | | 131 | 144 |  | 117 | 110 |  | 117 | 118 |  |
 
 ### serializer
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -49,49 +62,49 @@ Runs made on revision 091a043.
 | rank0_setup_ps | ps | at least 15 | 403.83 | 402.99 | -0.837 | 213.75 | 212.91 | -0.835 | 504.97 | 504.13 | -0.838 |
 | rank0_hold_ps | ps | at least 15 | 236.15 | 236.99 | +0.833 | 426.26 | 427.09 | +0.832 | 134.99 | 135.82 | +0.834 |
 | serializer_uw | µW | reported | 157.24 | 192.64 | +35.41 (value) | 143.88 | 175.98 | +32.10 (value) | 182.22 | 221.38 | +39.16 (value) |
-| CPU s of the run | s | | 72 | 73 |  | 80 | 78 |  | 66 | 65 |  |
+| CPU s of the run | s | | 78 | 78 |  | 109 | 108 |  | 89 | 91 |  |
 
 ### crossing
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | order_errors | bits | at most 0 | 0 | 0 | +0 | 0 | 0 | +0 | 0 | 0 | +0 |
 | l1_missed | bits | at most 0 | 0 | 0 | +0 | 0 | 0 | +0 | 0 | 0 | +0 |
 | bits_compared | bits | at least 48 | 48 | 48 | +0 | 48 | 48 | +0 | 48 | 48 | +0 |
-| e_setup_ps | ps | at least 15 | 52.65 | 48.90 | -3.75 | 44.78 | 38.61 | -6.17 | 57.27 | 54.58 | -2.69 |
-| o_setup_ps | ps | at least 15 | 52.52 | 48.20 | -4.32 | 43.30 | 35.73 | -7.57 | 57.21 | 54.52 | -2.70 |
-| e_hold_ps | ps | at least 15 | 22.78 | 27.48 | +4.70 | 29.78 | 37.19 | +7.41 | 18.50 | 21.66 | +3.17 |
-| o_hold_ps | ps | at least 15 | 22.72 | 27.49 | +4.77 | 29.93 | 37.51 | +7.58 | 18.41 | 21.68 | +3.26 |
-| l1e_setup_ps | ps | at least 15 | 26.93 | 23.95 | -2.97 | 20.90 | **13.15 (misses by 1.85)** | -7.75 | 30.04 | 27.93 | -2.11 |
-| l1o_setup_ps | ps | at least 15 | 29.19 | 27.37 | -1.82 | 22.35 | **13.45 (misses by 1.55)** | -8.89 | 31.69 | 30.35 | -1.34 |
-| entry_setup_ps | ps | at least 15 | 26.93 | 23.95 | -2.97 | 20.90 | **13.15 (misses by 1.85)** | -7.75 | 30.04 | 27.93 | -2.11 |
-| entry_hold_ps | ps | at least 15 | 22.72 | 27.48 | +4.77 | 29.78 | 37.19 | +7.41 | 18.41 | 21.66 | +3.25 |
-| a_slot_setup_ps | ps | at least 15 | 27.16 | 24.18 | -2.98 | 20.90 | **13.15 (misses by 1.85)** | -7.75 | 30.28 | 28.19 | -2.09 |
-| b_slot_setup_ps | ps | at least 15 | 26.93 | 23.95 | -2.97 | 21.22 | **13.50 (misses by 1.50)** | -7.72 | 30.04 | 27.93 | -2.11 |
-| ckd_delay_ps | ps | reported | 21.75 | 24.48 | +2.72 (value) | 29.60 | 32.69 | +3.09 (value) | 15.68 | 17.61 | +1.93 (value) |
-| CPU s of the run | s | | 51 | 52 |  | 57 | 57 |  | 70 | 67 |  |
+| e_setup_ps | ps | at least 15 | 55.73 | 51.22 | -4.52 | 49.05 | 43.01 | -6.04 | 60.29 | 57.08 | -3.21 |
+| o_setup_ps | ps | at least 15 | 55.69 | 50.55 | -5.14 | 47.86 | 40.65 | -7.20 | 60.26 | 56.97 | -3.29 |
+| e_hold_ps | ps | at least 15 | 19.98 | 25.50 | +5.52 | 25.69 | 33.45 | +7.76 | 15.66 | 19.46 | +3.80 |
+| o_hold_ps | ps | at least 15 | 20.00 | 25.55 | +5.55 | 25.67 | 33.37 | +7.70 | 15.68 | 19.49 | +3.81 |
+| l1e_setup_ps | ps | at least 15 | 27.25 | 24.98 | -2.27 | 22.34 | 16.57 | -5.77 | 30.31 | 28.73 | -1.58 |
+| l1o_setup_ps | ps | at least 15 | 30.55 | 29.29 | -1.26 | 26.11 | 18.92 | -7.18 | 32.83 | 31.93 | -0.903 |
+| entry_setup_ps | ps | at least 15 | 27.25 | 24.98 | -2.27 | 22.34 | 16.57 | -5.77 | 30.31 | 28.73 | -1.58 |
+| entry_hold_ps | ps | at least 15 | 19.98 | 25.50 | +5.52 | 25.67 | 33.37 | +7.70 | 15.66 | 19.46 | +3.80 |
+| a_slot_setup_ps | ps | at least 15 | 27.41 | 25.18 | -2.23 | 22.50 | 17.20 | -5.29 | 30.44 | 28.91 | -1.53 |
+| b_slot_setup_ps | ps | at least 15 | 27.25 | 24.98 | -2.27 | 22.34 | 16.57 | -5.77 | 30.31 | 28.73 | -1.58 |
+| ckd_delay_ps | ps | reported | 24.09 | 25.65 | +1.56 (value) | 32.96 | 35.25 | +2.29 (value) | 18.13 | 19.17 | +1.04 (value) |
+| CPU s of the run | s | | 74 | 66 |  | 64 | 63 |  | 75 | 76 |  |
 
 ### ffe_delay
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | order_errors | bits | at most 0 | 0 | 0 | +0 | 0 | 0 | +0 | 0 | 0 | +0 |
 | bits_compared | bits | at least 357 | 357 | 357 | +0 | 357 | 357 | +0 | 357 | 357 | +0 |
-| entry_setup_margin_ps | ps | at least 15 | 46 | 46 | +0 | 48 | 47 | -1.00 | 44 | 44 | +0 |
-| entry_hold_margin_ps | ps | at least 15 | 30 | 29 | -1.00 | 25 | 24 | -1.00 | 33 | 32 | -1.00 |
-| tap_skew_ps | ps | reported | 0.234 | 0.259 | +0.025 (value) | 0.313 | 0.384 | +0.071 (value) | 0.229 | 0.224 | -0.005 (value) |
-| tap_offset_max_ps | ps | reported | 0.03312 | 0.0354 | +0.00227 (value) | 0.03157 | 0.05154 | +0.02 (value) | 0.03047 | 0.03352 | +0.00305 (value) |
-| tap_jitter_ps | ps | reported | 0.489 | 0.729 | +0.24 (value) | 1.70 | 4.34 | +2.64 (value) | 0.369 | 0.44 | +0.071 (value) |
-| clock_to_tap_ps | ps | reported | 40.41 | 46.74 | +6.33 (value) | 54.03 | 61.41 | +7.38 (value) | 30.58 | 35.27 | +4.69 (value) |
-| CPU s of the run | s | | 135 | 135 |  | 124 | 122 |  | 126 | 121 |  |
+| entry_setup_margin_ps | ps | at least 15 | 50 | 50 | +0 | 53 | 52 | -1.00 | 47 | 47 | +0 |
+| entry_hold_margin_ps | ps | at least 15 | 25 | 24 | -1.00 | 19 | 18 | -1.00 | 29 | 28 | -1.00 |
+| tap_skew_ps | ps | reported | 0.109 | 0.108 | -0.001 (value) | 0.128 | 0.1604 | +0.0324 (value) | 0.115 | 0.112 | -0.003 (value) |
+| tap_offset_max_ps | ps | reported | 0.01005 | 0.01105 | +0.000995 (value) | 0.01408 | 0.02378 | +0.0097 (value) | 0.01015 | 0.01081 | +0.000666 (value) |
+| tap_jitter_ps | ps | reported | 0.547 | 0.582 | +0.035 (value) | 1.45 | 1.68 | +0.226 (value) | 0.309 | 0.358 | +0.049 (value) |
+| clock_to_tap_ps | ps | reported | 38.64 | 42.38 | +3.74 (value) | 51.55 | 56.65 | +5.10 (value) | 29.90 | 32.65 | +2.75 (value) |
+| CPU s of the run | s | | 149 | 152 |  | 175 | 170 |  | 200 | 186 |  |
 
 ### mux_settle
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -99,37 +112,37 @@ Runs made on revision 091a043.
 | b_margin_ps | ps | at least 15 | 45.88 | 42.33 | -3.55 | 39.05 | 33.98 | -5.06 | 50.32 | 47.74 | -2.57 |
 | a_settle_ps | ps | reported | 23.63 | 27.52 | +3.89 (value) | 32.57 | 38.55 | +5.98 (value) | 18.20 | 20.62 | +2.42 (value) |
 | b_settle_ps | ps | reported | 19.12 | 22.67 | +3.55 (value) | 25.95 | 31.02 | +5.06 (value) | 14.68 | 17.26 | +2.57 (value) |
-| CPU s of the run | s | | 8 | 7 |  | 9 | 8 |  | 9 | 7 |  |
+| CPU s of the run | s | | 12 | 14 |  | 14 | 10 |  | 10 | 12 |  |
 
 ### driver
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | return_loss_db | dB | at least 10 | 13.34 | 12.90 | -0.444 | 12.29 | 11.89 | -0.401 | 14.05 | 13.61 | -0.443 |
-| deemphasis_db | dB | at least 8 | 22.95 | 22.99 | +0.0374 | 22.24 | 22.19 | -0.0521 | 23.11 | 23.13 | +0.0217 |
-| swing_mvppd | mVppd | reported | 378.26 | 378.24 | -0.013 (value) | 378.00 | 378.47 | +0.469 (value) | 368.44 | 368.41 | -0.034 (value) |
-| vtail_min_v | V | reported | 0.1424 | 0.1391 | -0.00329 (value) | 0.1118 | 0.1127 | +0.000837 (value) | 0.1974 | 0.1924 | -0.00495 (value) |
-| vtail_static_v | V | reported | 0.2954 | 0.2956 | +0.000195 (value) | 0.2423 | 0.2436 | +0.00134 (value) | 0.3515 | 0.3514 | -0.00011 (value) |
-| driver_ma | mA | reported | 8.22 | 8.25 | +0.0323 (value) | 7.87 | 7.90 | +0.0296 (value) | 8.45 | 8.49 | +0.0343 (value) |
-| vb_ripple_mv | mV | reported | 0.6238 | 0.6487 | +0.0249 (value) | 0.5439 | 0.542 | -0.0019 (value) | 0.6866 | 0.7464 | +0.0598 (value) |
-| tail_gate_ripple_mv | mV | reported | 2.85 | 2.86 | +0.0142 (value) | 2.64 | 2.67 | +0.034 (value) | 2.78 | 2.95 | +0.171 (value) |
-| CPU s of the run | s | | 32 | 28 |  | 25 | 24 |  | 26 | 26 |  |
+| deemphasis_db | dB | at least 8 | 22.96 | 23.01 | +0.0459 | 22.27 | 22.23 | -0.039 | 23.12 | 23.14 | +0.0204 |
+| swing_mvppd | mVppd | reported | 378.25 | 378.21 | -0.04 (value) | 378.14 | 378.66 | +0.52 (value) | 368.46 | 368.43 | -0.029 (value) |
+| vtail_min_v | V | reported | 0.1346 | 0.1312 | -0.00344 (value) | 0.1041 | 0.1031 | -0.000984 (value) | 0.1939 | 0.1897 | -0.00417 (value) |
+| vtail_static_v | V | reported | 0.2954 | 0.2955 | +0.000119 (value) | 0.2427 | 0.2442 | +0.00149 (value) | 0.3515 | 0.3514 | -0.000105 (value) |
+| driver_ma | mA | reported | 8.22 | 8.25 | +0.0313 (value) | 7.87 | 7.89 | +0.0267 (value) | 8.45 | 8.49 | +0.0341 (value) |
+| vb_ripple_mv | mV | reported | 0.6469 | 0.6878 | +0.0409 (value) | 0.5765 | 0.6099 | +0.0334 (value) | 0.7247 | 0.7434 | +0.0187 (value) |
+| tail_gate_ripple_mv | mV | reported | 2.86 | 3.01 | +0.153 (value) | 2.74 | 2.84 | +0.104 (value) | 2.84 | 2.89 | +0.0531 (value) |
+| CPU s of the run | s | | 33 | 29 |  | 26 | 26 |  | 30 | 29 |  |
 
 ### detector
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | sign_errors | decisions | at most 0 | 0 | 0 | +0 | 0 | 0 | +0 | 0 | 0 | +0 |
 | detector_cases | decisions | at least 4 | 4 | 4 | +0 | 4 | 4 | +0 | 4 | 4 | +0 |
-| CPU s of the run | s | | 6 | 7 |  | 6 | 8 |  | 7 | 7 |  |
+| CPU s of the run | s | | 9 | 8 |  | 7 | 7 |  | 8 | 8 |  |
 
 ### word_source_check
 
-Runs made on revision 091a043.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | tt wscale 1 | tt wscale 2 | change in margin | ss wscale 1 | ss wscale 2 | change in margin | ff wscale 1 | ff wscale 2 | change in margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -144,21 +157,21 @@ Runs made on revision 091a043.
 | cell_edge_rise_ps | ps | reported | 18.54 | 18.54 | +0 (value) | 27.89 | 27.89 | +0 (value) | 12.83 | 12.83 | +0 (value) |
 | drive_edge_rise_ps | ps | reported | 22.26 | 22.26 | +0 (value) | 33.34 | 33.34 | +0 (value) | 15.14 | 15.14 | +0 (value) |
 | drive_lag_ps | ps | reported | -1.97 | -1.97 | +0 (value) | 3.54 | 3.54 | +0 (value) | -5.54 | -5.54 | +0 (value) |
-| CPU s of the run | s | | 5 | 5 |  | 6 | 5 |  | 5 | 5 |  |
+| CPU s of the run | s | | 5 | 6 |  | 5 | 6 |  | 6 | 7 |  |
 
 ### lane
 
-Both columns come from one run, the CI run of revision ef31063 on a clean clone, with the lane's whole transistor deck at ss.
+Both columns come from one run, the CI run of revision df6e65b in build/signoff/bastap, with the lane's whole transistor deck at ss.
 
 | Figure | Unit | Limit or aim | ss wscale 1 | ss wscale 2 | change in margin |
 |---|---|---|---|---|---|
 | errors | bits | at most 0 | 0 | 0 | +0 |
 | bits | bits | at least 127 | 128 | 128 | +0 |
-| eye_height_mv | mV | at least 35 | 87.89 | 83.07 | -4.81 |
-| eye_width_ui | UI | at least 0.35 | 0.8692 | 0.9226 | +0.0534 |
-| model_error_pct | % | at most 20 | 2.59 | not in the run | none |
-| rank0_setup_ps | ps | at least 15 | 213.35 | 196.40 | -16.95 |
-| rank0_hold_ps | ps | at least 15 | 425.39 | 440.94 | +15.55 |
+| eye_height_mv | mV | at least 35 | 88.39 | 87.77 | -0.625 |
+| eye_width_ui | UI | at least 0.35 | 0.8588 | 0.865 | +0.00621 |
+| model_error_pct | % | at most 20 | 2.40 | not in the run | none |
+| rank0_setup_ps | ps | at least 15 | 213.34 | 196.50 | -16.84 |
+| rank0_hold_ps | ps | at least 15 | 425.58 | 440.84 | +15.26 |
 
 ### duty
 
@@ -166,20 +179,8 @@ The duty testbench was not run with doubled wires (WIRES_DUTY was not set). Its 
 
 ## Misses and failures
 
-- Miss: dcc_range at tt, wscale 1: trim_range_up_ps = 7.85 ps against at least 8, 0.15 ps short
-- Miss: dcc_range at tt, wscale 2: trim_range_up_ps = 6.72 ps against at least 8, 1.28 ps short
-- Miss: dcc_range at ff, wscale 1: trim_range_up_ps = 5.09 ps against at least 8, 2.91 ps short
-- Miss: dcc_range at ff, wscale 2: trim_range_up_ps = 4.04 ps against at least 8, 3.96 ps short
-- Miss: dcc_range at tt, wscale 2: trim_range_down_ps = -7.10 ps against at most -8, 0.899 ps over
-- Miss: dcc_range at ff, wscale 1: trim_range_down_ps = -5.22 ps against at most -8, 2.78 ps over
-- Miss: dcc_range at ff, wscale 2: trim_range_down_ps = -4.24 ps against at most -8, 3.76 ps over
-- Miss: dcc_range at ss, wscale 2: trim_step_max_ps = 1.53 ps against at most 0.4, 1.13 ps over
-- Miss: crossing at ss, wscale 2: l1e_setup_ps = 13.15 ps against at least 15, 1.85 ps short
-- Miss: crossing at ss, wscale 2: l1o_setup_ps = 13.45 ps against at least 15, 1.55 ps short
-- Miss: crossing at ss, wscale 2: entry_setup_ps = 13.15 ps against at least 15, 1.85 ps short
-- Miss: crossing at ss, wscale 2: a_slot_setup_ps = 13.15 ps against at least 15, 1.85 ps short
-- Miss: crossing at ss, wscale 2: b_slot_setup_ps = 13.50 ps against at least 15, 1.50 ps short
+Every judged figure met its limit or aim with the wires doubled.
 
 ## CPU time
 
-The 54 block runs took 3303 CPU s in all (ngspice and signoff, children included).
+The 60 block runs took 6461 CPU s in all (ngspice and signoff, children included).
