@@ -154,14 +154,14 @@ The simulations of the tests hold core slots too, and every simulator run of the
 | Test decks of the driver (ngspice) | 600 | up to about 40 |
 | Other test runs (model binary, line decks, Icarus) | 60 to 120 | up to about 6 |
 
-The lane's, the model's and the duty bench's costs span the CI runs of revisions ef31063 and 21f38b1 (Simulation cost) and the lane and duty pages. The others were measured at tt on a lightly loaded machine while the limits were set: the model bench by `signoff sim signoff/bastap.toml model --corner tt` on revision fe75d24 (build/lanework/model_tt, 101 CPU s of block decks and 2.0 for the binary), the logic bench and the word source check by `signoff sim` at tt on revisions e424124 and fe75d24, one pair of sel2 study decks with the model run's header, and the tests from pytest's durations on revision e424124.
+The lane's, the model's and the duty bench's costs span the CI runs of revisions df6e65b, ef31063 and 21f38b1 (Simulation cost) and the lane and duty pages. The others were measured at tt on a lightly loaded machine while the limits were set: the model bench by `signoff sim signoff/bastap.toml model --corner tt` on revision fe75d24 (build/lanework/model_tt, 101 CPU s of block decks and 2.0 for the binary), the logic bench and the word source check by `signoff sim` at tt on revisions e424124 and fe75d24, one pair of sel2 study decks with the model run's header, and the tests from pytest's durations on revision e424124.
 
 Longer studies run outside CI, as make targets whose results are committed in doc/:
 
 | Target | What it runs | Page | Cost |
 |---|---|---|---|
 | `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | 97 CPU minutes on revision 14b2f7b, beside other simulations |
-| `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 55 CPU minutes on a clean clone of revision 091a043 (`make wires_runs CORNER_SLOTS=4`, 823 s), and about 55 more with the duty bench on revision 14b2f7b |
+| `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 108 CPU minutes on a clean clone of revision 81a1173 (`make wires_runs CORNER_SLOTS=3`, 2146 s beside other simulations), most of it the twelve dcc_range runs of 8 to 10 CPU minutes each; the duty bench with WIRES_DUTY=1 was not run on this design |
 | `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | about 7 CPU minutes on revision 091a043, from the CPU times of the same twelve runs in `make wires_runs` |
 | `make launch` | the logic's flow into build/flow, which rewrites flow/launch_delay.txt from the word's clock-to-output (`make flow` runs the flow alone) | doc/flow.md | 8 to 9 CPU minutes |
 | `make power` | the block benches at tt with each block on its own supply, then the power budget against a signoff run's lane energy and flow power report (LANE_RUN, default build/signoff/bastap) | doc/datasheet.md, Power budget | 7 CPU minutes on revision 6dd0c82 |
