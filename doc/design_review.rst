@@ -130,7 +130,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
      - Slow and cold is not covered, where the main tail node dips to 0.126 V under PRBS7.
      - Costs margin
      - Each block's shortest bench runs once at the crossed corners.
-     - ``make corners`` runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and both passive crossings, from the corners of corners/bastap_crossed.toml, and writes the crossed-corner page. On revision 14b2f7b every block works at every crossed corner: the crossing keeps at least 16.9 ps of setup and hold, the driver 12.3 dB of return loss with its tail node at 0.112 V at ss and -40 °C, and the detector and the word source make no error. Two figures miss, both listed in signoff/pending: the trim covers ±5.8 ps at ff, 0.665 V and 125 °C, and the duty bench stopped at ss with R and C 10 % low on an inconsistent StrongARM decision (transistors, crossed-corner page). Earlier runs of the same target found the rank 3 B slot at 6.6 ps of setup at ss and -40 °C and the trim stepping back at code 64, both mended by the changes for R2 and for the junction areas.
+     - ``make corners`` runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and both passive crossings, from the corners of corners/bastap_crossed.toml, and writes the crossed-corner page. On revision 81a1173 (whose circuits are those of df6e65b) every block works at every crossed corner and every judged figure meets its limit or aim: the crossing keeps at least 15.1 ps of setup and hold (the hold at ff with R and C 10 % high), the trim covers at least +10.42 / -10.46 ps with steps of at most 0.38 ps, the clock path's rows hold, the duty bench finishes at every crossed corner with both 55/45 cases trimmed and fail clear, and the driver keeps 12.3 dB of return loss (transistors, crossed-corner page). Earlier runs of the same target found the rank 3 B slot at 6.6 ps of setup at ss and -40 °C, the trim stepping back at code 64, a trim of ±5.8 ps at ff, 0.665 V and 125 °C, and the duty bench stopping at ss with R and C 10 % low on a StrongARM decision read too strictly, each mended since.
    * - L6
      - The tail DAC compresses by 4 to 6 % from code 1 to code 31, and IREF had no spread.
      - Costs margin for model_agreement

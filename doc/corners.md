@@ -39,6 +39,10 @@ A figure in bold misses its limit or aim, and the amount is given. A failed run,
 | dcc_range | trim_range_down_ps | at most -8 ps | the ±8 ps trim range of the clock generator |
 | dcc_range | trim_step_min_ps | at least 0 ps | a monotonic trim |
 | dcc_range | trim_step_max_ps | at most 0.4 ps | the 0.4 ps trim step of the duty budget |
+| clock_path | edge_move_later_ps_max | at most 0.2 ps | the clock path's edge memory |
+| clock_path | duty_gain_min | at least 0.8  | a duty gain near 1 from CKP to CKD |
+| clock_path | duty_gain_max | at most 1.2  | a duty gain near 1 from CKP to CKD |
+| clock_path | swing_share_pct_min | at least 95 % | every clock node at 95 % of the rail within its half period |
 | serializer | order_errors | at most 0 bits | word order |
 | serializer | bits_checked | at least 128 bits | bits compared by the bench |
 | serializer | rank0_setup_ps | at least 15 ps | the 15 ps timing budget of the architecture |
@@ -71,128 +75,145 @@ A figure in bold misses its limit or aim, and the amount is given. A failed run,
 | word_source_check | bits | at least 256 bits | bits compared by the bench |
 | duty | mismatch_trimmed_ps | at most 3 ps | the specification's duty mismatch |
 | duty | rail_locks | at most 0 seeds | no lock at a rail of the trim |
+| duty | clock_high_plus4_trimmed_ps | at most 3 ps | the 55/45 reference clock |
+| duty | clock_high_minus4_trimmed_ps | at most 3 ps | the 55/45 reference clock |
+| duty | clock_high_plus4_fail | at most 0 flag | the 55/45 reference clock |
+| duty | clock_high_minus4_fail | at most 0 flag | the 55/45 reference clock |
 
 ## Results
 
 ### clkgen
 
-Runs made on revision 418ae0d.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | wck_freq_mhz | MHz | 780.25 to 782.25 | 781.25 | 781.25 | 781.25 | 781.25 |
-| ui_mismatch_ps_code0 | ps | at most 0 | -10.34 | -4.46 | -6.86 | -7.94 |
-| ui_mismatch_ps_code127 | ps | at least 0 | 15.71 | 7.16 | 11.83 | 9.58 |
-| ui_mismatch_ps_code64 | ps | reported | 2.83 | 1.42 | 2.63 | 0.886 |
-| ck_duty_pct | % | reported | 51.75 | 50.84 | 51.65 | 50.51 |
-| ck_skew_ps | ps | reported | -0.96 | -0.243 | -0.8915 | -0.105 |
-| wck_delay_ps | ps | reported | 169.27 | 135.25 | 197.66 | 104.96 |
-| clkgen_power_uw | µW | reported | 481.38 | 541.32 | 482.30 | 651.83 |
-| CPU s of the run | s | | 52 | 55 | 55 | 52 |
+| ui_mismatch_ps_code0 | ps | at most 0 | -10.64 | -13.56 | -9.37 | -16.81 |
+| ui_mismatch_ps_code127 | ps | at least 0 | 11.85 | 13.87 | 11.34 | 16.04 |
+| ui_mismatch_ps_code64 | ps | reported | 0.7058 | 0.2236 | 1.02 | -0.2326 |
+| ck_duty_pct | % | reported | 50.44 | 50.11 | 50.64 | 49.83 |
+| ck_skew_ps | ps | reported | -0.527 | -0.369 | -0.601 | -0.286 |
+| wck_delay_ps | ps | reported | 168.38 | 134.99 | 197.29 | 104.76 |
+| clkgen_power_uw | µW | reported | 696.54 | 815.97 | 723.03 | 973.80 |
+| CPU s of the run | s | | 36 | 35 | 35 | 39 |
 
 ### dcc_range
 
-Runs made on revision 14b2f7b and 418ae0d.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
-| trim_range_up_ps | ps | at least 8 | 12.61 | **5.79 (misses by 2.21)** | 8.76 | 8.67 |
-| trim_range_down_ps | ps | at most -8 | -13.19 | **-5.85 (misses by 2.15)** | -9.11 | -8.87 |
-| trim_step_min_ps | ps | at least 0 | 0.13 | 0.055 | 0.11 | 0.08 |
-| trim_step_max_ps | ps | at most 0.4 | 0.266 | 0.13 | 0.204 | 0.17 |
-| ui_mismatch_nominal_ps | ps | reported | -0.86 | -0.005 | 1.36 | -1.21 |
-| trim_step_mean_ps | ps | reported | 0.2032 | 0.09171 | 0.1407 | 0.1381 |
-| CPU s of the run | s | | 408 | 410 | 414 | 439 |
+| trim_range_up_ps | ps | at least 8 | 11.26 | 13.74 | 10.42 | 16.29 |
+| trim_range_down_ps | ps | at most -8 | -11.43 | -13.84 | -10.46 | -16.53 |
+| trim_step_min_ps | ps | at least 0 | 0.16 | 0.18 | 0.12 | 0.152 |
+| trim_step_max_ps | ps | at most 0.4 | 0.2 | 0.26 | 0.2 | 0.38 |
+| ui_mismatch_nominal_ps | ps | reported | -0.25 | 0.16 | 1.15 | -0.74 |
+| trim_step_mean_ps | ps | reported | 0.1787 | 0.2171 | 0.1644 | 0.2585 |
+| CPU s of the run | s | | 512 | 525 | 482 | 599 |
+
+### clock_path
+
+Runs made on revision 81a1173.
+
+| Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
+|---|---|---|---|---|---|---|
+| edge_move_later_ps_max | ps | at most 0.2 | 0.0366 | 0.0224 | 0.0925 | 0.0048 |
+| duty_gain_min |  | at least 0.8 | 1.03 | 1.02 | 1.08 | 1.00 |
+| duty_gain_max |  | at most 1.2 | 1.03 | 1.02 | 1.08 | 1.01 |
+| swing_share_pct_min | % | at least 95 | 98.53 | 97.39 | 98.93 | 95.80 |
+| ckp_to_ck_ps_rise | ps | reported | 53.81 | 46.02 | 56.06 | 42.56 |
+| CPU s of the run | s | | 269 | 284 | 254 | 257 |
 
 ### serializer
 
-Runs made on revision 14b2f7b and 418ae0d.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | order_errors | bits | at most 0 | 0 | 0 | 0 | 0 |
 | bits_checked | bits | at least 128 | 128 | 128 | 128 | 128 |
-| rank0_setup_ps | ps | at least 15 | 339.50 | 339.78 | 339.56 | 559.77 |
-| rank0_hold_ps | ps | at least 15 | 300.48 | 300.22 | 300.45 | 80.18 |
-| serializer_uw | µW | reported | 120.21 | 157.66 | 135.62 | 171.44 |
-| CPU s of the run | s | | 159 | 167 | 157 | 132 |
+| rank0_setup_ps | ps | at least 15 | 213.69 | 213.96 | 213.75 | 504.97 |
+| rank0_hold_ps | ps | at least 15 | 426.28 | 426.03 | 426.26 | 134.99 |
+| serializer_uw | µW | reported | 129.25 | 165.83 | 143.88 | 182.22 |
+| CPU s of the run | s | | 92 | 100 | 104 | 96 |
 
 ### crossing
 
-Runs made on revision 14b2f7b.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | order_errors | bits | at most 0 | 0 | 0 | 0 | 0 |
 | l1_missed | bits | at most 0 | 0 | 0 | 0 | 0 |
 | bits_compared | bits | at least 48 | 48 | 48 | 48 | 48 |
-| e_setup_ps | ps | at least 15 | 51.10 | 52.14 | 44.34 | 58.97 |
-| o_setup_ps | ps | at least 15 | 50.88 | 52.00 | 43.00 | 58.91 |
-| e_hold_ps | ps | at least 15 | 24.27 | 22.33 | 30.35 | 16.96 |
-| o_hold_ps | ps | at least 15 | 24.35 | 22.29 | 30.47 | 16.88 |
-| l1e_setup_ps | ps | at least 15 | 24.12 | 27.51 | 20.90 | 30.18 |
-| l1o_setup_ps | ps | at least 15 | 26.84 | 29.77 | 22.23 | 31.84 |
-| entry_setup_ps | ps | at least 15 | 24.12 | 27.51 | 20.90 | 30.18 |
-| entry_hold_ps | ps | at least 15 | 24.27 | 22.29 | 30.35 | 16.88 |
-| a_slot_setup_ps | ps | at least 15 | 24.28 | 27.75 | 20.90 | 30.41 |
-| b_slot_setup_ps | ps | at least 15 | 24.12 | 27.51 | 21.12 | 30.18 |
-| ckd_delay_ps | ps | reported | 26.90 | 19.72 | 27.96 | 16.79 |
-| CPU s of the run | s | | 110 | 114 | 135 | 155 |
+| e_setup_ps | ps | at least 15 | 52.68 | 55.30 | 48.00 | 60.86 |
+| o_setup_ps | ps | at least 15 | 52.62 | 55.16 | 46.80 | 60.83 |
+| e_hold_ps | ps | at least 15 | 22.59 | 19.30 | 26.74 | 15.10 |
+| o_hold_ps | ps | at least 15 | 22.67 | 19.34 | 26.72 | 15.12 |
+| l1e_setup_ps | ps | at least 15 | 24.75 | 27.59 | 22.16 | 30.48 |
+| l1o_setup_ps | ps | at least 15 | 28.58 | 30.93 | 25.66 | 33.00 |
+| entry_setup_ps | ps | at least 15 | 24.75 | 27.59 | 22.16 | 30.48 |
+| entry_hold_ps | ps | at least 15 | 22.59 | 19.30 | 26.72 | 15.10 |
+| a_slot_setup_ps | ps | at least 15 | 24.91 | 27.75 | 22.28 | 30.61 |
+| b_slot_setup_ps | ps | at least 15 | 24.75 | 27.59 | 22.16 | 30.48 |
+| ckd_delay_ps | ps | reported | 28.72 | 22.96 | 31.92 | 18.69 |
+| CPU s of the run | s | | 78 | 74 | 66 | 70 |
 
 ### ffe_delay
 
-Runs made on revision 14b2f7b-dirty.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | order_errors | bits | at most 0 | 0 | 0 | 0 | 0 |
 | bits_compared | bits | at least 357 | 357 | 357 | 357 | 357 |
-| entry_setup_margin_ps | ps | at least 15 | 47 | 45 | 46 | 45 |
-| entry_hold_margin_ps | ps | at least 15 | 28 | 31 | 27 | 32 |
-| tap_skew_ps | ps | reported | 0.26 | 0.243 | 0.313 | 0.23 |
-| tap_offset_max_ps | ps | reported | 0.0374 | 0.03334 | 0.03133 | 0.03087 |
-| tap_jitter_ps | ps | reported | 0.805 | 0.598 | 1.70 | 0.331 |
-| clock_to_tap_ps | ps | reported | 48.66 | 37.63 | 52.29 | 31.60 |
-| CPU s of the run | s | | 346 | 326 | 335 | 348 |
+| entry_setup_margin_ps | ps | at least 15 | 52 | 49 | 52 | 48 |
+| entry_hold_margin_ps | ps | at least 15 | 23 | 26 | 20 | 28 |
+| tap_skew_ps | ps | reported | 0.108 | 0.118 | 0.129 | 0.114 |
+| tap_offset_max_ps | ps | reported | 0.01175 | 0.01029 | 0.01407 | 0.009838 |
+| tap_jitter_ps | ps | reported | 0.791 | 0.635 | 1.47 | 0.285 |
+| clock_to_tap_ps | ps | reported | 45.75 | 36.96 | 50.55 | 30.40 |
+| CPU s of the run | s | | 133 | 130 | 133 | 152 |
 
 ### driver
 
-Runs made on revision 14b2f7b-dirty.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % | tt, IREF -10 % | tt, IREF +10 % | ss, IREF -10 % | ss, IREF +10 % | ff, IREF -10 % | ff, IREF +10 % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | return_loss_db | dB | at least 10 | 12.37 | 13.80 | 13.98 | 12.29 | 13.39 | 13.29 | 12.31 | 12.28 | 14.10 | 13.99 |
-| deemphasis_db | dB | at least 8 | 22.64 | 22.77 | 22.42 | 22.90 | 23.02 | 22.75 | 22.44 | 21.76 | 23.15 | 23.03 |
-| swing_mvppd | mVppd | reported | 382.12 | 352.56 | 342.45 | 406.99 | 342.96 | 412.95 | 344.15 | 409.54 | 333.77 | 402.69 |
-| vtail_min_v | V | reported | 0.1118 | 0.1916 | 0.1479 | 0.2154 | 0.1809 | 0.1609 | 0.1568 | 0.1422 | 0.229 | 0.2045 |
-| vtail_static_v | V | reported | 0.2335 | 0.2987 | 0.2421 | 0.3499 | 0.3071 | 0.2839 | 0.2551 | 0.2274 | 0.3606 | 0.3423 |
-| driver_ma | mA | reported | 7.92 | 8.14 | 7.91 | 8.46 | 7.48 | 8.97 | 7.19 | 8.58 | 7.68 | 9.23 |
-| vb_ripple_mv | mV | reported | 0.1955 | 0.6507 | 0.4459 | 0.468 | 0.4836 | 0.5175 | 0.3379 | 0.3356 | 0.5865 | 0.6425 |
-| tail_gate_ripple_mv | mV | reported | 2.18 | 2.47 | 2.53 | 2.12 | 2.38 | 2.52 | 2.03 | 2.03 | 2.42 | 2.66 |
-| CPU s of the run | s | | 62 | 54 | 56 | 65 | 71 | 56 | 48 | 55 | 72 | 56 |
+| deemphasis_db | dB | at least 8 | 22.73 | 22.84 | 22.62 | 22.91 | 23.10 | 22.81 | 22.62 | 21.89 | 23.17 | 23.06 |
+| swing_mvppd | mVppd | reported | 382.15 | 352.56 | 342.92 | 407.03 | 342.95 | 412.95 | 344.66 | 410.08 | 333.82 | 402.74 |
+| vtail_min_v | V | reported | 0.07993 | 0.1586 | 0.1039 | 0.1933 | 0.146 | 0.1256 | 0.1106 | 0.09946 | 0.2079 | 0.1816 |
+| vtail_static_v | V | reported | 0.2335 | 0.2986 | 0.2435 | 0.3501 | 0.307 | 0.2838 | 0.2568 | 0.2292 | 0.3607 | 0.3424 |
+| driver_ma | mA | reported | 7.90 | 8.13 | 7.88 | 8.45 | 7.47 | 8.96 | 7.17 | 8.55 | 7.68 | 9.22 |
+| vb_ripple_mv | mV | reported | 0.2772 | 0.8365 | 0.7562 | 0.5501 | 0.6257 | 0.6659 | 0.5772 | 0.5705 | 0.691 | 0.7571 |
+| tail_gate_ripple_mv | mV | reported | 2.72 | 3.08 | 3.35 | 2.35 | 2.77 | 2.95 | 2.66 | 2.80 | 2.70 | 2.99 |
+| CPU s of the run | s | | 49 | 54 | 64 | 55 | 57 | 56 | 53 | 54 | 54 | 57 |
 
 ### detector
 
-Runs made on revision 14b2f7b-dirty.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | sign_errors | decisions | at most 0 | 0 | 0 | 0 | 0 |
 | detector_cases | decisions | at least 4 | 4 | 4 | 4 | 4 |
-| CPU s of the run | s | | 10 | 7 | 7 | 9 |
+| CPU s of the run | s | | 10 | 10 | 7 | 10 |
 
 ### channel
 
-Runs made on revision 14b2f7b-dirty.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | loss_db | dB | 13.5 to 14.5 | 14.00 | 14.00 | 14.00 | 14.00 |
-| CPU s of the run | s | | 3 | 3 | 3 | 2 |
+| CPU s of the run | s | | 2 | 2 | 2 | 2 |
 
 ### word_source_check
 
-Runs made on revision 14b2f7b-dirty.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -200,27 +221,36 @@ Runs made on revision 14b2f7b-dirty.
 | word_errors | words | at most 0 | 0 | 0 | 0 | 0 |
 | undecided_samples | samples | at most 0 | 0 | 0 | 0 | 0 |
 | bits | bits | at least 256 | 256 | 256 | 256 | 256 |
-| launch_delay_ps | ps | reported | 296.68 | 96.67 | 295.29 | 97.52 |
-| CPU s of the run | s | | 10 | 8 | 10 | 10 |
+| launch_delay_ps | ps | reported | 406.10 | 136.29 | 405.91 | 136.90 |
+| launch_delay_max_ps | ps | reported | 427.11 | 136.29 | 426.92 | 137.01 |
+| cell_slope_rise_ps_per_ff | ps/fF | reported | 2.07 | 1.52 | 2.56 | 1.16 |
+| drive_slope_rise_ps_per_ff | ps/fF | reported | 2.56 | 2.56 | 2.56 | 1.16 |
+| cell_edge_rise_ps | ps | reported | 21.92 | 17.32 | 27.89 | 12.83 |
+| drive_edge_rise_ps | ps | reported | 33.34 | 33.34 | 33.34 | 15.14 |
+| drive_lag_ps | ps | reported | 3.44 | 3.43 | 3.54 | -5.54 |
+| CPU s of the run | s | | 7 | 7 | 6 | 6 |
 
 ### duty
 
-Runs made on revision 14b2f7b-dirty.
+Runs made on revision 81a1173.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
-| mismatch_trimmed_ps | ps | at most 3 | 0.6594 | 0.5476 | **FAILED** | 0.4089 |
-| rail_locks | seeds | at most 0 | 0 | 0 | **FAILED** | 0 |
-| mismatch_untrimmed_ps | ps | reported | 1.25 | 0.8196 | **FAILED** | 0.7151 |
-| pulse_width_distortion_ps | ps | reported | 0.7343 | 0.5887 | **FAILED** | 0.3675 |
-| CPU s of the run | s | | 358 | 155 | 128 | 174 |
+| mismatch_trimmed_ps | ps | at most 3 | 0.7187 | 0.5216 | 0.8139 | 0.6835 |
+| rail_locks | seeds | at most 0 | 0 | 0 | 0 | 0 |
+| mismatch_untrimmed_ps | ps | reported | 2.61 | 2.14 | 2.60 | 1.94 |
+| pulse_width_distortion_ps | ps | reported | 0.5622 | 0.4524 | 0.5947 | 0.3783 |
+| clock_high_plus4_trimmed_ps | ps | at most 3 | 0.0199 | 0.0342 | 0.0733 | 0.1076 |
+| clock_high_minus4_trimmed_ps | ps | at most 3 | 0.0599 | 0.0869 | 0.0078 | 0.388 |
+| clock_high_plus4_fail | flag | at most 0 | 0 | 0 | 0 | 0 |
+| clock_high_minus4_fail | flag | at most 0 | 0 | 0 | 0 | 0 |
+| nominal_code | code | reported | 70 | 69 | 70 | 69 |
+| CPU s of the run | s | | 328 | 345 | 296 | 346 |
 
 ## Misses and failures
 
-- Miss: dcc_range at ff, 125 °C, 0.665 V: trim_range_up_ps = 5.79 ps against at least 8 (the ±8 ps trim range of the clock generator), 2.21 ps short (`signoff sim corners/bastap_crossed.toml dcc_range --corner ff_hot_low`)
-- Miss: dcc_range at ff, 125 °C, 0.665 V: trim_range_down_ps = -5.85 ps against at most -8 (the ±8 ps trim range of the clock generator), 2.15 ps over (`signoff sim corners/bastap_crossed.toml dcc_range --corner ff_hot_low`)
-- Failure: duty at ss, R and C -10 %: signoff sim exited with 1: row duty_mismatch_untrimmed, not measured: 1 of 1 runs gave no value: at ss_rc_low, the command of bench duty exited with 1: duty: FAILED: seed 1: the StrongARM decided down at +10.166 mV and up at +10.052 mV; see build/corners/duty/ss_rc_low/spec/duty/ss_rc_low/command.log (`DUTY_SEEDS=1,2 DUTY_WORKERS=2 signoff sim corners/bastap_crossed.toml duty --corner ss_rc_low`)
+Every judged figure met its limit or aim at every case that ran.
 
 ## CPU time
 
-The 46 runs took 5865 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
+The 50 runs took 6494 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
