@@ -286,4 +286,4 @@ The plots are drawn by committed scripts: scripts/plot_channel.py from the chann
 
 ## Open items
 
-Every row of the specification was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The duty trim covers +7.85 ps at tt and ±5.1 ps at ff against ±8 ps, and steps by 1.53 ps at ss with doubled wires against 0.4 ps. The rank 3 crossing keeps 13.2 ps of setup at ss with doubled wires against 15 ps, the return loss misses its 14 dB aim, and the duty testbench stopped at ss with R and C 10 % low. Several margins of the analog blocks are open and not built yet: the duty row judged at |mean| + 3σ with every tap on, duty decisions on a settled clock, a tap write in MISSION that collapses the output for 12 to 17 ns at the major carry, the memory of the clock path at ss, the tail of the CML pairs that collapses at every data edge at ss, and a lane behind a package and supply grid. The reference clock's duty and jitter tolerance are not characterised, and a 55/45 clock fails bring-up at ff (Reference clock).
+Every row of the specification and every row of the project's own was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The return loss misses its 14 dB aim, and the duty bench costs more than its aim of 60 CPU s a seed at ff. Three margins of the driver are open and not built yet: a tap write in MISSION that collapses the output for 12 to 17 ns at the major carry, so TAPS must not be written in MISSION (Tap writes in MISSION), the tail of the CML pairs that collapses at every data edge at ss, and a lane behind a package and supply grid. The reference clock's jitter tolerance is not characterised (Reference clock).
