@@ -68,7 +68,7 @@ The severity says what the fault would have cost: a row that it blocks, or margi
      - A detector offset can rail one lock. At ff the trim reaches about 6 ps, and a 16 mV offset is worth about 1.7 ps. A clock that needs +4.5 ps then asks for +6.2 ps in one lock, rails, and leaves the part overcorrected by about 1.5 ps, 3.2 ps in all with the other terms, although the right code was in range.
      - Blocks duty_mismatch_trimmed for such parts
      - The trim range must cover the needed correction plus the detector's worst error at the same step (a seventh bit, or a wider range at the ss step of 0.4 ps). The loop always runs both locks and applies their mean, and the duty bench uses the logic's rail rule.
-     - With junction areas on every device, the seven-bit trim covers +5.09 and -5.22 ps at ff and steps at most 0.380 ps at ss, every step positive, measured at CKD by dcc_range (`signoff sim signoff/bastap.toml dcc_range --corner C`, duty page). The ff range misses the +-8 ps asked for and stands in signoff/pending (dcc_trim_range_ff). The logic runs both locks and keeps the rail code on saturation (logic bench), and the duty bench applies the same rules.
+     - The rebuilt trim covers at least +12.25 / -12.42 ps about code 64 at tt, ss and ff with wires at 1 and 2 and steps at most 0.225 ps at ss, every step positive, measured at CKD by dcc_range (``make wires_runs`` on revision 81a1173, Doubled wires page). With junction areas and the former cells it covered +5.09 and -5.22 ps at ff (revision 7767260). The logic runs both locks and keeps the rail code on saturation (logic bench), and the duty bench applies the same rules.
 
 Changes found in simulation
 ---------------------------
@@ -255,7 +255,7 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
      - serializer.sp carried no wire on its rank nets or its WCK, C8 and C4 runs, bastap.sp's WCK was lighter than the crossing bench assumed, and the word source's 1.5 kΩ moved the word half as much as the logic's output cell with doubled wires.
      - The crossing margins with doubled wires were optimistic
      - Route estimates at 0.2 fF/µm times wscale on the rank nets and the WCK, C8, C4 and C2 runs are parameters of the levels, which the crossing, serializer and mux_settle benches and the model's block decks read (benches/level_wires.py). The word source's resistance follows the slope of the kit's BUFx2 at each corner (2470, 3700 and 1680 Ω at tt, ss and ff).
-     - tests/test_level_wires.py and tests/test_word_drive.py. ``make review_runs`` and ``make wires_runs`` on a clean clone of revision 091a043, tabled in the Recorded runs below and on the Doubled wires page. The rank 3 crossing at ss with doubled wires now keeps 13.2 / 13.5 ps of L1E / L1O setup, under the 15 ps of the plan, listed in signoff/pending (crossing_ss_wires_doubled).
+     - tests/test_level_wires.py and tests/test_word_drive.py. ``make review_runs`` and ``make wires_runs`` on a clean clone of revision 091a043, tabled in the Recorded runs below and on the Doubled wires page. The rank 3 crossing at ss with doubled wires kept 13.2 / 13.5 ps of L1E / L1O setup there, under the 15 ps of the plan. The four-stage ck_delay later restored it (R2).
    * - U9
      - Every word bit had the output budget that only bits 0 to 15 need, the launch delay followed a static control register, setup was printed at the slow library only and hold at the fast only, and the parser took the last of repeated lines.
      - The launch delay described a static path, and two of four checks were unprinted
