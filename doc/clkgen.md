@@ -204,13 +204,13 @@ Bits 1 to 6 are binary within 5 % at every corner. Bit 0 is 0.41 of bit 1 at tt,
 
 ## Known limits
 
-- At code 64 the UI mismatch at CKD is −0.45, 0.45 and −0.71 ps at tt, ss and ff, and 0.64 ps at ss with wscale 2 (dcc_range), not zero. The duty loop trims it, but the transistor lane holds TRIM at 64 and so runs with this error (Design review, Review of the trained slice, T1).
+- At code 64 the UI mismatch at CKD is −0.45, 0.45 and −0.71 ps at tt, ss and ff, and 0.64 ps at ss with wscale 2 (dcc_range), not zero. The duty loop trims it, and the transistor lane runs at the trim code that the logic finds on the model.
 - CKP to CK takes 9 to 12 ps longer than with the former buffer (clock_path bench). Every clock of the slice moves with CK, so the crossings inside it keep their timing, but a bench that places sources against the pad clock sees the shift.
 - At ff the largest trim step is 0.32 ps, at the carries into bit 1, over the aim of 0.3 ps. The step limit of 0.4 ps at ss holds with 0.21 ps.
 - The latch nodes YP and YN hold their level on their own capacitance for about 30 ps between the edges. A stopped pad clock leaves them floating.
 - Start-up was simulated from a powered-down state only. The divider was not started from forced internal states.
 - The loads of the serializer and the logic are estimates, not the cells themselves, and the clkgen bench's 12 fF on CK and CKB overstates ck_delay's first stage.
-- With the widened trim the duty bench was run with seed 1 and the nominal cases at ss and ff (`DUTY_SEEDS=1 DUTY_WORKERS=3 signoff sim signoff/bastap.toml duty --corner CORNER --out build/runs/w_duty_CORNER`, revision 0a4dc93, whose cells are those of ba51962). The nominal device locked at code 70 at ss and 69 at ff with a trimmed UI mismatch of −0.08 and −0.07 ps at the pad, and seed 1 at code 67 and 68 with −1.35 and −0.72 ps. With the pad clock's high time 4 ps longer the lock was at code 25 at ss (8.05 ps untrimmed, 0.18 ps trimmed) and 34 at ff, and with it 4 ps shorter at code 116 at ss and 105 at ff, so no case reached a rail. The bench then stopped before the PRBS run of the ±4 ps cases at ff and of the −4 ps case at ss, so those cases have no trimmed figure (failure note The duty bench stopped on the CKD phase spread of a wide trim). The crossing bench and the lane were not run with these cells.
+- With the widened trim, a first run of the duty bench stopped before the PRBS run of some ±4 ps cases, on the spread of the CKD phase between codes (failure note The duty bench stopped on the CKD phase spread of a wide trim). The bench was mended, and the CI run of revision df6e65b gives the duty rows, the 55/45 cases and the clock path rows of the final design (README, Results).
 
 ## Running the benches
 
