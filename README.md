@@ -77,13 +77,13 @@ The block benches at tt add up to 0.312 pJ/bit for what the lane's energy counts
 
 ### Release check
 
-`signoff run signoff/bastap.toml --release` was run once, on a clean clone of revision 7721df2 with the lock beside it, after `make all lint`. It ended `SIGNOFF PASS`: the lock 2 of 2, spec 18 of 18 (every row at every corner) and faults 4 of 4, in 1050 s for the rows and 490 s for the faults on 8 cores. The items that signoff/pending still lists are the project's own rows and aims beyond the specification (the duty trim's range and step, the doubled-wire crossing, the return loss aim, the duty bench's cost and its stop at one crossed corner), which the release bars do not judge. Each of them stands there with its best figure. The release check was not repeated on the revision of the results above.
+`signoff run signoff/bastap.toml --release` was run once, on a clean clone of revision 7721df2 with the lock beside it, after `make all lint`. It ended `SIGNOFF PASS`: the lock 2 of 2, spec 18 of 18 (every row at every corner) and faults 4 of 4, in 1050 s for the rows and 490 s for the faults on 8 cores. The release check was not repeated on the revision of the results above, and signoff/pending now lists other items (the return loss aim, the duty bench's cost and the driver margins that are not built yet).
 
 ### Doubled wires and crossed corners
 
-With every wire load doubled at ss, the model chooses its own codes and trim, and the lane runs them. The datasheet's Doubled wires table sets the lane's and the driver's figures with wires at 1 and 2 side by side, from the CI run of the Results. Before the model took its tap responses from runs of 8 UI and the lone-bit shift, it read 23.7 % high (Real-number model page, Agreement with doubled wires). The Doubled wires page (written by `make wires`, runs on revision 091a043) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin, and the design review's Recorded runs give the crossings. With the route estimates and the word drive that follows the logic's output cell, the rank 3 crossing keeps 13.2 ps of setup at ss with doubled wires, short of the 15 ps of the plan, and the duty trim's range misses ±8 ps at ff and at tt. Both are listed in signoff/pending.
+With every wire load doubled at ss, the model chooses its own codes and trim, and the lane runs them. The datasheet's Doubled wires table sets the lane's and the driver's figures with wires at 1 and 2 side by side, from the CI run of the Results. Before the model took its tap responses from runs of 8 UI and the lone-bit shift, it read 23.7 % high (Real-number model page, Agreement with doubled wires). The Doubled wires page (written by `make wires`, runs on revision 81a1173, whose circuits are those of df6e65b) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin, and the design review's Recorded runs give the crossings. Every judged figure there meets its limit or aim with doubled wires, the rank 3 crossing and the trim's range and step included.
 
-The Crossed corners page (written by `make corners`) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, with two listed exceptions: the duty trim covers only ±5.8 ps at ff, 0.665 V and 125 °C, and the duty bench stopped at ss with R and C 10 % low, because the StrongARM decided inconsistently within 0.11 mV of its threshold on one seed.
+The Crossed corners page (written by `make corners`, runs on the same revision) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, and every judged figure meets its limit or aim, the duty bench's 55/45 cases included.
 
 ### Simulation cost
 
