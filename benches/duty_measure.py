@@ -203,12 +203,16 @@ def grid_start(crossings, ui, reference):
     crossings = np.asarray(crossings, dtype=float)
     if crossings.ndim != 1 or crossings.size < 8 or not np.all(np.isfinite(crossings)):
         raise DutyError("too few usable crossings to place the UI grid")
-    angles = 2 * np.pi * ((crossings - reference) % ui) / ui
-    vector = np.mean(np.exp(1j * angles))
-    if abs(vector) < 0.5:
-        raise DutyError(f"the crossings do not sit on one UI grid (spread {1 - abs(vector):.2f})")
-    phase = (np.angle(vector) % (2 * np.pi)) / (2 * np.pi) * ui
+    phase, concentration = _circular_mean(crossings - reference, ui)
+    if concentration < 0.5:
+        raise DutyError(f"the crossings do not sit on one UI grid (spread {1 - concentration:.2f})")
     return reference + phase
+
+
+def _circular_mean(times, period):
+    """Mean phase of times within one period, and the length of their mean unit vector."""
+    vector = np.mean(np.exp(2j * np.pi * (times % period) / period))
+    return (np.angle(vector) % (2 * np.pi)) / (2 * np.pi) * period, abs(vector)
 
 
 def clock_phase(edges, period, spread_limit=None):
@@ -220,8 +224,7 @@ def clock_phase(edges, period, spread_limit=None):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
         raise DutyError("at least two finite edge times are needed for a clock phase")
-    angles = 2 * np.pi * (edges % period) / period
-    phase = (np.angle(np.mean(np.exp(1j * angles))) % (2 * np.pi)) / (2 * np.pi) * period
+    phase, _ = _circular_mean(edges, period)
     offsets = (edges - phase + period / 2) % period - period / 2
     if spread_limit is not None and np.max(np.abs(offsets)) > spread_limit:
         raise DutyError(f"the edges lie up to {np.max(np.abs(offsets)) * 1e12:.2f} ps from their mean phase")
