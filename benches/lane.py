@@ -9,8 +9,8 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -43,7 +43,10 @@ RX_OHMS = 50
 RX_FARADS = 150e-15
 LOGIC_INPUT_FARADS = 1e-15
 
-# Transient length, and the window of compared bits at its end
+# Transient length of a setting run alone, and the window of compared bits at its end
+# The settings of the lane run in one transient, and each setting's far_end.dat is written on the
+# time axis of a run alone, with its window ending TAIL_S before STOP_S, so that every eye is read
+# from its folder in the same way.
 STOP_S = 10.4e-9
 COMPARED_BITS = 128
 TAIL_S = 0.3e-9
@@ -53,7 +56,6 @@ MAX_STEP_S = 1.5e-12
 CLOCK_EDGE_S = CK_PERIOD / 8 / 0.6  # 10 ps from 20 to 80 %
 SETTLED = 0.01
 
-PARALLEL_RUNS = 3
 TRIM_BITS = 7
 
 # CPU limit of one ngspice run, where a setting takes 300 to 400 CPU s
@@ -84,6 +86,17 @@ START_OPTIONS = ["rshunt=1e9 gmin=1e-10", "rshunt=1e8 gmin=1e-10"]
 LENGTH_VARIABLE = "BASTAP_CHANNEL_LENGTH"
 LONGEST_LINE = 4
 LINE_DELAY_S = 1.2e-9
+
+# Schedule of the settings in one transient
+# A compared window starts at least one pulse record after its setting's data reach the far end.
+# The first sent bit reached the far end by 4.2 ns on the 14 dB line (4.0 ns at tt, 4.2 ns at ss),
+# and a write takes effect one launch delay after the first WCK rise that follows its request.
+# The far end lags the pad by 1.2 ns a 14 dB line and up to a UI more to the bench clock's grid.
+FIRST_ARRIVAL_S = 4.6e-9
+PAD_TO_FAR_S = 1.3e-9
+WRITE_EDGE_S = 20e-12
+DEFAULT_RECORD_UI = 150
+LONGEST_RECORD_UI = 240
 
 SPICE = ROOT / "spice"
 SAVED = (["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(wck)", "i(vdd)", "i(vrx)"]
@@ -209,8 +222,11 @@ def trim_levels(trim, width):
     return {f"TRIM{bit}": (int(trim) >> bit) & 1 for bit in range(width)}
 
 
-def top_connections(ports, taps, vdd, trim):
-    """Net of every top-level pin, and the static sources that the lane adds for them."""
+def top_connections(ports, taps, vdd, trim, written=False):
+    """Net of every top-level pin, and the static sources that the lane adds for them.
+
+    With written set, the tap code pins get no static source, because the code registers drive them.
+    """
     trims = sorted((port for port in ports if re.fullmatch(r"TRIM\d+", port, re.I)),
                    key=lambda port: -int(port[4:]))
     if [int(port[4:]) for port in trims] != list(range(len(trims) - 1, -1, -1)) or not trims:
@@ -233,7 +249,8 @@ def top_connections(ports, taps, vdd, trim):
             nets.append(key.lower())
         elif key in levels:
             nets.append(key.lower())
-            sources.append(f"V{key.lower()} {key.lower()} 0 {vdd if levels[key] else 0}")
+            if not (written and re.fullmatch(r"(PRE|MAIN|POST)CODE\d+", key)):
+                sources.append(f"V{key.lower()} {key.lower()} 0 {vdd if levels[key] else 0}")
         else:
             raise LaneError(f"the top has a pin {port} that the lane does not know")
     missing = [pin for pin in ["CKP", "CKN", "IREF", "WCK", "TXP", "TXN", "VDD", "VSS"]
@@ -244,6 +261,52 @@ def top_connections(ports, taps, vdd, trim):
     if "DCC_UP" in {port.upper() for port in ports}:
         sources.append(f"Cdcc_up dcc_up 0 {LOGIC_INPUT_FARADS:.3g}")
     return nets, sources
+
+
+def code_registers(settings, requests, launch, vdd):
+    """Code pins driven by registers on WCK, each loaded from a request that changes at a stated time.
+
+    settings[0] holds from the start, and settings[k] is requested at requests[k - 1]. Each register
+    takes its request at the first WCK rise after it, and its output crosses mid-rail one launch delay
+    (ps) after that WCK crossing, with the edge of a register's output. The marker code_write changes
+    at every write, so that the run shows when each one took effect.
+    """
+    settings = [check_taps(taps) for taps in settings]
+    if len(requests) != len(settings) - 1 or any(later <= earlier for earlier, later in zip(requests, requests[1:])):
+        raise LaneError(f"{len(settings)} settings need {len(settings) - 1} rising request times, got {list(requests)}")
+    if requests and requests[0] <= WRITE_EDGE_S:
+        raise LaneError(f"the first write is requested at {requests[0] * 1e9:.4f} ns, before the run has started")
+    levels = {}
+    for name in TAP_BITS:
+        bits = [code_bits(name, taps[name]) for taps in settings]
+        for pin in bits[0]:
+            levels[pin.lower()] = [values[pin] for values in bits]
+    levels["code_write"] = [index % 2 for index in range(len(settings))]
+
+    # Request each setting at its time
+    lines = []
+    for pin, values in levels.items():
+        points = [f"0 {values[0] * vdd:.6g}"]
+        for time, before, after in zip(requests, values, values[1:]):
+            points += [f"{time:.6g} {before * vdd:.6g}", f"{time + WRITE_EDGE_S:.6g} {after * vdd:.6g}"]
+        lines.append(f"Vrequest_{pin} request_{pin} 0 PWL({' '.join(points)})")
+
+    # Load the registers on WCK and drive the pins with their outputs
+    # The bridges add 1 ps each and the output edge half of its 20 ps, which the clock delay takes off.
+    pins = list(levels)
+    delay = launch * 1e-12 - 2e-12 - WRITE_EDGE_S / 2
+    lines += ["Acode_sense [wck " + " ".join(f"request_{pin}" for pin in pins) + "] [code_clock "
+              + " ".join(f"code_next_{pin}" for pin in pins) + "] code_sense",
+              ".model code_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"]
+    lines += [f"Acode_{pin} code_next_{pin} code_clock null null code_held_{pin} null code_register{values[0]}"
+              for pin, values in levels.items()]
+    lines += [f".model code_register{value} d_dff clk_delay={delay:.6g} set_delay=1p reset_delay=1p "
+              f"rise_delay=1p fall_delay=1p ic={value}" for value in (0, 1)]
+    lines += ["Acode_drive [" + " ".join(f"code_held_{pin}" for pin in pins) + "] [" + " ".join(pins)
+              + "] code_drive",
+              f".model code_drive dac_bridge out_low=0 out_high={{vdd}} t_rise={WRITE_EDGE_S:.6g} "
+              f"t_fall={WRITE_EDGE_S:.6g}"]
+    return lines
 
 
 def clock_source(name, node, inverted, start=0.0):
@@ -263,12 +326,13 @@ def launch_ps(process):
         raise LaneError(str(error)) from None
 
 
-def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
+def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0], writes=()):
+    """The lane's deck at taps, then at each setting of writes, a list of (request time, taps)."""
     taps = check_taps(taps)
     launch = launch_ps(corner["process"])
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
     ports = subckt_ports(SPICE / "bastap.sp", "bastap")
-    nets, sources = top_connections(ports, taps, corner["vdd"], trim)
+    nets, sources = top_connections(ports, taps, corner["vdd"], trim, written=bool(writes))
     length = corner.get("channel_length", 1.0)
     line = "" if length == 1 else f" length={length:.6g}"
 
@@ -290,6 +354,11 @@ def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0]
     # Hold the static codes from the logic's registers
     lines += sources + ["Iref vdd iref 50u", ""]
 
+    # Write the tap codes between settings
+    if writes:
+        requests = [time for time, _ in writes]
+        lines += code_registers([taps] + [later for _, later in writes], requests, launch, corner["vdd"]) + [""]
+
     # Launch the word from the logic
     lines += [f"Xword wck {data} vddl 0 word_source launch={launch}p", ""]
 
@@ -299,7 +368,7 @@ def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0]
               f"Rrxp rxp vrx {RX_OHMS}", f"Rrxn rxn vrx {RX_OHMS}",
               f"Crxp rxp 0 {RX_FARADS}", f"Crxn rxn 0 {RX_FARADS}", ""]
 
-    saved = SAVED + list(probes)
+    saved = SAVED + (["v(code_write)"] if writes else []) + list(probes)
     # Start from the operating point of the whole lane
     # The dynamic nodes of the dividers and flip-flops have no DC path, so rshunt gives every
     # node 1 GOhm to ground (0.7 nA at VDD), and a gmin of 0.1 nS helps the StrongARM's
@@ -387,12 +456,22 @@ def sent_bits(t, waves, vdd):
 
 
 def measure_lane(t, waves, vdd, stop=STOP_S):
+    """Figures of a lane run at one setting, over the compared window at the end of the run."""
+    first = np.floor((stop - TAIL_S) / UI) * UI - COMPARED_BITS * UI
+    figures, sent, failures, _ = measure_window(t, waves, vdd, first, stop)
+    return figures, first, sent, failures
+
+
+def measure_window(t, waves, vdd, first, stop, delay=PAD_TO_FAR_S):
+    """Figures of the setting whose compared window starts at first, the sent bits after the start-up words,
+    the failures, and the time at which the first compared bit left the pad."""
     edges, sent = sent_bits(t, waves, vdd)
     failures = []
     if t[-1] < stop * (1 - 1e-6):
         failures.append(f"the transient ended at {t[-1] * 1e9:.4f} ns, before its stop time of {stop * 1e9:.4f} ns")
 
     # Leave out the start-up words, which carry the reset and the seed, and check the rest
+    every = sent
     sent = sent[STARTUP_WORDS * WORD_BITS:]
     broken = measure.prbs_violations(sent)
     if broken.size:
@@ -401,10 +480,9 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
 
     # Sample the far end on the bench clock's grid, one guard UI either side
     differential = waves["v(rxp)"] - waves["v(rxn)"]
-    first = np.floor((stop - TAIL_S) / UI) * UI - COMPARED_BITS * UI
     count = min(COMPARED_BITS, int(np.floor((t[-1] - first) / UI + 1e-9)) - 1)
     if count < 8:
-        raise LaneError(f"only {max(count, 0)} UIs of the compared window were simulated")
+        raise LaneError(f"only {max(count, 0)} UIs of the compared window from {first * 1e9:.4f} ns were simulated")
     samples = measure.sample_phases(t, differential, UI, first - UI, count + 2, PHASES)
 
     # Align each phase on its own and decide at the best phase
@@ -413,16 +491,15 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
         raise LaneError("the far end carries the sent bits inverted")
     last = first + count * UI
 
-    # Sum the energy over whole word periods inside the compared span
+    # Sum the energy over the whole word periods inside the window
     # The far-end termination carries part of the driver's current, so its supply is
     # counted with the slice's. The logic's buffers and the bench clock source are not.
-    window = edges[(edges > first - 2 * WORD_PERIOD) & (edges < t[-1])]
-    if window.size < 3:
-        raise LaneError("too few word periods for the energy")
-    start, end = window[0], window[-1]
-    words = int(round((end - start) / WORD_PERIOD))
+    window = edges[(edges >= first) & (edges <= last)]
+    if window.size < 2:
+        raise LaneError("no whole word period lies inside the compared window for the energy")
+    words = int(round((window[-1] - window[0]) / WORD_PERIOD))
     drawn = -waves["i(vdd)"] - waves["i(vrx)"]
-    energy = measure.energy_per_bit(t, drawn, vdd, start, end, words * WORD_BITS)
+    energy = measure.energy_per_bit(t, drawn, vdd, window[0], window[-1], words * WORD_BITS)
 
     # Check that the bias had settled over the compared window
     # The far-end termination's supply carries about half of the tail current and none of
@@ -435,14 +512,40 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
                         f"last quarter of the compared window ({drift.first * 1e3:.4f} to "
                         f"{drift.last * 1e3:.4f} mA), more than {SETTLED * 100:.0f} %")
 
-    # Time rank 0's D against WCK
+    # Time rank 0's D against WCK inside the window
     # Rank 0 reads A straight through while WCK is low and latches B until WCK rises, so D must
     # settle before WCK falls and hold past WCK rising.
     data_edges = np.sort(np.concatenate([
         measure.crossing_times(t, waves[f"v(d{bit})"], vdd / 2, "both") for bit in range(WORD_BITS)]))
     falls = measure.crossing_times(t, waves["v(wck)"], vdd / 2, "falling")
-    setup = measure.setup_hold(falls[falls > edges[1]], data_edges).setup
-    hold = measure.setup_hold(edges[edges > edges[1]], data_edges).hold
+    setup = measure.setup_hold(falls[(falls > max(first, edges[1])) & (falls < last)], data_edges).setup
+    hold = measure.setup_hold(window[window > edges[1]], data_edges).hold
+
+    # Time the pad against the launches of the words whose bits it sends inside the window
+    # A word leaves the pad about two word periods after its launch, so the words launched from
+    # three word periods before the window serve every pad crossing inside it.
+    launches = measure.word_launches(edges, data_edges)
+    words_in = np.flatnonzero((launches > first - 3 * WORD_PERIOD) & (launches < last)) + 1
+    words_in = words_in[words_in >= STARTUP_WORDS]
+    if words_in.size < 2:
+        raise LaneError("fewer than two words were launched for the compared window")
+    inside = (t >= first) & (t <= last)
+    pad = waves["v(txp)"] - waves["v(txn)"]
+    latency = measure.word_latency(edges[words_in[0] - 1:words_in[-1] + 1], data_edges,
+                                   every[words_in[0] * WORD_BITS:(words_in[-1] + 1) * WORD_BITS],
+                                   t[inside], pad[inside], UI)
+
+    # Time the first compared bit at the pad, from its word's launch
+    # PRBS7 repeats every 127 bits, so the alignment gives the bit only to a period. The bit is the
+    # one that left the pad nearest the stated delay (s) before the window, which is far closer to
+    # it than a period.
+    candidates = np.arange(found.lag + STARTUP_WORDS * WORD_BITS, launches.size * WORD_BITS + WORD_BITS, 127)
+    candidates = candidates[(candidates >= WORD_BITS) & (candidates // WORD_BITS <= launches.size)]
+    if candidates.size == 0:
+        raise LaneError("the first compared bit belongs to no launched word")
+    departures = launches[candidates // WORD_BITS - 1] + latency + (candidates % WORD_BITS) * UI
+    pick = int(np.argmin(np.abs(first - departures - delay)))
+    first_bit, departure = int(candidates[pick]), float(departures[pick])
 
     figures = {
         "errors": found.errors,
@@ -452,25 +555,32 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
         "energy_pj": energy * 1e12,
         "rank0_setup_ps": setup * 1e12,
         "rank0_hold_ps": hold * 1e12,
-        "latency_ui": measure.word_latency(edges[STARTUP_WORDS - 1:], data_edges, sent, t,
-                                           waves["v(txp)"] - waves["v(txn)"], UI) / UI,
+        "latency_ui": latency / UI,
         "sample_phase_ui": found.eye.phase / PHASES,
         "supply_drift_pct": drift.fraction * 100,
         "total_supply_drift_pct": total.fraction * 100,
-        "first_sent_bit": found.lag + STARTUP_WORDS * WORD_BITS,
+        "first_sent_bit": first_bit,
+        "pad_to_far_end_ps": (first - departure) * 1e12,
     }
-    return figures, first, sent, failures
+    return figures, sent, failures, departure
 
 
-def write_eye(folder, t, waves, first, sent, title):
-    # Leave the far-end waveform, the sent bits and the eye diagram in the run folder
+def write_eye(folder, t, waves, first, sent, title, shift=0.0):
+    """Leave the far-end waveform, the sent bits and the eye diagram in the run folder.
+
+    With shift, far_end.dat holds STOP_S of the far end from shift on, with its time counted from
+    shift, and the eye is drawn from first - shift.
+    """
     from benches import plot_eye
 
     differential = waves["v(rxp)"] - waves["v(rxn)"]
+    if shift:
+        kept = (t >= shift) & (t <= shift + STOP_S)
+        t, differential = t[kept] - shift, differential[kept]
     rows = "\n".join(f"{time:.15e} {value:.9e}" for time, value in zip(t, differential))
     (folder / "far_end.dat").write_text("time v(rxp,rxn)\n" + rows + "\n")
     (folder / "sent.txt").write_text("".join(str(bit) for bit in sent) + "\n")
-    status = plot_eye.main([str(folder / "far_end.dat"), "v(rxp,rxn)", "--ui", str(UI), "--start", str(first),
+    status = plot_eye.main([str(folder / "far_end.dat"), "v(rxp,rxn)", "--ui", str(UI), "--start", str(first - shift),
                             "--count", str(COMPARED_BITS), "--phases", str(PHASES),
                             "--bits", str(folder / "sent.txt"), "--run", title,
                             "--output", str(folder / "eye.png")])
@@ -478,18 +588,21 @@ def write_eye(folder, t, waves, first, sent, title):
         raise LaneError(f"the eye plot of {folder} could not be written")
 
 
-def run_setting(corner, folder, taps, trim, stop=STOP_S, probes=()):
-    """Run the transistor lane at one tap setting in its own folder."""
+def run_setting(corner, folder, taps, trim, stop=STOP_S, probes=(), writes=()):
+    """Run the transistor lane at one tap setting in its own folder, then at each write's setting."""
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     (folder / "word_source.sp").write_text(harness_text(folder))
     print(f"lane: {corner['corner']} pre {taps['pre']} main {taps['main']} post {taps['post']} trim {trim} "
           f"in {folder}", flush=True)
+    for request, later in writes:
+        print(f"lane: then pre {later['pre']} main {later['main']} post {later['post']}, "
+              f"requested at {request * 1e9:.3f} ns", flush=True)
     started = time.time()
 
     # Try the start options in turn while the operating point fails to converge
     for attempt, start in enumerate(START_OPTIONS, start=1):
-        (folder / "lane.sp").write_text(lane_deck(corner, taps, trim, stop, probes, start))
+        (folder / "lane.sp").write_text(lane_deck(corner, taps, trim, stop, probes, start, writes))
         try:
             log = run_ngspice(folder, "lane.sp")
             break
@@ -505,34 +618,150 @@ def run_setting(corner, folder, taps, trim, stop=STOP_S, probes=()):
     return folder
 
 
-def evaluate(corner, folder, taps, stop=STOP_S):
-    t, waves = measure.read_wrdata(folder / "lane.dat", SAVED)
-    figures, first, sent, failures = measure_lane(t, waves, corner["vdd"], stop)
-    write_eye(folder, t, waves, first, sent,
-              f"lane at {corner['corner']}, pre {taps['pre']} main {taps['main']} post {taps['post']}, transistors")
-    return figures, failures
+def ceil_ui(time):
+    """The first time on the bench clock's UI grid at or after time."""
+    return math.ceil(time / UI - 1e-6) * UI
 
 
-def run_lane(corner, settings, trim, stop=STOP_S, probes=(), measure_runs=True):
-    """Run the lane at each setting and one trim code, at most PARALLEL_RUNS at once, and measure each."""
+class Schedule(NamedTuple):
+    record_ui: int
+    requests: tuple
+    windows: tuple
+    stop: float
+
+
+def plan_schedule(count, record_ui, length=1.0, launch=0.0):
+    """Write requests, compared windows and stop time of count settings in one transient.
+
+    The first window starts one pulse record after the latest arrival of the first sent bit. Each
+    later setting is requested where the window before it ends, its write takes effect by one WCK
+    period and one launch delay (s) later, and its window starts one pulse record after the write
+    has reached the far end.
+    """
+    if isinstance(record_ui, bool) or not isinstance(record_ui, (int, np.integer)) or record_ui < 1:
+        raise LaneError(f"a pulse record of {record_ui!r} UI cannot place the compared windows")
+    if count < 1:
+        raise LaneError("the lane needs at least one setting")
+    record = int(record_ui) * UI
+    windows = [ceil_ui(FIRST_ARRIVAL_S + max(0.0, length - 1) * LINE_DELAY_S + record)]
+    requests = []
+    for _ in range(count - 1):
+        requests.append(windows[-1] + COMPARED_BITS * UI)
+        written = requests[-1] + WRITE_EDGE_S + WORD_PERIOD + launch
+        windows.append(ceil_ui(written + PAD_TO_FAR_S * length + record))
+    return Schedule(int(record_ui), tuple(requests), tuple(windows), windows[-1] + COMPARED_BITS * UI + TAIL_S)
+
+
+def check_schedule(schedule, index, figures, departure, writes):
+    """Failures of setting index when its window starts less than a pulse record after its data reached the far end.
+
+    writes holds the times at which the code_write marker changed. The first setting's data are its
+    first sent bit, and a later setting's data its write. The window of every setting but the last
+    must also leave the pad before the next write.
+    """
+    failures = []
+    record = schedule.record_ui * UI
+    if index == 0:
+        if figures["first_sent_bit"] < schedule.record_ui:
+            failures.append(f"setting 1's window starts {figures['first_sent_bit']} UI after the first sent bit "
+                            f"reached the far end, within the pulse record of {schedule.record_ui} UI")
+    else:
+        write = writes[index - 1]
+        if departure - write < record - 1e-15:
+            failures.append(f"setting {index + 1}'s window starts {(departure - write) / UI:.1f} UI after its write "
+                            f"reached the far end, within the pulse record of {schedule.record_ui} UI")
+    if index + 1 < len(schedule.windows):
+        if departure + figures["bits"] * UI > writes[index]:
+            failures.append(f"setting {index + 1}'s window still leaves the pad at the write of setting "
+                            f"{index + 2} ({writes[index] * 1e9:.4f} ns)")
+    return failures
+
+
+def write_times(t, waves, vdd, schedule, launch):
+    """Times at which the writes took effect, each between its request and one WCK period and launch later."""
+    if not schedule.requests:
+        return []
+    writes = measure.crossing_times(t, waves["v(code_write)"], vdd / 2, "both")
+    if writes.size != len(schedule.requests):
+        raise LaneError(f"the code registers wrote {writes.size} times, not the {len(schedule.requests)} "
+                        "writes that the schedule requested")
+    latest = WRITE_EDGE_S + WORD_PERIOD + launch + WRITE_EDGE_S
+    for number, (write, request) in enumerate(zip(writes, schedule.requests), start=2):
+        if not request < write <= request + latest:
+            raise LaneError(f"the write of setting {number} took effect at {write * 1e9:.4f} ns, outside its "
+                            f"request at {request * 1e9:.4f} ns and one WCK period and launch delay after it")
+    return [float(write) for write in writes]
+
+
+def measure_settings(t, waves, vdd, schedule, launch, length=1.0):
+    """Figures and failures of every setting of a one-transient run in its own window, with its sent bits."""
+    writes = write_times(t, waves, vdd, schedule, launch)
+    results = []
+    for index, first in enumerate(schedule.windows):
+        figures, sent, failures, departure = measure_window(t, waves, vdd, first, schedule.stop,
+                                                            PAD_TO_FAR_S * length)
+        failures += check_schedule(schedule, index, figures, departure, writes)
+        figures["window_ns"] = first * 1e9
+        if index:
+            figures["write_ns"] = writes[index - 1] * 1e9
+        results.append((figures, failures, sent))
+    return results
+
+
+def evaluate(corner, folder, settings, schedule):
+    """Measure every setting of a one-transient run, and leave its far end and eye in folder/sN."""
+    saved = SAVED + (["v(code_write)"] if len(settings) > 1 else [])
+    t, waves = measure.read_wrdata(folder / "transient" / "lane.dat", saved)
+    found = measure_settings(t, waves, corner["vdd"], schedule, launch_ps(corner["process"]) * 1e-12,
+                             corner.get("channel_length", 1.0))
+
+    # Write each setting's far end on the time axis of a run alone, its window where that run's ends
+    shown = np.floor((STOP_S - TAIL_S) / UI) * UI - COMPARED_BITS * UI
+    for index, (taps, first, (_, _, sent)) in enumerate(zip(settings, schedule.windows, found), start=1):
+        setting = folder / f"s{index}"
+        setting.mkdir(parents=True, exist_ok=True)
+        write_eye(setting, t, waves, first, sent,
+                  f"lane at {corner['corner']}, pre {taps['pre']} main {taps['main']} post {taps['post']}, "
+                  f"transistors, window from {first * 1e9:.2f} ns", shift=first - shown)
+        print(f"lane: s{index}/far_end.dat starts at {(first - shown) * 1e9:.2f} ns of the transient", flush=True)
+    return [(figures, failures) for figures, failures, _ in found]
+
+
+def run_lane(corner, settings, trim, record_ui, stop=None, probes=(), measure_runs=True):
+    """Run the lane at each setting in turn in one transient, with a tap write between settings, and measure each."""
     folder = corner["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    folders = [folder / f"s{index}" for index in range(1, len(settings) + 1)]
+    launch = launch_ps(corner["process"]) * 1e-12
+    schedule = plan_schedule(len(settings), record_ui, corner.get("channel_length", 1.0), launch)
+    stop = schedule.stop if stop is None else stop
+    print(f"lane: pulse record {schedule.record_ui} UI; windows of {COMPARED_BITS} UI from "
+          + ", ".join(f"{first * 1e9:.2f} ns" for first in schedule.windows)
+          + (", writes requested at " + ", ".join(f"{time * 1e9:.2f} ns" for time in schedule.requests)
+             if schedule.requests else "")
+          + f"; stop at {stop * 1e9:.2f} ns", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        jobs = [pool.submit(run_setting, corner, path, taps, trim, stop, probes)
-                for path, taps in zip(folders, settings)]
-        errors = [job.exception() for job in jobs]
+    run_setting(corner, folder / "transient", settings[0], trim, stop, probes,
+                list(zip(schedule.requests, settings[1:])))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    for error in errors:
-        if error is not None:
-            raise error
-    print(f"lane: ngspice took {cpu:.0f} CPU s for {len(settings)} settings", flush=True)
-    results = []
-    if measure_runs:
-        results = [evaluate(corner, path, taps, stop) for path, taps in zip(folders, settings)]
-    return results, cpu, len(settings) * stop / UI
+    print(f"lane: ngspice took {cpu:.0f} CPU s for {len(settings)} settings in one transient of "
+          f"{stop * 1e9:.2f} ns", flush=True)
+    results = evaluate(corner, folder, settings, schedule) if measure_runs else []
+    return results, cpu, stop / UI
+
+
+def record_from_model(model):
+    """The model's pulse record in UI."""
+    try:
+        record = model["figures"]["pulse_record_ui"]
+    except (KeyError, TypeError):
+        raise LaneError("the model printed no pulse_record_ui, so the compared windows cannot be placed") from None
+    if isinstance(record, float) and record.is_integer():
+        record = int(record)
+    if isinstance(record, bool) or not isinstance(record, (int, np.integer)) or not 0 < record <= LONGEST_RECORD_UI:
+        raise LaneError(f"the model's pulse record of {record!r} UI is not a whole number from 1 to "
+                        f"{LONGEST_RECORD_UI}")
+    return int(record)
 
 
 def model_module():
@@ -559,13 +788,16 @@ def comparison_settings(chosen):
 
 
 def lane_figures(results, settings, cpu, uis, model_eyes=None, model_widths=None):
-    figures = dict(results[0][0])
+    figures = {name: value for name, value in results[0][0].items() if name not in ("window_ns", "write_ns")}
     failures = list(results[0][1])
     for index, ((found, problems), taps) in enumerate(zip(results, settings), start=1):
         figures[f"errors_s{index}"] = found["errors"]
         figures[f"eye_mv_s{index}"] = found["eye_height_mv"]
         figures[f"eye_width_ui_s{index}"] = found["eye_width_ui"]
         figures[f"supply_drift_pct_s{index}"] = found["supply_drift_pct"]
+        for name in ("write_ns", "window_ns"):
+            if name in found:
+                figures[f"{name}_s{index}"] = found[name]
         for name, value in taps.items():
             figures[f"{name}_code_s{index}"] = value
         if index > 1:
@@ -620,6 +852,7 @@ def run_with_model(corner):
     check_model_line(model, corner["channel_length"])
     chosen = check_taps({name: int(model["chosen"][name]) for name in ("pre", "main", "post")})
     trim = model_trim(model)
+    record = record_from_model(model)
     settings = comparison_settings(chosen)
     try:
         eyes = [float(model["figures"]["eye_height_mv"]) if taps == chosen
@@ -636,9 +869,10 @@ def run_with_model(corner):
         print(f"lane: wscale={corner['wscale']} is a study, so only the chosen codes run, "
               "and model_error_pct compares them alone", flush=True)
         settings, eyes, widths = settings[:1], eyes[:1], widths[:1]
-    results, cpu, uis = run_lane(corner, settings, trim, lane_stop(corner["channel_length"]))
+    results, cpu, uis = run_lane(corner, settings, trim, record)
     figures, failures = lane_figures(results, settings, cpu, uis, eyes, widths)
     figures["trim_code"] = trim
+    figures["pulse_record_ui"] = record
     return figures, failures
 
 
@@ -688,16 +922,20 @@ def main(argv=None):
                 model = call_model(corner, [])
                 check_model_line(model, corner["channel_length"])
                 trim = model_trim(model)
+                record = record_from_model(model)
             else:
                 trim = args.trim
                 trim_levels(trim, TRIM_BITS)
-            stop = lane_stop(corner["channel_length"]) if args.stop is None else args.stop * 1e-9
-            results, cpu, uis = run_lane(corner, settings, trim, stop, args.probe, args.stop is None)
+                record = DEFAULT_RECORD_UI
+                print(f"lane: the model did not run, so the windows take a pulse record of {record} UI", flush=True)
+            stop = None if args.stop is None else args.stop * 1e-9
+            results, cpu, uis = run_lane(corner, settings, trim, record, stop, args.probe, args.stop is None)
             if args.stop is not None:
                 print(f"cpu_s_per_bit = {cpu / uis:.6g}")
                 return 0
             figures, failures = lane_figures(results, settings, cpu, uis)
             figures["trim_code"] = trim
+            figures["pulse_record_ui"] = record
         if not args.model:
             figures["launch_ps"] = launch_ps(corner["process"])
             figures["channel_length"] = corner["channel_length"]

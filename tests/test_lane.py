@@ -1,6 +1,7 @@
 """Lane bench measurements on synthetic waveforms"""
 
 import os
+import re
 import shutil
 import stat
 import sys
@@ -11,6 +12,7 @@ import pytest
 
 from benches import lane, model_bench
 from benches.prbs import prbs7_bits
+from ngspice_decks import figure, run
 
 VDD = 0.7
 STEP = 1e-12
@@ -464,12 +466,13 @@ def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_p
     seen = {}
 
     def run_model(corner, folder, settings):
-        return {"figures": {"eye_height_mv": 44.0, "eye_width_ui": 0.8, "trim_code": 73, "channel_length": 1.0},
+        return {"figures": {"eye_height_mv": 44.0, "eye_width_ui": 0.8, "trim_code": 73, "channel_length": 1.0,
+                            "pulse_record_ui": 141},
                 "chosen": {"pre": 1, "main": 21, "post": 9},
                 "eye_mv": [30.0, 40.0, 45.0], "eye_width_ui": [0.6, 0.7, 0.75]}
 
     def run_lane(corner, settings, trim, *args, **kwargs):
-        seen.update(settings=settings, trim=trim, stop=args[0])
+        seen.update(settings=settings, trim=trim, record=args[0])
         found = {"eye_height_mv": 40.0, "eye_width_ui": 0.5, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
         return [(dict(found), []) for _ in settings], 10.0, 250.0 * len(settings)
 
@@ -484,7 +487,7 @@ def test_lane_mode_runs_three_settings_except_in_a_wire_study(monkeypatch, tmp_p
 
     # The chosen setting's model eye of 44 mV is 10 % off the transistors' 40 mV, and the
     # 30 mV of the setting away from the optimum 25 %, so only a three-setting run reads 25 %
-    assert seen["stop"] == lane.STOP_S
+    assert seen["record"] == 141 and figures["pulse_record_ui"] == 141
     assert figures["model_eye_mv_s1"] == 44.0 and figures["model_eye_width_ui_s1"] == 0.8
     assert figures["model_error_pct"] == pytest.approx(error)
     if runs == 3:
@@ -500,11 +503,12 @@ def test_codes_mode_takes_the_trim_from_the_model_or_the_option(monkeypatch, tmp
 
     def run_model(corner, folder, settings):
         seen["model_runs"] = seen.get("model_runs", 0) + 1
-        return {"figures": {"trim_code": 58, "channel_length": 1.0}, "chosen": {"pre": 1, "main": 21, "post": 9},
-                "eye_mv": []}
+        return {"figures": {"trim_code": 58, "channel_length": 1.0, "pulse_record_ui": 139},
+                "chosen": {"pre": 1, "main": 21, "post": 9}, "eye_mv": []}
 
-    def run_lane(corner, settings, trim, *args, **kwargs):
+    def run_lane(corner, settings, trim, record, *args, **kwargs):
         seen["trim"] = trim
+        seen["record"] = record
         found = {"eye_height_mv": 40.0, "eye_width_ui": 0.5, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
         return [(dict(found), []) for _ in settings], 10.0, 250.0
 
@@ -515,9 +519,12 @@ def test_codes_mode_takes_the_trim_from_the_model_or_the_option(monkeypatch, tmp
                         "SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665"}.items():
         monkeypatch.setenv(name, value)
     assert lane.main(["--codes", "1,22,9"]) == 0
-    assert seen == {"model_runs": 1, "trim": 58} and "trim_code = 58" in capsys.readouterr().out
+    assert seen == {"model_runs": 1, "trim": 58, "record": 139} and "trim_code = 58" in capsys.readouterr().out
+
+    # Without the model the windows take the stated record
     assert lane.main(["--codes", "1,22,9", "--trim", "70"]) == 0
-    assert seen == {"model_runs": 1, "trim": 70}
+    assert seen == {"model_runs": 1, "trim": 70, "record": lane.DEFAULT_RECORD_UI}
+    assert f"pulse_record_ui = {lane.DEFAULT_RECORD_UI}" in capsys.readouterr().out
     assert lane.main(["--codes", "1,22,9", "--trim", "128"]) == 1
     with pytest.raises(SystemExit):
         lane.main(["--lane", "--trim", "70"])
@@ -698,11 +705,11 @@ def test_lane_runs_the_model_line_and_prints_it(monkeypatch, capsys, tmp_path):
 
     def run_model(corner, folder, settings):
         seen["model_line"] = os.environ[lane.LENGTH_VARIABLE]
-        return {"figures": {"trim_code": 58, "channel_length": 1.25}, "chosen": {"pre": 1, "main": 21, "post": 9},
-                "eye_mv": []}
+        return {"figures": {"trim_code": 58, "channel_length": 1.25, "pulse_record_ui": 160},
+                "chosen": {"pre": 1, "main": 21, "post": 9}, "eye_mv": []}
 
-    def run_lane(corner, settings, trim, stop, *args, **kwargs):
-        seen.update(length=corner["channel_length"], stop=stop)
+    def run_lane(corner, settings, trim, record, *args, **kwargs):
+        seen.update(length=corner["channel_length"], record=record)
         found = {"eye_height_mv": 40.0, "eye_width_ui": 0.5, "errors": 0, "bits": 128, "supply_drift_pct": 0.1}
         return [(dict(found), []) for _ in settings], 10.0, 250.0
 
@@ -716,4 +723,295 @@ def test_lane_runs_the_model_line_and_prints_it(monkeypatch, capsys, tmp_path):
     assert lane.main(["--codes", "1,22,9"]) == 0
     out = capsys.readouterr().out
     assert "lane: channel 1.25 times the 14 dB line" in out and "channel_length = 1.25" in out
-    assert seen == {"model_line": "1.25", "length": 1.25, "stop": pytest.approx(lane.STOP_S + 0.3e-9)}
+    assert seen == {"model_line": "1.25", "length": 1.25, "record": 160}
+
+
+# One transient: tap writes and the compared windows
+
+LAUNCH_TT = 220e-12
+SETTINGS = [{"pre": 1, "main": 22, "post": 9}, lane.AWAY, lane.FIRST_CUT]
+
+
+def latest_write(request, launch=LAUNCH_TT):
+    return request + lane.WRITE_EDGE_S + lane.WORD_PERIOD + launch
+
+
+@pytest.mark.parametrize("record, length", [(143, 1.0), (139, 1.0), (160, 1.25)])
+def test_windows_start_one_pulse_record_after_their_data_arrive(record, length):
+    print(f"lane: schedule of three settings with a pulse record of {record} UI on a line {length} times as long")
+    schedule = lane.plan_schedule(3, record, length, LAUNCH_TT)
+    ui, span = lane.UI, lane.COMPARED_BITS * lane.UI
+
+    # Every window starts on the bench clock's grid
+    assert all(abs(first / ui - round(first / ui)) < 1e-6 for first in schedule.windows)
+
+    # The first window starts a record after the first bit's latest arrival, within one UI
+    arrival = lane.FIRST_ARRIVAL_S + (length - 1) * lane.LINE_DELAY_S
+    assert 0 <= schedule.windows[0] - arrival - record * ui < ui
+
+    # Each write is requested where the window before it ends, and its window starts a record after it arrives
+    for index in (1, 2):
+        request = schedule.requests[index - 1]
+        assert request == pytest.approx(schedule.windows[index - 1] + span, abs=1e-15)
+        arrived = latest_write(request) + lane.PAD_TO_FAR_S * length
+        assert 0 <= schedule.windows[index] - arrived - record * ui < ui
+    assert schedule.stop == pytest.approx(schedule.windows[2] + span + lane.TAIL_S, abs=1e-15)
+
+
+def test_schedule_of_a_known_record():
+    print("lane: windows of a 143 UI record at tt, worked by hand")
+    schedule = lane.plan_schedule(3, 143, 1.0, LAUNCH_TT)
+    first = np.ceil((lane.FIRST_ARRIVAL_S + 143 * lane.UI) / lane.UI - 1e-6) * lane.UI
+    second = np.ceil((first + 128 * lane.UI + 20e-12 + 1.28e-9 + 220e-12 + lane.PAD_TO_FAR_S + 143 * lane.UI)
+                     / lane.UI - 1e-6) * lane.UI
+    assert schedule.windows[:2] == pytest.approx((first, second), abs=1e-15)
+    assert schedule.record_ui == 143 and len(schedule.requests) == 2
+
+    # One setting runs to the end of its window, with no write
+    alone = lane.plan_schedule(1, 143, 1.0, LAUNCH_TT)
+    assert alone.requests == () and alone.windows == (first,)
+    assert alone.stop == pytest.approx(first + 128 * lane.UI + lane.TAIL_S, abs=1e-15)
+
+
+@pytest.mark.parametrize("record", [0, -5, 142.5, "143", True, None])
+def test_schedule_refuses_a_record_that_is_not_a_whole_number_of_ui(record):
+    print(f"lane: schedule with a pulse record of {record!r}")
+    with pytest.raises(lane.LaneError, match="pulse record"):
+        lane.plan_schedule(3, record, 1.0, LAUNCH_TT)
+
+
+@pytest.mark.parametrize("figures, record", [({"pulse_record_ui": 143}, 143), ({"pulse_record_ui": 139.0}, 139)])
+def test_pulse_record_is_read_from_the_model(figures, record):
+    print(f"lane: model figures {figures}")
+    assert lane.record_from_model({"figures": figures}) == record
+
+
+@pytest.mark.parametrize("figures, match", [({}, "no pulse_record_ui"), ({"pulse_record_ui": "143"}, "whole number"),
+                                            ({"pulse_record_ui": 0}, "whole number"),
+                                            ({"pulse_record_ui": 241}, "whole number"),
+                                            ({"pulse_record_ui": 142.5}, "whole number"),
+                                            ({"pulse_record_ui": True}, "whole number")])
+def test_missing_or_garbled_pulse_record_fails(figures, match):
+    print(f"lane: model figures {figures}")
+    with pytest.raises(lane.LaneError, match=match):
+        lane.record_from_model({"figures": figures})
+
+
+def test_lane_mode_without_a_pulse_record_fails(monkeypatch, tmp_path):
+    print("lane: --lane on a model that printed no pulse record")
+
+    def run_model(corner, folder, settings):
+        return {"figures": {"eye_height_mv": 44.0, "eye_width_ui": 0.8, "trim_code": 73, "channel_length": 1.0},
+                "chosen": {"pre": 1, "main": 21, "post": 9}, "eye_mv": [30.0, 40.0, 45.0],
+                "eye_width_ui": [0.6, 0.7, 0.75]}
+
+    monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
+    monkeypatch.setattr(lane, "run_lane", lambda *args, **kwargs: pytest.fail("the lane ran without a record"))
+    corner = {"corner": "tt", "process": "tt", "vdd": VDD, "dir": tmp_path, "channel_length": 1.0}
+    with pytest.raises(lane.LaneError, match="pulse_record_ui"):
+        lane.run_with_model(corner)
+
+
+def test_the_code_requests_switch_at_the_stated_times():
+    print("lane: deck of three settings with two writes")
+    corner = {"corner": "tt", "process": "tt", "vdd": VDD, "header": "h", "netlist": "n"}
+    schedule = lane.plan_schedule(3, 143, 1.0, LAUNCH_TT)
+    writes = list(zip(schedule.requests, SETTINGS[1:]))
+    lines = lane.lane_deck(corner, SETTINGS[0], 64, schedule.stop, (), lane.START_OPTIONS[0], writes).splitlines()
+
+    # Each code pin has a request whose levels follow the settings' bits at the request times
+    requests = {line.split()[0]: line for line in lines if line.startswith("Vrequest_")}
+    assert len(requests) == 13
+    for name, width in lane.TAP_BITS.items():
+        for bit in range(width):
+            pin = f"{lane.TAP_FIELDS[name].lower()}{bit}"
+            points = re.search(r"PWL\((.*)\)", requests[f"Vrequest_{pin}"]).group(1).split()
+            times, levels = [float(value) for value in points[::2]], [float(value) for value in points[1:][::2]]
+            expected = [VDD * ((taps[name] >> bit) & 1) for taps in SETTINGS]
+            assert times == pytest.approx([0, schedule.requests[0], schedule.requests[0] + 20e-12,
+                                           schedule.requests[1], schedule.requests[1] + 20e-12], abs=1e-16)
+            assert levels == pytest.approx([expected[0], expected[0], expected[1], expected[1], expected[2]])
+
+    # The marker changes at every write, and no code pin keeps a static source
+    marker = re.search(r"PWL\((.*)\)", requests["Vrequest_code_write"]).group(1).split()[1::2]
+    assert [float(level) for level in marker] == pytest.approx([0, 0, VDD, VDD, 0])
+    assert not [line for line in lines if re.match(r"V(pre|main|post)code\d ", line)]
+    assert "v(code_write)" in next(line for line in lines if line.startswith(".save"))
+
+    # The registers load on WCK and cross mid-rail one launch delay after it
+    assert any(line.startswith("Acode_sense [wck ") for line in lines)
+    delays = {re.search(r"clk_delay=(\S+)", line).group(1) for line in lines if "d_dff" in line}
+    assert [float(delay) for delay in delays] == pytest.approx([LAUNCH_TT - 12e-12])
+
+
+def test_code_registers_refuse_a_schedule_that_does_not_fit():
+    print("lane: code registers with too few or unordered requests")
+    with pytest.raises(lane.LaneError, match="request"):
+        lane.code_registers(SETTINGS, [15e-9], 220, VDD)
+    with pytest.raises(lane.LaneError, match="request"):
+        lane.code_registers(SETTINGS, [20e-9, 15e-9], 220, VDD)
+    with pytest.raises(lane.LaneError, match="32 units"):
+        lane.code_registers([SETTINGS[0], {"pre": 7, "main": 20, "post": 8}], [15e-9], 220, VDD)
+
+
+def test_a_code_register_writes_one_launch_after_the_next_wck_rise(tmp_path):
+    print("lane: code registers in ngspice, requested between WCK edges")
+
+    # WCK rises through mid-rail at 105 ps and every 1.28 ns after, and falls 640 ps after each rise
+    request = 1.5e-9
+    lines = lane.code_registers([{"pre": 0, "main": 1, "post": 0}, {"pre": 1, "main": 0, "post": 0}],
+                                [request], 220, VDD)
+    deck = ["* code registers", f".param vdd={VDD}",
+            "Vwck wck 0 PULSE(0 0.7 100p 10p 10p 630p 1.28n)", *lines,
+            *[f"R{pin} {pin} 0 1meg" for pin in ("precode0", "maincode0", "code_write")],
+            ".tran 1p 5n", ".control", "run",
+            "meas tran pre_rise when v(precode0)=0.35 rise=1",
+            "meas tran main_fall when v(maincode0)=0.35 fall=1",
+            "meas tran marker when v(code_write)=0.35 rise=1",
+            "meas tran edge_start when v(precode0)=0.14 rise=1",
+            "meas tran edge_end when v(precode0)=0.56 rise=1",
+            "print v(precode0)[0] v(maincode0)[0]", ".endc", ".end"]
+    log = run(tmp_path, "\n".join(deck) + "\n")
+
+    # The request at 1.5 ns waits for the rise at 2.665 ns; a falling-edge register would take 2.025 ns
+    expected = 2.665e-9 + 220e-12
+    for name in ("pre_rise", "main_fall", "marker"):
+        assert figure(log, name) == pytest.approx(expected, abs=1.5e-12)
+    assert figure(log, "edge_end") - figure(log, "edge_start") == pytest.approx(12e-12, abs=1e-12)
+    assert figure(log, "v(precode0)[0]") == pytest.approx(0, abs=1e-6)
+    assert figure(log, "v(maincode0)[0]") == pytest.approx(VDD, abs=1e-6)
+
+
+def marker_wave(t, writes):
+    return ramp_wave(t, [write - 10e-12 for write in writes],
+                     [VDD * (index % 2) for index in range(len(writes) + 1)], 20e-12)
+
+
+def test_write_times_are_read_from_the_marker():
+    print("lane: writes read from the code_write marker")
+    schedule = lane.plan_schedule(3, 143, 1.0, LAUNCH_TT)
+    t = np.arange(0, schedule.stop, STEP)
+    writes = [request + 0.7e-9 for request in schedule.requests]
+    found = lane.write_times(t, {"v(code_write)": marker_wave(t, writes)}, VDD, schedule, LAUNCH_TT)
+    assert found == pytest.approx(writes, abs=0.1e-12)
+
+    # A missing write, or one outside its request's WCK period, fails
+    with pytest.raises(lane.LaneError, match="wrote 1 times"):
+        lane.write_times(t, {"v(code_write)": marker_wave(t, writes[:1])}, VDD, schedule, LAUNCH_TT)
+    for moved in ([schedule.requests[0] - 0.1e-9, writes[1]], [writes[0], schedule.requests[1] + 1.6e-9]):
+        with pytest.raises(lane.LaneError, match="outside its request"):
+            lane.write_times(t, {"v(code_write)": marker_wave(t, moved)}, VDD, schedule, LAUNCH_TT)
+
+
+@pytest.mark.parametrize("first_bit, fails", [(143, False), (142, True)])
+def test_first_window_needs_a_whole_record_after_the_first_sent_bit(first_bit, fails):
+    print(f"lane: setting 1's window from sent bit {first_bit} with a record of 143 UI")
+    schedule = lane.plan_schedule(2, 143, 1.0, LAUNCH_TT)
+    figures = {"first_sent_bit": first_bit, "bits": 128}
+    failures = lane.check_schedule(schedule, 0, figures, 9e-9, [20e-9])
+    assert any("pulse record of 143 UI" in failure for failure in failures) == fails
+
+
+@pytest.mark.parametrize("after_ui, fails", [(143, False), (143.5, False), (142.5, True), (-143, True)])
+def test_later_window_needs_a_whole_record_after_its_write(after_ui, fails):
+    print(f"lane: setting 2's first bit leaves the pad {after_ui} UI after its write")
+    schedule = lane.plan_schedule(2, 143, 1.0, LAUNCH_TT)
+    write = 17e-9
+    figures = {"first_sent_bit": 700, "bits": 128}
+    failures = lane.check_schedule(schedule, 1, figures, write + after_ui * lane.UI, [write])
+    assert any("after its write" in failure for failure in failures) == fails
+
+
+@pytest.mark.parametrize("spare_ui, fails", [(1, False), (0, False), (-1, True)])
+def test_window_must_leave_the_pad_before_the_next_write(spare_ui, fails):
+    print(f"lane: setting 1's last bit leaves the pad {spare_ui} UI before the next write")
+    schedule = lane.plan_schedule(2, 143, 1.0, LAUNCH_TT)
+    departure = 9e-9
+    write = departure + (128 + spare_ui) * lane.UI
+    failures = lane.check_schedule(schedule, 0, {"first_sent_bit": 200, "bits": 128}, departure, [write])
+    assert any("at the write of setting 2" in failure for failure in failures) == fails
+
+
+def synthetic_schedule(schedule, swings, currents, lead=1.2e-9, delay=0.5e-9):
+    """A synthetic lane whose far end lags the pad by lead, with each setting's swing and supply currents.
+
+    Each write takes effect delay after its request, at the pad at once and at the far end lead later.
+    """
+    t, waves, stream = synthetic(stop=schedule.stop)
+    writes = [request + delay for request in schedule.requests]
+    waves["v(code_write)"] = marker_wave(t, writes)
+
+    # Scale each far-end bit by the swing of the setting that sent it
+    start = FIRST_EDGE + lane.WORD_PERIOD + LATENCY + lead
+    count = int((schedule.stop - start) / lane.UI)
+    symbols = [0.0]
+    for n in range(count):
+        setting = int(np.searchsorted(writes, start + n * lane.UI - lead, side="right"))
+        symbols.append(swings[setting] * (1 if stream[n] else -1))
+    boundaries = [start + n * lane.UI - EDGE / 2 for n in range(count)]
+    differential = ramp_wave(t, boundaries, symbols, EDGE)
+    waves["v(rxp)"], waves["v(rxn)"] = VDD - 0.1 + differential / 2, VDD - 0.1 - differential / 2
+
+    # Keep the pad lead ahead of the far end, at a fixed swing
+    pad = ramp_wave(t, [boundary - lead for boundary in boundaries],
+                    [0.0] + [SWING * (1 if stream[n] else -1) for n in range(count)], EDGE)
+    waves["v(txp)"], waves["v(txn)"] = VDD - 0.1 + pad / 2, VDD - 0.1 - pad / 2
+
+    # Step the slice's current at each write, and the termination's when the write arrives
+    setting_at = np.searchsorted(writes, t, side="right")
+    arrived_at = np.searchsorted(writes, t - lead, side="right")
+    waves["i(vdd)"] = -np.array([currents[k][0] for k in range(len(swings))])[setting_at]
+    waves["i(vrx)"] = -np.array([currents[k][1] for k in range(len(swings))])[arrived_at]
+    return t, waves, writes
+
+
+@pytest.mark.parametrize("swings", [(0.05, 0.03, 0.04), (0.04, 0.03, 0.05)])
+def test_each_setting_is_measured_in_its_own_window(swings):
+    print(f"lane: one synthetic transient of three settings with swings {swings} V")
+    schedule = lane.plan_schedule(3, 100, 1.0, LAUNCH)
+    currents = [(2e-3, 0.5e-3), (3e-3, 0.8e-3), (1e-3, 0.3e-3)]
+    t, waves, writes = synthetic_schedule(schedule, swings, currents)
+    results = lane.measure_settings(t, waves, VDD, schedule, LAUNCH)
+    assert len(results) == 3
+    for index, (figures, failures, _) in enumerate(results):
+        assert failures == []
+        assert figures["errors"] == 0 and figures["bits"] == lane.COMPARED_BITS
+        assert figures["eye_height_mv"] == pytest.approx(2 * swings[index] * 1e3, rel=0.01)
+        assert figures["window_ns"] == pytest.approx(schedule.windows[index] * 1e9)
+        # The far end's bits cross at 4.1 ns and every UI after, half a UI off the window's grid
+        assert figures["pad_to_far_end_ps"] == pytest.approx(1200 + 20, abs=1)
+        assert figures["energy_pj"] == pytest.approx(VDD * sum(currents[index]) * lane.UI * 1e12, rel=1e-3)
+        assert figures["latency_ui"] == pytest.approx((lane.WORD_PERIOD + LATENCY - LAUNCH) / lane.UI, abs=0.01)
+        assert figures["first_sent_bit"] >= 100
+        if index:
+            assert figures["write_ns"] == pytest.approx(writes[index - 1] * 1e9, abs=1e-3)
+
+
+def test_a_window_that_sees_the_next_write_fails():
+    print("lane: a write requested 20 UI before the first window ends")
+    planned = lane.plan_schedule(2, 100, 1.0, LAUNCH)
+    early = planned._replace(requests=(planned.requests[0] - 20 * lane.UI,))
+    t, waves, _ = synthetic_schedule(early, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, lead=0.2e-9, delay=0.05e-9)
+    results = lane.measure_settings(t, waves, VDD, early, LAUNCH)
+    assert any("at the write of setting 2" in failure for failure in results[0][1])
+
+    # The planned request passes
+    t, waves, _ = synthetic_schedule(planned, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, lead=0.2e-9, delay=0.05e-9)
+    assert not any("at the write" in failure for failure in lane.measure_settings(t, waves, VDD, planned,
+                                                                                  LAUNCH)[0][1])
+
+
+def test_a_transient_that_stops_before_the_last_window_fails():
+    print("lane: one transient that ends 2 ns before its stop time")
+    schedule = lane.plan_schedule(2, 100, 1.0, LAUNCH)
+    t, waves, _ = synthetic_schedule(schedule, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2)
+    kept = t <= schedule.stop - 2e-9
+    t, waves = t[kept], {name: wave[kept] for name, wave in waves.items()}
+    results = lane.measure_settings(t, waves, VDD, schedule, LAUNCH)
+    assert any("ended at" in failure for failure in results[1][1])
+    assert results[1][0]["bits"] < 127
+
+    # A transient that ends before the last window begins cannot measure it
+    kept = t <= schedule.windows[1]
+    with pytest.raises(lane.LaneError, match="compared window"):
+        lane.measure_settings(t[kept], {name: wave[kept] for name, wave in waves.items()}, VDD, schedule, LAUNCH)
