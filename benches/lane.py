@@ -89,11 +89,15 @@ LINE_DELAY_S = 1.2e-9
 
 # Schedule of the settings in one transient
 # A compared window starts at least one pulse record after its setting's data reach the far end.
-# The first sent bit reached the far end by 4.2 ns on the 14 dB line (4.0 ns at tt, 4.2 ns at ss),
-# and a write takes effect one launch delay after the first WCK rise that follows its request.
-# The far end lags the pad by 1.2 ns a 14 dB line and up to a UI more to the bench clock's grid.
-FIRST_ARRIVAL_S = 4.6e-9
-PAD_TO_FAR_S = 1.3e-9
+# The first sent bit reached the far end 1.52 ns into the run at tt and 1.56 ns at ss, where WCK
+# first rose early in its period. A later first rise would delay it by up to a word period.
+FIRST_ARRIVAL_S = 3.0e-9
+
+# The far end lagged the pad by 1.20 ns at tt and 1.21 ns at ss on the 14 dB line, to the bench
+# clock's grid. A write is requested so that it reaches the far end after the window before it
+# ends, and it takes effect by one WCK period and one launch delay after its request.
+EARLIEST_FAR_END_S = 1.0e-9
+LATEST_FAR_END_S = 1.3e-9
 WRITE_EDGE_S = 20e-12
 DEFAULT_RECORD_UI = 150
 LONGEST_RECORD_UI = 240
@@ -462,7 +466,7 @@ def measure_lane(t, waves, vdd, stop=STOP_S):
     return figures, first, sent, failures
 
 
-def measure_window(t, waves, vdd, first, stop, delay=PAD_TO_FAR_S):
+def measure_window(t, waves, vdd, first, stop, delay=LINE_DELAY_S):
     """Figures of the setting whose compared window starts at first, the sent bits after the start-up words,
     the failures, and the time at which the first compared bit left the pad."""
     edges, sent = sent_bits(t, waves, vdd)
@@ -491,45 +495,58 @@ def measure_window(t, waves, vdd, first, stop, delay=PAD_TO_FAR_S):
         raise LaneError("the far end carries the sent bits inverted")
     last = first + count * UI
 
-    # Sum the energy over the whole word periods inside the window
+    # Take the slice's side of the window where the compared bits left the pad
+    # The far end lags the pad by the line's delay (s), so the slice's supply, the pad and rank 0
+    # are read that much earlier than the far end. A write that follows the window may then reach
+    # the pad before the window ends at the far end.
+    early, late = first - delay, last - delay
+    if early < t[0] or not np.any(edges > early):
+        raise LaneError(f"the slice's side of the window from {early * 1e9:.4f} ns was not simulated")
+
+    # Sum the energy over the whole word periods inside each side of the window
     # The far-end termination carries part of the driver's current, so its supply is
     # counted with the slice's. The logic's buffers and the bench clock source are not.
-    window = edges[(edges >= first) & (edges <= last)]
-    if window.size < 2:
-        raise LaneError("no whole word period lies inside the compared window for the energy")
-    words = int(round((window[-1] - window[0]) / WORD_PERIOD))
-    drawn = -waves["i(vdd)"] - waves["i(vrx)"]
-    energy = measure.energy_per_bit(t, drawn, vdd, window[0], window[-1], words * WORD_BITS)
+    def whole_words(start, stop):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 2:
+            raise LaneError("no whole word period lies inside the compared window for the energy")
+        return inside[0], inside[-1], int(round((inside[-1] - inside[0]) / WORD_PERIOD)) * WORD_BITS
+
+    slice_words, far_words = whole_words(early, late), whole_words(first, last)
+    energy = (measure.energy_per_bit(t, -waves["i(vdd)"], vdd, *slice_words)
+              + measure.energy_per_bit(t, -waves["i(vrx)"], vdd, *far_words))
 
     # Check that the bias had settled over the compared window
     # The far-end termination's supply carries about half of the tail current and none of
     # the switching current of the logic and clocks, which moves by several percent with the
     # data, so it shows the bias settling alone. The slice's supply is reported beside it.
     drift = measure.supply_drift(t, -waves["i(vrx)"], first, last)
-    total = measure.supply_drift(t, drawn, first, last)
+    own = measure.supply_drift(t, -waves["i(vdd)"], early, late)
+    total = (abs(own.last + drift.last - own.first - drift.first) / (own.first + drift.first))
     if drift.fraction > SETTLED:
         failures.append(f"the tail supply current moved by {drift.fraction * 100:.2f} % from the first to the "
                         f"last quarter of the compared window ({drift.first * 1e3:.4f} to "
                         f"{drift.last * 1e3:.4f} mA), more than {SETTLED * 100:.0f} %")
 
-    # Time rank 0's D against WCK inside the window
+    # Time rank 0's D against WCK inside the slice's side of the window
     # Rank 0 reads A straight through while WCK is low and latches B until WCK rises, so D must
     # settle before WCK falls and hold past WCK rising.
     data_edges = np.sort(np.concatenate([
         measure.crossing_times(t, waves[f"v(d{bit})"], vdd / 2, "both") for bit in range(WORD_BITS)]))
     falls = measure.crossing_times(t, waves["v(wck)"], vdd / 2, "falling")
-    setup = measure.setup_hold(falls[(falls > max(first, edges[1])) & (falls < last)], data_edges).setup
-    hold = measure.setup_hold(window[window > edges[1]], data_edges).hold
+    rises = edges[(edges > max(early, edges[1])) & (edges < late)]
+    setup = measure.setup_hold(falls[(falls > max(early, edges[1])) & (falls < late)], data_edges).setup
+    hold = measure.setup_hold(rises, data_edges).hold
 
     # Time the pad against the launches of the words whose bits it sends inside the window
-    # A word leaves the pad about two word periods after its launch, so the words launched from
+    # A word leaves the pad about a word period after its launch, so the words launched from
     # three word periods before the window serve every pad crossing inside it.
     launches = measure.word_launches(edges, data_edges)
-    words_in = np.flatnonzero((launches > first - 3 * WORD_PERIOD) & (launches < last)) + 1
+    words_in = np.flatnonzero((launches > early - 3 * WORD_PERIOD) & (launches < late)) + 1
     words_in = words_in[words_in >= STARTUP_WORDS]
     if words_in.size < 2:
         raise LaneError("fewer than two words were launched for the compared window")
-    inside = (t >= first) & (t <= last)
+    inside = (t >= early) & (t <= late)
     pad = waves["v(txp)"] - waves["v(txn)"]
     latency = measure.word_latency(edges[words_in[0] - 1:words_in[-1] + 1], data_edges,
                                    every[words_in[0] * WORD_BITS:(words_in[-1] + 1) * WORD_BITS],
@@ -558,7 +575,7 @@ def measure_window(t, waves, vdd, first, stop, delay=PAD_TO_FAR_S):
         "latency_ui": latency / UI,
         "sample_phase_ui": found.eye.phase / PHASES,
         "supply_drift_pct": drift.fraction * 100,
-        "total_supply_drift_pct": total.fraction * 100,
+        "total_supply_drift_pct": total * 100,
         "first_sent_bit": first_bit,
         "pad_to_far_end_ps": (first - departure) * 1e12,
     }
@@ -634,9 +651,10 @@ def plan_schedule(count, record_ui, length=1.0, launch=0.0):
     """Write requests, compared windows and stop time of count settings in one transient.
 
     The first window starts one pulse record after the latest arrival of the first sent bit. Each
-    later setting is requested where the window before it ends, its write takes effect by one WCK
-    period and one launch delay (s) later, and its window starts one pulse record after the write
-    has reached the far end.
+    later setting is requested so that its write, one launch delay (s) or more after the request,
+    reaches the far end after the window before it and its guard UI. The write takes effect by one
+    WCK period and one launch delay after its request, and its window starts one pulse record after
+    the latest time at which the write reaches the far end.
     """
     if isinstance(record_ui, bool) or not isinstance(record_ui, (int, np.integer)) or record_ui < 1:
         raise LaneError(f"a pulse record of {record_ui!r} UI cannot place the compared windows")
@@ -646,9 +664,10 @@ def plan_schedule(count, record_ui, length=1.0, launch=0.0):
     windows = [ceil_ui(FIRST_ARRIVAL_S + max(0.0, length - 1) * LINE_DELAY_S + record)]
     requests = []
     for _ in range(count - 1):
-        requests.append(windows[-1] + COMPARED_BITS * UI)
+        ended = windows[-1] + (COMPARED_BITS + 1) * UI
+        requests.append(ended - EARLIEST_FAR_END_S * length - launch)
         written = requests[-1] + WRITE_EDGE_S + WORD_PERIOD + launch
-        windows.append(ceil_ui(written + PAD_TO_FAR_S * length + record))
+        windows.append(ceil_ui(written + LATEST_FAR_END_S * length + record))
     return Schedule(int(record_ui), tuple(requests), tuple(windows), windows[-1] + COMPARED_BITS * UI + TAIL_S)
 
 
@@ -699,7 +718,7 @@ def measure_settings(t, waves, vdd, schedule, launch, length=1.0):
     results = []
     for index, first in enumerate(schedule.windows):
         figures, sent, failures, departure = measure_window(t, waves, vdd, first, schedule.stop,
-                                                            PAD_TO_FAR_S * length)
+                                                            LINE_DELAY_S * length)
         failures += check_schedule(schedule, index, figures, departure, writes)
         figures["window_ns"] = first * 1e9
         if index:

@@ -747,14 +747,16 @@ def test_windows_start_one_pulse_record_after_their_data_arrive(record, length):
 
     # The first window starts a record after the first bit's latest arrival, within one UI
     arrival = lane.FIRST_ARRIVAL_S + (length - 1) * lane.LINE_DELAY_S
-    assert 0 <= schedule.windows[0] - arrival - record * ui < ui
+    assert -1e-15 <= schedule.windows[0] - arrival - record * ui < ui
 
-    # Each write is requested where the window before it ends, and its window starts a record after it arrives
+    # Each write reaches the far end after the window before it and its guard UI, at the earliest, and
+    # the next window starts a record after the write's latest arrival
     for index in (1, 2):
         request = schedule.requests[index - 1]
-        assert request == pytest.approx(schedule.windows[index - 1] + span, abs=1e-15)
-        arrived = latest_write(request) + lane.PAD_TO_FAR_S * length
-        assert 0 <= schedule.windows[index] - arrived - record * ui < ui
+        earliest = request + LAUNCH_TT + lane.EARLIEST_FAR_END_S * length
+        assert earliest == pytest.approx(schedule.windows[index - 1] + span + ui, abs=1e-15)
+        arrived = latest_write(request) + lane.LATEST_FAR_END_S * length
+        assert -1e-15 <= schedule.windows[index] - arrived - record * ui < ui
     assert schedule.stop == pytest.approx(schedule.windows[2] + span + lane.TAIL_S, abs=1e-15)
 
 
@@ -762,9 +764,16 @@ def test_schedule_of_a_known_record():
     print("lane: windows of a 143 UI record at tt, worked by hand")
     schedule = lane.plan_schedule(3, 143, 1.0, LAUNCH_TT)
     first = np.ceil((lane.FIRST_ARRIVAL_S + 143 * lane.UI) / lane.UI - 1e-6) * lane.UI
-    second = np.ceil((first + 128 * lane.UI + 20e-12 + 1.28e-9 + 220e-12 + lane.PAD_TO_FAR_S + 143 * lane.UI)
+    request = first + 129 * lane.UI - lane.EARLIEST_FAR_END_S - 220e-12
+    second = np.ceil((request + 20e-12 + 1.28e-9 + 220e-12 + lane.LATEST_FAR_END_S + 143 * lane.UI)
                      / lane.UI - 1e-6) * lane.UI
+    assert schedule.requests[0] == pytest.approx(request, abs=1e-15)
     assert schedule.windows[:2] == pytest.approx((first, second), abs=1e-15)
+
+    # With the constants of the 14 dB line, the windows start at 8.72 and 21.20 ns
+    assert (lane.FIRST_ARRIVAL_S, lane.EARLIEST_FAR_END_S, lane.LATEST_FAR_END_S) == (3.0e-9, 1.0e-9, 1.3e-9)
+    assert schedule.windows == pytest.approx((8.72e-9, 21.20e-9, 33.68e-9), abs=1e-15)
+    assert schedule.stop == pytest.approx(39.10e-9, abs=1e-15)
     assert schedule.record_ui == 143 and len(schedule.requests) == 2
 
     # One setting runs to the end of its window, with no write
@@ -988,17 +997,22 @@ def test_each_setting_is_measured_in_its_own_window(swings):
 
 
 def test_a_window_that_sees_the_next_write_fails():
-    print("lane: a write requested 20 UI before the first window ends")
+    print("lane: a write requested 20 UI before its planned time")
     planned = lane.plan_schedule(2, 100, 1.0, LAUNCH)
     early = planned._replace(requests=(planned.requests[0] - 20 * lane.UI,))
-    t, waves, _ = synthetic_schedule(early, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, lead=0.2e-9, delay=0.05e-9)
+    t, waves, _ = synthetic_schedule(early, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, delay=0.05e-9)
     results = lane.measure_settings(t, waves, VDD, early, LAUNCH)
     assert any("at the write of setting 2" in failure for failure in results[0][1])
 
-    # The planned request passes
-    t, waves, _ = synthetic_schedule(planned, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, lead=0.2e-9, delay=0.05e-9)
+    # The planned request passes, even when its write takes effect at once
+    t, waves, _ = synthetic_schedule(planned, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, delay=0.05e-9)
     assert not any("at the write" in failure for failure in lane.measure_settings(t, waves, VDD, planned,
                                                                                   LAUNCH)[0][1])
+
+    # A far end that lags the pad by less than the schedule allows fails too
+    t, waves, _ = synthetic_schedule(planned, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, lead=0.8e-9, delay=0.05e-9)
+    assert any("at the write of setting 2" in failure
+               for failure in lane.measure_settings(t, waves, VDD, planned, LAUNCH)[0][1])
 
 
 def test_a_transient_that_stops_before_the_last_window_fails():

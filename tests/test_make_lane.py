@@ -69,3 +69,23 @@ def test_a_previous_run_is_not_reported(tmp_path):
     (out / "old" / "s9" / "eye.png").write_text("")
     done = make_lane(out, "1", "nolog")
     assert "s9/eye.png" not in done.stdout and not (out / "old").exists()
+
+
+def test_the_one_transient_cost_line_is_the_one_the_target_shows(tmp_path, monkeypatch, capsys):
+    print("make lane: the lane's cost line against the target's pattern")
+    import re
+    import sys
+
+    sys.path.insert(0, str(ROOT))
+    from benches import lane
+
+    # Take the pattern that the target greps from the Makefile itself
+    makefile = (ROOT / "Makefile").read_text()
+    pattern = re.search(r"grep -E '(\^\(model\|lane\)[^']*)'", makefile).group(1)
+    monkeypatch.setattr(lane, "run_setting", lambda *args, **kwargs: None)
+    monkeypatch.setattr(lane, "launch_ps", lambda process: 220)
+    corner = {"corner": "tt", "process": "tt", "vdd": 0.7, "dir": tmp_path, "channel_length": 1.0}
+    settings = [{"pre": 1, "main": 22, "post": 9}, lane.AWAY, lane.FIRST_CUT]
+    lane.run_lane(corner, settings, 69, 143, measure_runs=False)
+    lines = [line for line in capsys.readouterr().out.splitlines() if re.search(pattern, line)]
+    assert len(lines) == 1 and "for 3 settings in one transient" in lines[0]
