@@ -6,9 +6,9 @@ The lane bench carries a PRBS7 word stream through the whole slice, the pad and 
 
 | Command | What it runs | Figures |
 |---|---|---|
-| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye height and width, and model_error_pct, which covers the chosen codes alone with wscale other than 1 |
+| `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings in one transient, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye height and width, and model_error_pct, which covers the chosen codes alone with wscale other than 1 |
 | `benches/lane.py --model` | The model alone | The model's own figures, which signoff reads as model.NAME |
-| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye height and width |
+| `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes in one transient, in the order given (repeat the option for more settings). The model runs only to find the trim code and the pulse record, unless `--trim CODE` gives the trim | The transistor figures of the first setting, trim_code and each setting's eye height and width |
 
 `--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study) it runs the chosen codes alone, so model_error_pct then compares that one setting with the model. The project's own row model_agreement_wires_doubled holds it at 20 % at ss with wscale 2. The figure keeps its name at every wire scale because `signoff sim` judges every row of a bench at the one point that it runs, and a name printed only at wscale 2 would fail `make lane` at tt as not measured. A bench entry of its own for the doubled-wire comparison would have run the lane at ss with wscale 2 twice in CI. Note that `signoff sim` at wscale 2 also judges the specification's model_agreement row on the one-setting figure. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
 
@@ -20,13 +20,13 @@ Without `--at wscale=1`, signoff also runs the doubled-wire variant.
 
 `make lane` runs exactly this command at tt into build/lane_tt. While signoff runs, it prints the bench's progress from the command log of the run folder (build/lane_tt/spec/lane/tt_wscale_1.0/command.log), then signoff's summary (kept in build/lane_tt.txt), the paths of the three eye diagrams and the lines in which the model and the lane give their CPU seconds. It exits with signoff's status, which is 0 when every row of the lane bench is met at tt. The run costs about 19 CPU minutes (199 CPU s of block decks and 935 CPU s for the three settings at tt in the CI run of revision 21f38b1).
 
-Every ngspice run of the lane holds a core slot and is stopped after 3600 CPU s, against the 300 to 400 CPU s that a setting takes. A run stopped at its limit fails the bench with a message that names the deck and the limit (see the README, Running). Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops every transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
+Every ngspice run of the lane holds a core slot and is stopped after 3600 CPU s, against the 700 to 800 CPU s that the transient of three settings takes. A run stopped at its limit fails the bench with a message that names the deck and the limit (see the README, Running). Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops the transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
 
-The lane runs on the project's 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of that line (above 0 and at most 4), which is the variable that the model reads. The length goes on the channel instance of every lane deck and into the model's block decks, so the model chooses its codes on the line that the transistors then run. The lane prints the length it ran as channel_length, and it stops before the transistor runs when the model reports another one. A variable that is set but empty, not a number, zero, negative or above 4 stops every mode with a message before anything is simulated. A longer line adds about 1.2 ns of delay for each added multiple of the 14 dB line, so the transient runs longer by that delay (10.7 ns at 1.25) and the compared window keeps its distance from the first PRBS7 bit. A shorter line keeps the 10.4 ns. With the variable unset, the deck is exactly the one of the 14 dB line.
+The lane runs on the project's 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of that line (above 0 and at most 4), which is the variable that the model reads. The length goes on the channel instance of every lane deck and into the model's block decks, so the model chooses its codes on the line that the transistors then run. The lane prints the length it ran as channel_length, and it stops before the transistor runs when the model reports another one. A variable that is set but empty, not a number, zero, negative or above 4 stops every mode with a message before anything is simulated. A longer line adds about 1.2 ns of delay for each added multiple of the 14 dB line, so the first sent bit's arrival moves by that delay, and the delay from the pad to the far end scales with the length (see Settings in one transient). A shorter line keeps the first arrival of the 14 dB line. With the variable unset, the deck is exactly the one of the 14 dB line.
 
 ## Deck
 
-benches/lane.py writes one folder for each setting (s1, s2, s3) in the run folder, each with its own lane.sp, and up to three settings run at once, each in one ngspice with one thread.
+benches/lane.py writes one deck for all the settings (transient/lane.sp in the run folder), which runs in one ngspice with one thread, and one folder for each setting's eye (s1, s2, s3).
 
 | Part | In the deck |
 |---|---|
@@ -42,30 +42,63 @@ A start from zero (uic) was tried first, with the driver's and the channel's nod
 
 The word source has its own check, `signoff sim signoff/bastap.toml word_source_check --corner tt`, which clocks it with a kit inverter and compares 256 bits with PRBS7. With the bridge and 1.5 kΩ it gave 0 errors in 6 CPU seconds at tt, and with the launch parameter at the 150 ps of that run the 50 % crossing came 167 ps after WCK, where the 64 kit cells gave 178 ps in 193 CPU seconds. The word source therefore adds about 16 ps of its own, which flow/launch_delay.txt takes off the flow's clock-to-output.
 
-The transient runs 10.4 ns with a 1.5 ps maximum step and KLU, with trtol at ngspice's default of 7, which the deck must set itself because of the word source's XSPICE devices. The operating point uses reltol=3e-3 and vntol=1e-5, and the transient after its first picosecond reltol=5e-3, vntol=0.1 mV and abstol=1 nA (see Simulation cost). Sparse 1.3 stalls on the word source's bridges.
+The transient runs to the end of the last setting's window (see Settings in one transient) with a 1.5 ps maximum step and KLU, with trtol at ngspice's default of 7, which the deck must set itself because of the word source's XSPICE devices. The operating point uses reltol=3e-3 and vntol=1e-5, and the transient after its first picosecond reltol=5e-3, vntol=0.1 mV and abstol=1 nA (see Simulation cost). Sparse 1.3 stalls on the word source's bridges.
 
-Each tap setting has its own transient. A code change in a running lane pulls VB down as the new tail units charge their gate capacitors, and the output takes 20 to 29 ns to settle within 1 % (doc/failures/tail_bias_code_step.md), which would cost far more simulated time than a start from the operating point.
+### Settings in one transient
+
+The settings run one after another in the same transient, the chosen setting first. The start of the first setting, with its operating point and the fill of the line, serves them all, and the logic's registers write the next setting's codes between them. Each tap code pin is driven by a register on the transistor WCK, as in the logic: an XSPICE flip-flop loads a request at the first WCK rise after it, and its output crosses mid-rail one launch delay after that WCK crossing, with a 20 ps edge. The requests are PWL sources at stated times. A thirteenth register, code_write, changes at every write, and the lane reads the time of each write from it. The registers hold the first setting at the operating point. A run of one setting keeps static sources on the code pins.
+
+The write waits for WCK because the deck cannot know WCK's phase beforehand. WCK first rises at a phase that the dividers' operating point sets, and the retry with rshunt=1e8 has started them in another state, 255 ps away. A request therefore takes effect one launch delay after the next WCK rise, which is at most one word period (1.28 ns) later.
+
+Each compared window starts at least one pulse record after its setting's data reach the far end. The record is the model's (pulse_record_ui, 143 UI at tt and 139 at ss on the 14 dB line). With `--codes` and `--trim` the model does not run, and the windows take 150 UI, the longest record on the 14 dB line (148 UI at ff) rounded up. For the first setting the data are the first sent bit, the word that rank 0 captures at the first WCK rise. For a later setting they are its write, which reaches the far end one pad-to-far-end delay later. The schedule is set before the run from these bounds:
+
+| Bound | Value | Measured |
+|---|---|---|
+| Latest arrival of the first sent bit at the far end | 3.0 ns, plus 1.2 ns for each added multiple of the 14 dB line | 1.52 ns at tt and 1.56 ns at ss, with WCK first rising early in its period. A later first rise delays it by up to a word period. |
+| Earliest delay from the pad to the far end | 1.0 ns a 14 dB line | 1.20 ns at tt and 1.21 ns at ss, to the bench clock's grid |
+| Latest delay from the pad to the far end | 1.3 ns a 14 dB line | as above |
+| Latest write after its request | one edge (20 ps), one word period and one launch delay | |
+
+The first window starts one record after the latest first arrival. A later setting is requested so that its write, one launch delay or more after the request, reaches the far end only after the window before it and its guard UI. Its window starts one record after the latest arrival of the write. Every window starts on the bench clock's UI grid and holds 128 compared bits, and the transient ends 0.3 ns after the last window. With the model's record of 143 UI at tt (launch delay 220 ps) the schedule is:
+
+| Setting | Write requested | Window start | Window end |
+|---|---|---|---|
+| 1 (chosen) | at the start | 8.72 ns | 13.84 ns |
+| 2 | 12.66 ns | 21.20 ns | 26.32 ns |
+| 3 | 25.14 ns | 33.68 ns | 38.80 ns |
+
+The transient stops at 39.10 ns, and one setting alone at 14.14 ns. At ss (record 139 UI, launch delay 410 ps) the writes are requested at 12.31 and 24.63 ns, the windows start at 8.56, 20.88 and 33.20 ns, and the transient stops at 38.62 ns.
+
+After the run the lane checks the schedule on the waveforms, and a window that misses fails the run. The first setting's window must start at least a record after the first sent bit, counted in bits. A later setting's first compared bit must leave the pad at least a record after its write, which is the same condition as at the far end, because the bit and the write take the same delay to it. Every window but the last must leave the pad before the next write, and each write must take effect between its request and one word period and launch delay after it.
+
+The figures of each setting are read in its own window. The far end and its termination's supply are read over the window itself. The slice's supply, the pad and rank 0 are read over the slice's side of the window, 1.2 ns a 14 dB line earlier, where the compared bits left the pad. A write that follows the window can therefore reach the pad before the window ends at the far end.
+
+Each setting used to run as its own transient of 10.4 ns from the operating point, compared over its last 128 UI. That window started about 0.9 ns after the first PRBS7 bit reached the far end, inside the start-up ISI, and read the eye 1.5 to 2.5 % low against a rerun of 20.8 ns at ss and tt. The one transient was not possible while a code change collapsed the driver for 20 to 29 ns (doc/failures/tail_bias_code_step.md).
 
 ## Measurements
 
 The sent bits are read from D[31:0] 10 ps before each rising edge of WCK. The first two words carry the logic's reset and are left out, and every later bit must obey the PRBS7 recurrence b[n] = b[n-6] xor b[n-7], or the run fails.
 
-The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over the last 128 UIs before the end of the run (ending 0.3 ns early), with one guard UI on either side. The first PRBS7 bit reaches the far end about 4.1 ns into the run at tt and 4.5 ns at ss, so the window starts at least ten UIs later. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The bits are decided and the eye height is read at the best phase, which has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the best phase, interpolated between phases, against the best phase's alignment. A far end that carries the bits inverted is a failure.
+The far-end differential voltage is sampled at 40 phases a UI on the bench clock's grid over each setting's window of 128 UIs, with one guard UI on either side. Each phase is aligned on its own with the sent bits, by the lag with the fewest errors at that phase. The bits are decided and the eye height is read at the best phase, which has the fewest errors and, among those phases, the largest inner eye height against its own alignment. The eye width is taken between the zero crossings of the inner height on either side of the best phase, interpolated between phases, against the best phase's alignment. A far end that carries the bits inverted is a failure. PRBS7 repeats every 127 bits, so the alignment names the window's first bit only to a period. The lane takes the copy that left the pad nearest 1.2 ns a 14 dB line before the window (doc/failures/lane_window_bit_index_period.md).
 
 | Figure | Meaning |
 |---|---|
 | errors, bits | Bit errors at the best phase of the chosen setting, and the number of bits compared there |
 | eye_height_mv | Inner eye height at the best phase: the lowest sample of a 1 minus the highest sample of a 0 |
 | eye_width_ui | Width of the open eye between the interpolated zero crossings of the inner height, in UI |
-| energy_pj | Energy from the slice's supply and the far-end termination's supply over whole word periods, divided by the bits sent in them |
+| energy_pj | Energy from the slice's supply over the whole word periods of the slice's side of the window and from the far-end termination's supply over those of the window, each divided by the bits sent in them |
 | rank0_setup_ps | Worst time from the last D transition to WCK falling, at the slice's pins (50 % crossings). Rank 0 reads A while WCK is low. |
 | rank0_hold_ps | Worst time from WCK rising to the next D transition. Rank 0 latches B at that edge. |
 | supply_drift_pct | Difference of the mean current of the far-end termination's supply between the first and the last quarter of the compared window, over the first |
-| total_supply_drift_pct | The same for the slice's and the termination's supply together |
+| total_supply_drift_pct | The same for the slice's supply, over the slice's side of the window, and the termination's supply together |
+| first_sent_bit | Index of the first compared bit of the chosen setting among the sent bits, from the first word that rank 0 captured |
+| pad_to_far_end_ps | Time from the zero crossing that starts the chosen setting's first compared bit at the pad to the start of its UI at the far end |
+| pulse_record_ui | The pulse record that placed the windows |
+| window_ns_sN, write_ns_sN | Start of setting N's window, and the time at which its write took effect (settings after the first) |
 | errors_sN, eye_mv_sN, eye_width_ui_sN, pre_code_sN, main_code_sN, post_code_sN | Errors, eye height and width and codes of setting N (1 is the chosen one) |
 | model_eye_mv_sN, model_eye_width_ui_sN, model_error_pct | The model's eye height and width of setting N, each at the model's own best phase, and the worst |model − transistor| / transistor × 100 of the heights of the settings run (three with wscale 1, the chosen one otherwise) |
 | channel_length | The line that the lane and the model ran, as a multiple of the 14 dB line |
-| cpu_s_per_bit, cpu_s | CPU seconds of all the ngspice runs divided by the simulated UIs, and their sum |
+| cpu_s_per_bit, cpu_s | CPU seconds of the lane's transient divided by its simulated UIs, and the CPU seconds themselves |
 
 The cell's own setup and hold times are not subtracted from the rank 0 margins. The far-end termination carries about half of the tail current and none of the switching current of the clocks and the logic. The settling check therefore uses its supply, because the slice's supply moves by several percent with the data over a quarter of the window.
 
@@ -75,12 +108,14 @@ A run fails (exits non-zero after printing its figures) when:
 - the transient ends before its stop time, which also leaves fewer bits to compare (bits falls below 127 and the row prbs7_bits fails);
 - the sent bits break the PRBS7 recurrence, the far end is inverted, or WCK does not run;
 - supply_drift_pct of any setting exceeds 1 %;
+- a window starts less than a pulse record after its setting's data reach the far end, a window still leaves the pad at the next write, or a write is missing or outside its request's word period;
+- the model printed no pulse_record_ui, or one that is not a whole number from 1 to 240;
 - the eye plot cannot be written;
 - a transistor eye to be compared with the model is closed.
 
 A run of 128 bits proves no low error rate. ngspice's devices are silent in transient, so the eye carries no noise, and the error count is that of the bits simulated.
 
-Each setting's folder keeps lane.sp, lane.log, the waveforms (lane.dat, far_end.dat with full time precision), the sent bits (sent.txt) and the eye diagram (eye.png).
+The folder transient keeps lane.sp, lane.log and the waveforms (lane.dat). Each setting's folder keeps its far end (far_end.dat with full time precision), the sent bits (sent.txt) and the eye diagram (eye.png). far_end.dat holds 10.4 ns of the far end with its time shifted so that the setting's window ends 0.3 ns before its end, where the window of a setting run alone ended, so that the eye plots and the datasheet's plots read every setting as they read one run. The lane prints the shift of each (`lane: s2/far_end.dat starts at 16.24 ns of the transient`).
 
 ## Results
 
