@@ -262,4 +262,4 @@ Each setting took 7171 time points (none rejected) and 23048 to 23060 transient 
 
 ## Tests
 
-tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, the model comparison in both orders with each setting's eye widths, and the line length. The length tests take it from BASTAP_CHANNEL_LENGTH as the model does, refuse an empty, garbled, zero, negative, infinite or too long value before the model runs, check that a deck at 1.25 or 0.8 differs from the default deck only in its title and its channel instance, that the run lengthens by the added delay, and that a model on another line fails the run. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, that a second pause or an abort after it fails, and that a run past its CPU limit or a missing ngspice fails. tests/test_make_lane.py runs `make lane` with a stand-in for signoff sim that writes a command log line by line, and checks that the progress, signoff's summary, the eyes and the CPU lines come out in that order, that signoff's exit status is the target's, and that a run that stops before its run folder exists fails without waiting. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
+tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, the model comparison in both orders with each setting's eye widths, and the line length. The length tests take it from BASTAP_CHANNEL_LENGTH as the model does, refuse an empty, garbled, zero, negative, infinite or too long value before the model runs, check that a deck at 1.25 or 0.8 differs from the default deck only in its title and its channel instance, that the run lengthens by the added delay, and that a model on another line fails the run. The one-transient tests check the schedule against its bounds and a case worked by hand, the request sources of a deck with two writes (their times and levels, the marker, the register's delay), the code registers in ngspice (a request between WCK edges takes effect one launch delay after the next rising edge, with its 20 ps edge), the write times read from the marker, and a synthetic transient of three settings whose far end lags the pad by 1.2 ns, with swings in both orders, in which each setting's eye, energy, latency and pad-to-far-end delay come from its own window. A window less than a record after its first sent bit or its write, a window that still leaves the pad at the next write, a missing or late write, a transient that stops early and a missing or garbled pulse record each fail. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, that a second pause or an abort after it fails, and that a run past its CPU limit or a missing ngspice fails. tests/test_make_lane.py checks that the lane's cost line matches the pattern that `make lane` greps, and runs `make lane` with a stand-in for signoff sim that writes a command log line by line, and checks that the progress, signoff's summary, the eyes and the CPU lines come out in that order, that signoff's exit status is the target's, and that a run that stops before its run folder exists fails without waiting. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
