@@ -14,4 +14,4 @@ The one-transient lane waits for the driver whose tail units switch at their sou
 
 ## Run
 
-`benches/lane.py --codes 1,22,9 --codes 0,22,10 --codes 2,20,8 --trim 69` at tt and `--codes 2,21,9 --codes 0,22,10 --codes 2,20,8 --trim 70` at ss, under the environment of `signoff sim signoff/bastap.toml model --corner CORNER` (build/runs/dev_tt and build/runs/dev_ss, windows from 10.60, 24.56 and 38.52 ns at tt with a stated record of 150 UI), on revision b874461.
+`benches/lane.py --codes 1,22,9 --codes 0,22,10 --codes 2,20,8 --trim 69` at tt and `--codes 2,21,9 --codes 0,22,10 --codes 2,20,8 --trim 70` at ss, under the environment of `signoff sim signoff/bastap.toml model --corner CORNER` (build/runs/dev_tt and build/runs/dev_ss, windows from 10.60, 24.56 and 38.52 ns at tt with a stated record of 150 UI), with the deck of revision b874461.
