@@ -85,6 +85,18 @@ LENGTH_VARIABLE = "BASTAP_CHANNEL_LENGTH"
 LONGEST_LINE = 4
 LINE_DELAY_S = 1.2e-9
 
+# Package, grid and on-die decoupling of the supply network, the same on VDD and on VSS
+# Each rail runs from the board's ideal supply through a flip-chip bump and the package to the
+# die, then through the slice's share of the on-die grid to the slice's own decoupling.
+PACKAGE_OHMS = 0.02  # one bump of about 10 mOhm and its share of the package trace
+PACKAGE_HENRIES = 100e-12  # one bump of about 25 pH and the slice's share of the package vias and planes
+GRID_OHMS = 0.5  # slice's share of the grid from its bumps to M1, 3.5 mV a rail at the slice's 7 mA
+DECAP_FARADS = 20e-12  # 6000 DECAPx10 cells of 3.32 fF each at ss, 1930 um2 beside the slice
+DECAP_OHMS = 0.1  # the cells' own 0.058 ohm at ss (345 ohm each), and the array's rails
+SUPPLY_VARIABLE = "supply_network"
+DIE_PROBES = ["v(vdd_die)", "v(vss_die)"]
+BOARD_PROBES = ["v(vdd)"]
+
 SPICE = ROOT / "spice"
 SAVED = (["v(rxp)", "v(rxn)", "v(txp)", "v(txn)", "v(wck)", "i(vdd)", "i(vrx)"]
          + [f"v(d{bit})" for bit in range(WORD_BITS)])
@@ -263,32 +275,68 @@ def launch_ps(process):
         raise LaneError(str(error)) from None
 
 
+def supply_lines(network):
+    """The deck's supplies, with the package, grid and decoupling when network is set."""
+    lines = ["Vdd vdd 0 {vdd}", "Vlogic vddl 0 {vdd}", "Vrx vrx 0 {vdd}", ""]
+    if not network:
+        return lines
+    return lines + [
+        "* Feed the die through the package and the slice's share of the grid",
+        f"Rpackage_vdd vdd vdd_package {PACKAGE_OHMS:.6g}",
+        f"Lpackage_vdd vdd_package vdd_bump {PACKAGE_HENRIES:.6g}",
+        f"Rgrid_vdd vdd_bump vdd_die {GRID_OHMS:.6g}",
+        f"Rpackage_vss 0 vss_package {PACKAGE_OHMS:.6g}",
+        f"Lpackage_vss vss_package vss_bump {PACKAGE_HENRIES:.6g}",
+        f"Rgrid_vss vss_bump vss_die {GRID_OHMS:.6g}",
+        f"Cdecap vdd_die decap {DECAP_FARADS:.6g}",
+        f"Rdecap decap vss_die {DECAP_OHMS:.6g}",
+        ""]
+
+
+def die_connections(ports, nets, sources):
+    """Move the slice's rails onto the die's nodes, and the static code lines onto the die's ground."""
+    nets = ["vdd_die" if port.upper() == "VDD" else "vss_die" if port.upper() == "VSS" else net
+            for port, net in zip(ports, nets)]
+    moved = []
+    for line in sources:
+        fields = line.split()
+        if len(fields) < 4 or fields[2] != "0":
+            raise LaneError(f"the static source '{line}' is not referenced to node 0")
+        moved.append(" ".join(fields[:2] + ["vss_die"] + fields[3:]))
+    return nets, moved
+
+
 def lane_deck(corner, taps, trim, stop=STOP_S, probes=(), start=START_OPTIONS[0]):
     taps = check_taps(taps)
     launch = launch_ps(corner["process"])
     data = " ".join(f"D{bit}" for bit in range(WORD_BITS))
     ports = subckt_ports(SPICE / "bastap.sp", "bastap")
     nets, sources = top_connections(ports, taps, corner["vdd"], trim)
+    network = corner.get("die_supply") == "network"
+    if network:
+        nets, sources = die_connections(ports, nets, sources)
     length = corner.get("channel_length", 1.0)
     line = "" if length == 1 else f" length={length:.6g}"
 
     title = f"* bastap lane at {corner['corner']}, trim code {trim}"
     if line:
         title += f", line {length:.6g} times the 14 dB line"
+    if network:
+        title += ", behind the package and grid"
     lines = [title, ""]
     lines += [f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {path}" for path in level_files(["bastap", "channel"])]
     lines += [".include word_source.sp", ""]
 
     # Supply the slice, the logic's buffers and the far-end receiver
-    lines += ["Vdd vdd 0 {vdd}", "Vlogic vddl 0 {vdd}", "Vrx vrx 0 {vdd}", ""]
+    lines += supply_lines(network)
 
     # Drive the bench clock through 50 ohm per side
     lines += [clock_source("Bckp", "ckp_src", False), clock_source("Bckn", "ckn_src", True),
               "Rckp ckp_src ckp 50", "Rckn ckn_src ckn 50", ""]
 
     # Hold the static codes from the logic's registers
-    lines += sources + ["Iref vdd iref 50u", ""]
+    lines += sources + [f"Iref {'vdd_die' if network else 'vdd'} iref 50u", ""]
 
     # Launch the word from the logic
     lines += [f"Xword wck {data} vddl 0 word_source launch={launch}p", ""]
@@ -642,6 +690,89 @@ def run_with_model(corner):
     return figures, failures
 
 
+def supply_switch(corner):
+    """True for the supply network, False for the board's ideal supply, from the corner's supply_network."""
+    text = str(corner.get(SUPPLY_VARIABLE, "1")).strip()
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise LaneError(f"{SUPPLY_VARIABLE}='{text}' must be 1 (behind the package and grid) "
+                        "or 0 (the board's ideal supply)")
+    return value == 1.0
+
+
+def die_supply(t, high, low, start, end):
+    """Peak-to-peak, lowest and mean of high - low from start to end, in volts."""
+    t, high, low = (np.asarray(values, dtype=float) for values in (t, high, low))
+    if t.ndim != 1 or t.size < 2 or high.shape != t.shape or low.shape != t.shape:
+        raise LaneError(f"the die supply needs time and both rails of one length "
+                        f"(got {t.shape}, {high.shape} and {low.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(high)) and np.all(np.isfinite(low))):
+        raise LaneError("the die supply's waveforms hold a value that is not a number")
+    if np.any(np.diff(t) <= 0):
+        raise LaneError("the die supply's time points do not rise")
+    if not t[0] <= start < end <= t[-1]:
+        raise LaneError(f"the window from {start * 1e9:.4f} to {end * 1e9:.4f} ns is not inside the "
+                        f"waveforms' {t[0] * 1e9:.4f} to {t[-1] * 1e9:.4f} ns")
+
+    # Take the points inside the window and its interpolated edges
+    inside = (t > start) & (t < end)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError("fewer than two time points fall inside the die supply's window")
+    times = np.concatenate([[start], t[inside], [end]])
+    supply = np.interp(times, t, high - low)
+    mean = np.trapezoid(supply, times) / (end - start)
+    return float(supply.max() - supply.min()), float(supply.min()), float(mean)
+
+
+def run_supply_network(corner):
+    """Run the model, then its chosen setting alone behind the package and grid."""
+    network = supply_switch(corner)
+    model = call_model(corner, [])
+    check_model_line(model, corner["channel_length"])
+    chosen = check_taps({name: int(model["chosen"][name]) for name in ("pre", "main", "post")})
+    trim = model_trim(model)
+    supply = "behind the package and grid" if network else "on the board's ideal supply"
+    print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}, "
+          f"and the logic trimmed to code {trim}; the chosen setting runs alone {supply}", flush=True)
+
+    # Run the chosen setting and measure it as the lane does
+    stop = lane_stop(corner["channel_length"])
+    probes = DIE_PROBES if network else BOARD_PROBES
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder = run_setting(dict(corner, die_supply="network" if network else "ideal"), corner["dir"] / "s1",
+                         chosen, trim, stop, probes)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"lane: ngspice took {cpu:.0f} CPU s for the chosen setting", flush=True)
+    t, waves = measure.read_wrdata(folder / "lane.dat", SAVED + probes)
+    figures, first, sent, failures = measure_lane(t, waves, corner["vdd"], stop)
+    write_eye(folder, t, waves, first, sent,
+              f"lane at {corner['corner']} {supply}, pre {chosen['pre']} main {chosen['main']} "
+              f"post {chosen['post']}, transistors")
+
+    # Read the die's supply over the compared window
+    low = waves["v(vss_die)"] if network else np.zeros_like(t)
+    ripple, lowest, mean = die_supply(t, waves[probes[0]], low, first,
+                                      min(first + COMPARED_BITS * UI, t[-1]))
+    figures.update({
+        "supply_network": int(network),
+        "die_supply_ripple_mv": ripple * 1e3,
+        "die_supply_lowest_mv": lowest * 1e3,
+        "die_supply_mean_mv": mean * 1e3,
+    })
+    figures.update({f"{name}_code": value for name, value in chosen.items()})
+    figures["trim_code"] = trim
+    try:
+        figures["model_eye_mv"] = float(model["figures"]["eye_height_mv"])
+    except (KeyError, TypeError, ValueError):
+        raise LaneError("the model printed no eye_height_mv for its chosen setting") from None
+    figures["cpu_s"] = cpu
+    return figures, failures
+
+
 def wire_scale(corner):
     try:
         return float(corner.get("wscale", 1))
@@ -663,6 +794,10 @@ def main(argv=None):
                       help="run the model, then the transistor lane at its codes and two other settings, "
                            "and print each eye's height at its best phase and its width")
     mode.add_argument("--model", action="store_true", help="run the model alone and print its figures")
+    mode.add_argument("--supply-network", action="store_true",
+                      help="run the model, then its chosen codes alone behind the package and grid, and print "
+                           "the lane's figures with the die supply's ripple (supply_network=0 runs the board's "
+                           "ideal supply instead)")
     mode.add_argument("--codes", action="append", metavar="PRE,MAIN,POST",
                       help="run the transistor lane at these codes without the model (repeat for more settings)")
     parser.add_argument("--trim", type=int, metavar="CODE",
@@ -682,6 +817,8 @@ def main(argv=None):
             figures, failures = call_model(corner, [])["figures"], []
         elif args.lane:
             figures, failures = run_with_model(corner)
+        elif args.supply_network:
+            figures, failures = run_supply_network(corner)
         else:
             settings = [parse_codes(text) for text in args.codes]
             if args.trim is None:
