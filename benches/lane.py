@@ -753,15 +753,18 @@ def run_supply_network(corner):
               f"lane at {corner['corner']} {supply}, pre {chosen['pre']} main {chosen['main']} "
               f"post {chosen['post']}, transistors")
 
-    # Read the die's supply over the compared window
-    low = waves["v(vss_die)"] if network else np.zeros_like(t)
-    ripple, lowest, mean = die_supply(t, waves[probes[0]], low, first,
-                                      min(first + COMPARED_BITS * UI, t[-1]))
+    # Read the die's supply, and its ground against the board's, over the compared window
+    end = min(first + COMPARED_BITS * UI, t[-1])
+    board = np.zeros_like(t)
+    low = waves["v(vss_die)"] if network else board
+    ripple, lowest, mean = die_supply(t, waves[probes[0]], low, first, end)
+    bounce = die_supply(t, low, board, first, end)[0]
     figures.update({
         "supply_network": int(network),
         "die_supply_ripple_mv": ripple * 1e3,
         "die_supply_lowest_mv": lowest * 1e3,
         "die_supply_mean_mv": mean * 1e3,
+        "die_ground_bounce_mv": bounce * 1e3,
     })
     figures.update({f"{name}_code": value for name, value in chosen.items()})
     figures["trim_code"] = trim
