@@ -8,6 +8,7 @@ The lane bench carries a PRBS7 word stream through the whole slice, the pad and 
 |---|---|---|
 | `benches/lane.py --lane` | The real-number model (benches/model_bench.py) brings the logic up and chooses the tap codes, then the transistor lane runs at the chosen codes and at two other settings, with TRIM at the logic's trim code | The transistor figures of the chosen setting, trim_code, each setting's transistor and model eye height and width, and model_error_pct, which covers the chosen codes alone with wscale other than 1 |
 | `benches/lane.py --model` | The model alone | The model's own figures, which signoff reads as model.NAME |
+| `benches/lane.py --supply-network` | The model chooses the codes and the logic finds the trim code as for `--lane`, then the chosen setting alone runs behind the package, grid and on-die decoupling (see Supply network) | The transistor figures of the chosen setting, the die supply's ripple, lowest and mean value, the die ground's bounce, the codes, trim_code and the model's eye |
 | `benches/lane.py --codes PRE,MAIN,POST` | The transistor lane at the given codes (repeat the option for more settings). The model runs only to find the trim code, unless `--trim CODE` gives one | The transistor figures of the first setting, trim_code and each setting's eye height and width |
 
 `--lane` fails with a message when benches/model_bench.py is missing. With wscale other than 1 (the doubled-wire study) it runs the chosen codes alone, so model_error_pct then compares that one setting with the model. The project's own row model_agreement_wires_doubled holds it at 20 % at ss with wscale 2. The figure keeps its name at every wire scale because `signoff sim` judges every row of a bench at the one point that it runs, and a name printed only at wscale 2 would fail `make lane` at tt as not measured. A bench entry of its own for the doubled-wire comparison would have run the lane at ss with wscale 2 twice in CI. Note that `signoff sim` at wscale 2 also judges the specification's model_agreement row on the one-setting figure. The two settings beside the chosen one are pre 0, main 22, post 10 (well away from the optimum) and the first cut, pre 2, main 20, post 8. If the model chooses one of these, pre 1, main 19, post 6 takes its place. You can run the lane at one corner with:
@@ -225,6 +226,87 @@ The model's codes also give the largest of the three eyes on transistors. The mo
 
 Each setting took 7171 time points (none rejected) and 23048 to 23060 transient iterations, against 6968 time points and 24038 iterations for the 10.4 ns of the 14 dB line at tt (Simulation cost, Whole lane), so the longer line costs no more for each simulated UI. The run shared the machine with other simulations, and the three settings of the 14 dB line took between 763 and 1006 CPU s at tt, ss and ff in earlier CI runs, so compare the counters rather than the 609 CPU s.
 
+## Supply network
+
+Every other lane deck feeds the slice from an ideal source. `benches/lane.py --supply-network` runs the lane with the slice behind a lumped model of its package and its share of the on-die power grid, with the slice's own decoupling between its rails (Design review, Review of the standing specification, U7). The model chooses the codes and the logic finds the trim code as for `--lane`, and then the chosen setting alone runs one transient of the lane's length. signoff runs it as the bench lane_supply at ss only, where the specification sets the far-end eye, and two rows of the project's own hold it there: lane_supply_errors (no errors) and lane_supply_eye_height (at least 35 mV). You can run it with:
+
+```
+signoff sim signoff/bastap.toml lane_supply --corner ss --out build/runs/supply_ss
+```
+
+With `--at supply_network=0` the same mode runs the same model, codes and trim on the board's ideal supply. Its deck is then exactly the lane's own deck, with v(vdd) saved besides. Any value other than 0 or 1 stops the bench before the model runs.
+
+### The network
+
+Each rail runs from the board's ideal supply through a flip-chip bump and the package to the die, and then through the slice's share of the grid to the die's nodes VDD_die and VSS_die, where the slice and its decoupling sit. VSS takes the same values as VDD, and node 0 is the board's ground.
+
+| Element | Value | Reason |
+|---|---|---|
+| Package resistance, each rail (Rpackage_vdd, Rpackage_vss) | 20 mΩ | One flip-chip bump of about 10 mΩ and its share of the package trace of an accelerator board's package |
+| Package inductance, each rail (Lpackage_vdd, Lpackage_vss) | 100 pH | One bump of about 25 pH and the slice's share of the package vias and planes down to the board's ball |
+| Grid resistance, each rail (Rgrid_vdd, Rgrid_vss) | 0.5 Ω | The slice's share of the on-die grid from its bumps down to M1, which drops 3.5 mV a rail at the slice's mean current of 7 mA |
+| On-die decoupling (Cdecap) | 20 pF | 6,000 of the kit's DECAPx10_ASAP7_75t_L cells of 3.32 fF each at ss, 1,930 µm² (0.32 µm² a cell), about a 44 µm square beside the slice |
+| ESR of the decoupling (Rdecap) | 0.1 Ω | The cells' own 0.058 Ω (345 Ω a cell at ss) and the rails of the array |
+
+The cell's capacitance and resistance come from an AC run of its two devices at ss (0.665 V, 125 °C) from 0.5 to 5 GHz with the kit's model card, a scratch deck that is not kept. The loop of 200 pH and 20 pF resonates near 2.5 GHz with a characteristic impedance of 3.2 Ω, and the 1.14 Ω of the loop's resistance damps it. An FFT of the die supply over the compared window of the run below peaks between 2.3 and 2.7 GHz. The package's own capacitors, the board's planes and the currents of neighbouring slices and of the logic are not in the model.
+
+The parts of the deck around the slice are referenced as follows.
+
+| Part | Reference | Reason |
+|---|---|---|
+| The slice's VDD and VSS pins | VDD_die and VSS_die | The slice draws its current through the network |
+| Static code, trim and SWAP lines, and DCC_UP's 1 fF load | VSS_die, with a 1 at the corner's VDD above it | They come from the logic's registers on the same die, whose ground is the slice's |
+| IREF (50 µA) | Drawn from VDD_die | An on-die reference current |
+| Word source and its logic supply (vddl) | The board (node 0), on its ideal supply | The bridges of benches/word_source.sp drive their outputs against node 0, so the whole word source stays there. The word's levels therefore do not follow the die's ground, and rank 0's setup moved by 0.7 ps behind the network (see below). |
+| Bench clock, 50 Ω a side | The board (node 0) | The reference clock comes from the board, so the die's ground bounce reaches the clock buffer as a common-mode move |
+| Channel and far-end receiver (Vrx, 150 fF a side) | The board, on its ideal supply | The receiver is the board's, as in the lane |
+
+### What the ripple costs
+
+The table compares the chosen setting behind the network with the same setting on the ideal supply. Both come from transistors (the schematic netlists of the leaf cells with junction areas, no layout), at ss on revision 822aa70, with `signoff sim signoff/bastap.toml lane_supply --corner ss --out build/runs/supply_ss` and the same command with `--at supply_network=0 --out build/runs/ideal_ss`. The model chose pre 2, main 21, post 9 in both runs, and the logic trimmed to code 70.
+
+| Figure | Ideal supply | Behind the package and grid |
+|---|---|---|
+| Errors and bits compared | 0 of 128 | 0 of 128 |
+| Eye height at the best phase (eye_height_mv) | 88.39 mV | 87.54 mV |
+| Eye width (eye_width_ui) | 0.859 UI | 0.843 UI |
+| Best sampling phase | 0.50 UI | 0.55 UI |
+| Die supply ripple, VDD_die − VSS_die peak to peak (die_supply_ripple_mv) | 0 | 16.1 mV |
+| Die supply, lowest and mean (die_supply_lowest_mv, die_supply_mean_mv) | 665.0 mV, 665.0 mV | 647.3 mV, 655.6 mV |
+| Die ground against the board's, peak to peak (die_ground_bounce_mv) | 0 | 29.9 mV |
+| Supply current from the board over the compared window | 4.69 to 11.20 mA, edges up to 0.48 mA/ps | 4.40 to 9.21 mA, edges up to 0.16 mA/ps |
+| energy_pj | 0.2917 | 0.2893 |
+| Rank 0 setup and hold | 213.3 ps, 425.6 ps | 212.7 ps, 425.9 ps |
+
+The ripple costs 0.85 mV (1.0 %) of eye height and 0.016 UI (0.63 ps) of eye width. The mean die supply sits 9.4 mV below the board's. VDD_die drops 3.7 mV with the slice's 7.06 mA through the 0.52 Ω of its package and grid, and VSS_die rises 5.7 mV, because the VSS path also returns the 3.89 mA that the far-end termination gives the tail. The ripple then takes the die supply down to 647.3 mV, 2.7 % below the corner's 0.665 V. The supply current behind the network is the package's current, whose fastest edges the decoupling takes. The energy is 0.8 % lower because the slice runs at the lower die supply. ngspice's devices are silent in transient, so neither eye carries noise, and 128 bits prove no low error rate.
+
+The eye width is where the supply's coupling into the clock path shows, since ckbuf, dcc_trim and ck_delay carry each clock edge on the die's rails while the clock itself arrives against the board's ground. The clock path's edges were not probed on their own in these runs.
+
+The stress runs below take a quarter of the decoupling, four times the package inductance (a slice that shares its bumps with its neighbours), both, or no decoupling. Each is one run of `signoff sim signoff/bastap.toml lane_supply --corner ss` on a scratch copy of revision 822aa70 with the constants of benches/lane.py that the first column names changed, on transistors as above, and none is kept as a bench.
+
+| Change from the network above | Loop resonance and Q, from the network's elements | Eye height | Eye width | Die supply ripple, lowest | Die ground bounce |
+|---|---|---|---|---|---|
+| None | 2.5 GHz, 2.8 | 87.54 mV | 0.843 UI | 16.1 mV, 647.3 mV | 29.9 mV |
+| Decoupling 5 pF | 5.0 GHz, 5.5 | 85.98 mV | 0.815 UI | 27.0 mV, 643.6 mV | 32.2 mV |
+| Package 400 pH a rail | 1.3 GHz, 5.5 | 88.86 mV | 0.856 UI | 21.6 mV, 645.2 mV | 58.8 mV |
+| Package 400 pH a rail and decoupling 5 pF | 2.5 GHz, 11 | 77.93 mV | 0.748 UI | 61.6 mV, 622.8 mV | 69.8 mV |
+| Decoupling 1 fF, in effect none | | 87.70 mV | 0.843 UI | 52.0 mV, 622.5 mV | 22.7 mV |
+
+Every stress run kept 0 errors in 128 bits, the model's codes (2, 21, 9) and trim code 70, and an eye well above 35 mV. The eye follows the Q of the package's resonance with the decoupling more than the ripple's size. Without decoupling the die supply carries 52 mV of short spikes at the current's edges and the eye is that of the 20 pF network, while 5 pF behind 400 pH rings at 2.5 GHz with a Q of 11 and costs 10.5 mV and 0.11 UI (4.4 ps) against the ideal supply. The eye of 88.86 mV behind 400 pH lies 0.47 mV above the ideal supply's, which is within what the 128 bits of one pattern can resolve. In the runs with 5 pF or 1 fF the first operating point failed and the bench's retry with rshunt=1e8 started the lane. The network and the ideal supply, each run once more on a scratch copy with rshunt=1e8 alone, gave the same figures to the digits shown above, so the start options do not enter the comparison. Each transient took 157 to 188 CPU s.
+
+### Cost
+
+| Part of the bench | CPU s, behind the network | CPU s, ideal supply |
+|---|---|---|
+| The model's block decks | 88 | 86 |
+| The model | 2.1 | 2.0 |
+| The lane's transient, 10.4 ns (time points, transient iterations) | 162 (6970, 21069) | 186 (6969, 21014) |
+| The whole bench, user time of `/usr/bin/time` around signoff sim | 254 | 275 |
+
+The network adds eight elements and no device, and it leaves the time points and iterations of the transient within 0.3 % of the ideal supply's, so the CPU seconds differ only with the machine's load. In CI the bench adds one run at ss, 4 to 5 CPU minutes.
+
 ## Tests
 
 tests/test_lane.py checks the lane's measurements on synthetic waveforms with known answers: the eye, injected errors, energy from known currents, rank 0 margins from a known launch, a supply current that ramps by 0.4 % and by ±5 % over the run, a transient that ends 2 ns early, a sent stream with one wrong bit, close time points in far_end.dat, eye plots that cannot be written, the top's pins (seven-bit and six-bit trim, unknown and missing pins), the deck's start from its operating point, the deck's xtrtol and its pause to loosen the tolerances after the operating point, ngspice's counters read from a log (a missing or garbled counter fails), the B-source clock's crossings and edges, the model comparison in both orders with each setting's eye widths, and the line length. The length tests take it from BASTAP_CHANNEL_LENGTH as the model does, refuse an empty, garbled, zero, negative, infinite or too long value before the model runs, check that a deck at 1.25 or 0.8 differs from the default deck only in its title and its channel instance, that the run lengthens by the added delay, and that a model on another line fails the run. A stand-in ngspice on PATH checks that an aborted run that exits 0 fails, that a log with the deck's one pause passes, that a second pause or an abort after it fails, and that a run past its CPU limit or a missing ngspice fails. tests/test_make_lane.py runs `make lane` with a stand-in for signoff sim that writes a command log line by line, and checks that the progress, signoff's summary, the eyes and the CPU lines come out in that order, that signoff's exit status is the target's, and that a run that stops before its run folder exists fails without waiting. tests/test_measure.py checks the measurement library, among others a peaked eye whose centre sits at phase 34 of 40 and eye edges that fall between phases.
+
+tests/test_lane_supply.py checks the supply network. The die supply's ripple, lowest and mean value are read from rails of known amplitude in opposite phase (a ripple of 30 mV from 10 and 5 mV), from a dip outside the window that must not count, from a dip and a peak in either order, and from a ground that rises under a steady supply. Empty, short, garbled and backwards waveforms and a window outside them fail. The deck tests check that the package, grid and decoupling appear in the variant alone with their values and nodes, that the deck on the ideal supply is the lane's own deck, that the slice's rails, the static codes and IREF move onto the die while the clock, the word source, the channel and the receiver stay on the board, and that a static source that is not referenced to node 0 is refused. Stand-ins for the model and ngspice check that the mode runs the model's codes and trim behind the network or on the ideal supply as supply_network says, and prints the die supply's figures, that a bad supply_network stops it before the model runs, and that a missing die rail fails.
