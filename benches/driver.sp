@@ -387,5 +387,299 @@ echo "predriver_power_uw = $predriver_power"
 echo "termination_power_uw = $termination_power"
 echo "line_power_uw = $line_power"
 echo "bias_power_uw = $bias_power"
+* Write the taps under PRBS7 as a register would, and read the swing after each write
+* Write 1 is the main DAC's major carry (15 to 16) beside the lane's pre and post taps, and
+* write 2 the move from the tt choice to the ss choice. Each transient starts settled at the old
+* codes, writes at slot 32 with 20 ps code edges, and runs 600 UIs (24 ns) past the write and
+* one pattern period more, whose UIs are the final levels.
+echo "driver bench: tran, tap writes under PRBS7"
+set write_slot = 32
+set span_uis = 600
+set band_pct = 2
+set swing_min_pct = unmeasured
+set settle_worst_ns = unmeasured
+set vb_move_worst_pct = unmeasured
+set writes_read = 0
+
+* Build a PRBS7 drive long enough for the write and the reference period
+let supply_v = @vbench[dc]
+let slots = $write_slot + $span_uis + 128
+let bits = vector(slots)
+let k = 0
+while k < slots
+  if k < 7
+    let bits[k] = 1
+  else
+    let bits[k] = bits[k-6] + bits[k-7] - 2 * bits[k-6] * bits[k-7]
+  end
+  let k = k + 1
+end
+let start = 80p
+let pairs = floor((slots + 1) / 2)
+let pre_a_pwl = vector(2 + 4 * pairs)
+let pre_a_pwl[1] = supply_v
+let pre_b_pwl = pre_a_pwl
+let main_a_pwl = pre_a_pwl
+let main_b_pwl = pre_a_pwl
+let post_a_pwl = pre_a_pwl
+let post_b_pwl = pre_a_pwl
+
+* Latch each slot's bit into its input half a UI before the slot, for two UIs
+let k = 0
+while k < 2 * pairs
+  let pre_bit = 0
+  let main_bit = 0
+  let post_bit = 0
+  if k < slots
+    let pre_bit = bits[k]
+  end
+  if k >= 1
+    let main_bit = bits[k-1]
+  end
+  if k >= 2
+    let post_bit = bits[k-2]
+  end
+  let at = 2 + 4 * floor(k / 2)
+  let change = start + (k - 0.5) * $ui
+  if k - 2 * floor(k / 2) = 0
+    let pre_a_pwl[at] = change + 5p
+    let pre_a_pwl[at+1] = supply_v * (1 - pre_bit)
+    let pre_a_pwl[at+2] = change + 2 * $ui - 5p
+    let pre_a_pwl[at+3] = supply_v * (1 - pre_bit)
+    let main_a_pwl[at] = pre_a_pwl[at]
+    let main_a_pwl[at+1] = supply_v * (1 - main_bit)
+    let main_a_pwl[at+2] = pre_a_pwl[at+2]
+    let main_a_pwl[at+3] = supply_v * (1 - main_bit)
+    let post_a_pwl[at] = pre_a_pwl[at]
+    let post_a_pwl[at+1] = supply_v * (1 - post_bit)
+    let post_a_pwl[at+2] = pre_a_pwl[at+2]
+    let post_a_pwl[at+3] = supply_v * (1 - post_bit)
+  else
+    let pre_b_pwl[at] = change + 5p
+    let pre_b_pwl[at+1] = supply_v * (1 - pre_bit)
+    let pre_b_pwl[at+2] = change + 2 * $ui - 5p
+    let pre_b_pwl[at+3] = supply_v * (1 - pre_bit)
+    let main_b_pwl[at] = pre_b_pwl[at]
+    let main_b_pwl[at+1] = supply_v * (1 - main_bit)
+    let main_b_pwl[at+2] = pre_b_pwl[at+2]
+    let main_b_pwl[at+3] = supply_v * (1 - main_bit)
+    let post_b_pwl[at] = pre_b_pwl[at]
+    let post_b_pwl[at+1] = supply_v * (1 - post_bit)
+    let post_b_pwl[at+2] = pre_b_pwl[at+2]
+    let post_b_pwl[at+3] = supply_v * (1 - post_bit)
+  end
+  let k = k + 1
+end
+
+* Complement every input for its AB or BB twin
+let pre_ab_pwl = pre_a_pwl
+let pre_bb_pwl = pre_b_pwl
+let main_ab_pwl = main_a_pwl
+let main_bb_pwl = main_b_pwl
+let post_ab_pwl = post_a_pwl
+let post_bb_pwl = post_b_pwl
+let k = 1
+while k < 2 + 4 * pairs
+  let pre_ab_pwl[k] = supply_v - pre_a_pwl[k]
+  let pre_bb_pwl[k] = supply_v - pre_b_pwl[k]
+  let main_ab_pwl[k] = supply_v - main_a_pwl[k]
+  let main_bb_pwl[k] = supply_v - main_b_pwl[k]
+  let post_ab_pwl[k] = supply_v - post_a_pwl[k]
+  let post_bb_pwl[k] = supply_v - post_b_pwl[k]
+  let k = k + 2
+end
+alter @vpre_a_drive[pwl] = pre_a_pwl
+alter @vpre_ab_drive[pwl] = pre_ab_pwl
+alter @vpre_b_drive[pwl] = pre_b_pwl
+alter @vpre_bb_drive[pwl] = pre_bb_pwl
+alter @vmain_a_drive[pwl] = main_a_pwl
+alter @vmain_ab_drive[pwl] = main_ab_pwl
+alter @vmain_b_drive[pwl] = main_b_pwl
+alter @vmain_bb_drive[pwl] = main_bb_pwl
+alter @vpost_a_drive[pwl] = post_a_pwl
+alter @vpost_ab_drive[pwl] = post_ab_pwl
+alter @vpost_b_drive[pwl] = post_b_pwl
+alter @vpost_bb_drive[pwl] = post_bb_pwl
+let write_at = start + $write_slot * $ui
+let write_done = write_at + 20p
+let stop = start + slots * $ui
+let phase_from = start + 8 * $ui
+set write_at = $&write_at
+set write_done = $&write_done
+set stop = $&stop
+set phase_from = $&phase_from
+
+foreach write 1 2
+  if $write = 1
+    let old_code = vector(3)
+    let old_code[0] = 1
+    let old_code[1] = 15
+    let old_code[2] = 9
+    let new_code = old_code
+    let new_code[1] = 16
+  else
+    let old_code = vector(3)
+    let old_code[0] = 1
+    let old_code[1] = 22
+    let old_code[2] = 9
+    let new_code = old_code
+    let new_code[0] = 2
+    let new_code[1] = 21
+  end
+
+  * Step each code bit at the write, bit b of a tap at index b
+  * The DC values follow, so the operating point is that of the old codes.
+  let supply_v = @vbench[dc]
+  let weights = 2^vector(5)
+  let pre_from = supply_v * (floor(old_code[0] / weights) - 2 * floor(old_code[0] / weights / 2))
+  let pre_to = supply_v * (floor(new_code[0] / weights) - 2 * floor(new_code[0] / weights / 2))
+  let main_from = supply_v * (floor(old_code[1] / weights) - 2 * floor(old_code[1] / weights / 2))
+  let main_to = supply_v * (floor(new_code[1] / weights) - 2 * floor(new_code[1] / weights / 2))
+  let post_from = supply_v * (floor(old_code[2] / weights) - 2 * floor(old_code[2] / weights / 2))
+  let post_to = supply_v * (floor(new_code[2] / weights) - 2 * floor(new_code[2] / weights / 2))
+  let times = vector(6)
+  let times[0] = 0
+  let times[1] = 0
+  let times[2] = $write_at
+  let times[3] = 0
+  let times[4] = $write_done
+  let times[5] = 0
+  let hold = vector(6)
+  let hold[0] = 0
+  let hold[1] = 1
+  let hold[2] = 0
+  let hold[3] = 1
+  let hold[4] = 0
+  let hold[5] = 0
+  let after = vector(6)
+  let after[0] = 0
+  let after[1] = 0
+  let after[2] = 0
+  let after[3] = 0
+  let after[4] = 0
+  let after[5] = 1
+  let code_pwl = times + pre_from[2] * hold + pre_to[2] * after
+  alter @vprecode2[pwl] = code_pwl
+  alter @vprecode2[dc] = code_pwl[1]
+  let code_pwl = times + pre_from[1] * hold + pre_to[1] * after
+  alter @vprecode1[pwl] = code_pwl
+  alter @vprecode1[dc] = code_pwl[1]
+  let code_pwl = times + pre_from[0] * hold + pre_to[0] * after
+  alter @vprecode0[pwl] = code_pwl
+  alter @vprecode0[dc] = code_pwl[1]
+  let code_pwl = times + main_from[4] * hold + main_to[4] * after
+  alter @vmaincode4[pwl] = code_pwl
+  alter @vmaincode4[dc] = code_pwl[1]
+  let code_pwl = times + main_from[3] * hold + main_to[3] * after
+  alter @vmaincode3[pwl] = code_pwl
+  alter @vmaincode3[dc] = code_pwl[1]
+  let code_pwl = times + main_from[2] * hold + main_to[2] * after
+  alter @vmaincode2[pwl] = code_pwl
+  alter @vmaincode2[dc] = code_pwl[1]
+  let code_pwl = times + main_from[1] * hold + main_to[1] * after
+  alter @vmaincode1[pwl] = code_pwl
+  alter @vmaincode1[dc] = code_pwl[1]
+  let code_pwl = times + main_from[0] * hold + main_to[0] * after
+  alter @vmaincode0[pwl] = code_pwl
+  alter @vmaincode0[dc] = code_pwl[1]
+  let code_pwl = times + post_from[3] * hold + post_to[3] * after
+  alter @vpostcode3[pwl] = code_pwl
+  alter @vpostcode3[dc] = code_pwl[1]
+  let code_pwl = times + post_from[2] * hold + post_to[2] * after
+  alter @vpostcode2[pwl] = code_pwl
+  alter @vpostcode2[dc] = code_pwl[1]
+  let code_pwl = times + post_from[1] * hold + post_to[1] * after
+  alter @vpostcode1[pwl] = code_pwl
+  alter @vpostcode1[dc] = code_pwl[1]
+  let code_pwl = times + post_from[0] * hold + post_to[0] * after
+  alter @vpostcode0[pwl] = code_pwl
+  alter @vpostcode0[dc] = code_pwl[1]
+  echo "driver bench: write $write, codes $&old_code to $&new_code"
+  tran 2p $stop 0 2p
+
+  * Read the swing of each UI at mid-UI against the same UI of the pattern's last period
+  * The pattern repeats every 127 UIs, so data cannot pass for a dip. The UI in which the code
+  * edge falls is skipped, because it still carries the old codes.
+  let vd = v(txp) - v(txn)
+  meas tran data_edge when vd=0 cross=1 td=$phase_from
+  let period = 127 * $ui
+  let reference_from = $stop - $ui - period
+  let first_read = data_edge + (ceil(($write_at + $ui - data_edge) / $ui - 0.5) + 0.5) * $ui
+  set data_edge = $&data_edge
+  set first_read = $&first_read
+  set reference_from = $&reference_from
+  meas tran vb_final avg v(xdut.vb) from=$reference_from to=$stop
+  meas tran vb_high max v(xdut.vb) from=$write_at to=$reference_from
+  meas tran vb_low min v(xdut.vb) from=$write_at to=$reference_from
+  let vb_move = 100 * max(vb_high - vb_final, vb_final - vb_low) / vb_final
+  set vb_move = $&vb_move
+  linearize vd
+  let step = time[1] - time[0]
+  let period = 127 * $ui
+  let read_at = $first_read
+  let lowest = 1e9
+  let smallest_level = 1e9
+  let outside_at = 0
+  let last_read = 0
+  while read_at < $reference_from
+    let final_at = read_at + period * ceil(($reference_from - read_at) / period)
+    let level = abs(vd[floor(read_at / step + 0.5)])
+    let final_level = abs(vd[floor(final_at / step + 0.5)])
+    let ratio = 100 * level / final_level
+    if ratio < lowest
+      let lowest = ratio
+    end
+    if abs(ratio - 100) > $band_pct
+      let outside_at = read_at
+    end
+    if final_level < smallest_level
+      let smallest_level = final_level
+    end
+    let last_read = read_at
+    let read_at = read_at + $ui
+  end
+
+  * Time the settling to the end of the last UI outside the band
+  let settle = 0
+  if outside_at > 0
+    let settle = 1e9 * (outside_at + $ui / 2 - $write_at)
+  end
+  if outside_at = last_read
+    echo "driver bench: write $write is still outside the band at the end of its window"
+  end
+  if smallest_level < 10m
+    echo "driver bench: write $write has a final UI under 10 mV, so its swing is not read"
+    let lowest = -1
+  end
+  echo "code_step_min_swing_pct_w$write = $&lowest"
+  echo "code_step_settle_ns_w$write = $&settle"
+  echo "code_step_vb_move_pct_w$write = $vb_move"
+
+  * Keep the worse of the writes
+  if lowest >= 0
+    if $writes_read = 0
+      set swing_min_pct = $&lowest
+      set settle_worst_ns = $&settle
+      set vb_move_worst_pct = $vb_move
+    else
+      let worse = min($swing_min_pct, lowest)
+      set swing_min_pct = $&worse
+      let worse = max($settle_worst_ns, settle)
+      set settle_worst_ns = $&worse
+      let worse = max($vb_move_worst_pct, $vb_move)
+      set vb_move_worst_pct = $&worse
+    end
+    let count = $writes_read + 1
+    set writes_read = $&count
+  end
+end
+if $writes_read < 2
+  set swing_min_pct = unmeasured
+  set settle_worst_ns = unmeasured
+  set vb_move_worst_pct = unmeasured
+end
+echo "code_step_min_swing_pct = $swing_min_pct"
+echo "code_step_settle_ns = $settle_worst_ns"
+echo "code_step_vb_move_pct = $vb_move_worst_pct"
 .endc
 .end

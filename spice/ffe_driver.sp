@@ -47,7 +47,7 @@ xtail_pre1 PRECODE1 VB TAIL_PRE VDD VSS tail_unit units=2
 xtail_pre0 PRECODE0 VB TAIL_PRE VDD VSS tail_unit units=1
 
 * Bias line
-xbias IREF VB VSS bias
+xbias IREF VB VDD VSS bias
 cwire_vb VB VSS {12f*wscale}
 
 * Termination and output rails
