@@ -599,7 +599,9 @@ foreach write 1 2
 
   * Read the swing of each UI at mid-UI against the same UI of the pattern's last period
   * The pattern repeats every 127 UIs, so data cannot pass for a dip. The UI in which the code
-  * edge falls is skipped, because it still carries the old codes.
+  * edge falls is skipped, because it still carries the old codes. Clear the previous write's
+  * phase first, so that a pad with no data edge leaves nothing to read.
+  unset data_edge first_read reference_from vb_move
   let vd = v(txp) - v(txn)
   meas tran data_edge when vd=0 cross=1 td=$phase_from
   let period = 127 * $ui
@@ -621,6 +623,7 @@ foreach write 1 2
   let smallest_level = 1e9
   let outside_at = 0
   let last_read = 0
+  let reads = 0
   while read_at < $reference_from
     let final_at = read_at + period * ceil(($reference_from - read_at) / period)
     let level = abs(vd[floor(read_at / step + 0.5)])
@@ -636,6 +639,7 @@ foreach write 1 2
       let smallest_level = final_level
     end
     let last_read = read_at
+    let reads = reads + 1
     let read_at = read_at + $ui
   end
 
@@ -651,7 +655,15 @@ foreach write 1 2
     echo "driver bench: write $write has a final UI under 10 mV, so its swing is not read"
     let lowest = -1
   end
-  echo "code_step_min_swing_pct_w$write = $&lowest"
+  if reads < 100
+    echo "driver bench: write $write gave fewer than 100 UIs to read"
+    let lowest = -1
+  end
+  if lowest >= 0
+    echo "code_step_min_swing_pct_w$write = $&lowest"
+  else
+    echo "code_step_min_swing_pct_w$write = unmeasured"
+  end
   echo "code_step_settle_ns_w$write = $&settle"
   echo "code_step_vb_move_pct_w$write = $vb_move"
 

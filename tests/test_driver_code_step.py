@@ -116,10 +116,12 @@ def test_code_step_lines_fail_without_a_pad_side(tmp_path):
 
 
 def test_code_step_lines_fail_on_a_flat_pad(tmp_path):
-    print("driver bench: tap writes with no data on the pad")
+    # The second write must not reuse the data phase that the first one found
+    print("driver bench: tap writes with no data on the pad in the second write")
     flat = f"0 0.2 {STOP:.6e} 0.2"
-    with pytest.raises(AssertionError):
-        run(tmp_path, code_step_deck(flat, pad_points(0.4, 2e-9)))
+    with pytest.raises(AssertionError) as failure:
+        run(tmp_path, code_step_deck(pad_points(0.4, 2e-9), flat))
+    assert "code_step_min_swing_pct = unmeasured" in str(failure.value)
 
 
 def test_code_step_lines_print_no_figure_for_a_lost_final_level(tmp_path):

@@ -42,19 +42,20 @@ Each tap is one predrv and one cml_pair instance, and each code bit is one tail_
 |---|---|
 | predrv | Two chains of three inverters (2, 4 and 12/7 fins), with a 1-fin cross-coupled pair on the middle nodes to align the edges, and loads idle input stages of 1 fin. OUT is taken from the INB chain, so it follows IN. |
 | cml_pair | Two nmos_lvt of 96 fins, which carry 1 mA at 0.42 V of gate drive at ss. |
-| tail_unit | An nmos_lvt current source (8 fins, m=5·units) whose gate is passed VB when CODE is high and grounded when it is low, with 24 fF·cscale from the gate to VSS. |
-| bias | A diode of 8 fins that sinks IREF, and a 5 kΩ, 200 fF filter to VB. |
+| tail_unit | An nmos_lvt current source (8 fins, m=5·units) over a code switch at its source (8 fins, m=10·units) that CODE turns on. The gate sits on VB through 2 kΩ·rscale per unit, with 24 fF·cscale from the gate to VSS. VDD is a port that the cell no longer uses. |
+| bias | A diode of 8 fins over an always-on switch of 16 fins (a fifth of a unit's), which sinks IREF, and a 5 kΩ, 200 fF filter to VB. Its ports are IREF, VB, VDD and VSS. |
 | term_pad | 50 Ω·rscale to VDD and 150 fF·cscale to VSS per side. |
 
-predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a loads parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail. That is not high enough at ss. There the gates cross at 0.415 V, both devices are half on, and the common source falls from 0.287 to 0.142 V at every data edge (0.112 V in the driver bench's vtail_min_v), so the tail device leaves saturation and the pad's common mode moves with the data (Design review, Review of the standing specification, U6). A crossing near VDD − 0.1 V is not built yet, and signoff/pending lists it as driver_tail_collapse.
+predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a loads parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. Each tail unit is switched at its source, so its gate and gate capacitor stay at VB while it is off, and a tap write draws no charge from VB (Tap writes). The switch drops about 17 mV at tt and 24 mV at ss at 0.25 mA. The bias diode sits on the same switch at a fifth of its size, which carries a fifth of the current with the same drop, so VB rises by that drop and the mirror keeps its ratio. The drop is taken from the tail device's drain-to-source voltage, which at main 31 and ss is about 0.22 V instead of 0.24 V. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail. That is not high enough at ss. There the gates cross at 0.415 V, both devices are half on, and the common source falls from 0.287 to 0.142 V at every data edge (0.112 V in the driver bench's vtail_min_v), so the tail device leaves saturation and the pad's common mode moves with the data (Design review, Review of the standing specification, U6). A crossing near VDD − 0.1 V is not built yet, and signoff/pending lists it as driver_tail_collapse.
 
 ## Testbench
 
-Each tap input pair is driven by a sel2 cell, the selector that drives it in ffe_delay, with 2 fF·wscale of tap line on each output as in the lane. The three selectors run on bench clocks CKD and CKBD of 80 ps, which have 15 ps edges (20 to 80 %) through 50 Ω and carry the 3.2 fF·wscale CKD wire. That is about what ck_delay gives CKD under its lane load at ss (15.6 ps, 18.8 ps with wires doubled, from a study deck of ffe_delay). CKD is high in the even UIs, in which each selector passes its A input, and it passes B in the odd UIs. Each of the four selector inputs (A, B, AB, BB) comes from a PWL source with 10 ps edges through 50 Ω and a 16-fin inverter, sized as the output inverter of latch_hr, with the 0.8 fF·wscale latch output wire. As a latch output would, each input changes half a UI after the clock edge that deselects it and holds for the whole phase in which it is passed. The selectors and these inverters run from the bench supply, so predriver_power_uw still counts the driver alone. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. IREF is 50 µA·irefscale from its own supply, and irefscale is 1 unless signoff sets it (`--at irefscale=0.9`). signoff writes its value after the deck's own .param line, so it overrides the default, which was checked by the 9 % drop of driver_ma at irefscale 0.9. It runs three cases at each corner:
+Each tap input pair is driven by a sel2 cell, the selector that drives it in ffe_delay, with 2 fF·wscale of tap line on each output as in the lane. The three selectors run on bench clocks CKD and CKBD of 80 ps, which have 15 ps edges (20 to 80 %) through 50 Ω and carry the 3.2 fF·wscale CKD wire. That is about what ck_delay gives CKD under its lane load at ss (15.6 ps, 18.8 ps with wires doubled, from a study deck of ffe_delay). CKD is high in the even UIs, in which each selector passes its A input, and it passes B in the odd UIs. Each of the four selector inputs (A, B, AB, BB) comes from a PWL source with 10 ps edges through 50 Ω and a 16-fin inverter, sized as the output inverter of latch_hr, with the 0.8 fF·wscale latch output wire. As a latch output would, each input changes half a UI after the clock edge that deselects it and holds for the whole phase in which it is passed. The selectors and these inverters run from the bench supply, so predriver_power_uw still counts the driver alone. The pad carries its 6 fF lead and the line's 50 Ω to a separate VDD on each side. IREF is 50 µA·irefscale from its own supply, and irefscale is 1 unless signoff sets it (`--at irefscale=0.9`). signoff writes its value after the deck's own .param line, so it overrides the default, which was checked by the 9 % drop of driver_ma at irefscale 0.9. It runs four cases at each corner:
 
 - De-emphasis: main 17, post 15 and pre 0, the most post-heavy setting within 32 units. MAIN carries 0000 1 0000 11111111 00000000 and POST the same pattern one UI (40 ps) later.
 - Main alone: main 31 with the same MAIN pattern.
 - Bias ripple: the lane's codes (pre 1, main 22, post 9) with 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones) on every tap, PRE first, MAIN one UI later and POST two UIs later, through the same selectors.
+- Tap writes: two code writes under the same PRBS7, each in its own transient of 760 UIs, described under Tap writes with its figures.
 
 The first two cases start with an .ac run from 100 MHz to 6.25 GHz with every tap input held low. The line stays connected so that the driver keeps its real bias point, and its 100 Ω is removed from the measured differential impedance to give Zd looking into the pad. Return loss is −20 log10 |(Zd − 100)/(Zd + 100)|, and return_loss_db is the worst of both cases over the band.
 
@@ -76,7 +77,7 @@ The PRBS7 drive is built in the deck's control section as PWL vectors after the 
 
 The tail current follows its gate averaged over about a UI, so tail_gate_ripple_ui_mv is the figure that the decoupling is sized by. A millivolt on the gate moves the tail current by about 1.3 % at tt (VB moves by 0.78 mV for 1 % more IREF).
 
-The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive twelve resistors beside the bench's CKD source. CKD must cross mid-rail at the first eight slot edges and be high in every even slot, and the input that a selector passes in each slot must carry that slot's bit of prbs7_bits of benches/prbs.py at the tap's lag, from a quarter UI before the slot to its end, with its complement beside it. The lone bit lines are run on known pad waveforms, a lone one of 0.1 V and of 0.25 V against a run settled at 0.2 V that overshoots to 0.3 V and to 0.22 V, and a lost one, and must give 0.5, 1.25 and −1. Without the run of ones they must fail. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run.
+The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive twelve resistors beside the bench's CKD source. CKD must cross mid-rail at the first eight slot edges and be high in every even slot, and the input that a selector passes in each slot must carry that slot's bit of prbs7_bits of benches/prbs.py at the tap's lag, from a quarter UI before the slot to its end, with its complement beside it. The lone bit lines are run on known pad waveforms, a lone one of 0.1 V and of 0.25 V against a run settled at 0.2 V that overshoots to 0.3 V and to 0.22 V, and a lost one, and must give 0.5, 1.25 and −1. Without the run of ones they must fail. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run. The tap write lines have their own tests in tests/test_driver_code_step.py, on known pad waveforms of PRBS7 through three taps (tests/cases/driver_code_step_pad.sp). Two writes that dip to 80 % for 4 ns and to 60 % for 2 ns, in both orders, must give 60 % and 4 ns, each write its own figures, and a 2 % VB step of 1 ns must give 2 %. Writes with no dip must give 100 % and 0 ns, a pattern that does not repeat every 127 UIs must read as a dip, and a missing TXN, a pad with no data and a lost last period must fail.
 
 ## Sizing with junctions
 
@@ -84,9 +85,75 @@ Every device carries the junction rule of the junctions page, which adds 31 aF t
 
 ## Tail gate decoupling
 
-Each data edge pulls the tap's common source down by up to 0.13 V, and the drain-to-gate capacitance of the tail devices couples that onto their gates. A gate reaches VB only through its 2-fin code switch, which is too slow to hold it during an edge, so capacitance on VB does not help the gates (doc/failures/tail_gate_ripple.md). Each tail unit therefore carries 24 fF·cscale from its gate to VSS, which holds the gate ripple averaged over a UI to 0.68 to 1.24 mV (ff to ss with wires doubled), or at most about 1.6 % of the tail current. The kit has no capacitor device, so this is an ideal capacitor scaled by cscale, like the bias filter and the pad, and stands for a metal-finger capacitor over the tail array. A MOS capacitor was not used, because the gates sit at 0.34 to 0.36 V (ff to ss), near threshold, where its capacitance depends strongly on bias and corner, and its gate current would be taken from IREF.
+Each data edge pulls the tap's common source down by up to 0.13 V, and the drain-to-gate capacitance of the tail devices couples that onto their gates. Each tail unit therefore carries 24 fF·cscale from its gate to VSS and reaches VB through 2 kΩ·rscale per unit, a filter of about 48 ps, so that each gate first holds its own kicks. The gate ripple averaged over a UI is 0.83 to 1.30 mV (ff to ss with wires doubled), or at most about 1.7 % of the tail current, against 0.72 to 1.20 mV with the former gate-switched units (Tap writes). The kit has no capacitor device, so this is an ideal capacitor scaled by cscale, like the bias filter and the pad, and stands for a metal-finger capacitor over the tail array. A MOS capacitor was not used, because the gates sit at 0.35 to 0.39 V (ff to ss), near threshold, where its capacitance depends strongly on bias and corner, and its gate current would be taken from IREF.
 
-The 53 tail units carry 1.27 pF of gate capacitors in all. The capacitors of a unit that is switched on are charged from VB, so a code change pulls VB far down. The bias filter resistor was lowered from 10 kΩ to 5 kΩ·rscale for that reason, and a step from all codes zero to pre 1, main 22 and post 9 settles within 1 % of the output in 43 ns at tt and 51 ns at ss, inside the 82 ns that the bring-up waits after it writes the taps (doc/failures/tail_gate_capacitor_settling.md).
+The 53 tail units carry 1.27 pF of gate capacitors in all, and every one of them stays on VB whatever the codes. A lower gate resistor would share each unit's kicks with the whole line and pass the data edges to VB, and a higher one would leave a unit's own kick on its gate when its switch closes (doc/failures/tail_switch_gate_kick.md). With the former gate switch, a step from all codes zero to pre 1, main 22 and post 9 settled within 1 % in 43 ns at tt and 51 ns at ss (doc/failures/tail_gate_capacitor_settling.md). That step was not run again with the switch at the source.
+
+## Tap writes
+
+A tap write in MISSION changes the codes under live data, and the output must not dip. While a unit is off, its gate stays at VB with its capacitor charged, so a unit that turns on starts at once at its full current. The one disturbance left is the channel charge of the units that turn on. Their sources fall from where they floated, a few tenths of a volt under VB, to the switch's drop, and the charge is drawn through each device's gate-to-source capacitance from its gate. The 2 kΩ gate resistor shares that kick with the whole VB line within about a UI, where the units that turn off in the same write push back by about as much. The former DAC switched each gate between VB and VSS, so a unit that turned on charged its 24 fF from VB and every tap lost current for over 20 ns (Design review, Review of the standing specification, T3).
+
+The driver bench checks two writes under PRBS7 at every corner, each in its own transient that starts settled at the old codes:
+
+| Write | Old codes (pre, main, post) | New codes |
+|---|---|---|
+| 1, the main DAC's major carry beside the lane's pre and post taps | 1, 15, 9 | 1, 16, 9 |
+| 2, from the taps chosen at tt to those chosen at ss | 1, 22, 9 | 2, 21, 9 |
+
+The drive is the bias ripple case's PRBS7, run on for 760 UIs. The codes change at slot 32 with 20 ps linear edges, as a register output would, and the transient runs 600 UIs (24 ns) past the write and one pattern period (127 UIs) more. The swing of a UI is \|TXP − TXN\| at its middle, placed half a UI after a zero crossing of the pad taken before the write. Each UI after the write is compared with the UI of the same pattern position in the last period, so that the data pattern does not pass for a dip. The UI in which the code edge falls still carries the old codes and is skipped. A final UI under 10 mV makes the write unreadable, and so does a window with fewer than 100 UIs to read, as when the pad shows no data edge. The bench then prints unmeasured in place of its figures.
+
+| Figure | Definition |
+|---|---|
+| code_step_min_swing_pct | Lowest swing of a UI after the write, in percent of the same UI's final swing, the worse of the two writes |
+| code_step_settle_ns | Time from the start of the code edge to the end of the last UI whose swing is more than 2 % from its final value, the worse of the two writes (0 when no UI leaves the band) |
+| code_step_vb_move_pct | Largest distance of VB after the write from its mean in the last period, in percent of that mean, the worse of the two writes |
+
+Each figure is also printed for each write with the suffix _w1 or _w2. The row driver_code_step_swing holds code_step_min_swing_pct at 90 % or more at every corner.
+
+These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) on revision 6e3e15a, `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER`, which also runs each corner with wires doubled, and `signoff sim signoff/bastap.toml driver --corner ss --at wscale=2 --out build/runs/drv_ss_w2`, which gave the same figures at ss with wires doubled:
+
+| Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
+|---|---|---|---|---|---|---|
+| code_step_min_swing_pct | 96.2 | 97.7 | 94.7 | 96.5 | 97.8 | 94.8 |
+| code_step_settle_ns | 0.12 | 0.13 | 0.15 | 0.12 | 0.14 | 0.15 |
+| code_step_vb_move_pct | 0.43 | 0.41 | 0.53 | 0.44 | 0.43 | 0.53 |
+| code_step_min_swing_pct_w2 | 99.6 | 99.6 | 99.6 | 99.6 | 99.6 | 99.5 |
+
+The major carry is the worse write at every corner, and the move from the tt to the ss taps never leaves the 2 % band. The dip of the major carry lasts three to four UIs.
+
+The former DAC fails the row at every corner. The decks that signoff wrote for these runs, with the tail_unit and bias cells of revision ebbde20 in place of the new ones and run with plain ngspice (transistors, study decks in the build folder, not kept), gave:
+
+| Figure, former DAC | tt | ss | ff |
+|---|---|---|---|
+| code_step_min_swing_pct (the major carry) | 1.07 | 1.10 | 0.23 |
+| code_step_settle_ns (the major carry) | over 24 | over 24 | 21.1 |
+| code_step_vb_move_pct | 45.6 | 45.4 | 45.4 |
+| code_step_min_swing_pct_w2 | 65.5 | 69.2 | 61.7 |
+| code_step_settle_ns_w2 | 17.7 | 18.9 | 15.6 |
+
+At tt and ss the major carry was still outside the band when its window closed, which the bench reports in its log. The swing of the UIs in which the main and post taps pull against each other is only 6 of the 26 units of current, so the share that those UIs keep falls further than the 9 % that the design review gave for the output as a whole.
+
+The source switch moved the bench's other figures as below. The former DAC's figures come from the same study decks as above, and at tt they equal those of `signoff sim signoff/bastap.toml driver --corner tt --out build/runs/base_tt` on revision ebbde20.
+
+| Figure, former DAC / source switch | tt | ss | ff |
+|---|---|---|---|
+| return_loss_db | 13.34 / 13.34 | 12.29 / 12.28 | 14.05 / 14.06 |
+| deemphasis_db | 22.96 / 23.11 | 22.27 / 22.18 | 23.12 / 23.26 |
+| swing_mvppd | 378.2 / 376.2 | 378.1 / 380.9 | 368.5 / 365.8 |
+| lone_bit_swing_ratio | 1.017 / 1.021 | 0.987 / 0.990 | 1.035 / 1.038 |
+| vout_low_v | 0.491 / 0.490 | 0.458 / 0.457 | 0.533 / 0.533 |
+| vtail_min_v | 0.135 / 0.135 | 0.104 / 0.106 | 0.194 / 0.193 |
+| vtail_static_v | 0.295 / 0.296 | 0.243 / 0.242 | 0.352 / 0.352 |
+| driver_ma | 8.22 / 8.19 | 7.87 / 7.93 | 8.45 / 8.40 |
+| vb_ripple_mv | 0.65 / 1.35 | 0.58 / 1.55 | 0.72 / 1.32 |
+| tail_gate_ripple_mv | 2.86 / 3.05 | 2.74 / 2.84 | 2.84 / 2.99 |
+| tail_gate_ripple_ui_mv | 0.84 / 0.99 | 1.04 / 1.16 | 0.72 / 0.83 |
+| predriver_power_uw | 707 / 707 | 621 / 621 | 831 / 831 |
+| prbs_tail_ma | 7.87 / 7.84 | 7.51 / 7.58 | 8.09 / 8.04 |
+
+The swing moved by under 1 %, the return loss by under 0.01 dB and de-emphasis by under 0.2 dB. The tail gate ripple over a UI rose by 11 to 19 %, and VB now ripples by 1.3 to 1.6 mV, 1.8 to 2.7 times as much, because the data edges reach VB through the 2 kΩ gate resistors. The tail current follows its own gate, not VB, so the gate figure is the one that counts, and 0.16 mV more of it at tt is about 0.2 % of tail current.
+
+The tap write case is most of the bench's cost (Simulation cost).
 
 ## Results
 
@@ -152,8 +219,9 @@ The PRBS7 case costs more than the rest of the bench together. The ngspice CPU s
 | Before (192-fin pairs, no junctions, two cases) | 8.5 | 11.2 | 9.8 |
 | Three cases, 4-fin stand-in | 24 to 33 | 24 to 31 | 20 to 33 |
 | Three cases, sel2 tap source | 58 | 40 to 48 | 50 |
+| Four cases, with the tap writes | 163 | 152 | 167 |
 
-The range of the figures comes from repeated runs under different loads of the machine. The sel2 figures are the mean of the pair that `--corner CORNER` runs (build/runs/drv_CORNER) and, at ss, the single run at ss with wires doubled (48 s, build/runs/drv_ss_w2), where the stand-in bench took 24 s in the same session (build/runs/drv_before_ss_w2). The three selectors and their twelve input inverters about double the bench's cost. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it costs about 5 CPU minutes, 1.5 to 2.5 more than with the stand-in.
+The range of the figures comes from repeated runs under different loads of the machine. The sel2 figures are the mean of the pair that `--corner CORNER` runs (build/runs/drv_CORNER) and, at ss, the single run at ss with wires doubled (48 s, build/runs/drv_ss_w2), where the stand-in bench took 24 s in the same session (build/runs/drv_before_ss_w2). The three selectors and their twelve input inverters about double the bench's cost. The four-case figures are the means of the pairs of revision 6e3e15a (build/runs/drv_CORNER), and the single run at ss with wires doubled took 165 s (build/runs/drv_ss_w2). Before the tap writes were added, the pair at tt took 47.8 s in all on revision ebbde20 in the same session (build/runs/base_tt), so the tap write case costs about 140 CPU s a run, about 70 s for each of its two transients of 760 UIs. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it costs about 16 CPU minutes, about 14 more than before. Each window must outlast the former DAC's collapse of over 20 ns and then hold one pattern period for the final levels, so the case cannot be made much shorter.
 
 ## Lane
 
@@ -171,4 +239,4 @@ The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 
 
 ## Limitations
 
-Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The selectors' inputs come from inverters sized as a latch output, not from latch_hr itself, and CKD from a bench source, not from ck_delay. A lone UI is settled by the selector's output stage, and the lone bit moved by under 0.01 between CKD edges of 10 and 19 ps at ss with wires doubled (study decks, not kept). The common source now dips to 0.112 V at ss at each edge, which no row judges. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The settling after a code step was measured with a study deck that is not kept, and no bench checks it. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
+Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The selectors' inputs come from inverters sized as a latch output, not from latch_hr itself, and CKD from a bench source, not from ck_delay. A lone UI is settled by the selector's output stage, and the lone bit moved by under 0.01 between CKD edges of 10 and 19 ps at ss with wires doubled (study decks, not kept). The common source now dips to 0.112 V at ss at each edge, which no row judges. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The tap write case checks two writes, the major carry of the main DAC and the move from the tt to the ss taps. Other writes, such as one that turns on many units and none off, were not run; with no unit turning off, the kicks of the units that turn on are not offset. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
