@@ -119,7 +119,7 @@ These figures come from the transistors (schematic netlists of the leaf cells, w
 | code_step_vb_move_pct | 0.43 | 0.41 | 0.53 | 0.44 | 0.43 | 0.53 |
 | code_step_min_swing_pct_w2 | 99.6 | 99.6 | 99.6 | 99.6 | 99.6 | 99.5 |
 
-The major carry is the worse write at every corner, and the move from the tt to the ss taps never leaves the 2 % band. The dip of the major carry lasts three to four UIs.
+Revision 507f7de only adds the checks for an unreadable write to the bench, and `signoff sim signoff/bastap.toml driver --corner tt --at wscale=1 --out build/runs/drv_tt_final` on it gave the same figures at tt. The major carry is the worse write at every corner, and the move from the tt to the ss taps never leaves the 2 % band. The dip of the major carry lasts three to four UIs.
 
 The former DAC fails the row at every corner. The decks that signoff wrote for these runs, with the tail_unit and bias cells of revision ebbde20 in place of the new ones and run with plain ngspice (transistors, study decks in the build folder, not kept), gave:
 
@@ -154,6 +154,8 @@ The source switch moved the bench's other figures as below. The former DAC's fig
 The swing moved by under 1 %, the return loss by under 0.01 dB and de-emphasis by under 0.2 dB. The tail gate ripple over a UI rose by 11 to 19 %, and VB now ripples by 1.3 to 1.6 mV, 1.8 to 2.7 times as much, because the data edges reach VB through the 2 kΩ gate resistors. The tail current follows its own gate, not VB, so the gate figure is the one that counts, and 0.16 mV more of it at tt is about 0.2 % of tail current.
 
 The tap write case is most of the bench's cost (Simulation cost).
+
+The lane at ss with the source-switched DAC and pre 1, main 22 and post 9 (`signoff sim signoff/bastap.toml lane_chosen --corner ss --out build/runs/lane_ss` on revision 507f7de, transistors) made 0 errors in 128 bits, with an eye of 88.6 mV and 0.885 UI and 0.294 pJ/bit, at trim code 70. The last CI run (revision df6e65b) gave 0 errors, 88.4 mV, 0.859 UI and 0.292 pJ/bit at ss from the lane bench, with the taps that the model chose at ss, so the settings differ, but the slice still works with the new DAC. The lane was not run at tt or ff.
 
 ## Results
 
@@ -239,4 +241,4 @@ The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 
 
 ## Limitations
 
-Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The selectors' inputs come from inverters sized as a latch output, not from latch_hr itself, and CKD from a bench source, not from ck_delay. A lone UI is settled by the selector's output stage, and the lone bit moved by under 0.01 between CKD edges of 10 and 19 ps at ss with wires doubled (study decks, not kept). The common source now dips to 0.112 V at ss at each edge, which no row judges. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The tap write case checks two writes, the major carry of the main DAC and the move from the tt to the ss taps. Other writes, such as one that turns on many units and none off, were not run; with no unit turning off, the kicks of the units that turn on are not offset. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
+Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases, and at codes 1 and 2 only in the PRBS7 and tap write cases. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The selectors' inputs come from inverters sized as a latch output, not from latch_hr itself, and CKD from a bench source, not from ck_delay. A lone UI is settled by the selector's output stage, and the lone bit moved by under 0.01 between CKD edges of 10 and 19 ps at ss with wires doubled (study decks, not kept). The common source now dips to 0.112 V at ss at each edge, which no row judges. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The tap write case checks two writes, the major carry of the main DAC and the move from the tt to the ss taps. Other writes, such as one that turns on many units and none off, were not run; with no unit turning off, the kicks of the units that turn on are not offset. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
