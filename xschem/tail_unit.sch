@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=SOURCE}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 C {nmos_lvt.sym} 0 200 0 0 {name=N2 model=nmos_lvt nfin=8 m="\{10*units\}"}
-T {8 fins x10: code switch, drops 24 mV at 0.25 mA at ss; the bias diode sits on the same switch at a fifth} 40 190 0 0 0.15 0.15 {}
+T {8 fins x10: code switch, drops 24 mV at 0.25 mA at ss} 40 190 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=SOURCE}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=CODE}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
