@@ -811,8 +811,8 @@ def run_lane(corner, settings, trim, record_ui, stop=None, probes=(), measure_ru
                 list(zip(schedule.requests, settings[1:])))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"lane: ngspice took {cpu:.0f} CPU s for {len(settings)} settings in one transient of "
-          f"{stop * 1e9:.2f} ns", flush=True)
+    counted = f"{len(settings)} settings" if len(settings) > 1 else "1 setting"
+    print(f"lane: ngspice took {cpu:.0f} CPU s for {counted} in one transient of {stop * 1e9:.2f} ns", flush=True)
     results = evaluate(corner, folder, settings, schedule) if measure_runs else []
     return results, cpu, stop / UI
 
