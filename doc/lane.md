@@ -166,7 +166,7 @@ The eye of the chosen setting is left in each run as s1/eye.png, and the datashe
 | One transient of the chosen setting alone (wires doubled): CPU s | 170 (14.14 ns) | 162 (13.98 ns) |
 | CI run of df6e65b, three settings alone: cpu_s | 489 | 487 |
 
-The one transient runs 39.10 ns at tt against 31.2 ns for three settings alone, because each later window follows its write by the write's delays and a whole pulse record. It takes about a fifth more Newton iterations than three runs alone (86710 against 3 × 22918 at tt, which also start from three operating points of about a thousand iterations each). At ss the operating point with rshunt=1e9 fails and the retry with rshunt=1e8 starts the transient, as it did for setting 3 before. The CPU seconds of identical counters vary with the machine's load: the same tt run took 624 CPU s on a busier machine. The transient runs on one core, so a corner's lane now takes about 8 minutes of wall-clock time against about 3 for three settings side by side.
+The one transient runs 39.10 ns at tt against 31.2 ns for three settings alone, because each later window follows its write by the write's delays and a whole pulse record. It takes about a fifth more Newton iterations than three runs alone (86710 against 3 × 22918 at tt, which also start from three operating points of about a thousand iterations each). At ss the operating point with rshunt=1e9 fails and the retry with rshunt=1e8 starts the transient, as it did for setting 3 before. The CPU seconds of identical counters vary with the machine's load: an earlier run of the same deck at tt, with the same counters, took 624 CPU s on a busier machine. The transient runs on one core, so a corner's lane now takes about 8 minutes of wall-clock time against about 3 for three settings side by side.
 
 Device evaluation takes most of a lane's CPU time, at 11 to 14 µs a device for every Newton iteration, because ngspice has no bypass for the OSDI devices. The cost of a setting is therefore its number of time points, accepted and rejected, times the Newton iterations at each. benches/lane.py prints ngspice's own counters for every setting, for example `lane: s1 took 413 s, 6970 time points (0 rejected), 26208 transient iterations` at ff. The CPU seconds of one deck vary by up to 15 % from run to run on the same machine (rows 1 to 3 of the benchmark below have identical counters and took 213 to 239 s), so compare the counters first.
 
