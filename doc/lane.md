@@ -21,7 +21,7 @@ Without `--at wscale=1`, signoff also runs the doubled-wire variant.
 
 `make lane` runs exactly this command at tt into build/lane_tt. While signoff runs, it prints the bench's progress from the command log of the run folder (build/lane_tt/spec/lane/tt_wscale_1.0/command.log), then signoff's summary (kept in build/lane_tt.txt), the paths of the three eye diagrams and the lines in which the model and the lane give their CPU seconds. It exits with signoff's status, which is 0 when every row of the lane bench is met at tt. The run costs about 10 CPU minutes (93 CPU s of block decks and 482 CPU s for the one transient of the three settings at tt, see Results of the one transient).
 
-Every ngspice run of the lane holds a core slot and is stopped after 3600 CPU s, against the 700 to 800 CPU s that the transient of three settings takes. A run stopped at its limit fails the bench with a message that names the deck and the limit (see the README, Running). Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops the transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
+Every ngspice run of the lane holds a core slot and is stopped after 3600 CPU s, against the 450 to 650 CPU s that the transient of three settings takes. A run stopped at its limit fails the bench with a message that names the deck and the limit (see the README, Running). Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops the transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
 
 The lane runs on the project's 14 dB line unless BASTAP_CHANNEL_LENGTH gives another length, as a multiple of that line (above 0 and at most 4), which is the variable that the model reads. The length goes on the channel instance of every lane deck and into the model's block decks, so the model chooses its codes on the line that the transistors then run. The lane prints the length it ran as channel_length, and it stops before the transistor runs when the model reports another one. A variable that is set but empty, not a number, zero, negative or above 4 stops every mode with a message before anything is simulated. A longer line adds about 1.2 ns of delay for each added multiple of the 14 dB line, so the first sent bit's arrival moves by that delay, and the delay from the pad to the far end scales with the length (see Settings in one transient). A shorter line keeps the first arrival of the 14 dB line. With the variable unset, the deck is exactly the one of the 14 dB line.
 
@@ -176,6 +176,8 @@ The deck keeps the 1.5 ps maximum step and the start from the operating point, a
 - It loosens the Newton tolerances to reltol=5e-3, vntol=0.1 mV and abstol=1 nA once the transient has started, which lets more time points converge in two iterations. The operating point keeps reltol=3e-3 and vntol=1e-5, and the deck pauses at 1 ps to change them (`stop when time > 1e-12`, `option`, `resume`). With the looser tolerances from the start, the operating point of setting 2 failed at ss, and the retry with rshunt=1e8 started the dividers in another state (WCK 255 ps away from the run before, the far end up to 141 mV). ngspice reports the pause with a doAnalyses line, which can repeat a message left from the operating point, and "run simulation interrupted". benches/lane.py accepts exactly one such pause, and any other doAnalyses line still fails the run.
 
 ### Whole lane
+
+This section and the benchmarks below were measured while each setting ran as its own transient of 10.4 ns, with the deck's solver settings that the one transient keeps.
 
 The table compares the lane runs of the CI run of revision 14b2f7b (before) with the deck as it is now, both from `signoff sim signoff/bastap.toml lane --corner CORNER --at wscale=1 --out FOLDER` on transistors. The counters are those of setting 1. The differences compare each setting's far-end differential voltage and WCK crossings with the same setting of the run before, from 1 ns to the end of the run.
 
