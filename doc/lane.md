@@ -137,7 +137,7 @@ The figures below come from `signoff sim -j 1 signoff/bastap.toml lane --corner 
 | Chosen setting alone, 10.4 ns | 89.06 mV, 0.886 UI | | 89.73 mV, 0.859 UI | |
 | Chosen setting in the CI run of df6e65b (former driver) | 89.3 mV, 0.886 UI | | 88.4 mV, 0.859 UI | |
 
-Every setting made 0 errors in 128 bits. On the same revision the one transient reads the chosen eye 1.7 % higher at tt and 2.0 % higher at ss than the setting run alone, and its width 0.007 UI wider at tt and 0.006 UI at ss. That is the start-up ISI that the window of the run alone still carried. The model agrees within 1.35 % at tt and 3.42 % at ss, against 2.6 to 3.4 % in the CI run of the separate transients, and it reads the two other settings at ss 1.0 and 3.4 % low. With every wire doubled, the chosen setting alone (one transient of 14.14 ns at tt and 13.98 ns at ss) gave 90.65 mV and 0.865 UI at tt and 91.42 mV and 0.872 UI at ss, with model_error_pct 1.00 and 3.14 %.
+Every setting made 0 errors in 128 bits. On the same revision the one transient reads the chosen eye 1.7 % higher at tt and 2.0 % higher at ss than the setting run alone, and its width 0.007 UI wider at tt and 0.006 UI at ss. That is the start-up ISI that the window of the run alone still carried. The model agrees within 1.35 % at tt and 3.42 % at ss, against 2.6 to 3.4 % in the CI run of the separate transients, and it reads the two other settings at ss 1.0 and 3.4 % low. At ff (`signoff sim -j 1 signoff/bastap.toml lane --corner ff --at wscale=1 --out build/runs/one_ff` on revision f648c42, whose circuits and decks are those of 3ba91b7) the record was 148 UI and the three settings gave 87.70, 85.62 and 83.31 mV and 0.894, 0.877 and 0.869 UI with 0 errors, against the model's 87.70, 87.04 and 83.14 mV (model_error_pct 1.65 %, CI run of df6e65b 87.0 mV and 0.889 UI for the chosen setting), first_sent_bit 185 and pad_to_far_end_ps 1224. With every wire doubled, the chosen setting alone (one transient of 14.14 ns at tt and 13.98 ns at ss) gave 90.65 mV and 0.865 UI at tt and 91.42 mV and 0.872 UI at ss, with model_error_pct 1.00 and 3.14 %.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -159,12 +159,12 @@ The eye of the chosen setting is left in each run as s1/eye.png, and the datashe
 
 ### One transient
 
-| Run | tt | ss |
-|---|---|---|
-| One transient of three settings: CPU s, time points, transient iterations | 482, 26185, 86710 | 466, 25866, 78642 |
-| Chosen setting alone, 10.4 ns: CPU s, time points, transient iterations | 138, 6968, 22918 | 143, 6969, 21128 |
-| One transient of the chosen setting alone (wires doubled): CPU s | 170 (14.14 ns) | 162 (13.98 ns) |
-| CI run of df6e65b, three settings alone: cpu_s | 489 | 487 |
+| Run | tt | ss | ff |
+|---|---|---|---|
+| One transient of three settings: CPU s, time points, transient iterations | 482, 26185, 86710 | 466, 25866, 78642 | 600, 26588, 97592 |
+| Chosen setting alone, 10.4 ns: CPU s, time points, transient iterations | 138, 6968, 22918 | 143, 6969, 21128 | |
+| One transient of the chosen setting alone (wires doubled): CPU s | 170 (14.14 ns) | 162 (13.98 ns) | |
+| CI run of df6e65b, three settings alone: cpu_s | 489 | 487 | 541 |
 
 The one transient runs 39.10 ns at tt against 31.2 ns for three settings alone, because each later window follows its write by the write's delays and a whole pulse record. It takes about a fifth more Newton iterations than three runs alone (86710 against 3 × 22918 at tt, which also start from three operating points of about a thousand iterations each). At ss the operating point with rshunt=1e9 fails and the retry with rshunt=1e8 starts the transient, as it did for setting 3 before. The CPU seconds of identical counters vary with the machine's load: an earlier run of the same deck at tt, with the same counters, took 624 CPU s on a busier machine. The transient runs on one core, so a corner's lane now takes about 8 minutes of wall-clock time against about 3 for three settings side by side.
 
@@ -277,6 +277,8 @@ BASTAP_CHANNEL_LENGTH=1.25 signoff sim signoff/bastap.toml lane --corner tt --at
 ```
 
 It prints the line's loss, the lane's progress and its figures, and it ends with the lane bench's own exit status. signoff sim itself exits 1 on a good run here, because the project's doubled-wire row (model_agreement_wires_doubled) has no figure at wscale 1. signoff names the bench's exit in its output when it is not 0, and the target fails when the bench left no figures.
+
+With the settings in one transient, `make lane_long_line` on revision f648c42 (transistors, model on block simulations) placed the windows at 9.48, 22.48 and 35.48 ns with the model's record of 154 UI and stopped at 40.90 ns. The three settings (3, 20, 9 chosen, then 0, 22, 10 and 2, 20, 8) gave 60.62, 54.69 and 52.41 mV and 0.843, 0.885 and 0.845 UI with 0 errors, against the model's 59.90, 55.89 and 52.22 mV (model_error_pct 2.19 %). pad_to_far_end_ps read 1523, first_sent_bit 191, and the transient took 559 CPU s (27389 time points, 90743 transient iterations).
 
 The figures below come from one run of `make lane_long_line` on revision ac73ed9 (run folder build/lane_long_line/signoff/spec/lane/tt_wscale_1.0). The lane's figures are transistors (the schematic netlists of the leaf cells, no layout). The model's figures come from the real-number model with its parameters from the transistor block decks of the same run, and the losses from the channel model.
 
