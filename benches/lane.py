@@ -58,7 +58,7 @@ SETTLED = 0.01
 
 TRIM_BITS = 7
 
-# CPU limit of one ngspice run, where a setting takes 300 to 400 CPU s
+# CPU limit of one ngspice run, where the transient of three settings takes 450 to 650 CPU s
 NGSPICE_CPU_S = 3600
 
 # Solver tolerances of the operating point, and of the transient after its first picosecond
@@ -570,7 +570,7 @@ def measure_window(t, waves, vdd, first, stop, delay=LINE_DELAY_S):
     # data, so it shows the bias settling alone. The slice's supply is reported beside it.
     drift = measure.supply_drift(t, -waves["i(vrx)"], first, last)
     own = measure.supply_drift(t, -waves["i(vdd)"], early, late)
-    total = (abs(own.last + drift.last - own.first - drift.first) / (own.first + drift.first))
+    total = abs(own.last + drift.last - own.first - drift.first) / (own.first + drift.first)
     if drift.fraction > SETTLED:
         failures.append(f"the tail supply current moved by {drift.fraction * 100:.2f} % from the first to the "
                         f"last quarter of the compared window ({drift.first * 1e3:.4f} to "
