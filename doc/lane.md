@@ -151,7 +151,7 @@ Every setting made 0 errors in 128 bits. On the same revision the one transient 
 | rank0_setup_ps, rank0_hold_ps | 403.2, 237.4 | 212.1, 426.1 |
 | latency_ui | 29.38 | 24.07 |
 
-The settings settle after each write: the termination's current moved by at most 0.49 % over any window, the same as before a write. total_supply_drift_pct read 4.2 % at tt and 4.0 % at ss. The slice's supply moves with the data by several percent from one quarter of the window to the next (7.2 to 8.1 mA at tt), and its side of the window now holds other data than the far end's, so that figure, which is reported only, moved from 0.9 % in earlier runs.
+The chosen setting alone at tt, in one transient of 14.14 ns with static code sources (`signoff sim -j 1 signoff/bastap.toml lane_chosen --corner tt --out build/runs/chosen_tt` on revision a0a5042), gave the same 90.59 mV and 0.893 UI as setting 1 of the three, so the registers hold the first setting as the static sources do. The settings settle after each write: the termination's current moved by at most 0.49 % over any window, the same as before a write. total_supply_drift_pct read 4.2 % at tt and 4.0 % at ss. The slice's supply moves with the data by several percent from one quarter of the window to the next (7.2 to 8.1 mA at tt), and its side of the window now holds other data than the far end's, so that figure, which is reported only, moved from 0.9 % in earlier runs.
 
 The eye of the chosen setting is left in each run as s1/eye.png, and the datasheet's Plots show the eyes that scripts/plot_datasheet.py draws from the CI run, each titled with its run and revision.
 
