@@ -338,6 +338,18 @@ set line_power = $&line_power
 set bias_power = $&bias_power
 set tail_current = $&tail_current
 
+* Read the lowest common source of the three taps and the pad's common mode under PRBS7
+meas tran tail_prbs_main min v(xdut.tail_main) from=$settled to=$stop
+meas tran tail_prbs_post min v(xdut.tail_post) from=$settled to=$stop
+meas tran tail_prbs_pre min v(xdut.tail_pre) from=$settled to=$stop
+let pad_common = (v(txp) + v(txn)) / 2
+meas tran pad_common_high max pad_common from=$settled to=$stop
+meas tran pad_common_low min pad_common from=$settled to=$stop
+let tail_prbs = min(tail_prbs_main, min(tail_prbs_post, tail_prbs_pre))
+let common_ripple = 1000 * (pad_common_high - pad_common_low)
+set tail_prbs = $&tail_prbs
+set common_ripple = $&common_ripple
+
 meas tran vb_high max v(xdut.vb) from=$settled to=$stop
 meas tran vb_low min v(xdut.vb) from=$settled to=$stop
 meas tran main_gate_high max v(xdut.xtail_main4.gate) from=$settled to=$stop
@@ -382,6 +394,8 @@ echo "driver_ma = $&current"
 echo "vb_ripple_mv = $vb_ripple"
 echo "tail_gate_ripple_mv = $gate_ripple"
 echo "tail_gate_ripple_ui_mv = $&gate_ui_ripple"
+echo "vtail_prbs_min_v = $tail_prbs"
+echo "cm_ripple_mvpp = $common_ripple"
 echo "prbs_tail_ma = $tail_current"
 echo "predriver_power_uw = $predriver_power"
 echo "termination_power_uw = $termination_power"

@@ -116,3 +116,68 @@ def test_ripple_lines_fail_without_a_tail_gate(tmp_path):
     print("driver bench: ripple lines with the post tail gate missing")
     with pytest.raises(AssertionError):
         run(tmp_path, ripple_deck(SPIKE, STEP, with_post=False))
+
+
+def prbs_tail_deck(tails, pad_p, pad_n):
+    settled = START + 16 * UI
+    stop = START + SLOTS * UI
+    block = bench_lines("* Read the lowest common source of the three taps", "set common_ripple = $&common_ripple")
+    sources = [f"v{node} {node} 0 pwl({wave})\nr{node} {node} 0 1k" for node, wave in tails.items()]
+    return "\n".join([
+        "PRBS7 tail and common-mode lines of the driver bench",
+        ".subckt driver_stub", *sources, ".ends",
+        "xdut driver_stub",
+        f"vtxp txp 0 pwl({pad_p})", "rtxp txp 0 1k",
+        f"vtxn txn 0 pwl({pad_n})", "rtxn txn 0 1k",
+        ".control", "set ui = 40e-12", f"set settled = {settled:.6e}", f"set stop = {stop:.6e}",
+        "tran 2p $stop 0 2p", block,
+        'echo "vtail_prbs_min_v = $tail_prbs"', 'echo "cm_ripple_mvpp = $common_ripple"',
+        ".endc", ".end", ""])
+
+
+# Each tail dips to 0.1 V before UI 16, which the window must leave out
+QUIET_TAIL = "0 0.3 300p 0.3 302p 0.1 304p 0.3 5300p 0.3"
+
+
+def tail_dip(level, at_ps):
+    return f"0 0.3 300p 0.3 302p 0.1 304p 0.3 {at_ps}p 0.3 {at_ps + 2}p {level} {at_ps + 4}p 0.3 5300p 0.3"
+
+
+# The pads swing 0.2 V apart, which cancels in their mean, and both rise together by 50 mV before
+# UI 16 and by 30 mV for 20 ps inside it. A difference in place of the mean would give about 200 mV,
+# and a sum without the half 60 mV.
+PAD_P = "0 0.6 400p 0.6 402p 0.65 500p 0.65 502p 0.6 1000p 0.6 1002p 0.7 2000p 0.7 2002p 0.73 2022p 0.73 2024p 0.7 3000p 0.7 3002p 0.6 5300p 0.6"
+# The mirror of PAD_P about 0.6 V has a fixed mean, and half their difference would give about 130 mV
+PAD_P_MIRROR = "0 0.6 400p 0.6 402p 0.55 500p 0.55 502p 0.6 1000p 0.6 1002p 0.5 2000p 0.5 2002p 0.47 2022p 0.47 2024p 0.5 3000p 0.5 3002p 0.6 5300p 0.6"
+PAD_N = "0 0.6 400p 0.6 402p 0.65 500p 0.65 502p 0.6 1000p 0.6 1002p 0.5 2000p 0.5 2002p 0.53 2022p 0.53 2024p 0.5 3000p 0.5 3002p 0.6 5300p 0.6"
+
+
+@pytest.mark.parametrize("tails, lowest", [
+    ({"tail_main": tail_dip(0.18, 1500), "tail_post": tail_dip(0.24, 3000), "tail_pre": QUIET_TAIL}, 0.18),
+    ({"tail_main": tail_dip(0.24, 1500), "tail_post": tail_dip(0.18, 3000), "tail_pre": QUIET_TAIL}, 0.18),
+    ({"tail_main": tail_dip(0.24, 1500), "tail_post": QUIET_TAIL, "tail_pre": tail_dip(0.21, 4000)}, 0.21),
+])
+def test_prbs_tail_and_common_mode_lines_give_known_answers(tmp_path, tails, lowest):
+    print(f"driver bench: PRBS7 tail minimum of known dips, lowest {lowest} V, and a 30 mV common-mode step")
+    log = run(tmp_path, prbs_tail_deck(tails, PAD_P, PAD_N))
+    assert figure(log, "vtail_prbs_min_v") == pytest.approx(lowest, abs=1e-4)
+    assert figure(log, "cm_ripple_mvpp") == pytest.approx(30.0, abs=0.05)
+
+
+def test_common_mode_line_ignores_a_differential_swing(tmp_path):
+    print("driver bench: common-mode ripple of pads that swing apart with a fixed mean")
+    tails = {"tail_main": QUIET_TAIL, "tail_post": QUIET_TAIL, "tail_pre": QUIET_TAIL}
+    log = run(tmp_path, prbs_tail_deck(tails, PAD_P, PAD_P_MIRROR))
+    assert figure(log, "vtail_prbs_min_v") == pytest.approx(0.3, abs=1e-4)
+    assert figure(log, "cm_ripple_mvpp") == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("missing", ["tail_pre", "txn"])
+def test_prbs_tail_and_common_mode_lines_fail_without_a_node(tmp_path, missing):
+    print(f"driver bench: PRBS7 tail and common-mode lines with {missing} missing")
+    tails = {"tail_main": tail_dip(0.18, 1500), "tail_post": QUIET_TAIL, "tail_pre": QUIET_TAIL}
+    deck = prbs_tail_deck({node: wave for node, wave in tails.items() if node != missing}, PAD_P, PAD_N)
+    if missing == "txn":
+        deck = deck.replace(f"vtxn txn 0 pwl({PAD_N})\nrtxn txn 0 1k\n", "")
+    with pytest.raises(AssertionError):
+        run(tmp_path, deck)

@@ -23,27 +23,27 @@ C {lab_pin.sym} 20 70 0 0 {name=l5 lab=STAGE1}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-C {pmos_lvt.sym} 400 -100 0 0 {name=N3 model=pmos_lvt nfin=4 m="\{units\}"}
-T {4 fins: fanout 2} 440 -110 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 400 -100 0 0 {name=N3 model=pmos_lvt nfin=3 m="\{units\}"}
+T {3 fins: its rise only has to lead the other output's rise} 440 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 lab=STAGE1}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 lab=STAGE2}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 lab=VDD}
-C {nmos_lvt.sym} 400 100 0 0 {name=N4 model=nmos_lvt nfin=4 m="\{units\}"}
-T {4 fins: fanout 2} 440 90 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 400 100 0 0 {name=N4 model=nmos_lvt nfin=6 m="\{units\}"}
+T {6 fins: fast fall starts the rising output} 440 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 70 0 0 {name=l13 lab=STAGE2}
 C {lab_pin.sym} 380 100 0 0 {name=l14 lab=STAGE1}
 C {lab_pin.sym} 420 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l16 lab=VSS}
-C {pmos_lvt.sym} 800 -100 0 0 {name=N5 model=pmos_lvt nfin=12 m="\{units\}"}
-T {12 fins: fast rise lifts the gate crossing} 840 -110 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 800 -100 0 0 {name=N5 model=pmos_lvt nfin=20 m="\{units\}"}
+T {20 fins: the rise sets the delay, so it is made fast} 840 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -130 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=STAGE2}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=OUTB}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=VDD}
-C {nmos_lvt.sym} 800 100 0 0 {name=N6 model=nmos_lvt nfin=7 m="\{units\}"}
-T {7 fins: slower fall keeps the tail on} 840 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 70 0 0 {name=l21 lab=OUTB}
+C {nmos_lvt.sym} 800 100 0 0 {name=N6 model=nmos_lvt nfin=14 m="\{units\}"}
+T {14 fins: with N21 the stack pulls down about as hard as 6 fins} 840 90 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 70 0 0 {name=l21 lab=OUTB_STACK}
 C {lab_pin.sym} 780 100 0 0 {name=l22 lab=STAGE2}
 C {lab_pin.sym} 820 130 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 820 100 0 0 {name=l24 lab=VSS}
@@ -59,27 +59,27 @@ C {lab_pin.sym} 20 570 0 0 {name=l29 lab=STAGE1B}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=INB}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l32 lab=VSS}
-C {pmos_lvt.sym} 400 400 0 0 {name=N9 model=pmos_lvt nfin=4 m="\{units\}"}
-T {4 fins: mirror of N3} 440 390 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 400 400 0 0 {name=N9 model=pmos_lvt nfin=3 m="\{units\}"}
+T {3 fins: mirror of N3} 440 390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 370 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 380 400 0 0 {name=l34 lab=STAGE1B}
 C {lab_pin.sym} 420 430 0 0 {name=l35 lab=STAGE2B}
 C {lab_pin.sym} 420 400 0 0 {name=l36 lab=VDD}
-C {nmos_lvt.sym} 400 600 0 0 {name=N10 model=nmos_lvt nfin=4 m="\{units\}"}
-T {4 fins: mirror of N4} 440 590 0 0 0.15 0.15 {}
+C {nmos_lvt.sym} 400 600 0 0 {name=N10 model=nmos_lvt nfin=6 m="\{units\}"}
+T {6 fins: mirror of N4} 440 590 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 570 0 0 {name=l37 lab=STAGE2B}
 C {lab_pin.sym} 380 600 0 0 {name=l38 lab=STAGE1B}
 C {lab_pin.sym} 420 630 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l40 lab=VSS}
-C {pmos_lvt.sym} 800 400 0 0 {name=N11 model=pmos_lvt nfin=12 m="\{units\}"}
-T {12 fins: mirror of N5} 840 390 0 0 0.15 0.15 {}
+C {pmos_lvt.sym} 800 400 0 0 {name=N11 model=pmos_lvt nfin=20 m="\{units\}"}
+T {20 fins: mirror of N5} 840 390 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 780 400 0 0 {name=l42 lab=STAGE2B}
 C {lab_pin.sym} 820 430 0 0 {name=l43 lab=OUT}
 C {lab_pin.sym} 820 400 0 0 {name=l44 lab=VDD}
-C {nmos_lvt.sym} 800 600 0 0 {name=N12 model=nmos_lvt nfin=7 m="\{units\}"}
-T {7 fins: mirror of N6} 840 590 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 570 0 0 {name=l45 lab=OUT}
+C {nmos_lvt.sym} 800 600 0 0 {name=N12 model=nmos_lvt nfin=14 m="\{units\}"}
+T {14 fins: mirror of N6} 840 590 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 570 0 0 {name=l45 lab=OUT_STACK}
 C {lab_pin.sym} 780 600 0 0 {name=l46 lab=STAGE2B}
 C {lab_pin.sym} 820 630 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 600 0 0 {name=l48 lab=VSS}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l50 lab=STAGE2}
 C {lab_pin.sym} 1220 -70 0 0 {name=l51 lab=STAGE2B}
 C {lab_pin.sym} 1220 -100 0 0 {name=l52 lab=VDD}
 C {nmos_lvt.sym} 1200 100 0 0 {name=N14 model=nmos_lvt nfin=1 m="\{units\}"}
-T {1 fin: a quarter of the second stage} 1240 90 0 0 0.15 0.15 {}
+T {1 fin: weak against the 6-fin N4} 1240 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 70 0 0 {name=l53 lab=STAGE2B}
 C {lab_pin.sym} 1180 100 0 0 {name=l54 lab=STAGE2}
 C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=VSS}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=STAGE2B}
 C {lab_pin.sym} 1220 630 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l64 lab=VSS}
 T {OUT is taken from the INB chain, so OUT follows IN after three inversions.} 0 800 0 0 0.2 0.2 {}
-T {The pmos-heavy output stage makes the pair gates cross high, which keeps the tail out of triode.} 0 840 0 0 0.2 0.2 {}
+T {Each output falls only once the other has risen, through N21 and N22, so the pair gates cross near VDD and the common source stays up.} 0 840 0 0 0.2 0.2 {}
 C {capa.sym} 1600 250 0 0 {name=C1 m="\{units\}" value="\{cwire*wscale\}"}
 C {lab_pin.sym} 1600 220 0 0 {name=l65 lab=STAGE1}
 C {lab_pin.sym} 1600 280 0 0 {name=l66 lab=VSS}
@@ -158,3 +158,15 @@ C {lab_pin.sym} 2500 280 0 0 {name=l94 lab=VSS}
 C {capa.sym} 2650 250 0 0 {name=C8 m="\{loads\}" value="\{cwire*wscale\}"}
 C {lab_pin.sym} 2650 220 0 0 {name=l95 lab=LOADB}
 C {lab_pin.sym} 2650 280 0 0 {name=l96 lab=VSS}
+C {nmos_lvt.sym} 1600 -100 0 0 {name=N21 model=nmos_lvt nfin=10 m="\{units\}"}
+T {10 fins: waits for OUT, and loads OUT little} 1640 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 -130 0 0 {name=l97 lab=OUTB}
+C {lab_pin.sym} 1580 -100 0 0 {name=l98 lab=OUT}
+C {lab_pin.sym} 1620 -70 0 0 {name=l99 lab=OUTB_STACK}
+C {lab_pin.sym} 1620 -100 0 0 {name=l100 lab=VSS}
+C {nmos_lvt.sym} 1600 600 0 0 {name=N22 model=nmos_lvt nfin=10 m="\{units\}"}
+T {10 fins: mirror of N21} 1640 590 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 570 0 0 {name=l101 lab=OUT}
+C {lab_pin.sym} 1580 600 0 0 {name=l102 lab=OUTB}
+C {lab_pin.sym} 1620 630 0 0 {name=l103 lab=OUT_STACK}
+C {lab_pin.sym} 1620 600 0 0 {name=l104 lab=VSS}
