@@ -40,13 +40,17 @@ Each tap is one predrv and one cml_pair instance, and each code bit is one tail_
 
 | Cell | Contents |
 |---|---|
-| predrv | Two chains of three inverters (2, 4 and 12/7 fins), with a 1-fin cross-coupled pair on the middle nodes to align the edges, and loads idle input stages of 1 fin. OUT is taken from the INB chain, so it follows IN. |
+| predrv | Two chains of two inverters (2 and 3/6 fins), with a 1-fin cross-coupled pair on the middle nodes to align the edges, and a make-before-break output stage: each output has a 20-fin pmos pull-up and a pull-down of two nmos in series, 14 fins gated by its own chain and 10 fins gated by the other output. Loads idle input stages of 1 fin. OUT is taken from the INB chain, so it follows IN. |
 | cml_pair | Two nmos_lvt of 96 fins, which carry 1 mA at 0.42 V of gate drive at ss. |
 | tail_unit | An nmos_lvt current source (8 fins, m=5·units) whose gate is passed VB when CODE is high and grounded when it is low, with 24 fF·cscale from the gate to VSS. |
 | bias | A diode of 8 fins that sinks IREF, and a 5 kΩ, 200 fF filter to VB. |
 | term_pad | 50 Ω·rscale to VDD and 150 fF·cscale to VSS per side. |
 
-predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a loads parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom. The output stage of the predriver is pmos heavy, so the two gates of a pair cross above mid-rail. That is not high enough at ss. There the gates cross at 0.415 V, both devices are half on, and the common source falls from 0.287 to 0.142 V at every data edge (0.112 V in the driver bench's vtail_min_v), so the tail device leaves saturation and the pad's common mode moves with the data (Design review, Review of the standing specification, U6). A crossing near VDD − 0.1 V is not built yet, and signoff/pending lists it as driver_tail_collapse.
+predrv, cml_pair and tail_unit take a units parameter (default 1), and predrv a loads parameter (default 1), set beside each schematic in its .sym file, which xschem writes on the .subckt line. The tail units are switched at the gate, so no series switch costs headroom.
+
+A pair's gates must cross high. Where both gates sit near mid-rail, both devices are half on with little gate drive, and the common source has to fall to keep the tail current flowing. The tail device then leaves saturation, the tail current drops for a few picoseconds and the pad's common mode moves with the data (Design review, Review of the standing specification, U6). The output stage of predrv therefore lets each output fall only after the other output has risen. The pull-down of OUTB is a stack of two nmos, one gated by its own chain and one gated by OUT, so OUTB can fall only once OUT is above the nmos threshold, and OUT falls the same way behind OUTB. Both edges of the data see the same structure, so the differential crossing, the lone bit and the tap delays stay matched between rising and falling data. The rising output leads, and the gates cross at 0.60 V at ss, 0.64 V at tt and 0.68 V at ff (study decks, Results), within 0.07 V of VDD at every corner. The common source now stays at 0.26 V or more at ss under PRBS7, where the former inverter stage let it fall to 0.135 V.
+
+Each output floats for a moment during its own edge, after its pull-up has turned off and before the other output has risen. That is how the stage breaks only after it makes, and the gate capacitance of the 96-fin pair holds the node for those few picoseconds. In a steady state each output is driven, because the pull-up of the high output and both nmos of the low output are on.
 
 ## Testbench
 
@@ -58,7 +62,7 @@ Each tap input pair is driven by a sel2 cell, the selector that drives it in ffe
 
 The first two cases start with an .ac run from 100 MHz to 6.25 GHz with every tap input held low. The line stays connected so that the driver keeps its real bias point, and its 100 Ω is removed from the measured differential impedance to give Zd looking into the pad. Return loss is −20 log10 |(Zd − 100)/(Zd + 100)|, and return_loss_db is the worst of both cases over the band.
 
-The PRBS7 drive is built in the deck's control section as PWL vectors after the last reset, so the deck needs no pattern file. Each tap's stream is split into its even slots, which go to A, and its odd slots, which go to B, and the first slot starts at 80 ps, on a rising edge of CKD. Its transient runs 129 UIs with a 2 ps step limit, which moved the ripple by 1 % against a 1 ps limit and halves its cost. The ripple is read from UI 16 on, when the first pass of the pattern has loaded the tails.
+The PRBS7 drive is built in the deck's control section as PWL vectors after the last reset, so the deck needs no pattern file. Each tap's stream is split into its even slots, which go to A, and its odd slots, which go to B, and the first slot starts at 80 ps, on a rising edge of CKD. Its transient runs 129 UIs with a 2 ps step limit, which moved the ripple by 1 % against a 1 ps limit and halves its cost. The ripple is read from UI 16 on, when the first pass of the pattern has loaded the tails. The lowest common source of the three taps and the pad's common-mode ripple are read over the same window, as vtail_prbs_min_v and cm_ripple_mvpp. vtail_min_v still reads the first two transients only, so that its figures stay comparable with the earlier ones. The project's own row driver_tail_min holds vtail_prbs_min_v at ss.
 
 | Figure | Definition |
 |---|---|
@@ -73,22 +77,72 @@ The PRBS7 drive is built in the deck's control section as PWL vectors after the 
 | vb_ripple_mv | Peak-to-peak VB under PRBS7 |
 | tail_gate_ripple_mv | Peak-to-peak gate of the largest main and post tail units under PRBS7, the worse of the two |
 | tail_gate_ripple_ui_mv | The same, with each gate averaged over one UI first, the worse of the two |
+| vtail_prbs_min_v | Lowest common-source voltage of the three taps under PRBS7 |
+| cm_ripple_mvpp | Peak-to-peak pad common mode, (TXP + TXN) / 2, under PRBS7 |
 
 The tail current follows its gate averaged over about a UI, so tail_gate_ripple_ui_mv is the figure that the decoupling is sized by. A millivolt on the gate moves the tail current by about 1.3 % at tt (VB moves by 0.78 mV for 1 % more IREF).
 
-The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive twelve resistors beside the bench's CKD source. CKD must cross mid-rail at the first eight slot edges and be high in every even slot, and the input that a selector passes in each slot must carry that slot's bit of prbs7_bits of benches/prbs.py at the tap's lag, from a quarter UI before the slot to its end, with its complement beside it. The lone bit lines are run on known pad waveforms, a lone one of 0.1 V and of 0.25 V against a run settled at 0.2 V that overshoots to 0.3 V and to 0.22 V, and a lost one, and must give 0.5, 1.25 and −1. Without the run of ones they must fail. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run.
+The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive twelve resistors beside the bench's CKD source. CKD must cross mid-rail at the first eight slot edges and be high in every even slot, and the input that a selector passes in each slot must carry that slot's bit of prbs7_bits of benches/prbs.py at the tap's lag, from a quarter UI before the slot to its end, with its complement beside it. The lone bit lines are run on known pad waveforms, a lone one of 0.1 V and of 0.25 V against a run settled at 0.2 V that overshoots to 0.3 V and to 0.22 V, and a lost one, and must give 0.5, 1.25 and −1. Without the run of ones they must fail. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run. The PRBS7 tail and common-mode lines are run on known waveforms: a dip of each tail to 0.1 V before the window, which must be left out, dips to 0.18, 0.21 and 0.24 V inside it on different taps in either order, and pads that swing 0.2 V apart while both rise by 30 mV for 20 ps. They must give the lowest dip and 30 mV, and 0 mV for pads that swing apart about a fixed mean. A missing tail or TXN must fail the run.
 
 ## Sizing with junctions
 
-Every device carries the junction rule of the junctions page, which adds 31 aF to each drain fin. The former 192-fin pairs put 2688 drain fins on each pad (fourteen units), and the bench's return loss fell to 10.3 dB at ss and 9.99 dB at ss with wires doubled (doc/failures/junction_return_loss.md). The pair devices were halved to 96 fins. That is as small as they can go while the static common source at main 31 stays at 0.24 V or more at ss, below which the tail units lose current fast (7 % from 0.3 V to 0.2 V at ss). The predriver shrank with the pairs, and its output stage keeps its pmos skew (12/7), so that the complementary gates cross high. With the former 4-fin stand-in for the selector, whose rising edge was the slower one, the common source stayed above 0.146 V at ss. Behind the real sel2 the gates cross at about 0.40 V at ss and the common source dips to 0.112 V (Results). With 150 fF of pad at ss, the pad alone leaves 14.6 dB (14.1 dB with wires doubled), so the aim of 14 dB cannot be reached at ss by sizing.
+Every device carries the junction rule of the junctions page, which adds 31 aF to each drain fin. The former 192-fin pairs put 2688 drain fins on each pad (fourteen units), and the bench's return loss fell to 10.3 dB at ss and 9.99 dB at ss with wires doubled (doc/failures/junction_return_loss.md). The pair devices were halved to 96 fins. That is as small as they can go while the static common source at main 31 stays at 0.24 V or more at ss, below which the tail units lose current fast (7 % from 0.3 V to 0.2 V at ss). The predriver shrank with the pairs. Its former output stage was an inverter with a pmos skew (12/7 fins), whose gates crossed at about 0.40 V at ss behind the real sel2, so the common source dipped to 0.104 V (0.112 V on 3621b57, Results with the inverter predriver). The make-before-break stage sizes the pull-up for speed, because the rising output now sets the predriver's delay. The falling output waits for it, so the differential crossing comes late in the rise. Its 20-fin pmos and the second stage's fast fall (6 nmos fins, 3 pmos fins, since the rise of that stage only has to come before the other output rises) bring the delay from the tap line to the gate crossing to 32.0 ps at ss, against 27.0 ps with the inverter stage and 36.5 ps with a first make-before-break stage of 12-fin devices and the former 4-fin second stage (doc/failures/predrv_make_before_break_delay.md). The input stage keeps its 2 fins, so the tap lines carry the same load. With 150 fF of pad at ss, the pad alone leaves 14.6 dB (14.1 dB with wires doubled), so the aim of 14 dB cannot be reached at ss by sizing.
 
 ## Tail gate decoupling
 
-Each data edge pulls the tap's common source down by up to 0.13 V, and the drain-to-gate capacitance of the tail devices couples that onto their gates. A gate reaches VB only through its 2-fin code switch, which is too slow to hold it during an edge, so capacitance on VB does not help the gates (doc/failures/tail_gate_ripple.md). Each tail unit therefore carries 24 fF·cscale from its gate to VSS, which holds the gate ripple averaged over a UI to 0.68 to 1.24 mV (ff to ss with wires doubled), or at most about 1.6 % of the tail current. The kit has no capacitor device, so this is an ideal capacitor scaled by cscale, like the bias filter and the pad, and stands for a metal-finger capacitor over the tail array. A MOS capacitor was not used, because the gates sit at 0.34 to 0.36 V (ff to ss), near threshold, where its capacitance depends strongly on bias and corner, and its gate current would be taken from IREF.
+Each data edge moves the tap's common source, by up to 0.13 V down with the former inverter predriver and by up to 0.05 V with the make-before-break stage, and the drain-to-gate capacitance of the tail devices couples that onto their gates. A gate reaches VB only through its 2-fin code switch, which is too slow to hold it during an edge, so capacitance on VB does not help the gates (doc/failures/tail_gate_ripple.md). Each tail unit therefore carries 24 fF·cscale from its gate to VSS, which held the gate ripple averaged over a UI to 0.68 to 1.24 mV (ff to ss with wires doubled) behind the inverter predriver, or at most about 1.6 % of the tail current, and holds it to 0.31 to 0.35 mV behind the make-before-break stage. The kit has no capacitor device, so this is an ideal capacitor scaled by cscale, like the bias filter and the pad, and stands for a metal-finger capacitor over the tail array. A MOS capacitor was not used, because the gates sit at 0.34 to 0.36 V (ff to ss), near threshold, where its capacitance depends strongly on bias and corner, and its gate current would be taken from IREF.
 
 The 53 tail units carry 1.27 pF of gate capacitors in all. The capacitors of a unit that is switched on are charged from VB, so a code change pulls VB far down. The bias filter resistor was lowered from 10 kΩ to 5 kΩ·rscale for that reason, and a step from all codes zero to pre 1, main 22 and post 9 settles within 1 % of the output in 43 ns at tt and 51 ns at ss, inside the 82 ns that the bring-up waits after it writes the taps (doc/failures/tail_gate_capacitor_settling.md).
 
 ## Results
+
+These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) in the driver testbench. Each cell gives the figure of the former inverter output stage first, from `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/base_CORNER` on revision ebbde20 with the two PRBS7 lines of 36edb02 added to the bench, and then that of the make-before-break stage, from `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER` on revision 36edb02. Each of these runs also runs its corner with wires doubled, and `signoff sim signoff/bastap.toml driver --corner ss --at wscale=2 --out build/runs/drv_ss_w2` gave the same figures at ss with wires doubled. The 10 dB return loss, the 8 dB de-emphasis and the 0.2 V of vtail_prbs_min_v at ss are the rows' limits. The common-mode ripple has an aim of 20 mVpp and no row.
+
+| Figure, inverter / make-before-break | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
+|---|---|---|---|---|---|---|
+| return_loss_db | 13.3 / 13.4 | 12.3 / 12.3 | 14.1 / 14.1 | 12.9 / 12.9 | 11.9 / 11.9 | 13.6 / 13.6 |
+| deemphasis_db | 23.0 / 22.7 | 22.3 / 21.7 | 23.1 / 23.0 | 23.0 / 22.7 | 22.2 / 21.5 | 23.1 / 23.0 |
+| swing_mvppd | 378 / 378 | 378 / 380 | 368 / 368 | 378 / 379 | 379 / 380 | 368 / 368 |
+| lone_bit_swing_ratio | 1.017 / 1.093 | 0.987 / 1.026 | 1.035 / 1.146 | 1.012 / 1.083 | 0.981 / 1.011 | 1.029 / 1.137 |
+| vout_low_v | 0.491 / 0.499 | 0.458 / 0.464 | 0.533 / 0.538 | 0.490 / 0.499 | 0.457 / 0.464 | 0.532 / 0.538 |
+| vtail_min_v | 0.135 / 0.275 | 0.104 / 0.224 | 0.194 / 0.325 | 0.131 / 0.276 | 0.103 / 0.225 | 0.190 / 0.326 |
+| vtail_static_v | 0.295 / 0.296 | 0.243 / 0.247 | 0.352 / 0.351 | 0.295 / 0.297 | 0.244 / 0.249 | 0.351 / 0.351 |
+| driver_ma | 8.22 / 8.36 | 7.87 / 8.02 | 8.45 / 8.61 | 8.25 / 8.39 | 7.89 / 8.05 | 8.49 / 8.64 |
+| vb_ripple_mv | 0.65 / 0.16 | 0.58 / 0.10 | 0.72 / 0.24 | 0.69 / 0.15 | 0.61 / 0.10 | 0.74 / 0.24 |
+| tail_gate_ripple_mv | 2.86 / 1.35 | 2.74 / 1.01 | 2.84 / 1.84 | 3.01 / 1.25 | 2.84 / 0.93 | 2.89 / 1.60 |
+| tail_gate_ripple_ui_mv | 0.84 / 0.33 | 1.04 / 0.35 | 0.72 / 0.32 | 0.95 / 0.32 | 1.20 / 0.34 | 0.79 / 0.31 |
+| vtail_prbs_min_v | 0.185 / 0.306 | 0.135 / 0.261 | 0.250 / 0.352 | 0.176 / 0.307 | 0.131 / 0.262 | 0.249 / 0.353 |
+| cm_ripple_mvpp | 63.4 / 23.8 | 54.0 / 13.7 | 67.4 / 31.0 | 64.0 / 22.7 | 53.9 / 13.1 | 66.9 / 29.8 |
+| predriver_power_uw | 707 / 980 | 621 / 832 | 831 / 1172 | 815 / 1086 | 719 / 917 | 948 / 1291 |
+
+The common source now stays at least 0.26 V under PRBS7 at ss, and the tail gates and VB ripple a quarter to a half as much as before. The common-mode ripple meets its aim at ss only (doc/failures/driver_common_mode_kick.md). The faster gate edges lift the lone bit above the settled level of the run by up to 15 % at ff, and the de-emphasis falls by 0.1 to 0.7 dB. The predriver draws 0.20 to 0.34 mW more, about 0.011 pJ/bit at 25 Gb/s and tt.
+
+Study decks (copies of the deck of `signoff sim signoff/bastap.toml driver --corner CORNER` on ebbde20 with the predrv subcircuit replaced by the netlist of 36edb02, and the tap lines and pair gates written out, not kept) gave the crossing of the main pair's gates and the delay from the crossing of MAIN and MAINB to it, each the mean over the four MAIN edges of the de-emphasis transient:
+
+| Figure, inverter / make-before-break | tt | ss | ff |
+|---|---|---|---|
+| Gate crossing (V) | 0.43 / 0.64 | 0.40 / 0.60 | 0.46 / 0.68 |
+| Delay, tap line to gate crossing (ps) | 19.8 / 23.7 | 27.0 / 32.0 | 15.0 / 18.2 |
+
+The delays of rising and falling data differ by 0.5 ps at most. The 4 to 5 ps of extra delay moves the pad's timing against the clock, and the lane's latency grew by about the same amount (below).
+
+The transistor lane at the chosen codes (pre 1, main 22, post 9) was run on revision 36edb02 at ss with `signoff sim signoff/bastap.toml lane_chosen --corner ss --out build/runs/lane_ss`. At tt that command stopped in the model, which finds the trim code, on its check of the live far end against the superposition (159 µV of departure with 55 µV allowed, where ss gave 4.9 µV). The lane at tt was therefore run as `benches/lane.py --codes 1,22,9 --trim 69` with the environment that signoff gives it at tt (build/runs/lane_tt_trim), at the trim code that the stopped run had read back. The same was done at ss with the inverter stage put back into the lane's cells (`--trim 70`, build/runs/lane_ss_base), so that both stages are compared at the same codes. The figures are from the transistors. The CI figures are those of the sign-off run of df6e65b, whose lane chose pre 2, main 21 and post 9 at ss.
+
+| Figure | tt, make-before-break | tt, CI | ss, make-before-break | ss, inverter | ss, CI |
+|---|---|---|---|---|---|
+| Errors in 128 bits | 0 | 0 | 0 | 0 | 0 |
+| Eye height | 86.7 mV | 89.3 mV | 82.4 mV | 87.5 mV | 88.4 mV |
+| Eye width | 0.892 UI | 0.886 UI | 0.908 UI | 0.885 UI | 0.859 UI |
+| Latency from D to the pad | 29.52 UI | 29.40 UI | 24.21 UI | 24.07 UI | 24.07 UI |
+| Energy | 0.337 pJ/bit | 0.326 pJ/bit | 0.302 pJ/bit | 0.291 pJ/bit | 0.292 pJ/bit |
+
+The eye is 3 % lower at tt and 6 % lower at ss, and up to 0.02 UI wider. The model, on block simulations of the new predriver, sees the same loss at ss and chose pre 2, main 21 and post 9 there at 85.4 mV. Each data edge now switches the pair in two steps, first the rising gate and then the falling one, so the differential current takes longer to turn over (doc/failures/predrv_make_before_break_eye.md). The latency grew by 4.7 ps at tt and 5.6 ps at ss, as the predriver's delay did. The energy stays far below its limit of 1.8 pJ/bit.
+
+The duty bench also runs the predriver. `signoff sim signoff/bastap.toml duty --corner ss --out build/runs/duty_ss` on 36edb02 met every duty row at ss: 1.13 ps of mismatch after trim at worst (0.95 ps in CI), 1.73 ps at three sigma (1.79 ps), 6.86 ps untrimmed (6.65 ps), 1.33 ps of pulse width distortion (1.24 ps), and 0.43 and 0.07 ps with the reference clock high 4 ps longer and shorter (0.17 and 0.08 ps), with lock codes of 70. It cost 938 CPU s, at most 64.3 s a seed. The duty bench was not run at tt or ff.
+
+## Results with the inverter predriver
+
+The figures below were measured with the former inverter output stage (12/7 fins) before the figures above.
 
 These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) in the driver testbench with the sel2 tap source, on revision 3621b57 with the changes of the lone bit note (doc/failures/driver_bench_tap_source.md), `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER`, which also runs each corner with wires doubled. `signoff sim signoff/bastap.toml driver --corner ss --at wscale=2 --out build/runs/drv_ss_w2` gave the same figures at ss with wires doubled. The 10 dB return loss and 8 dB de-emphasis are the specification's limits.
 
@@ -128,7 +182,7 @@ The swing at main 31 implies a main tail current of 7.57 mA at tt, 7.22 mA at ss
 
 ## Reference current spread
 
-IREF has a stated spread of ±10 %. The testbench takes irefscale, and `signoff sim signoff/bastap.toml driver --corner CORNER --at irefscale=0.9,1.1 --at wscale=1 --out build/runs/iref_CORNER` runs both ends (transistors). These runs were made with the former 4-fin stand-in for the selector and were not repeated with sel2, so their vtail_min_v and ripple figures read as those of the stand-in in Results:
+IREF has a stated spread of ±10 %. The testbench takes irefscale, and `signoff sim signoff/bastap.toml driver --corner CORNER --at irefscale=0.9,1.1 --at wscale=1 --out build/runs/iref_CORNER` runs both ends (transistors). These runs were made with the former 4-fin stand-in for the selector and were not repeated with sel2, so their vtail_min_v and ripple figures read as those of the stand-in in Results with the inverter predriver:
 
 | Figure | tt, 0.9 | tt, 1.1 | ss, 0.9 | ss, 1.1 | ff, 0.9 | ff, 1.1 |
 |---|---|---|---|---|---|---|
@@ -152,8 +206,10 @@ The PRBS7 case costs more than the rest of the bench together. The ngspice CPU s
 | Before (192-fin pairs, no junctions, two cases) | 8.5 | 11.2 | 9.8 |
 | Three cases, 4-fin stand-in | 24 to 33 | 24 to 31 | 20 to 33 |
 | Three cases, sel2 tap source | 58 | 40 to 48 | 50 |
+| The same, in a later session, inverter predriver | 24 | 23 | 30 |
+| The same session, make-before-break predriver | 27 | 28 | 27 |
 
-The range of the figures comes from repeated runs under different loads of the machine. The sel2 figures are the mean of the pair that `--corner CORNER` runs (build/runs/drv_CORNER) and, at ss, the single run at ss with wires doubled (48 s, build/runs/drv_ss_w2), where the stand-in bench took 24 s in the same session (build/runs/drv_before_ss_w2). The three selectors and their twelve input inverters about double the bench's cost. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it costs about 5 CPU minutes, 1.5 to 2.5 more than with the stand-in.
+The range of the figures comes from repeated runs under different loads of the machine. The sel2 figures are the mean of the pair that `--corner CORNER` runs (build/runs/drv_CORNER) and, at ss, the single run at ss with wires doubled (48 s, build/runs/drv_ss_w2), where the stand-in bench took 24 s in the same session (build/runs/drv_before_ss_w2). The three selectors and their twelve input inverters about double the bench's cost. The last two rows are half of each pair that `--corner CORNER` ran for build/runs/base_CORNER and build/runs/drv_CORNER, and single study runs of the two predrivers took 23 to 26 CPU s at tt, ss and ff, so the make-before-break stage and the two PRBS7 lines leave the cost as it was. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it costs about 5 CPU minutes, 1.5 to 2.5 more than with the stand-in.
 
 ## Lane
 
@@ -171,4 +227,4 @@ The model agrees within 4.8 % (4.1 % before), the energy is 0.290 pJ/bit (0.294 
 
 ## Limitations
 
-Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The selectors' inputs come from inverters sized as a latch output, not from latch_hr itself, and CKD from a bench source, not from ck_delay. A lone UI is settled by the selector's output stage, and the lone bit moved by under 0.01 between CKD edges of 10 and 19 ps at ss with wires doubled (study decks, not kept). The common source now dips to 0.112 V at ss at each edge, which no row judges. The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The settling after a code step was measured with a study deck that is not kept, and no bench checks it. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
+Mismatch was not simulated, and neither was noise. The pre tap runs at code 0 in the step cases and at code 1 only in the PRBS7 case. Its transient behaviour is expected to match that of the post tap, which is built from the same cells. The selectors' inputs come from inverters sized as a latch output, not from latch_hr itself, and CKD from a bench source, not from ck_delay. A lone UI is settled by the selector's output stage, and the lone bit moved by under 0.01 between CKD edges of 10 and 19 ps at ss with wires doubled (study decks, not kept). The common source stays above 0.26 V at ss under PRBS7, and the row driver_tail_min holds it. The pad's common-mode ripple is 23.8 mVpp at tt and 31.0 mVpp at ff, above its aim of 20 mVpp (doc/failures/driver_common_mode_kick.md). The aim of 14 dB of return loss is met at ff only, because the 150 fF pad alone leaves 14.6 dB at ss. The settling after a code step was measured with a study deck that is not kept, and no bench checks it. The lane bench runs the driver behind the real ffe_delay and into the channel (see the lane page).
