@@ -1,4 +1,4 @@
-"""Known answers for the driver bench's PRBS7 drive and bias ripple lines"""
+"""Known answers for the driver bench's PRBS7 drive, bias ripple, tail and common-mode lines"""
 
 import re
 import sys
