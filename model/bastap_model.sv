@@ -120,6 +120,7 @@ module bastap_model;
   // Bits sent from the posedge that starts word_times[first], with one word more whose
   // bits only reach the eye bits through the precursors
   task automatic load_record(input int first);
+    record_lead_bit = int'(words[first - 2][31]);
     record_bits.delete();
     for (int k = 0; k <= RECORD_WORDS; k++)
       for (int b = 0; b < 32; b++)

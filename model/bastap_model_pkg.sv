@@ -41,8 +41,9 @@ package bastap_model_pkg;
   int    settings_main [$];
   int    settings_post [$];
 
-  // Bit record that the search and the settings are judged on
+  // Bit record that the search and the settings are judged on, and the bit sent just before it
   int    record_bits [$];
+  int    record_lead_bit;
   real   record_mismatch_ps;
   real   unit_samples [];
   int    unit_bits;
@@ -283,11 +284,14 @@ package bastap_model_pkg;
   endfunction
 
   // Symbol that a tap line carries in a slot of the record
+  // The post line carries in slot 0 the bit sent before the record, as the live line does. Any
+  // other first symbol would drop the live edge at the start of slot 1, and the lone shift of
+  // the edge after it, which the step's repeated last UI carries into every sample.
   function automatic int tap_symbol(input int tap, input int slot);
     int bit_index;
     bit_index = slot + (tap == PRE ? 1 : (tap == POST ? -1 : 0));
     if (bit_index < 0)
-      bit_index = 0;
+      return record_lead_bit != 0 ? 1 : -1;
     if (bit_index >= record_bits.size())
       bit_index = record_bits.size() - 1;
     return record_bits[bit_index] != 0 ? 1 : -1;
