@@ -22,6 +22,8 @@ Each tap line carries a symbol x = ±1 in every slot m, which starts at
 
 where T is 40 ps and Δ is the UI mismatch (even UI minus odd UI) that the duty path gives at the trim code the loop found. In slot m the pre line carries bit m+1, the main line bit m and the post line bit m−1.
 
+A record starts with slot 0 of a word, and each line is taken to have held its symbol of slot 0 since long before, so the post line holds the bit sent before the record there, as the live post line does. An edge in slot 1 therefore never counts as ending a run of one UI.
+
 The far end is a sum over taps and edges:
 
     v(t) = Σ_tap I_tap(code) · Σ_m (x_tap,m − x_tap,m−1) · s_tap(t − t_m − ε_tap,m)
@@ -175,6 +177,18 @@ While the sequencer waits in its TAPS step, which sends CTRL.pattern, the model 
     tolerance = 50 µV + 2 · 0.001 · 0.016 · Σ_tap I_tap(code) · peak_tap
 
 The second term is about 3 µV at the chosen codes. The model prints the departure and the tolerance. On the runs under Results the departure was 0.38 to 16.45 µV, the largest at ss, whose cause was not traced.
+
+The superposition once gave the post line in slot 0 the first bit of the record instead of the bit sent before it. Where those bits differed, it missed the line's edge in slot 1 and the lone shift of the edge after it. These edges lie before the pulse record of every sample, where a step repeats its last UI, so the departure grew with the lone shift, and the check stopped the model at tt with the make-before-break predriver (see the failure note Model's superposition misses the post line's first edges). With the fix the model gave these figures, from `signoff sim signoff/bastap.toml model --corner CORNER --out build/runs/model_CORNER` on revision 317c81f (model on transistor block runs of the schematic netlists):
+
+| Corner | Lone shift, pre / main / post (ps) | Chosen codes (pre / main / post) | eye_height_mv | eye_width_ui | Departure (µV) | Allowed (µV) |
+|---|---|---|---|---|---|---|
+| tt | −0.43 / −0.48 / −0.45 | 1 / 22 / 9 | 87.27 | 0.869 | 6.09 | 55.4 |
+| ss | −1.55 / −1.42 / −1.41 | 2 / 21 / 9 | 85.39 | 0.845 | 2.78 | 55.5 |
+| ff | −0.26 / −0.32 / −0.30 | 1 / 22 / 9 | 87.98 | 0.876 | 1.34 | 55.2 |
+
+On the parameter files of these runs the model before the fix departed by 159.3, 4.87 and 2.53 µV at tt, ss and ff.
+
+tests/test_model_superposition.py runs the model on a record whose post line starts with a lone bit, behind a post pulse whose step still climbs in its last UI, with lone shifts of 0, −0.5 and −2 ps, and the departure must stay below 1 µV. It also builds the model from a copy of its source with the former first symbol planted (tests/cases/model_record_post_line_clamped.patch), which must stop on the check at −0.5 ps and agree without a shift. The build takes about 30 CPU s.
 
 Any list of settings passed to run_model is judged on the same record. The model prints the eye height and width of each (`model: setting N pre P main M post Q eye_mv = H eye_width_ui = W` in model.log), benches/model_bench.py prints them in the bench's log and returns them in eye_mv and eye_width_ui, and it fails when a setting's line lacks either figure.
 
