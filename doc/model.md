@@ -188,7 +188,7 @@ The superposition once gave the post line in slot 0 the first bit of the record 
 
 On the parameter files of these runs the model before the fix departed by 159.3, 4.87 and 2.53 µV at tt, ss and ff.
 
-tests/test_model_superposition.py runs the model on a record whose post line starts with a lone bit, behind a post pulse whose step still climbs in its last UI, with lone shifts of 0, −0.5 and −2 ps, and the departure must stay below 1 µV. It also builds the model from a copy of its source with the former first symbol planted (tests/cases/model_record_post_line_clamped.patch), which must stop on the check at −0.5 ps and agree without a shift. The build takes about 30 CPU s.
+tests/test_model_superposition.py runs the model on a record whose post line starts with a lone bit, behind a post pulse whose step still climbs in its last UI, with lone shifts of 0, −0.5 and −2 ps, and the departure must stay below 1 µV. It also builds the model from a copy of its source with the former first symbol planted (tests/cases/model_record_post_line_clamped.patch), which must stop on the check at −0.5 ps and agree without a shift. The build takes about 25 CPU s and the whole file about 35 CPU s.
 
 Any list of settings passed to run_model is judged on the same record. The model prints the eye height and width of each (`model: setting N pre P main M post Q eye_mv = H eye_width_ui = W` in model.log), benches/model_bench.py prints them in the bench's log and returns them in eye_mv and eye_width_ui, and it fails when a setting's line lacks either figure.
 
