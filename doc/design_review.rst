@@ -145,7 +145,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
 Review of the trained slice
 ---------------------------
 
-A later review recomputed the lane's eye, errors and energy from the saved waveforms of a clean-clone CI run and found the printed figures right within 1 %, and the logic passed every bad-input register sequence that was tried. It then read how the slice is trained: the trim path from the logic to the lane, the model beyond the project's own channel and wire load, the bring-up time-outs and the pages (T1 to T9). No limit was eased. T2, T3 and T4 are margins of the analog blocks. T2 and T4 are built, and T3 stands in signoff/pending until its fix is built.
+A later review recomputed the lane's eye, errors and energy from the saved waveforms of a clean-clone CI run and found the printed figures right within 1 %, and the logic passed every bad-input register sequence that was tried. It then read how the slice is trained: the trim path from the logic to the lane, the model beyond the project's own channel and wire load, the bring-up time-outs and the pages (T1 to T9). No limit was eased. T2, T3 and T4 are margins of the analog blocks, and all three are built.
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +169,8 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
    * - T3
      - A tap write in MISSION collapses the driver. At the major carry (main 15 to 16) the output stays under 90 % of its swing for 12 to 17 ns in a study run, because each tail unit's 24 fF gate capacitor charges from VB when the unit turns on.
      - Burst errors on a retune after bring-up
-     - Precharge an off unit's gate network or drive VB from a low impedance. Not built yet.
-     - Study run in doc/failures/tail_bias_code_step.md. Listed in signoff/pending (driver_tap_write_dip).
+     - Each tail unit is switched at its source, so its gate and its 24 fF stay on VB while it is off, and the bias diode sits on the same switch at a fifth of its size (FFE output driver page, Leaf cells and Tap writes).
+     - The driver bench writes the major carry (1, 15, 9 to 1, 16, 9) and the move from the tt to the ss taps (1, 22, 9 to 2, 21, 9) under PRBS7 at every corner and prints code_step_min_swing_pct and code_step_settle_ns, held at 90 % by the project's row driver_code_step_swing (FFE output driver page, Tap writes, and the CI run in README, Results).
    * - T4
      - ckbuf's skewed nodes do not settle within a half period at ss, so a CKP edge displaced by 2 ps moves the same CKD edge by 2.52 ps and the next by -1.08 ps.
      - Erodes the duty and jitter margins
@@ -205,7 +205,7 @@ A later review recomputed the lane's eye, errors and energy from the saved wavef
 Review of the standing specification
 ------------------------------------
 
-Once a clean clone signed off every row, five reviewers with no part in the design read the netlists and the saved waveforms at ss, reran short decks of their own, ran the duty bench with an input clock that carries a duty error, recomputed the duty statistics and the lane's figures, drove the logic with 32 bad-input cases and followed the README as a new user would (U1 to U11). The model held within 4 % of the transistors at every setting and line they tried, and the recomputed eye, errors and energy agreed within 1 %. No limit was eased. U3 to U7 are margins of the clock path, the duty bench and the driver. U3 to U5 are built, and U6 and U7 stand in signoff/pending until their fixes are built.
+Once a clean clone signed off every row, five reviewers with no part in the design read the netlists and the saved waveforms at ss, reran short decks of their own, ran the duty bench with an input clock that carries a duty error, recomputed the duty statistics and the lane's figures, drove the logic with 32 bad-input cases and followed the README as a new user would (U1 to U11). The model held within 4 % of the transistors at every setting and line they tried, and the recomputed eye, errors and energy agreed within 1 %. No limit was eased. U3 to U7 are margins of the clock path, the duty bench and the driver. U3 to U7 are built. U6's common-mode ripple misses its aim of 20 mVpp at tt and ff and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -244,13 +244,13 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
    * - U6
      - At ss the CML pair's gates cross at 0.415 V, and the common source falls from 0.287 to 0.142 V at every data edge. The tail current swings from about 4.7 to 9.0 mA, and the pad's common mode moves by 55 mVpp. The driver page said the opposite.
      - Data-dependent current and common-mode noise on the pad
-     - Gates that cross near VDD − 0.1 V. Not built yet. The driver page now states the finding.
-     - Listed in signoff/pending (driver_tail_collapse).
+     - The predriver's last stage lets each output fall only after the other has risen (make before break), so the gates cross at 0.60 V at ss, 0.64 V at tt and 0.68 V at ff (FFE output driver page, Leaf cells).
+     - The driver bench prints vtail_prbs_min_v and cm_ripple_mvpp under PRBS7. The project's row driver_tail_min holds the first at 0.2 V at ss (CI run in README, Results). The common-mode ripple's aim of 20 mVpp is missed at tt and ff and listed in signoff/pending (driver_cm_ripple).
    * - U7
      - The benches' supplies are ideal, so the supply ripple under PRBS7 (4.6 to 9.4 mA at ss) is never seen.
      - Supply-induced jitter is unmeasured
-     - A lane at ss behind a stated package and grid. Not built yet.
-     - Listed in signoff/pending (lane_supply_network).
+     - The lane runs at ss behind a stated package, grid and on-die decoupling (Lane bench page, Supply network).
+     - The bench lane_supply (``benches/lane.py --supply-network``) prints the die's supply ripple, errors and eye, held by the project's rows lane_supply_errors and lane_supply_eye_height at ss (CI run in README, Results). The Lane bench page gives what the ripple costs against the ideal supply.
    * - U8
      - serializer.sp carried no wire on its rank nets or its WCK, C8 and C4 runs, bastap.sp's WCK was lighter than the crossing bench assumed, and the word source's 1.5 kΩ moved the word half as much as the logic's output cell with doubled wires.
      - The crossing margins with doubled wires were optimistic
