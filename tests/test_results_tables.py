@@ -221,3 +221,25 @@ def test_duty_and_clock_path_rows_land_in_their_cells(project):
         assert "(project row, at most 0.2 ps at ss) |  | 0.178 ps |  |" in text
         assert "(project rows, 0.8 to 1.2) | 1.013 / 1.014 | 1.082 / 1.086 | 1.000 / 1.001 |" in text
         assert "at least 95 % at ss) | 98.0 % | 97.5 % | 97.8 % |" in text
+
+
+def test_driver_margin_and_supply_rows_land_in_their_cells(project):
+    print("tables: the tap write, tail, common-mode and supply network rows carry their figures")
+    assert generate(project) == 0
+    readme, datasheet, _ = pages(project)
+    for text in (readme, datasheet):
+        assert "(project row, at least 90 %) | 96.2 % | 97.7 % | 94.7 % | transistors | driver |" in text
+        assert "(project row, at least 0.2 V at ss) | 0.306 V | 0.261 V | 0.352 V | transistors | driver |" in text
+        assert "(aim: at most 20 mVpp) | 23.8 mVpp | 13.7 mVpp | 31.0 mVpp | transistors | driver |" in text
+        assert "(project row, 0 at ss) |  | 0 of 128 |  | transistors | lane_supply |" in text
+        assert "| 87.5 mV / 0.843 UI |" in text
+        assert "| 16.1 mV, lowest 647.3 mV |" in text
+
+
+def test_missing_supply_network_run_fails(project, capsys):
+    print("tables: a run without the supply network bench must not write the pages")
+    shutil.rmtree(project / "run" / "spec" / "lane_supply")
+    before = pages(project)
+    assert generate(project) == 1
+    assert "lane_supply" in capsys.readouterr().err
+    assert pages(project) == before
