@@ -390,16 +390,19 @@ echo "bias_power_uw = $bias_power"
 * Write the taps under PRBS7 as a register would, and read the swing after each write
 * Write 1 is the main DAC's major carry (15 to 16) beside the lane's pre and post taps, and
 * write 2 the move from the tt choice to the ss choice. Each transient starts settled at the old
-* codes, writes at slot 32 with 20 ps code edges, and runs 600 UIs (24 ns) past the write and
-* one pattern period more, whose UIs are the final levels.
+* codes, writes at slot 32 with 20 ps code edges, and runs a span of 64 UIs (2.56 ns) past the
+* write and one pattern period more, whose UIs are the final levels.
+* Give each write its own transient and operating point. An operating point costs about as much
+* as 4 UIs, and a code move between the writes would need a settling wait of its own.
 echo "driver bench: tran, tap writes under PRBS7"
 set write_slot = 32
-set span_uis = 600
+set span_uis = 64
 set band_pct = 2
 set swing_min_pct = unmeasured
 set settle_worst_ns = unmeasured
 set vb_move_worst_pct = unmeasured
 set writes_read = 0
+set writes_unsettled = 0
 
 * Build a PRBS7 drive long enough for the write and the reference period
 let supply_v = @vbench[dc]
@@ -622,6 +625,7 @@ foreach write 1 2
   let lowest = 1e9
   let smallest_level = 1e9
   let outside_at = 0
+  let lowest_at = 0
   let last_read = 0
   let reads = 0
   while read_at < $reference_from
@@ -631,6 +635,7 @@ foreach write 1 2
     let ratio = 100 * level / final_level
     if ratio < lowest
       let lowest = ratio
+      let lowest_at = read_at
     end
     if abs(ratio - 100) > $band_pct
       let outside_at = read_at
@@ -644,19 +649,29 @@ foreach write 1 2
   end
 
   * Time the settling to the end of the last UI outside the band
+  * A write still outside the band when its span ends has no settling time. If its lowest UI
+  * also falls in the last quarter of the span, the dip may go on deepening past it, so its
+  * swing is not read either.
   let settle = 0
   if outside_at > 0
     let settle = 1e9 * (outside_at + $ui / 2 - $write_at)
   end
+  let unsettled = 0
   if outside_at = last_read
-    echo "driver bench: write $write is still outside the band at the end of its window"
+    echo "driver bench: write $write is still outside the band at the end of its span"
+    let unsettled = 1
+    if lowest_at >= $write_at + 0.75 * $span_uis * $ui
+      echo "driver bench: write $write is lowest in the last quarter of its span, so its swing is not read"
+      let lowest = -1
+    end
   end
   if smallest_level < 10m
     echo "driver bench: write $write has a final UI under 10 mV, so its swing is not read"
     let lowest = -1
   end
-  if reads < 100
-    echo "driver bench: write $write gave fewer than 100 UIs to read"
+  let reads_least = $span_uis - 2
+  if reads < reads_least
+    echo "driver bench: write $write gave fewer than $&reads_least UIs to read"
     let lowest = -1
   end
   if lowest >= 0
@@ -664,7 +679,11 @@ foreach write 1 2
   else
     echo "code_step_min_swing_pct_w$write = unmeasured"
   end
-  echo "code_step_settle_ns_w$write = $&settle"
+  if unsettled
+    echo "code_step_settle_ns_w$write = unsettled"
+  else
+    echo "code_step_settle_ns_w$write = $&settle"
+  end
   echo "code_step_vb_move_pct_w$write = $vb_move"
 
   * Keep the worse of the writes
@@ -683,7 +702,13 @@ foreach write 1 2
     end
     let count = $writes_read + 1
     set writes_read = $&count
+    if unsettled
+      set writes_unsettled = 1
+    end
   end
+end
+if $writes_unsettled = 1
+  set settle_worst_ns = unsettled
 end
 if $writes_read < 2
   set swing_min_pct = unmeasured
