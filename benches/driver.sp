@@ -391,9 +391,10 @@ echo "bias_power_uw = $bias_power"
 * Write 1 is the main DAC's major carry (15 to 16) beside the lane's pre and post taps, and
 * write 2 the move from the tt choice to the ss choice. Each transient starts settled at the old
 * codes, writes at slot 32 with 20 ps code edges, and runs a span of 64 UIs (2.56 ns) past the
-* write and one pattern period more, whose UIs are the final levels.
-* Give each write its own transient and operating point. An operating point costs about as much
-* as 4 UIs, and a code move between the writes would need a settling wait of its own.
+* write. A second transient of each write holds the new codes from its operating point on, and
+* its UIs are the final levels.
+* Give each write its own transients and operating points. An operating point costs about as
+* much as 4 UIs, and a code move between the writes would need a settling wait of its own.
 echo "driver bench: tran, tap writes under PRBS7"
 set write_slot = 32
 set span_uis = 64
@@ -404,9 +405,9 @@ set vb_move_worst_pct = unmeasured
 set writes_read = 0
 set writes_unsettled = 0
 
-* Build a PRBS7 drive long enough for the write and the reference period
+* Build a PRBS7 drive long enough for the write and its span
 let supply_v = @vbench[dc]
-let slots = $write_slot + $span_uis + 128
+let slots = $write_slot + $span_uis + 1
 let bits = vector(slots)
 let k = 0
 while k < slots
@@ -505,10 +506,12 @@ alter @vpost_b_drive[pwl] = post_b_pwl
 alter @vpost_bb_drive[pwl] = post_bb_pwl
 let write_at = start + $write_slot * $ui
 let write_done = write_at + 20p
+let read_until = write_at + $span_uis * $ui
 let stop = start + slots * $ui
 let phase_from = start + 8 * $ui
 set write_at = $&write_at
 set write_done = $&write_done
+set read_until = $&read_until
 set stop = $&stop
 set phase_from = $&phase_from
 
@@ -532,6 +535,7 @@ foreach write 1 2
 
   * Step each code bit at the write, bit b of a tap at index b
   * The DC values follow, so the operating point is that of the old codes.
+  set code_plot = $curplot
   let supply_v = @vbench[dc]
   let weights = 2^vector(5)
   let pre_from = supply_v * (floor(old_code[0] / weights) - 2 * floor(old_code[0] / weights / 2))
@@ -540,102 +544,129 @@ foreach write 1 2
   let main_to = supply_v * (floor(new_code[1] / weights) - 2 * floor(new_code[1] / weights / 2))
   let post_from = supply_v * (floor(old_code[2] / weights) - 2 * floor(old_code[2] / weights / 2))
   let post_to = supply_v * (floor(new_code[2] / weights) - 2 * floor(new_code[2] / weights / 2))
-  let times = vector(6)
-  let times[0] = 0
-  let times[1] = 0
-  let times[2] = $write_at
-  let times[3] = 0
-  let times[4] = $write_done
-  let times[5] = 0
-  let hold = vector(6)
-  let hold[0] = 0
-  let hold[1] = 1
-  let hold[2] = 0
-  let hold[3] = 1
-  let hold[4] = 0
-  let hold[5] = 0
-  let after = vector(6)
-  let after[0] = 0
-  let after[1] = 0
-  let after[2] = 0
-  let after[3] = 0
-  let after[4] = 0
-  let after[5] = 1
-  let code_pwl = times + pre_from[2] * hold + pre_to[2] * after
-  alter @vprecode2[pwl] = code_pwl
-  alter @vprecode2[dc] = code_pwl[1]
-  let code_pwl = times + pre_from[1] * hold + pre_to[1] * after
-  alter @vprecode1[pwl] = code_pwl
-  alter @vprecode1[dc] = code_pwl[1]
-  let code_pwl = times + pre_from[0] * hold + pre_to[0] * after
-  alter @vprecode0[pwl] = code_pwl
-  alter @vprecode0[dc] = code_pwl[1]
-  let code_pwl = times + main_from[4] * hold + main_to[4] * after
-  alter @vmaincode4[pwl] = code_pwl
-  alter @vmaincode4[dc] = code_pwl[1]
-  let code_pwl = times + main_from[3] * hold + main_to[3] * after
-  alter @vmaincode3[pwl] = code_pwl
-  alter @vmaincode3[dc] = code_pwl[1]
-  let code_pwl = times + main_from[2] * hold + main_to[2] * after
-  alter @vmaincode2[pwl] = code_pwl
-  alter @vmaincode2[dc] = code_pwl[1]
-  let code_pwl = times + main_from[1] * hold + main_to[1] * after
-  alter @vmaincode1[pwl] = code_pwl
-  alter @vmaincode1[dc] = code_pwl[1]
-  let code_pwl = times + main_from[0] * hold + main_to[0] * after
-  alter @vmaincode0[pwl] = code_pwl
-  alter @vmaincode0[dc] = code_pwl[1]
-  let code_pwl = times + post_from[3] * hold + post_to[3] * after
-  alter @vpostcode3[pwl] = code_pwl
-  alter @vpostcode3[dc] = code_pwl[1]
-  let code_pwl = times + post_from[2] * hold + post_to[2] * after
-  alter @vpostcode2[pwl] = code_pwl
-  alter @vpostcode2[dc] = code_pwl[1]
-  let code_pwl = times + post_from[1] * hold + post_to[1] * after
-  alter @vpostcode1[pwl] = code_pwl
-  alter @vpostcode1[dc] = code_pwl[1]
-  let code_pwl = times + post_from[0] * hold + post_to[0] * after
-  alter @vpostcode0[pwl] = code_pwl
-  alter @vpostcode0[dc] = code_pwl[1]
-  echo "driver bench: write $write, codes $&old_code to $&new_code"
-  tran 2p $stop 0 2p
 
-  * Read the swing of each UI at mid-UI against the same UI of the pattern's last period
-  * The pattern repeats every 127 UIs, so data cannot pass for a dip. The UI in which the code
-  * edge falls is skipped, because it still carries the old codes. Clear the previous write's
-  * phase first, so that a pad with no data edge leaves nothing to read.
-  unset data_edge first_read reference_from vb_move
+  * Run the write, then a reference run that holds the new codes from its operating point on
+  * Both runs carry the same data from the same start, so each UI after the write is compared
+  * with the same UI at settled new codes, and data cannot pass for a dip.
+  foreach run 1 2
+    if $run = 2
+      setplot $code_plot
+      let pre_from = pre_to
+      let main_from = main_to
+      let post_from = post_to
+    end
+    let times = vector(6)
+    let times[0] = 0
+    let times[1] = 0
+    let times[2] = $write_at
+    let times[3] = 0
+    let times[4] = $write_done
+    let times[5] = 0
+    let hold = vector(6)
+    let hold[0] = 0
+    let hold[1] = 1
+    let hold[2] = 0
+    let hold[3] = 1
+    let hold[4] = 0
+    let hold[5] = 0
+    let after = vector(6)
+    let after[0] = 0
+    let after[1] = 0
+    let after[2] = 0
+    let after[3] = 0
+    let after[4] = 0
+    let after[5] = 1
+    let code_pwl = times + pre_from[2] * hold + pre_to[2] * after
+    alter @vprecode2[pwl] = code_pwl
+    alter @vprecode2[dc] = code_pwl[1]
+    let code_pwl = times + pre_from[1] * hold + pre_to[1] * after
+    alter @vprecode1[pwl] = code_pwl
+    alter @vprecode1[dc] = code_pwl[1]
+    let code_pwl = times + pre_from[0] * hold + pre_to[0] * after
+    alter @vprecode0[pwl] = code_pwl
+    alter @vprecode0[dc] = code_pwl[1]
+    let code_pwl = times + main_from[4] * hold + main_to[4] * after
+    alter @vmaincode4[pwl] = code_pwl
+    alter @vmaincode4[dc] = code_pwl[1]
+    let code_pwl = times + main_from[3] * hold + main_to[3] * after
+    alter @vmaincode3[pwl] = code_pwl
+    alter @vmaincode3[dc] = code_pwl[1]
+    let code_pwl = times + main_from[2] * hold + main_to[2] * after
+    alter @vmaincode2[pwl] = code_pwl
+    alter @vmaincode2[dc] = code_pwl[1]
+    let code_pwl = times + main_from[1] * hold + main_to[1] * after
+    alter @vmaincode1[pwl] = code_pwl
+    alter @vmaincode1[dc] = code_pwl[1]
+    let code_pwl = times + main_from[0] * hold + main_to[0] * after
+    alter @vmaincode0[pwl] = code_pwl
+    alter @vmaincode0[dc] = code_pwl[1]
+    let code_pwl = times + post_from[3] * hold + post_to[3] * after
+    alter @vpostcode3[pwl] = code_pwl
+    alter @vpostcode3[dc] = code_pwl[1]
+    let code_pwl = times + post_from[2] * hold + post_to[2] * after
+    alter @vpostcode2[pwl] = code_pwl
+    alter @vpostcode2[dc] = code_pwl[1]
+    let code_pwl = times + post_from[1] * hold + post_to[1] * after
+    alter @vpostcode1[pwl] = code_pwl
+    alter @vpostcode1[dc] = code_pwl[1]
+    let code_pwl = times + post_from[0] * hold + post_to[0] * after
+    alter @vpostcode0[pwl] = code_pwl
+    alter @vpostcode0[dc] = code_pwl[1]
+    if $run = 1
+      echo "driver bench: write $write, codes $&old_code to $&new_code"
+    else
+      echo "driver bench: write $write, reference at codes $&new_code"
+    end
+    tran 2p $stop 0 2p
+    if $run = 1
+
+      * Keep the written pad on a 2 ps grid, with its data phase and VB's extremes
+      * Clear the previous write's phase first, so that a pad with no data edge leaves nothing
+      * to read. The UI in which the code edge falls still carries the old codes and is skipped.
+      unset data_edge first_read vb_high vb_low written_plot
+      let vd = v(txp) - v(txn)
+      meas tran data_edge when vd=0 cross=1 td=$phase_from
+      let first_read = data_edge + (ceil(($write_at + $ui - data_edge) / $ui - 0.5) + 0.5) * $ui
+      set data_edge = $&data_edge
+      set first_read = $&first_read
+      meas tran vb_high max v(xdut.vb) from=$write_at to=$read_until
+      meas tran vb_low min v(xdut.vb) from=$write_at to=$read_until
+      set vb_high = $&vb_high
+      set vb_low = $&vb_low
+      linearize vd
+      set written_plot = $curplot
+    end
+  end
+
+  * Read the swing of each UI at mid-UI against the same UI of the reference run
+  * The reference must show the written run's data phase, or it is not read.
+  unset vb_move
   let vd = v(txp) - v(txn)
-  meas tran data_edge when vd=0 cross=1 td=$phase_from
-  let period = 127 * $ui
-  let reference_from = $stop - $ui - period
-  let first_read = data_edge + (ceil(($write_at + $ui - data_edge) / $ui - 0.5) + 0.5) * $ui
-  set data_edge = $&data_edge
-  set first_read = $&first_read
-  set reference_from = $&reference_from
-  meas tran vb_final avg v(xdut.vb) from=$reference_from to=$stop
-  meas tran vb_high max v(xdut.vb) from=$write_at to=$reference_from
-  meas tran vb_low min v(xdut.vb) from=$write_at to=$reference_from
-  let vb_move = 100 * max(vb_high - vb_final, vb_final - vb_low) / vb_final
+  let reference_edge = 0
+  meas tran reference_edge when vd=0 cross=1 td=$phase_from
+  set phase_lost = 0
+  if abs(reference_edge - $data_edge) > $ui / 4
+    set phase_lost = 1
+  end
+  meas tran vb_final avg v(xdut.vb) from=$write_at to=$read_until
+  let vb_move = 100 * max($vb_high - vb_final, vb_final - $vb_low) / vb_final
   set vb_move = $&vb_move
   linearize vd
+  let written = {$written_plot}.vd
   let step = time[1] - time[0]
-  let period = 127 * $ui
   let read_at = $first_read
   let lowest = 1e9
   let smallest_level = 1e9
   let outside_at = 0
-  let lowest_at = 0
+  let last_ratio = 0
   let last_read = 0
   let reads = 0
-  while read_at < $reference_from
-    let final_at = read_at + period * ceil(($reference_from - read_at) / period)
-    let level = abs(vd[floor(read_at / step + 0.5)])
-    let final_level = abs(vd[floor(final_at / step + 0.5)])
+  while read_at < $read_until
+    let level = abs(written[floor(read_at / step + 0.5)])
+    let final_level = abs(vd[floor(read_at / step + 0.5)])
     let ratio = 100 * level / final_level
     if ratio < lowest
       let lowest = ratio
-      let lowest_at = read_at
     end
     if abs(ratio - 100) > $band_pct
       let outside_at = read_at
@@ -644,14 +675,15 @@ foreach write 1 2
       let smallest_level = final_level
     end
     let last_read = read_at
+    let last_ratio = ratio
     let reads = reads + 1
     let read_at = read_at + $ui
   end
 
   * Time the settling to the end of the last UI outside the band
-  * A write still outside the band when its span ends has no settling time. If its lowest UI
-  * also falls in the last quarter of the span, the dip may go on deepening past it, so its
-  * swing is not read either.
+  * A write still outside the band when its span ends has no settling time. If its last UI has
+  * not also risen by more than the band from the lowest, the dip may go on deepening past the
+  * span, so its swing is not read either.
   let settle = 0
   if outside_at > 0
     let settle = 1e9 * (outside_at + $ui / 2 - $write_at)
@@ -660,10 +692,14 @@ foreach write 1 2
   if outside_at = last_read
     echo "driver bench: write $write is still outside the band at the end of its span"
     let unsettled = 1
-    if lowest_at >= $write_at + 0.75 * $span_uis * $ui
-      echo "driver bench: write $write is lowest in the last quarter of its span, so its swing is not read"
+    if last_ratio - lowest < $band_pct
+      echo "driver bench: write $write has not risen from its lowest UI by the end of its span, so its swing is not read"
       let lowest = -1
     end
+  end
+  if $phase_lost = 1
+    echo "driver bench: write $write has a reference run out of phase with it, so its swing is not read"
+    let lowest = -1
   end
   if smallest_level < 10m
     echo "driver bench: write $write has a final UI under 10 mV, so its swing is not read"
