@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches.cores import run_simulation  # noqa: E402
 
-# The longest driver deck takes about 40 CPU s, so a run still going at this many is a runaway
+# The longest driver deck, the whole bench at tt, takes about 60 CPU s, so a run still going at this many is a runaway
 DECK_CPU_S = 600
 
 

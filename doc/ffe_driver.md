@@ -55,7 +55,7 @@ Each tap input pair is driven by a sel2 cell, the selector that drives it in ffe
 - De-emphasis: main 17, post 15 and pre 0, the most post-heavy setting within 32 units. MAIN carries 0000 1 0000 11111111 00000000 and POST the same pattern one UI (40 ps) later.
 - Main alone: main 31 with the same MAIN pattern.
 - Bias ripple: the lane's codes (pre 1, main 22, post 9) with 127 bits of PRBS7 (x^7 + x^6 + 1, seed all ones) on every tap, PRE first, MAIN one UI later and POST two UIs later, through the same selectors.
-- Tap writes: two code writes under the same PRBS7, each in its own transient of 760 UIs, described under Tap writes with its figures.
+- Tap writes: two code writes under the same PRBS7, each in a written transient and a reference transient of 97 UIs, described under Tap writes with its figures.
 
 The first two cases start with an .ac run from 100 MHz to 6.25 GHz with every tap input held low. The line stays connected so that the driver keeps its real bias point, and its 100 Ω is removed from the measured differential impedance to give Zd looking into the pad. Return loss is −20 log10 |(Zd − 100)/(Zd + 100)|, and return_loss_db is the worst of both cases over the band.
 
@@ -77,7 +77,7 @@ The PRBS7 drive is built in the deck's control section as PWL vectors after the 
 
 The tail current follows its gate averaged over about a UI, so tail_gate_ripple_ui_mv is the figure that the decoupling is sized by. A millivolt on the gate moves the tail current by about 1.3 % at tt (VB moves by 0.78 mV for 1 % more IREF).
 
-The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive twelve resistors beside the bench's CKD source. CKD must cross mid-rail at the first eight slot edges and be high in every even slot, and the input that a selector passes in each slot must carry that slot's bit of prbs7_bits of benches/prbs.py at the tap's lag, from a quarter UI before the slot to its end, with its complement beside it. The lone bit lines are run on known pad waveforms, a lone one of 0.1 V and of 0.25 V against a run settled at 0.2 V that overshoots to 0.3 V and to 0.22 V, and a lost one, and must give 0.5, 1.25 and −1. Without the run of ones they must fail. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run. The tap write lines have their own tests in tests/test_driver_code_step.py, on known pad waveforms of PRBS7 through three taps (tests/cases/driver_code_step_pad.sp). Two writes that dip to 80 % for 4 ns and to 60 % for 2 ns, in both orders, must give 60 % and 4 ns, each write its own figures, and a 2 % VB step of 1 ns must give 2 %. Writes with no dip must give 100 % and 0 ns, a pattern that does not repeat every 127 UIs must read as a dip, and a missing TXN, a pad with no data and a lost last period must fail.
+The measurements have known-answer tests in tests/test_decks.py and tests/test_driver_ripple.py, run by pytest with ngspice. The return loss lines of the bench are run on a load of 60 Ω and 200 fF a side in place of the driver (tests/cases/driver_rc_load.sp) and must give the analytic worst case to 0.01 dB. The whole bench is run at tt with POST and POSTB swapped at the driver, and deemphasis_db must come out below -3 dB. The PRBS7 lines of the bench drive twelve resistors beside the bench's CKD source. CKD must cross mid-rail at the first eight slot edges and be high in every even slot, and the input that a selector passes in each slot must carry that slot's bit of prbs7_bits of benches/prbs.py at the tap's lag, from a quarter UI before the slot to its end, with its complement beside it. The lone bit lines are run on known pad waveforms, a lone one of 0.1 V and of 0.25 V against a run settled at 0.2 V that overshoots to 0.3 V and to 0.22 V, and a lost one, and must give 0.5, 1.25 and −1. Without the run of ones they must fail. The ripple lines are run on known waveforms (a 3 mV VB ripple behind a 50 mV step before the window, a 20 mV gate spike of 4 ps that averages to 1 mV, and a 0.6 mV step held for 200 ps) with the two gates in both orders, and a missing tail gate must fail the run. The tap write lines have their own tests in tests/test_driver_code_step.py, on known pad waveforms of PRBS7 through three taps (tests/cases/driver_code_step_pad.sp). Each write has a written waveform and a reference waveform. Two writes that dip to 80 % for 1.2 ns and to 60 % for 0.6 ns, in both orders and with half the swing before the write, must give 60 % and 1.2 ns, each write its own figures, and a 2 % VB step of 1 ns must give 2 %. Writes with no dip must give 100 % and 0 ns, a reference at twice the swing must halve the swing read, and written UIs of random size on the reference's data edges must read as a dip. A dip that recovers from 70 % past the end of the span, as either write, must give its lowest swing and unsettled, and one that deepens past the span must give unmeasured. A missing TXN, a pad or a reference with no data, a reference half a UI late and a reference lost halfway through the span must fail.
 
 ## Sizing with junctions
 
@@ -100,40 +100,48 @@ The driver bench checks two writes under PRBS7 at every corner, each in its own 
 | 1, the main DAC's major carry beside the lane's pre and post taps | 1, 15, 9 | 1, 16, 9 |
 | 2, from the taps chosen at tt to those chosen at ss | 1, 22, 9 | 2, 21, 9 |
 
-The drive is the bias ripple case's PRBS7, run on for 760 UIs. The codes change at slot 32 with 20 ps linear edges, as a register output would, and the transient runs 600 UIs (24 ns) past the write and one pattern period (127 UIs) more. The swing of a UI is \|TXP − TXN\| at its middle, placed half a UI after a zero crossing of the pad taken before the write. Each UI after the write is compared with the UI of the same pattern position in the last period, so that the data pattern does not pass for a dip. The UI in which the code edge falls still carries the old codes and is skipped. A final UI under 10 mV makes the write unreadable, and so does a window with fewer than 100 UIs to read, as when the pad shows no data edge. The bench then prints unmeasured in place of its figures.
+The drive is the bias ripple case's PRBS7, run for 97 UIs. Each write has two transients with the same drive. The written run starts from the operating point at the old codes, and the codes change at slot 32 with 20 ps linear edges, as a register output would. The run ends a span of 64 UIs (2.56 ns) after the write. The reference run holds the new codes from its own operating point on, so its UIs are the final levels. The swing of a UI is \|TXP − TXN\| at its middle, placed half a UI after a zero crossing of the pad taken before the write. Each UI of the span is compared with the same UI of the reference run, which carries the same data from the same start, so that neither the data pattern nor the start of the data passes for a dip. The UI in which the code edge falls still carries the old codes and is skipped.
+
+A write is unreadable, and the bench prints unmeasured in place of its figures, when a UI of its reference is under 10 mV, when fewer than 62 UIs are read, as when the pad shows no data edge, or when the reference's first data edge lies more than a quarter UI from the written run's. A write still outside the band in the last UI of its span has no settling time. The bench then notes it in the log and prints unsettled for that write and for the worse of the two. If that last UI has also not risen by more than the band from the lowest UI, the dip may go on deepening past the span, and its swing is printed as unmeasured too.
+
+The span is 64 UIs because the present design leaves the band for at most 0.15 ns (four UIs), with no UI outside it later in the former 24 ns window, and the former DAC's collapse to 1 % shows within its first nanosecond. A second operating point costs about as much as four UIs. A code move from the first write's new codes to the second write's old codes inside one transient would instead need a settling wait of its own, since the bias line recovers through the bias filter's 5 kΩ into its 200 fF and the 1.27 pF of tail gate capacitors, about 7 ns.
 
 | Figure | Definition |
 |---|---|
 | code_step_min_swing_pct | Lowest swing of a UI after the write, in percent of the same UI's final swing, the worse of the two writes |
-| code_step_settle_ns | Time from the start of the code edge to the end of the last UI whose swing is more than 2 % from its final value, the worse of the two writes (0 when no UI leaves the band) |
-| code_step_vb_move_pct | Largest distance of VB after the write from its mean in the last period, in percent of that mean, the worse of the two writes |
+| code_step_settle_ns | Time from the start of the code edge to the end of the last UI whose swing is more than 2 % from its final value, the worse of the two writes (0 when no UI leaves the band, unsettled when the last UI of the span is outside it) |
+| code_step_vb_move_pct | Largest distance of VB in the span from the mean of VB over the same UIs of the reference run, in percent of that mean, the worse of the two writes |
 
 Each figure is also printed for each write with the suffix _w1 or _w2. The row driver_code_step_swing holds code_step_min_swing_pct at 90 % or more at every corner.
 
-These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) on revision 6e3e15a, `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER`, which also runs each corner with wires doubled, and `signoff sim signoff/bastap.toml driver --corner ss --at wscale=2 --out build/runs/drv_ss_w2`, which gave the same figures at ss with wires doubled:
+These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) on revision 2fdeb1a, whose circuits are those of 6e3e15a, `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/cost_CORNER`, which also runs each corner with wires doubled:
 
 | Figure | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
 |---|---|---|---|---|---|---|
-| code_step_min_swing_pct | 96.2 | 97.7 | 94.7 | 96.5 | 97.8 | 94.8 |
-| code_step_settle_ns | 0.12 | 0.13 | 0.15 | 0.12 | 0.14 | 0.15 |
-| code_step_vb_move_pct | 0.43 | 0.41 | 0.53 | 0.44 | 0.43 | 0.53 |
-| code_step_min_swing_pct_w2 | 99.6 | 99.6 | 99.6 | 99.6 | 99.6 | 99.5 |
+| code_step_min_swing_pct | 96.4 | 98.1 | 94.9 | 96.8 | 98.2 | 95.0 |
+| code_step_settle_ns | 0.12 | 0 | 0.15 | 0.12 | 0 | 0.15 |
+| code_step_vb_move_pct | 0.37 | 0.30 | 0.49 | 0.37 | 0.31 | 0.48 |
+| code_step_min_swing_pct_w2 | 99.9 | 99.9 | 99.8 | 99.9 | 99.9 | 99.8 |
+| code_step_settle_ns_w2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| code_step_vb_move_pct_w2 | 0.29 | 0.29 | 0.34 | 0.29 | 0.30 | 0.33 |
 
-Revision 507f7de only adds the checks for an unreadable write to the bench, and `signoff sim signoff/bastap.toml driver --corner tt --at wscale=1 --out build/runs/drv_tt_final` on it gave the same figures at tt. The major carry is the worse write at every corner, and the move from the tt to the ss taps never leaves the 2 % band. The dip of the major carry lasts three to four UIs.
+The major carry is the worse write at every corner, and the move from the tt to the ss taps never leaves the 2 % band. The dip of the major carry lasts three to four UIs.
 
-The former DAC fails the row at every corner. The decks that signoff wrote for these runs, with the tail_unit and bias cells of revision ebbde20 in place of the new ones and run with plain ngspice (transistors, study decks in the build folder, not kept), gave:
+The former schedule ran each write for 600 UIs (24 ns) and read its final levels from the pattern period after that, on revision 6e3e15a (`signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER`, the same circuits). It gave a lowest swing of 96.2, 97.7 and 94.7 % at tt, ss and ff (96.5, 97.8 and 94.8 % with wires doubled), a settling time of 0.12, 0.13 and 0.15 ns, a VB move of 0.43, 0.41 and 0.53 % and 99.6 % for the second write. The present schedule reads the major carry 0.2 to 0.4 points higher, so at ss its lowest UI (98.1 %) now stays inside the 2 % band and its settling time reads 0. The former final levels came 25 ns after the start of the data, while the UIs that they judged came 1.3 to 2.6 ns after it. The reference run carries the same data from the same start as the UIs it judges, so whatever the start of the data still leaves on the pad cancels. The difference was not traced further.
+
+The former DAC fails the row at every corner. The decks that signoff wrote for the runs of revision 2fdeb1a above (build/runs/cost_CORNER, wires at 1), with the tail_unit and bias cells of revision ebbde20 in place of the new ones and run with plain ngspice (transistors, study decks in the build folder, not kept, 64 to 68 CPU s each), gave:
 
 | Figure, former DAC | tt | ss | ff |
 |---|---|---|---|
-| code_step_min_swing_pct (the major carry) | 1.07 | 1.10 | 0.23 |
-| code_step_settle_ns (the major carry) | over 24 | over 24 | 21.1 |
-| code_step_vb_move_pct | 45.6 | 45.4 | 45.4 |
-| code_step_min_swing_pct_w2 | 65.5 | 69.2 | 61.7 |
-| code_step_settle_ns_w2 | 17.7 | 18.9 | 15.6 |
+| code_step_min_swing_pct (the major carry) | 1.04 | 1.04 | 0.23 |
+| code_step_settle_ns (the major carry) | unsettled | unsettled | unsettled |
+| code_step_vb_move_pct | 45.9 | 46.1 | 45.4 |
+| code_step_min_swing_pct_w2 | 65.1 | 68.3 | 61.6 |
+| code_step_settle_ns_w2 | unsettled | unsettled | unsettled |
 
-At tt and ss the major carry was still outside the band when its window closed, which the bench reports in its log. The swing of the UIs in which the main and post taps pull against each other is only 6 of the 26 units of current, so the share that those UIs keep falls further than the 9 % that the design review gave for the output as a whole.
+Both writes were still outside the band when their spans closed, which the bench reports in its log. With the former schedule's 600-UI windows the same decks had given 1.07, 1.10 and 0.23 % for the major carry, which then settled after more than 24 ns at tt and ss and after 21.1 ns at ff, and 65.5, 69.2 and 61.7 % for the second write, which settled after 17.7, 18.9 and 15.6 ns. The swing of the UIs in which the main and post taps pull against each other is only 6 of the 26 units of current, so the share that those UIs keep falls further than the 9 % that the design review gave for the output as a whole.
 
-The source switch moved the bench's other figures as below. The former DAC's figures come from the same study decks as above, and at tt they equal those of `signoff sim signoff/bastap.toml driver --corner tt --out build/runs/base_tt` on revision ebbde20.
+The source switch moved the bench's other figures as below. The former DAC's figures come from study decks of revision 6e3e15a built in the same way, and at tt they equal those of `signoff sim signoff/bastap.toml driver --corner tt --out build/runs/base_tt` on revision ebbde20.
 
 | Figure, former DAC / source switch | tt | ss | ff |
 |---|---|---|---|
@@ -153,7 +161,7 @@ The source switch moved the bench's other figures as below. The former DAC's fig
 
 The swing moved by under 1 %, the return loss by under 0.01 dB and de-emphasis by under 0.2 dB. The tail gate ripple over a UI rose by 11 to 19 %, and VB now ripples by 1.3 to 1.6 mV, 1.8 to 2.7 times as much, because the data edges reach VB through the 2 kΩ gate resistors. The tail current follows its own gate, not VB, so the gate figure is the one that counts, and 0.16 mV more of it at tt is about 0.2 % of tail current.
 
-The tap write case is most of the bench's cost (Simulation cost).
+The tap write case is more than half of the bench's cost (Simulation cost).
 
 The lane at ss with the source-switched DAC and pre 1, main 22 and post 9 (`signoff sim signoff/bastap.toml lane_chosen --corner ss --out build/runs/lane_ss` on revision 507f7de, transistors) made 0 errors in 128 bits, with an eye of 88.6 mV and 0.885 UI and 0.294 pJ/bit, at trim code 70. The last CI run (revision df6e65b) gave 0 errors, 88.4 mV, 0.859 UI and 0.292 pJ/bit at ss from the lane bench, with the taps that the model chose at ss, so the settings differ, but the slice still works with the new DAC. The lane was not run at tt or ff.
 
@@ -221,9 +229,10 @@ The PRBS7 case costs more than the rest of the bench together. The ngspice CPU s
 | Before (192-fin pairs, no junctions, two cases) | 8.5 | 11.2 | 9.8 |
 | Three cases, 4-fin stand-in | 24 to 33 | 24 to 31 | 20 to 33 |
 | Three cases, sel2 tap source | 58 | 40 to 48 | 50 |
-| Four cases, with the tap writes | 163 | 152 | 167 |
+| Four cases, tap writes of 600-UI windows | 163 | 152 | 167 |
+| Four cases, tap writes of 64-UI spans with reference runs | 56 | 54 | 58 |
 
-The range of the figures comes from repeated runs under different loads of the machine. The sel2 figures are the mean of the pair that `--corner CORNER` runs (build/runs/drv_CORNER) and, at ss, the single run at ss with wires doubled (48 s, build/runs/drv_ss_w2), where the stand-in bench took 24 s in the same session (build/runs/drv_before_ss_w2). The three selectors and their twelve input inverters about double the bench's cost. The four-case figures are the means of the pairs of revision 6e3e15a (build/runs/drv_CORNER), and the single run at ss with wires doubled took 165 s (build/runs/drv_ss_w2). Before the tap writes were added, the pair at tt took 47.8 s in all on revision ebbde20 in the same session (build/runs/base_tt), so the tap write case costs about 140 CPU s a run, about 70 s for each of its two transients of 760 UIs. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it costs about 16 CPU minutes, about 14 more than before. Each window must outlast the former DAC's collapse of over 20 ns and then hold one pattern period for the final levels, so the case cannot be made much shorter.
+The range of the figures comes from repeated runs under different loads of the machine. The sel2 figures are the mean of the pair that `--corner CORNER` runs (build/runs/drv_CORNER) and, at ss, the single run at ss with wires doubled (48 s, build/runs/drv_ss_w2), where the stand-in bench took 24 s in the same session (build/runs/drv_before_ss_w2). The three selectors and their twelve input inverters about double the bench's cost. The four-case figures are the means of the pairs of revision 6e3e15a (build/runs/drv_CORNER), and the single run at ss with wires doubled took 165 s (build/runs/drv_ss_w2). Before the tap writes were added, the pair at tt took 47.8 s in all on revision ebbde20 (build/runs/base_tt), so the former tap write case cost about 140 CPU s a run, about 70 s for each of its two transients of 760 UIs. The present case runs four transients of 97 UIs. Its figures are the means of the pairs of revision 2fdeb1a (build/runs/cost_CORNER), and the case now costs about 32 CPU s a run at tt, 23 % of the former case. CI runs the bench six times (tt, ss and ff, each also with wires doubled), so it costs about 5.6 CPU minutes, about 10.5 fewer than with the former case.
 
 ## Lane
 
