@@ -389,12 +389,12 @@ echo "line_power_uw = $line_power"
 echo "bias_power_uw = $bias_power"
 * Write the taps under PRBS7 as a register would, and read the swing after each write
 * Write 1 is the main DAC's major carry (15 to 16) beside the lane's pre and post taps, and
-* write 2 the move from the tt choice to the ss choice. Each transient starts settled at the old
-* codes, writes at slot 32 with 20 ps code edges, and runs a span of 64 UIs (2.56 ns) past the
-* write. A second transient of each write holds the new codes from its operating point on, and
+* write 2 the move from the tt choice to the ss choice. Each written run starts settled at the
+* old codes, writes at slot 32 with 20 ps code edges, and runs a span of 64 UIs (2.56 ns) past
+* the write. A reference run of each write holds the new codes from its operating point on, and
 * its UIs are the final levels.
-* Give each write its own transients and operating points. An operating point costs about as
-* much as 4 UIs, and a code move between the writes would need a settling wait of its own.
+* Give each write its own runs and operating points. An operating point costs about as much as
+* 4 UIs, and a code move between the writes would need a settling wait of its own.
 echo "driver bench: tran, tap writes under PRBS7"
 set write_slot = 32
 set span_uis = 64

@@ -93,7 +93,7 @@ The 53 tail units carry 1.27 pF of gate capacitors in all, and every one of them
 
 A tap write in MISSION changes the codes under live data, and the output must not dip. While a unit is off, its gate stays at VB with its capacitor charged, so a unit that turns on starts at once at its full current. The one disturbance left is the channel charge of the units that turn on. Their sources fall from where they floated, a few tenths of a volt under VB, to the switch's drop, and the charge is drawn through each device's gate-to-source capacitance from its gate. The 2 kΩ gate resistor shares that kick with the whole VB line within about a UI, where the units that turn off in the same write push back by about as much. The former DAC switched each gate between VB and VSS, so a unit that turned on charged its 24 fF from VB and every tap lost current for over 20 ns (Design review, Review of the standing specification, T3).
 
-The driver bench checks two writes under PRBS7 at every corner, each in its own transient that starts settled at the old codes:
+The driver bench checks two writes under PRBS7 at every corner, each in a written run that starts settled at the old codes:
 
 | Write | Old codes (pre, main, post) | New codes |
 |---|---|---|
