@@ -29,7 +29,11 @@ A study run on revision 7767260 measured it at every corner. The decks hold ffe_
 
 At the major carry the fifteen units of bits 0 to 3 turn off at once while the sixteen of bit 4 start with their gates at VSS, so the output nearly vanishes until VB has charged them. The design review measured the same effect (Design review, Review of the trained slice, T3): at ss the major carry pulled VB from 0.363 to 0.193 V and kept the output under 90 % of its swing for 20.7 ns, and the retune dipped to 79 % for 7.6 ns. It gives 21 to 38 ns for a tap code step to settle (T9), against the 8 ns above.
 
-The bring-up waits 64 WCK cycles (82 ns) after it applies the taps, which covers these times. A tap write in MISSION has no such wait, and at the major carry the output stays under 90 % of its swing for 12 to 17 ns, 300 to 420 UI, in the study run. The architecture asks that an off unit's gate network be held precharged, or that VB be driven from a low impedance, so that the output never falls below 90 % of its final swing. That change is not built yet, and no kept bench measures a code step yet. Both stand in signoff/pending as driver_tap_write_dip.
+The bring-up waits 64 WCK cycles (82 ns) after it applies the taps, which covers these times. A tap write in MISSION has no such wait, and at the major carry the output stays under 90 % of its swing for 12 to 17 ns, 300 to 420 UI, in the study run. The architecture asks that an off unit's gate network be held precharged, or that VB be driven from a low impedance, so that the output never falls below 90 % of its final swing.
+
+## Fix of the later design
+
+Each tail unit is now switched at its source, so its gate and its 24 fF stay on VB while it is off, and a write draws no charge from VB. The driver bench writes the major carry and the move from the tt to the ss taps under PRBS7 at every corner, and the project's row driver_code_step_swing holds the lowest swing after a write at 90 % (FFE output driver page, Tap writes, with its runs). The same writes on the former cells fall to about 1 % and 62 to 68 % of the swing there.
 
 ## Run
 
