@@ -19,7 +19,7 @@ signoff sim signoff/bastap.toml lane --corner ss --at wscale=1 --out build/lane/
 
 Without `--at wscale=1`, signoff also runs the doubled-wire variant.
 
-`make lane` runs exactly this command at tt into build/lane_tt. While signoff runs, it prints the bench's progress from the command log of the run folder (build/lane_tt/spec/lane/tt_wscale_1.0/command.log), then signoff's summary (kept in build/lane_tt.txt), the paths of the three eye diagrams and the lines in which the model and the lane give their CPU seconds. It exits with signoff's status, which is 0 when every row of the lane bench is met at tt. The run costs about 10 CPU minutes (93 CPU s of block decks and 482 CPU s for the one transient of the three settings at tt, see Results of the one transient).
+`make lane` runs exactly this command at tt into build/lane_tt. While signoff runs, it prints the bench's progress from the command log of the run folder (build/lane_tt/spec/lane/tt_wscale_1.0/command.log), then signoff's summary (kept in build/lane_tt.txt), the paths of the three eye diagrams and the lines in which the model and the lane give their CPU seconds. It exits with signoff's status, which is 0 when every row of the lane bench is met at tt. The run costs about 10 to 11 CPU minutes (88 CPU s of block decks and 575 CPU s for the one transient of the three settings at tt on revision b15f3e3, see Simulation cost, One transient).
 
 Every ngspice run of the lane holds a core slot and is stopped after 3600 CPU s, against the 450 to 650 CPU s that the transient of three settings takes. A run stopped at its limit fails the bench with a message that names the deck and the limit (see the README, Running). Every lane command works in $SIGNOFF_DIR and needs the corner from signoff. `--stop NS` stops the transient early and skips the measurements, and `--probe VECTOR` saves more vectors, which is how the speed comparisons below were run.
 
@@ -126,18 +126,18 @@ supply_drift_pct is not a pure settling figure. The termination's current also m
 
 ### Results of the one transient
 
-The figures below come from `signoff sim -j 1 signoff/bastap.toml lane --corner CORNER --out build/runs/one_CORNER` on revision 3ba91b7 for CORNER tt and ss, transistors (the schematic netlists of the leaf cells, no layout), with the model on block simulations of the same transistors. They ran on the source-switched tail units. For the same revision the chosen setting was also run alone, as a transient of 10.4 ns compared over its last 128 UI, through the supply-network mode on the ideal supply (`signoff sim -j 1 signoff/bastap.toml lane_supply --corner CORNER --at supply_network=0 --out build/runs/alone_CORNER`). The CI run of revision df6e65b ran each setting alone on the former driver.
+The figures below come from `signoff sim -j 1 signoff/bastap.toml lane --corner CORNER --out build/runs/final_CORNER` on revision b15f3e3 for CORNER tt and ss, transistors (the schematic netlists of the leaf cells, no layout), with the model on block simulations of the same transistors. They ran with the source-switched tail units and the make-before-break predriver. For the same revision the chosen setting was also run alone, as a transient of 10.4 ns compared over its last 128 UI, through the supply-network mode on the ideal supply (`signoff sim -j 1 signoff/bastap.toml lane_supply --corner CORNER --at supply_network=0 --out build/runs/alone2_CORNER`). The CI run of revision df6e65b ran each setting alone on the former driver and predriver.
 
 | Setting (pre, main, post) | tt: transistors, one transient | tt: model | ss: transistors, one transient | ss: model |
 |---|---|---|---|---|
-| Chosen (1, 22, 9 at tt and 2, 21, 9 at ss) | 90.59 mV, 0.893 UI | 89.90 mV, 0.881 UI | 91.55 mV, 0.865 UI | 90.04 mV, 0.866 UI |
-| 0, 22, 10 | 87.97 mV, 0.876 UI | 89.16 mV, 0.879 UI | 87.91 mV, 0.880 UI | 87.03 mV, 0.882 UI |
-| 2, 20, 8 | 85.73 mV, 0.864 UI | 85.31 mV, 0.859 UI | 86.78 mV, 0.865 UI | 83.81 mV, 0.872 UI |
-| model_error_pct | 1.35 % | | 3.42 % | |
-| Chosen setting alone, 10.4 ns | 89.06 mV, 0.886 UI | | 89.73 mV, 0.859 UI | |
-| Chosen setting in the CI run of df6e65b (former driver) | 89.3 mV, 0.886 UI | | 88.4 mV, 0.859 UI | |
+| 2, 21, 9 (chosen at both corners) | 89.01 mV, 0.866 UI | 87.00 mV, 0.831 UI | 86.72 mV, 0.882 UI | 86.10 mV, 0.846 UI |
+| 0, 22, 10 | 86.24 mV, 0.884 UI | 85.95 mV, 0.850 UI | 84.46 mV, 0.907 UI | 85.12 mV, 0.867 UI |
+| 2, 20, 8 | 83.93 mV, 0.869 UI | 81.61 mV, 0.844 UI | 81.79 mV, 0.886 UI | 80.43 mV, 0.843 UI |
+| model_error_pct | 2.76 % | | 1.67 % | |
+| Chosen setting alone, 10.4 ns | 87.70 mV, 0.864 UI | | 85.83 mV, 0.880 UI | |
+| Chosen setting in the CI run of df6e65b | 89.3 mV, 0.886 UI | | 88.4 mV, 0.859 UI | |
 
-Every setting made 0 errors in 128 bits. On the same revision the one transient reads the chosen eye 1.7 % higher at tt and 2.0 % higher at ss than the setting run alone, and its width 0.007 UI wider at tt and 0.006 UI at ss. That is the start-up ISI that the window of the run alone still carried. The model agrees within 1.35 % at tt and 3.42 % at ss, against 2.6 to 3.4 % in the CI run of the separate transients, and it reads the two other settings at ss 1.0 and 3.4 % low. At ff (`signoff sim -j 1 signoff/bastap.toml lane --corner ff --at wscale=1 --out build/runs/one_ff` on revision f648c42, whose circuits and decks are those of 3ba91b7) the record was 148 UI and the three settings gave 87.70, 85.62 and 83.31 mV and 0.894, 0.877 and 0.869 UI with 0 errors, against the model's 87.70, 87.04 and 83.14 mV (model_error_pct 1.65 %, CI run of df6e65b 87.0 mV and 0.889 UI for the chosen setting), first_sent_bit 185 and pad_to_far_end_ps 1224. With every wire doubled, the chosen setting alone (one transient of 14.14 ns at tt and 13.98 ns at ss) gave 90.65 mV and 0.865 UI at tt and 91.42 mV and 0.872 UI at ss, with model_error_pct 1.00 and 3.14 %.
+Every setting made 0 errors in 128 bits, and every row of the lane bench was met at both corners, the doubled-wire run included. On the same revision the one transient reads the chosen eye 1.5 % higher at tt and 1.0 % higher at ss than the setting run alone, and its width 0.002 UI wider at both. That is the start-up ISI that the window of the run alone still carried. The model agrees within 2.76 % at tt and 1.67 % at ss, against 2.6 to 3.4 % in the CI run of the separate transients. With every wire doubled, the chosen setting alone (one transient of 14.14 ns at tt and 13.98 ns at ss) gave 88.36 mV and 0.868 UI at tt and 85.08 mV and 0.899 UI at ss, with model_error_pct 1.93 and 0.54 %.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -145,13 +145,15 @@ Every setting made 0 errors in 128 bits. On the same revision the one transient 
 | Writes requested / taking effect (ns) | 12.66 / 13.20 and 25.14 / 26.00 | 12.31 / 13.45 and 24.63 / 26.25 |
 | Windows (ns) | 8.72, 21.20 and 33.68 | 8.56, 20.88 and 33.20 |
 | first_sent_bit (at least the record) | 180 | 175 |
-| pad_to_far_end_ps | 1203 | 1210 |
-| supply_drift_pct of s1, s2 and s3 | 0.15, 0.09 and 0.15 | 0.47, 0.49 and 0.16 |
-| energy_pj (the chosen setting alone) | 0.326 (0.332) | 0.295 (0.300) |
+| pad_to_far_end_ps | 1198 | 1204 |
+| supply_drift_pct of s1, s2 and s3 | 0.004, 0.020 and 0.061 | 0.058, 0.029 and 0.039 |
+| energy_pj (the chosen setting alone) | 0.337 (0.345) | 0.305 (0.313) |
 | rank0_setup_ps, rank0_hold_ps | 403.2, 237.4 | 212.1, 426.1 |
-| latency_ui | 29.38 | 24.07 |
+| latency_ui | 29.50 | 24.21 |
 
-The chosen setting alone at tt, in one transient of 14.14 ns with static code sources (`signoff sim -j 1 signoff/bastap.toml lane_chosen --corner tt --out build/runs/chosen_tt` on revision a0a5042), gave the same 90.59 mV and 0.893 UI as setting 1 of the three, so the registers hold the first setting as the static sources do. The settings settle after each write: the termination's current moved by at most 0.49 % over any window, the same as before a write. total_supply_drift_pct read 4.2 % at tt and 4.0 % at ss. The slice's supply moves with the data by several percent from one quarter of the window to the next (7.2 to 8.1 mA at tt), and its side of the window now holds other data than the far end's, so that figure, which is reported only, moved from 0.9 % in earlier runs.
+The settings settle after each write: the termination's current moved by at most 0.061 % over any window. total_supply_drift_pct read 5.0 % at both corners. The slice's supply moves with the data by several percent from one quarter of the window to the next (7.2 to 8.1 mA at tt), and its side of the window now holds other data than the far end's, so that figure, which is reported only, moved from 0.9 % in earlier runs.
+
+The same runs on revision 3ba91b7, before the make-before-break predriver (build/runs/one_CORNER and build/runs/alone_CORNER), gave the chosen eye 1.7 % higher at tt and 2.0 % higher at ss in the one transient than alone (90.59 against 89.06 mV, and 91.55 against 89.73 mV), with model_error_pct 1.35 and 3.42 %. At ff on revision f648c42, whose circuits and decks are those of 3ba91b7 (`signoff sim -j 1 signoff/bastap.toml lane --corner ff --at wscale=1 --out build/runs/one_ff`), the record was 148 UI and the three settings gave 87.70, 85.62 and 83.31 mV and 0.894, 0.877 and 0.869 UI with 0 errors, against the model's 87.70, 87.04 and 83.14 mV (model_error_pct 1.65 %), with first_sent_bit 185 and pad_to_far_end_ps 1224. ff was not run on b15f3e3. The chosen setting alone at tt on revision a0a5042, in one transient of 14.14 ns with static code sources (`signoff sim -j 1 signoff/bastap.toml lane_chosen --corner tt --out build/runs/chosen_tt`), gave the same 90.59 mV and 0.893 UI as setting 1 of the three on 3ba91b7, so the registers hold the first setting as the static sources do.
 
 The eye of the chosen setting is left in each run as s1/eye.png, and the datasheet's Plots show the eyes that scripts/plot_datasheet.py draws from the CI run, each titled with its run and revision.
 
@@ -161,12 +163,13 @@ The eye of the chosen setting is left in each run as s1/eye.png, and the datashe
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| One transient of three settings: CPU s, time points, transient iterations | 482, 26185, 86710 | 466, 25866, 78642 | 600, 26588, 97592 |
-| Chosen setting alone, 10.4 ns: CPU s, time points, transient iterations | 138, 6968, 22918 | 143, 6969, 21128 | |
-| One transient of the chosen setting alone (wires doubled): CPU s | 170 (14.14 ns) | 162 (13.98 ns) | |
+| One transient of three settings on b15f3e3: CPU s, time points, transient iterations | 575, 26185, 86728 | 535, 25866, 79104 | |
+| Chosen setting alone, 10.4 ns, on b15f3e3: CPU s, time points, transient iterations | 144, 6968, 22951 | 140, 6969, 21252 | |
+| One transient of the chosen setting alone with wires doubled, on b15f3e3: CPU s | 176 (14.14 ns) | 192 (13.98 ns) | |
+| One transient of three settings on 3ba91b7 (f648c42 at ff): CPU s | 482 | 466 | 600 (26588 time points, 97592 iterations) |
 | CI run of df6e65b, three settings alone: cpu_s | 489 | 487 | 541 |
 
-The one transient runs 39.10 ns at tt against 31.2 ns for three settings alone, because each later window follows its write by the write's delays and a whole pulse record. It takes about a fifth more Newton iterations than three runs alone (86710 against 3 × 22918 at tt, which also start from three operating points of about a thousand iterations each). At ss the operating point with rshunt=1e9 fails and the retry with rshunt=1e8 starts the transient, as it did for setting 3 before. The CPU seconds of identical counters vary with the machine's load: an earlier run of the same deck at tt, with the same counters, took 624 CPU s on a busier machine. The transient runs on one core, so a corner's lane now takes about 8 minutes of wall-clock time against about 3 for three settings side by side.
+The one transient runs 39.10 ns at tt against 31.2 ns for three settings alone, because each later window follows its write by the write's delays and a whole pulse record. It takes about a fifth more Newton iterations than three runs alone (86728 against 3 × 22951 at tt, which also start from three operating points of about a thousand iterations each). At ss the operating point with rshunt=1e9 fails and the retry with rshunt=1e8 starts the transient, as it did for setting 3 before. The CPU seconds of identical counters vary with the machine's load: an earlier run of the same deck at tt, with the same counters, took 624 CPU s on a busier machine. The transient runs on one core, so a corner's lane now takes 8 to 10 minutes of wall-clock time against about 3 for three settings side by side.
 
 Device evaluation takes most of a lane's CPU time, at 11 to 14 µs a device for every Newton iteration, because ngspice has no bypass for the OSDI devices. The cost of a setting is therefore its number of time points, accepted and rejected, times the Newton iterations at each. benches/lane.py prints ngspice's own counters for every setting, for example `lane: s1 took 413 s, 6970 time points (0 rejected), 26208 transient iterations` at ff. The CPU seconds of one deck vary by up to 15 % from run to run on the same machine (rows 1 to 3 of the benchmark below have identical counters and took 213 to 239 s), so compare the counters first.
 

@@ -10,7 +10,7 @@ A tap write on that driver pulled VB down while the newly switched tail units ch
 
 ## Fix
 
-The one-transient lane waits for the driver whose tail units switch at their sources, so that their gates stay on VB through a write. On that driver the same schedule settled within 0.15 % in every window at tt (see the lane page, Results of the one transient).
+The one-transient lane waits for the driver whose tail units switch at their sources, so that their gates stay on VB through a write. On that driver the same schedule settled within 0.49 % in every window at tt and ss (see the lane page, Results of the one transient).
 
 ## Run
 
