@@ -941,34 +941,34 @@ def test_window_must_leave_the_pad_before_the_next_write(spare_ui, fails):
     assert any("at the write of setting 2" in failure for failure in failures) == fails
 
 
-def synthetic_schedule(schedule, swings, currents, lead=1.2e-9, delay=0.5e-9):
-    """A synthetic lane whose far end lags the pad by lead, with each setting's swing and supply currents.
+def synthetic_schedule(schedule, swings, currents, lag=1.2e-9, delay=0.5e-9):
+    """A synthetic lane whose far end lags the pad by lag, with each setting's swing and supply currents.
 
-    Each write takes effect delay after its request, at the pad at once and at the far end lead later.
+    Each write takes effect delay after its request, at the pad at once and at the far end lag later.
     """
     t, waves, stream = synthetic(stop=schedule.stop)
     writes = [request + delay for request in schedule.requests]
     waves["v(code_write)"] = marker_wave(t, writes)
 
     # Scale each far-end bit by the swing of the setting that sent it
-    start = FIRST_EDGE + lane.WORD_PERIOD + LATENCY + lead
+    start = FIRST_EDGE + lane.WORD_PERIOD + LATENCY + lag
     count = int((schedule.stop - start) / lane.UI)
     symbols = [0.0]
     for n in range(count):
-        setting = int(np.searchsorted(writes, start + n * lane.UI - lead, side="right"))
+        setting = int(np.searchsorted(writes, start + n * lane.UI - lag, side="right"))
         symbols.append(swings[setting] * (1 if stream[n] else -1))
     boundaries = [start + n * lane.UI - EDGE / 2 for n in range(count)]
     differential = ramp_wave(t, boundaries, symbols, EDGE)
     waves["v(rxp)"], waves["v(rxn)"] = VDD - 0.1 + differential / 2, VDD - 0.1 - differential / 2
 
-    # Keep the pad lead ahead of the far end, at a fixed swing
-    pad = ramp_wave(t, [boundary - lead for boundary in boundaries],
+    # Keep the pad ahead of the far end by the lag, at a fixed swing
+    pad = ramp_wave(t, [boundary - lag for boundary in boundaries],
                     [0.0] + [SWING * (1 if stream[n] else -1) for n in range(count)], EDGE)
     waves["v(txp)"], waves["v(txn)"] = VDD - 0.1 + pad / 2, VDD - 0.1 - pad / 2
 
     # Step the slice's current at each write, and the termination's when the write arrives
     setting_at = np.searchsorted(writes, t, side="right")
-    arrived_at = np.searchsorted(writes, t - lead, side="right")
+    arrived_at = np.searchsorted(writes, t - lag, side="right")
     waves["i(vdd)"] = -np.array([currents[k][0] for k in range(len(swings))])[setting_at]
     waves["i(vrx)"] = -np.array([currents[k][1] for k in range(len(swings))])[arrived_at]
     return t, waves, writes
@@ -1010,7 +1010,7 @@ def test_a_window_that_sees_the_next_write_fails():
                                                                                   LAUNCH)[0][1])
 
     # A far end that lags the pad by less than the schedule allows fails too
-    t, waves, _ = synthetic_schedule(planned, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, lead=0.8e-9, delay=0.05e-9)
+    t, waves, _ = synthetic_schedule(planned, (0.05, 0.03), [(2e-3, 0.5e-3)] * 2, lag=0.8e-9, delay=0.05e-9)
     assert any("at the write of setting 2" in failure
                for failure in lane.measure_settings(t, waves, VDD, planned, LAUNCH)[0][1])
 
