@@ -10,7 +10,7 @@ Each compared window must start a whole pulse record (139 to 148 UI, 5.6 to 5.9 
 
 ## Attempts
 
-The first schedule took a latest first arrival of 4.6 ns and requested each write where the window before it ended. Its transient ran 43.94 ns with 96955 iterations at tt (build/runs/dev_tt, deck of revision b874461). The arrival was then measured at 1.52 ns at tt and 1.56 ns at ss, and the bound set to 3.0 ns, which keeps a word period for a later first WCK rise. Each write is now requested one line delay and launch delay before the window ends, so that it reaches the far end just after it, and the slice's figures are read where the window's bits left the pad. That cut the transient to 39.10 ns (86710 iterations at tt on revision 3ba91b7). What remains above the run alone is the record itself and up to a WCK period at each write and at the start.
+The first schedule took a latest first arrival of 4.6 ns and requested each write where the window before it ended. Its transient ran 43.94 ns with 96955 iterations at tt (build/runs/dev_tt, deck of revision b874461). The arrival was then measured at 1.52 ns at tt and 1.56 ns at ss, and the bound set to 3.0 ns, which keeps a word period for a later first WCK rise. Each write is now requested 1.0 ns of line delay and one launch delay before the window ends, so that at its earliest it reaches the far end just after the window, and the slice's figures are read where the window's bits left the pad. That cut the transient to 39.10 ns (86710 iterations at tt on revision 3ba91b7). What remains above the run alone is the record itself and up to a WCK period at each write and at the start.
 
 ## Run
 
