@@ -991,23 +991,21 @@ def run_supply_network(corner):
     print(f"lane: the model chose pre {chosen['pre']} main {chosen['main']} post {chosen['post']}, "
           f"and the logic trimmed to code {trim}; the chosen setting runs alone {supply}", flush=True)
 
-    # Run the chosen setting and measure it as the lane does
-    stop = lane_stop(corner["channel_length"])
+    # Run the chosen setting alone on the lane's schedule and measure it as the lane does
+    record = record_from_model(model)
+    length = corner.get("channel_length", 1.0)
     probes = DIE_PROBES if network else BOARD_PROBES
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    folder = run_setting(dict(corner, die_supply="network" if network else "ideal"), corner["dir"] / "s1",
-                         chosen, trim, stop, probes)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    schedule = plan_schedule(1, record, length, launch_ps(corner["process"]) * 1e-12)
+    results, cpu, _ = run_lane(dict(corner, die_supply="network" if network else "ideal"), [chosen], trim, record,
+                               probes=probes)
+    figures, failures = results[0]
+    figures, failures = dict(figures), list(failures)
     print(f"lane: ngspice took {cpu:.0f} CPU s for the chosen setting", flush=True)
-    t, waves = measure.read_wrdata(folder / "lane.dat", SAVED + probes)
-    figures, first, sent, failures = measure_lane(t, waves, corner["vdd"], stop)
-    write_eye(folder, t, waves, first, sent,
-              f"lane at {corner['corner']} {supply}, pre {chosen['pre']} main {chosen['main']} "
-              f"post {chosen['post']}, transistors")
 
-    # Read the die's supply, and its ground against the board's, over the compared window
-    end = min(first + COMPARED_BITS * UI, t[-1])
+    # Read the die's supply, and its ground against the board's, where the compared bits left the pad
+    t, waves = measure.read_wrdata(corner["dir"] / "transient" / "lane.dat", SAVED + probes)
+    first = schedule.windows[0] - LINE_DELAY_S * length
+    end = first + figures["bits"] * UI
     board = np.zeros_like(t)
     low = waves["v(vss_die)"] if network else board
     ripple, lowest, mean = die_supply(t, waves[probes[0]], low, first, end)

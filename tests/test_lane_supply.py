@@ -173,9 +173,10 @@ def test_static_source_off_node_zero_is_refused():
 # Mode
 
 def stand_in_run(high, low, probes_seen):
-    def run_setting(corner, folder, taps, trim, stop, probes=()):
+    def run_setting(corner, folder, taps, trim, stop, probes=(), writes=()):
         # Write the saved vectors, flat but for the die's rails
-        probes_seen.update(corner=corner["die_supply"], probes=list(probes), taps=taps, trim=trim)
+        probes_seen.update(corner=corner["die_supply"], probes=list(probes), taps=taps, trim=trim, stop=stop,
+                           writes=list(writes))
         folder.mkdir(parents=True, exist_ok=True)
         t = np.arange(0, stop, 1e-12)
         columns = {name: np.zeros_like(t) for name in lane.SAVED + list(probes)}
@@ -196,19 +197,19 @@ def test_supply_mode_runs_the_chosen_codes_and_prints_the_die_supply(monkeypatch
 
     def run_model(corner, folder, settings):
         seen["model_settings"] = settings
-        return {"figures": {"eye_height_mv": 88.0, "trim_code": 70, "channel_length": 1.0},
+        return {"figures": {"eye_height_mv": 88.0, "trim_code": 70, "channel_length": 1.0, "pulse_record_ui": 139},
                 "chosen": dict(TAPS), "eye_mv": []}
 
-    def measure_lane(t, waves, vdd, stop):
-        return {"errors": 0, "bits": 128, "eye_height_mv": 80.0, "eye_width_ui": 0.85}, 5e-9, [], []
+    def evaluate(corner, folder, settings, schedule):
+        seen["windows"] = schedule.windows
+        return [({"errors": 0, "bits": 128, "eye_height_mv": 80.0, "eye_width_ui": 0.85}, [])]
 
     # The die's rails swing 6 and 2 mV in opposite phase, the board's supply alone 6 mV
     high = lambda t: 0.66 + 6e-3 * np.sin(2 * np.pi * 1.3e9 * t)
     low = lambda t: -2e-3 * np.sin(2 * np.pi * 1.3e9 * t)
     monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
     monkeypatch.setattr(lane, "run_setting", stand_in_run(high, low, seen))
-    monkeypatch.setattr(lane, "measure_lane", measure_lane)
-    monkeypatch.setattr(lane, "write_eye", lambda *args: None)
+    monkeypatch.setattr(lane, "evaluate", evaluate)
     monkeypatch.setattr(lane, "launch_ps", lambda process: 552)
     for name, value in {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": str(tmp_path),
                         "SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665",
@@ -219,6 +220,10 @@ def test_supply_mode_runs_the_chosen_codes_and_prints_the_die_supply(monkeypatch
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
 
     assert seen["model_settings"] == [] and seen["taps"] == TAPS and seen["trim"] == 70
+    # One setting alone: its window starts a record of 139 UI after the latest first arrival, with no write
+    assert seen["writes"] == []
+    assert seen["windows"] == (pytest.approx(lane.ceil_ui(lane.FIRST_ARRIVAL_S + 139 * lane.UI)),)
+    assert seen["stop"] == pytest.approx(seen["windows"][0] + lane.COMPARED_BITS * lane.UI + lane.TAIL_S)
     assert seen["corner"] == ("network" if network else "ideal")
     assert seen["probes"] == (lane.DIE_PROBES if network else lane.BOARD_PROBES)
     assert float(figures["die_supply_ripple_mv"]) == pytest.approx(16.0 if network else 12.0, rel=1e-3)
@@ -247,15 +252,19 @@ def test_supply_mode_with_a_missing_die_rail_fails(monkeypatch, tmp_path):
     seen = {}
 
     def run_model(corner, folder, settings):
-        return {"figures": {"eye_height_mv": 88.0, "trim_code": 70, "channel_length": 1.0},
+        return {"figures": {"eye_height_mv": 88.0, "trim_code": 70, "channel_length": 1.0, "pulse_record_ui": 139},
                 "chosen": dict(TAPS), "eye_mv": []}
 
-    def run_setting(corner, folder, taps, trim, stop, probes=()):
+    def run_setting(corner, folder, taps, trim, stop, probes=(), writes=()):
         return stand_in_run(lambda t: 0.66 + 0 * t, lambda t: 0 * t, seen)(corner, folder, taps, trim, stop,
                                                                            probes[:1])
 
+    def evaluate(corner, folder, settings, schedule):
+        return [({"errors": 0, "bits": 128, "eye_height_mv": 80.0, "eye_width_ui": 0.85}, [])]
+
     monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
     monkeypatch.setattr(lane, "run_setting", run_setting)
+    monkeypatch.setattr(lane, "evaluate", evaluate)
     monkeypatch.setattr(lane, "launch_ps", lambda process: 552)
     corner = dict(CORNER, dir=tmp_path, channel_length=1.0)
     with pytest.raises(ValueError, match="v\\(vss_die\\)"):
