@@ -345,7 +345,7 @@ The parts of the deck around the slice are referenced as follows.
 
 ### What the ripple costs
 
-The bench now runs the chosen setting alone on the lane's schedule (Settings in one transient), with its window one pulse record after the first sent bit reaches the far end, and reads the die supply over the slice's side of that window. On revision 2c45b5e it gave 0 errors in 128 bits, an eye of 87.27 mV and 0.863 UI, a die supply ripple of 20.2 mV with its lowest at 644.8 mV, and a ground bounce of 12.7 mV at ss, in a transient of 13.98 ns that took 185 CPU s (`signoff sim signoff/bastap.toml lane_supply --corner ss --out build/runs/supply_sched_ss`, transistors). The figures below came from the former mode, a transient of 10.4 ns compared over its last 128 UI, and the CI run gives the present ones (README, Results).
+The bench now runs the chosen setting alone on the lane's schedule (Settings in one transient), with its window one pulse record after the first sent bit reaches the far end, and reads the die supply over the slice's side of that window. On revision 4b67231 it gave 0 errors in 128 bits, an eye of 87.27 mV and 0.863 UI, a die supply ripple of 20.2 mV with its lowest at 644.8 mV, and a ground bounce of 12.7 mV at ss, in a transient of 13.98 ns that took 185 CPU s (`signoff sim signoff/bastap.toml lane_supply --corner ss --out build/runs/supply_sched_ss`, transistors). The figures below came from the former mode, a transient of 10.4 ns compared over its last 128 UI, and the CI run gives the present ones (README, Results).
 
 The table compares the chosen setting behind the network with the same setting on the ideal supply. Both come from transistors (the schematic netlists of the leaf cells with junction areas, no layout), at ss on revision 822aa70, with `signoff sim signoff/bastap.toml lane_supply --corner ss --out build/runs/supply_ss` and the same command with `--at supply_network=0 --out build/runs/ideal_ss`. The model chose pre 2, main 21, post 9 in both runs, and the logic trimmed to code 70.
 
