@@ -32,7 +32,7 @@ benches/lane.py writes one deck for all the settings (transient/lane.sp in the r
 | Part | In the deck |
 |---|---|
 | Clock | CKP and CKN from 0 to VDD per side, 12.5 GHz, 10 ps edges (20 to 80 %), each through 50 Ω. Each side is a B-source trapezoid, which has the edges of a PULSE without its breakpoints. |
-| Word | The logic (word_source_top in build/word_source/prbs7_word.vvp) in Icarus through d_cosim, clocked by the transistor WCK and launched 119, 268 or 552 ps after WCK at ff, tt or ss. These launch delays come from the word's clock-to-output in the logic's flow, less the word source's own 16 ps, and are read from flow/launch_delay.txt (doc/flow.md). Each bit leaves a bridge with 15 ps edges through 1.5 kΩ·rscale, which stands in for the logic's output flip-flop and buffer. WCK is loaded by one BUFx2 kit cell and 4 fF·wscale for the logic's clock tree. |
+| Word | The logic (word_source_top in build/word_source/prbs7_word.vvp) in Icarus through d_cosim, clocked by the transistor WCK and launched 119, 220 or 410 ps after WCK at ff, tt or ss. These launch delays come from the word's clock-to-output in the logic's flow, less the word source's own 16 ps, and are read from flow/launch_delay.txt (doc/flow.md). Each bit leaves a bridge with 15 ps edges through 1.5 kΩ·rscale, which stands in for the logic's output flip-flop and buffer. WCK is loaded by one BUFx2 kit cell and 4 fF·wscale for the logic's clock tree. |
 | Slice | spice/bastap.sp, connected pin by pin by the names on its .subckt line. TRIM carries the trim code that the logic found on the model at the same corner and wscale (the mean of its two locks, printed as trim_code), SWAP is low, DCC_UP is loaded by 1 fF as a logic input, and IREF is 50 µA. A pin that the bench does not know fails the run. |
 | Channel | spice/channel.sp, 14.0 dB at 12.5 GHz between 50 Ω ports, or the length of BASTAP_CHANNEL_LENGTH on its length parameter |
 | Far end | 50 Ω to a receiver supply at VDD and 150 fF per side |
