@@ -368,6 +368,8 @@ COST = [
     ["lane, CPU s of the model's block decks inside the lane bench",
      *every(lambda c: lambda run, c=c: fixed(run.matched("lane", BLOCK_LINE, c), 0)),
      lambda run: fixed(run.matched("lane", BLOCK_LINE, "ss", 2), 0)],
+    ["lane_supply, ngspice CPU s of the chosen setting behind the supply network (cpu_s)",
+     blank, figure("lane_supply", "cpu_s", "ss", 0), blank, blank],
     ["model, CPU s of its block decks / of the model itself",
      *every(lambda c: joined(figure("model", "block_cpu_s", c, 0), figure("model", "model_cpu_s", c, 1))), blank],
     ["duty, CPU s a seed, mean / worst",

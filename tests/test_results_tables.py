@@ -234,6 +234,8 @@ def test_driver_margin_and_supply_rows_land_in_their_cells(project):
         assert "(project row, 0 at ss) |  | 0 of 128 |  | transistors | lane_supply |" in text
         assert "| 87.5 mV / 0.843 UI |" in text
         assert "| 16.1 mV, lowest 647.3 mV |" in text
+    assert "| lane_supply, ngspice CPU s of the chosen setting behind the supply network (cpu_s) |  | 185 |  |  |" \
+        in readme
 
 
 def test_missing_supply_network_run_fails(project, capsys):
