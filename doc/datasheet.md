@@ -115,7 +115,7 @@ The logic bench gives the same steps around its linear duty path model, with the
 
 ### Tap writes in MISSION
 
-The logic takes a TAPS write in MISSION and applies it on the next cycle, and you may write TAPS in MISSION while the link runs. Each tail unit of the driver is switched at its source, so its gate stays charged on the bias line while it is off, and a unit that turns on starts at its full current. Under PRBS7, the main tap's major carry (main 15 to 16, beside pre 1 and post 9) keeps every UI at 94.6 % or more of its final swing at every corner, with or without doubled wires, and back within 2 % in 0.15 ns. The move from the taps chosen at tt to those chosen at ss (1, 22, 9 to 2, 21, 9) keeps 99.5 % or more (transistors, driver bench, `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER` on revision 6e3e15a, FFE output driver page, Tap writes). These two writes are the ones checked. A write that turns many units on and none off was not run.
+The logic takes a TAPS write in MISSION and applies it on the next cycle, and you may write TAPS in MISSION while the link runs. Each tail unit of the driver is switched at its source, so its gate stays charged on the bias line while it is off, and a unit that turns on starts at its full current. Under PRBS7 the driver bench writes the main tap's major carry (main 15 to 16, beside pre 1 and post 9) and the move from the taps chosen at tt to those chosen at ss (1, 22, 9 to 2, 21, 9) at every corner. The lowest swing after either write, as a share of the settled swing of the same UI, and the time to settle within 2 % are in Results (transistors, from the CI run named there), and the FFE output driver page, Tap writes, gives each write on its own. These two writes are the ones checked. A write that turns many units on and none off was not run.
 
 ## Output
 
@@ -293,4 +293,4 @@ The plots are drawn by committed scripts: scripts/plot_channel.py from the chann
 
 ## Open items
 
-Every row of the specification and every row of the project's own was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The return loss misses its 14 dB aim, and the duty bench costs more than its aim of 60 CPU s a seed at ff. Two margins of the driver are open and not built yet: the tail of the CML pairs that collapses at every data edge at ss, and a lane behind a package and supply grid. TAPS may be written in MISSION (Tap writes in MISSION). The reference clock's jitter tolerance is not characterised (Reference clock).
+Every row of the specification and every row of the project's own was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The return loss misses its 14 dB aim, the pad's common-mode ripple under PRBS7 misses its aim of 20 mVpp at tt and ff, and the duty bench can cost more than its aim of 60 CPU s a seed at ff. TAPS may be written in MISSION (Tap writes in MISSION). The lane has run at ss behind a stated package, grid and on-die decoupling, whose rows are in Results and whose model and cost against an ideal supply are on the Lane bench page (Supply network). Your package and grid must keep the slice's supply within that model's ripple, or be run in its place. The reference clock's jitter tolerance is not characterised (Reference clock).
