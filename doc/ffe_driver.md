@@ -173,6 +173,8 @@ The lane at ss with the source-switched DAC and pre 1, main 22 and post 9 (`sign
 
 ## Results
 
+The present driver, with the source-switched tail units and the make-before-break predriver together, is judged in the CI run named in the datasheet's Results, which gives its return loss, de-emphasis, swing, tap writes, tail minimum, common-mode ripple and ripple at every corner. The tables of this section trace how each change moved the figures, on the revisions they name.
+
 These figures come from the transistors (schematic netlists of the leaf cells, with the junction rule on every device) in the driver testbench. Each cell gives the figure of the former inverter output stage first, from `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/base_CORNER` on revision ebbde20 with the two PRBS7 lines of 36edb02 added to the bench, and then that of the make-before-break stage, from `signoff sim signoff/bastap.toml driver --corner CORNER --out build/runs/drv_CORNER` on revision 36edb02. Each of these runs also runs its corner with wires doubled, and `signoff sim signoff/bastap.toml driver --corner ss --at wscale=2 --out build/runs/drv_ss_w2` gave the same figures at ss with wires doubled. The 10 dB return loss, the 8 dB de-emphasis and the 0.2 V of vtail_prbs_min_v at ss are the rows' limits. The common-mode ripple has an aim of 20 mVpp and no row.
 
 | Figure, inverter / make-before-break | tt | ss | ff | tt, wires doubled | ss, wires doubled | ff, wires doubled |
