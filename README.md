@@ -80,7 +80,7 @@ The eyes at every corner, the bathtub estimate and a training trace of the duty 
 
 ### Power
 
-The block benches at tt add up to 0.312 pJ/bit for what the lane's energy counts, 3.8 % above the lane's 0.300 pJ/bit, and the far-end termination carries about a third of the total (doc/datasheet.md, Power budget, `make power` on revision 6dd0c82). The logic adds 720 µW (0.029 pJ/bit) from the flow's vectorless power report at the typical library in that run. The budget was not rerun after the route estimates were added to the serializer and the top, which load the clock runs a little more.
+The block benches at tt add up to 0.349 pJ/bit for what the lane's energy counts, 3.5 % above the lane's 0.337 pJ/bit in the CI run of c217618, and the far-end termination carries about a third of the total (doc/datasheet.md, Power budget, `make power_runs` on revision 47fdb62, whose circuits are those of c217618). The make-before-break predrivers draw 980 µW of it, about 270 µW more than the former inverter stage. The logic adds 721 µW (0.029 pJ/bit) from the flow's vectorless power report at the typical library in that CI run.
 
 ### Release check
 

@@ -253,24 +253,24 @@ The budget adds up the slice's supply power block by block at tt, each block on 
 <!-- power budget: written by scripts/power_budget.py (make power) -->
 | Block | Bench | Power (µW) | Energy (fJ/bit) | Share of the total |
 |---|---|---|---|---|
-| Clock buffer and duty trim (ckbuf, dcc_trim) | clkgen | 711.3 | 28.45 | 7.8 % |
-| ck_delay | ffe_delay | 542.1 | 21.68 | 5.9 % |
-| Divider (four div2_tspc) | clkgen | 117.3 | 4.69 | 1.3 % |
+| Clock buffer and duty trim (ckbuf, dcc_trim) | clkgen | 711.3 | 28.45 | 7.5 % |
+| ck_delay | ffe_delay | 542.1 | 21.68 | 5.7 % |
+| Divider (four div2_tspc) | clkgen | 117.3 | 4.69 | 1.2 % |
 | Serializer (mux2_latch, mux2_tspc) | serializer | 157.2 | 6.29 | 1.7 % |
-| Latches and selectors (seven latch_hr, four sel2) | ffe_delay | 635.1 | 25.41 | 6.9 % |
-| Predrivers and tail DAC code inverters | driver | 707.2 | 28.29 | 7.7 % |
+| Latches and selectors (seven latch_hr, four sel2) | ffe_delay | 635.1 | 25.40 | 6.7 % |
+| Predrivers and tail DAC code inverters | driver | 980.0 | 39.20 | 10.4 % |
 | Bias reference (IREF, 50 µA) | driver | 35.0 | 1.40 | 0.4 % |
-| Tails, share through the on-chip 50 Ω termination | driver | 2756.0 | 110.24 | 30.1 % |
-| Tails, share through the far-end 50 Ω termination | driver | 2756.0 | 110.24 | 30.1 % |
+| Tails, share through the on-chip 50 Ω termination | driver | 2772.6 | 110.90 | 29.3 % |
+| Tails, share through the far-end 50 Ω termination | driver | 2772.6 | 110.90 | 29.3 % |
 | Duty detector (duty_rc, strongarm) | detector | 4.8 | 0.19 | 0.1 % |
-| Logic (bastap_logic) | OpenROAD power report | 721.3 | 28.85 | 7.9 % |
-| Total | | 9143.2 | 365.73 | 100 % |
+| Logic (bastap_logic) | OpenROAD power report | 721.3 | 28.85 | 7.6 % |
+| Total | | 9449.3 | 377.97 | 100 % |
 
-Every block but the logic is a transistor figure (schematic netlists of the leaf cells, no layout) from a block bench at tt, `signoff sim signoff/bastap.toml BENCH --corner tt --at wscale=1 --out build/power/BENCH` for BENCH in clkgen, detector, driver, ffe_delay, serializer. They ran on revision 81a1173, whose circuits are those of df6e65b. Energy is power over 25 Gb/s. The logic's figure is the OpenROAD flow's power report, read from build/signoff/bastap/spec/flow/tt/command.log (the flow bench of the CI run of df6e65b, copied into build/signoff/bastap; typical library, vectorless).
+Every block but the logic is a transistor figure (schematic netlists of the leaf cells, no layout) from a block bench at tt, `signoff sim signoff/bastap.toml BENCH --corner tt --at wscale=1 --out build/power/BENCH` for BENCH in clkgen, detector, driver, ffe_delay, serializer. They ran on revision 47fdb62. Energy is power over 25 Gb/s. The logic's figure is the OpenROAD flow's power report, read from build/signoff/bastap/spec/flow/tt/command.log (the flow bench of the CI run of c217618, typical library, vectorless).
 
-The blocks that the lane's energy counts (all but the logic) add up to 8422.0 µW, or 0.3369 pJ/bit, against the lane's energy_pj of 0.3260 pJ/bit in build/signoff/bastap/spec/lane/tt/command.log, a difference of +3.3 %.
+The blocks that the lane's energy counts (all but the logic) add up to 8728.0 µW, or 0.3491 pJ/bit, against the lane's energy_pj of 0.3374 pJ/bit in build/signoff/bastap/spec/lane/tt/command.log, a difference of +3.5 %.
 
-The far-end termination carries 30.1 % of the total (32.7 % of what the lane counts), because the lane's energy includes the far-end receiver's supply. The split of the tail current is that of the driver bench, whose 50 Ω line ends at the pad, so in the lane the channel's resistance moves a little of it to the on-chip termination. The serializer bench carries its own 5-bit word codes, not PRBS7.
+The far-end termination carries 29.3 % of the total (31.8 % of what the lane counts), because the lane's energy includes the far-end receiver's supply. The split of the tail current is that of the driver bench, whose 50 Ω line ends at the pad, so in the lane the channel's resistance moves a little of it to the on-chip termination. The serializer bench carries its own 5-bit word codes, not PRBS7.
 
 You can rerun the benches and the table with `make power LANE_RUN=FOLDER LOGIC_POWER=FILE`, or the table alone with `make power_table`.
 <!-- end of power budget -->
