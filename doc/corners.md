@@ -66,6 +66,9 @@ A figure in bold misses its limit or aim, and the amount is given. A failed run,
 | ffe_delay | entry_hold_margin_ps | at least 15 ps | the 15 ps timing budget of the architecture |
 | driver | return_loss_db | at least 10 dB | the specification's return loss |
 | driver | deemphasis_db | at least 8 dB | the specification's de-emphasis range |
+| driver | vtail_prbs_min_v | at least 0.2 V | the tail's knee, the driver_tail_min row |
+| driver | code_step_min_swing_pct | at least 90 % | the driver_code_step_swing row |
+| driver | cm_ripple_mvpp | at most 20 mVpp | the pad's common-mode ripple aim |
 | detector | sign_errors | at most 0 decisions | the detector_sign row |
 | detector | detector_cases | at least 4 decisions | cases decided by the bench |
 | channel | loss_db | 13.5 to 14.5 dB | the specification's channel loss |
@@ -84,7 +87,7 @@ A figure in bold misses its limit or aim, and the amount is given. A failed run,
 
 ### clkgen
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -96,11 +99,11 @@ Runs made on revision 81a1173.
 | ck_skew_ps | ps | reported | -0.527 | -0.369 | -0.601 | -0.286 |
 | wck_delay_ps | ps | reported | 168.38 | 134.99 | 197.29 | 104.76 |
 | clkgen_power_uw | µW | reported | 696.54 | 815.97 | 723.03 | 973.80 |
-| CPU s of the run | s | | 36 | 35 | 35 | 39 |
+| CPU s of the run | s | | 36 | 35 | 35 | 36 |
 
 ### dcc_range
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -110,11 +113,11 @@ Runs made on revision 81a1173.
 | trim_step_max_ps | ps | at most 0.4 | 0.2 | 0.26 | 0.2 | 0.38 |
 | ui_mismatch_nominal_ps | ps | reported | -0.25 | 0.16 | 1.15 | -0.74 |
 | trim_step_mean_ps | ps | reported | 0.1787 | 0.2171 | 0.1644 | 0.2585 |
-| CPU s of the run | s | | 512 | 525 | 482 | 599 |
+| CPU s of the run | s | | 590 | 570 | 559 | 650 |
 
 ### clock_path
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -123,11 +126,11 @@ Runs made on revision 81a1173.
 | duty_gain_max |  | at most 1.2 | 1.03 | 1.02 | 1.08 | 1.01 |
 | swing_share_pct_min | % | at least 95 | 98.53 | 97.39 | 98.93 | 95.80 |
 | ckp_to_ck_ps_rise | ps | reported | 53.81 | 46.02 | 56.06 | 42.56 |
-| CPU s of the run | s | | 269 | 284 | 254 | 257 |
+| CPU s of the run | s | | 294 | 276 | 264 | 291 |
 
 ### serializer
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -136,11 +139,11 @@ Runs made on revision 81a1173.
 | rank0_setup_ps | ps | at least 15 | 213.69 | 213.96 | 213.75 | 504.97 |
 | rank0_hold_ps | ps | at least 15 | 426.28 | 426.03 | 426.26 | 134.99 |
 | serializer_uw | µW | reported | 129.25 | 165.83 | 143.88 | 182.22 |
-| CPU s of the run | s | | 92 | 100 | 104 | 96 |
+| CPU s of the run | s | | 85 | 88 | 96 | 97 |
 
 ### crossing
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -158,11 +161,11 @@ Runs made on revision 81a1173.
 | a_slot_setup_ps | ps | at least 15 | 24.91 | 27.75 | 22.28 | 30.61 |
 | b_slot_setup_ps | ps | at least 15 | 24.75 | 27.59 | 22.16 | 30.48 |
 | ckd_delay_ps | ps | reported | 28.72 | 22.96 | 31.92 | 18.69 |
-| CPU s of the run | s | | 78 | 74 | 66 | 70 |
+| CPU s of the run | s | | 84 | 82 | 60 | 67 |
 
 ### ffe_delay
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -170,41 +173,45 @@ Runs made on revision 81a1173.
 | bits_compared | bits | at least 357 | 357 | 357 | 357 | 357 |
 | entry_setup_margin_ps | ps | at least 15 | 52 | 49 | 52 | 48 |
 | entry_hold_margin_ps | ps | at least 15 | 23 | 26 | 20 | 28 |
-| tap_skew_ps | ps | reported | 0.108 | 0.118 | 0.129 | 0.114 |
-| tap_offset_max_ps | ps | reported | 0.01175 | 0.01029 | 0.01407 | 0.009838 |
-| tap_jitter_ps | ps | reported | 0.791 | 0.635 | 1.47 | 0.285 |
+| tap_skew_ps | ps | reported | 0.108 | 0.119 | 0.128 | 0.113 |
+| tap_offset_max_ps | ps | reported | 0.01101 | 0.01014 | 0.01387 | 0.009736 |
+| tap_jitter_ps | ps | reported | 0.793 | 0.639 | 1.47 | 0.285 |
 | clock_to_tap_ps | ps | reported | 45.75 | 36.96 | 50.55 | 30.40 |
-| CPU s of the run | s | | 133 | 130 | 133 | 152 |
+| CPU s of the run | s | | 132 | 117 | 122 | 126 |
 
 ### driver
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % | tt, IREF -10 % | tt, IREF +10 % | ss, IREF -10 % | ss, IREF +10 % | ff, IREF -10 % | ff, IREF +10 % |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| return_loss_db | dB | at least 10 | 12.37 | 13.80 | 13.98 | 12.29 | 13.39 | 13.29 | 12.31 | 12.28 | 14.10 | 13.99 |
-| deemphasis_db | dB | at least 8 | 22.73 | 22.84 | 22.62 | 22.91 | 23.10 | 22.81 | 22.62 | 21.89 | 23.17 | 23.06 |
-| swing_mvppd | mVppd | reported | 382.15 | 352.56 | 342.92 | 407.03 | 342.95 | 412.95 | 344.66 | 410.08 | 333.82 | 402.74 |
-| vtail_min_v | V | reported | 0.07993 | 0.1586 | 0.1039 | 0.1933 | 0.146 | 0.1256 | 0.1106 | 0.09946 | 0.2079 | 0.1816 |
-| vtail_static_v | V | reported | 0.2335 | 0.2986 | 0.2435 | 0.3501 | 0.307 | 0.2838 | 0.2568 | 0.2292 | 0.3607 | 0.3424 |
-| driver_ma | mA | reported | 7.90 | 8.13 | 7.88 | 8.45 | 7.47 | 8.96 | 7.17 | 8.55 | 7.68 | 9.22 |
-| vb_ripple_mv | mV | reported | 0.2772 | 0.8365 | 0.7562 | 0.5501 | 0.6257 | 0.6659 | 0.5772 | 0.5705 | 0.691 | 0.7571 |
-| tail_gate_ripple_mv | mV | reported | 2.72 | 3.08 | 3.35 | 2.35 | 2.77 | 2.95 | 2.66 | 2.80 | 2.70 | 2.99 |
-| CPU s of the run | s | | 49 | 54 | 64 | 55 | 57 | 56 | 53 | 54 | 54 | 57 |
+| return_loss_db | dB | at least 10 | 12.40 | 13.80 | 14.02 | 12.31 | 13.41 | 13.32 | 12.34 | 12.33 | 14.12 | 14.02 |
+| deemphasis_db | dB | at least 8 | 22.51 | 22.69 | 21.97 | 22.95 | 22.97 | 22.73 | 21.99 | 21.28 | 23.22 | 23.12 |
+| swing_mvppd | mVppd | reported | 383.51 | 360.75 | 346.02 | 402.43 | 341.15 | 410.31 | 349.19 | 413.52 | 331.22 | 398.15 |
+| vtail_min_v | V | reported | 0.2163 | 0.2774 | 0.2224 | 0.3257 | 0.285 | 0.2652 | 0.2347 | 0.2108 | 0.3333 | 0.3173 |
+| vtail_prbs_min_v | V | at least 0.2 | 0.2475 | 0.3087 | 0.2598 | 0.3523 | 0.3148 | 0.2976 | 0.2703 | 0.2494 | 0.36 | 0.3449 |
+| vtail_static_v | V | reported | 0.2364 | 0.2962 | 0.2461 | 0.3507 | 0.3084 | 0.2857 | 0.2598 | 0.2326 | 0.361 | 0.3432 |
+| code_step_min_swing_pct | % | at least 90 | 96.91 | 98.60 | 99.43 | 93.32 | 96.86 | 96.91 | 98.72 | 98.54 | 95.05 | 95.15 |
+| code_step_settle_ns | ns | reported | 0.1302 | 0 | 0 | 0.1953 | 0.1231 | 0.123 | 0 | 0 | 0.1549 | 0.1547 |
+| cm_ripple_mvpp | mVpp | at most 20 | **20.43 (misses by 0.4346)** | **20.87 (misses by 0.8699)** | 14.33 | **29.56 (misses by 9.56)** | **24.99 (misses by 4.99)** | **22.70 (misses by 2.70)** | 15.35 | 12.54 | **31.24 (misses by 11.24)** | **31.04 (misses by 11.04)** |
+| driver_ma | mA | reported | 8.05 | 8.47 | 8.09 | 8.55 | 7.58 | 9.08 | 7.38 | 8.78 | 7.78 | 9.32 |
+| vb_ripple_mv | mV | reported | 0.4687 | 0.6898 | 0.665 | 0.4139 | 0.5499 | 0.5428 | 0.4536 | 0.492 | 0.7204 | 0.6796 |
+| tail_gate_ripple_mv | mV | reported | 1.26 | 1.44 | 1.26 | 1.55 | 1.39 | 1.37 | 1.05 | 1.04 | 1.89 | 1.88 |
+| CPU s of the run | s | | 118 | 118 | 129 | 132 | 134 | 131 | 144 | 150 | 173 | 164 |
 
 ### detector
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
 | sign_errors | decisions | at most 0 | 0 | 0 | 0 | 0 |
 | detector_cases | decisions | at least 4 | 4 | 4 | 4 | 4 |
-| CPU s of the run | s | | 10 | 10 | 7 | 10 |
+| CPU s of the run | s | | 11 | 11 | 9 | 10 |
 
 ### channel
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -213,7 +220,7 @@ Runs made on revision 81a1173.
 
 ### word_source_check
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
@@ -228,29 +235,35 @@ Runs made on revision 81a1173.
 | cell_edge_rise_ps | ps | reported | 21.92 | 17.32 | 27.89 | 12.83 |
 | drive_edge_rise_ps | ps | reported | 33.34 | 33.34 | 33.34 | 15.14 |
 | drive_lag_ps | ps | reported | 3.44 | 3.43 | 3.54 | -5.54 |
-| CPU s of the run | s | | 7 | 7 | 6 | 6 |
+| CPU s of the run | s | | 6 | 5 | 5 | 5 |
 
 ### duty
 
-Runs made on revision 81a1173.
+Runs made on revision 47fdb62.
 
 | Figure | Unit | Limit or aim | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -10 % | ff, R and C +10 % |
 |---|---|---|---|---|---|---|
-| mismatch_trimmed_ps | ps | at most 3 | 0.7187 | 0.5216 | 0.8139 | 0.6835 |
+| mismatch_trimmed_ps | ps | at most 3 | 0.3596 | 0.3463 | 0.4707 | 0.4558 |
 | rail_locks | seeds | at most 0 | 0 | 0 | 0 | 0 |
-| mismatch_untrimmed_ps | ps | reported | 2.61 | 2.14 | 2.60 | 1.94 |
-| pulse_width_distortion_ps | ps | reported | 0.5622 | 0.4524 | 0.5947 | 0.3783 |
-| clock_high_plus4_trimmed_ps | ps | at most 3 | 0.0199 | 0.0342 | 0.0733 | 0.1076 |
-| clock_high_minus4_trimmed_ps | ps | at most 3 | 0.0599 | 0.0869 | 0.0078 | 0.388 |
+| mismatch_untrimmed_ps | ps | reported | 2.29 | 1.91 | 2.36 | 1.73 |
+| pulse_width_distortion_ps | ps | reported | 0.5848 | 0.4938 | 0.5435 | 0.4618 |
+| clock_high_plus4_trimmed_ps | ps | at most 3 | 0.2103 | 0.1536 | 0.2893 | 0.0484 |
+| clock_high_minus4_trimmed_ps | ps | at most 3 | 0.0967 | 0.0377 | 0.2266 | 0.2598 |
 | clock_high_plus4_fail | flag | at most 0 | 0 | 0 | 0 | 0 |
 | clock_high_minus4_fail | flag | at most 0 | 0 | 0 | 0 | 0 |
 | nominal_code | code | reported | 70 | 69 | 70 | 69 |
-| CPU s of the run | s | | 328 | 345 | 296 | 346 |
+| CPU s of the run | s | | 292 | 239 | 325 | 338 |
 
 ## Misses and failures
 
-Every judged figure met its limit or aim at every case that ran.
+- Miss: driver at ss, -40 °C: cm_ripple_mvpp = 20.43 mVpp against at most 20 (the pad's common-mode ripple aim), 0.4346 mVpp over (`signoff sim corners/bastap_crossed.toml driver --corner ss_cold`)
+- Miss: driver at ff, 125 °C, 0.665 V: cm_ripple_mvpp = 20.87 mVpp against at most 20 (the pad's common-mode ripple aim), 0.8699 mVpp over (`signoff sim corners/bastap_crossed.toml driver --corner ff_hot_low`)
+- Miss: driver at ff, R and C +10 %: cm_ripple_mvpp = 29.56 mVpp against at most 20 (the pad's common-mode ripple aim), 9.56 mVpp over (`signoff sim corners/bastap_crossed.toml driver --corner ff_rc_high`)
+- Miss: driver at tt, IREF -10 %: cm_ripple_mvpp = 24.99 mVpp against at most 20 (the pad's common-mode ripple aim), 4.99 mVpp over (`signoff sim signoff/bastap.toml driver --corner tt --at irefscale=0.9`)
+- Miss: driver at tt, IREF +10 %: cm_ripple_mvpp = 22.70 mVpp against at most 20 (the pad's common-mode ripple aim), 2.70 mVpp over (`signoff sim signoff/bastap.toml driver --corner tt --at irefscale=1.1`)
+- Miss: driver at ff, IREF -10 %: cm_ripple_mvpp = 31.24 mVpp against at most 20 (the pad's common-mode ripple aim), 11.24 mVpp over (`signoff sim signoff/bastap.toml driver --corner ff --at irefscale=0.9`)
+- Miss: driver at ff, IREF +10 %: cm_ripple_mvpp = 31.04 mVpp against at most 20 (the pad's common-mode ripple aim), 11.04 mVpp over (`signoff sim signoff/bastap.toml driver --corner ff --at irefscale=1.1`)
 
 ## CPU time
 
-The 50 runs took 6494 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
+The 50 runs took 7446 CPU s in all (ngspice and signoff, children included), as listed under each testbench above.
