@@ -168,7 +168,7 @@ Longer studies run outside CI, as make targets whose results are committed in do
 
 | Target | What it runs | Page | Cost |
 |---|---|---|---|
-| `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | 108 CPU minutes on a clean clone of revision 81a1173 (`make corners CORNER_SLOTS=3`, 2374 s beside other simulations) |
+| `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | 124 CPU minutes on a clean clone of revision 47fdb62 (`make corners CORNER_SLOTS=4`, 2423 s beside other simulations) |
 | `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 108 CPU minutes on a clean clone of revision 81a1173 (`make wires_runs CORNER_SLOTS=3`, 2146 s beside other simulations), most of it the twelve dcc_range runs of 8 to 10 CPU minutes each; the duty bench with WIRES_DUTY=1 was not run on this design |
 | `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | about 7 CPU minutes on revision 091a043, from the CPU times of the same twelve runs in `make wires_runs` |
 | `make launch` | the logic's flow into build/flow, which rewrites flow/launch_delay.txt from the word's clock-to-output (`make flow` runs the flow alone) | doc/flow.md | 8 to 9 CPU minutes |
