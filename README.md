@@ -88,7 +88,7 @@ The block benches at tt add up to 0.349 pJ/bit for what the lane's energy counts
 
 ### Doubled wires and crossed corners
 
-With every wire load doubled at ss, the model chooses its own codes and trim, and the lane runs them. The datasheet's Doubled wires table sets the lane's and the driver's figures with wires at 1 and 2 side by side, from the CI run of the Results. Before the model took its tap responses from runs of 8 UI and the lone-bit shift, it read 23.7 % high (Real-number model page, Agreement with doubled wires). The Doubled wires page (written by `make wires`, runs on revision 81a1173, whose circuits are those of df6e65b, before the source-switched tail units and the make-before-break predriver, and not rerun since) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin, and the design review's Recorded runs give the crossings. Every judged figure there meets its limit or aim with doubled wires, the rank 3 crossing and the trim's range and step included.
+With every wire load doubled at ss, the model chooses its own codes and trim, and the lane runs them. The datasheet's Doubled wires table sets the lane's and the driver's figures with wires at 1 and 2 side by side, from the CI run of the Results. Before the model took its tap responses from runs of 8 UI and the lone-bit shift, it read 23.7 % high (Real-number model page, Agreement with doubled wires). The Doubled wires page (written by `make wires_runs` on a clean clone of revision 47fdb62, whose circuits are those of c217618, and `make wires_table` with the CI run of c217618) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin, and the design review's Recorded runs give the crossings. Every judged figure there meets its limit or aim with doubled wires, the rank 3 crossing and the trim's range and step included.
 
 The Crossed corners page (written by `make corners` on a clean clone of revision 47fdb62, whose circuits are those of c217618, 7446 CPU s in 2423 s beside other simulations) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, and every judged figure meets its limit, the duty bench's 55/45 cases, the pad swing after a tap write (93.3 % at least) and the tail's lowest voltage under PRBS7 (0.248 V at least, at ss and -40 °C) included. The pad's common-mode ripple misses its aim of 20 mVpp in 7 of the 10 driver cases, by up to 11.2 mVpp at ff with IREF 10 % low (signoff/pending, driver_cm_ripple).
 
@@ -169,7 +169,7 @@ Longer studies run outside CI, as make targets whose results are committed in do
 | Target | What it runs | Page | Cost |
 |---|---|---|---|
 | `make corners` | each block's shortest bench at the crossed corners of corners/bastap_crossed.toml (ss at -40 °C, ff at 0.665 V and 125 °C, ss with R and C at -10 %, ff with R and C at +10 %), and the driver bench with IREF at ±10 % | doc/corners.md | 124 CPU minutes on a clean clone of revision 47fdb62 (`make corners CORNER_SLOTS=4`, 2423 s beside other simulations) |
-| `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 108 CPU minutes on a clean clone of revision 81a1173 (`make wires_runs CORNER_SLOTS=3`, 2146 s beside other simulations), most of it the twelve dcc_range runs of 8 to 10 CPU minutes each; the duty bench with WIRES_DUTY=1 was not run on this design |
+| `make wires` | every block bench at tt, ss and ff with wires at 1 and 2 (the 16-seed duty bench as well with WIRES_DUTY=1), beside the lane's figures from a signoff run | doc/wires_doubled.md | 116 CPU minutes on a clean clone of revision 47fdb62 (`make wires_runs CORNER_SLOTS=4`, 2586 s beside other simulations), most of it the twelve dcc_range runs of 8 to 10 CPU minutes each; the duty bench with WIRES_DUTY=1 was not run on this design |
 | `make review` | the crossing and mux_settle studies of the design review at tt, ss and ff with wires at 1 and 2 | doc/review_runs.rst | about 7 CPU minutes on revision 091a043, from the CPU times of the same twelve runs in `make wires_runs` |
 | `make launch` | the logic's flow into build/flow, which rewrites flow/launch_delay.txt from the word's clock-to-output (`make flow` runs the flow alone) | doc/flow.md | 8 to 9 CPU minutes |
 | `make power` | the block benches at tt with each block on its own supply, then the power budget against a signoff run's lane energy and flow power report (LANE_RUN, default build/signoff/bastap) | doc/datasheet.md, Power budget | 7 CPU minutes on revision 6dd0c82 |
