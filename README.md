@@ -88,7 +88,7 @@ The block benches at tt add up to 0.349 pJ/bit for what the lane's energy counts
 
 ### Doubled wires and crossed corners
 
-With every wire load doubled at ss, the model chooses its own codes and trim, and the lane runs them. The datasheet's Doubled wires table sets the lane's and the driver's figures with wires at 1 and 2 side by side, from the CI run of the Results. Before the model took its tap responses from runs of 8 UI and the lone-bit shift, it read 23.7 % high (Real-number model page, Agreement with doubled wires). The Doubled wires page (written by `make wires_runs` on a clean clone of revision 47fdb62, whose circuits are those of c217618, and `make wires_table` with the CI run of c217618) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin, and the design review's Recorded runs give the crossings. Every judged figure there meets its limit or aim with doubled wires, the rank 3 crossing and the trim's range and step included.
+With every wire load doubled at ss, the model chooses its own codes and trim, and the lane runs them. The datasheet's Doubled wires table sets the lane's and the driver's figures with wires at 1 and 2 side by side, from the CI run of the Results. Before the model took its tap responses from runs of 8 UI and the lone-bit shift, it read 23.7 % high (Real-number model page, Agreement with doubled wires). The Doubled wires page (written by `make wires_runs` on a clean clone of revision 47fdb62, whose circuits are those of c217618, and `make wires_table` with the CI run of c217618) sets every block bench's figures at wscale 1 and 2 side by side, with the change in margin, and the design review's Recorded runs give the crossings. Every judged figure there meets its limit with doubled wires, the rank 3 crossing and the trim's range and step included, and the pad's common-mode ripple misses its aim of 20 mVpp at tt and ff with wires at 1 and 2, as in the CI run.
 
 The Crossed corners page (written by `make corners` on a clean clone of revision 47fdb62, whose circuits are those of c217618, 7446 CPU s in 2423 s beside other simulations) runs each block's shortest bench at ss and -40 °C, ff at 0.665 V and 125 °C, and with resistors and capacitors 10 % low at ss and 10 % high at ff, and the driver with IREF at ±10 %. Every block works at every crossed corner, and every judged figure meets its limit, the duty bench's 55/45 cases, the pad swing after a tap write (93.3 % at least) and the tail's lowest voltage under PRBS7 (0.248 V at least, at ss and -40 °C) included. The pad's common-mode ripple misses its aim of 20 mVpp in 7 of the 10 driver cases, by up to 11.2 mVpp at ff with IREF 10 % low (signoff/pending, driver_cm_ripple).
 
