@@ -995,7 +995,6 @@ def run_supply_network(corner):
     record = record_from_model(model)
     length = corner.get("channel_length", 1.0)
     probes = DIE_PROBES if network else BOARD_PROBES
-    schedule = plan_schedule(1, record, length, launch_ps(corner["process"]) * 1e-12)
     results, cpu, _ = run_lane(dict(corner, die_supply="network" if network else "ideal"), [chosen], trim, record,
                                probes=probes)
     figures, failures = results[0]
@@ -1004,7 +1003,7 @@ def run_supply_network(corner):
 
     # Read the die's supply, and its ground against the board's, where the compared bits left the pad
     t, waves = measure.read_wrdata(corner["dir"] / "transient" / "lane.dat", SAVED + probes)
-    first = schedule.windows[0] - LINE_DELAY_S * length
+    first = figures["window_ns"] * 1e-9 - LINE_DELAY_S * length
     end = first + figures["bits"] * UI
     board = np.zeros_like(t)
     low = waves["v(vss_die)"] if network else board

@@ -202,7 +202,8 @@ def test_supply_mode_runs_the_chosen_codes_and_prints_the_die_supply(monkeypatch
 
     def evaluate(corner, folder, settings, schedule):
         seen["windows"] = schedule.windows
-        return [({"errors": 0, "bits": 128, "eye_height_mv": 80.0, "eye_width_ui": 0.85}, [])]
+        return [({"errors": 0, "bits": 128, "eye_height_mv": 80.0, "eye_width_ui": 0.85,
+                  "window_ns": schedule.windows[0] * 1e9}, [])]
 
     # The die's rails swing 6 and 2 mV in opposite phase, the board's supply alone 6 mV
     high = lambda t: 0.66 + 6e-3 * np.sin(2 * np.pi * 1.3e9 * t)
@@ -260,7 +261,8 @@ def test_supply_mode_with_a_missing_die_rail_fails(monkeypatch, tmp_path):
                                                                            probes[:1])
 
     def evaluate(corner, folder, settings, schedule):
-        return [({"errors": 0, "bits": 128, "eye_height_mv": 80.0, "eye_width_ui": 0.85}, [])]
+        return [({"errors": 0, "bits": 128, "eye_height_mv": 80.0, "eye_width_ui": 0.85,
+                  "window_ns": schedule.windows[0] * 1e9}, [])]
 
     monkeypatch.setattr(lane, "model_module", lambda: types.SimpleNamespace(run_model=run_model))
     monkeypatch.setattr(lane, "run_setting", run_setting)
