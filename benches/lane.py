@@ -507,13 +507,6 @@ def sent_bits(t, waves, vdd):
     return edges, words.reshape(-1)
 
 
-def measure_lane(t, waves, vdd, stop=STOP_S):
-    """Figures of a lane run at one setting, over the compared window at the end of the run."""
-    first = np.floor((stop - TAIL_S) / UI) * UI - COMPARED_BITS * UI
-    figures, sent, failures, _ = measure_window(t, waves, vdd, first, stop)
-    return figures, first, sent, failures
-
-
 def measure_window(t, waves, vdd, first, stop, delay=LINE_DELAY_S):
     """Figures of the setting whose compared window starts at first, the sent bits after the start-up words,
     the failures, and the time at which the first compared bit left the pad."""

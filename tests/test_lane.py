@@ -30,6 +30,13 @@ def default_line(monkeypatch):
     monkeypatch.delenv(lane.LENGTH_VARIABLE, raising=False)
 
 
+def measure_at_end(t, waves, vdd, stop=lane.STOP_S):
+    # Measure a run of one setting over the compared window at its end, as a run alone placed it
+    first = np.floor((stop - lane.TAIL_S) / lane.UI) * lane.UI - lane.COMPARED_BITS * lane.UI
+    figures, sent, failures, _ = lane.measure_window(t, waves, vdd, first, stop)
+    return figures, first, sent, failures
+
+
 def ramp_wave(t, times, levels, edge):
     # Build a waveform that moves linearly to each new level over one edge time
     wave = np.full_like(t, levels[0], dtype=float)
@@ -82,7 +89,7 @@ def synthetic(sent_override=None, invert=False, current=(1e-3, 0.5e-3), stop=STO
 def test_clean_lane_has_no_errors_and_the_known_eye():
     print("lane: clean synthetic lane")
     t, waves, _ = synthetic()
-    figures, _, _, failures = lane.measure_lane(t, waves, VDD)
+    figures, _, _, failures = measure_at_end(t, waves, VDD)
     assert failures == []
     assert figures["errors"] == 0
     assert figures["bits"] == lane.COMPARED_BITS
@@ -99,7 +106,7 @@ def test_clean_lane_has_no_errors_and_the_known_eye():
 def test_energy_counts_both_supplies():
     print("lane: energy of known supply currents")
     t, waves, _ = synthetic(current=(2e-3, 0.5e-3))
-    figures, _, _, _ = lane.measure_lane(t, waves, VDD)
+    figures, _, _, _ = measure_at_end(t, waves, VDD)
     expected = VDD * 2.5e-3 * lane.UI * 1e12
     assert figures["energy_pj"] == pytest.approx(expected, rel=1e-3, abs=0)
 
@@ -107,7 +114,7 @@ def test_energy_counts_both_supplies():
 def test_rank0_margins_follow_the_launch():
     print("lane: rank 0 margins")
     t, waves, _ = synthetic()
-    figures, _, _, _ = lane.measure_lane(t, waves, VDD)
+    figures, _, _, _ = measure_at_end(t, waves, VDD)
     assert figures["rank0_hold_ps"] == pytest.approx(LAUNCH * 1e12, abs=1.0)
     assert figures["rank0_setup_ps"] == pytest.approx((lane.WORD_PERIOD / 2 - LAUNCH) * 1e12, abs=1.0)
 
@@ -121,7 +128,7 @@ def test_flipped_bits_are_counted():
     for n in (first - start + 20, first - start + 90):
         damaged[n] ^= 1
     t, waves, _ = synthetic(sent_override=damaged)
-    figures, _, _, _ = lane.measure_lane(t, waves, VDD)
+    figures, _, _, _ = measure_at_end(t, waves, VDD)
     assert figures["errors"] == 2
     assert figures["eye_height_mv"] <= 0
 
@@ -130,7 +137,7 @@ def test_inverted_far_end_fails():
     print("lane: inverted far end")
     t, waves, _ = synthetic(invert=True)
     with pytest.raises(lane.LaneError, match="inverted"):
-        lane.measure_lane(t, waves, VDD)
+        measure_at_end(t, waves, VDD)
 
 
 def test_stopped_word_clock_fails():
@@ -138,7 +145,7 @@ def test_stopped_word_clock_fails():
     t, waves, _ = synthetic()
     waves["v(wck)"] = np.zeros_like(t)
     with pytest.raises(lane.LaneError, match="WCK"):
-        lane.measure_lane(t, waves, VDD)
+        measure_at_end(t, waves, VDD)
 
 
 def test_missing_vector_fails():
@@ -146,7 +153,7 @@ def test_missing_vector_fails():
     t, waves, _ = synthetic()
     del waves["v(d7)"]
     with pytest.raises(KeyError):
-        lane.measure_lane(t, waves, VDD)
+        measure_at_end(t, waves, VDD)
 
 
 # Settled bias (supply current of the first and last quarters)
@@ -158,7 +165,7 @@ def test_ramping_supply_current_fails_the_settling_check(rise, fails):
     ramp = 1 + rise * t / t[-1]
     waves["i(vdd)"] = waves["i(vdd)"] * ramp
     waves["i(vrx)"] = waves["i(vrx)"] * ramp
-    figures, first, _, failures = lane.measure_lane(t, waves, VDD)
+    figures, first, _, failures = measure_at_end(t, waves, VDD)
 
     # Quarter means of a linear ramp differ by three quarters of its rise over the window
     window = lane.COMPARED_BITS * lane.UI
@@ -173,7 +180,7 @@ def test_ramping_supply_current_fails_the_settling_check(rise, fails):
 def test_short_transient_counts_the_bits_it_compared_and_fails():
     print("lane: transient that ends 2 ns early")
     t, waves, _ = synthetic(stop=STOP - 2e-9)
-    figures, first, _, failures = lane.measure_lane(t, waves, VDD)
+    figures, first, _, failures = measure_at_end(t, waves, VDD)
     assert figures["bits"] == int(np.floor((t[-1] - first) / lane.UI + 1e-9)) - 1
     assert figures["bits"] < 127
     assert any("ended at" in failure for failure in failures)
@@ -186,7 +193,7 @@ def test_sent_bits_that_break_the_prbs7_recurrence_fail():
     damaged[5 * lane.WORD_BITS + 3] ^= 1
     t, waves, _ = synthetic(stream=damaged)
     with pytest.raises(lane.LaneError, match="PRBS7"):
-        lane.measure_lane(t, waves, VDD)
+        measure_at_end(t, waves, VDD)
 
 
 # ngspice runs that fail
@@ -254,7 +261,7 @@ def test_far_end_file_keeps_close_time_points(tmp_path):
     t, waves, stream = synthetic()
     crowded = t.copy()
     crowded[5000] = crowded[4999] + 1e-14
-    figures, first, sent, _ = lane.measure_lane(crowded, waves, VDD)
+    figures, first, sent, _ = measure_at_end(crowded, waves, VDD)
     lane.write_eye(tmp_path, crowded, waves, first, sent, "synthetic lane")
     written = np.loadtxt(tmp_path / "far_end.dat", skiprows=1)
     assert np.all(np.diff(written[:, 0]) > 0)
@@ -265,7 +272,7 @@ def test_far_end_file_keeps_close_time_points(tmp_path):
 def test_eye_plot_that_cannot_be_written_fails(tmp_path):
     print("lane: eye plot into a missing folder")
     t, waves, _ = synthetic()
-    _, first, sent, _ = lane.measure_lane(t, waves, VDD)
+    _, first, sent, _ = measure_at_end(t, waves, VDD)
     with pytest.raises((lane.LaneError, OSError)):
         lane.write_eye(tmp_path / "missing", t, waves, first, sent, "synthetic lane")
 
@@ -273,7 +280,7 @@ def test_eye_plot_that_cannot_be_written_fails(tmp_path):
 def test_eye_plot_of_a_garbled_waveform_fails(tmp_path):
     print("lane: eye plot of a far end that runs backwards in time")
     t, waves, _ = synthetic()
-    _, first, sent, _ = lane.measure_lane(t, waves, VDD)
+    _, first, sent, _ = measure_at_end(t, waves, VDD)
     backwards = t.copy()
     backwards[9000] = backwards[8990]
     with pytest.raises(lane.LaneError, match="eye plot"):
