@@ -104,7 +104,7 @@ A reviewer with no part in the design read the delayed clock of ffe_delay agains
    * - R3
      - The ff trim range was sized before ck_delay existed, and measured on CK. One lock can ask for 5.7 ps at ff and rail.
      - Costs margin, false fail flags
-     - A seventh trim bit, measured at CKD with the real loads. ck_delay has a first stage about four times larger and balanced rise and fall delays. ckbuf and dcc_trim were later rebuilt, each pad phase with its own chain of a slow rise and a slow fall through resistors and binary nmos varactors on static code lines, and the trim was widened so that a 55/45 reference clock is trimmed at every corner (Clock generator page).
+     - A seventh trim bit, measured at CKD with the real loads. ck_delay has a first stage about four times larger and balanced rise and fall delays. ckbuf and dcc_trim were later rebuilt, each pad phase with its own chain of a slow rise and a slow fall through resistors and binary nmos varactors on static code lines, and the trim was widened so that a 55/45 reference clock is trimmed on the nominal device at every corner (Clock generator page).
      - dcc_range at CKD over all 128 codes, each code held 8 CK periods (``make wires_runs`` on revision 81a1173, whose circuits are those of df6e65b, Doubled wires page): at least +12.25 / -12.42 ps about code 64 at tt, ss and ff with wires at 1 and 2, every step positive, the largest step at ss 0.225 ps. The former cells gave +5.09 / -5.22 ps at ff on revision 7767260.
    * - L1
      - The lane was measured while the tail bias was still settling, so energy read 19 to 27 % low and the eye was read on a growing signal.
@@ -239,7 +239,7 @@ Once a clean clone signed off every row, five reviewers with no part in the desi
    * - U5
      - A 55/45 reference clock (±4 ps on 80 ps) rails both locks at ff and sets fail with −3.75 ps left. At ss the clock path has a duty gain of 2 to 2.6.
      - A real reference clock can fail bring-up
-     - The clock path passes an input duty error on with a gain of 1.0 to 1.2 (T4), and the trim covers about ±12 ps about code 64 at every corner. The datasheet states a tolerance of ±4 ps.
+     - The clock path passes an input duty error on with a gain of 1.0 to 1.2 (T4), and the trim covers about ±12 ps about code 64 at every corner. The datasheet states a tolerance of ±4 ps for the nominal device.
      - The duty bench runs its nominal device with the reference clock's high time 4 ps longer and shorter at every corner, held by the project's rows duty_refclk_high_plus4, duty_refclk_high_minus4 and their fail rows, met in the CI run of revision df6e65b (README, Results), and at the crossed corners (Crossed corners page).
    * - U6
      - At ss the CML pair's gates cross at 0.415 V, and the common source falls from 0.287 to 0.142 V at every data edge. The tail current swings from about 4.7 to 9.0 mA, and the pad's common mode moves by 55 mVpp. The driver page said the opposite.

@@ -129,7 +129,7 @@ The latency from D to the pad is the time from a word's launch at the D pins (th
 
 The reference clock of the lane and duty benches is the bench clock below, and the duty bench also runs it with a duty error. CKP and CKN swing from 0 to VDD per side, exactly complementary, at 12.5 GHz with a 50 % duty cycle, with 10 ps edges (20 to 80 %) and each through 50 Ω. It carries no jitter, and ngspice's devices add no noise in transient.
 
-The slice tolerates a reference clock whose high time lies within 4 ps of half its period (a 55/45 clock). The duty bench runs the nominal device with the bench clock's high time 4 ps longer and 4 ps shorter, with the same 50 Ω sources and edges, through both locks of the duty loop and the PRBS run. In the sign-off run of the Results the duty loop trims both cases to well under the 3 ps of the duty row at tt, ss and ff with DCC.fail clear (rows with a 55/45 reference clock). The clock path passes an input duty error on to CKD with a gain of about 1.0 to 1.2, and the trim covers about ±12 ps about code 64 at every corner (Clock generator page), so a larger input error than ±4 ps is trimmed too until the trim's range runs out, but only ±4 ps is characterised.
+The nominal device tolerates a reference clock whose high time lies within 4 ps of half its period (a 55/45 clock). With threshold mismatch the clock's duty error and the device's own share the trim's range, so with a 55/45 clock a mismatched device can rail the trim, raise DCC.fail and keep more than 3 ps of odd/even mismatch. The duty bench runs the nominal device with the bench clock's high time 4 ps longer and 4 ps shorter, with the same 50 Ω sources and edges, through both locks of the duty loop and the PRBS run. In the sign-off run of the Results the duty loop trims both cases to well under the 3 ps of the duty row at tt, ss and ff with DCC.fail clear (rows with a 55/45 reference clock). The clock path passes an input duty error on to CKD with a gain of about 1.0 to 1.2, and the trim covers about ±12 ps about code 64 at every corner (Clock generator page), so a larger input error than ±4 ps is trimmed too until the trim's range runs out, but only ±4 ps on the nominal device is characterised.
 
 The jitter that the slice accepts is not characterised. The bathtub estimate assumes 0.3 ps rms of random jitter from the reference clock, passed to the pad with the clock path's jitter gain of 1, beside the far-end noise that the model states, and no other jitter than the ISI and duty mismatch in the model's waveform. The clock path bench holds that gain: a CKP edge delayed by 2 ps moves the next two CKD edges by at most 0.2 ps at every corner and at ss with doubled wires (Results). A reference clock that adds more jitter at the pad leaves less width than the bathtub shows.
 
@@ -293,4 +293,4 @@ The plots are drawn by committed scripts: scripts/plot_channel.py from the chann
 
 ## Open items
 
-Every row of the specification and every row of the project's own was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The return loss misses its 14 dB aim, the pad's common-mode ripple under PRBS7 misses its aim of 20 mVpp at tt and ff, and the duty bench can cost more than its aim of 60 CPU s a seed at ff. TAPS may be written in MISSION (Tap writes in MISSION). The lane has run at ss behind a stated package, grid and on-die decoupling, whose rows are in Results and whose model and cost against an ideal supply are on the Lane bench page (Supply network). Your package and grid must keep the slice's supply within that model's ripple, or be run in its place. The reference clock's jitter tolerance is not characterised (Reference clock).
+Every row of the specification and every row of the project's own was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The return loss misses its 14 dB aim, the pad's common-mode ripple under PRBS7 misses its aim of 20 mVpp at tt and ff, and the duty bench can cost more than its aim of 60 CPU s a seed at ff. TAPS may be written in MISSION (Tap writes in MISSION). The lane has run at ss behind a stated package, grid and on-die decoupling, whose rows are in Results and whose model and cost against an ideal supply are on the Lane bench page (Supply network). Your package and grid must keep the slice's supply within that model's ripple, or be run in its place. The reference clock's jitter tolerance is not characterised, and its duty tolerance of ±4 ps holds for the nominal device only (Reference clock).
