@@ -293,4 +293,4 @@ The plots are drawn by committed scripts: scripts/plot_channel.py from the chann
 
 ## Open items
 
-Every row of the specification and every row of the project's own was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The return loss misses its 14 dB aim, the pad's common-mode ripple under PRBS7 misses its aim of 20 mVpp at tt and ff, and the duty bench can cost more than its aim of 60 CPU s a seed at ff. TAPS may be written in MISSION (Tap writes in MISSION). The lane has run at ss behind a stated package, grid and on-die decoupling, whose rows are in Results and whose model and cost against an ideal supply are on the Lane bench page (Supply network). Your package and grid must keep the slice's supply within that model's ripple, or be run in its place. The reference clock's jitter tolerance is not characterised, and its duty tolerance of ±4 ps holds for the nominal device only (Reference clock).
+Every row of the specification and every row of the project's own was met at every corner in the last CI run (Results). signoff/pending lists what is not met yet and what is not built yet. The return loss misses its 14 dB aim, the pad's common-mode ripple under PRBS7 misses its aim of 20 mVpp at tt and ff, and the duty bench can cost more than its aim of 60 CPU s a seed. TAPS may be written in MISSION (Tap writes in MISSION). The lane has run at ss behind a stated package, grid and on-die decoupling, whose rows are in Results and whose model and cost against an ideal supply are on the Lane bench page (Supply network). Your package and grid must keep the slice's supply within that model's ripple, or be run in its place. The reference clock's jitter tolerance is not characterised, and its duty tolerance of ±4 ps holds for the nominal device only (Reference clock).
